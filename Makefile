@@ -1,0 +1,40 @@
+# nenuphar-clock
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/nenuphar.toml
+RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
+BUILD := build
+
+.PHONY: all lint cosim check test signoff lock clean
+
+all: lint cosim
+
+# RTL lint
+lint: $(RTL)
+	verilator --lint-only -Wall --top-module loop_core $(RTL)
+
+# co-simulation model of the logic
+cosim: $(BUILD)/cosim/.built
+
+$(BUILD)/cosim/.built: $(RTL) bench/cosim/loop_core_cosim.sv bench/cosim/build.py
+	$(PYTHON) bench/cosim/build.py $(BUILD)/cosim
+	touch $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# typical-corner loop
+lock:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) bench/plot_lock.py build/signoff/nenuphar.sim.loop/spec/loop/tt doc/lock_transient.png
+
+clean:
+	rm -rf $(BUILD)

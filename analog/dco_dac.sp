@@ -1,0 +1,57 @@
+* dco_dac ring bias and fine-tuning current DAC
+
+* one DAC bit
+* The source is a unit mirror of the bias branch, the switch steers it into the summing
+* node. The switch is sized to drop under 5 mV at the bit's current.
+.subckt dco_dac_bit vdd vss vbp fine sum nsource=1 nswitch=1
+Nsource d vbp vdd vdd pmos_rvt l=40n nfin={nsource}  $ binary weight, same length as the reference
+Nswitch d fineb sum vdd pmos_rvt l=20n nfin={nswitch} $ series switch, small drop
+Npi fineb fine vdd vdd pmos_rvt l=20n nfin=1         $ local inverter, minimum, static
+Nni fineb fine vss vss nmos_rvt l=20n nfin=1         $ as Npi
+Cd d vss {cwire}
+Cfineb fineb vss {cwire}
+.ends dco_dac_bit
+
+.subckt dco_dac vdd vss en fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring
+
+* reference
+* The reference runs with en low too, and the mirror gates hold vbp on Cvbp while en is
+* low. When en falls, sum rises to vdd and kicks vbp through the sources' gate-drain
+* capacitance. Held, vbp takes the opposite kick back when sum falls at wake, so the ring
+* restarts on the current it stopped with. Connected, the reference would pull vbp back
+* with a time constant of several nanoseconds and the first cycles after wake would run
+* fast. The reference draws about 6 uA and none of it reaches vring.
+Nref vref vref vdd vdd pmos_rvt l=40n nfin=32        $ diode, 32 unit fins at the same current density as the mirrors
+Rref vref vss {60k*rscale}                           $ sets about 7 uA in the diode
+Nnhold vref en vbp vss nmos_rvt l=20n nfin=2          $ connects vbp to the reference while en is high, small for low charge injection
+Nphold vref enb vbp vdd pmos_rvt l=20n nfin=2         $ complement of Nnhold so the injected charges cancel
+Cvbp vbp vdd {1p*cscale}                             $ holds vbp in standby and filters the resistor's noise
+* fixed bias branch
+Nbias sum vbp vdd vdd pmos_rvt l=40n nfin=5120       $ sets the band's bottom frequency
+
+* fine bits
+X0 vdd vss vbp fine0 sum dco_dac_bit nsource=1 nswitch=1
+X1 vdd vss vbp fine1 sum dco_dac_bit nsource=2 nswitch=1
+X2 vdd vss vbp fine2 sum dco_dac_bit nsource=4 nswitch=1
+X3 vdd vss vbp fine3 sum dco_dac_bit nsource=8 nswitch=1
+X4 vdd vss vbp fine4 sum dco_dac_bit nsource=16 nswitch=2
+X5 vdd vss vbp fine5 sum dco_dac_bit nsource=32 nswitch=4
+X6 vdd vss vbp fine6 sum dco_dac_bit nsource=64 nswitch=8
+X7 vdd vss vbp fine7 sum dco_dac_bit nsource=128 nswitch=16
+X8 vdd vss vbp fine8 sum dco_dac_bit nsource=256 nswitch=32
+X9 vdd vss vbp fine9 sum dco_dac_bit nsource=512 nswitch=64
+
+* enable
+Npe enb en vdd vdd pmos_rvt l=20n nfin=2             $ en inverter, drives the switch gate
+Nne enb en vss vss nmos_rvt l=20n nfin=2             $ as Npe
+Nen sum enb vring vdd pmos_rvt l=20n nfin=576        $ passes the whole ring current with about 10 mV drop
+
+* supply decoupling
+Cdec vring vss {3p*cscale}                           $ keeps ring ripple off vring and holds vring through standby
+
+* wire loads
+Csum sum vss {cwire}
+Cenb enb vss {cwire}
+Cvbpw vbp vss {cwire}
+Cvref vref vss {cwire}
+.ends dco_dac

@@ -1,0 +1,285 @@
+"""Closed-loop deck for the loop and cycles benches"""
+
+import importlib.util
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nenuphar import kit, phase, spice  # noqa: E402
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+dco = _load("dco_bench", ROOT / "bench" / "dco.py")
+cosim = _load("cosim_build", ROOT / "bench" / "cosim" / "build.py")
+tdc = _load("tdc_bench", ROOT / "bench" / "tdc.py")
+
+INVERTER = "INVx1_ASAP7_75t_R"
+REFERENCE_DRIVER = ("INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R")
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+KIT_CELLS = [INVERTER, *REFERENCE_DRIVER, FLOP]
+EDGE = 20e-12
+# Standby preamble: awake at the first edge, standby at the second, wake at the third
+PREAMBLE = (0.1e-9, 0.4e-9, 0.7e-9)
+PREAMBLE_HIGH = 0.15e-9
+WAKE_EDGE = 2
+FINE_BITS = 10
+TAPS = 16
+
+# The fine-code register fields are in 1/64 LSB (kp) and 1/4096 LSB (ki) per half step.
+KP_UNIT = 1 / 64
+KI_UNIT = 1 / 4096
+
+
+@dataclass
+class Setup:
+    """One closed-loop run: what stands for each block, and the stimulus."""
+
+    mode: str                   # transistors, behavioural (oscillator and divider), divider
+    f_ref: float
+    band: int
+    fine: int
+    vring: float
+    cycles: int                 # reference cycles simulated after the wake edge
+    ref_shift: float = 0.0      # every reference edge after the wake edge moves by this
+    kp: int = 67
+    ki: int = 61
+    gear: int = 0
+    lock_count: int = 16
+    max_step: float = 2e-12
+    fband: tuple = (0.0, 0.0)   # behavioural oscillator: band ends at fine 0 and 1023
+    extra_save: list = field(default_factory=list)
+
+
+def gains(alpha, step, kdco, f_dco, f_ref):
+    """Register fields kp and ki for a proportional gain alpha and beta = alpha^2/4.
+
+    One LSB of fine code moves the feedback edge by kdco / f_dco of a reference period
+    each cycle. A half step of the TDC is step / 2.
+    """
+    moved = kdco / f_dco / f_ref
+    per_lsb = moved / (step / 2)
+    kp = alpha / per_lsb
+    ki = alpha ** 2 / 4 / per_lsb
+    fields = (round(kp / KP_UNIT), round(ki / KI_UNIT))
+    if not (0 < fields[0] < 256 and 0 < fields[1] < 256):
+        raise ValueError(f"gains kp {kp:.3g} and ki {ki:.3g} LSB per half step do not fit their fields")
+    return fields
+
+
+def tdc_step(values, folder):
+    """Mean TDC step at this corner, from one tap-delay transient."""
+    from nenuphar import measure_tdc
+
+    bench = tdc.Bench(dict(values, dir=str(spice.prepare(folder))))
+    times, _, _ = bench.taps()
+    return measure_tdc.step_and_span(times)[0]
+
+
+def reference_edges(setup):
+    """Rising-edge times of the reference, with the shift applied after the wake edge (index WAKE_EDGE)."""
+    period = 1 / setup.f_ref
+    running = PREAMBLE[WAKE_EDGE] + setup.ref_shift + period * np.arange(1, setup.cycles + 1)
+    return np.concatenate([PREAMBLE, running])
+
+
+def reference_source(setup, vdd):
+    """PWL points of the reference source, which two kit inverters buffer."""
+    period = 1 / setup.f_ref
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(reference_edges(setup)):
+        fall = rise + (period / 2 if index >= WAKE_EDGE else PREAMBLE_HIGH)
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"vref ref_src 0 pwl({text})"
+
+
+def stop_time(setup):
+    return reference_edges(setup)[-1] + 0.2 / setup.f_ref
+
+
+def deck(setup, values, folder):
+    """Write the closed-loop deck and build the logic for it. Returns the deck's path."""
+    folder = spice.prepare(folder)
+    vdd = values["vdd"]
+    kit.cells(KIT_CELLS, folder / "kit.sp")
+    program = cosim.build(folder / "logic", {
+        "kp": setup.kp,
+        "ki": setup.ki,
+        "gear": setup.gear,
+        "lock_count": setup.lock_count,
+        "preset_fine": setup.fine,
+        "preset_integrator": setup.fine * 64,
+        "trace": 1,
+    })
+
+    lines = [
+        f".include {values['header']}",
+        f".include {values['netlist']}",
+        f".include {folder / 'kit.sp'}",
+    ]
+    if setup.mode == "transistors":
+        lines.append(f".include {ROOT / 'analog' / 'pll_analog.sp'}")
+    else:
+        lines.append(f".include {ROOT / 'bench' / 'behavioural' / 'div16_behavioural.sp'}")
+    if setup.mode == "behavioural":
+        lines.append(f".include {ROOT / 'bench' / 'behavioural' / 'dco_behavioural.sp'}")
+    lines += ["vsupply vdd 0 {vdd}", ".options method=trap minbreak=1e-15 rshunt=1e10"]
+
+    # reference through a real driver
+    lines += [
+        "* reference",
+        reference_source(setup, vdd),
+        f"Xref1 ref_src vdd 0 ref_b {REFERENCE_DRIVER[0]}",
+        f"Xref2 ref_b vdd 0 ref {REFERENCE_DRIVER[1]}",
+    ]
+
+    # standby and wake from a flop clocked by the reference
+    # The flop is awake after the first reference edge, enters standby at the second (a
+    # definite rising edge of rst, which resets the logic) and wakes at the third. These
+    # preamble edges are closer than a reference period to save simulated time.
+    sleep_at, wake_at = (PREAMBLE[0] + PREAMBLE[1]) / 2, (PREAMBLE[1] + PREAMBLE[2]) / 2
+    lines += [
+        "* standby and wake",
+        f"vwake wake_src 0 pwl(0 0 {sleep_at:.4e} 0 {sleep_at + EDGE:.4e} {vdd:g} "
+        f"{wake_at:.4e} {vdd:g} {wake_at + EDGE:.4e} 0)",
+        f"Xwake_in wake_src vdd 0 wake {INVERTER}",
+        f"Xwake ref wake rst vdd 0 {FLOP}",
+        f"Xwake_en rst vdd 0 en {INVERTER}",
+    ]
+
+    # band code through kit inverters
+    lines.append("* band")
+    for bit in range(6):
+        level = 0.0 if (setup.band >> bit) & 1 else vdd
+        lines += [f"vband{bit} band{bit}_src 0 dc {level:g}", f"Xband{bit} band{bit}_src vdd 0 band{bit} {INVERTER}"]
+
+    # analog core
+    fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
+    band = " ".join(f"band{bit}" for bit in range(6))
+    taps = " ".join(f"q{bit}" for bit in range(TAPS))
+    lines.append("* analog core")
+    if setup.mode == "transistors":
+        lines.append(f"Xpll vdd 0 ref en rst {band} {fine} {taps} fb out pll_analog")
+        ring_node, ck_node = "xpll.vring", "xpll.ck"
+    else:
+        if setup.mode == "behavioural":
+            low, high = setup.fband
+            lines.append(f"Xosc vdd 0 en {band} {fine} ck dco_behavioural fband_low={low:.6e} fband_high={high:.6e}")
+            ring_node = None
+        else:
+            lines += [f"Xdac vdd 0 en {fine} vring dco_dac", f"Xring vdd 0 vring en {band} ck dco_ring",
+                      "Cvring vring 0 {cwire}"]
+            ring_node = "vring"
+        lines += [
+            "Cck ck 0 {cwire}",
+            "Xdiv vdd 0 ck rst fb div16_behavioural",
+            f"Xtdc vdd 0 ref fb en {taps} tdc",
+            "Xbuf vdd 0 ck out clkbuf",
+        ]
+        ck_node = "ck"
+    lines.append("Clink out 0 {20f*cscale}")
+
+    # logic
+    # The first node of a vector is its most significant bit.
+    inputs = " ".join(["fb", "rst", *[f"q{bit}" for bit in reversed(range(TAPS))]])
+    digital_in = " ".join(["fb_d", "rst_d", *[f"q{bit}_d" for bit in reversed(range(TAPS))]])
+    outputs = ["locked", *[f"fine{bit}" for bit in reversed(range(FINE_BITS))]]
+    lines += [
+        "* logic",
+        ".model logic_in adc_bridge (in_low={0.43*vdd} in_high={0.57*vdd} rise_delay=1p fall_delay=1p)",
+        f"Alogic_in [{inputs}] [{digital_in}] logic_in",
+        cosim.model_card("logic_core", program, "1p"),
+        f"Alogic [{digital_in}] [{' '.join(name + '_n_d' for name in outputs)}] logic_core",
+        ".model logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)",
+        f"Alogic_out [{' '.join(name + '_n_d' for name in outputs)}] [{' '.join(name + '_n' for name in outputs)}] logic_out",
+    ]
+    for name in outputs:
+        lines.append(f"Xlogic_{name} {name}_n vdd 0 {name} {INVERTER}")
+
+    if ring_node:
+        lines.append(f".ic v({ring_node})={setup.vring:.4f}")
+
+    saved = ["ref", "fb", ck_node, "en", "locked", *setup.extra_save]
+    stop = stop_time(setup)
+    lines += [
+        f".save {' '.join(f'v({node})' for node in saved)}",
+        f".tran 1p {stop:.6e} 0 {setup.max_step:.3g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "run",
+        f"wrdata loop.dat {' '.join(f'v({node})' for node in saved)}",
+        "let end_time = time[length(time) - 1]",
+        "print end_time",
+        ".endc",
+    ]
+    title = f"* nenuphar-clock closed loop, {setup.mode}, {values['corner']}, {setup.f_ref / 1e6:.0f} MHz"
+    return spice.write_deck(folder / "loop.sp", title, lines), stop, ck_node
+
+
+def read_waves(path, names):
+    """Columns of a wrdata file with a single time scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationFailed(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise spice.SimulationFailed(f"{path} is garbled")
+    columns = {name: data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if f"v({name})" not in columns]
+    if missing:
+        raise spice.SimulationFailed(f"{path} has no column for {', '.join(missing)}")
+    return columns["time"], {name: columns[f"v({name})"] for name in names}
+
+
+def trace(log_text):
+    """The logic's per-cycle trace: time, fine code, locked flag and decoded sample."""
+    rows = []
+    for line in log_text.splitlines():
+        if line.startswith("cosim "):
+            words = line.replace(":", "").split()
+            record = {"time": float(words[1]) * 1e-12}
+            # Unknown values print as x before the first reset
+            for key, value in zip(words[3::2], words[4::2]):
+                record[key] = int(value) if value.lstrip("-").isdigit() else None
+            rows.append(record)
+    if not rows:
+        raise spice.SimulationFailed("the logic printed no trace")
+    return rows
+
+
+def run(setup, values, folder):
+    """Run one closed-loop deck; returns time, waves, edges and the logic trace."""
+    path, stop, ck_node = deck(setup, values, folder)
+    spice.run(path, folder, end_time=stop)
+    saved = ["ref", "fb", ck_node, "en", "locked"]
+    time, waves = read_waves(Path(folder) / "loop.dat", saved)
+    vdd = values["vdd"]
+    # Keep what follows the wake edge; the preamble runs the ring before standby.
+    wake = reference_edges(setup)[WAKE_EDGE]
+    after = lambda edges: edges[edges > wake]  # noqa: E731
+    result = {
+        "time": time,
+        "waves": waves,
+        "wake": wake,
+        "ref_edges": after(phase.crossings(time, waves["ref"], vdd / 2)),
+        "fb_edges": after(phase.crossings(time, waves["fb"], vdd / 2)),
+        "ck_edges": after(phase.crossings(time, waves[ck_node], vdd / 2)),
+        "trace": [row for row in trace((Path(folder) / "loop.log").read_text()) if row["time"] > wake],
+        "stop": stop,
+    }
+    return result

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reviewers who had only the
+requirements and the plan, and then a second time by reading the plan and the
+requirements alone. No circuit was simulated in either review. Each fault below was
+shown by a concrete case, and the plan carries its fix. The last column names the
+test or run that covers the fault today, or says that the covering part is still to
+be built. Parts still to be built are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Proportional gain set from 2π·5 MHz/f_ref with β = α²/4 sets the
+       proportional crossover, not the -3 dB point. With zero to two cycles of
+       latency the loop closes at 6.5 to 8.8 MHz, above the 6.25 MHz limit.
+     - Misses bandwidth
+     - α = 0.72·2π·5 MHz/f_ref, β = α²/4, exactly one cycle of latency (decode
+       and filter share one register stage). Gains are register fields.
+     - Latency: ``tests/test_rtl.py`` (one-cycle latency and wake-edge cases) and
+       the co-simulation smoke run. Bandwidth rows: model bench, to be built.
+   * - DR2
+     - The replica lacked fb's fan-out. fb's last stage drives 16 latch clocks,
+       which adds 16 to 40 ps to fb and parks the loop that far off.
+     - Misses phase offset
+     - ref enters the line through a driver identical to fb's, loaded by 16
+       dummy latch clock inputs. fb is buffered inside the TDC so the retime
+       flops never load the replica.
+     - ``tdc`` bench ``offset_ps`` at every corner, ``loop`` bench
+       ``phase_offset_ps`` at tt.
+   * - DR3
+     - A mid-tread decode puts equal edges on a bin edge, so a noiseless loop
+       parks anywhere in a 10 to 14 ps bin and wanders against the model.
+     - Misses phase offset and model agreement
+     - Mid-rise decode, error = 2·ones − 15 half steps, no zero code.
+     - ``tests/test_decode.py`` (every code, bubbles, both saturations, the
+       falling-edge pattern) and ``tests/test_rtl.py``. Model jitter with the
+       quantiser: to be built.
+   * - DR4
+     - The whole transistor loop with kit flip-flops as retime flops costs 70 to
+       115 CPU-minutes at tt, near the CI limit.
+     - Run can time out
+     - TSPC retime flops, a wake-gear settling run from preset codes with a
+       40 ps error, lock count 16 and a run that ends a fixed count of cycles
+       later. Every run is costed before it starts.
+     - ``loop`` bench at tt, which prints its cost estimate. The 1 ps step
+       check outside CI has not been run yet.
+   * - DR5
+     - Gain normalisation by a one-way ±16 LSB walk saturates the TDC after nine
+       cycles at ff_cold, so the fitted slope is 5.5 times low.
+     - Blocks relock, misses bandwidth
+     - Triangle walk inside ±6 half steps, fit of unsaturated codes only,
+       at least 32 valid samples, a saturated sample flags a calibration error.
+     - ``gain_norm`` and the logic bench: to be built.
+   * - DR6
+     - A 4× acquisition gear on default gains limit-cycles at ff_cold.
+     - Blocks cold lock
+     - Acquire in a 2× gear until normalisation is done. The 4× gear runs only
+       for the 64 wake cycles, on normalised gains. Default gains are set for
+       the fastest corner.
+     - Gear shifts: ``tests/test_rtl.py``. Cold lock over corners: model bench,
+       to be built.
+   * - DR7
+     - The restart delay moves by tens of picoseconds over corners, and an
+       XSPICE bridge with its default 1 ns delay on en or rst hides it.
+     - Costs margin on relock
+     - The restart delay is measured at each corner and both reference ends. en
+       and rst come from a kit flip-flop clocked by the bench's reference.
+     - ``cycles`` bench ``restart_delay_300_ps`` and ``restart_delay_400_ps``.
+       The model's relock case: to be built.
+   * - R2-1
+     - Near half a cycle of error the cycle counter and the TDC's saturated sign
+       are sampled at different instants. With 150 ps of skew between them the
+       loop is held at the boundary and never locks.
+     - Blocks acquisition
+     - The decode keeps the last saturation direction until an unsaturated
+       rising-edge code appears. The cycle counter must take its count from the
+       same sampled reference level, and the logic bench must sweep ±half a
+       cycle with counter skew of both signs.
+     - Decode half: ``tests/test_decode.py`` and ``tests/test_rtl.py``. The
+       cycle counter and its sweep: to be built.
+   * - R2-2
+     - In lock the mid-rise decode dithers on the 7/8 boundary, so with 2 ps of
+       jitter its slope is 0.4·step/σ, up to 2.8 times the slope that gain
+       normalisation fits. Loop bandwidth then exceeds 6.25 MHz at ss_hot.
+     - Misses bandwidth
+     - Measure bandwidth and peaking on the quantised model with the estimated
+       jitter and a 1 to 2 ps phase tone, and give the ±1 codes a reduced
+       weight where that is needed.
+     - Model bench: to be built.

@@ -1,0 +1,156 @@
+TDC
+===
+
+The TDC (``analog/tdc.sp``) measures the time from ref's rising edge to fb's rising edge as a
+16-bit thermometer code. ref runs down a line of 16 non-inverting stages, each made of two equal
+inverters. A split-output latch samples the middle node of each stage when fb rises, and a TSPC
+flop retimes each latch on fb's falling edge. ``q_i`` is 1 when ref's edge has passed tap i at the
+sample, so a late fb gives more ones, and equal edges at the ref and fb pins fall on the boundary
+between 7 and 8 ones.
+
+Ports
+-----
+
+==========  =========  ===============================================================
+port        direction  function
+==========  =========  ===============================================================
+vdd, vss    supply
+ref         input      reference clock, rising edge measured
+fb          input      divided clock, samples on its rising edge
+en          input      high runs the block; low gates ref and fb and clears q
+q0 .. q15   output     thermometer code, q0 the first tap
+==========  =========  ===============================================================
+
+Signal paths
+------------
+
+ref and fb each enter through a NAND2 with en. The ref gate drives a two-inverter driver into
+the line. The fb gate drives a replica of 8 line stages, then a driver identical to ref's, and
+that driver clocks the 16 latches. Both paths carry the same fan-out, so their delays match at
+every corner:
+
+- ref's driver carries 16 dummy latch clock devices, eight with source and drain at vss and
+  eight at vdd, as the latches hold them at the zero-skew code.
+- The replica's middle nodes carry dummy latch inputs, and the fb driver carries a dummy stage
+  input in place of the line's first stage.
+- Each gate output carries one input of the retime clock gate (a dummy on the ref side).
+- The last line stage drives a dummy stage input.
+
+The latch needs the sampled node to rise about one stage delay before its clock falls. Sampling
+the middle of the stage gains the ref path half a stage, and a load of two stage inputs
+(``Xsetup``) on the replica's last output delays the latch clock by the rest. Its size was set
+by the zero-crossing search at tt, ss_hot and ff_cold.
+
+The retime clock ``rc`` is en AND NOT fb, taken from the fb gate output through a NAND2 and an
+inverter, so the retime flops never load the replica. rc rises about 20 ps after fb falls, about a
+replica delay before the latches open again.
+
+Latches and flops
+-----------------
+
+Each latch is an n-type split-output latch (after Yuan and Svensson), transparent while its
+clock is high. Its split outputs drive the retime flop's input pair directly, so the latch has
+three transistors and the flop's input stage serves as the latch's output stage. A rising tap
+pulls both outputs low through the clocked NMOS, which passes a low level well, so a passing
+edge is decided on the latch's fast path. While the clock is low one output can only rise and
+the other only fall, so any later edge on the tap turns the flop's input pair off and the sampled
+level is kept.
+
+The retime flop is a rising-edge TSPC flop on rc (ten transistors with the standby clear). Its
+output is ``q`` itself, driven while fb is low and held on its own capacitance while fb is high.
+The logic samples ``q`` on fb's rising edge, at the end of the driven phase.
+
+Standby
+-------
+
+With en low, both gates output high, the line and the latch clocks settle, rc stays low, every
+flop holds its precharged state with its output stage off, and a clear transistor in each flop
+pulls ``q`` low. All 16 outputs are then static zeros. The first valid code after en rises is the
+one retimed on the second falling edge of fb.
+
+Transistor count
+----------------
+
+=====================================  ===========
+part                                   transistors
+=====================================  ===========
+line, 16 stages and end load           66
+replica, 8 stages, loads, setup load   50
+drivers, gates, rc, en inverter        26
+dummy loads on ref's side              18
+latches, 16 of 3                       48
+retime flops, 16 of 10                 160
+total                                  368
+=====================================  ===========
+
+Bench
+-----
+
+``bench/tdc.py`` runs the block at signoff's corner with ref, fb and en driven through kit
+inverters from sources with 20 ps edges, and a kit inverter input on every output. It prints:
+
+===================  =================================================================
+figure               meaning
+===================  =================================================================
+``step_ps``          mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
+``span_ps``          16 times step_ps
+``offset_ps``        fb minus ref at the pins where the code changes from 7 to 8 ones
+``code_at_zero``     ones with equal edges at the sources
+``codes_monotonic``  1 when the code never falls over the sweep from -100 to +100 ps
+``fb_to_q_ps``       fb's falling edge at its pin to the last output crossing half vdd
+===================  =================================================================
+
+The tap run is one transient of 4.5 ns: a ref edge runs the line while fb is low, then fb
+samples 150 ps late (all ones) and a cycle later 150 ps early (all zeros), which gives the
+output timing in both directions. Each code point is one measured fb cycle at 400 MHz after a
+supply ramp, read 150 ps after fb falls. The coarse sweep of 21 points runs in two ngspice
+processes, each a ``.control`` loop, and five bisection points narrow the 7 to 8 boundary to
+0.31 ps. The TSPC nodes float in a DC solution, so every run starts from zero with ``uic`` and a
+20 ps supply ramp, and the inputs stay still until the line has settled.
+
+Every run is costed before it starts at 12 us per transistor and time point. That estimate is
+about 4 CPU-minutes a corner, but the runs took about 30 us per transistor and point on this
+machine (2.4 Newton iterations a point), so a corner takes about 11 CPU-minutes and 7 minutes of
+wall time.
+
+Results
+-------
+
+RESULTS
+
+The mismatch run (``dnl_max_lsb`` over 10 seeds at 12 mV, ``mismatch_seeds``, ``sigma_vt_mv``)
+is not done, and the bench does not print those figures.
+
+Design notes
+------------
+
+DC operating point
+   Every run with the retime flops failed its operating point (gmin and source stepping, then
+   the transient operating point). A TSPC flop with its clock high leaves its precharge node
+   and its input stack node floating, and the BSIM-CMG devices give the solver too little
+   conductance there. An rshunt of 1e12 ohm did not help, and 1e10 ohm did but adds more
+   current than the devices leak at tt and ff_cold. The benches start from zero with ``uic``
+   and a supply ramp instead.
+
+Latch setup on the stage output
+   The first version sampled the stage outputs, which fall as ref passes, with a split-output
+   latch and an output inverter. A falling tap must pull the latch's output node up through the
+   clocked NMOS, which passes a high level poorly, so the latch needed the tap 14 to 23 ps
+   (1.7 to 1.9 steps) before its clock, and equal edges gave 6 ones. Because ref's and fb's
+   paths pass the same gates, the taps and the latch clock always share a polarity, so the fast
+   latch path needs a node of the other polarity. The latch now samples the middle node, which
+   rises as ref passes, and its split outputs feed the flop's input pair, which also keeps the
+   retimed output at the right polarity without an inverter.
+
+Residual offset
+   Sampling the middle node left equal edges 4.4 ps on the early side of the 7 to 8 boundary at
+   tt (about 8.5 ps of latch setup against half a stage). Splitting the stage unequally (three
+   fins then one) brought the offset to 0.2 ps but made the step 12 ps at tt and 16.2 ps at
+   ss_hot. The stage stays at two equal inverters, and a four-fin load on the replica's last
+   output (``Xsetup``) moves the boundary by the remainder: the search gave about +1.1 ps at tt
+   and ss_hot and +0.2 ps at ff_cold with it, against -1.7 ps with six fins.
+
+Output timing in the bench
+   A flop with its clock high at power-up can start with its output high, so the first fb cycle
+   did not always give an output edge to time. The tap run now starts with a short early fb
+   pulse that clears the outputs before ref's first edge.

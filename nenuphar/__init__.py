@@ -1,0 +1,1 @@
+"""nenuphar-clock benches, measurements and model."""

@@ -1,0 +1,110 @@
+"""TDC step, span and zero-crossing measurements"""
+
+import math
+
+TAPS = 16
+BOUNDARY = 8
+
+
+def _number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{what} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {value!r}")
+    return float(value)
+
+
+def tap_steps(times):
+    """Tap-to-tap delays from the 16 tap crossing times, tap 0 first.
+
+    The times must rise along the line: a tap that crosses before the one ahead of
+    it means a missed or swapped crossing.
+    """
+    if isinstance(times, (str, bytes)):
+        raise TypeError("give the tap times as a sequence of numbers")
+    values = [_number(time, f"tap time {index}") for index, time in enumerate(times)]
+    if len(values) != TAPS:
+        raise ValueError(f"expected {TAPS} tap times, got {len(values)}")
+    steps = [later - earlier for earlier, later in zip(values, values[1:])]
+    for index, step in enumerate(steps):
+        if step <= 0:
+            raise ValueError(f"tap {index + 1} crosses {-step:.3g} s before tap {index}")
+    return steps
+
+
+def step_and_span(times):
+    """Mean step over the line and the span, 16 times the mean step."""
+    steps = tap_steps(times)
+    mean = sum(steps) / len(steps)
+    return mean, TAPS * mean
+
+
+def dnl(times):
+    """Largest step error over the line, in units of the mean step."""
+    steps = tap_steps(times)
+    mean = sum(steps) / len(steps)
+    return max(abs(step / mean - 1) for step in steps)
+
+
+def ones(levels, vdd):
+    """Number of outputs above half the supply (the thermometer code's ones)."""
+    if isinstance(levels, (str, bytes)):
+        raise TypeError("give the output levels as a sequence of numbers")
+    supply = _number(vdd, "vdd")
+    if supply <= 0:
+        raise ValueError(f"vdd must be positive, not {vdd!r}")
+    values = [_number(level, f"output {index}") for index, level in enumerate(levels)]
+    if len(values) != TAPS:
+        raise ValueError(f"expected {TAPS} output levels, got {len(values)}")
+    return sum(1 for level in values if level > supply / 2)
+
+
+def _points(points):
+    if isinstance(points, (str, bytes)):
+        raise TypeError("give (skew, ones) pairs")
+    checked = []
+    for point in points:
+        if len(point) != 2:
+            raise ValueError(f"a point is a (skew, ones) pair, not {point!r}")
+        skew, count = point
+        skew = _number(skew, "skew")
+        if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= TAPS:
+            raise ValueError(f"ones must be an integer from 0 to {TAPS}, not {count!r}")
+        checked.append((skew, count))
+    if not checked:
+        raise ValueError("no (skew, ones) points")
+    return sorted(checked)
+
+
+def monotonic(points):
+    """True when the code never falls as fb is made later."""
+    ordered = _points(points)
+    return all(later[1] >= earlier[1] for earlier, later in zip(ordered, ordered[1:]))
+
+
+def bracket(points, boundary=BOUNDARY):
+    """The tightest pair of skews around the change from boundary-1 to boundary ones.
+
+    Returns (early, late): the latest skew with fewer than boundary ones and the
+    earliest with at least boundary ones. A later fb must give more ones, so a point
+    with boundary ones or more that is earlier than one with fewer means the skew's
+    sign is swapped or the code is not monotonic there, and fails.
+    """
+    ordered = _points(points)
+    early = [skew for skew, count in ordered if count < boundary]
+    late = [skew for skew, count in ordered if count >= boundary]
+    if not early:
+        raise ValueError(f"no point has fewer than {boundary} ones")
+    if not late:
+        raise ValueError(f"no point has {boundary} ones or more")
+    if max(early) >= min(late):
+        raise ValueError(
+            f"{boundary} ones or more at {min(late):.4g} s but fewer at {max(early):.4g} s: "
+            "the skew's sign is swapped or the code is not monotonic")
+    return max(early), min(late)
+
+
+def zero_crossing(points, boundary=BOUNDARY):
+    """Skew at which the code changes between boundary-1 and boundary ones."""
+    early, late = bracket(points, boundary)
+    return (early + late) / 2

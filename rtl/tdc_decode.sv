@@ -1,0 +1,48 @@
+// TDC thermometer decode
+
+module tdc_decode (
+    input  logic              fb,
+    input  logic              rst,
+    input  logic [15:0]       q,
+    input  logic              valid,
+    output logic signed [4:0] error,
+    output logic              saturated
+);
+
+    logic [4:0] ones;
+    logic       all_zeros;
+    logic       all_ones;
+    logic       falling_edge;
+    logic       late;
+    logic [4:0] linear;
+
+    // Count ones so a bubble costs no more than its own bit
+    always_comb begin
+        ones = 5'd0;
+        for (int i = 0; i < 16; i++) begin
+            ones = ones + {4'd0, q[i]};
+        end
+    end
+
+    assign all_zeros    = (q == 16'h0000);
+    assign all_ones     = (q == 16'hffff);
+    assign falling_edge = ~q[0] & q[15];
+    assign saturated    = all_zeros | all_ones | falling_edge;
+
+    // Map to 2*ones - 15 and clip all ones to +15
+    // The subtraction wraps modulo 32 to the right signed value for 0 to 15 ones.
+    assign linear = {ones[3:0], 1'b0} - 5'd15;
+    assign error  = falling_edge ? (late ? 5'sd15 : -5'sd15)
+                  : all_ones     ? 5'sd15
+                  : $signed(linear);
+
+    // Remember the side of the last rising-edge code
+    always_ff @(posedge fb or posedge rst) begin
+        if (rst) begin
+            late <= 1'b1;
+        end else if (valid && !falling_edge) begin
+            late <= (ones >= 5'd8);
+        end
+    end
+
+endmodule

@@ -1,0 +1,133 @@
+"""DCO frequency and band measurements"""
+
+import numpy as np
+import pytest
+
+from nenuphar import measure_dco
+
+
+def square(period, stop, step=0.5e-12, vdd=0.7, edge=10e-12, delay=0.0):
+    time = np.arange(0, stop, step)
+    position = np.mod(time - delay, period)
+    voltage = np.interp(position, [0, edge, period / 2, period / 2 + edge, period], [0, vdd, vdd, 0, 0])
+    return time, voltage
+
+
+def test_frequency_of_known_square():
+    print("known 6.4 GHz square wave")
+    time, voltage = square(156.25e-12, 2e-9)
+    f, drift = measure_dco.frequency(time, voltage, 0.35, start=0.1e-9, periods=5)
+    assert f == pytest.approx(6.4e9, rel=1e-5)
+    assert abs(drift) < 1e-5
+
+
+def test_crossings_are_rising_only():
+    print("rising edges of a delayed square")
+    time, voltage = square(200e-12, 1e-9, delay=30e-12)
+    edges = measure_dco.rising_crossings(time, voltage, 0.35)
+    assert edges[0] == pytest.approx(35e-12, abs=0.05e-12)
+    assert np.diff(edges) == pytest.approx(200e-12, abs=0.05e-12)
+
+
+def test_window_selects_one_frequency():
+    print("two frequencies, measured in their own windows")
+    first_t, first_v = square(100e-12, 1e-9)
+    second_t, second_v = square(250e-12, 2.5e-9)
+    time = np.concatenate([first_t, 1e-9 + 0.5e-12 + second_t])
+    voltage = np.concatenate([first_v, second_v])
+    fast, _ = measure_dco.frequency(time, voltage, 0.35, stop=0.99e-9, periods=5)
+    slow, _ = measure_dco.frequency(time, voltage, 0.35, start=1.01e-9, periods=5)
+    assert fast == pytest.approx(10e9, rel=1e-4)
+    assert slow == pytest.approx(4e9, rel=1e-4)
+
+
+def test_drift_sign_follows_slowing_ring():
+    print("a ring that slows down gives positive drift")
+    periods = np.linspace(100e-12, 110e-12, 20)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.sort(np.concatenate([edges - 1e-12, edges + 1e-12, edges + 50e-12]))
+    voltage = np.tile([0.0, 0.7, 0.7], edges.size)
+    _, drift = measure_dco.frequency(time, voltage, 0.35, periods=5)
+    assert drift > 0.04
+
+
+def test_too_few_periods_raise():
+    print("short waveform")
+    time, voltage = square(200e-12, 0.5e-9)
+    with pytest.raises(ValueError):
+        measure_dco.frequency(time, voltage, 0.35, periods=5)
+
+
+def test_garbled_waveform_raises():
+    print("NaN, unequal lengths and time going back")
+    time, voltage = square(200e-12, 2e-9)
+    bad = voltage.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        measure_dco.frequency(time, bad, 0.35)
+    with pytest.raises(ValueError):
+        measure_dco.rising_crossings(time[:-1], voltage, 0.35)
+    with pytest.raises(ValueError):
+        measure_dco.rising_crossings(time[::-1], voltage, 0.35)
+
+
+def test_overlap_known_answer():
+    print("two bands of 1 GHz overlapping by 0.4 GHz")
+    bands = [(5.6e9, 6.6e9), (5.0e9, 6.0e9)]
+    assert measure_dco.band_overlap(bands) == pytest.approx(40.0)
+
+
+def test_overlap_uses_narrower_band_in_both_orders():
+    print("unequal bands, wide first then narrow first")
+    wide, narrow = (5.0e9, 6.0e9), (5.5e9, 6.25e9)
+    share = 100 * (6.0e9 - 5.5e9) / (narrow[1] - narrow[0])
+    assert measure_dco.band_overlap([wide, narrow]) == pytest.approx(share)
+    assert measure_dco.band_overlap([narrow, wide]) == pytest.approx(share)
+
+
+def test_overlap_takes_least_pair_in_window():
+    print("three pairs, the worst inside the window counts, one outside does not")
+    bands = [(7.0e9, 8.0e9), (6.9e9, 7.9e9), (6.0e9, 7.0e9), (5.2e9, 6.2e9), (4.9e9, 5.9e9)]
+    assert measure_dco.band_overlap(bands) == pytest.approx(20.0)
+    reversed_order = [(4.9e9, 5.9e9), (5.2e9, 6.2e9), (6.0e9, 7.0e9)]
+    assert measure_dco.band_overlap(reversed_order) == pytest.approx(20.0)
+
+
+def test_gap_is_negative():
+    print("bands with a hole between them")
+    assert measure_dco.band_overlap([(6.0e9, 6.5e9), (5.0e9, 5.5e9)]) == pytest.approx(-100.0)
+
+
+def test_gains_per_band():
+    print("K_DCO of bands that reach the window")
+    gains = measure_dco.gains([(9.0e9, 10.0e9), (6.0e9, 6.6138e9), (5.0e9, 5.5e9)])
+    assert gains == pytest.approx([0.6138e9 / 1023, 0.5e9 / 1023])
+
+
+def test_band_steps():
+    print("steps between bands, slower bands last")
+    steps = measure_dco.band_steps([10.0e9, 9.7e9, 9.5e9])
+    assert steps == pytest.approx([100 * (10 / 9.7 - 1), 100 * (9.7 / 9.5 - 1)])
+
+
+@pytest.mark.parametrize("bands", [
+    [],
+    [(5.0e9, 6.0e9)],
+    [(6.0e9, 5.0e9), (5.0e9, 5.5e9)],
+    [(float("nan"), 6.0e9), (5.0e9, 5.5e9)],
+    [(1.0e9, 2.0e9), (0.5e9, 1.5e9)],
+])
+def test_bad_bands_raise(bands):
+    print(f"bad band list {bands}")
+    with pytest.raises(ValueError):
+        measure_dco.band_overlap(bands)
+
+
+def test_unreadable_file_raises(tmp_path):
+    print("wrdata file with a broken row")
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(ck) v(vring)\n0 0 0.4\n1e-12 x 0.4\n")
+    with pytest.raises(ValueError):
+        measure_dco.read_columns(path, 3)
+    with pytest.raises(FileNotFoundError):
+        measure_dco.read_columns(tmp_path / "missing.dat", 3)
