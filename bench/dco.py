@@ -2,6 +2,7 @@
 """DCO band and fine-code sweep"""
 
 import csv
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -139,9 +140,11 @@ def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
         starts.append(now)
         now += settle + (PERIODS + 0.5) * period
         stops.append(now)
-    now = float(f"{now:.6g}")
+    # End on a whole 10 ps: at ff_cold an end time a hair off the round value once stopped
+    # the last step on "timestep too small".
+    now = math.ceil(now / 10e-12) * 10e-12
     shortest = min(period for _, _, period, _ in steps)
-    step = min(max(shortest / STEPS_PER_PERIOD, 1e-12), 4e-12)
+    step = min(max(shortest / STEPS_PER_PERIOD, 1e-12), 2e-12)
     cost = COST_PER_POINT * now / step
     if not quiet:
         log(f"  {name}: {len(steps)} steps, {now * 1e9:.2f} ns at {step * 1e12:.2f} ps, about {cost:.0f} s")
@@ -156,7 +159,7 @@ def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"tran 1p {now:.6g} 0 {step:.3g}",
+        f"tran 1p {now:.4e} 0 {step:.3g}",
         f"wrdata {name}.dat v(ck) v(vring)",
         "quit",
         ".endc",

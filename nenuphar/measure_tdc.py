@@ -108,3 +108,70 @@ def zero_crossing(points, boundary=BOUNDARY):
     """Skew at which the code changes between boundary-1 and boundary ones."""
     early, late = bracket(points, boundary)
     return (early + late) / 2
+
+
+def aperture(points):
+    """Latch aperture from (lead, sampled) pairs, lead being the clock's falling edge minus the data edge.
+
+    Returns the midpoint between the largest lead that sampled 0 and the smallest that
+    sampled 1. A data edge that comes earlier must never turn a 1 into a 0, so a 1 at a
+    smaller lead than a 0 means a swapped sign or a latch that does not sample, and fails.
+    """
+    if isinstance(points, (str, bytes)):
+        raise TypeError("give (lead, sampled) pairs")
+    missed, caught = [], []
+    for point in points:
+        if len(point) != 2:
+            raise ValueError(f"a point is a (lead, sampled) pair, not {point!r}")
+        lead, sampled = point
+        lead = _number(lead, "lead")
+        if sampled not in (0, 1) or isinstance(sampled, float):
+            raise ValueError(f"sampled must be 0 or 1, not {sampled!r}")
+        (caught if sampled else missed).append(lead)
+    if not missed:
+        raise ValueError("no point sampled 0: the aperture lies outside the leads tried")
+    if not caught:
+        raise ValueError("no point sampled 1: the aperture lies outside the leads tried")
+    if max(missed) >= min(caught):
+        raise ValueError(
+            f"1 at a lead of {min(caught):.4g} s but 0 at {max(missed):.4g} s: "
+            "the lead's sign is swapped or the latch does not sample there")
+    return (max(missed) + min(caught)) / 2
+
+
+def code_thresholds(taps, apertures):
+    """Clock edge at which each code's latch turns to 1: its tap's crossing plus its own aperture."""
+    for values, what in ((taps, "tap times"), (apertures, "apertures")):
+        if isinstance(values, (str, bytes)):
+            raise TypeError(f"give the {what} as a sequence of numbers")
+        if len(values) != TAPS:
+            raise ValueError(f"expected {TAPS} {what}, got {len(values)}")
+    return [_number(tap, f"tap time {index}") + _number(extra, f"aperture {index}")
+            for index, (tap, extra) in enumerate(zip(taps, apertures))]
+
+
+def code_dnl(thresholds):
+    """DNL of the 15 code bins between 16 thresholds, in units of the mean bin.
+
+    A bin can be negative under mismatch (DNL below -1), but the line as a whole must
+    run forward: a last threshold at or before the first means a swapped order or sign.
+    """
+    if isinstance(thresholds, (str, bytes)):
+        raise TypeError("give the thresholds as a sequence of numbers")
+    values = [_number(value, f"threshold {index}") for index, value in enumerate(thresholds)]
+    if len(values) != TAPS:
+        raise ValueError(f"expected {TAPS} thresholds, got {len(values)}")
+    mean = (values[-1] - values[0]) / (TAPS - 1)
+    if mean <= 0:
+        raise ValueError("the last threshold is not after the first: swapped order or sign")
+    return [(later - earlier) / mean - 1 for earlier, later in zip(values, values[1:])]
+
+
+def worst_dnl(seeds):
+    """Largest |DNL| over every code bin of every seed, from each seed's 16 thresholds."""
+    if isinstance(seeds, (str, bytes)):
+        raise TypeError("give one threshold list a seed")
+    seeds = list(seeds)
+    if not seeds:
+        raise ValueError("no seeds")
+    return max(abs(value) for thresholds in seeds for value in code_dnl(thresholds))

@@ -113,3 +113,112 @@ def test_monotonic_in_either_order():
 def test_missing_or_garbled_points_fail(points):
     with pytest.raises((ValueError, TypeError)):
         measure_tdc.zero_crossing(points)
+
+
+# latch aperture
+LEADS = [(12 * PS, 1), (4 * PS, 0), (9 * PS, 1), (7 * PS, 0), (-3 * PS, 0), (20 * PS, 1)]
+
+
+def test_aperture_known_answer():
+    assert measure_tdc.aperture(LEADS) == pytest.approx(8 * PS)
+    assert measure_tdc.aperture(list(reversed(LEADS))) == pytest.approx(8 * PS)
+
+
+def test_aperture_swapped_sign_fails():
+    with pytest.raises(ValueError, match="swapped"):
+        measure_tdc.aperture([(-lead, sampled) for lead, sampled in LEADS])
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(4 * PS, 0), (7 * PS, 0)],
+    [(9 * PS, 1), (12 * PS, 1)],
+    [(4 * PS, 0), (9 * PS, 2)],
+    [(4 * PS, 0), (9 * PS, 1.0)],
+    [(math.nan, 0), (9 * PS, 1)],
+    [(4 * PS, 0, 1), (9 * PS, 1)],
+    "4e-12 0",
+])
+def test_missing_or_garbled_leads_fail(points):
+    with pytest.raises((ValueError, TypeError)):
+        measure_tdc.aperture(points)
+
+
+# code DNL
+def test_thresholds_add_the_aperture():
+    taps = line([10 * PS] * 15)
+    apertures = [8 * PS] * 16
+    apertures[3] = 11 * PS
+    found = measure_tdc.code_thresholds(taps, apertures)
+    assert found[3] - found[2] == pytest.approx(13 * PS)
+    assert found[4] - found[3] == pytest.approx(7 * PS)
+
+
+def test_code_dnl_known_answer():
+    taps = line([10 * PS] * 15)
+    apertures = [0.0] * 16
+    apertures[5] = 3 * PS
+    dnl = measure_tdc.code_dnl(measure_tdc.code_thresholds(taps, apertures))
+    assert len(dnl) == 15
+    assert dnl[4] == pytest.approx(0.3, abs=1e-9)
+    assert dnl[5] == pytest.approx(-0.3, abs=1e-9)
+    assert all(value == pytest.approx(0, abs=1e-9) for index, value in enumerate(dnl) if index not in (4, 5))
+
+
+def test_code_dnl_keeps_negative_bins():
+    thresholds = line([10 * PS] * 15)
+    thresholds[7], thresholds[8] = thresholds[8], thresholds[7]
+    dnl = measure_tdc.code_dnl(thresholds)
+    assert dnl[7] == pytest.approx(-2, abs=1e-9)
+    assert dnl[6] == pytest.approx(1, abs=1e-9)
+
+
+def test_code_dnl_swapped_order_fails():
+    with pytest.raises(ValueError, match="swapped"):
+        measure_tdc.code_dnl(list(reversed(line([10 * PS] * 15))))
+
+
+def test_code_dnl_swapped_aperture_sign_differs():
+    taps = line([10 * PS] * 15)
+    apertures = [0.0] * 16
+    apertures[5] = 3 * PS
+    thresholds = [tap - extra for tap, extra in zip(taps, apertures)]
+    assert measure_tdc.code_dnl(thresholds)[4] == pytest.approx(-0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_worst_dnl_in_either_order(wide_first):
+    mild = line([10 * PS] * 7 + [11 * PS, 9 * PS] + [10 * PS] * 6)
+    wide = line([10 * PS] * 10 + [14 * PS, 6 * PS] + [10 * PS] * 3)
+    seeds = [wide, mild] if wide_first else [mild, wide]
+    assert measure_tdc.worst_dnl(seeds) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("narrow_last", [True, False])
+def test_worst_dnl_counts_narrow_bins(narrow_last):
+    steps = [10 * PS] * 13 + [12 * PS, 4 * PS] if narrow_last else [4 * PS, 12 * PS] + [10 * PS] * 13
+    mean = (130 + 16) / 15
+    assert measure_tdc.worst_dnl([line(steps)]) == pytest.approx(1 - 4 / mean, rel=1e-9)
+
+
+@pytest.mark.parametrize("seeds", [
+    [],
+    [line([10 * PS] * 14)],
+    [line([10 * PS] * 15), line([10 * PS] * 16)],
+    [line([10 * PS] * 14) + [math.nan]],
+    [line([10 * PS] * 14) + ["1e-10"]],
+    "1 2 3",
+])
+def test_missing_or_garbled_thresholds_fail(seeds):
+    with pytest.raises((ValueError, TypeError)):
+        measure_tdc.worst_dnl(seeds)
+
+
+@pytest.mark.parametrize("taps, apertures", [
+    (line([10 * PS] * 15), [0.0] * 15),
+    (line([10 * PS] * 14), [0.0] * 16),
+    (line([10 * PS] * 15), [0.0] * 15 + [None]),
+])
+def test_garbled_apertures_fail(taps, apertures):
+    with pytest.raises((ValueError, TypeError)):
+        measure_tdc.code_thresholds(taps, apertures)

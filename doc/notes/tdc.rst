@@ -116,7 +116,29 @@ wall time.
 Results
 -------
 
-RESULTS
+The figures below come from ``signoff sim signoff/nenuphar.toml tdc --corner CORNER``, one run
+at each corner, on the schematic. ``fb_to_q_ps`` is the later of the rising outputs (after an
+all-ones sample) and the falling outputs (after an all-zeros sample).
+
+===================  =======  =======  =======
+figure               tt       ss_hot   ff_cold
+===================  =======  =======  =======
+step_ps              9.861    13.674   7.309
+span_ps              157.8    218.8    117.0
+offset_ps            0.79     1.07     0.16
+code_at_zero         7        7        7
+codes_monotonic      1        1        1
+fb_to_q_ps           59.1     82.3     44.6
+q rising, ps         59.1     82.3     44.6
+q falling, ps        45.3     60.9     34.8
+===================  =======  =======  =======
+
+The step meets its limits with little margin at both ends (2.3% below 14 ps at ss_hot and 4.4%
+above 7 ps at ff_cold), because the line's delay moves by a factor of 1.87 from ff_cold to
+ss_hot against the 2 that the limits allow. The span at ff_cold gives a linear range of
++-58 ps. The sweep at tt goes from 0 ones at -70 ps to 16 ones at +80 ps. ``q`` is valid by
+fb's falling edge plus 85 ps at every corner, which leaves more than 1 ns before the logic
+samples it at 400 MHz.
 
 The mismatch run (``dnl_max_lsb`` over 10 seeds at 12 mV, ``mismatch_seeds``, ``sigma_vt_mv``)
 is not done, and the bench does not print those figures.

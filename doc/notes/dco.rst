@@ -1,0 +1,139 @@
+Digitally controlled oscillator
+===============================
+
+The DCO is a three-stage inverter ring (``analog/dco_ring.sp``) on a starved supply, vring,
+which a binary current DAC (``analog/dco_dac.sp``) feeds. A 6-bit switched-capacitor bank on
+each stage node sets the band, and the DAC current sets the frequency inside the band. The ring
+is current fed, so vring follows the DAC current and hardly moves with the band, and the
+frequency scales with the inverse of the node capacitance.
+
+=========  =====================================  ============================================
+block      port                                   function
+=========  =====================================  ============================================
+dco_ring   vring                                  ring supply, from dco_dac
+dco_ring   en                                     high runs the ring, low stops it in a known state
+dco_ring   band0 to band5                         bank code, higher is slower (band 0 fastest)
+dco_ring   ck                                     full-swing clock on vdd
+dco_dac    en                                     high passes the current into vring
+dco_dac    fine0 to fine9                         fine code, higher gives more current and frequency
+dco_dac    vring                                  output into the ring supply, decoupled by 3 pF
+=========  =====================================  ============================================
+
+Ring
+----
+
+Stages 2 and 3 are inverters of 576 fins at twice the minimum length, which keeps flicker noise
+down and sets the node charge, and with it the power. Stage 1 is a NAND with en. When en is low
+its foot is off and a small clamp holds n1 at vring, so n2 is low, n3 is high and the ring draws
+no current. When en rises the foot turns on and n1 falls at once, so every restart begins with
+the same edge from the same state.
+
+Each stage node carries the same bank of six capacitors (2.7 fF to 86.4 fF, binary) in series
+with NMOS switches to vss whose width scales with the capacitor. A band bit that is high closes
+its switches. An open switch's plate is held at vdd by a weak PMOS pull-up. The unit capacitor
+gives a band step of about 3% at band 0 (the largest step) and a bank ratio of about 2.9.
+
+n2 drives a two-inverter level restorer on vdd. The first inverter has a pull-down twice its
+pull-up, so its threshold sits near the middle of the 0 to vring swing, and its pull-up only
+leaks while n2 is high. The second drives ck into clkbuf and div16.
+
+DAC
+---
+
+A diode-connected PMOS of 32 fins and a 60 kΩ resistor set the mirror gate voltage vbp. The
+fixed bias branch (5120 fins) sets the bottom of each band, and the ten bits (1 to 512 fins,
+each with a series switch and a local inverter) add up to 1023 unit currents on top. All the
+mirrors share the reference's length and current density, so the fine range keeps its share of
+the frequency over the corners. A PMOS switch of 576 fins passes the summed current into vring
+while en is high.
+
+The reference keeps running while en is low (about 7 µA from vdd to vss, none of it into vring)
+and vbp is held on its 1 pF capacitor through a transmission gate that opens with en. When en
+falls, the summing node rises to vdd and kicks vbp through the sources' gate-drain capacitance.
+Because vbp is floating then, the opposite kick at wake cancels it, and the ring restarts on the
+current that it stopped with.
+
+Testbench
+---------
+
+``bench/dco.py`` drives every code pin and en from DC or PWL sources through kit inverters
+(INVx1_ASAP7_75t_R), and loads ck with clkbuf (its output on a 20 fF capacitor for the link
+driver's input) and div16 held in reset. The DAC is enabled from the start, vring is preset by
+``.ic``, and the ring starts on its own en at 5 ps. This is the state after a standby with vbp
+held.
+
+Two calibration runs measure bands 0 and 63 at both fine ends from a guessed vring. They give
+the vring preset and the period of each band for the time step (40 steps a period, 1 to 2 ps).
+The sweep then runs groups of 16 bands in one transient each. The band code steps while the ring
+runs, 2 ns of settling come first in each group and 3 periods after each band change, and each
+band is measured over its last 5 periods. The frequency comes from the rising crossings of ck at
+vdd/2 (``nenuphar/measure_dco.py``). A measurement whose period drifts by more than 0.5% between
+the halves of its window fails the bench, as does any missing waveform or short run.
+
+The bench prints f_min_ghz (band 63, fine 0), f_max_ghz (band 0, fine 1023), overlap_min_pct,
+kdco_min_mhz and kdco_max_mhz (mean K_DCO of each band that reaches 4.8 to 6.4 GHz) and
+band_step_max_pct, and writes ``dco_bands.csv`` (band, both frequencies, K_DCO and vring at both
+fine ends) into the run folder.
+
+``find_code(values, target_hz, folder)`` searches the band at mid fine code and then the fine
+code, one short run a step, and returns the band, the fine code, the frequency and the local
+K_DCO (over ±32 LSB). ``ring_lines()`` and ``load_lines()`` give the deck lines that other
+benches can reuse.
+
+Results
+-------
+
+All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco``. The tt and
+ss_hot columns came from runs with a 4 ps step limit, before it was lowered to 2 ps. The ff_cold
+bench does not finish yet (see the last design note).
+
+=============================  ========  ========  ========
+figure                         tt        ss_hot    ff_cold
+=============================  ========  ========  ========
+f_min_ghz (at most 4.8)        3.257     2.805
+f_max_ghz (at least 6.4)       10.533    10.186
+overlap_min_pct (at least 30)  80.2      80.9
+kdco_min_mhz                   0.611     0.559
+kdco_max_mhz                   0.876     0.800
+band_step_max_pct              3.07      3.04
+vring fine 0 (V)               0.435     0.434
+vring fine 1023 (V)            0.453     0.455
+=============================  ========  ========  ========
+
+The ring holds 48 transistors and the DAC 47, counting each bit's local inverter. The bench deck
+holds 240 with the 19 driving inverters, clkbuf (8) and div16 (99). It measured about 6.5 ms a
+time point (3.8 Newton iterations a point), that is about 27 µs per transistor and point rather
+than 12 µs. Ring and DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
+
+Design notes
+------------
+
+These are the failures met while the DCO was designed, each with its cause and fix.
+
+* The running div16 has no DC operating point, because its toggle stages are rings. The bench
+  holds it in reset, which keeps its ck load.
+* At ff_cold the operating point failed on floating nodes in div16's dynamic stacks and the open
+  band plates. The decks set ``.options rshunt=1e10`` and a ``.nodeset`` of the stopped ring.
+* With the reference switched off by en, vbp took about 10 ns to settle after wake, and the
+  summing node's jump from vdd kicked vbp by tens of millivolts, which is several percent of
+  current in weak inversion. The first sweep drifted by 1.2% in its measuring window. The fix is
+  the held vbp described above.
+* The open band plates first floated. They swung below vss, turned their switches partly on and
+  pumped themselves, so the frequency drifted by several percent over nanoseconds after a start
+  or band change. The weak pull-ups fixed it.
+* The first sizing (384-fin stages, 2.1 fF unit) ran 11.9 to 13.2 GHz at band 0 and 3.95 to
+  4.47 GHz at band 63 at tt, and band 63 at ff_cold reached only 5.08 GHz, above 4.8. The
+  current was lowered and the ring widened, so the range moved down with more node charge.
+* With a 2.9 fF unit, band 0's step reached about 3.7% at ss_hot, where the capacitors are 15%
+  larger against the same transistors. The unit is now 2.7 fF.
+* At ff_cold a sweep with a 4 ps step stopped on "timestep too small" at a band pin. The
+  step is now at most 2 ps, as the kit's models need. With 2 ps, runs at ff_cold still stop on
+  "timestep too small" at the branch of the DC source that feeds div16's rst inverter, once
+  at the end time (moved to a whole 10 ps since) and once at 10.6 ns in a sweep. The same
+  calibration deck passed with ``trtol=1`` and with a 5.9 ns end time. This is open, so the
+  ff_cold column is empty.
+* 128 separate transients cost 2 s of operating point each before any time point. The sweep now
+  steps the codes inside one transient a group of bands.
+* The frequency settles over about 1.5 ns after the ring starts from a preset vring, even with vbp
+  steady, which is why each group settles for 2 ns. The cause is not yet found, and the restart
+  bench should look at the first cycles after wake.
