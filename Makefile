@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock clean
+.PHONY: all lint cosim check test signoff lock loop-corners clean
 
 all: lint cosim
 
@@ -38,3 +38,8 @@ lock:
 
 clean:
 	rm -rf $(BUILD)
+
+# fitted behavioural settling run at the extreme corners, outside CI
+loop-corners:
+	LOOP_FITTED=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot
+	LOOP_FITTED=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff_cold

@@ -42,8 +42,14 @@ X8 vdd vss vbp fine8 sum dco_dac_bit nsource=256 nswitch=32
 X9 vdd vss vbp fine9 sum dco_dac_bit nsource=512 nswitch=64
 
 * enable
-Npe enb en vdd vdd pmos_rvt l=20n nfin=2             $ en inverter, drives the switch gate
-Nne enb en vss vss nmos_rvt l=20n nfin=2             $ as Npe
+* The switch gate is large, so en reaches it through three inverters tapered by 4 to avoid
+* a slow turn-on that lets vring sag at wake.
+Npe1 en1 en vdd vdd pmos_rvt l=20n nfin=2            $ small input for the kit inverter driving en
+Nne1 en1 en vss vss nmos_rvt l=20n nfin=2            $ as Npe1
+Npe2 en2 en1 vdd vdd pmos_rvt l=20n nfin=8           $ taper 4
+Nne2 en2 en1 vss vss nmos_rvt l=20n nfin=8           $ taper 4
+Npe enb en2 vdd vdd pmos_rvt l=20n nfin=32           $ drives the switch gate and the hold switch
+Nne enb en2 vss vss nmos_rvt l=20n nfin=32           $ as Npe
 Nen sum enb vring vdd pmos_rvt l=20n nfin=576        $ passes the whole ring current with about 10 mV drop
 
 * supply decoupling
@@ -52,6 +58,8 @@ Cdec vring vss {3p*cscale}                           $ keeps ring ripple off vri
 * wire loads
 Csum sum vss {cwire}
 Cenb enb vss {cwire}
+Cen1 en1 vss {cwire}
+Cen2 en2 vss {cwire}
 Cvbpw vbp vss {cwire}
 Cvref vref vss {cwire}
 .ends dco_dac

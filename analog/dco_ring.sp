@@ -41,8 +41,20 @@ Cs5 s5 vss {cwire}
 * falling through the foot, so the ring restarts from the same state every time.
 Np1 n1 n3 vring vdd pmos_rvt l=40n nfin=576     $ twice minimum length for flicker, width sets the band-0 node charge and power
 Nn1 n1 n3 foot vss nmos_rvt l=40n nfin=576      $ as Np1, same gate load on n3 as the other stages
-Nfoot foot en vss vss nmos_rvt l=40n nfin=2304  $ four times Nn1, so the foot costs stage 1 little speed
-Nclamp n1 en vring vdd pmos_rvt l=20n nfin=4    $ holds n1 at vring against leakage only
+Nfoot foot enf vss vss nmos_rvt l=40n nfin=2304 $ four times Nn1, so the foot costs stage 1 little speed
+Nclamp n1 enf vring vdd pmos_rvt l=20n nfin=4   $ holds n1 at vring against leakage only
+
+* en buffer
+* The foot's gate is far too large for the kit inverter that drives en, which took over a
+* nanosecond to turn it on at wake. Four inverters tapered by 4 drive it in about 20 ps.
+Npe1 en1 en vdd vdd pmos_rvt l=20n nfin=4       $ small input for the kit inverter driving en
+Nne1 en1 en vss vss nmos_rvt l=20n nfin=4       $ as Npe1
+Npe2 en2 en1 vdd vdd pmos_rvt l=20n nfin=16     $ taper 4
+Nne2 en2 en1 vss vss nmos_rvt l=20n nfin=16     $ taper 4
+Npe3 en3 en2 vdd vdd pmos_rvt l=20n nfin=64     $ taper 4
+Nne3 en3 en2 vss vss nmos_rvt l=20n nfin=64     $ taper 4
+Npe4 enf en3 vdd vdd pmos_rvt l=20n nfin=256    $ drives the foot, about 9 times its own gate
+Nne4 enf en3 vss vss nmos_rvt l=20n nfin=256    $ as Npe4
 Np2 n2 n1 vring vdd pmos_rvt l=40n nfin=576     $ as Np1
 Nn2 n2 n1 vss vss nmos_rvt l=40n nfin=576       $ as Nn1
 Np3 n3 n2 vring vdd pmos_rvt l=40n nfin=576     $ as Np1
@@ -66,5 +78,9 @@ Cn1 n1 vss {cwire}
 Cn2 n2 vss {cwire}
 Cn3 n3 vss {cwire}
 Cfoot foot vss {cwire}
+Cen1 en1 vss {cwire}
+Cen2 en2 vss {cwire}
+Cen3 en3 vss {cwire}
+Cenf enf vss {cwire}
 Cckb ckb vss {cwire}
 .ends dco_ring

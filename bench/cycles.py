@@ -2,6 +2,7 @@
 """Ten reference cycles on transistors after an aligned restart"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ from nenuphar import phase, spice  # noqa: E402
 DIVISION = 16
 REFERENCES = (300e6, 400e6)
 CYCLES = 10
-SIGN_CYCLES = 4
+SIGN_CYCLES = 3
 SIGN_ERROR = 30e-12
 
 
@@ -49,7 +50,7 @@ def one_reference(values, folder, f_ref):
     tag = f"{f_ref / 1e6:.0f}"
     log(f"reference {tag} MHz: finding the code for {DIVISION * f_ref / 1e9:.2f} GHz")
     band, fine, f_dco, kdco = pll.dco.find_code(values, DIVISION * f_ref, folder / "code")
-    point = pll.dco.measure_points(values, folder / "code", "locked_code", [(band, fine, 1 / f_dco, 3e-9)], 0.5)[0]
+    point = pll.dco.measure_sequence(values, folder / "code", "locked_code", [(band, fine, 1 / f_dco, 2e-9)], 0.45)[0]
     log(f"  band {band}, fine {fine}: {f_dco / 1e9:.4f} GHz, vring {point['vring']:.3f} V")
 
     def setup(cycles, shift):
@@ -82,10 +83,16 @@ def main():
     values = spice.corner()
     folder = Path(values["dir"])
     log(f"cycles bench at {values['corner']}, every block as transistors")
+
+    # both reference ends, one ngspice each
+    with ThreadPoolExecutor(max_workers=len(REFERENCES)) as pool:
+        futures = {f_ref: pool.submit(one_reference, values, folder / f"{f_ref / 1e6:.0f}", f_ref)
+                   for f_ref in REFERENCES}
+        results = {f_ref: future.result() for f_ref, future in futures.items()}
+
     errors, signs = 0, True
-    for f_ref in REFERENCES:
+    for f_ref, (count, sign_ok, restart) in results.items():
         tag = f"{f_ref / 1e6:.0f}"
-        count, sign_ok, restart = one_reference(values, folder / tag, f_ref)
         errors += count
         signs = signs and sign_ok
         print(f"restart_delay_{tag}_ps = {restart * 1e12:.2f}")

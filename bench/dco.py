@@ -26,6 +26,9 @@ EDGE = 5e-12
 DRIFT_LIMIT = 0.005
 GUESS_VRING = 0.5
 COST_PER_POINT = 6.5e-3
+SOURCE_RESISTANCE = "1k"
+# Most that one band step can lengthen the period (band 0 step about 3%, 3.7% at ff_cold)
+BAND_GROWTH = 0.04
 
 
 def log(text):
@@ -34,6 +37,21 @@ def log(text):
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
+
+
+def driver_lines(pin, source):
+    """Source v<pin> into pin through a series resistance and a kit inverter.
+
+    The resistance stands for the output of the logic that drives the pin. Without it the
+    source's branch current is all gate charge, and after a failed Newton step the shorter
+    steps only make that current noisier, so it never meets abstol (ff_cold stopped on
+    "timestep too small" at such a branch).
+    """
+    return [
+        f"v{pin} {pin}_src 0 {source}",
+        f"R{pin} {pin}_src {pin}_in {{{SOURCE_RESISTANCE}*rscale}}",
+        f"Xdrv_{pin} {pin}_in vdd 0 {pin} {INVERTER}",
+    ]
 
 
 def code_levels(vdd, band, fine):
@@ -56,14 +74,10 @@ def ring_lines(vdd, band, fine, en=None, t_en=5e-12):
     """
     lines = ["* codes through kit inverters"]
     for name, level in code_levels(vdd, band, fine).items():
-        pin = name[1:]
-        lines.append(f"{name} {pin}_src 0 dc {level:g}")
-        lines.append(f"Xdrv_{pin} {pin}_src vdd 0 {pin} {INVERTER}")
+        lines += driver_lines(name[1:], f"dc {level:g}")
     if en is None:
-        lines.append("ven_dac en_dac_src 0 dc 0")
-        lines.append(f"Xdrv_en_dac en_dac_src vdd 0 en_dac {INVERTER}")
-        lines.append(f"ven en_src 0 pwl(0 {vdd:g} {t_en:g} {vdd:g} {t_en + 5e-12:g} 0)")
-        lines.append(f"Xdrv_en en_src vdd 0 en {INVERTER}")
+        lines += driver_lines("en_dac", "dc 0")
+        lines += driver_lines("en", f"pwl(0 {vdd:g} {t_en:g} {vdd:g} {t_en + 5e-12:g} 0)")
         en_dac, en = "en_dac", "en"
     else:
         en_dac = en
@@ -90,8 +104,7 @@ def load_lines():
         "Xbuf vdd 0 ck clkout clkbuf",
         # The link driver's input stage is 20 fF of gate and wire, modelled as one capacitor.
         "Clink clkout 0 {20f*cscale}",
-        "vrst rst_src 0 dc 0",
-        f"Xdrv_rst rst_src vdd 0 rst {INVERTER}",
+        *driver_lines("rst", "dc 0"),
         "Xdiv vdd 0 ck rst fb div16",
     ]
 
@@ -140,8 +153,7 @@ def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
         starts.append(now)
         now += settle + (PERIODS + 0.5) * period
         stops.append(now)
-    # End on a whole 10 ps: at ff_cold an end time a hair off the round value once stopped
-    # the last step on "timestep too small".
+    # End on a whole 10 ps, which the tran line below states exactly.
     now = math.ceil(now / 10e-12) * 10e-12
     shortest = min(period for _, _, period, _ in steps)
     step = min(max(shortest / STEPS_PER_PERIOD, 1e-12), 2e-12)
@@ -159,7 +171,7 @@ def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"tran 1p {now:.4e} 0 {step:.3g}",
+        f"tran 1p {now:.6e} 0 {step:.3g}",
         f"wrdata {name}.dat v(ck) v(vring)",
         "quit",
         ".endc",
@@ -172,6 +184,13 @@ def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
         raise spice.SimulationFailed(f"{name}: no waveform written")
     data = measure_dco.read_columns(path, 3)
     time, ck, vring = data["time"], data["v(ck)"], data["v(vring)"]
+
+    # Drop repeated time stamps. ngspice can end on a step shorter than the 9 digits that
+    # wrdata prints, so the last point may appear twice.
+    keep = numpy.concatenate(([True], numpy.diff(time) > 0))
+    if numpy.any(numpy.diff(time) < 0):
+        raise spice.SimulationFailed(f"{name}: time runs backwards in the waveform")
+    time, ck, vring = time[keep], ck[keep], vring[keep]
     if time[-1] < now * (1 - 1e-6):
         raise spice.SimulationFailed(f"{name}: stopped at {time[-1]:g} s before {now:g} s")
     results = []
@@ -248,15 +267,19 @@ def find_code(values, target_hz, folder):
     Each run starts from the vring and period that the previous one measured.
     """
     folder = spice.prepare(folder)
-    state = {"vring": GUESS_VRING, "period": 1 / target_hz, "count": 0}
+    # Start from a long period estimate, because the middle band may be far below the target.
+    state = {"vring": GUESS_VRING, "period": 2 / target_hz, "band": BANDS // 2, "count": 0}
 
     def point(band, fine, settle=FIRST_SETTLE):
         state["count"] += 1
-        step = (band, fine, state["period"], settle)
+        # Stretch the period estimate for a slower band, or its window holds too few periods.
+        period = state["period"] * (1 + BAND_GROWTH * max(band - state["band"], 0))
+        step = (band, fine, period, settle)
         result = measure_sequence(values, folder, f"find_{state['count']}", [step], state["vring"], quiet=True)[0]
         settled(result, "code search")
         state["vring"] = result["vring"]
         state["period"] = 1 / result["f"]
+        state["band"] = band
         return result["f"]
 
     point(BANDS // 2, 512, settle=2e-9)

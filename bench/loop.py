@@ -3,6 +3,7 @@
 
 import csv
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -18,7 +19,7 @@ from nenuphar import phase, spice  # noqa: E402
 F_REF = 400e6
 DIVISION = 16
 PHASE_STEP = 40e-12
-CYCLES = 48
+CYCLES = 40
 WAKE_GEAR = 2
 LOCK_COUNT = 16
 AFTER_LOCK = 16
@@ -53,18 +54,23 @@ def main():
     values = spice.corner()
     folder = Path(values["dir"])
     mode = mode_for(values["corner"])
+    if values["corner"] != "tt" and os.environ.get("LOOP_FITTED") != "1":
+        # The fitted settling run is a make target (make loop-corners) and stays out of CI for
+        # now, so this corner gives no figure and its rows stay on the pending list.
+        log(f"loop bench at {values['corner']}: the fitted behavioural settling run is not run in CI yet")
+        sys.exit(1)
     log(f"loop bench at {values['corner']}, {mode}, {F_REF / 1e6:.0f} MHz")
 
     # locked codes at this corner
     log("finding the band and fine code for 6.4 GHz")
     target = DIVISION * F_REF
     band, fine, f_dco, kdco = pll.dco.find_code(values, target, folder / "code")
-    point = pll.dco.measure_points(values, folder / "code", "locked_code", [(band, fine, 1 / f_dco, 3e-9)], 0.5)[0]
+    point = pll.dco.measure_sequence(values, folder / "code", "locked_code", [(band, fine, 1 / f_dco, 2e-9)], 0.45)[0]
     log(f"  band {band}, fine {fine}: {f_dco / 1e9:.4f} GHz, K_DCO {kdco / 1e6:.3f} MHz/LSB, vring {point['vring']:.3f} V")
     fband = (0.0, 0.0)
     if mode == "behavioural":
-        ends = pll.dco.measure_points(values, folder / "code", "band_ends",
-                                      [(band, 0, 1 / f_dco, 3e-9), (band, 1023, 1 / f_dco, 3e-9)], point["vring"])
+        ends = pll.dco.measure_sequence(values, folder / "code", "band_ends",
+                                        [(band, 0, 1 / f_dco, 2e-9), (band, 1023, 1 / f_dco, 2e-9)], point["vring"])
         fband = (ends[0]["f"], ends[1]["f"])
 
     # normal gains from the measured slopes

@@ -27,12 +27,14 @@ tdc = _load("tdc_bench", ROOT / "bench" / "tdc.py")
 INVERTER = "INVx1_ASAP7_75t_R"
 REFERENCE_DRIVER = ("INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R")
 FLOP = "DFFHQNx1_ASAP7_75t_R"
-KIT_CELLS = [INVERTER, *REFERENCE_DRIVER, FLOP]
+AND_GATE = "AND2x2_ASAP7_75t_R"
+KIT_CELLS = [INVERTER, *REFERENCE_DRIVER, FLOP, AND_GATE]
 EDGE = 20e-12
-# Standby preamble: awake at the first edge, standby at the second, wake at the third
-PREAMBLE = (0.1e-9, 0.4e-9, 0.7e-9)
+# Standby preamble: standby at the first edge, wake at the second
+PREAMBLE = (0.1e-9, 0.4e-9)
 PREAMBLE_HIGH = 0.15e-9
-WAKE_EDGE = 2
+WAKE_EDGE = 1
+POWER_ON = 20e-12
 FINE_BITS = 10
 TAPS = 16
 
@@ -86,6 +88,47 @@ def tdc_step(values, folder):
     return measure_tdc.step_and_span(times)[0]
 
 
+def dac_bias(values, folder, setup):
+    """The DAC's reference and held mirror-gate voltages in standby, from a run of dco_dac alone.
+
+    The DAC runs with en high until its mirror gates settle on the reference, then en falls
+    and the gates are held with the kick of the standby entry. An operating point taken in
+    standby would leave them floating at another level and starve the ring at wake, so the
+    closed-loop decks start from these two voltages.
+    """
+    folder = spice.prepare(folder)
+    vdd = values["vdd"]
+    kit.cells([INVERTER], folder / "kit.sp")
+    lines = [
+        f".include {values['header']}",
+        f".include {values['netlist']}",
+        f".include {folder / 'kit.sp'}",
+        "vsupply vdd 0 {vdd}",
+        f"vring vring 0 {setup.vring:.4f}",
+        f"ven en_src 0 pwl(0 0 100p 0 {100e-12 + EDGE:.4e} {vdd:g})",
+        "Ren en_src en_in {1k*rscale}",
+        f"Xen en_in vdd 0 en {INVERTER}",
+    ]
+    for bit in range(FINE_BITS):
+        level = 0.0 if (setup.fine >> bit) & 1 else vdd
+        lines += [f"vfine{bit} fine{bit}_src 0 dc {level:g}", f"Rfine{bit} fine{bit}_src fine{bit}_in {{1k*rscale}}",
+                  f"Xfine{bit} fine{bit}_in vdd 0 fine{bit} {INVERTER}"]
+    fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
+    lines += [
+        f"Xdac vdd 0 en {fine} vring dco_dac",
+        ".options method=trap rshunt=1e10",
+        ".control",
+        "tran 1p 400p 0 2p",
+        "let dac_reference = v(xdac.vref)[length(time) - 1]",
+        "let dac_held = v(xdac.vbp)[length(time) - 1]",
+        "print dac_reference dac_held",
+        ".endc",
+    ]
+    deck = spice.write_deck(folder / "dac_bias.sp", "* DAC bias held in standby", lines)
+    found = spice.run(deck, folder, expect=["dac_reference", "dac_held"], quiet=True)
+    return found["dac_reference"], found["dac_held"]
+
+
 def reference_edges(setup):
     """Rising-edge times of the reference, with the shift applied after the wake edge (index WAKE_EDGE)."""
     period = 1 / setup.f_ref
@@ -105,7 +148,8 @@ def reference_source(setup, vdd):
 
 
 def stop_time(setup):
-    return reference_edges(setup)[-1] + 0.2 / setup.f_ref
+    # Leave room for the first feedback edge's restart delay after the last reference edge.
+    return reference_edges(setup)[-1] + 0.45 / setup.f_ref
 
 
 def deck(setup, values, folder):
@@ -140,29 +184,39 @@ def deck(setup, values, folder):
     lines += [
         "* reference",
         reference_source(setup, vdd),
-        f"Xref1 ref_src vdd 0 ref_b {REFERENCE_DRIVER[0]}",
+        "Rref ref_src ref_in {1k*rscale}",
+        f"Xref1 ref_in vdd 0 ref_b {REFERENCE_DRIVER[0]}",
         f"Xref2 ref_b vdd 0 ref {REFERENCE_DRIVER[1]}",
     ]
 
     # standby and wake from a flop clocked by the reference
-    # The flop is awake after the first reference edge, enters standby at the second (a
-    # definite rising edge of rst, which resets the logic) and wakes at the third. These
-    # preamble edges are closer than a reference period to save simulated time.
-    sleep_at, wake_at = (PREAMBLE[0] + PREAMBLE[1]) / 2, (PREAMBLE[1] + PREAMBLE[2]) / 2
+    # The flop enters standby at the first reference edge and wakes at the second. The
+    # logic's reset is also held low for the first 20 ps through a kit AND gate, because the
+    # flop may come out of the operating point already in standby and then gives rst no
+    # rising edge.
+    wake_at = (PREAMBLE[0] + PREAMBLE[1]) / 2
     lines += [
         "* standby and wake",
-        f"vwake wake_src 0 pwl(0 0 {sleep_at:.4e} 0 {sleep_at + EDGE:.4e} {vdd:g} "
-        f"{wake_at:.4e} {vdd:g} {wake_at + EDGE:.4e} 0)",
-        f"Xwake_in wake_src vdd 0 wake {INVERTER}",
+        f"vwake wake_src 0 pwl(0 {vdd:g} {wake_at:.4e} {vdd:g} {wake_at + EDGE:.4e} 0)",
+        "Rwake wake_src wake_in {1k*rscale}",
+        f"Xwake_in wake_in vdd 0 wake {INVERTER}",
         f"Xwake ref wake rst vdd 0 {FLOP}",
         f"Xwake_en rst vdd 0 en {INVERTER}",
+        f"vpor por_src 0 pwl(0 {vdd:g} {POWER_ON:.4e} {vdd:g} {POWER_ON + EDGE:.4e} 0)",
+        "Rpor por_src por_in {1k*rscale}",
+        f"Xpor_in por_in vdd 0 por_done {INVERTER}",
+        f"Xlogic_rst rst por_done vdd 0 logic_rst {AND_GATE}",
     ]
 
     # band code through kit inverters
+    # Each ideal source reaches its inverter through 1 kOhm, standing for the driving logic's
+    # output. Straight onto a gate, its current is gate charge alone and Newton's noise on it
+    # stopped runs on a vanishing time step.
     lines.append("* band")
     for bit in range(6):
         level = 0.0 if (setup.band >> bit) & 1 else vdd
-        lines += [f"vband{bit} band{bit}_src 0 dc {level:g}", f"Xband{bit} band{bit}_src vdd 0 band{bit} {INVERTER}"]
+        lines += [f"vband{bit} band{bit}_src 0 dc {level:g}", f"Rband{bit} band{bit}_src band{bit}_in {{1k*rscale}}",
+                  f"Xband{bit} band{bit}_in vdd 0 band{bit} {INVERTER}"]
 
     # analog core
     fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
@@ -192,7 +246,7 @@ def deck(setup, values, folder):
 
     # logic
     # The first node of a vector is its most significant bit.
-    inputs = " ".join(["fb", "rst", *[f"q{bit}" for bit in reversed(range(TAPS))]])
+    inputs = " ".join(["fb", "logic_rst", *[f"q{bit}" for bit in reversed(range(TAPS))]])
     digital_in = " ".join(["fb_d", "rst_d", *[f"q{bit}_d" for bit in reversed(range(TAPS))]])
     outputs = ["locked", *[f"fine{bit}" for bit in reversed(range(FINE_BITS))]]
     lines += [
@@ -208,7 +262,9 @@ def deck(setup, values, folder):
         lines.append(f"Xlogic_{name} {name}_n vdd 0 {name} {INVERTER}")
 
     if ring_node:
-        lines.append(f".ic v({ring_node})={setup.vring:.4f}")
+        reference, held = dac_bias(values, folder / "bias", setup)
+        dac = ring_node.replace("vring", "xdac")
+        lines.append(f".ic v({ring_node})={setup.vring:.4f} v({dac}.vref)={reference:.4f} v({dac}.vbp)={held:.4f}")
 
     saved = ["ref", "fb", ck_node, "en", "locked", *setup.extra_save]
     stop = stop_time(setup)

@@ -191,14 +191,27 @@ class Bench:
 
     # delvtrand reaches the model
     def offset_check(self):
-        deck = spice.write_deck(self.folder / "tdc_delvtrand.sp", "delvtrand check",
+        folder = self.stream("check")
+        deck = spice.write_deck(folder / "tdc_delvtrand.sp", "delvtrand check",
                                 [fill("tdc_delvtrand.sp", {"header": self.corner["header"]})])
-        result = simulate(deck, self.folder, expect=["vgn_base", "vgn_offset", "vgp_base", "vgp_offset"])
+        result = simulate(deck, folder, expect=["vgn_base", "vgn_offset", "vgp_base", "vgp_offset"])
         for kind in ("vgn", "vgp"):
             shift = result[f"{kind}_base"] - result[f"{kind}_offset"]
-            progress(f"delvtrand=0.05 moves the {kind[2]}-type gate voltage at 3 uA by {shift * 1e3:.2f} mV")
+            progress(f"a delvtrand of 0.05 moves the {kind[2]}-type gate voltage at 3 uA by {shift * 1e3:.2f} mV")
             if abs(abs(shift) - 0.05) > 2e-3:
-                raise SystemExit(f"delvtrand=0.05 moved the {kind[2]}-type threshold by {shift * 1e3:.2f} mV, not 50")
+                raise SystemExit(f"a delvtrand of 0.05 moved the {kind[2]}-type threshold by "
+                                 f"{shift * 1e3:.2f} mV, not 50")
+
+    # run folder for one stream of runs
+    def stream(self, name):
+        """A folder of its own for runs that may overlap others.
+
+        Every run rewrites its folder's .spiceinit, and an ngspice that starts while another
+        run rewrites it can miss the model, so runs that overlap never share a folder.
+        """
+        folder = self.folder / "mismatch" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder
 
     # seeded copies of the tdc
     def offsets(self, seed):
@@ -208,8 +221,7 @@ class Bench:
 
     def copies(self, seed):
         tag = "nominal" if seed is None else f"seed{seed}"
-        folder = self.folder / "mismatch"
-        folder.mkdir(exist_ok=True)
+        folder = self.stream(tag)
         offsets = self.offsets(seed)
         closed = self.netlist.write(folder / f"tdc_{tag}.sp", offsets)
         opened = self.netlist.write(folder / f"tdc_apertures_{tag}.sp", offsets, top="tdc_apertures",
@@ -228,18 +240,19 @@ class Bench:
             ]
         values = {"header": self.corner["header"], "copy": copy, "kit": self.kit,
                   "tref": f"{MISMATCH_START:.6g}", "stop": f"{stop:.6g}", "measures": "\n".join(lines)}
-        deck = spice.write_deck(self.folder / f"tdc_taps_{tag}.sp", "tdc tap delays with threshold offsets",
+        folder = self.stream(f"{tag}/taps")
+        deck = spice.write_deck(folder / f"tdc_taps_{tag}.sp", "tdc tap delays with threshold offsets",
                                 [fill("tdc_mismatch_taps.sp", values)])
         self.mismatch_cost(stop, self.netlist.devices + 10)
-        result = simulate(deck, self.folder, expect=[f"{kind}_{index}" for index in range(TAPS)
-                                                     for kind in ("before", "tap")], end_time=stop, quiet=True)
+        expect = [f"{kind}_{index}" for index in range(TAPS) for kind in ("before", "tap")]
+        result = simulate(deck, folder, expect=expect, end_time=stop, quiet=True)
         unsettled = [index for index in range(TAPS) if result[f"before_{index}"] > 0.2 * self.vdd]
         if unsettled:
             raise SystemExit(f"{tag}: tap {unsettled[0]} was not low before ref's edge")
         return [result[f"tap_{index}"] for index in range(TAPS)]
 
     # one try of every latch at its own data edge
-    def aperture_try(self, name, copy, edges, stop):
+    def aperture_try(self, folder, name, copy, edges, stop):
         drivers, lines = [], []
         for index, edge in enumerate(edges):
             drivers += [
@@ -254,14 +267,15 @@ class Bench:
                 f"meas tran held_{index} find v(xdut.a{index}) at=$&read",
             ]
         values = {"header": self.corner["header"], "netlist": self.corner["netlist"], "copy": copy, "kit": self.kit,
-                  "tfb": f"{MISMATCH_START:.6g}", "ck_check": f"{MISMATCH_START - 5 * PS:.6g}", "stop": f"{stop:.6g}", "half_vdd": f"{self.vdd / 2:.6g}",
-                  "read_delay": f"{LATCH_READ:.6g}", "drivers": "\n".join(drivers), "measures": "\n".join(lines)}
-        deck = spice.write_deck(self.folder / f"{name}.sp", "tdc latch apertures with threshold offsets",
+                  "tfb": f"{MISMATCH_START:.6g}", "ck_check": f"{MISMATCH_START - 5 * PS:.6g}",
+                  "stop": f"{stop:.6g}", "half_vdd": f"{self.vdd / 2:.6g}", "read_delay": f"{LATCH_READ:.6g}",
+                  "drivers": "\n".join(drivers), "measures": "\n".join(lines)}
+        deck = spice.write_deck(folder / f"{name}.sp", "tdc latch apertures with threshold offsets",
                                 [fill("tdc_apertures.sp", values)])
         self.mismatch_cost(stop, self.netlist.devices + 10 + DRIVER_DEVICES * TAPS)
         expect = ["ck_high", "ck_fall"] + [f"{kind}_{index}" for index in range(TAPS)
                                            for kind in ("before", "data", "held")]
-        result = simulate(deck, self.folder, expect=expect, end_time=stop, quiet=True)
+        result = simulate(deck, folder, expect=expect, end_time=stop, quiet=True)
         if result["ck_high"] < 0.9 * self.vdd:
             raise SystemExit(f"{name}: the latch clock was not high before fb's edge")
         if result["ck_fall"] + LATCH_READ > stop:
@@ -283,10 +297,11 @@ class Bench:
         progress(f"nominal latch aperture: 2 runs, about "
                  f"{2 * devices * stop / STEP_SECONDS * TRANSISTOR_SECONDS:.0f} CPU-s")
         edges = [MISMATCH_START - 40 * PS + 16 * PS * index for index in range(TAPS)]
-        coarse, _ = self.aperture_try("tdc_apertures_nominal_0", opened, edges, stop)
+        folder = self.stream("nominal/apertures")
+        coarse, _ = self.aperture_try(folder, "tdc_apertures_nominal_0", opened, edges, stop)
         boundary = self.boundary(edges, coarse, "coarse")
         edges = [boundary + 1.2 * PS * (index - (TAPS - 1) / 2) for index in range(TAPS)]
-        fine, ck_fall = self.aperture_try("tdc_apertures_nominal_1", opened, edges, stop)
+        fine, ck_fall = self.aperture_try(folder, "tdc_apertures_nominal_1", opened, edges, stop)
         center = self.boundary(edges, fine, "fine")
         aperture = measure_tdc.aperture(coarse + fine)
         progress(f"nominal latch aperture {aperture / PS:.2f} ps, latch clock falls at {ck_fall / PS:.1f} ps")
@@ -308,11 +323,12 @@ class Bench:
         early = [center - APERTURE_WINDOW] * TAPS
         late = [center + APERTURE_WINDOW] * TAPS
         points = [[] for _ in range(TAPS)]
+        folder = self.stream(f"{tag}/apertures")
         with ThreadPoolExecutor(max_workers=1) as side:
             taps = side.submit(self.mismatch_taps, tag, closed)
             for attempt in range(APERTURE_TRIES):
                 edges = [(first + last) / 2 for first, last in zip(early, late)]
-                found, _ = self.aperture_try(f"tdc_apertures_{tag}_{attempt}", opened, edges, stop)
+                found, _ = self.aperture_try(folder, f"tdc_apertures_{tag}_{attempt}", opened, edges, stop)
                 for index, (lead, sampled) in enumerate(found):
                     points[index].append((lead, sampled))
                     if sampled:

@@ -46,8 +46,9 @@ def build(folder, settings=None, simulator="icarus"):
     Icarus (sim_args) or the shared library for Verilator (simulation).
     """
     folder = Path(folder).resolve()
-    if folder == ROOT or ROOT in folder.parents:
-        raise ValueError(f"build into a run folder outside the repository, not {folder}")
+    built = ROOT / "build"
+    if (folder == ROOT or ROOT in folder.parents) and not (folder == built or built in folder.parents):
+        raise ValueError(f"build into a run folder or under build/, not {folder}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / SETTINGS_FILE).write_text(settings_text(settings or {}))
     print(f"  building {TOP} for {simulator} in {folder}", file=sys.stderr, flush=True)

@@ -137,3 +137,28 @@ These are the failures met while the DCO was designed, each with its cause and f
 * The frequency settles over about 1.5 ns after the ring starts from a preset vring, even with vbp
   steady, which is why each group settles for 2 ns. The cause is not yet found, and the restart
   bench should look at the first cycles after wake.
+* The "timestep too small" stops at ff_cold came from the ideal code sources. Each DC or PWL
+  source sat straight on its kit inverter's gate, so its branch current was nothing but gate
+  charge. In ``sweep_fine0_band0`` Newton failed on the first step after the band edge at
+  10.64 ns, and every shorter step raised the conductance of that charge, so the branch current
+  never settled within abstol and the step fell below its minimum. With a resistor on vrst
+  alone, the same deck stopped at the same time on ven's branch. Every source in
+  ``bench/dco.py`` now reaches its inverter through ``{1k*rscale}``, which stands for the
+  driving logic's output. The deck then ran to its end with ck's edges within 0.3 ps of the
+  failing run, with the tolerances and the 2 ps step unchanged. The earlier passes with
+  ``trtol=1`` or another end time only moved the time points.
+* With the 10 ps rounding of the end time removed, the tran line (4 digits) stopped short of
+  the end that the bench checks, and ngspice wrote the last point twice. The end time is
+  rounded to 10 ps again and written with 7 digits, and repeated time stamps are dropped
+  before the frequency is measured.
+* ``find_code`` at ff_cold failed on band 23 (3 whole periods, 4 needed) because each run took
+  the previous band's period as its estimate. The estimate now grows by 4% for each band that
+  the search moves toward slower bands, above the largest band step of 3.7%.
+* After these fixes the ff_cold bench passes (``signoff sim signoff/nenuphar.toml dco --corner
+  ff_cold``, 2 ps step): f_min_ghz 4.087, f_max_ghz 11.359, overlap_min_pct 76.0,
+  kdco_min_mhz 0.633, kdco_max_mhz 0.930, band_step_max_pct 3.75. It took 7.2 minutes of wall
+  time and 13.8 minutes of CPU time.
+* ``find_code`` at ff_cold still stops, now on the operating point (all gmin and source
+  stepping fail, trouble at band0) at band 30 fine 447 and at one point of the 4.8 GHz search.
+  The same deck without the 1 kΩ source resistors converges by gmin stepping, so the resistors
+  make the ff_cold operating point harder at some codes. This is open.
