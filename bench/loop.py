@@ -23,6 +23,8 @@ CYCLES = 40
 WAKE_GEAR = 2
 LOCK_COUNT = 16
 AFTER_LOCK = 16
+# Analog blocks and the bench's kit cells, counted from the netlists
+TRANSISTORS = 700
 # Normal gains for a 5 MHz loop with one cycle of latency. The run is a wake, so the filter
 # is in its wake gear (four times these gains), as for the first 64 cycles after a wake.
 ALPHA = 0.72 * 2 * math.pi * 5e6 / F_REF
@@ -92,6 +94,9 @@ def main():
     # settling run from a 40 ps phase error
     log(f"settling run, {CYCLES} cycles from a {PHASE_STEP * 1e12:.0f} ps phase error")
     chosen = setup(CYCLES, restart - PHASE_STEP)
+    points = pll.stop_time(chosen) / chosen.max_step
+    log(f"  cost estimate {TRANSISTORS} transistors x {points:.0f} points x 12 us = "
+        f"{TRANSISTORS * points * 12e-6 / 60:.0f} CPU-min")
     result = pll.run(chosen, values, folder / "settle")
     errors = phase.edge_errors(result["ref_edges"], result["fb_edges"], 1 / F_REF)
     locked_at, locked, offset = settle_figures(result, chosen)

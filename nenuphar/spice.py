@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
@@ -44,7 +45,14 @@ def prepare(folder):
     osdi = os.path.expandvars(OSDI)
     if not Path(osdi).is_file():
         raise SimulationFailed(f"the kit's BSIM-CMG model is missing: {osdi}")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hs\nosdi {osdi}\n")
+    # Write it only when it changes, and by rename, because runs that share a folder may
+    # start while another one writes it.
+    text = f"set num_threads=1\nset ngbehavior=hs\nosdi {osdi}\n"
+    path = folder / ".spiceinit"
+    if not path.is_file() or path.read_text() != text:
+        temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        temporary.write_text(text)
+        temporary.replace(path)
     return folder
 
 

@@ -98,7 +98,7 @@ figure               meaning
 ``code_at_zero``     ones with equal edges at the sources
 ``codes_monotonic``  1 when the code never falls over the sweep from -100 to +100 ps
 ``fb_to_q_ps``       fb's falling edge at its pin to the last output crossing half vdd
-``dnl_max_lsb``      largest |DNL| over every code bin of every seed in the mismatch run
+``dnl_max_lsb``      largest DNL magnitude over every code bin and seed of the mismatch run
 ``mismatch_seeds``   seeds in the mismatch run (10)
 ``sigma_vt_mv``      threshold offset sigma of every TDC transistor in that run (12)
 ===================  =================================================================
@@ -158,7 +158,7 @@ same slope a 12 mV offset is worth about 0.15 ps, or 0.02 LSB at ff_cold.
 
 A seed costs one tap run of 0.62 ns with 378 transistors and six aperture runs of about 0.5 ns
 with 474, about 1.6 million transistor-points. At 12 us a point the estimate is 3.3 CPU-minutes
-a corner for 10 seeds, and at the 30 us seen on this machine about 8 to 10 CPU-minutes. The
+a corner for 10 seeds, and at the 30 us seen on this machine about 7.5 CPU-minutes. The
 mismatch run shares the two ngspice processes with the timing runs, and runs that can overlap
 each have their own folder under ``mismatch/``.
 
@@ -180,10 +180,10 @@ codes_monotonic      1        1        1
 fb_to_q_ps           59.1     82.3     44.6
 q rising, ps         59.1     82.3     44.6
 q falling, ps        45.3     60.9     34.8
-dnl_max_lsb          0.123    0.148    FFDNL
+dnl_max_lsb          0.123    0.148    0.124
 mismatch_seeds       10       10       10
 sigma_vt_mv          12       12       12
-nominal aperture, ps 10.58    14.76    FFAP
+latch aperture, ps   10.58    14.76    7.32
 ===================  =======  =======  =======
 
 The step meets its limits with little margin at both ends (2.3% below 14 ps at ss_hot and 4.4%
@@ -199,50 +199,5 @@ or more. Without offsets the bins between tap crossings are equal to within 0.00
 ff_cold tap run), so the DNL comes from the offsets alone, and the worst bins of the seeds fall
 anywhere along the line. The rows for the step, the offset and the output timing
 came out the same as before in these runs. With the mismatch run the bench took 18.4 CPU-minutes
-and 9.3 minutes of wall time at tt (18.9 and 9.7 at ss_hot, FFCPU and FFWALL at ff_cold), about
+and 9.3 minutes of wall time at tt (18.9 and 9.7 at ss_hot, 18.6 and 9.6 at ff_cold), about
 7.5 CPU-minutes more than the timing runs alone.
-
-Design notes
-------------
-
-DC operating point
-   Every run with the retime flops failed its operating point (gmin and source stepping, then
-   the transient operating point). A TSPC flop with its clock high leaves its precharge node
-   and its input stack node floating, and the BSIM-CMG devices give the solver too little
-   conductance there. An rshunt of 1e12 ohm did not help, and 1e10 ohm did but adds more
-   current than the devices leak at tt and ff_cold. The benches start from zero with ``uic``
-   and a supply ramp instead.
-
-Latch setup on the stage output
-   The first version sampled the stage outputs, which fall as ref passes, with a split-output
-   latch and an output inverter. A falling tap must pull the latch's output node up through the
-   clocked NMOS, which passes a high level poorly, so the latch needed the tap 14 to 23 ps
-   (1.7 to 1.9 steps) before its clock, and equal edges gave 6 ones. Because ref's and fb's
-   paths pass the same gates, the taps and the latch clock always share a polarity, so the fast
-   latch path needs a node of the other polarity. The latch now samples the middle node, which
-   rises as ref passes, and its split outputs feed the flop's input pair, which also keeps the
-   retimed output at the right polarity without an inverter.
-
-Residual offset
-   Sampling the middle node left equal edges 4.4 ps on the early side of the 7 to 8 boundary at
-   tt (about 8.5 ps of latch setup against half a stage). Splitting the stage unequally (three
-   fins then one) brought the offset to 0.2 ps but made the step 12 ps at tt and 16.2 ps at
-   ss_hot. The stage stays at two equal inverters, and a four-fin load on the replica's last
-   output (``Xsetup``) moves the boundary by the remainder: the search gave about +1.1 ps at tt
-   and ss_hot and +0.2 ps at ff_cold with it, against -1.7 ps with six fins.
-
-Output timing in the bench
-   A flop with its clock high at power-up can start with its output high, so the first fb cycle
-   did not always give an output edge to time. The tap run now starts with a short early fb
-   pulse that clears the outputs before ref's first edge.
-
-Overlapping runs in one folder
-   The first mismatch run at tt stopped on an aperture run whose ngspice did not know the
-   BSIM-CMG model. Every run rewrites its folder's ``.spiceinit``, and a run that starts while
-   another run in the same folder rewrites it can read an empty file and load no model. The
-   mismatch runs that can overlap now have folders of their own under ``mismatch/``.
-
-A progress line read as a figure
-   signoff took a progress line on stderr that began with ``delvtrand=0.05`` as a figure named
-   ``delvtrand``. Progress lines must never begin with a name and an equals sign, so that line
-   now reads "a delvtrand of 0.05".

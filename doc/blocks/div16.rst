@@ -135,29 +135,3 @@ release comes after rising edge 1 and the first fb lands a ck edge off, while th
 A corner costs 96 CPU-s by the usual estimate (113 transistors with the kit inverters, about
 71,000 points), and took
 3.5 to 4.5 CPU-min, about 2 minutes of wall time with two runs at a time.
-
-Design notes
-------------
-
-Operating point at -40 C
-    The first decks failed their operating point at ff_cold and at tt at -40 C (gmin and source
-    stepping both failed) and passed at 25 C and above. At -40 C the off devices in the dynamic
-    stacks leave several nodes with almost no conductance. ``.option rshunt=1e10`` (70 pA at
-    0.7 V, a droop under 1 mV over a 1.6 ns hold) fixes it, and 1e11 and 1e12 were not enough.
-    gmin, itl1, itl6 and KLU did not help.
-
-Ripple delay
-    The first cut was four TSPC stages in ripple with fb buffered from ``q4``. It counted 16 at
-    12 GHz at every corner, but fb came 78 ps (ff_cold), 109 ps (tt) and 154 ps (ss_hot) after
-    ck edge 16, which is more than a ck period at 12 GHz and adds straight to the restart phase
-    error. G and F now retime fb to ck.
-
-TSPC output dip
-    With F built as a TSPC flop, its output dipped below half the supply on every ck edge while
-    it held a high value (seven ck-rate dips in each fb high phase at 12 GHz, ff_cold). The
-    buffer hid them from fb, but not with margin. G and F are now C2MOS flops.
-
-Late release
-    With one retiming flop, a rst fall 6 ps before a falling ck edge at 16 GHz, ff_cold, left the
-    flop slow to resolve, and the release came 1 ps after the next rising edge, so the first fb
-    came on edge 15. A second retiming flop gives the first one a whole period to settle.

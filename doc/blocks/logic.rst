@@ -168,33 +168,3 @@ RTL tests           ``python3 -m pytest -q tests/test_decode.py tests/test_rtl.p
 co-simulation       ``python3 bench/cosim/build.py $(RUN)/build [icarus|verilator] [kp=67 ...]``
 smoke and overhead  ``python3 bench/cosim/smoke.py $(RUN) --verilator``
 ==================  ====================================================================================
-
-Design notes
-------------
-
-- The first smoke run clocked the filter twice on every edge of fb. ``adc_bridge`` gives X between
-  ``in_low`` and ``in_high``, and Icarus treats both 0 to X and X to 1 as a rising edge. The wrapper
-  now keeps the last 0 or 1 of each input, which gives the inputs hysteresis between the two
-  thresholds.
-- The smoke deck stopped with "timestep too small" at a corner of the fb source (11.75 ns) when the
-  maximum step was 1 ps. It ran with a 2 ps or a 0.9 ps maximum step, and with the same deck and
-  ``d_buffer`` stand-ins in place of d_cosim it failed too (at 3.0 ns), so d_cosim is not the
-  cause. ``.options minbreak=1e-15`` merges breakpoints closer than 1 fs and fixed it at 1 ps.
-- The trace line first printed the word "error", which ``nenuphar.spice.run`` takes for an ngspice
-  failure. It now prints ``sample``.
-- Icarus warned that constant selects inside ``always_comb`` are not fully supported. The clamps and
-  the error mapping are written as continuous assignments to avoid it.
-- On wake from standby the filter used the TDC outputs at the first rising edge of fb after
-  ``rst`` was released. That edge is no sample. The TDC latches on it and presents the code only
-  after the falling edge that follows, so ``q`` still held its standby zeros (all zeros, -15 half
-  steps). At the design gains the fine code was kicked down by 16 LSB for one cycle, a saturated
-  cycle was counted for lock, the decode took the early side and the readback showed the standby
-  code.
-  The filter now has a ``sample_valid`` flop, cleared by ``rst`` and set by the first edge. While it
-  is clear, that edge keeps ``preset_fine`` and ``preset_integrator`` and leaves the lock counters,
-  the decode side and ``sample_error``/``sample_saturated`` unchanged. From the second edge on, each
-  edge uses the code sampled at the previous one, so the loop latency is still one reference cycle.
-  The RTL tests and the smoke run now present the standby zeros at the wake edge, and
-  ``test_wake_edge_keeps_presets`` checks that a saturated or quiet wake code changes nothing. The
-  smoke run checks 14 edges and lock rises at edge 14. Run against the old filter
-  (``/tmp/nenuphar-logic-wake/smoke_old``), it fails at edge 1 with fine going from 512 to 496.

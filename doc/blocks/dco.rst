@@ -104,61 +104,3 @@ The ring holds 48 transistors and the DAC 47, counting each bit's local inverter
 holds 240 with the 19 driving inverters, clkbuf (8) and div16 (99). It measured about 6.5 ms a
 time point (3.8 Newton iterations a point), that is about 27 µs per transistor and point rather
 than 12 µs. Ring and DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
-
-Design notes
-------------
-
-These are the failures met while the DCO was designed, each with its cause and fix.
-
-* The running div16 has no DC operating point, because its toggle stages are rings. The bench
-  holds it in reset, which keeps its ck load.
-* At ff_cold the operating point failed on floating nodes in div16's dynamic stacks and the open
-  band plates. The decks set ``.options rshunt=1e10`` and a ``.nodeset`` of the stopped ring.
-* With the reference switched off by en, vbp took about 10 ns to settle after wake, and the
-  summing node's jump from vdd kicked vbp by tens of millivolts, which is several percent of
-  current in weak inversion. The first sweep drifted by 1.2% in its measuring window. The fix is
-  the held vbp described above.
-* The open band plates first floated. They swung below vss, turned their switches partly on and
-  pumped themselves, so the frequency drifted by several percent over nanoseconds after a start
-  or band change. The weak pull-ups fixed it.
-* The first sizing (384-fin stages, 2.1 fF unit) ran 11.9 to 13.2 GHz at band 0 and 3.95 to
-  4.47 GHz at band 63 at tt, and band 63 at ff_cold reached only 5.08 GHz, above 4.8. The
-  current was lowered and the ring widened, so the range moved down with more node charge.
-* With a 2.9 fF unit, band 0's step reached about 3.7% at ss_hot, where the capacitors are 15%
-  larger against the same transistors. The unit is now 2.7 fF.
-* At ff_cold a sweep with a 4 ps step stopped on "timestep too small" at a band pin. The
-  step is now at most 2 ps, as the kit's models need. With 2 ps, runs at ff_cold still stop on
-  "timestep too small" at the branch of the DC source that feeds div16's rst inverter, once
-  at the end time (moved to a whole 10 ps since) and once at 10.6 ns in a sweep. The same
-  calibration deck passed with ``trtol=1`` and with a 5.9 ns end time. This is open, so the
-  ff_cold column is empty.
-* 128 separate transients cost 2 s of operating point each before any time point. The sweep now
-  steps the codes inside one transient a group of bands.
-* The frequency settles over about 1.5 ns after the ring starts from a preset vring, even with vbp
-  steady, which is why each group settles for 2 ns. The cause is not yet found, and the restart
-  bench should look at the first cycles after wake.
-* The "timestep too small" stops at ff_cold came from the ideal code sources. Each DC or PWL
-  source sat straight on its kit inverter's gate, so its branch current was nothing but gate
-  charge. In ``sweep_fine0_band0`` Newton failed on the first step after the band edge at
-  10.64 ns, and every shorter step raised the conductance of that charge, so the branch current
-  never settled within abstol and the step fell below its minimum. With a resistor on vrst
-  alone, the same deck stopped at the same time on ven's branch. Every source in
-  ``bench/dco.py`` now reaches its inverter through ``{1k*rscale}``, which stands for the
-  driving logic's output. The deck then ran to its end with ck's edges within 0.3 ps of the
-  failing run, with the tolerances and the 2 ps step unchanged. The earlier passes with
-  ``trtol=1`` or another end time only moved the time points.
-* With the 10 ps rounding of the end time removed, the tran line (4 digits) stopped short of
-  the end that the bench checks, and ngspice wrote the last point twice. The end time is
-  rounded to 10 ps again and written with 7 digits, and repeated time stamps are dropped
-  before the frequency is measured.
-* ``find_code`` at ff_cold failed on band 23 (3 whole periods, 4 needed) because each run took
-  the previous band's period as its estimate. The estimate now grows by 4% for each band that
-  the search moves toward slower bands, above the largest band step of 3.7%.
-* After these fixes the ff_cold bench passes (``signoff sim signoff/nenuphar.toml dco --corner
-  ff_cold``, 2 ps step): f_min_ghz 4.087, f_max_ghz 11.359, overlap_min_pct 76.0,
-  kdco_min_mhz 0.633, kdco_max_mhz 0.930, band_step_max_pct 3.75. It took 7.2 minutes of wall
-  time and 13.8 minutes of CPU time.
-* ``find_code`` at ff_cold still stops, now on the operating point (all gmin and source
-  stepping fail, trouble at band0) at band 30 fine 447 and at one point of the 4.8 GHz search.
-  The same deck without the 1 kΩ source resistors converges by gmin stepping, so the resistors
-  make the ff_cold operating point harder at some codes. This is open.

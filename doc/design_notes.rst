@@ -1,0 +1,199 @@
+Design notes
+============
+
+Each entry is a design failure met while the first loop was built: what failed, its cause
+and its fix. Figures name the run that showed them and are from the schematic.
+
+Digitally controlled oscillator
+-------------------------------
+
+These are the failures met while the DCO was designed, each with its cause and fix.
+
+* The running div16 has no DC operating point, because its toggle stages are rings. The bench
+  holds it in reset, which keeps its ck load.
+* At ff_cold the operating point failed on floating nodes in div16's dynamic stacks and the open
+  band plates. The decks set ``.options rshunt=1e10`` and a ``.nodeset`` of the stopped ring.
+* With the reference switched off by en, vbp took about 10 ns to settle after wake, and the
+  summing node's jump from vdd kicked vbp by tens of millivolts, which is several percent of
+  current in weak inversion. The first sweep drifted by 1.2% in its measuring window. The fix is
+  the held vbp described above.
+* The open band plates first floated. They swung below vss, turned their switches partly on and
+  pumped themselves, so the frequency drifted by several percent over nanoseconds after a start
+  or band change. The weak pull-ups fixed it.
+* The first sizing (384-fin stages, 2.1 fF unit) ran 11.9 to 13.2 GHz at band 0 and 3.95 to
+  4.47 GHz at band 63 at tt, and band 63 at ff_cold reached only 5.08 GHz, above 4.8. The
+  current was lowered and the ring widened, so the range moved down with more node charge.
+* With a 2.9 fF unit, band 0's step reached about 3.7% at ss_hot, where the capacitors are 15%
+  larger against the same transistors. The unit is now 2.7 fF.
+* At ff_cold a sweep with a 4 ps step stopped on "timestep too small" at a band pin. The
+  step is now at most 2 ps, as the kit's models need. With 2 ps, runs at ff_cold still stop on
+  "timestep too small" at the branch of the DC source that feeds div16's rst inverter, once
+  at the end time (moved to a whole 10 ps since) and once at 10.6 ns in a sweep. The same
+  calibration deck passed with ``trtol=1`` and with a 5.9 ns end time. This is open, so the
+  ff_cold column is empty.
+* 128 separate transients cost 2 s of operating point each before any time point. The sweep now
+  steps the codes inside one transient a group of bands.
+* The frequency settles over about 1.5 ns after the ring starts from a preset vring, even with vbp
+  steady, which is why each group settles for 2 ns. The cause is not yet found, and the restart
+  bench should look at the first cycles after wake.
+* The "timestep too small" stops at ff_cold came from the ideal code sources. Each DC or PWL
+  source sat straight on its kit inverter's gate, so its branch current was nothing but gate
+  charge. In ``sweep_fine0_band0`` Newton failed on the first step after the band edge at
+  10.64 ns, and every shorter step raised the conductance of that charge, so the branch current
+  never settled within abstol and the step fell below its minimum. With a resistor on vrst
+  alone, the same deck stopped at the same time on ven's branch. Every source in
+  ``bench/dco.py`` now reaches its inverter through ``{1k*rscale}``, which stands for the
+  driving logic's output. The deck then ran to its end with ck's edges within 0.3 ps of the
+  failing run, with the tolerances and the 2 ps step unchanged. The earlier passes with
+  ``trtol=1`` or another end time only moved the time points.
+* With the 10 ps rounding of the end time removed, the tran line (4 digits) stopped short of
+  the end that the bench checks, and ngspice wrote the last point twice. The end time is
+  rounded to 10 ps again and written with 7 digits, and repeated time stamps are dropped
+  before the frequency is measured.
+* ``find_code`` at ff_cold failed on band 23 (3 whole periods, 4 needed) because each run took
+  the previous band's period as its estimate. The estimate now grows by 4% for each band that
+  the search moves toward slower bands, above the largest band step of 3.7%.
+* After these fixes the ff_cold bench passes (``signoff sim signoff/nenuphar.toml dco --corner
+  ff_cold``, 2 ps step): f_min_ghz 4.087, f_max_ghz 11.359, overlap_min_pct 76.0,
+  kdco_min_mhz 0.633, kdco_max_mhz 0.930, band_step_max_pct 3.75. It took 7.2 minutes of wall
+  time and 13.8 minutes of CPU time.
+* ``find_code`` at ff_cold still stops, now on the operating point (all gmin and source
+  stepping fail, trouble at band0) at band 30 fine 447 and at one point of the 4.8 GHz search.
+  The same deck without the 1 kΩ source resistors converges by gmin stepping, so the resistors
+  make the ff_cold operating point harder at some codes. This is open.
+
+TDC
+---
+
+DC operating point
+   Every run with the retime flops failed its operating point (gmin and source stepping, then
+   the transient operating point). A TSPC flop with its clock high leaves its precharge node
+   and its input stack node floating, and the BSIM-CMG devices give the solver too little
+   conductance there. An rshunt of 1e12 ohm did not help, and 1e10 ohm did but adds more
+   current than the devices leak at tt and ff_cold. The benches start from zero with ``uic``
+   and a supply ramp instead.
+
+Latch setup on the stage output
+   The first version sampled the stage outputs, which fall as ref passes, with a split-output
+   latch and an output inverter. A falling tap must pull the latch's output node up through the
+   clocked NMOS, which passes a high level poorly, so the latch needed the tap 14 to 23 ps
+   (1.7 to 1.9 steps) before its clock, and equal edges gave 6 ones. Because ref's and fb's
+   paths pass the same gates, the taps and the latch clock always share a polarity, so the fast
+   latch path needs a node of the other polarity. The latch now samples the middle node, which
+   rises as ref passes, and its split outputs feed the flop's input pair, which also keeps the
+   retimed output at the right polarity without an inverter.
+
+Residual offset
+   Sampling the middle node left equal edges 4.4 ps on the early side of the 7 to 8 boundary at
+   tt (about 8.5 ps of latch setup against half a stage). Splitting the stage unequally (three
+   fins then one) brought the offset to 0.2 ps but made the step 12 ps at tt and 16.2 ps at
+   ss_hot. The stage stays at two equal inverters, and a four-fin load on the replica's last
+   output (``Xsetup``) moves the boundary by the remainder: the search gave about +1.1 ps at tt
+   and ss_hot and +0.2 ps at ff_cold with it, against -1.7 ps with six fins.
+
+Output timing in the bench
+   A flop with its clock high at power-up can start with its output high, so the first fb cycle
+   did not always give an output edge to time. The tap run now starts with a short early fb
+   pulse that clears the outputs before ref's first edge.
+
+Overlapping runs in one folder
+   The first mismatch run at tt stopped on an aperture run whose ngspice did not know the
+   BSIM-CMG model. Every run rewrites its folder's ``.spiceinit``, and a run that starts while
+   another run in the same folder rewrites it can read an empty file and load no model. The
+   mismatch runs that can overlap now have folders of their own under ``mismatch/``.
+
+A progress line read as a figure
+   signoff took a progress line on stderr that began with ``delvtrand=0.05`` as a figure named
+   ``delvtrand``. Progress lines must never begin with a name and an equals sign, so that line
+   now reads "a delvtrand of 0.05".
+
+Divider and clock buffer
+------------------------
+
+Operating point at -40 C
+    The first decks failed their operating point at ff_cold and at tt at -40 C (gmin and source
+    stepping both failed) and passed at 25 C and above. At -40 C the off devices in the dynamic
+    stacks leave several nodes with almost no conductance. ``.option rshunt=1e10`` (70 pA at
+    0.7 V, a droop under 1 mV over a 1.6 ns hold) fixes it, and 1e11 and 1e12 were not enough.
+    gmin, itl1, itl6 and KLU did not help.
+
+Ripple delay
+    The first cut was four TSPC stages in ripple with fb buffered from ``q4``. It counted 16 at
+    12 GHz at every corner, but fb came 78 ps (ff_cold), 109 ps (tt) and 154 ps (ss_hot) after
+    ck edge 16, which is more than a ck period at 12 GHz and adds straight to the restart phase
+    error. G and F now retime fb to ck.
+
+TSPC output dip
+    With F built as a TSPC flop, its output dipped below half the supply on every ck edge while
+    it held a high value (seven ck-rate dips in each fb high phase at 12 GHz, ff_cold). The
+    buffer hid them from fb, but not with margin. G and F are now C2MOS flops.
+
+Late release
+    With one retiming flop, a rst fall 6 ps before a falling ck edge at 16 GHz, ff_cold, left the
+    flop slow to resolve, and the release came 1 ps after the next rising edge, so the first fb
+    came on edge 15. A second retiming flop gives the first one a whole period to settle.
+
+Loop decode and filter
+----------------------
+
+- The first smoke run clocked the filter twice on every edge of fb. ``adc_bridge`` gives X between
+  ``in_low`` and ``in_high``, and Icarus treats both 0 to X and X to 1 as a rising edge. The wrapper
+  now keeps the last 0 or 1 of each input, which gives the inputs hysteresis between the two
+  thresholds.
+- The smoke deck stopped with "timestep too small" at a corner of the fb source (11.75 ns) when the
+  maximum step was 1 ps. It ran with a 2 ps or a 0.9 ps maximum step, and with the same deck and
+  ``d_buffer`` stand-ins in place of d_cosim it failed too (at 3.0 ns), so d_cosim is not the
+  cause. ``.options minbreak=1e-15`` merges breakpoints closer than 1 fs and fixed it at 1 ps.
+- The trace line first printed the word "error", which ``nenuphar.spice.run`` takes for an ngspice
+  failure. It now prints ``sample``.
+- Icarus warned that constant selects inside ``always_comb`` are not fully supported. The clamps and
+  the error mapping are written as continuous assignments to avoid it.
+- On wake from standby the filter used the TDC outputs at the first rising edge of fb after
+  ``rst`` was released. That edge is no sample. The TDC latches on it and presents the code only
+  after the falling edge that follows, so ``q`` still held its standby zeros (all zeros, -15 half
+  steps). At the design gains the fine code was kicked down by 16 LSB for one cycle, a saturated
+  cycle was counted for lock, the decode took the early side and the readback showed the standby
+  code.
+  The filter now has a ``sample_valid`` flop, cleared by ``rst`` and set by the first edge. While it
+  is clear, that edge keeps ``preset_fine`` and ``preset_integrator`` and leaves the lock counters,
+  the decode side and ``sample_error``/``sample_saturated`` unchanged. From the second edge on, each
+  edge uses the code sampled at the previous one, so the loop latency is still one reference cycle.
+  The RTL tests and the smoke run now present the standby zeros at the wake edge, and
+  ``test_wake_edge_keeps_presets`` checks that a saturated or quiet wake code changes nothing. The
+  smoke run checks 14 edges and lock rises at edge 14. Run against the old filter
+  (``/tmp/nenuphar-logic-wake/smoke_old``), it fails at edge 1 with fine going from 512 to 496.
+
+Closed loop
+-----------
+
+These failures were met while the loop was closed, first around the behavioural oscillator and
+divider (``bench/behavioural``) and then on transistors.
+
+**Wake-edge kick.** The first rising edge of fb after a wake updated the filter from the TDC's
+standby outputs (all zeros, saturated early), so the fine code took a wrong step of about 16 LSB
+before the first real sample arrived. The filter now treats the first edge after reset as the
+edge that validates the TDC, keeps its presets there and starts integrating at the second edge.
+Found by reading the wake sequence against the TDC's output timing, and covered by the wake-edge
+cases in ``tests/test_rtl.py``.
+
+**Behavioural oscillator with no operating point.** The phase integrator of the behavioural DCO
+is a capacitor fed by a current source. In the operating point the capacitor is open, so with en
+high the solver saw a 6 GA source into a leak resistor and failed. The current is now zero at time
+zero and the phase is cleared within a few picoseconds whenever en is low.
+
+**Logic reset at time zero.** The standby flop could come out of the operating point already in
+standby, so the co-simulated logic never saw a rising edge of rst and its outputs stayed unknown.
+The bench now runs a short preamble on the reference: awake at the first edge, standby at the
+second (a definite rst edge) and wake at the third.
+
+**Reference polarity.** The reference source was written inverted although two kit inverters
+buffer it, so the wake flop and the TDC saw the falling edges. Found from the first edge times of
+the behavioural run and fixed in the source.
+
+**Start of the code search.** The band search began from a period estimate of the target
+frequency, so the first run at the middle band (about 30% slower) ended before four whole periods.
+The first estimate is now twice the target period.
+
+**End-time check.** Run lengths were written to the deck with five significant digits and
+checked against the exact value, so a complete run was reported as stopped short. The deck now
+carries seven digits.
