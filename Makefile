@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners clean
+.PHONY: all lint cosim check test signoff lock loop-corners bands clean
 
 all: lint cosim
 
@@ -43,3 +43,8 @@ clean:
 loop-corners:
 	LOOP_FITTED=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot
 	LOOP_FITTED=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff_cold
+
+# band ranges at typical
+bands:
+	$(SIGNOFF) sim $(CONFIG) dco --corner tt
+	$(PYTHON) bench/plot_bands.py build/signoff/nenuphar.sim.dco/spec/dco/tt doc/dco_bands.png

@@ -48,7 +48,34 @@ design failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no analog block is drawn). Each one names the `signoff sim`
+run that made it, at the corner of its column. The model and the logic's own benches are not
+built yet, so no model figure is given.
+
+| figure | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|
+| lowest band, fine 0 (GHz) | at most 4.8 | 3.257 | 2.805 | 4.087 | `dco` |
+| highest band, fine 1023 (GHz) | at least 6.4 | 10.514 | 10.159 | 11.359 | `dco` |
+| least band overlap (%) | at least 30 | 80.1 | 80.9 | 76.0 | `dco` |
+| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.87 | 0.56 to 0.80 | 0.63 to 0.93 | `dco` |
+| TDC step (ps) | at most 14 | 9.86 | 13.67 | 7.31 | `tdc` |
+| TDC span (ps) | | 157.8 | 218.8 | 117.0 | `tdc` |
+| TDC zero-crossing offset (ps) | | 0.79 | 1.07 | 0.16 | `tdc` |
+| TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.123 | 0.148 | 0.124 | `tdc` |
+| divider toggles at (GHz) | | 20 | 20 | 20 | `div16` |
+| whole loop locked on transistors | locked | locked after 20 cycles, held 20 more | not run | not run | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 9.57 | not run | not run | `loop` |
+| cycles with a wrong count after restart | 0 | 0 | CYCLES_SS_COUNT | CYCLES_FF_COUNT | `cycles` |
+| correction sign after restart | right | right | CYCLES_SS_SIGN | CYCLES_FF_SIGN | `cycles` |
+| restart delay at 300 / 400 MHz (ps) | | 383 / 316 | CYCLES_SS_DELAY | CYCLES_FF_DELAY | `cycles` |
+
+The loop run starts from the locked band and fine code at 6.4 GHz (400 MHz reference) and wakes
+from standby on a reference edge, in the wake gear. The bench aims at a 40 ps phase error from
+the restart delay of a short run before it, and the first edge of the settling run came 30.4 ps
+late, so the restart delay moved by about 10 ps between the two runs.
+`doc/lock_transient.png` shows its phase error and fine code, and `doc/dco_bands.png` the band
+ranges from the ss_hot run of the `dco` bench. The restart delay is large because the divider
+retimes its release by two ck periods. It is listed in `signoff/pending`.
 
 ## Sign-off
 
