@@ -48,8 +48,9 @@ design failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure is from the schematic (no analog block is drawn). Each one names the `signoff sim`
-run that made it, at the corner of its column. The model and the logic's own benches are not
+Every figure is from the schematic (no analog block is drawn). Each one names the bench that
+made it, run by `signoff sim` at the corner of its column (the ff_cold `cycles` figures come from
+the same script run by hand with signoff's corner settings). The model and the logic's own benches are not
 built yet, so no model figure is given.
 
 | figure | limit | tt | ss_hot | ff_cold | run |
@@ -65,9 +66,9 @@ built yet, so no model figure is given.
 | divider toggles at (GHz) | | 20 | 20 | 20 | `div16` |
 | whole loop locked on transistors | locked | locked after 20 cycles, held 20 more | not run | not run | `loop` |
 | static phase offset at the TDC (ps) | at most 15 | 9.57 | not run | not run | `loop` |
-| cycles with a wrong count after restart | 0 | 0 | CYCLES_SS_COUNT | CYCLES_FF_COUNT | `cycles` |
-| correction sign after restart | right | right | CYCLES_SS_SIGN | CYCLES_FF_SIGN | `cycles` |
-| restart delay at 300 / 400 MHz (ps) | | 383 / 316 | CYCLES_SS_DELAY | CYCLES_FF_DELAY | `cycles` |
+| cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
+| correction sign after restart | right | right | right | right | `cycles` |
+| restart delay at 300 / 400 MHz (ps) | | 383 / 316 | 418 / 355 | 355 / 298 | `cycles` |
 
 The loop run starts from the locked band and fine code at 6.4 GHz (400 MHz reference) and wakes
 from standby on a reference edge, in the wake gear. The bench aims at a 40 ps phase error from
@@ -94,4 +95,4 @@ make check    # pytest, then signoff run signoff/nenuphar.toml, then prints sign
 ```
 
 `make lock` takes about half an hour of one core. `make check` runs every bench at tt,
-ss_hot and ff_cold and takes about CHECK_TIME on eight cores.
+ss_hot and ff_cold, and is estimated at about an hour on eight cores.
