@@ -105,14 +105,10 @@ def dac_bias(values, folder, setup):
         f".include {folder / 'kit.sp'}",
         "vsupply vdd 0 {vdd}",
         f"vring vring 0 {setup.vring:.4f}",
-        f"ven en_src 0 pwl(0 0 100p 0 {100e-12 + EDGE:.4e} {vdd:g})",
-        "Ren en_src en_in {1k*rscale}",
-        f"Xen en_in vdd 0 en {INVERTER}",
+        *dco.driver_lines("en", f"pwl(0 0 100p 0 {100e-12 + EDGE:.4e} {vdd:g})"),
     ]
     for bit in range(FINE_BITS):
-        level = 0.0 if (setup.fine >> bit) & 1 else vdd
-        lines += [f"vfine{bit} fine{bit}_src 0 dc {level:g}", f"Rfine{bit} fine{bit}_src fine{bit}_in {{1k*rscale}}",
-                  f"Xfine{bit} fine{bit}_in vdd 0 fine{bit} {INVERTER}"]
+        lines += dco.driver_lines(f"fine{bit}", f"dc {0.0 if (setup.fine >> bit) & 1 else vdd:g}")
     fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
     lines += [
         f"Xdac vdd 0 en {fine} vring dco_dac",
@@ -197,26 +193,17 @@ def deck(setup, values, folder):
     wake_at = (PREAMBLE[0] + PREAMBLE[1]) / 2
     lines += [
         "* standby and wake",
-        f"vwake wake_src 0 pwl(0 {vdd:g} {wake_at:.4e} {vdd:g} {wake_at + EDGE:.4e} 0)",
-        "Rwake wake_src wake_in {1k*rscale}",
-        f"Xwake_in wake_in vdd 0 wake {INVERTER}",
+        *dco.driver_lines("wake", f"pwl(0 {vdd:g} {wake_at:.4e} {vdd:g} {wake_at + EDGE:.4e} 0)"),
         f"Xwake ref wake rst vdd 0 {FLOP}",
         f"Xwake_en rst vdd 0 en {INVERTER}",
-        f"vpor por_src 0 pwl(0 {vdd:g} {POWER_ON:.4e} {vdd:g} {POWER_ON + EDGE:.4e} 0)",
-        "Rpor por_src por_in {1k*rscale}",
-        f"Xpor_in por_in vdd 0 por_done {INVERTER}",
+        *dco.driver_lines("por_done", f"pwl(0 {vdd:g} {POWER_ON:.4e} {vdd:g} {POWER_ON + EDGE:.4e} 0)"),
         f"Xlogic_rst rst por_done vdd 0 logic_rst {AND_GATE}",
     ]
 
     # band code through kit inverters
-    # Each ideal source reaches its inverter through 1 kOhm, standing for the driving logic's
-    # output. Straight onto a gate, its current is gate charge alone and Newton's noise on it
-    # stopped runs on a vanishing time step.
     lines.append("* band")
     for bit in range(6):
-        level = 0.0 if (setup.band >> bit) & 1 else vdd
-        lines += [f"vband{bit} band{bit}_src 0 dc {level:g}", f"Rband{bit} band{bit}_src band{bit}_in {{1k*rscale}}",
-                  f"Xband{bit} band{bit}_in vdd 0 band{bit} {INVERTER}"]
+        lines += dco.driver_lines(f"band{bit}", f"dc {0.0 if (setup.band >> bit) & 1 else vdd:g}")
 
     # analog core
     fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))

@@ -4,25 +4,15 @@ import math
 
 import numpy as np
 
+from . import phase
+
 WINDOW = (4.8e9, 6.4e9)
 FINE_STEPS = 1023
 
 
 def rising_crossings(time, wave, level):
     """Times at which wave rises through level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise ValueError("time and wave must be one-dimensional and of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise ValueError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return phase.crossings(time, wave, level)
 
 
 def frequency(time, wave, level, start=0.0, stop=math.inf, periods=4):
