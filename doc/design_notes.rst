@@ -183,8 +183,29 @@ zero and the phase is cleared within a few picoseconds whenever en is low.
 
 **Logic reset at time zero.** The standby flop could come out of the operating point already in
 standby, so the co-simulated logic never saw a rising edge of rst and its outputs stayed unknown.
-The bench now runs a short preamble on the reference: awake at the first edge, standby at the
-second (a definite rst edge) and wake at the third.
+A first fix ran the ring awake for one short preamble edge before standby, which started the
+ring from its operating point and disturbed vring before the wake. The bench now enters standby
+at the first reference edge and wakes at the second, and the logic's reset passes through a kit
+AND gate with a power-on signal that is low for the first 20 ps, so rst always gives the logic
+a rising edge.
+
+**Ring enable too slow.** At wake the ring toggled once and stopped, with vring sagging from
+0.446 V to 0.30 V. en drove the ring's 2304-fin foot and the DAC's 576-fin switch straight from
+a kit INVx1, so each took over a nanosecond to turn on. ``dco_ring`` now buffers en through four
+inverters tapered by 4 and ``dco_dac`` through three, which turn them on in about 20 ps.
+
+**DAC mirror gates at wake.** With the buffers in place the ring still starved at wake. An
+operating point taken in standby leaves the DAC's held mirror gate (vbp) floating at 0.548 V
+instead of 0.41 V, and the 2-fin hold switch brings it back with a time constant of about 6 ns.
+A ``.nodeset`` did not hold it, and an ``.ic`` on vbp alone stopped the transient on a vanishing
+time step at 0.27 ns. The bench now runs the DAC alone through a standby entry
+(``bench/pll.py``, ``dac_bias``) and starts vref and vbp at the reference and held voltages it
+measures, so the ring restarts at its running frequency (period 156.4 ps at tt against 156.25 ps
+targeted).
+
+**Ideal sources on kit inverters.** The closed-loop deck stopped on a vanishing time step at
+the first preamble edge, as the DCO bench had at ff_cold. Every ideal source now reaches its kit
+inverter through 1 kΩ (``dco.driver_lines``), standing for the driving logic's output.
 
 **Reference polarity.** The reference source was written inverted although two kit inverters
 buffer it, so the wake flop and the TDC saw the falling edges. Found from the first edge times of
