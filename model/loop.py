@@ -1,0 +1,297 @@
+"""Sampled loop with the sequencer, one step per fb edge"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import logic
+from .params import BANDS, DIVIDE, Registers
+from .plant import fine_table, reference_edges, tdc_code
+
+# sequencer states, as in STATUS[6:4]
+RESET, SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKE = range(7)
+
+SEARCH_SETTLE = 8
+SEARCH_WINDOW = 128
+# The loop closes this many reference cycles after the last count window, for the
+# synchronisers between the ref-domain sequencer and the fb-domain filter.
+HANDOVER = 4
+WALK_STEP = 16
+WALK_LIMIT = 6
+LEG_LIMIT = 128
+SATURATED_LIMIT = 16
+RECORDED = ("time", "error", "fine", "state", "locked", "total", "code")
+
+
+def per_run(value, batch, dtype=float):
+    return np.broadcast_to(np.asarray(value, dtype=dtype), (batch,)).copy()
+
+
+@dataclass
+class Runs:
+    """A batch of runs: corner and stimulus of each, one value per run or one for all."""
+
+    corners: list
+    f_ref: np.ndarray
+    registers: list
+    jitter: object = 0.0
+    tone: object = 0.0
+    tone_frequency: object = 0.0
+    tone_phase: object = 0.0
+    frequency_error: object = 0.0
+    step: object = 0.0
+    seed: int = 0
+
+    def __post_init__(self):
+        self.batch = len(self.corners)
+        self.f_ref = per_run(self.f_ref, self.batch)
+        self.period = 1 / self.f_ref
+        self.f_low = np.stack([corner.f_low for corner in self.corners])
+        self.kdco = np.stack([corner.kdco for corner in self.corners])
+        self.fine_table = np.stack([fine_table(corner) for corner in self.corners])
+        self.thresholds = np.stack([corner.thresholds for corner in self.corners])
+        self.frequency_error = per_run(self.frequency_error, self.batch)
+        self.rows = np.arange(self.batch)
+
+        # register fields
+        for name in ("alpha", "beta", "kp", "ki", "lock_count", "norm_samples", "wake4_len",
+                     "wake2_len", "weight"):
+            setattr(self, name, np.array([getattr(r, name) for r in self.registers], dtype=np.int64))
+
+    def frequency(self, band, fine):
+        f = self.f_low[self.rows, band] + self.fine_table[self.rows, fine] * self.kdco[self.rows, band]
+        return f * (1 + self.frequency_error)
+
+    def edges(self, count):
+        return reference_edges(self.f_ref, count, self.batch, self.jitter, self.tone,
+                               self.tone_frequency, self.tone_phase, self.step, 0, self.seed)
+
+
+def band_search(runs, start_phase, scale=1.0):
+    """Mirror of the band search: (band, time of the last count's end, fb phase then).
+
+    The ring starts start_phase (s) after reset is released at reference edge 0, at band
+    32 and fine 512. fb's phase in whole fb cycles runs continuously across band changes,
+    and a window counts the integer crossings inside it.
+    """
+    batch = runs.batch
+    period = runs.period
+    fine = np.full(batch, 512)
+    band = np.zeros(batch, dtype=np.int64)
+    phase = np.zeros(batch)
+    now = start_phase.copy()
+    edge = np.zeros(batch)
+
+    for bit in range(5, -1, -1):
+        band = band | (1 << bit)
+        rate = runs.frequency(band, fine) * scale / DIVIDE
+
+        # settle, then count over the window
+        edge = edge + SEARCH_SETTLE * period
+        phase = phase + rate * np.maximum(edge - now, 0)
+        now = np.maximum(now, edge)
+        begin = np.floor(phase)
+        edge = edge + SEARCH_WINDOW * period
+        phase = phase + rate * (edge - now)
+        now = edge
+        count = np.floor(phase) - begin
+        band = np.where(count < SEARCH_WINDOW, band & ~(1 << bit), band)
+
+    # run on at the final band until the loop closes
+    rate = runs.frequency(band, fine) * scale / DIVIDE
+    close = edge + HANDOVER * period
+    phase = phase + rate * (close - now)
+    first = close + (np.floor(phase) + 1 - phase) / rate
+    return band, first
+
+
+class Loop:
+    """Closed loop of a batch of runs from a given first fb edge.
+
+    mode "acquire" starts a cold start after band search (gear 2, default gains, integrator
+    at fine 512), "wake" starts from restored codes in the wake gear, and "lock" starts
+    from given codes and gains at gear 1 with normalisation done. The first fb edge keeps
+    the presets and its code is not used, as after div_rst or at the loop's closing.
+    """
+
+    def __init__(self, runs, mode, first_edge, first_index, band, fine, integrator,
+                 kp=None, ki=None, cycles=1000, record=RECORDED):
+        batch = runs.batch
+        self.runs = runs
+        self.cycles = cycles
+        self.reference = runs.edges(int(np.max(first_index)) + cycles + cycles // 8 + 16)
+        self.time = per_run(first_edge, batch)
+        self.index = per_run(first_index, batch, np.int64)
+        self.band = per_run(band, batch, np.int64)
+        self.fine = per_run(fine, batch, np.int64)
+        self.integrator = per_run(integrator, batch, np.int64)
+        self.kp = per_run(runs.kp if kp is None else kp, batch, np.int64)
+        self.ki = per_run(runs.ki if ki is None else ki, batch, np.int64)
+
+        self.late = np.ones(batch, dtype=bool)
+        self.known = np.zeros(batch, dtype=bool)
+        self.count = np.zeros(batch, dtype=np.int64)
+        self.valid = np.zeros(batch, dtype=bool)
+        self.quiet = np.zeros(batch, dtype=np.int64)
+        self.saturated_run = np.zeros(batch, dtype=np.int64)
+        self.locked = np.zeros(batch, dtype=bool)
+        self.lock_time = np.full(batch, np.nan)
+        self.cal_error = np.zeros(batch, dtype=bool)
+        self.normalised = np.zeros(batch, dtype=bool)
+        self.previous_code = np.zeros(batch, dtype=np.int64)
+
+        # gear schedule and state
+        if mode == "acquire":
+            self.state = np.full(batch, ACQUIRE)
+            self.wake_count = runs.wake4_len + runs.wake2_len
+        elif mode == "wake":
+            self.state = np.full(batch, WAKE)
+            self.wake_count = np.zeros(batch, dtype=np.int64)
+            self.normalised[:] = True
+        elif mode == "lock":
+            self.state = np.full(batch, LOCK)
+            self.wake_count = runs.wake4_len + runs.wake2_len
+            self.normalised[:] = True
+        else:
+            raise ValueError(f"unknown start mode {mode!r}")
+
+        # normalisation bookkeeping
+        self.walk_up = np.zeros(batch, dtype=bool)
+        self.leg_length = np.zeros(batch, dtype=np.int64)
+        self.leg_start = np.zeros(batch, dtype=bool)
+        self.last_sample = np.zeros(batch, dtype=np.int64)
+        self.last_valid = np.zeros(batch, dtype=bool)
+        self.slope_sum = np.zeros(batch, dtype=np.int64)
+        self.slope_pairs = np.zeros(batch, dtype=np.int64)
+        self.walk_failed = np.zeros(batch, dtype=bool)
+
+        self.trace = {name: [] for name in record}
+
+    def gear(self):
+        runs = self.runs
+        gear = np.where(self.state == ACQUIRE, 2, 1)
+        waking = self.state == WAKE
+        gear = np.where(waking & (self.wake_count < runs.wake4_len), 4, gear)
+        gear = np.where(waking & (self.wake_count >= runs.wake4_len)
+                        & (self.wake_count < runs.wake4_len + runs.wake2_len), 2, gear)
+        return gear
+
+    def step(self):
+        runs = self.runs
+        code = tdc_code(self.time, self.reference, runs.thresholds, runs.period)
+        used = self.previous_code
+        valid = self.valid
+
+        # decode the code retimed after the previous edge
+        error, saturated, late, count, total, saturated_total, known = logic.decode(
+            used, self.late, self.count, self.known)
+        slipped = valid & (count != self.count)
+        self.late = np.where(valid, late, self.late)
+        self.known = np.where(valid, known, self.known)
+        self.count = np.where(valid, count, self.count)
+        total = np.where(valid, total, 0)
+        saturated_total = valid & saturated_total
+
+        state = self.state
+        tracking = (state == LOCK) | (state == WAKE)
+        closed = valid & (tracking | (state == ACQUIRE))
+        walking = valid & (state == NORMALISE)
+
+        # filter
+        integrator, fine = logic.filter_step(self.integrator, total, self.kp, self.ki, self.gear(), runs.weight)
+        self.integrator = np.where(closed, integrator, self.integrator)
+        fine = np.where(closed, fine, self.fine)
+
+        # lock detection
+        quiet = closed & ~saturated_total & (np.abs(total) <= 3)
+        self.quiet = np.where(closed, np.where(quiet, self.quiet + 1, 0), self.quiet)
+        self.saturated_run = np.where(closed & saturated_total, self.saturated_run + 1, 0)
+        settled = closed & (self.quiet >= np.maximum(runs.lock_count, 1))
+        tracking = closed & tracking
+        lost = tracking & (slipped | (self.saturated_run >= SATURATED_LIMIT))
+        newly = tracking & settled & ~self.locked & ~lost
+        self.lock_time = np.where(newly & np.isnan(self.lock_time), self.time, self.lock_time)
+        self.locked = (self.locked | (tracking & settled)) & ~lost
+
+        # gear schedule
+        self.wake_count = np.where(closed & (state == WAKE), self.wake_count + 1, self.wake_count)
+        wake_done = (state == WAKE) & (self.wake_count >= runs.wake4_len + runs.wake2_len)
+
+        # triangle walk
+        if np.any(walking):
+            fine = np.where(walking, self._walk(total, saturated_total, walking), fine)
+
+        # state changes
+        next_state = state.copy()
+        to_normalise = (state == ACQUIRE) & settled & ~self.normalised
+        to_lock = ((state == ACQUIRE) & settled & self.normalised) | wake_done
+        next_state[to_lock] = LOCK
+        next_state[lost] = ACQUIRE
+        next_state[to_normalise] = NORMALISE
+        finished = walking & ((self.slope_pairs >= runs.norm_samples) | self.walk_failed)
+        if np.any(walking) and np.any(finished):
+            kp, ki, failed = logic.normalised_gains(runs.alpha, runs.beta, self.slope_sum, self.slope_pairs)
+            failed = failed | self.walk_failed
+            self.kp = np.where(finished & ~failed, kp, self.kp)
+            self.ki = np.where(finished & ~failed, ki, self.ki)
+            self.cal_error = np.where(finished, failed, self.cal_error)
+            self.normalised = self.normalised | finished
+            next_state[finished] = LOCK
+        entering = next_state != state
+        self.quiet = np.where(entering, 0, self.quiet)
+        if np.any(to_normalise):
+            self._start_walk(to_normalise)
+        self.state = next_state
+
+        # record, then run the DCO to the next edge
+        values = dict(time=self.time, fine=fine, state=state, locked=self.locked, total=total, code=used)
+        for name, trace in self.trace.items():
+            if name == "error":
+                trace.append(self.time - self.reference[runs.rows, self.index])
+            else:
+                trace.append(values[name].copy())
+        self.fine = fine
+        self.previous_code = code
+        self.valid = np.ones(runs.batch, dtype=bool)
+        self.time = self.time + DIVIDE / runs.frequency(self.band, fine)
+        self.index = self.index + 1
+
+    def _start_walk(self, entering):
+        self.walk_up = np.where(entering, False, self.walk_up)
+        self.leg_length = np.where(entering, 0, self.leg_length)
+        self.leg_start = np.where(entering, True, self.leg_start)
+        self.last_valid = np.where(entering, False, self.last_valid)
+        self.slope_sum = np.where(entering, 0, self.slope_sum)
+        self.slope_pairs = np.where(entering, 0, self.slope_pairs)
+        self.walk_failed = np.where(entering, False, self.walk_failed)
+
+    def _walk(self, sample, saturated, walking):
+        """One cycle of the triangle walk. Returns the fine code to apply."""
+        usable = walking & ~saturated & ~self.leg_start
+        pair = usable & self.last_valid
+        self.slope_sum = self.slope_sum + np.where(pair, np.abs(sample - self.last_sample), 0)
+        self.slope_pairs = self.slope_pairs + pair
+        self.last_sample = np.where(walking, sample, self.last_sample)
+        self.last_valid = np.where(walking, usable, self.last_valid)
+        self.leg_start = np.where(walking, False, self.leg_start)
+        self.leg_length = np.where(walking, self.leg_length + 1, self.leg_length)
+        self.walk_failed = self.walk_failed | (walking & (saturated | (self.leg_length > LEG_LIMIT)))
+
+        # reverse at the ends: walking the code down makes fb late, so the error rises
+        reverse = walking & np.where(self.walk_up, sample <= -WALK_LIMIT, sample >= WALK_LIMIT)
+        self.walk_up = np.where(reverse, ~self.walk_up, self.walk_up)
+        self.leg_length = np.where(reverse, 0, self.leg_length)
+        self.leg_start = np.where(reverse, True, self.leg_start)
+        self.last_valid = np.where(reverse, False, self.last_valid)
+
+        held = logic.integrator_code(self.integrator)
+        return np.clip(held + np.where(self.walk_up, WALK_STEP, -WALK_STEP), 0, logic.FINE_MAX)
+
+    def run(self, cycles=None):
+        for _ in range(self.cycles if cycles is None else cycles):
+            self.step()
+        return self
+
+    def traces(self):
+        """Recorded values, each of shape (batch, cycles)."""
+        return {name: np.stack(values, axis=1) for name, values in self.trace.items() if values}

@@ -1,0 +1,214 @@
+"""Corner parameters of the loop model"""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 64
+FINE_TOP = 1023
+TAPS = 16
+DIVIDE = 16
+F_LOW = 4.8e9
+F_HIGH = 6.4e9
+
+# Register units and defaults, equal to the logic's reset values
+ALPHA_UNIT = 2.0 ** -16
+BETA_UNIT = 2.0 ** -22
+KP_UNIT = 1 / 64
+KI_UNIT = 1 / 4096
+
+
+@dataclass
+class Registers:
+    alpha: int = 3703
+    beta: int = 3347
+    kp: int = 27
+    ki: int = 33
+    lock_count: int = 64
+    norm_samples: int = 64
+    wake4_len: int = 32
+    wake2_len: int = 64
+    weight: int = 4
+
+    def for_reference(self, f_ref):
+        """The same registers with ALPHA and BETA set for a reference frequency."""
+        alpha, beta = targets(f_ref)
+        fields = dict(self.__dict__)
+        fields.update(alpha=alpha, beta=beta)
+        return Registers(**fields)
+
+
+def targets(f_ref, bandwidth=5e6):
+    """ALPHA and BETA register fields for a 5 MHz loop at one reference frequency."""
+    alpha = 0.72 * 2 * math.pi * bandwidth / f_ref
+    return round(alpha / ALPHA_UNIT), round(alpha ** 2 / 4 / BETA_UNIT)
+
+
+@dataclass
+class Corner:
+    """Measured block figures of one corner, as the model uses them."""
+
+    name: str
+    f_low: np.ndarray                 # band, fine 0 (Hz)
+    f_high: np.ndarray                # band, fine 1023 (Hz)
+    thresholds: np.ndarray            # fb minus ref at which tap i turns 1 (s)
+    restart_error: dict               # reference frequency (Hz) -> list of first-edge errors (s)
+    dac_weights: np.ndarray = field(default_factory=lambda: 2.0 ** np.arange(10))
+    runs: dict = field(default_factory=dict)
+
+    @property
+    def step(self):
+        return (self.thresholds[-1] - self.thresholds[0]) / (TAPS - 1)
+
+    @property
+    def offset(self):
+        return self.thresholds[TAPS // 2 - 1]
+
+    @property
+    def kdco(self):
+        """Mean K_DCO of each band (Hz per LSB)."""
+        return (self.f_high - self.f_low) / FINE_TOP
+
+    def frequency(self, band, fine):
+        """DCO frequency at a band and a fine code, through the DAC's bit weights."""
+        band = np.asarray(band)
+        fine = np.asarray(fine, dtype=np.int64)
+        bits = (fine[..., None] >> np.arange(10)) & 1
+        weighted = bits @ self.dac_weights * (FINE_TOP / self.dac_weights.sum())
+        return self.f_low[band] + weighted * self.kdco[band]
+
+    def locked_code(self, f_dco):
+        """Band and real-valued fine code that the loop settles at for one DCO frequency.
+
+        The band is the one band search picks: the largest band whose mid-scale frequency
+        is still at or above the target.
+        """
+        middle = self.frequency(np.arange(BANDS), 512)
+        candidates = np.nonzero(middle >= f_dco)[0]
+        if candidates.size == 0:
+            raise ValueError(f"no band reaches {f_dco / 1e9:.3f} GHz")
+        band = int(candidates[-1])
+        fine = (f_dco - self.f_low[band]) / self.kdco[band]
+        if not 0 <= fine <= FINE_TOP:
+            raise ValueError(f"band {band} needs fine code {fine:.1f} for {f_dco / 1e9:.3f} GHz")
+        return band, fine
+
+    def slope(self, band, f_ref):
+        """Phase movement in TDC half steps per fine LSB per reference cycle."""
+        f_dco = DIVIDE * f_ref
+        moved = self.kdco[band] / f_dco / f_ref
+        return moved / (self.step / 2)
+
+    def restart(self, f_ref):
+        """Restart errors to model at a reference frequency, from the nearer measured end (s)."""
+        nearest = min(self.restart_error, key=lambda end: abs(end - f_ref))
+        return list(self.restart_error[nearest])
+
+
+def band_table(f_min, f_max, kdco_min, kdco_max):
+    """Band ends from the DCO bench's summary figures.
+
+    The bank is linear in capacitance, so the top of band b is f_max / (1 + u*b). K_DCO
+    follows a power of the band's mid-scale frequency through kdco_min at 4.8 GHz and
+    kdco_max at 6.4 GHz. u is set so that band 63 at fine 0 falls on f_min.
+    """
+    power = math.log(kdco_max / kdco_min) / math.log(F_HIGH / F_LOW)
+    bands = np.arange(BANDS)
+
+    def table(u):
+        high = f_max / (1 + u * bands)
+        kdco = np.empty(BANDS)
+        for band in bands:
+            middle = high[band]
+            for _ in range(30):
+                kdco[band] = kdco_min * (middle / F_LOW) ** power
+                middle = high[band] - 511.5 * kdco[band]
+        return high - FINE_TOP * kdco, high
+
+    low_u, high_u = 0.0, 1.0
+    for _ in range(60):
+        u = (low_u + high_u) / 2
+        if table(u)[0][-1] > f_min:
+            low_u = u
+        else:
+            high_u = u
+    return table((low_u + high_u) / 2)
+
+
+def _value(figures, name):
+    if name not in figures:
+        raise KeyError(f"parameter file has no figure {name}")
+    entry = figures[name]
+    value = entry["value"] if isinstance(entry, dict) else entry
+    if value is None:
+        raise ValueError(f"figure {name} has no value")
+    return value
+
+
+def from_dict(data):
+    """Build a corner from the parsed parameter file."""
+    figures = data["figures"]
+    runs = {name: entry.get("run", "") for name, entry in figures.items() if isinstance(entry, dict)}
+
+    # DCO bands, measured table first
+    if "bands" in figures:
+        bands = np.asarray(_value(figures, "bands"), dtype=float)
+        if bands.shape != (BANDS, 2):
+            raise ValueError(f"bands must be {BANDS} pairs of frequencies, not {bands.shape}")
+        f_low, f_high = bands[:, 0], bands[:, 1]
+    else:
+        f_low, f_high = band_table(*(float(_value(figures, name)) for name in
+                                     ("f_min_hz", "f_max_hz", "kdco_min_hz", "kdco_max_hz")))
+    if np.any(f_high <= f_low) or np.any(np.diff(f_high) >= 0):
+        raise ValueError("bands must rise with the fine code and fall with the band code")
+
+    # TDC thresholds, measured or uniform from step and offset
+    if "tdc_thresholds_ps" in figures:
+        thresholds = np.asarray(_value(figures, "tdc_thresholds_ps"), dtype=float) * 1e-12
+    else:
+        step = float(_value(figures, "tdc_step_ps")) * 1e-12
+        offset = float(_value(figures, "tdc_offset_ps")) * 1e-12
+        thresholds = offset + (np.arange(TAPS) - (TAPS // 2 - 1)) * step
+    if thresholds.shape != (TAPS,) or np.any(np.diff(thresholds) <= 0):
+        raise ValueError("TDC thresholds must be 16 rising values")
+    if "tdc_span_ps" in figures:
+        span = float(_value(figures, "tdc_span_ps")) * 1e-12
+        step = (thresholds[-1] - thresholds[0]) / (TAPS - 1)
+        if abs(span / (TAPS * step) - 1) > 0.02:
+            raise ValueError(f"TDC span {span * 1e12:.1f} ps does not match 16 steps of {step * 1e12:.2f} ps")
+
+    # restart error at each reference end
+    restart = {}
+    for name, value in figures.items():
+        if name.startswith("restart_error_") and name.endswith("_ps"):
+            f_ref = float(name[len("restart_error_"):-len("_ps")]) * 1e6
+            errors = _value(figures, name)
+            errors = list(errors) if isinstance(errors, (list, tuple)) else [errors]
+            restart[f_ref] = [float(error) * 1e-12 for error in errors]
+    if not restart:
+        raise KeyError("parameter file has no restart_error_<MHz>_ps figure")
+
+    corner = Corner(data["corner"], f_low, f_high, thresholds, restart, runs=runs)
+    if "dac_weights" in figures:
+        weights = np.asarray(_value(figures, "dac_weights"), dtype=float)
+        if weights.shape != (10,) or np.any(weights <= 0):
+            raise ValueError("dac_weights must be 10 positive values")
+        corner.dac_weights = weights
+    return corner
+
+
+def load(path):
+    """Read a corner's parameter file (JSON)."""
+    text = Path(path).read_text()
+    return from_dict(json.loads(text))
+
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+
+
+def corner(name):
+    """One of the corner files kept with the tests (tt, ss_hot, ff_cold)."""
+    return load(CASES / f"model_{name}.json")

@@ -1,0 +1,123 @@
+"""DCO, divider, reference and TDC"""
+
+import numpy as np
+
+from .params import DIVIDE, TAPS
+
+WEIGHTS = 1 << np.arange(TAPS, dtype=np.int64)
+AROUND = np.arange(-1, 2)[None, :]
+
+
+def reference_edges(f_ref, count, batch=1, jitter=0.0, tone=0.0, tone_frequency=0.0,
+                    tone_phase=0.0, step=0.0, step_after=0, seed=0):
+    """Rising reference edges, shape (batch, count), edge 0 at time 0 before jitter.
+
+    Every argument but count, batch and seed may be one value per run. The tone moves
+    edge k by tone*sin(2*pi*tone_frequency*k/f_ref + tone_phase), and every edge after
+    edge step_after moves by step.
+    """
+    f_ref = np.broadcast_to(np.asarray(f_ref, dtype=float), (batch,))[:, None]
+    index = np.arange(count)[None, :]
+    edges = index / f_ref
+    jitter = np.broadcast_to(np.asarray(jitter, dtype=float), (batch,))[:, None]
+    if np.any(jitter):
+        edges = edges + jitter * np.random.default_rng(seed).standard_normal((batch, count))
+    tone = np.broadcast_to(np.asarray(tone, dtype=float), (batch,))[:, None]
+    if np.any(tone):
+        omega = 2 * np.pi * np.asarray(tone_frequency, dtype=float).reshape(-1, 1) / f_ref
+        edges = edges + tone * np.sin(omega * index + np.asarray(tone_phase, dtype=float).reshape(-1, 1))
+    step = np.broadcast_to(np.asarray(step, dtype=float), (batch,))[:, None]
+    if np.any(step):
+        edges = edges + step * (index > np.asarray(step_after).reshape(-1, 1))
+    return edges
+
+
+def tdc_code(time, edges, thresholds, period):
+    """16-bit code that the TDC gives for fb edges at `time` (q_i in bit i).
+
+    Tap i holds the reference level at time - thresholds[i], with the reference high for
+    half a period after each rising edge. The three rising edges nearest the fb edge
+    cover every skew, so wraps and the falling-edge pattern come out on their own.
+    """
+    time = np.atleast_1d(np.asarray(time, dtype=float))
+    edges = np.atleast_2d(edges)
+    batch = time.shape[0]
+    period = np.broadcast_to(np.asarray(period, dtype=float), (batch,))
+    thresholds = np.asarray(thresholds, dtype=float)
+
+    # gather the nearest rising edges
+    nearest = np.rint((time - edges[:, 0]) / period).astype(np.int64)
+    rows = np.arange(batch)[:, None]
+    around = np.minimum(np.maximum(nearest[:, None] + AROUND, 0), edges.shape[1] - 1)
+    rising = edges[rows, around]
+
+    # sample the reference level at every tap
+    sampled = time[:, None] - thresholds
+    after = sampled[:, :, None] - rising[:, None, :]
+    level = np.any((after >= 0) & (after < period[:, None, None] / 2), axis=2)
+    return level.astype(np.int64) @ WEIGHTS
+
+
+def fine_table(corner):
+    """Effective fine code, in mean LSB, for every code through the DAC's bit weights."""
+    codes = np.arange(1024)
+    bits = (codes[:, None] >> np.arange(10)) & 1
+    return bits @ corner.dac_weights * (1023 / corner.dac_weights.sum())
+
+
+class Plant:
+    """The analog loop as seen by the logic: fb edges and TDC codes for the codes in force.
+
+    Call start() at the reference edge where en rises, then next_edge() with the band and
+    fine codes in force after each fb edge. The first fb edge comes 16 DCO periods plus
+    the restart error after the enable edge, so at the locked code the restart error is
+    exactly the first edge's error against the following reference edge.
+    """
+
+    def __init__(self, corner, f_ref, cycles=100_000, jitter=0.0, tone=0.0, tone_frequency=0.0,
+                 frequency_error=0.0, restart_error=0.0, step=0.0, step_after=0, seed=0):
+        self.corner = corner
+        self.f_ref = f_ref
+        self.period = 1 / f_ref
+        self.edges = reference_edges(f_ref, cycles, 1, jitter, tone, tone_frequency, 0.0, step,
+                                     step_after, seed)[0]
+        self.table = fine_table(corner)
+        self.frequency_error = frequency_error
+        self.restart_error = restart_error
+        self.time = None
+        self.enabled = False
+
+    def reference_edge(self, index):
+        """Time of rising reference edge `index` (s)."""
+        return float(self.edges[index])
+
+    def frequency(self, band, fine):
+        if not (0 <= band < 64 and 0 <= fine < 1024):
+            raise ValueError(f"codes out of range: band {band}, fine {fine}")
+        f = self.corner.f_low[band] + self.table[fine] * self.corner.kdco[band]
+        return f * (1 + self.frequency_error)
+
+    def start(self, time):
+        """en rises at `time`, with the divider already released."""
+        self.enabled = True
+        self.time = None
+        self.start_time = time
+
+    def stop(self):
+        """en falls: the ring stops and no more fb edges come."""
+        self.enabled = False
+        self.time = None
+
+    def next_edge(self, band, fine):
+        """(time, code) of the next fb rising edge, given the codes in force since the last one."""
+        if not self.enabled:
+            raise RuntimeError("the ring is stopped (en low)")
+        period = DIVIDE / self.frequency(band, fine)
+        if self.time is None:
+            self.time = self.start_time + self.restart_error + period
+        else:
+            self.time = self.time + period
+        if self.time + self.period >= self.edges[-1]:
+            raise RuntimeError("run is longer than the reference edges made for it")
+        code = int(tdc_code(self.time, self.edges[None, :], self.corner.thresholds, self.period)[0])
+        return self.time, code
