@@ -1,0 +1,365 @@
+"""Logic bench harness"""
+
+import functools
+import os
+import traceback
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import Edge, FallingEdge, First, Lock, RisingEdge, Timer
+
+from model import params
+from model.plant import Plant, reference_edges
+from nenuphar.logic_bench import CaseRecord, write_record
+
+FS = 1e-15
+RETIME_FS = 30_000
+READ_SETTLE_FS = 1_000
+
+# register addresses
+CTRL, STATUS, ALPHA, BETA, GAINS, GAINS_NOW, LOCK, WAKE, WEIGHT = range(9)
+BAND, FINE, INTEGRATOR, SLOPE_SUM, SLOPE_PAIRS = range(9, 14)
+
+# sequencer states in STATUS[6:4]
+RESET, SEARCH, ACQUIRE, NORMALISE, LOCKED, STANDBY, WAKING = range(7)
+STATE_NAMES = ("reset", "search", "acquire", "normalise", "lock", "standby", "wake")
+
+OUTPUTS = ("rdata", "band", "fine", "en", "div_rst", "locked", "cal_error")
+
+
+def reference_period_fs(f_ref):
+    """Even reference period in fs, so that both half periods are whole steps."""
+    return 2 * round(0.5e15 / f_ref)
+
+
+def corner_set(name):
+    return params.corner(name)
+
+
+def skewed_code(time, edges, thresholds, period, skew):
+    """TDC code with the reference's falling edge moved by `skew` (s).
+
+    Tap i holds the reference level at time - thresholds[i]. The reference is high from
+    each rising edge until half a period plus the skew after it.
+    """
+    nearest = int(np.rint((time - edges[0]) / period))
+    around = edges[np.clip(nearest + np.arange(-1, 2), 0, len(edges) - 1)]
+    after = (time - np.asarray(thresholds))[:, None] - around[None, :]
+    level = np.any((after >= 0) & (after < period / 2 + skew), axis=1)
+    return int(level.astype(np.int64) @ (1 << np.arange(params.TAPS, dtype=np.int64)))
+
+
+class BenchPlant(Plant):
+    """The model's plant with the disturbances that the cases need.
+
+    skew moves the reference's falling edge as the TDC sees it. A sweep gives fb's phase
+    against the reference per fb edge and ignores the codes. frozen_fine keeps the DCO at
+    one fine code, and stuck_code replaces every TDC code.
+    """
+
+    def __init__(self, corner, f_ref, **options):
+        self.skew = options.pop("skew", 0.0)
+        super().__init__(corner, f_ref, **options)
+        self.sweep = None
+        self.sweep_index = 0
+        self.frozen_fine = None
+        self.stuck_code = None
+
+    def next_edge(self, band, fine):
+        if self.frozen_fine is not None:
+            fine = self.frozen_fine
+        if self.sweep is not None:
+            if not self.enabled:
+                raise RuntimeError("the ring is stopped (en low)")
+            self.sweep_index += 1
+            self.time = self.reference_edge(self.sweep_index) + self.sweep(self.sweep_index)
+            code = self.code(self.time)
+        else:
+            time, code = super().next_edge(band, fine)
+            if self.skew:
+                code = self.code(time)
+        if self.stuck_code is not None:
+            code = self.stuck_code
+        return self.time, code
+
+    def code(self, time):
+        return skewed_code(time, self.edges, self.corner.thresholds, self.period, self.skew)
+
+    def start_sweep(self, phase):
+        """Drive fb at reference edge k plus phase(k) from the next edge on."""
+        self.sweep_index = int(np.rint(self.time / self.period)) if self.time is not None else 0
+        self.sweep = phase
+
+    def end_sweep(self):
+        self.sweep = None
+
+
+class CheckFailed(AssertionError):
+    pass
+
+
+class Verdict:
+    """Misses of one case."""
+
+    def __init__(self, log):
+        self.log = log
+        self.misses = []
+
+    def check(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+            self.log.error("miss: %s", message)
+        return bool(condition)
+
+    def require(self, condition, message):
+        if not self.check(condition, message):
+            raise CheckFailed(message)
+
+
+class Bench:
+    """pll_logic with its reference, the plant on fb and q, and the register port."""
+
+    def __init__(self, dut, verdict, corner="tt", f_ref=400e6, restart_error=0.0, **plant_options):
+        self.dut = dut
+        self.verdict = verdict
+        self.log = dut._log
+        self.corner_name = corner
+        self.corner = corner_set(corner)
+        self.period_fs = reference_period_fs(f_ref)
+        self.f_ref = 1e15 / self.period_fs
+        self.plant = BenchPlant(self.corner, self.f_ref, cycles=40_000, restart_error=restart_error,
+                                **plant_options)
+        self.edges = []
+        self.events = []
+        self.fine_now = None
+        self.band_now = None
+        self.injected = {}
+        self.injected_at = None
+        self.driver = None
+        self.port = Lock()
+        self.states = []
+        self.monitor = None
+        self.probe = None
+        self.totals = {}
+
+    @staticmethod
+    def corner_for(name):
+        return corner_set(name)
+
+    # checks
+    def check(self, condition, message):
+        return self.verdict.check(condition, message)
+
+    def require(self, condition, message):
+        return self.verdict.require(condition, message)
+
+    # time
+    def now_fs(self):
+        return cocotb.simtime.get_sim_time("fs")
+
+    def now_s(self):
+        return self.now_fs() * FS
+
+    async def ref_cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.ref)
+
+    # start-up
+    async def power_on(self, reset_cycles=4):
+        dut = self.dut
+        dut.reset.value = 1
+        dut.fb.value = 0
+        dut.q.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.we.value = 0
+        Clock(dut.ref, self.period_fs, unit="fs").start(start_high=True)
+        self.driver = cocotb.start_soon(self.drive_fb())
+        cocotb.start_soon(self.watch(dut.en, "en"))
+        cocotb.start_soon(self.watch(dut.div_rst, "div_rst"))
+        cocotb.start_soon(self.watch(dut.locked, "locked"))
+        await Timer(self.period_fs // 4, unit="fs")
+        await self.ref_cycles(reset_cycles)
+        await FallingEdge(dut.ref)
+        dut.reset.value = 0
+        self.release_fs = self.now_fs()
+
+    async def assert_reset(self, cycles=4):
+        await FallingEdge(self.dut.ref)
+        self.dut.reset.value = 1
+        await self.ref_cycles(cycles)
+        await FallingEdge(self.dut.ref)
+
+    async def release_reset(self):
+        await FallingEdge(self.dut.ref)
+        self.dut.reset.value = 0
+        self.release_fs = self.now_fs()
+
+    async def watch(self, signal, name):
+        while True:
+            await Edge(signal)
+            self.events.append((self.now_fs(), name, int(signal.value)))
+
+    # plant on fb and q
+    def running(self):
+        dut = self.dut
+        return dut.en.value.is_resolvable and dut.div_rst.value.is_resolvable \
+            and int(dut.en.value) == 1 and int(dut.div_rst.value) == 0
+
+    async def drive_fb(self):
+        dut = self.dut
+        while True:
+            while not self.running():
+                await First(Edge(dut.en), Edge(dut.div_rst))
+            self.plant.start(self.now_s())
+            self.band_now = int(dut.band.value)
+            self.fine_now = int(dut.fine.value)
+            while True:
+                time, code = self.plant.next_edge(self.band_now, self.fine_now)
+                wait = round(time / FS) - self.now_fs()
+                if wait > 0:
+                    stop = await First(Timer(wait, unit="fs"), Edge(dut.en), Edge(dut.div_rst))
+                    if not isinstance(stop, Timer) and not self.running():
+                        break
+                if self.probe is not None and self.probe.value.is_resolvable:
+                    self.totals[len(self.edges)] = self.probe.value.to_signed()
+                dut.fb.value = 1
+                await Timer(READ_SETTLE_FS, unit="fs")
+                self.band_now = int(dut.band.value)
+                self.fine_now = int(dut.fine.value)
+                index = int(np.rint(time / self.plant.period))
+                error = time - self.plant.reference_edge(index)
+                self.edges.append((self.now_fs() - READ_SETTLE_FS, index, error, self.fine_now,
+                                   self.band_now, code))
+                half = round(8 / self.plant.frequency(self.band_now, self.fine_now) / FS)
+                await Timer(max(half - READ_SETTLE_FS, 1), unit="fs")
+                dut.fb.value = 0
+                await Timer(RETIME_FS, unit="fs")
+                dut.q.value = self.injected.pop(len(self.edges), code)
+            self.plant.stop()
+            dut.fb.value = 0
+            dut.q.value = 0
+
+    # register port
+    async def write(self, address, value):
+        dut = self.dut
+        async with self.port:
+            await FallingEdge(dut.ref)
+            dut.addr.value = address
+            dut.wdata.value = value & 0xFFFF
+            dut.we.value = 1
+            await RisingEdge(dut.ref)
+            await FallingEdge(dut.ref)
+            dut.we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        async with self.port:
+            await FallingEdge(dut.ref)
+            dut.addr.value = address
+            await RisingEdge(dut.ref)
+            await FallingEdge(dut.ref)
+            value = dut.rdata.value
+        if not value.is_resolvable:
+            self.check(False, f"rdata of register {address} is unknown ({value})")
+            return 0
+        return int(value)
+
+    # sequencer states, polled through STATUS
+    def start_monitor(self):
+        if self.monitor is None:
+            self.monitor = cocotb.start_soon(self.watch_states())
+
+    async def watch_states(self):
+        while True:
+            status = await self.read(STATUS)
+            state = (status >> 4) & 7
+            if not self.states or self.states[-1][1] != state:
+                self.states.append((self.now_fs(), state, status))
+                self.log.info("state %s at %.3f us (STATUS %#06x)", STATE_NAMES[state], self.now_fs() * 1e-9,
+                              status)
+
+    def state_history(self):
+        return [state for _, state, _ in self.states]
+
+    def state_times(self, state):
+        return [time for time, seen, _ in self.states if seen == state]
+
+    def events_of(self, name, since=0, value=None):
+        return [event for event in self.events
+                if event[1] == name and event[0] >= since and (value is None or event[2] == value)]
+
+    def inject_next(self, code):
+        """Replace the code that the TDC retimes after the next fb edge."""
+        self.injected_at = len(self.edges)
+        self.injected[len(self.edges) + 1] = code
+
+    async def state(self):
+        return (await self.read(STATUS) >> 4) & 7
+
+    async def wait_state(self, states, limit):
+        """Poll STATUS until the state is one of `states`, for at most `limit` ref cycles."""
+        if isinstance(states, int):
+            states = (states,)
+        start = self.now_fs()
+        while self.now_fs() - start < limit * self.period_fs:
+            state = await self.state()
+            if state in states:
+                return state
+        return None
+
+    async def wait_locked(self, limit):
+        """Wait for the locked output, for at most `limit` ref cycles. Returns the time (fs)."""
+        for _ in range(limit):
+            if self.dut.locked.value.is_resolvable and int(self.dut.locked.value) == 1:
+                return self.now_fs()
+            await RisingEdge(self.dut.ref)
+        return None
+
+    # outputs
+    def unknown_outputs(self):
+        return [name for name in OUTPUTS if not getattr(self.dut, name).value.is_resolvable]
+
+    def outputs(self):
+        return {name: (int(getattr(self.dut, name).value)
+                       if getattr(self.dut, name).value.is_resolvable else None)
+                for name in OUTPUTS}
+
+    # records of fb edges
+    def errors_since(self, start_fs):
+        return [(time, error) for time, _, error, *_ in self.edges if time >= start_fs]
+
+
+CASES = []
+
+
+def case(calibration_fail=False, limit_us=60):
+    """A self-checking case that writes its own verdict for the bench's accounting.
+
+    A failed check is a miss and the case fails. Any other exception is a crash, which
+    the bench reports as a run without a verdict.
+    """
+    def decorate(body):
+        @functools.wraps(body)
+        async def run(dut):
+            verdict = Verdict(dut._log)
+            record = CaseRecord(body.__name__, "pass", calibration_fail=calibration_fail)
+            try:
+                await body(dut, verdict)
+            except CheckFailed:
+                pass
+            except Exception:
+                record.status = "crash"
+                verdict.misses.append(traceback.format_exc(limit=8))
+                dut._log.error("crash:\n%s", traceback.format_exc())
+            record.misses = list(verdict.misses)
+            if record.status != "crash" and record.misses:
+                record.status = "fail"
+            write_record(os.environ["LOGIC_RECORDS"], record)
+            dut._log.info("case %s: %s", body.__name__, record.status)
+            if record.status != "pass":
+                raise AssertionError(f"{body.__name__}: {record.status}")
+        CASES.append(body.__name__)
+        return cocotb.test(timeout_time=limit_us, timeout_unit="us")(run)
+    return decorate

@@ -1,0 +1,513 @@
+"""Logic bench cases"""
+
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from harness import (ACQUIRE, ALPHA, BAND, BETA, CASES, CTRL, FINE, GAINS, GAINS_NOW, INTEGRATOR,  # noqa: F401
+                     LOCK, LOCKED, NORMALISE, SEARCH, SLOPE_PAIRS, SLOPE_SUM, STANDBY, STATE_NAMES,
+                     STATUS, WAKE, WAKING, WEIGHT, Bench, case)
+from model.params import DIVIDE, Registers
+
+COLD_LOCK_US = 10
+RELOCK_US = 1
+RELOCK_PS = 25
+LOCKED_HOLD = 128
+NORMALISATION_ERROR = 0.08
+DEFAULTS = Registers()
+
+# Extreme sets: the smallest and the largest phase slope per fine LSB over the corner sets
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+def extreme_sets(f_ref):
+    """(slowest, fastest) corner names by the loop gain at the target frequency."""
+    slopes = {}
+    for name in CORNERS:
+        bench_corner = Bench.corner_for(name)
+        band, _ = bench_corner.locked_code(DIVIDE * f_ref)
+        slopes[name] = bench_corner.slope(band, f_ref)
+    ordered = sorted(slopes, key=slopes.get)
+    return ordered[0], ordered[-1]
+
+
+# shared steps
+async def cold_start(bench, limit_us=COLD_LOCK_US):
+    """Reset and run to lock. Returns the lock time after reset release (us) or None."""
+    await bench.power_on()
+    await program_targets(bench)
+    bench.check(bench.dut.band.value == 32 and bench.dut.fine.value == 512,
+                f"band {bench.dut.band.value}, fine {bench.dut.fine.value} after reset, not 32 and 512")
+    bench.start_monitor()
+    locked = await bench.wait_locked(int(limit_us * 1e-6 * bench.f_ref))
+    if locked is None:
+        bench.check(False, f"no lock within {limit_us} us of reset release "
+                           f"(states {bench.state_history()})")
+        return None
+    return (locked - bench.release_fs) * 1e-9
+
+
+def expected_band_ok(bench):
+    """Band search result against the model: the largest band whose mid-scale frequency
+    is at or above the target, allowing the one-count resolution of a 128-cycle window."""
+    band = int(bench.dut.band.value)
+    target = DIVIDE * bench.f_ref
+    slack = 1 / 128
+    above = bench.plant.frequency(band, 512) >= target * (1 - slack)
+    next_below = band == 63 or bench.plant.frequency(band + 1, 512) < target * (1 + slack)
+    return band, above and next_below
+
+
+def normalised_targets(bench, band):
+    """kp and ki fields that a perfect slope measurement would give."""
+    slope = bench.corner.slope(band, bench.f_ref)
+    return DEFAULTS.for_reference(bench.f_ref).alpha / 1024 / slope, \
+        DEFAULTS.for_reference(bench.f_ref).beta / 1024 / slope
+
+
+async def program_targets(bench):
+    """Set ALPHA and BETA for the reference, as the link would before a start."""
+    registers = DEFAULTS.for_reference(bench.f_ref)
+    await bench.write(ALPHA, registers.alpha)
+    await bench.write(BETA, registers.beta)
+
+
+async def hold_lock(bench, cycles=LOCKED_HOLD):
+    """Stay locked for `cycles` ref cycles with the phase error under the relock bound."""
+    start = bench.now_fs()
+    await bench.ref_cycles(cycles)
+    errors = [abs(error) for _, error in bench.errors_since(start)]
+    dropped = any(value == 0 for time, name, value in bench.events_of("locked") if time >= start)
+    bench.check(not dropped, "lock dropped while held")
+    bench.check(errors and max(errors) < RELOCK_PS * 1e-12,
+                f"phase error {max(errors) * 1e12 if errors else float('nan'):.1f} ps while locked")
+
+
+async def check_latency(bench):
+    """One code with a large late error must move fine at the next fb edge and only there."""
+    kp = (await bench.read(GAINS_NOW)) & 0xFF
+    before = len(bench.edges)
+    bench.inject_next(0x3FFF)
+    while len(bench.edges) < before + 4:
+        await RisingEdge(bench.dut.fb)
+    await Timer(2, unit="ns")
+    injected = bench.injected_at
+    fines = [bench.edges[injected + offset][3] for offset in (-1, 0, 1, 2)]
+    jump = kp * 10 / 64
+    steps = np.diff(fines)
+    bench.check(abs(steps[0]) < jump / 2 and steps[1] >= jump - 2 and steps[2] <= -(jump - 2),
+                f"latency: fine {fines} around the injected code, expected a jump of about "
+                f"{jump:.0f} LSB at the next edge only")
+
+
+async def standby(bench):
+    await bench.write(CTRL, 1)
+    state = await bench.wait_state(STANDBY, 64)
+    bench.require(state == STANDBY, "no standby within 64 ref cycles of the request")
+    await bench.ref_cycles(4)
+
+
+async def wake(bench):
+    mark = bench.now_fs()
+    await bench.write(CTRL, 0)
+    for _ in range(64):
+        if bench.events_of("en", since=mark, value=1):
+            break
+        await RisingEdge(bench.dut.ref)
+    rises = bench.events_of("en", since=mark, value=1)
+    bench.require(rises, "en did not rise within 64 ref cycles of the wake request")
+    return rises[0][0]
+
+
+def check_standby_order(bench, since):
+    """en falls on a rising ref edge, then div_rst rises on the next falling edge."""
+    half = bench.period_fs // 2
+    falls = bench.events_of("en", since=since, value=0)
+    rises = bench.events_of("div_rst", since=since, value=1)
+    bench.require(falls and rises, "standby: en did not fall or div_rst did not rise")
+    en_time, rst_time = falls[0][0], rises[0][0]
+    bench.check(en_time % bench.period_fs == 0, f"standby: en fell {en_time % bench.period_fs} fs "
+                                                "after a rising ref edge")
+    bench.check(rst_time - en_time == half, f"standby: div_rst rose {(rst_time - en_time) / 1e3:.1f} ps "
+                                            "after en fell, not on the next falling ref edge")
+
+
+def check_wake_order(bench, since):
+    """div_rst falls on a falling ref edge, then en rises on the next rising edge."""
+    half = bench.period_fs // 2
+    falls = bench.events_of("div_rst", since=since, value=0)
+    rises = bench.events_of("en", since=since, value=1)
+    bench.require(falls and rises, "wake: div_rst did not fall or en did not rise")
+    rst_time, en_time = falls[0][0], rises[0][0]
+    bench.check(rst_time % bench.period_fs == half, f"wake: div_rst fell "
+                                                    f"{rst_time % bench.period_fs} fs after a rising ref edge")
+    bench.check(en_time - rst_time == half, f"wake: en rose {(en_time - rst_time) / 1e3:.1f} ps after "
+                                            "div_rst fell, not on the next rising ref edge")
+
+
+# cold start
+async def cold_case(dut, verdict, extreme, f_ref):
+    slowest, fastest = extreme_sets(f_ref)
+    corner = slowest if extreme == "slowest" else fastest
+    bench = Bench(dut, verdict, corner, f_ref)
+    dut._log.info("cold start, %s gain set (%s), %.0f MHz", extreme, corner, f_ref / 1e6)
+    lock_us = await cold_start(bench)
+    band, band_ok = expected_band_ok(bench)
+    bench.check(band_ok, f"band search ended at band {band}")
+    history = bench.state_history()
+    order = [state for state in (SEARCH, ACQUIRE, NORMALISE, LOCK) if state in history]
+    bench.check(order == [SEARCH, ACQUIRE, NORMALISE, LOCK] and history.index(SEARCH) < history.index(ACQUIRE)
+                < history.index(NORMALISE) < history.index(LOCK) if len(order) == 4 else False,
+                f"state sequence {[STATE_NAMES[state] for state in history]}")
+    if lock_us is None:
+        return
+    dut._log.info("locked %.2f us after reset release", lock_us)
+    status = await bench.read(STATUS)
+    bench.check(status & 0b110 == 0b100, f"STATUS {status:#06x}: calibration not done cleanly")
+    gains = await bench.read(GAINS_NOW)
+    kp_target, ki_target = normalised_targets(bench, band)
+    kp, ki = gains & 0xFF, gains >> 8
+    dut._log.info("gains kp %d ki %d against %.1f and %.1f", kp, ki, kp_target, ki_target)
+    bench.check(abs(kp / kp_target - 1) < NORMALISATION_ERROR,
+                f"kp {kp} against {kp_target:.1f} from the model's slope")
+    bench.check(abs(ki / ki_target - 1) < NORMALISATION_ERROR,
+                f"ki {ki} against {ki_target:.1f} from the model's slope")
+    await hold_lock(bench)
+    if extreme == "fastest" and f_ref > 350e6:
+        await check_latency(bench)
+
+
+@case()
+async def cold_start_slowest_300(dut, verdict):
+    await cold_case(dut, verdict, "slowest", 300e6)
+
+
+@case()
+async def cold_start_slowest_400(dut, verdict):
+    await cold_case(dut, verdict, "slowest", 400e6)
+
+
+@case()
+async def cold_start_fastest_300(dut, verdict):
+    await cold_case(dut, verdict, "fastest", 300e6)
+
+
+@case()
+async def cold_start_fastest_400(dut, verdict):
+    await cold_case(dut, verdict, "fastest", 400e6)
+
+
+# phase sweep through the wrap, second review case 1
+SWEEP_REACH = 0.65
+SWEEP_LEG = 160
+SKEW = 150e-12
+
+
+def sweep_profile(period):
+    """fb phase against the reference for each step of the sweep: 0 to +reach, to -reach, to 0."""
+    up = np.linspace(0, SWEEP_REACH, SWEEP_LEG + 1)
+    down = np.linspace(SWEEP_REACH, -SWEEP_REACH, 2 * SWEEP_LEG + 1)[1:]
+    back = np.linspace(-SWEEP_REACH, 0, SWEEP_LEG + 1)[1:]
+    phases = np.concatenate([up, down, back]) * period
+    legs = [1] * (SWEEP_LEG + 1) + [-1] * (2 * SWEEP_LEG) + [1] * SWEEP_LEG
+    return phases, legs
+
+
+async def sweep_case(dut, verdict, skew):
+    bench = Bench(dut, verdict, "tt", 400e6, skew=skew)
+    lock_us = await cold_start(bench)
+    bench.require(lock_us is not None, "no lock before the sweep")
+    await hold_lock(bench, 32)
+    bench.probe = bench.total_probe()
+    phases, legs = sweep_profile(bench.plant.period)
+    offset = bench.edges[-1][2]
+    first = len(bench.edges)
+    start_index = bench.edges[-1][1]
+    bench.plant.start_sweep(lambda index: offset + phases[min(index - start_index, len(phases) - 1)])
+    while len(bench.edges) < first + len(phases) + 2:
+        await RisingEdge(dut.fb)
+    bench.plant.end_sweep()
+
+    # each total is used one edge after the code that it comes from
+    samples = []
+    for step in range(1, len(phases)):
+        edge = first + step - 1
+        if edge + 1 in bench.totals:
+            samples.append((phases[step], legs[step], bench.totals[edge + 1]))
+    bench.require(len(samples) > len(phases) - 8, f"only {len(samples)} totals probed in the sweep")
+    reversals = [(phase, total, previous) for (phase, leg, total), (_, leg_before, previous)
+                 in zip(samples[1:], samples[:-1]) if leg == leg_before and (total - previous) * leg < 0]
+    bench.check(not reversals, f"total error not monotonic in phase at {len(reversals)} points, first "
+                               f"{reversals[0][2]} -> {reversals[0][1]} at {reversals[0][0] * 1e12:.0f} ps"
+                if reversals else "")
+    totals = [total for _, _, total in samples]
+    bench.check(max(totals) >= 17 and min(totals) <= -17,
+                f"the sweep past half a cycle gave totals {min(totals)} to {max(totals)}, no whole cycle counted")
+    bench.check(abs(totals[-1]) <= 15, f"total {totals[-1]} after the sweep came back to zero phase")
+    dut._log.info("sweep: totals %d to %d, last %d", min(totals), max(totals), totals[-1])
+
+    # loop closes again from where the sweep left it
+    mark = bench.now_fs()
+    await bench.ref_cycles(2)
+    relocked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.check(relocked is not None, f"no lock within {COLD_LOCK_US} us after the sweep")
+    if relocked is not None:
+        dut._log.info("relocked %.2f us after the sweep", (relocked - mark) * 1e-9)
+        await hold_lock(bench)
+
+
+@case()
+async def phase_sweep_skew_late(dut, verdict):
+    await sweep_case(dut, verdict, SKEW)
+
+
+@case()
+async def phase_sweep_skew_early(dut, verdict):
+    await sweep_case(dut, verdict, -SKEW)
+
+
+# standby and wake with a frequency error
+async def wake_case(dut, verdict, corner, f_ref, frequency_error):
+    bench = Bench(dut, verdict, corner, f_ref)
+    lock_us = await cold_start(bench)
+    bench.require(lock_us is not None, "no lock before standby")
+    await hold_lock(bench, 64)
+    probe = bench.integrator_probe()
+
+    # standby
+    mark = bench.now_fs()
+    band = int(dut.band.value)
+    await standby(bench)
+    check_standby_order(bench, mark)
+    bench.check(int(dut.locked.value) == 0, "locked still high in standby")
+    saved_fine = bench.edges[-1][3]
+    saved_integrator = probe.value.integer if probe is not None else None
+    bench.check(int(dut.fine.value) == saved_fine, f"fine {int(dut.fine.value)} in standby, "
+                                                   f"{saved_fine} at the last fb edge")
+    fine_register = (await bench.read(FINE)) & 0x3FF
+    bench.check(fine_register == saved_fine, f"FINE reads {fine_register} in standby, not {saved_fine}")
+    snapshot = await bench.read(INTEGRATOR)
+
+    # the ring comes back off frequency, and starts with the worst restart error
+    restart = max(bench.corner.restart(bench.f_ref), key=abs)
+    bench.plant.frequency_error = frequency_error
+    bench.plant.restart_error = -abs(restart) if frequency_error > 0 else abs(restart)
+    await bench.ref_cycles(32)
+    bench.check(await bench.read(INTEGRATOR) == snapshot, "INTEGRATOR moved in standby")
+    if probe is not None:
+        bench.check(probe.value.integer == saved_integrator, "integrator moved in standby")
+        bench.check(snapshot == saved_integrator >> 6,
+                    f"INTEGRATOR reads {snapshot:#06x} in standby, integrator is {saved_integrator >> 6:#06x}")
+
+    # wake
+    mark = bench.now_fs()
+    woken = await wake(bench)
+    check_wake_order(bench, mark)
+    bench.check(int(dut.band.value) == band, f"band {int(dut.band.value)} after wake, {band} before")
+    first = len(bench.edges)
+    while len(bench.edges) < first + 1:
+        await RisingEdge(dut.fb)
+    await Timer(2, unit="ns")
+    bench.check(bench.edges[first][3] == saved_fine,
+                f"first fb edge after wake gave fine {bench.edges[first][3]}, not the kept {saved_fine}")
+    dut._log.info("first edge %.1f ps from its reference edge", bench.edges[first][2] * 1e12)
+
+    # relock
+    await bench.ref_cycles(int(2e-6 * bench.f_ref))
+    errors = bench.errors_since(woken)
+    late = [time for time, error in errors if abs(error) >= RELOCK_PS * 1e-12]
+    relock_us = ((late[-1] - woken) * 1e-9) if late else 0.0
+    worst = max(abs(error) for time, error in errors if time >= woken + 1e9) * 1e12
+    dut._log.info("relock %.3f us, %.1f ps from 1 us on", relock_us, worst)
+    bench.check(relock_us <= RELOCK_US, f"relock took {relock_us:.3f} us to stay under {RELOCK_PS} ps")
+    bench.check(int(dut.locked.value) == 1, "not locked 2 us after wake")
+    bench.check(WAKING in bench.state_history()[-3:] and bench.state_history()[-1] == LOCK,
+                f"states after wake {[STATE_NAMES[state] for state in bench.state_history()[-4:]]}")
+
+
+@case()
+async def wake_fast_0p3pct(dut, verdict):
+    await wake_case(dut, verdict, extreme_sets(400e6)[1], 400e6, +0.003)
+
+
+@case()
+async def wake_slow_0p3pct(dut, verdict):
+    await wake_case(dut, verdict, extreme_sets(300e6)[0], 300e6, -0.003)
+
+
+# calibration that can't succeed
+async def calibration_case(dut, verdict, fault):
+    bench = Bench(dut, verdict, "tt", 400e6)
+    await bench.power_on()
+    bench.start_monitor()
+    await program_targets(bench)
+    defaults = await bench.read(GAINS)
+    state = await bench.wait_state(NORMALISE, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(state == NORMALISE, "normalisation never started")
+    entered = bench.state_times(NORMALISE)[0]
+    before = [fine for time, _, _, fine, *_ in bench.edges if entered - 12 * bench.period_fs <= time
+              < entered - 2 * bench.period_fs]
+    if fault == "fine":
+        bench.plant.frozen_fine = int(np.median(before))
+    else:
+        bench.plant.stuck_code = 0xFFFF
+    dut._log.info("fault %s applied at %.3f us", fault, bench.now_fs() * 1e-9)
+
+    for _ in range(2048):
+        if int(dut.cal_error.value) == 1:
+            break
+        await RisingEdge(dut.ref)
+    bench.check(int(dut.cal_error.value) == 1, "cal_error not raised")
+    bench.plant.stuck_code = None
+    await bench.ref_cycles(16)
+    status = await bench.read(STATUS)
+    bench.check(status & 0b110 == 0b110, f"STATUS {status:#06x}: cal_error and cal_done not both set")
+    gains = await bench.read(GAINS_NOW)
+    bench.check(gains == defaults, f"GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
+    bench.check(LOCK in bench.state_history()[bench.state_history().index(NORMALISE):],
+                f"states {[STATE_NAMES[state] for state in bench.state_history()]}")
+
+
+@case(calibration_fail=True)
+async def calibration_fine_dead(dut, verdict):
+    await calibration_case(dut, verdict, "fine")
+
+
+@case(calibration_fail=True)
+async def calibration_tdc_stuck(dut, verdict):
+    await calibration_case(dut, verdict, "tdc")
+
+
+# loss of lock
+@case()
+async def loss_of_lock(dut, verdict):
+    slowest = extreme_sets(300e6)[0]
+    bench = Bench(dut, verdict, slowest, 300e6)
+    lock_us = await cold_start(bench)
+    bench.require(lock_us is not None, "no lock before the disturbance")
+    await bench.ref_cycles(32)
+    gains = await bench.read(GAINS_NOW)
+    mark = bench.now_fs()
+    bench.plant.frequency_error = 0.05
+    for _ in range(256):
+        if int(dut.locked.value) == 0:
+            break
+        await RisingEdge(dut.ref)
+    lost = bench.now_fs()
+    bench.check(int(dut.locked.value) == 0, "lock not lost with a 5% frequency step")
+    await bench.ref_cycles(64)
+    bench.plant.frequency_error = 0.0
+    slips = [total for index, total in bench.totals.items() if index > 0] if bench.probe else []
+    dut._log.info("lost lock %.3f us after the step", (lost - mark) * 1e-9)
+    relocked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.check(relocked is not None, f"no relock within {COLD_LOCK_US} us")
+    history = [state for time, state, _ in bench.states if time >= mark]
+    bench.check(ACQUIRE in history and NORMALISE not in history,
+                f"states after the loss {[STATE_NAMES[state] for state in history]}")
+    bench.check(await bench.read(GAINS_NOW) == gains, "gains changed by the relock")
+    if relocked is not None:
+        dut._log.info("relocked %.2f us after the step ended", (relocked - lost) * 1e-9)
+        await hold_lock(bench)
+    del slips
+
+
+# reset in every state
+@case(limit_us=120)
+async def reset_every_state(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6)
+    await bench.power_on()
+    reference = bench.outputs()
+    bench.check(not bench.unknown_outputs(), f"unknown outputs after power-on: {bench.unknown_outputs()}")
+    bench.start_monitor()
+    limit = int(COLD_LOCK_US * 1e-6 * bench.f_ref)
+    for target in (SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKING):
+        name = STATE_NAMES[target]
+        if target in (STANDBY, WAKING):
+            bench.require(await bench.wait_state(LOCK, limit) == LOCK, f"{name}: no lock to start from")
+            await bench.ref_cycles(16)
+            await standby(bench)
+            if target == WAKING:
+                await bench.write(CTRL, 0)
+        reached = await bench.wait_state(target, limit)
+        bench.require(reached == target, f"state {name} never reached")
+        await bench.ref_cycles(3 if target == WAKING else 8)
+        await Timer(bench.period_fs * 3 // 10, unit="fs")
+        dut.reset.value = 1
+        await Timer(1, unit="ns")
+        unknown = bench.unknown_outputs()
+        bench.check(not unknown, f"reset in {name}: unknown outputs {unknown}")
+        await bench.ref_cycles(3)
+        held = bench.outputs()
+        bench.check(held == reference, f"reset in {name}: outputs {held}, after power-on {reference}")
+        await bench.release_reset()
+        await bench.ref_cycles(2)
+        bench.check(not bench.unknown_outputs(), f"after reset in {name}: unknown {bench.unknown_outputs()}")
+        state = await bench.wait_state(SEARCH, 32)
+        bench.check(state == SEARCH, f"after reset in {name}: no band search")
+        status = await bench.read(STATUS)
+        bench.check(status & 0x87 == 0, f"after reset in {name}: STATUS {status:#06x}")
+        dut._log.info("reset in %s checked", name)
+
+
+# register port
+RW_MASKS = {CTRL: 0x0001, ALPHA: 0xFFFF, BETA: 0xFFFF, GAINS: 0xFFFF, LOCK: 0xFFFF, WAKE: 0xFFFF,
+            WEIGHT: 0x0007}
+RO_REGISTERS = (STATUS, GAINS_NOW, BAND, FINE, INTEGRATOR, SLOPE_SUM, SLOPE_PAIRS, 14, 15)
+RESET_VALUES = {
+    CTRL: 0,
+    ALPHA: DEFAULTS.alpha,
+    BETA: DEFAULTS.beta,
+    GAINS: DEFAULTS.kp | DEFAULTS.ki << 8,
+    GAINS_NOW: DEFAULTS.kp | DEFAULTS.ki << 8,
+    LOCK: DEFAULTS.lock_count | DEFAULTS.norm_samples << 8,
+    WAKE: DEFAULTS.wake4_len | DEFAULTS.wake2_len << 8,
+    WEIGHT: DEFAULTS.weight,
+    14: 0,
+    15: 0,
+}
+
+
+@case()
+async def registers(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6)
+    await bench.power_on()
+    await bench.ref_cycles(2)
+    for address, value in RESET_VALUES.items():
+        read = await bench.read(address)
+        bench.check(read == value, f"register {address} resets to {read:#06x}, not {value:#06x}")
+
+    # every rw field takes every pattern
+    for address, mask in RW_MASKS.items():
+        for pattern in (0xFFFF, 0x0000, 0xA5A5, 0x5A5A):
+            await bench.write(address, pattern)
+            read = await bench.read(address)
+            bench.check(read & mask == pattern & mask,
+                        f"register {address}: wrote {pattern:#06x}, read {read:#06x}")
+        await bench.write(address, RESET_VALUES[address])
+    state = await bench.state()
+    bench.check(state not in (STANDBY, WAKING), f"the standby bit acted in {STATE_NAMES[state]}")
+
+    # read-only registers ignore writes
+    for address in RO_REGISTERS:
+        for attempt in range(2):
+            before = await bench.read(address)
+            await bench.write(address, ~before & 0xFFFF)
+            after = await bench.read(address)
+            if after == before:
+                break
+        bench.check(after == before, f"register {address} is read-only but changed {before:#06x} -> {after:#06x}")
+    for address, value in RESET_VALUES.items():
+        if address in RW_MASKS:
+            read = await bench.read(address)
+            bench.check(read == value, f"register {address} reads {read:#06x} after writes to read-only ones")
+
+    # recalibrate restarts band search and clears itself
+    bench.start_monitor()
+    state = await bench.wait_state(ACQUIRE, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(state == ACQUIRE, "band search never ended")
+    mark = bench.now_fs()
+    await bench.write(CTRL, 0x0002)
+    control = await bench.read(CTRL)
+    bench.check(control & 0x0002 == 0, f"CTRL reads {control:#06x} after recalibrate, the bit must clear")
+    await bench.ref_cycles(16)
+    history = [state for time, state, _ in bench.states if time >= mark]
+    bench.check(SEARCH in history, f"recalibrate gave states {[STATE_NAMES[state] for state in history]}")
