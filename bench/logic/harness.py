@@ -7,7 +7,7 @@ import traceback
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import Edge, FallingEdge, First, Lock, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, Lock, RisingEdge, Timer
 
 from model import params
 from model.plant import Plant, reference_edges
@@ -123,6 +123,8 @@ class Bench:
     def __init__(self, dut, verdict, corner="tt", f_ref=400e6, restart_error=0.0, **plant_options):
         self.dut = dut
         self.verdict = verdict
+        # ref is a SystemVerilog keyword, so the port may carry another name
+        self.ref = next(getattr(dut, name) for name in ("ref_clock", "ref") if hasattr(dut, name))
         self.log = dut._log
         self.corner_name = corner
         self.corner = corner_set(corner)
@@ -163,7 +165,7 @@ class Bench:
 
     async def ref_cycles(self, count):
         for _ in range(count):
-            await RisingEdge(self.dut.ref)
+            await RisingEdge(self.ref)
 
     # start-up
     async def power_on(self, reset_cycles=4):
@@ -174,31 +176,32 @@ class Bench:
         dut.addr.value = 0
         dut.wdata.value = 0
         dut.we.value = 0
-        Clock(dut.ref, self.period_fs, unit="fs").start(start_high=True)
+        Clock(self.ref, self.period_fs, unit="fs").start(start_high=True)
+        await Timer(1, unit="ps")
         self.driver = cocotb.start_soon(self.drive_fb())
         cocotb.start_soon(self.watch(dut.en, "en"))
         cocotb.start_soon(self.watch(dut.div_rst, "div_rst"))
         cocotb.start_soon(self.watch(dut.locked, "locked"))
         await Timer(self.period_fs // 4, unit="fs")
         await self.ref_cycles(reset_cycles)
-        await FallingEdge(dut.ref)
+        await FallingEdge(self.ref)
         dut.reset.value = 0
         self.release_fs = self.now_fs()
 
     async def assert_reset(self, cycles=4):
-        await FallingEdge(self.dut.ref)
+        await FallingEdge(self.ref)
         self.dut.reset.value = 1
         await self.ref_cycles(cycles)
-        await FallingEdge(self.dut.ref)
+        await FallingEdge(self.ref)
 
     async def release_reset(self):
-        await FallingEdge(self.dut.ref)
+        await FallingEdge(self.ref)
         self.dut.reset.value = 0
         self.release_fs = self.now_fs()
 
     async def watch(self, signal, name):
         while True:
-            await Edge(signal)
+            await signal.value_change
             self.events.append((self.now_fs(), name, int(signal.value)))
 
     # plant on fb and q
@@ -207,27 +210,35 @@ class Bench:
         return dut.en.value.is_resolvable and dut.div_rst.value.is_resolvable \
             and int(dut.en.value) == 1 and int(dut.div_rst.value) == 0
 
+    def code_now(self, signal, fallback):
+        """A code that the plant needs. An unknown code is a miss, and the last one is kept."""
+        if signal.value.is_resolvable:
+            return int(signal.value)
+        self.check(False, f"{signal._name} unknown ({signal.value}) at {self.now_fs() * 1e-6:.1f} ps "
+                          "while the ring runs")
+        return fallback
+
     async def drive_fb(self):
         dut = self.dut
         while True:
             while not self.running():
-                await First(Edge(dut.en), Edge(dut.div_rst))
+                await First(dut.en.value_change, dut.div_rst.value_change)
             self.plant.start(self.now_s())
-            self.band_now = int(dut.band.value)
-            self.fine_now = int(dut.fine.value)
+            self.band_now = self.code_now(dut.band, 32)
+            self.fine_now = self.code_now(dut.fine, 512)
             while True:
                 time, code = self.plant.next_edge(self.band_now, self.fine_now)
                 wait = round(time / FS) - self.now_fs()
                 if wait > 0:
-                    stop = await First(Timer(wait, unit="fs"), Edge(dut.en), Edge(dut.div_rst))
+                    stop = await First(Timer(wait, unit="fs"), dut.en.value_change, dut.div_rst.value_change)
                     if not isinstance(stop, Timer) and not self.running():
                         break
                 if self.probe is not None and self.probe.value.is_resolvable:
                     self.totals[len(self.edges)] = self.probe.value.to_signed()
                 dut.fb.value = 1
                 await Timer(READ_SETTLE_FS, unit="fs")
-                self.band_now = int(dut.band.value)
-                self.fine_now = int(dut.fine.value)
+                self.band_now = self.code_now(dut.band, self.band_now)
+                self.fine_now = self.code_now(dut.fine, self.fine_now)
                 index = int(np.rint(time / self.plant.period))
                 error = time - self.plant.reference_edge(index)
                 self.edges.append((self.now_fs() - READ_SETTLE_FS, index, error, self.fine_now,
@@ -245,21 +256,21 @@ class Bench:
     async def write(self, address, value):
         dut = self.dut
         async with self.port:
-            await FallingEdge(dut.ref)
+            await FallingEdge(self.ref)
             dut.addr.value = address
             dut.wdata.value = value & 0xFFFF
             dut.we.value = 1
-            await RisingEdge(dut.ref)
-            await FallingEdge(dut.ref)
+            await RisingEdge(self.ref)
+            await FallingEdge(self.ref)
             dut.we.value = 0
 
     async def read(self, address):
         dut = self.dut
         async with self.port:
-            await FallingEdge(dut.ref)
+            await FallingEdge(self.ref)
             dut.addr.value = address
-            await RisingEdge(dut.ref)
-            await FallingEdge(dut.ref)
+            await RisingEdge(self.ref)
+            await FallingEdge(self.ref)
             value = dut.rdata.value
         if not value.is_resolvable:
             self.check(False, f"rdata of register {address} is unknown ({value})")
@@ -314,7 +325,7 @@ class Bench:
         for _ in range(limit):
             if self.dut.locked.value.is_resolvable and int(self.dut.locked.value) == 1:
                 return self.now_fs()
-            await RisingEdge(self.dut.ref)
+            await RisingEdge(self.ref)
         return None
 
     # outputs

@@ -112,7 +112,7 @@ async def wake(bench):
     for _ in range(64):
         if bench.events_of("en", since=mark, value=1):
             break
-        await RisingEdge(bench.dut.ref)
+        await RisingEdge(bench.ref)
     rises = bench.events_of("en", since=mark, value=1)
     bench.require(rises, "en did not rise within 64 ref cycles of the wake request")
     return rises[0][0]
@@ -355,7 +355,7 @@ async def calibration_case(dut, verdict, fault):
     for _ in range(2048):
         if int(dut.cal_error.value) == 1:
             break
-        await RisingEdge(dut.ref)
+        await RisingEdge(bench.ref)
     bench.check(int(dut.cal_error.value) == 1, "cal_error not raised")
     bench.plant.stuck_code = None
     await bench.ref_cycles(16)
@@ -391,7 +391,7 @@ async def loss_of_lock(dut, verdict):
     for _ in range(256):
         if int(dut.locked.value) == 0:
             break
-        await RisingEdge(dut.ref)
+        await RisingEdge(bench.ref)
     lost = bench.now_fs()
     bench.check(int(dut.locked.value) == 0, "lock not lost with a 5% frequency step")
     await bench.ref_cycles(64)
