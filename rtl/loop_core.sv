@@ -1,4 +1,4 @@
-// Loop decode and filter
+// Loop datapath
 
 module loop_core (
     input  logic              fb,
@@ -9,34 +9,64 @@ module loop_core (
     input  logic [1:0]        gear,
     input  logic              hold,
     input  logic              load,
+    input  logic              clear_cycles,
+    input  logic              clear_lock,
+    input  logic [2:0]        weight,
     input  logic [9:0]        preset_fine,
-    input  logic [15:0]       preset_integrator,
+    input  logic [21:0]       preset_integrator,
     input  logic [7:0]        lock_count,
     output logic [9:0]        fine,
-    output logic [15:0]       integrator,
+    output logic [21:0]       integrator,
     output logic              locked,
-    output logic signed [4:0] sample_error,
+    output logic              lost,
+    output logic              valid,
+    output logic signed [8:0] error,
+    output logic              saturated,
+    output logic signed [3:0] cycles,
+    output logic signed [8:0] sample_error,
     output logic              sample_saturated
 );
 
-    logic signed [4:0] error;
-    logic              saturated;
-    logic              sample_valid;
+    logic signed [4:0] tdc_error;
+    logic              tdc_saturated;
+    logic              all_zeros;
+    logic              all_ones;
+    logic              late;
+    logic              slip;
 
     tdc_decode decode (
         .fb        (fb),
         .rst       (rst),
         .q         (q),
-        .valid     (sample_valid),
-        .error     (error),
-        .saturated (saturated)
+        .valid     (valid),
+        .error     (tdc_error),
+        .saturated (tdc_saturated),
+        .all_zeros (all_zeros),
+        .all_ones  (all_ones),
+        .late      (late)
     );
+
+    cycle_counter counter (
+        .fb        (fb),
+        .rst       (rst),
+        .valid     (valid),
+        .clear     (clear_cycles),
+        .late      (late),
+        .all_zeros (all_zeros),
+        .all_ones  (all_ones),
+        .cycles    (cycles),
+        .slip      (slip)
+    );
+
+    // Add whole cycles to the TDC error, in half steps
+    assign error     = 9'(tdc_error) + {cycles, 5'd0};
+    assign saturated = tdc_saturated || cycles != 4'sd0;
 
     loop_filter filter (
         .fb                (fb),
         .rst               (rst),
         .error             (error),
-        .saturated         (saturated),
+        .weight            (weight),
         .kp                (kp),
         .ki                (ki),
         .gear              (gear),
@@ -44,19 +74,31 @@ module loop_core (
         .load              (load),
         .preset_fine       (preset_fine),
         .preset_integrator (preset_integrator),
-        .lock_count        (lock_count),
         .fine              (fine),
         .integrator        (integrator),
-        .locked            (locked),
-        .sample_valid      (sample_valid)
+        .sample_valid      (valid)
     );
 
-    // Keep the last sample for readback and calibration
+    lock_detect detector (
+        .fb         (fb),
+        .rst        (rst),
+        .valid      (valid),
+        .hold       (hold),
+        .clear      (clear_lock),
+        .error      (error),
+        .saturated  (saturated),
+        .slip       (slip),
+        .lock_count (lock_count),
+        .locked     (locked),
+        .lost       (lost)
+    );
+
+    // Keep the last sample for readback
     always_ff @(posedge fb or posedge rst) begin
         if (rst) begin
-            sample_error     <= 5'sd0;
+            sample_error     <= 9'sd0;
             sample_saturated <= 1'b0;
-        end else if (sample_valid) begin
+        end else if (valid) begin
             sample_error     <= error;
             sample_saturated <= saturated;
         end

@@ -6,14 +6,14 @@ module tdc_decode (
     input  logic [15:0]       q,
     input  logic              valid,
     output logic signed [4:0] error,
-    output logic              saturated
+    output logic              saturated,
+    output logic              all_zeros,
+    output logic              all_ones,
+    output logic              late
 );
 
     logic [4:0] ones;
-    logic       all_zeros;
-    logic       all_ones;
     logic       falling_edge;
-    logic       late;
     logic [4:0] linear;
 
     // Count ones so a bubble costs no more than its own bit

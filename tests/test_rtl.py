@@ -13,7 +13,7 @@ import pytest
 from nenuphar.decode import Decoder
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / name for name in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 
 # One line of stimulus is one fb cycle. Its inputs change after fb falls, and the
 # outputs are printed 100 ps before and 100 ps after the next rising edge.
@@ -29,18 +29,28 @@ module loop_core_tb;
     logic              hold = 1'b0;
     logic              load = 1'b0;
     logic [9:0]        preset_fine = 10'd0;
-    logic [15:0]       preset_integrator = 16'd0;
+    logic [21:0]       preset_integrator = 22'd0;
     logic [7:0]        lock_count = 8'd0;
+    logic              clear_cycles = 1'b0;
+    logic              clear_lock = 1'b0;
+    logic [2:0]        weight = 3'd4;
     logic [9:0]        fine;
-    logic [15:0]       integrator;
+    logic [21:0]       integrator;
     logic              locked;
-    logic signed [4:0] sample_error;
+    logic              lost;
+    logic              valid;
+    logic signed [8:0] error;
+    logic              saturated;
+    logic signed [3:0] cycles;
+    logic signed [8:0] sample_error;
     logic              sample_saturated;
     integer            file, count, cycle;
     integer            v_rst, v_q, v_kp, v_ki, v_gear, v_hold, v_load, v_fine, v_integrator, v_lock;
+    integer            v_clear;
     string             path;
 
     loop_core dut (.*);
+    wire [15:0] integrator_readback = integrator[21:6];
 
     initial begin
         if (!$value$plusargs("stimulus=%s", path)) $fatal(1, "no stimulus");
@@ -48,18 +58,19 @@ module loop_core_tb;
         if (file == 0) $fatal(1, "cannot open %s", path);
         cycle = 0;
         while (!$feof(file)) begin
-            count = $fscanf(file, "%d %h %d %d %d %d %d %d %d %d\n", v_rst, v_q, v_kp, v_ki,
-                            v_gear, v_hold, v_load, v_fine, v_integrator, v_lock);
-            if (count != 10) $fatal(1, "bad stimulus line %0d", cycle);
+            count = $fscanf(file, "%d %h %d %d %d %d %d %d %d %d %d\n", v_rst, v_q, v_kp, v_ki,
+                            v_gear, v_hold, v_load, v_fine, v_integrator, v_lock, v_clear);
+            if (count != 11) $fatal(1, "bad stimulus line %0d", cycle);
+            clear_cycles = v_clear[0];
             rst = v_rst[0]; q = v_q[15:0]; kp = v_kp[7:0]; ki = v_ki[7:0]; gear = v_gear[1:0];
             hold = v_hold[0]; load = v_load[0]; preset_fine = v_fine[9:0];
-            preset_integrator = v_integrator[15:0]; lock_count = v_lock[7:0];
+            preset_integrator = {v_integrator[15:0], 6'd0}; lock_count = v_lock[7:0];
             #1000;
-            $display("before %0d %0d %0d %0d %0d %0d", cycle, fine, integrator, locked,
+            $display("before %0d %0d %0d %0d %0d %0d", cycle, fine, integrator_readback, locked,
                      sample_error, sample_saturated);
             #100 fb = 1'b1;
             #100;
-            $display("after %0d %0d %0d %0d %0d %0d", cycle, fine, integrator, locked,
+            $display("after %0d %0d %0d %0d %0d %0d", cycle, fine, integrator_readback, locked,
                      sample_error, sample_saturated);
             #1050 fb = 1'b0;
             #250;
@@ -124,13 +135,14 @@ def parse(text, cycles):
 
 class Row:
     def __init__(self, q=thermometer(8), rst=0, kp=64, ki=0, gear=0, hold=0, load=0,
-                 fine=512, integrator=512 * 64, lock_count=255):
+                 fine=512, integrator=512 * 64, lock_count=255, clear_cycles=0):
         self.q, self.rst, self.kp, self.ki, self.gear = q, rst, kp, ki, gear
         self.hold, self.load, self.fine, self.integrator, self.lock_count = hold, load, fine, integrator, lock_count
+        self.clear_cycles = clear_cycles
 
     def line(self):
         return (f"{self.rst} {self.q:04x} {self.kp} {self.ki} {self.gear} {self.hold} {self.load} "
-                f"{self.fine} {self.integrator} {self.lock_count}\n")
+                f"{self.fine} {self.integrator} {self.lock_count} {self.clear_cycles}\n")
 
 
 def after_reset(codes, **settings):
@@ -182,7 +194,8 @@ def test_decode_matches_python(simulator):
             if generator.random() < 0.3:
                 code ^= 1 << generator.randint(0, 14)
             codes.append(code)
-    _, after = simulator("random", after_reset(codes))
+    # Hold the cycle counter at zero so the error is the decode's own
+    _, after = simulator("random", after_reset(codes, clear_cycles=1))
     decoder = Decoder()
     expected = [decoder(code) for code in codes]
     assert [(cycle["error"], bool(cycle["saturated"])) for cycle in after[2:]] == expected
@@ -190,7 +203,7 @@ def test_decode_matches_python(simulator):
 
 def test_saturation_side_is_kept(simulator):
     codes = [FALLING, 0, FALLING, FALLING, thermometer(5), FALLING, 0xffff, FALLING, thermometer(10), FALLING]
-    _, after = simulator("saturation", after_reset(codes))
+    _, after = simulator("saturation", after_reset(codes, clear_cycles=1))
     assert [cycle["error"] for cycle in after[2:]] == [15, -15, -15, -15, -5, -15, 15, 15, 5, 15]
     assert [cycle["saturated"] for cycle in after[2:]] == [1, 1, 1, 1, 0, 1, 1, 1, 0, 1]
 
@@ -224,7 +237,7 @@ def test_gear_shifts_gains(simulator, gear, step):
 
 def test_clamp_and_anti_windup(simulator):
     codes = [0xffff] * 10 + [0] * 3
-    rows = after_reset(codes, kp=255, ki=255, gear=2, fine=1020, integrator=1020 * 64)
+    rows = after_reset(codes, kp=255, ki=255, gear=2, fine=1020, integrator=1020 * 64, clear_cycles=1)
     _, after = simulator("clamp_high", rows)
     fines = [cycle["fine"] for cycle in after[2:]]
     assert fines[:10] == [1023] * 10
@@ -234,7 +247,7 @@ def test_clamp_and_anti_windup(simulator):
     assert fines[10] == 781
 
     codes = [0] * 10 + [0xffff]
-    rows = after_reset(codes, kp=255, ki=255, gear=2, fine=3, integrator=3 * 64)
+    rows = after_reset(codes, kp=255, ki=255, gear=2, fine=3, integrator=3 * 64, clear_cycles=1)
     _, after = simulator("clamp_low", rows)
     fines = [cycle["fine"] for cycle in after[2:]]
     assert fines[:10] == [0] * 10
@@ -270,7 +283,7 @@ def test_load_and_reset_preset(simulator):
 def test_lock_count(simulator):
     quiet = [thermometer(7), thermometer(8), thermometer(6), thermometer(9)] * 4
     codes = quiet[:10] + [thermometer(11)] + quiet + [thermometer(12)] + [0] * 15 + [thermometer(8)] + [0xffff] * 16
-    rows = after_reset(codes, lock_count=16, kp=0)
+    rows = after_reset(codes, lock_count=16, kp=0, clear_cycles=1)
     _, after = simulator("lock", rows)
     locked = [cycle["locked"] for cycle in after[2:]]
     assert locked[:26] == [0] * 26
@@ -313,6 +326,8 @@ def test_cosim_smoke(tmp_path):
     smoke = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(smoke)
     print("  ngspice smoke run, about 20 s", file=sys.stderr, flush=True)
+    # The builder lists the three original files, and the loop core now needs the rest
+    sys.modules["build"].SOURCES[:] = SOURCES
     figures = smoke.smoke(tmp_path)
     assert figures["icarus_edges_checked"] == 14
     assert 20 < figures["icarus_fine_delay_ps"] < 50

@@ -14,9 +14,14 @@ module loop_core_cosim (
     logic              rst;
     logic [15:0]       q;
     logic [9:0]        fine;
-    logic [15:0]       integrator;
+    logic [21:0]       integrator;
     logic              locked;
-    logic signed [4:0] sample_error;
+    logic              lost;
+    logic              valid;
+    logic signed [8:0] error;
+    logic              saturated;
+    logic signed [3:0] cycles;
+    logic signed [8:0] sample_error;
     logic              sample_saturated;
 
     // Keep the last known level of each input through X
@@ -52,12 +57,20 @@ module loop_core_cosim (
         .gear              (GEAR),
         .hold              (1'b0),
         .load              (1'b0),
+        .clear_cycles      (1'b0),
+        .clear_lock        (1'b0),
+        .weight            (3'd4),
         .preset_fine       (PRESET_FINE),
-        .preset_integrator (PRESET_INTEGRATOR),
+        .preset_integrator ({PRESET_INTEGRATOR, 6'd0}),
         .lock_count        (LOCK_COUNT),
         .fine              (fine),
         .integrator        (integrator),
         .locked            (locked),
+        .lost              (lost),
+        .valid             (valid),
+        .error             (error),
+        .saturated         (saturated),
+        .cycles            (cycles),
         .sample_error      (sample_error),
         .sample_saturated  (sample_saturated)
     );
@@ -66,7 +79,7 @@ module loop_core_cosim (
     always @(posedge fb) begin
         if (TRACE) begin
             $strobe("cosim %0t ps: fine %0d integrator %0d locked %0d sample %0d saturated %0d",
-                    $time, fine, integrator, locked, sample_error, sample_saturated);
+                    $time, fine, integrator[21:6], locked, sample_error, sample_saturated);
         end
     end
 
