@@ -19,11 +19,8 @@ module gray_synchroniser #(
     );
 
     // Convert to binary
-    always_comb begin
-        count[WIDTH-1] = gray_synchronised[WIDTH-1];
-        for (int i = WIDTH - 2; i >= 0; i--) begin
-            count[i] = count[i+1] ^ gray_synchronised[i];
-        end
+    for (genvar i = 0; i < WIDTH; i++) begin : to_binary
+        assign count[i] = ^gray_synchronised[WIDTH-1:i];
     end
 
 endmodule

@@ -51,13 +51,9 @@ module loop_filter (
     end
 
     // Shift by the gear (2 and 3 both give 4x)
-    always_comb begin
-        case (gear)
-            2'd0:    geared = {{2{weighted[10]}}, weighted};
-            2'd1:    geared = {weighted[10], weighted, 1'b0};
-            default: geared = {weighted, 2'b00};
-        endcase
-    end
+    assign geared = gear == 2'd0 ? 13'(weighted)
+                  : gear == 2'd1 ? 13'(weighted) <<< 1
+                  : 13'(weighted) <<< 2;
 
     assign increment    = 24'(geared) * $signed({16'd0, ki});
     assign proportional = 24'(geared) * $signed({16'd0, kp});

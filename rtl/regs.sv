@@ -1,0 +1,119 @@
+// Control and status registers
+
+module regs (
+    input  logic        clock,
+    input  logic        reset,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    // Read-write fields
+    output logic        standby,
+    output logic        recalibrate,
+    input  logic        recalibrate_taken,
+    output logic [15:0] alpha,
+    output logic [15:0] beta,
+    output logic [7:0]  default_kp,
+    output logic [7:0]  default_ki,
+    output logic [7:0]  lock_count,
+    output logic [7:0]  norm_samples,
+    output logic [7:0]  wake4_length,
+    output logic [7:0]  wake2_length,
+    output logic [2:0]  weight,
+    output logic        config_written,
+
+    // Read-only fields
+    input  logic        locked,
+    input  logic        cal_error,
+    input  logic        cal_done,
+    input  logic [2:0]  state,
+    input  logic        in_standby,
+    input  logic [7:0]  kp,
+    input  logic [7:0]  ki,
+    input  logic [5:0]  band,
+    input  logic [9:0]  fine,
+    input  logic [15:0] integrator,
+    input  logic [15:0] slope_sum,
+    input  logic [7:0]  slope_pairs
+);
+
+    localparam logic [3:0] CTRL        = 4'd0;
+    localparam logic [3:0] STATUS      = 4'd1;
+    localparam logic [3:0] ALPHA       = 4'd2;
+    localparam logic [3:0] BETA        = 4'd3;
+    localparam logic [3:0] GAINS       = 4'd4;
+    localparam logic [3:0] GAINS_NOW   = 4'd5;
+    localparam logic [3:0] LOCK        = 4'd6;
+    localparam logic [3:0] WAKE        = 4'd7;
+    localparam logic [3:0] WEIGHT      = 4'd8;
+    localparam logic [3:0] BAND        = 4'd9;
+    localparam logic [3:0] FINE        = 4'd10;
+    localparam logic [3:0] INTEGRATOR  = 4'd11;
+    localparam logic [3:0] SLOPE_SUM   = 4'd12;
+    localparam logic [3:0] SLOPE_PAIRS = 4'd13;
+
+    // Write on the rising edge; the sequencer clears recalibrate when it acts on it
+    always_ff @(posedge clock or posedge reset) begin
+        if (reset) begin
+            standby        <= 1'b0;
+            recalibrate    <= 1'b0;
+            alpha          <= 16'd3703;
+            beta           <= 16'd3347;
+            default_kp     <= 8'd27;
+            default_ki     <= 8'd33;
+            lock_count     <= 8'd64;
+            norm_samples   <= 8'd64;
+            wake4_length   <= 8'd32;
+            wake2_length   <= 8'd64;
+            weight         <= 3'd4;
+            config_written <= 1'b0;
+        end else begin
+            config_written <= 1'b0;
+            if (recalibrate_taken) begin
+                recalibrate <= 1'b0;
+            end
+            if (we) begin
+                case (addr)
+                    CTRL: begin
+                        standby     <= wdata[0];
+                        recalibrate <= wdata[1];
+                    end
+                    ALPHA: alpha <= wdata;
+                    BETA:  beta <= wdata;
+                    GAINS: {default_ki, default_kp} <= wdata;
+                    LOCK:  {norm_samples, lock_count} <= wdata;
+                    WAKE:  {wake2_length, wake4_length} <= wdata;
+                    WEIGHT: weight <= wdata[2:0];
+                    default: ;
+                endcase
+                if (addr == ALPHA || addr == BETA || addr == GAINS || addr == LOCK || addr == WAKE
+                        || addr == WEIGHT) begin
+                    config_written <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // Read without a wait state
+    always_comb begin
+        case (addr)
+            CTRL:        rdata = {14'd0, recalibrate, standby};
+            STATUS:      rdata = {8'd0, in_standby, state, 1'b0, cal_done, cal_error, locked};
+            ALPHA:       rdata = alpha;
+            BETA:        rdata = beta;
+            GAINS:       rdata = {default_ki, default_kp};
+            GAINS_NOW:   rdata = {ki, kp};
+            LOCK:        rdata = {norm_samples, lock_count};
+            WAKE:        rdata = {wake2_length, wake4_length};
+            WEIGHT:      rdata = {13'd0, weight};
+            BAND:        rdata = {10'd0, band};
+            FINE:        rdata = {6'd0, fine};
+            INTEGRATOR:  rdata = integrator;
+            SLOPE_SUM:   rdata = slope_sum;
+            SLOPE_PAIRS: rdata = {8'd0, slope_pairs};
+            default:     rdata = 16'd0;
+        endcase
+    end
+
+endmodule
