@@ -1,5 +1,6 @@
 """Logic bench harness"""
 
+import enum
 import functools
 import os
 import traceback
@@ -10,19 +11,34 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, First, Lock, RisingEdge, Timer
 
 from model import params
-from model.plant import Plant, reference_edges
+from model.plant import Plant
 from nenuphar.logic_bench import CaseRecord, write_record
 
 FS = 1e-15
 RETIME_FS = 30_000
 READ_SETTLE_FS = 1_000
 
-# register addresses
-CTRL, STATUS, ALPHA, BETA, GAINS, GAINS_NOW, LOCK, WAKE, WEIGHT = range(9)
-BAND, FINE, INTEGRATOR, SLOPE_SUM, SLOPE_PAIRS = range(9, 14)
+
+
+class Address(enum.IntEnum):
+    CTRL = 0
+    STATUS = 1
+    ALPHA = 2
+    BETA = 3
+    GAINS = 4
+    GAINS_NOW = 5
+    LOCK = 6
+    WAKE = 7
+    WEIGHT = 8
+    BAND = 9
+    FINE = 10
+    INTEGRATOR = 11
+    SLOPE_SUM = 12
+    SLOPE_PAIRS = 13
+
 
 # sequencer states in STATUS[6:4]
-RESET, SEARCH, ACQUIRE, NORMALISE, LOCKED, STANDBY, WAKING = range(7)
+RESET, SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKE = range(7)
 STATE_NAMES = ("reset", "search", "acquire", "normalise", "lock", "standby", "wake")
 
 OUTPUTS = ("rdata", "band", "fine", "en", "div_rst", "locked", "cal_error")
@@ -63,6 +79,7 @@ class BenchPlant(Plant):
         super().__init__(corner, f_ref, **options)
         self.sweep = None
         self.sweep_index = 0
+        self.swept = {}
         self.frozen_fine = None
         self.stuck_code = None
 
@@ -74,6 +91,7 @@ class BenchPlant(Plant):
                 raise RuntimeError("the ring is stopped (en low)")
             self.sweep_index += 1
             self.time = self.reference_edge(self.sweep_index) + self.sweep(self.sweep_index)
+            self.swept[round(self.time / FS)] = self.sweep_index
             code = self.code(self.time)
         else:
             time, code = super().next_edge(band, fine)
@@ -120,6 +138,8 @@ class Verdict:
 class Bench:
     """pll_logic with its reference, the plant on fb and q, and the register port."""
 
+    last = None
+
     def __init__(self, dut, verdict, corner="tt", f_ref=400e6, restart_error=0.0, **plant_options):
         self.dut = dut
         self.verdict = verdict
@@ -144,6 +164,7 @@ class Bench:
         self.monitor = None
         self.probe = None
         self.totals = {}
+        Bench.last = self
 
     @staticmethod
     def corner_for(name):
@@ -178,6 +199,7 @@ class Bench:
         dut.we.value = 0
         Clock(self.ref, self.period_fs, unit="fs").start(start_high=True)
         await Timer(1, unit="ps")
+        self.probe = self.inner("core", "error")
         self.driver = cocotb.start_soon(self.drive_fb())
         cocotb.start_soon(self.watch(dut.en, "en"))
         cocotb.start_soon(self.watch(dut.div_rst, "div_rst"))
@@ -284,7 +306,7 @@ class Bench:
 
     async def watch_states(self):
         while True:
-            status = await self.read(STATUS)
+            status = await self.read(Address.STATUS)
             state = (status >> 4) & 7
             if not self.states or self.states[-1][1] != state:
                 self.states.append((self.now_fs(), state, status))
@@ -307,7 +329,7 @@ class Bench:
         self.injected[len(self.edges) + 1] = code
 
     async def state(self):
-        return (await self.read(STATUS) >> 4) & 7
+        return (await self.read(Address.STATUS) >> 4) & 7
 
     async def wait_state(self, states, limit):
         """Poll STATUS until the state is one of `states`, for at most `limit` ref cycles."""
@@ -337,7 +359,33 @@ class Bench:
                        if getattr(self.dut, name).value.is_resolvable else None)
                 for name in OUTPUTS}
 
+    # inner signals
+    def inner(self, *path):
+        handle = self.dut
+        for name in path:
+            if not hasattr(handle, name):
+                return None
+            handle = getattr(handle, name)
+        return handle
+
+    def total_probe(self):
+        """The total error that the filter takes at the next fb edge (half steps)."""
+        probe = self.inner("core", "error")
+        self.require(probe is not None, "no total error signal core.error in pll_logic")
+        return probe
+
+    def integrator_probe(self):
+        return self.inner("core", "integrator")
+
     # records of fb edges
+    def dump(self, path):
+        """Write every fb edge: time (ps), reference index, phase error (ps), fine, band, code, total."""
+        with open(path, "w") as stream:
+            stream.write("time_ps,index,error_ps,fine,band,code,total\n")
+            for number, (time, index, error, fine, band, code) in enumerate(self.edges):
+                total = self.totals.get(number, "")
+                stream.write(f"{time / 1e3:.3f},{index},{error * 1e12:.3f},{fine},{band},{code:#06x},{total}\n")
+
     def errors_since(self, start_fs):
         return [(time, error) for time, _, error, *_ in self.edges if time >= start_fs]
 
@@ -364,6 +412,9 @@ def case(calibration_fail=False, limit_us=60):
                 record.status = "crash"
                 verdict.misses.append(traceback.format_exc(limit=8))
                 dut._log.error("crash:\n%s", traceback.format_exc())
+            bench = Bench.last
+            if bench is not None:
+                bench.dump("edges.csv")
             record.misses = list(verdict.misses)
             if record.status != "crash" and record.misses:
                 record.status = "fail"

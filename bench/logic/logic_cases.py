@@ -1,11 +1,10 @@
 """Logic bench cases"""
 
 import numpy as np
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer
 
-from harness import (ACQUIRE, ALPHA, BAND, BETA, CASES, CTRL, FINE, GAINS, GAINS_NOW, INTEGRATOR,  # noqa: F401
-                     LOCK, LOCKED, NORMALISE, SEARCH, SLOPE_PAIRS, SLOPE_SUM, STANDBY, STATE_NAMES,
-                     STATUS, WAKE, WAKING, WEIGHT, Bench, case)
+from harness import (ACQUIRE, CASES, LOCK, NORMALISE, RESET, SEARCH, STANDBY, STATE_NAMES, WAKE,  # noqa: F401
+                     Address, Bench, case)
 from model.params import DIVIDE, Registers
 
 COLD_LOCK_US = 10
@@ -13,6 +12,8 @@ RELOCK_US = 1
 RELOCK_PS = 25
 LOCKED_HOLD = 128
 NORMALISATION_ERROR = 0.08
+# The register file leaves reset through a synchroniser, so the first writes wait for it.
+RESET_SYNCHRONISER = 4
 DEFAULTS = Registers()
 
 # Extreme sets: the smallest and the largest phase slope per fine LSB over the corner sets
@@ -65,10 +66,14 @@ def normalised_targets(bench, band):
 
 
 async def program_targets(bench):
-    """Set ALPHA and BETA for the reference, as the link would before a start."""
+    """Set Address.ALPHA and Address.BETA for the reference, as the link would before a start."""
     registers = DEFAULTS.for_reference(bench.f_ref)
-    await bench.write(ALPHA, registers.alpha)
-    await bench.write(BETA, registers.beta)
+    await bench.ref_cycles(RESET_SYNCHRONISER)
+    await bench.write(Address.ALPHA, registers.alpha)
+    await bench.write(Address.BETA, registers.beta)
+    alpha, beta = await bench.read(Address.ALPHA), await bench.read(Address.BETA)
+    bench.check((alpha, beta) == (registers.alpha, registers.beta),
+                f"ALPHA and BETA read {alpha} and {beta} after writing {registers.alpha} and {registers.beta}")
 
 
 async def hold_lock(bench, cycles=LOCKED_HOLD):
@@ -84,7 +89,7 @@ async def hold_lock(bench, cycles=LOCKED_HOLD):
 
 async def check_latency(bench):
     """One code with a large late error must move fine at the next fb edge and only there."""
-    kp = (await bench.read(GAINS_NOW)) & 0xFF
+    kp = (await bench.read(Address.GAINS_NOW)) & 0xFF
     before = len(bench.edges)
     bench.inject_next(0x3FFF)
     while len(bench.edges) < before + 4:
@@ -94,21 +99,28 @@ async def check_latency(bench):
     fines = [bench.edges[injected + offset][3] for offset in (-1, 0, 1, 2)]
     jump = kp * 10 / 64
     steps = np.diff(fines)
+    bench.log.info("latency: fine %s around the injected code, kp %d", fines, kp)
     bench.check(abs(steps[0]) < jump / 2 and steps[1] >= jump - 2 and steps[2] <= -(jump - 2),
                 f"latency: fine {fines} around the injected code, expected a jump of about "
                 f"{jump:.0f} LSB at the next edge only")
 
 
 async def standby(bench):
-    await bench.write(CTRL, 1)
+    """Request standby and wait until the divider is held."""
+    mark = bench.now_fs()
+    await bench.write(Address.CTRL, 1)
     state = await bench.wait_state(STANDBY, 64)
     bench.require(state == STANDBY, "no standby within 64 ref cycles of the request")
+    for _ in range(64):
+        if bench.events_of("div_rst", since=mark, value=1):
+            break
+        await RisingEdge(bench.ref)
     await bench.ref_cycles(4)
 
 
 async def wake(bench):
     mark = bench.now_fs()
-    await bench.write(CTRL, 0)
+    await bench.write(Address.CTRL, 0)
     for _ in range(64):
         if bench.events_of("en", since=mark, value=1):
             break
@@ -154,16 +166,15 @@ async def cold_case(dut, verdict, extreme, f_ref):
     band, band_ok = expected_band_ok(bench)
     bench.check(band_ok, f"band search ended at band {band}")
     history = bench.state_history()
-    order = [state for state in (SEARCH, ACQUIRE, NORMALISE, LOCK) if state in history]
-    bench.check(order == [SEARCH, ACQUIRE, NORMALISE, LOCK] and history.index(SEARCH) < history.index(ACQUIRE)
-                < history.index(NORMALISE) < history.index(LOCK) if len(order) == 4 else False,
+    wanted = [SEARCH, ACQUIRE, NORMALISE, LOCK]
+    bench.check(history[:1] in ([RESET], [SEARCH]) and [state for state in history if state != RESET][:4] == wanted,
                 f"state sequence {[STATE_NAMES[state] for state in history]}")
     if lock_us is None:
         return
     dut._log.info("locked %.2f us after reset release", lock_us)
-    status = await bench.read(STATUS)
-    bench.check(status & 0b110 == 0b100, f"STATUS {status:#06x}: calibration not done cleanly")
-    gains = await bench.read(GAINS_NOW)
+    status = await bench.read(Address.STATUS)
+    bench.check(status & 0b110 == 0b100, f"Address.STATUS {status:#06x}: calibration not done cleanly")
+    gains = await bench.read(Address.GAINS_NOW)
     kp_target, ki_target = normalised_targets(bench, band)
     kp, ki = gains & 0xFF, gains >> 8
     dut._log.info("gains kp %d ki %d against %.1f and %.1f", kp, ki, kp_target, ki_target)
@@ -222,6 +233,7 @@ async def sweep_case(dut, verdict, skew):
     offset = bench.edges[-1][2]
     first = len(bench.edges)
     start_index = bench.edges[-1][1]
+    mark_sweep = bench.now_fs()
     bench.plant.start_sweep(lambda index: offset + phases[min(index - start_index, len(phases) - 1)])
     while len(bench.edges) < first + len(phases) + 2:
         await RisingEdge(dut.fb)
@@ -229,10 +241,10 @@ async def sweep_case(dut, verdict, skew):
 
     # each total is used one edge after the code that it comes from
     samples = []
-    for step in range(1, len(phases)):
-        edge = first + step - 1
-        if edge + 1 in bench.totals:
-            samples.append((phases[step], legs[step], bench.totals[edge + 1]))
+    for number in range(first, len(bench.edges) - 1):
+        step = bench.plant.swept.get(bench.edges[number][0], start_index) - start_index
+        if 1 <= step < len(phases) and number + 1 in bench.totals:
+            samples.append((phases[step], legs[step], bench.totals[number + 1]))
     bench.require(len(samples) > len(phases) - 8, f"only {len(samples)} totals probed in the sweep")
     reversals = [(phase, total, previous) for (phase, leg, total), (_, leg_before, previous)
                  in zip(samples[1:], samples[:-1]) if leg == leg_before and (total - previous) * leg < 0]
@@ -240,10 +252,20 @@ async def sweep_case(dut, verdict, skew):
                                f"{reversals[0][2]} -> {reversals[0][1]} at {reversals[0][0] * 1e12:.0f} ps"
                 if reversals else "")
     totals = [total for _, _, total in samples]
+
+    # the wrap is counted where the TDC first sees the reference's moved falling edge pass every tap
+    boundary = bench.plant.period / 2 + skew + bench.corner.thresholds[-1]
+    wraps = [phase for phase, leg, total in samples if leg == 1 and total >= 17]
+    step = SWEEP_REACH * bench.plant.period / SWEEP_LEG
+    bench.check(wraps and boundary <= wraps[0] + offset < boundary + step + 1e-15,
+                f"whole cycle counted at {(wraps[0] + offset) * 1e12 if wraps else float('nan'):.1f} ps, "
+                f"the falling edge leaves the line at {boundary * 1e12:.1f} ps")
+    bench.check(bench.events_of("locked", since=mark_sweep, value=0), "lock not lost by the slips of the sweep")
     bench.check(max(totals) >= 17 and min(totals) <= -17,
                 f"the sweep past half a cycle gave totals {min(totals)} to {max(totals)}, no whole cycle counted")
     bench.check(abs(totals[-1]) <= 15, f"total {totals[-1]} after the sweep came back to zero phase")
-    dut._log.info("sweep: totals %d to %d, last %d", min(totals), max(totals), totals[-1])
+    dut._log.info("sweep: totals %d to %d, last %d, wrap counted at %.1f ps", min(totals), max(totals), totals[-1],
+                  (wraps[0] + offset) * 1e12 if wraps else float("nan"))
 
     # loop closes again from where the sweep left it
     mark = bench.now_fs()
@@ -283,30 +305,30 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     saved_integrator = probe.value.integer if probe is not None else None
     bench.check(int(dut.fine.value) == saved_fine, f"fine {int(dut.fine.value)} in standby, "
                                                    f"{saved_fine} at the last fb edge")
-    fine_register = (await bench.read(FINE)) & 0x3FF
-    bench.check(fine_register == saved_fine, f"FINE reads {fine_register} in standby, not {saved_fine}")
-    snapshot = await bench.read(INTEGRATOR)
+    fine_register = (await bench.read(Address.FINE)) & 0x3FF
+    bench.check(fine_register == saved_fine, f"Address.FINE reads {fine_register} in standby, not {saved_fine}")
+    snapshot = await bench.read(Address.INTEGRATOR)
 
     # the ring comes back off frequency, and starts with the worst restart error
     restart = max(bench.corner.restart(bench.f_ref), key=abs)
     bench.plant.frequency_error = frequency_error
     bench.plant.restart_error = -abs(restart) if frequency_error > 0 else abs(restart)
     await bench.ref_cycles(32)
-    bench.check(await bench.read(INTEGRATOR) == snapshot, "INTEGRATOR moved in standby")
+    bench.check(await bench.read(Address.INTEGRATOR) == snapshot, "Address.INTEGRATOR moved in standby")
     if probe is not None:
         bench.check(probe.value.integer == saved_integrator, "integrator moved in standby")
         bench.check(snapshot == saved_integrator >> 6,
-                    f"INTEGRATOR reads {snapshot:#06x} in standby, integrator is {saved_integrator >> 6:#06x}")
+                    f"Address.INTEGRATOR reads {snapshot:#06x} in standby, integrator is {saved_integrator >> 6:#06x}")
 
     # wake
     mark = bench.now_fs()
     woken = await wake(bench)
     check_wake_order(bench, mark)
     bench.check(int(dut.band.value) == band, f"band {int(dut.band.value)} after wake, {band} before")
-    first = len(bench.edges)
-    while len(bench.edges) < first + 1:
+    while not bench.edges or bench.edges[-1][0] < woken:
         await RisingEdge(dut.fb)
     await Timer(2, unit="ns")
+    first = next(number for number, edge in enumerate(bench.edges) if edge[0] >= woken)
     bench.check(bench.edges[first][3] == saved_fine,
                 f"first fb edge after wake gave fine {bench.edges[first][3]}, not the kept {saved_fine}")
     dut._log.info("first edge %.1f ps from its reference edge", bench.edges[first][2] * 1e12)
@@ -320,7 +342,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     dut._log.info("relock %.3f us, %.1f ps from 1 us on", relock_us, worst)
     bench.check(relock_us <= RELOCK_US, f"relock took {relock_us:.3f} us to stay under {RELOCK_PS} ps")
     bench.check(int(dut.locked.value) == 1, "not locked 2 us after wake")
-    bench.check(WAKING in bench.state_history()[-3:] and bench.state_history()[-1] == LOCK,
+    bench.check(WAKE in bench.state_history()[-3:] and bench.state_history()[-1] == LOCK,
                 f"states after wake {[STATE_NAMES[state] for state in bench.state_history()[-4:]]}")
 
 
@@ -340,7 +362,7 @@ async def calibration_case(dut, verdict, fault):
     await bench.power_on()
     bench.start_monitor()
     await program_targets(bench)
-    defaults = await bench.read(GAINS)
+    defaults = await bench.read(Address.GAINS)
     state = await bench.wait_state(NORMALISE, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.require(state == NORMALISE, "normalisation never started")
     entered = bench.state_times(NORMALISE)[0]
@@ -359,10 +381,10 @@ async def calibration_case(dut, verdict, fault):
     bench.check(int(dut.cal_error.value) == 1, "cal_error not raised")
     bench.plant.stuck_code = None
     await bench.ref_cycles(16)
-    status = await bench.read(STATUS)
-    bench.check(status & 0b110 == 0b110, f"STATUS {status:#06x}: cal_error and cal_done not both set")
-    gains = await bench.read(GAINS_NOW)
-    bench.check(gains == defaults, f"GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
+    status = await bench.read(Address.STATUS)
+    bench.check(status & 0b110 == 0b110, f"Address.STATUS {status:#06x}: cal_error and cal_done not both set")
+    gains = await bench.read(Address.GAINS_NOW)
+    bench.check(gains == defaults, f"Address.GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
     bench.check(LOCK in bench.state_history()[bench.state_history().index(NORMALISE):],
                 f"states {[STATE_NAMES[state] for state in bench.state_history()]}")
 
@@ -385,7 +407,7 @@ async def loss_of_lock(dut, verdict):
     lock_us = await cold_start(bench)
     bench.require(lock_us is not None, "no lock before the disturbance")
     await bench.ref_cycles(32)
-    gains = await bench.read(GAINS_NOW)
+    gains = await bench.read(Address.GAINS_NOW)
     mark = bench.now_fs()
     bench.plant.frequency_error = 0.05
     for _ in range(256):
@@ -396,18 +418,19 @@ async def loss_of_lock(dut, verdict):
     bench.check(int(dut.locked.value) == 0, "lock not lost with a 5% frequency step")
     await bench.ref_cycles(64)
     bench.plant.frequency_error = 0.0
-    slips = [total for index, total in bench.totals.items() if index > 0] if bench.probe else []
+    slipped = [total for number, total in bench.totals.items()
+               if bench.edges[number - 1][0] >= mark and abs(total) > 15]
+    bench.check(slipped, "the frequency step slipped no whole cycle")
     dut._log.info("lost lock %.3f us after the step", (lost - mark) * 1e-9)
     relocked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.check(relocked is not None, f"no relock within {COLD_LOCK_US} us")
     history = [state for time, state, _ in bench.states if time >= mark]
     bench.check(ACQUIRE in history and NORMALISE not in history,
                 f"states after the loss {[STATE_NAMES[state] for state in history]}")
-    bench.check(await bench.read(GAINS_NOW) == gains, "gains changed by the relock")
+    bench.check(await bench.read(Address.GAINS_NOW) == gains, "gains changed by the relock")
     if relocked is not None:
         dut._log.info("relocked %.2f us after the step ended", (relocked - lost) * 1e-9)
         await hold_lock(bench)
-    del slips
 
 
 # reset in every state
@@ -419,17 +442,17 @@ async def reset_every_state(dut, verdict):
     bench.check(not bench.unknown_outputs(), f"unknown outputs after power-on: {bench.unknown_outputs()}")
     bench.start_monitor()
     limit = int(COLD_LOCK_US * 1e-6 * bench.f_ref)
-    for target in (SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKING):
+    for target in (SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKE):
         name = STATE_NAMES[target]
-        if target in (STANDBY, WAKING):
+        if target in (STANDBY, WAKE):
             bench.require(await bench.wait_state(LOCK, limit) == LOCK, f"{name}: no lock to start from")
             await bench.ref_cycles(16)
             await standby(bench)
-            if target == WAKING:
-                await bench.write(CTRL, 0)
+            if target == WAKE:
+                await bench.write(Address.CTRL, 0)
         reached = await bench.wait_state(target, limit)
         bench.require(reached == target, f"state {name} never reached")
-        await bench.ref_cycles(3 if target == WAKING else 8)
+        await bench.ref_cycles(3 if target == WAKE else 8)
         await Timer(bench.period_fs * 3 // 10, unit="fs")
         dut.reset.value = 1
         await Timer(1, unit="ns")
@@ -443,24 +466,26 @@ async def reset_every_state(dut, verdict):
         bench.check(not bench.unknown_outputs(), f"after reset in {name}: unknown {bench.unknown_outputs()}")
         state = await bench.wait_state(SEARCH, 32)
         bench.check(state == SEARCH, f"after reset in {name}: no band search")
-        status = await bench.read(STATUS)
-        bench.check(status & 0x87 == 0, f"after reset in {name}: STATUS {status:#06x}")
+        status = await bench.read(Address.STATUS)
+        bench.check(status & 0x87 == 0, f"after reset in {name}: Address.STATUS {status:#06x}")
         dut._log.info("reset in %s checked", name)
 
 
 # register port
-RW_MASKS = {CTRL: 0x0001, ALPHA: 0xFFFF, BETA: 0xFFFF, GAINS: 0xFFFF, LOCK: 0xFFFF, WAKE: 0xFFFF,
-            WEIGHT: 0x0007}
-RO_REGISTERS = (STATUS, GAINS_NOW, BAND, FINE, INTEGRATOR, SLOPE_SUM, SLOPE_PAIRS, 14, 15)
+RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
+            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF,
+            Address.WEIGHT: 0x0007}
+RO_REGISTERS = (Address.STATUS, Address.GAINS_NOW, Address.BAND, Address.FINE, Address.INTEGRATOR,
+                Address.SLOPE_SUM, Address.SLOPE_PAIRS, 14, 15)
 RESET_VALUES = {
-    CTRL: 0,
-    ALPHA: DEFAULTS.alpha,
-    BETA: DEFAULTS.beta,
-    GAINS: DEFAULTS.kp | DEFAULTS.ki << 8,
-    GAINS_NOW: DEFAULTS.kp | DEFAULTS.ki << 8,
-    LOCK: DEFAULTS.lock_count | DEFAULTS.norm_samples << 8,
-    WAKE: DEFAULTS.wake4_len | DEFAULTS.wake2_len << 8,
-    WEIGHT: DEFAULTS.weight,
+    Address.CTRL: 0,
+    Address.ALPHA: DEFAULTS.alpha,
+    Address.BETA: DEFAULTS.beta,
+    Address.GAINS: DEFAULTS.kp | DEFAULTS.ki << 8,
+    Address.GAINS_NOW: DEFAULTS.kp | DEFAULTS.ki << 8,
+    Address.LOCK: DEFAULTS.lock_count | DEFAULTS.norm_samples << 8,
+    Address.WAKE: DEFAULTS.wake4_len | DEFAULTS.wake2_len << 8,
+    Address.WEIGHT: DEFAULTS.weight,
     14: 0,
     15: 0,
 }
@@ -484,7 +509,7 @@ async def registers(dut, verdict):
                         f"register {address}: wrote {pattern:#06x}, read {read:#06x}")
         await bench.write(address, RESET_VALUES[address])
     state = await bench.state()
-    bench.check(state not in (STANDBY, WAKING), f"the standby bit acted in {STATE_NAMES[state]}")
+    bench.check(state not in (STANDBY, WAKE), f"the standby bit acted in {STATE_NAMES[state]}")
 
     # read-only registers ignore writes
     for address in RO_REGISTERS:
@@ -505,9 +530,9 @@ async def registers(dut, verdict):
     state = await bench.wait_state(ACQUIRE, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.require(state == ACQUIRE, "band search never ended")
     mark = bench.now_fs()
-    await bench.write(CTRL, 0x0002)
-    control = await bench.read(CTRL)
-    bench.check(control & 0x0002 == 0, f"CTRL reads {control:#06x} after recalibrate, the bit must clear")
+    await bench.write(Address.CTRL, 0x0002)
+    control = await bench.read(Address.CTRL)
+    bench.check(control & 0x0002 == 0, f"Address.CTRL reads {control:#06x} after recalibrate, the bit must clear")
     await bench.ref_cycles(16)
     history = [state for time, state, _ in bench.states if time >= mark]
     bench.check(SEARCH in history, f"recalibrate gave states {[STATE_NAMES[state] for state in history]}")
