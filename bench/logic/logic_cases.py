@@ -66,7 +66,7 @@ def normalised_targets(bench, band):
 
 
 async def program_targets(bench):
-    """Set Address.ALPHA and Address.BETA for the reference, as the link would before a start."""
+    """Set ALPHA and BETA for the reference, as the link would before a start."""
     registers = DEFAULTS.for_reference(bench.f_ref)
     await bench.ref_cycles(RESET_SYNCHRONISER)
     await bench.write(Address.ALPHA, registers.alpha)
@@ -173,7 +173,7 @@ async def cold_case(dut, verdict, extreme, f_ref):
         return
     dut._log.info("locked %.2f us after reset release", lock_us)
     status = await bench.read(Address.STATUS)
-    bench.check(status & 0b110 == 0b100, f"Address.STATUS {status:#06x}: calibration not done cleanly")
+    bench.check(status & 0b110 == 0b100, f"STATUS {status:#06x}: calibration not done cleanly")
     gains = await bench.read(Address.GAINS_NOW)
     kp_target, ki_target = normalised_targets(bench, band)
     kp, ki = gains & 0xFF, gains >> 8
@@ -306,7 +306,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     bench.check(int(dut.fine.value) == saved_fine, f"fine {int(dut.fine.value)} in standby, "
                                                    f"{saved_fine} at the last fb edge")
     fine_register = (await bench.read(Address.FINE)) & 0x3FF
-    bench.check(fine_register == saved_fine, f"Address.FINE reads {fine_register} in standby, not {saved_fine}")
+    bench.check(fine_register == saved_fine, f"FINE reads {fine_register} in standby, not {saved_fine}")
     snapshot = await bench.read(Address.INTEGRATOR)
 
     # the ring comes back off frequency, and starts with the worst restart error
@@ -314,11 +314,11 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     bench.plant.frequency_error = frequency_error
     bench.plant.restart_error = -abs(restart) if frequency_error > 0 else abs(restart)
     await bench.ref_cycles(32)
-    bench.check(await bench.read(Address.INTEGRATOR) == snapshot, "Address.INTEGRATOR moved in standby")
+    bench.check(await bench.read(Address.INTEGRATOR) == snapshot, "INTEGRATOR moved in standby")
     if probe is not None:
         bench.check(probe.value.integer == saved_integrator, "integrator moved in standby")
         bench.check(snapshot == saved_integrator >> 6,
-                    f"Address.INTEGRATOR reads {snapshot:#06x} in standby, integrator is {saved_integrator >> 6:#06x}")
+                    f"INTEGRATOR reads {snapshot:#06x} in standby, integrator is {saved_integrator >> 6:#06x}")
 
     # wake
     mark = bench.now_fs()
@@ -382,9 +382,9 @@ async def calibration_case(dut, verdict, fault):
     bench.plant.stuck_code = None
     await bench.ref_cycles(16)
     status = await bench.read(Address.STATUS)
-    bench.check(status & 0b110 == 0b110, f"Address.STATUS {status:#06x}: cal_error and cal_done not both set")
+    bench.check(status & 0b110 == 0b110, f"STATUS {status:#06x}: cal_error and cal_done not both set")
     gains = await bench.read(Address.GAINS_NOW)
-    bench.check(gains == defaults, f"Address.GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
+    bench.check(gains == defaults, f"GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
     bench.check(LOCK in bench.state_history()[bench.state_history().index(NORMALISE):],
                 f"states {[STATE_NAMES[state] for state in bench.state_history()]}")
 
@@ -467,7 +467,7 @@ async def reset_every_state(dut, verdict):
         state = await bench.wait_state(SEARCH, 32)
         bench.check(state == SEARCH, f"after reset in {name}: no band search")
         status = await bench.read(Address.STATUS)
-        bench.check(status & 0x87 == 0, f"after reset in {name}: Address.STATUS {status:#06x}")
+        bench.check(status & 0x87 == 0, f"after reset in {name}: STATUS {status:#06x}")
         dut._log.info("reset in %s checked", name)
 
 
@@ -532,7 +532,7 @@ async def registers(dut, verdict):
     mark = bench.now_fs()
     await bench.write(Address.CTRL, 0x0002)
     control = await bench.read(Address.CTRL)
-    bench.check(control & 0x0002 == 0, f"Address.CTRL reads {control:#06x} after recalibrate, the bit must clear")
+    bench.check(control & 0x0002 == 0, f"CTRL reads {control:#06x} after recalibrate, the bit must clear")
     await bench.ref_cycles(16)
     history = [state for time, state, _ in bench.states if time >= mark]
     bench.check(SEARCH in history, f"recalibrate gave states {[STATE_NAMES[state] for state in history]}")
