@@ -1,5 +1,10 @@
 """Logic bench accounting"""
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from nenuphar.logic_bench import (BenchCrash, CaseRecord, figure_lines, read_records, summarise,
@@ -89,3 +94,13 @@ def test_unknown_outputs_parsing():
         unknown_outputs("unknown_outputs = 1\nunknown_outputs = 0\n")
     with pytest.raises(BenchCrash):
         unknown_outputs("unknown_outputs = x")
+
+
+def test_bench_without_simulator_exits_non_zero(tmp_path):
+    """A run that cannot simulate must fail, never print a clean failure count."""
+    root = Path(__file__).resolve().parents[1]
+    environment = dict(os.environ, PATH=str(tmp_path), SIGNOFF_DIR=str(tmp_path / "run"))
+    done = subprocess.run([sys.executable, str(root / "bench" / "logic.py")], cwd=root, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "failures =" not in done.stdout
