@@ -216,3 +216,174 @@ def _series(values, name):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{name} errors hold a value that is not finite")
     return values
+
+
+def lock_in(signal, frequency, f_ref):
+    """Complex amplitude of the tone at `frequency` in a signal sampled once a reference cycle."""
+    signal = np.asarray(signal, dtype=float)
+    if signal.ndim != 1 or signal.size < 2 or not np.all(np.isfinite(signal)):
+        raise ValueError("the signal must be a finite 1-D series of two or more samples")
+    index = np.arange(signal.size)
+    return 2 * np.mean(signal * np.exp(-2j * np.pi * frequency / f_ref * index))
+
+
+def transfer(output, tone, frequency, f_ref, phase=0.0):
+    """Ratio of the output's tone to a reference tone tone*sin(2*pi*f*k/f_ref + phase)."""
+    index = np.arange(np.asarray(output).size)
+    reference = tone * np.sin(2 * np.pi * frequency / f_ref * index + phase)
+    return lock_in(output, frequency, f_ref) / lock_in(reference, frequency, f_ref)
+
+
+def response_figures(frequency, response_db):
+    """(-3 dB bandwidth in Hz, peaking in dB) of a measured jitter transfer."""
+    response_db = np.asarray(response_db, dtype=float)
+    return linear.crossing(frequency, response_db), max(float(np.max(response_db)), 0.0)
+
+
+TONE_FREQUENCIES = np.geomspace(0.5e6, 25e6, 20)
+TONES = (1e-12, 2e-12)
+SETTLE = 1024
+MEASURE = 16384
+
+
+def tone_runs(corner, f_refs, gains, weights, tones=TONES, frequencies=TONE_FREQUENCIES,
+              jitter=JITTER, settle=SETTLE, measure=MEASURE, seed=21, ideal_dac=False):
+    """Jitter transfer of the quantised loop at gear 1, over every case in one batch.
+
+    gains: list of (kp, ki) for each f_ref in f_refs, weights: the WEIGHT values to try.
+    Tone frequencies are moved onto whole periods of the measuring window. Returns
+    {(f_ref, kp, ki, weight, tone): (frequencies, response in dB)}.
+    """
+    cases = []
+    for f_ref, (kp, ki) in zip(f_refs, gains):
+        for weight in weights:
+            for tone in tones:
+                for frequency in frequencies:
+                    bins = max(1, round(frequency / f_ref * measure))
+                    cases.append((f_ref, kp, ki, weight, tone, bins * f_ref / measure))
+    f_ref = np.array([case[0] for case in cases])
+    registers = [replace(Registers().for_reference(case[0]), weight=case[3]) for case in cases]
+    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(cases))
+    batch = Runs([corner] * len(cases), f_ref, registers, jitter=jitter,
+                 tone=[case[4] for case in cases], tone_frequency=[case[5] for case in cases],
+                 tone_phase=phases, seed=seed, ideal_dac=ideal_dac)
+    codes = [locked_codes(corner, f) for f in f_ref]
+    loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes],
+                [c[2] for c in codes], [case[1] for case in cases], [case[2] for case in cases],
+                cycles=settle + measure, record=("time",))
+    times = loop.run().traces()["time"][:, settle:]
+
+    # fb's deviation from the ideal grid, reference edge k+1 onwards
+    index = np.arange(settle + 1, settle + 1 + measure)
+    results = {}
+    for k, case in enumerate(cases):
+        output = times[k] - index / case[0]
+        start_phase = 2 * np.pi * case[5] / case[0] * (settle + 1) + phases[k]
+        gain = abs(transfer(output, case[4], case[5], case[0], start_phase))
+        key = case[:5]
+        frequency, response = results.setdefault(key, ([], []))
+        frequency.append(case[5])
+        response.append(20 * np.log10(gain))
+    return {key: (np.array(f), np.array(r)) for key, (f, r) in results.items()}
+
+
+def bandwidth(corner, normalised, weights=(4,), references=REFERENCES, **options):
+    """Bandwidth and peaking after gain normalisation, at the lowest and highest fitted gains.
+
+    normalised: the result of normalise() for this corner. Returns {weight: dict of
+    bw_min_mhz, bw_max_mhz, peaking_db and the rows of every case}.
+    """
+    f_refs, gains = [], []
+    for f_ref in references:
+        fits = normalised[f_ref]
+        usable = ~fits["cal_error"]
+        if not np.any(usable):
+            raise RuntimeError(f"gain normalisation failed at {corner.name}, {f_ref / 1e6:.0f} MHz")
+        for pick in (np.argmin, np.argmax):
+            chosen = np.nonzero(usable)[0][pick(fits["kp"][usable])]
+            f_refs.append(f_ref)
+            gains.append((int(fits["kp"][chosen]), int(fits["ki"][chosen])))
+    responses = tone_runs(corner, f_refs, gains, weights, **options)
+
+    summary = {}
+    for weight in weights:
+        rows = []
+        for (f_ref, kp, ki, case_weight, tone), (frequency, response) in responses.items():
+            if case_weight != weight:
+                continue
+            width, peaking = response_figures(frequency, response)
+            alpha, beta = loop_gains(corner, f_ref, kp, ki)
+            linear_width, linear_peaking = linear.bandwidth(alpha, beta, f_ref)
+            rows.append(dict(f_ref=f_ref, kp=kp, ki=ki, tone_ps=tone * 1e12, bw_mhz=width / 1e6,
+                             peaking_db=peaking, linear_bw_mhz=linear_width / 1e6,
+                             linear_peaking_db=linear_peaking))
+        summary[weight] = dict(rows=rows, bw_min_mhz=min(r["bw_mhz"] for r in rows),
+                               bw_max_mhz=max(r["bw_mhz"] for r in rows),
+                               peaking_db=max(r["peaking_db"] for r in rows))
+    return summary
+
+
+def cold_starts(corner, registers, runs=1000, references=ENDS, jitter=JITTER, spread=0.015,
+                gain_factor=1.0, cycles=4000, until="lock", seed=31):
+    """Cold starts from reset over start phases and DCO offsets, in one batch.
+
+    Each run starts its ring at a random phase of the first reference cycle, with the DCO
+    moved by a random offset within +-spread (about a band step either way, so the search
+    ends at every position of the target inside a band). Default gains are multiplied by
+    gain_factor. Runs stop at lock, or at the end of acquisition with until="acquire".
+    """
+    rng = np.random.default_rng(seed)
+    f_refs = np.repeat(np.asarray(references, dtype=float), runs)
+    phases = rng.uniform(0, 1, f_refs.size) / f_refs
+    offsets = rng.uniform(-spread, spread, f_refs.size)
+    registers_each = []
+    for f_ref in f_refs:
+        fields = registers.for_reference(f_ref)
+        registers_each.append(replace(fields, kp=max(1, round(fields.kp * gain_factor)),
+                                      ki=max(1, round(fields.ki * gain_factor))))
+    batch = Runs([corner] * f_refs.size, f_refs, registers_each, jitter=jitter,
+                 frequency_error=offsets, seed=seed)
+
+    band, first = band_search(batch, phases)
+    first_index = np.rint(first * f_refs).astype(np.int64)
+    loop = Loop(batch, "acquire", first, first_index, band, 512, 512 * 4096, cycles=cycles, record=())
+    done = loop.lock_time if until == "lock" else loop.acquire_time
+    for _ in range(cycles):
+        loop.step()
+        done = loop.lock_time if until == "lock" else loop.acquire_time
+        if not np.any(np.isnan(done)):
+            break
+
+    # gain fit against the slope of the band in use
+    slope = corner.kdco[band] * (1 + offsets) / (DIVIDE * f_refs) / f_refs / (corner.step / 2)
+    alpha = np.array([r.alpha for r in registers_each]) / 2 ** 16
+    error_pct = (loop.kp / (alpha / slope * 64) - 1) * 100
+    return dict(f_ref=f_refs, band=band, time=done, cal_error=loop.cal_error, kp=loop.kp,
+                ki=loop.ki, normalised=loop.normalised, error_pct=error_pct)
+
+
+def cold_lock(corner, registers, runs=1000, **options):
+    """cold_lock_us (worst over runs and reference ends) and the 95th percentile fit error."""
+    result = cold_starts(corner, registers, runs, **options)
+    times = result["time"]
+    fitted = result["normalised"] & ~result["cal_error"]
+    worst = np.inf if np.any(np.isnan(times)) else float(times.max()) * 1e6
+    errors = np.abs(result["error_pct"][fitted])
+    return dict(cold_lock_us=worst, unlocked=int(np.isnan(times).sum()),
+                cal_errors=int(result["cal_error"].sum()),
+                norm_error_p95_pct=float(np.percentile(errors, 95)) if errors.size else np.inf,
+                norm_error_median_pct=float(np.median(result["error_pct"][fitted])) if errors.size else np.inf,
+                result=result)
+
+
+def acquisition_sweep(corner, registers, factors=(0.5, 0.75, 1.0, 1.25, 1.5, 1.9), runs=32,
+                      cycles=3000, **options):
+    """Acquisition on default gains scaled by each factor: {factor: (worst time in us, failures)}."""
+    table = {}
+    for factor in factors:
+        result = cold_starts(corner, registers, runs, gain_factor=factor, cycles=cycles,
+                             until="acquire", **options)
+        times = result["time"]
+        failed = int(np.isnan(times).sum())
+        table[factor] = (float(np.nanmax(times)) * 1e6 if failed < times.size else np.inf, failed)
+    return table

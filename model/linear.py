@@ -49,3 +49,22 @@ def crossing(frequency, response_db, level=-3.0):
     low, high = np.log(frequency[last]), np.log(frequency[last + 1])
     share = (response_db[last] - level) / (response_db[last] - response_db[last + 1])
     return float(np.exp(low + share * (high - low)))
+
+
+def simulate(alpha, beta, reference):
+    """fb deviations of the linear loop for a reference deviation series (same units).
+
+    The same recursion as the quantised loop without the quantisers: the error of edge
+    k-1 sets the code at edge k, which moves edge k+1.
+    """
+    reference = np.asarray(reference, dtype=float)
+    output = np.zeros_like(reference)
+    integrator = np.zeros(reference.shape[:-1])
+    code = np.zeros(reference.shape[:-1])
+    error = np.zeros(reference.shape[:-1])
+    for k in range(1, reference.shape[-1]):
+        output[..., k] = output[..., k - 1] - code
+        integrator = integrator + beta * error
+        code = integrator + alpha * error
+        error = output[..., k] - reference[..., k]
+    return output

@@ -41,6 +41,7 @@ class Runs:
     frequency_error: object = 0.0
     step: object = 0.0
     seed: int = 0
+    ideal_dac: bool = False
 
     def __post_init__(self):
         self.batch = len(self.corners)
@@ -59,6 +60,8 @@ class Runs:
             setattr(self, name, np.array([getattr(r, name) for r in self.registers], dtype=np.int64))
 
     def frequency(self, band, fine):
+        if self.ideal_dac:
+            return (self.f_low[self.rows, band] + fine * self.kdco[self.rows, band]) * (1 + self.frequency_error)
         f = self.f_low[self.rows, band] + self.fine_table[self.rows, fine] * self.kdco[self.rows, band]
         return f * (1 + self.frequency_error)
 
@@ -136,6 +139,7 @@ class Loop:
         self.saturated_run = np.zeros(batch, dtype=np.int64)
         self.locked = np.zeros(batch, dtype=bool)
         self.lock_time = np.full(batch, np.nan)
+        self.acquire_time = np.full(batch, np.nan)
         self.cal_error = np.zeros(batch, dtype=bool)
         self.normalised = np.zeros(batch, dtype=bool)
         self.previous_code = np.zeros(batch, dtype=np.int64)
@@ -237,6 +241,8 @@ class Loop:
             self.cal_error = np.where(finished, failed, self.cal_error)
             self.normalised = self.normalised | finished
             next_state[finished] = LOCK
+        acquired = (state == ACQUIRE) & settled & np.isnan(self.acquire_time)
+        self.acquire_time = np.where(acquired, self.time, self.acquire_time)
         entering = next_state != state
         self.quiet = np.where(entering, 0, self.quiet)
         if np.any(to_normalise):
@@ -253,7 +259,14 @@ class Loop:
         self.fine = fine
         self.previous_code = code
         self.valid = np.ones(runs.batch, dtype=bool)
-        self.time = self.time + DIVIDE / runs.frequency(self.band, fine)
+        applied = fine
+        if runs.ideal_dac:
+            # what-if only: the DAC follows the filter's unrounded output
+            gear = self.gear()
+            quarters = logic.weighted(total, runs.weight)
+            exact = (self.integrator + quarters * gear * self.kp * 16) / 4096
+            applied = np.where(closed, np.clip(exact, 0, logic.FINE_MAX), fine)
+        self.time = self.time + DIVIDE / runs.frequency(self.band, applied)
         self.index = self.index + 1
 
     def _start_walk(self, entering):

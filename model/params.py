@@ -29,9 +29,9 @@ class Registers:
     ki: int = 33
     lock_count: int = 64
     norm_samples: int = 64
-    wake4_len: int = 32
+    wake4_len: int = 128
     wake2_len: int = 64
-    weight: int = 4
+    weight: int = 2
 
     def for_reference(self, f_ref):
         """The same registers with ALPHA and BETA set for a reference frequency."""

@@ -1,0 +1,101 @@
+"""Plant, parameters and closed-loop runs of the model"""
+
+import json
+
+import numpy as np
+import pytest
+
+from model import Plant, Registers, analysis, load, wake_response
+from model.loop import Runs, band_search
+from model.params import CASES, corner
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return corner("tt")
+
+
+def test_every_corner_file_loads_with_its_runs():
+    for name in ("tt", "ss_hot", "ff_cold"):
+        loaded = corner(name)
+        assert loaded.f_low[-1] == pytest.approx({"tt": 3.257e9, "ss_hot": 2.805e9, "ff_cold": 4.087e9}[name])
+        assert all("schematic" in run for run in loaded.runs.values())
+        assert loaded.locked_code(16 * 300e6)[1] <= 1023
+
+
+def test_missing_or_garbled_figures_fail(tmp_path):
+    data = json.loads((CASES / "model_tt.json").read_text())
+    del data["figures"]["tdc_step_ps"]
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(KeyError):
+        load(path)
+    data = json.loads((CASES / "model_tt.json").read_text())
+    data["figures"]["tdc_span_ps"]["value"] = 80.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        load(path)
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        load(path)
+
+
+def test_plant_first_edge_carries_the_restart_error(tt):
+    band, fine = tt.locked_code(16 * 400e6)
+    plant = Plant(tt, 400e6, cycles=100, restart_error=-30e-12)
+    plant.start(plant.reference_edge(0))
+    time, code = plant.next_edge(band, int(round(fine)))
+    assert time - plant.reference_edge(1) == pytest.approx(-30e-12, abs=1e-12)
+    assert bin(code).count("1") == 4
+    plant.stop()
+    with pytest.raises(RuntimeError):
+        plant.next_edge(band, 0)
+
+
+def test_plant_faster_code_moves_the_edge_earlier(tt):
+    band, fine = tt.locked_code(16 * 400e6)
+    times = []
+    for code in (int(fine) - 20, int(fine) + 20):
+        plant = Plant(tt, 400e6, cycles=100)
+        plant.start(0.0)
+        times.append(plant.next_edge(band, code)[0])
+    assert times[1] < times[0]
+
+
+def test_band_search_ends_at_the_locked_band(tt):
+    runs = Runs([tt] * 2, [300e6, 400e6], [Registers()] * 2)
+    band, first = band_search(runs, np.array([0.3e-9, 1.1e-9]))
+    # a count window resolves 1/128, so the band found may run up to 0.8% slow at mid-scale
+    for found, f_ref in zip(band, (300e6, 400e6)):
+        assert tt.frequency(found, 512) >= 16 * f_ref * (1 - 1 / 128)
+        assert tt.frequency(found + 1, 512) < 16 * f_ref
+    assert np.all(first > 816 / np.array([300e6, 400e6]))
+
+
+def test_wake_response_settles_from_a_stated_step(tt):
+    band, fine, integrator = analysis.locked_codes(tt, 400e6)
+    kp, ki = analysis.ideal_gains(tt, 400e6, Registers().for_reference(400e6))
+    errors = wake_response(tt, 400e6, band, fine, integrator, round(kp), round(ki),
+                           restart_error=0.0, step=40e-12, cycles=80)
+    assert errors[0] == pytest.approx(-40e-12, abs=1e-12)
+    assert np.all(np.abs(errors[-20:]) < 15e-12)
+    later = wake_response(tt, 400e6, band, fine, integrator, round(kp), round(ki),
+                          restart_error=0.0, step=-40e-12, cycles=80)
+    assert later[0] == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_relock_meets_its_rows_at_typical(tt):
+    registers = Registers()
+    gains = {("tt", f): tuple(int(round(g)) for g in analysis.ideal_gains(tt, f, registers.for_reference(f)))
+             for f in analysis.ENDS}
+    result = analysis.relock([tt], registers, gains)
+    assert len(result["rows"]) == 8
+    assert result["relock_us"] < 0.3
+    assert result["relock_error_ps"] < 25
+
+
+def test_cold_start_locks_and_normalises(tt):
+    result = analysis.cold_lock(tt, Registers(), runs=6)
+    assert result["unlocked"] == 0 and result["cal_errors"] == 0
+    assert result["cold_lock_us"] < 10
+    assert abs(result["norm_error_median_pct"]) < 15
