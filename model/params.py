@@ -30,7 +30,7 @@ class Registers:
     lock_count: int = 64
     norm_samples: int = 64
     wake4_len: int = 128
-    wake2_len: int = 64
+    wake2_len: int = 96
     weight: int = 2
 
     def for_reference(self, f_ref):

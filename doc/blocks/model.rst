@@ -1,0 +1,258 @@
+Loop model
+==========
+
+The model in ``model/`` is the sampled loop at the reference rate, one step for each rising
+edge of fb. It carries the DCO with its fine-code quantisation, the TDC as a quantiser on the
+reference waveform, the logic's datapath bit for bit, and a mirror of the sequencer from reset
+to lock, standby and wake. The cocotb bench of the logic closes the RTL around its plant, and
+the ``model`` bench takes its figures from it.
+
+Plant
+-----
+
+The DCO frequency at band b and fine code n is
+
+.. code-block:: text
+
+   f(b, n) = (f0(b) + n' * K(b)) * (1 + ε),   K(b) = (f1023(b) - f0(b)) / 1023
+
+where f0 and f1023 are the band's ends, n' is the code through the DAC's bit weights (ideal
+binary unless the parameter file gives them) and ε is a stated frequency error. The fb period
+that follows edge k is 16 / f(b, n_k), with n_k the code set at edge k.
+
+The reference has rising edges at r_k = k/f_ref plus seeded white jitter and an optional
+phase tone, and it is high for half a period after each rising edge. Tap i of the TDC holds
+the reference level at t_fb - θ_i, where θ_i = offset + (i - 7)·step unless measured thresholds
+are given. Equal edges therefore fall on the boundary between 7 and 8 ones when the offset is
+zero. Because the code is taken from the waveform, all zeros, all ones and the falling-edge
+pattern near half a period come out at their own skews, and a drift through a whole cycle
+produces exactly the codes that the cycle counter sees.
+
+After a wake the first fb edge comes at the enable edge plus 16 DCO periods plus the restart
+error, so at the locked code the restart error is the first edge's error against the
+following reference edge.
+
+Logic
+-----
+
+The datapath in ``model/logic.py`` follows the RTL arithmetic exactly. With e the decoded
+error, c the cycle count and g the gear:
+
+.. code-block:: text
+
+   e_total    = e + 32*c                       (half steps, -239 to +239)
+   e_q        = 4*e_total, or ±w when e_total = ±1
+   integrator = clamp(integrator + floor(e_q*g*ki / 4), 0, 2^22 - 1)
+   fine       = clamp(floor((integrator + 16*e_q*g*kp + 2048) / 4096), 0, 1023)
+
+The code sampled at fb edge k-1 is retimed on its falling edge and sets the fine code at edge
+k, which sets the period that ends at edge k+1, so the loop has exactly one cycle of latency.
+The first fb edge after reset, wake or the loop's closing keeps the presets and its code is not
+used.
+
+The cycle counter counts a wrap when the remembered side changes on a saturated code (all
+zeros after a late code is +1, all ones after an early code is -1), saturating at ±7. The
+model counts no wrap until a code that is not a falling edge has set the side after
+``div_rst``. Without this rule a wake whose first code is all zeros (restart error beyond the
+TDC's early end, 69 ps at tt and 58 ps at ff_cold) counts a false cycle against the reset
+side, which is late, and the loop runs away by a whole cycle.
+
+The linear loop has the open-loop gain
+
+.. code-block:: text
+
+   A(z) = (α + β·z/(z-1)) / (z·(z-1)),   α = s·kp/64,  β = s·ki/4096
+
+where s is the phase movement of one fine LSB in half steps a cycle,
+s = K(b) / (16·f_ref²) / (step/2). ``model.linear`` gives A, the jitter transfer A/(1+A), its
+poles and its -3 dB point. With α = 0.72·2π·5 MHz/f_ref and β = α²/4 it closes at 4.9 to
+5.1 MHz with 1.32 to 1.35 dB of peaking.
+
+Sequencer
+---------
+
+The mirror in ``model/loop.py`` runs these states for a batch of runs at once:
+
+* Band search sets bits 5 to 0 of the band in turn with fine 512, waits 8 reference cycles and
+  counts fb edges over 128. A count under 128 clears the bit. fb's phase runs continuously
+  across band changes. The loop closes 4 reference cycles after the last window.
+* Acquisition runs the filter at gear 2 on the default gains (GAINS) from fine 512 until
+  LOCK_COUNT quiet cycles (unsaturated, |e_total| ≤ 3) in a row.
+* Normalisation holds the integrator and walks the fine code 16 LSB below the integrator's
+  code until e_total ≥ +6, then 16 LSB above until e_total ≤ -6, and so on. Walking the code
+  down slows the DCO and makes fb late, so the error rises on that leg. The first sample of
+  each leg is dropped, and |e[k] - e[k-1]| is summed over pairs of usable samples in one leg
+  until NORM_SAMPLES pairs. kp = ALPHA·pairs/(64·sum) and ki = BETA·pairs/(64·sum). A
+  saturated sample, a leg over 128 cycles, a zero sum or a gain outside 1 to 255 keeps the
+  default gains and flags a calibration error.
+* Lock runs gear 1 and asserts ``locked`` after LOCK_COUNT quiet cycles. A change of the cycle
+  count or 16 saturated cycles in a row returns to acquisition with the gains in use.
+* Wake starts from the saved band, fine code and integrator at gear 4 for WAKE4_LEN filter
+  updates, then gear 2 for WAKE2_LEN, then gear 1.
+
+A state changes at the fb edge where its condition is met. The logic's synchronisers add a
+few reference cycles to each change, which the model leaves out.
+
+Parameters
+----------
+
+Each corner is a JSON file in ``tests/cases/`` (``model_tt.json``, ``model_ss_hot.json``,
+``model_ff_cold.json``). Every figure has a value and the run that measured it.
+``model.load(path)`` builds the corner from such a file, so the ``model`` bench can write one
+from its own block runs.
+
+=========================  ============================================================
+figure                     meaning
+=========================  ============================================================
+``bands``                  64 pairs (f at fine 0, f at fine 1023) in Hz, optional
+``f_min_hz``, ``f_max_hz``  band 63 at fine 0 and band 0 at fine 1023, used without ``bands``
+``kdco_min_hz``,           K_DCO at 4.8 and 6.4 GHz, used without ``bands``
+``kdco_max_hz``
+``dac_weights``            10 relative bit weights, optional
+``tdc_step_ps``            mean tap step
+``tdc_span_ps``            16 steps, checked against the step
+``tdc_offset_ps``          fb minus ref at the 7 to 8 boundary
+``tdc_thresholds_ps``      16 measured thresholds, optional, in place of step and offset
+``restart_error_NNN_ps``   first-edge errors to model at NNN MHz (one value or a list)
+=========================  ============================================================
+
+Without a band table the loader makes one from the summary figures. The bank is linear in
+capacitance, so the top of band b is f_max/(1 + u·b), K_DCO follows a power of the mid-scale
+frequency through the two measured values, and u puts band 63 at fine 0 on f_min.
+
+The files today hold the schematic figures of the ``dco`` and ``tdc`` benches. The restart
+error is an estimate of ±60 ps for the aligned restart, which the ``cycles`` bench has not
+measured yet.
+
+Plant for the logic bench
+-------------------------
+
+``model.Plant(corner, f_ref, cycles, jitter, tone, tone_frequency, frequency_error,
+restart_error, step, step_after, seed)`` holds the reference edges of one run.
+``reference_edge(k)`` gives rising edge k. ``start(time)`` is called where en rises (with
+div_rst already released), ``stop()`` where en falls, and ``next_edge(band, fine)`` returns the
+time of the next fb rising edge and the 16-bit code that the TDC presents for it (q_i in bit i),
+given the codes in force since the previous edge.
+
+Analyses
+--------
+
+==============================================  ==================================================
+function                                        result
+==============================================  ==================================================
+``analysis.normalise(corner, registers)``       fitted kp and ki over 32 start phases a reference
+``analysis.bandwidth(corner, fits, weights)``   bw_min_mhz, bw_max_mhz, peaking_db per weight
+``analysis.relock(corners, registers, gains)``  relock_us and relock_error_ps, worst of 8 cases
+``analysis.choose_wake_lengths(...)``           worst relock for each pair of wake lengths
+``analysis.cold_lock(corner, registers)``       cold_lock_us and the 95th percentile fit error
+``analysis.acquisition_sweep(...)``             acquisition with the default gains scaled
+``wake_response(corner, f_ref, band, fine,      phase error of each fb edge after a wake (s)
+integrator, kp, ki, frequency_error,
+restart_error, step, cycles, registers)``
+``model_error_pct(model, loop, step)``          RMS difference as a share of the step (%)
+==============================================  ==================================================
+
+Bandwidth is measured on the quantised loop at gear 1 after normalisation, with 2 ps rms
+reference jitter and a phase tone of 1 ps and of 2 ps, 20 tones from 0.5 to 25 MHz, each moved
+onto a whole number of periods of a 16384-cycle window after 1024 cycles of settling. The
+transfer at each tone is the lock-in ratio of fb's deviation to the tone, and the -3 dB point
+is the last crossing, interpolated in log frequency. Both the lowest and the highest gains that
+normalisation fitted are run at 300, 350 and 400 MHz.
+
+Relock wakes from the settled codes with a frequency error of +0.3% and -0.3%, the restart
+errors of the parameter file, 2 ps of reference jitter, at 300 and 400 MHz, for 3 µs.
+relock_us is the time after the wake edge from which |error| stays under 25 ps, and
+relock_error_ps the largest |error| from 1 µs on.
+
+Cold lock starts 1000 runs at each reference end, each with the ring started at a random
+phase of the first reference cycle and the DCO moved by a random offset within ±1.5% (about a
+band step either way, so the target falls at every place inside a band). cold_lock_us is the
+latest time from reset to ``locked``. The fit error is the fitted kp against the gain that the
+targets call for at the band in use.
+
+``wake_response`` takes the restart error as the first edge's measured error against its
+reference edge, and ``step`` moves every reference edge after the wake edge, as the ``loop``
+bench does, so the first error is the restart error minus the step.
+
+Register defaults
+-----------------
+
+The model's findings set three defaults, which the RTL must share:
+
+=========  =======  ===========================================================
+field      value    reason
+=========  =======  ===========================================================
+WAKE4_LEN  128      relock within 0.3 µs at every corner needs about 100 cycles
+                    of the 4x gear, so that the integrator has taken up the
+                    frequency error before the gain drops
+WAKE2_LEN  96       least worst relock over the table below
+WEIGHT     2        closest to the bandwidth rows of the weights tried
+GAINS      kp 27,   acquisition succeeds at every corner with the gains scaled
+           ki 33    from 0.5 to 1.9
+=========  =======  ===========================================================
+
+Worst relock time (µs) over the three corners, both reference ends, both restart errors and
+both frequency errors, with the lowest and the highest fitted gains
+(``python3 -m model.wake_table tests/cases/model_tt.json tests/cases/model_ss_hot.json
+tests/cases/model_ff_cold.json``, model):
+
+=========  =====  =====  =====  =====  =====
+WAKE4_LEN  WAKE2_LEN
+---------  ----------------------------------
+\          0      32     64     96     128
+=========  =====  =====  =====  =====  =====
+48         0.423  0.433  0.420  0.287  0.305
+64         0.430  0.445  0.435  0.300  0.310
+80         0.455  0.432  0.310  0.303  0.318
+96         0.448  0.410  0.180  0.175  0.157
+112        0.440  0.173  0.168  0.170  0.183
+128        0.170  0.160  0.185  0.143  0.158
+=========  =====  =====  =====  =====  =====
+
+With a shorter 4x gear the proportional path still carries part of the frequency error when
+the gear drops, and the error rises past 25 ps until the integrator takes it up.
+
+Results
+-------
+
+Every figure below is from the model, made by ``python3 -m model tests/cases/model_CORNER.json``
+(1000 cold starts at each reference end, about 35 CPU-seconds a corner) with the schematic
+block figures of the corner and the register defaults above. The WEIGHT 4 rows are the same
+runs without the reduced weight.
+
+==============================  ==========  ========  ========  ========
+figure                          limit       tt        ss_hot    ff_cold
+==============================  ==========  ========  ========  ========
+bw_min_mhz, WEIGHT 2            ≥ 3.75      4.80      4.55      3.74
+bw_max_mhz, WEIGHT 2            ≤ 6.25      6.89      9.86      6.67
+peaking_db, WEIGHT 2            ≤ 2         5.45      1.81      5.71
+bw_min_mhz, WEIGHT 4                        8.40      8.46      7.72
+bw_max_mhz, WEIGHT 4                        11.61     17.10     13.15
+peaking_db, WEIGHT 4                        3.42      2.50      7.29
+relock_us                       ≤ 1         0.113     0.150     0.127
+relock_error_ps                 ≤ 25        9.43      8.85      8.38
+cold_lock_us                    ≤ 10        6.57      7.88      6.30
+fit error, 95th percentile (%)  8 (budget)  9.78      14.02     8.94
+acquisition failures, x0.5-1.9  0           0         0         0
+==============================  ==========  ========  ========  ========
+
+The peaking of the quantised loop moves by about 0.5 dB from one batch of runs to another,
+because the dither near lock makes its own tones.
+
+Known limits
+------------
+
+The bandwidth rows are not met. Near lock the error dithers between the -1 and +1 codes, and
+with 2 ps of jitter against a 7 to 14 ps step the decode acts as a relay whose gain is about
+0.4·step/σ, 1.5 to 2.7 times the slope that normalisation fits. A ±1 code also moves the
+proportional path by about one fine LSB (kp/64 is 0.5 to 1.3 LSB a half step), so the rounding
+to a whole code makes that path step by 0 or 1 LSB depending on the integrator's fraction. The
+weight cannot correct both, because the first effect scales with the step and the second does
+not. With the DAC following the unrounded filter output (a what-if run with
+``Runs(ideal_dac=True)``), peaking falls to 1.2 to 1.9 dB, and WEIGHT 2 gives 3.8 to 4.8 MHz at
+tt and 4.7 to 6.5 MHz at ss_hot. A finer proportional path (more DAC resolution or a dithered
+fraction) and a weight set from the step are needed.
+
+The normalisation fit reads 4 to 6% low in the median, because each leg stops on the first
+code past ±6, which lies on average half a code beyond the true phase. Its 95th percentile
+error is above the 8% budget at every corner.
