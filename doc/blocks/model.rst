@@ -77,11 +77,11 @@ The mirror in ``model/loop.py`` runs these states for a batch of runs at once:
   counts fb edges over 128. A count under 128 clears the bit. fb's phase runs continuously
   across band changes. The loop closes 4 reference cycles after the last window.
 * Acquisition runs the filter at gear 2 on the default gains (GAINS) from fine 512 until
-  LOCK_COUNT quiet cycles (unsaturated, |e_total| ≤ 3) in a row.
+  LOCK_COUNT quiet cycles in a row (unsaturated, with e_total within ±3).
 * Normalisation holds the integrator and walks the fine code 16 LSB below the integrator's
   code until e_total ≥ +6, then 16 LSB above until e_total ≤ -6, and so on. Walking the code
   down slows the DCO and makes fb late, so the error rises on that leg. The first sample of
-  each leg is dropped, and |e[k] - e[k-1]| is summed over pairs of usable samples in one leg
+  each leg is dropped, and the magnitude of e[k] - e[k-1] is summed over pairs of usable samples in one leg
   until NORM_SAMPLES pairs. kp = ALPHA·pairs/(64·sum) and ki = BETA·pairs/(64·sum). A
   saturated sample, a leg over 128 cycles, a zero sum or a gain outside 1 to 255 keeps the
   default gains and flags a calibration error.
@@ -105,9 +105,10 @@ from its own block runs.
 figure                     meaning
 =========================  ============================================================
 ``bands``                  64 pairs (f at fine 0, f at fine 1023) in Hz, optional
-``f_min_hz``, ``f_max_hz``  band 63 at fine 0 and band 0 at fine 1023, used without ``bands``
-``kdco_min_hz``,           K_DCO at 4.8 and 6.4 GHz, used without ``bands``
-``kdco_max_hz``
+``f_min_hz``               band 63 at fine 0, used without ``bands``
+``f_max_hz``               band 0 at fine 1023, used without ``bands``
+``kdco_min_hz``            K_DCO at 4.8 GHz, used without ``bands``
+``kdco_max_hz``            K_DCO at 6.4 GHz, used without ``bands``
 ``dac_weights``            10 relative bit weights, optional
 ``tdc_step_ps``            mean tap step
 ``tdc_span_ps``            16 steps, checked against the step
@@ -146,9 +147,7 @@ function                                        result
 ``analysis.choose_wake_lengths(...)``           worst relock for each pair of wake lengths
 ``analysis.cold_lock(corner, registers)``       cold_lock_us and the 95th percentile fit error
 ``analysis.acquisition_sweep(...)``             acquisition with the default gains scaled
-``wake_response(corner, f_ref, band, fine,      phase error of each fb edge after a wake (s)
-integrator, kp, ki, frequency_error,
-restart_error, step, cycles, registers)``
+``wake_response(...)``                           phase error of each fb edge after a wake (s)
 ``model_error_pct(model, loop, step)``          RMS difference as a share of the step (%)
 ==============================================  ==================================================
 
@@ -161,8 +160,8 @@ normalisation fitted are run at 300, 350 and 400 MHz.
 
 Relock wakes from the settled codes with a frequency error of +0.3% and -0.3%, the restart
 errors of the parameter file, 2 ps of reference jitter, at 300 and 400 MHz, for 3 µs.
-relock_us is the time after the wake edge from which |error| stays under 25 ps, and
-relock_error_ps the largest |error| from 1 µs on.
+relock_us is the time after the wake edge from which the error stays within ±25 ps, and
+relock_error_ps the largest error magnitude from 1 µs on.
 
 Cold lock starts 1000 runs at each reference end, each with the ring started at a random
 phase of the first reference cycle and the DCO moved by a random offset within ±1.5% (about a
@@ -170,7 +169,8 @@ band step either way, so the target falls at every place inside a band). cold_lo
 latest time from reset to ``locked``. The fit error is the fitted kp against the gain that the
 targets call for at the band in use.
 
-``wake_response`` takes the restart error as the first edge's measured error against its
+``wake_response(corner, f_ref, band, fine, integrator, kp, ki, frequency_error, restart_error,
+step, cycles, registers)`` takes the restart error as the first edge's measured error against its
 reference edge, and ``step`` moves every reference edge after the wake edge, as the ``loop``
 bench does, so the first error is the restart error minus the step.
 
@@ -196,18 +196,51 @@ both frequency errors, with the lowest and the highest fitted gains
 (``python3 -m model.wake_table tests/cases/model_tt.json tests/cases/model_ss_hot.json
 tests/cases/model_ff_cold.json``, model):
 
-=========  =====  =====  =====  =====  =====
-WAKE4_LEN  WAKE2_LEN
----------  ----------------------------------
-\          0      32     64     96     128
-=========  =====  =====  =====  =====  =====
-48         0.423  0.433  0.420  0.287  0.305
-64         0.430  0.445  0.435  0.300  0.310
-80         0.455  0.432  0.310  0.303  0.318
-96         0.448  0.410  0.180  0.175  0.157
-112        0.440  0.173  0.168  0.170  0.183
-128        0.170  0.160  0.185  0.143  0.158
-=========  =====  =====  =====  =====  =====
+.. list-table::
+   :header-rows: 1
+
+   * - WAKE4_LEN
+     - WAKE2_LEN 0
+     - 32
+     - 64
+     - 96
+     - 128
+   * - 48
+     - 0.423
+     - 0.433
+     - 0.420
+     - 0.287
+     - 0.305
+   * - 64
+     - 0.430
+     - 0.445
+     - 0.435
+     - 0.300
+     - 0.310
+   * - 80
+     - 0.455
+     - 0.432
+     - 0.310
+     - 0.303
+     - 0.318
+   * - 96
+     - 0.448
+     - 0.410
+     - 0.180
+     - 0.175
+     - 0.157
+   * - 112
+     - 0.440
+     - 0.173
+     - 0.168
+     - 0.170
+     - 0.183
+   * - 128
+     - 0.170
+     - 0.160
+     - 0.185
+     - 0.143
+     - 0.158
 
 With a shorter 4x gear the proportional path still carries part of the frequency error when
 the gear drops, and the error rises past 25 ps until the integrator takes it up.
@@ -255,4 +288,5 @@ fraction) and a weight set from the step are needed.
 
 The normalisation fit reads 4 to 6% low in the median, because each leg stops on the first
 code past ±6, which lies on average half a code beyond the true phase. Its 95th percentile
-error is above the 8% budget at every corner.
+error is above the 8% budget at every corner. NORM_SAMPLES 255 narrows the spread (7.7% at tt
+and 10.7% at ss_hot over 150 cold starts a reference end, model) but leaves the bias.
