@@ -37,11 +37,6 @@ def loop_gains(corner, f_ref, kp, ki):
     return slope * np.asarray(kp) / 64, slope * np.asarray(ki) / 4096
 
 
-def start_near_lock(corner, f_ref, phase):
-    """First fb edge time and its reference index for a loop started `phase` off reference edge 1."""
-    return 1 / f_ref + phase, 1
-
-
 def normalise(corner, registers, references=REFERENCES, runs=32, jitter=JITTER, seed=11):
     """Gain normalisation from acquisition at the locked codes, over start phases.
 
@@ -131,7 +126,7 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
 
     # first edge: restart error at the locked code, plus the frequency error's own share
     restart = np.array([case[2] for case in cases])
-    first = restart + DIVIDE / batch.frequency(band, fine) + (integrator / 4096 - fine) * 0
+    first = restart + DIVIDE / batch.frequency(band, fine)
     if cycles is None:
         cycles = int(math.ceil(duration * max(references)))
     loop = Loop(batch, "wake", first, 1, band, fine, integrator, kp, ki, cycles=cycles,
