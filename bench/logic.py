@@ -42,6 +42,14 @@ def case_names():
     return list(logic_cases.CASES)
 
 
+def report_gain_sets():
+    import logic_cases
+    for f_ref in (300e6, 400e6):
+        slowest, fastest = logic_cases.extreme_sets(f_ref)
+        print(f"parameter sets at {f_ref / 1e6:.0f} MHz: slowest gain {slowest}, fastest gain {fastest}",
+              flush=True)
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -79,9 +87,10 @@ def run_case(folder, name, records):
     }
     started = time.monotonic()
     try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, testcase=name, seed=SEED,
-                    build_dir=folder / "sim_build", test_dir=case_folder, extra_env=environment,
-                    timescale=("1ps", "1fs"), log_file=case_folder / "sim.log")
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                    test_filter=rf"\.{name}$", seed=SEED, build_dir=folder / "sim_build",
+                    test_dir=case_folder, extra_env=environment, timescale=("1ps", "1fs"),
+                    log_file=case_folder / "sim.log")
     except SystemExit as stop:
         print(f"  {name}: simulator exited with {stop.code}", flush=True)
     print(f"  {name} done in {time.monotonic() - started:.0f} s", flush=True)
@@ -94,6 +103,7 @@ def main():
     names = case_names()
     if len(sys.argv) > 1:
         names = [name for name in names if name in sys.argv[1:]]
+    report_gain_sets()
     unknown = reset_test(folder)
     print(f"reset test: unknown_outputs = {unknown}", flush=True)
 

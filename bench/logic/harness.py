@@ -164,6 +164,8 @@ class Bench:
         self.monitor = None
         self.probe = None
         self.totals = {}
+        self.integrator = None
+        self.integrators = {}
         Bench.last = self
 
     @staticmethod
@@ -200,6 +202,7 @@ class Bench:
         Clock(self.ref, self.period_fs, unit="fs").start(start_high=True)
         await Timer(1, unit="ps")
         self.probe = self.inner("core", "error")
+        self.integrator = self.inner("core", "integrator")
         self.driver = cocotb.start_soon(self.drive_fb())
         cocotb.start_soon(self.watch(dut.en, "en"))
         cocotb.start_soon(self.watch(dut.div_rst, "div_rst"))
@@ -257,6 +260,8 @@ class Bench:
                         break
                 if self.probe is not None and self.probe.value.is_resolvable:
                     self.totals[len(self.edges)] = self.probe.value.to_signed()
+                if self.integrator is not None and self.integrator.value.is_resolvable:
+                    self.integrators[len(self.edges)] = int(self.integrator.value)
                 dut.fb.value = 1
                 await Timer(READ_SETTLE_FS, unit="fs")
                 self.band_now = self.code_now(dut.band, self.band_now)

@@ -5,6 +5,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 from harness import (ACQUIRE, CASES, LOCK, NORMALISE, RESET, SEARCH, STANDBY, STATE_NAMES, WAKE,  # noqa: F401
                      Address, Bench, case)
+from model import logic
 from model.params import DIVIDE, Registers
 
 COLD_LOCK_US = 10
@@ -14,6 +15,8 @@ LOCKED_HOLD = 128
 NORMALISATION_ERROR = 0.08
 # The register file leaves reset through a synchroniser, so the first writes wait for it.
 RESET_SYNCHRONISER = 4
+# 15 ones and q15 low: +15 half steps, not saturated
+LATE_CODE = 0x7FFF
 DEFAULTS = Registers()
 
 # Extreme sets: the smallest and the largest phase slope per fine LSB over the corner sets
@@ -88,21 +91,33 @@ async def hold_lock(bench, cycles=LOCKED_HOLD):
 
 
 async def check_latency(bench):
-    """One code with a large late error must move fine at the next fb edge and only there."""
-    kp = (await bench.read(Address.GAINS_NOW)) & 0xFF
-    before = len(bench.edges)
-    bench.inject_next(0x3FFF)
-    while len(bench.edges) < before + 4:
+    """Filter latency: the code retimed after fb's falling edge k-1 sets fine at rising edge k.
+
+    One code of +15 unsaturated half steps replaces the plant's. Each fine code around it
+    must equal the filter arithmetic of the model applied to the integrator before its edge
+    and the total error of the code before, and the injected total must reach exactly the
+    next edge.
+    """
+    gains = await bench.read(Address.GAINS_NOW)
+    kp, ki = gains & 0xFF, gains >> 8
+    weight = (await bench.read(Address.WEIGHT)) & 7
+    bench.inject_next(LATE_CODE)
+    injected = bench.injected_at
+    while len(bench.edges) < injected + 4:
         await RisingEdge(bench.dut.fb)
     await Timer(2, unit="ns")
-    injected = bench.injected_at
-    fines = [bench.edges[injected + offset][3] for offset in (-1, 0, 1, 2)]
-    jump = kp * 10 / 64
-    steps = np.diff(fines)
-    bench.log.info("latency: fine %s around the injected code, kp %d", fines, kp)
-    bench.check(abs(steps[0]) < jump / 2 and steps[1] >= jump - 2 and steps[2] <= -(jump - 2),
-                f"latency: fine {fines} around the injected code, expected a jump of about "
-                f"{jump:.0f} LSB at the next edge only")
+    for edge in (injected, injected + 1, injected + 2):
+        bench.require(edge in bench.totals and edge in bench.integrators, f"latency: edge {edge} not probed")
+    bench.check(bench.totals[injected + 1] == 15 and bench.totals[injected] != 15,
+                f"latency: totals {[bench.totals[edge] for edge in range(injected, injected + 3)]} at the edges "
+                "after the injected code, +15 expected at the next edge only")
+    for edge in (injected, injected + 1, injected + 2):
+        _, expected = logic.filter_step(bench.integrators[edge], bench.totals[edge], kp, ki, 1, weight)
+        bench.check(bench.edges[edge][3] == int(expected),
+                    f"latency: fine {bench.edges[edge][3]} at edge {edge - injected} after the injection, "
+                    f"the filter gives {int(expected)}")
+    bench.log.info("latency: fine %s at the edges around the injected code",
+                   [bench.edges[edge][3] for edge in range(injected - 1, injected + 3)])
 
 
 async def standby(bench):
@@ -452,7 +467,9 @@ async def reset_every_state(dut, verdict):
                 await bench.write(Address.CTRL, 0)
         reached = await bench.wait_state(target, limit)
         bench.require(reached == target, f"state {name} never reached")
-        await bench.ref_cycles(3 if target == WAKE else 8)
+        if target != WAKE:
+            await bench.write(Address.ALPHA, RESET_VALUES[Address.ALPHA] ^ 0x5555)
+            await bench.ref_cycles(4)
         await Timer(bench.period_fs * 3 // 10, unit="fs")
         dut.reset.value = 1
         await Timer(1, unit="ns")
@@ -468,10 +485,16 @@ async def reset_every_state(dut, verdict):
         bench.check(state == SEARCH, f"after reset in {name}: no band search")
         status = await bench.read(Address.STATUS)
         bench.check(status & 0x87 == 0, f"after reset in {name}: STATUS {status:#06x}")
+        alpha = await bench.read(Address.ALPHA)
+        bench.check(alpha == RESET_VALUES[Address.ALPHA], f"after reset in {name}: ALPHA {alpha:#06x}")
         dut._log.info("reset in %s checked", name)
 
 
 # register port
+def register_name(address):
+    return Address(address).name if address in Address._value2member_map_ else str(address)
+
+
 RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
             Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF,
             Address.WEIGHT: 0x0007}
@@ -498,7 +521,8 @@ async def registers(dut, verdict):
     await bench.ref_cycles(2)
     for address, value in RESET_VALUES.items():
         read = await bench.read(address)
-        bench.check(read == value, f"register {address} resets to {read:#06x}, not {value:#06x}")
+        bench.check(read == value, f"register {register_name(address)} resets to {read:#06x}, "
+                                   f"the model's default is {value:#06x}")
 
     # every rw field takes every pattern
     for address, mask in RW_MASKS.items():
@@ -506,7 +530,7 @@ async def registers(dut, verdict):
             await bench.write(address, pattern)
             read = await bench.read(address)
             bench.check(read & mask == pattern & mask,
-                        f"register {address}: wrote {pattern:#06x}, read {read:#06x}")
+                        f"register {register_name(address)}: wrote {pattern:#06x}, read {read:#06x}")
         await bench.write(address, RESET_VALUES[address])
     state = await bench.state()
     bench.check(state not in (STANDBY, WAKE), f"the standby bit acted in {STATE_NAMES[state]}")
@@ -519,11 +543,12 @@ async def registers(dut, verdict):
             after = await bench.read(address)
             if after == before:
                 break
-        bench.check(after == before, f"register {address} is read-only but changed {before:#06x} -> {after:#06x}")
+        bench.check(after == before, f"register {register_name(address)} is read-only but changed "
+                                        f"from {before:#06x} to {after:#06x}")
     for address, value in RESET_VALUES.items():
         if address in RW_MASKS:
             read = await bench.read(address)
-            bench.check(read == value, f"register {address} reads {read:#06x} after writes to read-only ones")
+            bench.check(read == value, f"register {register_name(address)} reads {read:#06x} after writes to read-only ones")
 
     # recalibrate restarts band search and clears itself
     bench.start_monitor()
