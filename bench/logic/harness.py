@@ -11,13 +11,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, First, Lock, RisingEdge, Timer
 
 from model import params
-from model.plant import Plant
+from model.plant import Plant, tdc_code
 from nenuphar.logic_bench import CaseRecord, write_record
 
 FS = 1e-15
 RETIME_FS = 30_000
 READ_SETTLE_FS = 1_000
-
 
 
 class Address(enum.IntEnum):
@@ -102,6 +101,8 @@ class BenchPlant(Plant):
         return self.time, code
 
     def code(self, time):
+        if not self.skew:
+            return int(tdc_code(time, self.edges[None, :], self.corner.thresholds, self.period)[0])
         return skewed_code(time, self.edges, self.corner.thresholds, self.period, self.skew)
 
     def start_sweep(self, phase):
@@ -143,7 +144,7 @@ class Bench:
     def __init__(self, dut, verdict, corner="tt", f_ref=400e6, restart_error=0.0, **plant_options):
         self.dut = dut
         self.verdict = verdict
-        # ref is a SystemVerilog keyword, so the port may carry another name
+        # ref is a SystemVerilog keyword, so the port may be called ref_clock
         self.ref = next(getattr(dut, name) for name in ("ref_clock", "ref") if hasattr(dut, name))
         self.log = dut._log
         self.corner_name = corner
@@ -167,10 +168,6 @@ class Bench:
         self.integrator = None
         self.integrators = {}
         Bench.last = self
-
-    @staticmethod
-    def corner_for(name):
-        return corner_set(name)
 
     # checks
     def check(self, condition, message):
@@ -203,6 +200,8 @@ class Bench:
         await Timer(1, unit="ps")
         self.probe = self.inner("core", "error")
         self.integrator = self.inner("core", "integrator")
+        self.require(self.probe is not None and self.integrator is not None,
+                     "pll_logic has no core.error or core.integrator to probe")
         self.driver = cocotb.start_soon(self.drive_fb())
         cocotb.start_soon(self.watch(dut.en, "en"))
         cocotb.start_soon(self.watch(dut.div_rst, "div_rst"))
@@ -212,12 +211,6 @@ class Bench:
         await FallingEdge(self.ref)
         dut.reset.value = 0
         self.release_fs = self.now_fs()
-
-    async def assert_reset(self, cycles=4):
-        await FallingEdge(self.ref)
-        self.dut.reset.value = 1
-        await self.ref_cycles(cycles)
-        await FallingEdge(self.ref)
 
     async def release_reset(self):
         await FallingEdge(self.ref)
@@ -253,11 +246,11 @@ class Bench:
             self.fine_now = self.code_now(dut.fine, 512)
             while True:
                 time, code = self.plant.next_edge(self.band_now, self.fine_now)
-                wait = round(time / FS) - self.now_fs()
-                if wait > 0:
-                    stop = await First(Timer(wait, unit="fs"), dut.en.value_change, dut.div_rst.value_change)
-                    if not isinstance(stop, Timer) and not self.running():
-                        break
+                while self.running() and round(time / FS) > self.now_fs():
+                    await First(Timer(round(time / FS) - self.now_fs(), unit="fs"), dut.en.value_change,
+                                dut.div_rst.value_change)
+                if not self.running():
+                    break
                 if self.probe is not None and self.probe.value.is_resolvable:
                     self.totals[len(self.edges)] = self.probe.value.to_signed()
                 if self.integrator is not None and self.integrator.value.is_resolvable:
@@ -373,15 +366,6 @@ class Bench:
             handle = getattr(handle, name)
         return handle
 
-    def total_probe(self):
-        """The total error that the filter takes at the next fb edge (half steps)."""
-        probe = self.inner("core", "error")
-        self.require(probe is not None, "no total error signal core.error in pll_logic")
-        return probe
-
-    def integrator_probe(self):
-        return self.inner("core", "integrator")
-
     # records of fb edges
     def dump(self, path):
         """Write every fb edge: time (ps), reference index, phase error (ps), fine, band, code, total."""
@@ -389,7 +373,8 @@ class Bench:
             stream.write("time_ps,index,error_ps,fine,band,code,total\n")
             for number, (time, index, error, fine, band, code) in enumerate(self.edges):
                 total = self.totals.get(number, "")
-                stream.write(f"{time / 1e3:.3f},{index},{error * 1e12:.3f},{fine},{band},{code:#06x},{total}\n")
+                stream.write(f"{time / 1e3:.3f},{index},{error * 1e12:.3f},{fine},{band},{code:#06x},"
+                             f"{total}\n")
 
     def errors_since(self, start_fs):
         return [(time, error) for time, _, error, *_ in self.edges if time >= start_fs]

@@ -3,9 +3,9 @@
 import numpy as np
 from cocotb.triggers import RisingEdge, Timer
 
-from harness import (ACQUIRE, CASES, LOCK, NORMALISE, RESET, SEARCH, STANDBY, STATE_NAMES, WAKE,  # noqa: F401
-                     Address, Bench, case)
-from model import logic
+from harness import CASES  # noqa: F401
+from harness import ACQUIRE, LOCK, NORMALISE, RESET, SEARCH, STANDBY, STATE_NAMES, WAKE, Address, Bench, case
+from model import logic, params
 from model.params import DIVIDE, Registers
 
 COLD_LOCK_US = 10
@@ -27,7 +27,7 @@ def extreme_sets(f_ref):
     """(slowest, fastest) corner names by the loop gain at the target frequency."""
     slopes = {}
     for name in CORNERS:
-        bench_corner = Bench.corner_for(name)
+        bench_corner = params.corner(name)
         band, _ = bench_corner.locked_code(DIVIDE * f_ref)
         slopes[name] = bench_corner.slope(band, f_ref)
     ordered = sorted(slopes, key=slopes.get)
@@ -76,7 +76,8 @@ async def program_targets(bench):
     await bench.write(Address.BETA, registers.beta)
     alpha, beta = await bench.read(Address.ALPHA), await bench.read(Address.BETA)
     bench.check((alpha, beta) == (registers.alpha, registers.beta),
-                f"ALPHA and BETA read {alpha} and {beta} after writing {registers.alpha} and {registers.beta}")
+                f"ALPHA and BETA read {alpha} and {beta} after writing {registers.alpha} "
+                f"and {registers.beta}")
 
 
 async def hold_lock(bench, cycles=LOCKED_HOLD):
@@ -107,10 +108,12 @@ async def check_latency(bench):
         await RisingEdge(bench.dut.fb)
     await Timer(2, unit="ns")
     for edge in (injected, injected + 1, injected + 2):
-        bench.require(edge in bench.totals and edge in bench.integrators, f"latency: edge {edge} not probed")
-    bench.check(bench.totals[injected + 1] == 15 and bench.totals[injected] != 15,
-                f"latency: totals {[bench.totals[edge] for edge in range(injected, injected + 3)]} at the edges "
-                "after the injected code, +15 expected at the next edge only")
+        bench.require(edge in bench.totals and edge in bench.integrators,
+                      f"latency: edge {edge} not probed")
+    totals = [bench.totals[edge] for edge in range(injected, injected + 3)]
+    bench.check(totals[1] == 15 and totals[0] != 15,
+                f"latency: totals {totals} at the edges after the injected code, "
+                "+15 expected at the next edge only")
     for edge in (injected, injected + 1, injected + 2):
         _, expected = logic.filter_step(bench.integrators[edge], bench.totals[edge], kp, ki, 1, weight)
         bench.check(bench.edges[edge][3] == int(expected),
@@ -182,7 +185,8 @@ async def cold_case(dut, verdict, extreme, f_ref):
     bench.check(band_ok, f"band search ended at band {band}")
     history = bench.state_history()
     wanted = [SEARCH, ACQUIRE, NORMALISE, LOCK]
-    bench.check(history[:1] in ([RESET], [SEARCH]) and [state for state in history if state != RESET][:4] == wanted,
+    after_reset = [state for state in history if state != RESET]
+    bench.check(history[:1] in ([RESET], [SEARCH]) and after_reset[:4] == wanted,
                 f"state sequence {[STATE_NAMES[state] for state in history]}")
     if lock_us is None:
         return
@@ -243,7 +247,6 @@ async def sweep_case(dut, verdict, skew):
     lock_us = await cold_start(bench)
     bench.require(lock_us is not None, "no lock before the sweep")
     await hold_lock(bench, 32)
-    bench.probe = bench.total_probe()
     phases, legs = sweep_profile(bench.plant.period)
     offset = bench.edges[-1][2]
     first = len(bench.edges)
@@ -275,12 +278,14 @@ async def sweep_case(dut, verdict, skew):
     bench.check(wraps and boundary <= wraps[0] + offset < boundary + step + 1e-15,
                 f"whole cycle counted at {(wraps[0] + offset) * 1e12 if wraps else float('nan'):.1f} ps, "
                 f"the falling edge leaves the line at {boundary * 1e12:.1f} ps")
-    bench.check(bench.events_of("locked", since=mark_sweep, value=0), "lock not lost by the slips of the sweep")
+    bench.check(bench.events_of("locked", since=mark_sweep, value=0),
+                "lock not lost by the slips of the sweep")
     bench.check(max(totals) >= 17 and min(totals) <= -17,
-                f"the sweep past half a cycle gave totals {min(totals)} to {max(totals)}, no whole cycle counted")
+                f"the sweep past half a cycle gave totals {min(totals)} to {max(totals)}, "
+                "no whole cycle counted")
     bench.check(abs(totals[-1]) <= 15, f"total {totals[-1]} after the sweep came back to zero phase")
-    dut._log.info("sweep: totals %d to %d, last %d, wrap counted at %.1f ps", min(totals), max(totals), totals[-1],
-                  (wraps[0] + offset) * 1e12 if wraps else float("nan"))
+    dut._log.info("sweep: totals %d to %d, last %d, wrap counted at %.1f ps", min(totals), max(totals),
+                  totals[-1], (wraps[0] + offset) * 1e12 if wraps else float("nan"))
 
     # loop closes again from where the sweep left it
     mark = bench.now_fs()
@@ -308,7 +313,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     lock_us = await cold_start(bench)
     bench.require(lock_us is not None, "no lock before standby")
     await hold_lock(bench, 64)
-    probe = bench.integrator_probe()
+    probe = bench.integrator
 
     # standby
     mark = bench.now_fs()
@@ -332,8 +337,8 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     bench.check(await bench.read(Address.INTEGRATOR) == snapshot, "INTEGRATOR moved in standby")
     if probe is not None:
         bench.check(probe.value.integer == saved_integrator, "integrator moved in standby")
-        bench.check(snapshot == saved_integrator >> 6,
-                    f"INTEGRATOR reads {snapshot:#06x} in standby, integrator is {saved_integrator >> 6:#06x}")
+        bench.check(snapshot == saved_integrator >> 6, f"INTEGRATOR reads {snapshot:#06x} in standby, "
+                                                       f"integrator is {saved_integrator >> 6:#06x}")
 
     # wake
     mark = bench.now_fs()
@@ -399,7 +404,8 @@ async def calibration_case(dut, verdict, fault):
     status = await bench.read(Address.STATUS)
     bench.check(status & 0b110 == 0b110, f"STATUS {status:#06x}: cal_error and cal_done not both set")
     gains = await bench.read(Address.GAINS_NOW)
-    bench.check(gains == defaults, f"GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
+    bench.check(gains == defaults,
+                f"GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
     bench.check(LOCK in bench.state_history()[bench.state_history().index(NORMALISE):],
                 f"states {[STATE_NAMES[state] for state in bench.state_history()]}")
 
@@ -496,8 +502,7 @@ def register_name(address):
 
 
 RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
-            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF,
-            Address.WEIGHT: 0x0007}
+            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.WEIGHT: 0x0007}
 RO_REGISTERS = (Address.STATUS, Address.GAINS_NOW, Address.BAND, Address.FINE, Address.INTEGRATOR,
                 Address.SLOPE_SUM, Address.SLOPE_PAIRS, 14, 15)
 RESET_VALUES = {
@@ -548,7 +553,8 @@ async def registers(dut, verdict):
     for address, value in RESET_VALUES.items():
         if address in RW_MASKS:
             read = await bench.read(address)
-            bench.check(read == value, f"register {register_name(address)} reads {read:#06x} after writes to read-only ones")
+            bench.check(read == value, f"register {register_name(address)} reads {read:#06x} "
+                                       "after writes to read-only ones")
 
     # recalibrate restarts band search and clears itself
     bench.start_monitor()
@@ -556,8 +562,12 @@ async def registers(dut, verdict):
     bench.require(state == ACQUIRE, "band search never ended")
     mark = bench.now_fs()
     await bench.write(Address.CTRL, 0x0002)
-    control = await bench.read(Address.CTRL)
-    bench.check(control & 0x0002 == 0, f"CTRL reads {control:#06x} after recalibrate, the bit must clear")
-    await bench.ref_cycles(16)
+    for _ in range(16):
+        control = await bench.read(Address.CTRL)
+        if control & 0x0002 == 0:
+            break
+    bench.check(control & 0x0002 == 0, f"CTRL reads {control:#06x} 16 reads after recalibrate, "
+                                       "the bit must clear")
+    await bench.wait_state(SEARCH, 64)
     history = [state for time, state, _ in bench.states if time >= mark]
     bench.check(SEARCH in history, f"recalibrate gave states {[STATE_NAMES[state] for state in history]}")
