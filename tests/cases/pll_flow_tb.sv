@@ -1,0 +1,191 @@
+// PLL logic flow testbench
+
+`timescale 1ps / 1ps
+
+module pll_flow_tb;
+
+    localparam int  REF_HALF = 1250;
+    localparam real REF_HZ   = 400.0e6;
+
+    logic        reset = 1'b0;
+    logic        ref_clock = 1'b0;
+    logic        fb = 1'b0;
+    logic [15:0] q = 16'h0000;
+    logic [3:0]  addr = 4'd1;
+    logic [15:0] wdata = 16'd0;
+    logic        we = 1'b0;
+    logic [15:0] rdata;
+    logic [5:0]  band;
+    logic [9:0]  fine;
+    logic        en;
+    logic        div_rst;
+    logic        locked;
+    logic        cal_error;
+    integer      target;
+    integer      standby_cycles;
+    integer      drift;
+    integer      beta;
+    integer      saturate;
+    logic [9:0]  fine_at_stop = 10'd0;
+    integer      fb_edges = 0;
+    real         half_period;
+    time         last_rise = 0;
+    time         last_fall = 0;
+    logic [15:0] value;
+
+    pll_logic dut (
+        .reset     (reset),
+        .ref_clock (ref_clock),
+        .fb        (fb),
+        .q         (q),
+        .addr      (addr),
+        .wdata     (wdata),
+        .we        (we),
+        .rdata     (rdata),
+        .band      (band),
+        .fine      (fine),
+        .en        (en),
+        .div_rst   (div_rst),
+        .locked    (locked),
+        .cal_error (cal_error)
+    );
+
+    always #REF_HALF ref_clock = !ref_clock;
+
+    always @(posedge ref_clock) last_rise = $time;
+    always @(negedge ref_clock) last_fall = $time;
+
+    // Log the enable and divider reset against the reference edges
+    always @(en) $display("en %0d at %0t rise %0t fall %0t", en, $time, last_rise, last_fall);
+    always @(negedge en) fine_at_stop = fine;
+    always @(div_rst) $display("div_rst %0d at %0t rise %0t fall %0t", div_rst, $time, last_rise, last_fall);
+
+    // Oscillator: 1.5% above the reference at the target band, 3.5% a band
+    // It starts a whole period after en rises and stops low when en falls or div_rst rises.
+    always begin
+        fb = 1'b0;
+        wait (en === 1'b1 && div_rst === 1'b0);
+        half_period = 0.5e12 / (REF_HZ * 1.015 * (1.035 ** (target - int'(band))));
+        #(half_period);
+        while (en === 1'b1 && div_rst === 1'b0) begin
+            half_period = 0.5e12 / (REF_HZ * 1.015 * (1.035 ** (target - int'(band))));
+            #(half_period);
+            if (en !== 1'b1 || div_rst !== 1'b0) break;
+            fb = 1'b1;
+            fb_edges = fb_edges + 1;
+            #(half_period);
+            fb = 1'b0;
+            // Quiet codes, either side of equal edges or leaning late
+            if (drift != 0) begin
+                q = fb_edges % 3 == 0 ? 16'h007f : 16'h01ff;
+            end else begin
+                q = fb_edges % 2 == 1 ? 16'h00ff : 16'h007f;
+            end
+            // One falling-edge code in the middle of normalisation
+            if (saturate != 0 && dut.state == 3'd3) begin
+                saturate = saturate - 1;
+                if (saturate == 0) q = 16'hffe0;
+            end
+        end
+    end
+
+    task automatic write_register(input logic [3:0] where, input logic [15:0] data);
+        @(negedge ref_clock);
+        addr  = where;
+        wdata = data;
+        we    = 1'b1;
+        @(negedge ref_clock);
+        we   = 1'b0;
+        addr = 4'd1;
+    endtask
+
+    task automatic read_register(input logic [3:0] where, output logic [15:0] data);
+        @(negedge ref_clock);
+        addr = where;
+        #1 data = rdata;
+        addr = 4'd1;
+    endtask
+
+    // Wait for a state in STATUS, within a number of reference cycles
+    task automatic wait_state(input logic [2:0] state, input integer cycles);
+        integer count;
+        count = 0;
+        while (rdata[6:4] != state) begin
+            @(negedge ref_clock);
+            count = count + 1;
+            if (count > cycles) begin
+                $display("timeout waiting for state %0d, state %0d", state, rdata[6:4]);
+                $finish;
+            end
+        end
+        $display("state %0d at %0t", state, $time);
+    endtask
+
+    task automatic show(input string name, input logic [3:0] where);
+        read_register(where, value);
+        $display("%s %0d", name, value);
+    endtask
+
+    // Stop a run that hangs, by simulated time
+    initial begin
+        #40_000_000;
+        $display("timeout");
+        $finish;
+    end
+
+    initial begin
+        if (!$value$plusargs("target=%d", target)) target = 20;
+        if (!$value$plusargs("standby=%d", standby_cycles)) standby_cycles = 0;
+        if (!$value$plusargs("drift=%d", drift)) drift = 0;
+        if (!$value$plusargs("beta=%d", beta)) beta = 0;
+        if (!$value$plusargs("saturate=%d", saturate)) saturate = 0;
+        #(3 * REF_HALF) reset = 1'b1;
+        #(4 * REF_HALF) reset = 1'b0;
+        repeat (4) @(negedge ref_clock);
+        if (beta != 0) write_register(4'd3, beta[15:0]);
+
+        // Cold start to lock
+        wait_state(3'd2, 1200);
+        $display("band %0d", band);
+        if ($test$plusargs("search")) begin
+            $display("done");
+            $finish;
+        end
+        wait_state(3'd4, 2000);
+        wait (locked === 1'b1);
+        $display("locked at %0t", $time);
+        show("status", 4'd1);
+        show("gains_now", 4'd5);
+        show("slope_pairs", 4'd13);
+        show("slope_sum", 4'd12);
+        show("beta", 4'd3);
+
+        // Standby and wake
+        if (standby_cycles > 0) begin
+            repeat (20) @(negedge ref_clock);
+            show("fine_register", 4'd10);
+            show("integrator_register", 4'd11);
+            $display("fine_before %0d", fine);
+            write_register(4'd0, 16'd1);
+            wait_state(3'd5, 100);
+            wait (div_rst === 1'b1);
+            repeat (standby_cycles) @(negedge ref_clock);
+            show("status", 4'd1);
+            $display("fine_standby %0d band_standby %0d locked_standby %0d fine_at_stop %0d", fine, band,
+                     locked, fine_at_stop);
+            show("integrator_standby", 4'd11);
+            write_register(4'd0, 16'd0);
+            wait (en === 1'b1);
+            @(posedge fb);
+            #1 $display("fine_first %0d", fine);
+            wait (locked === 1'b1);
+            $display("locked_after_wake at %0t", $time);
+            wait_state(3'd4, 400);
+            $display("relocked at %0t", $time);
+            show("status", 4'd1);
+        end
+        $display("done");
+        $finish;
+    end
+
+endmodule
