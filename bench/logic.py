@@ -97,16 +97,25 @@ def run_case(folder, name, records):
 
 
 def main():
+    # The runner checks results itself and exits when it sees pytest's variable.
     os.environ.pop("PYTEST_CURRENT_TEST", None)
     folder = run_folder()
     start = cpu_seconds()
+
+    # Pick the cases, all of them unless some are named
     names = case_names()
+    unknown_names = sorted(set(sys.argv[1:]) - set(names))
+    if unknown_names:
+        raise BenchCrash(f"no such case: {', '.join(unknown_names)}")
     if len(sys.argv) > 1:
         names = [name for name in names if name in sys.argv[1:]]
     report_gain_sets()
+
+    # Run the reset test
     unknown = reset_test(folder)
     print(f"reset test: unknown_outputs = {unknown}", flush=True)
 
+    # Run every case in its own simulator
     build(folder)
     records = folder / "cases.jsonl"
     records.unlink(missing_ok=True)
@@ -114,6 +123,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         list(pool.map(lambda name: run_case(folder, name, records), names))
 
+    # Count the verdicts
     figures = summarise(names, read_records(records))
     for line in figure_lines(figures, unknown, (cpu_seconds() - start) / 60):
         print(line, flush=True)

@@ -169,14 +169,14 @@ class Bench:
         self.integrators = {}
         Bench.last = self
 
-    # checks
+    # Record misses
     def check(self, condition, message):
         return self.verdict.check(condition, message)
 
     def require(self, condition, message):
         return self.verdict.require(condition, message)
 
-    # time
+    # Tell the time
     def now_fs(self):
         return cocotb.simtime.get_sim_time("fs")
 
@@ -187,7 +187,7 @@ class Bench:
         for _ in range(count):
             await RisingEdge(self.ref)
 
-    # start-up
+    # Start and reset
     async def power_on(self, reset_cycles=4):
         dut = self.dut
         dut.reset.value = 1
@@ -222,7 +222,7 @@ class Bench:
             await signal.value_change
             self.events.append((self.now_fs(), name, int(signal.value)))
 
-    # plant on fb and q
+    # Drive fb and q from the plant
     def running(self):
         dut = self.dut
         return dut.en.value.is_resolvable and dut.div_rst.value.is_resolvable \
@@ -272,7 +272,7 @@ class Bench:
             dut.fb.value = 0
             dut.q.value = 0
 
-    # register port
+    # Use the register port
     async def write(self, address, value):
         dut = self.dut
         async with self.port:
@@ -297,7 +297,7 @@ class Bench:
             return 0
         return int(value)
 
-    # sequencer states, polled through STATUS
+    # Follow the sequencer through STATUS
     def start_monitor(self):
         if self.monitor is None:
             self.monitor = cocotb.start_soon(self.watch_states())
@@ -348,7 +348,7 @@ class Bench:
             await RisingEdge(self.ref)
         return None
 
-    # outputs
+    # Read the outputs
     def unknown_outputs(self):
         return [name for name in OUTPUTS if not getattr(self.dut, name).value.is_resolvable]
 
@@ -357,7 +357,7 @@ class Bench:
                        if getattr(self.dut, name).value.is_resolvable else None)
                 for name in OUTPUTS}
 
-    # inner signals
+    # Reach inner signals
     def inner(self, *path):
         handle = self.dut
         for name in path:
@@ -366,7 +366,7 @@ class Bench:
             handle = getattr(handle, name)
         return handle
 
-    # records of fb edges
+    # Keep the fb edges
     def dump(self, path):
         """Write every fb edge: time (ps), reference index, phase error (ps), fine, band, code, total."""
         with open(path, "w") as stream:

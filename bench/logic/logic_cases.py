@@ -19,7 +19,7 @@ RESET_SYNCHRONISER = 4
 LATE_CODE = 0x7FFF
 DEFAULTS = Registers()
 
-# Extreme sets: the smallest and the largest phase slope per fine LSB over the corner sets
+# Take the extreme sets by phase slope per fine LSB
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
@@ -34,7 +34,7 @@ def extreme_sets(f_ref):
     return ordered[0], ordered[-1]
 
 
-# shared steps
+# Shared steps
 async def cold_start(bench, limit_us=COLD_LOCK_US):
     """Reset and run to lock. Returns the lock time after reset release (us) or None."""
     await bench.power_on()
@@ -174,7 +174,7 @@ def check_wake_order(bench, since):
                                             "div_rst fell, not on the next rising ref edge")
 
 
-# cold start
+# Start from cold
 async def cold_case(dut, verdict, extreme, f_ref):
     slowest, fastest = extreme_sets(f_ref)
     corner = slowest if extreme == "slowest" else fastest
@@ -226,7 +226,7 @@ async def cold_start_fastest_400(dut, verdict):
     await cold_case(dut, verdict, "fastest", 400e6)
 
 
-# phase sweep through the wrap, second review case 1
+# Sweep the phase through the wrap with the counter skewed
 SWEEP_REACH = 0.65
 SWEEP_LEG = 160
 SKEW = 150e-12
@@ -257,7 +257,7 @@ async def sweep_case(dut, verdict, skew):
         await RisingEdge(dut.fb)
     bench.plant.end_sweep()
 
-    # each total is used one edge after the code that it comes from
+    # Pair each total with the phase of the code before it
     samples = []
     for number in range(first, len(bench.edges) - 1):
         step = bench.plant.swept.get(bench.edges[number][0], start_index) - start_index
@@ -271,7 +271,8 @@ async def sweep_case(dut, verdict, skew):
                 if reversals else "")
     totals = [total for _, _, total in samples]
 
-    # the wrap is counted where the TDC first sees the reference's moved falling edge pass every tap
+    # Check where the wrap is counted
+    # It must come where the reference's moved falling edge has just passed every tap.
     boundary = bench.plant.period / 2 + skew + bench.corner.thresholds[-1]
     wraps = [phase for phase, leg, total in samples if leg == 1 and total >= 17]
     step = SWEEP_REACH * bench.plant.period / SWEEP_LEG
@@ -287,7 +288,7 @@ async def sweep_case(dut, verdict, skew):
     dut._log.info("sweep: totals %d to %d, last %d, wrap counted at %.1f ps", min(totals), max(totals),
                   totals[-1], (wraps[0] + offset) * 1e12 if wraps else float("nan"))
 
-    # loop closes again from where the sweep left it
+    # Close the loop again from where the sweep left it
     mark = bench.now_fs()
     await bench.ref_cycles(2)
     relocked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
@@ -307,7 +308,7 @@ async def phase_sweep_skew_early(dut, verdict):
     await sweep_case(dut, verdict, -SKEW)
 
 
-# standby and wake with a frequency error
+# Stand by and wake with a frequency error
 async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     bench = Bench(dut, verdict, corner, f_ref)
     lock_us = await cold_start(bench)
@@ -315,7 +316,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     await hold_lock(bench, 64)
     probe = bench.integrator
 
-    # standby
+    # Stand by
     mark = bench.now_fs()
     band = int(dut.band.value)
     await standby(bench)
@@ -329,7 +330,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     bench.check(fine_register == saved_fine, f"FINE reads {fine_register} in standby, not {saved_fine}")
     snapshot = await bench.read(Address.INTEGRATOR)
 
-    # the ring comes back off frequency, and starts with the worst restart error
+    # Move the ring off frequency and give it the worst restart error
     restart = max(bench.corner.restart(bench.f_ref), key=abs)
     bench.plant.frequency_error = frequency_error
     bench.plant.restart_error = -abs(restart) if frequency_error > 0 else abs(restart)
@@ -340,7 +341,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
         bench.check(snapshot == saved_integrator >> 6, f"INTEGRATOR reads {snapshot:#06x} in standby, "
                                                        f"integrator is {saved_integrator >> 6:#06x}")
 
-    # wake
+    # Wake
     mark = bench.now_fs()
     woken = await wake(bench)
     check_wake_order(bench, mark)
@@ -353,7 +354,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
                 f"first fb edge after wake gave fine {bench.edges[first][3]}, not the kept {saved_fine}")
     dut._log.info("first edge %.1f ps from its reference edge", bench.edges[first][2] * 1e12)
 
-    # relock
+    # Measure the relock
     await bench.ref_cycles(int(2e-6 * bench.f_ref))
     errors = bench.errors_since(woken)
     late = [time for time, error in errors if abs(error) >= RELOCK_PS * 1e-12]
@@ -376,7 +377,7 @@ async def wake_slow_0p3pct(dut, verdict):
     await wake_case(dut, verdict, extreme_sets(300e6)[0], 300e6, -0.003)
 
 
-# calibration that can't succeed
+# Calibrate where it can't succeed
 async def calibration_case(dut, verdict, fault):
     bench = Bench(dut, verdict, "tt", 400e6)
     await bench.power_on()
@@ -420,7 +421,7 @@ async def calibration_tdc_stuck(dut, verdict):
     await calibration_case(dut, verdict, "tdc")
 
 
-# loss of lock
+# Lose lock and relock
 @case()
 async def loss_of_lock(dut, verdict):
     slowest = extreme_sets(300e6)[0]
@@ -454,7 +455,7 @@ async def loss_of_lock(dut, verdict):
         await hold_lock(bench)
 
 
-# reset in every state
+# Reset in every state
 @case(limit_us=120)
 async def reset_every_state(dut, verdict):
     bench = Bench(dut, verdict, "tt", 400e6)
@@ -496,7 +497,7 @@ async def reset_every_state(dut, verdict):
         dut._log.info("reset in %s checked", name)
 
 
-# register port
+# Write and read every register
 def register_name(address):
     return Address(address).name if address in Address._value2member_map_ else str(address)
 
@@ -529,7 +530,7 @@ async def registers(dut, verdict):
         bench.check(read == value, f"register {register_name(address)} resets to {read:#06x}, "
                                    f"the model's default is {value:#06x}")
 
-    # every rw field takes every pattern
+    # Write every pattern to every rw field
     for address, mask in RW_MASKS.items():
         for pattern in (0xFFFF, 0x0000, 0xA5A5, 0x5A5A):
             await bench.write(address, pattern)
@@ -540,7 +541,7 @@ async def registers(dut, verdict):
     state = await bench.state()
     bench.check(state not in (STANDBY, WAKE), f"the standby bit acted in {STATE_NAMES[state]}")
 
-    # read-only registers ignore writes
+    # Write to the read-only registers
     for address in RO_REGISTERS:
         for attempt in range(2):
             before = await bench.read(address)
@@ -556,7 +557,7 @@ async def registers(dut, verdict):
             bench.check(read == value, f"register {register_name(address)} reads {read:#06x} "
                                        "after writes to read-only ones")
 
-    # recalibrate restarts band search and clears itself
+    # Recalibrate from acquisition
     bench.start_monitor()
     state = await bench.wait_state(ACQUIRE, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.require(state == ACQUIRE, "band search never ended")
