@@ -124,7 +124,12 @@ def main():
         list(pool.map(lambda name: run_case(folder, name, records), names))
 
     # Count the verdicts
-    figures = summarise(names, read_records(records))
+    verdicts = read_records(records)
+    for record in sorted(verdicts, key=lambda record: names.index(record.name) if record.name in names else 0):
+        print(f"{record.name}: {record.status}", flush=True)
+        for text in record.notes + record.misses:
+            print(f"    {text.splitlines()[-1] if text else text}", flush=True)
+    figures = summarise(names, verdicts)
     for line in figure_lines(figures, unknown, (cpu_seconds() - start) / 60):
         print(line, flush=True)
 

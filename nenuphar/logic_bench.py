@@ -18,6 +18,7 @@ class CaseRecord:
     status: str
     misses: list = field(default_factory=list)
     calibration_fail: bool = False
+    notes: list = field(default_factory=list)
 
     def __post_init__(self):
         if self.status not in STATUSES:
@@ -25,7 +26,7 @@ class CaseRecord:
 
     def line(self):
         return json.dumps({"name": self.name, "status": self.status, "misses": self.misses,
-                           "calibration_fail": self.calibration_fail})
+                           "calibration_fail": self.calibration_fail, "notes": self.notes})
 
 
 def write_record(path, record):
@@ -45,7 +46,7 @@ def read_records(path):
         try:
             data = json.loads(text)
             records.append(CaseRecord(data["name"], data["status"], list(data.get("misses", [])),
-                                      bool(data.get("calibration_fail", False))))
+                                      bool(data.get("calibration_fail", False)), list(data.get("notes", []))))
         except (ValueError, KeyError, TypeError) as error:
             raise BenchCrash(f"{path}:{number}: garbled case record ({error})") from error
     return records

@@ -65,8 +65,10 @@ def test_unknown_status_is_refused():
 def test_records_round_trip(tmp_path):
     path = tmp_path / "cases.jsonl"
     for record in records(wake="fail"):
+        record.notes = [f"{record.name} note"]
         write_record(path, record)
     back = read_records(path)
+    assert [record.notes for record in back] == [[f"{name} note"] for name in NAMES]
     assert [(record.name, record.status) for record in back] == [(name, "fail" if name == "wake" else "pass")
                                                                  for name in NAMES]
     assert summarise(NAMES, back)["failures"] == 1

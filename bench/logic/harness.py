@@ -124,6 +124,12 @@ class Verdict:
     def __init__(self, log):
         self.log = log
         self.misses = []
+        self.notes = []
+
+    def note(self, text):
+        """A figure of the case for the bench's summary."""
+        self.notes.append(text)
+        self.log.info("%s", text)
 
     def check(self, condition, message):
         if not condition:
@@ -175,6 +181,9 @@ class Bench:
 
     def require(self, condition, message):
         return self.verdict.require(condition, message)
+
+    def note(self, text):
+        self.verdict.note(text)
 
     # Tell the time
     def now_fs(self):
@@ -406,6 +415,7 @@ def case(calibration_fail=False, limit_us=60):
             if bench is not None:
                 bench.dump("edges.csv")
             record.misses = list(verdict.misses)
+            record.notes = list(verdict.notes)
             if record.status != "crash" and record.misses:
                 record.status = "fail"
             write_record(os.environ["LOGIC_RECORDS"], record)

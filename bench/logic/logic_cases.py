@@ -119,8 +119,8 @@ async def check_latency(bench):
         bench.check(bench.edges[edge][3] == int(expected),
                     f"latency: fine {bench.edges[edge][3]} at edge {edge - injected} after the injection, "
                     f"the filter gives {int(expected)}")
-    bench.log.info("latency: fine %s at the edges around the injected code",
-                   [bench.edges[edge][3] for edge in range(injected - 1, injected + 3)])
+    bench.note(f"latency: fine {[bench.edges[edge][3] for edge in range(injected - 1, injected + 3)]} "
+               "at the edges around the injected code")
 
 
 async def standby(bench):
@@ -190,13 +190,14 @@ async def cold_case(dut, verdict, extreme, f_ref):
                 f"state sequence {[STATE_NAMES[state] for state in history]}")
     if lock_us is None:
         return
-    dut._log.info("locked %.2f us after reset release", lock_us)
+    bench.note(f"{corner} at {f_ref / 1e6:.0f} MHz, band {band}, locked {lock_us:.2f} us after reset release")
     status = await bench.read(Address.STATUS)
     bench.check(status & 0b110 == 0b100, f"STATUS {status:#06x}: calibration not done cleanly")
     gains = await bench.read(Address.GAINS_NOW)
     kp_target, ki_target = normalised_targets(bench, band)
     kp, ki = gains & 0xFF, gains >> 8
-    dut._log.info("gains kp %d ki %d against %.1f and %.1f", kp, ki, kp_target, ki_target)
+    bench.note(f"kp {kp} ki {ki} against {kp_target:.1f} and {ki_target:.1f} from the model's slope "
+               f"({(kp / kp_target - 1) * 100:+.1f}% and {(ki / ki_target - 1) * 100:+.1f}%)")
     bench.check(abs(kp / kp_target - 1) < NORMALISATION_ERROR,
                 f"kp {kp} against {kp_target:.1f} from the model's slope")
     bench.check(abs(ki / ki_target - 1) < NORMALISATION_ERROR,
@@ -285,8 +286,8 @@ async def sweep_case(dut, verdict, skew):
                 f"the sweep past half a cycle gave totals {min(totals)} to {max(totals)}, "
                 "no whole cycle counted")
     bench.check(abs(totals[-1]) <= 15, f"total {totals[-1]} after the sweep came back to zero phase")
-    dut._log.info("sweep: totals %d to %d, last %d, wrap counted at %.1f ps", min(totals), max(totals),
-                  totals[-1], (wraps[0] + offset) * 1e12 if wraps else float("nan"))
+    bench.note(f"totals {min(totals)} to {max(totals)}, wrap counted at "
+               f"{(wraps[0] + offset) * 1e12 if wraps else float('nan'):.1f} ps")
 
     # Close the loop again from where the sweep left it
     mark = bench.now_fs()
@@ -294,7 +295,7 @@ async def sweep_case(dut, verdict, skew):
     relocked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.check(relocked is not None, f"no lock within {COLD_LOCK_US} us after the sweep")
     if relocked is not None:
-        dut._log.info("relocked %.2f us after the sweep", (relocked - mark) * 1e-9)
+        bench.note(f"relocked {(relocked - mark) * 1e-9:.2f} us after the sweep")
         await hold_lock(bench)
 
 
@@ -352,7 +353,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     first = next(number for number, edge in enumerate(bench.edges) if edge[0] >= woken)
     bench.check(bench.edges[first][3] == saved_fine,
                 f"first fb edge after wake gave fine {bench.edges[first][3]}, not the kept {saved_fine}")
-    dut._log.info("first edge %.1f ps from its reference edge", bench.edges[first][2] * 1e12)
+    bench.note(f"first fb edge {bench.edges[first][2] * 1e12:+.1f} ps from its reference edge")
 
     # Measure the relock
     await bench.ref_cycles(int(2e-6 * bench.f_ref))
@@ -360,7 +361,7 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     late = [time for time, error in errors if abs(error) >= RELOCK_PS * 1e-12]
     relock_us = ((late[-1] - woken) * 1e-9) if late else 0.0
     worst = max(abs(error) for time, error in errors if time >= woken + 1e9) * 1e12
-    dut._log.info("relock %.3f us, %.1f ps from 1 us on", relock_us, worst)
+    bench.note(f"relock {relock_us:.3f} us, at most {worst:.1f} ps from 1 us after wake")
     bench.check(relock_us <= RELOCK_US, f"relock took {relock_us:.3f} us to stay under {RELOCK_PS} ps")
     bench.check(int(dut.locked.value) == 1, "not locked 2 us after wake")
     bench.check(WAKE in bench.state_history()[-3:] and bench.state_history()[-1] == LOCK,
@@ -400,11 +401,13 @@ async def calibration_case(dut, verdict, fault):
             break
         await RisingEdge(bench.ref)
     bench.check(int(dut.cal_error.value) == 1, "cal_error not raised")
+    bench.note(f"cal_error {(bench.now_fs() - entered) * 1e-9:.3f} us after normalisation began")
     bench.plant.stuck_code = None
     await bench.ref_cycles(16)
     status = await bench.read(Address.STATUS)
     bench.check(status & 0b110 == 0b110, f"STATUS {status:#06x}: cal_error and cal_done not both set")
     gains = await bench.read(Address.GAINS_NOW)
+    bench.note(f"GAINS_NOW {gains:#06x}, defaults {defaults:#06x}")
     bench.check(gains == defaults,
                 f"GAINS_NOW {gains:#06x} after a failed calibration, defaults {defaults:#06x}")
     bench.check(LOCK in bench.state_history()[bench.state_history().index(NORMALISE):],
@@ -451,7 +454,7 @@ async def loss_of_lock(dut, verdict):
                 f"states after the loss {[STATE_NAMES[state] for state in history]}")
     bench.check(await bench.read(Address.GAINS_NOW) == gains, "gains changed by the relock")
     if relocked is not None:
-        dut._log.info("relocked %.2f us after the step ended", (relocked - lost) * 1e-9)
+        bench.note(f"relocked {(relocked - lost) * 1e-9:.2f} us after lock was lost")
         await hold_lock(bench)
 
 
@@ -494,7 +497,7 @@ async def reset_every_state(dut, verdict):
         bench.check(status & 0x87 == 0, f"after reset in {name}: STATUS {status:#06x}")
         alpha = await bench.read(Address.ALPHA)
         bench.check(alpha == RESET_VALUES[Address.ALPHA], f"after reset in {name}: ALPHA {alpha:#06x}")
-        dut._log.info("reset in %s checked", name)
+        bench.note(f"reset in {name}: outputs known and as after power-on, band search follows")
 
 
 # Write and read every register
