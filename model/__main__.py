@@ -4,7 +4,7 @@ import argparse
 import sys
 import time
 
-import numpy as np
+from dataclasses import replace
 
 from . import analysis
 from .params import Registers, load
@@ -18,14 +18,17 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
     parser.add_argument("parameters", help="corner parameter file (JSON)")
     parser.add_argument("--runs", type=int, default=1000, help="cold starts per reference end")
-    parser.add_argument("--weights", default="4,2", help="WEIGHT values for the bandwidth runs")
+    parser.add_argument("--kicks", default=None, help="KICK values for the bandwidth runs (default: the register's)")
+    parser.add_argument("--norm-samples", type=int, default=None, help="NORM_SAMPLES (default: the register's)")
     args = parser.parse_args()
     corner = load(args.parameters)
     registers = Registers()
-    weights = [int(w) for w in args.weights.split(",")]
+    if args.norm_samples is not None:
+        registers = replace(registers, norm_samples=args.norm_samples)
+    kicks = [int(k) for k in args.kicks.split(",")] if args.kicks else [registers.kick]
     started = time.process_time()
 
-    # normalise, then bandwidth with each weight
+    # normalise, then bandwidth with each kick
     log(f"model at {corner.name}: gain normalisation at 300, 350 and 400 MHz")
     normalised = analysis.normalise(corner, registers)
     gains = {}
@@ -33,11 +36,14 @@ def main():
         gains[(corner.name, f_ref)] = analysis.typical_gains(fits)
         log(f"  {f_ref / 1e6:.0f} MHz: kp {fits['kp'].min()} to {fits['kp'].max()}, "
             f"ki {fits['ki'].min()} to {fits['ki'].max()}, {int(fits['cal_error'].sum())} calibration errors")
-    log(f"  jitter transfer, weights {weights}")
-    widths = analysis.bandwidth(corner, normalised, weights=tuple(weights))
-    for weight, summary in widths.items():
-        log(f"  weight {weight}: {summary['bw_min_mhz']:.2f} to {summary['bw_max_mhz']:.2f} MHz, "
+    log(f"  jitter transfer, KICK {kicks}")
+    widths = analysis.bandwidth(corner, normalised, kicks=tuple(kicks))
+    for kick, summary in widths.items():
+        log(f"  KICK {kick}: {summary['bw_min_mhz']:.2f} to {summary['bw_max_mhz']:.2f} MHz, "
             f"peaking {summary['peaking_db']:.2f} dB")
+        for row in summary["rows"]:
+            log(f"    {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}, weight {row['weight']}/64, "
+                f"tone {row['tone_ps']:.0f} ps: {row['bw_mhz']:.2f} MHz, {row['peaking_db']:.2f} dB")
 
     # relock from restored codes
     log(f"  relock, WAKE4_LEN {registers.wake4_len}, WAKE2_LEN {registers.wake2_len}")
@@ -57,14 +63,10 @@ def main():
     for factor, (worst, failed) in sweep.items():
         log(f"    x{factor}: {worst:.2f} us, {failed} runs not acquired")
 
-    chosen = widths[registers.weight] if registers.weight in widths else widths[weights[-1]]
+    chosen = widths[registers.kick] if registers.kick in widths else widths[kicks[0]]
     print(f"bw_min_mhz = {chosen['bw_min_mhz']:.3f}")
     print(f"bw_max_mhz = {chosen['bw_max_mhz']:.3f}")
     print(f"peaking_db = {chosen['peaking_db']:.3f}")
-    if 4 in widths:
-        print(f"bw_min_unweighted_mhz = {widths[4]['bw_min_mhz']:.3f}")
-        print(f"bw_max_unweighted_mhz = {widths[4]['bw_max_mhz']:.3f}")
-        print(f"peaking_unweighted_db = {widths[4]['peaking_db']:.3f}")
     print(f"relock_us = {relock['relock_us']:.4f}")
     print(f"relock_error_ps = {relock['relock_error_ps']:.3f}")
     print(f"cold_lock_us = {cold['cold_lock_us']:.3f}")

@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import linear
+from . import linear, logic
 from .loop import ACQUIRE, LOCK, Loop, Runs, band_search
 from .params import DIVIDE, Registers
 
@@ -241,27 +241,27 @@ SETTLE = 1024
 MEASURE = 16384
 
 
-def tone_runs(corner, f_refs, gains, weights, tones=TONES, frequencies=TONE_FREQUENCIES,
-              jitter=JITTER, settle=SETTLE, measure=MEASURE, seed=21, ideal_dac=False):
+def tone_runs(corner, f_refs, gains, kicks, tones=TONES, frequencies=TONE_FREQUENCIES,
+              jitter=JITTER, settle=SETTLE, measure=MEASURE, seed=21):
     """Jitter transfer of the quantised loop at gear 1, over every case in one batch.
 
-    gains: list of (kp, ki) for each f_ref in f_refs, weights: the WEIGHT values to try.
+    gains: list of (kp, ki) for each f_ref in f_refs, kicks: the KICK values to try.
     Tone frequencies are moved onto whole periods of the measuring window. Returns
-    {(f_ref, kp, ki, weight, tone): (frequencies, response in dB)}.
+    {(f_ref, kp, ki, kick, tone): (frequencies, response in dB)}.
     """
     cases = []
     for f_ref, (kp, ki) in zip(f_refs, gains):
-        for weight in weights:
+        for kick in kicks:
             for tone in tones:
                 for frequency in frequencies:
                     bins = max(1, round(frequency / f_ref * measure))
-                    cases.append((f_ref, kp, ki, weight, tone, bins * f_ref / measure))
+                    cases.append((f_ref, kp, ki, kick, tone, bins * f_ref / measure))
     f_ref = np.array([case[0] for case in cases])
-    registers = [replace(Registers().for_reference(case[0]), weight=case[3]) for case in cases]
+    registers = [replace(Registers().for_reference(case[0]), kick=case[3]) for case in cases]
     phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(cases))
     batch = Runs([corner] * len(cases), f_ref, registers, jitter=jitter,
                  tone=[case[4] for case in cases], tone_frequency=[case[5] for case in cases],
-                 tone_phase=phases, seed=seed, ideal_dac=ideal_dac)
+                 tone_phase=phases, seed=seed)
     codes = [locked_codes(corner, f) for f in f_ref]
     loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes],
                 [c[2] for c in codes], [case[1] for case in cases], [case[2] for case in cases],
@@ -282,10 +282,10 @@ def tone_runs(corner, f_refs, gains, weights, tones=TONES, frequencies=TONE_FREQ
     return {key: (np.array(f), np.array(r)) for key, (f, r) in results.items()}
 
 
-def bandwidth(corner, normalised, weights=(4,), references=REFERENCES, **options):
+def bandwidth(corner, normalised, kicks=(Registers.kick,), references=REFERENCES, **options):
     """Bandwidth and peaking after gain normalisation, at the lowest and highest fitted gains.
 
-    normalised: the result of normalise() for this corner. Returns {weight: dict of
+    normalised: the result of normalise() for this corner. Returns {kick: dict of
     bw_min_mhz, bw_max_mhz, peaking_db and the rows of every case}.
     """
     f_refs, gains = [], []
@@ -298,21 +298,21 @@ def bandwidth(corner, normalised, weights=(4,), references=REFERENCES, **options
             chosen = np.nonzero(usable)[0][pick(fits["kp"][usable])]
             f_refs.append(f_ref)
             gains.append((int(fits["kp"][chosen]), int(fits["ki"][chosen])))
-    responses = tone_runs(corner, f_refs, gains, weights, **options)
+    responses = tone_runs(corner, f_refs, gains, kicks, **options)
 
     summary = {}
-    for weight in weights:
+    for kick in kicks:
         rows = []
-        for (f_ref, kp, ki, case_weight, tone), (frequency, response) in responses.items():
-            if case_weight != weight:
+        for (f_ref, kp, ki, case_kick, tone), (frequency, response) in responses.items():
+            if case_kick != kick:
                 continue
             width, peaking = response_figures(frequency, response)
             alpha, beta = loop_gains(corner, f_ref, kp, ki)
             linear_width, linear_peaking = linear.bandwidth(alpha, beta, f_ref)
-            rows.append(dict(f_ref=f_ref, kp=kp, ki=ki, tone_ps=tone * 1e12, bw_mhz=width / 1e6,
+            rows.append(dict(f_ref=f_ref, kp=kp, ki=ki, weight=int(logic.unit_weight(kick, kp)), tone_ps=tone * 1e12, bw_mhz=width / 1e6,
                              peaking_db=peaking, linear_bw_mhz=linear_width / 1e6,
                              linear_peaking_db=linear_peaking))
-        summary[weight] = dict(rows=rows, bw_min_mhz=min(r["bw_mhz"] for r in rows),
+        summary[kick] = dict(rows=rows, bw_min_mhz=min(r["bw_mhz"] for r in rows),
                                bw_max_mhz=max(r["bw_mhz"] for r in rows),
                                peaking_db=max(r["peaking_db"] for r in rows))
     return summary

@@ -7,6 +7,9 @@ FINE_MAX = 1023
 CYCLES_MAX = 7
 CYCLE_WEIGHT = 32
 FULL_SCALE = 15
+TOTAL_MAX = FULL_SCALE + CYCLE_WEIGHT * CYCLES_MAX
+FULL_WEIGHT = 64
+FRACTION_BITS = 6
 ONES = np.array([bin(code).count("1") for code in range(1 << 16)], dtype=np.int64)
 
 
@@ -40,21 +43,57 @@ def decode(code, late, cycles, known=True):
     return error, saturated, late, cycles, total, saturated | (cycles != 0), known
 
 
-def weighted(total, weight=4):
-    """Filter input in quarter half steps, with the +-1 codes given their own weight."""
+def _checked(name, values, low, high):
+    values = np.asarray(values)
+    if values.dtype.kind not in "iub" or np.any(values < low) or np.any(values > high):
+        raise ValueError(f"{name} must be whole numbers from {low} to {high}")
+    return values.astype(np.int64)
+
+
+def weighted(total, weight=FULL_WEIGHT):
+    """Filter input in 64ths of a half step, with the +-1 codes given their own weight."""
     total = np.asarray(total, dtype=np.int64)
-    return np.where(np.abs(total) == 1, total * weight, 4 * total)
+    return np.where(np.abs(total) == 1, total * weight, FULL_WEIGHT * total)
 
 
-def filter_step(integrator, total, kp, ki, gear=1, weight=4):
-    """One update of the proportional-integral filter: (integrator, fine)."""
-    quarters = weighted(total, weight)
-    integrator = np.asarray(integrator, dtype=np.int64)
-    increment = quarters * gear * np.asarray(ki, dtype=np.int64)
-    integrator = np.minimum(np.maximum(integrator + (increment >> 2), 0), INTEGRATOR_MAX)
-    proportional = quarters * gear * np.asarray(kp, dtype=np.int64)
-    fine = np.minimum(np.maximum((integrator + proportional * 16 + 2048) >> 12, 0), FINE_MAX)
-    return integrator, fine
+def unit_weight(kick, kp):
+    """Weight of the +-1 codes in 64ths: floor(kick / kp), at most 64.
+
+    kick is the proportional step of a +-1 code in 1/4096 LSB. Holding that step fixed
+    holds the phase kick of the dithering codes fixed, which is what the reference
+    jitter linearises, whatever the TDC step.
+    """
+    kick = _checked("kick", kick, 0, 0xFFFF)
+    kp = _checked("kp", kp, 0, 255)
+    return np.where(kp > 0, np.minimum(kick // np.maximum(kp, 1), FULL_WEIGHT), FULL_WEIGHT)
+
+
+def filter_step(integrator, total, kp, ki, gear=1, weight=FULL_WEIGHT, residue=0):
+    """One update of the proportional-integral filter: (integrator, fine, residue).
+
+    The filter output is cut to 6 fraction bits and passed through a first-order error
+    feedback modulator, so the fine code follows the output on average.
+    """
+    total = _checked("total", total, -TOTAL_MAX, TOTAL_MAX)
+    weight = _checked("weight", weight, 0, FULL_WEIGHT)
+    kp, ki = _checked("kp", kp, 0, 255), _checked("ki", ki, 0, 255)
+    integrator = _checked("integrator", integrator, 0, INTEGRATOR_MAX)
+    residue = _checked("residue", residue, 0, (1 << FRACTION_BITS) - 1)
+    gear = np.asarray(gear)
+    if not np.all(np.isin(gear, (1, 2, 4))):
+        raise ValueError("gear must be 1, 2 or 4")
+
+    scaled = weighted(total, weight)
+    increment = scaled * gear * ki
+    integrator = np.minimum(np.maximum(integrator + (increment >> 6), 0), INTEGRATOR_MAX)
+    proportional = scaled * gear * kp
+
+    # modulate the 6 fraction bits
+    output = (integrator + proportional) >> (12 - FRACTION_BITS)
+    modulated = output + residue
+    fine = np.minimum(np.maximum(modulated >> FRACTION_BITS, 0), FINE_MAX)
+    residue = modulated & ((1 << FRACTION_BITS) - 1)
+    return integrator, fine, residue
 
 
 def integrator_code(integrator):
@@ -65,13 +104,14 @@ def integrator_code(integrator):
 def normalised_gains(alpha, beta, total, pairs):
     """Gains from the slope fit: (kp, ki, cal_error).
 
-    The slope is total / (16*pairs) half steps per LSB per cycle. A zero sum or a gain
-    outside 1..255 is a calibration error.
+    The slope is total / (16*pairs) half steps per LSB per cycle. Both gains are rounded
+    to the nearest step. A sum at or below zero or a gain outside 1..255 is a calibration
+    error.
     """
-    total = np.asarray(total, dtype=np.int64)
-    pairs = np.asarray(pairs, dtype=np.int64)
+    total = _checked("sum", total, -0x8000, 0x7FFF)
+    pairs = _checked("pairs", pairs, 0, 511)
     divisor = np.maximum(64 * total, 1)
-    kp = alpha * pairs // divisor
-    ki = beta * pairs // divisor
-    failed = (total == 0) | (kp < 1) | (kp > 255) | (ki < 1) | (ki > 255)
+    kp = (alpha * pairs + divisor // 2) // divisor
+    ki = (beta * pairs + divisor // 2) // divisor
+    failed = (total <= 0) | (kp < 1) | (kp > 255) | (ki < 1) | (ki > 255)
     return kp, ki, failed

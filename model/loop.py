@@ -41,7 +41,6 @@ class Runs:
     frequency_error: object = 0.0
     step: object = 0.0
     seed: int = 0
-    ideal_dac: bool = False
 
     def __post_init__(self):
         self.batch = len(self.corners)
@@ -56,12 +55,10 @@ class Runs:
 
         # register fields
         for name in ("alpha", "beta", "kp", "ki", "lock_count", "norm_samples", "wake4_len",
-                     "wake2_len", "weight"):
+                     "wake2_len", "kick"):
             setattr(self, name, np.array([getattr(r, name) for r in self.registers], dtype=np.int64))
 
     def frequency(self, band, fine):
-        if self.ideal_dac:
-            return (self.f_low[self.rows, band] + fine * self.kdco[self.rows, band]) * (1 + self.frequency_error)
         f = self.f_low[self.rows, band] + self.fine_table[self.rows, fine] * self.kdco[self.rows, band]
         return f * (1 + self.frequency_error)
 
@@ -130,6 +127,8 @@ class Loop:
         self.integrator = per_run(integrator, batch, np.int64)
         self.kp = per_run(runs.kp if kp is None else kp, batch, np.int64)
         self.ki = per_run(runs.ki if ki is None else ki, batch, np.int64)
+        self.weight = logic.unit_weight(runs.kick, self.kp)
+        self.residue = np.zeros(batch, dtype=np.int64)
 
         self.late = np.ones(batch, dtype=bool)
         self.known = np.zeros(batch, dtype=bool)
@@ -165,6 +164,8 @@ class Loop:
         self.leg_start = np.zeros(batch, dtype=bool)
         self.last_sample = np.zeros(batch, dtype=np.int64)
         self.last_valid = np.zeros(batch, dtype=bool)
+        self.anchored = np.zeros(batch, dtype=bool)
+        self.reversed = np.zeros(batch, dtype=bool)
         self.slope_sum = np.zeros(batch, dtype=np.int64)
         self.slope_pairs = np.zeros(batch, dtype=np.int64)
         self.walk_failed = np.zeros(batch, dtype=bool)
@@ -202,8 +203,10 @@ class Loop:
         walking = valid & (state == NORMALISE)
 
         # filter
-        integrator, fine = logic.filter_step(self.integrator, total, self.kp, self.ki, self.gear(), runs.weight)
+        integrator, fine, residue = logic.filter_step(self.integrator, total, self.kp, self.ki, self.gear(),
+                                                      self.weight, self.residue)
         self.integrator = np.where(closed, integrator, self.integrator)
+        self.residue = np.where(closed, residue, self.residue)
         fine = np.where(closed, fine, self.fine)
 
         # lock detection
@@ -232,12 +235,13 @@ class Loop:
         next_state[to_lock] = LOCK
         next_state[lost] = ACQUIRE
         next_state[to_normalise] = NORMALISE
-        finished = walking & ((self.slope_pairs >= runs.norm_samples) | self.walk_failed)
+        finished = walking & ((self.reversed & (self.slope_pairs >= runs.norm_samples)) | self.walk_failed)
         if np.any(walking) and np.any(finished):
             kp, ki, failed = logic.normalised_gains(runs.alpha, runs.beta, self.slope_sum, self.slope_pairs)
             failed = failed | self.walk_failed
             self.kp = np.where(finished & ~failed, kp, self.kp)
             self.ki = np.where(finished & ~failed, ki, self.ki)
+            self.weight = logic.unit_weight(runs.kick, self.kp)
             self.cal_error = np.where(finished, failed, self.cal_error)
             self.normalised = self.normalised | finished
             next_state[finished] = LOCK
@@ -259,14 +263,7 @@ class Loop:
         self.fine = fine
         self.previous_code = code
         self.valid = np.ones(runs.batch, dtype=bool)
-        applied = fine
-        if runs.ideal_dac:
-            # what-if only: the DAC follows the filter's unrounded output
-            gear = self.gear()
-            quarters = logic.weighted(total, runs.weight)
-            exact = (self.integrator + quarters * gear * self.kp * 16) / 4096
-            applied = np.where(closed, np.clip(exact, 0, logic.FINE_MAX), fine)
-        self.time = self.time + DIVIDE / runs.frequency(self.band, applied)
+        self.time = self.time + DIVIDE / runs.frequency(self.band, fine)
         self.index = self.index + 1
 
     def _start_walk(self, entering):
@@ -274,16 +271,25 @@ class Loop:
         self.leg_length = np.where(entering, 0, self.leg_length)
         self.leg_start = np.where(entering, True, self.leg_start)
         self.last_valid = np.where(entering, False, self.last_valid)
+        self.anchored = np.where(entering, False, self.anchored)
         self.slope_sum = np.where(entering, 0, self.slope_sum)
         self.slope_pairs = np.where(entering, 0, self.slope_pairs)
         self.walk_failed = np.where(entering, False, self.walk_failed)
 
     def _walk(self, sample, saturated, walking):
-        """One cycle of the triangle walk. Returns the fine code to apply."""
+        """One cycle of the triangle walk. Returns the fine code to apply.
+
+        Each leg is fitted from its first change of code to the change that ends it, so
+        both ends of the fit fall just after a bin boundary. Differences are signed along
+        the walk, so a code that the jitter flips back and forth adds nothing.
+        """
         usable = walking & ~saturated & ~self.leg_start
         pair = usable & self.last_valid
-        self.slope_sum = self.slope_sum + np.where(pair, np.abs(sample - self.last_sample), 0)
-        self.slope_pairs = self.slope_pairs + pair
+        rising = np.where(self.walk_up, -1, 1)
+        counted = pair & self.anchored
+        self.slope_sum = self.slope_sum + np.where(counted, rising * (sample - self.last_sample), 0)
+        self.slope_pairs = self.slope_pairs + counted
+        self.anchored = self.anchored | (pair & (sample != self.last_sample))
         self.last_sample = np.where(walking, sample, self.last_sample)
         self.last_valid = np.where(walking, usable, self.last_valid)
         self.leg_start = np.where(walking, False, self.leg_start)
@@ -292,10 +298,12 @@ class Loop:
 
         # reverse at the ends: walking the code down makes fb late, so the error rises
         reverse = walking & np.where(self.walk_up, sample <= -WALK_LIMIT, sample >= WALK_LIMIT)
+        self.reversed = reverse
         self.walk_up = np.where(reverse, ~self.walk_up, self.walk_up)
         self.leg_length = np.where(reverse, 0, self.leg_length)
         self.leg_start = np.where(reverse, True, self.leg_start)
         self.last_valid = np.where(reverse, False, self.last_valid)
+        self.anchored = np.where(reverse, False, self.anchored)
 
         held = logic.integrator_code(self.integrator)
         return np.clip(held + np.where(self.walk_up, WALK_STEP, -WALK_STEP), 0, logic.FINE_MAX)

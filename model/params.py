@@ -31,7 +31,7 @@ class Registers:
     norm_samples: int = 64
     wake4_len: int = 128
     wake2_len: int = 96
-    weight: int = 2
+    kick: int = 1920
 
     def for_reference(self, f_ref):
         """The same registers with ALPHA and BETA set for a reference frequency."""

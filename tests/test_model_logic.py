@@ -9,61 +9,112 @@ from nenuphar.decode import decode as reference_decode
 MIDDLE = 512 * 4096
 
 
-# (integrator, total, kp, ki, gear, weight) -> (integrator, fine), worked by hand
+# (integrator, total, kp, ki, gear, weight, residue) -> (integrator, fine, residue), worked by hand
 HAND = [
-    ((MIDDLE, 5, 27, 33, 1, 4), (2097317, 514)),
-    ((MIDDLE, -5, 27, 33, 1, 4), (2096987, 510)),
-    ((MIDDLE, 7, 27, 33, 4, 4), (2098076, 524)),
-    ((MIDDLE, 1, 27, 33, 1, 2), (2097168, 512)),
-    ((MIDDLE, -1, 27, 33, 1, 2), (2097135, 512)),
-    ((MIDDLE, 1, 27, 33, 1, 4), (2097185, 512)),
-    ((MIDDLE, -1, 27, 33, 1, 4), (2097119, 512)),
-    ((MIDDLE, -239, 255, 255, 4, 4), (1853372, 0)),
-    ((100, -3, 27, 33, 2, 4), (0, 0)),
-    ((logic.INTEGRATOR_MAX - 10, 239, 200, 200, 4, 4), (logic.INTEGRATOR_MAX, 1023)),
+    ((MIDDLE, 5, 27, 33, 1, 64, 0), (2097317, 514, 9)),
+    ((MIDDLE, -5, 27, 33, 1, 64, 0), (2096987, 509, 54)),
+    ((MIDDLE, 7, 27, 33, 4, 64, 0), (2098076, 524, 2)),
+    ((MIDDLE, 1, 27, 33, 1, 40, 0), (2097172, 512, 17)),
+    ((MIDDLE, -1, 27, 33, 1, 40, 0), (2097131, 511, 46)),
+    ((MIDDLE, 1, 27, 33, 1, 40, 50), (2097172, 513, 3)),
+    ((MIDDLE, 1, 27, 33, 1, 64, 0), (2097185, 512, 27)),
+    ((MIDDLE, -239, 255, 255, 4, 64, 0), (1853372, 0, 26)),
+    ((100, -3, 27, 33, 2, 64, 0), (0, 0, 30)),
+    ((logic.INTEGRATOR_MAX - 10, 239, 200, 200, 4, 64, 5), (logic.INTEGRATOR_MAX, 1023, 36)),
 ]
 
 
 @pytest.mark.parametrize("inputs, expected", HAND)
 def test_filter_hand_cases(inputs, expected):
-    integrator, fine = logic.filter_step(*inputs)
-    assert (int(integrator), int(fine)) == expected
+    print(f"filter step {inputs}")
+    integrator, fine, residue = logic.filter_step(*inputs)
+    assert (int(integrator), int(fine), int(residue)) == expected
 
 
 def test_weight_rounds_down_on_both_signs():
-    # +66/4 and -66/4 both floor, so the pair is not symmetric
-    up, _ = logic.filter_step(MIDDLE, 1, 27, 33, 1, 2)
-    down, _ = logic.filter_step(MIDDLE, -1, 27, 33, 1, 2)
-    assert up - MIDDLE == 16 and down - MIDDLE == -17
+    # +40*33/64 and -40*33/64 both floor, so the pair is not symmetric
+    up, *_ = logic.filter_step(MIDDLE, 1, 27, 33, 1, 40)
+    down, *_ = logic.filter_step(MIDDLE, -1, 27, 33, 1, 40)
+    assert up - MIDDLE == 20 and down - MIDDLE == -21
 
 
 def test_weight_touches_only_the_unit_codes():
-    assert list(logic.weighted([-3, -1, 1, 3, 33], 1)) == [-12, -1, 1, 12, 132]
+    assert list(logic.weighted([-3, -1, 1, 3, 33], 40)) == [-192, -40, 40, 192, 2112]
     assert list(logic.weighted([-1, 1], 0)) == [0, 0]
 
 
-def test_unweighted_filter_matches_the_register_transfer():
+def test_unit_weight_holds_the_kick():
+    assert list(logic.unit_weight(1920, [27, 30, 31, 50, 85, 255, 0])) == [64, 64, 61, 38, 22, 7, 64]
+    assert list(logic.unit_weight([0, 64, 65535], 1)) == [0, 64, 64]
+
+
+@pytest.mark.parametrize("kick, kp", [(-1, 50), (1920, 256), (1920, -3), (1920.5, 50), (70000, 50)])
+def test_unit_weight_refuses_garbled_fields(kick, kp):
+    with pytest.raises(ValueError):
+        logic.unit_weight(kick, kp)
+
+
+def test_full_weight_filter_matches_the_register_transfer():
     rng = np.random.default_rng(4)
     for _ in range(200):
         integrator = int(rng.integers(0, 1 << 22))
         total = int(rng.integers(-239, 240))
         kp, ki = (int(v) for v in rng.integers(0, 256, 2))
         gear = int(rng.choice([1, 2, 4]))
-        new, fine = logic.filter_step(integrator, total, kp, ki, gear, 4)
+        new, fine, residue = logic.filter_step(integrator, total, kp, ki, gear, 64)
         expected = min(max(integrator + total * gear * ki, 0), (1 << 22) - 1)
-        code = (expected + total * gear * kp * 64 + 2048) >> 12
+        output = expected + total * gear * kp * 64
         assert int(new) == expected
-        assert int(fine) == min(max(code, 0), 1023)
+        assert int(fine) == min(max(output >> 12, 0), 1023)
+        assert int(residue) == (output >> 6) & 63
+
+
+def test_modulator_follows_a_fraction_on_average():
+    # a quarter LSB above 512 gives one 513 in every four cycles
+    residue, codes = 0, []
+    for _ in range(64):
+        _, fine, residue = logic.filter_step(MIDDLE + 1024, 0, 27, 33, 1, 64, residue)
+        codes.append(int(fine))
+    print(f"first codes {codes[:8]}")
+    assert codes[:4] == [512, 512, 512, 513]
+    assert np.mean(codes) == 512.25
+
+
+def test_modulator_phase_error_stays_inside_one_lsb_cycle():
+    # the running sum of code minus output is the phase that the modulator adds
+    rng = np.random.default_rng(9)
+    residue, drift, worst = 0, 0.0, 0.0
+    for integrator in rng.integers(400 * 4096, 600 * 4096, 2000):
+        _, fine, residue = logic.filter_step(int(integrator), 0, 27, 33, 1, 64, residue)
+        drift += int(fine) - (int(integrator) >> 6) / 64
+        worst = max(worst, abs(drift))
+    print(f"largest accumulated code error {worst:.3f} LSB cycles")
+    assert worst < 1.0
+
+
+@pytest.mark.parametrize("field, value", [("total", 240), ("weight", 65), ("kp", 256), ("ki", -1),
+                                          ("residue", 64), ("integrator", -1), ("gear", 3),
+                                          ("total", 1.5)])
+def test_filter_refuses_garbled_inputs(field, value):
+    inputs = dict(integrator=MIDDLE, total=1, kp=27, ki=33, gear=1, weight=40, residue=0)
+    inputs[field] = value
+    with pytest.raises(ValueError):
+        logic.filter_step(**inputs)
 
 
 def test_gains_from_slope():
     # slope 1 half step per 16 LSB walk cycle pair: total = 16 * pairs
     kp, ki, failed = logic.normalised_gains(3703, 3347, 16 * 64, 64)
-    assert (int(kp), int(ki), bool(failed)) == (3703 // 1024, 3347 // 1024, False)
+    assert (int(kp), int(ki), bool(failed)) == (4, 3, False)
     kp, ki, failed = logic.normalised_gains(3703, 3347, 20, 64)
     assert (int(kp), int(ki), bool(failed)) == (185, 167, False)
+    kp, ki, failed = logic.normalised_gains(3703, 3347, 40, 64)
+    assert (int(kp), int(ki), bool(failed)) == (93, 84, False)
     assert bool(logic.normalised_gains(3703, 3347, 0, 64)[2])
+    assert bool(logic.normalised_gains(3703, 3347, -20, 64)[2])
     assert bool(logic.normalised_gains(3703, 3347, 10, 64)[2])
+    with pytest.raises(ValueError):
+        logic.normalised_gains(3703, 3347, 20, -1)
 
 
 def thermometer(ones):

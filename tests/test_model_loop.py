@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import Plant, Registers, analysis, load, wake_response
-from model.loop import Runs, band_search
+from model.loop import Loop, Runs, band_search
 from model.params import CASES, corner
 
 
@@ -98,4 +98,50 @@ def test_cold_start_locks_and_normalises(tt):
     result = analysis.cold_lock(tt, Registers(), runs=6)
     assert result["unlocked"] == 0 and result["cal_errors"] == 0
     assert result["cold_lock_us"] < 10
-    assert abs(result["norm_error_median_pct"]) < 15
+    assert abs(result["norm_error_median_pct"]) < 5
+
+
+def walking_loop(tt):
+    runs = Runs([tt], 300e6, [Registers()])
+    loop = Loop(runs, "acquire", 1 / 300e6, 1, 35, 512, 512 * 4096, cycles=10, record=())
+    loop._start_walk(np.array([True]))
+    return loop
+
+
+def walk(loop, samples, saturated=()):
+    codes = []
+    for k, sample in enumerate(samples):
+        code = loop._walk(np.array([sample]), np.array([k in saturated]), np.array([True]))
+        codes.append(int(code[0]))
+    return codes
+
+
+def test_fit_runs_from_the_first_change_to_the_reversal(tt):
+    loop = walking_loop(tt)
+
+    # walk down: the error rises, and a code flipped back by jitter adds nothing
+    codes = walk(loop, [1, 1, 1, 3, 1, 3, 3, 5, 5, 7])
+    print(f"down leg: sum {loop.slope_sum[0]}, pairs {loop.slope_pairs[0]}")
+    assert (int(loop.slope_sum[0]), int(loop.slope_pairs[0])) == (4, 6)
+    assert codes[:-1] == [512 - 16] * 9 and codes[-1] == 512 + 16
+    assert bool(loop.reversed[0]) and bool(loop.walk_up[0])
+
+    # walk up: the error falls, counted with the sign turned
+    codes = walk(loop, [7, 5, 5, 3, 3, 1, 1, -1, -1, -3, -5, -7])
+    print(f"both legs: sum {loop.slope_sum[0]}, pairs {loop.slope_pairs[0]}")
+    assert (int(loop.slope_sum[0]), int(loop.slope_pairs[0])) == (14, 14)
+    assert codes[-2] == 512 + 16 and codes[-1] == 512 - 16
+    assert not bool(loop.walk_failed[0])
+
+
+def test_fit_fails_on_a_saturated_sample(tt):
+    loop = walking_loop(tt)
+    walk(loop, [1, 1, 3, 15, 5], saturated=(3,))
+    assert bool(loop.walk_failed[0])
+
+
+def test_normalisation_ends_on_a_reversal(tt):
+    result = analysis.normalise(tt, Registers(), references=(300e6,), runs=4)[300e6]
+    print(f"pairs {result['slope_pairs']}, kp error {result['error_pct']}")
+    assert np.all(result["slope_pairs"] >= Registers().norm_samples)
+    assert np.all(np.abs(result["error_pct"]) < 8)
