@@ -41,9 +41,35 @@ error, c the cycle count and g the gear:
 .. code-block:: text
 
    e_total    = e + 32*c                       (half steps, -239 to +239)
-   e_q        = 4*e_total, or ±w when e_total = ±1
-   integrator = clamp(integrator + floor(e_q*g*ki / 4), 0, 2^22 - 1)
-   fine       = clamp(floor((integrator + 16*e_q*g*kp + 2048) / 4096), 0, 1023)
+   e_in       = 64*e_total, or ±w when e_total = ±1
+   integrator = clamp(integrator + floor(e_in*g*ki / 64), 0, 2^22 - 1)
+   output     = floor((integrator + e_in*g*kp) / 64)          (1/64 LSB)
+   sum        = output + residue
+   fine       = clamp(floor(sum / 64), 0, 1023)
+   residue    = sum mod 64                     (6 bits, 0 after reset, div_rst and load)
+
+The last three lines are a first-order error feedback modulator on the six fraction bits
+below the code, so the fine code follows the filter output on average. The residue keeps
+its low bits when the code clamps, and it is held with the integrator. The phase that it
+adds is the running sum of code minus output, which stays inside one LSB-cycle, at most
+(K/f)·T = 0.44 ps at 300 MHz and 0.37 ps at 400 MHz (about 0.13 ps rms). Without it the
+code rounds, a ±1 error moves the proportional path by 0 or 1 LSB depending on the
+integrator's fraction, and the quantised loop peaks by 3.4 to 7.3 dB.
+
+The weight w of the ±1 codes, in 64ths, is set from the proportional gain in use:
+
+.. code-block:: text
+
+   w = min(64, floor(KICK / kp))               (64 when kp = 0)
+
+so a ±1 code always moves the proportional path by about KICK/4096 LSB. Near lock the
+error dithers between -1 and +1, and the reference jitter σ linearises the decode into a
+detector whose gain is about 0.4·step/σ times the fitted slope. That factor runs from 1.5
+at ff_cold to 2.7 at ss_hot, so no fixed weight covers the corners. The weight that cancels
+it is 2.5·σ/step, and because kp is proportional to the step over K_DCO/f, holding w·kp
+fixed cancels it up to the spread of K_DCO/f (1.19 to 1.47 × 10⁻⁴ per LSB, about ±10%).
+w is recomputed whenever kp is loaded, from GAINS at the start of acquisition and from the
+fit when normalisation succeeds.
 
 The code sampled at fb edge k-1 is retimed on its falling edge and sets the fine code at edge
 k, which sets the period that ends at edge k+1, so the loop has exactly one cycle of latency.
@@ -78,13 +104,17 @@ The mirror in ``model/loop.py`` runs these states for a batch of runs at once:
   across band changes. The loop closes 4 reference cycles after the last window.
 * Acquisition runs the filter at gear 2 on the default gains (GAINS) from fine 512 until
   LOCK_COUNT quiet cycles in a row (unsaturated, with e_total within ±3).
-* Normalisation holds the integrator and walks the fine code 16 LSB below the integrator's
-  code until e_total ≥ +6, then 16 LSB above until e_total ≤ -6, and so on. Walking the code
-  down slows the DCO and makes fb late, so the error rises on that leg. The first sample of
-  each leg is dropped, and the magnitude of e[k] - e[k-1] is summed over pairs of usable samples in one leg
-  until NORM_SAMPLES pairs. kp = ALPHA·pairs/(64·sum) and ki = BETA·pairs/(64·sum). A
-  saturated sample, a leg over 128 cycles, a zero sum or a gain outside 1 to 255 keeps the
-  default gains and flags a calibration error.
+* Normalisation holds the integrator and the residue and walks the fine code 16 LSB below
+  the integrator's code until e_total ≥ +6, then 16 LSB above until e_total ≤ -6, and so
+  on. Walking the code down slows the DCO and makes fb late, so the error rises on that leg.
+  The first sample of each leg is dropped. A leg is fitted from its first change of code to
+  the sample that reverses it, so both ends of the fit fall just after a bin boundary.
+  Differences are summed with the sign of the walk (+(e[k] - e[k-1]) walking down,
+  -(e[k] - e[k-1]) walking up), so a code that the jitter flips back and forth adds
+  nothing. The walk ends at the first reversal after NORM_SAMPLES pairs, so only whole legs
+  are fitted. kp = round(ALPHA·pairs/(64·sum)) and ki = round(BETA·pairs/(64·sum)). A
+  saturated sample, a leg over 128 cycles, a sum at or below zero or a gain outside 1 to
+  255 keeps the default gains and flags a calibration error.
 * Lock runs gear 1 and asserts ``locked`` after LOCK_COUNT quiet cycles. A change of the cycle
   count or 16 saturated cycles in a row returns to acquisition with the gains in use.
 * Wake starts from the saved band, fine code and integrator at gear 4 for WAKE4_LEN filter
@@ -142,7 +172,7 @@ Analyses
 function                                        result
 ==============================================  ==================================================
 ``analysis.normalise(corner, registers)``       fitted kp and ki over 32 start phases a reference
-``analysis.bandwidth(corner, fits, weights)``   bw_min_mhz, bw_max_mhz, peaking_db per weight
+``analysis.bandwidth(corner, fits, kicks)``     bw_min_mhz, bw_max_mhz, peaking_db per KICK    
 ``analysis.relock(corners, registers, gains)``  relock_us and relock_error_ps, worst of 8 cases
 ``analysis.choose_wake_lengths(...)``           worst relock for each pair of wake lengths
 ``analysis.cold_lock(corner, registers)``       cold_lock_us and the 95th percentile fit error
@@ -177,22 +207,24 @@ bench does, so the first error is the restart error minus the step.
 Register defaults
 -----------------
 
-The model's findings set three defaults, which the RTL must share:
+The model's findings set these defaults, which the RTL must share:
 
-=========  =======  ===========================================================
-field      value    reason
-=========  =======  ===========================================================
-WAKE4_LEN  128      relock within 0.3 µs at every corner needs about 100 cycles
-                    of the 4x gear, so that the integrator has taken up the
-                    frequency error before the gain drops
-WAKE2_LEN  96       least worst relock over the table below
-WEIGHT     2        closest to the bandwidth rows of the weights tried
-GAINS      kp 27,   acquisition succeeds at every corner with the gains scaled
-           ki 33    from 0.5 to 1.9
-=========  =======  ===========================================================
+============  =======  ===========================================================
+field         value    reason
+============  =======  ===========================================================
+KICK          1920     centres the bandwidth over the corners (table below)
+NORM_SAMPLES  64       fit error within 8% at the 95th percentile at every corner
+WAKE4_LEN     128      relock within 0.3 µs at every corner needs about 100 cycles
+                       of the 4x gear, so that the integrator has taken up the
+                       frequency error before the gain drops
+WAKE2_LEN     96       least worst relock over the table below
+GAINS         kp 27,   acquisition succeeds at every corner with the gains scaled
+              ki 33    from 0.5 to 1.9
+============  =======  ===========================================================
 
 Worst relock time (µs) over the three corners, both reference ends, both restart errors and
-both frequency errors, with the lowest and the highest fitted gains
+both frequency errors, with the lowest and the highest fitted gains, before the modulator
+and the weight from KICK were added
 (``python3 -m model.wake_table tests/cases/model_tt.json tests/cases/model_ss_hot.json
 tests/cases/model_ff_cold.json``, model):
 
@@ -249,44 +281,52 @@ Results
 -------
 
 Every figure below is from the model, made by ``python3 -m model tests/cases/model_CORNER.json``
-(1000 cold starts at each reference end, about 35 CPU-seconds a corner) with the schematic
-block figures of the corner and the register defaults above. The WEIGHT 4 rows are the same
-runs without the reduced weight.
+(1000 cold starts at each reference end, about 40 CPU-seconds a corner) with the schematic
+block figures of the corner and the register defaults above.
 
 ==============================  ==========  ========  ========  ========
 figure                          limit       tt        ss_hot    ff_cold
 ==============================  ==========  ========  ========  ========
-bw_min_mhz, WEIGHT 2            ≥ 3.75      4.80      4.55      3.74
-bw_max_mhz, WEIGHT 2            ≤ 6.25      6.89      9.86      6.67
-peaking_db, WEIGHT 2            ≤ 2         5.45      1.81      5.71
-bw_min_mhz, WEIGHT 4                        8.40      8.46      7.72
-bw_max_mhz, WEIGHT 4                        11.61     17.10     13.15
-peaking_db, WEIGHT 4                        3.42      2.50      7.29
-relock_us                       ≤ 1         0.113     0.150     0.127
-relock_error_ps                 ≤ 25        9.43      8.85      8.38
-cold_lock_us                    ≤ 10        6.57      7.88      6.30
-fit error, 95th percentile (%)  8 (budget)  9.78      14.02     8.94
+bw_min_mhz                      ≥ 3.75      4.48      4.20      4.69
+bw_max_mhz                      ≤ 6.25      5.34      5.07      5.68
+peaking_db                      ≤ 2         1.60      1.64      1.55
+relock_us                       ≤ 1         0.103     0.125     0.103
+relock_error_ps                 ≤ 25        8.05      8.89      7.80
+cold_lock_us                    ≤ 10        6.64      7.94      6.37
+fit error, 95th percentile (%)  8 (budget)  5.62      4.81      6.27
+fit error, median (%)                       -1.2      -0.4      -1.1
 acquisition failures, x0.5-1.9  0           0         0         0
 ==============================  ==========  ========  ========  ========
 
-The peaking of the quantised loop moves by about 0.5 dB from one batch of runs to another,
-because the dither near lock makes its own tones.
+The quantised loop makes its own tones, so its figures move from one batch of runs to
+another. With the tone runs and the normalisation reseeded twice more (seeds 3 and 7 of
+``analysis.bandwidth`` and 103 and 107 of ``analysis.normalise``), the bandwidth stayed
+within 4.13 to 5.93 MHz and the peaking under 1.77 dB over the three corners.
 
-Known limits
-------------
+Repairs tried
+-------------
 
-The bandwidth rows are not met. Near lock the error dithers between the -1 and +1 codes, and
-with 2 ps of jitter against a 7 to 14 ps step the decode acts as a relay whose gain is about
-0.4·step/σ, 1.5 to 2.7 times the slope that normalisation fits. A ±1 code also moves the
-proportional path by about one fine LSB (kp/64 is 0.5 to 1.3 LSB a half step), so the rounding
-to a whole code makes that path step by 0 or 1 LSB depending on the integrator's fraction. The
-weight cannot correct both, because the first effect scales with the step and the second does
-not. With the DAC following the unrounded filter output (a what-if run with
-``Runs(ideal_dac=True)``), peaking falls to 1.2 to 1.9 dB, and WEIGHT 2 gives 3.8 to 4.8 MHz at
-tt and 4.7 to 6.5 MHz at ss_hot. A finer proportional path (more DAC resolution or a dithered
-fraction) and a weight set from the step are needed.
+Each row is the bandwidth (min to max, MHz) and peaking (dB) over 300, 350 and 400 MHz at
+each corner, from the model with the schematic block figures. The new fit runs from
+crossing to crossing, and "kp floor" rows divide without rounding.
 
-The normalisation fit reads 4 to 6% low in the median, because each leg stops on the first
-code past ±6, which lies on average half a code beyond the true phase. Its 95th percentile
-error is above the 8% budget at every corner. NORM_SAMPLES 255 narrows the spread (7.7% at tt
-and 10.7% at ss_hot over 150 cold starts a reference end, model) but leaves the bias.
+================================================  ===============  ===============  ===============
+loop                                              tt               ss_hot           ff_cold
+================================================  ===============  ===============  ===============
+rounded code, WEIGHT 2 (of 4), old fit            4.80-6.89, 5.45  4.55-9.86, 1.81  3.74-6.67, 5.71
+modulator, full weight, old fit                   7.36-9.73, 1.37  9.31-13.5, 1.24  5.44-7.00, 1.43
+modulator, weight 32/64, old fit                  3.79-4.91, 1.70  4.75-6.39, 1.48  2.95-3.84, 2.13
+modulator, weight 32/64, new fit                  4.00-4.95, 1.87  5.50-6.65, 1.42  3.24-4.05, 2.09
+modulator, weight 40/64, new fit                  4.99-6.09, 1.62  6.87-8.85, 1.21  3.85-4.65, 2.05
+modulator, KICK 1760, weight in 16ths, kp floor   3.88-4.88, 1.82  3.61-4.32, 1.98  4.24-5.26, 1.62
+modulator, KICK 1760, kp floor                    4.21-4.77, 1.99  3.87-4.52, 2.10  4.36-5.08, 1.97
+modulator, KICK 2000, new fit                     4.67-5.52, 1.52  4.37-5.21, 1.72  4.87-5.98, 1.53
+modulator, KICK 1920, new fit (default)           4.48-5.34, 1.60  4.20-5.07, 1.64  4.69-5.68, 1.55
+================================================  ===============  ===============  ===============
+
+The modulator alone brings the peaking under 2 dB, but a fixed weight leaves the corners
+apart by the spread of the relay gain. In 16ths the weight at ss_hot is 5 or 6, and its
+floor cost up to 17% of the gain there, so it is kept in 64ths.
+
+The old fit summed the magnitude of every difference and stopped on the first code past
+±6, which read the slope 4 to 6% high (kp low) with a 95th percentile error of 9 to 14%.
