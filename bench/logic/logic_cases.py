@@ -18,6 +18,7 @@ RESET_SYNCHRONISER = 4
 # 15 ones and q15 low: +15 half steps, not saturated
 LATE_CODE = 0x7FFF
 DEFAULTS = Registers()
+FULL_WEIGHT = getattr(logic, "FULL_WEIGHT", 4)
 
 # Take the extreme sets by phase slope per fine LSB
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -91,17 +92,30 @@ async def hold_lock(bench, cycles=LOCKED_HOLD):
                 f"phase error {max(errors) * 1e12 if errors else float('nan'):.1f} ps while locked")
 
 
+def filter_bounds(integrator, total, kp, ki, weight):
+    """Least and greatest fine code that the model's filter gives for one update.
+
+    The model's modulator carries a residue that pll_logic does not show, so the code is
+    bounded over every residue. Without a modulator both bounds are the one code.
+    """
+    codes = []
+    for residue in (0, (1 << getattr(logic, "FRACTION_BITS", 0)) - 1):
+        arguments = {"residue": residue} if hasattr(logic, "FRACTION_BITS") else {}
+        result = logic.filter_step(integrator, total, kp, ki, 1, weight, **arguments)
+        codes.append(int(result[1]))
+    return min(codes), max(codes)
+
+
 async def check_latency(bench):
     """Filter latency: the code retimed after fb's falling edge k-1 sets fine at rising edge k.
 
-    One code of +15 unsaturated half steps replaces the plant's. Each fine code around it
-    must equal the filter arithmetic of the model applied to the integrator before its edge
-    and the total error of the code before, and the injected total must reach exactly the
-    next edge.
+    One code of +15 unsaturated half steps replaces the plant's. Its total must reach the
+    filter at the next edge and at no other, and each fine code around it must follow the
+    model's filter arithmetic from the integrator before its edge. Updates with a total of
+    +-1 are left out of the arithmetic, because their weight is a register field.
     """
     gains = await bench.read(Address.GAINS_NOW)
     kp, ki = gains & 0xFF, gains >> 8
-    weight = (await bench.read(Address.WEIGHT)) & 7
     bench.inject_next(LATE_CODE)
     injected = bench.injected_at
     while len(bench.edges) < injected + 4:
@@ -115,10 +129,12 @@ async def check_latency(bench):
                 f"latency: totals {totals} at the edges after the injected code, "
                 "+15 expected at the next edge only")
     for edge in (injected, injected + 1, injected + 2):
-        _, expected = logic.filter_step(bench.integrators[edge], bench.totals[edge], kp, ki, 1, weight)
-        bench.check(bench.edges[edge][3] == int(expected),
+        if abs(bench.totals[edge]) == 1:
+            continue
+        low, high = filter_bounds(bench.integrators[edge], bench.totals[edge], kp, ki, FULL_WEIGHT)
+        bench.check(low <= bench.edges[edge][3] <= high,
                     f"latency: fine {bench.edges[edge][3]} at edge {edge - injected} after the injection, "
-                    f"the filter gives {int(expected)}")
+                    f"the model's filter gives {low} to {high}")
     bench.note(f"latency: fine {[bench.edges[edge][3] for edge in range(injected - 1, injected + 3)]} "
                "at the edges around the injected code")
 
@@ -198,6 +214,15 @@ async def cold_case(dut, verdict, extreme, f_ref):
     kp, ki = gains & 0xFF, gains >> 8
     bench.note(f"kp {kp} ki {ki} against {kp_target:.1f} and {ki_target:.1f} from the model's slope "
                f"({(kp / kp_target - 1) * 100:+.1f}% and {(ki / ki_target - 1) * 100:+.1f}%)")
+    if status & 0b110 == 0b100:
+        total, pairs = await bench.read(Address.SLOPE_SUM), await bench.read(Address.SLOPE_PAIRS)
+        registers = DEFAULTS.for_reference(bench.f_ref)
+        model_kp, model_ki, failed = logic.normalised_gains(registers.alpha, registers.beta,
+                                                            np.int64(total - (total >> 15 << 16)), pairs)
+        bench.note(f"fit sum {total}, pairs {pairs}")
+        bench.check(not failed and (kp, ki) == (int(model_kp), int(model_ki)),
+                    f"kp {kp} ki {ki} from sum {total} and {pairs} pairs, the model's division gives "
+                    f"{int(model_kp)} and {int(model_ki)}")
     bench.check(abs(kp / kp_target - 1) < NORMALISATION_ERROR,
                 f"kp {kp} against {kp_target:.1f} from the model's slope")
     bench.check(abs(ki / ki_target - 1) < NORMALISATION_ERROR,
@@ -505,8 +530,11 @@ def register_name(address):
     return Address(address).name if address in Address._value2member_map_ else str(address)
 
 
+# Register 8 holds the weight of the +-1 codes, as WEIGHT[2:0] or as the 16-bit KICK from
+# which the weight is derived, whichever the model's register set carries.
+WEIGHT_FIELD = (0xFFFF, DEFAULTS.kick) if hasattr(DEFAULTS, "kick") else (0x0007, DEFAULTS.weight)
 RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
-            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.WEIGHT: 0x0007}
+            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.WEIGHT: WEIGHT_FIELD[0]}
 RO_REGISTERS = (Address.STATUS, Address.GAINS_NOW, Address.BAND, Address.FINE, Address.INTEGRATOR,
                 Address.SLOPE_SUM, Address.SLOPE_PAIRS, 14, 15)
 RESET_VALUES = {
@@ -517,7 +545,7 @@ RESET_VALUES = {
     Address.GAINS_NOW: DEFAULTS.kp | DEFAULTS.ki << 8,
     Address.LOCK: DEFAULTS.lock_count | DEFAULTS.norm_samples << 8,
     Address.WAKE: DEFAULTS.wake4_len | DEFAULTS.wake2_len << 8,
-    Address.WEIGHT: DEFAULTS.weight,
+    Address.WEIGHT: WEIGHT_FIELD[1],
     14: 0,
     15: 0,
 }
