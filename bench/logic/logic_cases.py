@@ -490,6 +490,21 @@ async def reset_every_state(dut, verdict):
     await bench.power_on()
     reference = bench.outputs()
     bench.check(not bench.unknown_outputs(), f"unknown outputs after power-on: {bench.unknown_outputs()}")
+    # Reset again while the sequencer is still in its reset state
+    await bench.ref_cycles(1)
+    state = bench.inner("control", "state")
+    in_reset = state is not None and state.value.is_resolvable and int(state.value) == RESET
+    bench.check(in_reset, f"sequencer state {state.value if state is not None else 'unseen'} "
+                          "one cycle after reset release, not reset")
+    dut.reset.value = 1
+    await Timer(1, unit="ns")
+    bench.check(not bench.unknown_outputs(), f"reset in reset: unknown outputs {bench.unknown_outputs()}")
+    await bench.ref_cycles(3)
+    bench.check(bench.outputs() == reference, f"reset in reset: outputs {bench.outputs()}, "
+                                              f"after power-on {reference}")
+    await bench.release_reset()
+    bench.note("reset in reset: outputs known and as after power-on")
+
     bench.start_monitor()
     limit = int(COLD_LOCK_US * 1e-6 * bench.f_ref)
     for target in (SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKE):
