@@ -173,6 +173,8 @@ class Bench:
         self.totals = {}
         self.integrator = None
         self.integrators = {}
+        self.residue = None
+        self.residues = {}
         Bench.last = self
 
     # Record misses
@@ -209,6 +211,7 @@ class Bench:
         await Timer(1, unit="ps")
         self.probe = self.inner("core", "error")
         self.integrator = self.inner("core", "integrator")
+        self.residue = self.inner("core", "residue")
         self.require(self.probe is not None and self.integrator is not None,
                      "pll_logic has no core.error or core.integrator to probe")
         self.driver = cocotb.start_soon(self.drive_fb())
@@ -264,6 +267,8 @@ class Bench:
                     self.totals[len(self.edges)] = self.probe.value.to_signed()
                 if self.integrator is not None and self.integrator.value.is_resolvable:
                     self.integrators[len(self.edges)] = int(self.integrator.value)
+                if self.residue is not None and self.residue.value.is_resolvable:
+                    self.residues[len(self.edges)] = int(self.residue.value)
                 dut.fb.value = 1
                 await Timer(READ_SETTLE_FS, unit="fs")
                 self.band_now = self.code_now(dut.band, self.band_now)

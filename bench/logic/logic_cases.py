@@ -92,17 +92,18 @@ async def hold_lock(bench, cycles=LOCKED_HOLD):
                 f"phase error {max(errors) * 1e12 if errors else float('nan'):.1f} ps while locked")
 
 
-def filter_bounds(integrator, total, kp, ki, weight):
+def filter_bounds(integrator, total, kp, ki, weight, residue=None):
     """Least and greatest fine code that the model's filter gives for one update.
 
-    The model's modulator carries a residue that pll_logic does not show, so the code is
-    bounded over every residue. Without a modulator both bounds are the one code.
+    The model's modulator carries a residue. When pll_logic does not show its own, the code
+    is bounded over every residue. Without a modulator both bounds are the one code.
     """
-    codes = []
-    for residue in (0, (1 << getattr(logic, "FRACTION_BITS", 0)) - 1):
-        arguments = {"residue": residue} if hasattr(logic, "FRACTION_BITS") else {}
-        result = logic.filter_step(integrator, total, kp, ki, 1, weight, **arguments)
-        codes.append(int(result[1]))
+    if not hasattr(logic, "FRACTION_BITS"):
+        code = int(logic.filter_step(integrator, total, kp, ki, 1, weight)[1])
+        return code, code
+    residues = (residue,) if residue is not None else (0, (1 << logic.FRACTION_BITS) - 1)
+    codes = [int(logic.filter_step(integrator, total, kp, ki, 1, weight, residue=value)[1])
+             for value in residues]
     return min(codes), max(codes)
 
 
@@ -131,7 +132,8 @@ async def check_latency(bench):
     for edge in (injected, injected + 1, injected + 2):
         if abs(bench.totals[edge]) == 1:
             continue
-        low, high = filter_bounds(bench.integrators[edge], bench.totals[edge], kp, ki, FULL_WEIGHT)
+        low, high = filter_bounds(bench.integrators[edge], bench.totals[edge], kp, ki, FULL_WEIGHT,
+                                  bench.residues.get(edge))
         bench.check(low <= bench.edges[edge][3] <= high,
                     f"latency: fine {bench.edges[edge][3]} at edge {edge - injected} after the injection, "
                     f"the model's filter gives {low} to {high}")
