@@ -1,0 +1,117 @@
+"""Datapath arithmetic of the loop logic"""
+
+import numpy as np
+
+INTEGRATOR_MAX = (1 << 22) - 1
+FINE_MAX = 1023
+CYCLES_MAX = 7
+CYCLE_WEIGHT = 32
+FULL_SCALE = 15
+TOTAL_MAX = FULL_SCALE + CYCLE_WEIGHT * CYCLES_MAX
+FULL_WEIGHT = 64
+FRACTION_BITS = 6
+ONES = np.array([bin(code).count("1") for code in range(1 << 16)], dtype=np.int64)
+
+
+def decode(code, late, cycles, known=True):
+    """Decode one TDC code and update the remembered side and the cycle count.
+
+    Returns (error, saturated, late, cycles, total, saturated_total, known). A wrap is a
+    change of side on a saturated code: all zeros after a late code counts fb a cycle
+    late, all ones after an early code counts it a cycle early. No wrap is counted until
+    a code that is not a falling edge has set the side after reset (known).
+    """
+    code = np.asarray(code, dtype=np.int64)
+    late = np.asarray(late, dtype=bool)
+    known = np.asarray(known, dtype=bool)
+    cycles = np.asarray(cycles, dtype=np.int64)
+    ones = ONES[code]
+    falling = ((code & 1) == 0) & (((code >> 15) & 1) == 1)
+    zeros = ones == 0
+    full = ones == 16
+
+    error = np.where(falling, np.where(late, FULL_SCALE, -FULL_SCALE), np.minimum(2 * ones - FULL_SCALE, FULL_SCALE))
+    saturated = falling | zeros | full
+
+    # count wraps from the side held before this code
+    cycles = cycles + (known & zeros & late) - (known & full & ~late)
+    cycles = np.minimum(np.maximum(cycles, -CYCLES_MAX), CYCLES_MAX)
+    late = np.where(falling, late, ones >= 8)
+    known = known | ~falling
+
+    total = error + CYCLE_WEIGHT * cycles
+    return error, saturated, late, cycles, total, saturated | (cycles != 0), known
+
+
+def _checked(name, values, low, high):
+    values = np.asarray(values)
+    if values.dtype.kind not in "iub" or np.any(values < low) or np.any(values > high):
+        raise ValueError(f"{name} must be whole numbers from {low} to {high}")
+    return values.astype(np.int64)
+
+
+def weighted(total, weight=FULL_WEIGHT):
+    """Filter input in 64ths of a half step, with the +-1 codes given their own weight."""
+    total = np.asarray(total, dtype=np.int64)
+    return np.where(np.abs(total) == 1, total * weight, FULL_WEIGHT * total)
+
+
+def unit_weight(kick, kp):
+    """Weight of the +-1 codes in 64ths: floor(kick / kp), at most 64.
+
+    kick is the proportional step of a +-1 code in 1/4096 LSB. Holding that step fixed
+    holds the phase kick of the dithering codes fixed, which is what the reference
+    jitter linearises, whatever the TDC step.
+    """
+    kick = _checked("kick", kick, 0, 0xFFFF)
+    kp = _checked("kp", kp, 0, 255)
+    return np.where(kp > 0, np.minimum(kick // np.maximum(kp, 1), FULL_WEIGHT), FULL_WEIGHT)
+
+
+def filter_step(integrator, total, kp, ki, gear=1, weight=FULL_WEIGHT, residue=0):
+    """One update of the proportional-integral filter: (integrator, fine, residue).
+
+    The filter output is cut to 6 fraction bits and passed through a first-order error
+    feedback modulator, so the fine code follows the output on average.
+    """
+    total = _checked("total", total, -TOTAL_MAX, TOTAL_MAX)
+    weight = _checked("weight", weight, 0, FULL_WEIGHT)
+    kp, ki = _checked("kp", kp, 0, 255), _checked("ki", ki, 0, 255)
+    integrator = _checked("integrator", integrator, 0, INTEGRATOR_MAX)
+    residue = _checked("residue", residue, 0, (1 << FRACTION_BITS) - 1)
+    gear = np.asarray(gear)
+    if not np.all(np.isin(gear, (1, 2, 4))):
+        raise ValueError("gear must be 1, 2 or 4")
+
+    scaled = weighted(total, weight)
+    increment = scaled * gear * ki
+    integrator = np.minimum(np.maximum(integrator + (increment >> 6), 0), INTEGRATOR_MAX)
+    proportional = scaled * gear * kp
+
+    # modulate the 6 fraction bits
+    output = (integrator + proportional) >> (12 - FRACTION_BITS)
+    modulated = output + residue
+    fine = np.minimum(np.maximum(modulated >> FRACTION_BITS, 0), FINE_MAX)
+    residue = modulated & ((1 << FRACTION_BITS) - 1)
+    return integrator, fine, residue
+
+
+def integrator_code(integrator):
+    """Fine code of the integrator alone, rounded as the filter rounds."""
+    return np.clip((np.asarray(integrator, dtype=np.int64) + 2048) >> 12, 0, FINE_MAX)
+
+
+def normalised_gains(alpha, beta, total, pairs):
+    """Gains from the slope fit: (kp, ki, cal_error).
+
+    The slope is total / (16*pairs) half steps per LSB per cycle. Both gains are rounded
+    to the nearest step. A sum at or below zero or a gain outside 1..255 is a calibration
+    error.
+    """
+    total = _checked("sum", total, -0x8000, 0x7FFF)
+    pairs = _checked("pairs", pairs, 0, 511)
+    divisor = np.maximum(64 * total, 1)
+    kp = (alpha * pairs + divisor // 2) // divisor
+    ki = (beta * pairs + divisor // 2) // divisor
+    failed = (total <= 0) | (kp < 1) | (kp > 255) | (ki < 1) | (ki > 255)
+    return kp, ki, failed
