@@ -4,8 +4,10 @@ module cycle_counter (
     input  logic              fb,
     input  logic              rst,
     input  logic              valid,
+    input  logic              restart,
     input  logic              clear,
     input  logic              late,
+    input  logic              known,
     input  logic              all_zeros,
     input  logic              all_ones,
     output logic signed [3:0] cycles,
@@ -13,23 +15,21 @@ module cycle_counter (
 );
 
     logic signed [3:0] count;
-    logic              armed;
     logic              behind;
     logic              ahead;
 
     // Count a wrap when a saturated code flips the decode's kept side
     // The side and the code come from the same sampled taps, so the count and the
-    // TDC's sign can never disagree near half a cycle of error. The first sample of a
-    // run counts no wrap, because the side is then only its reset value and a restart
-    // beyond the TDC's span would otherwise count a whole cycle of the wrong sign.
-    assign behind = valid && armed && late && all_zeros;
-    assign ahead  = valid && armed && !late && all_ones;
-    assign slip   = !clear && (behind || ahead);
+    // TDC's sign never disagree near half a cycle of error. No wrap is counted until
+    // a code has set the side, because a restart beyond the TDC's span would
+    // otherwise count a whole cycle of the wrong sign against the reset side.
+    assign behind = valid && known && late && all_zeros;
+    assign ahead  = valid && known && !late && all_ones;
 
     // Give the count after this sample, saturating at +7 and -7
     always_comb begin
         cycles = count;
-        if (clear) begin
+        if (clear || restart) begin
             cycles = 4'sd0;
         end else if (behind && count != 4'sd7) begin
             cycles = count + 4'sd1;
@@ -38,17 +38,14 @@ module cycle_counter (
         end
     end
 
+    // Flag a slip only when the count moves
+    assign slip = !clear && !restart && cycles != count;
+
     always_ff @(posedge fb or posedge rst) begin
         if (rst) begin
             count <= 4'sd0;
-            armed <= 1'b0;
-        end else begin
-            if (valid || clear) begin
-                count <= cycles;
-            end
-            if (valid) begin
-                armed <= 1'b1;
-            end
+        end else if (valid || clear || restart) begin
+            count <= cycles;
         end
     end
 

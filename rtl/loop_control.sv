@@ -9,7 +9,7 @@ module loop_control (
     input  logic        command_toggle,
     input  logic [2:0]  command_mode,
     input  logic        command_defaults,
-    input  logic [82:0] command_config,
+    input  logic [102:0] command_config,
     output logic        command_ack,
 
     // Readback snapshot, held until the next toggle
@@ -21,8 +21,9 @@ module loop_control (
     output logic [21:0] snapshot_integrator,
     output logic [7:0]  snapshot_kp,
     output logic [7:0]  snapshot_ki,
+    output logic [6:0]  snapshot_weight,
     output logic [15:0] snapshot_sum,
-    output logic [7:0]  snapshot_pairs,
+    output logic [8:0]  snapshot_pairs,
 
     // Loop core and gain normalisation
     input  logic        valid,
@@ -30,8 +31,9 @@ module loop_control (
     input  logic        calibration_failed,
     input  logic [7:0]  calibrated_kp,
     input  logic [7:0]  calibrated_ki,
+    input  logic [6:0]  calibrated_weight,
     input  logic [15:0] calibrated_sum,
-    input  logic [7:0]  calibrated_pairs,
+    input  logic [8:0]  calibrated_pairs,
     output logic [7:0]  kp,
     output logic [7:0]  ki,
     output logic [1:0]  gear,
@@ -40,7 +42,8 @@ module loop_control (
     output logic        clear_cycles,
     output logic        clear_lock,
     output logic        normalise,
-    output logic [2:0]  weight,
+    output logic [6:0]  weight,
+    output logic [15:0] kick,
     output logic [7:0]  lock_count,
     output logic [7:0]  norm_samples,
     output logic [15:0] alpha,
@@ -54,21 +57,23 @@ module loop_control (
     localparam logic [2:0] HOLD      = 3'd4;
     localparam logic [2:0] WAKE      = 3'd5;
 
-    // Register defaults: kp 27, ki 33, weight 4, lock count 64, 64 samples, wake 32 and 64
-    localparam logic [82:0] CONFIG_RESET = {8'd27, 8'd33, 3'd4, 8'd64, 8'd64, 8'd32, 8'd64,
-                                            16'd3703, 16'd3347};
+    // Register defaults: kp 27, ki 33, their weight 64, kick 1920, lock count 64,
+    // 64 samples, wake 128 and 96
+    localparam logic [102:0] CONFIG_RESET = {8'd27, 8'd33, 7'd64, 16'd1920, 8'd64, 8'd64, 8'd128,
+                                             8'd96, 16'd3703, 16'd3347};
 
     logic        command_seen;
     logic        snapshot_seen;
     logic        capture;
     logic [2:0]  mode;
-    logic [82:0] settings;
+    logic [102:0] settings;
     logic [7:0]  wake4_length;
     logic [7:0]  wake2_length;
     logic [8:0]  wake_cycles;
     logic [8:0]  wake_total;
     logic [7:0]  unused_kp;
     logic [7:0]  unused_ki;
+    logic [6:0]  unused_weight;
 
     synchroniser command_synchroniser (
         .clock (fb),
@@ -84,8 +89,8 @@ module loop_control (
         .out   (snapshot_seen)
     );
 
-    assign {unused_kp, unused_ki, weight, lock_count, norm_samples, wake4_length, wake2_length,
-            alpha, beta} = settings;
+    assign {unused_kp, unused_ki, unused_weight, kick, lock_count, norm_samples, wake4_length,
+            wake2_length, alpha, beta} = settings;
 
     // Take a command on its toggle, and at the first edge of every run
     // The sequencer sets the wake command while fb is stopped and div_rst is high,
@@ -99,18 +104,22 @@ module loop_control (
             settings    <= CONFIG_RESET;
             kp          <= 8'd27;
             ki          <= 8'd33;
+            weight      <= 7'd64;
         end else begin
             if (calibrated && !calibration_failed) begin
-                kp <= calibrated_kp;
-                ki <= calibrated_ki;
+                kp     <= calibrated_kp;
+                ki     <= calibrated_ki;
+                weight <= calibrated_weight;
             end
             if (capture) begin
                 command_ack <= command_seen;
                 mode        <= command_mode;
                 settings    <= command_config;
+                // The sequencer sends the weight of the default kp with it
                 if (command_defaults) begin
-                    kp <= command_config[82:75];
-                    ki <= command_config[74:67];
+                    kp     <= command_config[102:95];
+                    ki     <= command_config[94:87];
+                    weight <= command_config[86:80];
                 end
             end
         end
@@ -158,14 +167,16 @@ module loop_control (
             snapshot_integrator <= 22'd512 << 12;
             snapshot_kp         <= 8'd27;
             snapshot_ki         <= 8'd33;
+            snapshot_weight     <= 7'd64;
             snapshot_sum        <= 16'd0;
-            snapshot_pairs      <= 8'd0;
+            snapshot_pairs      <= 9'd0;
         end else if (snapshot_seen != snapshot_ack) begin
             snapshot_ack        <= snapshot_seen;
             snapshot_fine       <= fine;
             snapshot_integrator <= integrator;
             snapshot_kp         <= kp;
             snapshot_ki         <= ki;
+            snapshot_weight     <= weight;
             snapshot_sum        <= calibrated_sum;
             snapshot_pairs      <= calibrated_pairs;
         end

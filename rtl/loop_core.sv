@@ -11,12 +11,13 @@ module loop_core (
     input  logic              load,
     input  logic              clear_cycles,
     input  logic              clear_lock,
-    input  logic [2:0]        weight,
+    input  logic [6:0]        weight,
     input  logic [9:0]        preset_fine,
     input  logic [21:0]       preset_integrator,
     input  logic [7:0]        lock_count,
     output logic [9:0]        fine,
     output logic [21:0]       integrator,
+    output logic [5:0]        residue,
     output logic              locked,
     output logic              lost,
     output logic              valid,
@@ -32,26 +33,35 @@ module loop_core (
     logic              all_zeros;
     logic              all_ones;
     logic              late;
+    logic              known;
     logic              slip;
+    logic              sample;
+
+    // Use the code at every edge but the first of a run and a preset load
+    assign sample = valid && !load;
 
     tdc_decode decode (
         .fb        (fb),
         .rst       (rst),
         .q         (q),
-        .valid     (valid),
+        .valid     (sample),
+        .restart   (load),
         .error     (tdc_error),
         .saturated (tdc_saturated),
         .all_zeros (all_zeros),
         .all_ones  (all_ones),
-        .late      (late)
+        .late      (late),
+        .known     (known)
     );
 
     cycle_counter counter (
         .fb        (fb),
         .rst       (rst),
-        .valid     (valid),
+        .valid     (sample),
+        .restart   (load),
         .clear     (clear_cycles),
         .late      (late),
+        .known     (known),
         .all_zeros (all_zeros),
         .all_ones  (all_ones),
         .cycles    (cycles),
@@ -76,13 +86,14 @@ module loop_core (
         .preset_integrator (preset_integrator),
         .fine              (fine),
         .integrator        (integrator),
+        .residue           (residue),
         .sample_valid      (valid)
     );
 
     lock_detect detector (
         .fb         (fb),
         .rst        (rst),
-        .valid      (valid),
+        .valid      (sample),
         .hold       (hold),
         .clear      (clear_lock),
         .error      (error),
@@ -98,7 +109,7 @@ module loop_core (
         if (rst) begin
             sample_error     <= 9'sd0;
             sample_saturated <= 1'b0;
-        end else if (valid) begin
+        end else if (sample) begin
             sample_error     <= error;
             sample_saturated <= saturated;
         end

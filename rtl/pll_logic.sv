@@ -31,15 +31,17 @@ module pll_logic (
     logic [7:0]  norm_samples_register;
     logic [7:0]  wake4_length;
     logic [7:0]  wake2_length;
-    logic [2:0]  weight_register;
-    logic [82:0] settings;
+    logic [15:0] kick_register;
+    logic [6:0]  default_weight;
+    logic        default_weight_ready;
+    logic [102:0] settings;
     logic        search_start;
     logic        search_done;
     logic [9:0]  fb_count;
     logic        command_toggle;
     logic [2:0]  command_mode;
     logic        command_defaults;
-    logic [82:0] command_config;
+    logic [102:0] command_config;
     logic [9:0]  preset_fine;
     logic [21:0] preset_integrator;
     logic        cal_done;
@@ -51,8 +53,9 @@ module pll_logic (
     logic [21:0] readback_integrator;
     logic [7:0]  readback_kp;
     logic [7:0]  readback_ki;
+    logic [6:0]  readback_weight;
     logic [15:0] readback_sum;
-    logic [7:0]  readback_pairs;
+    logic [8:0]  readback_pairs;
     logic        command_ack_seen;
     logic        snapshot_ack_seen;
     logic        locked_seen;
@@ -70,8 +73,9 @@ module pll_logic (
     logic [21:0] snapshot_integrator;
     logic [7:0]  snapshot_kp;
     logic [7:0]  snapshot_ki;
+    logic [6:0]  snapshot_weight;
     logic [15:0] snapshot_sum;
-    logic [7:0]  snapshot_pairs;
+    logic [8:0]  snapshot_pairs;
     logic [7:0]  kp;
     logic [7:0]  ki;
     logic [1:0]  gear;
@@ -80,7 +84,8 @@ module pll_logic (
     logic        clear_cycles;
     logic        clear_lock;
     logic        normalise;
-    logic [2:0]  weight;
+    logic [6:0]  weight;
+    logic [15:0] kick;
     logic [7:0]  lock_count;
     logic [7:0]  norm_samples;
     logic [15:0] alpha;
@@ -88,6 +93,7 @@ module pll_logic (
     logic        wake_done;
     logic [9:0]  core_fine;
     logic [21:0] integrator;
+    logic [5:0]  unused_residue;
     logic        core_locked;
     logic        lost;
     logic        valid;
@@ -102,8 +108,9 @@ module pll_logic (
     logic        calibration_failed;
     logic [7:0]  calibrated_kp;
     logic [7:0]  calibrated_ki;
+    logic [6:0]  calibrated_weight;
     logic [15:0] calibrated_sum;
-    logic [7:0]  calibrated_pairs;
+    logic [8:0]  calibrated_pairs;
 
     reset_synchroniser ref_reset_synchroniser (
         .clock        (ref_clock),
@@ -133,7 +140,7 @@ module pll_logic (
         .norm_samples      (norm_samples_register),
         .wake4_length      (wake4_length),
         .wake2_length      (wake2_length),
-        .weight            (weight_register),
+        .kick              (kick_register),
         .config_written    (config_written),
         .locked            (locked),
         .cal_error         (cal_error),
@@ -142,6 +149,7 @@ module pll_logic (
         .in_standby        (in_standby),
         .kp                (readback_kp),
         .ki                (readback_ki),
+        .weight_now        (readback_weight),
         .band              (band),
         .fine              (readback_fine),
         .integrator        (readback_integrator[21:6]),
@@ -149,7 +157,17 @@ module pll_logic (
         .slope_pairs       (readback_pairs)
     );
 
-    assign settings = {default_kp, default_ki, weight_register, lock_count_register,
+    // Weigh the +-1 codes for the default kp, so a command carries both
+    weight_divider default_weight_divider (
+        .clock  (ref_clock),
+        .reset  (ref_reset),
+        .kick   (kick_register),
+        .kp     (default_kp),
+        .weight (default_weight),
+        .ready  (default_weight_ready)
+    );
+
+    assign settings = {default_kp, default_ki, default_weight, kick_register, lock_count_register,
                        norm_samples_register, wake4_length, wake2_length, alpha_register,
                        beta_register};
 
@@ -193,6 +211,7 @@ module pll_logic (
         .recalibrate           (recalibrate),
         .config_written        (config_written),
         .settings              (settings),
+        .settings_ready        (default_weight_ready),
         .recalibrate_taken     (recalibrate_taken),
         .search_start          (search_start),
         .search_done           (search_done),
@@ -230,12 +249,14 @@ module pll_logic (
         .fb_integrator (snapshot_integrator),
         .fb_kp         (snapshot_kp),
         .fb_ki         (snapshot_ki),
+        .fb_weight     (snapshot_weight),
         .fb_sum        (snapshot_sum),
         .fb_pairs      (snapshot_pairs),
         .fine          (readback_fine),
         .integrator    (readback_integrator),
         .kp            (readback_kp),
         .ki            (readback_ki),
+        .weight        (readback_weight),
         .sum           (readback_sum),
         .pairs         (readback_pairs)
     );
@@ -257,6 +278,7 @@ module pll_logic (
         .snapshot_integrator (snapshot_integrator),
         .snapshot_kp         (snapshot_kp),
         .snapshot_ki         (snapshot_ki),
+        .snapshot_weight     (snapshot_weight),
         .snapshot_sum        (snapshot_sum),
         .snapshot_pairs      (snapshot_pairs),
         .valid               (valid),
@@ -264,6 +286,7 @@ module pll_logic (
         .calibration_failed  (calibration_failed),
         .calibrated_kp       (calibrated_kp),
         .calibrated_ki       (calibrated_ki),
+        .calibrated_weight   (calibrated_weight),
         .calibrated_sum      (calibrated_sum),
         .calibrated_pairs    (calibrated_pairs),
         .kp                  (kp),
@@ -275,6 +298,7 @@ module pll_logic (
         .clear_lock          (clear_lock),
         .normalise           (normalise),
         .weight              (weight),
+        .kick                (kick),
         .lock_count          (lock_count),
         .norm_samples        (norm_samples),
         .alpha               (alpha),
@@ -299,6 +323,7 @@ module pll_logic (
         .lock_count        (lock_count),
         .fine              (core_fine),
         .integrator        (integrator),
+        .residue           (unused_residue),
         .locked            (core_locked),
         .lost              (lost),
         .valid             (valid),
@@ -320,12 +345,14 @@ module pll_logic (
         .alpha      (alpha),
         .beta       (beta),
         .samples    (norm_samples),
+        .kick       (kick),
         .walking    (walking),
         .walk_fine  (walk_fine),
         .done       (calibrated),
         .failed     (calibration_failed),
         .kp         (calibrated_kp),
         .ki         (calibrated_ki),
+        .weight     (calibrated_weight),
         .sum        (calibrated_sum),
         .pairs      (calibrated_pairs)
     );

@@ -10,14 +10,16 @@ module readback (
     input  logic [21:0] fb_integrator,
     input  logic [7:0]  fb_kp,
     input  logic [7:0]  fb_ki,
+    input  logic [6:0]  fb_weight,
     input  logic [15:0] fb_sum,
-    input  logic [7:0]  fb_pairs,
+    input  logic [8:0]  fb_pairs,
     output logic [9:0]  fine,
     output logic [21:0] integrator,
     output logic [7:0]  kp,
     output logic [7:0]  ki,
+    output logic [6:0]  weight,
     output logic [15:0] sum,
-    output logic [7:0]  pairs
+    output logic [8:0]  pairs
 );
 
     // Copy the snapshot once its acknowledge is back, then ask for the next one
@@ -31,8 +33,9 @@ module readback (
             integrator <= 22'd512 << 12;
             kp         <= 8'd27;
             ki         <= 8'd33;
+            weight     <= 7'd64;
             sum        <= 16'd0;
-            pairs      <= 8'd0;
+            pairs      <= 9'd0;
         end else begin
             captured <= 1'b0;
             if (ack == toggle) begin
@@ -42,6 +45,7 @@ module readback (
                 integrator <= fb_integrator;
                 kp         <= fb_kp;
                 ki         <= fb_ki;
+                weight     <= fb_weight;
                 sum        <= fb_sum;
                 pairs      <= fb_pairs;
             end

@@ -20,7 +20,7 @@ module regs (
     output logic [7:0]  norm_samples,
     output logic [7:0]  wake4_length,
     output logic [7:0]  wake2_length,
-    output logic [2:0]  weight,
+    output logic [15:0] kick,
     output logic        config_written,
 
     // Read-only fields
@@ -31,11 +31,12 @@ module regs (
     input  logic        in_standby,
     input  logic [7:0]  kp,
     input  logic [7:0]  ki,
+    input  logic [6:0]  weight_now,
     input  logic [5:0]  band,
     input  logic [9:0]  fine,
     input  logic [15:0] integrator,
     input  logic [15:0] slope_sum,
-    input  logic [7:0]  slope_pairs
+    input  logic [8:0]  slope_pairs
 );
 
     localparam logic [3:0] CTRL        = 4'd0;
@@ -46,12 +47,13 @@ module regs (
     localparam logic [3:0] GAINS_NOW   = 4'd5;
     localparam logic [3:0] LOCK        = 4'd6;
     localparam logic [3:0] WAKE        = 4'd7;
-    localparam logic [3:0] WEIGHT      = 4'd8;
+    localparam logic [3:0] KICK        = 4'd8;
     localparam logic [3:0] BAND        = 4'd9;
     localparam logic [3:0] FINE        = 4'd10;
     localparam logic [3:0] INTEGRATOR  = 4'd11;
     localparam logic [3:0] SLOPE_SUM   = 4'd12;
     localparam logic [3:0] SLOPE_PAIRS = 4'd13;
+    localparam logic [3:0] WEIGHT_NOW  = 4'd14;
 
     // Write on the rising edge; the sequencer clears recalibrate when it acts on it
     always_ff @(posedge clock or posedge reset) begin
@@ -64,9 +66,9 @@ module regs (
             default_ki     <= 8'd33;
             lock_count     <= 8'd64;
             norm_samples   <= 8'd64;
-            wake4_length   <= 8'd32;
-            wake2_length   <= 8'd64;
-            weight         <= 3'd4;
+            wake4_length   <= 8'd128;
+            wake2_length   <= 8'd96;
+            kick           <= 16'd1920;
             config_written <= 1'b0;
         end else begin
             config_written <= 1'b0;
@@ -84,11 +86,11 @@ module regs (
                     GAINS: {default_ki, default_kp} <= wdata;
                     LOCK:  {norm_samples, lock_count} <= wdata;
                     WAKE:  {wake2_length, wake4_length} <= wdata;
-                    WEIGHT: weight <= wdata[2:0];
+                    KICK:  kick <= wdata;
                     default: ;
                 endcase
                 if (addr == ALPHA || addr == BETA || addr == GAINS || addr == LOCK || addr == WAKE
-                        || addr == WEIGHT) begin
+                        || addr == KICK) begin
                     config_written <= 1'b1;
                 end
             end
@@ -106,12 +108,13 @@ module regs (
             GAINS_NOW:   rdata = {ki, kp};
             LOCK:        rdata = {norm_samples, lock_count};
             WAKE:        rdata = {wake2_length, wake4_length};
-            WEIGHT:      rdata = {13'd0, weight};
+            KICK:        rdata = kick;
             BAND:        rdata = {10'd0, band};
             FINE:        rdata = {6'd0, fine};
             INTEGRATOR:  rdata = integrator;
             SLOPE_SUM:   rdata = slope_sum;
-            SLOPE_PAIRS: rdata = {8'd0, slope_pairs};
+            SLOPE_PAIRS: rdata = {7'd0, slope_pairs};
+            WEIGHT_NOW:  rdata = {9'd0, weight_now};
             default:     rdata = 16'd0;
         endcase
     end

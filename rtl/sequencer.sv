@@ -8,7 +8,8 @@ module sequencer (
     input  logic        standby_request,
     input  logic        recalibrate,
     input  logic        config_written,
-    input  logic [82:0] settings,
+    input  logic [102:0] settings,
+    input  logic        settings_ready,
     output logic        recalibrate_taken,
 
     // Band search
@@ -32,7 +33,7 @@ module sequencer (
     output logic        command_toggle,
     output logic [2:0]  command_mode,
     output logic        command_defaults,
-    output logic [82:0] command_config,
+    output logic [102:0] command_config,
 
     // Codes loaded at the first fb edge of a run
     output logic [9:0]  preset_fine,
@@ -62,8 +63,8 @@ module sequencer (
     localparam logic [2:0] MODE_HOLD      = 3'd4;
     localparam logic [2:0] MODE_WAKE      = 3'd5;
 
-    localparam logic [82:0] CONFIG_RESET = {8'd27, 8'd33, 3'd4, 8'd64, 8'd64, 8'd32, 8'd64,
-                                            16'd3703, 16'd3347};
+    localparam logic [102:0] CONFIG_RESET = {8'd27, 8'd33, 7'd64, 16'd1920, 8'd64, 8'd64, 8'd128,
+                                             8'd96, 16'd3703, 16'd3347};
 
     logic       stop_divider;
     logic [2:0] step;
@@ -83,14 +84,16 @@ module sequencer (
     assign pending    = command_toggle != command_ack;
     assign ready      = !pending && settle == 2'd2 && !issue;
     assign in_standby = state == STANDBY;
-    assign cold       = !cal_done || cal_error;
+    assign cold       = !cal_done;
 
     // Decide the next command
+    // Wait for the weight of the default kp, which follows a write to GAINS or KICK
+    // by a few cycles, so a command never carries a stale one.
     always_comb begin
         issue          = 1'b0;
         issue_mode     = command_mode;
         issue_defaults = 1'b0;
-        if (settle == 2'd2 && !pending) begin
+        if (settle == 2'd2 && !pending && settings_ready) begin
             case (state)
                 SEARCH: if (step == 3'd1 && search_done) begin
                     issue          = 1'b1;

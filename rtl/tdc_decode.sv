@@ -5,11 +5,13 @@ module tdc_decode (
     input  logic              rst,
     input  logic [15:0]       q,
     input  logic              valid,
+    input  logic              restart,
     output logic signed [4:0] error,
     output logic              saturated,
     output logic              all_zeros,
     output logic              all_ones,
-    output logic              late
+    output logic              late,
+    output logic              known
 );
 
     logic [4:0] ones;
@@ -36,12 +38,19 @@ module tdc_decode (
                   : all_ones     ? 5'sd15
                   : $signed(linear);
 
-    // Remember the side of the last rising-edge code
+    // Remember the side of the last rising-edge code, and whether one was seen
+    // A preset load starts the side afresh, as a reset does, because the loop's
+    // phase is arbitrary when it closes.
     always_ff @(posedge fb or posedge rst) begin
         if (rst) begin
-            late <= 1'b1;
+            late  <= 1'b1;
+            known <= 1'b0;
+        end else if (restart) begin
+            late  <= 1'b1;
+            known <= 1'b0;
         end else if (valid && !falling_edge) begin
-            late <= (ones >= 5'd8);
+            late  <= (ones >= 5'd8);
+            known <= 1'b1;
         end
     end
 

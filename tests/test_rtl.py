@@ -33,9 +33,10 @@ module loop_core_tb;
     logic [7:0]        lock_count = 8'd0;
     logic              clear_cycles = 1'b0;
     logic              clear_lock = 1'b0;
-    logic [2:0]        weight = 3'd4;
+    logic [6:0]        weight = 7'd64;
     logic [9:0]        fine;
     logic [21:0]       integrator;
+    logic [5:0]        residue;
     logic              locked;
     logic              lost;
     logic              valid;
@@ -154,13 +155,16 @@ def reference(codes, kp, ki, gear=0, fine=512, integrator=Fraction(512)):
     """Fine codes from the filter's own equations, in exact fractions."""
     scale = 1 << min(gear, 2)
     decoder = Decoder()
+    residue = 0
     out = []
     for code in codes:
         error, _ = decoder(code)
         integrator += Fraction(ki * scale * error, 4096)
         integrator = min(max(integrator, Fraction(0)), Fraction(4096 * 1024 - 1, 4096))
-        fine = floor(integrator + Fraction(kp * scale * error, 64) + Fraction(1, 2))
-        out.append(min(max(fine, 0), 1023))
+        # Floor to 1/64 LSB and carry the fraction below the code to the next edge
+        output = floor(64 * (integrator + Fraction(kp * scale * error, 64))) + residue
+        residue = output % 64
+        out.append(min(max(output // 64, 0), 1023))
     return out
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 WRAPPER = Path(__file__).resolve().parent / "loop_core_cosim.sv"
-SOURCES = [ROOT / "rtl" / name for name in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 SETTINGS_FILE = "loop_core_settings.svh"
 TOP = "loop_core_cosim"
 
@@ -17,6 +17,7 @@ FIELDS = {
     "ki": (8, 61),
     "gear": (2, 0),
     "lock_count": (8, 64),
+    "weight": (7, 64),
     "preset_fine": (10, 512),
     "preset_integrator": (16, 512 * 64),
     "trace": (1, 0),

@@ -15,6 +15,7 @@ module loop_core_cosim (
     logic [15:0]       q;
     logic [9:0]        fine;
     logic [21:0]       integrator;
+    logic [5:0]        residue;
     logic              locked;
     logic              lost;
     logic              valid;
@@ -59,12 +60,13 @@ module loop_core_cosim (
         .load              (1'b0),
         .clear_cycles      (1'b0),
         .clear_lock        (1'b0),
-        .weight            (3'd4),
+        .weight            (WEIGHT),
         .preset_fine       (PRESET_FINE),
         .preset_integrator ({PRESET_INTEGRATOR, 6'd0}),
         .lock_count        (LOCK_COUNT),
         .fine              (fine),
         .integrator        (integrator),
+        .residue           (residue),
         .locked            (locked),
         .lost              (lost),
         .valid             (valid),

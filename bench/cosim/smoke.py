@@ -45,15 +45,20 @@ LOCK_EDGE = 14
 def expected_fine(codes, settings):
     """Fine code after each edge, from the filter's equations in exact fractions."""
     scale = 1 << min(settings["gear"], 2)
+    weight = Fraction(settings.get("weight", 64), 64)
     integrator = Fraction(settings["preset_integrator"], 64)
+    residue = 0
     decoder = Decoder()
     out = []
     for code in codes:
         error, _ = decoder(code)
-        integrator += Fraction(settings["ki"] * scale * error, 4096)
+        error = error * weight if abs(error) == 1 else Fraction(error)
+        # The integrator keeps 12 fraction bits and the output 6, both floored
+        integrator += Fraction(floor(settings["ki"] * scale * error), 4096)
         integrator = min(max(integrator, Fraction(0)), Fraction(4096 * 1024 - 1, 4096))
-        fine = floor(integrator + Fraction(settings["kp"] * scale * error, 64) + Fraction(1, 2))
-        out.append(min(max(fine, 0), 1023))
+        output = floor(64 * (integrator + Fraction(settings["kp"] * scale * error, 64))) + residue
+        residue = output % 64
+        out.append(min(max(output // 64, 0), 1023))
     return out
 
 
