@@ -1,19 +1,21 @@
-"""Cycle counter, weighting and filter arithmetic in Icarus"""
+"""Cycle counter, weighting and filter arithmetic in Icarus, against the loop model"""
 
 import random
+import sys
 
 import pytest
 
 from logic_bench import build, run, thermometer
-from nenuphar.decode import decode
+from model import logic as model
 
 FALLING = 0xffe0
 INTEGRATOR_MAX = (1 << 22) - 1
+GEAR_FACTOR = (1, 2, 4, 4)
 
 
 class Step:
     def __init__(self, q, rst=0, kp=64, ki=64, gear=0, hold=0, load=0, clear_cycles=0, clear_lock=0,
-                 weight=4, fine=512, integrator=512 << 12, lock_count=255):
+                 weight=64, fine=512, integrator=512 << 12, lock_count=255):
         self.values = (rst, q, kp, ki, gear, hold, load, clear_cycles, clear_lock, weight, fine,
                        integrator, lock_count)
         self.q, self.rst, self.kp, self.ki, self.gear = q, rst, kp, ki, gear
@@ -26,55 +28,49 @@ class Step:
 
 
 class Reference:
-    """The datapath's equations, one valid fb edge at a time."""
+    """The model's decode and filter, one fb edge at a time, with the core's presets and hold."""
 
     def __init__(self):
         self.reset()
 
     def reset(self):
         self.valid = False
-        self.armed = False
         self.late = True
+        self.known = False
         self.cycles = 0
         self.fine = None
         self.integrator = None
-        self.error = 0
-        self.saturated = False
+        self.residue = 0
 
     def step(self, row):
         if row.rst:
             self.reset()
             return self.outputs(row)
         if not self.valid or row.load:
-            first = not self.valid
+            # The first edge of a run and a preset load use no code
             self.valid = True
-            self.fine, self.integrator = row.fine, row.integrator
-            if first:
-                return self.outputs(row)
-        result = decode(row.q, self.late)
-        if row.clear_cycles:
-            self.cycles = 0
-        elif self.armed and self.late and row.q == 0:
-            self.cycles = min(self.cycles + 1, 7)
-        elif self.armed and not self.late and row.q == 0xffff:
-            self.cycles = max(self.cycles - 1, -7)
-        self.late = result.late
-        self.armed = True
-        self.error = result.error + 32 * self.cycles
-        self.saturated = result.saturated or self.cycles != 0
-        if row.load or row.hold:
+            self.fine, self.integrator, self.residue = row.fine, row.integrator, 0
+            if row.load:
+                self.late, self.known, self.cycles = True, False, 0
             return self.outputs(row)
-        weighted = {1: row.weight, -1: -row.weight}.get(self.error, 4 * self.error)
-        scale = (1, 2, 4, 4)[row.gear]
-        self.integrator = min(max(self.integrator + ((weighted * scale * row.ki) >> 2), 0), INTEGRATOR_MAX)
-        proportional = weighted * scale * row.kp
-        self.fine = min(max((self.integrator + 16 * proportional + 2048) >> 12, 0), 1023)
+        error, _, late, cycles, total, _, known = model.decode(row.q, self.late, self.cycles, self.known)
+        self.late, self.known, self.cycles = bool(late), bool(known), int(cycles)
+        if row.clear_cycles:
+            self.cycles, total = 0, error
+        if not row.hold:
+            integrator, fine, residue = model.filter_step(self.integrator, int(total), row.kp, row.ki,
+                                                          GEAR_FACTOR[row.gear], row.weight, self.residue)
+            self.integrator, self.fine, self.residue = int(integrator), int(fine), int(residue)
         return self.outputs(row)
 
     def outputs(self, row):
         if not self.valid:
-            return (row.fine, row.integrator)
-        return (self.fine, self.integrator)
+            return (row.fine, row.integrator, 0, 0)
+        return (self.fine, self.integrator, self.residue, self.cycles)
+
+
+def observed(out):
+    return [(cycle["fine"], cycle["integrator"], cycle["residue"], cycle["cycles"]) for cycle in out]
 
 
 @pytest.fixture(scope="module")
@@ -92,9 +88,9 @@ def simulator(tmp_path_factory):
             if words and words[0] == "cycle":
                 if int(words[1]) != len(out):
                     raise AssertionError(f"cycle out of order: {line}")
-                fine, integrator, error, saturated, cycles, locked, lost = map(int, words[2:])
+                fine, integrator, error, saturated, cycles, locked, lost, residue = map(int, words[2:])
                 out.append(dict(fine=fine, integrator=integrator, error=error, saturated=saturated,
-                                cycles=cycles, locked=locked, lost=lost))
+                                cycles=cycles, locked=locked, lost=lost, residue=residue))
         if len(out) != len(rows):
             raise AssertionError(f"testbench printed {len(out)} of {len(rows)} cycles")
         return out
@@ -135,6 +131,26 @@ def test_first_sample_counts_no_wrap(simulator):
     assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 1]
 
 
+def test_falling_edge_leaves_the_side_unknown(simulator):
+    # A falling-edge code sets no side, so the all-zeros code after it counts no wrap
+    codes = [FALLING, FALLING, 0, thermometer(12), 0]
+    rows = start(codes, kp=0, ki=0)
+    out = simulator("unknown_side", rows)
+    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 0, 1]
+    assert [cycle["error"] for cycle in out[2:]] == [15, 15, -15, 9, 17]
+    reference = Reference()
+    assert observed(out) == [reference.step(row) for row in rows]
+
+
+def test_load_starts_the_side_afresh(simulator):
+    # After a preset load the kept late side is not trusted either
+    codes = [thermometer(12), 0xffff]
+    rows = start(codes, kp=0, ki=0) + [Step(0xffff, kp=0, ki=0, load=1), Step(0, kp=0, ki=0),
+                                       Step(thermometer(12), kp=0, ki=0), Step(0, kp=0, ki=0)]
+    out = simulator("load_side", rows)
+    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 0, 0, 1]
+
+
 def test_reset_and_clear_zero_the_count(simulator):
     rows = start([thermometer(12), 0, thermometer(12), 0], kp=0, ki=0)
     rows += [Step(thermometer(12), kp=0, ki=0, clear_cycles=1), Step(0, kp=0, ki=0, clear_cycles=1)]
@@ -151,38 +167,51 @@ def test_slip_drops_lock(simulator):
     assert [cycle["lost"] for cycle in out[2:]] == [0] * 7 + [1]
 
 
-@pytest.mark.parametrize("weight", range(5))
+@pytest.mark.parametrize("weight", [0, 1, 30, 63, 64])
 def test_weight_of_one_codes(simulator, weight):
-    # Gear 2 (4x) with ki = 64: a +-1 code moves the integrator by weight*64 / 4096 LSB
+    # Gear 2 (4x) with ki = 64: a +-1 code moves the integrator by 4*weight / 4096 LSB
     codes = [thermometer(8), thermometer(7), thermometer(7), thermometer(9)]
     rows = start(codes, kp=32, ki=64, gear=2, weight=weight)
     out = simulator(f"weight{weight}", rows)
     reference = Reference()
-    expected = [reference.step(row) for row in rows]
-    assert [(cycle["fine"], cycle["integrator"]) for cycle in out] == expected
+    assert observed(out) == [reference.step(row) for row in rows]
     base = 512 << 12
-    assert out[2]["integrator"] == base + weight * 4 * 64 // 4
+    assert out[2]["integrator"] == base + 4 * weight
     assert out[3]["integrator"] == base
-    assert out[5]["integrator"] == base - weight * 64 + 3 * 4 * 4 * 64 // 4
+    assert out[5]["integrator"] == base - 4 * weight + 3 * 64 * 4 * 64 // 64
 
 
 @pytest.mark.parametrize("gear", range(4))
-def test_gears_against_the_formula(simulator, gear):
+def test_gears_against_the_model(simulator, gear):
     generator = random.Random(11 + gear)
     codes = [thermometer(generator.randint(1, 15)) for _ in range(60)]
-    rows = start(codes, kp=67, ki=61, gear=gear, weight=3)
+    rows = start(codes, kp=67, ki=61, gear=gear, weight=37)
     out = simulator(f"gear{gear}", rows)
     reference = Reference()
-    assert [(cycle["fine"], cycle["integrator"]) for cycle in out] == [reference.step(row) for row in rows]
+    assert observed(out) == [reference.step(row) for row in rows]
 
 
 def test_negative_increment_rounds_down(simulator):
-    # -1 with weight 3 and ki 5 is -15/4 of a unit, floored to -4
-    rows = start([thermometer(7)], kp=0, ki=5, weight=3, integrator=1000)
+    # -1 with weight 13 and ki 5 is -65/64 of a unit, floored to -2
+    rows = start([thermometer(7)], kp=0, ki=5, weight=13, integrator=1000)
     out = simulator("floor", rows)
-    assert out[2]["integrator"] == 1000 - 4
-    rows = start([thermometer(8)], kp=0, ki=5, weight=3, integrator=1000)
-    assert simulator("floor_up", rows)[2]["integrator"] == 1000 + 3
+    assert out[2]["integrator"] == 1000 - 2
+    rows = start([thermometer(8)], kp=0, ki=5, weight=13, integrator=1000)
+    assert simulator("floor_up", rows)[2]["integrator"] == 1000 + 1
+
+
+def test_residue_carries_the_fraction(simulator):
+    # kp 16 with +1 codes at full weight adds a quarter LSB an edge, so the code steps every 4th edge
+    rows = start([thermometer(8)] * 8, kp=16, ki=0)
+    out = simulator("residue", rows)
+    assert [cycle["fine"] for cycle in out[2:]] == [512, 512, 512, 513] * 2
+    assert [cycle["residue"] for cycle in out[2:]] == [16, 32, 48, 0] * 2
+    rows = start([thermometer(8)] * 8, kp=16, ki=64)
+    out = simulator("residue_ramp", rows)
+    # The integrator rises 1/64 LSB an edge and the output follows it through the residue
+    reference = Reference()
+    assert observed(out) == [reference.step(row) for row in rows]
+    assert [cycle["fine"] for cycle in out[2:]] == [512, 512, 512, 513, 512, 512, 513, 512]
 
 
 def test_clamps_in_both_directions(simulator):
@@ -192,7 +221,7 @@ def test_clamps_in_both_directions(simulator):
                   clear_cycles=1)
     out = simulator("clamp", rows)
     reference = Reference()
-    assert [(cycle["fine"], cycle["integrator"]) for cycle in out] == [reference.step(row) for row in rows]
+    assert observed(out) == [reference.step(row) for row in rows]
     assert out[7]["integrator"] == INTEGRATOR_MAX and out[7]["fine"] == 1023
     assert out[17]["integrator"] == 0 and out[17]["fine"] == 0
 
@@ -200,30 +229,80 @@ def test_clamps_in_both_directions(simulator):
 def test_whole_cycles_drive_the_filter(simulator):
     # Totals up to +-239 reach the filter, and the clamps hold them
     codes = ([thermometer(12), 0] * 8 + [thermometer(3), 0xffff] * 16) * 2
-    rows = start(codes, kp=40, ki=90, gear=1, weight=2)
+    rows = start(codes, kp=40, ki=90, gear=1, weight=20)
     out = simulator("totals", rows)
     reference = Reference()
-    assert [(cycle["fine"], cycle["integrator"]) for cycle in out] == [reference.step(row) for row in rows]
+    assert observed(out) == [reference.step(row) for row in rows]
     assert max(cycle["error"] for cycle in out) == 9 + 7 * 32
     assert min(cycle["error"] for cycle in out) == -9 - 7 * 32
 
 
-def test_random_against_the_formula(simulator):
-    generator = random.Random(5)
+def phase_code(phase, period, generator):
+    """TDC code of an fb edge at a phase (taps) of a reference that is high for half a period."""
+    code = 0
+    for tap in range(16):
+        if (phase + 7.5 - tap) % period < period / 2:
+            code |= 1 << tap
+    if generator.random() < 0.05:
+        code ^= 1 << generator.randint(1, 14)
+    return code
+
+
+def random_rows(seed, edges):
+    """A drifting phase through whole reference cycles, under changing settings."""
+    generator = random.Random(seed)
     rows = [Step(0, rst=1)]
-    for _ in range(400):
-        kind = generator.random()
-        if kind < 0.1:
-            code = generator.choice([0, 0xffff, FALLING])
-        else:
-            code = thermometer(generator.randint(1, 15))
-            if generator.random() < 0.2:
-                code ^= 1 << generator.randint(0, 14)
-        rows.append(Step(code, kp=generator.randint(0, 255), ki=generator.randint(0, 255),
-                         gear=generator.randint(0, 3), weight=generator.randint(0, 4),
-                         hold=int(generator.random() < 0.05), load=int(generator.random() < 0.03),
-                         fine=generator.randint(0, 1023), integrator=generator.randint(0, INTEGRATOR_MAX)))
-    out = simulator("random", rows)
+    phase, drift = 0.0, 0.0
+    while len(rows) < edges:
+        settings = dict(kp=generator.choice([0, 27, 67, 200, 255, generator.randint(0, 255)]),
+                        ki=generator.choice([0, 33, 61, 255, generator.randint(0, 255)]),
+                        gear=generator.randint(0, 3),
+                        weight=generator.choice([64, 0, 1, generator.randint(2, 63), generator.randint(2, 63)]),
+                        fine=generator.randint(0, 1023), integrator=generator.randint(0, INTEGRATOR_MAX))
+        hold = generator.random() < 0.15
+        # Dither about equal edges, where the +-1 codes are, or drift through whole cycles
+        dither = generator.random() < 0.3
+        for index in range(generator.randint(20, 120)):
+            if generator.random() < 0.08:
+                drift = generator.choice([-1, 1]) * generator.uniform(0.0, 8.0)
+            if dither:
+                phase = round(phase / 40) * 40 + generator.gauss(0.0, 0.8)
+            else:
+                phase += drift + generator.gauss(0.0, 1.0)
+            kind = generator.random()
+            row = dict(settings, hold=int(hold and generator.random() < 0.7))
+            if index == 0 and kind < 0.3:
+                row.update(rst=1)
+            elif kind < 0.02:
+                row.update(load=1)
+            rows.append(Step(phase_code(phase, 40, generator), **row))
+    return rows
+
+
+@pytest.mark.parametrize("seed", [5, 6])
+def test_random_against_the_model(simulator, seed):
+    rows = random_rows(seed, 3000)
+    out = simulator(f"random{seed}", rows)
     reference = Reference()
     expected = [reference.step(row) for row in rows]
-    assert [(cycle["fine"], cycle["integrator"]) for cycle in out] == expected
+    mismatches = [index for index, (got, want) in enumerate(zip(observed(out), expected)) if got != want]
+    print(f"  {len(rows)} edges, {len(mismatches)} mismatches", file=sys.stderr)
+    assert not mismatches, f"first mismatch at edge {mismatches[0]}: {observed(out)[mismatches[0]]} " \
+                           f"against {expected[mismatches[0]]}"
+
+    # The run covers what it is meant to
+    codes = [row.q for row in rows]
+    cycles = [cycle["cycles"] for cycle in out]
+    steps = [b - a for a, b in zip(cycles, cycles[1:])]
+    weighted = [row.weight < 64 and abs(cycle["error"]) == 1 and not row.hold
+                for row, cycle in zip(rows, out)]
+    assert steps.count(1) >= 10 and steps.count(-1) >= 10
+    assert max(cycles) == 7 and min(cycles) == -7
+    assert codes.count(0) >= 20 and codes.count(0xffff) >= 20
+    assert sum(1 for code in codes if code & 0x8001 == 0x8000) >= 20
+    assert sum(weighted) >= 50
+    assert sum(row.hold for row in rows) >= 100 and sum(row.load for row in rows) >= 10
+    assert sum(row.rst for row in rows) >= 5
+    assert {row.gear for row in rows} == {0, 1, 2, 3}
+    assert {cycle["fine"] for cycle in out} >= {0, 1023}
+    assert len({cycle["residue"] for cycle in out}) == 64
