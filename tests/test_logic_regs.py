@@ -6,13 +6,14 @@ import pytest
 
 from logic_bench import build, run
 
-RESET = {0: 0, 2: 3703, 3: 3347, 4: 33 << 8 | 27, 5: 33 << 8 | 27, 6: 64 << 8 | 64, 7: 64 << 8 | 32,
-         8: 4, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 0, 15: 0}
+RESET = {0: 0, 2: 3703, 3: 3347, 4: 33 << 8 | 27, 5: 33 << 8 | 27, 6: 64 << 8 | 64, 7: 96 << 8 | 128,
+         8: 1920, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 0}
 # Read-write fields and their masks
-WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0x0007}
+WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0xffff}
 # What the unit's read-only inputs are tied to in the testbench
-READ_ONLY = {1: 1 << 7 | 6 << 4 | 1 << 2 | 1, 5: 0x3ca5, 9: 45, 10: 777, 11: 0xbeef, 12: 4321, 13: 77,
-             14: 0, 15: 0}
+# SLOPE_SUM reads in two's complement
+READ_ONLY = {1: 1 << 7 | 6 << 4 | 1 << 2 | 1, 5: 0x3ca5, 9: 45, 10: 777, 11: 0xbeef, 12: 0x10000 - 4321,
+             13: 301, 14: 37, 15: 0}
 CONFIG = {2, 3, 4, 6, 7, 8}
 
 

@@ -49,27 +49,69 @@ def test_band_search_finds_the_target(flow, target):
     assert values(text)["band"] == target
 
 
+def sequence(text):
+    """Sequencer states in the order they were entered."""
+    return [int(state) for state in re.findall(r"^sequence (\d+) at", text, re.MULTILINE)]
+
+
 def test_gains_from_the_fit(flow):
-    beta = 32640
-    found = values(flow("fit", target=30, drift=1, beta=beta))
+    beta, kick = 32640, 1000
+    found = values(flow("fit", target=30, drift=1, beta=beta, kick=kick))
     pairs, total = found["slope_pairs"], found["slope_sum"]
-    assert pairs == 64 and total > 0
-    kp = 3703 * pairs // (64 * total)
-    ki = beta * pairs // (64 * total)
+    # The walk stops at the first reversal after 64 pairs, and the phase model's slope is exact
+    assert 64 <= pairs < 80 and total == 2 * pairs
+    kp = (3703 * pairs + 32 * total) // (64 * total)
+    ki = (beta * pairs + 32 * total) // (64 * total)
     assert found["gains_now"] == ki << 8 | kp
+    assert found["weight_now"] == min(64, kick // kp) < 64
     # Locked, calibrated, no error, in LOCK
     assert found["status"] == 4 << STATE_SHIFT | 0b101
     assert kp != 27 and ki != 33
 
 
 def test_saturated_sample_keeps_defaults(flow):
-    found = values(flow("saturated", target=30, saturate=20))
+    found = values(flow("saturated", target=30, saturate=20, kick=1000))
     assert found["status"] == 4 << STATE_SHIFT | 0b111
     assert found["gains_now"] == 33 << 8 | 27
+    # The weight of the default kp, loaded with it when acquisition began
+    assert found["weight_now"] == 1000 // 27
+
+
+@pytest.mark.parametrize("lose", [1, 2])
+def test_loss_of_lock_reacquires(flow, lose):
+    # A slip there and back, or 16 saturated codes, drop lock in LOCK
+    text = flow(f"lose{lose}", target=30, drift=1, beta=32640, kick=1000, lose=lose)
+    found = values(text)
+    states = sequence(text)
+    assert states[-2:] == [2, 4]
+    assert states.count(3) == 1 and states.count(2) == 2
+    assert "lost at" in text and "relocked at" in text
+    locks = [int(level) for level in re.findall(r"^lock (\d) at", text, re.MULTILINE)]
+    assert locks[-3:] == [1, 0, 1]
+    # The fitted gains stay in use and normalisation is not run again
+    fitted = re.findall(r"^gains_now (\d+)$", text, re.MULTILINE)
+    assert len(fitted) == 2 and fitted[0] == fitted[1] != str(33 << 8 | 27)
+    assert found["status"] == 4 << STATE_SHIFT | 0b101
+
+
+def test_recalibrate_restarts_from_search(flow):
+    text = flow("recalibrate", target=42, drift=1, beta=32640, kick=1000, recalibrate=1)
+    states = sequence(text)
+    assert states[-5:] == [4, 1, 2, 3, 4]
+    found = values(text)
+    # The request clears when taken, the search finds the band again and the fit runs again
+    assert found["ctrl"] == 0
+    assert [int(band) for band in re.findall(r"^band (\d+)$", text, re.MULTILINE)] == [42, 42]
+    assert "recalibrated at" in text
+    statuses = [int(status) for status in re.findall(r"^status (\d+)$", text, re.MULTILINE)]
+    assert statuses[1] & 0b111 == 0 and statuses[1] >> STATE_SHIFT & 7 == 1
+    assert found["status"] == 4 << STATE_SHIFT | 0b101
+    fitted = re.findall(r"^gains_now (\d+)$", text, re.MULTILINE)
+    assert len(fitted) == 2 and fitted[0] == fitted[1]
 
 
 def test_standby_and_wake_order(flow):
-    text = flow("standby", target=42, standby=10, drift=1, beta=32640)
+    text = flow("standby", target=42, standby=10, drift=1, beta=16320)
     enables = edges(text, "en")
     resets = edges(text, "div_rst")
     # Drop the X start before reset, then start-up, standby and wake

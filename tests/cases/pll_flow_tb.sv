@@ -26,6 +26,11 @@ module pll_flow_tb;
     integer      drift;
     integer      beta;
     integer      saturate;
+    integer      kick;
+    integer      lose;
+    integer      ones;
+    real         phase = 0.0;
+    logic [15:0] injected [$];
     logic [9:0]  fine_at_stop = 10'd0;
     integer      fb_edges = 0;
     real         half_period;
@@ -59,6 +64,8 @@ module pll_flow_tb;
     always @(en) $display("en %0d at %0t rise %0t fall %0t", en, $time, last_rise, last_fall);
     always @(negedge en) fine_at_stop = fine;
     always @(div_rst) $display("div_rst %0d at %0t rise %0t fall %0t", div_rst, $time, last_rise, last_fall);
+    always @(dut.state) $display("sequence %0d at %0t", dut.state, $time);
+    always @(locked) $display("lock %0d at %0t", locked, $time);
 
     // Oscillator: 1.5% above the reference at the target band, 3.5% a band
     // It starts a whole period after en rises and stops low when en falls or div_rst rises.
@@ -80,6 +87,19 @@ module pll_flow_tb;
                 q = fb_edges % 3 == 0 ? 16'h007f : 16'h01ff;
             end else begin
                 q = fb_edges % 2 == 1 ? 16'h00ff : 16'h007f;
+            end
+            // While the walk runs, the phase moves 0.75 ps a cycle for each LSB off the
+            // held code, and a 12 ps TDC step quantises it
+            if (dut.walking) begin
+                phase = phase - 0.75 * (int'(fine) - int'((dut.integrator + 22'd2048) >> 12));
+                ones = $floor(phase / 12.0) + 8;
+                q = ones <= 0 ? 16'h0000 : ones >= 16 ? 16'hffff : 16'((32'd1 << ones) - 1);
+            end else begin
+                phase = 6.0;
+            end
+            // Codes injected by the test come first
+            if (injected.size() > 0) begin
+                q = injected.pop_front();
             end
             // One falling-edge code in the middle of normalisation
             if (saturate != 0 && dut.state == 3'd3) begin
@@ -139,10 +159,13 @@ module pll_flow_tb;
         if (!$value$plusargs("drift=%d", drift)) drift = 0;
         if (!$value$plusargs("beta=%d", beta)) beta = 0;
         if (!$value$plusargs("saturate=%d", saturate)) saturate = 0;
+        if (!$value$plusargs("kick=%d", kick)) kick = 0;
+        if (!$value$plusargs("lose=%d", lose)) lose = 0;
         #(3 * REF_HALF) reset = 1'b1;
         #(4 * REF_HALF) reset = 1'b0;
         repeat (4) @(negedge ref_clock);
         if (beta != 0) write_register(4'd3, beta[15:0]);
+        if (kick != 0) write_register(4'd8, kick[15:0]);
 
         // Cold start to lock
         wait_state(3'd2, 1200);
@@ -159,6 +182,42 @@ module pll_flow_tb;
         show("slope_pairs", 4'd13);
         show("slope_sum", 4'd12);
         show("beta", 4'd3);
+        show("weight_now", 4'd14);
+
+        // Lose lock by a slip there and back, or by 16 saturated codes, then relock
+        if (lose != 0) begin
+            if (lose == 1) begin
+                injected = '{16'h0fff, 16'h0000, 16'h0007, 16'hffff};
+            end else begin
+                repeat (16) injected.push_back(16'hffe0);
+            end
+            wait (locked === 1'b0);
+            $display("lost at %0t", $time);
+            wait_state(3'd2, 100);
+            wait_state(3'd4, 400);
+            wait (locked === 1'b1);
+            $display("relocked at %0t", $time);
+            show("status", 4'd1);
+            show("gains_now", 4'd5);
+        end
+
+        // Recalibrate from the band search
+        if ($test$plusargs("recalibrate")) begin
+            write_register(4'd0, 16'd2);
+            wait_state(3'd1, 100);
+            show("ctrl", 4'd0);
+            show("status", 4'd1);
+            wait_state(3'd2, 1200);
+            $display("band %0d", band);
+            wait_state(3'd4, 2000);
+            wait (locked === 1'b1);
+            $display("recalibrated at %0t", $time);
+            show("status", 4'd1);
+            show("gains_now", 4'd5);
+            show("slope_pairs", 4'd13);
+            show("slope_sum", 4'd12);
+            show("weight_now", 4'd14);
+        end
 
         // Standby and wake
         if (standby_cycles > 0) begin

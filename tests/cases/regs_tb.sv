@@ -47,7 +47,7 @@ module regs_tb;
         .norm_samples      (),
         .wake4_length      (),
         .wake2_length      (),
-        .weight            (),
+        .kick              (),
         .config_written    (config_written),
         .locked            (1'b1),
         .cal_error         (1'b0),
@@ -56,11 +56,12 @@ module regs_tb;
         .in_standby        (1'b1),
         .kp                (8'ha5),
         .ki                (8'h3c),
+        .weight_now        (7'd37),
         .band              (6'd45),
         .fine              (10'd777),
         .integrator        (16'hbeef),
-        .slope_sum         (16'd4321),
-        .slope_pairs       (8'd77)
+        .slope_sum         (-16'sd4321),
+        .slope_pairs       (9'd301)
     );
 
     // The top with fb idle, so its codes stay at their reset values
