@@ -17,7 +17,9 @@ module                    clock  function
 ``lock_detect``           fb     lock and loss of lock
 ``loop_core``             fb     the four above, the datapath that the transistor loop co-simulates
 ``gain_norm``             fb     triangle walk, slope fit and gain division
-``loop_control``          fb     takes commands, holds the gains in use, wake gears, snapshot
+``weight_divider``        any    weight of the ±1 codes from ``KICK`` and kp
+``loop_control``          fb     takes commands, holds the gains and weight in use, wake gears,
+                                 snapshot
 ``band_search``           ref    6-bit binary search of the coarse band
 ``sequencer``             ref    reset, search, acquisition, normalisation, lock, standby and wake
 ``readback``              ref    copies the fb side's snapshot for reading and for standby
@@ -70,20 +72,20 @@ addr  name             access  fields (reset value)
 4     ``GAINS``        rw      [7:0] default kp (27), [15:8] default ki (33)
 5     ``GAINS_NOW``    ro      [7:0] kp in use, [15:8] ki in use (27, 33)
 6     ``LOCK``         rw      [7:0] lock count (64), [15:8] normalisation pairs (64, at least 32 used)
-7     ``WAKE``         rw      [7:0] 4x wake updates (32), [15:8] 2x wake updates (64)
-8     ``WEIGHT``       rw      [2:0] weight of the ±1 codes in quarters (4)
+7     ``WAKE``         rw      [7:0] 4x wake updates (128), [15:8] 2x wake updates (96)
+8     ``KICK``         rw      proportional step of a ±1 code, 1/4096 LSB (1920)
 9     ``BAND``         ro      [5:0] band (32)
 10    ``FINE``         ro      [9:0] fine code, snapshot (512)
 11    ``INTEGRATOR``   ro      integrator bits 21 to 6, snapshot (32768)
-12    ``SLOPE_SUM``    ro      sum of code steps in the last fit (0)
-13    ``SLOPE_PAIRS``  ro      pairs in the last fit (0)
-14    reserved         ro      0
+12    ``SLOPE_SUM``    ro      signed sum of code steps in the last fit, two's complement (0)
+13    ``SLOPE_PAIRS``  ro      [8:0] pairs in the last fit (0)
+14    ``WEIGHT_NOW``   ro      [6:0] weight of the ±1 codes in use, 1/64 (64)
 15    reserved         ro      0
 ====  ===============  ======  =========================================================================
 
 The states in ``STATUS`` are 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 NORMALISE, 4 LOCK, 5 STANDBY and
-6 WAKE. ``FINE``, ``INTEGRATOR``, ``GAINS_NOW`` and the fit come through a snapshot that is
-refreshed about every six reference cycles while fb runs.
+6 WAKE. ``FINE``, ``INTEGRATOR``, ``GAINS_NOW``, ``WEIGHT_NOW`` and the fit come through a
+snapshot that is refreshed about every six reference cycles while fb runs.
 
 Sequencer
 ---------
@@ -99,12 +101,19 @@ ends at the largest band whose mid-scale frequency is still at or above the refe
 6 × 136 reference cycles (2.7 µs at 300 MHz). The synchroniser's two cycles of delay are the same
 at both ends of a window and cancel.
 
-The loop then closes in ACQUIRE at gear 2 with the default gains from ``GAINS``. When the lock
-detector has seen the lock count of quiet cycles, NORMALISE runs once (see below), and LOCK
-follows at gear 1 with the gains that it found. ``locked`` rises after the lock count of quiet
-cycles at gear 1. A cycle slip or 16 saturated cycles in a row in LOCK or WAKE send the sequencer
-back to ACQUIRE, which keeps the gains in use and the integrator. It skips NORMALISE if the last
-normalisation succeeded. ``CTRL[1]`` restarts from SEARCH in ACQUIRE or LOCK.
+The loop then closes in ACQUIRE at gear 2 with the default gains from ``GAINS`` and their weight
+(see the filter below). When the lock detector has seen the lock count of quiet cycles,
+NORMALISE runs once (see below), and LOCK follows at gear 1 with the gains that it found.
+``locked`` rises after the lock count of quiet cycles at gear 1. A cycle slip or 16 saturated
+cycles in a row in LOCK or WAKE send the sequencer back to ACQUIRE, which keeps the gains and
+weight in use, the integrator, the residue and the cycle count. It skips NORMALISE once a
+normalisation has run since the last search, whether or not the fit failed. ``CTRL[1]``
+restarts from SEARCH in ACQUIRE or LOCK, and the next ACQUIRE loads the defaults again.
+
+The weight of the default kp is divided on the reference side by its own ``weight_divider``,
+which starts again whenever ``GAINS`` or ``KICK`` changes and takes at most 7 reference cycles.
+The sequencer sends no command until it is done, so every command carries the weight of the kp
+beside it.
 
 Standby and wake follow these steps, with the loop held throughout standby:
 
@@ -117,31 +126,48 @@ Standby and wake follow these steps, with the loop held throughout standby:
 #. The wake command is set while fb is stopped. Standby lasts at least three reference cycles.
 #. When ``CTRL[0]`` is cleared, ``div_rst`` falls at a falling reference edge and ``en`` rises at
    the next rising edge (the wake edge).
-#. The first fb edge keeps the presets, because the TDC still presents its standby code. From
-   the second edge the loop runs at gear 4 for ``WAKE[7:0]`` updates, gear 2 for ``WAKE[15:8]``
-   updates and then gear 1. The sequencer enters LOCK when the schedule is done.
+#. The first fb edge keeps the presets with the residue at 0, because the TDC still presents
+   its standby code. From the second edge the loop runs at gear 4 for ``WAKE[7:0]`` filter
+   updates, gear 2 for ``WAKE[15:8]`` updates and then gear 1. The sequencer enters LOCK when
+   the schedule is done, with no change of the fb side's mode, so ``locked`` stays up.
 
 Gain normalisation
 ------------------
 
-With the integrator held, the fine code is set to the integrator's rounded code minus 16. When an
-error of -6 or below is seen, the walk reverses to the code plus 16, and at +6 or above it
-reverses again. The edge that starts the walk uses no sample. Every later sample while walking
-must be unsaturated, or the fit fails. The first sample after a reversal (or after the start) is
-not valid, because it still shows the old leg. Each later sample is paired with the previous
-valid one, and the sum of the absolute steps and the count of pairs are kept. A reversing sample
-still pairs with its predecessor. The walk stops at the pair count in ``LOCK[15:8]`` (at least
-32). A leg fails if its 128th edge after the reversal does not reverse. The gains are then
+With the integrator and the residue held, the walk drives the DAC 16 LSB below the integrator's
+rounded code, ``clamp((integrator + 2048) >> 12, 0, 1023)``. Walking the code down slows the DCO
+and fb falls behind, so the error rises. When a sample of +6 or above is seen, the walk reverses
+to the code plus 16 until a sample of -6 or below, and so on. The first enabled fb edge already
+uses its sample, as the first of the first leg.
+
+Each leg is fitted from its first change of code to its reversal. The walk keeps the last sample
+(8 bits, signed), whether it is valid, whether the leg has started (the first sample of a leg is
+its start) and whether the leg is anchored. For each sample, in this order:
+
+#. A sample is usable when it is unsaturated and not the start of a leg. A usable sample pairs
+   with the last sample if that one was usable.
+#. A pair of an anchored leg adds ``d*(e[k] - e[k-1])`` to the sum and 1 to the pairs, with
+   ``d = +1`` walking down and ``-1`` walking up. A code that the jitter flips back and forth
+   therefore adds nothing.
+#. A pair whose two samples differ anchors the leg.
+#. A reversing sample, after its own pair has counted, flips the direction and starts a new leg,
+   which is not anchored and has no valid last sample.
+
+The walk stops at the first reversing sample with at least ``LOCK[15:8]`` pairs (32 are used
+for any smaller value), so only whole legs are fitted. The sum is 16 bits signed and the pair
+count 9 bits. The gains are then rounded to the nearest step:
 
 .. code-block:: text
 
-   kp = floor(ALPHA * pairs / (64 * sum))
-   ki = floor(BETA * pairs / (64 * sum))
+   kp = floor((ALPHA*pairs + 32*sum) / (64*sum))
+   ki = floor((BETA*pairs + 32*sum) / (64*sum))
 
-computed by a restoring division over 24 fb cycles. A zero sum, or either gain 0 or above 255,
-fails. A failed normalisation keeps the gains in use, sets ``cal_error`` and ``STATUS[1]``, and the
-loop still goes to LOCK. Note that a fit can finish within one leg if the slope is small, so the
-fit averages both directions only when the legs are short against the pair count.
+The division first rejects a quotient above 255, then finds 8 quotient bits over 8 fb cycles,
+and the weight of the new kp follows in at most 7 more. The fit fails on a saturated sample
+while walking (including the first), when a leg reaches its 129th sample without reversing, when
+the sum is 0 or negative, or when either gain comes out 0 or above 255. A failed normalisation
+keeps the gains and weight in use, sets ``cal_error`` and ``STATUS[1]``, and the loop still goes
+to LOCK.
 
 Loop datapath
 -------------
@@ -183,27 +209,52 @@ The cycle counter takes its count from the decode's own side and the same sample
 count and the TDC's sign never disagree near half a cycle of error. An all-zeros code while the
 side is late means that fb has slipped a whole cycle late, and the count goes up by one. An
 all-ones code while the side is early means that fb has gained a cycle, and it goes down by one.
-The count is signed, saturates at +7 and -7, and is zero after reset and at every wake. The first
-sample of a run counts no wrap, because the side is then only its reset value, and a restart
-beyond the TDC's span would otherwise count a whole cycle of the wrong sign. The count after the
-current sample makes the total error ``e + 32*cycles`` (half steps, -239 to +239), and any
-nonzero count marks the total as saturated. In the open mode the count is held at 0.
+The count is signed, saturates at +7 and -7, and is zero after reset and at every wake. A
+side-known flag is cleared by ``reset``, by ``div_rst`` and at a preset load, and is set by every
+used code that is not a falling edge. A wrap is counted only when the flag was already set before
+the current code, because a restart beyond the TDC's span would otherwise count a whole cycle of
+the wrong sign against the reset side. The current code still updates the side and the flag. A
+preset load also sets the side back to late and the count to 0, and its own code is not used, so
+the loop starts from the same state when it closes after band search as after a wake. The count
+after the current sample makes the total error ``e + 32*cycles`` (half steps, -239 to +239), and
+any nonzero count marks the total as saturated. ``clear_cycles`` holds the count at 0.
 
 Filter
 ~~~~~~
 
-At each rising edge of fb, with ``e`` the total error, ``w`` the ``WEIGHT`` field and ``g`` the
-gear factor (1, 2 or 4):
+At each rising edge of fb, with ``e`` the total error, ``w`` the weight in use (0 to 64) and
+``g`` the gear factor (1, 2 or 4), and with every shift arithmetic (a floor):
 
 .. code-block:: text
 
-   eq         = w*sign(e) if |e| = 1, else 4*e              (quarter half steps)
-   integrator = clamp(integrator + floor(eq*g*ki / 4), 0, 2^22 - 1)
-   fine       = clamp(floor((integrator + 16*eq*g*kp + 2048) / 4096), 0, 1023)
+   e_in       = w*sign(e) if |e| = 1, else 64*e             (64ths of a half step, 16 bits)
+   integrator = clamp(integrator + ((e_in*g*ki) >>> 6), 0, 2^22 - 1)
+   output     = (integrator + e_in*g*kp) >>> 6               (1/64 LSB, 20 bits)
+   m          = output + residue
+   fine       = clamp(m >>> 6, 0, 1023)
+   residue    = m[5:0]
 
-The integrator holds 10 integer and 12 fractional bits (1/4096 LSB). With ``w = 4`` this is
-``g*ki*e/4096`` and ``g*kp*e/64`` LSB. The integrator's own clamp is the anti-windup, so after a
-long excursion it leaves the rail at once instead of unwinding.
+The integrator holds 10 integer and 12 fractional bits (1/4096 LSB). Both products are 25 bits
+signed. With ``w = 64`` this is ``g*ki*e/4096`` and ``g*kp*e/64`` LSB. The integrator's own
+clamp is the anti-windup, so after a long excursion it leaves the rail at once instead of
+unwinding.
+
+The last three lines are a first-order error feedback modulator on the six fraction bits below
+the code, so the fine code follows the output on average. ``residue`` is a 6-bit flop. It keeps
+its low bits when the code clamps and is held with the integrator. It is cleared by ``reset``,
+by ``div_rst``, at the first edge after them and at every preset load, and it is not cleared by
+a loss of lock.
+
+The weight makes a ±1 code move the proportional path by about ``KICK``/4096 LSB whatever kp is
+in use:
+
+.. code-block:: text
+
+   w = 64 if kp = 0, else min(64, floor(KICK / kp))
+
+It is computed whenever kp is loaded (from ``GAINS`` when ACQUIRE starts after a search, and from
+the fit when normalisation succeeds) and applies at every gear. A failed fit leaves it as it
+was. With the reset values (kp 27, ``KICK`` 1920) it is 64.
 
 While ``rst`` is asserted, ``fine`` shows ``preset_fine`` without any clock edge, and the first
 rising edge of fb after release starts from ``preset_fine`` and ``preset_integrator``. This is done
@@ -216,17 +267,19 @@ port                   width  meaning
 ``kp``, ``ki``         8      gains, 1/64 LSB per half step and 1/4096 LSB per half step a cycle
 ``gear``               2      0 normal (1x), 1 acquisition (2x), 2 and 3 wake (4x)
 ``hold``               1      freezes the integrator, the fine code and the lock counters
-``load``               1      loads the presets at the next rising edge of fb
+``load``               1      loads the presets, clears the residue and starts the side afresh
+                              at the next rising edge of fb
 ``clear_cycles``       1      holds the cycle count at 0
 ``clear_lock``         1      clears the lock and saturation counts, ``locked`` and ``lost``
-``weight``             3      weight of the ±1 codes in quarters
+``weight``             7      weight of the ±1 codes in 64ths (0 to 64)
 ``preset_fine``        10     fine code loaded by ``load`` and shown while ``rst`` is asserted
 ``preset_integrator``  22     integrator loaded likewise, 1/4096 LSB
 ``lock_count``         8      quiet cycles needed for lock
 ``fine``               10     fine code to the DAC
 ``integrator``         22     integrator, 1/4096 LSB
+``residue``            6      fraction carried to the next update, 1/64 LSB
 ``locked``, ``lost``   1      lock flag, and a loss of lock since the last clear
-``valid``              1      the current edge uses a sample (not the first after reset)
+``valid``              1      not the first edge after reset (a load edge also uses no sample)
 ``error``              9      total error of the current sample, half steps
 ``saturated``          1      TDC saturation or a nonzero cycle count
 ``cycles``             4      cycle count after the current sample
@@ -239,7 +292,8 @@ Lock
 
 A cycle is quiet when the total is unsaturated and within ±3 half steps (6 to 9 ones).
 ``locked`` is asserted at the edge of the ``lock_count``-th quiet cycle in a row (0 acts as 1). A
-cycle slip, or the 16th saturated cycle in a row, drops ``locked`` and sets ``lost``. Other
+cycle slip (a change of the cycle count, so a wrap at the ±7 limit is none), or the 16th
+saturated cycle in a row, drops ``locked`` and sets ``lost``. Other
 cycles reset the quiet count but do not drop lock. The counts are cleared at every change of mode.
 
 Clock-domain crossings
@@ -251,7 +305,7 @@ Every signal between fb and the reference crosses by one of the schemes below.
 signal                                            direction   scheme
 ================================================  ==========  ============================================
 command toggle                                    ref to fb   two-flop synchroniser
-command mode, gain flag and configuration         ref to fb   static from the toggle until the acknowledge
+command mode, gain flag, weight and settings      ref to fb   static from the toggle until the acknowledge
 wake command                                      ref to fb   set while fb is stopped, read at the first
                                                               fb edge after ``div_rst`` falls
 command acknowledge                               fb to ref   two-flop synchroniser, toggle
@@ -261,7 +315,7 @@ presets (fine code and integrator)                ref to fb   static while read:
                                                               stopped
 snapshot toggle                                   ref to fb   two-flop synchroniser
 snapshot acknowledge                              fb to ref   two-flop synchroniser, toggle
-snapshot (fine, integrator, gains, fit)           fb to ref   static from the acknowledge until the next
+snapshot (fine, integrator, gains, weight, fit)   fb to ref   static from the acknowledge until the next
                                                               toggle
 fb edge count                                     fb to ref   Gray count, two-flop synchroniser
 lock, loss, wake done, fit done and fit failed    fb to ref   two-flop synchronisers on quasi-static
@@ -273,22 +327,80 @@ Every level that crosses comes straight from a flop. A command clears the fb sid
 the same fb edge as its acknowledge, so waiting two reference cycles after the acknowledge covers
 the case where the two synchronisers resolve a cycle apart.
 
+Agreement with the loop model
+-----------------------------
+
+The decode, the cycle counter, the filter with its modulator, the weight, the walk and the fit
+are bit-exact with the loop model (``model/logic.py`` and the walk in ``model/loop.py``). The
+first fb edge after reset, wake or the loop's closing keeps the presets and uses no code in both.
+The sequencing differs in the points below, mostly by the synchronisers between the two clocks,
+which the model leaves out.
+
+============================================  ===================================================
+point                                         RTL against the model
+============================================  ===================================================
+changes of state                              A change that the model makes at the fb edge where
+                                              its condition is met (lock in ACQUIRE, end of the
+                                              walk, loss of lock, end of the wake schedule) takes
+                                              effect a few reference cycles later, through a
+                                              status synchroniser, the sequencer and the command
+                                              handshake. Until then the fb side stays in its mode.
+leaving ACQUIRE                               The fb lock flag is kept once set, so ACQUIRE ends
+                                              even if the quiet run breaks during the handshake.
+                                              The model tests its quiet count at the edge itself.
+closing after band search                     The loop closes with the handshake after the last
+                                              count window, the model 4 reference cycles after it.
+end of the walk                               The division and the weight take up to 17 more fb
+                                              cycles, then the LOCK command follows. Meanwhile the
+                                              integrator and residue stay held and the DAC gets
+                                              the fine code from before the walk, where the model
+                                              runs the filter from the next edge.
+start of the walk                             The walk starts at the first fb edge in NORMALISE,
+                                              after the handshake, and from there follows the
+                                              model edge by edge.
+``LOCK[15:8]`` below 32                       32 pairs are used. The model uses the field as is.
+lock counters                                 The RTL counts quiet and saturated cycles in every
+                                              closed mode and freezes them in hold, and a mode
+                                              change clears them. The model clears its saturated
+                                              run at edges where the loop is not closed.
+weight after a failed fit                     Kept. The model recomputes it from the unchanged
+                                              kp, which gives the same value while ``KICK`` is
+                                              unchanged.
+``locked``                                    Synchronised into the reference domain and shown in
+                                              LOCK and WAKE only.
+register writes                               A write to ``GAINS`` or ``KICK`` delays the next
+                                              command by up to 7 reference cycles for the weight.
+standby, wake presets and recalibration       Not in the model, which starts a wake from given
+                                              codes.
+============================================  ===================================================
+
 Tests
 -----
 
-The tests run in Icarus with plain SystemVerilog testbenches in ``tests/cases/``.
+The tests run in Icarus with plain SystemVerilog testbenches in ``tests/cases/``. The datapath
+tests take their expected values from the loop model (``model.logic`` and the walk of
+``model.loop.Loop``), which this branch carries for that purpose.
 
 ==================================  =====================================================================
 file                                what it checks
 ==================================  =====================================================================
 ``tests/test_rtl.py``               decode, filter, latency, gears, clamps, lock, presets, co-simulation
-``tests/test_logic_loop_core.py``   wraps both ways, saturation at ±7, first sample, clears, slip drops
-                                    lock, weights, gears and random stimulus against the equations above
-``tests/test_logic_gain_norm.py``   known slopes give the expected kp and ki, at least 32 pairs, a
-                                    saturated sample, gains out of range and a long leg fail
+``tests/test_logic_loop_core.py``   wraps both ways, saturation at ±7, the side-known flag after reset,
+                                    a falling edge and a load, clears, slip drops lock, weights, the
+                                    residue, gears, and two runs of about 3000 edges (a phase drifting
+                                    through whole cycles, dither at equal edges, every gear, hold,
+                                    loads, resets and weights below 64) compared with the model's decode
+                                    and filter at every edge for fine, integrator, residue and cycles
+``tests/test_logic_gain_norm.py``   known slopes give the expected kp, ki and weight, at least 32
+                                    pairs, saturated samples, gains out of range and a long leg fail,
+                                    and every run (phase model with and without jitter, and 12 random
+                                    walks over held codes, targets, pair counts and kicks) replayed
+                                    through the model's walk and fit, edge by edge
 ``tests/test_logic_sequencer.py``   band search at six targets (every bit above and below 128), gains
-                                    from the fit, defaults kept on failure, standby and wake edge order
-                                    and retained codes
+                                    and weight from the fit, defaults and their weight kept on failure,
+                                    loss of lock by a slip or by saturation back to ACQUIRE and relock
+                                    without a new fit, recalibration from SEARCH, standby and wake edge
+                                    order and retained codes
 ``tests/test_logic_regs.py``        reset values, every read-write field, read-only fields, recalibrate
 ``tests/test_logic_reset.py``       no unknown output during and after reset, and a stand-in with an
                                     unreset output is caught
@@ -306,8 +418,9 @@ Co-simulation in ngspice
 
 ``bench/cosim/loop_core_cosim.sv`` wraps ``loop_core`` for ngspice's ``d_cosim`` model with one
 input vector ``din = {fb, rst, q[15:0]}`` and one output vector ``drive_n = ~{locked, fine[9:0]}``.
-The wrapper ties the core's other inputs: no hold, load or clears, weight 4, and the 16-bit
-integrator preset shifted up by 6 bits. Its trace prints the integrator in 1/64 LSB and the
+The wrapper ties the core's other inputs: no hold, load or clears, the weight from its own
+``WEIGHT`` setting (64 unless given, which is the full weight), and the 16-bit integrator preset
+shifted up by 6 bits. Its trace prints the integrator in 1/64 LSB and the
 sample as the total error, TDC error plus whole cycles.
 The outputs are complemented because each one passes through a ``dac_bridge`` and a kit inverter
 (``INVx1_ASAP7_75t_R``) before it reaches a block pin. The wrapper is for testbenches only and is
@@ -316,8 +429,9 @@ never synthesised.
 The register fields come from an include file, ``loop_core_settings.svh``, that
 ``bench/cosim/build.py`` writes into the run folder before it compiles. Call
 ``build(folder, settings, simulator="icarus")`` with any of ``kp``, ``ki``, ``gear``,
-``lock_count``, ``preset_fine``, ``preset_integrator`` and ``trace`` (defaults 67, 61, 0, 64, 512,
-32768 and 0). It returns the Icarus program (``.vvp``), or with ``simulator="verilator"`` the
+``lock_count``, ``weight``, ``preset_fine``, ``preset_integrator`` and ``trace`` (defaults 67, 61,
+0, 64, 64, 512, 32768 and 0). The weight is given directly in 64ths, so a deck that follows a
+normalised loop sets it to ``min(64, KICK // kp)``. The build compiles every file in ``rtl/``. It returns the Icarus program (``.vvp``), or with ``simulator="verilator"`` the
 shared library that ``vlnggen`` makes. ``model_card(name, path, delay)`` gives the matching
 ``.model`` line. With ``trace`` set, Icarus prints ``cosim <time> ps: fine ...`` at every rising
 edge of fb, in the digital side's own time. The build refuses a folder inside the repository.
