@@ -28,12 +28,13 @@ class Address(enum.IntEnum):
     GAINS_NOW = 5
     LOCK = 6
     WAKE = 7
-    WEIGHT = 8
+    KICK = 8
     BAND = 9
     FINE = 10
     INTEGRATOR = 11
     SLOPE_SUM = 12
     SLOPE_PAIRS = 13
+    WEIGHT_NOW = 14
 
 
 # sequencer states in STATUS[6:4]

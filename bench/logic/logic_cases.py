@@ -18,7 +18,6 @@ RESET_SYNCHRONISER = 4
 # 15 ones and q15 low: +15 half steps, not saturated
 LATE_CODE = 0x7FFF
 DEFAULTS = Registers()
-FULL_WEIGHT = getattr(logic, "FULL_WEIGHT", 4)
 
 # Take the extreme sets by phase slope per fine LSB
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -112,11 +111,11 @@ async def check_latency(bench):
 
     One code of +15 unsaturated half steps replaces the plant's. Its total must reach the
     filter at the next edge and at no other, and each fine code around it must follow the
-    model's filter arithmetic from the integrator before its edge. Updates with a total of
-    +-1 are left out of the arithmetic, because their weight is a register field.
+    model's filter arithmetic from the integrator before its edge.
     """
     gains = await bench.read(Address.GAINS_NOW)
     kp, ki = gains & 0xFF, gains >> 8
+    weight = int(logic.unit_weight(await bench.read(Address.KICK), kp))
     bench.inject_next(LATE_CODE)
     injected = bench.injected_at
     while len(bench.edges) < injected + 4:
@@ -130,9 +129,7 @@ async def check_latency(bench):
                 f"latency: totals {totals} at the edges after the injected code, "
                 "+15 expected at the next edge only")
     for edge in (injected, injected + 1, injected + 2):
-        if abs(bench.totals[edge]) == 1:
-            continue
-        low, high = filter_bounds(bench.integrators[edge], bench.totals[edge], kp, ki, FULL_WEIGHT,
+        low, high = filter_bounds(bench.integrators[edge], bench.totals[edge], kp, ki, weight,
                                   bench.residues.get(edge))
         bench.check(low <= bench.edges[edge][3] <= high,
                     f"latency: fine {bench.edges[edge][3]} at edge {edge - injected} after the injection, "
@@ -216,6 +213,11 @@ async def cold_case(dut, verdict, extreme, f_ref):
     kp, ki = gains & 0xFF, gains >> 8
     bench.note(f"kp {kp} ki {ki} against {kp_target:.1f} and {ki_target:.1f} from the model's slope "
                f"({(kp / kp_target - 1) * 100:+.1f}% and {(ki / ki_target - 1) * 100:+.1f}%)")
+    weight = await bench.read(Address.WEIGHT_NOW)
+    kick = await bench.read(Address.KICK)
+    bench.check(weight == int(logic.unit_weight(kick, kp)),
+                f"WEIGHT_NOW {weight} with kp {kp}, the model's weight from KICK {kick} is "
+                f"{int(logic.unit_weight(kick, kp))}")
     if status & 0b110 == 0b100:
         total, pairs = await bench.read(Address.SLOPE_SUM), await bench.read(Address.SLOPE_PAIRS)
         registers = DEFAULTS.for_reference(bench.f_ref)
@@ -547,13 +549,10 @@ def register_name(address):
     return Address(address).name if address in Address._value2member_map_ else str(address)
 
 
-# Register 8 holds the weight of the +-1 codes, as WEIGHT[2:0] or as the 16-bit KICK from
-# which the weight is derived, whichever the model's register set carries.
-WEIGHT_FIELD = (0xFFFF, DEFAULTS.kick) if hasattr(DEFAULTS, "kick") else (0x0007, DEFAULTS.weight)
 RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
-            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.WEIGHT: WEIGHT_FIELD[0]}
+            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.KICK: 0xFFFF}
 RO_REGISTERS = (Address.STATUS, Address.GAINS_NOW, Address.BAND, Address.FINE, Address.INTEGRATOR,
-                Address.SLOPE_SUM, Address.SLOPE_PAIRS, 14, 15)
+                Address.SLOPE_SUM, Address.SLOPE_PAIRS, Address.WEIGHT_NOW, 15)
 RESET_VALUES = {
     Address.CTRL: 0,
     Address.ALPHA: DEFAULTS.alpha,
@@ -562,8 +561,8 @@ RESET_VALUES = {
     Address.GAINS_NOW: DEFAULTS.kp | DEFAULTS.ki << 8,
     Address.LOCK: DEFAULTS.lock_count | DEFAULTS.norm_samples << 8,
     Address.WAKE: DEFAULTS.wake4_len | DEFAULTS.wake2_len << 8,
-    Address.WEIGHT: WEIGHT_FIELD[1],
-    14: 0,
+    Address.KICK: DEFAULTS.kick,
+    Address.WEIGHT_NOW: int(logic.unit_weight(DEFAULTS.kick, DEFAULTS.kp)),
     15: 0,
 }
 
