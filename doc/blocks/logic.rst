@@ -1,18 +1,184 @@
-Loop decode and filter
-======================
+PLL logic
+=========
 
-The loop logic that acts during a loop run is ``loop_core`` (``rtl/loop_core.sv``). It contains
-the thermometer decode ``tdc_decode`` and the proportional-integral filter ``loop_filter``, both
-clocked by the rising edge of fb. Decode and filter share one register stage. The TDC presents
-``q`` after the falling edge of fb, and the decode is combinational into the filter, so the fine
-code register that is updated at rising edge k uses the code retimed after falling edge k-1. The
-loop latency is exactly one reference cycle.
+The logic of the PLL is ``pll_logic`` (``rtl/pll_logic.sv``), synthesisable SystemVerilog with one
+module a file in ``rtl/``. The loop datapath runs on fb, the divided clock, and the control on the
+reference. The reference runs always, also in standby, while fb stops in standby and whenever the
+divider is held in reset. Every flop has an asynchronous reset to a constant and there are no
+initial blocks. The reference side releases its reset through a two-flop reset synchroniser. The
+fb side is reset by ``reset`` or ``div_rst``, which are only ever released while fb is stopped.
 
-Every register is reset asynchronously by ``rst`` (active high), because fb is stopped while the
-divider is held in reset. The RTL has no initial blocks.
+========================  =====  ==================================================================
+module                    clock  function
+========================  =====  ==================================================================
+``tdc_decode``            fb     thermometer to mid-rise error, kept side for saturated codes
+``cycle_counter``         fb     whole cycles from the decode's own side and code
+``loop_filter``           fb     weighting, gears, proportional and integral paths, clamps
+``lock_detect``           fb     lock and loss of lock
+``loop_core``             fb     the four above, the datapath that the transistor loop co-simulates
+``gain_norm``             fb     triangle walk, slope fit and gain division
+``weight_divider``        any    weight of the ±1 codes from ``KICK`` and kp
+``loop_control``          fb     takes commands, holds the gains and weight in use, wake gears,
+                                 snapshot
+``band_search``           ref    6-bit binary search of the coarse band
+``sequencer``             ref    reset, search, acquisition, normalisation, lock, standby and wake
+``readback``              ref    copies the fb side's snapshot for reading and for standby
+``regs``                  ref    16 registers of 16 bits
+``synchroniser``          any    two flops
+``gray_counter``          fb     fb edge count in Gray code
+``gray_synchroniser``     ref    two flops on the Gray count and conversion to binary
+``reset_synchroniser``    ref    asynchronous assertion, synchronous release
+========================  =====  ==================================================================
+
+Ports
+-----
+
+The reference clock port is called ``ref_clock`` because ``ref`` is a SystemVerilog keyword.
+
+==============  ====  =====  ===============================================================  ==============
+port            dir   width  meaning                                                          during reset
+==============  ====  =====  ===============================================================  ==============
+``reset``       in    1      asynchronous power-on reset, active high
+``ref_clock``   in    1      reference clock, 300 to 400 MHz
+``fb``          in    1      divided clock
+``q``           in    16     TDC thermometer, ``q[0]`` first, retimed on fb's falling edge
+``addr``        in    4      register address
+``wdata``       in    16     register write data
+``we``          in    1      write enable, sampled on the rising reference edge
+``rdata``       out   16     read data, combinational from registers                          reset values
+``band``        out   6      coarse band to the DCO (higher is slower)                        32
+``fine``        out   10     fine code to the DAC                                             512
+``en``          out   1      ring, DAC and TDC enable, flop on the rising reference edge      0
+``div_rst``     out   1      divider reset, flop on the falling reference edge                1
+``locked``      out   1      lock flag, shown in LOCK and WAKE only                           0
+``cal_error``   out   1      the last gain normalisation failed, default gains kept           0
+==============  ====  =====  ===============================================================  ==============
+
+Registers
+---------
+
+Writes take effect on the rising reference edge. Reads are combinational. Fields that are not
+listed read 0, and writes to read-only addresses are ignored. A configuration field reaches the
+fb side with the next command of the sequencer. In ACQUIRE and LOCK a write to any of them sends
+the current command again, so it applies within a few cycles without any other effect.
+
+====  ===============  ======  =========================================================================
+addr  name             access  fields (reset value)
+====  ===============  ======  =========================================================================
+0     ``CTRL``         rw      [0] standby request (0), [1] recalibrate, cleared when taken (0)
+1     ``STATUS``       ro      [0] locked, [1] cal_error, [2] cal_done, [6:4] state, [7] in standby
+2     ``ALPHA``        rw      proportional target, 2^-16 (3703, 0.0565 for 400 MHz)
+3     ``BETA``         rw      integral target, 2^-22 (3347)
+4     ``GAINS``        rw      [7:0] default kp (27), [15:8] default ki (33)
+5     ``GAINS_NOW``    ro      [7:0] kp in use, [15:8] ki in use (27, 33)
+6     ``LOCK``         rw      [7:0] lock count (64), [15:8] normalisation pairs (64, at least 32 used)
+7     ``WAKE``         rw      [7:0] 4x wake updates (128), [15:8] 2x wake updates (96)
+8     ``KICK``         rw      proportional step of a ±1 code, 1/4096 LSB (1920)
+9     ``BAND``         ro      [5:0] band (32)
+10    ``FINE``         ro      [9:0] fine code, snapshot (512)
+11    ``INTEGRATOR``   ro      integrator bits 21 to 6, snapshot (32768)
+12    ``SLOPE_SUM``    ro      signed sum of code steps in the last fit, two's complement (0)
+13    ``SLOPE_PAIRS``  ro      [8:0] pairs in the last fit (0)
+14    ``WEIGHT_NOW``   ro      [6:0] weight of the ±1 codes in use, 1/64 (64)
+15    reserved         ro      0
+====  ===============  ======  =========================================================================
+
+The states in ``STATUS`` are 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 NORMALISE, 4 LOCK, 5 STANDBY and
+6 WAKE. ``FINE``, ``INTEGRATOR``, ``GAINS_NOW``, ``WEIGHT_NOW`` and the fit come through a
+snapshot that is refreshed about every six reference cycles while fb runs.
+
+Sequencer
+---------
+
+After reset the sequencer releases ``div_rst`` at a falling reference edge and raises ``en`` at the
+next rising edge, the same order as a wake. The fb side starts in the open mode, where the filter
+reloads fine 512 and integrator 512·4096 at every edge and the cycle count stays 0.
+
+Band search then tries the bits of ``band`` from bit 5 down. For each bit it sets the bit, waits
+8 reference cycles, and counts fb edges over 128 reference cycles from the synchronised Gray
+count. A count under 128 means that the DCO is too slow, so the bit is cleared again. The search
+ends at the largest band whose mid-scale frequency is still at or above the reference, after
+6 × 136 reference cycles (2.7 µs at 300 MHz). The synchroniser's two cycles of delay are the same
+at both ends of a window and cancel.
+
+The loop then closes in ACQUIRE at gear 2 with the default gains from ``GAINS`` and their weight
+(see the filter below). When the lock detector has seen the lock count of quiet cycles,
+NORMALISE runs once (see below), and LOCK follows at gear 1 with the gains that it found.
+``locked`` rises after the lock count of quiet cycles at gear 1. A cycle slip or 16 saturated
+cycles in a row in LOCK or WAKE send the sequencer back to ACQUIRE, which keeps the gains and
+weight in use, the integrator, the residue and the cycle count. It skips NORMALISE once a
+normalisation has run since the last search, whether or not the fit failed. ``CTRL[1]``
+restarts from SEARCH in ACQUIRE or LOCK, and the next ACQUIRE loads the defaults again.
+
+The weight of the default kp is divided on the reference side by its own ``weight_divider``,
+which starts again whenever ``GAINS`` or ``KICK`` changes and takes at most 7 reference cycles.
+The sequencer sends no command until it is done, so every command carries the weight of the kp
+beside it.
+
+Standby and wake follow these steps, with the loop held throughout standby:
+
+#. ``CTRL[0]`` set in LOCK holds the loop. Integrator, fine code and lock counters freeze and
+   ``locked`` falls.
+#. Two snapshot rounds complete, so the second was asked for after the hold took effect. Its
+   fine code and integrator become the presets.
+#. ``en`` falls at a rising reference edge and ``div_rst`` rises at the following falling edge.
+   The DAC sees the preset fine code through the reset, and ``band`` is unchanged.
+#. The wake command is set while fb is stopped. Standby lasts at least three reference cycles.
+#. When ``CTRL[0]`` is cleared, ``div_rst`` falls at a falling reference edge and ``en`` rises at
+   the next rising edge (the wake edge).
+#. The first fb edge keeps the presets with the residue at 0, because the TDC still presents
+   its standby code. From the second edge the loop runs at gear 4 for ``WAKE[7:0]`` filter
+   updates, gear 2 for ``WAKE[15:8]`` updates and then gear 1. The sequencer enters LOCK when
+   the schedule is done, with no change of the fb side's mode, so ``locked`` stays up.
+
+Gain normalisation
+------------------
+
+With the integrator and the residue held, the walk drives the DAC 16 LSB below the integrator's
+rounded code, ``clamp((integrator + 2048) >> 12, 0, 1023)``. Walking the code down slows the DCO
+and fb falls behind, so the error rises. When a sample of +6 or above is seen, the walk reverses
+to the code plus 16 until a sample of -6 or below, and so on. The first enabled fb edge already
+uses its sample, as the first of the first leg.
+
+Each leg is fitted from its first change of code to its reversal. The walk keeps the last sample
+(8 bits, signed), whether it is valid, whether the leg has started (the first sample of a leg is
+its start) and whether the leg is anchored. For each sample, in this order:
+
+#. A sample is usable when it is unsaturated and not the start of a leg. A usable sample pairs
+   with the last sample if that one was usable.
+#. A pair of an anchored leg adds ``d*(e[k] - e[k-1])`` to the sum and 1 to the pairs, with
+   ``d = +1`` walking down and ``-1`` walking up. A code that the jitter flips back and forth
+   therefore adds nothing.
+#. A pair whose two samples differ anchors the leg.
+#. A reversing sample, after its own pair has counted, flips the direction and starts a new leg,
+   which is not anchored and has no valid last sample.
+
+The walk stops at the first reversing sample with at least ``LOCK[15:8]`` pairs (32 are used
+for any smaller value), so only whole legs are fitted. The sum is 16 bits signed and the pair
+count 9 bits. The gains are then rounded to the nearest step:
+
+.. code-block:: text
+
+   kp = floor((ALPHA*pairs + 32*sum) / (64*sum))
+   ki = floor((BETA*pairs + 32*sum) / (64*sum))
+
+The division first rejects a quotient above 255, then finds 8 quotient bits over 8 fb cycles,
+and the weight of the new kp follows in at most 7 more. The fit fails on a saturated sample
+while walking (including the first), when a leg reaches its 129th sample without reversing, when
+the sum is 0 or negative, or when either gain comes out 0 or above 255. A failed normalisation
+keeps the gains and weight in use, sets ``cal_error`` and ``STATUS[1]``, and the loop still goes
+to LOCK.
+
+Loop datapath
+-------------
+
+``loop_core`` holds the decode, the cycle counter, the filter and the lock detector, clocked by the
+rising edge of fb. The TDC presents ``q`` after the falling edge of fb, and the datapath is
+combinational into the fine code register, so the code that is updated at rising edge k uses the
+code retimed after falling edge k-1. The loop latency is exactly one reference cycle.
 
 Decode
-------
+~~~~~~
 
 The decode counts the ones among ``q[15:0]`` (``q[0]`` is the first tap) and gives a mid-rise
 error in half steps, ``2*ones - 15``. There is no zero code, so a noiseless loop dithers about the
@@ -36,60 +202,226 @@ positive code. The side is late after reset. The Python model ``nenuphar.decode`
 on a 16-bit list (``q0`` first) or an integer (``q_i`` in bit i) and serves as the reference for
 the RTL tests. It raises on a code of the wrong length or with a value other than 0 or 1.
 
-Filter
-------
+Cycle counter
+~~~~~~~~~~~~~
 
-At each rising edge of fb, with ``e`` the decoded error and ``g`` the gear factor:
+The cycle counter takes its count from the decode's own side and the same sampled code, so the
+count and the TDC's sign never disagree near half a cycle of error. An all-zeros code while the
+side is late means that fb has slipped a whole cycle late, and the count goes up by one. An
+all-ones code while the side is early means that fb has gained a cycle, and it goes down by one.
+The count is signed, saturates at +7 and -7, and is zero after reset and at every wake. A
+side-known flag is cleared by ``reset``, by ``div_rst`` and at a preset load, and is set by every
+used code that is not a falling edge. A wrap is counted only when the flag was already set before
+the current code, because a restart beyond the TDC's span would otherwise count a whole cycle of
+the wrong sign against the reset side. The current code still updates the side and the flag. A
+preset load also sets the side back to late and the count to 0, and its own code is not used, so
+the loop starts from the same state when it closes after band search as after a wake. The count
+after the current sample makes the total error ``e + 32*cycles`` (half steps, -239 to +239), and
+any nonzero count marks the total as saturated. ``clear_cycles`` holds the count at 0.
+
+Filter
+~~~~~~
+
+At each rising edge of fb, with ``e`` the total error, ``w`` the weight in use (0 to 64) and
+``g`` the gear factor (1, 2 or 4), and with every shift arithmetic (a floor):
 
 .. code-block:: text
 
-   integrator = clamp(integrator + g*ki*e/4096, 0, 1024 - 1/4096)
-   fine       = clamp(floor(integrator + g*kp*e/64 + 1/2), 0, 1023)
+   e_in       = w*sign(e) if |e| = 1, else 64*e             (64ths of a half step, 16 bits)
+   integrator = clamp(integrator + ((e_in*g*ki) >>> 6), 0, 2^22 - 1)
+   output     = (integrator + e_in*g*kp) >>> 6               (1/64 LSB, 20 bits)
+   m          = output + residue
+   fine       = clamp(m >>> 6, 0, 1023)
+   residue    = m[5:0]
 
-The integrator holds 10 integer and 12 fractional bits. Its own clamp is the anti-windup, so after
-a long excursion it leaves the rail at once instead of unwinding.
+The integrator holds 10 integer and 12 fractional bits (1/4096 LSB). Both products are 25 bits
+signed. With ``w = 64`` this is ``g*ki*e/4096`` and ``g*kp*e/64`` LSB. The integrator's own
+clamp is the anti-windup, so after a long excursion it leaves the rail at once instead of
+unwinding.
 
-=====================  =====  ===========================================================
-port                   width  meaning
-=====================  =====  ===========================================================
-``kp``                 8      proportional gain, 1/64 LSB per half step (0 to 3.98)
-``ki``                 8      integral gain, 1/4096 LSB per half step per cycle (0 to 0.062)
-``gear``               2      0 normal (1x), 1 acquisition (2x), 2 and 3 wake (4x)
-``hold``               1      freezes the integrator, the fine code and the lock counters
-``load``               1      loads the presets at the next rising edge of fb
-``preset_fine``        10     fine code loaded by ``load`` and shown while ``rst`` is asserted
-``preset_integrator``  16     integrator loaded likewise, 1/64 LSB (10 integer bits)
-``lock_count``         8      quiet cycles needed for lock (64 in the register, 16 in the loop bench)
-``fine``               10     fine code to the DAC
-``integrator``         16     integrator readback, 1/64 LSB
-``locked``             1      lock flag
-``sample_error``       5      last error used, registered (``loop_core`` only)
-``sample_saturated``   1      last saturated flag, registered (``loop_core`` only)
-=====================  =====  ===========================================================
+The last three lines are a first-order error feedback modulator on the six fraction bits below
+the code, so the fine code follows the output on average. ``residue`` is a 6-bit flop. It keeps
+its low bits when the code clamps and is held with the integrator. It is cleared by ``reset``,
+by ``div_rst``, at the first edge after them and at every preset load, and it is not cleared by
+a loss of lock.
 
-The design gains are about 1.05 LSB per half step and 0.015 LSB per half step per cycle. They are
-``kp = 67`` (1.047, 0.3% low, steps of 1.5%) and ``ki = 61`` (0.0149, 0.7% low, steps of 1.6%).
-The fields leave room for gain normalisation to raise them about 3.8 times (``kp``) and 4.2 times
-(``ki``) before the wake gear shifts them again.
+The weight makes a ±1 code move the proportional path by about ``KICK``/4096 LSB whatever kp is
+in use:
+
+.. code-block:: text
+
+   w = 64 if kp = 0, else min(64, floor(KICK / kp))
+
+It is computed whenever kp is loaded (from ``GAINS`` when ACQUIRE starts after a search, and from
+the fit when normalisation succeeds) and applies at every gear. A failed fit leaves it as it
+was. With the reset values (kp 27, ``KICK`` 1920) it is 64.
 
 While ``rst`` is asserted, ``fine`` shows ``preset_fine`` without any clock edge, and the first
 rising edge of fb after release starts from ``preset_fine`` and ``preset_integrator``. This is done
 with a pending flag and a multiplexer instead of an asynchronous load, so every flop has a
 constant reset value. ``load`` takes priority over ``hold``.
 
-Lock
-----
+=====================  =====  ================================================================
+port                   width  meaning
+=====================  =====  ================================================================
+``kp``, ``ki``         8      gains, 1/64 LSB per half step and 1/4096 LSB per half step a cycle
+``gear``               2      0 normal (1x), 1 acquisition (2x), 2 and 3 wake (4x)
+``hold``               1      freezes the integrator, the fine code and the lock counters
+``load``               1      loads the presets, clears the residue and starts the side afresh
+                              at the next rising edge of fb
+``clear_cycles``       1      holds the cycle count at 0
+``clear_lock``         1      clears the lock and saturation counts, ``locked`` and ``lost``
+``weight``             7      weight of the ±1 codes in 64ths (0 to 64)
+``preset_fine``        10     fine code loaded by ``load`` and shown while ``rst`` is asserted
+``preset_integrator``  22     integrator loaded likewise, 1/4096 LSB
+``lock_count``         8      quiet cycles needed for lock
+``fine``               10     fine code to the DAC
+``integrator``         22     integrator, 1/4096 LSB
+``residue``            6      fraction carried to the next update, 1/64 LSB
+``locked``, ``lost``   1      lock flag, and a loss of lock since the last clear
+``valid``              1      not the first edge after reset (a load edge also uses no sample)
+``error``              9      total error of the current sample, half steps
+``saturated``          1      TDC saturation or a nonzero cycle count
+``cycles``             4      cycle count after the current sample
+``sample_error``       9      last total error used, registered
+``sample_saturated``   1      last saturated flag, registered
+=====================  =====  ================================================================
 
-A cycle is quiet when the code is unsaturated and the error is within ±3 half steps (6 to 9 ones).
-``locked`` is asserted at the edge of the ``lock_count``-th quiet cycle in a row (0 acts as 1) and
-is dropped at the edge of the 16th saturated cycle in a row. Other cycles reset the quiet count
-but do not drop lock. Lock is unchanged by ``load``.
+Lock
+~~~~
+
+A cycle is quiet when the total is unsaturated and within ±3 half steps (6 to 9 ones).
+``locked`` is asserted at the edge of the ``lock_count``-th quiet cycle in a row (0 acts as 1). A
+cycle slip (a change of the cycle count, so a wrap at the ±7 limit is none), or the 16th
+saturated cycle in a row, drops ``locked`` and sets ``lost``. Other
+cycles reset the quiet count but do not drop lock. The counts are cleared at every change of mode.
+
+Clock-domain crossings
+----------------------
+
+Every signal between fb and the reference crosses by one of the schemes below.
+
+================================================  ==========  ============================================
+signal                                            direction   scheme
+================================================  ==========  ============================================
+command toggle                                    ref to fb   two-flop synchroniser
+command mode, gain flag, weight and settings      ref to fb   static from the toggle until the acknowledge
+wake command                                      ref to fb   set while fb is stopped, read at the first
+                                                              fb edge after ``div_rst`` falls
+command acknowledge                               fb to ref   two-flop synchroniser, toggle
+presets (fine code and integrator)                ref to fb   static while read: changed only while the
+                                                              loop is held or before the open mode starts
+``div_rst``                                       ref to fb   asynchronous reset, released while fb is
+                                                              stopped
+snapshot toggle                                   ref to fb   two-flop synchroniser
+snapshot acknowledge                              fb to ref   two-flop synchroniser, toggle
+snapshot (fine, integrator, gains, weight, fit)   fb to ref   static from the acknowledge until the next
+                                                              toggle
+fb edge count                                     fb to ref   Gray count, two-flop synchroniser
+lock, loss, wake done, fit done and fit failed    fb to ref   two-flop synchronisers on quasi-static
+                                                              levels, read two cycles after a command's
+                                                              acknowledge or after fit done
+================================================  ==========  ============================================
+
+Every level that crosses comes straight from a flop. A command clears the fb side's lock state at
+the same fb edge as its acknowledge, so waiting two reference cycles after the acknowledge covers
+the case where the two synchronisers resolve a cycle apart.
+
+Agreement with the loop model
+-----------------------------
+
+The decode, the cycle counter, the filter with its modulator, the weight, the walk and the fit
+are bit-exact with the loop model (``model/logic.py`` and the walk in ``model/loop.py``). The
+first fb edge after reset, wake or the loop's closing keeps the presets and uses no code in both.
+The sequencing differs in the points below, mostly by the synchronisers between the two clocks,
+which the model leaves out.
+
+============================================  ===================================================
+point                                         RTL against the model
+============================================  ===================================================
+changes of state                              A change that the model makes at the fb edge where
+                                              its condition is met (lock in ACQUIRE, end of the
+                                              walk, loss of lock, end of the wake schedule) takes
+                                              effect a few reference cycles later, through a
+                                              status synchroniser, the sequencer and the command
+                                              handshake. Until then the fb side stays in its mode.
+leaving ACQUIRE                               The fb lock flag is kept once set, so ACQUIRE ends
+                                              even if the quiet run breaks during the handshake.
+                                              The model tests its quiet count at the edge itself.
+closing after band search                     The loop closes with the handshake after the last
+                                              count window, the model 4 reference cycles after it.
+end of the walk                               The division and the weight take up to 17 more fb
+                                              cycles, then the LOCK command follows. Meanwhile the
+                                              integrator and residue stay held and the DAC gets
+                                              the fine code from before the walk, where the model
+                                              runs the filter from the next edge.
+start of the walk                             The walk starts at the first fb edge in NORMALISE,
+                                              after the handshake, and from there follows the
+                                              model edge by edge.
+``LOCK[15:8]`` below 32                       32 pairs are used. The model uses the field as is.
+lock counters                                 The RTL counts quiet and saturated cycles in every
+                                              closed mode and freezes them in hold, and a mode
+                                              change clears them. The model clears its saturated
+                                              run at edges where the loop is not closed.
+weight after a failed fit                     Kept. The model recomputes it from the unchanged
+                                              kp, which gives the same value while ``KICK`` is
+                                              unchanged.
+``locked``                                    Synchronised into the reference domain and shown in
+                                              LOCK and WAKE only.
+register writes                               A write to ``GAINS`` or ``KICK`` delays the next
+                                              command by up to 7 reference cycles for the weight.
+standby, wake presets and recalibration       Not in the model, which starts a wake from given
+                                              codes.
+============================================  ===================================================
+
+Tests
+-----
+
+The tests run in Icarus with plain SystemVerilog testbenches in ``tests/cases/``. The datapath
+tests take their expected values from the loop model (``model.logic`` and the walk of
+``model.loop.Loop``), which this branch carries for that purpose.
+
+==================================  =====================================================================
+file                                what it checks
+==================================  =====================================================================
+``tests/test_rtl.py``               decode, filter, latency, gears, clamps, lock, presets, co-simulation
+``tests/test_logic_loop_core.py``   wraps both ways, saturation at ±7, the side-known flag after reset,
+                                    a falling edge and a load, clears, slip drops lock, weights, the
+                                    residue, gears, and two runs of about 3000 edges (a phase drifting
+                                    through whole cycles, dither at equal edges, every gear, hold,
+                                    loads, resets and weights below 64) compared with the model's decode
+                                    and filter at every edge for fine, integrator, residue and cycles
+``tests/test_logic_gain_norm.py``   known slopes give the expected kp, ki and weight, at least 32
+                                    pairs, saturated samples, gains out of range and a long leg fail,
+                                    and every run (phase model with and without jitter, and 12 random
+                                    walks over held codes, targets, pair counts and kicks) replayed
+                                    through the model's walk and fit, edge by edge
+``tests/test_logic_sequencer.py``   band search at six targets (every bit above and below 128), gains
+                                    and weight from the fit, defaults and their weight kept on failure,
+                                    loss of lock by a slip or by saturation back to ACQUIRE and relock
+                                    without a new fit, recalibration from SEARCH, standby and wake edge
+                                    order and retained codes
+``tests/test_logic_regs.py``        reset values, every read-write field, read-only fields, recalibrate
+``tests/test_logic_reset.py``       no unknown output during and after reset, and a stand-in with an
+                                    unreset output is caught
+==================================  =====================================================================
+
+The reset test (``bench/logic/reset_tb.sv``) asserts reset with the reference and fb running and
+``q`` changing, and checks every output and ``rdata`` at every address at 4 instants during reset
+and 300 reference cycles after it. It prints ``unknown_outputs = N``, the number of checks that
+read X or Z. ``nenuphar.logic_sim.reset_test(folder)`` compiles and runs it in a run folder
+outside the repository or under ``build/``, returns N, and raises when Icarus fails or the line is
+missing.
 
 Co-simulation in ngspice
 ------------------------
 
 ``bench/cosim/loop_core_cosim.sv`` wraps ``loop_core`` for ngspice's ``d_cosim`` model with one
 input vector ``din = {fb, rst, q[15:0]}`` and one output vector ``drive_n = ~{locked, fine[9:0]}``.
+The wrapper ties the core's other inputs: no hold, load or clears, the weight from its own
+``WEIGHT`` setting (64 unless given, which is the full weight), and the 16-bit integrator preset
+shifted up by 6 bits. Its trace prints the integrator in 1/64 LSB and the
+sample as the total error, TDC error plus whole cycles.
 The outputs are complemented because each one passes through a ``dac_bridge`` and a kit inverter
 (``INVx1_ASAP7_75t_R``) before it reaches a block pin. The wrapper is for testbenches only and is
 never synthesised.
@@ -97,8 +429,9 @@ never synthesised.
 The register fields come from an include file, ``loop_core_settings.svh``, that
 ``bench/cosim/build.py`` writes into the run folder before it compiles. Call
 ``build(folder, settings, simulator="icarus")`` with any of ``kp``, ``ki``, ``gear``,
-``lock_count``, ``preset_fine``, ``preset_integrator`` and ``trace`` (defaults 67, 61, 0, 64, 512,
-32768 and 0). It returns the Icarus program (``.vvp``), or with ``simulator="verilator"`` the
+``lock_count``, ``weight``, ``preset_fine``, ``preset_integrator`` and ``trace`` (defaults 67, 61,
+0, 64, 64, 512, 32768 and 0). The weight is given directly in 64ths, so a deck that follows a
+normalised loop sets it to ``min(64, KICK // kp)``. The build compiles every file in ``rtl/``. It returns the Icarus program (``.vvp``), or with ``simulator="verilator"`` the
 shared library that ``vlnggen`` makes. ``model_card(name, path, delay)`` gives the matching
 ``.model`` line. With ``trace`` set, Icarus prints ``cosim <time> ps: fine ...`` at every rising
 edge of fb, in the digital side's own time. The build refuses a folder inside the repository.
@@ -163,8 +496,10 @@ Commands
 ==================  ====================================================================================
 step                command
 ==================  ====================================================================================
-lint                ``verilator --lint-only -Wall rtl/*.sv``
-RTL tests           ``python3 -m pytest -q tests/test_decode.py tests/test_rtl.py``
+lint                ``verilator --lint-only -Wall --top-module pll_logic rtl/*.sv`` (and ``loop_core``)
+RTL tests           ``python3 -m pytest -q tests/test_decode.py tests/test_rtl.py tests/test_logic_*.py``
+reset test          ``python3 nenuphar/logic_sim.py $(RUN)``
+synthesis check     ``yosys -p "read_verilog -sv rtl/*.sv; synth -top pll_logic"``
 co-simulation       ``python3 bench/cosim/build.py $(RUN)/build [icarus|verilator] [kp=67 ...]``
 smoke and overhead  ``python3 bench/cosim/smoke.py $(RUN) --verilator``
 ==================  ====================================================================================
