@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nenuphar.toml
-RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/loop_core.sv
+RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
 .PHONY: all lint cosim check test signoff lock loop-corners bands clean
@@ -17,8 +17,8 @@ lint: $(RTL)
 # co-simulation model of the logic
 cosim: $(BUILD)/cosim/.built
 
-$(BUILD)/cosim/.built: $(RTL) bench/cosim/loop_core_cosim.sv bench/cosim/build.py
-	$(PYTHON) bench/cosim/build.py $(BUILD)/cosim
+$(BUILD)/cosim/.built: $(RTL) bench/cosim/loop_core_cosim.sv nenuphar/cosim.py
+	$(PYTHON) -m nenuphar.cosim $(BUILD)/cosim
 	touch $@
 
 test:

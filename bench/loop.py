@@ -10,10 +10,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
-import pll  # noqa: E402
+from nenuphar import closed_loop as pll  # noqa: E402
 from nenuphar import phase, spice  # noqa: E402
 
 F_REF = 400e6

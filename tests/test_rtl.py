@@ -10,10 +10,11 @@ from pathlib import Path
 
 import pytest
 
+from nenuphar import cosim
 from nenuphar.decode import Decoder
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / name for name in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
+SOURCES = cosim.sources()
 
 # One line of stimulus is one fb cycle. Its inputs change after fb falls, and the
 # outputs are printed 100 ps before and 100 ps after the next rising edge.

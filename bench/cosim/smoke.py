@@ -13,10 +13,9 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(HERE))
 
-from build import build, model_card  # noqa: E402
 from nenuphar import kit, spice  # noqa: E402
+from nenuphar.cosim import build, model_card  # noqa: E402
 from nenuphar.decode import Decoder  # noqa: E402
 
 DECK = ROOT / "bench" / "decks" / "cosim_smoke.sp"

@@ -1,28 +1,13 @@
 """Closed-loop deck for the loop and cycles benches"""
 
-import importlib.util
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from . import cosim, dco, kit, measure_tdc, phase, spice, tdc
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from nenuphar import kit, phase, spice  # noqa: E402
-
-
-def _load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-dco = _load("dco_bench", ROOT / "bench" / "dco.py")
-cosim = _load("cosim_build", ROOT / "bench" / "cosim" / "build.py")
-tdc = _load("tdc_bench", ROOT / "bench" / "tdc.py")
 
 INVERTER = "INVx1_ASAP7_75t_R"
 REFERENCE_DRIVER = ("INVx2_ASAP7_75t_R", "INVx3_ASAP7_75t_R")
@@ -81,8 +66,6 @@ def gains(alpha, step, kdco, f_dco, f_ref):
 
 def tdc_step(values, folder):
     """Mean TDC step at this corner, from one tap-delay transient."""
-    from nenuphar import measure_tdc
-
     bench = tdc.Bench(dict(values, dir=str(spice.prepare(folder))))
     times, _, _ = bench.taps()
     return measure_tdc.step_and_span(times)[0]

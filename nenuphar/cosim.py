@@ -5,9 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-WRAPPER = Path(__file__).resolve().parent / "loop_core_cosim.sv"
-SOURCES = [ROOT / "rtl" / name for name in ("tdc_decode.sv", "loop_filter.sv", "loop_core.sv")]
+ROOT = Path(__file__).resolve().parents[1]
+WRAPPER = ROOT / "bench" / "cosim" / "loop_core_cosim.sv"
 SETTINGS_FILE = "loop_core_settings.svh"
 TOP = "loop_core_cosim"
 
@@ -21,6 +20,14 @@ FIELDS = {
     "preset_integrator": (16, 512 * 64),
     "trace": (1, 0),
 }
+
+
+def sources(folder=None):
+    """Every RTL file, sorted by name, so that modules added to rtl/ are compiled too."""
+    found = sorted((Path(folder) if folder else ROOT / "rtl").glob("*.sv"))
+    if not found:
+        raise FileNotFoundError(f"no SystemVerilog sources in {folder or ROOT / 'rtl'}")
+    return found
 
 
 def settings_text(settings):
@@ -69,7 +76,7 @@ def _icarus(folder):
     program = folder / f"{TOP}.vvp"
     # The wrapper's timescale is inherited by the RTL on purpose.
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", f"-I{folder}", "-s", TOP,
-               "-o", str(program), str(WRAPPER), *map(str, SOURCES)]
+               "-o", str(program), str(WRAPPER), *map(str, sources())]
     _run(command, folder, "iverilog")
     return program
 
@@ -81,7 +88,7 @@ def _verilator(folder):
     staged = folder / f"{TOP}.v"
     staged.write_text(WRAPPER.read_text())
     command = ["ngspice", "vlnggen", "--", "-Wall", "-Wno-UNUSEDSIGNAL", f"-I{folder}",
-               "--top-module", TOP, str(staged), *map(str, SOURCES)]
+               "--top-module", TOP, str(staged), *map(str, sources())]
     _run(command, folder, "vlnggen")
     library = folder / f"{TOP}.so"
     if not library.is_file():
@@ -107,7 +114,7 @@ def model_card(name, target, delay):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        raise SystemExit("usage: build.py FOLDER [icarus|verilator] [name=value ...]")
+        raise SystemExit("usage: python3 -m nenuphar.cosim FOLDER [icarus|verilator] [name=value ...]")
     arguments = sys.argv[2:]
     chosen = "icarus"
     if arguments and "=" not in arguments[0]:

@@ -1,0 +1,304 @@
+"""DCO code sequences, calibration, band sweep and code search"""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from . import kit, measure_dco, spice
+
+INVERTER = "INVx1_ASAP7_75t_R"
+BANDS = 64
+FINE_TOP = 1023
+PERIODS = 5
+SETTLE_PERIODS = 3
+FIRST_SETTLE = 2e-9
+STEPS_PER_PERIOD = 40
+GROUP = 16
+EDGE = 5e-12
+DRIFT_LIMIT = 0.005
+GUESS_VRING = 0.5
+COST_PER_POINT = 6.5e-3
+SOURCE_RESISTANCE = "1k"
+# Most that one band step can lengthen the period (band 0 step about 3%, 3.7% at ff_cold)
+BAND_GROWTH = 0.04
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def driver_lines(pin, source):
+    """Source v<pin> into pin through a series resistance and a kit inverter.
+
+    The resistance stands for the output of the logic that drives the pin. Without it the
+    source's branch current is all gate charge, and after a failed Newton step the shorter
+    steps only make that current noisier, so it never meets abstol (ff_cold stopped on
+    "timestep too small" at such a branch).
+    """
+    return [
+        f"v{pin} {pin}_src 0 {source}",
+        f"R{pin} {pin}_src {pin}_in {{{SOURCE_RESISTANCE}*rscale}}",
+        f"Xdrv_{pin} {pin}_in vdd 0 {pin} {INVERTER}",
+    ]
+
+
+def code_levels(vdd, band, fine):
+    """DC level of every code source, which its kit inverter turns into the pin's level."""
+    levels = {}
+    for k, bit in enumerate(bits(band, 6)):
+        levels[f"vband{k}"] = 0.0 if bit else vdd
+    for k, bit in enumerate(bits(fine, 10)):
+        levels[f"vfine{k}"] = 0.0 if bit else vdd
+    return levels
+
+
+def ring_lines(vdd, band, fine, en=None, t_en=5e-12):
+    """SPICE lines for dco_dac and dco_ring with every code pin driven by a kit inverter.
+
+    Code sources are named vband0..5 and vfine0..9 so a control block can alter them.
+    With en given, both blocks share that net. Without it the DAC is enabled from the
+    start, as after a standby with vbp held, and the ring's own en rises at t_en, so
+    vring (preset by .ic) and vbp are settled when the ring starts.
+    """
+    lines = ["* codes through kit inverters"]
+    for name, level in code_levels(vdd, band, fine).items():
+        lines += driver_lines(name[1:], f"dc {level:g}")
+    if en is None:
+        lines += driver_lines("en_dac", "dc 0")
+        lines += driver_lines("en", f"pwl(0 {vdd:g} {t_en:g} {vdd:g} {t_en + 5e-12:g} 0)")
+        en_dac, en = "en_dac", "en"
+    else:
+        en_dac = en
+    fine_pins = " ".join(f"fine{k}" for k in range(10))
+    band_pins = " ".join(f"band{k}" for k in range(6))
+    lines += [
+        "* oscillator",
+        f"Xdac vdd 0 {en_dac} {fine_pins} vring dco_dac",
+        f"Xring vdd 0 vring {en} {band_pins} ck dco_ring",
+        "Cvring vring 0 {cwire}",
+        "Cck ck 0 {cwire}",
+    ]
+    return lines
+
+
+def load_lines():
+    """ck's real next stages: clkbuf into the link driver's input, and div16 held in reset.
+
+    A running div16 has no DC operating point (its toggle loops are rings), so rst stays
+    high. Its first stage still sees every ck edge, so ck carries the same load.
+    """
+    return [
+        "* next stages of ck",
+        "Xbuf vdd 0 ck clkout clkbuf",
+        # The link driver's input stage is 20 fF of gate and wire, modelled as one capacitor.
+        "Clink clkout 0 {20f*cscale}",
+        *driver_lines("rst", "dc 0"),
+        "Xdiv vdd 0 ck rst fb div16",
+    ]
+
+
+def deck_head(values, folder):
+    """Includes, supply and options common to every DCO deck."""
+    folder = Path(folder)
+    kit.cells([INVERTER], folder / "kit.sp")
+    return [
+        f".include {values['header']}",
+        f".include {values['netlist']}",
+        f".include {folder / 'kit.sp'}",
+        "vsupply vdd 0 {vdd}",
+        ".options method=trap",
+        # Leak every node by 1e10 ohm: at -40 C the off devices of div16's dynamic stacks
+        # and the open band switches leave nodes that the operating point can't solve.
+        ".options rshunt=1e10",
+    ]
+
+
+def code_sources(vdd, steps, starts):
+    """PWL code sources that step through each (band, fine) at its start time."""
+    lines = []
+    for name in code_levels(vdd, 0, 0):
+        levels = [code_levels(vdd, band, fine)[name] for band, fine, _, _ in steps]
+        points = [f"0 {levels[0]:g}"]
+        for start, before, after in zip(starts[1:], levels, levels[1:]):
+            if after != before:
+                points.append(f"{start:.5g} {before:g} {start + EDGE:.5g} {after:g}")
+        lines.append(f"{name} {name[1:]}_src 0 pwl({' '.join(points)})")
+    return lines
+
+
+def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
+    """Run the ring through each step (band, fine, period estimate, settle) in one transient.
+
+    The codes change while the ring runs, so the operating point and the start-up are
+    paid once. Each step is measured over its last PERIODS periods. Returns one dict a
+    step with the frequency, its drift and the mean vring over the measured periods.
+    """
+    folder = spice.prepare(folder)
+    vdd = values["vdd"]
+    starts, stops = [], []
+    now = 0.0
+    for band, fine, period, settle in steps:
+        starts.append(now)
+        now += settle + (PERIODS + 0.5) * period
+        stops.append(now)
+    # End on a whole 10 ps, which the tran line below states exactly.
+    now = math.ceil(now / 10e-12) * 10e-12
+    shortest = min(period for _, _, period, _ in steps)
+    step = min(max(shortest / STEPS_PER_PERIOD, 1e-12), 2e-12)
+    cost = COST_PER_POINT * now / step
+    if not quiet:
+        log(f"  {name}: {len(steps)} steps, {now * 1e9:.2f} ns at {step * 1e12:.2f} ps, about {cost:.0f} s")
+
+    lines = [line for line in ring_lines(vdd, steps[0][0], steps[0][1]) if not line.startswith(("vband", "vfine"))]
+    parts = deck_head(values, folder) + code_sources(vdd, steps, starts) + lines + load_lines()
+    parts += [
+        f".ic v(vring)={vring_ic:.4f}",
+        # Point the operating point at the stopped ring's state, which it misses at ff_cold.
+        f".nodeset v(xring.n1)={vring_ic:.4f} v(xring.n2)=0 v(xring.n3)={vring_ic:.4f} v(xring.ckb)={vdd:g} v(ck)=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"tran 1p {now:.6e} 0 {step:.3g}",
+        f"wrdata {name}.dat v(ck) v(vring)",
+        "quit",
+        ".endc",
+    ]
+    deck = spice.write_deck(folder / f"{name}.sp", f"* DCO code sequence {name}", parts)
+    spice.run(deck, folder, quiet=quiet)
+
+    path = folder / f"{name}.dat"
+    if not path.is_file():
+        raise spice.SimulationFailed(f"{name}: no waveform written")
+    data = measure_dco.read_columns(path, 3)
+    time, ck, vring = data["time"], data["v(ck)"], data["v(vring)"]
+
+    # Drop repeated time stamps. ngspice can end on a step shorter than the 9 digits that
+    # wrdata prints, so the last point may appear twice.
+    keep = numpy.concatenate(([True], numpy.diff(time) > 0))
+    if numpy.any(numpy.diff(time) < 0):
+        raise spice.SimulationFailed(f"{name}: time runs backwards in the waveform")
+    time, ck, vring = time[keep], ck[keep], vring[keep]
+    if time[-1] < now * (1 - 1e-6):
+        raise spice.SimulationFailed(f"{name}: stopped at {time[-1]:g} s before {now:g} s")
+    results = []
+    for (band, fine, period, settle), start, stop in zip(steps, starts, stops):
+        begin = start + settle
+        try:
+            f, drift = measure_dco.frequency(time, ck, vdd / 2, start=begin, stop=stop, periods=PERIODS - 1)
+        except ValueError as error:
+            raise spice.SimulationFailed(f"{name}: band {band} fine {fine}: {error}") from None
+        window = (time >= begin) & (time <= stop)
+        span = time[window]
+        level = float((vring[window][1:] * numpy.diff(span)).sum() / (span[-1] - span[0]))
+        results.append({"band": band, "fine": fine, "f": f, "drift": drift, "vring": level})
+    return results
+
+
+def settled(result, what):
+    if abs(result["drift"]) > DRIFT_LIMIT:
+        raise spice.SimulationFailed(
+            f"{what}: band {result['band']} fine {result['fine']} still drifting by {result['drift']:.2%}")
+    return result
+
+
+def calibrate(values, folder):
+    """Band ends at both fine ends from a guessed vring, with a long first settle.
+
+    These only preset vring and size the time steps of the sweep, so their drift is
+    not checked.
+    """
+    steps = {fine: [(0, fine, 1 / 8e9, 2e-9), (BANDS - 1, fine, 1 / 2.5e9, 1e-9)] for fine in (0, FINE_TOP)}
+    table = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(measure_sequence, values, folder, f"calibrate_fine{fine}", steps[fine], GUESS_VRING)
+                   for fine in steps]
+        for future in futures:
+            for result in future.result():
+                table[(result["band"], result["fine"])] = result
+    return table
+
+
+def period_estimate(table, band, fine):
+    """Period of a band, linear in the band's capacitance between the calibrated ends."""
+    fast = 1 / table[(0, fine)]["f"]
+    slow = 1 / table[(BANDS - 1, fine)]["f"]
+    return fast + (slow - fast) * band / (BANDS - 1)
+
+
+def sweep(values, folder, table):
+    """Every band at both fine ends, in groups of bands with their own time step."""
+    jobs = []
+    for fine in (0, FINE_TOP):
+        vring = (table[(0, fine)]["vring"] + table[(BANDS - 1, fine)]["vring"]) / 2
+        for group in range(0, BANDS, GROUP):
+            steps = []
+            for band in range(group, group + GROUP):
+                period = period_estimate(table, band, fine)
+                steps.append((band, fine, period, FIRST_SETTLE if band == group else SETTLE_PERIODS * period))
+            jobs.append((f"sweep_fine{fine}_band{group}", steps, vring))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(measure_sequence, values, folder, *job) for job in jobs]
+        results = {0: [], FINE_TOP: []}
+        for future in futures:
+            for result in future.result():
+                results[result["fine"]].append(settled(result, "sweep"))
+    for fine in results:
+        results[fine].sort(key=lambda r: r["band"])
+    return results
+
+
+def find_code(values, target_hz, folder):
+    """Band and fine code nearest to target_hz at this corner, with K_DCO there (Hz per LSB).
+
+    A binary search over band at mid fine code, then over fine code, one short run a step.
+    Each run starts from the vring and period that the previous one measured.
+    """
+    folder = spice.prepare(folder)
+    # Start from a long period estimate, because the middle band may be far below the target.
+    state = {"vring": GUESS_VRING, "period": 2 / target_hz, "band": BANDS // 2, "count": 0}
+
+    def point(band, fine, settle=FIRST_SETTLE):
+        state["count"] += 1
+        # Stretch the period estimate for a slower band, or its window holds too few periods.
+        period = state["period"] * (1 + BAND_GROWTH * max(band - state["band"], 0))
+        step = (band, fine, period, settle)
+        result = measure_sequence(values, folder, f"find_{state['count']}", [step], state["vring"], quiet=True)[0]
+        settled(result, "code search")
+        state["vring"] = result["vring"]
+        state["period"] = 1 / result["f"]
+        state["band"] = band
+        return result["f"]
+
+    point(BANDS // 2, 512, settle=2e-9)
+    low, high = 0, BANDS - 1
+    while low < high:
+        middle = (low + high) // 2
+        if point(middle, 512) > target_hz:
+            low = middle + 1
+        else:
+            high = middle
+    band = low
+
+    if point(band, FINE_TOP) < target_hz:
+        raise ValueError(f"{target_hz:g} Hz is above band {band}'s reach")
+    low, high = 0, FINE_TOP
+    while high - low > 1:
+        middle = (low + high) // 2
+        if point(band, middle) > target_hz:
+            high = middle
+        else:
+            low = middle
+    f_low, f_high = point(band, low), point(band, high)
+    fine, f = (low, f_low) if abs(f_low - target_hz) <= abs(f_high - target_hz) else (high, f_high)
+
+    below, above = max(fine - 32, 0), min(fine + 32, FINE_TOP)
+    kdco = (point(band, above) - point(band, below)) / (above - below)
+    return band, fine, f, kdco
