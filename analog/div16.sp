@@ -68,39 +68,12 @@ Cb b vss {cwire}
 Cc c vss {cwire}
 .ends div16_dffl
 
-* reset retiming flop
-* A TSPC flop on ckn samples rst at ck's falling edge and gives run = not rst. rst
-* high forces run low at once, with ck running or stopped: Nr3 charges y (x is low
-* then) and Nr4 pulls run low, neither against a driven node. run rises only after a
-* falling ck edge that sees rst low.
-.subckt div16_sync vdd vss ckn rst rst_int run
-Nps rstb rst vdd vdd pmos_rvt l=20n nfin=1      $ rst complement for the asynchronous preset, not timed
-Nns rstb rst vss vss nmos_rvt l=20n nfin=1      $ as Nps
-Np1 a rst vdd vdd pmos_rvt l=20n nfin=1         $ input stage, rst is quasi-static
-Np2 x ckn a vdd pmos_rvt l=20n nfin=1           $ input stage clock, minimum
-Nn1 x rst vss vss nmos_rvt l=20n nfin=1         $ also clears x as soon as rst rises
-Np3 y ckn vdd vdd pmos_rvt l=20n nfin=1         $ precharge, minimum
-Nn2 y x b vss nmos_rvt l=20n nfin=2             $ evaluate, doubled to shorten ck to release
-Nn3 b ckn vss vss nmos_rvt l=20n nfin=2         $ as Nn2
-Nr3 y rstb vdd vdd pmos_rvt l=20n nfin=1        $ asynchronous, charges y while rst is high
-Np4 run y vdd vdd pmos_rvt l=20n nfin=2         $ run rising is the release, it drives five preset gates
-Nn4 run ckn c vss nmos_rvt l=20n nfin=1         $ clocked pull-down, minimum
-Nn5 c y vss vss nmos_rvt l=20n nfin=1           $ data pull-down, minimum
-Nr4 run rst vss vss nmos_rvt l=20n nfin=1       $ asynchronous, pulls run low while rst is high
-Npi rst_int run vdd vdd pmos_rvt l=20n nfin=2   $ rst_int drives five preset gates
-Nni rst_int run vss vss nmos_rvt l=20n nfin=2   $ rst_int falling is the release, doubled
-Crstb rstb vss {cwire}
-Ca a vss {cwire}
-Cx x vss {cwire}
-Cy y vss {cwire}
-Cb b vss {cwire}
-Cc c vss {cwire}
-.ends div16_sync
-
 * divider
-* rst is retimed by two flops on ck's falling edge, asserted at once and released
-* 1 to 2 ck periods after its fall, always just after a falling ck edge. The first
-* rising ck edge after that release is edge 1 below.
+* rst is released while the ring is stopped and ck is static low, so the stages leave
+* preset between ck edges and the release needs no retiming. The dynamic nodes then hold
+* their preset levels on their own capacitance until the ring restarts, which is half a
+* reference period and the wake delay later (under 2 ns at 300 MHz). The first rising ck
+* edge after release is edge 1 below.
 * Ripple count: stage 1 toggles q1 on each rising ck edge, and stages 2 to 4 toggle
 * on the rising edges of c1 = not q1, q2 and q3. q4 settles up to three stage delays
 * after c1, too late to sample with ck at the top frequency, so flop G samples q4 on
@@ -112,10 +85,12 @@ Cc c vss {cwire}
 * at edges 16 and 8. So fb is high through preset and release, falls on the 8th
 * rising ck edge and rises on the 16th, then every 16.
 .subckt div16 vdd vss ck rst fb
-Npn ckn ck vdd vdd pmos_rvt l=20n nfin=2              $ ck complement for F and the release flop
+Npn ckn ck vdd vdd pmos_rvt l=20n nfin=2              $ ck complement for F
 Nnn ckn ck vss vss nmos_rvt l=20n nfin=2              $ as Npn
-Xsync1 vdd vss ckn rst rst_mid run_mid div16_sync    $ a late sample of rst gets a whole ck period to settle
-Xsync2 vdd vss ckn rst_mid rst_int run div16_sync    $ releases on the next falling ck edge, half a period before edge 1
+Npr run rst vdd vdd pmos_rvt l=20n nfin=1             $ preset drive, untimed, it only has to settle before the ring restarts
+Nnr run rst vss vss nmos_rvt l=20n nfin=1             $ as Npr
+Npi rst_int run vdd vdd pmos_rvt l=20n nfin=1         $ as Npr, four preset gates
+Nni rst_int run vss vss nmos_rvt l=20n nfin=1         $ as Npr
 X1 vdd vss ck q1 q1 rst_int run div16_dffh fins=2    $ the only stage at the ck rate, light load
 Npc c1 q1 vdd vdd pmos_rvt l=20n nfin=2               $ c1 inverter, keeps three clock inputs off q1
 Nnc c1 q1 vss vss nmos_rvt l=20n nfin=2               $ as Npc
@@ -129,8 +104,6 @@ Nno1 fbb f vss vss nmos_rvt l=20n nfin=2              $ as Npo1
 Npo2 fb fbb vdd vdd pmos_rvt l=20n nfin=4             $ drives the TDC's fb buffer and the logic clock root
 Nno2 fb fbb vss vss nmos_rvt l=20n nfin=4             $ as Npo2
 Cckn ckn vss {cwire}
-Crstm rst_mid vss {cwire}
-Crunm run_mid vss {cwire}
 Crst rst_int vss {cwire}
 Crun run vss {cwire}
 Cq1 q1 vss {cwire}

@@ -20,6 +20,12 @@ OPERATING_GHZ = 6.4
 RATIO = 16
 FB_PERIODS = 3
 RELEASE_PS = 300.0
+# ck stays low this long after release: half a 300 MHz reference period, the wake delay
+# and margin
+HOLD_PS = 2200.0
+# preset level of each node that floats between release and the first ck edge
+HELD = {"v(xdiv.q1)": 1, "v(xdiv.q2)": 0, "v(xdiv.q3)": 1, "v(xdiv.q4)": 1, "v(xdiv.g)": 1,
+        "v(xdiv.f)": 1, "v(xdiv.x4.y)": 0}
 COST_PER_POINT = 12e-6
 POINTS_PER_PS = 1.05
 
@@ -91,6 +97,7 @@ def deck_text(corner, folder, ghz, stop, waves):
         "KIT": str(folder / "kit.sp"),
         "PERIOD": f"{period:.6g}",
         "RELEASE": f"{RELEASE_PS * 1e-12:.6g}",
+        "START": f"{(RELEASE_PS + HOLD_PS) * 1e-12:.6g}",
         "STOP": f"{stop:.6g}",
         "FROM": f"{stop - window:.6g}",
         "HALF": f"{vdd / 2:.6g}",
@@ -107,6 +114,28 @@ def deck_text(corner, folder, ghz, stop, waves):
     if "@" in text:
         raise ValueError(f"unfilled field in {DECK}")
     return text
+
+
+def hold_margin(waves, vdd, start, stop, held=None):
+    """Least distance from vdd/2 of the floating preset nodes between start and stop.
+
+    Each node must stay on its preset side (1 above, 0 below). The margin is negative
+    when a node crossed to the wrong side.
+    """
+    held = HELD if held is None else held
+    time = waves.get("time")
+    if time is None or len(time) < 2:
+        raise spice.SimulationFailed("no time column in the waveforms")
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise spice.SimulationFailed(f"no points between {start:g} and {stop:g} s")
+    margins = []
+    for name, level in held.items():
+        if name not in waves:
+            raise spice.SimulationFailed(f"no column {name} in the waveforms")
+        wave = waves[name][window]
+        margins.append((wave.min() - vdd / 2) if level else (vdd / 2 - wave.max()))
+    return min(margins)
 
 
 def edges(waves, vdd, period):
@@ -148,7 +177,7 @@ def judge(waves, vdd, period, delay_rise, delay_fall):
     result["first"] = first
     result["fall"] = fall
     result["delay"] = fb_rise[0] - first_ck - (first - 1) * period
-    prompt = release - pin < 2.5 * period
+    prompt = pin < release < first_ck
     result["ok"] = full and bool(numpy.all(numpy.abs(counts - RATIO) < 0.1))
     result["released"] = result["ok"] and prompt and first == RATIO and fall == RATIO // 2
     return result
@@ -164,7 +193,8 @@ def main():
     div_devices = device_count(corner["netlist"], "div16")
     buf_devices = device_count(corner["netlist"], "clkbuf")
     devices = div_devices + buf_devices + 6
-    stops = {ghz: RELEASE_PS * 1e-12 + (RATIO * (FB_PERIODS + 1) + 8) * 1e-9 / ghz for ghz in FREQUENCIES_GHZ}
+    start = (RELEASE_PS + HOLD_PS) * 1e-12
+    stops = {ghz: start + (RATIO * (FB_PERIODS + 1) + 8) * 1e-9 / ghz for ghz in FREQUENCIES_GHZ}
     cost = sum(devices * stop * 1e12 * POINTS_PER_PS * COST_PER_POINT for stop in stops.values())
     log(f"div16 bench at {corner['corner']}: {div_devices} + {buf_devices} transistors, "
         f"{len(stops)} runs, about {cost:.0f} CPU-s")
@@ -220,12 +250,16 @@ def main():
     if released < OPERATING_GHZ:
         log(f"div16 miscounts at or below {OPERATING_GHZ} GHz")
     values, result = operating
+    margin = min(hold_margin(data, vdd, RELEASE_PS * 1e-12 + 20e-12, start) for _, data in runs.values())
+    log(f"  preset nodes held {HOLD_PS / 1e3:.1f} ns with ck static, least margin {margin * 1e3:.0f} mV from vdd/2")
     if result["first"] is None or result["delay"] is None:
         raise spice.SimulationFailed(f"fb gave no first edge at {OPERATING_GHZ} GHz")
     print(f"div_fmax_ok_ghz = {top:g}")
     print(f"release_fmax_ghz = {released:g}")
     print(f"first_edge_ck_count = {result['first']}")
     print(f"fb_delay_ps = {result['delay'] * 1e12:.2f}")
+    print(f"hold_ns = {HOLD_PS / 1e3:g}")
+    print(f"hold_margin_mv = {margin * 1e3:.1f}")
     print(f"div_power_uw = {abs(values['i_div']) * vdd * 1e6:.1f}")
     print(f"div_transistors = {div_devices}")
     print(f"clkbuf_delay_ps = {max(values['buf_rise'], values['buf_fall']) * 1e12:.2f}")

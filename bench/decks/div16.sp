@@ -2,7 +2,7 @@ div16 and clkbuf testbench
 .include @HEADER@
 .include @NETLIST@
 .include @KIT@
-.param period=@PERIOD@ release=@RELEASE@
+.param period=@PERIOD@ release=@RELEASE@ start=@START@
 
 * supplies, split to read each block's power
 vdd vdd 0 {vdd}
@@ -11,7 +11,8 @@ vbuf vdd_buf 0 {vdd}
 
 * ck from a pulse through kit inverters and the route to both blocks, with 10 to 15 ps
 * edges as the ring's output stage gives them
-vck ck_source 0 pulse(0 {vdd} 20p 12p 12p {period/2-12p} {period})
+* ck stays low from release until the start, as the stopped ring holds it after wake.
+vck ck_source 0 pulse(0 {vdd} {start} 12p 12p {period/2-12p} {period})
 xck1 ck_source vdd 0 ck_mid INVx2_ASAP7_75t_R
 xck2 ck_mid vdd 0 ck INVx2_ASAP7_75t_R
 cck ck 0 2f
@@ -49,6 +50,6 @@ meas tran i_div avg i(vdiv) from=@FROM@ to=@STOP@
 meas tran i_buf avg i(vbuf) from=@FROM@ to=@STOP@
 print buf_rise buf_fall buf_tr buf_tf ck_tr ck_tf i_div i_buf
 end
-wrdata @WAVES@ v(ck) v(rst) v(xdiv.rst_int) v(fb)
+wrdata @WAVES@ v(ck) v(rst) v(xdiv.rst_int) v(fb) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.g) v(xdiv.f) v(xdiv.x4.y)
 .endc
 .end
