@@ -5,77 +5,56 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import closed_loop as pll  # noqa: E402
-from nenuphar import phase, spice  # noqa: E402
+from nenuphar import closed_loop, dco, phase, restart, spice  # noqa: E402
 
-DIVISION = 16
 REFERENCES = (300e6, 400e6)
 CYCLES = 10
-SIGN_CYCLES = 3
-SIGN_ERROR = 30e-12
+# Stated reference moves for the sign check: from edge 2 the reference comes 100 ps early,
+# so fb is late, and from edge 6 it comes 100 ps late, so fb is early. The restart is
+# measured at edge 1 against the unshifted reference. Each step is larger than the
+# 80 ps restart window, so the two checks start on opposite sides whatever the residual.
+LATE_EDGE, EARLY_EDGE = 2, 6
+SIGN_STEP = 100e-12
+STEPS = ((LATE_EDGE, -SIGN_STEP), (EARLY_EDGE, SIGN_STEP))
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def count_errors(result):
-    """Feedback periods whose count of oscillator edges is not the division ratio.
-
-    The first period runs from the wake edge of en, so the restart itself is counted.
-    """
-    fb, ck = result["fb_edges"], result["ck_edges"]
-    if fb.size < 2:
-        raise phase.BadWaveform(f"only {fb.size} feedback edges after wake")
-    counts = [int(np.sum((ck > start) & (ck <= stop))) for start, stop in zip(fb[:-1], fb[1:])]
-    return sum(1 for count in counts if count != DIVISION), counts
-
-
-def fine_moves(result):
-    """Fine code after the wake edge's preset, at the last feedback edge, minus the preset."""
-    codes = [row["fine"] for row in result["trace"] if row.get("fine") is not None]
-    if len(codes) < 3:
-        raise spice.SimulationFailed("the logic traced fewer than three cycles after wake")
-    return codes[-1] - codes[0]
-
-
 def one_reference(values, folder, f_ref):
-    """Count, restart delay and correction sign at one reference frequency."""
-    tag = f"{f_ref / 1e6:.0f}"
-    log(f"reference {tag} MHz: finding the code for {DIVISION * f_ref / 1e9:.2f} GHz")
-    band, fine, f_dco, kdco = pll.dco.find_code(values, DIVISION * f_ref, folder / "code")
-    point = pll.dco.measure_sequence(values, folder / "code", "locked_code", [(band, fine, 1 / f_dco, 2e-9)], 0.45)[0]
-    log(f"  band {band}, fine {fine}: {f_dco / 1e9:.4f} GHz, vring {point['vring']:.3f} V")
+    """Restart error, count and correction sign at one reference frequency."""
+    tag = f"{f_ref / 1e6:.0f} MHz"
+    target = closed_loop.DIVISION * f_ref
+    log(f"{tag}: finding the code for {target / 1e9:.2f} GHz")
+    code = dco.find_code(values, target, folder / "code", log_to=log)
+    period = 1 / f_ref
 
-    def setup(cycles, shift):
-        return pll.Setup(mode="transistors", f_ref=f_ref, band=band, fine=fine, vring=point["vring"],
-                         cycles=cycles, ref_shift=shift)
+    setup = closed_loop.Setup(mode="transistors", f_ref=f_ref, band=code.band, fine=code.fine,
+                              vring=code.vring, cycles=CYCLES, phase_step=STEPS)
 
-    # restart and count
-    log(f"  {CYCLES} cycles after an aligned restart")
-    aligned = setup(CYCLES, 0.0)
-    result = pll.run(aligned, values, folder / "aligned")
-    restart = result["fb_edges"][0] - pll.reference_edges(aligned)[pll.WAKE_EDGE + 1]
-    errors, counts = count_errors(result)
-    if result["fb_edges"].size != CYCLES:
-        errors += abs(result["fb_edges"].size - CYCLES)
-    log(f"  restart delay {restart * 1e12:.1f} ps, counts {counts}")
+    # restart, count and sign in one run
+    log(f"{tag}: {CYCLES} cycles after an aligned restart, reference moved "
+        f"{-SIGN_STEP * 1e12:+.0f} ps from edge {LATE_EDGE} and {SIGN_STEP * 1e12:+.0f} ps from edge {EARLY_EDGE}")
+    result = closed_loop.run(setup, values, folder / "aligned")
+    error = restart.restart_error(result["ref_edges"], result["fb_edges"], result["wake"], period)
+    errors, counts = restart.count_errors(result["ck_edges"], result["fb_edges"], result["enable"], CYCLES)
+    log(f"{tag}: en rose {(result['enable'] - result['wake']) * 1e12:.1f} ps after the wake edge, "
+        f"first fb edge {error * 1e12:+.1f} ps from its reference edge, counts {counts}")
 
-    # correction sign, feedback late then early
-    moves = {}
-    for sign, name in ((1, "late"), (-1, "early")):
-        chosen = setup(SIGN_CYCLES, restart - sign * SIGN_ERROR)
-        shifted = pll.run(chosen, values, folder / name)
-        first = phase.edge_errors(shifted["ref_edges"], shifted["fb_edges"], 1 / f_ref)[0]
-        moves[name] = fine_moves(shifted)
-        log(f"  fb {name}: first error {first * 1e12:.1f} ps, fine code moved {moves[name]:+d}")
-    sign_ok = moves["late"] > 0 and moves["early"] < 0
-    return errors, sign_ok, restart
+    # fine code moves after each step
+    phase_errors = restart.cycle_errors(result["ref_edges"], result["fb_edges"], period, result["wake"])
+    codes = [row.get("fine") for row in result["trace"]]
+    moves = {name: restart.step_move(codes, edge) for name, edge in (("late", LATE_EDGE), ("early", EARLY_EDGE))}
+    for name, edge in (("late", LATE_EDGE), ("early", EARLY_EDGE)):
+        log(f"{tag}: fb {name} by {phase_errors[edge - 1] * 1e12:+.1f} ps at edge {edge}, "
+            f"fine code moved {moves[name]:+d} at the update that uses it")
+    log(f"{tag}: phase errors {' '.join(f'{value * 1e12:.0f}' for value in phase_errors)} ps, "
+        f"fine codes {codes}")
+    return error, errors, restart.sign_ok(moves["late"], moves["early"])
 
 
 def main():
@@ -89,15 +68,15 @@ def main():
                    for f_ref in REFERENCES}
         results = {f_ref: future.result() for f_ref, future in futures.items()}
 
-    errors, signs = 0, True
-    for f_ref, (count, sign_ok, restart) in results.items():
+    for f_ref, (error, count, _) in results.items():
         tag = f"{f_ref / 1e6:.0f}"
-        errors += count
-        signs = signs and sign_ok
-        print(f"restart_delay_{tag}_ps = {restart * 1e12:.2f}")
+        print(f"restart_error_{tag}_ps = {error * 1e12:.2f}")
         print(f"count_errors_{tag} = {count}")
-    print(f"count_errors = {errors}")
-    print(f"sign_ok = {int(signs)}")
+    worst = restart.worst([error for error, _, _ in results.values()])
+    print(f"restart_error_ps = {abs(worst) * 1e12:.2f}")
+    print(f"count_errors = {sum(count for _, count, _ in results.values())}")
+    print(f"sign_ok = {int(all(sign for _, _, sign in results.values()))}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

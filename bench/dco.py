@@ -51,6 +51,7 @@ def main():
     print(f"kdco_min_mhz = {min(gains) / 1e6:.4f}")
     print(f"kdco_max_mhz = {max(gains) / 1e6:.4f}")
     print(f"band_step_max_pct = {max(steps):.3f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

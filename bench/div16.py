@@ -11,7 +11,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import kit, spice  # noqa: E402
+from nenuphar import kit, restart, spice  # noqa: E402
 
 DECK = ROOT / "bench" / "decks" / "div16.sp"
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
@@ -114,28 +114,6 @@ def deck_text(corner, folder, ghz, stop, waves):
     if "@" in text:
         raise ValueError(f"unfilled field in {DECK}")
     return text
-
-
-def hold_margin(waves, vdd, start, stop, held=None):
-    """Least distance from vdd/2 of the floating preset nodes between start and stop.
-
-    Each node must stay on its preset side (1 above, 0 below). The margin is negative
-    when a node crossed to the wrong side.
-    """
-    held = HELD if held is None else held
-    time = waves.get("time")
-    if time is None or len(time) < 2:
-        raise spice.SimulationFailed("no time column in the waveforms")
-    window = (time >= start) & (time <= stop)
-    if not window.any():
-        raise spice.SimulationFailed(f"no points between {start:g} and {stop:g} s")
-    margins = []
-    for name, level in held.items():
-        if name not in waves:
-            raise spice.SimulationFailed(f"no column {name} in the waveforms")
-        wave = waves[name][window]
-        margins.append((wave.min() - vdd / 2) if level else (vdd / 2 - wave.max()))
-    return min(margins)
 
 
 def edges(waves, vdd, period):
@@ -250,7 +228,8 @@ def main():
     if released < OPERATING_GHZ:
         log(f"div16 miscounts at or below {OPERATING_GHZ} GHz")
     values, result = operating
-    margin = min(hold_margin(data, vdd, RELEASE_PS * 1e-12 + 20e-12, start) for _, data in runs.values())
+    margin = min(restart.hold_margin(data, vdd, RELEASE_PS * 1e-12 + 20e-12, start, HELD)
+                 for _, data in runs.values())
     log(f"  preset nodes held {HOLD_PS / 1e3:.1f} ns with ck static, least margin {margin * 1e3:.0f} mV from vdd/2")
     if result["first"] is None or result["delay"] is None:
         raise spice.SimulationFailed(f"fb gave no first edge at {OPERATING_GHZ} GHz")
@@ -266,6 +245,7 @@ def main():
     print(f"clkbuf_slew_ps = {max(values['buf_tr'], values['buf_tf']) * 1e12:.2f}")
     print(f"clkbuf_power_uw = {abs(values['i_buf']) * vdd * 1e6:.1f}")
     print(f"clkbuf_transistors = {buf_devices}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     return 0
 
 

@@ -67,6 +67,7 @@ def main():
     print(f"dnl_max_lsb = {dnl_max:.4f}")
     print(f"mismatch_seeds = {len(SEEDS)}")
     print(f"sigma_vt_mv = {SIGMA_VT * 1e3:.1f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

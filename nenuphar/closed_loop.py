@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cosim, dco, kit, measure_tdc, phase, spice, tdc
+from . import cosim, dco, kit, measure_tdc, phase, restart, spice, tdc
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,13 +15,14 @@ FLOP = "DFFHQNx1_ASAP7_75t_R"
 AND_GATE = "AND2x2_ASAP7_75t_R"
 KIT_CELLS = [INVERTER, *REFERENCE_DRIVER, FLOP, AND_GATE]
 EDGE = 20e-12
-# Standby preamble: standby at the first edge, wake at the second
-PREAMBLE = (0.1e-9, 0.4e-9)
-PREAMBLE_HIGH = 0.15e-9
-WAKE_EDGE = 1
+# The reference is high at time zero and falls here, which releases rst. The wake edge
+# follows half a period later.
+RELEASE = 0.1e-9
+AWAKE = 50e-12
 POWER_ON = 20e-12
 FINE_BITS = 10
 TAPS = 16
+DIVISION = 16
 
 # The fine-code register fields are in 1/64 LSB (kp) and 1/4096 LSB (ki) per half step.
 KP_UNIT = 1 / 64
@@ -38,13 +39,16 @@ class Setup:
     fine: int
     vring: float
     cycles: int                 # reference cycles simulated after the wake edge
-    ref_shift: float = 0.0      # every reference edge after the wake edge moves by this
+    phase_step: object = 0.0    # seconds that every edge after the wake edge moves, or (edge, seconds) pairs
     kp: int = 67
     ki: int = 61
     gear: int = 0
     lock_count: int = 16
     max_step: float = 2e-12
     fband: tuple = (0.0, 0.0)   # behavioural oscillator: band ends at fine 0 and 1023
+    start_phase: float = 0.25   # behavioural oscillator: cycles from en to the first rising ck edge
+    fb_delay: float = 30e-12    # behavioural divider: ck edge 16 to fb
+    integrator: int = None      # preset integrator in 1/64 LSB, fine * 64 when not given
     extra_save: list = field(default_factory=list)
 
 
@@ -108,27 +112,82 @@ def dac_bias(values, folder, setup):
     return found["dac_reference"], found["dac_held"]
 
 
+def wake_time(setup):
+    """Source time of the wake edge, half a period after the release edge."""
+    return RELEASE + 0.5 / setup.f_ref
+
+
+def offsets(phase_step, cycles):
+    """Move of each running reference edge (1 to cycles), from a step or from (edge, move) pairs.
+
+    A pair moves its edge and every later one until the next pair. A single number moves
+    every edge after the wake edge.
+    """
+    pairs = [(1, phase_step)] if isinstance(phase_step, (int, float)) else sorted(phase_step)
+    if not pairs or any(edge < 1 for edge, _ in pairs):
+        raise ValueError("a phase step starts at reference edge 1 or later")
+    moved = np.zeros(cycles)
+    for edge, move in pairs:
+        moved[edge - 1:] = move
+    return moved
+
+
 def reference_edges(setup):
-    """Rising-edge times of the reference, with the shift applied after the wake edge (index WAKE_EDGE)."""
+    """Rising-edge times of the reference source: the wake edge, then the running edges with their moves."""
     period = 1 / setup.f_ref
-    running = PREAMBLE[WAKE_EDGE] + setup.ref_shift + period * np.arange(1, setup.cycles + 1)
-    return np.concatenate([PREAMBLE, running])
+    wake = wake_time(setup)
+    running = wake + period * np.arange(1, setup.cycles + 1) + offsets(setup.phase_step, setup.cycles)
+    return np.concatenate([[wake], running])
 
 
 def reference_source(setup, vdd):
-    """PWL points of the reference source, which two kit inverters buffer."""
+    """PWL points of the reference source, which two kit inverters buffer.
+
+    It is high at time zero, falls at the release edge and rises at the wake edge. Each
+    later falling edge comes half a period before its rising edge.
+    """
     period = 1 / setup.f_ref
-    points = [(0.0, 0.0)]
-    for index, rise in enumerate(reference_edges(setup)):
-        fall = rise + (period / 2 if index >= WAKE_EDGE else PREAMBLE_HIGH)
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    edges = reference_edges(setup)
+    points = [(0.0, vdd), (RELEASE - EDGE / 2, vdd), (RELEASE + EDGE / 2, 0.0)]
+    for index, rise in enumerate(edges):
+        if index > 0:
+            fall = rise - period / 2
+            points += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd)]
     text = " ".join(f"{time:.6e} {level:g}" for time, level in points)
     return f"vref ref_src 0 pwl({text})"
 
 
 def stop_time(setup):
-    # Leave room for the first feedback edge's restart delay after the last reference edge.
-    return reference_edges(setup)[-1] + 0.45 / setup.f_ref
+    # Leave room for the last feedback edge's restart residual and a step either way.
+    return reference_edges(setup)[-1] + 0.3 / setup.f_ref
+
+
+def wake_lines(vdd):
+    """Standby control: rst from a flop on the inverted reference, en from a flop on the reference.
+
+    The awake request rises before the release edge. The rst flop takes it at that falling
+    edge, while the ring is still stopped, and the en flop takes rst's fall at the next
+    rising edge, the wake edge. Both flops start in standby (rst high, en low) through .ic
+    on their latch nodes, because an operating point can leave a flop in either state. The
+    logic's reset also passes a kit AND gate with a power-on signal that is low for the
+    first 20 ps, so the logic always sees rst rise.
+    """
+    high, low = f"{vdd:g}", "0"
+    return [
+        "* standby and wake",
+        *dco.driver_lines("awake", f"pwl(0 {vdd:g} {AWAKE:.4e} {vdd:g} {AWAKE + EDGE:.4e} 0)"),
+        f"Xref_n ref vdd 0 ref_n {INVERTER}",
+        f"Xrst_flop ref_n awake rst vdd 0 {FLOP}",
+        f"Xen_flop ref rst en vdd 0 {FLOP}",
+        f".ic v(xrst_flop.sh)={low} v(xrst_flop.ss)={high} v(xrst_flop.mh)={high} v(xrst_flop.ms)={low}",
+        f".ic v(xen_flop.sh)={high} v(xen_flop.ss)={low} v(xen_flop.mh)={low} v(xen_flop.ms)={high}",
+        "Cref_n ref_n 0 {cwire}",
+        "Crst rst 0 {cwire}",
+        "Cen en 0 {cwire}",
+        *dco.driver_lines("por_done", f"pwl(0 {vdd:g} {POWER_ON:.4e} {vdd:g} {POWER_ON + EDGE:.4e} 0)"),
+        f"Xlogic_rst rst por_done vdd 0 logic_rst {AND_GATE}",
+    ]
 
 
 def deck(setup, values, folder):
@@ -142,7 +201,7 @@ def deck(setup, values, folder):
         "gear": setup.gear,
         "lock_count": setup.lock_count,
         "preset_fine": setup.fine,
-        "preset_integrator": setup.fine * 64,
+        "preset_integrator": setup.fine * 64 if setup.integrator is None else setup.integrator,
         "trace": 1,
     })
 
@@ -168,20 +227,7 @@ def deck(setup, values, folder):
         f"Xref2 ref_b vdd 0 ref {REFERENCE_DRIVER[1]}",
     ]
 
-    # standby and wake from a flop clocked by the reference
-    # The flop enters standby at the first reference edge and wakes at the second. The
-    # logic's reset is also held low for the first 20 ps through a kit AND gate, because the
-    # flop may come out of the operating point already in standby and then gives rst no
-    # rising edge.
-    wake_at = (PREAMBLE[0] + PREAMBLE[1]) / 2
-    lines += [
-        "* standby and wake",
-        *dco.driver_lines("wake", f"pwl(0 {vdd:g} {wake_at:.4e} {vdd:g} {wake_at + EDGE:.4e} 0)"),
-        f"Xwake ref wake rst vdd 0 {FLOP}",
-        f"Xwake_en rst vdd 0 en {INVERTER}",
-        *dco.driver_lines("por_done", f"pwl(0 {vdd:g} {POWER_ON:.4e} {vdd:g} {POWER_ON + EDGE:.4e} 0)"),
-        f"Xlogic_rst rst por_done vdd 0 logic_rst {AND_GATE}",
-    ]
+    lines += wake_lines(vdd)
 
     # band code through kit inverters
     lines.append("* band")
@@ -199,7 +245,8 @@ def deck(setup, values, folder):
     else:
         if setup.mode == "behavioural":
             low, high = setup.fband
-            lines.append(f"Xosc vdd 0 en {band} {fine} ck dco_behavioural fband_low={low:.6e} fband_high={high:.6e}")
+            lines.append(f"Xosc vdd 0 en {band} {fine} ck dco_behavioural fband_low={low:.6e} fband_high={high:.6e} "
+                         f"start_phase={setup.start_phase:.4f}")
             ring_node = None
         else:
             lines += [f"Xdac vdd 0 en {fine} vring dco_dac", f"Xring vdd 0 vring en {band} ck dco_ring",
@@ -207,7 +254,7 @@ def deck(setup, values, folder):
             ring_node = "vring"
         lines += [
             "Cck ck 0 {cwire}",
-            "Xdiv vdd 0 ck rst fb div16_behavioural",
+            f"Xdiv vdd 0 ck rst fb div16_behavioural fb_delay={setup.fb_delay:.4e}",
             f"Xtdc vdd 0 ref fb en {taps} tdc",
             "Xbuf vdd 0 ck out clkbuf",
         ]
@@ -236,7 +283,7 @@ def deck(setup, values, folder):
         dac = ring_node.replace("vring", "xdac")
         lines.append(f".ic v({ring_node})={setup.vring:.4f} v({dac}.vref)={reference:.4f} v({dac}.vbp)={held:.4f}")
 
-    saved = ["ref", "fb", ck_node, "en", "locked", *setup.extra_save]
+    saved = ["ref", "fb", ck_node, "en", "rst", "locked", *setup.extra_save]
     stop = stop_time(setup)
     lines += [
         f".save {' '.join(f'v({node})' for node in saved)}",
@@ -289,23 +336,70 @@ def trace(log_text):
 
 
 def run(setup, values, folder):
-    """Run one closed-loop deck; returns time, waves, edges and the logic trace."""
+    """Run one closed-loop deck; returns time, waves, edges and the logic trace after the wake edge.
+
+    The wake sequence is checked on the way: rst must fall once, after the release edge
+    and before the wake edge, and en must rise once, after the wake edge.
+    """
     path, stop, ck_node = deck(setup, values, folder)
     spice.run(path, folder, end_time=stop)
-    saved = ["ref", "fb", ck_node, "en", "locked"]
+    saved = ["ref", "fb", ck_node, "en", "rst", "locked"]
     time, waves = read_waves(Path(folder) / "loop.dat", saved)
     vdd = values["vdd"]
-    # Keep what follows the wake edge; the preamble runs the ring before standby.
-    wake = reference_edges(setup)[WAKE_EDGE]
+    wake = wake_time(setup)
+
+    # check the wake sequence
+    released = phase.crossings(time, waves["rst"], vdd / 2, rising=False)
+    enabled = phase.crossings(time, waves["en"], vdd / 2)
+    if released.size != 1 or not RELEASE < released[0] < wake:
+        raise spice.SimulationFailed(f"rst fell at {released} s, not once between the release and wake edges")
+    if enabled.size != 1 or not wake < enabled[0] < wake + 0.25 / setup.f_ref:
+        raise spice.SimulationFailed(f"en rose at {enabled} s, not once just after the wake edge")
+
     after = lambda edges: edges[edges > wake]  # noqa: E731
-    result = {
+    return {
         "time": time,
         "waves": waves,
         "wake": wake,
+        "release": float(released[0]),
+        "enable": float(enabled[0]),
         "ref_edges": after(phase.crossings(time, waves["ref"], vdd / 2)),
         "fb_edges": after(phase.crossings(time, waves["fb"], vdd / 2)),
         "ck_edges": after(phase.crossings(time, waves[ck_node], vdd / 2)),
         "trace": [row for row in trace((Path(folder) / "loop.log").read_text()) if row["time"] > wake],
         "stop": stop,
     }
-    return result
+
+
+def cycle_records(result, setup):
+    """One record a feedback edge after wake: edge time, phase error, and the logic's codes after that edge.
+
+    Each edge is paired with the trace line that the logic printed at it, which must lie
+    within a quarter period.
+    """
+    period = 1 / setup.f_ref
+    edges = result["fb_edges"]
+    errors = restart.cycle_errors(result["ref_edges"], edges, period, result["wake"])
+    rows = result["trace"]
+    stamps = np.array([row["time"] for row in rows])
+    records = []
+    for edge, error in zip(edges, errors):
+        if stamps.size == 0:
+            raise spice.SimulationFailed("the logic printed no trace after wake")
+        nearest = int(np.argmin(np.abs(stamps - edge)))
+        if abs(stamps[nearest] - edge) > period / 4:
+            raise spice.SimulationFailed(f"no trace line at the feedback edge at {edge:.4e} s")
+        row = rows[nearest]
+        records.append({"time": float(edge), "error": float(error), "fine": row.get("fine"),
+                        "locked": row.get("locked"), "sample": row.get("sample")})
+    return records
+
+
+def settling_run(setup, values, folder):
+    """Wake the loop from its presets with the setup's phase step and return one record a cycle.
+
+    The same records come from the transistor, fitted or model runs, so they can be
+    compared cycle by cycle.
+    """
+    result = run(setup, values, folder)
+    return cycle_records(result, setup), result

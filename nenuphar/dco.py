@@ -4,6 +4,7 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
@@ -24,6 +25,11 @@ COST_PER_POINT = 6.5e-3
 SOURCE_RESISTANCE = "1k"
 # Most that one band step can lengthen the period (band 0 step about 3%, 3.7% at ff_cold)
 BAND_GROWTH = 0.04
+# Code search: K_DCO guessed as a share of frequency per LSB, half the spread of the two
+# fine codes, and the settling after the fine code steps
+FINE_GUESS = 0.12 / FINE_TOP
+FINE_SPREAD = 24
+FINE_SETTLE = 1.5e-9
 
 
 def log(text):
@@ -255,50 +261,106 @@ def sweep(values, folder, table):
     return results
 
 
-def find_code(values, target_hz, folder):
-    """Band and fine code nearest to target_hz at this corner, with K_DCO there (Hz per LSB).
+class Code(NamedTuple):
+    band: int
+    fine: int
+    fine_exact: float
+    f: float
+    kdco: float
+    vring: float
 
-    A binary search over band at mid fine code, then over fine code, one short run a step.
-    Each run starts from the vring and period that the previous one measured.
+
+def band_estimate(f_fast, f_slow, target_hz, bands=BANDS):
+    """Band whose period matches the target, with the period taken as linear in the band.
+
+    f_fast and f_slow are the frequencies of band 0 and of the last band at one fine code.
+    """
+    for value in (f_fast, f_slow, target_hz):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError("frequencies must be finite and positive")
+    if f_slow >= f_fast:
+        raise ValueError(f"the last band ({f_slow:g} Hz) is not slower than band 0 ({f_fast:g} Hz)")
+    return (1 / target_hz - 1 / f_fast) / (1 / f_slow - 1 / f_fast) * (bands - 1)
+
+
+def candidate_bands(estimate, count=5, bands=BANDS):
+    """count adjacent bands centred on the estimate, inside the bank."""
+    if count < 1 or count > bands:
+        raise ValueError(f"can't pick {count} of {bands} bands")
+    first = min(max(round(estimate) - count // 2, 0), bands - count)
+    return list(range(first, first + count))
+
+
+def nearest_band(points, target_hz):
+    """Band of the (band, frequency) point nearest the target."""
+    points = list(points)
+    if not points:
+        raise ValueError("no band measured")
+    return min(points, key=lambda point: abs(point[1] - target_hz))[0]
+
+
+def interpolate_code(points, target_hz):
+    """Fine code at the target and K_DCO, by a straight line through (fine, frequency) points."""
+    points = sorted(points)
+    if len(points) < 2 or len({fine for fine, _ in points}) < 2:
+        raise ValueError("need two or more distinct fine codes")
+    fines = numpy.array([fine for fine, _ in points], dtype=float)
+    frequencies = numpy.array([f for _, f in points], dtype=float)
+    if not numpy.all(numpy.isfinite(frequencies)):
+        raise ValueError("frequencies must be finite")
+    slope, intercept = numpy.polyfit(fines, frequencies, 1)
+    if slope <= 0:
+        raise ValueError(f"frequency does not rise with the fine code (slope {slope:g} Hz per LSB)")
+    return (target_hz - intercept) / slope, float(slope)
+
+
+def find_code(values, target_hz, folder, log_to=None):
+    """Band and fine code for target_hz at this corner, with K_DCO there (Hz per LSB).
+
+    Three transients, each stepping its codes while the ring runs: band 0 and the last
+    band at mid fine code, then five bands around the estimate between them, then two
+    fine codes in the nearest band, between which the code is interpolated.
     """
     folder = spice.prepare(folder)
-    # Start from a long period estimate, because the middle band may be far below the target.
-    state = {"vring": GUESS_VRING, "period": 2 / target_hz, "band": BANDS // 2, "count": 0}
+    report = log_to or (lambda text: None)
+    middle = 512
+    stretch = 1 + BAND_GROWTH
 
-    def point(band, fine, settle=FIRST_SETTLE):
-        state["count"] += 1
-        # Stretch the period estimate for a slower band, or its window holds too few periods.
-        period = state["period"] * (1 + BAND_GROWTH * max(band - state["band"], 0))
-        step = (band, fine, period, settle)
-        result = measure_sequence(values, folder, f"find_{state['count']}", [step], state["vring"], quiet=True)[0]
-        settled(result, "code search")
-        state["vring"] = result["vring"]
-        state["period"] = 1 / result["f"]
-        state["band"] = band
-        return result["f"]
+    # band ends at mid fine code
+    ends = measure_sequence(values, folder, "code_ends", [(0, middle, 1 / 8e9, FIRST_SETTLE),
+                                                          (BANDS - 1, middle, 1 / 2.5e9, 1e-9)],
+                            GUESS_VRING, quiet=True)
+    f_fast, f_slow = ends[0]["f"], ends[1]["f"]
+    estimate = band_estimate(f_fast, f_slow, target_hz)
+    report(f"  band ends {f_fast / 1e9:.3f} and {f_slow / 1e9:.3f} GHz, estimate band {estimate:.1f}")
 
-    point(BANDS // 2, 512, settle=2e-9)
-    low, high = 0, BANDS - 1
-    while low < high:
-        middle = (low + high) // 2
-        if point(middle, 512) > target_hz:
-            low = middle + 1
-        else:
-            high = middle
-    band = low
+    # bands around the estimate
+    def period(band):
+        return stretch * (1 / f_fast + (1 / f_slow - 1 / f_fast) * band / (BANDS - 1))
 
-    if point(band, FINE_TOP) < target_hz:
-        raise ValueError(f"{target_hz:g} Hz is above band {band}'s reach")
-    low, high = 0, FINE_TOP
-    while high - low > 1:
-        middle = (low + high) // 2
-        if point(band, middle) > target_hz:
-            high = middle
-        else:
-            low = middle
-    f_low, f_high = point(band, low), point(band, high)
-    fine, f = (low, f_low) if abs(f_low - target_hz) <= abs(f_high - target_hz) else (high, f_high)
+    bands = candidate_bands(estimate)
+    vring = ends[0]["vring"] + (ends[1]["vring"] - ends[0]["vring"]) * estimate / (BANDS - 1)
+    steps = [(band, middle, period(band), FIRST_SETTLE if index == 0 else SETTLE_PERIODS * period(band))
+             for index, band in enumerate(bands)]
+    found = [settled(result, "code search")
+             for result in measure_sequence(values, folder, "code_bands", steps, vring, quiet=True)]
+    band = nearest_band([(result["band"], result["f"]) for result in found], target_hz)
+    chosen = next(result for result in found if result["band"] == band)
+    report(f"  band {band}: {chosen['f'] / 1e9:.4f} GHz at fine {middle}")
 
-    below, above = max(fine - 32, 0), min(fine + 32, FINE_TOP)
-    kdco = (point(band, above) - point(band, below)) / (above - below)
-    return band, fine, f, kdco
+    # two fine codes around the target
+    guess = middle + (target_hz - chosen["f"]) / (FINE_GUESS * chosen["f"])
+    low = int(min(max(round(guess) - FINE_SPREAD, 0), FINE_TOP - 2 * FINE_SPREAD))
+    high = low + 2 * FINE_SPREAD
+    steps = [(band, low, stretch / target_hz, FIRST_SETTLE), (band, high, stretch / target_hz, FINE_SETTLE)]
+    points = [settled(result, "code search")
+              for result in measure_sequence(values, folder, "code_fine", steps, chosen["vring"], quiet=True)]
+    fine_exact, kdco = interpolate_code([(result["fine"], result["f"]) for result in points], target_hz)
+    if not 0 <= fine_exact <= FINE_TOP:
+        raise ValueError(f"{target_hz:g} Hz needs fine code {fine_exact:.1f} in band {band}")
+    fine = int(round(fine_exact))
+    share = (fine_exact - low) / (high - low)
+    vring_at = points[0]["vring"] + (points[1]["vring"] - points[0]["vring"]) * share
+    f_at = points[0]["f"] + kdco * (fine - low)
+    report(f"  fine {fine_exact:.2f} (K_DCO {kdco / 1e6:.3f} MHz/LSB, vring {vring_at:.3f} V)")
+    return Code(band, fine, float(fine_exact), float(f_at), kdco, float(vring_at))

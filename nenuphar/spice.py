@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -114,3 +115,10 @@ def write_deck(path, title, parts):
     path = Path(path)
     path.write_text(title.strip() + "\n" + "\n".join(part.rstrip() for part in parts) + "\n.end\n")
     return path
+
+
+def cpu_minutes():
+    """CPU time of this process and of its finished children (every ngspice run), in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
