@@ -2,9 +2,10 @@
 """Whole-loop settling run"""
 
 import csv
+import json
 import math
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,20 +13,24 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import closed_loop as pll  # noqa: E402
-from nenuphar import phase, spice  # noqa: E402
+from nenuphar import closed_loop, dco, phase, restart, spice  # noqa: E402
 
 F_REF = 400e6
-DIVISION = 16
-PHASE_STEP = 40e-12
-CYCLES = 40
+TARGET = closed_loop.DIVISION * F_REF
+# Stated phase step: every reference edge after the wake edge comes 40 ps early, so fb
+# starts late by 40 ps plus the restart residual.
+PHASE_STEP = -40e-12
+SETTLE_CYCLES = 50
+PRESET_CYCLES = 2
+# ck edges left out of the preset run's period while the ring settles after its start
+START_EDGES = 12
 WAKE_GEAR = 2
 LOCK_COUNT = 16
 AFTER_LOCK = 16
-# Analog blocks and the bench's kit cells, counted from the netlists
-TRANSISTORS = 700
+SETTLE_WINDOW = 16
+SETTLE_LSB = 1.0
 # Normal gains for a 5 MHz loop with one cycle of latency. The run is a wake, so the filter
-# is in its wake gear (four times these gains), as for the first 64 cycles after a wake.
+# is in its wake gear (four times these gains), as for the first cycles after a wake.
 ALPHA = 0.72 * 2 * math.pi * 5e6 / F_REF
 
 
@@ -38,87 +43,117 @@ def mode_for(corner):
     return "transistors" if corner == "tt" else "behavioural"
 
 
-def settle_figures(result, setup):
-    """Lock cycle, whether lock held to the end, and the static phase offset over the locked run."""
-    period = 1 / setup.f_ref
-    rows = result["trace"]
-    locked_at = next((row["time"] for row in rows if row.get("locked") == 1), None)
-    if locked_at is None:
-        return None, False, float("nan")
-    held = all(row.get("locked") == 1 for row in rows if row["time"] >= locked_at)
-    after = sum(1 for row in rows if row["time"] > locked_at)
-    offset = phase.static_offset(result["ref_edges"], result["fb_edges"], period, start=locked_at)
-    return locked_at, held and after >= AFTER_LOCK, offset
+def preset_run(setup, values, folder):
+    """Wake with the loop held (zero gains) and return the restart error and the ring's frequency."""
+    held = closed_loop.Setup(**{**setup.__dict__, "kp": 0, "ki": 0, "phase_step": 0.0, "cycles": PRESET_CYCLES})
+    result = closed_loop.run(held, values, folder)
+    error = restart.restart_error(result["ref_edges"], result["fb_edges"], result["wake"], 1 / F_REF)
+    ck = result["ck_edges"]
+    if ck.size < START_EDGES + 3:
+        raise phase.BadWaveform(f"only {ck.size} ck edges after wake")
+    frequency = 1 / restart.mean_period(ck, ck[START_EDGES])
+    return error, frequency
+
+
+def write_records(path, records):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "time_s", "error_s", "fine", "locked", "sample_half_steps"])
+        for index, record in enumerate(records, start=1):
+            writer.writerow([index, f"{record['time']:.6e}", f"{record['error']:.4e}", record["fine"],
+                             record["locked"], record["sample"]])
 
 
 def main():
     values = spice.corner()
     folder = Path(values["dir"])
     mode = mode_for(values["corner"])
-    if values["corner"] != "tt" and os.environ.get("LOOP_FITTED") != "1":
-        # The fitted settling run is a make target (make loop-corners) and stays out of CI for
-        # now, so this corner gives no figure and its rows stay on the pending list.
-        log(f"loop bench at {values['corner']}: the fitted behavioural settling run is not run in CI yet")
-        sys.exit(1)
-    log(f"loop bench at {values['corner']}, {mode}, {F_REF / 1e6:.0f} MHz")
+    log(f"loop bench at {values['corner']}, {mode}, {F_REF / 1e6:.0f} MHz reference")
 
-    # locked codes at this corner
-    log("finding the band and fine code for 6.4 GHz")
-    target = DIVISION * F_REF
-    band, fine, f_dco, kdco = pll.dco.find_code(values, target, folder / "code")
-    point = pll.dco.measure_sequence(values, folder / "code", "locked_code", [(band, fine, 1 / f_dco, 2e-9)], 0.45)[0]
-    log(f"  band {band}, fine {fine}: {f_dco / 1e9:.4f} GHz, K_DCO {kdco / 1e6:.3f} MHz/LSB, vring {point['vring']:.3f} V")
-    fband = (0.0, 0.0)
+    # code and TDC step at this corner, side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        searched = pool.submit(dco.find_code, values, TARGET, folder / "code", log)
+        stepped = pool.submit(closed_loop.tdc_step, values, folder / "step")
+        code, step = searched.result(), stepped.result()
+    kp, ki = closed_loop.gains(ALPHA, step, code.kdco, code.f, F_REF)
+    log(f"  band {code.band}, fine {code.fine_exact:.2f}, K_DCO {code.kdco / 1e6:.3f} MHz/LSB; "
+        f"TDC step {step * 1e12:.2f} ps, kp {kp}/64, ki {ki}/4096")
+
+    base = closed_loop.Setup(mode="transistors", f_ref=F_REF, band=code.band, fine=code.fine, vring=code.vring,
+                             cycles=SETTLE_CYCLES, kp=kp, ki=ki, gear=WAKE_GEAR, lock_count=LOCK_COUNT)
+
+    # restart and frequency on the transistor deck, loop held
+    log("preset run on transistors, loop held, reference unshifted")
+    restart_transistors, f_transistors = preset_run(base, values, folder / "preset")
+    fine_exact = restart.corrected_fine(code.fine, f_transistors, TARGET, code.kdco)
+    log(f"  restart error {restart_transistors * 1e12:+.1f} ps, ring {f_transistors / 1e9:.5f} GHz at fine "
+        f"{code.fine}, preset corrected to {fine_exact:.2f}")
+    measured = {"restart_error_transistors_s": restart_transistors, "f_transistors_hz": f_transistors}
+
+    # fitted oscillator and divider around the transistor TDC
+    setup = base
     if mode == "behavioural":
-        ends = pll.dco.measure_sequence(values, folder / "code", "band_ends",
-                                        [(band, 0, 1 / f_dco, 2e-9), (band, 1023, 1 / f_dco, 2e-9)], point["vring"])
-        fband = (ends[0]["f"], ends[1]["f"])
+        fband = (f_transistors - code.kdco * code.fine, f_transistors + code.kdco * (dco.FINE_TOP - code.fine))
+        setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband})
+        log("fitting the behavioural divider delay")
+        restart_fitted, f_fitted = preset_run(setup, values, folder / "fit")
+        delay = setup.fb_delay + restart_transistors - restart_fitted
+        setup = closed_loop.Setup(**{**setup.__dict__, "fb_delay": delay})
+        log(f"  fitted deck: restart {restart_fitted * 1e12:+.1f} ps, ring {f_fitted / 1e9:.5f} GHz; "
+            f"fb delay {delay * 1e12:.1f} ps")
+        measured.update(fband_hz=list(fband), fb_delay_s=delay, start_phase=setup.start_phase,
+                        restart_error_fitted_first_s=restart_fitted)
 
-    # normal gains from the measured slopes
-    step = pll.tdc_step(values, folder / "step")
-    kp, ki = pll.gains(ALPHA, step, kdco, f_dco, F_REF)
-    log(f"  TDC step {step * 1e12:.2f} ps, kp {kp}/64, ki {ki}/4096")
+    # settling run from the corrected presets and the stated phase step
+    setup = closed_loop.Setup(**{**setup.__dict__, "fine": int(round(fine_exact)),
+                                 "integrator": int(round(fine_exact * 64)), "phase_step": PHASE_STEP})
+    log(f"settling run, {mode}, {SETTLE_CYCLES} cycles, reference moved {PHASE_STEP * 1e12:+.0f} ps after wake")
+    records, result = closed_loop.settling_run(setup, values, folder / "settle")
+    write_records(folder / "loop_cycles.csv", records)
+    found = restart.settling_figures(records, SETTLE_WINDOW, SETTLE_LSB, AFTER_LOCK)
+    initial = records[0]["error"]
+    restart_run = initial + PHASE_STEP
 
-    def setup(cycles, shift):
-        return pll.Setup(mode=mode, f_ref=F_REF, band=band, fine=fine, vring=point["vring"], cycles=cycles,
-                         ref_shift=shift, kp=kp, ki=ki, gear=WAKE_GEAR, lock_count=LOCK_COUNT,
-                         fband=fband)
+    parameters = {
+        "corner": values["corner"],
+        "mode": mode,
+        "f_ref_hz": F_REF,
+        "target_hz": TARGET,
+        "band": code.band,
+        "fine_search": code.fine_exact,
+        "fine_preset": fine_exact,
+        "kdco_hz_per_lsb": code.kdco,
+        "tdc_step_s": step,
+        "kp": kp,
+        "ki": ki,
+        "gear": WAKE_GEAR,
+        "lock_count": LOCK_COUNT,
+        "phase_step_s": PHASE_STEP,
+        "restart_error_s": restart_run,
+        "initial_error_s": initial,
+        "cycles": len(records),
+        **measured,
+    }
+    (folder / "loop_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
 
-    # restart delay with an unshifted reference
-    log("measuring the restart delay")
-    first = pll.run(setup(2, 0.0), values, folder / "restart")
-    restart = first["fb_edges"][0] - pll.reference_edges(setup(2, 0.0))[pll.WAKE_EDGE + 1]
-    log(f"  first fb edge {restart * 1e12:.1f} ps after its reference edge")
-
-    # settling run from a 40 ps phase error
-    log(f"settling run, {CYCLES} cycles from a {PHASE_STEP * 1e12:.0f} ps phase error")
-    chosen = setup(CYCLES, restart - PHASE_STEP)
-    points = pll.stop_time(chosen) / chosen.max_step
-    log(f"  cost estimate {TRANSISTORS} transistors x {points:.0f} points x 12 us = "
-        f"{TRANSISTORS * points * 12e-6 / 60:.0f} CPU-min")
-    result = pll.run(chosen, values, folder / "settle")
-    errors = phase.edge_errors(result["ref_edges"], result["fb_edges"], 1 / F_REF)
-    locked_at, locked, offset = settle_figures(result, chosen)
-
-    # per-cycle record
-    with open(folder / "loop_cycles.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["time_s", "error_s", "fine", "locked", "sample_half_steps"])
-        for edge, error in zip(result["fb_edges"], errors):
-            row = min(result["trace"], key=lambda record: abs(record["time"] - edge))
-            writer.writerow([f"{edge:.6e}", f"{error:.4e}", row.get("fine", ""), row.get("locked", ""),
-                             row.get("sample", "")])
-
-    log(f"  first error {errors[0] * 1e12:.1f} ps, lock at {locked_at}, held {locked}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"restart_delay_ps = {restart * 1e12:.2f}")
-    print(f"locked = {int(locked)}")
+    errors = np.array([record["error"] for record in records])
+    log(f"  first error {initial * 1e12:+.1f} ps, settled at cycle {found['settled']}, lock at cycle "
+        f"{found['lock']}, held {found['held']}, {found['after_lock']} locked cycles after")
+    log(f"  errors {' '.join(f'{value * 1e12:.0f}' for value in errors)} ps")
+    log(f"  fine codes {[record['fine'] for record in records]}")
+    print(f"initial_error_ps = {initial * 1e12:.2f}")
+    print(f"restart_error_ps = {restart_run * 1e12:.2f}")
+    print(f"locked = {int(found['locked'])}")
     if mode == "transistors":
-        print(f"locked_transistors = {int(locked)}")
-    if locked:
-        print(f"lock_cycles = {int(np.sum(result['fb_edges'] < locked_at))}")
-        print(f"phase_offset_ps = {abs(offset) * 1e12:.3f}")
-        print(f"phase_offset_signed_ps = {offset * 1e12:.3f}")
+        print(f"locked_transistors = {int(found['locked'])}")
+    if found["lock"] is not None:
+        print(f"lock_cycles = {found['lock'] + 1}")
+    if found["settled"] is not None:
+        print(f"settled_cycles = {found['settled'] + 1}")
+    if found["locked"] and found["offset"] is not None:
+        print(f"phase_offset_ps = {abs(found['offset']) * 1e12:.3f}")
+        print(f"phase_offset_signed_ps = {found['offset'] * 1e12:.3f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Closed-loop deck for the loop and cycles benches"""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -159,8 +160,14 @@ def reference_source(setup, vdd):
 
 
 def stop_time(setup):
-    # Leave room for the last feedback edge's restart residual and a step either way.
-    return reference_edges(setup)[-1] + 0.3 / setup.f_ref
+    """End of the run: room for the last feedback edge's residual and a step either way.
+
+    The end is put half a picosecond off the digital side's 1 ps grid. Two runs that ended
+    on a whole 10 ps stopped there on a vanishing time step, and the same deck ran through
+    to an end 13 ps later.
+    """
+    stop = reference_edges(setup)[-1] + 0.3 / setup.f_ref
+    return (math.floor(stop / 1e-12) + 0.5) * 1e-12
 
 
 def wake_lines(vdd):

@@ -180,3 +180,27 @@ def hold_margin(waves, vdd, start, stop, held):
         wave = np.asarray(waves[name])[window]
         margins.append((wave.min() - vdd / 2) if level else (vdd / 2 - wave.max()))
     return float(min(margins))
+
+
+def settling_figures(records, window=16, tolerance=1.0, after_lock=16):
+    """Settled cycle, lock and the static offset after settling, from one record a cycle.
+
+    The loop counts as locked when lock is declared, holds to the end with at least
+    after_lock locked cycles after it, and the fine code has settled. The offset is the
+    mean phase error over the cycles after the settled one.
+    """
+    records = list(records)
+    if not records:
+        raise ValueError("no cycles recorded")
+    codes = [record.get("fine") for record in records]
+    flags = [record.get("locked") for record in records]
+    if any(code is None for code in codes) or any(flag is None for flag in flags):
+        raise ValueError("a recorded fine code or lock flag is unknown")
+    settled = settled_cycle(codes, window, tolerance)
+    first, held, after = lock_figures(flags)
+    offset = None
+    if settled is not None and settled < len(records) - 2:
+        offset = static_offset([record["error"] for record in records], settled + 1)
+    locked = first is not None and held and after >= after_lock and settled is not None
+    return {"settled": settled, "lock": first, "held": held, "after_lock": after, "locked": locked,
+            "offset": offset}

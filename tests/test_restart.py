@@ -195,3 +195,32 @@ def test_hold_margin_missing_column_fails():
         restart.hold_margin({"time": time}, 0.7, 0, 2e-9, {"node": 1})
     with pytest.raises(BadWaveform):
         restart.hold_margin({"time": time, "node": time}, 0.7, 3e-9, 4e-9, {"node": 1})
+
+
+def settling_records(cycles=50, lock_at=20, error_tail=2e-12):
+    records = []
+    for index in range(cycles):
+        error = 40e-12 * 0.7 ** index + error_tail
+        records.append({"time": index * PERIOD, "error": error, "fine": 584 + (3 if index < 12 else 0) * (index % 2),
+                        "locked": int(index >= lock_at), "sample": 1})
+    return records
+
+
+def test_settling_figures_known_answer():
+    print("dither stops at cycle 12, lock at 20, 2 ps tail")
+    found = restart.settling_figures(settling_records())
+    assert found["settled"] == 33
+    assert found["lock"] == 20 and found["held"] and found["after_lock"] == 29
+    assert found["locked"]
+    assert found["offset"] == pytest.approx(2e-12, abs=0.01e-12)
+
+
+def test_settling_figures_short_lock_or_unknown():
+    found = restart.settling_figures(settling_records(lock_at=40))
+    assert not found["locked"] and found["after_lock"] == 9
+    records = settling_records()
+    records[5]["fine"] = None
+    with pytest.raises(ValueError):
+        restart.settling_figures(records)
+    with pytest.raises(ValueError):
+        restart.settling_figures([])

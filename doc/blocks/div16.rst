@@ -53,18 +53,33 @@ while fb is low. The TDC input is gated in standby, and the logic must not count
 Release
 -------
 
-rst is retimed inside the block by two TSPC flops on ck's falling edge (on ``ckn``). rst high
-forces both flops' outputs at once, with ck running or stopped. After rst falls, the release
-comes just after the second falling ck edge that sees rst low (the first flop gets a whole ck
-period to settle a late sample), so every stage leaves preset half a ck period before rising
-edge 1. Release must reach stage 1 and F within that half period. This sets the release limit
-in the table below, which is far above the 6.4 GHz where a restart happens.
+rst reaches the stages through two inverters, with no retiming on ck. It is released while
+the ring is stopped and ck is static low: the wake sequence drops rst at the falling reference
+edge before the wake edge, and en starts the ring at the wake edge half a reference period
+later. Every stage therefore leaves preset between ck edges, and rising edge 1 above is the
+ring's first rising edge after wake.
 
-Because release waits for two falling ck edges, rising edge 1 comes 1.5 to 2.5 ck periods
-after rst's fall, and the first fb edge comes 0.5 to 1.5 ck periods, plus fb's delay, later than
-16 periods after rst's fall. Where the ring restarts at
-the same reference edge as the release, the cycles bench measures this as part of the restart
-delay.
+======================  ====================================================================
+signal                  source and timing
+======================  ====================================================================
+rst                     kit flop (DFFHQNx1) on the inverted reference, which samples the
+                        awake request, so rst falls at the falling reference edge
+en                      kit flop (DFFHQNx1) on the reference, which samples rst, so en rises
+                        at the next rising edge (the wake edge)
+======================  ====================================================================
+
+Between release and the ring's first edge, up to about 1.9 ns at 300 MHz, the preset levels sit
+on dynamic nodes (``q1``, ``q2``, ``q3``, ``g``, ``f`` and stage 4's second-stage node), so they
+must hold for half a reference period and the wake delay. Entering standby is the reverse
+order: rst rises at a falling reference edge while the ring still runs, which the presets allow
+at either clock level, and en stops the ring at the next rising edge.
+
+The first fb edge comes on the ring's 16th rising edge after wake. The ring's first edge takes
+about a third of a period after en reaches it, so the 16th edge lands about two thirds of a ck
+period before the reference edge that follows the wake edge. The en flop, the en buffers, the
+ring's start and fb's delay from ck fill most of that gap. The remainder is the restart error,
+which must stay within 80 ps at every corner and at both reference ends. The ``cycles`` bench
+measures it.
 
 Clock buffer
 ------------
@@ -77,10 +92,11 @@ Testbench
 
 ``bench/div16.py`` runs at the corner that signoff sets. ck comes from a pulse through an
 INVx2 pair and 2 fF of route, which gives 10 to 15 ps edges at tt. rst comes from a kit inverter
-and falls once, 300 ps into the run. fb carries 2 fF, and clkbuf drives 20 fF from the same ck.
-The bench runs at 4, 6.4, 8, 10, 12, 14, 16 and 20 GHz, two runs at a time, and finds fb's
-edges in the written waveforms. fb's delay at 4 GHz, far below a period there, picks the ck edge
-behind each fb edge at the higher frequencies.
+and falls once, 300 ps into the run. ck stays low for 2.2 ns after that, longer than the half
+reference period and wake delay at 300 MHz, and then runs. fb carries 2 fF, and clkbuf drives
+20 fF from the same ck. The bench runs at 4, 6.4, 8, 10, 12, 14, 16 and 20 GHz, two runs at a
+time, and finds fb's edges in the written waveforms. fb's delay at 4 GHz, far below a period
+there, picks the ck edge behind each fb edge at the higher frequencies.
 
 =======================  ==================================================================
 figure                   meaning
@@ -88,16 +104,20 @@ figure                   meaning
 div_fmax_ok_ghz          highest frequency, with every lower one, at which each fb period
                          is 16 ck periods with full-swing ck and fb
 release_fmax_ghz         the same, also with the first fb fall on ck edge 8 and rise on
-                         edge 16 after release
+                         edge 16 after ck starts
 first_edge_ck_count      ck rising edges from the first after release to fb's first rise,
                          at 6.4 GHz (must be 16)
 fb_delay_ps              ck edge 16 to fb's first rise at 50%, at 6.4 GHz
+hold_ns                  time for which ck stays low after release
+hold_margin_mv           least distance from vdd/2 of the floating preset nodes while ck
+                         is low, over every run (negative when a node has flipped)
 div_power_uw             div16's supply power at 6.4 GHz
 clkbuf_delay_ps          worse of rising and falling delay, in to out at 50%, at 6.4 GHz
 clkbuf_slew_ps           worse of 20 to 80% rise and fall of out at 20 fF, at 6.4 GHz
 clkbuf_power_uw          clkbuf's supply power at 6.4 GHz
 div_transistors          transistors in div16, counted from the netlist
 clkbuf_transistors       transistors in clkbuf
+cpu_minutes              CPU time of the bench and its ngspice runs
 =======================  ==================================================================
 
 A run that stops early, a missing measure, a ck that is not periodic, a release that does not
@@ -108,30 +128,28 @@ Every deck that contains div16 needs ``.option rshunt=1e10`` at ff_cold (see bel
 Results
 -------
 
-These figures come from ``bench/div16.py`` run once per corner with signoff's environment
-set by hand (the corner's model, temperature and parameters, and a netlist of the two files),
-before the bench had its entry in the signoff configuration.
+These figures come from ``signoff sim signoff/nenuphar.toml div16 --corner CORNER`` (schematic).
 
 =======================  =======  =======  =======
 figure                   tt       ss_hot   ff_cold
 =======================  =======  =======  =======
 div_fmax_ok_ghz          20       20       20
-release_fmax_ghz         16       12       20
+release_fmax_ghz         20       14       20
 first_edge_ck_count      16       16       16
-fb_delay_ps              35.8     50.5     26.0
-div_power_uw             13.5     11.7     16.0
-clkbuf_delay_ps          31.5     43.6     23.4
+fb_delay_ps              31.5     45.0     22.6
+hold_margin_mv           349.5    330.8    367.5
+div_power_uw             7.6      6.7      9.0
+clkbuf_delay_ps          31.7     43.8     23.5
 clkbuf_slew_ps           8.0      12.2     5.4
 clkbuf_power_uw          103      90       120
 =======================  =======  =======  =======
 
-div16 has 99 transistors and clkbuf 8. 20 GHz is the highest frequency tested, so the divider's
-own limit is above it at every corner. ck's edges at 6.4 GHz were 13.8 and 10.3 ps (10 to 90%)
-at tt, 21.0 and 14.6 ps at ss_hot and 9.6 and 7.6 ps at ff_cold. Above 12 GHz at ss_hot the
-release comes after rising edge 1 and the first fb lands a ck edge off, while the periods stay
-16. div16's ck input is 16 fins (stage 1, F and the ck inverter), about 0.9 fF, and clkbuf's is
-4 fins, about 0.2 fF.
+div16 has 73 transistors and clkbuf 8. 20 GHz is the highest frequency tested, so the divider's
+own limit is above it at every corner. The preset nodes lose at most 2 mV in the 2.2 ns hold at
+ss_hot. At 16 GHz and above at ss_hot the first fb rise is counted a ck edge or two late while
+the periods stay 16. fb's delay grows with frequency there until it passes half a period, so the
+4 GHz delay no longer picks the right ck edge. The ring reaches about 10.2 GHz at that corner.
+div16's ck input is 16 fins (stage 1, F and the ck inverter), about 0.9 fF, and clkbuf's is 4
+fins, about 0.2 fF.
 
-A corner costs 96 CPU-s by the usual estimate (113 transistors with the kit inverters, about
-71,000 points), and took
-3.5 to 4.5 CPU-min, about 2 minutes of wall time with two runs at a time.
+A corner takes about 3.7 CPU-minutes, about 2 minutes of wall time with two runs at a time.

@@ -95,7 +95,8 @@ The outputs are complemented because each one passes through a ``dac_bridge`` an
 never synthesised.
 
 The register fields come from an include file, ``loop_core_settings.svh``, that
-``bench/cosim/build.py`` writes into the run folder before it compiles. Call
+``nenuphar.cosim`` writes into the run folder before it compiles every file in ``rtl/``, in
+name order, with the wrapper as the top. Call
 ``build(folder, settings, simulator="icarus")`` with any of ``kp``, ``ki``, ``gear``,
 ``lock_count``, ``preset_fine``, ``preset_integrator`` and ``trace`` (defaults 67, 61, 0, 64, 512,
 32768 and 0). It returns the Icarus program (``.vvp``), or with ``simulator="verilator"`` the
@@ -165,6 +166,6 @@ step                command
 ==================  ====================================================================================
 lint                ``verilator --lint-only -Wall rtl/*.sv``
 RTL tests           ``python3 -m pytest -q tests/test_decode.py tests/test_rtl.py``
-co-simulation       ``python3 bench/cosim/build.py $(RUN)/build [icarus|verilator] [kp=67 ...]``
+co-simulation       ``python3 -m nenuphar.cosim $(RUN)/build [icarus|verilator] [kp=67 ...]``
 smoke and overhead  ``python3 bench/cosim/smoke.py $(RUN) --verilator``
 ==================  ====================================================================================
