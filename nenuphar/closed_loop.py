@@ -19,7 +19,6 @@ EDGE = 20e-12
 # The reference is high at time zero and falls here, which releases rst. The wake edge
 # follows half a period later.
 RELEASE = 0.1e-9
-AWAKE = 50e-12
 POWER_ON = 20e-12
 FINE_BITS = 10
 TAPS = 16
@@ -34,7 +33,7 @@ KI_UNIT = 1 / 4096
 class Setup:
     """One closed-loop run: what stands for each block, and the stimulus."""
 
-    mode: str                   # transistors, behavioural (oscillator and divider), divider
+    mode: str                   # transistors, or behavioural (oscillator and divider)
     f_ref: float
     band: int
     fine: int
@@ -48,7 +47,7 @@ class Setup:
     max_step: float = 2e-12
     fband: tuple = (0.0, 0.0)   # behavioural oscillator: band ends at fine 0 and 1023
     start_phase: float = 0.25   # behavioural oscillator: cycles from en to the first rising ck edge
-    fb_delay: float = 30e-12    # behavioural divider: ck edge 16 to fb
+    delay_cycles: float = 0.2   # behavioural divider: ck edge 16 to fb, in ck cycles
     integrator: int = None      # preset integrator in 1/64 LSB, fine * 64 when not given
     extra_save: list = field(default_factory=list)
 
@@ -173,21 +172,23 @@ def stop_time(setup):
 def wake_lines(vdd):
     """Standby control: rst from a flop on the inverted reference, en from a flop on the reference.
 
-    The awake request rises before the release edge. The rst flop takes it at that falling
-    edge, while the ring is still stopped, and the en flop takes rst's fall at the next
-    rising edge, the wake edge. Both flops start in standby (rst high, en low) through .ic
-    on their latch nodes, because an operating point can leave a flop in either state. The
-    logic's reset also passes a kit AND gate with a power-on signal that is low for the
-    first 20 ps, so the logic always sees rst rise.
+    The awake request is already high at time zero. The rst flop takes it at the release
+    edge, a falling reference edge while the ring is still stopped, and the en flop takes
+    rst's fall at the next rising edge, the wake edge. Both flops start in standby (rst
+    high, en low) through .ic on their latch nodes, because an operating point can leave a
+    flop in either state. A request that rose after time zero stopped the ff_cold deck on a
+    vanishing time step at the rst flop's master with a 2 ps step. The logic's reset also
+    passes a kit AND gate with a power-on signal that is low for the first 20 ps, so the
+    logic always sees rst rise.
     """
     high, low = f"{vdd:g}", "0"
     return [
         "* standby and wake",
-        *dco.driver_lines("awake", f"pwl(0 {vdd:g} {AWAKE:.4e} {vdd:g} {AWAKE + EDGE:.4e} 0)"),
+        *dco.driver_lines("awake", "dc 0"),
         f"Xref_n ref vdd 0 ref_n {INVERTER}",
         f"Xrst_flop ref_n awake rst vdd 0 {FLOP}",
         f"Xen_flop ref rst en vdd 0 {FLOP}",
-        f".ic v(xrst_flop.sh)={low} v(xrst_flop.ss)={high} v(xrst_flop.mh)={high} v(xrst_flop.ms)={low}",
+        f".ic v(xrst_flop.sh)={low} v(xrst_flop.ss)={high} v(xrst_flop.mh)={low} v(xrst_flop.ms)={high}",
         f".ic v(xen_flop.sh)={high} v(xen_flop.ss)={low} v(xen_flop.mh)={low} v(xen_flop.ms)={high}",
         "Cref_n ref_n 0 {cwire}",
         "Crst rst 0 {cwire}",
@@ -219,10 +220,11 @@ def deck(setup, values, folder):
     ]
     if setup.mode == "transistors":
         lines.append(f".include {ROOT / 'analog' / 'pll_analog.sp'}")
+    elif setup.mode == "behavioural":
+        lines += [f".include {ROOT / 'bench' / 'behavioural' / name}"
+                  for name in ("dco_behavioural.sp", "div16_behavioural.sp")]
     else:
-        lines.append(f".include {ROOT / 'bench' / 'behavioural' / 'div16_behavioural.sp'}")
-    if setup.mode == "behavioural":
-        lines.append(f".include {ROOT / 'bench' / 'behavioural' / 'dco_behavioural.sp'}")
+        raise ValueError(f"unknown closed-loop mode {setup.mode!r}")
     lines += ["vsupply vdd 0 {vdd}", ".options method=trap minbreak=1e-15 rshunt=1e10"]
 
     # reference through a real driver
@@ -247,26 +249,18 @@ def deck(setup, values, folder):
     taps = " ".join(f"q{bit}" for bit in range(TAPS))
     lines.append("* analog core")
     if setup.mode == "transistors":
-        lines.append(f"Xpll vdd 0 ref en rst {band} {fine} {taps} fb out pll_analog")
+        lines += [f"Xpll vdd 0 ref en rst {band} {fine} {taps} fb out pll_analog", "Clink out 0 {20f*cscale}"]
         ring_node, ck_node = "xpll.vring", "xpll.ck"
     else:
-        if setup.mode == "behavioural":
-            low, high = setup.fband
-            lines.append(f"Xosc vdd 0 en {band} {fine} ck dco_behavioural fband_low={low:.6e} fband_high={high:.6e} "
-                         f"start_phase={setup.start_phase:.4f}")
-            ring_node = None
-        else:
-            lines += [f"Xdac vdd 0 en {fine} vring dco_dac", f"Xring vdd 0 vring en {band} ck dco_ring",
-                      "Cvring vring 0 {cwire}"]
-            ring_node = "vring"
+        low, high = setup.fband
         lines += [
-            "Cck ck 0 {cwire}",
-            f"Xdiv vdd 0 ck rst fb div16_behavioural fb_delay={setup.fb_delay:.4e}",
+            f"Xosc vdd 0 en {band} {fine} ck phase dco_behavioural fband_low={low:.6e} fband_high={high:.6e} "
+            f"start_phase={setup.start_phase:.4f}",
+            f"Xdiv vdd 0 phase rst fb div16_behavioural delay_cycles={setup.delay_cycles:.5f}",
             f"Xtdc vdd 0 ref fb en {taps} tdc",
-            "Xbuf vdd 0 ck out clkbuf",
+            "Cck ck 0 {cwire}",
         ]
-        ck_node = "ck"
-    lines.append("Clink out 0 {20f*cscale}")
+        ring_node, ck_node = None, "ck"
 
     # logic
     # The first node of a vector is its most significant bit.

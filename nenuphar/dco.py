@@ -26,10 +26,13 @@ SOURCE_RESISTANCE = "1k"
 # Most that one band step can lengthen the period (band 0 step about 3%, 3.7% at ff_cold)
 BAND_GROWTH = 0.04
 # Code search: K_DCO guessed as a share of frequency per LSB, half the spread of the two
-# fine codes, and the settling after the fine code steps
+# fine codes, the settling after a fine or band step (vring moves after each), and the
+# most band runs
 FINE_GUESS = 0.12 / FINE_TOP
 FINE_SPREAD = 24
 FINE_SETTLE = 1.5e-9
+BAND_SETTLE = 1.2e-9
+BAND_RUNS = 3
 
 
 def log(text):
@@ -53,6 +56,23 @@ def driver_lines(pin, source):
         f"R{pin} {pin}_src {pin}_in {{{SOURCE_RESISTANCE}*rscale}}",
         f"Xdrv_{pin} {pin}_in vdd 0 {pin} {INVERTER}",
     ]
+
+
+def driver_nodesets(vdd, levels):
+    """A .nodeset of each driven pin and its inverter's input at their levels at time zero.
+
+    levels maps a pin to its source's level. At ff_cold the operating point failed on the
+    node between a source's resistor and its kit inverter at some codes (every gmin and
+    source step, then the transient start), and converged at once with these hints.
+    """
+    if not levels:
+        raise ValueError("no driven pins")
+    hints = []
+    for pin, level in levels.items():
+        if not 0 <= level <= vdd:
+            raise ValueError(f"{pin}: level {level:g} V is outside the supply")
+        hints.append(f"v({pin}_in)={level:g} v({pin})={vdd - level:g}")
+    return ".nodeset " + " ".join(hints)
 
 
 def code_levels(vdd, band, fine):
@@ -122,7 +142,9 @@ def deck_head(values, folder):
         ".options method=trap",
         # Leak every node by 1e10 ohm: at -40 C the off devices of div16's dynamic stacks
         # and the open band switches leave nodes that the operating point can't solve.
-        ".options rshunt=1e10",
+        # At ff_cold the direct Newton start still failed at some codes, and every fallback
+        # after it, so the operating point goes straight to gmin stepping.
+        ".options rshunt=1e10 noopiter",
     ]
 
 
@@ -168,6 +190,10 @@ def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
         f".ic v(vring)={vring_ic:.4f}",
         # Point the operating point at the stopped ring's state, which it misses at ff_cold.
         f".nodeset v(xring.n1)={vring_ic:.4f} v(xring.n2)=0 v(xring.n3)={vring_ic:.4f} v(xring.ckb)={vdd:g} v(ck)=0",
+        # Point it at the DAC's bias too, without which it failed at ff_cold at some codes.
+        f".nodeset v(xdac.vref)={0.57 * vdd:.3f} v(xdac.vbp)={0.6 * vdd:.3f} v(xdac.sum)={vring_ic:.4f}",
+        driver_nodesets(vdd, {**{name[1:]: level for name, level in code_levels(vdd, steps[0][0], steps[0][1]).items()},
+                              "en_dac": 0.0, "en": vdd, "rst": 0.0}),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -314,12 +340,23 @@ def interpolate_code(points, target_hz):
     return (target_hz - intercept) / slope, float(slope)
 
 
+def period_of(measured, f_fast, f_slow, band):
+    """Period of a band at mid fine code: measured, else from the nearest measured bands or the ends."""
+    known = {0: 1 / f_fast, BANDS - 1: 1 / f_slow, **{number: 1 / result["f"] for number, result in measured.items()}}
+    if band in known:
+        return known[band]
+    below = max(number for number in known if number < band)
+    above = min(number for number in known if number > band)
+    return known[below] + (known[above] - known[below]) * (band - below) / (above - below)
+
+
 def find_code(values, target_hz, folder, log_to=None):
     """Band and fine code for target_hz at this corner, with K_DCO there (Hz per LSB).
 
-    Three transients, each stepping its codes while the ring runs: band 0 and the last
-    band at mid fine code, then five bands around the estimate between them, then two
-    fine codes in the nearest band, between which the code is interpolated.
+    Three transients or a few more, each stepping its codes while the ring runs: band 0
+    and the last band at mid fine code, then five bands around the estimate between them
+    (again around a new estimate while the target lies outside them), then two fine codes
+    in the nearest band, between which the code is interpolated.
     """
     folder = spice.prepare(folder)
     report = log_to or (lambda text: None)
@@ -328,24 +365,31 @@ def find_code(values, target_hz, folder, log_to=None):
 
     # band ends at mid fine code
     ends = measure_sequence(values, folder, "code_ends", [(0, middle, 1 / 8e9, FIRST_SETTLE),
-                                                          (BANDS - 1, middle, 1 / 2.5e9, 1e-9)],
+                                                          (BANDS - 1, middle, 1 / 2.5e9, FIRST_SETTLE)],
                             GUESS_VRING, quiet=True)
     f_fast, f_slow = ends[0]["f"], ends[1]["f"]
     estimate = band_estimate(f_fast, f_slow, target_hz)
     report(f"  band ends {f_fast / 1e9:.3f} and {f_slow / 1e9:.3f} GHz, estimate band {estimate:.1f}")
 
-    # bands around the estimate
-    def period(band):
-        return stretch * (1 / f_fast + (1 / f_slow - 1 / f_fast) * band / (BANDS - 1))
-
-    bands = candidate_bands(estimate)
+    # bands around the estimate, moved on while the target lies outside them
+    measured = {}
     vring = ends[0]["vring"] + (ends[1]["vring"] - ends[0]["vring"]) * estimate / (BANDS - 1)
-    steps = [(band, middle, period(band), FIRST_SETTLE if index == 0 else SETTLE_PERIODS * period(band))
-             for index, band in enumerate(bands)]
-    found = [settled(result, "code search")
-             for result in measure_sequence(values, folder, "code_bands", steps, vring, quiet=True)]
-    band = nearest_band([(result["band"], result["f"]) for result in found], target_hz)
-    chosen = next(result for result in found if result["band"] == band)
+    for attempt in range(BAND_RUNS):
+        bands = candidate_bands(estimate)
+        steps = [(band, middle, period_of(measured, f_fast, f_slow, band) * stretch,
+                  FIRST_SETTLE if index == 0 else BAND_SETTLE)
+                 for index, band in enumerate(bands)]
+        for result in measure_sequence(values, folder, f"code_bands_{attempt}", steps, vring, quiet=True):
+            measured[result["band"]] = settled(result, "code search")
+        fastest, slowest = measured[bands[0]]["f"], measured[bands[-1]]["f"]
+        beyond = (bands[0] == 0 and target_hz > fastest) or (bands[-1] == BANDS - 1 and target_hz < slowest)
+        if fastest >= target_hz >= slowest or beyond:
+            break
+        estimate = bands[0] + band_estimate(fastest, slowest, target_hz, len(bands))
+        vring = measured[bands[-1]]["vring"]
+        report(f"  bands {bands[0]} to {bands[-1]} miss the target, estimate band {estimate:.1f}")
+    band = nearest_band([(number, result["f"]) for number, result in measured.items()], target_hz)
+    chosen = measured[band]
     report(f"  band {band}: {chosen['f'] / 1e9:.4f} GHz at fine {middle}")
 
     # two fine codes around the target

@@ -205,3 +205,20 @@ def test_cpu_minutes_count_children():
     before = spice.cpu_minutes()
     subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
     assert spice.cpu_minutes() > before
+
+
+def test_driver_nodesets_put_inverter_outputs_opposite():
+    line = dco.driver_nodesets(0.735, {"band0": 0.0, "fine9": 0.735})
+    assert line == ".nodeset v(band0_in)=0 v(band0)=0.735 v(fine9_in)=0.735 v(fine9)=0"
+    with pytest.raises(ValueError):
+        dco.driver_nodesets(0.7, {"band0": 0.9})
+    with pytest.raises(ValueError):
+        dco.driver_nodesets(0.7, {})
+
+
+def test_period_of_interpolates_between_nearest_measured_bands():
+    measured = {20: {"f": 6.25e9}, 24: {"f": 5.0e9}}
+    assert dco.period_of(measured, 10e9, 2.5e9, 22) == pytest.approx(180e-12)
+    assert dco.period_of(measured, 10e9, 2.5e9, 10) == pytest.approx(100e-12 + 60e-12 * 10 / 20)
+    assert dco.period_of(measured, 10e9, 2.5e9, 63) == pytest.approx(400e-12)
+    assert dco.period_of(measured, 10e9, 2.5e9, 24) == pytest.approx(200e-12)

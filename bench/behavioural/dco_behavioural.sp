@@ -1,9 +1,10 @@
 * dco behavioural stand-in
 * Phase-domain oscillator that replaces dco_dac and dco_ring together. Its band is fixed by
-* fband_low and fband_high (Hz at fine codes 0 and 1023, fitted to the dco bench at the
-* corner), and the fine bits are read from the pins at half supply.
+* fband_low and fband_high (Hz at fine codes 0 and 1023, a straight line fitted at the
+* corner through the measured operating point), and the fine bits are read from the pins at
+* half supply. The phase, in cycles, is brought out for the behavioural divider.
 .subckt dco_behavioural vdd vss en band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ck
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ck phase
 + fband_low=5.5e9 fband_high=6.2e9 start_phase=0.25 edge_gain=12
 
 * fine code
