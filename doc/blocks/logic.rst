@@ -427,7 +427,8 @@ The outputs are complemented because each one passes through a ``dac_bridge`` an
 never synthesised.
 
 The register fields come from an include file, ``loop_core_settings.svh``, that
-``bench/cosim/build.py`` writes into the run folder before it compiles. Call
+``nenuphar.cosim`` writes into the run folder before it compiles every file in ``rtl/``, in
+name order, with the wrapper as the top. Call
 ``build(folder, settings, simulator="icarus")`` with any of ``kp``, ``ki``, ``gear``,
 ``lock_count``, ``weight``, ``preset_fine``, ``preset_integrator`` and ``trace`` (defaults 67, 61,
 0, 64, 64, 512, 32768 and 0). The weight is given directly in 64ths, so a deck that follows a
@@ -500,6 +501,6 @@ lint                ``verilator --lint-only -Wall --top-module pll_logic rtl/*.s
 RTL tests           ``python3 -m pytest -q tests/test_decode.py tests/test_rtl.py tests/test_logic_*.py``
 reset test          ``python3 nenuphar/logic_sim.py $(RUN)``
 synthesis check     ``yosys -p "read_verilog -sv rtl/*.sv; synth -top pll_logic"``
-co-simulation       ``python3 bench/cosim/build.py $(RUN)/build [icarus|verilator] [kp=67 ...]``
+co-simulation       ``python3 -m nenuphar.cosim $(RUN)/build [icarus|verilator] [kp=67 ...]``
 smoke and overhead  ``python3 bench/cosim/smoke.py $(RUN) --verilator``
 ==================  ====================================================================================
