@@ -331,8 +331,6 @@ def test_cosim_smoke(tmp_path):
     smoke = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(smoke)
     print("  ngspice smoke run, about 20 s", file=sys.stderr, flush=True)
-    # The builder lists the three original files, and the loop core now needs the rest
-    sys.modules["build"].SOURCES[:] = SOURCES
     figures = smoke.smoke(tmp_path)
     assert figures["icarus_edges_checked"] == 14
     assert 20 < figures["icarus_fine_delay_ps"] < 50
