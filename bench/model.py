@@ -1,0 +1,490 @@
+#!/usr/bin/env python3
+"""Model bench and loop bench"""
+
+import argparse
+import json
+import math
+import resource
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nenuphar import closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, spice, tdc  # noqa: E402
+
+DIVISION = 16
+BANDS = parameters.BANDS
+FINE_TOP = parameters.FINE_TOP
+FINE_BITS = parameters.FINE_BITS
+TAPS = parameters.TAPS
+PS = 1e-12
+RESTART_REFERENCES = (300e6, 400e6)
+WORKERS = 3
+
+# DCO runs
+RING_PERIODS = 2
+RING_SETTLE_PERIODS = 2
+RING_STEPS_PER_PERIOD = 50
+MIDSCALE_BANDS = (0, 13, 25, 38, 50, 63)
+MIDSCALE_SETTLE = 1.5e-9
+# Slow guesses of the mid-scale period at bands 0 and 63 (near ss_hot), stretched so that a
+# faster corner only adds periods to each window
+PERIOD_GUESS = (1 / 9.6e9, 1 / 3.0e9)
+PERIOD_STRETCH = 1.3
+# Most that the fine code moves a band's frequency from mid-scale, with the fit's error
+FINE_REACH = 1.1
+
+# TDC zero crossing with the loop's drivers
+CODE_REF = 450 * PS
+HALF = 1.25e-9
+# fb stays high for less than half a period, because the code is decided at its rising edge
+# and read after its falling edge, and the shorter run costs less
+FB_HIGH = 500 * PS
+READ_DELAY = 150 * PS
+FIRST_SKEWS = (-12 * PS, 0.0, 12 * PS)
+# Each round splits the bracket into four and then two: about 1.5 ps from a 24 ps start
+REFINE_ROUNDS = (3, 1)
+REFERENCE_DRIVER = closed_loop.REFERENCE_DRIVER
+INVERTER = "INVx1_ASAP7_75t_R"
+
+# The restart run ends one reference cycle after the wake edge, once the first fb edge is
+# in: its cost is about 0.26 CPU-minutes a simulated nanosecond.
+RESTART_CYCLES = 1
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
+def period_guess(band):
+    low, high = PERIOD_GUESS
+    return PERIOD_STRETCH * (low + (high - low) * band / (BANDS - 1))
+
+
+def div16_output_stage(netlist):
+    """div16's fb output inverters, copied from the netlist into a subcircuit fb_driver f fb.
+
+    The devices are those of div16 whose drain is fbb or fb, so the copy follows any resizing.
+    """
+    body, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "div16"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "nN" and words[1] in ("fbb", "fb"):
+            body.append(" ".join(words))
+    drains = sorted({line.split()[1] for line in body})
+    if drains != ["fb", "fbb"] or len(body) < 4:
+        raise spice.SimulationFailed("div16 in the netlist has no fbb and fb output inverters to copy")
+    return [".subckt fb_driver vdd vss f fb", *body, "Cfbb fbb vss {cwire}", ".ends fb_driver"]
+
+
+def ring_sequence(values, folder, name, steps, vring):
+    """Frequency and mean vring of the ring at each (band, fine, period estimate, settle) in one transient.
+
+    As the DCO bench's code sequence, with a shorter window: each step is measured over
+    RING_PERIODS periods after its settle.
+    """
+    folder = spice.prepare(folder)
+    vdd = values["vdd"]
+    starts, stops = [], []
+    now = 0.0
+    for _, _, period, settle in steps:
+        starts.append(now)
+        now += settle + (RING_PERIODS + 1.5) * period
+        stops.append(now)
+    now = math.ceil(now / 10e-12) * 10e-12
+    max_step = min(period for _, _, period, _ in steps) / RING_STEPS_PER_PERIOD
+    log(f"  {name}: {len(steps)} codes, {now * 1e9:.2f} ns at {max_step / PS:.2f} ps")
+
+    lines = [line for line in dco.ring_lines(vdd, steps[0][0], steps[0][1]) if not line.startswith(("vband", "vfine"))]
+    parts = dco.deck_head(values, folder) + dco.code_sources(vdd, steps, starts) + lines + dco.load_lines()
+    parts += [
+        f".ic v(vring)={vring:.4f}",
+        f".nodeset v(xring.n1)={vring:.4f} v(xring.n2)=0 v(xring.n3)={vring:.4f} v(xring.ckb)={vdd:g} v(ck)=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"tran 1p {now:.6e} 0 {max_step:.3g}",
+        f"wrdata {name}.dat v(ck) v(vring)",
+        "quit",
+        ".endc",
+    ]
+    deck = spice.write_deck(folder / f"{name}.sp", f"* ring code sequence {name}", parts)
+    spice.run(deck, folder)
+
+    data = measure_dco.read_columns(folder / f"{name}.dat", 3)
+    time_, ck, ring = data["time"], data["v(ck)"], data["v(vring)"]
+    keep = np.concatenate(([True], np.diff(time_) > 0))
+    time_, ck, ring = time_[keep], ck[keep], ring[keep]
+    if time_[-1] < now * (1 - 1e-6):
+        raise spice.SimulationFailed(f"{name}: stopped at {time_[-1]:g} s before {now:g} s")
+    results = []
+    for (band, fine, _, settle), start, stop in zip(steps, starts, stops):
+        begin = start + settle
+        try:
+            f, drift = measure_dco.frequency(time_, ck, vdd / 2, start=begin, stop=stop, periods=RING_PERIODS)
+        except ValueError as error:
+            raise spice.SimulationFailed(f"{name}: band {band} fine {fine}: {error}") from None
+        window = (time_ >= begin) & (time_ <= stop)
+        span = time_[window]
+        level = float((ring[window][1:] * np.diff(span)).sum() / (span[-1] - span[0]))
+        results.append({"band": band, "fine": fine, "f": f, "drift": drift, "vring": level})
+    return results
+
+
+class Measurements:
+    """Block runs at one corner, at most WORKERS ngspice at a time."""
+
+    def __init__(self, values):
+        self.values = values
+        self.vdd = values["vdd"]
+        self.folder = spice.prepare(Path(values["dir"]) / "blocks")
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.lock = threading.Lock()
+
+    def close(self):
+        self.pool.shutdown()
+
+    # ring runs
+    def sequence(self, name, steps, vring):
+        folder = self.folder / name
+        results = ring_sequence(self.values, folder, name, steps, vring)
+        for result in results:
+            dco.settled(result, name)
+        return results
+
+    def midscale(self):
+        steps = [(band, 512, period_guess(band), dco.FIRST_SETTLE if index == 0 else MIDSCALE_SETTLE)
+                 for index, band in enumerate(MIDSCALE_BANDS)]
+        return self.sequence("dco_midscale", steps, dco.GUESS_VRING)
+
+    def ends(self, bands, fine, vring, periods):
+        steps = [(band, fine, periods[band], dco.FIRST_SETTLE if index == 0 else RING_SETTLE_PERIODS * periods[band])
+                 for index, band in enumerate(bands)]
+        return self.sequence(f"dco_fine{fine}", steps, vring)
+
+    # fine DAC currents at a fixed vring
+    def dac(self, vring):
+        """DAC output current into vring held at a voltage, with no bit, each bit alone and every bit."""
+        folder = spice.prepare(self.folder / "dac")
+        vdd = self.vdd
+        kit.cells([INVERTER], folder / "kit.sp")
+        lines = [
+            f".include {self.values['header']}",
+            f".include {self.values['netlist']}",
+            f".include {folder / 'kit.sp'}",
+            "vsupply vdd 0 {vdd}",
+            f"vvring vring 0 {vring:.5f}",
+            *dco.driver_lines("en", "dc 0"),
+        ]
+        for bit in range(FINE_BITS):
+            lines += dco.driver_lines(f"fine{bit}", f"dc {vdd:g}")
+        fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
+        lines += [f"Xdac vdd 0 en {fine} vring dco_dac", ".options rshunt=1e10", ".control", "set numdgt=12",
+                  "op", "let dac_zero = i(vvring)", "print dac_zero"]
+        for bit in range(FINE_BITS):
+            lines += [f"alter vfine{bit} dc=0", "op", f"let dac_bit{bit} = i(vvring)", f"print dac_bit{bit}",
+                      f"alter vfine{bit} dc={vdd:g}"]
+        lines += [f"alter vfine{bit} dc=0" for bit in range(FINE_BITS)]
+        lines += ["op", "let dac_all = i(vvring)", "print dac_all", "quit", ".endc"]
+        deck = spice.write_deck(folder / "dac.sp", "* fine DAC bit currents", lines)
+        names = ["dac_zero", *[f"dac_bit{bit}" for bit in range(FINE_BITS)], "dac_all"]
+        found = spice.run(deck, folder, expect=names)
+        return found["dac_zero"], [found[f"dac_bit{bit}"] for bit in range(FINE_BITS)], found["dac_all"]
+
+    # TDC tap crossings
+    def taps(self):
+        bench = tdc.Bench(dict(self.values, dir=str(spice.prepare(self.folder / "tdc_taps"))))
+        times, _, _ = bench.taps()
+        return times
+
+    # TDC codes with the loop's drivers
+    def code(self, skew):
+        """Ones of the TDC code with fb's source skew from ref's, and the skew at the block's pins.
+
+        ref enters as in the loop (source resistance and two kit inverters), and fb through a
+        kit inverter and a copy of div16's output inverters.
+        """
+        name = f"tdc_code_{skew / PS:+.3f}ps".replace(".", "p")
+        folder = spice.prepare(self.folder / "tdc_code" / name)
+        vdd = self.vdd
+        kit.cells([INVERTER, *REFERENCE_DRIVER], folder / "kit.sp")
+        stop = round((CODE_REF + max(skew, 0) + FB_HIGH + READ_DELAY + 50 * PS) / PS) * PS
+        fb_source = CODE_REF + skew
+        lines = [
+            f".include {self.values['header']}",
+            f".include {self.values['netlist']}",
+            f".include {folder / 'kit.sp'}",
+            *div16_output_stage(self.values["netlist"]),
+            "* supply ramp, because the TSPC nodes float in a DC solution",
+            "vdd vdd 0 pwl(0 0 20p {vdd})",
+            "* ref as in the loop",
+            f"vref ref_src 0 pulse(0 {{vdd}} {CODE_REF - 15 * PS:.6g} 20p 20p {HALF - 20 * PS:.6g} {2 * HALF:.6g})",
+            "Rref ref_src ref_in {1k*rscale}",
+            f"Xref1 ref_in vdd 0 ref_b {REFERENCE_DRIVER[0]}",
+            f"Xref2 ref_b vdd 0 ref {REFERENCE_DRIVER[1]}",
+            "* fb through div16's output stage, which inverts twice after the kit inverter",
+            f"vfb fb_src 0 pulse({{vdd}} 0 {fb_source - 15 * PS:.6g} 20p 20p {FB_HIGH - 20 * PS:.6g} {2 * HALF:.6g})",
+            "Rfb fb_src fb_in {1k*rscale}",
+            f"Xfb0 fb_in vdd 0 fb_f {INVERTER}",
+            "Xfb vdd 0 fb_f fb fb_driver",
+            "Cfb_f fb_f 0 {cwire}",
+            "* en from the logic",
+            "ven en_src 0 0",
+            f"Xen en_src vdd 0 en {INVERTER}",
+            f"Xdut vdd 0 ref fb en {' '.join(f'q{index}' for index in range(TAPS))} tdc",
+            *[f"Xl{index} q{index} vdd 0 l{index} {INVERTER}" for index in range(TAPS)],
+            ".options method=trap",
+            f".tran 1p {stop:.6g} 0 1p uic",
+            ".control",
+            "run",
+            f"meas tran ref_rise when v(ref)={vdd / 2:.6g} rise=1 td=200p",
+            f"meas tran fb_rise when v(fb)={vdd / 2:.6g} rise=1 td=100p",
+            f"meas tran fb_fall when v(fb)={vdd / 2:.6g} fall=1 td={CODE_REF:.6g}",
+            f"let read = fb_fall + {READ_DELAY:.6g}",
+            *[f"meas tran q{index} find v(q{index}) at=$&read" for index in range(TAPS)],
+            "let end_time = time[length(time) - 1]",
+            "print end_time",
+            ".endc",
+        ]
+        deck = spice.write_deck(folder / f"{name}.sp", "* tdc code with the loop's drivers", lines)
+        expect = ["ref_rise", "fb_rise", "fb_fall"] + [f"q{index}" for index in range(TAPS)]
+        found = spice.run(deck, folder, expect=expect, end_time=stop, quiet=True)
+        count = measure_tdc.ones([found[f"q{index}"] for index in range(TAPS)], vdd)
+        pins = found["fb_rise"] - found["ref_rise"]
+        log(f"  tdc code: source skew {skew / PS:+7.2f} ps, at the pins {pins / PS:+7.2f} ps, {count} ones")
+        return skew, pins, count
+
+    def offset(self):
+        """Zero crossing at the pins from a few rounds of three codes each."""
+        points = list(self.pool.map(self.code, FIRST_SKEWS))
+        for parts in REFINE_ROUNDS:
+            early, late = measure_tdc.bracket([(skew, count) for skew, _, count in points])
+            skews = [early + (late - early) * part / (parts + 1) for part in range(1, parts + 1)]
+            points += list(self.pool.map(self.code, skews))
+        early, late = measure_tdc.bracket([(pins, count) for _, pins, count in points])
+        return measure_tdc.zero_crossing([(pins, count) for _, pins, count in points]), late - early
+
+    # aligned restart on transistors
+    def restart(self, f_ref, band, fine, vring):
+        setup = closed_loop.Setup(mode="transistors", f_ref=f_ref, band=band, fine=fine, vring=vring,
+                                  cycles=RESTART_CYCLES)
+        folder = self.folder / f"restart_{f_ref / 1e6:.0f}"
+        result = closed_loop.run(setup, self.values, folder)
+        wake = closed_loop.reference_edges(setup)[closed_loop.WAKE_EDGE]
+        error = parameters.first_edge_error(result["ref_edges"], result["fb_edges"], wake, 1 / f_ref)
+        log(f"  restart at {f_ref / 1e6:.0f} MHz: first fb edge {error / PS:+.1f} ps from its reference edge")
+        return error
+
+
+def locked_code(table, weights, target):
+    """Band that band search ends at for a DCO frequency, and the fine code nearest to it.
+
+    Band search keeps the largest band whose mid-scale frequency is at or above the target.
+    """
+    codes = np.arange(FINE_TOP + 1)
+    fraction = (((codes[:, None] >> np.arange(FINE_BITS)) & 1) @ weights) / np.sum(weights)
+    middle = table[:, 0] + fraction[512] * (table[:, 1] - table[:, 0])
+    candidates = np.nonzero(middle >= target)[0]
+    if candidates.size == 0:
+        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz at mid-scale")
+    band = int(candidates[-1])
+    frequencies = table[band, 0] + fraction * (table[band, 1] - table[band, 0])
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"band {band} does not hold {target / 1e9:.3f} GHz")
+    fine = int(np.argmin(np.abs(frequencies - target)))
+    return band, fine, float(fraction[fine])
+
+
+def measure(values):
+    """Every block figure that the model takes, measured at this corner."""
+    started = cpu_minutes()
+    blocks = Measurements(values)
+    pool = blocks.pool
+    figures = {}
+
+    # ring at mid-scale, TDC taps and zero crossing side by side
+    log("ring at mid-scale over the bands, TDC tap crossings and zero crossing")
+    midscale_run = pool.submit(blocks.midscale)
+    taps_run = pool.submit(blocks.taps)
+    offset_result = {}
+    offset_thread = threading.Thread(target=lambda: offset_result.update(value=_guarded(blocks.offset)))
+    offset_thread.start()
+
+    midscale = {r["band"]: r["f"] for r in midscale_run.result()}
+    vring_mid = {r["band"]: r["vring"] for r in midscale_run.result()}
+    for band, f in midscale.items():
+        log(f"  band {band:2d} fine 512: {f / 1e9:.3f} GHz, vring {vring_mid[band]:.3f} V")
+    fit = parameters.midscale_fit(midscale)
+    guess = fit(np.arange(BANDS))
+    candidates = [band for band in range(BANDS)
+                  if guess[band] * FINE_REACH >= parameters.WINDOW[0] and guess[band] / FINE_REACH <= parameters.WINDOW[1]]
+    if not candidates:
+        raise ValueError("no band reaches the output window by the mid-scale fit")
+    log(f"  bands {candidates[0]} to {candidates[-1]} may reach 4.8 to 6.4 GHz")
+
+    # band ends over the bands in range
+    nearest = min(vring_mid, key=lambda band: abs(band - candidates[0]))
+    periods = {band: 1 / guess[band] * FINE_REACH for band in candidates}
+    low_run = pool.submit(blocks.ends, candidates, 0, vring_mid[nearest], periods)
+    high_run = pool.submit(blocks.ends, candidates, FINE_TOP, vring_mid[nearest], periods)
+    low = {r["band"]: r for r in low_run.result()}
+    high = {r["band"]: r for r in high_run.result()}
+    ends = {band: (low[band]["f"], high[band]["f"]) for band in candidates}
+    for band in candidates:
+        log(f"  band {band:2d}: {ends[band][0] / 1e9:.3f} to {ends[band][1] / 1e9:.3f} GHz")
+    gains = parameters.kdco(ends)
+
+    # DAC bit currents at the vring of the 6.4 GHz code
+    ideal = 2.0 ** np.arange(FINE_BITS)
+    provisional, _ = parameters.band_table(ends, midscale, ideal)
+    band, fine, fraction = locked_code(provisional, ideal, parameters.WINDOW[1])
+    vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
+    log(f"fine DAC bit currents at vring {vring:.3f} V (band {band}, fine {fine})")
+    zero, single, every = blocks.dac(vring)
+    weights = parameters.dac_weights(zero, single)
+    superposed = zero + sum(value - zero for value in single)
+    log(f"  bit weights {' '.join(f'{weight:.3f}' for weight in weights)} LSB; all bits {every * 1e3:.4f} mA "
+        f"against {superposed * 1e3:.4f} mA summed")
+    dnl = parameters.dac_dnl(weights)
+    table, measured = parameters.band_table(ends, midscale, weights)
+
+    # restart at both reference ends
+    restart_runs = {}
+    for f_ref in RESTART_REFERENCES:
+        band, fine, fraction = locked_code(table, weights, DIVISION * f_ref)
+        vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
+        log(f"aligned restart at {f_ref / 1e6:.0f} MHz from band {band}, fine {fine}, vring {vring:.3f} V")
+        restart_runs[f_ref] = pool.submit(blocks.restart, f_ref, band, fine, vring)
+
+    times = taps_run.result()
+    offset_thread.join()
+    if isinstance(offset_result.get("value"), Exception) or "value" not in offset_result:
+        raise offset_result.get("value") or RuntimeError("the zero-crossing search gave nothing")
+    offset, resolution = offset_result["value"]
+    step, span = measure_tdc.step_and_span(times)
+    thresholds = parameters.tdc_thresholds(times, offset)
+    log(f"  TDC step {step / PS:.3f} ps, span {span / PS:.1f} ps, zero crossing {offset / PS:+.2f} ps "
+        f"(bracket {resolution / PS:.2f} ps wide)")
+    restart = {f_ref: run.result() for f_ref, run in restart_runs.items()}
+    blocks.close()
+
+    corner = values["corner"]
+    where = f"python3 bench/model.py at {corner}, schematic"
+    figures["bands"] = {
+        "value": table.tolist(),
+        "run": f"{where}: fine 0 and 1023 measured for bands {min(measured)} to {max(measured)}, the other "
+               f"bands from a cubic fit of the period at mid-scale over bands {', '.join(map(str, MIDSCALE_BANDS))} "
+               "and a straight line of the end ratio over the measured bands"}
+    figures["dac_weights"] = {"value": weights.tolist(),
+                              "run": f"{where}: DAC output current a bit from operating points at vring {vring:.3f} V"}
+    figures["tdc_thresholds_ps"] = {"value": (thresholds / PS).tolist(),
+                                    "run": f"{where}: tap crossings of one transient, zero crossing with the loop's "
+                                           f"drivers to {resolution / PS:.2f} ps"}
+    figures["tdc_span_ps"] = {"value": span / PS, "run": f"{where}: 16 mean tap delays"}
+    for f_ref, error in restart.items():
+        figures[f"restart_error_{f_ref / 1e6:.0f}_ps"] = {
+            "value": [error / PS],
+            "run": f"{where}: first fb edge after an aligned wake, all transistors, {RESTART_CYCLES} cycles"}
+    summary = {
+        "kdco_min_mhz": min(gains.values()) / 1e6,
+        "kdco_max_mhz": max(gains.values()) / 1e6,
+        "dac_dnl_max_lsb": float(np.max(np.abs(dnl))),
+        "tdc_step_ps": step / PS,
+        "tdc_span_ps": span / PS,
+        "tdc_offset_ps": offset / PS,
+        **{f"restart_error_{f_ref / 1e6:.0f}_ps": error / PS for f_ref, error in restart.items()},
+        "restart_error_ps": parameters.worst_magnitude(list(restart.values())) / PS,
+        "measure_cpu_minutes": cpu_minutes() - started,
+    }
+    return {"corner": corner, "figures": figures}, summary
+
+
+def _guarded(function):
+    try:
+        return function()
+    except Exception as error:  # handed to the main thread, which raises it
+        return error
+
+
+# model figures and the block figures printed beside them
+MODEL_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "relock_us", "relock_error_ps", "cold_lock_us",
+                 "norm_error_p95_pct")
+COLD_STARTS = 1000
+
+
+def run_model(path, folder):
+    """The model's figures from a parameter file, by the model's own command."""
+    command = [sys.executable, "-m", "model", str(path), "--runs", str(COLD_STARTS)]
+    log(f"model: {' '.join(command[1:])}")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / "model.log").write_text(done.stdout + done.stderr)
+    for line in done.stderr.splitlines():
+        log(f"  {line}")
+    if done.returncode != 0:
+        raise RuntimeError(f"the model failed with exit code {done.returncode} (log {Path(folder) / 'model.log'})")
+    found = spice.values_of(done.stdout)
+    missing = [name for name in MODEL_FIGURES if name not in found]
+    if missing:
+        raise RuntimeError(f"the model printed no {', '.join(missing)}")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model bench; with --loop the loop bench")
+    parser.add_argument("--loop", action="store_true", help="go on to the whole loop and the model comparison")
+    args = parser.parse_args()
+    values = spice.corner()
+    folder = Path(values["dir"])
+    corner = values["corner"]
+    log(f"{'loop' if args.loop else 'model'} bench at {corner}: block measurements for the model")
+
+    # block figures
+    data, summary = measure(values)
+    path = folder / f"model_{corner}.json"
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    log(f"parameter file {path}")
+    for name, value in summary.items():
+        if name != "measure_cpu_minutes":
+            log(f"{name} is a schematic figure (python3 bench/model.py at {corner})")
+            print(f"{name} = {value:.4f}")
+    log(f"block measurements took {summary['measure_cpu_minutes']:.2f} CPU-minutes")
+
+    # model figures
+    started = cpu_minutes()
+    figures = run_model(path, folder)
+    for name in MODEL_FIGURES:
+        log(f"{name} is a model figure (the model on the parameters measured at {corner})")
+        print(f"{name} = {figures[name]:.4f}")
+    log(f"the model took {cpu_minutes() - started:.2f} CPU-minutes")
+
+    if args.loop:
+        loop_bench(values, data, folder)
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, phase.BadWaveform, ValueError, OSError, RuntimeError, KeyError) as error:
+        log(f"{Path(__file__).name} failed: {error}")
+        sys.exit(1)
