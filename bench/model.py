@@ -30,16 +30,22 @@ WORKERS = 3
 
 # DCO runs
 RING_PERIODS = 2
-RING_SETTLE_PERIODS = 2
+RING_SETTLE_PERIODS = 3
+# A band change that flips five bits or more (31 to 32) first runs the ring fast for a period
+# and then takes about six periods to settle, so it gets a longer settle.
+CARRY_BITS = 5
+CARRY_SETTLE_PERIODS = 8
 RING_STEPS_PER_PERIOD = 50
+RING_STEP_LIMIT = 3e-12
 MIDSCALE_BANDS = (0, 13, 25, 38, 50, 63)
 MIDSCALE_SETTLE = 1.5e-9
+START_CODES = ((512, 1.5e-9), (0, 1e-9), (FINE_TOP, 1e-9))
 # Slow guesses of the mid-scale period at bands 0 and 63 (near ss_hot), stretched so that a
 # faster corner only adds periods to each window
 PERIOD_GUESS = (1 / 9.6e9, 1 / 3.0e9)
 PERIOD_STRETCH = 1.3
 # Most that the fine code moves a band's frequency from mid-scale, with the fit's error
-FINE_REACH = 1.1
+FINE_REACH = 1.08
 
 # TDC zero crossing with the loop's drivers
 CODE_REF = 450 * PS
@@ -111,7 +117,7 @@ def ring_sequence(values, folder, name, steps, vring):
         now += settle + (RING_PERIODS + 1.5) * period
         stops.append(now)
     now = math.ceil(now / 10e-12) * 10e-12
-    max_step = min(period for _, _, period, _ in steps) / RING_STEPS_PER_PERIOD
+    max_step = min(min(period for _, _, period, _ in steps) / RING_STEPS_PER_PERIOD, RING_STEP_LIMIT)
     log(f"  {name}: {len(steps)} codes, {now * 1e9:.2f} ns at {max_step / PS:.2f} ps")
 
     lines = [line for line in dco.ring_lines(vdd, steps[0][0], steps[0][1]) if not line.startswith(("vband", "vfine"))]
@@ -172,14 +178,33 @@ class Measurements:
             dco.settled(result, name)
         return results
 
-    def midscale(self):
+    def vring_start(self):
+        """vring at fine 512, 0 and 1023 of the middle band, to start the other ring runs from.
+
+        A ring run that starts far from its vring kicks the DAC's held mirror gate, which then
+        recovers over tens of nanoseconds and leaves the frequency a few percent off, so no
+        drift is checked here and these runs only give start values.
+        """
+        band = BANDS // 2
+        steps = [(band, fine, period_guess(band), settle) for fine, settle in START_CODES]
+        results = ring_sequence(self.values, self.folder / "dco_start", "dco_start", steps, dco.GUESS_VRING)
+        return {result["fine"]: result["vring"] for result in results}
+
+    def midscale(self, vring):
         steps = [(band, 512, period_guess(band), dco.FIRST_SETTLE if index == 0 else MIDSCALE_SETTLE)
                  for index, band in enumerate(MIDSCALE_BANDS)]
-        return self.sequence("dco_midscale", steps, dco.GUESS_VRING)
+        return self.sequence("dco_midscale", steps, vring)
 
     def ends(self, bands, fine, vring, periods):
-        steps = [(band, fine, periods[band], dco.FIRST_SETTLE if index == 0 else RING_SETTLE_PERIODS * periods[band])
-                 for index, band in enumerate(bands)]
+        steps = []
+        for index, band in enumerate(bands):
+            if index == 0:
+                settle = dco.FIRST_SETTLE
+            elif bin(band ^ bands[index - 1]).count("1") >= CARRY_BITS:
+                settle = (RING_SETTLE_PERIODS + CARRY_SETTLE_PERIODS) * periods[band]
+            else:
+                settle = RING_SETTLE_PERIODS * periods[band]
+            steps.append((band, fine, periods[band], settle))
         return self.sequence(f"dco_fine{fine}", steps, vring)
 
     # fine DAC currents at a fixed vring
@@ -323,12 +348,15 @@ def measure(values):
     figures = {}
 
     # ring at mid-scale, TDC taps and zero crossing side by side
-    log("ring at mid-scale over the bands, TDC tap crossings and zero crossing")
-    midscale_run = pool.submit(blocks.midscale)
+    log("ring start values, TDC tap crossings and zero crossing")
+    start_run = pool.submit(blocks.vring_start)
     taps_run = pool.submit(blocks.taps)
     offset_result = {}
     offset_thread = threading.Thread(target=lambda: offset_result.update(value=_guarded(blocks.offset)))
     offset_thread.start()
+    start = start_run.result()
+    log(f"  vring {start[0]:.3f}, {start[512]:.3f} and {start[FINE_TOP]:.3f} V at fine 0, 512 and 1023")
+    midscale_run = pool.submit(blocks.midscale, start[512])
 
     midscale = {r["band"]: r["f"] for r in midscale_run.result()}
     vring_mid = {r["band"]: r["vring"] for r in midscale_run.result()}
@@ -343,10 +371,9 @@ def measure(values):
     log(f"  bands {candidates[0]} to {candidates[-1]} may reach 4.8 to 6.4 GHz")
 
     # band ends over the bands in range
-    nearest = min(vring_mid, key=lambda band: abs(band - candidates[0]))
     periods = {band: 1 / guess[band] * FINE_REACH for band in candidates}
-    low_run = pool.submit(blocks.ends, candidates, 0, vring_mid[nearest], periods)
-    high_run = pool.submit(blocks.ends, candidates, FINE_TOP, vring_mid[nearest], periods)
+    low_run = pool.submit(blocks.ends, candidates, 0, start[0], periods)
+    high_run = pool.submit(blocks.ends, candidates, FINE_TOP, start[FINE_TOP], periods)
     low = {r["band"]: r for r in low_run.result()}
     high = {r["band"]: r for r in high_run.result()}
     ends = {band: (low[band]["f"], high[band]["f"]) for band in candidates}
