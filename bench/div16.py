@@ -11,7 +11,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import kit, spice  # noqa: E402
+from nenuphar import kit, restart, spice  # noqa: E402
 
 DECK = ROOT / "bench" / "decks" / "div16.sp"
 KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
@@ -20,6 +20,12 @@ OPERATING_GHZ = 6.4
 RATIO = 16
 FB_PERIODS = 3
 RELEASE_PS = 300.0
+# ck stays low this long after release: half a 300 MHz reference period, the wake delay
+# and margin
+HOLD_PS = 2200.0
+# preset level of each node that floats between release and the first ck edge
+HELD = {"v(xdiv.q1)": 1, "v(xdiv.q2)": 0, "v(xdiv.q3)": 1, "v(xdiv.q4)": 1, "v(xdiv.g)": 1,
+        "v(xdiv.f)": 1, "v(xdiv.x4.y)": 0}
 COST_PER_POINT = 12e-6
 POINTS_PER_PS = 1.05
 
@@ -91,6 +97,7 @@ def deck_text(corner, folder, ghz, stop, waves):
         "KIT": str(folder / "kit.sp"),
         "PERIOD": f"{period:.6g}",
         "RELEASE": f"{RELEASE_PS * 1e-12:.6g}",
+        "START": f"{(RELEASE_PS + HOLD_PS) * 1e-12:.6g}",
         "STOP": f"{stop:.6g}",
         "FROM": f"{stop - window:.6g}",
         "HALF": f"{vdd / 2:.6g}",
@@ -148,7 +155,7 @@ def judge(waves, vdd, period, delay_rise, delay_fall):
     result["first"] = first
     result["fall"] = fall
     result["delay"] = fb_rise[0] - first_ck - (first - 1) * period
-    prompt = release - pin < 2.5 * period
+    prompt = pin < release < first_ck
     result["ok"] = full and bool(numpy.all(numpy.abs(counts - RATIO) < 0.1))
     result["released"] = result["ok"] and prompt and first == RATIO and fall == RATIO // 2
     return result
@@ -164,7 +171,8 @@ def main():
     div_devices = device_count(corner["netlist"], "div16")
     buf_devices = device_count(corner["netlist"], "clkbuf")
     devices = div_devices + buf_devices + 6
-    stops = {ghz: RELEASE_PS * 1e-12 + (RATIO * (FB_PERIODS + 1) + 8) * 1e-9 / ghz for ghz in FREQUENCIES_GHZ}
+    start = (RELEASE_PS + HOLD_PS) * 1e-12
+    stops = {ghz: start + (RATIO * (FB_PERIODS + 1) + 8) * 1e-9 / ghz for ghz in FREQUENCIES_GHZ}
     cost = sum(devices * stop * 1e12 * POINTS_PER_PS * COST_PER_POINT for stop in stops.values())
     log(f"div16 bench at {corner['corner']}: {div_devices} + {buf_devices} transistors, "
         f"{len(stops)} runs, about {cost:.0f} CPU-s")
@@ -220,18 +228,24 @@ def main():
     if released < OPERATING_GHZ:
         log(f"div16 miscounts at or below {OPERATING_GHZ} GHz")
     values, result = operating
+    margin = min(restart.hold_margin(data, vdd, RELEASE_PS * 1e-12 + 20e-12, start, HELD)
+                 for _, data in runs.values())
+    log(f"  preset nodes held {HOLD_PS / 1e3:.1f} ns with ck static, least margin {margin * 1e3:.0f} mV from vdd/2")
     if result["first"] is None or result["delay"] is None:
         raise spice.SimulationFailed(f"fb gave no first edge at {OPERATING_GHZ} GHz")
     print(f"div_fmax_ok_ghz = {top:g}")
     print(f"release_fmax_ghz = {released:g}")
     print(f"first_edge_ck_count = {result['first']}")
     print(f"fb_delay_ps = {result['delay'] * 1e12:.2f}")
+    print(f"hold_ns = {HOLD_PS / 1e3:g}")
+    print(f"hold_margin_mv = {margin * 1e3:.1f}")
     print(f"div_power_uw = {abs(values['i_div']) * vdd * 1e6:.1f}")
     print(f"div_transistors = {div_devices}")
     print(f"clkbuf_delay_ps = {max(values['buf_rise'], values['buf_fall']) * 1e12:.2f}")
     print(f"clkbuf_slew_ps = {max(values['buf_tr'], values['buf_tf']) * 1e12:.2f}")
     print(f"clkbuf_power_uw = {abs(values['i_buf']) * vdd * 1e6:.1f}")
     print(f"clkbuf_transistors = {buf_devices}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     return 0
 
 
