@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, spice, tdc  # noqa: E402
+from nenuphar import closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, restart, spice, tdc  # noqa: E402
 
 DIVISION = 16
 BANDS = parameters.BANDS
@@ -315,29 +315,9 @@ class Measurements:
                                   cycles=RESTART_CYCLES)
         folder = self.folder / f"restart_{f_ref / 1e6:.0f}"
         result = closed_loop.run(setup, self.values, folder)
-        wake = closed_loop.reference_edges(setup)[closed_loop.WAKE_EDGE]
-        error = parameters.first_edge_error(result["ref_edges"], result["fb_edges"], wake, 1 / f_ref)
+        error = restart.restart_error(result["ref_edges"], result["fb_edges"], result["wake"], 1 / f_ref)
         log(f"  restart at {f_ref / 1e6:.0f} MHz: first fb edge {error / PS:+.1f} ps from its reference edge")
         return error
-
-
-def locked_code(table, weights, target):
-    """Band that band search ends at for a DCO frequency, and the fine code nearest to it.
-
-    Band search keeps the largest band whose mid-scale frequency is at or above the target.
-    """
-    codes = np.arange(FINE_TOP + 1)
-    fraction = (((codes[:, None] >> np.arange(FINE_BITS)) & 1) @ weights) / np.sum(weights)
-    middle = table[:, 0] + fraction[512] * (table[:, 1] - table[:, 0])
-    candidates = np.nonzero(middle >= target)[0]
-    if candidates.size == 0:
-        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz at mid-scale")
-    band = int(candidates[-1])
-    frequencies = table[band, 0] + fraction * (table[band, 1] - table[band, 0])
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise ValueError(f"band {band} does not hold {target / 1e9:.3f} GHz")
-    fine = int(np.argmin(np.abs(frequencies - target)))
-    return band, fine, float(fraction[fine])
 
 
 def measure(values):
@@ -384,7 +364,7 @@ def measure(values):
     # DAC bit currents at the vring of the 6.4 GHz code
     ideal = 2.0 ** np.arange(FINE_BITS)
     provisional, _ = parameters.band_table(ends, midscale, ideal)
-    band, fine, fraction = locked_code(provisional, ideal, parameters.WINDOW[1])
+    band, fine, fraction = parameters.locked_code(provisional, ideal, parameters.WINDOW[1])
     vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
     log(f"fine DAC bit currents at vring {vring:.3f} V (band {band}, fine {fine})")
     zero, single, every = blocks.dac(vring)
@@ -398,7 +378,7 @@ def measure(values):
     # restart at both reference ends
     restart_runs = {}
     for f_ref in RESTART_REFERENCES:
-        band, fine, fraction = locked_code(table, weights, DIVISION * f_ref)
+        band, fine, fraction = parameters.locked_code(table, weights, DIVISION * f_ref)
         vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
         log(f"aligned restart at {f_ref / 1e6:.0f} MHz from band {band}, fine {fine}, vring {vring:.3f} V")
         restart_runs[f_ref] = pool.submit(blocks.restart, f_ref, band, fine, vring)
@@ -412,7 +392,7 @@ def measure(values):
     thresholds = parameters.tdc_thresholds(times, offset)
     log(f"  TDC step {step / PS:.3f} ps, span {span / PS:.1f} ps, zero crossing {offset / PS:+.2f} ps "
         f"(bracket {resolution / PS:.2f} ps wide)")
-    restart = {f_ref: run.result() for f_ref, run in restart_runs.items()}
+    restarts = {f_ref: run.result() for f_ref, run in restart_runs.items()}
     blocks.close()
 
     corner = values["corner"]
@@ -428,7 +408,7 @@ def measure(values):
                                     "run": f"{where}: tap crossings of one transient, zero crossing with the loop's "
                                            f"drivers to {resolution / PS:.2f} ps"}
     figures["tdc_span_ps"] = {"value": span / PS, "run": f"{where}: 16 mean tap delays"}
-    for f_ref, error in restart.items():
+    for f_ref, error in restarts.items():
         figures[f"restart_error_{f_ref / 1e6:.0f}_ps"] = {
             "value": [error / PS],
             "run": f"{where}: first fb edge after an aligned wake, all transistors, {RESTART_CYCLES} cycles"}
@@ -439,8 +419,8 @@ def measure(values):
         "tdc_step_ps": step / PS,
         "tdc_span_ps": span / PS,
         "tdc_offset_ps": offset / PS,
-        **{f"restart_error_{f_ref / 1e6:.0f}_ps": error / PS for f_ref, error in restart.items()},
-        "restart_error_ps": parameters.worst_magnitude(list(restart.values())) / PS,
+        **{f"restart_error_{f_ref / 1e6:.0f}_ps": error / PS for f_ref, error in restarts.items()},
+        "restart_error_ps": restart.worst(list(restarts.values())) / PS,
         "measure_cpu_minutes": cpu_minutes() - started,
     }
     return {"corner": corner, "figures": figures}, summary

@@ -172,39 +172,25 @@ def tdc_thresholds(taps, offset):
     return _finite(offset, "offset") + times - times[ZERO_TAP]
 
 
-def first_edge_error(reference, feedback, wake, period):
-    """First fb edge after the wake edge minus the reference edge nearest to it (s).
+def locked_code(table, weights, target):
+    """Band that band search ends at for a DCO frequency, and the fine code nearest to it.
 
-    The wake edge itself never pairs, and a first edge more than a third of a period from any
-    later reference edge is refused, because its partner is then ambiguous.
+    Band search keeps the largest band whose mid-scale frequency is at or above the target.
+    Returns the band, the fine code and where that code sits between the band's ends (0 to 1).
     """
-    wake = _finite(wake, "wake edge")
-    period = _finite(period, "period")
-    if period <= 0:
-        raise ValueError("period must be positive")
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
-        raise ValueError("an edge time is not finite")
-    after = reference[reference > wake + period / 3]
-    edges = feedback[feedback > wake]
-    if after.size == 0:
-        raise ValueError("no reference edge after the wake edge")
-    if edges.size == 0:
-        raise ValueError("no fb edge after the wake edge")
-    first = edges[0]
-    partner = after[np.argmin(np.abs(after - first))]
-    if abs(first - partner) > period / 3:
-        raise ValueError(f"the first fb edge is {(first - partner) * 1e12:.1f} ps from the nearest reference edge")
-    return float(first - partner)
-
-
-def worst_magnitude(values):
-    """The value of largest magnitude, sign kept."""
-    if isinstance(values, (str, bytes)):
-        raise TypeError("give a sequence of numbers")
-    checked = [_finite(value, "value") for value in values]
-    if not checked:
-        raise ValueError("no values")
-    return max(checked, key=abs)
-
+    table = np.asarray(table, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if table.shape != (BANDS, 2) or weights.shape != (FINE_BITS,):
+        raise ValueError(f"need a ({BANDS}, 2) band table and {FINE_BITS} bit weights")
+    codes = np.arange(FINE_TOP + 1)
+    fraction = (((codes[:, None] >> np.arange(FINE_BITS)) & 1) @ weights) / np.sum(weights)
+    middle = table[:, 0] + fraction[512] * (table[:, 1] - table[:, 0])
+    candidates = np.nonzero(middle >= target)[0]
+    if candidates.size == 0:
+        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz at mid-scale")
+    band = int(candidates[-1])
+    frequencies = table[band, 0] + fraction * (table[band, 1] - table[band, 0])
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"band {band} does not hold {target / 1e9:.3f} GHz")
+    fine = int(np.argmin(np.abs(frequencies - target)))
+    return band, fine, float(fraction[fine])

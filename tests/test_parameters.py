@@ -176,48 +176,53 @@ def test_tdc_thresholds_refuse_garbled(taps):
         parameters.tdc_thresholds(taps, 0.0)
 
 
-def test_first_edge_error_known_late():
-    print("first fb edge 30 ps after the reference edge that follows the wake edge")
-    period = 2.5e-9
-    reference = 0.4e-9 + period * np.arange(0, 4)
-    feedback = reference[1:] + 30e-12
-    assert parameters.first_edge_error(reference, feedback, 0.4e-9, period) == pytest.approx(30e-12)
+
+def made_up_table():
+    return np.array([[ring(band, 0.0), ring(band, 1.0)] for band in range(64)])
 
 
-def test_first_edge_error_sign_early():
-    print("an early first edge is negative")
-    period = 3.333e-9
-    reference = 0.4e-9 + period * np.arange(0, 4)
-    feedback = reference[1:] - 45e-12
-    assert parameters.first_edge_error(reference, feedback, 0.4e-9, period) == pytest.approx(-45e-12)
+def test_locked_code_known_answer():
+    print("band search's band and the fine code for 6.4 GHz on a made-up ring")
+    table = made_up_table()
+    band, fine, fraction = parameters.locked_code(table, BINARY, 6.4e9)
+    middle = table[:, 0] + MID * (table[:, 1] - table[:, 0])
+    assert middle[band] >= 6.4e9 > middle[band + 1]
+    assert table[band, 0] + fraction * (table[band, 1] - table[band, 0]) == pytest.approx(6.4e9, abs=0.5 * 0.13 * 6.4e9 / 1023)
+    assert fraction == pytest.approx(fine / 1023)
 
 
-def test_first_edge_error_ignores_the_wake_edge():
-    print("an fb edge just after the wake edge pairs with the next reference edge and is refused")
-    period = 2.5e-9
-    reference = 0.4e-9 + period * np.arange(0, 3)
-    with pytest.raises(ValueError, match="from the nearest"):
-        parameters.first_edge_error(reference, [0.45e-9], 0.4e-9, period)
+def test_locked_code_follows_a_heavy_bit():
+    print("a heavy top bit shrinks the lower codes, so 45% of the band's range needs a higher code")
+    table = made_up_table()
+    band, _, _ = parameters.locked_code(table, BINARY, 6.4e9)
+    target = table[band, 0] + 0.45 * (table[band, 1] - table[band, 0])
+    found, binary, _ = parameters.locked_code(table, BINARY, target)
+    heavy = BINARY.copy()
+    heavy[9] *= 1.2
+    same, raised, fraction = parameters.locked_code(table, heavy, target)
+    assert found == same == band
+    assert binary == round(0.45 * 1023)
+    assert raised == round(0.45 * (1023 + 0.2 * 512))
+    assert fraction == pytest.approx(0.45, abs=1e-3)
 
 
-@pytest.mark.parametrize("feedback", [[], [float("nan")], [0.3e-9]])
-def test_first_edge_error_refuses_missing_edges(feedback):
-    print(f"feedback edges {feedback!r}")
-    reference = 0.4e-9 + 2.5e-9 * np.arange(0, 3)
+def test_locked_code_halving_the_target_picks_a_slower_band():
+    print("half the target frequency lands in a higher band")
+    table = made_up_table()
+    fast, _, _ = parameters.locked_code(table, BINARY, 6.4e9)
+    slow, _, _ = parameters.locked_code(table, BINARY, 3.2e9)
+    assert slow > fast
+
+
+@pytest.mark.parametrize("target", [20e9, 1e9])
+def test_locked_code_out_of_reach(target):
+    print(f"{target / 1e9:g} GHz is out of the table's reach")
     with pytest.raises(ValueError):
-        parameters.first_edge_error(reference, feedback, 0.4e-9, 2.5e-9)
+        parameters.locked_code(made_up_table(), BINARY, target)
 
 
-def test_worst_magnitude_both_orders():
-    print("worst restart error in both orders, sign kept")
-    assert parameters.worst_magnitude([20e-12, -35e-12]) == pytest.approx(-35e-12)
-    assert parameters.worst_magnitude([-35e-12, 20e-12]) == pytest.approx(-35e-12)
-    assert parameters.worst_magnitude([41e-12, -12e-12]) == pytest.approx(41e-12)
-    assert parameters.worst_magnitude([-12e-12, 41e-12]) == pytest.approx(41e-12)
-
-
-@pytest.mark.parametrize("values", [[], "1", [1.0, float("nan")], [None]])
-def test_worst_magnitude_refuses_garbled(values):
-    with pytest.raises((ValueError, TypeError)):
-        parameters.worst_magnitude(values)
-
+def test_locked_code_refuses_garbled_table():
+    with pytest.raises(ValueError):
+        parameters.locked_code(made_up_table()[:10], BINARY, 6.4e9)
+    with pytest.raises(ValueError):
+        parameters.locked_code(made_up_table(), BINARY[:9], 6.4e9)
