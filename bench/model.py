@@ -8,8 +8,8 @@ import resource
 import subprocess
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +46,14 @@ PERIOD_GUESS = (1 / 9.6e9, 1 / 3.0e9)
 PERIOD_STRETCH = 1.3
 # Most that the fine code moves a band's frequency from mid-scale, with the fit's error
 FINE_REACH = 1.08
+
+# logic of the loop deck: fixed gear, no reduced weight of the +-1 codes
+LOOP_WEIGHT = 4
+GEAR_SCHEDULE = {
+    1: lambda cycles: {"wake4_len": 0, "wake2_len": 0},
+    2: lambda cycles: {"wake4_len": 0, "wake2_len": cycles + 1},
+    4: lambda cycles: {"wake4_len": cycles + 1, "wake2_len": 0},
+}
 
 # TDC zero crossing with the loop's drivers
 CODE_REF = 450 * PS
@@ -431,6 +439,71 @@ def _guarded(function):
         return function()
     except Exception as error:  # handed to the main thread, which raises it
         return error
+
+
+def model_wake(data, loop):
+    """The model's phase error at each fb edge of the loop bench's wake, from the same start.
+
+    The model runs on the parameters measured by this script, from the loop's presets, its
+    residual frequency error at the preset code, its first edge and its stated phase step,
+    in the loop's fixed gear with the weight of the co-simulated logic.
+    """
+    from model import analysis, params
+
+    corner = params.from_dict(data)
+    f_ref = loop["f_ref_hz"]
+    target = loop["target_hz"]
+    band = int(loop["band"])
+    fine = int(round(loop["fine_preset"]))
+    integrator = int(loop["integrator_preset"]) * 64
+    cycles = int(loop["cycles"])
+
+    # the loop's DCO at the preset, as far from lock as the rounding of the corrected code
+    residual = loop["kdco_hz_per_lsb"] * (fine - loop["fine_preset"]) / target
+    modelled = float(corner.frequency(band, fine))
+    frequency_error = target * (1 + residual) / modelled - 1
+    registers = replace(params.Registers().for_reference(f_ref), kp=int(loop["kp"]), ki=int(loop["ki"]),
+                        weight=LOOP_WEIGHT, **GEAR_SCHEDULE[int(loop["gear"])](cycles))
+    log(f"  model wake: band {band}, fine {fine}, integrator {integrator}, kp {registers.kp}, ki {registers.ki}, "
+        f"gear {loop['gear']}, frequency error {frequency_error * 100:+.4f}% against the model's "
+        f"{modelled / 1e9:.5f} GHz, restart {loop['restart_error_s'] / PS:+.1f} ps, "
+        f"step {loop['phase_step_s'] / PS:+.0f} ps")
+    return analysis.wake_response(corner, f_ref, band, fine, integrator, registers.kp, registers.ki,
+                                  frequency_error=frequency_error, restart_error=loop["restart_error_s"],
+                                  step=loop["phase_step_s"], cycles=cycles, registers=registers)
+
+
+def loop_bench(values, data, folder):
+    """Settling run of the corner's whole loop deck, then the model on the same wake and step."""
+    from model import analysis
+
+    corner = values["corner"]
+    log(f"loop bench at {corner}: settling run of the whole loop deck")
+    records, loop, found = closed_loop.settle(values, folder / "loop", log)
+    errors = np.array([record["error"] for record in records])
+    mode = loop["mode"]
+    log(f"locked and phase_offset_ps are schematic figures ({mode} settling run at {corner}, "
+        f"{loop['f_ref_hz'] / 1e6:.0f} MHz)")
+    print(f"locked = {int(found['locked'])}")
+    if mode == "transistors":
+        print(f"locked_transistors = {int(found['locked'])}")
+    if found["offset"] is not None:
+        print(f"phase_offset_ps = {abs(found['offset']) / PS:.3f}")
+        print(f"phase_offset_signed_ps = {found['offset'] / PS:.3f}")
+
+    modelled = model_wake(data, loop)
+    if modelled.size != errors.size:
+        raise RuntimeError(f"the model gave {modelled.size} edges for the loop's {errors.size}")
+    with open(folder / "model_against_loop.csv", "w") as handle:
+        handle.write("cycle,loop_error_s,model_error_s\n")
+        for index, (measured, predicted) in enumerate(zip(errors, modelled), start=1):
+            handle.write(f"{index},{measured:.5e},{predicted:.5e}\n")
+    error_pct = analysis.model_error_pct(modelled, errors, loop["phase_step_s"])
+    log(f"  loop  {' '.join(f'{value / PS:5.1f}' for value in errors)} ps")
+    log(f"  model {' '.join(f'{value / PS:5.1f}' for value in modelled)} ps")
+    log(f"model_error_pct compares the model with the {mode} settling run at {corner} "
+        f"over {errors.size} cycles after the {loop['phase_step_s'] / PS:+.0f} ps step")
+    print(f"model_error_pct = {error_pct:.3f}")
 
 
 # model figures and the block figures printed beside them
