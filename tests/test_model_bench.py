@@ -1,0 +1,59 @@
+"""Model bench helpers"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from nenuphar import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+DIVIDER = """* divider
+.subckt div16 vdd vss ck rst fb
+Nf1 f ck g vss nmos_rvt l=20n nfin=2
+Npo1 fbb f vdd vdd pmos_rvt l=20n nfin=2      $ first inverter
+Nno1 fbb f vss vss nmos_rvt l=20n nfin=2
+Npo2 fb fbb vdd vdd pmos_rvt l=20n nfin=4
+Nno2 fb fbb vss vss nmos_rvt l=20n nfin=4
+.ends div16
+.subckt other vdd vss a fb
+Nx fb a vss vss nmos_rvt l=20n nfin=9
+.ends other
+"""
+
+
+def test_output_stage_copies_the_fb_inverters(tmp_path):
+    print("the fb output inverters of div16 and nothing else")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER)
+    lines = bench.div16_output_stage(netlist)
+    assert lines[0] == ".subckt fb_driver vdd vss f fb"
+    assert lines[-1] == ".ends fb_driver"
+    devices = [line for line in lines if line.startswith("N")]
+    assert [line.split()[0] for line in devices] == ["Npo1", "Nno1", "Npo2", "Nno2"]
+    assert "nfin=4" in devices[2] and "$" not in devices[0]
+
+
+def test_output_stage_refuses_a_divider_without_it(tmp_path):
+    print("a div16 without fbb fails")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER.replace("fbb", "xbb"))
+    with pytest.raises(spice.SimulationFailed):
+        bench.div16_output_stage(netlist)
+
+
+def test_output_stage_refuses_a_missing_divider(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tdc vdd vss\n.ends tdc\n")
+    with pytest.raises(spice.SimulationFailed):
+        bench.div16_output_stage(netlist)
+
+
+def test_period_guess_grows_with_band():
+    print("the period guess is longest at band 63 and stretched past the slow corner")
+    assert bench.period_guess(63) > bench.period_guess(0)
+    assert bench.period_guess(0) == pytest.approx(bench.PERIOD_STRETCH / 9.6e9)
