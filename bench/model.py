@@ -47,8 +47,9 @@ PERIOD_STRETCH = 1.3
 # Most that the fine code moves a band's frequency from mid-scale, with the fit's error
 FINE_REACH = 1.08
 
-# logic of the loop deck: fixed gear, no reduced weight of the +-1 codes
-LOOP_WEIGHT = 4
+# logic of the loop deck: fixed gear, and the +-1 codes at full weight, which the largest
+# KICK field gives the model for any kp
+FULL_KICK = 0xFFFF
 GEAR_SCHEDULE = {
     1: lambda cycles: {"wake4_len": 0, "wake2_len": 0},
     2: lambda cycles: {"wake4_len": 0, "wake2_len": cycles + 1},
@@ -446,7 +447,7 @@ def model_wake(data, loop):
 
     The model runs on the parameters measured by this script, from the loop's presets, its
     residual frequency error at the preset code, its first edge and its stated phase step,
-    in the loop's fixed gear with the weight of the co-simulated logic.
+    in the loop's fixed gear with the +-1 codes at full weight, as in the co-simulated logic.
     """
     from model import analysis, params
 
@@ -463,7 +464,7 @@ def model_wake(data, loop):
     modelled = float(corner.frequency(band, fine))
     frequency_error = target * (1 + residual) / modelled - 1
     registers = replace(params.Registers().for_reference(f_ref), kp=int(loop["kp"]), ki=int(loop["ki"]),
-                        weight=LOOP_WEIGHT, **GEAR_SCHEDULE[int(loop["gear"])](cycles))
+                        kick=FULL_KICK, **GEAR_SCHEDULE[int(loop["gear"])](cycles))
     log(f"  model wake: band {band}, fine {fine}, integrator {integrator}, kp {registers.kp}, ki {registers.ki}, "
         f"gear {loop['gear']}, frequency error {frequency_error * 100:+.4f}% against the model's "
         f"{modelled / 1e9:.5f} GHz, restart {loop['restart_error_s'] / PS:+.1f} ps, "
