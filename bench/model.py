@@ -4,7 +4,6 @@
 import argparse
 import json
 import math
-import resource
 import subprocess
 import sys
 import threading
@@ -79,12 +78,6 @@ RESTART_STEP = 1e-12
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
 def period_guess(band):
@@ -333,7 +326,7 @@ class Measurements:
 
 def measure(values):
     """Every block figure that the model takes, measured at this corner."""
-    started = cpu_minutes()
+    started = spice.cpu_minutes()
     blocks = Measurements(values)
     pool = blocks.pool
     figures = {}
@@ -433,7 +426,7 @@ def measure(values):
         "tdc_offset_ps": offset / PS,
         **{f"restart_error_{f_ref / 1e6:.0f}_ps": error / PS for f_ref, error in restarts.items()},
         "restart_error_ps": restart.worst(list(restarts.values())) / PS,
-        "measure_cpu_minutes": cpu_minutes() - started,
+        "measure_cpu_minutes": spice.cpu_minutes() - started,
     }
     return {"corner": corner, "figures": figures}, summary
 
@@ -554,16 +547,16 @@ def main():
     log(f"block measurements took {summary['measure_cpu_minutes']:.2f} CPU-minutes")
 
     # model figures
-    started = cpu_minutes()
+    started = spice.cpu_minutes()
     figures = run_model(path, folder)
     for name in MODEL_FIGURES:
         log(f"{name} is a model figure (the model on the parameters measured at {corner})")
         print(f"{name} = {figures[name]:.4f}")
-    log(f"the model took {cpu_minutes() - started:.2f} CPU-minutes")
+    log(f"the model took {spice.cpu_minutes() - started:.2f} CPU-minutes")
 
     if args.loop:
         loop_bench(values, data, folder)
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
