@@ -2,6 +2,7 @@
 """Model bench and loop bench"""
 
 import argparse
+import csv
 import json
 import math
 import subprocess
@@ -452,7 +453,7 @@ def model_wake(data, loop):
     target = loop["target_hz"]
     band = int(loop["band"])
     fine = int(round(loop["fine_preset"]))
-    integrator = int(loop["integrator_preset"]) * 64
+    integrator = int(round(loop["fine_preset"] * 64)) * 64
     cycles = int(loop["cycles"])
 
     # the loop's DCO at the preset, as far from lock as the rounding of the corrected code
@@ -470,23 +471,47 @@ def model_wake(data, loop):
                                   step=loop["phase_step_s"], cycles=cycles, registers=registers)
 
 
+def settling_run(folder):
+    """The loop bench's settling run, by its own script in the same run folder.
+
+    Returns the per-cycle records, the run's parameters and the figures that it printed.
+    """
+    command = [sys.executable, str(ROOT / "bench" / "loop.py")]
+    log(f"settling run: {' '.join(command[1:])}")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / "settling_run.log").write_text(done.stdout + done.stderr)
+    for line in done.stderr.splitlines():
+        log(f"  {line}")
+    if done.returncode != 0:
+        raise RuntimeError(f"the settling run failed with exit code {done.returncode}")
+    found = spice.values_of(done.stdout)
+    if "locked" not in found:
+        raise RuntimeError("the settling run printed no locked figure")
+    loop = json.loads((Path(folder) / "loop_parameters.json").read_text())
+    with open(Path(folder) / "loop_cycles.csv") as handle:
+        records = [{"error": float(row["error_s"]), "fine": row["fine"]} for row in csv.DictReader(handle)]
+    if len(records) != loop["cycles"]:
+        raise RuntimeError(f"the settling run recorded {len(records)} cycles of {loop['cycles']}")
+    return records, loop, found
+
+
 def loop_bench(values, data, folder):
     """Settling run of the corner's whole loop deck, then the model on the same wake and step."""
     from model import analysis
 
     corner = values["corner"]
     log(f"loop bench at {corner}: settling run of the whole loop deck")
-    records, loop, found = closed_loop.settle(values, folder / "loop", log)
+    records, loop, found = settling_run(folder)
     errors = np.array([record["error"] for record in records])
     mode = loop["mode"]
     log(f"locked and phase_offset_ps are schematic figures ({mode} settling run at {corner}, "
         f"{loop['f_ref_hz'] / 1e6:.0f} MHz)")
-    print(f"locked = {int(found['locked'])}")
-    if mode == "transistors":
-        print(f"locked_transistors = {int(found['locked'])}")
-    if found["offset"] is not None:
-        print(f"phase_offset_ps = {abs(found['offset']) / PS:.3f}")
-        print(f"phase_offset_signed_ps = {found['offset'] / PS:.3f}")
+    for name in ("locked", "locked_transistors", "phase_offset_ps", "phase_offset_signed_ps", "initial_error_ps",
+                 "lock_cycles", "settled_cycles"):
+        if name in found:
+            print(f"{name} = {found[name]:g}")
+    if mode == "transistors" and "locked_transistors" not in found:
+        raise RuntimeError("the transistor settling run printed no locked_transistors figure")
 
     modelled = model_wake(data, loop)
     if modelled.size != errors.size:
