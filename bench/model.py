@@ -478,10 +478,8 @@ def settling_run(folder):
     """
     command = [sys.executable, str(ROOT / "bench" / "loop.py")]
     log(f"settling run: {' '.join(command[1:])}")
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(folder) / "settling_run.log").write_text(done.stdout + done.stderr)
-    for line in done.stderr.splitlines():
-        log(f"  {line}")
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, text=True)
+    (Path(folder) / "settling_run.log").write_text(done.stdout)
     if done.returncode != 0:
         raise RuntimeError(f"the settling run failed with exit code {done.returncode}")
     found = spice.values_of(done.stdout)
@@ -538,12 +536,10 @@ def run_model(path, folder):
     """The model's figures from a parameter file, by the model's own command."""
     command = [sys.executable, "-m", "model", str(path), "--runs", str(COLD_STARTS)]
     log(f"model: {' '.join(command[1:])}")
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(folder) / "model.log").write_text(done.stdout + done.stderr)
-    for line in done.stderr.splitlines():
-        log(f"  {line}")
+    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, text=True)
+    (Path(folder) / "model.log").write_text(done.stdout)
     if done.returncode != 0:
-        raise RuntimeError(f"the model failed with exit code {done.returncode} (log {Path(folder) / 'model.log'})")
+        raise RuntimeError(f"the model failed with exit code {done.returncode}")
     found = spice.values_of(done.stdout)
     missing = [name for name in MODEL_FIGURES if name not in found]
     if missing:
