@@ -72,9 +72,6 @@ INVERTER = "INVx1_ASAP7_75t_R"
 # The restart run ends one reference cycle after the wake edge, once the first fb edge is
 # in: its cost is about 0.26 CPU-minutes a simulated nanosecond.
 RESTART_CYCLES = 1
-# At ff_cold the deck stops on a too small time step 66 ps into the run with a 2 ps maximum
-# step, and runs with 1 ps, so every corner uses 1 ps.
-RESTART_STEP = 1e-12
 
 
 def log(text):
@@ -318,7 +315,7 @@ class Measurements:
     # aligned restart on transistors
     def restart(self, f_ref, band, fine, vring):
         setup = closed_loop.Setup(mode="transistors", f_ref=f_ref, band=band, fine=fine, vring=vring,
-                                  cycles=RESTART_CYCLES, max_step=RESTART_STEP)
+                                  cycles=RESTART_CYCLES)
         result = closed_loop.run(setup, self.values, self.folder / f"restart_{f_ref / 1e6:.0f}")
         error = restart.restart_error(result["ref_edges"], result["fb_edges"], result["wake"], 1 / f_ref)
         log(f"  restart at {f_ref / 1e6:.0f} MHz: first fb edge {error / PS:+.1f} ps from its reference edge")
@@ -417,7 +414,7 @@ def measure(values):
         figures[f"restart_error_{f_ref / 1e6:.0f}_ps"] = {
             "value": [error / PS],
             "run": f"{where}: first fb edge after an aligned wake, all transistors, {RESTART_CYCLES} cycle at a "
-                   f"{RESTART_STEP / PS:.0f} ps step"}
+                   f"{closed_loop.Setup.max_step / PS:.0f} ps step"}
     summary = {
         "kdco_min_mhz": min(gains.values()) / 1e6,
         "kdco_max_mhz": max(gains.values()) / 1e6,
