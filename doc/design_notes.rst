@@ -218,3 +218,68 @@ The first estimate is now twice the target period.
 **End-time check.** Run lengths were written to the deck with five significant digits and
 checked against the exact value, so a complete run was reported as stopped short. The deck now
 carries seven digits.
+
+Logic
+-----
+
+These failures were met while the whole logic was built around the loop core.
+
+* ``ref`` failed to parse as a port name, because it is a SystemVerilog keyword. The port is
+  ``ref_clock``.
+* After a restart the cycle counter counted a wrap from the reset value of the decode's side. A
+  restart more than the TDC's span early gave an all-zeros code, counted +1 cycle and pushed the
+  loop the wrong way (model, tt, 400 MHz, -60 ps restart, +0.3%). A wrap is now counted only when
+  a code that is not a falling-edge pattern has set the side since reset or ``div_rst``.
+* Gain normalisation walked the fine code down and waited for the error to reach -6 half steps.
+  A lower code slows the DCO, so fb drifts late and the error rises, saturates and flags a
+  calibration error on every cold start. The walk now goes down until +6 and up until -6.
+* The first slope fit summed ``|Δe|`` between the ±6 crossings. It stopped on the first code past
+  the threshold and counted codes that jitter flipped back and forth, so it read 4 to 6% low in
+  the median and 9 to 14% at the 95th percentile (model, 64 pairs). The fit now sums signed
+  differences from the first code change to the reversal over whole legs and rounds the gains.
+  Its error is under 6% at the 95th percentile at every corner.
+* The walk centre at the top of the integrator rounded to 1024, so the walk-down code came out
+  1008 where the model gave 1007. The centre is clamped to 1023 before the step is added.
+* The first walk edge used the sum and pair count left over from an earlier normalisation in its
+  stop test. Found by reading the RTL against the model; the count now starts from zero there.
+* Register writes made while the reset synchroniser was still asserted were lost, so the logic
+  bench's first writes went missing and 300 MHz runs used the 400 MHz targets. The benches wait
+  four reference cycles after reset and read the values back.
+
+Loop dynamics on the model
+--------------------------
+
+* Bandwidth and peaking missed their rows at every corner (model, first parameter sets):
+  3.74 to 9.86 MHz and up to 5.7 dB with the ±1 codes at half weight, 7.7 to 17.1 MHz with full
+  weight. Two causes were found. Near lock the error dithers between -1 and +1, and with 2 ps of
+  jitter against a 7 to 14 ps step the decode acts as a relay whose small-signal gain is about
+  0.4·step/σ times its linear slope, so the loop gain follows the step, which spans 1.87 times
+  over corners. The fine code was also rounded, so a ±1 code moved the proportional path by 0 or
+  1 LSB depending on the integrator's fraction. A first-order sigma-delta on six fraction bits
+  now dithers the fine code (its phase noise is under 0.44 ps of one LSB-cycle), and the ±1 codes
+  carry a fixed proportional kick, weight = KICK / kp in 64ths, which holds the relay's step fixed
+  whatever the TDC step. The attempts and their figures are in the model guide.
+* The weight in 16ths lost up to 17% of the kick at ss_hot, where it is only 5 or 6 units, and
+  the bandwidth there came out 14 to 17% low. The weight is in 64ths.
+* A single 32-cycle 4x and 64-cycle 2x wake gear relocked in 0.42 µs against the 0.3 µs design
+  target, because the proportional path still carried the frequency error when the gear dropped.
+  The defaults are 128 and 96 filter updates (0.10 to 0.16 µs on the model).
+* A cold-lock run crashed on an out-of-range kp, because the weight was computed from a failed fit
+  before the fit was rejected. The weight is now computed from the gains in use after the fit is
+  accepted or rejected.
+
+Model bench
+-----------
+
+* The ring drifts slowly after any start or code step while the DAC's held mirror gate recovers.
+  A mid-scale run started from a guessed vring read 3% fast. The bench now takes start values of
+  vring from a short start run at fine 0, 512 and 1023.
+* At the band change from 31 to 32 the ring ran fast for one period and settled over about six,
+  so the stepped band runs drifted by 0.6 to 0.7% with a short settle. Steps where five or more
+  band bits flip settle for eight more periods.
+* Ring runs at a 5.7 ps maximum step stopped on "timestep too small" at a band input. The step is
+  capped at 3 ps.
+* The DAC is not monotonic at code 511 to 512 at ss_hot: bit 9 weighs 511.475 LSB against
+  511.525 for the lower bits together (DNL -1.05 LSB, from the DAC's DC operating points in the
+  ``model`` bench at ss_hot). The small mirrors run heavy. The model carries the measured
+  weights. This is open.
