@@ -172,16 +172,18 @@ def choose_wake_lengths(corners, registers, gains, wake4_choices=(0, 8, 16, 24, 
 
 
 def wake_response(corner, f_ref, band, fine, integrator, kp, ki, frequency_error=0.0,
-                  restart_error=0.0, step=0.0, cycles=64, registers=None, jitter=0.0, seed=0):
+                  restart_error=0.0, step=0.0, cycles=64, registers=None, jitter=0.0, seed=0, drift=None):
     """Phase error of each fb edge after wake (s), from preset codes.
 
     restart_error is the first fb edge's error against its reference edge as measured
     (the frequency error's share included), and `step` moves every reference edge after
-    the wake edge, so the first error is restart_error - step.
+    the wake edge, so the first error is restart_error - step. drift is an optional table
+    of the ring's relative frequency error against time since wake (s), which moves every
+    period after the first edge.
     """
     registers = registers or Registers().for_reference(f_ref)
     batch = Runs([corner], f_ref, [registers], jitter=jitter, frequency_error=frequency_error,
-                 step=step, seed=seed)
+                 step=step, seed=seed, drift=drift)
     first = 1 / f_ref + restart_error
     loop = Loop(batch, "wake", first, 1, band, fine, integrator, kp, ki, cycles=cycles,
                 record=("error",))

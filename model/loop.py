@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import logic
-from .params import BANDS, DIVIDE, Registers
-from .plant import fine_table, reference_edges, tdc_code
+from .params import BANDS, DIVIDE, Registers, check_drift
+from .plant import drift_factor, fine_table, reference_edges, tdc_code
 
 # sequencer states, as in STATUS[6:4]
 RESET, SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKE = range(7)
@@ -29,7 +29,11 @@ def per_run(value, batch, dtype=float):
 
 @dataclass
 class Runs:
-    """A batch of runs: corner and stimulus of each, one value per run or one for all."""
+    """A batch of runs: corner and stimulus of each, one value per run or one for all.
+
+    drift is an optional table (times since the wake edge at time zero, relative frequency
+    errors) shared by every run, which moves each period from the first fb edge on.
+    """
 
     corners: list
     f_ref: np.ndarray
@@ -41,6 +45,7 @@ class Runs:
     frequency_error: object = 0.0
     step: object = 0.0
     seed: int = 0
+    drift: object = None
 
     def __post_init__(self):
         self.batch = len(self.corners)
@@ -52,6 +57,8 @@ class Runs:
         self.thresholds = np.stack([corner.thresholds for corner in self.corners])
         self.frequency_error = per_run(self.frequency_error, self.batch)
         self.rows = np.arange(self.batch)
+        if self.drift is not None:
+            self.drift = check_drift(self.drift)
 
         # register fields
         for name in ("alpha", "beta", "kp", "ki", "lock_count", "norm_samples", "wake4_len",
@@ -263,7 +270,11 @@ class Loop:
         self.fine = fine
         self.previous_code = code
         self.valid = np.ones(runs.batch, dtype=bool)
-        self.time = self.time + DIVIDE / runs.frequency(self.band, fine)
+        if runs.drift is None:
+            self.time = self.time + DIVIDE / runs.frequency(self.band, fine)
+        else:
+            period = DIVIDE / runs.frequency(self.band, fine)
+            self.time = self.time + period / drift_factor(runs.drift, self.time + period / 2)
         self.index = self.index + 1
 
     def _start_walk(self, entering):

@@ -58,6 +58,7 @@ class Corner:
     restart_error: dict               # reference frequency (Hz) -> list of first-edge errors (s)
     dac_weights: np.ndarray = field(default_factory=lambda: 2.0 ** np.arange(10))
     runs: dict = field(default_factory=dict)
+    wake_drift: tuple = None          # (time since wake (s), relative frequency error), when measured
 
     @property
     def step(self):
@@ -138,6 +139,25 @@ def band_table(f_min, f_max, kdco_min, kdco_max):
     return table((low_u + high_u) / 2)
 
 
+def check_drift(drift):
+    """A drift table as (times, errors): equal lists, times rising from zero on, errors finite and small."""
+    try:
+        times, errors = drift
+        times = np.asarray(times, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as failure:
+        raise ValueError("a drift table is a pair of lists of numbers") from failure
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
+        raise ValueError("a drift table is two equal lists of two or more values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ValueError("a drift table holds a value that is not finite")
+    if times[0] < 0 or np.any(np.diff(times) <= 0):
+        raise ValueError("drift table times must rise from zero on")
+    if np.any(np.abs(errors) >= 0.5):
+        raise ValueError("a drift table error of 50% or more is not a drift")
+    return times, errors
+
+
 def _value(figures, name):
     if name not in figures:
         raise KeyError(f"parameter file has no figure {name}")
@@ -197,6 +217,13 @@ def from_dict(data):
         if weights.shape != (10,) or np.any(weights <= 0):
             raise ValueError("dac_weights must be 10 positive values")
         corner.dac_weights = weights
+
+    # ring drift after a wake, when measured
+    if "wake_drift" in figures:
+        table = _value(figures, "wake_drift")
+        if not isinstance(table, dict) or "time_ns" not in table or "error" not in table:
+            raise ValueError("wake_drift must give time_ns and error lists")
+        corner.wake_drift = check_drift((np.asarray(table["time_ns"], dtype=float) * 1e-9, table["error"]))
     return corner
 
 

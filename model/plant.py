@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .params import DIVIDE, TAPS
+from .params import DIVIDE, TAPS, check_drift
 
 WEIGHTS = 1 << np.arange(TAPS, dtype=np.int64)
 AROUND = np.arange(-1, 2)[None, :]
@@ -58,6 +58,16 @@ def tdc_code(time, edges, thresholds, period):
     return level.astype(np.int64) @ WEIGHTS
 
 
+def drift_factor(drift, since):
+    """1 plus the relative frequency error of a drift table at each time since wake.
+
+    drift is (times in s, relative errors), interpolated, held before its first point and
+    zero after its last.
+    """
+    times, errors = drift
+    return 1 + np.interp(since, times, errors, right=0.0)
+
+
 def fine_table(corner):
     """Effective fine code, in mean LSB, for every code through the DAC's bit weights."""
     codes = np.arange(1024)
@@ -72,10 +82,14 @@ class Plant:
     fine codes in force after each fb edge. The first fb edge comes 16 DCO periods plus
     the restart error after the enable edge, so at the locked code the restart error is
     exactly the first edge's error against the following reference edge.
+
+    An optional drift table (times since the enable edge, relative frequency errors) moves
+    every later period, taken at its middle. The first edge keeps the measured restart
+    error, which already holds the drift's share.
     """
 
     def __init__(self, corner, f_ref, cycles=100_000, jitter=0.0, tone=0.0, tone_frequency=0.0,
-                 frequency_error=0.0, restart_error=0.0, step=0.0, step_after=0, seed=0):
+                 frequency_error=0.0, restart_error=0.0, step=0.0, step_after=0, seed=0, drift=None):
         self.corner = corner
         self.f_ref = f_ref
         self.period = 1 / f_ref
@@ -84,6 +98,7 @@ class Plant:
         self.table = fine_table(corner)
         self.frequency_error = frequency_error
         self.restart_error = restart_error
+        self.drift = None if drift is None else check_drift(drift)
         self.time = None
         self.enabled = False
 
@@ -115,8 +130,11 @@ class Plant:
         period = DIVIDE / self.frequency(band, fine)
         if self.time is None:
             self.time = self.start_time + self.restart_error + period
-        else:
+        elif self.drift is None:
             self.time = self.time + period
+        else:
+            since = self.time - self.start_time + period / 2
+            self.time = self.time + period / float(drift_factor(self.drift, since))
         if self.time + self.period >= self.edges[-1]:
             raise RuntimeError("run is longer than the reference edges made for it")
         code = int(tdc_code(self.time, self.edges[None, :], self.corner.thresholds, self.period)[0])

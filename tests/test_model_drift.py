@@ -1,0 +1,103 @@
+"""Ring drift after a wake in the model"""
+
+import json
+
+import numpy as np
+import pytest
+
+from model import Plant, Registers, analysis, load, wake_response
+from model.params import CASES, check_drift, corner
+
+F_REF = 400e6
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return corner("tt")
+
+
+def open_loop(tt, drift, cycles=12):
+    """fb edge times of a plant held at the locked code."""
+    band, fine = tt.locked_code(16 * F_REF)
+    plant = Plant(tt, F_REF, cycles=100, drift=drift)
+    plant.code = (band, int(round(fine)))
+    plant.start(0.0)
+    return np.array([plant.next_edge(*plant.code)[0] for _ in range(cycles)]), plant
+
+
+@pytest.mark.parametrize("error", [1e-3, -2e-3])
+def test_plant_constant_drift_gives_a_phase_ramp(tt, error):
+    print(f"constant drift {error:+.0e} over 100 ns: each period shorter by that share")
+    plain, plant = open_loop(tt, None)
+    drifted, _ = open_loop(tt, ([0.0, 100e-9], [error, error]))
+    period = 16 / plant.frequency(*plant.code)
+    assert drifted[0] == plain[0]
+    ramp = (drifted - plain)[1:]
+    expected = -period * error / (1 + error) * np.arange(1, ramp.size + 1)
+    assert ramp == pytest.approx(expected, rel=1e-6, abs=1e-18)
+    assert np.sign(ramp[-1]) == -np.sign(error)
+
+
+def test_plant_drift_ends_with_its_table(tt):
+    print("no drift after the table's last point: periods return to the plain ones")
+    plain, _ = open_loop(tt, None, cycles=10)
+    drifted, _ = open_loop(tt, ([0.0, 5e-9], [2e-3, 2e-3]), cycles=10)
+    late = np.diff(drifted)[-4:]
+    assert late == pytest.approx(np.diff(plain)[-4:], rel=1e-12)
+
+
+def test_absent_drift_is_the_old_response_exactly(tt):
+    print("wake_response without a table, and with an all-zero one, as before")
+    band, fine, integrator = analysis.locked_codes(tt, F_REF)
+    kp, ki = analysis.ideal_gains(tt, F_REF, Registers().for_reference(F_REF))
+    arguments = (tt, F_REF, band, fine, integrator, round(kp), round(ki))
+    options = dict(frequency_error=1e-3, restart_error=-15e-12, step=-40e-12, cycles=60)
+    old = wake_response(*arguments, **options)
+    assert np.array_equal(wake_response(*arguments, drift=None, **options), old)
+    zero = wake_response(*arguments, drift=([0.0, 50e-9], [0.0, 0.0]), **options)
+    assert np.allclose(zero, old, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("error", [1e-3, -1e-3])
+def test_wake_response_follows_a_drift_like_a_frequency_error(tt, error):
+    print(f"a drift of {error:+.0e} over the whole run acts as that frequency error after the first edge")
+    band, fine, integrator = analysis.locked_codes(tt, F_REF)
+    kp, ki = analysis.ideal_gains(tt, F_REF, Registers().for_reference(F_REF))
+    arguments = (tt, F_REF, band, fine, integrator, round(kp), round(ki))
+    drifted = wake_response(*arguments, drift=([0.0, 1e-6], [error, error]), restart_error=0.0, cycles=40)
+    offset = wake_response(*arguments, frequency_error=error, restart_error=0.0, cycles=40)
+    assert drifted[0] == offset[0]
+    assert drifted == pytest.approx(offset, abs=1e-15)
+    doubled = wake_response(*arguments, drift=([0.0, 1e-6], [2 * error, 2 * error]), restart_error=0.0, cycles=40)
+    assert not np.allclose(doubled, drifted, atol=1e-13)
+
+
+@pytest.mark.parametrize("table", [
+    ([0.0, 1e-9, 0.5e-9], [0.0, 0.0, 0.0]),
+    ([-1e-9, 1e-9], [0.0, 0.0]),
+    ([0.0, 1e-9], [0.0]),
+    ([0.0, 1e-9], [0.0, float("nan")]),
+    ([0.0, 1e-9], [0.0, 0.7]),
+    ("garbled", None),
+])
+def test_garbled_drift_tables_fail(tt, table):
+    with pytest.raises(ValueError):
+        check_drift(table)
+    with pytest.raises(ValueError):
+        Plant(tt, F_REF, cycles=10, drift=table)
+
+
+def test_parameter_file_drift_round_trip(tmp_path):
+    print("wake_drift in the parameter file loads in seconds; a garbled one fails")
+    data = json.loads((CASES / "model_tt.json").read_text())
+    assert load(CASES / "model_tt.json").wake_drift is None
+    data["figures"]["wake_drift"] = {"value": {"time_ns": [1.0, 3.5, 6.0], "error": [8e-3, 2e-3, 0.0]}, "run": "x"}
+    path = tmp_path / "drift.json"
+    path.write_text(json.dumps(data))
+    times, errors = load(path).wake_drift
+    assert times == pytest.approx([1e-9, 3.5e-9, 6e-9])
+    assert errors == pytest.approx([8e-3, 2e-3, 0.0])
+    data["figures"]["wake_drift"]["value"] = {"time_ns": [1.0, 3.5]}
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        load(path)
