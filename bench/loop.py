@@ -47,7 +47,11 @@ def mode_for(corner):
 
 
 def preset_run(setup, values, folder):
-    """Wake with the loop held (zero gains) and return the restart error and the ring's frequency."""
+    """Wake with the loop held (zero gains): restart error, the ring's frequency and the end of its window.
+
+    The window runs from ck edge START_EDGES to the end of the run, which is given in seconds
+    after en rose.
+    """
     held = closed_loop.Setup(**{**setup.__dict__, "kp": 0, "ki": 0, "phase_step": 0.0, "cycles": PRESET_CYCLES})
     result = closed_loop.run(held, values, folder)
     error = restart.restart_error(result["ref_edges"], result["fb_edges"], result["wake"], 1 / F_REF)
@@ -55,7 +59,7 @@ def preset_run(setup, values, folder):
     if ck.size < START_EDGES + 3:
         raise phase.BadWaveform(f"only {ck.size} ck edges after wake")
     frequency = 1 / restart.mean_period(ck, ck[START_EDGES])
-    return error, frequency
+    return error, frequency, result["stop"] - result["enable"]
 
 
 def write_records(path, records):
@@ -87,11 +91,12 @@ def main():
 
     # restart and frequency on the transistor deck, loop held
     log("preset run on transistors, loop held, reference unshifted")
-    restart_transistors, f_transistors = preset_run(base, values, folder / "preset")
+    restart_transistors, f_transistors, window_stop = preset_run(base, values, folder / "preset")
     fine_exact = restart.corrected_fine(code.fine, f_transistors, TARGET, code.kdco)
     log(f"  restart error {restart_transistors * 1e12:+.1f} ps, ring {f_transistors / 1e9:.5f} GHz at fine "
         f"{code.fine}, preset corrected to {fine_exact:.2f}")
-    measured = {"restart_error_transistors_s": restart_transistors, "f_transistors_hz": f_transistors}
+    measured = {"restart_error_transistors_s": restart_transistors, "f_transistors_hz": f_transistors,
+                "preset_window": {"start_edge": START_EDGES, "stop_s": window_stop}}
 
     # fitted oscillator and divider around the transistor TDC
     setup = base
@@ -99,7 +104,7 @@ def main():
         fband = (f_transistors - code.kdco * code.fine, f_transistors + code.kdco * (dco.FINE_TOP - code.fine))
         setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband, "max_step": FITTED_STEP})
         log("fitting the behavioural divider delay")
-        restart_fitted, f_fitted = preset_run(setup, values, folder / "fit")
+        restart_fitted, f_fitted, _ = preset_run(setup, values, folder / "fit")
         delay = setup.delay_cycles + (restart_transistors - restart_fitted) * f_fitted
         if not 0 < delay < 1 - setup.start_phase:
             raise ValueError(f"fitted divider delay of {delay:.3f} ck cycles is outside the model's range")
@@ -128,6 +133,7 @@ def main():
         "fine_search": code.fine_exact,
         "fine_preset": fine_exact,
         "kdco_hz_per_lsb": code.kdco,
+        "vring": code.vring,
         "tdc_step_s": step,
         "kp": kp,
         "ki": ki,

@@ -17,7 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, restart, spice, tdc  # noqa: E402
+from nenuphar import (closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, restart, spice,  # noqa: E402
+                      tdc, wake_drift)
 
 DIVISION = 16
 BANDS = parameters.BANDS
@@ -436,12 +437,15 @@ def _guarded(function):
         return error
 
 
-def model_wake(data, loop):
+def model_wake(data, loop, window_error=0.0):
     """The model's phase error at each fb edge of the loop bench's wake, from the same start.
 
     The model runs on the parameters measured by this script, from the loop's presets, its
     residual frequency error at the preset code, its first edge and its stated phase step,
     in the loop's fixed gear with the +-1 codes at full weight, as in the co-simulated logic.
+    With a wake_drift table in the parameters, the ring drifts after the wake as measured.
+    The loop's preset frequency was measured early in that drift, window_error above the
+    settled ring, so the model's frequency is taken that much lower.
     """
     from model import analysis, params
 
@@ -456,16 +460,66 @@ def model_wake(data, loop):
     # the loop's DCO at the preset, as far from lock as the rounding of the corrected code
     residual = loop["kdco_hz_per_lsb"] * (fine - loop["fine_preset"]) / target
     modelled = float(corner.frequency(band, fine))
-    frequency_error = target * (1 + residual) / modelled - 1
+    frequency_error = target * (1 + residual) / (1 + window_error) / modelled - 1
     registers = replace(params.Registers().for_reference(f_ref), kp=int(loop["kp"]), ki=int(loop["ki"]),
                         kick=FULL_KICK, **GEAR_SCHEDULE[int(loop["gear"])](cycles))
+    drift = "no drift" if corner.wake_drift is None else f"drift {corner.wake_drift[1][0] * 100:+.3f}% at wake"
     log(f"  model wake: band {band}, fine {fine}, integrator {integrator}, kp {registers.kp}, ki {registers.ki}, "
         f"gear {loop['gear']}, frequency error {frequency_error * 100:+.4f}% against the model's "
         f"{modelled / 1e9:.5f} GHz, restart {loop['restart_error_s'] / PS:+.1f} ps, "
-        f"step {loop['phase_step_s'] / PS:+.0f} ps")
+        f"step {loop['phase_step_s'] / PS:+.0f} ps, {drift}")
     return analysis.wake_response(corner, f_ref, band, fine, integrator, registers.kp, registers.ki,
                                   frequency_error=frequency_error, restart_error=loop["restart_error_s"],
-                                  step=loop["phase_step_s"], cycles=cycles, registers=registers)
+                                  step=loop["phase_step_s"], cycles=cycles, registers=registers,
+                                  drift=corner.wake_drift)
+
+
+def measure_drift(values, loop, folder):
+    """The ring's drift after a wake at the loop's preset code, and the drift over its preset window.
+
+    Returns the drift table's parameter entry and the preset window's error against the end of
+    the run.
+    """
+    f_ref = loop["f_ref_hz"]
+    band, fine = int(loop["band"]), int(round(loop["fine_preset"]))
+    standby = closed_loop.wake_time(closed_loop.Setup("transistors", f_ref, band, fine, loop["vring"], 0))
+    log(f"drift run: DAC and ring woken at band {band}, fine {fine}, {wake_drift.DURATION * 1e9:.0f} ns")
+    edges, enable, cpu = wake_drift.run(values, Path(folder) / "drift", band, fine, loop["vring"], standby)
+    times, errors = wake_drift.drift_table(edges, enable)
+    window = loop["preset_window"]
+    preset = wake_drift.window_error(edges, enable, int(window["start_edge"]), float(window["stop_s"]))
+    final = wake_drift.end_frequency(edges)
+    log(f"  ring {final / 1e9:.5f} GHz at the end, preset window {preset * 100:+.4f}% above it; "
+        f"{cpu:.2f} CPU-minutes")
+    log("  since wake (ns) " + " ".join(f"{value * 1e9:6.2f}" for value in times))
+    log("  error (%)       " + " ".join(f"{value * 100:+6.3f}" for value in errors))
+    where = f"python3 bench/model.py --loop at {values['corner']}, schematic"
+    entry = wake_drift.figure(times, errors, f"{where}: DAC and ring alone woken from standby with the held DAC "
+                                            f"bias at band {band}, fine {fine}, against the mean of the last "
+                                            f"{wake_drift.END_PERIODS} ck periods of {wake_drift.DURATION * 1e9:.0f} ns")
+    return entry, preset
+
+
+def compare(values, data, loop, errors, folder):
+    """model_error_pct of the model on the loop's wake, with the ring's drift measured at the preset code."""
+    from model import analysis
+
+    entry, preset = measure_drift(values, loop, folder)
+    data = {**data, "figures": {**data["figures"], "wake_drift": entry}}
+    path = Path(folder) / f"model_{values['corner']}.json"
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    log(f"parameter file {path} with the wake drift")
+
+    modelled = model_wake(data, loop, preset)
+    if modelled.size != errors.size:
+        raise RuntimeError(f"the model gave {modelled.size} edges for the loop's {errors.size}")
+    with open(Path(folder) / "model_against_loop.csv", "w") as handle:
+        handle.write("cycle,loop_error_s,model_error_s\n")
+        for index, (measured, predicted) in enumerate(zip(errors, modelled), start=1):
+            handle.write(f"{index},{measured:.5e},{predicted:.5e}\n")
+    log(f"  loop  {' '.join(f'{value / PS:5.1f}' for value in errors)} ps")
+    log(f"  model {' '.join(f'{value / PS:5.1f}' for value in modelled)} ps")
+    return analysis.model_error_pct(modelled, errors, loop["phase_step_s"])
 
 
 def settling_run(folder):
@@ -508,16 +562,16 @@ def loop_bench(values, data, folder):
     if mode == "transistors" and "locked_transistors" not in found:
         raise RuntimeError("the transistor settling run printed no locked_transistors figure")
 
-    modelled = model_wake(data, loop)
-    if modelled.size != errors.size:
-        raise RuntimeError(f"the model gave {modelled.size} edges for the loop's {errors.size}")
-    with open(folder / "model_against_loop.csv", "w") as handle:
-        handle.write("cycle,loop_error_s,model_error_s\n")
-        for index, (measured, predicted) in enumerate(zip(errors, modelled), start=1):
-            handle.write(f"{index},{measured:.5e},{predicted:.5e}\n")
-    error_pct = analysis.model_error_pct(modelled, errors, loop["phase_step_s"])
-    log(f"  loop  {' '.join(f'{value / PS:5.1f}' for value in errors)} ps")
-    log(f"  model {' '.join(f'{value / PS:5.1f}' for value in modelled)} ps")
+    # A simulation failure still fails the bench. Any other failure of the comparison leaves
+    # model_error_pct unprinted, so the loop figures above stand on their own.
+    try:
+        error_pct = compare(values, data, loop, errors, folder)
+    except spice.SimulationFailed:
+        log("model comparison failed: the drift run did not finish")
+        raise
+    except (phase.BadWaveform, ValueError, KeyError, RuntimeError, OSError) as error:
+        log(f"model comparison failed, model_error_pct not given: {error}")
+        return
     log(f"model_error_pct compares the model with the {mode} settling run at {corner} "
         f"over {errors.size} cycles after the {loop['phase_step_s'] / PS:+.0f} ps step")
     print(f"model_error_pct = {error_pct:.3f}")
