@@ -51,10 +51,13 @@ FINE_REACH = 1.08
 # logic of the loop deck: fixed gear, and the +-1 codes at full weight, which the largest
 # KICK field gives the model for any kp
 FULL_KICK = 0xFFFF
+# Keyed by the deck's gear field, which shifts both gains: 0, 1, 2 and 3 give 1, 2, 4 and
+# 4 times, as in the loop filter.
 GEAR_SCHEDULE = {
-    1: lambda cycles: {"wake4_len": 0, "wake2_len": 0},
-    2: lambda cycles: {"wake4_len": 0, "wake2_len": cycles + 1},
-    4: lambda cycles: {"wake4_len": cycles + 1, "wake2_len": 0},
+    0: lambda cycles: {"wake4_len": 0, "wake2_len": 0},
+    1: lambda cycles: {"wake4_len": 0, "wake2_len": cycles + 1},
+    2: lambda cycles: {"wake4_len": cycles + 1, "wake2_len": 0},
+    3: lambda cycles: {"wake4_len": cycles + 1, "wake2_len": 0},
 }
 
 # TDC zero crossing with the loop's drivers

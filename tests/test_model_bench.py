@@ -57,3 +57,26 @@ def test_period_guess_grows_with_band():
     print("the period guess is longest at band 63 and stretched past the slow corner")
     assert bench.period_guess(63) > bench.period_guess(0)
     assert bench.period_guess(0) == pytest.approx(bench.PERIOD_STRETCH / 9.6e9)
+
+
+@pytest.mark.parametrize("field, scale", [(0, 1), (1, 2), (2, 4), (3, 4)])
+def test_gear_field_scales_the_first_correction_as_the_loop_filter(field, scale):
+    print(f"gear field {field}: the first correction is {scale} times the gear-0 one")
+    import json
+
+    import numpy as np
+
+    from model import params
+
+    data = json.loads((params.CASES / "model_tt.json").read_text())
+    corner = params.from_dict(data)
+    band, fine = corner.locked_code(16 * 400e6)
+    loop = {"f_ref_hz": 400e6, "target_hz": 6.4e9, "band": int(band), "fine_preset": round(fine), "kp": 50,
+            "ki": 46, "cycles": 4, "kdco_hz_per_lsb": float(corner.kdco[band]), "restart_error_s": 0.0,
+            "phase_step_s": -40e-12}
+    plain = bench.model_wake(data, {**loop, "gear": 0})
+    geared = bench.model_wake(data, {**loop, "gear": field})
+    # the correction after the first code shows at the third edge
+    pulled, plain_pulled = geared[1] - geared[2], plain[1] - plain[2]
+    assert plain_pulled > 0
+    assert pulled / plain_pulled == pytest.approx(scale, rel=0.15)
