@@ -32,6 +32,13 @@ After a wake the first fb edge comes at the enable edge plus 16 DCO periods plus
 error, so at the locked code the restart error is the first edge's error against the
 following reference edge.
 
+The ring runs fast just after a wake and slows for tens of nanoseconds while the DAC's held
+mirror gate recovers through its hold switches. The plant can take a drift table d(t), the
+relative frequency error against time since wake. Every period after the first edge is then
+divided by 1 + d at its middle, interpolated in the table, held before the first point and
+zero after the last. The first edge keeps the measured restart error, which already holds
+the drift's share. Without a table the plant is unchanged.
+
 Logic
 -----
 
@@ -200,9 +207,34 @@ latest time from reset to ``locked``. The fit error is the fitted kp against the
 targets call for at the band in use.
 
 ``wake_response(corner, f_ref, band, fine, integrator, kp, ki, frequency_error, restart_error,
-step, cycles, registers)`` takes the restart error as the first edge's measured error against its
-reference edge, and ``step`` moves every reference edge after the wake edge, as the ``loop``
-bench does, so the first error is the restart error minus the step.
+step, cycles, registers, drift)`` takes the restart error as the first edge's measured error
+against its reference edge, and ``step`` moves every reference edge after the wake edge, as the
+``loop`` bench does, so the first error is the restart error minus the step. ``drift`` is the
+optional drift table (times in seconds).
+
+Wake drift
+----------
+
+The ``loop`` bench measures the drift at its preset code in one transient of the DAC and
+ring alone (``nenuphar/wake_drift.py``). The ring wakes from standby with the DAC bias held
+as in the closed-loop deck, with the loop's ck load and div16 held in reset, and runs for
+40 ns with a 2 ps step. The table has one point for every 16 ck periods, at the middle of
+each window, against the mean frequency of the last 32 periods. It is written into the
+parameter file as ``wake_drift`` (``time_ns`` and ``error`` lists), which the model reads
+into ``Corner.wake_drift`` but uses only when it is passed to ``wake_response``.
+
+The loop's preset frequency comes from ck edge 12 to the end of its preset run, about
+5.7 ns after wake, early in the drift. The same window in the drift run gives its error
+against the end of the run, and the model's frequency at the preset code is taken that
+much below the measured one before the table is applied. The comparison runs the model in
+the gear of the loop deck's gear field, which shifts both gains as the loop filter does
+(0, 1, 2 and 3 give 1, 2, 4 and 4 times).
+
+If the comparison fails for any reason but a failed simulation, the bench logs the cause
+and gives no ``model_error_pct``. ``bench/recompare.py`` repeats the drift run and the
+comparison on a finished loop run folder, for example::
+
+    python3 bench/recompare.py build/signoff/loop_tt/spec/loop/tt --out build/signoff/drift_tt
 
 Register defaults
 -----------------
