@@ -549,8 +549,6 @@ def settling_run(folder):
 
 def loop_bench(values, data, folder):
     """Settling run of the corner's whole loop deck, then the model on the same wake and step."""
-    from model import analysis
-
     corner = values["corner"]
     log(f"loop bench at {corner}: settling run of the whole loop deck")
     records, loop, found = settling_run(folder)
@@ -570,7 +568,7 @@ def loop_bench(values, data, folder):
     try:
         error_pct = compare(values, data, loop, errors, folder)
     except spice.SimulationFailed:
-        log("model comparison failed: the drift run did not finish")
+        log("model comparison failed: the drift run failed")
         raise
     except (phase.BadWaveform, ValueError, KeyError, RuntimeError, OSError) as error:
         log(f"model comparison failed, model_error_pct not given: {error}")

@@ -80,3 +80,39 @@ def test_gear_field_scales_the_first_correction_as_the_loop_filter(field, scale)
     pulled, plain_pulled = geared[1] - geared[2], plain[1] - plain[2]
     assert plain_pulled > 0
     assert pulled / plain_pulled == pytest.approx(scale, rel=0.15)
+
+
+def fake_settling_run(folder):
+    records = [{"error": 10e-12, "fine": 512}] * 4
+    loop = {"mode": "transistors", "f_ref_hz": 400e6, "phase_step_s": -40e-12}
+    return records, loop, {"locked": 1.0, "locked_transistors": 1.0}
+
+
+@pytest.mark.parametrize("failure", [ValueError("garbled drift table"), KeyError("vring"),
+                                     RuntimeError("the model gave 3 edges")])
+def test_failed_comparison_keeps_the_loop_figures(monkeypatch, capsys, tmp_path, failure):
+    print(f"{type(failure).__name__} in the comparison: loop figures printed, no model_error_pct")
+
+    def broken(*arguments):
+        raise failure
+
+    monkeypatch.setattr(bench, "settling_run", fake_settling_run)
+    monkeypatch.setattr(bench, "compare", broken)
+    bench.loop_bench({"corner": "tt"}, {}, tmp_path)
+    captured = capsys.readouterr()
+    assert "locked = 1" in captured.out
+    assert "model_error_pct =" not in captured.out
+    assert "model comparison failed" in captured.err
+
+
+def test_failed_drift_simulation_fails_the_bench(monkeypatch, capsys, tmp_path):
+    def broken(*arguments):
+        raise spice.SimulationFailed("wake_drift.sp: timestep too small")
+
+    monkeypatch.setattr(bench, "settling_run", fake_settling_run)
+    monkeypatch.setattr(bench, "compare", broken)
+    with pytest.raises(spice.SimulationFailed):
+        bench.loop_bench({"corner": "tt"}, {}, tmp_path)
+    captured = capsys.readouterr()
+    assert "locked = 1" in captured.out
+    assert "model_error_pct =" not in captured.out
