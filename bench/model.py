@@ -507,11 +507,17 @@ def compare(values, data, loop, errors, folder):
     """model_error_pct of the model on the loop's wake, with the ring's drift measured at the preset code."""
     from model import analysis
 
-    entry, preset = measure_drift(values, loop, folder)
-    data = {**data, "figures": {**data["figures"], "wake_drift": entry}}
-    path = Path(folder) / f"model_{values['corner']}.json"
-    path.write_text(json.dumps(data, indent=2) + "\n")
-    log(f"parameter file {path} with the wake drift")
+    # Measure the drift only where the loop's ring is transistors, because the fitted
+    # behavioural oscillator of the other corners runs at its preset frequency from the start.
+    preset = 0.0
+    if loop["mode"] == "transistors":
+        entry, preset = measure_drift(values, loop, folder)
+        data = {**data, "figures": {**data["figures"], "wake_drift": entry}}
+        path = Path(folder) / f"model_{values['corner']}.json"
+        path.write_text(json.dumps(data, indent=2) + "\n")
+        log(f"parameter file {path} with the wake drift")
+    else:
+        log(f"no wake drift in the model: the {loop['mode']} settling run's oscillator has none")
 
     modelled = model_wake(data, loop, preset)
     if modelled.size != errors.size:
