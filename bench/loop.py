@@ -24,9 +24,6 @@ SETTLE_CYCLES = 50
 PRESET_CYCLES = 2
 # ck edges left out of the preset run's period while the ring settles after its start
 START_EDGES = 12
-# Maximum step of the fitted deck. Its oscillator and divider have no transistors, and the
-# TDC's edges set their own short steps, so the idle stretches can take longer steps.
-FITTED_STEP = 4e-12
 WAKE_GEAR = 2
 LOCK_COUNT = 16
 AFTER_LOCK = 16
@@ -97,17 +94,17 @@ def main():
     setup = base
     if mode == "behavioural":
         fband = (f_transistors - code.kdco * code.fine, f_transistors + code.kdco * (dco.FINE_TOP - code.fine))
-        setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband, "max_step": FITTED_STEP})
+        setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband})
         log("fitting the behavioural divider delay")
         restart_fitted, f_fitted = preset_run(setup, values, folder / "fit")
         delay = setup.delay_cycles + (restart_transistors - restart_fitted) * f_fitted
-        if not 0 < delay < 1 - setup.start_phase:
+        if not -setup.start_phase < delay < 4:
             raise ValueError(f"fitted divider delay of {delay:.3f} ck cycles is outside the model's range")
         setup = closed_loop.Setup(**{**setup.__dict__, "delay_cycles": delay})
         log(f"  fitted deck: restart {restart_fitted * 1e12:+.1f} ps, ring {f_fitted / 1e9:.5f} GHz; "
             f"divider delay {delay:.4f} ck cycles")
         measured.update(fband_hz=list(fband), delay_cycles=delay, start_phase=setup.start_phase,
-                        restart_error_fitted_first_s=restart_fitted, max_step_s=FITTED_STEP)
+                        restart_error_fitted_first_s=restart_fitted)
 
     # settling run from the corrected presets and the stated phase step
     setup = closed_loop.Setup(**{**setup.__dict__, "fine": int(round(fine_exact)),
