@@ -75,10 +75,19 @@ kdco_min_mhz and kdco_max_mhz (mean K_DCO of each band that reaches 4.8 to 6.4 G
 band_step_max_pct, and writes ``dco_bands.csv`` (band, both frequencies, K_DCO and vring at both
 fine ends) into the run folder.
 
-``find_code(values, target_hz, folder)`` searches the band at mid fine code and then the fine
-code, one short run a step, and returns the band, the fine code, the frequency and the local
-K_DCO (over ±32 LSB). ``ring_lines()`` and ``load_lines()`` give the deck lines that other
-benches can reuse.
+The runs live in ``nenuphar/dco.py``, so the closed-loop benches use the same decks.
+``find_code(values, target_hz, folder)`` finds the code for a target frequency in three
+transients that each step their codes while the ring runs. The first measures bands 0 and 63
+at mid fine code, and the period is taken as linear in the band between them. The second
+measures five bands around that estimate (and is repeated around a new estimate while the
+target lies outside them). The third measures two fine codes 48 LSB apart in the nearest band,
+and the code is interpolated between them. It returns the band, the fine code (whole and
+interpolated), the frequency, the local K_DCO and vring. Each step after a band or fine change
+settles for 1.2 to 1.5 ns, and a step that still drifts by more than 0.5% fails. A search costs
+about 1.3 CPU-minutes (2.2 at ff_cold, where the band estimate needs a second band run).
+
+Every DCO deck gives the operating point ``.nodeset`` hints for the stopped ring, the DAC's bias
+and each driven pin, and starts it with ``noopiter`` (see the design notes).
 
 Results
 -------
