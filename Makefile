@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners bands clean
+.PHONY: all lint cosim check test signoff lock loop-corners model logic bands clean
 
 all: lint cosim
 
@@ -40,10 +40,18 @@ lock:
 clean:
 	rm -rf $(BUILD)
 
-# fitted behavioural settling run at the extreme corners, outside CI
+# fitted behavioural settling run and model comparison at the extreme corners, as in CI
 loop-corners:
-	LOOP_FITTED=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot
-	LOOP_FITTED=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff_cold
+	$(SIGNOFF) sim $(CONFIG) loop --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) loop --corner ff_cold
+
+# model bench at every corner
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ff_cold
+
+# logic bench, once
+logic:
+	$(PYTHON) bench/logic.py
 
 # band ranges at typical
 bands:

@@ -24,9 +24,21 @@ def main(folder, output):
     fine = [int(row["fine"]) for row in rows]
     locked = [int(row["locked"]) for row in rows]
 
+    # read the model's run on the same wake
+    compared = Path(folder) / "model_against_loop.csv"
+    if not compared.is_file():
+        raise SystemExit(f"no model comparison at {compared}: the loop bench gave no model_error_pct")
+    with open(compared) as handle:
+        model_rows = list(csv.DictReader(handle))
+    if len(model_rows) != len(rows):
+        raise SystemExit(f"{compared} has {len(model_rows)} cycles against the loop's {len(rows)}")
+    model = [float(row["model_error_s"]) * 1e12 for row in model_rows]
+
     # draw phase error and fine code
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
-    top.step(time, error, where="post", color="tab:blue")
+    top.step(time, error, where="post", color="tab:blue", label="transistor loop (schematic)")
+    top.step(time, model, where="post", color="tab:red", linestyle="--", label="z-domain model")
+    top.legend(fontsize=7, loc="upper right")
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("fb - ref at TDC (ps)")
     first_lock = next((t for t, flag in zip(time, locked) if flag), None)
