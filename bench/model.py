@@ -88,11 +88,14 @@ def period_guess(band):
 
 
 def div16_output_stage(netlist):
-    """div16's fb output inverters, copied from the netlist into a subcircuit fb_driver f fb.
+    """div16's chain of inverters from the flop output f to fb, copied from the netlist into a
+    subcircuit fb_driver f fb.
 
-    The devices are those of div16 whose drain is fbb or fb, so the copy follows any resizing.
+    The chain is followed back from fb through the gates of the devices that drive each node,
+    so the copy follows any resizing and any inverter added to the chain, with the wire load of
+    every inner node.
     """
-    body, inside = [], False
+    devices, capacitors, inside = [], [], False
     for line in Path(netlist).read_text().splitlines():
         words = line.split("$")[0].split()
         if not words:
@@ -101,12 +104,23 @@ def div16_output_stage(netlist):
             inside = words[1].lower() == "div16"
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "nN" and words[1] in ("fbb", "fb"):
-            body.append(" ".join(words))
-    drains = sorted({line.split()[1] for line in body})
-    if drains != ["fb", "fbb"] or len(body) < 4:
-        raise spice.SimulationFailed("div16 in the netlist has no fbb and fb output inverters to copy")
-    return [".subckt fb_driver vdd vss f fb", *body, "Cfbb fbb vss {cwire}", ".ends fb_driver"]
+        elif inside and words[0][0] in "nN" and len(words) >= 5:
+            devices.append(words)
+        elif inside and words[0][0] in "cC" and len(words) >= 4:
+            capacitors.append(words)
+
+    # follow the chain back from fb to f
+    chain, grown = {"fb"}, True
+    while grown:
+        gates = {words[2] for words in devices if words[1] in chain} - chain - {"f"}
+        grown = bool(gates)
+        chain |= gates
+    body = [" ".join(words) for words in devices if words[1] in chain]
+    inputs = {words[2] for words in devices if words[1] in chain} - chain
+    if "fbb" not in chain or inputs != {"f"} or len(body) < 4:
+        raise spice.SimulationFailed("div16 in the netlist has no inverter chain from f through fbb to fb to copy")
+    loads = [" ".join(words) for words in capacitors if words[1] in chain - {"fb"}]
+    return [".subckt fb_driver vdd vss f fb", *body, *loads, ".ends fb_driver"]
 
 
 def ring_sequence(values, folder, name, steps, vring):

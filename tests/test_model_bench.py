@@ -19,6 +19,8 @@ Npo1 fbb f vdd vdd pmos_rvt l=20n nfin=2      $ first inverter
 Nno1 fbb f vss vss nmos_rvt l=20n nfin=2
 Npo2 fb fbb vdd vdd pmos_rvt l=20n nfin=4
 Nno2 fb fbb vss vss nmos_rvt l=20n nfin=4
+Cfbb fbb vss {cwire}
+Cf f vss {cwire}
 .ends div16
 .subckt other vdd vss a fb
 Nx fb a vss vss nmos_rvt l=20n nfin=9
@@ -36,6 +38,30 @@ def test_output_stage_copies_the_fb_inverters(tmp_path):
     devices = [line for line in lines if line.startswith("N")]
     assert [line.split()[0] for line in devices] == ["Npo1", "Nno1", "Npo2", "Nno2"]
     assert "nfin=4" in devices[2] and "$" not in devices[0]
+    assert "Cfbb fbb vss {cwire}" in lines and not any(line.startswith("Cf ") for line in lines)
+
+
+def test_output_stage_follows_a_delay_chain_back_to_the_flop(tmp_path):
+    print("inverters added between f and the output buffer are copied with their loads")
+    chain = DIVIDER.replace("Npo1 fbb f ", "Npo1 fbb fd2 ").replace("Nno1 fbb f ", "Nno1 fbb fd2 ")
+    chain = chain.replace("Cf f vss {cwire}", "\n".join([
+        "Npd1 fd1 f vdd vdd pmos_rvt l=20n nfin=1", "Nnd1 fd1 f vss vss nmos_rvt l=20n nfin=1",
+        "Npd2 fd2 fd1 vdd vdd pmos_rvt l=20n nfin=1", "Nnd2 fd2 fd1 vss vss nmos_rvt l=20n nfin=1",
+        "Cfd1 fd1 vss {cwire}", "Cfd2 fd2 vss {cwire}"]))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(chain)
+    lines = bench.div16_output_stage(netlist)
+    names = [line.split()[0] for line in lines if line.startswith("N")]
+    assert sorted(names) == sorted(["Npd1", "Nnd1", "Npd2", "Nnd2", "Npo1", "Nno1", "Npo2", "Nno2"])
+    assert "Cfd1 fd1 vss {cwire}" in lines and "Cfd2 fd2 vss {cwire}" in lines
+
+
+def test_output_stage_refuses_a_chain_that_does_not_reach_the_flop(tmp_path):
+    print("a chain whose first inverter hangs on an unknown node fails")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER.replace("Npo1 fbb f ", "Npo1 fbb fd9 ").replace("Nno1 fbb f ", "Nno1 fbb fd9 "))
+    with pytest.raises(spice.SimulationFailed):
+        bench.div16_output_stage(netlist)
 
 
 def test_output_stage_refuses_a_divider_without_it(tmp_path):
