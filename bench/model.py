@@ -321,8 +321,15 @@ class Measurements:
         return skew, pins, count
 
     def offset(self):
-        """Zero crossing at the pins from a few rounds of three codes each."""
-        points = list(self.pool.map(self.code, FIRST_SKEWS))
+        """Zero crossing at the pins from a few rounds of three codes each.
+
+        A first code at equal source edges gives the skew that the two drivers add, and the
+        first round is centred on the source skew that cancels it, so a change of either
+        driver's delay never leaves the zero crossing outside the first round.
+        """
+        first = self.code(0.0)
+        centre = -first[1]
+        points = [first, *self.pool.map(self.code, [centre + skew for skew in FIRST_SKEWS])]
         for parts in REFINE_ROUNDS:
             early, late = measure_tdc.bracket([(skew, count) for skew, _, count in points])
             skews = [early + (late - early) * part / (parts + 1) for part in range(1, parts + 1)]
