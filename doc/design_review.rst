@@ -85,7 +85,9 @@ be built. Parts still to be built are listed in ``signoff/pending``.
        same sampled reference level, and the logic bench must sweep ±half a
        cycle with counter skew of both signs.
      - Decode half: ``tests/test_decode.py`` and ``tests/test_rtl.py``. The
-       cycle counter and its sweep: to be built.
+       cycle counter takes its wraps from the decode's own side flag, so both
+       come from the same sampled reference level: ``tests/test_logic_*.py``
+       and the ``logic`` bench's phase sweep with skew of both signs.
    * - R2-2
      - In lock the mid-rise decode dithers on the 7/8 boundary, so with 2 ps of
        jitter its slope is 0.4·step/σ, up to 2.8 times the slope that gain
@@ -94,4 +96,75 @@ be built. Parts still to be built are listed in ``signoff/pending``.
      - Measure bandwidth and peaking on the quantised model with the estimated
        jitter and a 1 to 2 ps phase tone, and give the ±1 codes a reduced
        weight where that is needed.
-     - Model bench: to be built.
+     - The model showed that no fixed weight holds the rows, because the relay
+       gain follows the step, which spans 1.87 times over corners. The ±1 codes
+       now carry a fixed proportional kick (KICK / kp), and a first-order
+       sigma-delta dithers the fine code. ``model`` bench bandwidth and peaking
+       rows at every corner.
+
+Review of the first loop
+------------------------
+
+The first loop was reviewed after it locked at typical, by reading its netlists, benches
+and lock transient against the figures it measured. No circuit was simulated in this
+review. Each fault was checked against the measured figures before the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL1
+     - div16 retimed its reset release on ck by two flops, so the first fb edge
+       after wake came 316 to 418 ps after its reference edge, and the benches
+       shifted their reference by that delay, which hid it.
+     - Defeats the aligned restart
+     - rst is released at the falling reference edge before the wake edge while
+       the ring is stopped, and en rises at the wake edge, each from a flop on
+       the reference. The divider has no release retiming. No bench shifts its
+       reference.
+     - ``cycles`` bench ``restart_error_ps`` at every corner and both reference
+       ends, held to 80 ps by the project's own ``restart_error`` row.
+   * - FL2
+     - The loop's 9.57 ps static offset was an unsettled integrator. The preset
+       fine code from the DCO bench was 8.5 LSB short of the in-loop value.
+     - Misses model agreement
+     - The loop bench presets its codes from the fb period measured on the same
+       deck, runs until the 16-cycle mean of the fine code moves by under 1 LSB,
+       and averages the offset only after that.
+     - ``loop`` bench ``phase_offset_ps`` at every corner and
+       ``model_error_pct``.
+   * - FL3
+     - The ±30 ps sign stimulus was smaller than the restart residual at some
+       corners, so the late and early runs started on the same side.
+     - Misses the sign row
+     - Stated steps of ±100 ps, larger than the 80 ps restart window.
+     - ``cycles`` bench ``sign_ok`` at every corner.
+   * - FL4
+     - Runs were costed at the 2 ps maximum step while the loop's accepted step
+       averages 0.43 ps, and the code search took 22 runs.
+     - CI misses its aim
+     - Runs are costed from measured CPU time per simulated nanosecond. The code
+       search takes three runs. All-transistor settling runs at ss_hot and
+       ff_cold are make targets, and CI runs the fitted ones there.
+     - Every bench prints ``cpu_minutes``, and ``.ci/run`` prints them with its
+       wall time.
+   * - FL5
+     - A single 64-cycle 4x wake gear left 40% of a 0.3% frequency error in the
+       integrator and settled after 0.35 to 0.41 µs.
+     - Costs relock margin
+     - The wake gear steps 4x, 2x and normal, for 128 and 96 filter updates by
+       default, chosen on the model.
+     - ``model`` bench ``relock_us`` and ``relock_error_ps`` at every corner,
+       both reference ends and both signs.
+   * - FL6
+     - The TDC step is 13.67 ps at ss_hot against 14 ps, and doubled wire loads
+       slow the line by about 27%.
+     - Misses the step row after layout
+     - Resize the line so that the step is at most 12.6 ps at ss_hot with the
+       wire loads doubled.
+     - Not built yet. Listed in ``signoff/pending``.

@@ -38,45 +38,92 @@ lock.
 |---|---|---|
 | `dco_ring` | `analog/dco_ring.sp` | three-stage inverter ring on the starved supply `vring`, 6-bit switched-capacitor band bank on each stage, `en` stops it in a known state, level restorer to full-swing `ck` |
 | `dco_dac` | `analog/dco_dac.sp` | binary PMOS current DAC (10 bits) and a fixed bias branch into `vring` |
-| `div16` | `analog/div16.sp` | four TSPC divide-by-two stages with a retimed output, preset by `rst` so that the first `fb` edge comes on the 16th `ck` edge after release |
+| `div16` | `analog/div16.sp` | four TSPC divide-by-two stages and a retimed output, preset by `rst` and released while the ring is stopped, so the first `fb` edge comes on the 16th `ck` edge after the ring restarts |
 | `tdc` | `analog/tdc.sp` | 16-stage delay line, split-output TSPC latches clocked by `fb` through an 8-stage replica, TSPC retime flops on `fb`'s falling edge |
 | `clkbuf` | `analog/clkbuf.sp` | tapered inverter buffer into the 20 fF input of the link clock driver |
-| `loop_core` | `rtl/loop_core.sv` | mid-rise thermometer decode and proportional-integral loop filter with one cycle of latency, gears, hold, clamp and lock count |
+| `pll_logic` | `rtl/pll_logic.sv` and the modules beside it | decode, cycle counter, proportional-integral filter with a sigma-delta fine code, band search, gain normalisation, lock detection, sequencer with standby and wake, 16 registers |
+| model | `model/` | sampled z-domain loop at the reference rate, bit-exact with the logic's datapath, the plant of the logic bench |
 
-The block guides are in `doc/blocks/`, the design review in `doc/design_review.rst` and the
-design failures met on the way in `doc/design_notes.rst`.
+The block guides are in `doc/blocks/` (the logic's register map is in `doc/blocks/logic.rst`,
+the model's equations in `doc/blocks/model.rst`), the design review in
+`doc/design_review.rst` and the design failures met on the way in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure is from the schematic (no analog block is drawn). Each one names the bench that
-made it, run by `signoff sim` at the corner of its column (the ff_cold `cycles` figures come from
-the same script run by hand with signoff's corner settings). The model and the logic's own benches are not
-built yet, so no model figure is given.
+No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
+bench that made it, run by `signoff sim signoff/nenuphar.toml BENCH --corner CORNER` at the
+corner of its column while the design was finished. Model figures come from the model run by
+the `model` bench on the block figures that the same run measured.
 
-| figure | limit | tt | ss_hot | ff_cold | run |
+### Blocks (schematic)
+
+| figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lowest band, fine 0 (GHz) | at most 4.8 | 3.257 | 2.805 | 4.087 | `dco` |
 | highest band, fine 1023 (GHz) | at least 6.4 | 10.514 | 10.159 | 11.359 | `dco` |
 | least band overlap (%) | at least 30 | 80.1 | 80.9 | 76.0 | `dco` |
-| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.87 | 0.56 to 0.80 | 0.63 to 0.93 | `dco` |
+| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.88 | 0.56 to 0.80 | 0.63 to 0.95 | `model` |
+| DAC DNL, largest (LSB) | | 0.40 | 1.05 | 0.29 | `model` |
 | TDC step (ps) | at most 14 | 9.86 | 13.67 | 7.31 | `tdc` |
 | TDC span (ps) | | 157.8 | 218.8 | 117.0 | `tdc` |
-| TDC zero-crossing offset (ps) | | 0.79 | 1.07 | 0.16 | `tdc` |
+| TDC zero-crossing offset with the loop's drivers (ps) | | 0.73 | 0.73 | 0.79 | `model` |
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.123 | 0.148 | 0.124 | `tdc` |
-| divider toggles at (GHz) | | 20 | 20 | 20 | `div16` |
-| whole loop locked on transistors | locked | locked after 20 cycles, held 20 more | not run | not run | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 9.57 | not run | not run | `loop` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
-| correction sign after restart | right | right | right | right | `cycles` |
-| restart delay at 300 / 400 MHz (ps) | | 383 / 316 | 418 / 355 | 355 / 298 | `cycles` |
+| correction sign after a ±100 ps step | right | right | right | right | `cycles` |
+| restart error at 300 / 400 MHz (ps) | at most 80 | -20.8 / +8.1 | +16.3 / +55.0 | -56.3 / -18.5 | `cycles` |
 
-The loop run starts from the locked band and fine code at 6.4 GHz (400 MHz reference) and wakes
-from standby on a reference edge, in the wake gear. The bench aims at a 40 ps phase error from
-the restart delay of a short run before it, and the first edge of the settling run came 30.4 ps
-late, so the restart delay moved by about 10 ps between the two runs.
-`doc/lock_transient.png` shows its phase error and fine code, and `doc/dco_bands.png` the band
-ranges from the ss_hot run of the `dco` bench. The restart delay is large because the divider
-retimes its release by two ck periods. It is listed in `signoff/pending`.
+The restart error is the first fb edge after a wake against its reference edge, with an
+unshifted reference. Its limit is the project's own `restart_error` row. The zero-crossing
+offsets come from the model bench's measurement functions run alone on each corner's netlist.
+
+### Closed loop (schematic)
+
+| figure | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
+| locked and held | locked | after 19 cycles | after 22 cycles | after 20 cycles | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 10.57 | 1.52 | 1.83 | `loop` |
+| model against loop after the step (%) | at most 20 | 3.7 | | | `loop` |
+
+The settling run wakes the loop from codes preset from the fb period measured on the same
+deck, with the reference moved by a stated 40 ps at the wake edge, and averages the offset
+only once the 16-cycle mean of the fine code moves by under 1 LSB. The tt figures are from a
+run before four inverters were added to the divider's output to centre the restart error.
+After a wake the ring runs 0.5% fast and slows by about 0.1% over 40 ns while the DAC's held
+mirror gate recovers, so the tt loop started about 7 LSB short of its locked code and settled
+on the +1/+3 boundary within its 50 cycles. The model agreement at tt (3.7%) was recomputed on
+that run's trace with the measured drift. `doc/lock_transient.png` shows the loop's phase error
+and fine code with the model's run on the same wake.
+
+### Loop dynamics (model)
+
+| figure | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.55 | 4.17 | 4.95 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.31 | 4.92 | 5.60 | `model` |
+| peaking (dB) | at most 2 | 1.64 | 1.62 | 1.59 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.130 | 0.163 | 0.107 | `model` |
+| phase error after relock (ps) | at most 25 | 7.81 | 8.43 | 8.22 | `model` |
+| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.69 | 7.96 | 7.99 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 5.53 | 5.31 | 5.87 | `model` |
+
+The bandwidth is measured on the quantised loop with 2 ps rms of reference jitter and a phase
+tone of 1 to 2 ps, after gain normalisation. The 2 ps is the plan's budget, because the jitter
+estimate is not built yet. The ss_hot and ff_cold model runs were made on the model bench one
+revision before its final one.
+
+### Logic (RTL in Icarus, no corner)
+
+| figure | limit | value | bench |
+|---|---|---|---|
+| failed cases of 13, closed around the model | 0 | 0 | `logic` |
+| cases where calibration can't succeed and is flagged | at least 1 | 2 | `logic` |
+| outputs unknown after reset | 0 | 0 | `logic` |
+
+The cases are cold start at 300 and 400 MHz with the slowest and fastest parameter sets,
+the phase swept through half a cycle with the reference's falling edge moved by ±150 ps, wake
+with ±0.3% frequency error, two calibrations that can't succeed, loss of lock and relock,
+reset in every state of the sequencer, and the register map.
 
 ## Sign-off
 
@@ -94,5 +141,7 @@ make lock     # the whole loop on transistors at the typical corner, plots doc/l
 make check    # pytest, then signoff run signoff/nenuphar.toml, then prints signoff/pending
 ```
 
-`make lock` takes about half an hour of one core. `make check` runs every bench at tt,
-ss_hot and ff_cold, and is estimated at about an hour on eight cores.
+`make lock` takes about 50 minutes of CPU, most of it on one core. `make check` runs every
+bench at tt, ss_hot and ff_cold, the logic bench once and the logic fault, and takes about an
+hour on eight cores. `make model` runs the model bench at the three corners, and `make logic`
+the logic bench alone.
