@@ -283,3 +283,24 @@ Model bench
   511.525 for the lower bits together (DNL -1.05 LSB, from the DAC's DC operating points in the
   ``model`` bench at ss_hot). The small mirrors run heavy. The model carries the measured
   weights. This is open.
+
+Loop bench and model agreement
+------------------------------
+
+* The loop bench at tt locked with a 10.57 ps offset, sitting on the +1/+3 boundary while the
+  fine code climbed about 1 LSB every 10 cycles, and the model, which settled to 0 ps, differed
+  from it by 22.08% of the step (``loop`` bench, tt, schematic and model). The ring runs 0.5% fast
+  in its first 2 ns after a wake and then slows by about 0.1% over 40 ns while the DAC's held
+  mirror gate recovers through its hold switches, so the preset taken from the first 5 ns after
+  the wake was about 7 LSB short. The loop bench now measures that drift at the preset code on
+  the DAC and ring alone (40 ns, about 3.5 CPU-minutes) and the model runs the same wake with
+  it. The DAC itself is unchanged and the drift is an open item.
+* The model comparison read the loop deck's gear field 2 as twice the gains, where the filter
+  shifts the gains by four for field 2 and 3, so the model's first corrections were half the
+  loop's. The comparison maps the field as the filter does. With the drift and this fix the
+  model differs from the tt trace by 3.7% (recomputed on the same transistor run).
+* The model bench's TDC zero-crossing search copied div16's two output inverters by name. When
+  four inverters were added ahead of them to centre the restart error, the copy's input was left
+  floating and fb never rose. The search now copies the whole chain from the divider's flop to
+  fb, and it centres its first round on the skew that the two drivers add, because the added
+  delay had moved the zero crossing outside the first round of ±12 ps.
