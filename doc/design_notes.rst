@@ -199,7 +199,7 @@ operating point taken in standby leaves the DAC's held mirror gate (vbp) floatin
 instead of 0.41 V, and the 2-fin hold switch brings it back with a time constant of about 6 ns.
 A ``.nodeset`` did not hold it, and an ``.ic`` on vbp alone stopped the transient on a vanishing
 time step at 0.27 ns. The bench now runs the DAC alone through a standby entry
-(``bench/pll.py``, ``dac_bias``) and starts vref and vbp at the reference and held voltages it
+(``nenuphar/closed_loop.py``, ``dac_bias``) and starts vref and vbp at the reference and held voltages it
 measures, so the ring restarts at its running frequency (period 156.4 ps at tt against 156.25 ps
 targeted).
 
@@ -304,3 +304,25 @@ Loop bench and model agreement
   floating and fb never rose. The search now copies the whole chain from the divider's flop to
   fb, and it centres its first round on the skew that the two drivers add, because the added
   delay had moved the zero crossing outside the first round of ±12 ps.
+
+Aligned restart
+---------------
+
+* With the two-flop release retiming removed, the restart error at ff_cold and 300 MHz was
+  -73.9 ps, 6 ps inside the 80 ps window (``cycles`` bench, ff_cold, schematic), because fb left
+  the divider earlier than the reference edge it is aimed at. Four minimum inverters ahead of
+  div16's output buffer add 17 to 34 ps over corners and move the range to -56 to +55 ps.
+* At ff_cold the closed deck stopped at 66 ps with a 2 ps step where the awake request rose at
+  the rst flop. The request is now high from time zero and the two flops start in standby
+  through ``.ic`` on their latch nodes.
+* A closed-loop run that ended exactly on a whole 10 ps stopped on a vanishing time step at its
+  end time (27.2 ns at tt and ss_hot), and the same deck ended cleanly 13 ps later. End times
+  now lie half a picosecond off the 1 ps grid.
+* At ff_cold the operating point failed at some codes of the code-search decks. The decks set a
+  ``.nodeset`` on the driven pins and the DAC bias, and ``noopiter``.
+* A band estimate linear in the band code misplaced the 4.8 GHz band at ff_cold (58.6 against
+  about 53), so the code search repeats its band run around a new estimate. Band steps still
+  drifted 1.4% after three periods at ff_cold, so the search settles 1.2 ns after a band step.
+* The fitted deck stopped at ff_cold at the wake on the step functions of the behavioural
+  sources. Their pin reads are steep tanh functions now, and the behavioural divider counts the
+  oscillator's phase instead of sampling ck on analog time points, which jittered fb.
