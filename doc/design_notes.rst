@@ -326,3 +326,10 @@ Aligned restart
 * The fitted deck stopped at ff_cold at the wake on the step functions of the behavioural
   sources. Their pin reads are steep tanh functions now, and the behavioural divider counts the
   oscillator's phase instead of sampling ck on analog time points, which jittered fb.
+* The ``cycles`` bench's correction sign failed at tt and ff_cold once the cycle counter was in
+  the co-simulated logic (``signoff run`` of ``make check``, schematic). Its stated ±100 ps steps
+  are larger than half the TDC's span, so a step took the code from all ones straight to all
+  zeros, or from a linear early code straight to all ones. The counter read that change of side
+  as a whole-cycle wrap, and the total error came out with the wrong sign (+17 for fb 108 ps
+  early). A wrap is now counted only right after a falling-edge code, which a real wrap always
+  shows, in the RTL and the model alike.

@@ -13,17 +13,20 @@ FRACTION_BITS = 6
 ONES = np.array([bin(code).count("1") for code in range(1 << 16)], dtype=np.int64)
 
 
-def decode(code, late, cycles, known=True):
+def decode(code, late, cycles, known=True, through=True):
     """Decode one TDC code and update the remembered side and the cycle count.
 
-    Returns (error, saturated, late, cycles, total, saturated_total, known). A wrap is a
-    change of side on a saturated code: all zeros after a late code counts fb a cycle
-    late, all ones after an early code counts it a cycle early. No wrap is counted until
-    a code that is not a falling edge has set the side after reset (known).
+    Returns (error, saturated, late, cycles, total, saturated_total, known, through). A wrap
+    is a change of side on a saturated code right after a falling-edge code (through): all
+    zeros after a late code counts fb a cycle late, all ones after an early code counts it a
+    cycle early. A step across the linear range into the other saturation passes no falling
+    edge and counts nothing. No wrap is counted until a code that is not a falling edge has
+    set the side after reset (known).
     """
     code = np.asarray(code, dtype=np.int64)
     late = np.asarray(late, dtype=bool)
     known = np.asarray(known, dtype=bool)
+    through = np.asarray(through, dtype=bool)
     cycles = np.asarray(cycles, dtype=np.int64)
     ones = ONES[code]
     falling = ((code & 1) == 0) & (((code >> 15) & 1) == 1)
@@ -34,13 +37,13 @@ def decode(code, late, cycles, known=True):
     saturated = falling | zeros | full
 
     # count wraps from the side held before this code
-    cycles = cycles + (known & zeros & late) - (known & full & ~late)
+    cycles = cycles + (known & through & zeros & late) - (known & through & full & ~late)
     cycles = np.minimum(np.maximum(cycles, -CYCLES_MAX), CYCLES_MAX)
     late = np.where(falling, late, ones >= 8)
     known = known | ~falling
 
     total = error + CYCLE_WEIGHT * cycles
-    return error, saturated, late, cycles, total, saturated | (cycles != 0), known
+    return error, saturated, late, cycles, total, saturated | (cycles != 0), known, falling
 
 
 def _checked(name, values, low, high):

@@ -139,6 +139,7 @@ class Loop:
 
         self.late = np.ones(batch, dtype=bool)
         self.known = np.zeros(batch, dtype=bool)
+        self.through = np.zeros(batch, dtype=bool)
         self.count = np.zeros(batch, dtype=np.int64)
         self.valid = np.zeros(batch, dtype=bool)
         self.quiet = np.zeros(batch, dtype=np.int64)
@@ -195,11 +196,12 @@ class Loop:
         valid = self.valid
 
         # decode the code retimed after the previous edge
-        error, saturated, late, count, total, saturated_total, known = logic.decode(
-            used, self.late, self.count, self.known)
+        error, saturated, late, count, total, saturated_total, known, through = logic.decode(
+            used, self.late, self.count, self.known, self.through)
         slipped = valid & (count != self.count)
         self.late = np.where(valid, late, self.late)
         self.known = np.where(valid, known, self.known)
+        self.through = np.where(valid, through, self.through)
         self.count = np.where(valid, count, self.count)
         total = np.where(valid, total, 0)
         saturated_total = valid & saturated_total

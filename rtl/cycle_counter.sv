@@ -8,6 +8,7 @@ module cycle_counter (
     input  logic              clear,
     input  logic              late,
     input  logic              known,
+    input  logic              through,
     input  logic              all_zeros,
     input  logic              all_ones,
     output logic signed [3:0] cycles,
@@ -22,9 +23,10 @@ module cycle_counter (
     // The side and the code come from the same sampled taps, so the count and the
     // TDC's sign never disagree near half a cycle of error. No wrap is counted until
     // a code has set the side, because a restart beyond the TDC's span would
-    // otherwise count a whole cycle of the wrong sign against the reset side.
-    assign behind = valid && known && late && all_zeros;
-    assign ahead  = valid && known && !late && all_ones;
+    // otherwise count a whole cycle of the wrong sign against the reset side, and only
+    // right after a falling-edge code, because a step across the linear range is no wrap.
+    assign behind = valid && known && through && late && all_zeros;
+    assign ahead  = valid && known && through && !late && all_ones;
 
     // Give the count after this sample, saturating at +7 and -7
     always_comb begin

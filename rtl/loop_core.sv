@@ -34,6 +34,7 @@ module loop_core (
     logic              all_ones;
     logic              late;
     logic              known;
+    logic              through;
     logic              slip;
     logic              sample;
 
@@ -51,7 +52,8 @@ module loop_core (
         .all_zeros (all_zeros),
         .all_ones  (all_ones),
         .late      (late),
-        .known     (known)
+        .known     (known),
+        .through   (through)
     );
 
     cycle_counter counter (
@@ -62,6 +64,7 @@ module loop_core (
         .clear     (clear_cycles),
         .late      (late),
         .known     (known),
+        .through   (through),
         .all_zeros (all_zeros),
         .all_ones  (all_ones),
         .cycles    (cycles),

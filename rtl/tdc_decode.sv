@@ -11,7 +11,8 @@ module tdc_decode (
     output logic              all_zeros,
     output logic              all_ones,
     output logic              late,
-    output logic              known
+    output logic              known,
+    output logic              through
 );
 
     logic [4:0] ones;
@@ -51,6 +52,20 @@ module tdc_decode (
         end else if (valid && !falling_edge) begin
             late  <= (ones >= 5'd8);
             known <= 1'b1;
+        end
+    end
+
+    // Remember whether the last code was the falling-edge pattern
+    // A real wrap passes the reference's falling edge through the line first. A phase step
+    // that jumps across the linear range straight into the other saturation does not, and
+    // must not count a cycle.
+    always_ff @(posedge fb or posedge rst) begin
+        if (rst) begin
+            through <= 1'b0;
+        end else if (restart) begin
+            through <= 1'b0;
+        end else if (valid) begin
+            through <= falling_edge;
         end
     end
 

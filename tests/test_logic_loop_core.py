@@ -37,6 +37,7 @@ class Reference:
         self.valid = False
         self.late = True
         self.known = False
+        self.through = False
         self.cycles = 0
         self.fine = None
         self.integrator = None
@@ -51,10 +52,11 @@ class Reference:
             self.valid = True
             self.fine, self.integrator, self.residue = row.fine, row.integrator, 0
             if row.load:
-                self.late, self.known, self.cycles = True, False, 0
+                self.late, self.known, self.through, self.cycles = True, False, False, 0
             return self.outputs(row)
-        error, _, late, cycles, total, _, known = model.decode(row.q, self.late, self.cycles, self.known)
-        self.late, self.known, self.cycles = bool(late), bool(known), int(cycles)
+        error, _, late, cycles, total, _, known, through = model.decode(row.q, self.late, self.cycles, self.known,
+                                                                       self.through)
+        self.late, self.known, self.through, self.cycles = bool(late), bool(known), bool(through), int(cycles)
         if row.clear_cycles:
             self.cycles, total = 0, error
         if not row.hold:
@@ -104,67 +106,77 @@ def start(codes, **settings):
 
 
 def test_wraps_both_ways(simulator):
-    late_slip = [thermometer(12), 0xffff, FALLING, 0, thermometer(3), thermometer(12), 0xffff, 0]
-    early_slip = [thermometer(3), 0, FALLING, 0xffff, thermometer(12), thermometer(3), 0, 0xffff]
+    late_slip = [thermometer(12), 0xffff, FALLING, 0, thermometer(3), thermometer(12), 0xffff, FALLING, 0]
+    early_slip = [thermometer(3), 0, FALLING, 0xffff, thermometer(12), thermometer(3), 0, FALLING, 0xffff]
     out = simulator("wrap_late", start(late_slip + early_slip, kp=0, ki=0))
     cycles = [cycle["cycles"] for cycle in out[2:]]
     errors = [cycle["error"] for cycle in out[2:]]
-    assert cycles == [0, 0, 0, 1, 1, 1, 1, 2] + [2, 2, 2, 1, 1, 1, 1, 0]
-    assert errors == [9, 15, 15, 17, 23, 41, 47, 49] + [55, 49, 49, 47, 41, 23, 17, 15]
+    assert cycles == [0, 0, 0, 1, 1, 1, 1, 1, 2] + [2, 2, 2, 1, 1, 1, 1, 1, 0]
+    assert errors == [9, 15, 15, 17, 23, 41, 47, 47, 49] + [55, 49, 49, 47, 41, 23, 17, 17, 15]
     # Each wrap keeps the total error monotonic through half a cycle
-    assert all(cycle["saturated"] for cycle in out[5:17])
+    assert all(cycle["saturated"] for cycle in out[5:19])
+
+
+def test_step_across_the_linear_range_is_no_wrap(simulator):
+    # A jump from one saturation to the other, or from a linear code into the other
+    # saturation, passes no falling edge and counts no cycle
+    codes = [thermometer(12), 0xffff, 0, thermometer(5), 0xffff, thermometer(3), 0xffff]
+    out = simulator("jump", start(codes, kp=0, ki=0))
+    assert [cycle["cycles"] for cycle in out[2:]] == [0] * 7
+    assert [cycle["error"] for cycle in out[2:]] == [9, 15, -15, -5, 15, -9, 15]
 
 
 def test_saturates_at_seven(simulator):
-    up = [thermometer(12), 0] * 9
-    down = [thermometer(3), 0xffff] * 16
+    up = [thermometer(12), FALLING, 0] * 9
+    down = [thermometer(3), FALLING, 0xffff] * 16
     out = simulator("saturation", start(up + down, kp=0, ki=0))
     cycles = [cycle["cycles"] for cycle in out[2:]]
-    assert cycles[:18] == [0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 6, 6, 7, 7, 7, 7, 7]
+    assert cycles[:27] == [0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3, 4, 4, 4, 5, 5, 5, 6, 6, 6, 7, 7, 7, 7, 7, 7, 7]
     assert cycles[-1] == -7 and min(cycles) == -7
-    assert out[2 + 17]["error"] == -15 + 32 * 7
+    assert out[2 + 20]["error"] == -15 + 32 * 7
 
 
 def test_first_sample_counts_no_wrap(simulator):
     # The side after reset is only its reset value
-    out = simulator("first", start([0, 0, thermometer(12), 0], kp=0, ki=0))
-    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 1]
+    out = simulator("first", start([0, 0, thermometer(12), FALLING, 0], kp=0, ki=0))
+    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 0, 1]
 
 
 def test_falling_edge_leaves_the_side_unknown(simulator):
     # A falling-edge code sets no side, so the all-zeros code after it counts no wrap
-    codes = [FALLING, FALLING, 0, thermometer(12), 0]
+    codes = [FALLING, FALLING, 0, thermometer(12), FALLING, 0]
     rows = start(codes, kp=0, ki=0)
     out = simulator("unknown_side", rows)
-    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 0, 1]
-    assert [cycle["error"] for cycle in out[2:]] == [15, 15, -15, 9, 17]
+    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 0, 0, 1]
+    assert [cycle["error"] for cycle in out[2:]] == [15, 15, -15, 9, 15, 17]
     reference = Reference()
     assert observed(out) == [reference.step(row) for row in rows]
 
 
 def test_load_starts_the_side_afresh(simulator):
     # After a preset load the kept late side is not trusted either
-    codes = [thermometer(12), 0xffff]
-    rows = start(codes, kp=0, ki=0) + [Step(0xffff, kp=0, ki=0, load=1), Step(0, kp=0, ki=0),
-                                       Step(thermometer(12), kp=0, ki=0), Step(0, kp=0, ki=0)]
+    codes = [thermometer(12), 0xffff, FALLING]
+    rows = start(codes, kp=0, ki=0) + [Step(FALLING, kp=0, ki=0, load=1), Step(0, kp=0, ki=0),
+                                       Step(thermometer(12), kp=0, ki=0), Step(FALLING, kp=0, ki=0),
+                                       Step(0, kp=0, ki=0)]
     out = simulator("load_side", rows)
-    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 0, 0, 1]
+    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 0, 0, 0, 0, 0, 1]
 
 
 def test_reset_and_clear_zero_the_count(simulator):
-    rows = start([thermometer(12), 0, thermometer(12), 0], kp=0, ki=0)
+    rows = start([thermometer(12), FALLING, 0, thermometer(12), FALLING, 0], kp=0, ki=0)
     rows += [Step(thermometer(12), kp=0, ki=0, clear_cycles=1), Step(0, kp=0, ki=0, clear_cycles=1)]
     rows += [Step(0, rst=1, kp=0, ki=0), Step(0, kp=0, ki=0), Step(thermometer(9), kp=0, ki=0)]
     out = simulator("clear", rows)
-    assert [cycle["cycles"] for cycle in out[2:]] == [0, 1, 1, 2, 0, 0, 0, 0, 0]
+    assert [cycle["cycles"] for cycle in out[2:]] == [0, 0, 1, 1, 1, 2, 0, 0, 0, 0, 0]
     assert out[-1]["error"] == 3
 
 
 def test_slip_drops_lock(simulator):
-    codes = [thermometer(8), thermometer(7)] * 3 + [thermometer(12), 0]
+    codes = [thermometer(8), thermometer(7)] * 3 + [thermometer(12), FALLING, 0]
     out = simulator("slip", start(codes, kp=0, ki=0, lock_count=4))
-    assert [cycle["locked"] for cycle in out[2:]] == [0, 0, 0, 1, 1, 1, 1, 0]
-    assert [cycle["lost"] for cycle in out[2:]] == [0] * 7 + [1]
+    assert [cycle["locked"] for cycle in out[2:]] == [0, 0, 0, 1, 1, 1, 1, 1, 0]
+    assert [cycle["lost"] for cycle in out[2:]] == [0] * 8 + [1]
 
 
 @pytest.mark.parametrize("weight", [0, 1, 30, 63, 64])
@@ -228,13 +240,13 @@ def test_clamps_in_both_directions(simulator):
 
 def test_whole_cycles_drive_the_filter(simulator):
     # Totals up to +-239 reach the filter, and the clamps hold them
-    codes = ([thermometer(12), 0] * 8 + [thermometer(3), 0xffff] * 16) * 2
+    codes = ([thermometer(12), FALLING, 0] * 8 + [thermometer(3), FALLING, 0xffff] * 16) * 2
     rows = start(codes, kp=40, ki=90, gear=1, weight=20)
     out = simulator("totals", rows)
     reference = Reference()
     assert observed(out) == [reference.step(row) for row in rows]
-    assert max(cycle["error"] for cycle in out) == 9 + 7 * 32
-    assert min(cycle["error"] for cycle in out) == -9 - 7 * 32
+    assert max(cycle["error"] for cycle in out) == 15 + 7 * 32
+    assert min(cycle["error"] for cycle in out) == -15 - 7 * 32
 
 
 def phase_code(phase, period, generator):

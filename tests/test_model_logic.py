@@ -134,10 +134,10 @@ def test_decode_matches_the_reference_decode(late):
 
 def test_wrap_counts_on_a_change_of_side():
     # late side, all zeros: fb slipped a cycle late
-    *_, cycles, total, saturated, known = logic.decode(0x0000, True, 0)
+    *_, cycles, total, saturated, known, _ = logic.decode(0x0000, True, 0)
     assert (int(cycles), int(total), bool(saturated)) == (1, 17, True)
     # early side, all ones: fb gained a cycle
-    *_, cycles, total, saturated, known = logic.decode(0xFFFF, False, 0)
+    *_, cycles, total, saturated, known, _ = logic.decode(0xFFFF, False, 0)
     assert (int(cycles), int(total), bool(saturated)) == (-1, -17, True)
     # no change of side, no count
     assert int(logic.decode(0x0000, False, 0)[3]) == 0
@@ -148,8 +148,20 @@ def test_wrap_counts_on_a_change_of_side():
 
 
 def test_no_wrap_before_the_side_is_known():
-    error, _, late, cycles, total, _, known = logic.decode(0x0000, True, 0, known=False)
+    error, _, late, cycles, total, _, known, _ = logic.decode(0x0000, True, 0, known=False)
     assert (int(error), bool(late), int(cycles), int(total), bool(known)) == (-15, False, 0, -15, True)
     # a falling edge first keeps the side unknown
-    *_, cycles, _, _, known = logic.decode(0x8000, True, 0, known=False)
-    assert (int(cycles), bool(known)) == (0, False)
+    *_, cycles, _, _, known, through = logic.decode(0x8000, True, 0, known=False)
+    assert (int(cycles), bool(known), bool(through)) == (0, False, True)
+
+
+def test_step_across_the_linear_range_is_no_wrap():
+    # all ones to all zeros with no falling edge between: fb jumped early, no cycle
+    error, _, late, cycles, total, _, known, through = logic.decode(0x0000, True, 0, through=False)
+    assert (int(error), int(cycles), int(total), bool(late), bool(through)) == (-15, 0, -15, False, False)
+    # a linear early code to all ones: fb jumped late, no cycle
+    error, _, late, cycles, total, *_ = logic.decode(0xFFFF, False, 0, through=False)
+    assert (int(error), int(cycles), int(total), bool(late)) == (15, 0, 15, True)
+    # the same jumps right after a falling-edge code are wraps
+    assert int(logic.decode(0x0000, True, 0, through=True)[3]) == 1
+    assert int(logic.decode(0xFFFF, False, 0, through=True)[3]) == -1

@@ -49,11 +49,11 @@ def test_falling_edge_pattern_near_half_a_period(tt):
 
 
 def wrapped_totals(corner, skews):
-    late, cycles, known = True, 0, False
+    late, cycles, known, through = True, 0, False, False
     totals = []
     for k, skew in enumerate(skews):
         code = code_at(corner, skew, edge=4 + k % 4)
-        _, _, late, cycles, total, _, known = logic.decode(code, late, cycles, known)
+        _, _, late, cycles, total, _, known, through = logic.decode(code, late, cycles, known, through)
         totals.append(int(total))
     return totals, int(cycles)
 

@@ -213,7 +213,14 @@ The count is signed, saturates at +7 and -7, and is zero after reset and at ever
 side-known flag is cleared by ``reset``, by ``div_rst`` and at a preset load, and is set by every
 used code that is not a falling edge. A wrap is counted only when the flag was already set before
 the current code, because a restart beyond the TDC's span would otherwise count a whole cycle of
-the wrong sign against the reset side. The current code still updates the side and the flag. A
+the wrong sign against the reset side. The current code still updates the side and the flag.
+A wrap is also counted only right after a falling-edge code. A real wrap passes the reference's
+falling edge through the line first, while a phase step across the whole linear range (the
+``cycles`` bench's stated ±100 ps steps, from one saturation to the other or from a linear code
+into the other saturation) passes none and must only move the error to the other side. A
+flag that holds whether the last used code was a falling edge is cleared with the side-known
+flag. During acquisition the phase moves at most about 67 ps a cycle, against a falling-edge
+region as wide as the TDC's span (117 ps at ff_cold), so a real wrap always shows one. A
 preset load also sets the side back to late and the count to 0, and its own code is not used, so
 the loop starts from the same state when it closes after band search as after a wake. The count
 after the current sample makes the total error ``e + 32*cycles`` (half steps, -239 to +239), and

@@ -83,8 +83,10 @@ k, which sets the period that ends at edge k+1, so the loop has exactly one cycl
 The first fb edge after reset, wake or the loop's closing keeps the presets and its code is not
 used.
 
-The cycle counter counts a wrap when the remembered side changes on a saturated code (all
-zeros after a late code is +1, all ones after an early code is -1), saturating at ±7. The
+The cycle counter counts a wrap when the remembered side changes on a saturated code right
+after a falling-edge code (all zeros after a late code is +1, all ones after an early code is
+-1), saturating at ±7. A step across the linear range into the other saturation passes no
+falling edge and counts nothing. The
 model counts no wrap until a code that is not a falling edge has set the side after
 ``div_rst``. Without this rule a wake whose first code is all zeros (restart error beyond the
 TDC's early end, 69 ps at tt and 58 ps at ff_cold) counts a false cycle against the reset

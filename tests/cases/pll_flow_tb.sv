@@ -187,7 +187,7 @@ module pll_flow_tb;
         // Lose lock by a slip there and back, or by 16 saturated codes, then relock
         if (lose != 0) begin
             if (lose == 1) begin
-                injected = '{16'h0fff, 16'h0000, 16'h0007, 16'hffff};
+                injected = '{16'h0fff, 16'hffe0, 16'h0000, 16'h0007, 16'hffe0, 16'hffff};
             end else begin
                 repeat (16) injected.push_back(16'hffe0);
             end
