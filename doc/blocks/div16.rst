@@ -84,7 +84,18 @@ ring's start and fb's delay from ck fill most of that gap. The remainder is the 
 which must stay within 80 ps at every corner and at both reference ends. The ``cycles`` bench
 measures it. Without the four delay inverters the first fb edge came 74 ps early at ff_cold with
 a 300 MHz reference and 21 ps late at ss_hot with 400 MHz, so they move the whole range later by
-about 18 to 34 ps over the corners.
+about 17 to 34 ps over the corners.
+
+=========  ==================  ==================
+corner     300 MHz (ps)        400 MHz (ps)
+=========  ==================  ==================
+tt         -20.8               +8.1
+ss_hot     +16.3               +55.0
+ff_cold    -56.3               -18.5
+=========  ==================  ==================
+
+These restart errors come from ``signoff sim signoff/nenuphar.toml cycles --corner CORNER``
+(schematic, every block as transistors, unshifted reference).
 
 Clock buffer
 ------------
@@ -141,15 +152,16 @@ figure                   tt       ss_hot   ff_cold
 div_fmax_ok_ghz          20       20       20
 release_fmax_ghz         20       14       20
 first_edge_ck_count      16       16       16
-fb_delay_ps              31.5     45.0     22.6
+fb_delay_ps              55.6     79.0     40.0
 hold_margin_mv           349.5    330.8    367.5
-div_power_uw             7.6      6.7      9.0
+div_power_uw             7.9      6.9      9.3
 clkbuf_delay_ps          31.7     43.8     23.5
 clkbuf_slew_ps           8.0      12.2     5.4
 clkbuf_power_uw          103      90       120
+cpu_minutes              3.0      4.6      5.0
 =======================  =======  =======  =======
 
-div16 has 73 transistors and clkbuf 8. 20 GHz is the highest frequency tested, so the divider's
+div16 has 81 transistors and clkbuf 8. 20 GHz is the highest frequency tested, so the divider's
 own limit is above it at every corner. The preset nodes lose at most 2 mV in the 2.2 ns hold at
 ss_hot. At 16 GHz and above at ss_hot the first fb rise is counted a ck edge or two late while
 the periods stay 16. fb's delay grows with frequency there until it passes half a period, so the
@@ -157,4 +169,4 @@ the periods stay 16. fb's delay grows with frequency there until it passes half 
 div16's ck input is 16 fins (stage 1, F and the ck inverter), about 0.9 fF, and clkbuf's is 4
 fins, about 0.2 fF.
 
-A corner takes about 3.7 CPU-minutes, about 2 minutes of wall time with two runs at a time.
+A corner takes 3 to 5 CPU-minutes, about 2 minutes of wall time with two runs at a time.
