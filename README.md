@@ -51,45 +51,52 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it, run by `signoff sim signoff/nenuphar.toml BENCH --corner CORNER` at the
-corner of its column while the design was finished. Model figures come from the model run by
-the `model` bench on the block figures that the same run measured.
+bench that made it. Unless a note says otherwise, it comes from the `signoff run` of
+`make check` on a clean clone at the end of this work, which ran every bench at the corner of
+its column. Model figures come from the model run on the block figures that the same `model`
+bench measured at the corner.
 
 ### Blocks (schematic)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lowest band, fine 0 (GHz) | at most 4.8 | 3.257 | 2.805 | 4.087 | `dco` |
-| highest band, fine 1023 (GHz) | at least 6.4 | 10.514 | 10.159 | 11.359 | `dco` |
+| highest band, fine 1023 (GHz) | at least 6.4 | 10.514 | 10.160 | 11.335 | `dco` |
 | least band overlap (%) | at least 30 | 80.1 | 80.9 | 76.0 | `dco` |
 | K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.88 | 0.56 to 0.80 | 0.63 to 0.95 | `model` |
 | DAC DNL, largest (LSB) | | 0.40 | 1.05 | 0.29 | `model` |
 | TDC step (ps) | at most 14 | 9.86 | 13.67 | 7.31 | `tdc` |
 | TDC span (ps) | | 157.8 | 218.8 | 117.0 | `tdc` |
 | TDC zero-crossing offset with the loop's drivers (ps) | | 0.73 | 0.73 | 0.79 | `model` |
+| TDC zero-crossing offset, the TDC bench's own drivers (ps) | | 0.79 | 1.07 | 0.16 | `tdc` |
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.123 | 0.148 | 0.124 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
 | restart error at 300 / 400 MHz (ps) | at most 80 | -20.8 / +8.1 | +16.3 / +55.0 | -56.3 / -18.5 | `cycles` |
 
 The restart error is the first fb edge after a wake against its reference edge, with an
-unshifted reference. Its limit is the project's own `restart_error` row. The zero-crossing
-offsets come from the model bench's measurement functions run alone on each corner's netlist.
+unshifted reference. Its limit is the project's own `restart_error` row. The correction signs
+at tt and ff_cold come from `signoff sim signoff/nenuphar.toml cycles --corner tt,ff_cold` after
+the cycle counter's last change (the clean-clone run before it gave the wrong sign there, see
+`doc/design_notes.rst`).
 
 ### Closed loop (schematic)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
-| locked and held | locked | after 19 cycles | after 22 cycles | after 20 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 10.57 | 1.52 | 1.83 | `loop` |
-| model against loop after the step (%) | at most 20 | 3.7 | | | `loop` |
+| locked and held | locked | after 22 cycles | after 22 cycles | after 20 cycles | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 10.42 | 1.12 | 2.10 | `loop` |
+| model against loop after the step (%) | at most 20 | 3.7 | 5.70 | 7.22 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
 deck, with the reference moved by a stated 40 ps at the wake edge, and averages the offset
-only once the 16-cycle mean of the fine code moves by under 1 LSB. The tt figures are from a
-run before four inverters were added to the divider's output to centre the restart error.
-After a wake the ring runs 0.5% fast and slows by about 0.1% over 40 ns while the DAC's held
+only once the 16-cycle mean of the fine code moves by under 1 LSB. The loop bench at tt ran
+past its time limit in the clean-clone run, so its figures come from
+`signoff sim signoff/nenuphar.toml loop --corner tt` on the final circuits with the earlier
+loop filter (no fine-code modulator), and its model agreement from a run before four inverters
+were added to the divider's output, recomputed with the drift and shown in
+`doc/lock_transient.png`. After a wake the ring runs 0.5% fast and slows by about 0.1% over 40 ns while the DAC's held
 mirror gate recovers, so the tt loop started about 7 LSB short of its locked code and settled
 on the +1/+3 boundary within its 50 cycles. The model agreement at tt (3.7%) was recomputed on
 that run's trace with the measured drift. `doc/lock_transient.png` shows the loop's phase error
@@ -99,18 +106,19 @@ and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.55 | 4.17 | 4.95 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.31 | 4.92 | 5.60 | `model` |
-| peaking (dB) | at most 2 | 1.64 | 1.62 | 1.59 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.130 | 0.163 | 0.107 | `model` |
-| phase error after relock (ps) | at most 25 | 7.81 | 8.43 | 8.22 | `model` |
-| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.69 | 7.96 | 7.99 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 5.53 | 5.31 | 5.87 | `model` |
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.59 | 4.18 | 4.93 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.31 | 4.93 | 5.49 | `model` |
+| peaking (dB) | at most 2 | 1.59 | 1.65 | 1.51 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.103 | 0.108 | 0.100 | `model` |
+| phase error after relock (ps) | at most 25 | 7.95 | 8.21 | 8.27 | `model` |
+| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.69 | 7.92 | 7.61 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 5.57 | 5.36 | 5.85 | `model` |
 
 The bandwidth is measured on the quantised loop with 2 ps rms of reference jitter and a phase
 tone of 1 to 2 ps, after gain normalisation. The 2 ps is the plan's budget, because the jitter
-estimate is not built yet. The ss_hot and ff_cold model runs were made on the model bench one
-revision before its final one.
+estimate is not built yet. These figures are from `python3 -m model FILE --runs 1000` on the
+parameter files that the `model` bench wrote in the clean-clone run, after the cycle counter's
+last change, which moved only the ff_cold cold lock (7.99 µs before).
 
 ### Logic (RTL in Icarus, no corner)
 
