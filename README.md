@@ -150,6 +150,6 @@ make check    # pytest, then signoff run signoff/nenuphar.toml, then prints sign
 ```
 
 `make lock` takes about 50 minutes of CPU, most of it on one core. `make check` runs every
-bench at tt, ss_hot and ff_cold, the logic bench once and the logic fault, and takes about an
-hour on eight cores. `make model` runs the model bench at the three corners, and `make logic`
+bench at tt, ss_hot and ff_cold, the logic bench once and the logic fault, and took about
+70 minutes on eight cores in its last clean-clone run. `make model` runs the model bench at the three corners, and `make logic`
 the logic bench alone.
