@@ -333,3 +333,7 @@ Aligned restart
   as a whole-cycle wrap, and the total error came out with the wrong sign (+17 for fb 108 ps
   early). A wrap is now counted only right after a falling-edge code, which a real wrap always
   shows, in the RTL and the model alike.
+* In the clean-clone run of ``make check`` the loop bench at tt did not finish within its
+  60-minute limit, because every bench ran at once on eight cores (load about 16) and the tt
+  bench runs the model's block measurements, a preset run, the 50-cycle settling run and the
+  wake drift run one after the other. Its limit is 110 minutes now. Its cost is listed as open.
