@@ -390,8 +390,7 @@ def measure(values):
 
     # DAC bit currents at the vring of the 6.4 GHz code
     ideal = 2.0 ** np.arange(FINE_BITS)
-    provisional, _ = parameters.band_table(ends, midscale, ideal)
-    band, fine, fraction = parameters.locked_code(provisional, ideal, parameters.WINDOW[1])
+    band, fine, fraction = parameters.measured_code(ends, ideal, parameters.WINDOW[1])
     vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
     log(f"fine DAC bit currents at vring {vring:.3f} V (band {band}, fine {fine})")
     zero, single, every = blocks.dac(vring)

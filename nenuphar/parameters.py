@@ -179,17 +179,32 @@ def locked_code(table, weights, target):
     Returns the band, the fine code and where that code sits between the band's ends (0 to 1).
     """
     table = np.asarray(table, dtype=float)
-    weights = np.asarray(weights, dtype=float)
-    if table.shape != (BANDS, 2) or weights.shape != (FINE_BITS,):
+    if table.shape != (BANDS, 2):
         raise ValueError(f"need a ({BANDS}, 2) band table and {FINE_BITS} bit weights")
+    return _nearest_code(dict(enumerate(map(tuple, table))), weights, target)
+
+
+def measured_code(ends, weights, target):
+    """As locked_code, over the bands whose ends were measured and nothing else.
+
+    The bench picks the DAC's operating point with it before the bit weights are known, when
+    a table filled from the mid-scale fit would mix ideal and measured weights.
+    """
+    return _nearest_code(band_ends(ends), weights, target)
+
+
+def _nearest_code(bands, weights, target):
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (FINE_BITS,):
+        raise ValueError(f"need {FINE_BITS} bit weights")
     codes = np.arange(FINE_TOP + 1)
     fraction = (((codes[:, None] >> np.arange(FINE_BITS)) & 1) @ weights) / np.sum(weights)
-    middle = table[:, 0] + fraction[512] * (table[:, 1] - table[:, 0])
-    candidates = np.nonzero(middle >= target)[0]
-    if candidates.size == 0:
+    candidates = [band for band, (low, high) in bands.items() if low + fraction[512] * (high - low) >= target]
+    if not candidates:
         raise ValueError(f"no band reaches {target / 1e9:.3f} GHz at mid-scale")
-    band = int(candidates[-1])
-    frequencies = table[band, 0] + fraction * (table[band, 1] - table[band, 0])
+    band = max(candidates)
+    low, high = bands[band]
+    frequencies = low + fraction * (high - low)
     if not frequencies[0] <= target <= frequencies[-1]:
         raise ValueError(f"band {band} does not hold {target / 1e9:.3f} GHz")
     fine = int(np.argmin(np.abs(frequencies - target)))

@@ -226,3 +226,31 @@ def test_locked_code_refuses_garbled_table():
         parameters.locked_code(made_up_table()[:10], BINARY, 6.4e9)
     with pytest.raises(ValueError):
         parameters.locked_code(made_up_table(), BINARY[:9], 6.4e9)
+
+
+def test_measured_code_agrees_with_the_table():
+    print("over the measured bands alone, the code for 6.4 GHz is the table's")
+    table = made_up_table()
+    ends = {band: tuple(table[band]) for band in range(10, 30)}
+    assert parameters.measured_code(ends, BINARY, 6.4e9) == parameters.locked_code(table, BINARY, 6.4e9)
+
+
+def test_measured_code_ignores_the_bands_left_out():
+    print("a band outside the measured ones is never picked")
+    table = made_up_table()
+    band, _, _ = parameters.locked_code(table, BINARY, 6.4e9)
+    ends = {other: tuple(table[other]) for other in range(band - 6, band)}
+    picked, fine, fraction = parameters.measured_code(ends, BINARY, 6.4e9)
+    assert picked == band - 1
+    assert fine < 512
+    low, high = table[picked]
+    assert low + fraction * (high - low) == pytest.approx(6.4e9, abs=0.13 * 6.4e9 / 1023)
+
+
+def test_measured_code_refuses_garbled_ends():
+    with pytest.raises(ValueError):
+        parameters.measured_code({}, BINARY, 6.4e9)
+    with pytest.raises(ValueError):
+        parameters.measured_code({3: (5.6e9, 5.0e9)}, BINARY, 5.3e9)
+    with pytest.raises(ValueError):
+        parameters.measured_code({3: (5.0e9, 5.6e9)}, BINARY[:9], 5.3e9)
