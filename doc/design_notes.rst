@@ -283,6 +283,18 @@ Model bench
   511.525 for the lower bits together (DNL -1.05 LSB, from the DAC's DC operating points in the
   ``model`` bench at ss_hot). The small mirrors run heavy. The model carries the measured
   weights. This is open.
+* With the DAC's top bit drawn at half weight (the planted ``dac_msb_weight`` fault), the bench
+  stopped at tt with "the mid-scale frequency must fall as the band rises" instead of giving
+  figures. It chose the DAC's operating point from a band table that mixed the measured
+  mid-scale frequencies with mid-points estimated from ideal bit weights, and with a light top
+  bit the two disagreed by more than a band step. The operating point now comes from the
+  measured band ends alone, which gives the same code on the intact DAC. The faulted run then
+  gave relock_us 1.37 and relock_error_ps 330.8 at tt (``signoff sim ... model --corner tt`` on
+  a patched copy, schematic).
+* At ff_cold the same fault left 31 of 2000 cold starts unlocked, and the model printed
+  cold_lock_us as infinity, which the bench could not read, so every row of the corner went
+  unmeasured. An unlocked run now counts at the end of its run, a lower bound of its lock time
+  (16.07 us there, model on the parameters of that run), and the log says the figure is a bound.
 
 Loop bench and model agreement
 ------------------------------

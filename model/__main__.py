@@ -58,6 +58,8 @@ def main():
     cold = analysis.cold_lock(corner, registers, runs=args.runs)
     log(f"    {cold['unlocked']} runs unlocked, {cold['cal_errors']} calibration errors, "
         f"fit error median {cold['norm_error_median_pct']:.1f}%")
+    if cold["unlocked"]:
+        log(f"    cold_lock_us is a lower bound: {cold['unlocked']} runs had not locked when their runs ended")
     log(f"  acquisition with the default gains scaled")
     sweep = analysis.acquisition_sweep(corner, registers)
     for factor, (worst, failed) in sweep.items():

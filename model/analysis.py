@@ -355,18 +355,24 @@ def cold_starts(corner, registers, runs=1000, references=ENDS, jitter=JITTER, sp
     slope = corner.kdco[band] * (1 + offsets) / (DIVIDE * f_refs) / f_refs / (corner.step / 2)
     alpha = np.array([r.alpha for r in registers_each]) / 2 ** 16
     error_pct = (loop.kp / (alpha / slope * 64) - 1) * 100
-    return dict(f_ref=f_refs, band=band, time=done, cal_error=loop.cal_error, kp=loop.kp,
+    return dict(f_ref=f_refs, band=band, time=done, end=first + cycles / f_refs, cal_error=loop.cal_error, kp=loop.kp,
                 ki=loop.ki, normalised=loop.normalised, error_pct=error_pct)
 
 
 def cold_lock(corner, registers, runs=1000, **options):
-    """cold_lock_us (worst over runs and reference ends) and the 95th percentile fit error."""
+    """cold_lock_us (worst over runs and reference ends) and the 95th percentile fit error.
+
+    With any run unlocked, cold_lock_us is a lower bound: the end of the longest unlocked run.
+    """
     result = cold_starts(corner, registers, runs, **options)
     times = result["time"]
     fitted = result["normalised"] & ~result["cal_error"]
-    worst = np.inf if np.any(np.isnan(times)) else float(times.max()) * 1e6
+    unlocked = np.isnan(times)
+
+    # count a run that never locked at its end, a lower bound of its lock time
+    worst = float(np.where(unlocked, result["end"], times).max()) * 1e6
     errors = np.abs(result["error_pct"][fitted])
-    return dict(cold_lock_us=worst, unlocked=int(np.isnan(times).sum()),
+    return dict(cold_lock_us=worst, unlocked=int(unlocked.sum()),
                 cal_errors=int(result["cal_error"].sum()),
                 norm_error_p95_pct=float(np.percentile(errors, 95)) if errors.size else np.inf,
                 norm_error_median_pct=float(np.median(result["error_pct"][fitted])) if errors.size else np.inf,

@@ -145,3 +145,12 @@ def test_normalisation_ends_on_a_reversal(tt):
     print(f"pairs {result['slope_pairs']}, kp error {result['error_pct']}")
     assert np.all(result["slope_pairs"] >= Registers().norm_samples)
     assert np.all(np.abs(result["error_pct"]) < 8)
+
+
+def test_cold_start_that_never_locks_reports_its_run_length(tt):
+    print("a run that never locks counts at its end, so the figure fails instead of vanishing")
+    result = analysis.cold_lock(tt, Registers(), runs=2, gain_factor=0.02, cycles=200)
+    assert result["unlocked"] == 4
+    ends = result["result"]["end"]
+    assert result["cold_lock_us"] == pytest.approx(ends.max() * 1e6)
+    assert 200 / 400e6 * 1e6 < result["cold_lock_us"] < 10
