@@ -17,8 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import (closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, restart, spice,  # noqa: E402
-                      tdc, wake_drift)
+from nenuphar import (closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, restart,  # noqa: E402
+                      ring_noise, spice, tdc, wake_drift)
 
 DIVISION = 16
 BANDS = parameters.BANDS
@@ -72,6 +72,16 @@ FIRST_SKEWS = (-12 * PS, 0.0, 12 * PS)
 REFINE_ROUNDS = (3, 1)
 REFERENCE_DRIVER = closed_loop.REFERENCE_DRIVER
 INVERTER = "INVx1_ASAP7_75t_R"
+
+# Phase noise estimate: offsets of the DCO noise table, and the stages of the divider's fb
+# path (its retiming flop F, then the inverters after it) and of the output path (the ring's
+# level restorer, then clkbuf)
+NOISE_OFFSETS = np.geomspace(1e4, 1e9, 51)
+NOISE_OFFSET = 1e6
+DIVIDER_FLOP = "XF"
+DIVIDER_NETS = ("fd1", "fd2", "fd3", "fd4", "fbb", "fb")
+RESTORER_NETS = ("ckb", "ck")
+BUFFER_NETS = ("n1", "n2", "n3", "out")
 
 # The restart run ends one reference cycle after the wake edge, once the first fb edge is
 # in: its cost is about 0.26 CPU-minutes a simulated nanosecond.
@@ -402,6 +412,17 @@ def measure(values):
     dnl = parameters.dac_dnl(weights)
     table, measured = parameters.band_table(ends, midscale, weights)
 
+    # ring and DAC phase noise at both ends of the output range
+    lsb_current = abs(every - zero) / FINE_TOP
+    noise_runs = {}
+    for target in parameters.WINDOW:
+        band, fine, fraction = parameters.locked_code(table, weights, target)
+        vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
+        gain = (table[band][1] - table[band][0]) / FINE_TOP
+        log(f"phase noise estimate at {target / 1e9:.1f} GHz from band {band}, fine {fine}, vring {vring:.3f} V")
+        noise_runs[target] = pool.submit(ring_noise.measure_end, values, blocks.folder / "noise", target, band, fine,
+                                         vring, gain, lsb_current, NOISE_OFFSETS)
+
     # restart at both reference ends
     restart_runs = {}
     for f_ref in RESTART_REFERENCES:
@@ -420,7 +441,10 @@ def measure(values):
     log(f"  TDC step {step / PS:.3f} ps, span {span / PS:.1f} ps, zero crossing {offset / PS:+.2f} ps "
         f"(bracket {resolution / PS:.2f} ps wide)")
     restarts = {f_ref: run.result() for f_ref, run in restart_runs.items()}
+    noise = {target: run.result() for target, run in noise_runs.items()}
     blocks.close()
+    estimates, noise_figures = noise_estimate(values, noise)
+    figures.update(noise_figures)
 
     corner = values["corner"]
     where = f"python3 bench/model.py at {corner}, schematic"
@@ -451,7 +475,62 @@ def measure(values):
         "restart_error_ps": restart.worst(list(restarts.values())) / PS,
         "measure_cpu_minutes": spice.cpu_minutes() - started,
     }
-    return {"corner": corner, "figures": figures}, summary
+    return {"corner": corner, "figures": figures}, summary, estimates
+
+
+def noise_estimate(values, noise):
+    """The DCO noise table and path jitter for the model, and the estimates printed beside them."""
+    where = f"python3 bench/model.py at {values['corner']}, estimate"
+    ends = sorted(noise)
+    estimates, rows = {}, {"ring": [], "dac": []}
+    for target in ends:
+        result = noise[target]
+        tag = f"{target / 1e9:.1f}".replace(".", "g")
+        ring = result["ring_white"] + result["ring_flicker"]
+        at = int(np.argmin(np.abs(NOISE_OFFSETS - NOISE_OFFSET)))
+        rows["ring"].append(ring_noise.dbc(ring).tolist())
+        rows["dac"].append(ring_noise.dbc(result["dac"]).tolist())
+        estimates[f"ring_pn_{tag}_dbc"] = float(ring_noise.dbc(ring[at]))
+        estimates[f"ring_pn_white_{tag}_dbc"] = float(ring_noise.dbc(result["ring_white"][at]))
+        estimates[f"dac_pn_{tag}_dbc"] = float(ring_noise.dbc(result["dac"][at]))
+        estimates[f"dco_pn_{tag}_dbc"] = float(ring_noise.dbc(ring[at] + result["dac"][at]))
+        estimates[f"isf_gamma_rms_{tag}"] = result["gamma_rms"]
+        estimates[f"isf_gamma_dc_{tag}"] = result["gamma_dc"]
+        log(f"  {target / 1e9:.1f} GHz (band {result['band']}, fine {result['fine']}, ring at "
+            f"{result['carrier'] / 1e9:.4f} GHz): {result['kicks']} kicks, Gamma_rms {result['gamma_rms']:.3f}, "
+            f"Gamma_dc {result['gamma_dc']:+.3f} with q_max {result['q_max'] * 1e15:.1f} fC; at 1 MHz the ring "
+            f"{estimates[f'ring_pn_{tag}_dbc']:.1f} dBc/Hz (white alone {estimates[f'ring_pn_white_{tag}_dbc']:.1f}), "
+            f"the DAC {estimates[f'dac_pn_{tag}_dbc']:.1f} dBc/Hz at {result['gain'] / 1e12:.2f} GHz/mA; "
+            f"{result['cpu']:.2f} CPU-minutes")
+        log("    ISF (phase, Gamma) " + " ".join(f"{p:.2f}:{g * result['q_max']:+.2f}" for p, g in
+                                                   sorted(zip(result["phases"], result["sensitivity"]))))
+    estimates["noise_cpu_minutes"] = sum(result["cpu"] for result in noise.values())
+
+    # divider and buffer paths, scaled from the ring's per-transition jitter
+    netlist = values["netlist"]
+    transition = max(result["transition"] for result in noise.values())
+    ring_fins = max(result["ring_fins"] for result in noise.values())
+    divider = [ring_noise.instance_fins(netlist, "div16", DIVIDER_FLOP),
+               *ring_noise.driver_fins(netlist, "div16", DIVIDER_NETS)]
+    buffer = [*ring_noise.driver_fins(netlist, "dco_ring", RESTORER_NETS),
+              *ring_noise.driver_fins(netlist, "clkbuf", BUFFER_NETS)]
+    paths = {"divider": ring_noise.path_jitter(transition, ring_fins, divider),
+             "buffer": ring_noise.path_jitter(transition, ring_fins, buffer)}
+    log(f"  ring transition {transition * 1e15:.2f} fs rms; divider path {len(divider)} stages "
+        f"{paths['divider'] * 1e15:.1f} fs, output path {len(buffer)} stages {paths['buffer'] * 1e15:.1f} fs")
+
+    figures = {
+        "dco_noise": {
+            "value": {"offset_hz": NOISE_OFFSETS.tolist(), "carrier_hz": ends, **rows},
+            "run": f"{where}: ring L (dBc/Hz) from {noise[ends[0]]['kicks']} charge kicks into one stage node "
+                   f"in one transient and .noise at {ring_noise.BIAS_POINTS} bias points over its cycle, three "
+                   f"nodes alike; DAC L from .noise of dco_dac into vring held, through K_DCO per LSB current"},
+        "path_jitter_s": {
+            "value": paths,
+            "run": f"{where}: the ring's per-transition white jitter scaled by the root of its fins over each "
+                   f"stage's, divider fb path {len(divider)} stages, output path {len(buffer)} stages"},
+    }
+    return estimates, figures
 
 
 def _guarded(function):
@@ -606,14 +685,16 @@ def loop_bench(values, data, folder):
 
 
 # model figures and the block figures printed beside them
-MODEL_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "relock_us", "relock_error_ps", "cold_lock_us",
-                 "norm_error_p95_pct")
+MODEL_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_tdc_ps", "jitter_dco_quantisation_ps",
+                 "jitter_divider_ps", "jitter_buffer_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "relock_us",
+                 "relock_error_ps", "cold_lock_us", "norm_error_p95_pct")
 COLD_STARTS = 1000
 
 
 def run_model(path, folder):
     """The model's figures from a parameter file, by the model's own command."""
-    command = [sys.executable, "-m", "model", str(path), "--runs", str(COLD_STARTS)]
+    command = [sys.executable, "-m", "model", str(path), "--runs", str(COLD_STARTS),
+               "--csv", str(Path(folder) / "phase_noise.csv")]
     log(f"model: {' '.join(command[1:])}")
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, text=True)
     (Path(folder) / "model.log").write_text(done.stdout)
@@ -636,7 +717,7 @@ def main():
     log(f"{'loop' if args.loop else 'model'} bench at {corner}: block measurements for the model")
 
     # block figures
-    data, summary = measure(values)
+    data, summary, estimates = measure(values)
     path = folder / f"model_{corner}.json"
     path.write_text(json.dumps(data, indent=2) + "\n")
     log(f"parameter file {path}")
@@ -644,13 +725,21 @@ def main():
         if name != "measure_cpu_minutes":
             log(f"{name} is a schematic figure (python3 bench/model.py at {corner})")
             print(f"{name} = {value:.4f}")
-    log(f"block measurements took {summary['measure_cpu_minutes']:.2f} CPU-minutes")
+    for name, value in estimates.items():
+        if name != "noise_cpu_minutes":
+            log(f"{name} is an estimate (impulse sensitivity and .noise, python3 bench/model.py at {corner})")
+            print(f"{name} = {value:.4f}")
+    log(f"block measurements took {summary['measure_cpu_minutes']:.2f} CPU-minutes, "
+        f"{estimates['noise_cpu_minutes']:.2f} of them in the phase noise runs")
 
     # model figures
     started = spice.cpu_minutes()
     figures = run_model(path, folder)
     for name in MODEL_FIGURES:
-        log(f"{name} is a model figure (the model on the parameters measured at {corner})")
+        if name.startswith("jitter_"):
+            log(f"{name} is an estimate (the model's loop on the phase noise estimated at {corner})")
+        else:
+            log(f"{name} is a model figure (the model on the parameters measured at {corner})")
         print(f"{name} = {figures[name]:.4f}")
     log(f"the model took {spice.cpu_minutes() - started:.2f} CPU-minutes")
 

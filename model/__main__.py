@@ -1,12 +1,13 @@
 """Model figures of one corner"""
 
 import argparse
+import math
 import sys
 import time
 
 from dataclasses import replace
 
-from . import analysis
+from . import analysis, jitter
 from .params import Registers, load
 
 
@@ -20,6 +21,7 @@ def main():
     parser.add_argument("--runs", type=int, default=1000, help="cold starts per reference end")
     parser.add_argument("--kicks", default=None, help="KICK values for the bandwidth runs (default: the register's)")
     parser.add_argument("--norm-samples", type=int, default=None, help="NORM_SAMPLES (default: the register's)")
+    parser.add_argument("--csv", default=None, help="write the phase noise by source at the worst reference here")
     args = parser.parse_args()
     corner = load(args.parameters)
     registers = Registers()
@@ -36,8 +38,22 @@ def main():
         gains[(corner.name, f_ref)] = analysis.typical_gains(fits)
         log(f"  {f_ref / 1e6:.0f} MHz: kp {fits['kp'].min()} to {fits['kp'].max()}, "
             f"ki {fits['ki'].min()} to {fits['ki'].max()}, {int(fits['cal_error'].sum())} calibration errors")
-    log(f"  jitter transfer, KICK {kicks}")
-    widths = analysis.bandwidth(corner, normalised, kicks=tuple(kicks))
+
+    # jitter estimate by source at the normalised gains
+    log("  jitter estimate, 100 kHz to 100 MHz, at the median normalised gains")
+    estimates = analysis.jitter_estimate(corner, {f_ref: gains[(corner.name, f_ref)] for f_ref in normalised})
+    for f_ref, (parts, _, _) in estimates.items():
+        log(f"    {f_ref / 1e6:.0f} MHz: " + ", ".join(f"{name} {parts[name] * 1e12:.3f}" for name in jitter.SOURCES)
+            + f", total {parts['total'] * 1e12:.3f} ps (estimate)")
+    worst = max(estimates, key=lambda f_ref: estimates[f_ref][0]["total"])
+    dither = max(parts["dither"] for parts, _, _ in estimates.values())
+    if args.csv:
+        write_phase_noise(args.csv, corner, worst, *estimates[worst])
+
+    # The reference jitter of the bandwidth runs stands for the noise that the quantised
+    # model doesn't carry itself (ring, DAC and divider), so the TDC's own dither is real.
+    log(f"  jitter transfer, KICK {kicks}, reference jitter {dither * 1e12:.3f} ps rms from the estimate")
+    widths = analysis.bandwidth(corner, normalised, kicks=tuple(kicks), jitter=dither)
     for kick, summary in widths.items():
         log(f"  KICK {kick}: {summary['bw_min_mhz']:.2f} to {summary['bw_max_mhz']:.2f} MHz, "
             f"peaking {summary['peaking_db']:.2f} dB")
@@ -63,6 +79,13 @@ def main():
     for factor, (worst, failed) in sweep.items():
         log(f"    x{factor}: {worst:.2f} us, {failed} runs not acquired")
 
+    parts = estimates[worst][0]
+    log(f"jitter figures are an estimate (impulse sensitivity and .noise, through the model's loop at "
+        f"{worst / 1e6:.0f} MHz, the worst reference)")
+    print(f"jitter_ps = {parts['total'] * 1e12:.4f}")
+    for name in jitter.SOURCES:
+        print(f"jitter_{name}_ps = {parts[name] * 1e12:.4f}")
+    print(f"jitter_reference_mhz = {worst / 1e6:.0f}")
     chosen = widths[registers.kick] if registers.kick in widths else widths[kicks[0]]
     print(f"bw_min_mhz = {chosen['bw_min_mhz']:.3f}")
     print(f"bw_max_mhz = {chosen['bw_max_mhz']:.3f}")
@@ -74,6 +97,24 @@ def main():
     print(f"acquisition_failures = {sum(failed for _, failed in sweep.values())}")
     log(f"  {time.process_time() - started:.0f} CPU-s")
     return 0
+
+
+def write_phase_noise(path, corner, f_ref, parts, densities, offsets):
+    """Phase noise by source at the output and the total (dBc/Hz), with the DCO's open-loop noise."""
+    carrier = 16 * f_ref
+    open_loop = jitter.carrier_noise(corner.dco_noise, carrier, offsets)
+    total = sum(densities.values())
+    names = list(jitter.SOURCES)
+    with open(path, "w") as handle:
+        handle.write(f"# {corner.name}, {f_ref / 1e6:.0f} MHz reference, {carrier / 1e9:.2f} GHz, estimate\n")
+        handle.write("offset_hz," + ",".join(f"{name}_dbc" for name in names)
+                     + ",total_dbc,ring_open_loop_dbc,dac_open_loop_dbc\n")
+        for index, offset in enumerate(offsets):
+            row = [jitter.time_to_dbc(densities[name][index], carrier) for name in names]
+            row.append(jitter.time_to_dbc(total[index], carrier))
+            row += [10 * math.log10(open_loop[name][index] / 2) for name in ("ring", "dac")]
+            handle.write(f"{offset:.6e}," + ",".join(f"{value:.3f}" for value in row) + "\n")
+    log(f"  phase noise by source written to {path}")
 
 
 if __name__ == "__main__":

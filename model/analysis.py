@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import linear, logic
+from . import jitter as noise, linear, logic
 from .loop import ACQUIRE, LOCK, Loop, Runs, band_search
 from .params import DIVIDE, Registers
 
@@ -35,6 +35,22 @@ def loop_gains(corner, f_ref, kp, ki):
     band, _, _ = locked_codes(corner, f_ref)
     slope = corner.slope(band, f_ref)
     return slope * np.asarray(kp) / 64, slope * np.asarray(ki) / 4096
+
+
+def jitter_estimate(corner, gains, references=REFERENCES):
+    """The jitter estimate at each reference, at the normalised gains: {f_ref: (parts, densities, offsets)}.
+
+    gains: {f_ref: (kp, ki)}. The DCO noise table and the path jitter must be in the corner.
+    """
+    if corner.dco_noise is None or corner.path_jitter is None:
+        raise KeyError(f"the parameters of {corner.name} hold no DCO noise table or path jitter")
+    results = {}
+    for f_ref in references:
+        band, _, _ = locked_codes(corner, f_ref)
+        alpha, beta = loop_gains(corner, f_ref, *gains[f_ref])
+        results[f_ref] = noise.estimate(corner.dco_noise, corner.path_jitter, f_ref, float(corner.kdco[band]),
+                                        corner.step, float(alpha), float(beta))
+    return results
 
 
 def normalise(corner, registers, references=REFERENCES, runs=32, jitter=JITTER, seed=11):
@@ -290,6 +306,10 @@ def bandwidth(corner, normalised, kicks=(Registers.kick,), references=REFERENCES
     normalised: the result of normalise() for this corner. Returns {kick: dict of
     bw_min_mhz, bw_max_mhz, peaking_db and the rows of every case}.
     """
+    # Keep the tones above the lock-in's noise floor when the reference jitter is larger
+    # than the 2 ps they were sized for.
+    jitter = options.get("jitter", JITTER)
+    options.setdefault("tones", tuple(tone * max(1.0, jitter / JITTER) for tone in TONES))
     f_refs, gains = [], []
     for f_ref in references:
         fits = normalised[f_ref]

@@ -59,6 +59,8 @@ class Corner:
     dac_weights: np.ndarray = field(default_factory=lambda: 2.0 ** np.arange(10))
     runs: dict = field(default_factory=dict)
     wake_drift: tuple = None          # (time since wake (s), relative frequency error), when measured
+    dco_noise: dict = None            # DCO phase noise table at both ends of the output range (estimate)
+    path_jitter: dict = None          # rms jitter per edge of the divider and buffer paths (s, estimate)
 
     @property
     def step(self):
@@ -224,6 +226,18 @@ def from_dict(data):
         if not isinstance(table, dict) or "time_ns" not in table or "error" not in table:
             raise ValueError("wake_drift must give time_ns and error lists")
         corner.wake_drift = check_drift((np.asarray(table["time_ns"], dtype=float) * 1e-9, table["error"]))
+
+    # DCO phase noise and path jitter, when estimated
+    if "dco_noise" in figures:
+        table = _value(figures, "dco_noise")
+        if not isinstance(table, dict) or not {"offset_hz", "carrier_hz", "ring", "dac"} <= set(table):
+            raise ValueError("dco_noise must give offset_hz, carrier_hz, ring and dac")
+        corner.dco_noise = table
+    if "path_jitter_s" in figures:
+        paths = _value(figures, "path_jitter_s")
+        if not isinstance(paths, dict) or not {"divider", "buffer"} <= set(paths):
+            raise ValueError("path_jitter_s must give divider and buffer")
+        corner.path_jitter = {name: float(paths[name]) for name in ("divider", "buffer")}
     return corner
 
 

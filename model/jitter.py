@@ -1,0 +1,144 @@
+"""Jitter estimate by source through the loop's linear transfers"""
+
+import math
+
+import numpy as np
+
+from . import linear
+from .params import DIVIDE
+
+BAND = (1e5, 1e8)
+POINTS_PER_DECADE = 200
+# Sources the quantised model doesn't carry itself, which stand for its reference jitter
+DITHER_SOURCES = ("ring", "dac", "divider")
+SOURCES = ("ring", "dac", "tdc", "dco_quantisation", "divider", "buffer")
+FRACTION_BITS = 6
+
+
+def _spectrum(frequency, density):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise ValueError("frequency and density must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise ValueError("a spectrum point is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(density < 0):
+        raise ValueError("a density can't be negative")
+    return frequency, density
+
+
+def grid(low=BAND[0], high=BAND[1], per_decade=POINTS_PER_DECADE):
+    """Log-spaced offsets over a band."""
+    if not 0 < low < high:
+        raise ValueError("the band must be 0 < low < high")
+    return np.geomspace(low, high, max(2, int(round(math.log10(high / low) * per_decade))) + 1)
+
+
+def resample(frequency, density, at):
+    """A one-sided density at other offsets, interpolated in log-log inside its span only."""
+    frequency, density = _spectrum(frequency, density)
+    at = np.asarray(at, dtype=float)
+    if at.min() < frequency[0] * (1 - 1e-9) or at.max() > frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"the spectrum covers {frequency[0]:g} to {frequency[-1]:g} Hz, not the band asked for")
+    floor = np.maximum(density, 1e-300)
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(floor)))
+
+
+def integrate(frequency, density, low=BAND[0], high=BAND[1]):
+    """Integral of a one-sided density from low to high (trapezoids in log f on a fine grid)."""
+    at = grid(low, high)
+    values = resample(frequency, density, at)
+    return float(np.trapezoid(values * at, np.log(at)))
+
+
+def rms_time(frequency, density, low=BAND[0], high=BAND[1]):
+    """rms jitter (s) of a one-sided time-deviation density (s^2/Hz) over a band."""
+    return math.sqrt(integrate(frequency, density, low, high))
+
+
+def phase_to_time(s_phi, carrier):
+    """Time-deviation density (s^2/Hz) of a one-sided phase density (rad^2/Hz) at a carrier."""
+    return np.asarray(s_phi, dtype=float) / (2 * math.pi * carrier) ** 2
+
+
+def time_to_dbc(s_time, carrier):
+    """Single-sideband phase noise L (dBc/Hz) of a one-sided time-deviation density."""
+    return 10 * np.log10(np.maximum(np.asarray(s_time, dtype=float) * (2 * math.pi * carrier) ** 2 / 2, 1e-300))
+
+
+def dbc_to_phase(dbc):
+    """One-sided S_phi (rad^2/Hz) of a single-sideband L (dBc/Hz)."""
+    return 2 * 10 ** (np.asarray(dbc, dtype=float) / 10)
+
+
+def carrier_noise(table, carrier, offsets):
+    """The DCO's open-loop S_phi of each source at a carrier, linear in dB between the two measured ends.
+
+    table: {"offset_hz": [...], "carrier_hz": [low, high], source: [[L at low], [L at high]]} in dBc/Hz.
+    """
+    try:
+        ends = np.asarray(table["carrier_hz"], dtype=float)
+        frequency = np.asarray(table["offset_hz"], dtype=float)
+    except (KeyError, TypeError) as failure:
+        raise ValueError("the DCO noise table needs offset_hz and carrier_hz") from failure
+    if ends.shape != (2,) or not ends[0] < ends[1]:
+        raise ValueError("carrier_hz must be two rising carriers")
+    if not ends[0] * (1 - 1e-6) <= carrier <= ends[1] * (1 + 1e-6):
+        raise ValueError(f"{carrier / 1e9:.3f} GHz is outside the measured carriers")
+    share = (carrier - ends[0]) / (ends[1] - ends[0])
+    result = {}
+    for source in ("ring", "dac"):
+        if source not in table:
+            raise ValueError(f"the DCO noise table has no {source} row")
+        rows = np.asarray(table[source], dtype=float)
+        if rows.shape != (2, frequency.size) or not np.all(np.isfinite(rows)):
+            raise ValueError(f"the {source} rows must be two finite lists, one value per offset")
+        level = rows[0] + share * (rows[1] - rows[0])
+        result[source] = resample(frequency, dbc_to_phase(level), offsets)
+    return result
+
+
+def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets=None):
+    """Time-deviation density (s^2/Hz) at the output of each source, through the loop.
+
+    noise: the DCO noise table; path_jitter: {"divider": s, "buffer": s} rms per edge;
+    kdco in Hz per LSB, step the TDC step (s). The DCO's own noise and its code
+    quantisation pass the high-pass 1 - H, the TDC and the divider the low-pass H, and the
+    buffer follows the loop. The code is quantised by a first-order modulator, so its LSB
+    error is first-order shaped and the truncation below 1/64 LSB is not.
+    """
+    offsets = grid() if offsets is None else np.asarray(offsets, dtype=float)
+    carrier = DIVIDE * f_ref
+    closed = linear.closed_loop(alpha, beta, f_ref, offsets)
+    low_pass = np.abs(closed) ** 2
+    high_pass = np.abs(1 - closed) ** 2
+    for name in ("divider", "buffer"):
+        value = path_jitter.get(name) if isinstance(path_jitter, dict) else None
+        if value is None or not math.isfinite(value) or value < 0:
+            raise ValueError(f"no {name} jitter for the estimate")
+    if not (kdco > 0 and step > 0):
+        raise ValueError("K_DCO and the TDC step must be positive")
+
+    dco = carrier_noise(noise, carrier, offsets)
+    nyquist = f_ref / 2
+    per_lsb = kdco / (carrier * f_ref)
+    accumulate = np.abs(2 * np.sin(np.pi * offsets / f_ref)) ** 2
+    return {
+        "ring": phase_to_time(dco["ring"], carrier) * high_pass,
+        "dac": phase_to_time(dco["dac"], carrier) * high_pass,
+        "tdc": np.full(offsets.shape, step ** 2 / 12 / nyquist) * low_pass,
+        "dco_quantisation": per_lsb ** 2 / 12 / nyquist * (1 + 2.0 ** (-2 * FRACTION_BITS) / accumulate) * high_pass,
+        "divider": np.full(offsets.shape, path_jitter["divider"] ** 2 / nyquist) * low_pass,
+        "buffer": np.full(offsets.shape, path_jitter["buffer"] ** 2 / (carrier / 2)),
+    }, offsets
+
+
+def estimate(noise, path_jitter, f_ref, kdco, step, alpha, beta):
+    """rms jitter (s) of each source and the total from 100 kHz to 100 MHz, with the densities."""
+    densities, offsets = source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta)
+    parts = {name: rms_time(offsets, density) for name, density in densities.items()}
+    parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
+    parts["dither"] = math.sqrt(sum(parts[name] ** 2 for name in DITHER_SOURCES))
+    return parts, densities, offsets
