@@ -36,9 +36,9 @@ def main(folder, output):
 
     # draw each source at the output and the total
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axis.semilogx(offset, columns["total_dbc"], color="black", linewidth=4, alpha=0.35, label="total")
     for name in SOURCES:
         axis.semilogx(offset, columns[f"{name}_dbc"], linewidth=1.2, label=LABELS[name])
-    axis.semilogx(offset, columns["total_dbc"], color="black", linewidth=2, label="total")
     axis.semilogx(offset, columns["ring_open_loop_dbc"], color="grey", linestyle="--", linewidth=1,
                   label="ring stages, free-running")
     axis.set_ylim(max(min(columns["total_dbc"]) - 60, -200), max(columns["total_dbc"] + columns["ring_open_loop_dbc"]) + 10)

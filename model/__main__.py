@@ -45,10 +45,10 @@ def main():
     for f_ref, (parts, _, _) in estimates.items():
         log(f"    {f_ref / 1e6:.0f} MHz: " + ", ".join(f"{name} {parts[name] * 1e12:.3f}" for name in jitter.SOURCES)
             + f", total {parts['total'] * 1e12:.3f} ps (estimate)")
-    worst = max(estimates, key=lambda f_ref: estimates[f_ref][0]["total"])
+    worst_reference = max(estimates, key=lambda f_ref: estimates[f_ref][0]["total"])
     dither = max(parts["dither"] for parts, _, _ in estimates.values())
     if args.csv:
-        write_phase_noise(args.csv, corner, worst, *estimates[worst])
+        write_phase_noise(args.csv, corner, worst_reference, *estimates[worst_reference])
 
     # The reference jitter of the bandwidth runs stands for the noise that the quantised
     # model doesn't carry itself (ring, DAC and divider), so the TDC's own dither is real.
@@ -79,13 +79,13 @@ def main():
     for factor, (worst, failed) in sweep.items():
         log(f"    x{factor}: {worst:.2f} us, {failed} runs not acquired")
 
-    parts = estimates[worst][0]
+    parts = estimates[worst_reference][0]
     log(f"jitter figures are an estimate (impulse sensitivity and .noise, through the model's loop at "
-        f"{worst / 1e6:.0f} MHz, the worst reference)")
+        f"{worst_reference / 1e6:.0f} MHz, the worst reference)")
     print(f"jitter_ps = {parts['total'] * 1e12:.4f}")
     for name in jitter.SOURCES:
         print(f"jitter_{name}_ps = {parts[name] * 1e12:.4f}")
-    print(f"jitter_reference_mhz = {worst / 1e6:.0f}")
+    print(f"jitter_reference_mhz = {worst_reference / 1e6:.0f}")
     chosen = widths[registers.kick] if registers.kick in widths else widths[kicks[0]]
     print(f"bw_min_mhz = {chosen['bw_min_mhz']:.3f}")
     print(f"bw_max_mhz = {chosen['bw_max_mhz']:.3f}")

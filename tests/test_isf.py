@@ -122,3 +122,22 @@ def test_missing_or_garbled_spectra_fail():
         ring_noise.stage_phase_noise(phases, [1.0] * 8, phases, frequency, density, [1e6])
     with pytest.raises(ValueError):
         ring_noise.split_white(frequency[:20], np.full(20, 1e-22))
+
+
+def test_transition_jitter_from_white_phase_noise():
+    # -85 dBc/Hz at 1 MHz from 6.4 GHz is c = 1.23e-20 s, so 0.110 ps of period jitter
+    s_phi = 2 * 10 ** -8.5
+    period = math.sqrt(s_phi * 1e12 / 2 / 6.4e9 ** 2 / 6.4e9)
+    assert period == pytest.approx(0.110e-12, rel=0.02)
+    assert ring_noise.transition_jitter(s_phi, 1e6, 6.4e9) == pytest.approx(period / math.sqrt(6), rel=1e-9)
+
+
+def test_path_jitter_grows_as_stages_narrow():
+    wide = ring_noise.path_jitter(50e-15, 576, [576, 576])
+    narrow = ring_noise.path_jitter(50e-15, 576, [144, 144])
+    assert wide == pytest.approx(50e-15 * math.sqrt(2))
+    assert narrow == pytest.approx(2 * wide)
+    with pytest.raises(ValueError):
+        ring_noise.path_jitter(50e-15, 576, [])
+    with pytest.raises(ValueError):
+        ring_noise.transition_jitter(0.0, 1e6, 6.4e9)

@@ -1,5 +1,6 @@
 """Jitter integration and the loop's noise transfers"""
 
+import json
 import math
 
 import numpy as np
@@ -83,3 +84,20 @@ def test_missing_or_garbled_inputs_fail():
         jitter.estimate(table, {"divider": 50e-15, "buffer": 50e-15}, F_REF, 0.8e6, 10e-12, ALPHA, BETA)
     with pytest.raises(ValueError):
         jitter.carrier_noise({"ring": []}, 5e9, [1e6])
+
+
+def test_parameter_file_noise_entries_are_checked():
+    from model import params
+
+    data = json.loads((params.CASES / "model_tt.json").read_text())
+    good = dict(data, figures={**data["figures"], "dco_noise": {"value": flat_table([-100.0] * OFFSETS.size,
+                                                                                  [-100.0] * OFFSETS.size)},
+                               "path_jitter_s": {"value": {"divider": 1e-13, "buffer": 1e-13}}})
+    corner = params.from_dict(good)
+    assert corner.path_jitter == {"divider": 1e-13, "buffer": 1e-13}
+    broken = dict(data, figures={**data["figures"], "dco_noise": {"value": {"ring": []}}})
+    with pytest.raises(ValueError):
+        params.from_dict(broken)
+    broken = dict(data, figures={**data["figures"], "path_jitter_s": {"value": {"divider": 1e-13}}})
+    with pytest.raises(ValueError):
+        params.from_dict(broken)

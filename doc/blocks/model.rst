@@ -154,6 +154,9 @@ figure                     meaning
 ``tdc_offset_ps``          fb minus ref at the 7 to 8 boundary
 ``tdc_thresholds_ps``      16 measured thresholds, optional, in place of step and offset
 ``restart_error_NNN_ps``   first-edge errors to model at NNN MHz (one value or a list)
+``dco_noise``              DCO phase noise L (dBc/Hz) of the ring stages and of the DAC
+                           bias at 4.8 and 6.4 GHz, over ``offset_hz`` (estimate)
+``path_jitter_s``          rms jitter per edge of the divider and output paths (estimate)
 =========================  ============================================================
 
 Without a band table the loader makes one from the summary figures. The bank is linear in
@@ -190,8 +193,10 @@ function                                        result
 ``model_error_pct(model, loop, step)``          RMS difference as a share of the step (%)
 ==============================================  ==================================================
 
-Bandwidth is measured on the quantised loop at gear 1 after normalisation, with 2 ps rms
-reference jitter and a phase tone of 1 ps and of 2 ps, 20 tones from 0.5 to 25 MHz, each moved
+Bandwidth is measured on the quantised loop at gear 1 after normalisation, with white
+reference jitter equal to the estimated jitter of the sources that the model doesn't carry
+itself (ring stages, DAC bias and divider, see below) and a phase tone of 1 ps and of 2 ps,
+both raised in proportion to that jitter where it is above 2 ps, 20 tones from 0.5 to 25 MHz, each moved
 onto a whole number of periods of a 16384-cycle window after 1024 cycles of settling. The
 transfer at each tone is the lock-in ratio of fb's deviation to the tone, and the -3 dB point
 is the last crossing, interpolated in log frequency. Both the lowest and the highest gains that
@@ -310,6 +315,61 @@ tests/cases/model_ff_cold.json``, model):
 
 With a shorter 4x gear the proportional path still carries part of the frequency error when
 the gear drops, and the error rises past 25 ps until the integrator takes it up.
+
+Jitter estimate
+---------------
+
+The random jitter is an estimate, built from two parts. The ``model`` bench measures the
+DCO's open-loop phase noise at 4.8 and 6.4 GHz (``nenuphar/ring_noise.py``), and the model
+carries each noise source through its own linear loop at the normalised gains
+(``model/jitter.py``) and integrates it from 100 kHz to 100 MHz.
+
+The ring's impulse sensitivity comes from one transient of the DAC and ring at the code of
+each end, with 20 trapezoid kicks of 1 fC (about 1.5% of the node charge) into stage node n2,
+spaced 6 periods plus a golden-ratio share of a period so that they spread over the cycle.
+Each kick's lasting delay is fitted from the n3 crossings in the 3 periods before the kick
+and in the 3 periods that start 3 periods after it, and gives Γ(φ)/q_max = -2π·Δt/(T·Δq) at
+the kick's phase after n2's rising crossing. With no charge the same fit reads under
+0.01 ps. The device noise of the stage comes from ``.noise`` at 16 bias points over one
+cycle before the first kick. Each point holds the stage's input, output and vring at their
+transient values and senses the noise current into the output through a 0 V source and a
+current-controlled source, with the default sparse solver because KLU breaks ``.noise``.
+The spectrum above 1 GHz is taken as the white part and the rest as flicker. For N = 3
+alike nodes, with S_w and S_f the white and flicker densities at phase φ,
+
+.. code-block:: text
+
+   S_phi(f) = N · [ mean(g²·S_w) + mean(g·sqrt(S_f(f)))² ] / (2π f)²,   g = Γ/q_max
+   L(f)     = S_phi(f) / 2
+
+which is the Hajimiri form with Γ_rms for the white part and Γ_dc for the flicker part,
+both weighted by the noise over the cycle. q_max, the ring's supply charge a period over
+its three nodes, is used only to print Γ_rms and Γ_dc. It includes the crowbar charge.
+
+The DAC's bias noise is found from ``.noise`` of ``dco_dac`` at the same code into vring held
+at its level. A noise current into vring moves the ring as a change of the DAC's current
+does, so it is converted to frequency by K_DCO over the DAC's current per LSB.
+
+=====================  =========================================  ==============================
+source                 density at the output                      transfer
+=====================  =========================================  ==============================
+ring stages            S_phi / (2π f0)²                           1 - H (high-pass)
+DAC bias               K_I²·S_I / f² / (2π f0)²                   1 - H
+TDC quantisation       step² / 12 / (f_ref/2)                     H (low-pass)
+fine code              (K/(f0·f_ref))² / 12 / (f_ref/2), plus     1 - H
+                       the unshaped cut below 1/64 LSB
+divider                σ_div² / (f_ref/2)                         H
+output path            σ_buf² / (f0/2)                            1
+=====================  =========================================  ==============================
+
+H is the model's linear jitter transfer (``model.linear``). The divider's fb path (the
+retiming flop F and the six inverters after it) and the output path (the ring's level
+restorer and clkbuf) are taken from their stage count. Each stage adds the ring's
+per-transition white jitter (a sixth of the period jitter variance) scaled by the root of
+the ring's fins over its own, which leaves out the shorter delay of the small stages and so
+makes these two figures high. ``jitter_ps`` is the total at the worst of 300, 350 and
+400 MHz, and ``bench/plot_phase_noise.py RUN_FOLDER doc/phase_noise.png`` draws the
+densities of that case from the ``phase_noise.csv`` that the bench leaves in its run folder.
 
 Results
 -------
