@@ -45,7 +45,7 @@ def main(folder, output):
     axis.set_xlim(offset[0], offset[-1])
     axis.set_xlabel("offset (MHz)")
     axis.set_ylabel("L (dBc/Hz)")
-    axis.set_title(f"{Path(folder).name}: {title}", fontsize=9)
+    axis.set_title(f"phase noise at the output by source: {title}", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower left")
     figure.tight_layout()
