@@ -19,7 +19,9 @@ def test_every_corner_file_loads_with_its_runs():
     for name in ("tt", "ss_hot", "ff_cold"):
         loaded = corner(name)
         assert loaded.f_low[-1] == pytest.approx({"tt": 3.257e9, "ss_hot": 2.805e9, "ff_cold": 4.087e9}[name])
-        assert all("schematic" in run for run in loaded.runs.values())
+        estimated = {"dco_noise", "path_jitter_s"}
+        assert all("schematic" in run for figure, run in loaded.runs.items() if figure not in estimated)
+        assert all("estimate" in loaded.runs[figure] for figure in estimated)
         assert loaded.locked_code(16 * 300e6)[1] <= 1023
 
 
