@@ -82,6 +82,7 @@ DIVIDER_FLOP = "XF"
 DIVIDER_NETS = ("fd1", "fd2", "fd3", "fd4", "fbb", "fb")
 RESTORER_NETS = ("ckb", "ck")
 BUFFER_NETS = ("n1", "n2", "n3", "out")
+RING_BUDGETS = {"ring_pn_4g8_dbc": -87.0, "ring_pn_6g4_dbc": -85.0}
 
 # The restart run ends one reference cycle after the wake edge, once the first fb edge is
 # in: its cost is about 0.26 CPU-minutes a simulated nanosecond.
@@ -727,7 +728,9 @@ def main():
             print(f"{name} = {value:.4f}")
     for name, value in estimates.items():
         if name != "noise_cpu_minutes":
-            log(f"{name} is an estimate (impulse sensitivity and .noise, python3 bench/model.py at {corner})")
+            budget = RING_BUDGETS.get(name)
+            against = f", against a budget of {budget:.0f} dBc/Hz" if budget is not None else ""
+            log(f"{name} is an estimate (impulse sensitivity and .noise, python3 bench/model.py at {corner}){against}")
             print(f"{name} = {value:.4f}")
     log(f"block measurements took {summary['measure_cpu_minutes']:.2f} CPU-minutes, "
         f"{estimates['noise_cpu_minutes']:.2f} of them in the phase noise runs")
