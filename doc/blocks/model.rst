@@ -154,6 +154,9 @@ figure                     meaning
 ``tdc_offset_ps``          fb minus ref at the 7 to 8 boundary
 ``tdc_thresholds_ps``      16 measured thresholds, optional, in place of step and offset
 ``restart_error_NNN_ps``   first-edge errors to model at NNN MHz (one value or a list)
+``dco_noise``              DCO phase noise L (dBc/Hz) of the ring stages and of the DAC
+                           bias at 4.8 and 6.4 GHz, over ``offset_hz`` (estimate)
+``path_jitter_s``          rms jitter per edge of the divider and output paths (estimate)
 =========================  ============================================================
 
 Without a band table the loader makes one from the summary figures. The bank is linear in
@@ -190,8 +193,10 @@ function                                        result
 ``model_error_pct(model, loop, step)``          RMS difference as a share of the step (%)
 ==============================================  ==================================================
 
-Bandwidth is measured on the quantised loop at gear 1 after normalisation, with 2 ps rms
-reference jitter and a phase tone of 1 ps and of 2 ps, 20 tones from 0.5 to 25 MHz, each moved
+Bandwidth is measured on the quantised loop at gear 1 after normalisation, with white
+reference jitter equal to the estimated jitter of the sources that the model doesn't carry
+itself (ring stages, DAC bias and divider, see below) and a phase tone of 1 ps and of 2 ps,
+both raised in proportion to that jitter where it is above 2 ps, 20 tones from 0.5 to 25 MHz, each moved
 onto a whole number of periods of a 16384-cycle window after 1024 cycles of settling. The
 transfer at each tone is the lock-in ratio of fb's deviation to the tone, and the -3 dB point
 is the last crossing, interpolated in log frequency. Both the lowest and the highest gains that
@@ -311,6 +316,87 @@ tests/cases/model_ff_cold.json``, model):
 With a shorter 4x gear the proportional path still carries part of the frequency error when
 the gear drops, and the error rises past 25 ps until the integrator takes it up.
 
+Jitter estimate
+---------------
+
+The random jitter is an estimate, built from two parts. The ``model`` bench measures the
+DCO's open-loop phase noise at 4.8 and 6.4 GHz (``nenuphar/ring_noise.py``), and the model
+carries each noise source through its own linear loop at the normalised gains
+(``model/jitter.py``) and integrates it from 100 kHz to 100 MHz.
+
+The ring's impulse sensitivity comes from one transient of the DAC and ring at the code of
+each end, with 20 trapezoid kicks of 1 fC (about 1.5% of the node charge) into stage node n2,
+spaced 6 periods plus a golden-ratio share of a period so that they spread over the cycle.
+Each kick's lasting delay is fitted from the n3 crossings in the 3 periods before the kick
+and in the 3 periods that start 3 periods after it, and gives Γ(φ)/q_max = -2π·Δt/(T·Δq) at
+the kick's phase after n2's rising crossing. With no charge the same fit reads under
+0.01 ps. The device noise of the stage comes from ``.noise`` at 16 bias points over one
+cycle before the first kick. Each point holds the stage's input, output and vring at their
+transient values and senses the noise current into the output through a 0 V source and a
+current-controlled source, with the default sparse solver because KLU breaks ``.noise``.
+The spectrum above 1 GHz is taken as the white part and the rest as flicker. For N = 3
+alike nodes, with S_w and S_f the white and flicker densities at phase φ,
+
+.. code-block:: text
+
+   S_phi(f) = N · [ mean(g²·S_w) + mean(g·sqrt(S_f(f)))² ] / (2π f)²,   g = Γ/q_max
+   L(f)     = S_phi(f) / 2
+
+which is the Hajimiri form with Γ_rms for the white part and Γ_dc for the flicker part,
+both weighted by the noise over the cycle. q_max, the ring's supply charge a period over
+its three nodes, is used only to print Γ_rms and Γ_dc. It includes the crowbar charge.
+
+The DAC's bias noise is found from ``.noise`` of ``dco_dac`` at the same code into vring held
+at its level. A noise current into vring moves the ring as a change of the DAC's current
+does, so it is converted to frequency by K_DCO over the DAC's current per LSB.
+
+=====================  =========================================  ==============================
+source                 density at the output                      transfer
+=====================  =========================================  ==============================
+ring stages            S_phi / (2π f0)²                           1 - H (high-pass)
+DAC bias               K_I²·S_I / f² / (2π f0)²                   1 - H
+TDC quantisation       step² / 12 / (f_ref/2)                     H (low-pass)
+fine code              (K/(f0·f_ref))² / 12 / (f_ref/2), plus     1 - H
+                       the unshaped cut below 1/64 LSB
+divider                σ_div² / (f_ref/2)                         H
+output path            σ_buf² / (f0/2)                            1
+=====================  =========================================  ==============================
+
+H is the model's linear jitter transfer (``model.linear``). The divider's fb path (the
+retiming flop F and the six inverters after it) and the output path (the ring's level
+restorer and clkbuf) are taken from their stage count. Each stage adds the ring's
+per-transition white jitter (a sixth of the period jitter variance) scaled by the root of
+the ring's fins over its own, which leaves out the shorter delay of the small stages and so
+makes these two figures high (the small stages switch in about 6 ps against the ring's 26 ps
+a transition, so by about four times). ``jitter_ps`` is the total at the worst of 300, 350 and
+400 MHz, and ``bench/plot_phase_noise.py RUN_FOLDER doc/phase_noise.png`` draws the
+densities of that case from the ``phase_noise.csv`` that the bench leaves in its run folder.
+
+The estimates of the ``model`` bench at each corner (``signoff sim signoff/nenuphar.toml model
+--corner CORNER``) are below. The ring stages alone stay within a few tenths of a dB of their
+budget, and the DAC's bias noise is about 27 dB above them. It comes from the bias reference
+(the 60 kΩ resistor and the diode), which the DAC mirrors up about 160 times into the ring
+with no filtering below the pole of Cvbp, at about 10 MHz. With vbp held noiseless in
+``.noise`` the DAC's share falls by about 28 dB, and the total at tt becomes 2.1 ps.
+
+=====================================  ======  ==========  ==========  ==========
+estimate                               budget  tt          ss_hot      ff_cold
+=====================================  ======  ==========  ==========  ==========
+ring L at 1 MHz from 6.4 GHz (dBc/Hz)  ≤ -85   -85.1       -84.8       -85.7
+ring L at 1 MHz from 4.8 GHz (dBc/Hz)  ≤ -87   -87.8       -86.9       -87.8
+DAC L at 1 MHz from 6.4 GHz (dBc/Hz)           -57.7       -58.6       -57.6
+Γ_rms and Γ_dc at 6.4 GHz                      1.22, 0.64  1.21, 0.51  1.25, 0.72
+ring stages (ps)                       1.5     1.32        1.47        1.32
+DAC bias (ps)                                  27.2        22.7        29.1
+TDC quantisation (ps)                  1       0.65        0.91        0.48
+fine code (ps)                         0.3     0.11        0.10        0.12
+divider and output path (ps)           0.4     0.67        0.74        0.66
+total (ps)                             2.5     27.3        22.8        29.2
+=====================================  ======  ==========  ==========  ==========
+
+The jitter rows are at the 300 MHz reference, the worst at every corner.
+``doc/phase_noise.png`` shows the densities at ff_cold.
+
 Results
 -------
 
@@ -321,9 +407,10 @@ block figures of the corner and the register defaults above.
 ==============================  ==========  ========  ========  ========
 figure                          limit       tt        ss_hot    ff_cold
 ==============================  ==========  ========  ========  ========
-bw_min_mhz                      ≥ 3.75      4.48      4.20      4.69
-bw_max_mhz                      ≤ 6.25      5.34      5.07      5.68
-peaking_db                      ≤ 2         1.60      1.64      1.55
+jitter_ps (estimate)            ≤ 5         27.6      23.2      29.3
+bw_min_mhz                      ≥ 3.75      4.47      4.54      4.15
+bw_max_mhz                      ≤ 6.25      5.24      5.19      4.82
+peaking_db                      ≤ 2         1.71      1.72      1.73
 relock_us                       ≤ 1         0.103     0.125     0.103
 relock_error_ps                 ≤ 25        8.05      8.89      7.80
 cold_lock_us                    ≤ 10        6.64      7.94      6.37
@@ -331,6 +418,11 @@ fit error, 95th percentile (%)  8 (budget)  5.62      4.81      6.27
 fit error, median (%)                       -1.2      -0.4      -1.1
 acquisition failures, x0.5-1.9  0           0         0         0
 ==============================  ==========  ========  ========  ========
+
+The bandwidth rows above run with the reference jitter that the estimate gives for the ring,
+the DAC bias and the divider (23 to 29 ps), and tones raised to match. With the 2 ps used
+before, the same parameter files give 4.48 to 5.34 MHz and 1.60 dB at tt, 4.20 to 5.07 MHz and
+1.64 dB at ss_hot, and 4.69 to 5.68 MHz and 1.55 dB at ff_cold.
 
 The quantised loop makes its own tones, so its figures move from one batch of runs to
 another. With the tone runs and the normalisation reseeded twice more (seeds 3 and 7 of
