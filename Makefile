@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners model logic bands clean
+.PHONY: all lint cosim check test signoff lock loop-corners model logic bands phase-noise clean
 
 all: lint cosim
 
@@ -57,3 +57,9 @@ logic:
 bands:
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 	$(PYTHON) bench/plot_bands.py build/signoff/nenuphar.sim.dco/spec/dco/tt doc/dco_bands.png
+
+# phase noise by source at the worst jitter corner
+NOISE_CORNER ?= ff_cold
+phase-noise:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(NOISE_CORNER)
+	$(PYTHON) bench/plot_phase_noise.py build/signoff/nenuphar.sim.model/spec/model/$(NOISE_CORNER) doc/phase_noise.png
