@@ -349,3 +349,24 @@ Aligned restart
   60-minute limit, because every bench ran at once on eight cores (load about 16) and the tt
   bench runs the model's block measurements, a preset run, the 50-cycle settling run and the
   wake drift run one after the other. Its limit is 110 minutes now. Its cost is listed as open.
+
+Jitter estimate
+---------------
+
+* The first estimate gave jitter_ps of 27.3 ps at tt, 22.8 at ss_hot and 29.2 at ff_cold against
+  5 (``model`` bench at each corner, estimate). Almost all of it is the DAC's bias noise.
+  ``dco_dac`` copies its bias reference (60 kOhm and a 32-fin diode at about 7 uA) about 160
+  times into the ring current, and its 1 pF gate capacitor filters the mirror gates only above
+  about 10 MHz, so the DAC's share sits about 27 dB above the ring's. With the mirror gates held
+  noiseless in a hand ``.noise`` run at tt, the total fell to 2.1 ps.
+* Once the jitter estimate replaced the 2 ps budget in the bandwidth runs, they stopped with
+  "response is below the level at the lowest frequency": the 1 and 2 ps phase tones were lost in
+  27 ps of dither. The tones are now scaled with the dither above 2 ps.
+* The kick transient for the impulse sensitivity function cost 12 CPU-s per simulated ns, about
+  9 CPU-minutes a corner, most of it in the kit inverters that drove the code pins and in ck's
+  loads. The code pins are driven from DC sources, ck carries no load and the edges are read on
+  a ring node, which brought it to 4 to 5 CPU-s per ns.
+* The DAC's ``.noise`` run failed its operating point with "Too many iterations without
+  convergence". It starts with ``noopiter`` and its noise input source carries ``ac 1``.
+* A settle of two periods after each kick left about 0.03 ps of the ring's amplitude recovery in
+  the lasting delay. Three periods leave about 0.01 ps.
