@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners model logic bands clean
+.PHONY: all lint cosim check test signoff lock loop-corners model logic bands wires crossings clean
 
 all: lint cosim
 
@@ -57,3 +57,13 @@ logic:
 bands:
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 	$(PYTHON) bench/plot_bands.py build/signoff/nenuphar.sim.dco/spec/dco/tt doc/dco_bands.png
+
+# every transistor bench with doubled wire loads, against the normal runs in BASELINE
+BASELINE ?= $(BUILD)/signoff/nenuphar
+WIRE_JOBS ?= 4
+wires:
+	$(PYTHON) bench/wires.py $(BASELINE) --jobs $(WIRE_JOBS)
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings:
+	$(PYTHON) bench/crossings.py
