@@ -52,17 +52,17 @@ def command(bench, crossing, out):
 
 
 def simulate(runs, out, jobs):
-    """Every run, at most jobs signoff processes at once. Returns the runs that failed."""
+    """Every run, at most jobs signoff processes at once. signoff exits non-zero when a row
+    is missed too, so a stopped bench is told apart later by its log."""
     def one(job):
         words = command(*job, out)
         log(f"start {' '.join(words)}")
         done = subprocess.run(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         last = done.stdout.strip().splitlines()[-1:] or [""]
         log(f"done {job[0]} at {job[1]} (exit {done.returncode}): {last[0]}")
-        return job if done.returncode else None
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return [job for job in pool.map(one, runs) if job]
+        list(pool.map(one, runs))
 
 
 def relative(path):
@@ -74,11 +74,17 @@ def relative(path):
 
 def judge(runs, out, limits):
     """A table row for every figure that a row or the block's limits judge, the worst case of
-    each such limit over the crossings, and every miss."""
+    each such limit over the crossings, and every miss as (what, bench, crossing, detail)."""
     table, cases, misses = [], {}, []
     for bench, crossing in runs:
         corner, at, _ = CROSSINGS[crossing]
-        run = figures.find_run([out / f"{bench}_{crossing}"], bench, corner, at, CORNERS)
+        folder = out / f"{bench}_{crossing}"
+        try:
+            run = figures.find_run([folder], bench, corner, at, CORNERS)
+        except figures.NoFigures as error:
+            table.append([bench, crossing, "none", "", "", "", "", "bench stopped", relative(folder)])
+            misses.append(("bench stopped", bench, crossing, error.last_line))
+            continue
         figures.check_rows(run, limits)
         for limit in [limit for limit in limits if limit.bench == bench]:
             if not limit.applies(corner):
@@ -90,7 +96,8 @@ def judge(runs, out, limits):
                           "not printed" if value is None else number(value), verdict, relative(run.folder)])
             cases.setdefault(limit, []).append((crossing, value))
             if verdict in ("fails", "not printed"):
-                misses.append((limit, bench, crossing, value))
+                shown = "not printed" if value is None else number(value)
+                misses.append((limit.name, bench, crossing, f"{shown} against {limit.text()}"))
     worst = [(limit, *figures.worst_case(limit, found)) for limit, found in cases.items()
              if any(value is not None for _, value in found)]
     return table, worst, misses
@@ -134,9 +141,7 @@ def write_doc(path, table, worst, misses, runs):
         "",
     ]
     if misses:
-        lines += [f"* {limit.name}: {bench} at {crossing}, "
-                  f"{'not printed' if value is None else number(value)} against {limit.text()}"
-                  for limit, bench, crossing, value in misses]
+        lines += [f"* {what}: {bench} at {crossing}, {detail}" for what, bench, crossing, detail in misses]
     else:
         lines += ["No block misses a row or stops working at these crossings."]
     lines += ["", "Runs in this table: " + ", ".join(f"{bench} at {crossing}" for bench, crossing in runs) + ".", ""]
@@ -157,23 +162,20 @@ def main():
 
     runs = [(bench, crossing) for bench in args.benches for crossing in args.crossings]
     limits = figures.load_limits(ROOT / CONFIG, ROOT) + BLOCK_LIMITS
-    failed = []
-
     # run the benches
     if not args.table_only:
         log(f"{len(runs)} crossing runs, {args.jobs} at a time")
-        failed = simulate(runs, args.out, args.jobs)
+        simulate(runs, args.out, args.jobs)
 
     # judge the figures
     log("reading the runs")
     table, worst, misses = judge(runs, args.out, limits)
     write_doc(args.doc, table, worst, misses, runs)
     log(f"wrote {relative(args.doc)}: {len(table)} figures, {len(misses)} misses")
-    for limit, bench, crossing, value in misses:
-        log(f"  {limit.name} misses: {bench} at {crossing}, {'not printed' if value is None else number(value)}")
-    for bench, crossing in failed:
-        log(f"{bench} at {crossing} exited non-zero")
-    return 1 if failed else 0
+    for what, bench, crossing, detail in misses:
+        log(f"  {what}: {bench} at {crossing}, {detail}")
+    stopped = any(what == "bench stopped" for what, _, _, _ in misses)
+    return 1 if stopped else 0
 
 
 if __name__ == "__main__":

@@ -38,7 +38,8 @@ def command(bench, corner, out):
 
 
 def simulate(runs, out, jobs):
-    """Every run, at most jobs signoff processes at once. Returns the runs that failed."""
+    """Every run, at most jobs signoff processes at once. signoff exits non-zero when a row
+    is missed too, so a stopped bench is told apart later by its log."""
     def one(job):
         bench, corner = job
         words = command(bench, corner, out)
@@ -46,10 +47,9 @@ def simulate(runs, out, jobs):
         done = subprocess.run(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         last = done.stdout.strip().splitlines()[-1:] or [""]
         log(f"done {bench} at {corner} (exit {done.returncode}): {last[0]}")
-        return job if done.returncode else None
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return [job for job in pool.map(one, runs) if job]
+        list(pool.map(one, runs))
 
 
 def relative(path):
@@ -64,7 +64,14 @@ def compare(runs, baseline, out, limits, corners):
     rows, failures = [], []
     for bench, corner in runs:
         normal = figures.find_run(baseline, bench, corner, {}, corners)
-        doubled = figures.find_run([out / f"{bench}_{corner}"], bench, corner, {"cwire": DOUBLED}, corners)
+        folder = out / f"{bench}_{corner}"
+        try:
+            doubled = figures.find_run([folder], bench, corner, {"cwire": DOUBLED}, corners)
+        except figures.NoFigures as error:
+            rows.append([bench, corner, "none", "", "", "", "no figure", "", "", "bench stopped",
+                         relative(normal.folder), relative(folder)])
+            failures.append(("bench stopped", bench, corner, error.last_line))
+            continue
         for run in (normal, doubled):
             figures.check_rows(run, limits)
         names = list(dict.fromkeys(list(normal.figures) + list(doubled.figures)))
@@ -76,7 +83,7 @@ def compare(runs, baseline, out, limits, corners):
                 verdicts = (figures.status(limit, before, corner), figures.status(limit, after, corner))
                 mark = judgement(*verdicts)
                 if verdicts[1] == "fails":
-                    failures.append((limit.name, bench, corner, after))
+                    failures.append((limit.name, bench, corner, number(after)))
                 limit_text = limit.text() if limit and limit.applies(corner) else ""
                 rows.append([bench, corner, name, limit.name if limit else "", limit_text,
                              number(before) if before is not None else "not printed",
@@ -142,7 +149,7 @@ def write_doc(path, table, failures, top, jobs_text):
     lines += ["Failures", "--------", ""]
     if failures:
         lines += ["These rows fail with doubled wire loads:", ""]
-        lines += [f"* {name}: {bench} at {corner}, {number(value)}" for name, bench, corner, value in failures]
+        lines += [f"* {what}: {bench} at {corner}, {detail}" for what, bench, corner, detail in failures]
     else:
         lines += ["No row of the specification fails with doubled wire loads in these runs."]
     lines += ["", f"Runs in this table: {jobs_text}.", ""]
@@ -168,12 +175,10 @@ def main():
     limits = figures.load_limits(ROOT / CONFIG, ROOT)
     corners = CORNERS
 
-    failed = []
-
     # run the benches
     if not args.table_only:
         log(f"{len(runs)} runs with doubled wire loads, {args.jobs} at a time")
-        failed = simulate(runs, args.out, args.jobs)
+        simulate(runs, args.out, args.jobs)
 
     # compare with the baseline
     log("reading the runs")
@@ -182,11 +187,10 @@ def main():
     jobs_text = ", ".join(f"{bench} at {corner}" for bench, corner in runs)
     write_doc(args.doc, table, failures, top, jobs_text)
     log(f"wrote {relative(args.doc)}: {len(table)} rows, {len(failures)} failing at 0.3 fF")
-    for name, bench, corner, value in failures:
-        log(f"  {name} fails: {bench} at {corner}, {number(value)}")
-    for bench, corner in failed:
-        log(f"{bench} at {corner} exited non-zero")
-    return 1 if failed else 0
+    for what, bench, corner, detail in failures:
+        log(f"  {what}: {bench} at {corner}, {detail}")
+    stopped = any(what == "bench stopped" for what, _, _, _ in failures)
+    return 1 if stopped else 0
 
 
 if __name__ == "__main__":

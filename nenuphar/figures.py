@@ -16,6 +16,14 @@ class RunError(ValueError):
     """A run folder or file that is missing, or that can't be read as signoff writes it."""
 
 
+class NoFigures(RunError):
+    """A bench log that holds no figure, as when the bench stopped on an error."""
+
+    def __init__(self, source, last_line):
+        super().__init__(f"{source}: no figure printed")
+        self.last_line = last_line
+
+
 @dataclass(frozen=True)
 class Limit:
     name: str
@@ -93,7 +101,8 @@ def parse_printed(text, source="output"):
             raise RunError(f"{source}: {name} printed as {number(figures[name])} and {word}")
         figures[name] = value
     if not figures:
-        raise RunError(f"{source}: no figure printed")
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        raise NoFigures(source, lines[-1] if lines else "")
     return figures
 
 

@@ -221,7 +221,7 @@ def test_wire_table_marks_a_failing_row(tmp_path):
     rows, failures = wires.compare([("dco", "ss_hot")], [base], out, [TOP, BOTTOM], CORNERS)
     top = next(row for row in rows if row[2] == "f_max_ghz")
     assert top[5:10] == ["8", "6", "-2", "-25.00%", "fails (0.15 fF: met)"]
-    assert failures == [("dco_top", "dco", "ss_hot", 6.0)]
+    assert failures == [("dco_top", "dco", "ss_hot", "6")]
     value, _, share, _ = wires.top_ratio([base], out, [TOP, BOTTOM], CORNERS)
     assert (value, share) == (6.0, pytest.approx(0.9375))
 
@@ -251,8 +251,8 @@ def test_crossings_pick_the_worst_and_the_misses(tmp_path):
         ("fast_hot", "release_fmax_ghz", "fails"), ("fast_hot", "first_edge_ck_count", "fails")]
     assert [(limit.figure, crossing, value) for limit, crossing, value in worst] == [
         ("release_fmax_ghz", "fast_hot", 4.0), ("first_edge_ck_count", "fast_hot", 17.0)]
-    assert [(limit.figure, crossing) for limit, _, crossing, _ in misses] == [
-        ("release_fmax_ghz", "fast_hot"), ("first_edge_ck_count", "fast_hot")]
+    assert [(what, crossing) for what, _, crossing, _ in misses] == [
+        ("divider release", "fast_hot"), ("divider first edge", "fast_hot")]
     table, worst, _ = crossings.judge(list(reversed(runs)), out, limits)
     assert [crossing for _, crossing, _ in worst] == ["fast_hot", "fast_hot"]
 
@@ -262,3 +262,22 @@ def test_crossing_commands_set_every_name():
     words = crossings.command("div16", "fast_hot", Path("build/crossings"))
     assert words[words.index("--corner") + 1] == "ff_cold"
     assert [words[k + 1] for k, word in enumerate(words) if word == "--at"] == ["temp=125", "vdd=0.665"]
+
+
+def test_a_stopped_bench_is_a_miss(tmp_path):
+    crossings = load("crossings")
+    out = tmp_path / "crossings"
+    make_run(out / "div16_slow_cold", "div16", "ss_hot_temp_-40.0", "div16 bench failed: fb gave no first edge\n")
+    table, worst, misses = crossings.judge([("div16", "slow_cold")], out, crossings.BLOCK_LIMITS)
+    assert table[0][7] == "bench stopped" and worst == []
+    assert misses == [("bench stopped", "div16", "slow_cold", "div16 bench failed: fb gave no first edge")]
+
+
+def test_a_stopped_bench_fails_the_wire_table(tmp_path):
+    wires = load("wires")
+    base = make_run(tmp_path / "base", "dco", "tt", "f_max_ghz = 8.0\n")
+    out = tmp_path / "wires"
+    make_run(out / "dco_tt", "dco", "tt_cwire_3e-16", "band 5 is not slower than band 4\n")
+    rows, failures = wires.compare([("dco", "tt")], [base], out, [TOP], CORNERS)
+    assert rows[0][9] == "bench stopped"
+    assert failures == [("bench stopped", "dco", "tt", "band 5 is not slower than band 4")]
