@@ -240,21 +240,35 @@ def test_crossings_pick_the_worst_and_the_misses(tmp_path):
     crossings = load("crossings")
     out = tmp_path / "crossings"
     make_run(out / "div16_slow_cold", "div16", "ss_hot_temp_-40.0",
-             "release_fmax_ghz = 16\nfirst_edge_ck_count = 16\n")
+             "release_fmax_ghz = 16\nfirst_edge_ck_count = 16\nfb_delay_ps = 68.9\n")
     make_run(out / "div16_fast_hot", "div16", "ff_cold_temp_125.0_vdd_0.665",
-             "release_fmax_ghz = 4\nfirst_edge_ck_count = 17\n")
+             "release_fmax_ghz = 4\nfirst_edge_ck_count = 17\nfb_delay_ps = 53.0\n")
     runs = [("div16", "slow_cold"), ("div16", "fast_hot")]
     limits = [limit for limit in crossings.BLOCK_LIMITS if limit.figure in ("release_fmax_ghz", "first_edge_ck_count")]
-    table, worst, misses = crossings.judge(runs, out, limits)
-    assert [(row[1], row[2], row[7]) for row in table] == [
+    records, worst, misses = crossings.judge(runs, out, limits)
+    assert [(record[1], record[2], record[5]) for record in records] == [
         ("slow_cold", "release_fmax_ghz", "met"), ("slow_cold", "first_edge_ck_count", "met"),
-        ("fast_hot", "release_fmax_ghz", "fails"), ("fast_hot", "first_edge_ck_count", "fails")]
-    assert [(limit.figure, crossing, value) for limit, crossing, value in worst] == [
+        ("slow_cold", "fb_delay_ps", ""), ("fast_hot", "release_fmax_ghz", "fails"),
+        ("fast_hot", "first_edge_ck_count", "fails"), ("fast_hot", "fb_delay_ps", "")]
+    assert [(limit.figure, crossing, value) for limit, (crossing, value) in worst.items()] == [
         ("release_fmax_ghz", "fast_hot", 4.0), ("first_edge_ck_count", "fast_hot", 17.0)]
     assert [(what, crossing) for what, _, crossing, _ in misses] == [
         ("divider release", "fast_hot"), ("divider first edge", "fast_hot")]
-    table, worst, _ = crossings.judge(list(reversed(runs)), out, limits)
-    assert [crossing for _, crossing, _ in worst] == ["fast_hot", "fast_hot"]
+    _, worst, _ = crossings.judge(list(reversed(runs)), out, limits)
+    assert [crossing for crossing, _ in worst.values()] == ["fast_hot", "fast_hot"]
+
+    table = crossings.pivot(records, worst, ["slow_cold", "fast_hot"])
+    assert table[0] == ["div16", "release_fmax_ghz", "block guide", "at least 6.4 GHz", "16", "4 (fails)", "fast_hot"]
+    assert table[2] == ["div16", "fb_delay_ps", "", "", "68.9", "53", ""]
+
+
+def test_a_missing_figure_of_a_row_is_a_miss(tmp_path):
+    crossings = load("crossings")
+    out = tmp_path / "crossings"
+    make_run(out / "dco_slow_cold", "dco", "ss_hot_temp_-40.0", "f_min_ghz = 2.9\n")
+    records, _, misses = crossings.judge([("dco", "slow_cold")], out, [TOP, BOTTOM])
+    assert [(record[2], record[5]) for record in records] == [("f_min_ghz", "met"), ("f_max_ghz", "not printed")]
+    assert misses == [("dco_top", "dco", "slow_cold", "not printed against at least 6.4 GHz")]
 
 
 def test_crossing_commands_set_every_name():
@@ -268,8 +282,8 @@ def test_a_stopped_bench_is_a_miss(tmp_path):
     crossings = load("crossings")
     out = tmp_path / "crossings"
     make_run(out / "div16_slow_cold", "div16", "ss_hot_temp_-40.0", "div16 bench failed: fb gave no first edge\n")
-    table, worst, misses = crossings.judge([("div16", "slow_cold")], out, crossings.BLOCK_LIMITS)
-    assert table[0][7] == "bench stopped" and worst == []
+    records, worst, misses = crossings.judge([("div16", "slow_cold")], out, crossings.BLOCK_LIMITS)
+    assert records[0][5] == "bench stopped" and worst == {}
     assert misses == [("bench stopped", "div16", "slow_cold", "div16 bench failed: fb gave no first edge")]
 
 
