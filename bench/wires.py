@@ -146,7 +146,7 @@ def write_doc(path, table, failures, top, jobs_text):
             f"requires (schematic, ``{relative(run.folder)}``).",
             "",
         ]
-    lines += ["Failures", "--------", ""]
+    lines += ["Rows that fail", "--------------", ""]
     if failures:
         lines += ["These rows fail with doubled wire loads:", ""]
         lines += [f"* {what}: {bench} at {corner}, {detail}" for what, bench, corner, detail in failures]

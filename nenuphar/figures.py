@@ -73,12 +73,12 @@ class Run:
 
 
 def number(value):
-    """A figure as text, to five significant digits."""
+    """A figure as text, to six significant digits."""
     if value is None:
         return ""
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    return f"{value:.5g}"
+    return f"{value:.6g}"
 
 
 # printed figures
