@@ -18,8 +18,8 @@ BENCHES = ("dco", "tdc", "cycles", "model", "loop")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # the loop bench's settling run on transistors is required at tt alone
 SINGLE_CORNER = {"loop": "tt"}
-NORMAL = 0.15e-15
-DOUBLED = 0.3e-15
+DOUBLED_TEXT = "0.3e-15"
+DOUBLED = float(DOUBLED_TEXT)
 TOP_ROW = "dco_top"
 
 
@@ -33,7 +33,7 @@ def plan(benches, corners):
 
 
 def command(bench, corner, out):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"cwire={DOUBLED:g}",
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"cwire={DOUBLED_TEXT}",
             "--out", str(out / f"{bench}_{corner}"), "-j", "1"]
 
 
@@ -102,10 +102,14 @@ def judgement(before, after):
     return f"{after} (0.15 fF: {before})"
 
 
-def top_ratio(baseline, out, limits, corners):
-    """f_max at ss_hot with doubled loads against the dco_top row's limit."""
+def top_ratio(out, limits, corners):
+    """f_max at ss_hot with doubled loads against the dco_top row's limit, or None where the
+    bench stopped."""
     limit = next(limit for limit in limits if limit.name == TOP_ROW)
-    run = figures.find_run([out / "dco_ss_hot"], "dco", "ss_hot", {"cwire": DOUBLED}, corners)
+    try:
+        run = figures.find_run([out / "dco_ss_hot"], "dco", "ss_hot", {"cwire": DOUBLED}, corners)
+    except figures.NoFigures:
+        return None
     value = run.figures.get(limit.figure)
     return value, limit, figures.ratio(value, limit.minimum), run
 
@@ -125,7 +129,7 @@ def write_doc(path, table, failures, top, jobs_text):
         "from the schematic. The 0.15 fF column comes from a normal run of the bench, and the 0.3 fF",
         "column from",
         "",
-        f"   ``signoff sim {CONFIG} BENCH --corner CORNER --at cwire=0.3e-15``",
+        f"   ``signoff sim {CONFIG} BENCH --corner CORNER --at cwire={DOUBLED_TEXT}``",
         "",
         "The two runs of each row are named by their output folders in the last two columns, and",
         "each folder holds the bench's log (``spec/BENCH/CORNER*/command.log``), from which the figures",
@@ -136,16 +140,17 @@ def write_doc(path, table, failures, top, jobs_text):
         "",
     ]
     if top is not None:
-        value, limit, share, run = top
-        lines += [
-            "DCO top frequency",
-            "-----------------",
-            "",
-            f"With doubled wire loads at ss_hot, the fastest band at the greatest fine code runs at",
-            f"{number(value)} GHz, {share:.3f} times the {number(limit.minimum)} GHz that the {limit.name} row",
-            f"requires (schematic, ``{relative(run.folder)}``).",
-            "",
-        ]
+        lines += ["DCO top frequency", "-----------------", ""]
+        if top == "stopped":
+            lines += ["The DCO bench stopped at ss_hot with doubled wire loads, so its top frequency is not known."]
+        else:
+            value, limit, share, run = top
+            lines += [
+                "With doubled wire loads at ss_hot, the fastest band at the greatest fine code runs at",
+                f"{number(value)} GHz, {share:.3f} times the {number(limit.minimum)} GHz that the {limit.name} row",
+                f"requires (schematic, ``{relative(run.folder)}``).",
+            ]
+        lines += [""]
     lines += ["Rows that fail", "--------------", ""]
     if failures:
         lines += ["These rows fail with doubled wire loads:", ""]
@@ -183,7 +188,9 @@ def main():
     # compare with the baseline
     log("reading the runs")
     table, failures = compare(runs, args.baseline, args.out, limits, corners)
-    top = top_ratio(args.baseline, args.out, limits, corners) if ("dco", "ss_hot") in runs else None
+    top = None
+    if ("dco", "ss_hot") in runs:
+        top = top_ratio(args.out, limits, corners) or "stopped"
     jobs_text = ", ".join(f"{bench} at {corner}" for bench, corner in runs)
     write_doc(args.doc, table, failures, top, jobs_text)
     log(f"wrote {relative(args.doc)}: {len(table)} rows, {len(failures)} failing at 0.3 fF")

@@ -222,7 +222,7 @@ def test_wire_table_marks_a_failing_row(tmp_path):
     top = next(row for row in rows if row[2] == "f_max_ghz")
     assert top[5:10] == ["8", "6", "-2", "-25.00%", "fails (0.15 fF: met)"]
     assert failures == [("dco_top", "dco", "ss_hot", "6")]
-    value, _, share, _ = wires.top_ratio([base], out, [TOP, BOTTOM], CORNERS)
+    value, _, share, _ = wires.top_ratio(out, [TOP, BOTTOM], CORNERS)
     assert (value, share) == (6.0, pytest.approx(0.9375))
 
 
