@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners model logic bands phase-noise clean
+.PHONY: all lint cosim check test signoff lock loop-corners model logic bands phase-noise wires crossings clean
 
 all: lint cosim
 
@@ -63,3 +63,13 @@ NOISE_CORNER ?= ff_cold
 phase-noise:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(NOISE_CORNER)
 	$(PYTHON) bench/plot_phase_noise.py build/signoff/nenuphar.sim.model/spec/model/$(NOISE_CORNER) doc/phase_noise.png
+
+# every transistor bench with doubled wire loads, against the normal runs in BASELINE
+BASELINE ?= $(BUILD)/signoff/nenuphar
+WIRE_JOBS ?= 4
+wires:
+	$(PYTHON) bench/wires.py $(BASELINE) --jobs $(WIRE_JOBS)
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings:
+	$(PYTHON) bench/crossings.py
