@@ -147,10 +147,12 @@ Xs7 vdd vss rt7 tdc_load                       $ stands for a latch input
 
 * setup compensation
 * The latch needs mid to rise about 1.3 stage delays before ck falls. Sampling mid covers
-* half a stage, and a load of about three stage inputs on the replica's last output delays
-* ck by the rest at every corner, so equal edges at ref and fb fall on the boundary between
-* 7 and 8 ones.
-Xsetup vdd vss r7 tdc_load nf=14               $ sized by the zero-crossing search at tt, ss_hot and ff_cold
+* half a stage, and a load of four stage inputs on the replica's last output delays ck by
+* the rest, so equal edges at ref and fb fall next to the boundary between 7 and 8 ones.
+* The aperture grows with the wire on the latch outputs and the load does not, so the load
+* puts the boundary about 2 ps early with the schematic's wire and a few ps late with the
+* wire doubled.
+Xsetup vdd vss r7 tdc_load nf=20               $ sized by the zero-crossing search at every corner, single and doubled wire
 
 * fb driver
 Npc1 dc1 r7 vdd vdd pmos_rvt l=20n nfin=5      $ as Npd1

@@ -43,7 +43,7 @@ def main():
         early_skew, late_skew = measure_tdc.bracket([(skew, count) for skew, _, count in points])
         middle = (early_skew + late_skew) / 2
         points += bench.codes(f"tdc_bisect_{index}", [middle])
-    offset = measure_tdc.zero_crossing([(pins, count) for _, pins, count in points])
+    offset, offset_signed = measure_tdc.offset([(pins, count) for _, pins, count in points])
     early_skew, late_skew = measure_tdc.bracket([(skew, count) for skew, _, count in points])
 
     dnl_max = mismatch.result()
@@ -61,6 +61,7 @@ def main():
     print(f"step_ps = {step / PS:.4f}")
     print(f"span_ps = {span / PS:.3f}")
     print(f"offset_ps = {offset / PS:.3f}")
+    print(f"offset_signed_ps = {offset_signed / PS:.3f}")
     print(f"code_at_zero = {at_zero}")
     print(f"codes_monotonic = {1 if monotonic else 0}")
     print(f"fb_to_q_ps = {max(q_rise, q_fall) / PS:.2f}")

@@ -110,6 +110,12 @@ def zero_crossing(points, boundary=BOUNDARY):
     return (early + late) / 2
 
 
+def offset(points, boundary=BOUNDARY):
+    """Zero crossing as (magnitude, signed), the magnitude being the figure that a limit reads."""
+    crossing = zero_crossing(points, boundary)
+    return abs(crossing), crossing
+
+
 def aperture(points):
     """Latch aperture from (lead, sampled) pairs, lead being the clock's falling edge minus the data edge.
 

@@ -100,6 +100,22 @@ def test_monotonic_in_either_order():
     assert not measure_tdc.monotonic(POINTS + [(15 * PS, 7)])
 
 
+# offset figures
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_is_the_magnitude_and_keeps_the_signed_value(sign):
+    points = [(sign * skew, count) for skew, count in [(3 * PS, 7), (7 * PS, 8), (-20 * PS, 4), (30 * PS, 12)]]
+    if sign < 0:
+        points = [(skew, 15 - count) for skew, count in points]
+    magnitude, signed = measure_tdc.offset(points)
+    assert signed == pytest.approx(sign * 5 * PS)
+    assert magnitude == pytest.approx(5 * PS)
+
+
+def test_offset_of_a_swapped_sign_fails():
+    with pytest.raises(ValueError, match="swapped"):
+        measure_tdc.offset([(3 * PS, 8), (7 * PS, 7)])
+
+
 @pytest.mark.parametrize("points", [
     [],
     [(-10 * PS, 3), (10 * PS, 6)],
@@ -113,6 +129,8 @@ def test_monotonic_in_either_order():
 def test_missing_or_garbled_points_fail(points):
     with pytest.raises((ValueError, TypeError)):
         measure_tdc.zero_crossing(points)
+    with pytest.raises((ValueError, TypeError)):
+        measure_tdc.offset(points)
 
 
 # latch aperture

@@ -32,6 +32,9 @@ xdut vdd 0 ref fb en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 * and load are those of a tap.
 @drivers@
 
+* KLU runs this deck faster than the default solver, with the same results
+.options klu
+
 .control
 set noaskquit
 tran 1p @stop@ 0 1p uic

@@ -44,6 +44,9 @@ xl13 q13 vdd 0 l13 INVx1_ASAP7_75t_R
 xl14 q14 vdd 0 l14 INVx1_ASAP7_75t_R
 xl15 q15 vdd 0 l15 INVx1_ASAP7_75t_R
 
+* KLU runs this deck faster than the default solver, with the same results
+.options klu
+
 .control
 set noaskquit
 let index = 0
