@@ -36,10 +36,13 @@ every corner:
 - Each gate output carries one input of the retime clock gate (a dummy on the ref side).
 - The last line stage drives a dummy stage input.
 
-The latch needs the sampled node to rise about one stage delay before its clock falls. Sampling
-the middle of the stage gains the ref path half a stage, and a load of two stage inputs
-(``Xsetup``) on the replica's last output delays the latch clock by the rest. Its size was set
-by the zero-crossing search at tt, ss_hot and ff_cold.
+The latch needs the sampled node to rise about 1.3 stage delays before its clock falls. Sampling
+the middle of the stage gains the ref path half a stage, and a load of four stage inputs
+(``Xsetup``) on the replica's last output delays the latch clock by the rest. The latch aperture
+grows with the wire on the latch outputs while the setup load does not, so doubling every wire
+load moves the zero crossing about 4 to 5 ps later. The setup load was therefore sized by the
+zero-crossing search at every corner with single and doubled wire loads, and it puts the
+crossing about 2 ps early on the schematic and about 3 ps late with doubled wire.
 
 The retime clock ``rc`` is en AND NOT fb, taken from the fb gate output through a NAND2 and an
 inverter, so the retime flops never load the replica. rc rises about 20 ps after fb falls, about a
@@ -89,26 +92,28 @@ Bench
 ``bench/tdc.py`` runs the block at signoff's corner with ref, fb and en driven through kit
 inverters from sources with 20 ps edges, and a kit inverter input on every output. It prints:
 
-===================  =================================================================
-figure               meaning
-===================  =================================================================
-``step_ps``          mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
-``span_ps``          16 times step_ps
-``offset_ps``        fb minus ref at the pins where the code changes from 7 to 8 ones
-``code_at_zero``     ones with equal edges at the sources
-``codes_monotonic``  1 when the code never falls over the sweep from -100 to +100 ps
-``fb_to_q_ps``       fb's falling edge at its pin to the last output crossing half vdd
-``dnl_max_lsb``      largest DNL magnitude over every code bin and seed of the mismatch run
-``mismatch_seeds``   seeds in the mismatch run (10)
-``sigma_vt_mv``      threshold offset sigma of every TDC transistor in that run (12)
-===================  =================================================================
+=====================  =================================================================
+figure                 meaning
+=====================  =================================================================
+``step_ps``            mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
+``span_ps``            16 times step_ps
+``offset_ps``          magnitude of offset_signed_ps, the figure that the offset row reads
+``offset_signed_ps``   fb minus ref at the pins where the code changes from 7 to 8 ones
+``code_at_zero``       ones with equal edges at the sources
+``codes_monotonic``    1 when the code never falls over the sweep from -100 to +100 ps
+``fb_to_q_ps``         fb's falling edge at its pin to the last output crossing half vdd
+``dnl_max_lsb``        largest DNL magnitude over every code bin and seed of the mismatch run
+``mismatch_seeds``     seeds in the mismatch run (10)
+``sigma_vt_mv``        threshold offset sigma of every TDC transistor in that run (12)
+``cpu_minutes``        CPU time of the bench and its ngspice runs
+=====================  =================================================================
 
 The tap run is one transient of 4.5 ns: a ref edge runs the line while fb is low, then fb
 samples 150 ps late (all ones) and a cycle later 150 ps early (all zeros), which gives the
 output timing in both directions. Each code point is one measured fb cycle at 400 MHz after a
-supply ramp, read 150 ps after fb falls. The coarse sweep of 21 points runs in two ngspice
-processes, each a ``.control`` loop, and five bisection points narrow the 7 to 8 boundary to
-0.31 ps. The TSPC nodes float in a DC solution, so every run starts from zero with ``uic`` and a
+supply ramp, read 150 ps after fb falls. The coarse sweep of 11 points, 20 ps apart, runs in two
+ngspice processes, each a ``.control`` loop, and six bisection points narrow the 7 to 8 boundary
+to 0.31 ps. The TSPC nodes float in a DC solution, so every run starts from zero with ``uic`` and a
 20 ps supply ramp, and the inputs stay still until the line has settled.
 
 Every run is costed before it starts at 12 us per transistor and time point. That estimate is
