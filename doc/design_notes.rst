@@ -107,6 +107,19 @@ A progress line read as a figure
    ``delvtrand``. Progress lines must never begin with a name and an equals sign, so that line
    now reads "a delvtrand of 0.05".
 
+Step with doubled wire loads
+   The 2-fin line carried about 0.6 fF a node, a quarter of it wire. With every wire load
+   doubled at ss_hot its step grew to 18.2 ps, and the bench's tap run stopped ("qrise_15 out
+   of interval") because the 290 ps span outran the late sample. The line, the replica, their
+   first drivers and the dummy loads now have 5 fins, which gives 12.03 ps at ss_hot with
+   doubled loads and 10.21 ps with normal loads (``tdc`` bench, schematic).
+
+Offset with wire loads
+   With a 14-fin setup load the zero crossing sat within 1 ps of zero, but moved to +5.78 ps at
+   ss_hot with doubled wire loads, because the latch aperture grows with the wire on the latch
+   outputs (15.2 to 21.6 ps) and a fixed gate load does not follow it. A 20-fin setup load puts
+   the crossing at about -2 ps with normal loads and +0.8 to +3.0 ps with doubled loads.
+
 Divider and clock buffer
 ------------------------
 

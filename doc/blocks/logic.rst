@@ -220,7 +220,7 @@ falling edge through the line first, while a phase step across the whole linear 
 into the other saturation) passes none and must only move the error to the other side. A
 flag that holds whether the last used code was a falling edge is cleared with the side-known
 flag. During acquisition the phase moves at most about 67 ps a cycle, against a falling-edge
-region as wide as the TDC's span (117 ps at ff_cold), so a real wrap always shows one. A
+region as wide as the TDC's span (91 ps at ff_cold), so a real wrap always shows one. A
 preset load also sets the side back to late and the count to 0, and its own code is not used, so
 the loop starts from the same state when it closes after band search as after a wake. The count
 after the current sample makes the total error ``e + 32*cycles`` (half steps, -239 to +239), and

@@ -89,7 +89,7 @@ after a falling-edge code (all zeros after a late code is +1, all ones after an 
 falling edge and counts nothing. The
 model counts no wrap until a code that is not a falling edge has set the side after
 ``div_rst``. Without this rule a wake whose first code is all zeros (restart error beyond the
-TDC's early end, 69 ps at tt and 58 ps at ff_cold) counts a false cycle against the reset
+TDC's early end, about 60 ps at tt and 45 ps at ff_cold) counts a false cycle against the reset
 side, which is late, and the loop runs away by a whole cycle.
 
 The linear loop has the open-loop gain
