@@ -61,6 +61,15 @@ These are the failures met while the DCO was designed, each with its cause and f
   stepping fail, trouble at band0) at band 30 fine 447 and at one point of the 4.8 GHz search.
   The same deck without the 1 kΩ source resistors converges by gmin stepping, so the resistors
   make the ff_cold operating point harder at some codes. This is open.
+* A band capacitor fault on bits 0 to 4 of the bank could not be caught by band_overlap. Any
+  wrong weight there that is large enough to break the overlap also puts two bands out of
+  order, and the ``dco`` bench stops on that instead of printing a failing figure. The planted
+  fault (``dco_top_bit_weight``) therefore sits on the top bit, whose 108 fF against 86.4 fF
+  gave overlap_min_pct -2.91 at tt (``signoff sim ... dco --corner tt`` on a patched copy).
+  Doubling the top bit instead pushes band 32 out of 4.8 to 6.4 GHz, so the pair is left out
+  of the overlap figure and nothing fails, although 4.8 to 4.93 GHz would then be uncovered at
+  tt (worked out from the band table, not simulated). A figure for the window's coverage is
+  open.
 
 TDC
 ---
