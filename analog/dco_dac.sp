@@ -18,16 +18,36 @@ Cfineb fineb vss {cwire}
 * The reference runs with en low too, and the mirror gates hold vbp on Cvbp while en is
 * low. When en falls, sum rises to vdd and kicks vbp through the sources' gate-drain
 * capacitance. Held, vbp takes the opposite kick back when sum falls at wake, so the ring
-* restarts on the current it stopped with. Connected, the reference would pull vbp back
-* with a time constant of several nanoseconds and the first cycles after wake would run
-* fast. The reference draws about 6 uA and none of it reaches vring.
+* restarts on the current it stopped with. The reference reaches vbp through Rfilter and
+* the hold switches, which with Cvbp put a pole near 25 kHz, far below the loop's 5 MHz.
+* Without it the reference and hold switch noise, copied about 190 times, set the jitter.
+* The reference draws about 7 uA and none of it reaches vring.
 Nref vref vref vdd vdd pmos_rvt l=40n nfin=32        $ diode, 32 unit fins at the same current density as the mirrors
 Rref vref vss {60k*rscale}                           $ sets about 7 uA in the diode
-Nnhold vref en vbp vss nmos_rvt l=20n nfin=2          $ connects vbp to the reference while en is high, small for low charge injection
-Nphold vref enb vbp vdd pmos_rvt l=20n nfin=2         $ complement of Nnhold so the injected charges cancel
-Cvbp vbp vdd {1p*cscale}                             $ holds vbp in standby and filters the resistor's noise
+Rfilter vref vfilter {50k*rscale}                    $ filter resistor, kept low because the mirrors' gate leakage drops across it
+Nnhold vfilter en vbp vss nmos_rvt l=20n nfin=2       $ connects vbp to the filter while en is high, small for low charge injection
+Nphold vfilter enb vbp vdd pmos_rvt l=20n nfin=2      $ complement of Nnhold so the injected charges cancel
+Cvbp vbp vdd {100p*cscale}                           $ filter and hold capacitor, large because the resistor noise above the pole falls as 1/(R C^2)
 * fixed bias branch
 Nbias sum vbp vdd vdd pmos_rvt l=40n nfin=5120       $ sets the band's bottom frequency
+
+* start-up
+* The filter settles in tens of microseconds, and vbp sits near vdd after power-up with
+* the hold switches open. For about 2.8 us after vdd rises, a second diode of ten times
+* the current joins the reference and Nconnect ties vbp to vref, so vbp is set before en
+* first rises. en can't start it, because en is low in standby too, where vbp must stay
+* held. The delay node rests at vdd, so the start-up is off in every operating point.
+Rdelay vdd delay {2meg*rscale}                       $ power-on delay, 4 us with Cdelay
+Cdelay delay vss {2p*cscale}                         $ as Rdelay
+Npd1 start delay vdd vdd pmos_rvt l=20n nfin=1
+Nnd1 start delay vss vss nmos_rvt l=20n nfin=1
+Npd2 startb start vdd vdd pmos_rvt l=20n nfin=1
+Nnd2 startb start vss vss nmos_rvt l=20n nfin=1
+Nstart vstart vref vdd vdd pmos_rvt l=40n nfin=320   $ ten times Nref at the same current density, so vref keeps its level
+Rstart vstart sink {6k*rscale}                       $ a tenth of Rref
+Nsink sink start vss vss nmos_rvt l=20n nfin=128     $ cuts the start-up current, wide so that its drop moves vref by under 0.3 mV
+Nclose vref startb vstart vdd pmos_rvt l=40n nfin=8   $ makes Nstart a diode during start-up, long for low leakage into vref
+Nconnect vbp startb vref vdd pmos_rvt l=20n nfin=32   $ bypasses the filter and the hold switches, settles Cvbp in about 1 us, off with almost no voltage across it
 
 * fine bits
 X0 vdd vss vbp fine0 sum dco_dac_bit nsource=1 nswitch=1
@@ -62,4 +82,10 @@ Cen1 en1 vss {cwire}
 Cen2 en2 vss {cwire}
 Cvbpw vbp vss {cwire}
 Cvref vref vss {cwire}
+Cvfilter vfilter vss {cwire}
+Cdelayw delay vss {cwire}
+Cstart start vss {cwire}
+Cstartb startb vss {cwire}
+Cvstart vstart vss {cwire}
+Csink sink vss {cwire}
 .ends dco_dac
