@@ -40,18 +40,40 @@ leaks while n2 is high. The second drives ck into clkbuf and div16.
 DAC
 ---
 
-A diode-connected PMOS of 32 fins and a 60 kΩ resistor set the mirror gate voltage vbp. The
+A diode-connected PMOS of 32 fins and a 60 kΩ resistor set the reference voltage vref. The
 fixed bias branch (5120 fins) sets the bottom of each band, and the ten bits (1 to 512 fins,
 each with a series switch and a local inverter) add up to 1023 unit currents on top. All the
 mirrors share the reference's length and current density, so the fine range keeps its share of
 the frequency over the corners. A PMOS switch of 576 fins passes the summed current into vring
 while en is high.
 
+The mirror gates (vbp) reach vref through a 50 kΩ resistor and a transmission gate, and carry
+100 pF to vdd. This puts a pole near 25 kHz, far below the loop bandwidth. The mirrors copy the
+reference about 190 times, so without the filter the noise of the reference and of the switch
+that connects it dominated the jitter (27 ps at tt). Above the pole the resistor's own noise
+falls as 1/(R C²), which is why the capacitor is large. The resistor is kept at 50 kΩ because
+the mirrors' gate leakage flows through it and lowers the current by up to 0.15% at ss_hot.
+
 The reference keeps running while en is low (about 7 µA from vdd to vss, none of it into vring)
-and vbp is held on its 1 pF capacitor through a transmission gate that opens with en. When en
-falls, the summing node rises to vdd and kicks vbp through the sources' gate-drain capacitance.
-Because vbp is floating then, the opposite kick at wake cancels it, and the ring restarts on the
-current that it stopped with.
+and the transmission gate opens with en, so vbp is held on its capacitor. When en falls, the
+summing node rises to vdd and kicks vbp through the sources' gate-drain capacitance. Because vbp
+is floating then, the opposite kick at wake cancels it, and the ring restarts on the current that
+it stopped with.
+
+The filter takes tens of microseconds to settle, and after power-up vbp sits near vdd with the
+gate open. A power-on delay (2 MΩ and 2 pF from vdd) therefore enables a start-up path for about
+3 µs after vdd rises. It adds a diode of 320 fins with a 6 kΩ load to the reference, at the same
+current density, and ties vbp straight to vref. At the end of the delay the current is within 1%
+of its final value and the filter removes the rest. en cannot control this path, because en is
+low in standby too, where vbp must stay held. The delay node rests at vdd, so the path is off in
+every operating point and in every bench that starts from one.
+
+=========================================  ========  ========  ========
+start-up figure (DAC alone, 100 ns ramp)    tt        ss_hot    ff_cold
+=========================================  ========  ========  ========
+current within 1% of final, en with vdd    1.3 µs    1.7 µs    0.9 µs
+current error when en rises at 4 µs        -0.37%    -0.70%    +0.09%
+=========================================  ========  ========  ========
 
 Testbench
 ---------
@@ -109,7 +131,7 @@ vring fine 0 (V)               0.435     0.434
 vring fine 1023 (V)            0.453     0.455
 =============================  ========  ========  ========
 
-The ring holds 48 transistors and the DAC 47, counting each bit's local inverter. The bench deck
-holds 240 with the 19 driving inverters, clkbuf (8) and div16 (99). It measured about 6.5 ms a
-time point (3.8 Newton iterations a point), that is about 27 µs per transistor and point rather
-than 12 µs. Ring and DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
+The ring holds 48 transistors and the DAC 59, counting each bit's local inverter and the
+start-up path. The bench deck holds 248 with the 19 driving inverters, clkbuf (8) and div16
+(99). Before the start-up path was added it measured about 6.5 ms a time point (3.8 Newton
+iterations a point), that is about 27 µs per transistor and point rather than 12 µs. Ring and DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
