@@ -134,4 +134,5 @@ vring fine 1023 (V)            0.453     0.455
 The ring holds 48 transistors and the DAC 59, counting each bit's local inverter and the
 start-up path. The bench deck holds 248 with the 19 driving inverters, clkbuf (8) and div16
 (99). Before the start-up path was added it measured about 6.5 ms a time point (3.8 Newton
-iterations a point), that is about 27 µs per transistor and point rather than 12 µs. Ring and DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
+iterations a point), that is about 27 µs per transistor and point rather than 12 µs. Ring and
+DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
