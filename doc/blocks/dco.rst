@@ -66,12 +66,17 @@ gate open. A power-on delay (2 MΩ and 2 pF from vdd) therefore enables a start-
 current density, and ties vbp straight to vref. At the end of the delay the current is within 1%
 of its final value and the filter removes the rest. en cannot control this path, because en is
 low in standby too, where vbp must stay held. The delay node rests at vdd, so the path is off in
-every operating point and in every bench that starts from one.
+every operating point and in every bench that starts from one. The delay follows vdd, so the
+supply must rise within about 1 µs (with a 1 µs ramp the current is within 1% at 2.0 µs at tt).
+
+The figures below are from transients of the DAC alone into vring held at 0.445 V, at fine
+code 512, with vdd rising from 0 V in 100 ns.
 
 =========================================  ========  ========  ========
-start-up figure (DAC alone, 100 ns ramp)    tt        ss_hot    ff_cold
+start-up figure                             tt        ss_hot    ff_cold
 =========================================  ========  ========  ========
 current within 1% of final, en with vdd    1.3 µs    1.7 µs    0.9 µs
+current within 0.1% of final, en with vdd  16 µs     23 µs     11 µs
 current error when en rises at 4 µs        -0.37%    -0.70%    +0.09%
 =========================================  ========  ========  ========
 
