@@ -392,3 +392,33 @@ Jitter estimate
   convergence". It starts with ``noopiter`` and its noise input source carries ``ac 1``.
 * A settle of two periods after each kick left about 0.03 ps of the ring's amplitude recovery in
   the lasting delay. Three periods leave about 0.01 ps.
+
+DAC bias noise
+--------------
+
+* The DAC's noise came from the 2-fin hold switches (76% in a ``.noise`` run at tt) and the
+  reference diode (23%), both copied about 190 times by the mirrors, and gave 27 ps of jitter. A
+  50 kOhm resistor between the reference and the hold switches and a 100 pF gate capacitor put
+  the pole near 25 kHz, and jitter_ps came to 2.28 ps at tt, 2.34 at ss_hot and 2.48 at ff_cold
+  (``model`` bench, estimate, on the 2-fin TDC). The capacitor is large because the resistor's
+  noise above the pole falls as 1/(R C^2), and the resistor is kept at 50 kOhm because the
+  mirrors' gate leakage drops across it (150 kOhm cost -0.32% of the DAC current at ss_hot).
+* The DAC's share stays near the ring's: with the mirror gates noiseless the DAC still gives
+  1.22 to 1.26 ps, the mirrors' own noise at about 1.1 mA. Lowering it needs a DC change to
+  the mirrors.
+* The filter settles in tens of microseconds, and en can't tell a power-up from a standby. A
+  power-on delay (2 MOhm, 2 pF) joins a ten-times reference and ties the gates to it for about
+  2.8 us after vdd rises. The current is within 1% 1.3 us after a 100 ns supply ramp at tt (1.7
+  at ss_hot, 0.9 at ff_cold). A first start-up switch wired to the gates leaked 3.5 nA at
+  ss_hot through the filter resistor (-0.6% of the current), because it held about 0.25 V when
+  off. The start-up diode now drives the reference, the switch to the gates holds almost no
+  voltage when off, and the switch into the reference has 40 nm gates.
+* The old 1 pF gate took a kick of about 2 mV whenever a ring run started from a preset vring,
+  which biased the earlier band measurements 0.3 to 0.5% fast and caused most of the slow drift
+  after wake. With 100 pF the kick is 0.04 mV and the slow drift is under 0.002%.
+* The model bench's DAC bit weights read 1.147, 2.169 ... 511.142 LSB at tt with the new bias
+  (DNL 1.72 LSB), because each weight comes from its own operating point at the default
+  tolerance, which resolves a bit to about 0.15 LSB. At a relative tolerance of 3e-4 the same
+  deck gives 1.005, 2.013 ... 511.873, and at 1e-4 and below the operating point fails on the
+  start-up path's idle nodes. This is open.
+
