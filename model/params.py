@@ -31,7 +31,7 @@ class Registers:
     norm_samples: int = 64
     wake4_len: int = 128
     wake2_len: int = 96
-    kick: int = 1920
+    kick: int = 2048
 
     def for_reference(self, f_ref):
         """The same registers with ALPHA and BETA set for a reference frequency."""

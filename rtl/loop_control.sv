@@ -57,9 +57,9 @@ module loop_control (
     localparam logic [2:0] HOLD      = 3'd4;
     localparam logic [2:0] WAKE      = 3'd5;
 
-    // Register defaults: kp 27, ki 33, their weight 64, kick 1920, lock count 64,
+    // Register defaults: kp 27, ki 33, their weight 64, kick 2048, lock count 64,
     // 64 samples, wake 128 and 96
-    localparam logic [102:0] CONFIG_RESET = {8'd27, 8'd33, 7'd64, 16'd1920, 8'd64, 8'd64, 8'd128,
+    localparam logic [102:0] CONFIG_RESET = {8'd27, 8'd33, 7'd64, 16'd2048, 8'd64, 8'd64, 8'd128,
                                              8'd96, 16'd3703, 16'd3347};
 
     logic        command_seen;

@@ -68,7 +68,7 @@ module regs (
             norm_samples   <= 8'd64;
             wake4_length   <= 8'd128;
             wake2_length   <= 8'd96;
-            kick           <= 16'd1920;
+            kick           <= 16'd2048;
             config_written <= 1'b0;
         end else begin
             config_written <= 1'b0;

@@ -63,7 +63,7 @@ module sequencer (
     localparam logic [2:0] MODE_HOLD      = 3'd4;
     localparam logic [2:0] MODE_WAKE      = 3'd5;
 
-    localparam logic [102:0] CONFIG_RESET = {8'd27, 8'd33, 7'd64, 16'd1920, 8'd64, 8'd64, 8'd128,
+    localparam logic [102:0] CONFIG_RESET = {8'd27, 8'd33, 7'd64, 16'd2048, 8'd64, 8'd64, 8'd128,
                                              8'd96, 16'd3703, 16'd3347};
 
     logic       stop_divider;

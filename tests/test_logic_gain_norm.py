@@ -12,7 +12,7 @@ from logic_bench import build, run
 from model import logic as model
 from model.loop import Loop
 
-ALPHA, BETA, KICK = 3703, 3347, 1920
+ALPHA, BETA, KICK = 3703, 3347, 2048
 # The phase model's TDC step (ps), the walk's step (LSB) and the held code
 STEP, WALK, CENTRE = 12.0, 16, 600
 

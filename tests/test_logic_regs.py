@@ -7,7 +7,7 @@ import pytest
 from logic_bench import build, run
 
 RESET = {0: 0, 2: 3703, 3: 3347, 4: 33 << 8 | 27, 5: 33 << 8 | 27, 6: 64 << 8 | 64, 7: 96 << 8 | 128,
-         8: 1920, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 0}
+         8: 2048, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 0}
 # Read-write fields and their masks
 WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0xffff}
 # What the unit's read-only inputs are tied to in the testbench

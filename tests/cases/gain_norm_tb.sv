@@ -104,7 +104,7 @@ module gain_norm_tb;
         beta = value[15:0];
         if (!$value$plusargs("samples=%d", value)) value = 64;
         samples = value[7:0];
-        if (!$value$plusargs("kick=%d", value)) value = 1920;
+        if (!$value$plusargs("kick=%d", value)) value = 2048;
         kick = value[15:0];
         if (!$value$plusargs("integrator=%d", value)) value = 600 * 4096 + 100;
         integrator = value[21:0];
