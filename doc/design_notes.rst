@@ -117,17 +117,24 @@ A progress line read as a figure
    now reads "a delvtrand of 0.05".
 
 Step with doubled wire loads
-   The 2-fin line carried about 0.6 fF a node, a quarter of it wire. With every wire load
+   The 2-fin line carries about 0.6 fF a node, a quarter of it wire. With every wire load
    doubled at ss_hot its step grew to 18.2 ps, and the bench's tap run stopped ("qrise_15 out
-   of interval") because the 290 ps span outran the late sample. The line, the replica, their
-   first drivers and the dummy loads now have 5 fins, which gives 12.03 ps at ss_hot with
-   doubled loads and 10.21 ps with normal loads (``tdc`` bench, schematic).
+   of interval") because the 290 ps span outran the late sample. A line of 5-fin stages, with
+   the replica, their first drivers and the dummy loads resized with it and a 20-fin setup
+   load, gave 12.03 ps at ss_hot with doubled loads and 10.21 ps with normal loads, and kept
+   the offset within 3 ps and the DNL under 0.21 LSB at every corner with either load (``tdc``
+   bench, schematic). With a 14-fin setup load the offset had moved to +5.78 ps at ss_hot with
+   doubled loads, because the latch aperture grows with the wire on the latch outputs (15.2 to
+   21.6 ps) and a fixed gate load does not follow it.
 
-Offset with wire loads
-   With a 14-fin setup load the zero crossing sat within 1 ps of zero, but moved to +5.78 ps at
-   ss_hot with doubled wire loads, because the latch aperture grows with the wire on the latch
-   outputs (15.2 to 21.6 ps) and a fixed gate load does not follow it. A 20-fin setup load puts
-   the crossing at about -2 ps with normal loads and +0.8 to +3.0 ps with doubled loads.
+   That line failed in the closed loop. Every closed-loop deck at ff_cold (``cycles`` bench,
+   the model bench's restart runs and the loop bench) stopped on "Transient op failed,
+   timestep too small" after gmin and source stepping failed, in the clean-clone run of
+   ``make check``. The same deck with the 2-fin line converges, and so does the 5-fin deck
+   with a 100 MOhm shunt on every node, which would discharge the divider's dynamic nodes
+   within the run and can't be used. More iterations, more gmin or source steps, a larger
+   gmin, ``noopiter`` and looser tolerances did not help. The line is back at 2 fins and the
+   step with doubled loads is open. This is the first recorded attempt.
 
 Divider and clock buffer
 ------------------------

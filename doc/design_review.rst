@@ -165,10 +165,7 @@ review. Each fault was checked against the measured figures before the plan was 
      - The TDC step is 13.67 ps at ss_hot against 14 ps, and doubled wire loads
        slow the line by about 27%.
      - Misses the step row after layout
-     - The line, the replica, their first drivers and the dummy loads have 5
-       fins, and the setup load 20 fins. The step is 12.03 ps at ss_hot with the
-       wire loads doubled and 10.21 ps with normal loads (``tdc`` bench,
-       schematic). The span at ff_cold is 90.8 ps, which the ``model`` bench
-       measures at the corner and carries into the relock runs.
-     - ``tdc_step`` at every corner, and the ``tdc`` bench with doubled wire
-       loads in ``make wires`` (``doc/wire_loads.rst``).
+     - Resize the line so that the step is at most 12.6 ps at ss_hot with the
+       wire loads doubled. A 5-fin line met it (12.03 ps) but failed the
+       closed loop's operating point at ff_cold, so the 2-fin line stays.
+     - Open, listed in ``signoff/pending``.
