@@ -399,6 +399,13 @@ Jitter estimate
   convergence". It starts with ``noopiter`` and its noise input source carries ``ac 1``.
 * A settle of two periods after each kick left about 0.03 ps of the ring's amplitude recovery in
   the lasting delay. Three periods leave about 0.01 ps.
+* With the filtered DAC the estimate fell to about 2.2 ps, and the bandwidth runs, which take
+  it as their dither, read bw_min_mhz 3.73 at ss_hot in the clean-clone run of ``make check``
+  (5-fin TDC) and 3.80 with the 2-fin TDC (``python3 -m model`` on the model bench's parameter
+  files), against 3.75. With a step of 7 to 14 ps and 2 ps of dither most codes are ±1, whose
+  weight KICK/kp was set for the larger budget dither. KICK is 2048 now, which gives 4.03 to
+  5.75 MHz and 1.66 dB at tt, 4.10 to 4.58 MHz and 1.65 dB at ss_hot and 4.60 to 4.99 MHz and
+  1.53 dB at ff_cold on the same files.
 
 DAC bias noise
 --------------

@@ -73,7 +73,7 @@ addr  name             access  fields (reset value)
 5     ``GAINS_NOW``    ro      [7:0] kp in use, [15:8] ki in use (27, 33)
 6     ``LOCK``         rw      [7:0] lock count (64), [15:8] normalisation pairs (64, at least 32 used)
 7     ``WAKE``         rw      [7:0] 4x wake updates (128), [15:8] 2x wake updates (96)
-8     ``KICK``         rw      proportional step of a ±1 code, 1/4096 LSB (1920)
+8     ``KICK``         rw      proportional step of a ±1 code, 1/4096 LSB (2048)
 9     ``BAND``         ro      [5:0] band (32)
 10    ``FINE``         ro      [9:0] fine code, snapshot (512)
 11    ``INTEGRATOR``   ro      integrator bits 21 to 6, snapshot (32768)
@@ -261,7 +261,7 @@ in use:
 
 It is computed whenever kp is loaded (from ``GAINS`` when ACQUIRE starts after a search, and from
 the fit when normalisation succeeds) and applies at every gear. A failed fit leaves it as it
-was. With the reset values (kp 27, ``KICK`` 1920) it is 64.
+was. With the reset values (kp 27, ``KICK`` 2048) it is 64.
 
 While ``rst`` is asserted, ``fine`` shows ``preset_fine`` without any clock edge, and the first
 rising edge of fb after release starts from ``preset_fine`` and ``preset_integrator``. This is done

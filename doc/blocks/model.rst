@@ -251,7 +251,7 @@ The model's findings set these defaults, which the RTL must share:
 ============  =======  ===========================================================
 field         value    reason
 ============  =======  ===========================================================
-KICK          1920     centres the bandwidth over the corners (table below)
+KICK          2048     centres the bandwidth over the corners with the jitter estimate
 NORM_SAMPLES  64       fit error within 8% at the 95th percentile at every corner
 WAKE4_LEN     128      relock within 0.3 µs at every corner needs about 100 cycles
                        of the 4x gear, so that the integrator has taken up the
@@ -453,6 +453,24 @@ modulator, KICK 1920, new fit (default)           4.48-5.34, 1.60  4.20-5.07, 1.
 The modulator alone brings the peaking under 2 dB, but a fixed weight leaves the corners
 apart by the spread of the relay gain. In 16ths the weight at ss_hot is 5 or 6, and its
 floor cost up to 17% of the gain there, so it is kept in 64ths.
+
+With the jitter estimate in place of the 2 ps budget, the dither of the bandwidth runs is the
+estimated ring, DAC and divider jitter (about 2.2 ps once the DAC's bias is filtered), and the
+±1 codes then carry too little gain at KICK 1920. The table below is ``python3 -m model`` on
+the parameter files of ``signoff sim signoff/nenuphar.toml model --corner C`` with the
+filtered DAC and the 2-fin TDC (bandwidth in MHz, then peaking in dB).
+
+====  ===============  ===============  ===============
+KICK  tt               ss_hot           ff_cold
+====  ===============  ===============  ===============
+1920  3.85-5.23, 1.83  3.80-4.51, 1.83  4.37-4.79, 1.73
+2048  4.03-5.75, 1.66  4.10-4.58, 1.65  4.60-4.99, 1.53
+2176  4.21-5.84, 1.82  4.34-5.07, 1.80  4.79-5.62, 1.66
+2304  4.55-6.22, 1.73  4.57-5.22, 1.65  4.97-5.64, 1.60
+====  ===============  ===============  ===============
+
+KICK 2048 is the default. It keeps every figure at least 7% inside its row, and the lock-in
+reads a single case's bandwidth to about ±0.15 MHz and its peaking to about ±0.2 dB.
 
 The old fit summed the magnitude of every difference and stopped on the first code past
 ±6, which read the slope 4 to 6% high (kp low) with a 95th percentile error of 9 to 14%.
