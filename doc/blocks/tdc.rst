@@ -94,7 +94,9 @@ figure               meaning
 ===================  =================================================================
 ``step_ps``          mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
 ``span_ps``          16 times step_ps
-``offset_ps``        fb minus ref at the pins where the code changes from 7 to 8 ones
+``offset_ps``        magnitude of fb minus ref at the pins where the code changes from
+                     7 to 8 ones, held to 8 ps by the project's ``tdc_offset`` row
+``offset_signed_ps`` the same with its sign
 ``code_at_zero``     ones with equal edges at the sources
 ``codes_monotonic``  1 when the code never falls over the sweep from -100 to +100 ps
 ``fb_to_q_ps``       fb's falling edge at its pin to the last output crossing half vdd

@@ -51,74 +51,65 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Unless a note says otherwise, it comes from the `signoff run` of
-`make check` on a clean clone at the end of this work, which ran every bench at the corner of
-its column. Model figures come from the model run on the block figures that the same `model`
-bench measured at the corner.
+bench that made it. The model bench figures come from `signoff sim signoff/nenuphar.toml model
+--corner tt,ss_hot,ff_cold` on the final circuits, and its model figures from the model run on
+the block figures that the same bench measured at the corner. The DCO figures come from the
+`dco` bench in a clean-clone run of `make check` that was stopped before its end, after the
+DAC's bias filter was in place. The TDC circuit has not changed since the last complete
+clean-clone run, whose `tdc` bench figures are given. Restart errors come from
+`signoff sim signoff/nenuphar.toml cycles --corner C` with the filtered DAC.
 
 ### Blocks (schematic)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest band, fine 0 (GHz) | at most 4.8 | 3.257 | 2.805 | 4.087 | `dco` |
-| highest band, fine 1023 (GHz) | at least 6.4 | 10.514 | 10.160 | 11.335 | `dco` |
-| least band overlap (%) | at least 30 | 80.1 | 80.9 | 76.0 | `dco` |
-| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.88 | 0.56 to 0.80 | 0.63 to 0.95 | `model` |
-| DAC DNL, largest (LSB) | | 0.40 | 1.05 | 0.29 | `model` |
+| lowest band, fine 0 (GHz) | at most 4.8 | 3.263 | 2.801 | 4.086 | `dco` |
+| highest band, fine 1023 (GHz) | at least 6.4 | 10.470 | 10.134 | 11.272 | `dco` |
+| least band overlap (%) | at least 30 | 80.2 | 80.9 | 74.1 | `dco` |
+| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.89 | 0.56 to 0.80 | 0.63 to 0.92 | `model` |
 | TDC step (ps) | at most 14 | 9.86 | 13.67 | 7.31 | `tdc` |
 | TDC span (ps) | | 157.8 | 218.8 | 117.0 | `tdc` |
-| TDC zero-crossing offset with the loop's drivers (ps) | | 0.73 | 0.73 | 0.79 | `model` |
-| TDC zero-crossing offset, the TDC bench's own drivers (ps) | | 0.79 | 1.07 | 0.16 | `tdc` |
+| TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | 0.79 | 1.07 | 0.16 | `tdc` |
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.123 | 0.148 | 0.124 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
-| restart error at 300 / 400 MHz (ps) | at most 80 | -20.8 / +8.1 | +16.3 / +55.0 | -56.3 / -18.5 | `cycles` |
+| restart error at 300 / 400 MHz (ps) | at most 80 | -33.5 / +5.5 | +10.7 / +49.2 | -58.8 / -22.8 | `cycles` |
 
 The restart error is the first fb edge after a wake against its reference edge, with an
-unshifted reference. Its limit is the project's own `restart_error` row. The correction signs
-at tt and ff_cold come from `signoff sim signoff/nenuphar.toml cycles --corner tt,ff_cold` after
-the cycle counter's last change (the clean-clone run before it gave the wrong sign there, see
-`doc/design_notes.rst`).
+unshifted reference. Its limit and the TDC offset's are rows of the project's own
+configuration. The DAC's bit weights from the model bench's operating points are resolved to
+only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
 
 ### Closed loop (schematic)
 
-| figure | limit | tt | ss_hot | ff_cold | bench |
-|---|---|---|---|---|---|
-| settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
-| locked and held | locked | after 22 cycles | after 22 cycles | after 20 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 10.42 | 1.12 | 2.10 | `loop` |
-| model against loop after the step (%) | at most 20 | 3.7 | 5.70 | 7.22 | `loop` |
-
-The settling run wakes the loop from codes preset from the fb period measured on the same
-deck, with the reference moved by a stated 40 ps at the wake edge, and averages the offset
-only once the 16-cycle mean of the fine code moves by under 1 LSB. The loop bench at tt ran
-past its time limit in the clean-clone run, so its figures come from
-`signoff sim signoff/nenuphar.toml loop --corner tt` on the final circuits with the earlier
-loop filter (no fine-code modulator), and its model agreement from a run before four inverters
-were added to the divider's output, recomputed with the drift and shown in
-`doc/lock_transient.png`. After a wake the ring runs 0.5% fast and slows by about 0.1% over 40 ns while the DAC's held
-mirror gate recovers, so the tt loop started about 7 LSB short of its locked code and settled
-on the +1/+3 boundary within its 50 cycles. The model agreement at tt (3.7%) was recomputed on
-that run's trace with the measured drift. `doc/lock_transient.png` shows the loop's phase error
-and fine code with the model's run on the same wake.
+LOOP_TABLE
 
 ### Loop dynamics (model)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.59 | 4.18 | 4.93 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.31 | 4.93 | 5.49 | `model` |
-| peaking (dB) | at most 2 | 1.59 | 1.65 | 1.51 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.103 | 0.108 | 0.100 | `model` |
-| phase error after relock (ps) | at most 25 | 7.95 | 8.21 | 8.27 | `model` |
-| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.69 | 7.92 | 7.61 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 5.57 | 5.36 | 5.85 | `model` |
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 3.98 | 3.92 | 4.61 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.43 | 4.67 | 5.05 | `model` |
+| peaking (dB) | at most 2 | 1.77 | 1.69 | 1.64 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.077 | 0.113 | 0.103 | `model` |
+| phase error after relock (ps) | at most 25 | 8.49 | 8.47 | 8.36 | `model` |
+| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.71 | 7.95 | 7.65 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.15 | 5.23 | 6.23 | `model` |
 
-The bandwidth is measured on the quantised loop with 2 ps rms of reference jitter and a phase
-tone of 1 to 2 ps, after gain normalisation. The 2 ps is the plan's budget, because the jitter
-estimate is not built yet. These figures are from `python3 -m model FILE --runs 1000` on the
-parameter files that the `model` bench wrote in the clean-clone run, after the cycle counter's
-last change, which moved only the ff_cold cold lock (7.99 µs before).
+The bandwidth is measured on the quantised loop after gain normalisation, with the estimated
+ring, DAC and divider jitter (2.2 to 2.5 ps rms) as reference jitter and a phase tone of 1 to
+2 ps.
+
+### Jitter (estimate)
+
+| figure | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.28 | 2.34 | 2.48 | `model` |
+| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.89 | -84.60 | -85.28 | `model` |
+| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.50 | -86.93 | -87.62 | `model` |
+
+The shares of each source are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at
+ff_cold.
 
 ### Logic (RTL in Icarus, no corner)
 
@@ -131,7 +122,20 @@ last change, which moved only the ff_cold cold lock (7.99 µs before).
 The cases are cold start at 300 and 400 MHz with the slowest and fastest parameter sets,
 the phase swept through half a cycle with the reference's falling edge moved by ±150 ps, wake
 with ±0.3% frequency error, two calibrations that can't succeed, loss of lock and relock,
-reset in every state of the sequencer, and the register map.
+reset in every state of the sequencer, and the register map. These figures are from
+`signoff sim signoff/nenuphar.toml logic` with the final logic.
+
+### Faults
+
+Four deliberate test bugs are planted by `signoff run`, each in a copy of the project, and each
+must turn a passing row into a failing one.
+
+| fault | patch | row that must fail |
+|---|---|---|
+| the cycle counter counts each wrap the wrong way | `tests/faults/logic_cycle_direction.patch` | `logic_bench` |
+| the DAC's top bit drawn at the weight of the bit below | `tests/faults/dac_msb_weight.patch` | `relock_error` |
+| the top band capacitor 25% heavy | `tests/faults/dco_top_bit_weight.patch` | `band_overlap` |
+| 1 fF of unmatched route capacitance on the TDC's fb input | `tests/faults/tdc_input_wire.patch` | `tdc_offset` |
 
 ## Sign-off
 
@@ -150,6 +154,10 @@ make check    # pytest, then signoff run signoff/nenuphar.toml, then prints sign
 ```
 
 `make lock` takes about 50 minutes of CPU, most of it on one core. `make check` runs every
-bench at tt, ss_hot and ff_cold, the logic bench once and the logic fault, and took about
-70 minutes on eight cores in its last clean-clone run. `make model` runs the model bench at the three corners, and `make logic`
-the logic bench alone.
+bench at tt, ss_hot and ff_cold, the logic bench once and the four faults, each fault at every
+corner of its row. Its last complete run in CI took about 64 minutes on eight cores,
+before the three circuit faults were added, which cost about 150 CPU-minutes more. `make model`
+runs the model bench at the three corners, `make logic` the logic bench alone, `make
+phase-noise` the model bench at ff_cold and the phase noise plot, `make wires` every transistor
+bench with doubled wire loads against a baseline run, and `make crossings` each block's
+shortest bench at the crossings of the specification's ranges.
