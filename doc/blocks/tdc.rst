@@ -89,21 +89,21 @@ Bench
 ``bench/tdc.py`` runs the block at signoff's corner with ref, fb and en driven through kit
 inverters from sources with 20 ps edges, and a kit inverter input on every output. It prints:
 
-===================  =================================================================
-figure               meaning
-===================  =================================================================
-``step_ps``          mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
-``span_ps``          16 times step_ps
-``offset_ps``        magnitude of fb minus ref at the pins where the code changes from
-                     7 to 8 ones, held to 8 ps by the project's ``tdc_offset`` row
-``offset_signed_ps`` the same with its sign
-``code_at_zero``     ones with equal edges at the sources
-``codes_monotonic``  1 when the code never falls over the sweep from -100 to +100 ps
-``fb_to_q_ps``       fb's falling edge at its pin to the last output crossing half vdd
-``dnl_max_lsb``      largest DNL magnitude over every code bin and seed of the mismatch run
-``mismatch_seeds``   seeds in the mismatch run (10)
-``sigma_vt_mv``      threshold offset sigma of every TDC transistor in that run (12)
-===================  =================================================================
+====================  ================================================================
+figure                meaning
+====================  ================================================================
+``step_ps``           mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
+``span_ps``           16 times step_ps
+``offset_ps``         magnitude of fb minus ref at the pins where the code changes from
+                      7 to 8 ones, held to 8 ps by the project's ``tdc_offset`` row
+``offset_signed_ps``  the same with its sign
+``code_at_zero``      ones with equal edges at the sources
+``codes_monotonic``   1 when the code never falls over the sweep from -100 to +100 ps
+``fb_to_q_ps``        fb's falling edge at its pin to the last output crossing half vdd
+``dnl_max_lsb``       largest DNL magnitude over every code bin and seed of the mismatch run
+``mismatch_seeds``    seeds in the mismatch run (10)
+``sigma_vt_mv``       threshold offset sigma of every TDC transistor in that run (12)
+====================  ================================================================
 
 The tap run is one transient of 4.5 ns: a ref edge runs the line while fb is low, then fb
 samples 150 ps late (all ones) and a cycle later 150 ps early (all zeros), which gives the
