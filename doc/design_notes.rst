@@ -319,7 +319,7 @@ Model bench
   bit the two disagreed by more than a band step. The operating point now comes from the
   measured band ends alone, which gives the same code on the intact DAC. The faulted run then
   gave relock_us 1.37 and relock_error_ps 330.8 at tt (``signoff sim ... model --corner tt`` on
-  a patched copy, schematic).
+  a patched copy, schematic), and 1.09 and 46.9 with the filtered DAC and KICK 2048.
 * At ff_cold the same fault left 31 of 2000 cold starts unlocked, and the model printed
   cold_lock_us as infinity, which the bench could not read, so every row of the corner went
   unmeasured. An unlocked run now counts at the end of its run, a lower bound of its lock time
