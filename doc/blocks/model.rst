@@ -373,25 +373,23 @@ a transition, so by about four times). ``jitter_ps`` is the total at the worst o
 densities of that case from the ``phase_noise.csv`` that the bench leaves in its run folder.
 
 The estimates of the ``model`` bench at each corner (``signoff sim signoff/nenuphar.toml model
---corner CORNER``) are below. The ring stages alone stay within a few tenths of a dB of their
-budget, and the DAC's bias noise is about 27 dB above them. It comes from the bias reference
-(the 60 kΩ resistor and the diode), which the DAC mirrors up about 160 times into the ring
-with no filtering below the pole of Cvbp, at about 10 MHz. With vbp held noiseless in
-``.noise`` the DAC's share falls by about 28 dB, and the total at tt becomes 2.1 ps.
+--corner CORNER``) on the final circuits are below. The DAC's bias reaches the mirror gates
+through a 50 kΩ resistor onto 100 pF, a pole near 25 kHz, so its noise is cut well below the
+loop's bandwidth. Its share stays near the ring's because the mirrors' own noise at about
+1.1 mA is left. Before the filter the DAC's share was 27.2, 22.7 and 29.1 ps and the totals
+27.3, 22.8 and 29.2 ps.
 
 =====================================  ======  ==========  ==========  ==========
 estimate                               budget  tt          ss_hot      ff_cold
 =====================================  ======  ==========  ==========  ==========
-ring L at 1 MHz from 6.4 GHz (dBc/Hz)  ≤ -85   -85.1       -84.8       -85.7
-ring L at 1 MHz from 4.8 GHz (dBc/Hz)  ≤ -87   -87.8       -86.9       -87.8
-DAC L at 1 MHz from 6.4 GHz (dBc/Hz)           -57.7       -58.6       -57.6
-Γ_rms and Γ_dc at 6.4 GHz                      1.22, 0.64  1.21, 0.51  1.25, 0.72
-ring stages (ps)                       1.5     1.32        1.47        1.32
-DAC bias (ps)                                  27.2        22.7        29.1
-TDC quantisation (ps)                  1       0.65        0.91        0.48
-fine code (ps)                         0.3     0.11        0.10        0.12
-divider and output path (ps)           0.4     0.67        0.74        0.66
-total (ps)                             2.5     27.3        22.8        29.2
+ring L at 1 MHz from 6.4 GHz (dBc/Hz)  ≤ -85   -84.9       -84.6       -85.3
+ring L at 1 MHz from 4.8 GHz (dBc/Hz)  ≤ -87   -87.5       -86.9       -87.6
+ring stages (ps)                       1.5     1.35        1.47        1.35
+DAC bias (ps)                                  1.56        1.40        1.91
+TDC quantisation (ps)                  1       0.66        0.90        0.48
+fine code (ps)                         0.3     0.11        0.10        0.11
+divider and output path (ps)           0.4     0.69        0.73        0.68
+total (ps)                             2.5     2.28        2.34        2.48
 =====================================  ======  ==========  ==========  ==========
 
 The jitter rows are at the 300 MHz reference, the worst at every corner.
@@ -407,25 +405,25 @@ block figures of the corner and the register defaults above.
 ==============================  ==========  ========  ========  ========
 figure                          limit       tt        ss_hot    ff_cold
 ==============================  ==========  ========  ========  ========
-jitter_ps (estimate)            ≤ 5         27.6      23.2      29.3
-bw_min_mhz                      ≥ 3.75      4.47      4.54      4.15
-bw_max_mhz                      ≤ 6.25      5.24      5.19      4.82
-peaking_db                      ≤ 2         1.71      1.72      1.73
-relock_us                       ≤ 1         0.103     0.125     0.103
-relock_error_ps                 ≤ 25        8.05      8.89      7.80
-cold_lock_us                    ≤ 10        6.64      7.94      6.37
-fit error, 95th percentile (%)  8 (budget)  5.62      4.81      6.27
-fit error, median (%)                       -1.2      -0.4      -1.1
+jitter_ps (estimate)            ≤ 5         2.31      2.34      2.48
+bw_min_mhz                      ≥ 3.75      4.32      4.20      4.44
+bw_max_mhz                      ≤ 6.25      5.37      5.06      5.28
+peaking_db                      ≤ 2         1.53      1.80      1.58
+relock_us                       ≤ 1         0.145     0.127     0.103
+relock_error_ps                 ≤ 25        8.09      8.47      7.70
+cold_lock_us                    ≤ 10        6.66      7.99      6.43
+fit error, 95th percentile (%)  8 (budget)  5.66      4.85      5.74
+fit error, median (%)                       -1.2      -0.4      -1.3
 acquisition failures, x0.5-1.9  0           0         0         0
 ==============================  ==========  ========  ========  ========
 
 The bandwidth rows above run with the reference jitter that the estimate gives for the ring,
-the DAC bias and the divider (23 to 29 ps), and tones raised to match. With the 2 ps used
-before, the same parameter files give 4.48 to 5.34 MHz and 1.60 dB at tt, 4.20 to 5.07 MHz and
-1.64 dB at ss_hot, and 4.69 to 5.68 MHz and 1.55 dB at ff_cold.
+the DAC bias and the divider (2.2 to 2.5 ps) and KICK 2048. The ``model`` bench's own figures
+differ by up to 0.4 MHz. Its parameter files carry every band and the measured DAC weights,
+where these files carry a summary.
 
 The quantised loop makes its own tones, so its figures move from one batch of runs to
-another. With the tone runs and the normalisation reseeded twice more (seeds 3 and 7 of
+another. Before the DAC's bias was filtered, with the tone runs and the normalisation reseeded twice more (seeds 3 and 7 of
 ``analysis.bandwidth`` and 103 and 107 of ``analysis.normalise``), the bandwidth stayed
 within 4.13 to 5.93 MHz and the peaking under 1.77 dB over the three corners.
 
