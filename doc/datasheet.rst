@@ -72,18 +72,25 @@ Estimated layout
 ----------------
 
 No analog block is drawn, so each block's layout is estimated by its schematic with every
-wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). Only the ``dco``
-bench has run both ways so far, and its runs were made before the DAC's bias filter was
-added, which moves the DAC's operating-point current by at most 0.15%. Its highest band at
-ss_hot reaches 10.04 GHz with doubled loads, 1.57 times 6.4 GHz, so an extracted ring may run
-up to 36% slower than this schematic before the top of the range is lost.
+wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). The ``dco``,
+``cycles`` and ``model`` benches have run both ways at the three corners. The ``dco`` runs
+were made before the DAC's bias filter was added, which moves the DAC's operating-point
+current by at most 0.15%. The highest band at ss_hot reaches 10.04 GHz with doubled loads,
+1.57 times 6.4 GHz, so an extracted ring may run up to 36% slower than this schematic before
+the top of the range is lost.
+
+Three results fail with doubled loads. The restart error at ss_hot grows from 49.2 ps to
+83.1 ps against the 80 ps of the project's ``restart_error`` row. The ``cycles`` bench at
+ff_cold stops on the operating point of its code search. The ``model`` bench at ss_hot stops
+in its TDC tap run, because the 2-fin line's span outruns the late sample, as in the ``tdc``
+bench. At tt and ff_cold every model row still holds with doubled loads (at ff_cold the least
+bandwidth falls from 4.61 to 4.18 MHz and the jitter rises from 2.48 to 2.52 ps).
 
 The TDC's step is the row that binds. With normal loads it is 13.67 ps at ss_hot against
-14 ps, and with doubled loads the bench's tap run stops, because the line outruns its late
-sample. A line of 5-fin stages met 12.03 ps there, but every closed-loop deck at ff_cold
-failed its operating point with it, so the 2-fin line stays and the margin is open. The
-``cycles`` bench, the model bench's block measurements and the typical loop have not run with
-doubled loads.
+14 ps. A line of 5-fin stages met 12.03 ps there with doubled loads, but every closed-loop
+deck at ff_cold failed its operating point with it, so the 2-fin line stays and the margin is
+open. The ``tdc`` bench and the typical loop have not run with doubled loads on the final
+circuits.
 
 .. include:: wire_loads.rst
 

@@ -436,3 +436,17 @@ DAC bias noise
   deck gives 1.005, 2.013 ... 511.873, and at 1e-4 and below the operating point fails on the
   start-up path's idle nodes. This is open.
 
+Doubled wire loads
+------------------
+
+* With every wire load doubled, the restart error at ss_hot and 400 MHz grew from 49.2 ps to
+  83.1 ps against the project's 80 ps (``cycles`` bench), and the model bench's own restart
+  run gave +79.5 ps. The divider's output stage and the TDC's fb path slow with the wire while
+  the reference path does not. Not mended yet.
+* The ``cycles`` bench at ff_cold with doubled loads stopped on "Transient op failed, timestep
+  too small" in its code search, the same failure that the 5-fin TDC line gave with normal
+  loads. Not mended yet.
+* The model bench at ss_hot with doubled loads stopped in its TDC tap run ("qrise_15 out of
+  interval"), because the 2-fin line's span outruns the late sample there. This is the open
+  TDC step margin.
+
