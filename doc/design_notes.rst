@@ -441,8 +441,7 @@ Doubled wire loads
 
 * With every wire load doubled, the restart error at ss_hot and 400 MHz grew from 49.2 ps to
   83.1 ps against the project's 80 ps (``cycles`` bench), and the model bench's own restart
-  run gave +79.5 ps. The divider's output stage and the TDC's fb path slow with the wire while
-  the reference path does not. Not mended yet.
+  run gave +79.5 ps. The cause has not been traced, and it is not mended yet.
 * The ``cycles`` bench at ff_cold with doubled loads stopped on "Transient op failed, timestep
   too small" in its code search, the same failure that the 5-fin TDC line gave with normal
   loads. Not mended yet.
