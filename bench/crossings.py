@@ -2,9 +2,7 @@
 """Block benches at the crossings of the specification's ranges"""
 
 import argparse
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,27 +47,6 @@ def command(bench, crossing, out):
     for name, value in at.items():
         words += ["--at", f"{name}={value:g}"]
     return words + ["--out", str(out / f"{bench}_{crossing}"), "-j", "1"]
-
-
-def simulate(runs, out, jobs):
-    """Every run, at most jobs signoff processes at once. signoff exits non-zero when a row
-    is missed too, so a stopped bench is told apart later by its log."""
-    def one(job):
-        words = command(*job, out)
-        log(f"start {' '.join(words)}")
-        done = subprocess.run(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        last = done.stdout.strip().splitlines()[-1:] or [""]
-        log(f"done {job[0]} at {job[1]} (exit {done.returncode}): {last[0]}")
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, runs))
-
-
-def relative(path):
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def judge(runs, out, limits):
@@ -186,13 +163,13 @@ def main():
     # run the benches
     if not args.table_only:
         log(f"{len(runs)} crossing runs, {args.jobs} at a time")
-        simulate(runs, args.out, args.jobs)
+        figures.simulate(runs, lambda *job: command(*job, args.out), ROOT, args.jobs, log)
 
     # judge the figures
     log("reading the runs")
     records, worst, misses = judge(runs, args.out, limits)
     write_doc(args.doc, records, worst, misses, runs)
-    log(f"wrote {relative(args.doc)}: {len(records)} figures, {len(misses)} misses")
+    log(f"wrote {figures.relative(args.doc, ROOT)}: {len(records)} figures, {len(misses)} misses")
     for what, bench, crossing, detail in misses:
         log(f"  {what}: {bench} at {crossing}, {detail}")
     stopped = any(what == "bench stopped" for what, _, _, _ in misses)

@@ -2,9 +2,7 @@
 """Transistor benches with doubled wire loads"""
 
 import argparse
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,28 +35,6 @@ def command(bench, corner, out):
             "--out", str(out / f"{bench}_{corner}"), "-j", "1"]
 
 
-def simulate(runs, out, jobs):
-    """Every run, at most jobs signoff processes at once. signoff exits non-zero when a row
-    is missed too, so a stopped bench is told apart later by its log."""
-    def one(job):
-        bench, corner = job
-        words = command(bench, corner, out)
-        log(f"start {' '.join(words)}")
-        done = subprocess.run(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        last = done.stdout.strip().splitlines()[-1:] or [""]
-        log(f"done {bench} at {corner} (exit {done.returncode}): {last[0]}")
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, runs))
-
-
-def relative(path):
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 def compare(runs, baseline, out, limits, corners):
     """Table rows for every figure of every run, and the runs that made them."""
     rows, failures = [], []
@@ -69,7 +45,7 @@ def compare(runs, baseline, out, limits, corners):
             doubled = figures.find_run([folder], bench, corner, {"cwire": DOUBLED}, corners)
         except figures.NoFigures as error:
             rows.append([bench, corner, "none", "", "", "", "no figure", "", "", "bench stopped",
-                         relative(normal.folder), relative(folder)])
+                         figures.relative(normal.folder, ROOT), figures.relative(folder, ROOT)])
             failures.append(("bench stopped", bench, corner, error.last_line))
             continue
         for run in (normal, doubled):
@@ -90,7 +66,7 @@ def compare(runs, baseline, out, limits, corners):
                              number(after) if after is not None else "not printed",
                              "" if difference is None else f"{difference:+.4g}",
                              "" if percent is None else f"{percent:+.2f}%",
-                             mark, relative(normal.folder), relative(doubled.folder)])
+                             mark, figures.relative(normal.folder, ROOT), figures.relative(doubled.folder, ROOT)])
     return rows, failures
 
 
@@ -148,7 +124,7 @@ def write_doc(path, table, failures, top, jobs_text):
             lines += [
                 "With doubled wire loads at ss_hot, the fastest band at the greatest fine code runs at",
                 f"{number(value)} GHz, {share:.3f} times the {number(limit.minimum)} GHz that the {limit.name} row",
-                f"requires (schematic, ``{relative(run.folder)}``).",
+                f"requires (schematic, ``{figures.relative(run.folder, ROOT)}``).",
             ]
         lines += [""]
     lines += ["Rows that fail", "--------------", ""]
@@ -183,7 +159,7 @@ def main():
     # run the benches
     if not args.table_only:
         log(f"{len(runs)} runs with doubled wire loads, {args.jobs} at a time")
-        simulate(runs, args.out, args.jobs)
+        figures.simulate(runs, lambda *job: command(*job, args.out), ROOT, args.jobs, log)
 
     # compare with the baseline
     log("reading the runs")
@@ -193,7 +169,7 @@ def main():
         top = top_ratio(args.out, limits, corners) or "stopped"
     jobs_text = ", ".join(f"{bench} at {corner}" for bench, corner in runs)
     write_doc(args.doc, table, failures, top, jobs_text)
-    log(f"wrote {relative(args.doc)}: {len(table)} rows, {len(failures)} failing at 0.3 fF")
+    log(f"wrote {figures.relative(args.doc, ROOT)}: {len(table)} rows, {len(failures)} failing at 0.3 fF")
     for what, bench, corner, detail in failures:
         log(f"  {what}: {bench} at {corner}, {detail}")
     stopped = any(what == "bench stopped" for what, _, _, _ in failures)

@@ -3,7 +3,10 @@
 import csv
 import math
 import re
+import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -350,3 +353,26 @@ def rst_table(headers, rows):
         return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
     return "\n".join([rule, line(headers), rule] + [line(row) for row in text_rows] + [rule])
+
+
+def simulate(runs, command, root, jobs, log):
+    """Every run's signoff command, at most jobs at once. signoff exits non-zero when a row
+    is missed too, so a stopped bench is told apart later by its log."""
+    def one(job):
+        words = command(*job)
+        log(f"start {' '.join(words)}")
+        done = subprocess.run(words, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        last = done.stdout.strip().splitlines()[-1:] or [""]
+        log(f"done {job[0]} at {job[1]} (exit {done.returncode}): {last[0]}")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, runs))
+
+
+def relative(path, root):
+    """A path under root as written from root, any other as given."""
+    try:
+        return str(Path(path).resolve().relative_to(root))
+    except ValueError:
+        return str(path)
+
