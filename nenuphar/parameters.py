@@ -180,7 +180,7 @@ def locked_code(table, weights, target):
     """
     table = np.asarray(table, dtype=float)
     if table.shape != (BANDS, 2):
-        raise ValueError(f"need a ({BANDS}, 2) band table and {FINE_BITS} bit weights")
+        raise ValueError(f"need a ({BANDS}, 2) band table")
     return _nearest_code(dict(enumerate(map(tuple, table))), weights, target)
 
 
