@@ -68,12 +68,17 @@ def run(deck, folder, expect=(), end_time=None, quiet=False):
     log = folder / (deck.stem + ".log")
     if not quiet:
         print(f"  ngspice {deck.name}", file=sys.stderr, flush=True)
-    done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    text, code = _ngspice(deck, folder, log)
+
+    # retry a failed operating point from a shunted one
+    if code != 0 and _op_failed(text):
+        hinted = operating_point_hint(deck, folder, quiet)
+        if hinted is not None:
+            text, code = _ngspice(hinted, folder, log)
+
     problems = [line for line in text.splitlines() if _bad(line)]
-    if done.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit code {done.returncode}"
+    if code != 0 or problems:
+        detail = problems[0] if problems else f"exit code {code}"
         raise SimulationFailed(f"{deck.name}: {detail.strip()} (log {log})")
     values = values_of(text)
     missing = [name for name in expect if name not in values]
@@ -84,6 +89,103 @@ def run(deck, folder, expect=(), end_time=None, quiet=False):
         if reached is None or reached < end_time * (1 - 1e-6):
             raise SimulationFailed(f"{deck.name}: stopped at {reached} s before {end_time} s (log {log})")
     return values
+
+
+def _ngspice(deck, folder, log):
+    done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    code = done.returncode
+    if code == 0 and any(_bad(line) for line in text.splitlines()):
+        code = 1
+    return text, code
+
+
+def _op_failed(text):
+    lowered = text.lower()
+    return "transient op failed" in lowered or "operating point could not be simulated" in lowered
+
+
+def operating_point_hint(deck, folder, quiet=False):
+    """The deck again with a .nodeset on every node from an operating point with shunts.
+
+    Some closed-loop decks at ff_cold fail their operating point with every gmin and source
+    step, while the same circuit with 1 GOhm (or 100 MOhm) from each node to ground converges.
+    That solution is only a start for Newton: the deck keeps its own shunts, sources and .ic
+    lines, so the operating point it reaches is its own. Returns None when no shunted run
+    converges either.
+    """
+    deck = Path(deck)
+    lines = deck.read_text().splitlines()
+    for shunt in SHUNTS:
+        label = f"{shunt:.0e}".replace("e+0", "e")
+        probe = folder / f"{deck.stem}_op{label}.sp"
+        probe.write_text("\n".join(shunted_op_deck(lines, shunt)) + "\n")
+        if not quiet:
+            print(f"  ngspice {probe.name} (operating point with {label} Ohm shunts)", file=sys.stderr, flush=True)
+        text, code = _ngspice(probe, folder, folder / (probe.stem + ".log"))
+        nodes = node_voltages(text) if code == 0 else {}
+        if nodes:
+            hinted = folder / f"{deck.stem}_hinted.sp"
+            hinted.write_text("\n".join(with_nodesets(lines, nodes)) + "\n")
+            return hinted
+    return None
+
+
+SHUNTS = (1e9, 1e8)
+
+
+def _control_span(lines):
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SimulationFailed("a deck for an operating-point hint needs exactly one .control block")
+    return starts[0], ends[0]
+
+
+def shunted_op_deck(lines, shunt):
+    """The deck's circuit with every node shunted to ground, solving only its operating point."""
+    start, end = _control_span(lines)
+    body = []
+    for line in lines[:start] + lines[end + 1:]:
+        if re.match(r"^\s*\.options?\b", line, re.IGNORECASE):
+            line = re.sub(r"\brshunt\s*=\s*\S+", "", line, flags=re.IGNORECASE)
+            if not line.split()[1:]:
+                continue
+        body.append(line)
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    return body[:1] + [f".options rshunt={shunt:.0e}"] + body[1:] + \
+        [".control", "op", "print all", "quit", ".endc", ".end"]
+
+
+def node_voltages(text):
+    """Node voltages from 'print all' after an operating point, device-internal nodes left out."""
+    nodes = {}
+    for line in text.splitlines():
+        match = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            nodes[match.group(1).lower()] = float(match.group(2))
+    return nodes
+
+
+def with_nodesets(lines, nodes, per_line=8):
+    """The deck with its own .nodeset lines replaced by one for every node in nodes."""
+    start, _ = _control_span(lines)
+    kept, skipping = [], False
+    for index, line in enumerate(lines):
+        if index == start:
+            items = [f"v({name})={value:.9g}" for name, value in nodes.items()]
+            kept += [".nodeset " + " ".join(items[at:at + per_line]) for at in range(0, len(items), per_line)]
+        lowered = line.strip().lower()
+        if lowered.startswith(".nodeset"):
+            skipping = True
+            continue
+        if skipping and lowered.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    return kept
 
 
 def _bad(line):

@@ -222,3 +222,39 @@ def test_period_of_interpolates_between_nearest_measured_bands():
     assert dco.period_of(measured, 10e9, 2.5e9, 10) == pytest.approx(100e-12 + 60e-12 * 10 / 20)
     assert dco.period_of(measured, 10e9, 2.5e9, 63) == pytest.approx(400e-12)
     assert dco.period_of(measured, 10e9, 2.5e9, 24) == pytest.approx(200e-12)
+
+
+# operating-point hint
+HINT_DECK = ["* hint deck", ".options method=trap", ".options rshunt=1e10 noopiter",
+             "v1 a 0 dc 0.7", ".nodeset v(b)=0.1", "+ v(c)=0.2", "r1 a b 1k", ".control", "tran 1p 1n",
+             "quit", ".endc", ".end"]
+
+
+def test_shunted_op_deck_replaces_shunt_and_control():
+    deck = spice.shunted_op_deck(HINT_DECK, 1e9)
+    print("\n".join(deck))
+    assert deck[0] == "* hint deck" and deck[1] == ".options rshunt=1e+09"
+    assert not any("1e10" in line for line in deck)
+    assert ".options noopiter" in [" ".join(line.split()) for line in deck]
+    assert "tran 1p 1n" not in deck and deck[-5:] == ["op", "print all", "quit", ".endc", ".end"]
+
+
+def test_node_voltages_leave_out_device_nodes():
+    text = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+            "band0 = 7.349959733e-01\nxdac.vbp = 4.08e-01\nn.xbuf.nn1#di = 5.1e-16\n"
+            "vsupply#branch = -1.2e-03\n")
+    assert spice.node_voltages(text) == pytest.approx({"band0": 0.735, "xdac.vbp": 0.408}, abs=1e-5)
+
+
+def test_with_nodesets_replaces_the_decks_own():
+    deck = spice.with_nodesets(HINT_DECK, {"b": 0.35, "c": 0.7, "d": 0.0}, per_line=2)
+    print("\n".join(deck))
+    assert not any("v(b)=0.1" in line or line.startswith("+") for line in deck)
+    control = deck.index(".control")
+    assert deck[control - 2:control] == [".nodeset v(b)=0.35 v(c)=0.7", ".nodeset v(d)=0"]
+    assert deck[0] == "* hint deck" and "tran 1p 1n" in deck
+
+
+def test_hint_needs_one_control_block():
+    with pytest.raises(spice.SimulationFailed):
+        spice.shunted_op_deck([line for line in HINT_DECK if line not in (".control", ".endc")], 1e9)
