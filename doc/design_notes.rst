@@ -444,7 +444,15 @@ Doubled wire loads
   run gave +79.5 ps. The cause has not been traced, and it is not mended yet.
 * The ``cycles`` bench at ff_cold with doubled loads stopped on "Transient op failed, timestep
   too small" in its code search, the same failure that the 5-fin TDC line gave with normal
-  loads. Not mended yet.
+  loads. Wire loads are capacitors, so the operating point itself did not change. The doubled
+  loads moved the code search to band 53, and the operating point of that deck failed every
+  gmin and source step, with or without its own ``.ic`` and ``.nodeset`` lines. The same deck
+  converged with 1 GOhm from every node to ground, and the unshunted deck converged in 4 s from
+  that solution as a ``.nodeset`` on every node. Every ngspice run now does this when its
+  operating point fails: it solves the circuit once with 1 GOhm shunts (100 MOhm if that fails
+  too) and runs the deck again from that start, with its own shunts and ``.ic`` lines. The
+  bench then ran to its end with restart_error_ps 43.34 and sign_ok 1 (``signoff sim
+  signoff/nenuphar.toml cycles --corner ff_cold --at cwire=0.3e-15``, schematic).
 * The model bench at ss_hot with doubled loads stopped in its TDC tap run ("qrise_15 out of
   interval"), because the 2-fin line's span outruns the late sample there. This is the open
   TDC step margin.
