@@ -81,7 +81,7 @@ Cc c vss {cwire}
 * fb then follows a ck edge by one flop and the output buffer at every frequency. Six
 * inverters ahead of the buffer centre the restart error in its window: the first fb edge
 * came 74 ps early at ff_cold with a 300 MHz reference and 21 ps late at ss_hot with
-* 400 MHz without a delay. The chain is tapered up to 8 fins so that its delay is set by
+* 400 MHz without a delay. The chain is tapered up to 6 fins so that its delay is set by
 * gate and drain charge. Four minimum inverters gave the same delay, but their nodes were
 * mostly wire, and doubled wire loads added 18 ps at ss_hot.
 * Preset holds q1 = 1 (c1 = 0), q2 = 0, q3 = 1, q4 = 1, g = 1 and f = 1. Counted
@@ -104,18 +104,18 @@ X3 vdd vss q2 q3 q3 rst_int run div16_dffh fins=1     $ quarter rate, minimum
 X4 vdd vss q3 q4 q4 rst_int run div16_dffh fins=1     $ eighth rate, minimum
 XG vdd vss c1 q1 q4 g run div16_c2mos fins=1          $ q4 has two ck periods to settle, minimum
 XF vdd vss ck ckn g f run div16_c2mos fins=2          $ sets fb's delay from ck, g has a ck period to settle
-Npd1 fd1 f vdd vdd pmos_rvt l=20n nfin=2              $ restart delay, six inverters tapered to 8 fins, about 23 ps at tt
+Npd1 fd1 f vdd vdd pmos_rvt l=20n nfin=2              $ restart delay, six inverters tapered to 6 fins, about 22 ps at tt
 Nnd1 fd1 f vss vss nmos_rvt l=20n nfin=2              $ as Npd1
 Npd2 fd2 fd1 vdd vdd pmos_rvt l=20n nfin=4            $ taper 2
 Nnd2 fd2 fd1 vss vss nmos_rvt l=20n nfin=4            $ as Npd2
-Npd3 fd3 fd2 vdd vdd pmos_rvt l=20n nfin=8            $ taper 2, gate and drain load now outweigh the wire
-Nnd3 fd3 fd2 vss vss nmos_rvt l=20n nfin=8            $ as Npd3
-Npd4 fd4 fd3 vdd vdd pmos_rvt l=20n nfin=8            $ as Npd3
-Nnd4 fd4 fd3 vss vss nmos_rvt l=20n nfin=8            $ as Npd3
-Npd5 fd5 fd4 vdd vdd pmos_rvt l=20n nfin=8            $ as Npd3
-Nnd5 fd5 fd4 vss vss nmos_rvt l=20n nfin=8            $ as Npd3
-Npd6 fd6 fd5 vdd vdd pmos_rvt l=20n nfin=8            $ as Npd3
-Nnd6 fd6 fd5 vss vss nmos_rvt l=20n nfin=8            $ as Npd3
+Npd3 fd3 fd2 vdd vdd pmos_rvt l=20n nfin=6            $ taper 1.5, gate and drain load now outweigh the wire
+Nnd3 fd3 fd2 vss vss nmos_rvt l=20n nfin=6            $ as Npd3
+Npd4 fd4 fd3 vdd vdd pmos_rvt l=20n nfin=6            $ as Npd3
+Nnd4 fd4 fd3 vss vss nmos_rvt l=20n nfin=6            $ as Npd3
+Npd5 fd5 fd4 vdd vdd pmos_rvt l=20n nfin=6            $ as Npd3
+Nnd5 fd5 fd4 vss vss nmos_rvt l=20n nfin=6            $ as Npd3
+Npd6 fd6 fd5 vdd vdd pmos_rvt l=20n nfin=6            $ as Npd3
+Nnd6 fd6 fd5 vss vss nmos_rvt l=20n nfin=6            $ as Npd3
 Npo1 fbb fd6 vdd vdd pmos_rvt l=20n nfin=2            $ output buffer, first inverter, taper 2
 Nno1 fbb fd6 vss vss nmos_rvt l=20n nfin=2            $ as Npo1
 Npo2 fb fbb vdd vdd pmos_rvt l=20n nfin=4             $ drives the TDC's fb buffer and the logic clock root
