@@ -441,7 +441,17 @@ Doubled wire loads
 
 * With every wire load doubled, the restart error at ss_hot and 400 MHz grew from 49.2 ps to
   83.1 ps against the project's 80 ps (``cycles`` bench), and the model bench's own restart
-  run gave +79.5 ps. The cause has not been traced, and it is not mended yet.
+  run gave +79.5 ps. Split into its parts, the en flop, the en buffers and the ring's start
+  moved by less than 5 ps, while div16's delay from ck to fb grew from 65.8 to 94.7 ps. Its
+  restart delay was four minimum inverters whose nodes were mostly wire. Six inverters tapered
+  from 2 to 6 fins give the same delay with normal loads, and the error with doubled loads fell
+  to 68.3 ps (``cycles --corner ss_hot --at cwire=0.3e-15``, schematic, with an 8-fin taper)
+  and 68.8 ps with the final 6-fin taper (the bench's closed-loop deck for one reference
+  cycle). With normal loads at ff_cold it stays at 58.75 ps.
+* The 8-fin taper, and a ck tap moved from n2 to n3 of the ring (which halves the divider's
+  share), each made the closed-loop deck at ff_cold and 300 MHz fail its operating point with
+  NaN at every node, through every gmin and source step and both shunted retries. The cause is
+  not traced. The 6-fin taper converges, and the n3 tap was not kept.
 * The ``cycles`` bench at ff_cold with doubled loads stopped on "Transient op failed, timestep
   too small" in its code search, the same failure that the 5-fin TDC line gave with normal
   loads. Wire loads are capacitors, so the operating point itself did not change. The doubled

@@ -27,8 +27,9 @@ through two inverters. Its delay from the ck edge is one flop and the buffer at 
 instead of four stages in ripple (which measured 78 ps at ff_cold and about 150 ps at ss_hot in
 the first cut, more than a ck period).
 
-fb passes four minimum inverters before that buffer. They add about 24 ps at tt to fb's delay
-from ck and centre the restart error in its window (see Release).
+fb passes six inverters, tapered from 2 to 6 fins, before that buffer. They add about 22 ps at
+tt to fb's delay from ck and centre the restart error in its window (see Release). Their nodes
+carry mostly gate and drain charge, so a doubled wire load moves the delay little.
 
 G and F are C2MOS flops on complementary clocks (``c1`` with ``q1``, and ck with a local
 inverter). A TSPC flop that holds a high output across a clock edge dips while its second stage
@@ -82,7 +83,7 @@ about a third of a period after en reaches it, so the 16th edge lands about two 
 period before the reference edge that follows the wake edge. The en flop, the en buffers, the
 ring's start and fb's delay from ck fill most of that gap. The remainder is the restart error,
 which must stay within 80 ps at every corner and at both reference ends. The ``cycles`` bench
-measures it. Without the four delay inverters the first fb edge came 74 ps early at ff_cold with
+measures it. Without the delay inverters the first fb edge came 74 ps early at ff_cold with
 a 300 MHz reference and 21 ps late at ss_hot with 400 MHz, so they move the whole range later by
 about 17 to 34 ps over the corners.
 
