@@ -3,8 +3,8 @@
 * line stage
 * Two equal inverters make one non-inverting stage. The latch samples mid, which rises as
 * ref's edge passes, so the latch decides on its fast path (see the latch).
-.subckt tdc_stage vdd vss in mid out nf=2
-Np1 mid in vdd vdd pmos_rvt l=20n nfin={nf}    $ with Np2 sets the step, about 10 ps a stage at tt
+.subckt tdc_stage vdd vss in mid out nf=5
+Np1 mid in vdd vdd pmos_rvt l=20n nfin={nf}    $ 5 fins keep the step under 12.6 ps at ss_hot with doubled wire
 Nn1 mid in vss vss nmos_rvt l=20n nfin={nf}    $ as Np1
 Np2 out mid vdd vdd pmos_rvt l=20n nfin={nf}   $ drives the next stage only
 Nn2 out mid vss vss nmos_rvt l=20n nfin={nf}   $ as Np2
@@ -61,14 +61,16 @@ Cc c vss {cwire}
 * input gates
 * ref and fb see the same gate, and each gate output carries one stage input and one
 * rc-gate input (a dummy on the ref side).
-Npr1 nref ref vdd vdd pmos_rvt l=20n nfin=2    $ gate, equal on both inputs
-Npr2 nref en vdd vdd pmos_rvt l=20n nfin=2     $ gate, equal on both inputs
-Nnr1 nref ref sr vss nmos_rvt l=20n nfin=2     $ ref on the output side, as fb
-Nnr2 sr en vss vss nmos_rvt l=20n nfin=2       $ en at the foot
-Npf1 nfb fb vdd vdd pmos_rvt l=20n nfin=2      $ as Npr1
-Npf2 nfb en vdd vdd pmos_rvt l=20n nfin=2      $ as Npr2
-Nnf1 nfb fb sf vss nmos_rvt l=20n nfin=2       $ as Nnr1
-Nnf2 sf en vss vss nmos_rvt l=20n nfin=2       $ as Nnr2
+* At 2 fins, ngspice found no operating point at ff_cold (NaN after every gmin, source and
+* transient step) once the stages they drive had 4 or more fins, so the gates have 3.
+Npr1 nref ref vdd vdd pmos_rvt l=20n nfin=3    $ gate, equal on both inputs
+Npr2 nref en vdd vdd pmos_rvt l=20n nfin=3     $ gate, equal on both inputs
+Nnr1 nref ref sr vss nmos_rvt l=20n nfin=3     $ ref on the output side, as fb
+Nnr2 sr en vss vss nmos_rvt l=20n nfin=3       $ en at the foot
+Npf1 nfb fb vdd vdd pmos_rvt l=20n nfin=3      $ as Npr1
+Npf2 nfb en vdd vdd pmos_rvt l=20n nfin=3      $ as Npr2
+Nnf1 nfb fb sf vss nmos_rvt l=20n nfin=3       $ as Nnr1
+Nnf2 sf en vss vss nmos_rvt l=20n nfin=3       $ as Nnr2
 Xrcdummy vdd vss nref tdc_load nf=1            $ stands for the rc gate input on nfb
 
 * standby and retime clock
@@ -83,8 +85,8 @@ Nprc rc rcb vdd vdd pmos_rvt l=20n nfin=4      $ 16 flops, four clock gates each
 Nnrc rc rcb vss vss nmos_rvt l=20n nfin=4      $ as Nprc
 
 * ref driver, loaded as the fb driver
-Npd1 dr1 nref vdd vdd pmos_rvt l=20n nfin=2    $ first inverter equals a stage input
-Nnd1 dr1 nref vss vss nmos_rvt l=20n nfin=2    $ as Npd1
+Npd1 dr1 nref vdd vdd pmos_rvt l=20n nfin=5    $ first inverter equals a stage input
+Nnd1 dr1 nref vss vss nmos_rvt l=20n nfin=5    $ as Npd1
 Npd2 l0 dr1 vdd vdd pmos_rvt l=20n nfin=6      $ 16 latch clocks and one stage input
 Nnd2 l0 dr1 vss vss nmos_rvt l=20n nfin=6      $ as Npd2
 
@@ -125,7 +127,7 @@ X13 vdd vss n11 t12 n12 tdc_stage
 X14 vdd vss n12 t13 n13 tdc_stage
 X15 vdd vss n13 t14 n14 tdc_stage
 X16 vdd vss n14 t15 n15 tdc_stage
-Xend vdd vss n15 tdc_load nf=2                 $ stands for a 17th stage on the last output
+Xend vdd vss n15 tdc_load nf=5                 $ stands for a 17th stage on the last output
 
 * replica of eight stages
 Xr1 vdd vss nfb rt0 r0 tdc_stage
@@ -146,17 +148,20 @@ Xs6 vdd vss rt6 tdc_load                       $ stands for a latch input
 Xs7 vdd vss rt7 tdc_load                       $ stands for a latch input
 
 * setup compensation
-* The latch needs mid to rise about a stage delay before ck falls. A load of two stage
-* inputs on the replica's last output delays ck by that much at every corner, so equal
-* edges at ref and fb fall on the boundary between 7 and 8 ones.
-Xsetup vdd vss r7 tdc_load nf=4                $ sized by the zero-crossing search at tt, ss_hot and ff_cold
+* The latch needs mid to rise about 1.3 stage delays before ck falls. Sampling mid covers
+* half a stage, and a load of four stage inputs on the replica's last output delays ck by
+* the rest, so equal edges at ref and fb fall next to the boundary between 7 and 8 ones.
+* The aperture grows with the wire on the latch outputs and the load does not, so the load
+* puts the boundary about 2 ps early with the schematic's wire and a few ps late with the
+* wire doubled.
+Xsetup vdd vss r7 tdc_load nf=20               $ sized by the zero-crossing search at every corner, single and doubled wire
 
 * fb driver
-Npc1 dc1 r7 vdd vdd pmos_rvt l=20n nfin=2      $ as Npd1
-Nnc1 dc1 r7 vss vss nmos_rvt l=20n nfin=2      $ as Nnd1
+Npc1 dc1 r7 vdd vdd pmos_rvt l=20n nfin=5      $ as Npd1
+Nnc1 dc1 r7 vss vss nmos_rvt l=20n nfin=5      $ as Nnd1
 Npc2 ck dc1 vdd vdd pmos_rvt l=20n nfin=6      $ as Npd2
 Nnc2 ck dc1 vss vss nmos_rvt l=20n nfin=6      $ as Nnd2
-Xckdummy vdd vss ck tdc_load nf=2              $ stands for the first stage input on l0
+Xckdummy vdd vss ck tdc_load nf=5              $ stands for the first stage input on l0
 
 * samplers
 XL0 vdd vss t0 ck a0 b0 tdc_latch
