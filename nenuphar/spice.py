@@ -76,6 +76,14 @@ def run(deck, folder, expect=(), end_time=None, quiet=False):
         if hinted is not None:
             text, code = _ngspice(hinted, folder, log)
 
+    # retry a collapsed time step with the gear method
+    elif code != 0 and _step_collapsed(text):
+        gear = folder / f"{deck.stem}_gear.sp"
+        gear.write_text("\n".join(with_gear(deck.read_text().splitlines())) + "\n")
+        if not quiet:
+            print(f"  ngspice {gear.name} (time step collapsed with trap)", file=sys.stderr, flush=True)
+        text, code = _ngspice(gear, folder, log)
+
     problems = [line for line in text.splitlines() if _bad(line)]
     if code != 0 or problems:
         detail = problems[0] if problems else f"exit code {code}"
@@ -104,6 +112,27 @@ def _ngspice(deck, folder, log):
 def _op_failed(text):
     lowered = text.lower()
     return "transient op failed" in lowered or "operating point could not be simulated" in lowered
+
+
+def _step_collapsed(text):
+    return "timestep too small" in text.lower()
+
+
+def with_gear(lines):
+    """The deck integrated with the gear method in place of trap.
+
+    At ff_cold some closed-loop decks stop on a time step of 1e-24 s a few edges into the run,
+    with NaN from the models, and the same deck runs through with gear.
+    """
+    changed, found = [], False
+    for line in lines:
+        if re.match(r"^\s*\.options?\b", line, re.IGNORECASE) and re.search(r"\bmethod\s*=", line, re.IGNORECASE):
+            line = re.sub(r"\bmethod\s*=\s*\S+", "method=gear", line, flags=re.IGNORECASE)
+            found = True
+        changed.append(line)
+    if not found:
+        changed.insert(1, ".options method=gear")
+    return changed
 
 
 def operating_point_hint(deck, folder, quiet=False):

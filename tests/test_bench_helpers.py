@@ -258,3 +258,11 @@ def test_with_nodesets_replaces_the_decks_own():
 def test_hint_needs_one_control_block():
     with pytest.raises(spice.SimulationFailed):
         spice.shunted_op_deck([line for line in HINT_DECK if line not in (".control", ".endc")], 1e9)
+
+
+def test_with_gear_swaps_the_method():
+    deck = spice.with_gear(HINT_DECK)
+    assert ".options method=gear" in deck and ".options method=trap" not in deck
+    assert len(deck) == len(HINT_DECK)
+    plain = spice.with_gear(["* title", "r1 a 0 1k", ".end"])
+    assert plain[1] == ".options method=gear" and plain[0] == "* title"
