@@ -133,8 +133,31 @@ Step with doubled wire loads
    ``make check``. The same deck with the 2-fin line converges, and so does the 5-fin deck
    with a 100 MOhm shunt on every node, which would discharge the divider's dynamic nodes
    within the run and can't be used. More iterations, more gmin or source steps, a larger
-   gmin, ``noopiter`` and looser tolerances did not help. The line is back at 2 fins and the
-   step with doubled loads is open. This is the first recorded attempt.
+   gmin, ``noopiter`` and looser tolerances did not help. The line went back to 2 fins (the
+   first recorded attempt).
+
+   The second attempt traced the failure. Every node reads NaN in the failing log, so the
+   models return NaN during Newton, and the shunted operating points that rescue other decks
+   fail the same way. An operating point of the TDC alone at ff_cold, with the loop deck's
+   shunts, fails in seconds. Lines of 2 and 3-fin stages converge, and 4, 5 and 6 fins fail.
+   tt, ss_hot and ff at 27 °C converge with 5 fins, and so do plain chains of 4 to 16 five-fin
+   stages and the line with dr1 or l0 driven by an ideal source. The failure needs the 2-fin
+   input gate (nref) ahead of the 5-fin first driver. Nodesets at the standby levels, KLU,
+   gmin of 1e-10 and 1000 iterations did not help. With input gates of 3, 4 or 5 fins the whole
+   TDC converges at ff_cold with en low and high, so both input gates now have 3 fins, and the
+   ``cycles`` bench at ff_cold ran to its end (restart_error_ps 57.49, sign_ok 1, schematic).
+   Why the model returns NaN with the 2-fin gate was not traced further.
+
+   With the 3-fin gates the loop bench's fitting run at ff_cold (behavioural ring and divider
+   around the transistor TDC) stopped on "Timestep too small" at 139 ps, with a time step of
+   2.5e-24 s, as ref's first edge entered the TDC. The model bench's restart run at ff_cold
+   with doubled loads stopped the same way at 141 ps. Removing the dummy latch clock devices
+   did not help, and the same deck runs through with the gear method. Every ngspice run whose
+   time step collapses is now run once more with gear in place of trap, so decks that run
+   cleanly keep their figures. The ``tdc`` bench gave
+   12.03 ps at ss_hot with doubled loads, offset +2.95 ps and DNL 0.22 LSB (schematic). Lines of 4
+   and 3 fins would give about 13.1 and 14.8 ps there by a fit of the two measured lines, so
+   neither would meet 12.6 ps.
 
 Divider and clock buffer
 ------------------------
@@ -464,6 +487,6 @@ Doubled wire loads
   bench then ran to its end with restart_error_ps 43.34 and sign_ok 1 (``signoff sim
   signoff/nenuphar.toml cycles --corner ff_cold --at cwire=0.3e-15``, schematic).
 * The model bench at ss_hot with doubled loads stopped in its TDC tap run ("qrise_15 out of
-  interval"), because the 2-fin line's span outruns the late sample there. This is the open
-  TDC step margin.
+  interval"), because the 2-fin line's span outran the late sample there. The 5-fin line's
+  span is about 190 ps there.
 
