@@ -24,7 +24,9 @@ q0 .. q15   output     thermometer code, q0 the first tap
 Signal paths
 ------------
 
-ref and fb each enter through a NAND2 with en. The ref gate drives a two-inverter driver into
+ref and fb each enter through a NAND2 with en, of 3 fins, ahead of 5-fin line stages. With
+2-fin gates the closed loop found no operating point at ff_cold (the models return NaN
+during Newton), while 3 fins and more converge. The ref gate drives a two-inverter driver into
 the line. The fb gate drives a replica of 8 line stages, then a driver identical to ref's, and
 that driver clocks the 16 latches. Both paths carry the same fan-out, so their delays match at
 every corner:
@@ -36,10 +38,13 @@ every corner:
 - Each gate output carries one input of the retime clock gate (a dummy on the ref side).
 - The last line stage drives a dummy stage input.
 
-The latch needs the sampled node to rise about one stage delay before its clock falls. Sampling
-the middle of the stage gains the ref path half a stage, and a load of two stage inputs
-(``Xsetup``) on the replica's last output delays the latch clock by the rest. Its size was set
-by the zero-crossing search at tt, ss_hot and ff_cold.
+The latch needs the sampled node to rise about 1.3 stage delays before its clock falls. Sampling
+the middle of the stage gains the ref path half a stage, and a load of four stage inputs
+(``Xsetup``) on the replica's last output delays the latch clock by the rest. The latch aperture
+grows with the wire on the latch outputs while the setup load does not, so doubling every wire
+load moves the zero crossing about 4 to 5 ps later. The setup load was therefore sized by the
+zero-crossing search at every corner with single and doubled wire loads, and it puts the
+crossing about 2 ps early on the schematic and about 3 ps late with doubled wire.
 
 The retime clock ``rc`` is en AND NOT fb, taken from the fb gate output through a NAND2 and an
 inverter, so the retime flops never load the replica. rc rises about 20 ps after fb falls, about a
@@ -89,34 +94,35 @@ Bench
 ``bench/tdc.py`` runs the block at signoff's corner with ref, fb and en driven through kit
 inverters from sources with 20 ps edges, and a kit inverter input on every output. It prints:
 
-====================  ================================================================
-figure                meaning
-====================  ================================================================
-``step_ps``           mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
-``span_ps``           16 times step_ps
-``offset_ps``         magnitude of fb minus ref at the pins where the code changes from
-                      7 to 8 ones, held to 8 ps by the project's ``tdc_offset`` row
-``offset_signed_ps``  the same with its sign
-``code_at_zero``      ones with equal edges at the sources
-``codes_monotonic``   1 when the code never falls over the sweep from -100 to +100 ps
-``fb_to_q_ps``        fb's falling edge at its pin to the last output crossing half vdd
-``dnl_max_lsb``       largest DNL magnitude over every code bin and seed of the mismatch run
-``mismatch_seeds``    seeds in the mismatch run (10)
-``sigma_vt_mv``       threshold offset sigma of every TDC transistor in that run (12)
-====================  ================================================================
+=====================  =================================================================
+figure                 meaning
+=====================  =================================================================
+``step_ps``            mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
+``span_ps``            16 times step_ps
+``offset_ps``          magnitude of offset_signed_ps, the figure that the offset row reads
+``offset_signed_ps``   fb minus ref at the pins where the code changes from 7 to 8 ones
+``code_at_zero``       ones with equal edges at the sources
+``codes_monotonic``    1 when the code never falls over the sweep from -100 to +100 ps
+``fb_to_q_ps``         fb's falling edge at its pin to the last output crossing half vdd
+``dnl_max_lsb``        largest DNL magnitude over every code bin and seed of the mismatch run
+``mismatch_seeds``     seeds in the mismatch run (10)
+``sigma_vt_mv``        threshold offset sigma of every TDC transistor in that run (12)
+``cpu_minutes``        CPU time of the bench and its ngspice runs
+=====================  =================================================================
 
 The tap run is one transient of 4.5 ns: a ref edge runs the line while fb is low, then fb
 samples 150 ps late (all ones) and a cycle later 150 ps early (all zeros), which gives the
 output timing in both directions. Each code point is one measured fb cycle at 400 MHz after a
-supply ramp, read 150 ps after fb falls. The coarse sweep of 21 points runs in two ngspice
-processes, each a ``.control`` loop, and five bisection points narrow the 7 to 8 boundary to
-0.31 ps. The TSPC nodes float in a DC solution, so every run starts from zero with ``uic`` and a
+supply ramp, read 150 ps after fb falls. The coarse sweep of 11 points, 20 ps apart, runs in two
+ngspice processes, each a ``.control`` loop, and six bisection points narrow the 7 to 8 boundary
+to 0.31 ps. The TSPC nodes float in a DC solution, so every run starts from zero with ``uic`` and a
 20 ps supply ramp, and the inputs stay still until the line has settled.
 
 Every run is costed before it starts at 12 us per transistor and time point. That estimate is
-about 4 CPU-minutes a corner, but the runs took about 30 us per transistor and point on this
-machine (2.4 Newton iterations a point), so a corner takes about 11 CPU-minutes and 7 minutes of
-wall time.
+about 3 CPU-minutes a corner, but the runs take about 40 us per transistor and point on this
+machine, so a corner takes about 16.5 CPU-minutes and 8.5 minutes of wall time, about 10.5
+CPU-minutes of it in the mismatch run. Every deck of the bench solves with KLU, which is faster
+here than the default solver and gives the same times and codes.
 
 Mismatch run
 ------------
@@ -168,38 +174,43 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/nenuphar.toml tdc --corner CORNER``, one run
-at each corner, on the schematic. ``fb_to_q_ps`` is the later of the rising outputs (after an
-all-ones sample) and the falling outputs (after an all-zeros sample).
+at each corner of the line with 2-fin input gates, before they were widened to 3 fins, on the schematic, with the corner's wire loads (0.15 fF a net) and with every
+wire load doubled (``--at cwire=0.3e-15``). ``fb_to_q_ps`` is the later of the rising outputs
+(after an all-ones sample) and the falling outputs (after an all-zeros sample).
 
-===================  =======  =======  =======
-figure               tt       ss_hot   ff_cold
-===================  =======  =======  =======
-step_ps              9.861    13.674   7.309
-span_ps              157.8    218.8    117.0
-offset_ps            0.79     1.07     0.16
-code_at_zero         7        7        7
-codes_monotonic      1        1        1
-fb_to_q_ps           59.1     82.3     44.6
-q rising, ps         59.1     82.3     44.6
-q falling, ps        45.3     60.9     34.8
-dnl_max_lsb          0.123    0.148    0.124
-mismatch_seeds       10       10       10
-sigma_vt_mv          12       12       12
-latch aperture, ps   10.58    14.76    7.32
-===================  =======  =======  =======
+====================  =======  =======  =======  =======  =======  =======
+cwire                 0.15 fF                    0.3 fF
+--------------------  -------------------------  -------------------------
+figure                tt       ss_hot   ff_cold  tt       ss_hot   ff_cold
+====================  =======  =======  =======  =======  =======  =======
+step_ps               7.491    10.213   5.676    8.714    12.026   6.495
+span_ps               119.9    163.4    90.8     139.4    192.4    103.9
+offset_signed_ps      -1.72    -2.01    -1.73    +1.71    +2.95    +0.79
+code_at_zero          8        8        8        7        7        7
+codes_monotonic       1        1        1        1        1        1
+fb_to_q_ps            62.5     85.8     47.1     77.6     108.9    57.5
+q falling, ps         48.7     65.6     37.4     55.2     75.1     41.8
+dnl_max_lsb           0.158    0.187    0.158    0.183    0.203    0.172
+latch aperture, ps    9.96     15.66    6.87     14.55    22.06    10.76
+cpu_minutes           16.45    16.77    16.49    18.12    17.19    16.34
+====================  =======  =======  =======  =======  =======  =======
 
-The step meets its limits with little margin at both ends (2.3% below 14 ps at ss_hot and 4.4%
-above 7 ps at ff_cold), because the line's delay moves by a factor of 1.87 from ff_cold to
-ss_hot against the 2 that the limits allow. The span at ff_cold gives a linear range of
-+-58 ps. The sweep at tt goes from 0 ones at -70 ps to 16 ones at +80 ps. ``q`` is valid by
-fb's falling edge plus 85 ps at every corner, which leaves more than 1 ns before the logic
-samples it at 400 MHz.
+Stages of 5 fins keep the step at 12.0 ps at ss_hot with doubled wire, 4.6% inside the 12.6 ps
+that leaves 10% of the 14 ps limit for layout. Doubling the wire slows the line by 18% at ss_hot,
+against 33% for the 2-fin stages of the first design (13.67 ps, and 18.2 ps with doubled wire).
+The line's delay moves by a factor of 1.80 from ff_cold to ss_hot, so the span at ff_cold is
+90.8 ps and the linear range there is about +-45 ps. The sweep at tt goes from 0 ones at -60 ps to
+16 ones at +60 ps. ``q`` is valid by fb's falling edge plus 110 ps at every corner and wire load,
+which leaves more than 1 ns before the logic samples it at 400 MHz.
 
-The DNL meets its limit of 0.5 LSB at every corner with a margin of more than three times. The
-latch apertures of one seed spread over about 1 ps at tt and 2 ps at ss_hot, a tenth of a step
-or more. Without offsets the bins between tap crossings are equal to within 0.004 LSB (the
-ff_cold tap run), so the DNL comes from the offsets alone, and the worst bins of the seeds fall
-anywhere along the line. The rows for the step, the offset and the output timing
-came out the same as before in these runs. With the mismatch run the bench took 18.4 CPU-minutes
-and 9.3 minutes of wall time at tt (18.9 and 9.7 at ss_hot, 18.6 and 9.6 at ff_cold), about
-7.5 CPU-minutes more than the timing runs alone.
+The zero crossing sits between -2.0 and -1.7 ps on the schematic and moves 2.5 to 5.0 ps later
+with doubled wire, because the latch aperture grows with the wire on the latch outputs. Its
+largest magnitude over both wire loads is 3.0 ps, against the 8 ps of the offset row. A setup load
+of 14 fins, which puts the schematic's crossing within 1 ps of zero, left it at +5.8 ps at ss_hot
+with doubled wire. An input path whose wire is not matched moves the crossing far. 1 fF more
+on the fb gate output alone (``tests/faults/tdc_input_wire.patch``) puts it at -14.2 ps at tt.
+
+The DNL meets its limit of 0.5 LSB at every corner and wire load with a margin of more than
+twice. The latch apertures of one seed spread over about 1 ps at tt and 2 ps at ss_hot. Without
+offsets the bins between tap crossings are equal to within 0.01 LSB (the ff_cold tap run), so the
+DNL comes from the offsets alone, and the worst bins of the seeds fall anywhere along the line.
