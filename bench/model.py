@@ -285,7 +285,9 @@ class Measurements:
         folder = spice.prepare(self.folder / "tdc_code" / name)
         vdd = self.vdd
         kit.cells([INVERTER, *REFERENCE_DRIVER], folder / "kit.sp")
-        stop = round((CODE_REF + max(skew, 0) + FB_HIGH + READ_DELAY + 50 * PS) / PS) * PS
+        # leave room for fb's path through the kit inverter and div16's output stage, about
+        # 60 ps at ss_hot with doubled wire loads
+        stop = round((CODE_REF + max(skew, 0) + FB_HIGH + READ_DELAY + 150 * PS) / PS) * PS
         fb_source = CODE_REF + skew
         lines = [
             f".include {self.values['header']}",
