@@ -90,7 +90,7 @@ def top_ratio(out, limits, corners):
     return value, limit, figures.ratio(value, limit.minimum), run
 
 
-def write_doc(path, table, failures, top, jobs_text):
+def write_doc(path, table, failures, top, jobs_text, skipped=()):
     headers = ["Bench", "Corner", "Figure", "Row", "Limit", "0.15 fF", "0.3 fF", "Change", "Change (%)",
                "Status at 0.3 fF", "0.15 fF run", "0.3 fF run"]
     lines = [
@@ -134,6 +134,9 @@ def write_doc(path, table, failures, top, jobs_text):
     else:
         lines += ["No row of the specification fails with doubled wire loads in these runs."]
     lines += ["", f"Runs in this table: {jobs_text}.", ""]
+    if skipped:
+        lines += ["Not in this table, because no run with doubled loads finished: "
+                  + ", ".join(f"{bench} at {corner}" for bench, corner in skipped) + ".", ""]
     Path(path).write_text("\n".join(lines))
 
 
@@ -146,11 +149,17 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "wires")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "wire_loads.rst")
     parser.add_argument("--table-only", action="store_true", help="rebuild the page from existing folders")
+    parser.add_argument("--skip", action="append", default=[], metavar="BENCH:CORNER",
+                        help="leave out a run that did not finish, and name it on the page")
     args = parser.parse_args()
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
-    runs = plan(args.benches, args.corners)
+    skipped = [tuple(item.split(":", 1)) for item in args.skip]
+    unknown = [item for item, pair in zip(args.skip, skipped) if pair not in plan(BENCHES, CORNERS)]
+    if unknown:
+        parser.error(f"--skip takes BENCH:CORNER of a planned run, not {unknown[0]}")
+    runs = [run for run in plan(args.benches, args.corners) if run not in skipped]
     if not runs:
         parser.error("no bench runs at these corners")
     limits = figures.load_limits(ROOT / CONFIG, ROOT)
@@ -168,7 +177,7 @@ def main():
     if ("dco", "ss_hot") in runs:
         top = top_ratio(args.out, limits, corners) or "stopped"
     jobs_text = ", ".join(f"{bench} at {corner}" for bench, corner in runs)
-    write_doc(args.doc, table, failures, top, jobs_text)
+    write_doc(args.doc, table, failures, top, jobs_text, skipped)
     log(f"wrote {figures.relative(args.doc, ROOT)}: {len(table)} rows, {len(failures)} failing at 0.3 fF")
     for what, bench, corner, detail in failures:
         log(f"  {what}: {bench} at {corner}, {detail}")

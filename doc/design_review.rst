@@ -165,7 +165,10 @@ review. Each fault was checked against the measured figures before the plan was 
      - The TDC step is 13.67 ps at ss_hot against 14 ps, and doubled wire loads
        slow the line by about 27%.
      - Misses the step row after layout
-     - Resize the line so that the step is at most 12.6 ps at ss_hot with the
-       wire loads doubled. A 5-fin line met it (12.03 ps) but failed the
-       closed loop's operating point at ff_cold, so the 2-fin line stays.
-     - Open, listed in ``signoff/pending``.
+     - The line has 5-fin stages, with its replica, first drivers, dummy loads
+       and a 20-fin setup load resized with it, and 3-fin input gates, because
+       2-fin gates ahead of the 5-fin driver left the closed loop without an
+       operating point at ff_cold. The smaller span at ff_cold is measured by
+       the model bench and carried into its relock runs.
+     - ``tdc`` bench at ss_hot with ``--at cwire=0.3e-15`` (``make wires``),
+       the ``tdc_step`` row at every corner, and the model bench's relock rows.

@@ -226,6 +226,16 @@ def test_wire_table_marks_a_failing_row(tmp_path):
     assert (value, share) == (6.0, pytest.approx(0.9375))
 
 
+def test_wire_page_names_the_runs_left_out(tmp_path):
+    wires = load("wires")
+    page = tmp_path / "wires.rst"
+    wires.write_doc(page, [], [], None, "dco at tt", [("loop", "tt"), ("tdc", "ss_hot")])
+    text = page.read_text()
+    print(text)
+    assert "Runs in this table: dco at tt." in text
+    assert "no run with doubled loads finished: loop at tt, tdc at ss_hot." in text
+
+
 def test_wire_table_fails_without_a_baseline(tmp_path):
     wires = load("wires")
     out = tmp_path / "wires"
