@@ -36,20 +36,19 @@ small charge kicks into one stage node in a single transient, and its device noi
 ``.noise`` at 16 bias points across the cycle, flicker included. The DAC's noise current comes
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
-100 kHz to 100 MHz. The figures below are from ``signoff sim signoff/nenuphar.toml model
---corner tt,ss_hot,ff_cold`` on the final circuits, at the worst reference (300 MHz at every
-corner).
+100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone run of ``make check`` on the
+final circuits, at the worst reference (300 MHz at every corner).
 
 =============================  ======  ======  =======  ===============
 rms jitter (ps, estimate)      tt      ss_hot  ff_cold  plan's budget
 =============================  ======  ======  =======  ===============
-ring stages                    1.35    1.47    1.35     1.5
-DAC bias                       1.56    1.40    1.91
-TDC quantisation               0.66    0.90    0.48     1
+ring stages                    1.35    1.51    1.36     1.5
+DAC bias                       1.56    1.42    1.92
+TDC quantisation               0.50    0.67    0.37     1
 fine-code quantisation         0.11    0.10    0.11     0.3
-divider                        0.65    0.68    0.63     0.4 with buffer
+divider                        0.46    0.49    0.45     0.4 with buffer
 output buffer                  0.24    0.26    0.24
-total, 100 kHz to 100 MHz      2.28    2.34    2.48     5 (stretch 4)
+total, 100 kHz to 100 MHz      2.19    2.25    2.44     5 (stretch 4)
 =============================  ======  ======  =======  ===============
 
 The divider and buffer shares are scaled from the ring's per-transition jitter by the root of
@@ -61,7 +60,7 @@ worst corner (``make phase-noise``).
 ring phase noise at 1 MHz (dBc/Hz, est.)   tt      ss_hot  ff_cold  plan
 =========================================  ======  ======  =======  ======
 from 6.4 GHz                               -84.89  -84.60  -85.28   -85
-from 4.8 GHz                               -87.50  -86.93  -87.62   -87
+from 4.8 GHz                               -87.50  -86.78  -87.62   -87
 =========================================  ======  ======  =======  ======
 
 The ring misses the plan's phase-noise budget by up to 0.4 dB at tt and ss_hot. The total
@@ -72,25 +71,27 @@ Estimated layout
 ----------------
 
 No analog block is drawn, so each block's layout is estimated by its schematic with every
-wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). The ``dco``,
-``cycles`` and ``model`` benches have run both ways at the three corners. The ``dco`` runs
-were made before the DAC's bias filter was added, which moves the DAC's operating-point
-current by at most 0.15%. The highest band at ss_hot reaches 10.04 GHz with doubled loads,
-1.57 times 6.4 GHz, so an extracted ring may run up to 36% slower than this schematic before
-the top of the range is lost.
+wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). The table below
+puts each transistor bench's figures at both loads side by side. Its 0.15 fF runs come from the
+clean-clone run of ``make check`` on the final circuits, and its 0.3 fF runs from
+``signoff sim`` with ``--at cwire=0.3e-15`` on the same circuits. A run that stopped is listed
+with its reason, and a run that did not finish within the session is named under the table.
 
-Three results fail with doubled loads. The restart error at ss_hot grows from 49.2 ps to
-83.1 ps against the 80 ps of the project's ``restart_error`` row. The ``cycles`` bench at
-ff_cold stops on the operating point of its code search. The ``model`` bench at ss_hot stops
-in its TDC tap run, because the 2-fin line's span outruns the late sample, as in the ``tdc``
-bench. At tt and ff_cold every model row still holds with doubled loads (at ff_cold the least
-bandwidth falls from 4.61 to 4.18 MHz and the jitter rises from 2.48 to 2.52 ps).
+Two blocks were changed for the doubled loads:
 
-The TDC's step is the row that binds. With normal loads it is 13.67 ps at ss_hot against
-14 ps. A line of 5-fin stages met 12.03 ps there with doubled loads, but every closed-loop
-deck at ff_cold failed its operating point with it, so the 2-fin line stays and the margin is
-open. The ``tdc`` bench and the typical loop have not run with doubled loads on the final
-circuits.
+* The TDC's line stages grew from 2 to 5 fins, with the replica, the first drivers, the dummy
+  loads and the setup load resized with them, so that the step stays at most 12.6 ps at ss_hot
+  with doubled loads. The 5-fin line has a span of about 91 ps at ff_cold, about ±45 ps of
+  linear range, which the model bench measures and carries into its relock runs.
+* div16's restart delay was four minimum inverters whose nodes were mostly wire, and it
+  pushed the restart error at ss_hot and 400 MHz from 49.2 to 83.1 ps with doubled loads.
+  Six tapered inverters give the same delay with normal loads and 71.5 ps with doubled loads
+  against the project's 80 ps.
+
+With doubled loads every model row that ran holds at tt and ff_cold. The closed-loop decks at
+ff_cold are fragile, and the ``cycles`` bench with doubled loads there stops on an operating
+point at which the models return NaN. This is listed in ``signoff/pending`` and
+``doc/design_notes.rst``.
 
 .. include:: wire_loads.rst
 
@@ -99,8 +100,14 @@ Crossings
 
 The corners pair slow process with heat and fast process with cold. The specification's
 ranges also allow the crossings below, at which each block's shortest bench runs once
-(``make crossings``). The ``dco`` and ``div16`` runs were made before the DAC's bias filter was
-added. The TDC's crossing runs were made on the 5-fin line and are not shown.
+(``make crossings``). The ``dco`` and ``div16`` runs were made with the filtered DAC bias and
+before div16's restart delay was tapered, which changes no node that the ``dco`` bench loads.
+The TDC holds no resistor or capacitor that the passives scale, so at slow_low_passives it
+gives exactly its ss_hot figures. Its runs at slow_cold and fast_high_passives did not finish
+within the session and are not shown. No block misses a row or stops working at the crossings
+that ran.
+
+.. include:: crossings_dco_div16.rst
 
 .. include:: crossings.rst
 

@@ -153,7 +153,8 @@ def operating_point_hint(deck, folder, quiet=False):
         if not quiet:
             print(f"  ngspice {probe.name} (operating point with {label} Ohm shunts)", file=sys.stderr, flush=True)
         text, code = _ngspice(probe, folder, folder / (probe.stem + ".log"))
-        nodes = node_voltages(text) if code == 0 else {}
+        # every 'name = number' line of 'print all' is a node voltage; device nodes hold a '#'
+        nodes = values_of(text) if code == 0 else {}
         if nodes:
             hinted = folder / f"{deck.stem}_hinted.sp"
             hinted.write_text("\n".join(with_nodesets(lines, nodes)) + "\n")
@@ -186,16 +187,6 @@ def shunted_op_deck(lines, shunt):
         body.pop()
     return body[:1] + [f".options rshunt={shunt:.0e}"] + body[1:] + \
         [".control", "op", "print all", "quit", ".endc", ".end"]
-
-
-def node_voltages(text):
-    """Node voltages from 'print all' after an operating point, device-internal nodes left out."""
-    nodes = {}
-    for line in text.splitlines():
-        match = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", line)
-        if match:
-            nodes[match.group(1).lower()] = float(match.group(2))
-    return nodes
 
 
 def with_nodesets(lines, nodes, per_line=8):

@@ -243,7 +243,7 @@ def test_node_voltages_leave_out_device_nodes():
     text = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
             "band0 = 7.349959733e-01\nxdac.vbp = 4.08e-01\nn.xbuf.nn1#di = 5.1e-16\n"
             "vsupply#branch = -1.2e-03\n")
-    assert spice.node_voltages(text) == pytest.approx({"band0": 0.735, "xdac.vbp": 0.408}, abs=1e-5)
+    assert spice.values_of(text) == pytest.approx({"band0": 0.735, "xdac.vbp": 0.408}, abs=1e-5)
 
 
 def test_with_nodesets_replaces_the_decks_own():

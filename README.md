@@ -51,13 +51,10 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. The model bench figures come from `signoff sim signoff/nenuphar.toml model
---corner tt,ss_hot,ff_cold` on the final circuits, and its model figures from the model run on
-the block figures that the same bench measured at the corner. The DCO figures come from the
-`dco` bench in a clean-clone run of `make check` that was stopped before its end, after the
-DAC's bias filter was in place. The TDC circuit has not changed since the last complete
-clean-clone run, whose `tdc` bench figures are given. Restart errors come from
-`signoff sim signoff/nenuphar.toml cycles --corner C` with the filtered DAC.
+bench that made it. Every figure below comes from the clean-clone run of `make check` on the
+final circuits and logic, in which signoff runs each bench at tt, ss_hot and ff_cold. The
+model bench's loop figures come from the model run on the block figures that the same bench
+measured at the corner.
 
 ### Blocks (schematic)
 
@@ -67,13 +64,13 @@ clean-clone run, whose `tdc` bench figures are given. Restart errors come from
 | highest band, fine 1023 (GHz) | at least 6.4 | 10.470 | 10.134 | 11.272 | `dco` |
 | least band overlap (%) | at least 30 | 80.2 | 80.9 | 74.1 | `dco` |
 | K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.89 | 0.56 to 0.80 | 0.63 to 0.92 | `model` |
-| TDC step (ps) | at most 14 | 9.86 | 13.67 | 7.31 | `tdc` |
-| TDC span (ps) | | 157.8 | 218.8 | 117.0 | `tdc` |
-| TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | 0.79 | 1.07 | 0.16 | `tdc` |
-| TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.123 | 0.148 | 0.124 | `tdc` |
+| TDC step (ps) | at most 14 | 7.49 | 10.21 | 5.68 | `tdc` |
+| TDC span (ps) | | 119.8 | 163.4 | 90.8 | `tdc` |
+| TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | -1.70 | -2.01 | -2.03 | `tdc` |
+| TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.182 | 0.186 | 0.142 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
-| restart error at 300 / 400 MHz (ps) | at most 80 | -33.5 / +5.5 | +10.7 / +49.2 | -58.8 / -22.8 | `cycles` |
+| restart error at 300 / 400 MHz (ps) | at most 80 | -32.4 / +6.5 | +10.8 / +49.3 | -57.5 / -20.9 | `cycles` |
 
 The restart error is the first fb edge after a wake against its reference edge, with an
 unshifted reference. Its limit and the TDC offset's are rows of the project's own
@@ -101,25 +98,25 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 3.98 | 3.92 | 4.61 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.43 | 4.67 | 5.05 | `model` |
-| peaking (dB) | at most 2 | 1.77 | 1.69 | 1.64 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.077 | 0.113 | 0.103 | `model` |
-| phase error after relock (ps) | at most 25 | 8.49 | 8.47 | 8.36 | `model` |
-| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.71 | 7.95 | 7.65 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.15 | 5.23 | 6.23 | `model` |
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.20 | 4.02 | 4.61 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.52 | 4.88 | 5.44 | `model` |
+| peaking (dB) | at most 2 | 1.74 | 1.69 | 1.84 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.103 | 0.133 | 0.100 | `model` |
+| phase error after relock (ps) | at most 25 | 9.41 | 9.90 | 9.65 | `model` |
+| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.73 | 7.90 | 7.73 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.29 | 5.71 | 6.36 | `model` |
 
 The bandwidth is measured on the quantised loop after gain normalisation, with the estimated
-ring, DAC and divider jitter (2.2 to 2.5 ps rms) as reference jitter and a phase tone of 1 to
+ring, DAC and divider jitter (2.2 to 2.4 ps rms) as reference jitter and a phase tone of 1 to
 2 ps.
 
 ### Jitter (estimate)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.28 | 2.34 | 2.48 | `model` |
+| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.19 | 2.25 | 2.44 | `model` |
 | ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.89 | -84.60 | -85.28 | `model` |
-| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.50 | -86.93 | -87.62 | `model` |
+| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.50 | -86.78 | -87.62 | `model` |
 
 The shares of each source are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at
 ff_cold.
