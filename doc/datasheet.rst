@@ -88,9 +88,17 @@ Two blocks were changed for the doubled loads:
   Six tapered inverters give the same delay with normal loads and 71.5 ps with doubled loads
   against the project's 80 ps.
 
-With doubled loads every model row that ran holds at tt and ff_cold. The closed-loop decks at
+The highest band at ss_hot reaches 10.02 GHz with doubled loads, 1.565 times 6.4 GHz, so an
+extracted ring may run up to 36% slower than this schematic before the top of the range is
+lost. The TDC step at ss_hot grows by 18% to 12.03 ps, and the restart error at ss_hot by
+22 ps to 71.5 ps. Every model row holds at tt and ff_cold with doubled loads (the least
+bandwidth is 4.38 and 4.85 MHz, the jitter 2.29 and 2.42 ps).
+
+Two runs stopped. The model bench at ss_hot stopped in its TDC code run, because fb's longer
+path through the tapered divider put the read time past the deck's end. The end was moved
+150 ps past the read time after that run, which was not repeated. The closed-loop decks at
 ff_cold are fragile, and the ``cycles`` bench with doubled loads there stops on an operating
-point at which the models return NaN. This is listed in ``signoff/pending`` and
+point at which the models return NaN. Both are listed in ``signoff/pending`` and
 ``doc/design_notes.rst``.
 
 .. include:: wire_loads.rst

@@ -82,16 +82,15 @@ only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
-| locked and held | locked | after 21 cycles | after 22 cycles | after 19 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 1.82 | 0.97 | 1.87 | `loop` |
-| model against loop after the step (%) | at most 20 | 4.90 | 7.26 | 6.35 | `loop` |
+| locked and held | locked | after 21 cycles | after 22 cycles | after 20 cycles | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 1.34 | 4.34 | 3.39 | `loop` |
+| model against loop after the step (%) | at most 20 | 4.37 | 6.39 | 2.69 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
 deck, with the reference moved by a stated 40 ps at the wake edge, and averages the offset
-only once the 16-cycle mean of the fine code moves by under 1 LSB. These figures come from
-`signoff sim signoff/nenuphar.toml loop --corner C` on the final circuits and logic. With the
-DAC's mirror gates filtered, the ring no longer drifts slowly after a wake, and the typical
-offset fell from 9.7 ps to 1.8 ps. `doc/lock_transient.png` shows the typical run's
+only once the 16-cycle mean of the fine code moves by under 1 LSB. With the DAC's mirror
+gates filtered, the ring no longer drifts slowly after a wake, and the typical offset fell from
+9.7 ps to 1.3 ps. `doc/lock_transient.png` shows the typical run's
 phase error and fine code with the model's run on the same wake.
 
 ### Loop dynamics (model)
