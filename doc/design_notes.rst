@@ -489,4 +489,8 @@ Doubled wire loads
 * The model bench at ss_hot with doubled loads stopped in its TDC tap run ("qrise_15 out of
   interval"), because the 2-fin line's span outran the late sample there. The 5-fin line's
   span is about 190 ps there.
+* With the 5-fin line and the tapered divider, the model bench at ss_hot with doubled loads
+  stopped in its TDC code run ("q0 find(AT): out of interval"). fb reaches the TDC through the
+  kit inverter and div16's output stage, about 61 ps there, and the deck ended 50 ps after the
+  planned read time. The decks now end 150 ps after it. The run was not repeated.
 
