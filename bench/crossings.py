@@ -105,7 +105,18 @@ def pivot(records, worst, crossings):
     return table
 
 
-def write_doc(path, records, worst, misses, runs):
+def sources_of(runs, out):
+    """Bench, crossing, commit and the signoff command of each run."""
+    rows = []
+    for bench, crossing in runs:
+        corner, at, _ = CROSSINGS[crossing]
+        folder = out / f"{bench}_{crossing}"
+        rows.append([bench, crossing, figures.origin(folder),
+                     f"``{figures.made_by(folder, CONFIG, bench, corner, at)}``"])
+    return rows
+
+
+def write_doc(path, records, worst, misses, runs, sources=()):
     crossings = list(dict.fromkeys(crossing for _, crossing in runs))
     crossing_rows = [[name, corner, " ".join(f"{key}={value:g}" for key, value in at.items()), text]
                      for name, (corner, at, text) in CROSSINGS.items() if name in crossings]
@@ -119,9 +130,9 @@ def write_doc(path, records, worst, misses, runs):
         "and fast process with cold, high supply and low passives. Inside its ranges the specification",
         "also allows the crossings below, at which each block's shortest bench runs once. Each run is",
         f"``signoff sim {CONFIG} BENCH --corner CORNER --at NAME=VALUE ...`` with the settings of",
-        "its crossing, and its output folder is ``build/crossings/BENCH_CROSSING``, which holds the",
-        "bench's log (``spec/BENCH/*/command.log``) from which the figures are read. All figures are",
-        "from the schematic.",
+        "its crossing, and the figures are read from the bench's log (``spec/BENCH/*/command.log`` in",
+        "the run's output folder). The runs are named by commit and command at the end of this page.",
+        "All figures are from the schematic.",
         "",
         figures.rst_table(["Crossing", "Corner", "Settings", "Meaning"], crossing_rows),
         "",
@@ -142,7 +153,12 @@ def write_doc(path, records, worst, misses, runs):
         lines += [f"* {what}: {bench} at {crossing}, {detail}" for what, bench, crossing, detail in misses]
     else:
         lines += ["No block misses a row or stops working at these crossings."]
-    lines += ["", "Runs in this table: " + ", ".join(f"{bench} at {crossing}" for bench, crossing in runs) + ".", ""]
+    lines += ["", "Runs", "----", "",
+              "Runs in this table: " + ", ".join(f"{bench} at {crossing}" for bench, crossing in runs) + ".", ""]
+    if sources:
+        lines += ["Each figure above was made by one of these runs, at the commit named, from the",
+                  "project's root.", "",
+                  figures.rst_table(["Bench", "Crossing", "Commit", "Command"], sources), ""]
     Path(path).write_text("\n".join(lines))
 
 
@@ -168,7 +184,7 @@ def main():
     # judge the figures
     log("reading the runs")
     records, worst, misses = judge(runs, args.out, limits)
-    write_doc(args.doc, records, worst, misses, runs)
+    write_doc(args.doc, records, worst, misses, runs, sources_of(runs, args.out))
     log(f"wrote {figures.relative(args.doc, ROOT)}: {len(records)} figures, {len(misses)} misses")
     for what, bench, crossing, detail in misses:
         log(f"  {what}: {bench} at {crossing}, {detail}")

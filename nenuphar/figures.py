@@ -8,7 +8,6 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from dataclasses import dataclass, field
-from pathlib import Path
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -367,6 +366,33 @@ def simulate(runs, command, root, jobs, log):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, runs))
+
+
+def origin(folder):
+    """The commit of the git work tree that holds a folder, marked where the tracked files
+    differ from it. A folder outside a work tree fails."""
+    def git(*words):
+        done = subprocess.run(["git", "-C", str(folder), *words], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RunError(f"{folder}: no git commit found ({done.stderr.strip()})")
+        return done.stdout.strip()
+
+    if not Path(folder).is_dir():
+        raise RunError(f"{folder} is not a folder")
+    commit = git("rev-parse", "--short=7", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    return commit + (" with uncommitted changes" if changed else "")
+
+
+def made_by(folder, config, bench, corner, at):
+    """The signoff command that wrote a run: a whole run leaves report.json in its folder, and
+    a bench run with signoff sim does not."""
+    if (Path(folder) / "report.json").is_file():
+        return f"signoff run {config}"
+    words = ["signoff", "sim", config, bench, "--corner", corner]
+    for name, value in at.items():
+        words += ["--at", f"{name}={value:g}"]
+    return " ".join(words)
 
 
 def relative(path, root):

@@ -1,6 +1,7 @@
 """Run figures, limits and the wire-load and crossing tables"""
 
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -33,6 +34,18 @@ def make_run(out, bench, tag, printed, rows=(), table=TABLE):
     if table is not None:
         (out / "spec" / "table.md").write_text(table)
     return out
+
+
+def commit_all(folder):
+    """A git work tree at folder with everything in it committed, and its short hash."""
+    def git(*words):
+        return subprocess.run(["git", "-C", str(folder), "-c", "user.name=test", "-c", "user.email=test@localhost",
+                               *words], check=True, capture_output=True, text=True).stdout.strip()
+    git("init", "-q")
+    (Path(folder) / "marker").write_text("one\n")
+    git("add", "-A")
+    git("commit", "-q", "-m", "runs")
+    return git("rev-parse", "--short=7", "HEAD")
 
 
 # printed figures
@@ -218,10 +231,15 @@ def test_wire_table_marks_a_failing_row(tmp_path):
     base = make_run(tmp_path / "base", "dco", "ss_hot", "f_max_ghz = 8.0\nf_min_ghz = 3.0\n")
     out = tmp_path / "wires"
     make_run(out / "dco_ss_hot", "dco", "ss_hot_cwire_3e-16", "f_max_ghz = 6.0\nf_min_ghz = 2.5\n")
-    rows, failures = wires.compare([("dco", "ss_hot")], [base], out, [TOP, BOTTOM], CORNERS)
+    commit = commit_all(tmp_path)
+    rows, failures, sources = wires.compare([("dco", "ss_hot")], [base], out, [TOP, BOTTOM], CORNERS)
     top = next(row for row in rows if row[2] == "f_max_ghz")
     assert top[5:10] == ["8", "6", "-2", "-25.00%", "fails (0.15 fF: met)"]
     assert failures == [("dco_top", "dco", "ss_hot", "6")]
+    assert sources == [
+        ["dco", "ss_hot", "0.15 fF", commit, "``signoff sim signoff/nenuphar.toml dco --corner ss_hot``"],
+        ["dco", "ss_hot", "0.3 fF", commit,
+         "``signoff sim signoff/nenuphar.toml dco --corner ss_hot --at cwire=3e-16``"]]
     value, _, share, _ = wires.top_ratio(out, [TOP, BOTTOM], CORNERS)
     assert (value, share) == (6.0, pytest.approx(0.9375))
 
@@ -302,6 +320,41 @@ def test_a_stopped_bench_fails_the_wire_table(tmp_path):
     base = make_run(tmp_path / "base", "dco", "tt", "f_max_ghz = 8.0\n")
     out = tmp_path / "wires"
     make_run(out / "dco_tt", "dco", "tt_cwire_3e-16", "band 5 is not slower than band 4\n")
-    rows, failures = wires.compare([("dco", "tt")], [base], out, [TOP], CORNERS)
+    commit_all(tmp_path)
+    rows, failures, _ = wires.compare([("dco", "tt")], [base], out, [TOP], CORNERS)
     assert rows[0][9] == "bench stopped"
     assert failures == [("bench stopped", "dco", "tt", "band 5 is not slower than band 4")]
+
+
+# where a run came from
+def test_origin_names_the_commit_and_changes(tmp_path):
+    commit = commit_all(tmp_path)
+    (tmp_path / "runs").mkdir()
+    assert figures.origin(tmp_path / "runs") == commit
+    (tmp_path / "marker").write_text("two\n")
+    assert figures.origin(tmp_path / "runs") == f"{commit} with uncommitted changes"
+
+
+def test_origin_outside_a_work_tree_fails(tmp_path):
+    with pytest.raises(RunError):
+        figures.origin(tmp_path)
+    with pytest.raises(RunError):
+        figures.origin(tmp_path / "missing")
+
+
+def test_made_by_tells_a_whole_run_from_a_bench_run(tmp_path):
+    assert figures.made_by(tmp_path, "signoff/nenuphar.toml", "tdc", "ff_cold", {"temp": 125.0, "vdd": 0.665}) == \
+        "signoff sim signoff/nenuphar.toml tdc --corner ff_cold --at temp=125 --at vdd=0.665"
+    (tmp_path / "report.json").write_text("{}")
+    assert figures.made_by(tmp_path, "signoff/nenuphar.toml", "tdc", "ff_cold", {}) == \
+        "signoff run signoff/nenuphar.toml"
+
+
+def test_crossing_sources_name_commit_and_settings(tmp_path):
+    crossings = load("crossings")
+    out = tmp_path / "crossings"
+    make_run(out / "div16_fast_hot", "div16", "ff_cold_temp_125.0_vdd_0.665", "first_edge_ck_count = 16\n")
+    commit = commit_all(tmp_path)
+    assert crossings.sources_of([("div16", "fast_hot")], out) == [
+        ["div16", "fast_hot", commit,
+         "``signoff sim signoff/nenuphar.toml div16 --corner ff_cold --at temp=125 --at vdd=0.665``"]]
