@@ -69,17 +69,20 @@ def run(deck, folder, expect=(), end_time=None, quiet=False):
     if not quiet:
         print(f"  ngspice {deck.name}", file=sys.stderr, flush=True)
     text, code = _ngspice(deck, folder, log)
+    last = deck
 
     # retry a failed operating point from a shunted one
     if code != 0 and _op_failed(text):
         hinted = operating_point_hint(deck, folder, quiet)
         if hinted is not None:
+            last = hinted
             text, code = _ngspice(hinted, folder, log)
 
-    # retry a collapsed time step with the gear method
-    elif code != 0 and _step_collapsed(text):
-        gear = folder / f"{deck.stem}_gear.sp"
-        gear.write_text("\n".join(with_gear(deck.read_text().splitlines())) + "\n")
+    # Retry a collapsed time step with the gear method, also after a shunted start, because
+    # some ff_cold decks fail their operating point first and then collapse their step.
+    if code != 0 and _step_collapsed(text):
+        gear = folder / f"{last.stem}_gear.sp"
+        gear.write_text("\n".join(with_gear(last.read_text().splitlines())) + "\n")
         if not quiet:
             print(f"  ngspice {gear.name} (time step collapsed with trap)", file=sys.stderr, flush=True)
         text, code = _ngspice(gear, folder, log)

@@ -266,3 +266,37 @@ def test_with_gear_swaps_the_method():
     assert len(deck) == len(HINT_DECK)
     plain = spice.with_gear(["* title", "r1 a 0 1k", ".end"])
     assert plain[1] == ".options method=gear" and plain[0] == "* title"
+
+
+def test_failed_operating_point_then_collapsed_step_runs_with_gear(tmp_path, monkeypatch):
+    print("a deck whose operating point fails, whose shunted start then collapses its step")
+    deck = tmp_path / "loop.sp"
+    deck.write_text("\n".join(HINT_DECK) + "\n")
+    hinted = tmp_path / "loop_hinted.sp"
+    hinted.write_text("\n".join(["* hinted"] + HINT_DECK[1:]) + "\n")
+    outputs = {"loop.sp": ("Error: Transient op failed\n", 1),
+               "loop_hinted.sp": ("doAnalyses: TRAN: Timestep too small\n", 1),
+               "loop_hinted_gear.sp": ("end_time = 1e-09\n", 0)}
+    ran = []
+
+    def fake(path, folder, log):
+        ran.append(path.name)
+        return outputs[path.name]
+
+    monkeypatch.setattr(spice, "_ngspice", fake)
+    monkeypatch.setattr(spice, "operating_point_hint", lambda *args: hinted)
+    assert spice.run(deck, tmp_path, expect=["end_time"], quiet=True) == {"end_time": 1e-9}
+    assert ran == ["loop.sp", "loop_hinted.sp", "loop_hinted_gear.sp"]
+    assert (tmp_path / "loop_hinted_gear.sp").read_text().startswith("* hinted")
+    assert "method=gear" in (tmp_path / "loop_hinted_gear.sp").read_text()
+
+
+def test_every_retry_failing_fails_the_run(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text("\n".join(HINT_DECK) + "\n")
+    monkeypatch.setattr(spice, "_ngspice", lambda path, folder, log: ("Error: Transient op failed\n"
+                                                                      "Timestep too small\n", 1))
+    monkeypatch.setattr(spice, "operating_point_hint", lambda *args: None)
+    with pytest.raises(spice.SimulationFailed):
+        spice.run(deck, tmp_path, quiet=True)
+    assert (tmp_path / "loop_gear.sp").is_file()
