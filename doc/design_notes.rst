@@ -486,6 +486,18 @@ Doubled wire loads
   too) and runs the deck again from that start, with its own shunts and ``.ic`` lines. The
   bench then ran to its end with restart_error_ps 43.34 and sign_ok 1 (``signoff sim
   signoff/nenuphar.toml cycles --corner ff_cold --at cwire=0.3e-15``, schematic).
+* With the tapered divider and the 5-fin line, the ``cycles`` bench at ff_cold with doubled
+  loads stopped again at 300 MHz, this time in its aligned-restart deck (band 53, fine 504).
+  Its operating point failed every gmin and source step with NaN at every node, vdd included,
+  and so did both shunted retries (1 GOhm and 100 MOhm). The same deck's operating point at
+  25 C fails the same way, so the cold corner is not the cause. The 400 MHz deck collapsed
+  its time step with trap and ran through with gear (first fb edge -8.1 ps from its
+  reference edge, all ten counts 16, fine code +20 and -31 after the late and early steps).
+  A deck whose shunted start then collapses its step is now run once more with gear, which
+  did not rescue this one because its operating point never converges. Three attempts are
+  recorded: the shunted retry, the gear retry and their sequence. The cause is not traced
+  (``signoff sim signoff/nenuphar.toml cycles --corner ff_cold --at cwire=0.3e-15`` at commit
+  a94eaef, schematic), and the case is listed in ``signoff/pending``.
 * The model bench at ss_hot with doubled loads stopped in its TDC tap run ("qrise_15 out of
   interval"), because the 2-fin line's span outran the late sample there. The 5-fin line's
   span is about 190 ps there.
