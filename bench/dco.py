@@ -17,12 +17,12 @@ def main():
     folder = Path(values["dir"]) / "dco"
     log(f"dco bench at {values['corner']}")
 
-    log("calibrating band ends")
+    log("calibrating bands 0, 32 and 63 at both fine ends")
     table = calibrate(values, folder)
     for (band, fine), r in sorted(table.items()):
         log(f"  band {band:2d} fine {fine:4d}: {r['f'] / 1e9:.3f} GHz, vring {r['vring']:.3f} V")
 
-    log("sweeping 64 bands at both fine ends")
+    log("sweeping 64 bands up at fine 0 and down at fine 1023 in one transient")
     results = sweep(values, folder, table)
     low = [r["f"] for r in results[0]]
     high = [r["f"] for r in results[FINE_TOP]]

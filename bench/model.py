@@ -29,24 +29,11 @@ PS = 1e-12
 RESTART_REFERENCES = (300e6, 400e6)
 WORKERS = 3
 
-# DCO runs
-RING_PERIODS = 2
-RING_SETTLE_PERIODS = 3
-# A band change that flips five bits or more (31 to 32) first runs the ring fast for a period
-# and then takes about six periods to settle, so it gets a longer settle.
-CARRY_BITS = 5
-CARRY_SETTLE_PERIODS = 8
+# DCO runs: the time step of the band sweep, and the most that the fine code moves a band
+# past the calibration's period curve, with the curve's error
 RING_STEPS_PER_PERIOD = 50
 RING_STEP_LIMIT = 3e-12
-MIDSCALE_BANDS = (0, 13, 25, 38, 50, 63)
-MIDSCALE_SETTLE = 1.5e-9
-START_CODES = ((512, 1.5e-9), (0, 1e-9), (FINE_TOP, 1e-9))
-# Slow guesses of the mid-scale period at bands 0 and 63 (near ss_hot), stretched so that a
-# faster corner only adds periods to each window
-PERIOD_GUESS = (1 / 9.6e9, 1 / 3.0e9)
-PERIOD_STRETCH = 1.3
-# Most that the fine code moves a band's frequency from mid-scale, with the fit's error
-FINE_REACH = 1.08
+CURVE_REACH = 1.04
 
 # logic of the loop deck: fixed gear, and the +-1 codes at full weight, which the largest
 # KICK field gives the model for any kp
@@ -93,9 +80,22 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def period_guess(band):
-    low, high = PERIOD_GUESS
-    return PERIOD_STRETCH * (low + (high - low) * band / (BANDS - 1))
+def reaching_bands(slow, fast):
+    """Bands that may reach the output window, from the period of every band at fine 0 and 1023.
+
+    CURVE_REACH widens each band for the error of the calibration's period curves.
+    """
+    slow, fast = np.asarray(slow, dtype=float), np.asarray(fast, dtype=float)
+    if slow.shape != (BANDS,) or fast.shape != (BANDS,) or not np.all(np.isfinite(slow) & np.isfinite(fast)):
+        raise ValueError(f"need the period of all {BANDS} bands at both fine ends")
+    if np.any(fast >= slow):
+        raise ValueError("fine 1023 must run faster than fine 0 in every band")
+    low, high = 1 / slow, 1 / fast
+    bands = [band for band in range(BANDS)
+             if high[band] * CURVE_REACH >= parameters.WINDOW[0] and low[band] / CURVE_REACH <= parameters.WINDOW[1]]
+    if not bands:
+        raise ValueError("no band reaches the output window by the calibration")
+    return bands
 
 
 def div16_output_stage(netlist):
@@ -134,61 +134,6 @@ def div16_output_stage(netlist):
     return [".subckt fb_driver vdd vss f fb", *body, *loads, ".ends fb_driver"]
 
 
-def ring_sequence(values, folder, name, steps, vring):
-    """Frequency and mean vring of the ring at each (band, fine, period estimate, settle) in one transient.
-
-    As the DCO bench's code sequence, with a shorter window: each step is measured over
-    RING_PERIODS periods after its settle.
-    """
-    folder = spice.prepare(folder)
-    vdd = values["vdd"]
-    starts, stops = [], []
-    now = 0.0
-    for _, _, period, settle in steps:
-        starts.append(now)
-        now += settle + (RING_PERIODS + 1.5) * period
-        stops.append(now)
-    now = math.ceil(now / 10e-12) * 10e-12
-    max_step = min(min(period for _, _, period, _ in steps) / RING_STEPS_PER_PERIOD, RING_STEP_LIMIT)
-    log(f"  {name}: {len(steps)} codes, {now * 1e9:.2f} ns at {max_step / PS:.2f} ps")
-
-    lines = [line for line in dco.ring_lines(vdd, steps[0][0], steps[0][1]) if not line.startswith(("vband", "vfine"))]
-    parts = dco.deck_head(values, folder) + dco.code_sources(vdd, steps, starts) + lines + dco.load_lines()
-    parts += [
-        f".ic v(vring)={vring:.4f}",
-        f".nodeset v(xring.n1)={vring:.4f} v(xring.n2)=0 v(xring.n3)={vring:.4f} v(xring.ckb)={vdd:g} v(ck)=0",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"tran 1p {now:.6e} 0 {max_step:.3g}",
-        f"wrdata {name}.dat v(ck) v(vring)",
-        "quit",
-        ".endc",
-    ]
-    deck = spice.write_deck(folder / f"{name}.sp", f"* ring code sequence {name}", parts)
-    spice.run(deck, folder)
-
-    data = measure_dco.read_columns(folder / f"{name}.dat", 3)
-    time_, ck, ring = data["time"], data["v(ck)"], data["v(vring)"]
-    keep = np.concatenate(([True], np.diff(time_) > 0))
-    time_, ck, ring = time_[keep], ck[keep], ring[keep]
-    if time_[-1] < now * (1 - 1e-6):
-        raise spice.SimulationFailed(f"{name}: stopped at {time_[-1]:g} s before {now:g} s")
-    results = []
-    for (band, fine, _, settle), start, stop in zip(steps, starts, stops):
-        begin = start + settle
-        try:
-            f, drift = measure_dco.frequency(time_, ck, vdd / 2, start=begin, stop=stop, periods=RING_PERIODS)
-        except ValueError as error:
-            raise spice.SimulationFailed(f"{name}: band {band} fine {fine}: {error}") from None
-        window = (time_ >= begin) & (time_ <= stop)
-        span = time_[window]
-        level = float((ring[window][1:] * np.diff(span)).sum() / (span[-1] - span[0]))
-        results.append({"band": band, "fine": fine, "f": f, "drift": drift, "vring": level})
-    return results
-
-
 class Measurements:
     """Block runs at one corner, at most WORKERS ngspice at a time."""
 
@@ -203,41 +148,9 @@ class Measurements:
         self.pool.shutdown()
 
     # ring runs
-    def sequence(self, name, steps, vring):
-        folder = self.folder / name
-        results = ring_sequence(self.values, folder, name, steps, vring)
-        for result in results:
-            dco.settled(result, name)
-        return results
-
-    def vring_start(self):
-        """vring at fine 512, 0 and 1023 of the middle band, to start the other ring runs from.
-
-        A ring run that starts far from its vring kicks the DAC's held mirror gate, which then
-        recovers over tens of nanoseconds and leaves the frequency a few percent off, so no
-        drift is checked here and these runs only give start values.
-        """
-        band = BANDS // 2
-        steps = [(band, fine, period_guess(band), settle) for fine, settle in START_CODES]
-        results = ring_sequence(self.values, self.folder / "dco_start", "dco_start", steps, dco.GUESS_VRING)
-        return {result["fine"]: result["vring"] for result in results}
-
-    def midscale(self, vring):
-        steps = [(band, 512, period_guess(band), dco.FIRST_SETTLE if index == 0 else MIDSCALE_SETTLE)
-                 for index, band in enumerate(MIDSCALE_BANDS)]
-        return self.sequence("dco_midscale", steps, vring)
-
-    def ends(self, bands, fine, vring, periods):
-        steps = []
-        for index, band in enumerate(bands):
-            if index == 0:
-                settle = dco.FIRST_SETTLE
-            elif bin(band ^ bands[index - 1]).count("1") >= CARRY_BITS:
-                settle = (RING_SETTLE_PERIODS + CARRY_SETTLE_PERIODS) * periods[band]
-            else:
-                settle = RING_SETTLE_PERIODS * periods[band]
-            steps.append((band, fine, periods[band], settle))
-        return self.sequence(f"dco_fine{fine}", steps, vring)
+    def ring_run(self, job):
+        """One calibration or sweep run of the DCO bench's code, in a folder of its own."""
+        return dco.run_job(self.values, self.folder / job[0], job, (RING_STEPS_PER_PERIOD, RING_STEP_LIMIT))
 
     # fine DAC currents at a fixed vring
     def dac(self, vring):
@@ -367,35 +280,24 @@ def measure(values):
     pool = blocks.pool
     figures = {}
 
-    # ring at mid-scale, TDC taps and zero crossing side by side
-    log("ring start values, TDC tap crossings and zero crossing")
-    start_run = pool.submit(blocks.vring_start)
+    # ring calibration, TDC taps and zero crossing side by side
+    log("ring calibration, TDC tap crossings and zero crossing")
+    calibration_runs = [pool.submit(blocks.ring_run, job) for job in dco.calibration_jobs()]
     taps_run = pool.submit(blocks.taps)
     offset_result = {}
     offset_thread = threading.Thread(target=lambda: offset_result.update(value=_guarded(blocks.offset)))
     offset_thread.start()
-    start = start_run.result()
-    log(f"  vring {start[0]:.3f}, {start[512]:.3f} and {start[FINE_TOP]:.3f} V at fine 0, 512 and 1023")
-    midscale_run = pool.submit(blocks.midscale, start[512])
-
-    midscale = {r["band"]: r["f"] for r in midscale_run.result()}
-    vring_mid = {r["band"]: r["vring"] for r in midscale_run.result()}
-    for band, f in midscale.items():
-        log(f"  band {band:2d} fine 512: {f / 1e9:.3f} GHz, vring {vring_mid[band]:.3f} V")
-    fit = parameters.midscale_fit(midscale)
-    guess = fit(np.arange(BANDS))
-    candidates = [band for band in range(BANDS)
-                  if guess[band] * FINE_REACH >= parameters.WINDOW[0] and guess[band] / FINE_REACH <= parameters.WINDOW[1]]
-    if not candidates:
-        raise ValueError("no band reaches the output window by the mid-scale fit")
+    calibration = {(r["band"], r["fine"]): r for run in calibration_runs for r in run.result()}
+    for (band, fine), r in sorted(calibration.items()):
+        log(f"  band {band:2d} fine {fine:4d}: {r['f'] / 1e9:.3f} GHz, vring {r['vring']:.3f} V")
+    curves = dco.calibrated_periods(calibration)
+    candidates = reaching_bands(curves[0][0], curves[FINE_TOP][0])
     log(f"  bands {candidates[0]} to {candidates[-1]} may reach 4.8 to 6.4 GHz")
 
-    # band ends over the bands in range
-    periods = {band: 1 / guess[band] * FINE_REACH for band in candidates}
-    low_run = pool.submit(blocks.ends, candidates, 0, start[0], periods)
-    high_run = pool.submit(blocks.ends, candidates, FINE_TOP, start[FINE_TOP], periods)
-    low = {r["band"]: r for r in low_run.result()}
-    high = {r["band"]: r for r in high_run.result()}
+    # band ends over the bands in range, both fine ends in one sweep
+    sweep = dco.split_ends(pool.submit(blocks.ring_run, dco.sweep_job(curves, candidates)).result())
+    low = {r["band"]: r for r in sweep[0]}
+    high = {r["band"]: r for r in sweep[FINE_TOP]}
     ends = {band: (low[band]["f"], high[band]["f"]) for band in candidates}
     for band in candidates:
         log(f"  band {band:2d}: {ends[band][0] / 1e9:.3f} to {ends[band][1] / 1e9:.3f} GHz")
@@ -412,7 +314,13 @@ def measure(values):
     log(f"  bit weights {' '.join(f'{weight:.3f}' for weight in weights)} LSB; all bits {every * 1e3:.4f} mA "
         f"against {superposed * 1e3:.4f} mA summed")
     dnl = parameters.dac_dnl(weights)
-    table, measured = parameters.band_table(ends, midscale, weights)
+    middle = parameters.fine_fraction(weights)
+    outside = {}
+    for band in dco.CALIBRATION_GUESSES:
+        if band not in ends:
+            slowest, fastest = calibration[(band, 0)]["f"], calibration[(band, FINE_TOP)]["f"]
+            outside[band] = slowest + middle * (fastest - slowest)
+    table, measured = parameters.band_table(ends, outside, weights)
 
     # ring and DAC phase noise at both ends of the output range
     lsb_current = abs(every - zero) / FINE_TOP
@@ -452,9 +360,10 @@ def measure(values):
     where = f"python3 bench/model.py at {corner}, schematic"
     figures["bands"] = {
         "value": table.tolist(),
-        "run": f"{where}: fine 0 and 1023 measured for bands {min(measured)} to {max(measured)}, the other "
-               f"bands from a cubic fit of the period at mid-scale over bands {', '.join(map(str, MIDSCALE_BANDS))} "
-               "and a straight line of the end ratio over the measured bands"}
+        "run": f"{where}: fine 0 and 1023 measured for bands {min(measured)} to {max(measured)} in one sweep, "
+               f"the other bands from a cubic fit of the period at mid-scale through the measured bands "
+               f"and the calibrated bands {', '.join(map(str, sorted(outside)))}, and a straight line of the end "
+               "ratio over the measured bands"}
     figures["dac_weights"] = {"value": weights.tolist(),
                               "run": f"{where}: DAC output current a bit from operating points at vring {vring:.3f} V"}
     figures["tdc_thresholds_ps"] = {"value": (thresholds / PS).tolist(),

@@ -17,7 +17,7 @@ PERIODS = 5
 SETTLE_PERIODS = 3
 FIRST_SETTLE = 2e-9
 STEPS_PER_PERIOD = 40
-GROUP = 16
+STEP_LIMIT = 2e-12
 EDGE = 5e-12
 DRIFT_LIMIT = 0.005
 GUESS_VRING = 0.5
@@ -33,6 +33,18 @@ FINE_SPREAD = 24
 FINE_SETTLE = 1.5e-9
 BAND_SETTLE = 1.2e-9
 BAND_RUNS = 3
+# Band sweep: the least whole periods measured a band and the window that holds them, and
+# the settling after a band step, all in period estimates
+SWEEP_PERIODS = 2
+SWEEP_WINDOW = 3.3
+SWEEP_SETTLE = 2
+# Settling periods after a carry, by the number of band bits that flip. The small bits' pins
+# switch well ahead of the large ones, so the ring runs a period near a far band, and the
+# plates of the bits turned off then recover through their pull-ups over several periods.
+CARRY_SETTLE = {4: 8, 5: 12, 6: 14}
+# Calibration: bands with a slow guess of their period, through which the period is fitted
+CALIBRATION_GUESSES = {0: 1 / 8e9, 32: 1 / 3.8e9, BANDS - 1: 1 / 2.5e9}
+CALIBRATION_SETTLE = 1e-9
 
 
 def log(text):
@@ -161,25 +173,71 @@ def code_sources(vdd, steps, starts):
     return lines
 
 
-def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
+def schedule(steps, window):
+    """Start and stop time of each (band, fine, period estimate, settle) step, and the end time.
+
+    A step lasts its settle and then window period estimates. The end lies on a whole
+    10 ps, which the tran line states exactly.
+    """
+    starts, stops = [], []
+    now = 0.0
+    for _, _, period, settle in steps:
+        if not period > 0 or not settle >= 0:
+            raise ValueError(f"a step needs a positive period and a settle, not {period!r} and {settle!r}")
+        starts.append(now)
+        now += settle + window * period
+        stops.append(now)
+    return starts, stops, math.ceil(now / 10e-12) * 10e-12
+
+
+def step_results(name, data, steps, starts, stops, end, vdd, whole):
+    """Frequency, drift and mean vring of each step from the sequence's ck and vring waveforms.
+
+    data holds time, v(ck) and v(vring). A waveform that stops short, runs backwards or holds
+    fewer than whole periods in a step's window fails.
+    """
+    missing = [key for key in ("time", "v(ck)", "v(vring)") if key not in data]
+    if missing:
+        raise spice.SimulationFailed(f"{name}: no {', '.join(missing)} in the waveform")
+    time, ck, vring = data["time"], data["v(ck)"], data["v(vring)"]
+
+    # Drop repeated time stamps. ngspice can end on a step shorter than the 9 digits that
+    # wrdata prints, so the last point may appear twice.
+    if numpy.any(numpy.diff(time) < 0):
+        raise spice.SimulationFailed(f"{name}: time runs backwards in the waveform")
+    keep = numpy.concatenate(([True], numpy.diff(time) > 0))
+    time, ck, vring = time[keep], ck[keep], vring[keep]
+    if time[-1] < end * (1 - 1e-6):
+        raise spice.SimulationFailed(f"{name}: stopped at {time[-1]:g} s before {end:g} s")
+    results = []
+    for (band, fine, period, settle), start, stop in zip(steps, starts, stops):
+        begin = start + settle
+        try:
+            f, drift = measure_dco.frequency(time, ck, vdd / 2, start=begin, stop=stop, periods=whole)
+        except ValueError as error:
+            raise spice.SimulationFailed(f"{name}: band {band} fine {fine}: {error}") from None
+        inside = (time >= begin) & (time <= stop)
+        span = time[inside]
+        level = float((vring[inside][1:] * numpy.diff(span)).sum() / (span[-1] - span[0]))
+        results.append({"band": band, "fine": fine, "f": f, "drift": drift, "vring": level})
+    return results
+
+
+def measure_sequence(values, folder, name, steps, vring_ic, quiet=False, window=PERIODS + 0.5,
+                     whole=PERIODS - 1, resolution=(STEPS_PER_PERIOD, STEP_LIMIT)):
     """Run the ring through each step (band, fine, period estimate, settle) in one transient.
 
     The codes change while the ring runs, so the operating point and the start-up are
-    paid once. Each step is measured over its last PERIODS periods. Returns one dict a
-    step with the frequency, its drift and the mean vring over the measured periods.
+    paid once. Each step is measured over a window of window period estimates after its
+    settle, which must hold whole periods or more. The time step is the shortest period
+    over the first item of resolution, and at most its second. Returns one dict a step
+    with the frequency, its drift and the mean vring over the measured periods.
     """
     folder = spice.prepare(folder)
     vdd = values["vdd"]
-    starts, stops = [], []
-    now = 0.0
-    for band, fine, period, settle in steps:
-        starts.append(now)
-        now += settle + (PERIODS + 0.5) * period
-        stops.append(now)
-    # End on a whole 10 ps, which the tran line below states exactly.
-    now = math.ceil(now / 10e-12) * 10e-12
+    starts, stops, now = schedule(steps, window)
     shortest = min(period for _, _, period, _ in steps)
-    step = min(max(shortest / STEPS_PER_PERIOD, 1e-12), 2e-12)
+    step = min(max(shortest / resolution[0], 1e-12), resolution[1])
     cost = COST_PER_POINT * now / step
     if not quiet:
         log(f"  {name}: {len(steps)} steps, {now * 1e9:.2f} ns at {step * 1e12:.2f} ps, about {cost:.0f} s")
@@ -210,28 +268,7 @@ def measure_sequence(values, folder, name, steps, vring_ic, quiet=False):
     if not path.is_file():
         raise spice.SimulationFailed(f"{name}: no waveform written")
     data = measure_dco.read_columns(path, 3)
-    time, ck, vring = data["time"], data["v(ck)"], data["v(vring)"]
-
-    # Drop repeated time stamps. ngspice can end on a step shorter than the 9 digits that
-    # wrdata prints, so the last point may appear twice.
-    keep = numpy.concatenate(([True], numpy.diff(time) > 0))
-    if numpy.any(numpy.diff(time) < 0):
-        raise spice.SimulationFailed(f"{name}: time runs backwards in the waveform")
-    time, ck, vring = time[keep], ck[keep], vring[keep]
-    if time[-1] < now * (1 - 1e-6):
-        raise spice.SimulationFailed(f"{name}: stopped at {time[-1]:g} s before {now:g} s")
-    results = []
-    for (band, fine, period, settle), start, stop in zip(steps, starts, stops):
-        begin = start + settle
-        try:
-            f, drift = measure_dco.frequency(time, ck, vdd / 2, start=begin, stop=stop, periods=PERIODS - 1)
-        except ValueError as error:
-            raise spice.SimulationFailed(f"{name}: band {band} fine {fine}: {error}") from None
-        window = (time >= begin) & (time <= stop)
-        span = time[window]
-        level = float((vring[window][1:] * numpy.diff(span)).sum() / (span[-1] - span[0]))
-        results.append({"band": band, "fine": fine, "f": f, "drift": drift, "vring": level})
-    return results
+    return step_results(name, data, steps, starts, stops, now, vdd, whole)
 
 
 def settled(result, what):
@@ -241,50 +278,115 @@ def settled(result, what):
     return result
 
 
-def calibrate(values, folder):
-    """Band ends at both fine ends from a guessed vring, with a long first settle.
+def calibration_jobs():
+    """(name, steps, vring preset) of the two calibration runs: bands 0, 32 and 63 at each fine end.
 
-    These only preset vring and size the time steps of the sweep, so their drift is
-    not checked.
+    Each starts from a guessed vring with a long first settle. These runs only preset vring
+    and size the windows and time steps of the sweep, so their drift is not checked.
     """
-    steps = {fine: [(0, fine, 1 / 8e9, 2e-9), (BANDS - 1, fine, 1 / 2.5e9, 1e-9)] for fine in (0, FINE_TOP)}
-    table = {}
+    return [(f"calibrate_fine{fine}",
+             [(band, fine, guess, FIRST_SETTLE if index == 0 else CALIBRATION_SETTLE)
+              for index, (band, guess) in enumerate(CALIBRATION_GUESSES.items())],
+             GUESS_VRING)
+            for fine in (0, FINE_TOP)]
+
+
+def run_job(values, folder, job, resolution=(STEPS_PER_PERIOD, STEP_LIMIT), quiet=False):
+    """One calibration or sweep run, measured over the sweep's window."""
+    return measure_sequence(values, folder, *job, quiet=quiet, window=SWEEP_WINDOW, whole=SWEEP_PERIODS,
+                            resolution=resolution)
+
+
+def calibrate(values, folder, resolution=(STEPS_PER_PERIOD, STEP_LIMIT)):
+    """The calibration runs side by side, as {(band, fine): result}."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(measure_sequence, values, folder, f"calibrate_fine{fine}", steps[fine], GUESS_VRING)
-                   for fine in steps]
-        for future in futures:
-            for result in future.result():
-                table[(result["band"], result["fine"])] = result
-    return table
+        runs = [pool.submit(run_job, values, folder, job, resolution) for job in calibration_jobs()]
+        return {(result["band"], result["fine"]): result for run in runs for result in run.result()}
 
 
-def period_estimate(table, band, fine):
-    """Period of a band, linear in the band's capacitance between the calibrated ends."""
-    fast = 1 / table[(0, fine)]["f"]
-    slow = 1 / table[(BANDS - 1, fine)]["f"]
-    return fast + (slow - fast) * band / (BANDS - 1)
+def period_curve(points):
+    """Period of every band from {band: frequency} at three bands or more, by a parabola in band.
+
+    The period is not quite linear in the band (a straight line between bands 0 and 63 put
+    the 4.8 GHz band 5.6 bands off at ff_cold), so a middle band bends the estimate.
+    """
+    if len(points) < 3:
+        raise ValueError("need the frequency of three bands or more")
+    bands = sorted(points)
+    frequencies = numpy.array([points[band] for band in bands], dtype=float)
+    if not numpy.all(numpy.isfinite(frequencies)) or numpy.any(frequencies <= 0):
+        raise ValueError("frequencies must be finite and positive")
+    if numpy.any(numpy.diff(frequencies) >= 0):
+        raise ValueError("a higher band must be slower")
+    fit = numpy.polynomial.Polynomial.fit(bands, 1 / frequencies, 2)
+    periods = fit(numpy.arange(BANDS))
+    if numpy.any(numpy.diff(periods) <= 0):
+        raise ValueError("the fitted period does not grow with the band")
+    return periods
 
 
-def sweep(values, folder, table):
-    """Every band at both fine ends, in groups of bands with their own time step."""
-    jobs = []
+def sweep_steps(codes, periods):
+    """(band, fine, period, settle) of each (band, fine) code in turn, from the periods at each fine code.
+
+    The first code settles for FIRST_SETTLE from the start, and so does a change of fine code.
+    A band step settles for SWEEP_SETTLE periods, or for CARRY_SETTLE periods after a carry.
+    """
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes) or not all(0 <= band < BANDS for band, _ in codes):
+        raise ValueError(f"need distinct codes with bands from 0 to {BANDS - 1}")
+    steps = []
+    for index, (band, fine) in enumerate(codes):
+        period = periods[fine][band]
+        if index == 0 or fine != codes[index - 1][1]:
+            settle = FIRST_SETTLE
+        else:
+            flipped = bin(band ^ codes[index - 1][0]).count("1")
+            settle = CARRY_SETTLE.get(flipped, SWEEP_SETTLE) * period
+        steps.append((band, fine, period, settle))
+    return steps
+
+
+def calibrated_periods(table):
+    """Period estimate of every band and the mean vring at each fine end, from the calibration."""
+    curves = {}
     for fine in (0, FINE_TOP):
-        vring = (table[(0, fine)]["vring"] + table[(BANDS - 1, fine)]["vring"]) / 2
-        for group in range(0, BANDS, GROUP):
-            steps = []
-            for band in range(group, group + GROUP):
-                period = period_estimate(table, band, fine)
-                steps.append((band, fine, period, FIRST_SETTLE if band == group else SETTLE_PERIODS * period))
-            jobs.append((f"sweep_fine{fine}_band{group}", steps, vring))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(measure_sequence, values, folder, *job) for job in jobs]
-        results = {0: [], FINE_TOP: []}
-        for future in futures:
-            for result in future.result():
-                results[result["fine"]].append(settled(result, "sweep"))
-    for fine in results:
-        results[fine].sort(key=lambda r: r["band"])
-    return results
+        calibrated = {band: result for (band, code), result in table.items() if code == fine}
+        periods = period_curve({band: result["f"] for band, result in calibrated.items()})
+        curves[fine] = (periods, float(numpy.mean([result["vring"] for result in calibrated.values()])))
+    return curves
+
+
+def sweep_job(curves, bands=range(BANDS)):
+    """(name, steps, vring preset) of the sweep: the bands up at fine 0, then down at fine 1023.
+
+    Both fine ends share one transient, and so one operating point of the DAC's held bias.
+    That point is solved only to the operating point's tolerance (about 0.1 mV on vbp, which
+    moves the ring by about 0.25%), so the ends of a band from separate runs would carry the
+    difference into its K_DCO.
+    """
+    bands = sorted(bands)
+    codes = [(band, 0) for band in bands] + [(band, FINE_TOP) for band in reversed(bands)]
+    periods = {fine: curve for fine, (curve, _) in curves.items()}
+    return "sweep", sweep_steps(codes, periods), curves[0][1]
+
+
+def split_ends(results):
+    """The sweep's results as {fine: results in band order}, checked for drift."""
+    ends = {0: [], FINE_TOP: []}
+    for result in results:
+        ends[result["fine"]].append(settled(result, "sweep"))
+    if sorted(r["band"] for r in ends[0]) != sorted(r["band"] for r in ends[FINE_TOP]):
+        raise spice.SimulationFailed("the sweep did not measure the same bands at both fine ends")
+    return {fine: sorted(found, key=lambda r: r["band"]) for fine, found in ends.items()}
+
+
+def sweep(values, folder, table, bands=range(BANDS), resolution=(STEPS_PER_PERIOD, STEP_LIMIT)):
+    """The bands at both fine ends in one transient, as {fine: results in band order}.
+
+    table is the calibration's, which gives the period estimates and the vring preset. A
+    band that still drifts fails.
+    """
+    return split_ends(run_job(values, folder, sweep_job(calibrated_periods(table), bands), resolution))
 
 
 class Code(NamedTuple):

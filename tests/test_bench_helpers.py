@@ -65,6 +65,143 @@ def test_drifting_step_fails():
     assert dco.settled({"band": 3, "fine": 512, "drift": -0.001}, "test")["band"] == 3
 
 
+# band sweep
+def test_period_curve_known_parabola():
+    print("periods of 100, 180 and 300 ps at bands 0, 32 and 63 give the parabola through them")
+    periods = dco.period_curve({63: 1 / 300e-12, 0: 1 / 100e-12, 32: 1 / 180e-12})
+    assert len(periods) == dco.BANDS
+    assert periods[0] == pytest.approx(100e-12)
+    assert periods[32] == pytest.approx(180e-12)
+    assert periods[63] == pytest.approx(300e-12)
+    # the middle band bends the curve below the straight line through the ends
+    assert periods[16] < 100e-12 + 200e-12 * 16 / 63
+
+
+@pytest.mark.parametrize("points", [{0: 10e9, 63: 3e9}, {0: 10e9, 32: 11e9, 63: 3e9},
+                                    {0: 10e9, 32: 5e9, 63: float("nan")}, {0: 10e9, 32: -5e9, 63: 3e9}])
+def test_period_curve_refuses_few_unordered_or_garbled_points(points):
+    with pytest.raises(ValueError):
+        dco.period_curve(points)
+
+
+def test_sweep_steps_settle_longer_after_a_carry_and_a_fine_change():
+    print("bands 6 to 9 at fine 0 across the 7 to 8 carry, then back at fine 1023 from band 9")
+    slow = [100e-12 + band * 1e-12 for band in range(dco.BANDS)]
+    periods = {0: slow, 1023: [period / 1.1 for period in slow]}
+    codes = [(6, 0), (7, 0), (8, 0), (9, 0), (9, 1023), (8, 1023)]
+    steps = dco.sweep_steps(codes, periods)
+    assert [step[:2] for step in steps] == codes
+    assert [step[2] for step in steps] == pytest.approx([106e-12, 107e-12, 108e-12, 109e-12, 109e-12 / 1.1,
+                                                        108e-12 / 1.1])
+    settles = [step[3] for step in steps]
+    assert settles[0] == dco.FIRST_SETTLE and settles[4] == dco.FIRST_SETTLE
+    assert settles[1] == pytest.approx(dco.SWEEP_SETTLE * 107e-12)
+    assert settles[2] == pytest.approx(dco.CARRY_SETTLE[4] * 108e-12)
+    assert settles[3] == pytest.approx(dco.SWEEP_SETTLE * 109e-12)
+    assert settles[5] == pytest.approx(dco.SWEEP_SETTLE * 108e-12 / 1.1)
+    assert dco.CARRY_SETTLE[4] > dco.SWEEP_SETTLE
+
+
+def test_sweep_steps_settle_by_the_bits_that_flip():
+    print("31 to 32 flips six bits and 15 to 16 five, in either direction")
+    periods = {0: [100e-12] * dco.BANDS}
+    settles = [step[3] for step in dco.sweep_steps([(31, 0), (32, 0), (16, 0), (15, 0)], periods)]
+    assert settles[1] == pytest.approx(dco.CARRY_SETTLE[6] * 100e-12)
+    assert settles[2] == pytest.approx(dco.SWEEP_SETTLE * 100e-12)
+    assert settles[3] == pytest.approx(dco.CARRY_SETTLE[5] * 100e-12)
+
+
+@pytest.mark.parametrize("codes", [[], [(3, 0), (3, 0)], [(63, 0), (64, 0)], [(-1, 0), (0, 0)]])
+def test_sweep_steps_refuse_repeated_or_outside_bands(codes):
+    with pytest.raises(ValueError):
+        dco.sweep_steps(codes, {0: [100e-12] * dco.BANDS})
+
+
+def test_sweep_job_goes_up_at_fine_0_and_down_at_fine_1023():
+    slow = np.linspace(100e-12, 300e-12, dco.BANDS)
+    curves = {0: (slow, 0.436), 1023: (slow / 1.13, 0.451)}
+    name, steps, vring = dco.sweep_job(curves, [22, 20, 21])
+    assert [step[:2] for step in steps] == [(20, 0), (21, 0), (22, 0), (22, 1023), (21, 1023), (20, 1023)]
+    assert steps[3][2] == pytest.approx(slow[22] / 1.13)
+    assert vring == 0.436
+
+
+def test_split_ends_sorts_each_fine_end_and_checks_drift():
+    results = [{"band": band, "fine": 0, "f": 5e9 - band * 1e8, "drift": 0.001, "vring": 0.43} for band in (20, 21)]
+    results += [{"band": band, "fine": 1023, "f": 5.7e9 - band * 1e8, "drift": -0.001, "vring": 0.45}
+                for band in (21, 20)]
+    ends = dco.split_ends(results)
+    assert [r["band"] for r in ends[0]] == [20, 21] and [r["band"] for r in ends[1023]] == [20, 21]
+    assert ends[1023][0]["f"] == pytest.approx(3.7e9)
+    print("a drifting band fails")
+    with pytest.raises(spice.SimulationFailed):
+        dco.split_ends([dict(results[0], drift=0.012)] + results[1:])
+    print("a band missing at one fine end fails")
+    with pytest.raises(spice.SimulationFailed):
+        dco.split_ends(results[:3])
+
+
+def test_schedule_known_answer():
+    print("two steps: 2 ns settle and 100 ps periods, then 200 ps settle and 120 ps periods, windows of 3")
+    starts, stops, end = dco.schedule([(0, 0, 100e-12, 2e-9), (1, 0, 120e-12, 200e-12)], 3)
+    assert starts == pytest.approx([0, 2.3e-9])
+    assert stops == pytest.approx([2.3e-9, 2.86e-9])
+    assert end == pytest.approx(2.86e-9)
+    with pytest.raises(ValueError):
+        dco.schedule([(0, 0, 0.0, 1e-9)], 3)
+
+
+def sequence_waveform(periods, lengths, step=0.5e-12, vdd=0.7, vrings=(0.43, 0.45)):
+    """ck of a ring that runs each period for its length in turn, with vring stepping alike."""
+    time = np.arange(0, sum(lengths), step)
+    phase, ck, vring, now = 0.0, [], [], 0.0
+    bounds = np.cumsum(lengths)
+    for t in time:
+        index = int(np.searchsorted(bounds, t, side="right"))
+        phase += step / periods[index]
+        ck.append(vdd if (phase % 1) < 0.5 else 0.0)
+        vring.append(vrings[index])
+    return {"time": time, "v(ck)": np.array(ck), "v(vring)": np.array(vring)}
+
+
+def test_step_results_known_frequencies_in_both_orders():
+    for periods in ((100e-12, 125e-12), (125e-12, 100e-12)):
+        print(f"periods {periods[0] * 1e12:.0f} then {periods[1] * 1e12:.0f} ps, vring 0.43 then 0.45 V")
+        steps = [(0, 0, periods[0], 1e-9), (1, 0, periods[1], 400e-12)]
+        starts, stops, end = dco.schedule(steps, dco.SWEEP_WINDOW)
+        data = sequence_waveform(periods, [stops[0], end - stops[0] + 20e-12])
+        results = dco.step_results("test", data, steps, starts, stops, end, 0.7, dco.SWEEP_PERIODS)
+        assert [r["band"] for r in results] == [0, 1]
+        assert results[0]["f"] == pytest.approx(1 / periods[0], rel=2e-3)
+        assert results[1]["f"] == pytest.approx(1 / periods[1], rel=2e-3)
+        assert results[0]["vring"] == pytest.approx(0.43, abs=1e-3)
+        assert results[1]["vring"] == pytest.approx(0.45, abs=1e-3)
+        assert abs(results[1]["drift"]) < 0.01
+
+
+def test_step_results_refuse_short_garbled_or_missing_waveforms():
+    steps = [(0, 0, 100e-12, 1e-9), (1, 0, 125e-12, 400e-12)]
+    starts, stops, end = dco.schedule(steps, dco.SWEEP_WINDOW)
+    data = sequence_waveform((100e-12, 125e-12), [stops[0], end - stops[0] + 20e-12])
+    print("stopped before the end")
+    short = {name: values[: len(values) // 2] for name, values in data.items()}
+    with pytest.raises(spice.SimulationFailed):
+        dco.step_results("test", short, steps, starts, stops, end, 0.7, dco.SWEEP_PERIODS)
+    print("time running backwards")
+    backwards = dict(data, time=data["time"].copy())
+    backwards["time"][100] = backwards["time"][50]
+    with pytest.raises(spice.SimulationFailed):
+        dco.step_results("test", backwards, steps, starts, stops, end, 0.7, dco.SWEEP_PERIODS)
+    print("a missing column")
+    with pytest.raises(spice.SimulationFailed):
+        dco.step_results("test", {"time": data["time"], "v(ck)": data["v(ck)"]}, steps, starts, stops, end, 0.7,
+                         dco.SWEEP_PERIODS)
+    print("a window that holds too few periods: ck stopped")
+    stopped = dict(data, **{"v(ck)": np.where(data["time"] > 1.2e-9, 0.0, data["v(ck)"])})
+    with pytest.raises(spice.SimulationFailed):
+        dco.step_results("test", stopped, steps, starts, stops, end, 0.7, dco.SWEEP_PERIODS)
+
+
 # co-simulation build
 def test_settings_text_known_answer():
     text = cosim.settings_text({"kp": 0, "ki": 12, "preset_fine": 584, "preset_integrator": 37405})

@@ -3,6 +3,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from nenuphar import spice
@@ -79,10 +80,27 @@ def test_output_stage_refuses_a_missing_divider(tmp_path):
         bench.div16_output_stage(netlist)
 
 
-def test_period_guess_grows_with_band():
-    print("the period guess is longest at band 63 and stretched past the slow corner")
-    assert bench.period_guess(63) > bench.period_guess(0)
-    assert bench.period_guess(0) == pytest.approx(bench.PERIOD_STRETCH / 9.6e9)
+def test_reaching_bands_known_answer():
+    print("periods 100 to 289 ps at fine 0, 15% faster at fine 1023: bands 17 to 49 with the 4% reach")
+    slow = 100e-12 + 3e-12 * np.arange(64)
+    fast = slow / 1.15
+    # band 17 starts at 1 / 151 ps = 6.62 GHz, under 6.4 GHz * 1.04, and band 16 at 6.76 GHz;
+    # band 49 tops out at 1.15 / 247 ps = 4.66 GHz, over 4.8 GHz / 1.04, and band 50 at 4.60 GHz
+    assert bench.reaching_bands(slow, fast) == list(range(17, 50))
+    print("doubling every period moves the bands toward band 0 and fewer reach")
+    assert bench.reaching_bands(2 * slow, 2 * fast)[-1] < 19
+
+
+def test_reaching_bands_refuse_swapped_or_garbled_ends():
+    slow = 100e-12 + 3e-12 * np.arange(64)
+    with pytest.raises(ValueError):
+        bench.reaching_bands(slow / 1.15, slow)
+    with pytest.raises(ValueError):
+        bench.reaching_bands(slow[:63], slow[:63] / 1.15)
+    with pytest.raises(ValueError):
+        bench.reaching_bands(np.where(np.arange(64) == 5, np.nan, slow), slow / 1.15)
+    with pytest.raises(ValueError):
+        bench.reaching_bands(slow * 100, slow * 90)
 
 
 @pytest.mark.parametrize("field, scale", [(0, 1), (1, 2), (2, 4), (3, 4)])
