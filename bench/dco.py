@@ -22,7 +22,7 @@ def main():
     for (band, fine), r in sorted(table.items()):
         log(f"  band {band:2d} fine {fine:4d}: {r['f'] / 1e9:.3f} GHz, vring {r['vring']:.3f} V")
 
-    log("sweeping 64 bands up at fine 0 and down at fine 1023 in one transient")
+    log("sweeping 64 bands at both fine ends, one transient a fine end")
     results = sweep(values, folder, table)
     low = [r["f"] for r in results[0]]
     high = [r["f"] for r in results[FINE_TOP]]

@@ -294,8 +294,9 @@ def measure(values):
     candidates = reaching_bands(curves[0][0], curves[FINE_TOP][0])
     log(f"  bands {candidates[0]} to {candidates[-1]} may reach 4.8 to 6.4 GHz")
 
-    # band ends over the bands in range, both fine ends in one sweep
-    sweep = dco.split_ends(pool.submit(blocks.ring_run, dco.sweep_job(curves, candidates)).result())
+    # band ends over the bands in range, one sweep a fine end
+    sweep_runs = [pool.submit(blocks.ring_run, job) for job in dco.sweep_jobs(curves, candidates)]
+    sweep = dco.split_ends([result for run in sweep_runs for result in run.result()])
     low = {r["band"]: r for r in sweep[0]}
     high = {r["band"]: r for r in sweep[FINE_TOP]}
     ends = {band: (low[band]["f"], high[band]["f"]) for band in candidates}
@@ -360,8 +361,8 @@ def measure(values):
     where = f"python3 bench/model.py at {corner}, schematic"
     figures["bands"] = {
         "value": table.tolist(),
-        "run": f"{where}: fine 0 and 1023 measured for bands {min(measured)} to {max(measured)} in one sweep, "
-               f"the other bands from a cubic fit of the period at mid-scale through the measured bands "
+        "run": f"{where}: fine 0 and 1023 measured for bands {min(measured)} to {max(measured)} in one sweep a "
+               f"fine end, the other bands from a cubic fit of the period at mid-scale through the measured bands "
                f"and the calibrated bands {', '.join(map(str, sorted(outside)))}, and a straight line of the end "
                "ratio over the measured bands"}
     figures["dac_weights"] = {"value": weights.tolist(),

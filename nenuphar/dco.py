@@ -356,18 +356,19 @@ def calibrated_periods(table):
     return curves
 
 
-def sweep_job(curves, bands=range(BANDS)):
-    """(name, steps, vring preset) of the sweep: the bands up at fine 0, then down at fine 1023.
+def sweep_jobs(curves, bands=range(BANDS)):
+    """(name, steps, vring preset) of the two sweep runs: the bands in rising order at each fine end.
 
-    Both fine ends share one transient, and so one operating point of the DAC's held bias.
-    That point is solved only to the operating point's tolerance (about 0.1 mV on vbp, which
-    moves the ring by about 0.25%), so the ends of a band from separate runs would carry the
-    difference into its K_DCO.
+    The bands rise in both runs because a step down in band releases the larger plates on
+    average (31 from 32 releases bit 5's), whose pull-ups then recover over many periods.
+    The two fine ends are not swept in one run either, because the change from fine 0 to
+    1023 kicks the DAC's held bias, and the ring then drifts by up to 0.3% over the next
+    70 ns.
     """
     bands = sorted(bands)
-    codes = [(band, 0) for band in bands] + [(band, FINE_TOP) for band in reversed(bands)]
     periods = {fine: curve for fine, (curve, _) in curves.items()}
-    return "sweep", sweep_steps(codes, periods), curves[0][1]
+    return [(f"sweep_fine{fine}", sweep_steps([(band, fine) for band in bands], periods), vring)
+            for fine, (_, vring) in curves.items()]
 
 
 def split_ends(results):
@@ -381,12 +382,15 @@ def split_ends(results):
 
 
 def sweep(values, folder, table, bands=range(BANDS), resolution=(STEPS_PER_PERIOD, STEP_LIMIT)):
-    """The bands at both fine ends in one transient, as {fine: results in band order}.
+    """The bands at both fine ends, one transient a fine end side by side, as {fine: results in band order}.
 
-    table is the calibration's, which gives the period estimates and the vring preset. A
+    table is the calibration's, which gives the period estimates and the vring presets. A
     band that still drifts fails.
     """
-    return split_ends(run_job(values, folder, sweep_job(calibrated_periods(table), bands), resolution))
+    jobs = sweep_jobs(calibrated_periods(table), bands)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(run_job, values, folder, job, resolution) for job in jobs]
+        return split_ends([result for run in runs for result in run.result()])
 
 
 class Code(NamedTuple):

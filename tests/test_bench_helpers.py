@@ -117,13 +117,15 @@ def test_sweep_steps_refuse_repeated_or_outside_bands(codes):
         dco.sweep_steps(codes, {0: [100e-12] * dco.BANDS})
 
 
-def test_sweep_job_goes_up_at_fine_0_and_down_at_fine_1023():
+def test_sweep_jobs_rise_in_band_at_each_fine_end():
     slow = np.linspace(100e-12, 300e-12, dco.BANDS)
     curves = {0: (slow, 0.436), 1023: (slow / 1.13, 0.451)}
-    name, steps, vring = dco.sweep_job(curves, [22, 20, 21])
-    assert [step[:2] for step in steps] == [(20, 0), (21, 0), (22, 0), (22, 1023), (21, 1023), (20, 1023)]
-    assert steps[3][2] == pytest.approx(slow[22] / 1.13)
-    assert vring == 0.436
+    (low_name, low, low_vring), (high_name, high, high_vring) = dco.sweep_jobs(curves, [22, 20, 21])
+    assert [step[:2] for step in low] == [(20, 0), (21, 0), (22, 0)]
+    assert [step[:2] for step in high] == [(20, 1023), (21, 1023), (22, 1023)]
+    assert high[2][2] == pytest.approx(slow[22] / 1.13) and low[2][2] == pytest.approx(slow[22])
+    assert (low_vring, high_vring) == (0.436, 0.451)
+    assert low_name != high_name
 
 
 def test_split_ends_sorts_each_fine_end_and_checks_drift():

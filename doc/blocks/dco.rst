@@ -91,15 +91,14 @@ held.
 
 Two calibration runs, one a fine end, measure bands 0, 32 and 63 from a guessed vring. They
 give the vring preset and, through a parabola in the band, the period of every band for the
-windows and the time step (40 steps a period, 1 to 2 ps). The sweep then runs in one transient,
-up through the 64 bands at fine 0 and back down at fine 1023, so both ends of every band share
-one operating point of the DAC's held bias. The codes step while the ring runs. 2 ns of settling
-come first and after the change of fine code, 2 periods after each band step, and 8, 12 or 14
-periods after a carry through four, five or six bits (7 to 8, 15 to 16, 31 to 32). Each band is
-measured over the whole periods, at least 2, in the next 3.3 periods. The frequency comes from
-the rising crossings of ck at vdd/2 (``nenuphar/measure_dco.py``). A measurement whose period
-drifts by more than 0.5% between the halves of its window fails the bench, as does any missing
-waveform or short run.
+windows and the time step (40 steps a period, 1 to 2 ps). The sweep then runs one transient a
+fine end, the two side by side, each through the 64 bands in rising order. The band code steps
+while the ring runs. 2 ns of settling come first, then 2 periods after each band step, and 8, 12
+or 14 periods after a carry through four, five or six bits (7 to 8, 15 to 16, 31 to 32). Each
+band is measured over the whole periods, at least 2, in the next 3.3 periods. The frequency
+comes from the rising crossings of ck at vdd/2 (``nenuphar/measure_dco.py``). A measurement
+whose period drifts by more than 0.5% between the halves of its window fails the bench, as does
+any missing waveform or short run.
 
 The bench prints f_min_ghz (band 63, fine 0), f_max_ghz (band 0, fine 1023), overlap_min_pct,
 kdco_min_mhz and kdco_max_mhz (mean K_DCO of each band that reaches 4.8 to 6.4 GHz) and
