@@ -494,3 +494,59 @@ Doubled wire loads
   kit inverter and div16's output stage, about 61 ps there, and the deck ended 50 ps after the
   planned read time. The decks now end 150 ps after it. The run was not repeated.
 
+
+Bench cost
+----------
+
+* The ``dco`` bench cost 17.75 CPU-minutes at tt in ``signoff sim signoff/nenuphar.toml dco
+  --corner tt -j 1`` at commit c54ffe8 on a loaded machine (schematic). It ran two calibration
+  runs and eight sweep runs of 16 bands, 234.8 ns in all at a 2 ps step (119,100 time points),
+  because each band settled for 3 periods and was measured over 5.5, and each group settled for
+  2 ns from its start. The sweep now runs one transient a fine end through all 64 bands, with 2
+  periods of settling and a window of 3.3, and the calibration measures band 32 as well, so the
+  period estimate is a parabola in the band. At tt that is 170.4 ns (86,316 time points, 0.72
+  of before) and 13.38 CPU-minutes on the same loaded machine (commit ce9ae95). The cost per
+  time point moved by a third between runs with the machine's load, so compare the time points.
+  The aim of about 5 CPU-minutes a corner is not met. The deck costs about 6.5 ms a time point at
+  a 2 ps step, and the ring and DAC alone cost about a third of that (the DCO's guide,
+  Testbench), so most of it is in ck's loads and the code drivers, which the bench keeps. KLU in
+  place of the default solver made a calibration run no faster (34.2 against 32.6 CPU-s).
+* The figures before and after, all on the schematic. The tt column before is the run at commit
+  c54ffe8 above, and the ss_hot and ff_cold columns before are the clean-clone run of ``make
+  check`` as listed on the wire-load page (0.15 fF column). Every after column is ``signoff sim
+  signoff/nenuphar.toml dco --corner CORNER -j 1`` at commit ce9ae95. The time points count the
+  rows that the runs wrote, and the CPU minutes are load-dependent.
+
+  =================  =======  =======  =======  =======  =======  =======
+  figure             tt       tt       ss_hot   ss_hot   ff_cold  ff_cold
+                     before   after    before   after    before   after
+  =================  =======  =======  =======  =======  =======  =======
+  f_min_ghz          3.2547   3.2544   2.8013   2.8007   4.086    4.0858
+  f_max_ghz          10.4699  10.4697  10.1339  10.1341  11.2721  11.2721
+  overlap_min_pct    80.20    79.57    80.88    81.13    74.1     74.25
+  kdco_min_mhz       0.5962   0.6066   0.5582   0.5601   0.6297   0.6297
+  kdco_max_mhz       0.8872   0.8903   0.7976   0.7994   0.937    0.9347
+  band_step_max_pct  3.283    3.017    2.899    2.896    4.064    4.067
+  simulated ns       234.8    170.4             188.9             145.4
+  time points        119,100  86,316            95,556            73,783
+  cpu_minutes        17.75    13.38    18.64    10.56    16.82    9.02
+  =================  =======  =======  =======  =======  =======  =======
+
+* The old sweep's groups each solved their own operating point, and the operating point leaves
+  the DAC's held bias vbp only within its tolerance. Two runs at tt solved vbp 0.11 mV apart
+  (0.40963 and 0.40975 V), which the held bias keeps for the whole run, and in weak inversion
+  that moves the ring by about 0.25%. At fine 0 the groups of bands 0 to 15 and 32 to 47 read
+  0.2 to 0.3% faster than the others, so the step from band 47 to 48 read 3.283% where one run
+  gives 3.017%. K_DCO takes the difference of the two fine ends, which come from separate runs
+  in both benches, so it carries up to about 2% of this (kdco_min_mhz 0.5962 before and 0.6066
+  after at tt). A tighter operating point is open.
+* A sweep of both fine ends in one transient (bands up at fine 0, then down at fine 1023) shared
+  one vbp, but the change of fine code kicks the held bias and the ring then drifted by up to
+  0.3% over the next 70 ns. Steps down in band also release the larger plates on average (bit
+  5's from 32 to 31), whose pull-ups left the odd bands up to 0.6% fast after 2 periods. Each
+  fine end has its own run again, with the bands rising.
+* After a carry the small bits' pins switch first, so the ring runs a period near a far band,
+  and the plates of the bits turned off recover over several periods. With 8 periods of
+  settling the bands after the 15 to 16 and 31 to 32 carries still read 0.17% and 0.5% off
+  their neighbours' trend. Carries through four, five and six bits now settle for 8, 12 and
+  14 periods.

@@ -122,22 +122,26 @@ and each driven pin, and starts it with ``noopiter`` (see the design notes).
 Results
 -------
 
-All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco``. The tt and
-ss_hot columns came from runs with a 4 ps step limit, before it was lowered to 2 ps. The ff_cold
-bench does not finish yet (see the last design note).
+All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco --corner CORNER
+-j 1`` at commit ce9ae95, one run a corner. The vring rows give the range over the 64 bands.
 
-=============================  ========  ========  ========
-figure                         tt        ss_hot    ff_cold
-=============================  ========  ========  ========
-f_min_ghz (at most 4.8)        3.257     2.805
-f_max_ghz (at least 6.4)       10.533    10.186
-overlap_min_pct (at least 30)  80.2      80.9
-kdco_min_mhz                   0.611     0.559
-kdco_max_mhz                   0.876     0.800
-band_step_max_pct              3.07      3.04
-vring fine 0 (V)               0.435     0.434
-vring fine 1023 (V)            0.453     0.455
-=============================  ========  ========  ========
+=============================  ==============  ==============  ==============
+figure                         tt              ss_hot          ff_cold
+=============================  ==============  ==============  ==============
+f_min_ghz (at most 4.8)        3.2544          2.8007          4.0858
+f_max_ghz (at least 6.4)       10.4697         10.1341         11.2721
+overlap_min_pct (at least 30)  79.57           81.13           74.25
+kdco_min_mhz                   0.6066          0.5601          0.6297
+kdco_max_mhz                   0.8903          0.7994          0.9347
+band_step_max_pct              3.017           2.896           4.067
+vring fine 0 (V)               0.434 to 0.438  0.433 to 0.436  0.436 to 0.439
+vring fine 1023 (V)            0.449 to 0.452  0.451 to 0.454  0.448 to 0.451
+cpu_minutes                    13.38           10.56           9.02
+=============================  ==============  ==============  ==============
+
+K_DCO comes from two runs, one a fine end, and each run's operating point sets the DAC's held
+bias only within its tolerance, which moves K_DCO by up to about 2% from run to run (see the
+design notes).
 
 The ring holds 48 transistors and the DAC 59, counting each bit's local inverter and the
 start-up path. The bench deck holds 248 with the 19 driving inverters, clkbuf (8) and div16
