@@ -550,3 +550,33 @@ Bench cost
   settling the bands after the 15 to 16 and 31 to 32 carries still read 0.17% and 0.5% off
   their neighbours' trend. Carries through four, five and six bits now settle for 8, 12 and
   14 periods.
+* The ``model`` bench measured its band table with a start run, a mid-scale run of six bands and
+  one run a fine end over the bands that a cubic fit of the mid-scale periods put within 8% of
+  4.8 to 6.4 GHz. It now runs the ``dco`` bench's calibration and sweep code (its own time step
+  of 50 a period up to 3 ps), over the bands that the calibration's parabolas put within 4% of
+  the window, 14 to 44 at tt. Bands outside them take the cubic fit through the measured bands
+  and the calibrated bands 0 and 63. At tt (``signoff sim signoff/nenuphar.toml model --corner
+  tt -j 1`` at commit ce9ae95, schematic and model) it took 12.31 CPU-minutes on the loaded
+  machine, against 16.64 in the clean-clone run of ``make check`` (wire-load page, 0.15 fF
+  column). Timed run by run, the calibration and sweep took 4.4 of it, the TDC tap and
+  zero-crossing runs 2.4, the phase-noise runs 2.6, the two restart runs 2.1 and the model 0.6,
+  so the aim of 5 CPU-minutes cannot be met by the ring runs alone.
+
+  ======================  ==========  ==========
+  figure at tt            before      after
+  ======================  ==========  ==========
+  kdco_min_mhz            0.6066      0.6144
+  kdco_max_mhz            0.8869      0.9017
+  jitter_ps               2.1913      2.2873
+  bw_min_mhz              4.199       4.529
+  bw_max_mhz              5.523       5.120
+  peaking_db              1.738       1.655
+  relock_us               0.1034      0.1000
+  relock_error_ps         9.406       10.422
+  cold_lock_us            7.727       7.707
+  cpu_minutes             16.64       12.31
+  ======================  ==========  ==========
+
+  K_DCO moved by 1.3 to 1.7%, within the run-to-run spread of the held bias's operating point
+  above, and the bandwidth rows, which take K_DCO and the jitter estimate, moved by up to
+  0.4 MHz. Every row stays met.
