@@ -554,29 +554,44 @@ Bench cost
   one run a fine end over the bands that a cubic fit of the mid-scale periods put within 8% of
   4.8 to 6.4 GHz. It now runs the ``dco`` bench's calibration and sweep code (its own time step
   of 50 a period up to 3 ps), over the bands that the calibration's parabolas put within 4% of
-  the window, 14 to 44 at tt. Bands outside them take the cubic fit through the measured bands
-  and the calibrated bands 0 and 63. At tt (``signoff sim signoff/nenuphar.toml model --corner
-  tt -j 1`` at commit ce9ae95, schematic and model) it took 12.31 CPU-minutes on the loaded
-  machine, against 16.64 in the clean-clone run of ``make check`` (wire-load page, 0.15 fF
-  column). Timed run by run, the calibration and sweep took 4.4 of it, the TDC tap and
-  zero-crossing runs 2.4, the phase-noise runs 2.6, the two restart runs 2.1 and the model 0.6,
-  so the aim of 5 CPU-minutes cannot be met by the ring runs alone.
+  the window. Bands outside them take the cubic fit through the measured bands and the
+  calibrated bands 0 and 63. Each after column below is ``signoff sim signoff/nenuphar.toml model
+  --corner CORNER -j 1`` at commit ce9ae95 (schematic and model). The tt and ff_cold columns
+  before are the clean-clone run of ``make check`` (wire-load page, 0.15 fF column), which a loop
+  bench run of the unchanged bench at commit 7ac5bc0 on this machine repeats exactly at tt, and
+  the ss_hot column before is a model bench run at commit 7ac5bc0 on this machine. The time points
+  are those of the ring runs.
 
-  ======================  ==========  ==========
-  figure at tt            before      after
-  ======================  ==========  ==========
-  kdco_min_mhz            0.6066      0.6144
-  kdco_max_mhz            0.8869      0.9017
-  jitter_ps               2.1913      2.2873
-  bw_min_mhz              4.199       4.529
-  bw_max_mhz              5.523       5.120
-  peaking_db              1.738       1.655
-  relock_us               0.1034      0.1000
-  relock_error_ps         9.406       10.422
-  cold_lock_us            7.727       7.707
-  cpu_minutes             16.64       12.31
-  ======================  ==========  ==========
+  ====================  =======  =======  =======  =======  =======  =======
+  figure                tt       tt       ss_hot   ss_hot   ff_cold  ff_cold
+                        before   after    before   after    before   after
+  ====================  =======  =======  =======  =======  =======  =======
+  kdco_min_mhz          0.6066   0.6144   0.5567   0.5601   0.6314   0.6315
+  kdco_max_mhz          0.8869   0.9017   0.7963   0.8000   0.9194   0.9411
+  jitter_ps             2.1913   2.2873   2.2467   2.2191   2.4404   2.3762
+  bw_min_mhz            4.199    4.529    4.020    4.169    4.614    4.532
+  bw_max_mhz            5.523    5.120    4.876    4.973    5.435    5.547
+  peaking_db            1.738    1.655    1.685    1.605    1.839    1.821
+  relock_us             0.1034   0.1000   0.1325   0.1325   0.1      0.1
+  relock_error_ps       9.406    10.422   9.896    9.824    9.654    9.864
+  cold_lock_us          7.727    7.707    7.903    7.947    7.73     7.63
+  swept bands           16-42    14-44    13-34    11-35             21-63
+  time points           33,701   32,989   30,273   27,954            42,320
+  cpu_minutes           16.64    12.31    15.98    10.63    19.28    19.99
+  ====================  =======  =======  =======  =======  =======  =======
 
-  K_DCO moved by 1.3 to 1.7%, within the run-to-run spread of the held bias's operating point
-  above, and the bandwidth rows, which take K_DCO and the jitter estimate, moved by up to
-  0.4 MHz. Every row stays met.
+  Every row stays met. K_DCO moved by up to 2.4%, within the run-to-run spread of the held
+  bias's operating point above, and the bandwidth rows, which take K_DCO and the jitter
+  estimate, moved by up to 0.4 MHz. The change saves no time: the old ring runs already measured
+  2 periods after 3 of settling, and the 4% margin on the calibration's parabolas sweeps more
+  bands than reach the window (16 to 41 at tt, 14 to 33 at ss_hot and 24 to 59 at ff_cold by the
+  ``dco`` bench). At the slow end a band step is under 0.5%, so the margin adds several bands
+  there, and the parabola at ff_cold is about 1.5% fast near band 60. Timed run by run at tt, the
+  calibration and sweep took 4.4 of the 12.31 CPU-minutes, the TDC tap and zero-crossing runs
+  2.4, the phase-noise runs 2.6, the two restart runs 2.1 and the model 0.6, so the aim of 5
+  CPU-minutes cannot be met by the ring runs.
+* The planted faults are still caught: ``dco_top_bit_weight`` gave overlap_min_pct -3.51 at tt
+  (``signoff sim ... dco --corner tt`` on a patched copy of commit ce9ae95, against -2.91 before),
+  and ``dac_msb_weight`` gave relock_error_ps 1251.8 and relock_us 1.83 at tt (``signoff sim ...
+  model --corner tt`` on a patched copy of commit 84e50c6, which differs from ce9ae95 in its
+  documents only).
