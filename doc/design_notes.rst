@@ -506,3 +506,104 @@ Doubled wire loads
   kit inverter and div16's output stage, about 61 ps there, and the deck ended 50 ps after the
   planned read time. The decks now end 150 ps after it. The run was not repeated.
 
+
+Bench cost
+----------
+
+* The ``dco`` bench cost 17.75 CPU-minutes at tt in ``signoff sim signoff/nenuphar.toml dco
+  --corner tt -j 1`` at commit c54ffe8 on a loaded machine (schematic). It ran two calibration
+  runs and eight sweep runs of 16 bands, 234.8 ns in all at a 2 ps step (119,100 time points),
+  because each band settled for 3 periods and was measured over 5.5, and each group settled for
+  2 ns from its start. The sweep now runs one transient a fine end through all 64 bands, with 2
+  periods of settling and a window of 3.3, and the calibration measures band 32 as well, so the
+  period estimate is a parabola in the band. At tt that is 170.4 ns (86,316 time points, 0.72
+  of before) and 13.38 CPU-minutes on the same loaded machine (commit ce9ae95). The cost per
+  time point moved by a third between runs with the machine's load, so compare the time points.
+  The aim of about 5 CPU-minutes a corner is not met. The deck costs about 6.5 ms a time point at
+  a 2 ps step, and the ring and DAC alone cost about a third of that (the DCO's guide,
+  Testbench), so most of it is in ck's loads and the code drivers, which the bench keeps. KLU in
+  place of the default solver made a calibration run no faster (34.2 against 32.6 CPU-s).
+* The figures before and after, all on the schematic. The tt column before is the run at commit
+  c54ffe8 above, and the ss_hot and ff_cold columns before are the clean-clone run of ``make
+  check`` as listed on the wire-load page (0.15 fF column). Every after column is ``signoff sim
+  signoff/nenuphar.toml dco --corner CORNER -j 1`` at commit ce9ae95. The time points count the
+  rows that the runs wrote, and the CPU minutes are load-dependent.
+
+  =================  =======  =======  =======  =======  =======  =======
+  figure             tt       tt       ss_hot   ss_hot   ff_cold  ff_cold
+                     before   after    before   after    before   after
+  =================  =======  =======  =======  =======  =======  =======
+  f_min_ghz          3.2547   3.2544   2.8013   2.8007   4.086    4.0858
+  f_max_ghz          10.4699  10.4697  10.1339  10.1341  11.2721  11.2721
+  overlap_min_pct    80.20    79.57    80.88    81.13    74.1     74.25
+  kdco_min_mhz       0.5962   0.6066   0.5582   0.5601   0.6297   0.6297
+  kdco_max_mhz       0.8872   0.8903   0.7976   0.7994   0.937    0.9347
+  band_step_max_pct  3.283    3.017    2.899    2.896    4.064    4.067
+  simulated ns       234.8    170.4             188.9             145.4
+  time points        119,100  86,316            95,556            73,783
+  cpu_minutes        17.75    13.38    18.64    10.56    16.82    9.02
+  =================  =======  =======  =======  =======  =======  =======
+
+* The old sweep's groups each solved their own operating point, and the operating point leaves
+  the DAC's held bias vbp only within its tolerance. Two runs at tt solved vbp 0.11 mV apart
+  (0.40963 and 0.40975 V), which the held bias keeps for the whole run, and in weak inversion
+  that moves the ring by about 0.25%. At fine 0 the groups of bands 0 to 15 and 32 to 47 read
+  0.2 to 0.3% faster than the others, so the step from band 47 to 48 read 3.283% where one run
+  gives 3.017%. K_DCO takes the difference of the two fine ends, which come from separate runs
+  in both benches, so it carries up to about 2% of this (kdco_min_mhz 0.5962 before and 0.6066
+  after at tt). A tighter operating point is open.
+* A sweep of both fine ends in one transient (bands up at fine 0, then down at fine 1023) shared
+  one vbp, but the change of fine code kicks the held bias and the ring then drifted by up to
+  0.3% over the next 70 ns. Steps down in band also release the larger plates on average (bit
+  5's from 32 to 31), whose pull-ups left the odd bands up to 0.6% fast after 2 periods. Each
+  fine end has its own run again, with the bands rising.
+* After a carry the small bits' pins switch first, so the ring runs a period near a far band,
+  and the plates of the bits turned off recover over several periods. With 8 periods of
+  settling the bands after the 15 to 16 and 31 to 32 carries still read 0.17% and 0.5% off
+  their neighbours' trend. Carries through four, five and six bits now settle for 8, 12 and
+  14 periods.
+* The ``model`` bench measured its band table with a start run, a mid-scale run of six bands and
+  one run a fine end over the bands that a cubic fit of the mid-scale periods put within 8% of
+  4.8 to 6.4 GHz. It now runs the ``dco`` bench's calibration and sweep code (its own time step
+  of 50 a period up to 3 ps), over the bands that the calibration's parabolas put within 4% of
+  the window. Bands outside them take the cubic fit through the measured bands and the
+  calibrated bands 0 and 63. Each after column below is ``signoff sim signoff/nenuphar.toml model
+  --corner CORNER -j 1`` at commit ce9ae95 (schematic and model). The tt and ff_cold columns
+  before are the clean-clone run of ``make check`` (wire-load page, 0.15 fF column), which a loop
+  bench run of the unchanged bench at commit 7ac5bc0 on this machine repeats exactly at tt, and
+  the ss_hot column before is a model bench run at commit 7ac5bc0 on this machine. The time points
+  are those of the ring runs.
+
+  ====================  =======  =======  =======  =======  =======  =======
+  figure                tt       tt       ss_hot   ss_hot   ff_cold  ff_cold
+                        before   after    before   after    before   after
+  ====================  =======  =======  =======  =======  =======  =======
+  kdco_min_mhz          0.6066   0.6144   0.5567   0.5601   0.6314   0.6315
+  kdco_max_mhz          0.8869   0.9017   0.7963   0.8000   0.9194   0.9411
+  jitter_ps             2.1913   2.2873   2.2467   2.2191   2.4404   2.3762
+  bw_min_mhz            4.199    4.529    4.020    4.169    4.614    4.532
+  bw_max_mhz            5.523    5.120    4.876    4.973    5.435    5.547
+  peaking_db            1.738    1.655    1.685    1.605    1.839    1.821
+  relock_us             0.1034   0.1000   0.1325   0.1325   0.1      0.1
+  relock_error_ps       9.406    10.422   9.896    9.824    9.654    9.864
+  cold_lock_us          7.727    7.707    7.903    7.947    7.73     7.63
+  swept bands           16-42    14-44    13-34    11-35             21-63
+  time points           33,701   32,989   30,273   27,954            42,320
+  cpu_minutes           16.64    12.31    15.98    10.63    19.28    19.99
+  ====================  =======  =======  =======  =======  =======  =======
+
+  Every row stays met. K_DCO moved by up to 2.4%, within the run-to-run spread of the held
+  bias's operating point above, and the bandwidth rows, which take K_DCO and the jitter
+  estimate, moved by up to 0.4 MHz. The change saves no time: the old ring runs already measured
+  2 periods after 3 of settling, and the 4% margin on the calibration's parabolas sweeps more
+  bands than reach the window (16 to 41 at tt, 14 to 33 at ss_hot and 24 to 59 at ff_cold by the
+  ``dco`` bench). At the slow end a band step is under 0.5%, so the margin adds several bands
+  there, and the parabola at ff_cold is about 1.5% fast near band 60. Timed run by run at tt, the
+  calibration and sweep took 4.4 of the 12.31 CPU-minutes, the TDC tap and zero-crossing runs
+  2.4, the phase-noise runs 2.6, the two restart runs 2.1 and the model 0.6, so the aim of 5
+  CPU-minutes cannot be met by the ring runs.
+* The planted faults are still caught: ``dco_top_bit_weight`` gave overlap_min_pct -3.51 at tt
+  (``signoff sim ... dco --corner tt`` on a patched copy of commit ce9ae95, against -2.91 before),
+  and ``dac_msb_weight`` gave relock_error_ps 1251.8 and relock_us 1.83 at tt (``signoff sim ...
+  model --corner tt`` on a patched copy of commit 84e50c6, which differs from ce9ae95 in its
+  documents only).

@@ -89,13 +89,16 @@ driver's input) and div16 held in reset. The DAC is enabled from the start, vrin
 ``.ic``, and the ring starts on its own en at 5 ps. This is the state after a standby with vbp
 held.
 
-Two calibration runs measure bands 0 and 63 at both fine ends from a guessed vring. They give
-the vring preset and the period of each band for the time step (40 steps a period, 1 to 2 ps).
-The sweep then runs groups of 16 bands in one transient each. The band code steps while the ring
-runs, 2 ns of settling come first in each group and 3 periods after each band change, and each
-band is measured over its last 5 periods. The frequency comes from the rising crossings of ck at
-vdd/2 (``nenuphar/measure_dco.py``). A measurement whose period drifts by more than 0.5% between
-the halves of its window fails the bench, as does any missing waveform or short run.
+Two calibration runs, one a fine end, measure bands 0, 32 and 63 from a guessed vring. They
+give the vring preset and, through a parabola in the band, the period of every band for the
+windows and the time step (40 steps a period, 1 to 2 ps). The sweep then runs one transient a
+fine end, the two side by side, each through the 64 bands in rising order. The band code steps
+while the ring runs. 2 ns of settling come first, then 2 periods after each band step, and 8, 12
+or 14 periods after a carry through four, five or six bits (7 to 8, 15 to 16, 31 to 32). Each
+band is measured over the whole periods, at least 2, in the next 3.3 periods. The frequency
+comes from the rising crossings of ck at vdd/2 (``nenuphar/measure_dco.py``). A measurement
+whose period drifts by more than 0.5% between the halves of its window fails the bench, as does
+any missing waveform or short run.
 
 The bench prints f_min_ghz (band 63, fine 0), f_max_ghz (band 0, fine 1023), overlap_min_pct,
 kdco_min_mhz and kdco_max_mhz (mean K_DCO of each band that reaches 4.8 to 6.4 GHz) and
@@ -119,22 +122,26 @@ and each driven pin, and starts it with ``noopiter`` (see the design notes).
 Results
 -------
 
-All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco``. The tt and
-ss_hot columns came from runs with a 4 ps step limit, before it was lowered to 2 ps. The ff_cold
-bench does not finish yet (see the last design note).
+All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco --corner CORNER
+-j 1`` at commit ce9ae95, one run a corner. The vring rows give the range over the 64 bands.
 
-=============================  ========  ========  ========
-figure                         tt        ss_hot    ff_cold
-=============================  ========  ========  ========
-f_min_ghz (at most 4.8)        3.257     2.805
-f_max_ghz (at least 6.4)       10.533    10.186
-overlap_min_pct (at least 30)  80.2      80.9
-kdco_min_mhz                   0.611     0.559
-kdco_max_mhz                   0.876     0.800
-band_step_max_pct              3.07      3.04
-vring fine 0 (V)               0.435     0.434
-vring fine 1023 (V)            0.453     0.455
-=============================  ========  ========  ========
+=============================  ==============  ==============  ==============
+figure                         tt              ss_hot          ff_cold
+=============================  ==============  ==============  ==============
+f_min_ghz (at most 4.8)        3.2544          2.8007          4.0858
+f_max_ghz (at least 6.4)       10.4697         10.1341         11.2721
+overlap_min_pct (at least 30)  79.57           81.13           74.25
+kdco_min_mhz                   0.6066          0.5601          0.6297
+kdco_max_mhz                   0.8903          0.7994          0.9347
+band_step_max_pct              3.017           2.896           4.067
+vring fine 0 (V)               0.434 to 0.438  0.433 to 0.436  0.436 to 0.439
+vring fine 1023 (V)            0.449 to 0.452  0.451 to 0.454  0.448 to 0.451
+cpu_minutes                    13.38           10.56           9.02
+=============================  ==============  ==============  ==============
+
+K_DCO comes from two runs, one a fine end, and each run's operating point sets the DAC's held
+bias only within its tolerance, which moves K_DCO by up to about 2% from run to run (see the
+design notes).
 
 The ring holds 48 transistors and the DAC 59, counting each bit's local inverter and the
 start-up path. The bench deck holds 248 with the 19 driving inverters, clkbuf (8) and div16
