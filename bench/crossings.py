@@ -24,6 +24,7 @@ CROSSINGS = {
 BENCHES = {
     "dco": "ring, DAC and clock buffer",
     "tdc": "TDC",
+    "tdc_offset": "TDC zero crossing",
     "div16": "divider",
 }
 # The divider has no row of the specification. It works when it divides by 16 up to the top of

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nenuphar import measure_tdc, spice  # noqa: E402
-from nenuphar.tdc import BISECTIONS, PS, SEEDS, SIGMA_VT, SWEEP, TRANSISTOR_SECONDS, Bench, progress  # noqa: E402
+from nenuphar.tdc import PS, SEEDS, SIGMA_VT, SWEEP, TRANSISTOR_SECONDS, Bench, progress  # noqa: E402
 
 
 def main():
@@ -37,19 +37,9 @@ def main():
     monotonic = measure_tdc.monotonic([(skew, count) for skew, _, count in sweep])
     at_zero = [count for skew, _, count in sweep if skew == 0][0]
 
-    # bisection on the source skew
-    points = list(sweep)
-    for index in range(BISECTIONS):
-        early_skew, late_skew = measure_tdc.bracket([(skew, count) for skew, _, count in points])
-        middle = (early_skew + late_skew) / 2
-        points += bench.codes(f"tdc_bisect_{index}", [middle])
-    offset, offset_signed = measure_tdc.offset([(pins, count) for _, pins, count in points])
-    early_skew, late_skew = measure_tdc.bracket([(skew, count) for skew, _, count in points])
-
     dnl_max = mismatch.result()
     side.shutdown()
 
-    progress(f"bracket at the source {early_skew / PS:.2f} to {late_skew / PS:.2f} ps")
     progress(f"fb falling edge to the last output: {q_rise / PS:.1f} ps rising, {q_fall / PS:.1f} ps falling")
     progress(f"estimate {bench.devices} transistors x {bench.points:.0f} points x 12 us = "
              f"{bench.devices * bench.points * TRANSISTOR_SECONDS / 60:.1f} CPU-min; "
@@ -60,8 +50,6 @@ def main():
 
     print(f"step_ps = {step / PS:.4f}")
     print(f"span_ps = {span / PS:.3f}")
-    print(f"offset_ps = {offset / PS:.3f}")
-    print(f"offset_signed_ps = {offset_signed / PS:.3f}")
     print(f"code_at_zero = {at_zero}")
     print(f"codes_monotonic = {1 if monotonic else 0}")
     print(f"fb_to_q_ps = {max(q_rise, q_fall) / PS:.2f}")

@@ -12,7 +12,7 @@ from nenuphar import figures  # noqa: E402
 from nenuphar.figures import RunError, number  # noqa: E402
 
 CONFIG = "signoff/nenuphar.toml"
-BENCHES = ("dco", "tdc", "cycles", "model", "loop")
+BENCHES = ("dco", "tdc", "tdc_offset", "cycles", "model", "loop")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # the loop bench's settling run on transistors is required at tt alone
 SINGLE_CORNER = {"loop": "tt"}

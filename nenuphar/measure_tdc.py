@@ -116,6 +116,54 @@ def offset(points, boundary=BOUNDARY):
     return abs(crossing), crossing
 
 
+def search_boundary(code_at, step, reach, bisections, boundary=BOUNDARY):
+    """Skews tried, in order, to find where the code changes from boundary-1 to boundary ones.
+
+    code_at(skew) returns (pins, ones) for fb moved by skew at its source. The search starts
+    at zero skew and walks out in whole steps toward the change, so it brackets the change
+    where a sweep on the same grid would, then halves the bracket bisections times. A walk
+    step that is a sweep's step halved n times, with n fewer bisections, ends on the same
+    bracket as that sweep and its bisections. Returns every (skew, pins, ones) measured. A
+    code that does not cross within reach fails.
+    """
+    step = _number(step, "step")
+    reach = _number(reach, "reach")
+    if step <= 0 or reach < step:
+        raise ValueError(f"a step of {step:.4g} s and a reach of {reach:.4g} s give no walk")
+    if isinstance(bisections, bool) or not isinstance(bisections, int) or bisections < 0:
+        raise ValueError(f"bisections must be a whole number, not {bisections!r}")
+    points = []
+
+    # one measured point
+    def measure(skew):
+        found = code_at(skew)
+        if isinstance(found, (str, bytes)) or len(found) != 2:
+            raise ValueError(f"a measured point is (pins, ones), not {found!r}")
+        pins, count = found
+        _points([(pins, count)])
+        points.append((skew, float(pins), count))
+        return count >= boundary
+
+    # walk out from zero skew
+    start = measure(0.0)
+    direction = -1 if start else 1
+    index = 0
+    while True:
+        index += 1
+        skew = direction * index * step
+        if abs(skew) > reach * (1 + 1e-9):
+            raise ValueError(f"the code stays {'at or above' if start else 'below'} {boundary} ones "
+                             f"from 0 to {skew - direction * step:.4g} s")
+        if measure(skew) != start:
+            break
+
+    # halve the bracket
+    for _ in range(bisections):
+        early, late = bracket([(skew, count) for skew, _, count in points], boundary)
+        measure((early + late) / 2)
+    return points
+
+
 def aperture(points):
     """Latch aperture from (lead, sampled) pairs, lead being the clock's falling edge minus the data edge.
 

@@ -240,3 +240,90 @@ def test_missing_or_garbled_thresholds_fail(seeds):
 def test_garbled_apertures_fail(taps, apertures):
     with pytest.raises((ValueError, TypeError)):
         measure_tdc.code_thresholds(taps, apertures)
+
+
+# boundary search
+def model_tdc(crossing, delay=0.0, step=7.5 * PS, calls=None):
+    """A TDC whose code changes from 7 to 8 ones at the given pin skew, fb delayed by delay on its way in."""
+    def code_at(skew):
+        if calls is not None:
+            calls.append(skew)
+        pins = skew + delay
+        return pins, min(max(8 + math.floor((pins - crossing) / step), 0), 16)
+    return code_at
+
+
+@pytest.mark.parametrize("step, bisections, expected, counts", [
+    (20, 6, [0, -20, -10, -5, -2.5, -1.25, -1.875, -1.5625], [8, 5, 6, 7, 7, 8, 7, 8]),
+    (2.5, 3, [0, -2.5, -1.25, -1.875, -1.5625], [8, 7, 8, 7, 8]),
+])
+def test_search_known_answer(step, bisections, expected, counts):
+    calls = []
+    points = measure_tdc.search_boundary(model_tdc(-1.7 * PS, calls=calls), step * PS, 100 * PS, bisections)
+    assert calls == pytest.approx([value * PS for value in expected])
+    assert [count for _, _, count in points] == counts
+    magnitude, signed = measure_tdc.offset([(pins, count) for _, pins, count in points])
+    assert signed == pytest.approx(-1.71875 * PS)
+    assert magnitude == pytest.approx(1.71875 * PS)
+
+
+@pytest.mark.parametrize("crossing", [-61.3, -14.2, -10.44, -2.03, 0.1, 1.7, 10.44, 19.9])
+def test_finer_walk_ends_on_the_sweep_bracket(crossing):
+    wide = measure_tdc.search_boundary(model_tdc(crossing * PS), 20 * PS, 100 * PS, 6)
+    fine = measure_tdc.search_boundary(model_tdc(crossing * PS), 2.5 * PS, 100 * PS, 3)
+    brackets = [measure_tdc.bracket([(pins, count) for _, pins, count in points]) for points in (wide, fine)]
+    assert brackets[1] == pytest.approx(brackets[0], abs=1e-18)
+    assert brackets[1][1] - brackets[1][0] == pytest.approx(0.3125 * PS)
+
+
+@pytest.mark.parametrize("crossing, walk", [(10.44, [0, 20]), (-45.0, [0, -20, -40, -60]), (61.3, [0, 20, 40, 60, 80])])
+def test_search_walks_toward_the_change(crossing, walk):
+    calls = []
+    points = measure_tdc.search_boundary(model_tdc(crossing * PS, calls=calls), 20 * PS, 100 * PS, 6)
+    assert calls[:len(walk)] == pytest.approx([value * PS for value in walk])
+    assert len(calls) == len(walk) + 6
+    _, signed = measure_tdc.offset([(pins, count) for _, pins, count in points])
+    assert signed == pytest.approx(crossing * PS, abs=20 * PS / 2 ** 7)
+
+
+def test_search_keeps_the_pin_skew():
+    points = measure_tdc.search_boundary(model_tdc(-1.7 * PS, delay=3 * PS), 20 * PS, 100 * PS, 6)
+    assert all(pins == pytest.approx(skew + 3 * PS) for skew, pins, _ in points)
+    _, signed = measure_tdc.offset([(pins, count) for _, pins, count in points])
+    assert signed == pytest.approx(-1.7 * PS, abs=20 * PS / 2 ** 7)
+    _, at_source = measure_tdc.offset([(skew, count) for skew, _, count in points])
+    assert at_source == pytest.approx(-4.7 * PS, abs=20 * PS / 2 ** 7)
+
+
+def test_search_with_a_swapped_sign_fails():
+    def swapped(skew):
+        pins, count = model_tdc(-1.7 * PS)(-skew)
+        return -pins, count
+    with pytest.raises(ValueError, match="stays"):
+        measure_tdc.search_boundary(swapped, 20 * PS, 100 * PS, 6)
+
+
+def test_search_past_its_reach_fails():
+    with pytest.raises(ValueError, match="stays"):
+        measure_tdc.search_boundary(model_tdc(130 * PS), 20 * PS, 100 * PS, 6)
+
+
+@pytest.mark.parametrize("reading", [
+    None,
+    (0.0, 17),
+    (0.0, 8.0),
+    (math.nan, 8),
+    ("0", 8),
+    (0.0, 8, 1),
+    "0 8",
+])
+def test_search_over_a_garbled_reading_fails(reading):
+    with pytest.raises((ValueError, TypeError)):
+        measure_tdc.search_boundary(lambda skew: reading, 20 * PS, 100 * PS, 6)
+
+
+@pytest.mark.parametrize("step, reach, bisections", [(0.0, 100 * PS, 6), (20 * PS, 10 * PS, 6),
+                                                     (20 * PS, 100 * PS, -1), (20 * PS, 100 * PS, 2.0)])
+def test_search_with_bad_settings_fails(step, reach, bisections):
+    with pytest.raises((ValueError, TypeError)):
+        measure_tdc.search_boundary(model_tdc(0.0), step, reach, bisections)
