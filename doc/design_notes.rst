@@ -494,3 +494,26 @@ Doubled wire loads
   kit inverter and div16's output stage, about 61 ps there, and the deck ended 50 ps after the
   planned read time. The decks now end 150 ps after it. The run was not repeated.
 
+
+Bench cost
+----------
+
+CPU minutes below are the ``cpu_minutes`` that each bench prints. Runs made on this machine
+shared its eight cores with other simulations (a load of about 20), so the same deck can take
+a third more CPU time from one run to the next.
+
+* The offset row read the ``tdc`` bench, whose ten-seed mismatch run made it cost 10.7, 10.9
+  and 10.3 CPU-minutes at tt, ss_hot and ff_cold (clean-clone CI run of ``make check``), and
+  the fault on the TDC's fb input reran that bench at all three corners. The offset now has
+  its own bench, ``tdc_offset``, which runs the same code deck one point a run. It walks from
+  equal source edges toward the 7 to 8 change on a 2.5 ps grid and bisects three times, which
+  ends on the bracket of the 20 ps sweep and six bisections that the ``tdc`` bench ran. At
+  commit 464e8e2 it takes five runs and 1.44, 1.19 and 1.25 CPU-minutes, and gives -1.699,
+  -2.012 and -2.027 ps, the offsets of the clean-clone run (-1.70, -2.01, -2.03). On a copy
+  with ``tests/faults/tdc_input_wire.patch`` applied it gives -10.438 ps at tt in nine runs
+  and 3.16 CPU-minutes, so the row fails as in the clean-clone run (10.44 ps). These are
+  ``signoff sim signoff/nenuphar.toml tdc_offset --corner CORNER``, schematic. An uncommitted
+  first version that walked on the 20 ps grid and bisected six times (eight runs) gave the same
+  offsets in 2.49, 2.41 and 3.11 CPU-minutes, and 10.438 ps under the fault in 2.75. The
+  ``tdc`` bench keeps its sweep for ``code_at_zero`` and ``codes_monotonic`` and no longer
+  bisects.

@@ -99,8 +99,6 @@ figure                 meaning
 =====================  =================================================================
 ``step_ps``            mean tap-to-tap delay, (t15 - t0) / 15, from one ref edge
 ``span_ps``            16 times step_ps
-``offset_ps``          magnitude of offset_signed_ps, the figure that the offset row reads
-``offset_signed_ps``   fb minus ref at the pins where the code changes from 7 to 8 ones
 ``code_at_zero``       ones with equal edges at the sources
 ``codes_monotonic``    1 when the code never falls over the sweep from -100 to +100 ps
 ``fb_to_q_ps``         fb's falling edge at its pin to the last output crossing half vdd
@@ -114,15 +112,38 @@ The tap run is one transient of 4.5 ns: a ref edge runs the line while fb is low
 samples 150 ps late (all ones) and a cycle later 150 ps early (all zeros), which gives the
 output timing in both directions. Each code point is one measured fb cycle at 400 MHz after a
 supply ramp, read 150 ps after fb falls. The coarse sweep of 11 points, 20 ps apart, runs in two
-ngspice processes, each a ``.control`` loop, and six bisection points narrow the 7 to 8 boundary
-to 0.31 ps. The TSPC nodes float in a DC solution, so every run starts from zero with ``uic`` and a
-20 ps supply ramp, and the inputs stay still until the line has settled.
+ngspice processes, each a ``.control`` loop. The TSPC nodes float in a DC solution, so every run
+starts from zero with ``uic`` and a 20 ps supply ramp, and the inputs stay still until the line
+has settled. The zero crossing is measured by a bench of its own (see Offset bench below).
 
 Every run is costed before it starts at 12 us per transistor and time point. That estimate is
 about 3 CPU-minutes a corner, but the runs take about 40 us per transistor and point on this
 machine, so a corner takes about 16.5 CPU-minutes and 8.5 minutes of wall time, about 10.5
 CPU-minutes of it in the mismatch run. Every deck of the bench solves with KLU, which is faster
 here than the default solver and gives the same times and codes.
+
+Offset bench
+------------
+
+``bench/tdc_offset.py`` (bench ``tdc_offset``) finds the zero crossing that the offset row
+reads. It uses the drivers, loads and code deck of the tdc bench's code points, one point a run.
+The search starts with equal edges at the sources and moves fb in 2.5 ps steps toward the change
+between 7 and 8 ones, then halves the bracket three times. The 2.5 ps grid is the sweep's 20 ps
+grid halved three times, so the search ends on the same 0.3125 ps bracket as a sweep on the
+20 ps grid followed by six bisections, which the tdc bench ran until the offset moved here. A
+crossing within 2.5 ps of zero takes five runs, and one at 8 ps takes eight. The layout fault on
+the fb input (``tests/faults/tdc_input_wire.patch``) reruns this bench alone at every corner.
+``nenuphar/measure_tdc.py`` holds the search. The bench prints:
+
+=====================  =================================================================
+figure                 meaning
+=====================  =================================================================
+``offset_ps``          magnitude of offset_signed_ps, the figure that the offset row reads
+``offset_signed_ps``   fb minus ref at the pins where the code changes from 7 to 8 ones
+``code_at_zero``       ones with equal edges at the sources
+``code_points``        code runs of the search
+``cpu_minutes``        CPU time of the bench and its ngspice runs
+=====================  =================================================================
 
 Mismatch run
 ------------
@@ -208,7 +229,20 @@ with doubled wire, because the latch aperture grows with the wire on the latch o
 largest magnitude over both wire loads is 3.0 ps, against the 8 ps of the offset row. A setup load
 of 14 fins, which puts the schematic's crossing within 1 ps of zero, left it at +5.8 ps at ss_hot
 with doubled wire. An input path whose wire is not matched moves the crossing far. 1 fF more
-on the fb gate output alone (``tests/faults/tdc_input_wire.patch``) puts it at -14.2 ps at tt.
+on the fb gate output alone (``tests/faults/tdc_input_wire.patch``) put it at -14.2 ps at tt
+with the 2-fin input gates.
+
+With the 3-fin input gates the offset bench gives the following (``signoff sim
+signoff/nenuphar.toml tdc_offset --corner CORNER`` at commit 464e8e2, schematic, 0.15 fF a
+net). The last column is the same bench at tt on a copy with the fb input fault applied.
+
+====================  =======  =======  =======  =============
+figure                tt       ss_hot   ff_cold  tt, fb fault
+====================  =======  =======  =======  =============
+offset_signed_ps      -1.699   -2.012   -2.027   -10.438
+code_points           5        5        5        9
+cpu_minutes           1.44     1.19     1.25     3.16
+====================  =======  =======  =======  =============
 
 The DNL meets its limit of 0.5 LSB at every corner and wire load with a margin of more than
 twice. The latch apertures of one seed spread over about 1 ps at tt and 2 ps at ss_hot. Without

@@ -66,14 +66,16 @@ measured at the corner.
 | K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.89 | 0.56 to 0.80 | 0.63 to 0.92 | `model` |
 | TDC step (ps) | at most 14 | 7.49 | 10.21 | 5.68 | `tdc` |
 | TDC span (ps) | | 119.8 | 163.4 | 90.8 | `tdc` |
-| TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | -1.70 | -2.01 | -2.03 | `tdc` |
+| TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | -1.70 | -2.01 | -2.03 | `tdc_offset` |
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.182 | 0.186 | 0.142 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
 | restart error at 300 / 400 MHz (ps) | at most 80 | -32.4 / +6.5 | +10.8 / +49.3 | -57.5 / -20.9 | `cycles` |
 
-The restart error is the first fb edge after a wake against its reference edge, with an
-unshifted reference. Its limit and the TDC offset's are rows of the project's own
+The offset was measured in that run by the `tdc` bench. The `tdc_offset` bench, which now
+makes it, gives the same values on the same deck (`signoff sim signoff/nenuphar.toml tdc_offset
+--corner CORNER` at commit 464e8e2: -1.699, -2.012 and -2.027 ps). The restart error is the
+first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
 configuration. The DAC's bit weights from the model bench's operating points are resolved to
 only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
 
