@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import closed_loop, dco, phase, restart, spice  # noqa: E402
+from nenuphar import closed_loop, codes, phase, restart, spice  # noqa: E402
 
 REFERENCES = (300e6, 400e6)
 CYCLES = 10
@@ -19,22 +19,26 @@ CYCLES = 10
 LATE_EDGE, EARLY_EDGE = 2, 6
 SIGN_STEP = 100e-12
 STEPS = ((LATE_EDGE, -SIGN_STEP), (EARLY_EDGE, SIGN_STEP))
+# KLU gave the same figures at tt as the default solver and took 329 and 417 CPU-s for the
+# 400 and 300 MHz decks against 371 and 439.
+KLU = True
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def one_reference(values, folder, f_ref):
+def one_reference(values, folder, f_ref, ends):
     """Restart error, count and correction sign at one reference frequency."""
     tag = f"{f_ref / 1e6:.0f} MHz"
     target = closed_loop.DIVISION * f_ref
     log(f"{tag}: finding the code for {target / 1e9:.2f} GHz")
-    code = dco.find_code(values, target, folder / "code", log_to=log)
+    code = codes.code_from_ends(values, target, folder / "code", ends,
+                                log_to=lambda text: log(f"{tag}: {text.strip()}"))
     period = 1 / f_ref
 
     setup = closed_loop.Setup(mode="transistors", f_ref=f_ref, band=code.band, fine=code.fine,
-                              vring=code.vring, cycles=CYCLES, phase_step=STEPS)
+                              vring=code.vring, cycles=CYCLES, phase_step=STEPS, klu=KLU)
 
     # restart, count and sign in one run
     log(f"{tag}: {CYCLES} cycles after an aligned restart, reference moved "
@@ -47,13 +51,13 @@ def one_reference(values, folder, f_ref):
 
     # fine code moves after each step
     phase_errors = restart.cycle_errors(result["ref_edges"], result["fb_edges"], period, result["wake"])
-    codes = [row.get("fine") for row in result["trace"]]
-    moves = {name: restart.step_move(codes, edge) for name, edge in (("late", LATE_EDGE), ("early", EARLY_EDGE))}
+    fine_codes = [row.get("fine") for row in result["trace"]]
+    moves = {name: restart.step_move(fine_codes, edge) for name, edge in (("late", LATE_EDGE), ("early", EARLY_EDGE))}
     for name, edge in (("late", LATE_EDGE), ("early", EARLY_EDGE)):
         log(f"{tag}: fb {name} by {phase_errors[edge - 1] * 1e12:+.1f} ps at edge {edge}, "
             f"fine code moved {moves[name]:+d} at the update that uses it")
     log(f"{tag}: phase errors {' '.join(f'{value * 1e12:.0f}' for value in phase_errors)} ps, "
-        f"fine codes {codes}")
+        f"fine codes {fine_codes}")
     return error, errors, restart.sign_ok(moves["late"], moves["early"])
 
 
@@ -62,9 +66,13 @@ def main():
     folder = Path(values["dir"])
     log(f"cycles bench at {values['corner']}, every block as transistors")
 
+    # band ends once for both references
+    log("band 0 and the last band at mid fine code, for both references")
+    ends = codes.band_ends(values, folder / "code")
+
     # both reference ends, one ngspice each
     with ThreadPoolExecutor(max_workers=len(REFERENCES)) as pool:
-        futures = {f_ref: pool.submit(one_reference, values, folder / f"{f_ref / 1e6:.0f}", f_ref)
+        futures = {f_ref: pool.submit(one_reference, values, folder / f"{f_ref / 1e6:.0f}", f_ref, ends)
                    for f_ref in REFERENCES}
         results = {f_ref: future.result() for f_ref, future in futures.items()}
 
