@@ -19,9 +19,6 @@ CYCLES = 10
 LATE_EDGE, EARLY_EDGE = 2, 6
 SIGN_STEP = 100e-12
 STEPS = ((LATE_EDGE, -SIGN_STEP), (EARLY_EDGE, SIGN_STEP))
-# KLU gave the same figures at tt as the default solver and took 329 and 417 CPU-s for the
-# 400 and 300 MHz decks against 371 and 439.
-KLU = True
 
 
 def log(text):
@@ -38,7 +35,7 @@ def one_reference(values, folder, f_ref, ends):
     period = 1 / f_ref
 
     setup = closed_loop.Setup(mode="transistors", f_ref=f_ref, band=code.band, fine=code.fine,
-                              vring=code.vring, cycles=CYCLES, phase_step=STEPS, klu=KLU)
+                              vring=code.vring, cycles=CYCLES, phase_step=STEPS)
 
     # restart, count and sign in one run
     log(f"{tag}: {CYCLES} cycles after an aligned restart, reference moved "

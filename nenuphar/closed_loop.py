@@ -50,7 +50,6 @@ class Setup:
     delay_cycles: float = 0.2   # behavioural divider: ck edge 16 to fb, in ck cycles
     integrator: int = None      # preset integrator in 1/64 LSB, fine * 64 when not given
     extra_save: list = field(default_factory=list)
-    klu: bool = False           # KLU in place of the default sparse solver
 
 
 def gains(alpha, step, kdco, f_dco, f_ref):
@@ -226,7 +225,7 @@ def deck(setup, values, folder):
                   for name in ("dco_behavioural.sp", "div16_behavioural.sp")]
     else:
         raise ValueError(f"unknown closed-loop mode {setup.mode!r}")
-    lines += ["vsupply vdd 0 {vdd}", ".options method=trap minbreak=1e-15 rshunt=1e10" + (" klu" if setup.klu else "")]
+    lines += ["vsupply vdd 0 {vdd}", ".options method=trap minbreak=1e-15 rshunt=1e10"]
 
     # reference through a real driver
     lines += [
