@@ -516,4 +516,49 @@ a third more CPU time from one run to the next.
   first version that walked on the 20 ps grid and bisected six times (eight runs) gave the same
   offsets in 2.49, 2.41 and 3.11 CPU-minutes, and 10.438 ps under the fault in 2.75. The
   ``tdc`` bench keeps its sweep for ``code_at_zero`` and ``codes_monotonic`` and no longer
-  bisects.
+  bisects. It took 8.98 CPU-minutes at tt with every locked figure (step_ps 7.4902,
+  dnl_max_lsb 0.1817, 10 seeds at 12 mV), against 10.7 in the clean-clone run (``signoff sim
+  signoff/nenuphar.toml tdc --corner tt``, the bench of commit 464e8e2, schematic). It was not
+  run at ss_hot or ff_cold after the change.
+
+* The ``cycles`` bench took 14.4, 13.9 and 14.8 CPU-minutes at tt, ss_hot and ff_cold in the
+  clean-clone run, and 17.55 at tt on this machine (commit c54ffe8, ``signoff sim
+  signoff/nenuphar.toml cycles --corner tt``, schematic). Of that, the two closed-loop decks
+  took 439 and 371 CPU-s (300 and 400 MHz) and the two code searches 3.9 CPU-minutes, of which
+  each band-end run took about 45 CPU-s. The band-end run does not depend on the target, so
+  the bench now runs it once for both references (``nenuphar/codes.py``) and takes each
+  reference's band and fine runs from it, which leaves every deck of the bench as it was. At
+  commit 79e7c61 the bench gave the same figures at tt (below) and took 21.28 CPU-minutes,
+  because every deck ran 20 to 30% slower than in the run at c54ffe8 (the closed-loop decks
+  took 576 and 475 CPU-s, the band-end run 45). The saving is one band-end run a corner, about
+  45 CPU-s at tt on this machine, which is smaller than the spread between runs here.
+
+  The ten-cycle decks are as long as the ten counted cycles need (the tenth fb edge comes
+  1.1 ns and 0.8 ns before their ends at tt), and they run at their 2 ps maximum step almost
+  throughout (18264 points in 36.2 ns at 300 MHz), so their cost is set by that step and they
+  take about four fifths of the bench. A coarser step was not tried, because it would move
+  the figures, so the bench stays well above 8 CPU-minutes a corner.
+
+  KLU in the closed-loop decks (commit c333d49) gave the same figures at tt (15.63
+  CPU-minutes, 329 and 417 CPU-s for the two decks) and at ss_hot (restart_error_ps 49.29,
+  count_errors 0, sign_ok 1, 14.53 CPU-minutes). At ff_cold the 400 MHz deck collapsed its
+  time step with trap on KLU, and the gear rerun gave restart_error_400_ps -18.76 against
+  -20.9 and the bench took 19.39 CPU-minutes. The same deck on the default solver ran through
+  with trap in 336 CPU-s and gave -20.92 ps (``ngspice -b loop.sp`` on that run's deck with
+  ``klu`` removed), so the decks stay on the default solver.
+
+  ==================  ==============  ==============  ==============
+  figure              tt              ss_hot          ff_cold
+  ==================  ==============  ==============  ==============
+  restart_error_ps    32.44           49.29           57.45
+  restart 300 MHz     -32.44          +10.76          -57.45
+  restart 400 MHz     +6.46           +49.29          -20.9
+  count_errors        0               0               0
+  sign_ok             1               1               1
+  ==================  ==============  ==============  ==============
+
+  The tt column holds for the runs at c54ffe8, c333d49 and 79e7c61, the ss_hot column for
+  c333d49 and the clean-clone run, and the ff_cold column for the clean-clone run (with
+  -57.45 and -20.92 from c333d49 as above). The machine ran other simulations at the same
+  time (a load of 12 to 20 on eight cores), so CPU minutes of separate runs differ by more
+  than a tenth.

@@ -116,11 +116,14 @@ ngspice processes, each a ``.control`` loop. The TSPC nodes float in a DC soluti
 starts from zero with ``uic`` and a 20 ps supply ramp, and the inputs stay still until the line
 has settled. The zero crossing is measured by a bench of its own (see Offset bench below).
 
-Every run is costed before it starts at 12 us per transistor and time point. That estimate is
-about 3 CPU-minutes a corner, but the runs take about 40 us per transistor and point on this
-machine, so a corner takes about 16.5 CPU-minutes and 8.5 minutes of wall time, about 10.5
-CPU-minutes of it in the mismatch run. Every deck of the bench solves with KLU, which is faster
-here than the default solver and gives the same times and codes.
+Every run is costed before it starts at 12 us per transistor and time point. At tt that
+estimate is 5.4 CPU-minutes (2.1 for the tap run and the sweep, 3.3 for the mismatch run), and
+the bench took 8.98 CPU-minutes and 4.6 minutes of wall time, about 20 us per transistor and
+point (``signoff sim signoff/nenuphar.toml tdc --corner tt`` with the bench of commit 464e8e2,
+schematic). It printed step_ps 7.4902, dnl_max_lsb 0.1817, code_at_zero 8 and
+codes_monotonic 1. With the offset search the bench took 10.7, 10.9 and 10.3 CPU-minutes at
+tt, ss_hot and ff_cold in the clean-clone CI run. Every deck of the bench solves with KLU, which
+is faster here than the default solver and gives the same times and codes.
 
 Offset bench
 ------------
