@@ -499,7 +499,7 @@ Bench cost
 ----------
 
 CPU minutes below are the ``cpu_minutes`` that each bench prints. Runs made on this machine
-shared its eight cores with other simulations (a load of about 20), so the same deck can take
+shared its eight cores with other simulations (a load of 12 to 20), so the same deck can take
 a third more CPU time from one run to the next.
 
 * The offset row read the ``tdc`` bench, whose ten-seed mismatch run made it cost 10.7, 10.9
