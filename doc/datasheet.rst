@@ -72,10 +72,10 @@ Estimated layout
 
 No analog block is drawn, so each block's layout is estimated by its schematic with every
 wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). The table below
-puts each transistor bench's figures at both loads side by side. Its 0.15 fF runs come from the
-clean-clone run of ``make check`` on the final circuits, and its 0.3 fF runs from
-``signoff sim`` with ``--at cwire=0.3e-15`` on the same circuits. A run that stopped is listed
-with its reason, and a run that did not finish within the session is named under the table.
+puts each transistor bench's figures at both loads side by side, and names the commit and
+command of every run. Both loads of the ``dco``, ``tdc``, ``cycles`` and ``model`` benches were
+run at commit a94eaef, the ``loop`` bench at tt at commit 7ac5bc0, and the ``tdc_offset`` bench
+at commit d5d5fb3. The circuits in ``analog/`` are the same at the three commits.
 
 Two blocks were changed for the doubled loads:
 
@@ -88,18 +88,18 @@ Two blocks were changed for the doubled loads:
   Six tapered inverters give the same delay with normal loads and 71.5 ps with doubled loads
   against the project's 80 ps.
 
-The highest band at ss_hot reaches 10.02 GHz with doubled loads, 1.565 times 6.4 GHz, so an
+With doubled loads the highest band at ss_hot reaches 10.02 GHz, 1.565 times 6.4 GHz, so an
 extracted ring may run up to 36% slower than this schematic before the top of the range is
-lost. The TDC step at ss_hot grows by 18% to 12.03 ps, and the restart error at ss_hot by
-22 ps to 71.5 ps. Every model row holds at tt and ff_cold with doubled loads (the least
-bandwidth is 4.38 and 4.85 MHz, the jitter 2.29 and 2.42 ps).
+lost. The TDC step at ss_hot grows by 18% to 12.03 ps, inside the 12.6 ps that the plan keeps
+for layout. The restart error at ss_hot grows by 22 ps to 71.5 ps. The whole typical loop on
+transistors still locks and holds with doubled loads, with a static phase offset of 2.44 ps and
+the model within 2.70% of its step response. Every model row holds at every corner.
 
-Two runs stopped. The model bench at ss_hot stopped in its TDC code run, because fb's longer
-path through the tapered divider put the read time past the deck's end. The end was moved
-150 ps past the read time after that run, which was not repeated. The closed-loop decks at
-ff_cold are fragile, and the ``cycles`` bench with doubled loads there stops on an operating
-point at which the models return NaN. Both are listed in ``signoff/pending`` and
-``doc/design_notes.rst``.
+One run stopped. The ``cycles`` bench at ff_cold with doubled loads stops at 300 MHz, because
+the operating point of its closed-loop deck fails with NaN from the models at every node,
+through every gmin and source step, both shunted retries and gear. Its 400 MHz deck runs, with
+every count right, the correction of the right sign and the first fb edge 8.1 ps from its
+reference edge. The case is listed in ``signoff/pending`` and ``doc/design_notes.rst``.
 
 .. include:: wire_loads.rst
 
@@ -108,14 +108,9 @@ Crossings
 
 The corners pair slow process with heat and fast process with cold. The specification's
 ranges also allow the crossings below, at which each block's shortest bench runs once
-(``make crossings``). The ``dco`` and ``div16`` runs were made with the filtered DAC bias and
-before div16's restart delay was tapered, which changes no node that the ``dco`` bench loads.
-The TDC holds no resistor or capacitor that the passives scale, so at slow_low_passives it
-gives exactly its ss_hot figures. Its runs at slow_cold and fast_high_passives did not finish
-within the session and are not shown. No block misses a row or stops working at the crossings
-that ran.
-
-.. include:: crossings_dco_div16.rst
+(``make crossings``). The ``dco``, ``tdc`` and ``div16`` runs were made at commit a94eaef and
+the ``tdc_offset`` runs at commit d5d5fb3, on the same circuits. The TDC holds no resistor or
+capacitor that the passives scale, so at slow_low_passives it gives exactly its ss_hot figures.
 
 .. include:: crossings.rst
 
