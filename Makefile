@@ -40,10 +40,15 @@ lock:
 clean:
 	rm -rf $(BUILD)
 
-# fitted behavioural settling run and model comparison at the extreme corners, as in CI
+# loop bench at the extreme corners at 400 MHz as in CI (fitted oscillator and divider), and
+# at every corner at 300 MHz (all transistors at tt), one run at a time
+LOOP_CORNERS := $(BUILD)/loop_corners
 loop-corners:
-	$(SIGNOFF) sim $(CONFIG) loop --corner ss_hot
-	$(SIGNOFF) sim $(CONFIG) loop --corner ff_cold
+	$(SIGNOFF) sim $(CONFIG) loop --corner ss_hot --out $(LOOP_CORNERS)/ss_hot_400 -j 1
+	$(SIGNOFF) sim $(CONFIG) loop --corner ff_cold --out $(LOOP_CORNERS)/ff_cold_400 -j 1
+	LOOP_REFERENCE_MHZ=300 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOOP_CORNERS)/tt_300 -j 1
+	LOOP_REFERENCE_MHZ=300 $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot --out $(LOOP_CORNERS)/ss_hot_300 -j 1
+	LOOP_REFERENCE_MHZ=300 $(SIGNOFF) sim $(CONFIG) loop --corner ff_cold --out $(LOOP_CORNERS)/ff_cold_300 -j 1
 
 # model bench at every corner
 model:

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Whole-loop settling run"""
 
+import argparse
 import csv
 import json
 import math
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,14 +15,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import closed_loop, dco, phase, restart, spice  # noqa: E402
+from nenuphar import agreement, closed_loop, dco, phase, restart, spice  # noqa: E402
 
-F_REF = 400e6
-TARGET = closed_loop.DIVISION * F_REF
 # Stated phase step: every reference edge after the wake edge comes 40 ps early, so fb
 # starts late by 40 ps plus the restart residual.
 PHASE_STEP = -40e-12
-SETTLE_CYCLES = 50
 PRESET_CYCLES = 2
 # ck edges left out of the preset run's period while the ring settles after its start
 START_EDGES = 12
@@ -29,13 +28,31 @@ LOCK_COUNT = 16
 AFTER_LOCK = 16
 SETTLE_WINDOW = 16
 SETTLE_LSB = 1.0
-# Normal gains for a 5 MHz loop with one cycle of latency. The run is a wake, so the filter
-# is in its wake gear (four times these gains), as for the first cycles after a wake.
-ALPHA = 0.72 * 2 * math.pi * 5e6 / F_REF
+# The settling rule can end the run after cycle 48 at the earliest (two windows of codes,
+# then 16 cycles past settling and lock), and it ends at this bound when the rule is never met.
+FIRST_END = 2 * SETTLE_WINDOW - 1 + AFTER_LOCK
+SETTLE_LIMIT = 80
+BANDWIDTH = 5e6
+# KLU ran a 12 ns transistor deck at tt for 0.164 CPU-minutes a ns against 0.227 with the
+# default solver, with the same restart error and frequency (no .noise in these decks).
+KLU = True
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def alpha(f_ref):
+    """Normal gain for a 5 MHz loop with one cycle of latency.
+
+    The run is a wake, so the filter is in its wake gear (four times the normal gains), as
+    for the first cycles after a wake.
+    """
+    return 0.72 * 2 * math.pi * BANDWIDTH / f_ref
+
+
+def settling_rule(codes, flags):
+    return restart.settled_stop(codes, flags, SETTLE_WINDOW, SETTLE_LSB, AFTER_LOCK)
 
 
 def mode_for(corner):
@@ -51,7 +68,7 @@ def preset_run(setup, values, folder):
     """
     held = closed_loop.Setup(**{**setup.__dict__, "kp": 0, "ki": 0, "phase_step": 0.0, "cycles": PRESET_CYCLES})
     result = closed_loop.run(held, values, folder)
-    error = restart.restart_error(result["ref_edges"], result["fb_edges"], result["wake"], 1 / F_REF)
+    error = restart.restart_error(result["ref_edges"], result["fb_edges"], result["wake"], 1 / setup.f_ref)
     ck = result["ck_edges"]
     if ck.size < START_EDGES + 3:
         raise phase.BadWaveform(f"only {ck.size} ck edges after wake")
@@ -68,64 +85,107 @@ def write_records(path, records):
                              record["locked"], record["sample"]])
 
 
+def drift_beside(values, loop, folder):
+    """The wake drift run for the model comparison, written to the run folder for the loop bench.
+
+    It runs beside the settling run. A failure is written down in place of the table, so the
+    settling run's figures still stand and the comparison reports it.
+    """
+    path = folder / agreement.DRIFT_FILE
+    try:
+        entry, preset = agreement.measure_drift(values, loop, folder)
+    except (spice.SimulationFailed, phase.BadWaveform, ValueError, OSError, RuntimeError) as error:
+        log(f"drift run failed: {error}")
+        path.write_text(json.dumps({"error": str(error),
+                                    "simulation_failed": isinstance(error, spice.SimulationFailed)}) + "\n")
+        return
+    agreement.write_drift(path, entry, preset)
+
+
 def main():
+    parser = argparse.ArgumentParser(description="whole-loop settling run at the corner that signoff gives")
+    parser.add_argument("--reference-mhz", help=f"reference frequency, else ${closed_loop.REFERENCE_VARIABLE}, "
+                                                f"else {closed_loop.DEFAULT_REFERENCE_MHZ:g}")
+    args = parser.parse_args()
+    f_ref = closed_loop.reference(args.reference_mhz)
+    target = closed_loop.DIVISION * f_ref
     values = spice.corner()
     folder = Path(values["dir"])
     mode = mode_for(values["corner"])
-    log(f"loop bench at {values['corner']}, {mode}, {F_REF / 1e6:.0f} MHz reference")
+    started = time.monotonic()
+    log(f"loop bench at {values['corner']}, {mode}, {f_ref / 1e6:g} MHz reference")
 
     # code and TDC step at this corner, side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        searched = pool.submit(dco.find_code, values, TARGET, folder / "code", log)
+        searched = pool.submit(dco.find_code, values, target, folder / "code", log)
         stepped = pool.submit(closed_loop.tdc_step, values, folder / "step")
         code, step = searched.result(), stepped.result()
-    kp, ki = closed_loop.gains(ALPHA, step, code.kdco, code.f, F_REF)
+    kp, ki = closed_loop.gains(alpha(f_ref), step, code.kdco, code.f, f_ref)
     log(f"  band {code.band}, fine {code.fine_exact:.2f}, K_DCO {code.kdco / 1e6:.3f} MHz/LSB; "
         f"TDC step {step * 1e12:.2f} ps, kp {kp}/64, ki {ki}/4096")
+    log(f"  code search and TDC step took {(time.monotonic() - started) / 60:.1f} minutes, "
+        f"{spice.cpu_minutes():.2f} CPU-minutes")
 
-    base = closed_loop.Setup(mode="transistors", f_ref=F_REF, band=code.band, fine=code.fine, vring=code.vring,
-                             cycles=SETTLE_CYCLES, kp=kp, ki=ki, gear=WAKE_GEAR, lock_count=LOCK_COUNT)
+    base = closed_loop.Setup(mode="transistors", f_ref=f_ref, band=code.band, fine=code.fine, vring=code.vring,
+                             cycles=SETTLE_LIMIT, kp=kp, ki=ki, gear=WAKE_GEAR, lock_count=LOCK_COUNT, klu=KLU)
 
     # restart and frequency on the transistor deck, loop held
     log("preset run on transistors, loop held, reference unshifted")
     restart_transistors, f_transistors, window_stop = preset_run(base, values, folder / "preset")
-    fine_exact = restart.corrected_fine(code.fine, f_transistors, TARGET, code.kdco)
+    fine_exact = restart.corrected_fine(code.fine, f_transistors, target, code.kdco)
     log(f"  restart error {restart_transistors * 1e12:+.1f} ps, ring {f_transistors / 1e9:.5f} GHz at fine "
         f"{code.fine}, preset corrected to {fine_exact:.2f}")
     measured = {"restart_error_transistors_s": restart_transistors, "f_transistors_hz": f_transistors,
                 "preset_window": {"start_edge": START_EDGES, "stop_s": window_stop}}
 
-    # fitted oscillator and divider around the transistor TDC
-    setup = base
-    if mode == "behavioural":
-        fband = (f_transistors - code.kdco * code.fine, f_transistors + code.kdco * (dco.FINE_TOP - code.fine))
-        setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband})
-        log("fitting the behavioural divider delay")
-        restart_fitted, f_fitted, _ = preset_run(setup, values, folder / "fit")
-        delay = setup.delay_cycles + (restart_transistors - restart_fitted) * f_fitted
-        if not -setup.start_phase < delay < 4:
-            raise ValueError(f"fitted divider delay of {delay:.3f} ck cycles is outside the model's range")
-        setup = closed_loop.Setup(**{**setup.__dict__, "delay_cycles": delay})
-        log(f"  fitted deck: restart {restart_fitted * 1e12:+.1f} ps, ring {f_fitted / 1e9:.5f} GHz; "
-            f"divider delay {delay:.4f} ck cycles")
-        measured.update(fband_hz=list(fband), delay_cycles=delay, start_phase=setup.start_phase,
-                        restart_error_fitted_first_s=restart_fitted)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        # The drift run needs only the preset, so it runs beside the settling run.
+        if mode == "transistors":
+            preset = {"f_ref_hz": f_ref, "band": code.band, "fine_preset": fine_exact, "vring": code.vring,
+                      "preset_window": measured["preset_window"]}
+            drift = pool.submit(drift_beside, values, preset, folder)
 
-    # settling run from the corrected presets and the stated phase step
-    setup = closed_loop.Setup(**{**setup.__dict__, "fine": int(round(fine_exact)),
-                                 "integrator": int(round(fine_exact * 64)), "phase_step": PHASE_STEP})
-    log(f"settling run, {mode}, {SETTLE_CYCLES} cycles, reference moved {PHASE_STEP * 1e12:+.0f} ps after wake")
-    records, result = closed_loop.settling_run(setup, values, folder / "settle")
+        # fitted oscillator and divider around the transistor TDC
+        setup = base
+        if mode == "behavioural":
+            fband = (f_transistors - code.kdco * code.fine, f_transistors + code.kdco * (dco.FINE_TOP - code.fine))
+            setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband})
+            log("fitting the behavioural divider delay")
+            restart_fitted, f_fitted, _ = preset_run(setup, values, folder / "fit")
+            delay = setup.delay_cycles + (restart_transistors - restart_fitted) * f_fitted
+            if not -setup.start_phase < delay < 4:
+                raise ValueError(f"fitted divider delay of {delay:.3f} ck cycles is outside the model's range")
+            setup = closed_loop.Setup(**{**setup.__dict__, "delay_cycles": delay})
+            log(f"  fitted deck: restart {restart_fitted * 1e12:+.1f} ps, ring {f_fitted / 1e9:.5f} GHz; "
+                f"divider delay {delay:.4f} ck cycles")
+            measured.update(fband_hz=list(fband), delay_cycles=delay, start_phase=setup.start_phase,
+                            restart_error_fitted_first_s=restart_fitted)
+
+        # settling run from the corrected presets and the stated phase step, ended by the settling rule
+        setup = closed_loop.Setup(**{**setup.__dict__, "fine": int(round(fine_exact)),
+                                     "integrator": int(round(fine_exact * 64)), "phase_step": PHASE_STEP})
+        log(f"settling run, {mode}, reference moved {PHASE_STEP * 1e12:+.0f} ps after wake, ended by the settling "
+            f"rule from cycle {FIRST_END + 1} on, at most {SETTLE_LIMIT} cycles")
+        settled_at = time.monotonic()
+        records, result = closed_loop.settling_run(setup, values, folder / "settle",
+                                                   closed_loop.Stop(FIRST_END, settling_rule))
+        log(f"  settling run took {(time.monotonic() - settled_at) / 60:.1f} minutes")
+        if mode == "transistors":
+            drift.result()
     write_records(folder / "loop_cycles.csv", records)
     found = restart.settling_figures(records, SETTLE_WINDOW, SETTLE_LSB, AFTER_LOCK)
     initial = records[0]["error"]
     restart_run = initial + PHASE_STEP
+    if result["stopped"] is None:
+        log(f"  the settling rule was not met within {SETTLE_LIMIT} cycles")
+    else:
+        log(f"  the settling rule ended the run after cycle {result['stopped'] + 1}")
 
     parameters = {
         "corner": values["corner"],
         "mode": mode,
-        "f_ref_hz": F_REF,
-        "target_hz": TARGET,
+        "f_ref_hz": f_ref,
+        "target_hz": target,
         "band": code.band,
         "fine_search": code.fine_exact,
         "fine_preset": fine_exact,
@@ -140,6 +200,10 @@ def main():
         "restart_error_s": restart_run,
         "initial_error_s": initial,
         "cycles": len(records),
+        "ended_by_rule": result["stopped"] is not None,
+        "klu": KLU,
+        "settle_cpu_minutes": result["cpu_s"] / 60,
+        "settle_simulated_ns": result["simulated_s"] * 1e9,
         **measured,
     }
     (folder / "loop_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
@@ -149,6 +213,7 @@ def main():
         f"{found['lock']}, held {found['held']}, {found['after_lock']} locked cycles after")
     log(f"  errors {' '.join(f'{value * 1e12:.0f}' for value in errors)} ps")
     log(f"  fine codes {[record['fine'] for record in records]}")
+    log(f"  loop bench's settling script took {(time.monotonic() - started) / 60:.1f} minutes")
     print(f"initial_error_ps = {initial * 1e12:.2f}")
     print(f"restart_error_ps = {restart_run * 1e12:.2f}")
     print(f"locked = {int(found['locked'])}")

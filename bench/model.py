@@ -5,11 +5,13 @@ import argparse
 import csv
 import json
 import math
+import os
+import signal
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +19,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import (closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase, restart,  # noqa: E402
-                      ring_noise, spice, tdc, wake_drift)
+from nenuphar import (agreement, closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase,  # noqa: E402
+                      restart, ring_noise, spice, tdc)
+from nenuphar.agreement import compare  # noqa: E402
 
 DIVISION = 16
 BANDS = parameters.BANDS
@@ -47,18 +50,6 @@ PERIOD_GUESS = (1 / 9.6e9, 1 / 3.0e9)
 PERIOD_STRETCH = 1.3
 # Most that the fine code moves a band's frequency from mid-scale, with the fit's error
 FINE_REACH = 1.08
-
-# logic of the loop deck: fixed gear, and the +-1 codes at full weight, which the largest
-# KICK field gives the model for any kp
-FULL_KICK = 0xFFFF
-# Keyed by the deck's gear field, which shifts both gains: 0, 1, 2 and 3 give 1, 2, 4 and
-# 4 times, as in the loop filter.
-GEAR_SCHEDULE = {
-    0: lambda cycles: {"wake4_len": 0, "wake2_len": 0},
-    1: lambda cycles: {"wake4_len": 0, "wake2_len": cycles + 1},
-    2: lambda cycles: {"wake4_len": cycles + 1, "wake2_len": 0},
-    3: lambda cycles: {"wake4_len": cycles + 1, "wake2_len": 0},
-}
 
 # TDC zero crossing with the loop's drivers
 CODE_REF = 450 * PS
@@ -542,109 +533,134 @@ def _guarded(function):
         return error
 
 
-def model_wake(data, loop, window_error=0.0):
-    """The model's phase error at each fb edge of the loop bench's wake, from the same start.
+# The loop bench measures the ring's ends over the bands either side of the one that the
+# mid-scale fit puts nearest the target, which holds the code search's band.
+LOOP_NEIGHBOURS = 2
 
-    The model runs on the parameters measured by this script, from the loop's presets, its
-    residual frequency error at the preset code, its first edge and its stated phase step,
-    in the loop's fixed gear with the +-1 codes at full weight, as in the co-simulated logic.
-    With a wake_drift table in the parameters, the ring drifts after the wake as measured.
-    The loop's preset frequency was measured early in that drift, window_error above the
-    settled ring, so the model's frequency is taken that much lower.
+
+def measure_loop(blocks, f_ref):
+    """The block figures that the loop bench's model comparison takes, at this corner and reference.
+
+    The ring's ends over the bands around the target, the DAC bit currents at the target's
+    vring, and the TDC thresholds with the loop's drivers. Neither the phase noise, the other
+    bands' ends nor the restart runs of the model bench are measured. Returns the state that
+    loop_parameters completes once the settling run has given the loop's band and restart.
     """
-    from model import analysis, params
+    started = spice.cpu_minutes()
+    target = DIVISION * f_ref
+    pool = blocks.pool
+    log(f"block measurements for the comparison at {target / 1e9:.2f} GHz: ring start values, TDC tap crossings "
+        "and zero crossing")
+    start_run = pool.submit(blocks.vring_start)
+    taps_run = pool.submit(blocks.taps)
+    offset_result = {}
+    offset_thread = threading.Thread(target=lambda: offset_result.update(value=_guarded(blocks.offset)))
+    offset_thread.start()
+    start = start_run.result()
 
-    corner = params.from_dict(data)
-    f_ref = loop["f_ref_hz"]
-    target = loop["target_hz"]
+    # mid-scale fit, then the band ends around the target
+    midscale = {result["band"]: result["f"] for result in pool.submit(blocks.midscale, start[512]).result()}
+    guess = parameters.midscale_fit(midscale)(np.arange(BANDS))
+    nearest = int(np.argmin(np.abs(guess - target)))
+    bands = list(range(max(nearest - LOOP_NEIGHBOURS, 0), min(nearest + LOOP_NEIGHBOURS, BANDS - 1) + 1))
+    log(f"  mid-scale fit: band {nearest} nearest {target / 1e9:.2f} GHz; band ends over bands {bands[0]} to {bands[-1]}")
+    state = {"blocks": blocks, "start": start, "midscale": midscale, "guess": guess, "low": {}, "high": {},
+             "f_ref": f_ref}
+    periods = {band: 1 / guess[band] * FINE_REACH for band in bands}
+    low_run = pool.submit(blocks.ends, bands, 0, start[0], periods)
+    high_run = pool.submit(blocks.ends, bands, FINE_TOP, start[FINE_TOP], periods)
+    state["low"].update({result["band"]: result for result in low_run.result()})
+    state["high"].update({result["band"]: result for result in high_run.result()})
+    ends = band_ends(state)
+    for band, (low, high) in ends.items():
+        log(f"  band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+
+    # DAC bit currents at the vring of the target's code
+    band, fine, fraction = parameters.measured_code(ends, 2.0 ** np.arange(FINE_BITS), target)
+    vring = state["low"][band]["vring"] + fraction * (state["high"][band]["vring"] - state["low"][band]["vring"])
+    log(f"fine DAC bit currents at vring {vring:.3f} V (band {band}, fine {fine})")
+    zero, single, _ = blocks.dac(vring)
+    state["weights"] = parameters.dac_weights(zero, single)
+    state["dac_vring"] = vring
+    log(f"  bit weights {' '.join(f'{weight:.3f}' for weight in state['weights'])} LSB")
+
+    # TDC thresholds
+    times = taps_run.result()
+    offset_thread.join()
+    if isinstance(offset_result.get("value"), Exception) or "value" not in offset_result:
+        raise offset_result.get("value") or RuntimeError("the zero-crossing search gave nothing")
+    offset, resolution = offset_result["value"]
+    state["step"], state["span"] = measure_tdc.step_and_span(times)
+    state["thresholds"] = parameters.tdc_thresholds(times, offset)
+    state["resolution"] = resolution
+    log(f"  TDC step {state['step'] / PS:.3f} ps, span {state['span'] / PS:.1f} ps, zero crossing {offset / PS:+.2f} "
+        f"ps (bracket {resolution / PS:.2f} ps wide)")
+    log(f"block measurements for the comparison took {spice.cpu_minutes() - started:.2f} CPU-minutes")
+    return state
+
+
+def band_ends(state):
+    return {band: (state["low"][band]["f"], state["high"][band]["f"]) for band in sorted(state["low"])}
+
+
+def loop_parameters(values, state, loop):
+    """The model's parameter data for the loop's comparison, with the loop's band measured.
+
+    A band outside the measured ones has its ends measured now. The restart figure is the
+    loop's own preset run on transistors.
+    """
+    blocks = state["blocks"]
     band = int(loop["band"])
-    fine = int(round(loop["fine_preset"]))
-    integrator = int(round(loop["fine_preset"] * 64)) * 64
-    cycles = int(loop["cycles"])
-
-    # the loop's DCO at the preset, as far from lock as the rounding of the corrected code
-    residual = loop["kdco_hz_per_lsb"] * (fine - loop["fine_preset"]) / target
-    modelled = float(corner.frequency(band, fine))
-    frequency_error = target * (1 + residual) / (1 + window_error) / modelled - 1
-    registers = replace(params.Registers().for_reference(f_ref), kp=int(loop["kp"]), ki=int(loop["ki"]),
-                        kick=FULL_KICK, **GEAR_SCHEDULE[int(loop["gear"])](cycles))
-    drift = "no drift" if corner.wake_drift is None else f"drift {corner.wake_drift[1][0] * 100:+.3f}% at wake"
-    log(f"  model wake: band {band}, fine {fine}, integrator {integrator}, kp {registers.kp}, ki {registers.ki}, "
-        f"gear {loop['gear']}, frequency error {frequency_error * 100:+.4f}% against the model's "
-        f"{modelled / 1e9:.5f} GHz, restart {loop['restart_error_s'] / PS:+.1f} ps, "
-        f"step {loop['phase_step_s'] / PS:+.0f} ps, {drift}")
-    return analysis.wake_response(corner, f_ref, band, fine, integrator, registers.kp, registers.ki,
-                                  frequency_error=frequency_error, restart_error=loop["restart_error_s"],
-                                  step=loop["phase_step_s"], cycles=cycles, registers=registers,
-                                  drift=corner.wake_drift)
-
-
-def measure_drift(values, loop, folder):
-    """The ring's drift after a wake at the loop's preset code, and the drift over its preset window.
-
-    Returns the drift table's parameter entry and the preset window's error against the end of
-    the run.
-    """
+    if band not in state["low"]:
+        log(f"the loop's band {band} is not among the measured bands: measuring its ends")
+        period = 1 / state["guess"][band] * FINE_REACH
+        for fine, side in ((0, "low"), (FINE_TOP, "high")):
+            steps = [(band, fine, period, dco.FIRST_SETTLE)]
+            result = blocks.sequence(f"dco_loop_band{band}_fine{fine}", steps, state["start"][fine])
+            state[side][band] = result[0]
+    table, measured = parameters.band_table(band_ends(state), state["midscale"], state["weights"])
     f_ref = loop["f_ref_hz"]
-    band, fine = int(loop["band"]), int(round(loop["fine_preset"]))
-    standby = closed_loop.wake_time(closed_loop.Setup("transistors", f_ref, band, fine, loop["vring"], 0))
-    log(f"drift run: DAC and ring woken at band {band}, fine {fine}, {wake_drift.DURATION * 1e9:.0f} ns")
-    edges, enable, cpu = wake_drift.run(values, Path(folder) / "drift", band, fine, loop["vring"], standby)
-    times, errors = wake_drift.drift_table(edges, enable)
-    window = loop["preset_window"]
-    preset = wake_drift.window_error(edges, enable, int(window["start_edge"]), float(window["stop_s"]))
-    final = wake_drift.end_frequency(edges)
-    log(f"  ring {final / 1e9:.5f} GHz at the end, preset window {preset * 100:+.4f}% above it; "
-        f"{cpu:.2f} CPU-minutes")
-    log("  since wake (ns) " + " ".join(f"{value * 1e9:6.2f}" for value in times))
-    log("  error (%)       " + " ".join(f"{value * 100:+6.3f}" for value in errors))
     where = f"python3 bench/model.py --loop at {values['corner']}, schematic"
-    entry = wake_drift.figure(times, errors, f"{where}: DAC and ring alone woken from standby with the held DAC "
-                                            f"bias at band {band}, fine {fine}, against the mean of the last "
-                                            f"{wake_drift.END_PERIODS} ck periods of {wake_drift.DURATION * 1e9:.0f} ns")
-    return entry, preset
+    figures = {
+        "bands": {
+            "value": table.tolist(),
+            "run": f"{where}: fine 0 and 1023 measured for bands {min(measured)} to {max(measured)}, which hold the "
+                   f"loop's band {band}, the other bands from a cubic fit of the period at mid-scale over bands "
+                   f"{', '.join(map(str, MIDSCALE_BANDS))}"},
+        "dac_weights": {"value": state["weights"].tolist(),
+                        "run": f"{where}: DAC output current a bit from operating points at vring "
+                               f"{state['dac_vring']:.3f} V"},
+        "tdc_thresholds_ps": {"value": (state["thresholds"] / PS).tolist(),
+                              "run": f"{where}: tap crossings of one transient, zero crossing with the loop's "
+                                     f"drivers to {state['resolution'] / PS:.2f} ps"},
+        "tdc_span_ps": {"value": state["span"] / PS, "run": f"{where}: 16 mean tap delays"},
+        f"restart_error_{f_ref / 1e6:.0f}_ps": {
+            "value": [loop["restart_error_transistors_s"] / PS],
+            "run": f"{where}: first fb edge after the settling run's preset wake, all transistors, loop held"},
+    }
+    return {"corner": values["corner"], "figures": figures}
 
 
-def compare(values, data, loop, errors, folder):
-    """model_error_pct of the model on the loop's wake, with the ring's drift measured at the preset code."""
-    from model import analysis
-
-    # Measure the drift only where the loop's ring is transistors, because the fitted
-    # behavioural oscillator of the other corners runs at its preset frequency from the start.
-    preset = 0.0
-    if loop["mode"] == "transistors":
-        entry, preset = measure_drift(values, loop, folder)
-        data = {**data, "figures": {**data["figures"], "wake_drift": entry}}
-        path = Path(folder) / f"model_{values['corner']}.json"
-        path.write_text(json.dumps(data, indent=2) + "\n")
-        log(f"parameter file {path} with the wake drift")
-    else:
-        log(f"no wake drift in the model: the {loop['mode']} settling run's oscillator has none")
-
-    modelled = model_wake(data, loop, preset)
-    if modelled.size != errors.size:
-        raise RuntimeError(f"the model gave {modelled.size} edges for the loop's {errors.size}")
-    with open(Path(folder) / "model_against_loop.csv", "w") as handle:
-        handle.write("cycle,loop_error_s,model_error_s\n")
-        for index, (measured, predicted) in enumerate(zip(errors, modelled), start=1):
-            handle.write(f"{index},{measured:.5e},{predicted:.5e}\n")
-    log(f"  loop  {' '.join(f'{value / PS:5.1f}' for value in errors)} ps")
-    log(f"  model {' '.join(f'{value / PS:5.1f}' for value in modelled)} ps")
-    return analysis.model_error_pct(modelled, errors, loop["phase_step_s"])
-
-
-def settling_run(folder):
-    """The loop bench's settling run, by its own script in the same run folder.
-
-    Returns the per-cycle records, the run's parameters and the figures that it printed.
-    """
-    command = [sys.executable, str(ROOT / "bench" / "loop.py")]
+def start_settling_run(f_ref):
+    """bench/loop.py in its own process group, so a failure here can end it with its ngspice runs."""
+    command = [sys.executable, str(ROOT / "bench" / "loop.py"), "--reference-mhz", f"{f_ref / 1e6:g}"]
     log(f"settling run: {' '.join(command[1:])}")
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, text=True)
-    (Path(folder) / "settling_run.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise RuntimeError(f"the settling run failed with exit code {done.returncode}")
-    found = spice.values_of(done.stdout)
+    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, text=True, start_new_session=True)
+
+
+def end_settling_run(process):
+    if process.poll() is None:
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait()
+
+
+def settling_result(process, folder):
+    """The settling run's per-cycle records, its parameters and the figures that it printed."""
+    output, _ = process.communicate()
+    (Path(folder) / "settling_run.log").write_text(output)
+    if process.returncode != 0:
+        raise RuntimeError(f"the settling run failed with exit code {process.returncode}")
+    found = spice.values_of(output)
     if "locked" not in found:
         raise RuntimeError("the settling run printed no locked figure")
     loop = json.loads((Path(folder) / "loop_parameters.json").read_text())
@@ -655,11 +671,14 @@ def settling_run(folder):
     return records, loop, found
 
 
-def loop_bench(values, data, folder):
-    """Settling run of the corner's whole loop deck, then the model on the same wake and step."""
+def loop_report(values, records, loop, found, folder, model_data):
+    """Print the settling run's figures, then model_error_pct of the model on the same wake and step.
+
+    model_data() gives the model's parameter data. A simulation failure still fails the
+    bench. Any other failure of the comparison leaves model_error_pct unprinted, so the loop
+    figures stand on their own.
+    """
     corner = values["corner"]
-    log(f"loop bench at {corner}: settling run of the whole loop deck")
-    records, loop, found = settling_run(folder)
     errors = np.array([record["error"] for record in records])
     mode = loop["mode"]
     log(f"locked and phase_offset_ps are schematic figures ({mode} settling run at {corner}, "
@@ -671,12 +690,13 @@ def loop_bench(values, data, folder):
     if mode == "transistors" and "locked_transistors" not in found:
         raise RuntimeError("the transistor settling run printed no locked_transistors figure")
 
-    # A simulation failure still fails the bench. Any other failure of the comparison leaves
-    # model_error_pct unprinted, so the loop figures above stand on their own.
     try:
-        error_pct = compare(values, data, loop, errors, folder)
+        drift = None
+        if mode == "transistors":
+            drift = agreement.read_drift(Path(folder) / agreement.DRIFT_FILE)
+        error_pct = compare(values, model_data(), loop, errors, folder, drift)
     except spice.SimulationFailed:
-        log("model comparison failed: the drift run failed")
+        log("model comparison failed: a simulation failed")
         raise
     except (phase.BadWaveform, ValueError, KeyError, RuntimeError, OSError) as error:
         log(f"model comparison failed, model_error_pct not given: {error}")
@@ -684,6 +704,25 @@ def loop_bench(values, data, folder):
     log(f"model_error_pct compares the model with the {mode} settling run at {corner} "
         f"over {errors.size} cycles after the {loop['phase_step_s'] / PS:+.0f} ps step")
     print(f"model_error_pct = {error_pct:.3f}")
+
+
+def loop_bench(values, f_ref):
+    """The settling run of the corner's whole loop deck beside the block measurements, then the comparison."""
+    folder = Path(values["dir"])
+    started = time.monotonic()
+    log(f"loop bench at {values['corner']}, {f_ref / 1e6:g} MHz: settling run beside the block measurements")
+    process = start_settling_run(f_ref)
+    blocks = Measurements(values)
+    try:
+        state = measure_loop(blocks, f_ref)
+        log(f"block measurements done after {(time.monotonic() - started) / 60:.1f} minutes")
+        records, loop, found = settling_result(process, folder)
+        log(f"settling run done after {(time.monotonic() - started) / 60:.1f} minutes")
+        loop_report(values, records, loop, found, folder, lambda: loop_parameters(values, state, loop))
+    finally:
+        end_settling_run(process)
+        blocks.close()
+    log(f"loop bench took {(time.monotonic() - started) / 60:.1f} minutes")
 
 
 # model figures and the block figures printed beside them
@@ -711,12 +750,20 @@ def run_model(path, folder):
 
 def main():
     parser = argparse.ArgumentParser(description="model bench; with --loop the loop bench")
-    parser.add_argument("--loop", action="store_true", help="go on to the whole loop and the model comparison")
+    parser.add_argument("--loop", action="store_true", help="the whole loop's settling run and the model comparison")
+    parser.add_argument("--reference-mhz", help=f"loop bench's reference, else ${closed_loop.REFERENCE_VARIABLE}, "
+                                                f"else {closed_loop.DEFAULT_REFERENCE_MHZ:g}")
     args = parser.parse_args()
     values = spice.corner()
+    if args.loop:
+        loop_bench(values, closed_loop.reference(args.reference_mhz))
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+        return
+    if args.reference_mhz is not None:
+        parser.error("--reference-mhz sets the loop bench's reference; the model bench runs both ends")
     folder = Path(values["dir"])
     corner = values["corner"]
-    log(f"{'loop' if args.loop else 'model'} bench at {corner}: block measurements for the model")
+    log(f"model bench at {corner}: block measurements for the model")
 
     # block figures
     data, summary, estimates = measure(values)
@@ -746,9 +793,6 @@ def main():
             log(f"{name} is a model figure (the model on the parameters measured at {corner})")
         print(f"{name} = {figures[name]:.4f}")
     log(f"the model took {spice.cpu_minutes() - started:.2f} CPU-minutes")
-
-    if args.loop:
-        loop_bench(values, data, folder)
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 
 

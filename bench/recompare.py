@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import importlib.util
 import json
 import re
 import sys
@@ -14,12 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import closed_loop, phase, spice  # noqa: E402
-
-# load the model bench by path, because its name is the model package's
-SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
-model_bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(model_bench)
+from nenuphar import agreement, closed_loop, phase, spice  # noqa: E402
 
 
 def log(text):
@@ -72,7 +66,7 @@ def main():
         errors = np.array([float(row["error_s"]) for row in csv.DictReader(handle)])
     log(f"loop run {run}: {errors.size} cycles, vring {loop['vring']:.4f} V, preset window to "
         f"{loop['preset_window']['stop_s'] * 1e9:.3f} ns after en")
-    error_pct = model_bench.compare(values, data, loop, errors, out)
+    error_pct = agreement.compare(values, data, loop, errors, out)
     log(f"model_error_pct compares the model with the {loop['mode']} settling run at {values['corner']}")
     print(f"model_error_pct = {error_pct:.3f}")
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

@@ -1,6 +1,8 @@
 """Closed-loop deck for the loop and cycles benches"""
 
 import math
+import os
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,6 +30,11 @@ DIVISION = 16
 KP_UNIT = 1 / 64
 KI_UNIT = 1 / 4096
 
+# reference of the loop bench's runs, as CI runs it unless told otherwise
+REFERENCE_VARIABLE = "LOOP_REFERENCE_MHZ"
+DEFAULT_REFERENCE_MHZ = 400.0
+REFERENCE_RANGE_MHZ = (300.0, 400.0)
+
 
 @dataclass
 class Setup:
@@ -50,6 +57,37 @@ class Setup:
     delay_cycles: float = 0.2   # behavioural divider: ck edge 16 to fb, in ck cycles
     integrator: int = None      # preset integrator in 1/64 LSB, fine * 64 when not given
     extra_save: list = field(default_factory=list)
+    klu: bool = False           # KLU in place of the default sparse solver
+
+
+@dataclass
+class Stop:
+    """Ends a settling run at the cycle that rule(fine codes, lock flags) gives, checked from cycle first on.
+
+    Cycles count the feedback edges after wake from 0. The run is paused after each cycle's
+    reference edge from first on, and setup.cycles bounds it.
+    """
+
+    first: int
+    rule: object
+
+
+def reference(given=None):
+    """Reference frequency (Hz) from a value in MHz, else from $LOOP_REFERENCE_MHZ, else 400 MHz.
+
+    A value that is not a number, or lies outside the specification's 300 to 400 MHz, fails.
+    """
+    text = given if given is not None else os.environ.get(REFERENCE_VARIABLE, "")
+    if isinstance(text, str) and not text.strip():
+        text = DEFAULT_REFERENCE_MHZ
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"reference {text!r} is not a frequency in MHz") from None
+    low, high = REFERENCE_RANGE_MHZ
+    if not low <= value <= high:
+        raise ValueError(f"reference {value:g} MHz is outside {low:g} to {high:g} MHz")
+    return value * 1e6
 
 
 def gains(alpha, step, kdco, f_dco, f_ref):
@@ -198,8 +236,12 @@ def wake_lines(vdd):
     ]
 
 
-def deck(setup, values, folder):
-    """Write the closed-loop deck and build the logic for it. Returns the deck's path."""
+def deck(setup, values, folder, paused=False):
+    """Write the closed-loop deck and build the logic for it.
+
+    Returns the deck's path, its end time, the ck node and the commands that write its
+    results. A paused deck leaves the analysis and those commands to the pipe-mode run.
+    """
     folder = spice.prepare(folder)
     vdd = values["vdd"]
     kit.cells(KIT_CELLS, folder / "kit.sp")
@@ -225,7 +267,7 @@ def deck(setup, values, folder):
                   for name in ("dco_behavioural.sp", "div16_behavioural.sp")]
     else:
         raise ValueError(f"unknown closed-loop mode {setup.mode!r}")
-    lines += ["vsupply vdd 0 {vdd}", ".options method=trap minbreak=1e-15 rshunt=1e10"]
+    lines += ["vsupply vdd 0 {vdd}", ".options method=trap minbreak=1e-15 rshunt=1e10" + (" klu" if setup.klu else "")]
 
     # reference through a real driver
     lines += [
@@ -286,6 +328,11 @@ def deck(setup, values, folder):
 
     saved = ["ref", "fb", ck_node, "en", "rst", "locked", *setup.extra_save]
     stop = stop_time(setup)
+    results = [
+        f"wrdata loop.dat {' '.join(f'v({node})' for node in saved)}",
+        "let end_time = time[length(time) - 1]",
+        "print end_time",
+    ]
     lines += [
         f".save {' '.join(f'v({node})' for node in saved)}",
         f".tran 1p {stop:.6e} 0 {setup.max_step:.3g}",
@@ -293,14 +340,11 @@ def deck(setup, values, folder):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "run",
-        f"wrdata loop.dat {' '.join(f'v({node})' for node in saved)}",
-        "let end_time = time[length(time) - 1]",
-        "print end_time",
+        *([] if paused else ["run", *results]),
         ".endc",
     ]
     title = f"* nenuphar-clock closed loop, {setup.mode}, {values['corner']}, {setup.f_ref / 1e6:.0f} MHz"
-    return spice.write_deck(folder / "loop.sp", title, lines), stop, ck_node
+    return spice.write_deck(folder / "loop.sp", title, lines), stop, ck_node, results
 
 
 def read_waves(path, names):
@@ -336,18 +380,46 @@ def trace(log_text):
     return rows
 
 
-def run(setup, values, folder):
+def pause_times(setup, first):
+    """Pause times for cycles first to the last but one, 0.3 period after each cycle's reference edge."""
+    edges = reference_edges(setup)
+    return [float(edges[cycle + 1] + 0.3 / setup.f_ref) for cycle in range(first, setup.cycles - 1)]
+
+
+def rows_after(text, wake):
+    """Trace rows of the logic after the wake edge, from ngspice's output."""
+    return [row for row in trace(text) if row["time"] > wake]
+
+
+def run(setup, values, folder, stop=None):
     """Run one closed-loop deck; returns time, waves, edges and the logic trace after the wake edge.
 
     The wake sequence is checked on the way: rst must fall once, after the release edge
-    and before the wake edge, and en must rise once, after the wake edge.
+    and before the wake edge, and en must rise once, after the wake edge. With a Stop the
+    run ends at the first cycle that its rule gives, which is returned as "stopped" (None
+    when the run went to its end).
     """
-    path, stop, ck_node = deck(setup, values, folder)
-    spice.run(path, folder, end_time=stop)
+    path, end, ck_node, results = deck(setup, values, folder, paused=stop is not None)
+    wake = wake_time(setup)
+    ended = {}
+    if stop is None:
+        found, cpu = spice.run_timed(path, folder, end_time=end)
+    else:
+        # end the run at the rule's cycle
+        def done(text):
+            rows = rows_after(text, wake)
+            cycle = stop.rule([row.get("fine") for row in rows], [row.get("locked") for row in rows])
+            ended.update(cycle=cycle)
+            return cycle is not None
+
+        pause = spice.Pause(pause_times(setup, stop.first), done, results)
+        found, cpu = spice.run_timed(path, folder, end_time=end, pause=pause)
+    simulated = found["end_time"]
+    print(f"  {Path(folder).name}: {simulated * 1e9:.2f} ns simulated, {cpu / 60:.2f} CPU-minutes, "
+          f"{cpu / 60 / (simulated * 1e9):.3f} CPU-minutes a ns", file=sys.stderr, flush=True)
     saved = ["ref", "fb", ck_node, "en", "rst", "locked"]
     time, waves = read_waves(Path(folder) / "loop.dat", saved)
     vdd = values["vdd"]
-    wake = wake_time(setup)
 
     # check the wake sequence
     released = phase.crossings(time, waves["rst"], vdd / 2, rising=False)
@@ -367,8 +439,11 @@ def run(setup, values, folder):
         "ref_edges": after(phase.crossings(time, waves["ref"], vdd / 2)),
         "fb_edges": after(phase.crossings(time, waves["fb"], vdd / 2)),
         "ck_edges": after(phase.crossings(time, waves[ck_node], vdd / 2)),
-        "trace": [row for row in trace((Path(folder) / "loop.log").read_text()) if row["time"] > wake],
-        "stop": stop,
+        "trace": rows_after((Path(folder) / "loop.log").read_text(), wake),
+        "stop": end,
+        "stopped": ended.get("cycle"),
+        "cpu_s": cpu,
+        "simulated_s": simulated,
     }
 
 
@@ -396,11 +471,21 @@ def cycle_records(result, setup):
     return records
 
 
-def settling_run(setup, values, folder):
+def settling_run(setup, values, folder, stop=None):
     """Wake the loop from its presets with the setup's phase step and return one record a cycle.
 
     The same records come from the transistor, fitted or model runs, so they can be
-    compared cycle by cycle.
+    compared cycle by cycle. A run ended by a Stop keeps the cycles up to the one its rule
+    gave, and the records must give the rule that same cycle.
     """
-    result = run(setup, values, folder)
-    return cycle_records(result, setup), result
+    result = run(setup, values, folder, stop)
+    records = cycle_records(result, setup)
+    cycle = result["stopped"]
+    if cycle is not None:
+        if len(records) < cycle + 1:
+            raise spice.SimulationFailed(f"the run stopped at cycle {cycle + 1} with {len(records)} feedback edges")
+        records = records[:cycle + 1]
+        again = stop.rule([record["fine"] for record in records], [record["locked"] for record in records])
+        if again != cycle:
+            raise spice.SimulationFailed(f"the logic's trace ended the run at cycle {cycle + 1}, its records at {again}")
+    return records, result

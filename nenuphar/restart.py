@@ -110,6 +110,30 @@ def settled_cycle(codes, window=16, tolerance=1.0):
     return None
 
 
+def settled_stop(codes, flags, window=16, tolerance=1.0, after=16):
+    """Last cycle of a settling run ended by the settling rule, or None while the rule is not met.
+
+    The rule is met once the fine code has settled (settled_cycle), lock has been declared,
+    and after more cycles have followed both with lock held all along. The offset is then
+    averaged over at least after cycles past the settled one.
+    """
+    codes, flags = list(codes), list(flags)
+    if len(codes) != len(flags):
+        raise ValueError(f"{len(codes)} fine codes against {len(flags)} lock flags")
+    if any(code is None or isinstance(code, bool) for code in codes):
+        raise ValueError("a fine code is unknown")
+    if after < 1:
+        raise ValueError("at least one cycle must follow settling and lock")
+    settled = settled_cycle(codes, window, tolerance)
+    first, _, _ = lock_figures(flags)
+    if settled is None or first is None:
+        return None
+    end = max(settled, first) + after
+    if end >= len(codes) or any(flag != 1 for flag in flags[first:end + 1]):
+        return None
+    return end
+
+
 def lock_figures(locked, start=0):
     """First cycle with lock from start on, whether it held to the end, and the locked cycles after it."""
     flags = list(locked)

@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import threading
+from dataclasses import dataclass, field
 from pathlib import Path
 
 OSDI = "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"
@@ -57,24 +58,50 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, expect=(), end_time=None, quiet=False):
+@dataclass
+class Pause:
+    """Pauses of a transient run in pipe mode, and the test that ends it at one of them.
+
+    The deck's own .control block must not start the analysis. At each time in times the run
+    pauses and done is called with the whole output so far; True ends the run there. The
+    commands in finish run once the transient has ended or stopped (wrdata, print end_time).
+    """
+
+    times: list
+    done: object
+    finish: list = field(default_factory=list)
+    stopped: float = None       # pause time at which done ended the run
+
+
+def run(deck, folder, expect=(), end_time=None, quiet=False, pause=None):
     """Run one deck in batch mode and return its printed values.
 
     Every name in expect must be printed as a number, so a measure that missed its
     event fails here instead of keeping a stale value.
+    """
+    return run_timed(deck, folder, expect, end_time, quiet, pause)[0]
+
+
+def run_timed(deck, folder, expect=(), end_time=None, quiet=False, pause=None):
+    """As run, and the CPU seconds of every ngspice process that the run took.
+
+    With a Pause the deck runs in pipe mode, and end_time is checked against the pause at
+    which the run was ended, if one ended it.
     """
     folder = prepare(folder)
     deck = Path(deck)
     log = folder / (deck.stem + ".log")
     if not quiet:
         print(f"  ngspice {deck.name}", file=sys.stderr, flush=True)
-    text, code = _ngspice(deck, folder, log)
+    execute = _ngspice if pause is None else (lambda path, where, to: _ngspice_paused(path, where, to, pause))
+    text, code, cpu = execute(deck, folder, log)
 
     # retry a failed operating point from a shunted one
     if code != 0 and _op_failed(text):
         hinted = operating_point_hint(deck, folder, quiet)
         if hinted is not None:
-            text, code = _ngspice(hinted, folder, log)
+            text, code, more = execute(hinted, folder, log)
+            cpu += more
 
     # retry a collapsed time step with the gear method
     elif code != 0 and _step_collapsed(text):
@@ -82,9 +109,10 @@ def run(deck, folder, expect=(), end_time=None, quiet=False):
         gear.write_text("\n".join(with_gear(deck.read_text().splitlines())) + "\n")
         if not quiet:
             print(f"  ngspice {gear.name} (time step collapsed with trap)", file=sys.stderr, flush=True)
-        text, code = _ngspice(gear, folder, log)
+        text, code, more = execute(gear, folder, log)
+        cpu += more
 
-    problems = [line for line in text.splitlines() if _bad(line)]
+    problems = [line for line in text.splitlines() if _bad(line) and not (pause and _paused(line))]
     if code != 0 or problems:
         detail = problems[0] if problems else f"exit code {code}"
         raise SimulationFailed(f"{deck.name}: {detail.strip()} (log {log})")
@@ -92,21 +120,96 @@ def run(deck, folder, expect=(), end_time=None, quiet=False):
     missing = [name for name in expect if name not in values]
     if missing:
         raise SimulationFailed(f"{deck.name}: no value for {', '.join(missing)} (log {log})")
+    if pause is not None and pause.stopped is not None:
+        end_time = pause.stopped
     if end_time is not None:
         reached = values.get("end_time")
         if reached is None or reached < end_time * (1 - 1e-6):
             raise SimulationFailed(f"{deck.name}: stopped at {reached} s before {end_time} s (log {log})")
-    return values
+    return values, cpu
 
 
 def _ngspice(deck, folder, log):
-    done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    code = done.returncode
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdin=subprocess.DEVNULL,
+                                   stdout=stream, stderr=subprocess.STDOUT, text=True)
+        code, cpu = _reap(process)
+    text = log.read_text()
     if code == 0 and any(_bad(line) for line in text.splitlines()):
         code = 1
-    return text, code
+    return text, code, cpu
+
+
+def _reap(process):
+    """Exit code and CPU seconds of a finished child, from its own resource use."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+# Printed at every pause of a pipe-mode run, and no failure there
+PAUSE_LINES = ("doanalyses: pause requested", "simulation interrupted", "run simulation interrupted")
+MARK = "nenuphar-pause-done"
+
+
+def _paused(line):
+    return line.strip().lower() in PAUSE_LINES
+
+
+def _ngspice_paused(deck, folder, log, pause):
+    """Run a deck in pipe mode, pausing at each of pause.times until pause.done says to end."""
+    process = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    lines = []
+
+    # send commands, then read up to the mark that follows them
+    def send(commands):
+        try:
+            process.stdin.write("\n".join([*commands, f"echo {MARK}"]) + "\n")
+            process.stdin.flush()
+        except BrokenPipeError:
+            return False
+        for line in process.stdout:
+            if line.strip() == MARK:
+                return True
+            lines.append(line.rstrip("\n"))
+        return False
+
+    pause.stopped = None
+    alive, started = True, False
+    try:
+        for time in pause.times:
+            alive = send(["delete all", f"stop when time > {time:.9e}", "resume" if started else "run"])
+            started = True
+            if not alive or any(_bad(line) and not _paused(line) for line in lines):
+                break
+            if pause.done("\n".join(lines)):
+                pause.stopped = time
+                break
+        else:
+            alive = send(["delete all", "resume" if started else "run"])
+        if alive:
+            alive = send(pause.finish)
+    except BaseException:
+        # end ngspice before the failure goes on, so no run is left behind
+        process.kill()
+        _reap(process)
+        log.write_text("\n".join(lines) + "\n")
+        raise
+
+    # quit, and keep whatever ngspice printed on its way out
+    try:
+        process.stdin.write("quit\n")
+        process.stdin.close()
+    except BrokenPipeError:
+        pass
+    lines += [line.rstrip("\n") for line in process.stdout]
+    code, cpu = _reap(process)
+    text = "\n".join(lines) + "\n"
+    log.write_text(text)
+    if code == 0 and (not alive or any(_bad(line) and not _paused(line) for line in lines)):
+        code = 1
+    return text, code, cpu
 
 
 def _op_failed(text):
@@ -152,7 +255,7 @@ def operating_point_hint(deck, folder, quiet=False):
         probe.write_text("\n".join(shunted_op_deck(lines, shunt)) + "\n")
         if not quiet:
             print(f"  ngspice {probe.name} (operating point with {label} Ohm shunts)", file=sys.stderr, flush=True)
-        text, code = _ngspice(probe, folder, folder / (probe.stem + ".log"))
+        text, code, _ = _ngspice(probe, folder, folder / (probe.stem + ".log"))
         # every 'name = number' line of 'print all' is a node voltage; device nodes hold a '#'
         nodes = values_of(text) if code == 0 else {}
         if nodes:

@@ -109,12 +109,11 @@ def deck(values, folder, band, fine, vring, bias, standby, duration=DURATION, ma
 
 
 def run(values, folder, band, fine, vring, standby, duration=DURATION, max_step=MAX_STEP):
-    """One wake of the DAC and ring. Returns the ck edges, en's rise and the CPU-minutes spent."""
+    """One wake of the DAC and ring. Returns the ck edges, en's rise and the CPU-minutes of its transient."""
     folder = spice.prepare(folder)
-    started = spice.cpu_minutes()
     bias = closed_loop.dac_bias(values, folder / "bias", SimpleNamespace(vring=vring, fine=fine))
     path, stop = deck(values, folder, band, fine, vring, bias, standby, duration, max_step)
-    spice.run(path, folder, end_time=stop)
+    _, cpu = spice.run_timed(path, folder, end_time=stop)
     data = measure_dco.read_columns(folder / "wake_drift.dat", 3)
     time = data["time"]
     keep = np.concatenate(([True], np.diff(time) > 0))
@@ -124,7 +123,7 @@ def run(values, folder, band, fine, vring, standby, duration=DURATION, max_step=
     if rises.size != 1:
         raise spice.SimulationFailed(f"en rose {rises.size} times in the wake run, not once")
     edges = phase.crossings(time, ck, vdd / 2)
-    return edges, float(rises[0]), spice.cpu_minutes() - started
+    return edges, float(rises[0]), cpu / 60
 
 
 def figure(times, errors, run):

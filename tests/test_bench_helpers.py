@@ -266,3 +266,126 @@ def test_with_gear_swaps_the_method():
     assert len(deck) == len(HINT_DECK)
     plain = spice.with_gear(["* title", "r1 a 0 1k", ".end"])
     assert plain[1] == ".options method=gear" and plain[0] == "* title"
+
+
+# loop bench's reference
+def test_reference_default_environment_and_argument(monkeypatch):
+    print("400 MHz by default, the environment's value, and an argument over both")
+    monkeypatch.delenv(closed_loop.REFERENCE_VARIABLE, raising=False)
+    assert closed_loop.reference() == pytest.approx(400e6)
+    monkeypatch.setenv(closed_loop.REFERENCE_VARIABLE, "")
+    assert closed_loop.reference() == pytest.approx(400e6)
+    monkeypatch.setenv(closed_loop.REFERENCE_VARIABLE, "300")
+    assert closed_loop.reference() == pytest.approx(300e6)
+    assert closed_loop.reference("350") == pytest.approx(350e6)
+
+
+@pytest.mark.parametrize("text", ["4OO", "250", "401", "nan", "400e6"])
+def test_reference_refuses_garbled_or_out_of_range(text):
+    with pytest.raises(ValueError):
+        closed_loop.reference(text)
+
+
+# settling run ended by a rule
+def test_pause_times_follow_the_moved_reference_edges():
+    print("pauses 0.3 period after the reference edges of cycles 2 and 3 of 5, edges 40 ps early")
+    setup = closed_loop.Setup(mode="transistors", f_ref=400e6, band=20, fine=576, vring=0.44, cycles=5,
+                              phase_step=-40e-12)
+    wake = closed_loop.wake_time(setup)
+    expected = [wake + cycle * 2.5e-9 - 40e-12 + 0.75e-9 for cycle in (3, 4)]
+    assert closed_loop.pause_times(setup, 2) == pytest.approx(expected, abs=1e-15)
+    assert closed_loop.pause_times(setup, 4) == []
+
+
+def fake_run(codes, stopped):
+    def run(setup, values, folder, stop=None):
+        wake = closed_loop.wake_time(setup)
+        fb = wake + 2.5e-9 * np.arange(1, len(codes) + 1) + 5e-12
+        ref = np.concatenate([[wake], wake + 2.5e-9 * np.arange(1, len(codes) + 2)])
+        trace = [{"time": edge + 1e-12, "fine": code, "locked": 1, "sample": 1} for edge, code in zip(fb, codes)]
+        return {"wake": wake, "ref_edges": ref, "fb_edges": fb, "trace": trace, "stopped": stopped}
+    return run
+
+
+def rule(codes, flags):
+    return next((index for index, code in enumerate(codes) if code == 0), None)
+
+
+def test_stopped_settling_run_keeps_the_cycles_to_the_rules_end(monkeypatch):
+    print("a rule that ends at the first zero code: cycle 3 of 5 recorded edges")
+    setup = closed_loop.Setup(mode="transistors", f_ref=400e6, band=20, fine=576, vring=0.44, cycles=8)
+    monkeypatch.setattr(closed_loop, "run", fake_run([5, 4, 3, 0, 7], 3))
+    records, _ = closed_loop.settling_run(setup, {}, None, closed_loop.Stop(0, rule))
+    assert [record["fine"] for record in records] == [5, 4, 3, 0]
+    assert [record["error"] for record in records] == pytest.approx([5e-12] * 4)
+
+
+def test_stopped_settling_run_refuses_records_that_disagree(monkeypatch):
+    setup = closed_loop.Setup(mode="transistors", f_ref=400e6, band=20, fine=576, vring=0.44, cycles=8)
+    monkeypatch.setattr(closed_loop, "run", fake_run([5, 4, 3, 2, 0], 3))
+    with pytest.raises(spice.SimulationFailed):
+        closed_loop.settling_run(setup, {}, None, closed_loop.Stop(0, rule))
+    monkeypatch.setattr(closed_loop, "run", fake_run([5, 0], 3))
+    with pytest.raises(spice.SimulationFailed):
+        closed_loop.settling_run(setup, {}, None, closed_loop.Stop(0, rule))
+
+
+RC_DECK = """* rc pause test
+v1 in 0 pulse(0 1 0 10p 10p 0.5n 1n)
+r1 in out 1k
+c1 out 0 100f
+{extra}
+.tran 1p 10n 0 5p
+.control
+set wr_singlescale
+.endc
+.end
+"""
+FINISH = ["let end_time = time[length(time) - 1]", "print end_time"]
+
+
+def test_paused_run_ends_at_the_pause_that_done_picks(tmp_path):
+    print("an RC deck paused at 2, 4, 6 and 8 ns, ended at the third pause")
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(extra=""))
+    seen = []
+
+    def done(text):
+        seen.append(text.count("condition met"))
+        return len(seen) == 3
+
+    pause = spice.Pause([2e-9, 4e-9, 6e-9, 8e-9], done, FINISH)
+    values, cpu = spice.run_timed(deck, tmp_path, expect=["end_time"], end_time=10e-9, pause=pause, quiet=True)
+    assert seen == [1, 2, 3]
+    assert pause.stopped == 6e-9
+    assert values["end_time"] == pytest.approx(6e-9, rel=1e-3)
+    assert cpu >= 0
+
+
+def test_paused_run_goes_to_its_end_when_never_done(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(extra=""))
+    pause = spice.Pause([2e-9, 4e-9], lambda text: False, FINISH)
+    values, _ = spice.run_timed(deck, tmp_path, end_time=10e-9, pause=pause, quiet=True)
+    assert pause.stopped is None
+    assert values["end_time"] == pytest.approx(10e-9, rel=1e-6)
+
+
+def test_paused_run_of_a_broken_deck_fails(tmp_path):
+    print("a deck that names an unknown subcircuit fails in pipe mode too")
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(extra="x1 in out nosuch"))
+    pause = spice.Pause([2e-9], lambda text: False, FINISH)
+    with pytest.raises(spice.SimulationFailed):
+        spice.run_timed(deck, tmp_path, end_time=10e-9, pause=pause, quiet=True)
+
+
+def test_paused_run_ends_ngspice_when_done_fails(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(extra=""))
+
+    def garbled(text):
+        raise ValueError("garbled trace")
+
+    with pytest.raises(ValueError):
+        spice.run_timed(deck, tmp_path, pause=spice.Pause([2e-9], garbled, FINISH), quiet=True)

@@ -1,11 +1,12 @@
 """Model bench helpers"""
 
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
 
-from nenuphar import spice
+from nenuphar import agreement, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
@@ -88,10 +89,6 @@ def test_period_guess_grows_with_band():
 @pytest.mark.parametrize("field, scale", [(0, 1), (1, 2), (2, 4), (3, 4)])
 def test_gear_field_scales_the_first_correction_as_the_loop_filter(field, scale):
     print(f"gear field {field}: the first correction is {scale} times the gear-0 one")
-    import json
-
-    import numpy as np
-
     from model import params
 
     data = json.loads((params.CASES / "model_tt.json").read_text())
@@ -100,8 +97,8 @@ def test_gear_field_scales_the_first_correction_as_the_loop_filter(field, scale)
     loop = {"f_ref_hz": 400e6, "target_hz": 6.4e9, "band": int(band), "fine_preset": round(fine), "kp": 50,
             "ki": 46, "cycles": 4, "kdco_hz_per_lsb": float(corner.kdco[band]), "restart_error_s": 0.0,
             "phase_step_s": -40e-12}
-    plain = bench.model_wake(data, {**loop, "gear": 0})
-    geared = bench.model_wake(data, {**loop, "gear": field})
+    plain = agreement.model_wake(data, {**loop, "gear": 0})
+    geared = agreement.model_wake(data, {**loop, "gear": field})
     # the correction after the first code shows at the third edge
     pulled, plain_pulled = geared[1] - geared[2], plain[1] - plain[2]
     assert plain_pulled > 0
@@ -111,6 +108,7 @@ def test_gear_field_scales_the_first_correction_as_the_loop_filter(field, scale)
 def fake_settling_run(folder):
     records = [{"error": 10e-12, "fine": 512}] * 4
     loop = {"mode": "transistors", "f_ref_hz": 400e6, "phase_step_s": -40e-12}
+    agreement.write_drift(Path(folder) / agreement.DRIFT_FILE, {"value": {"time_ns": [0, 1], "error": [0, 0]}}, 0.0)
     return records, loop, {"locked": 1.0, "locked_transistors": 1.0}
 
 
@@ -122,9 +120,8 @@ def test_failed_comparison_keeps_the_loop_figures(monkeypatch, capsys, tmp_path,
     def broken(*arguments):
         raise failure
 
-    monkeypatch.setattr(bench, "settling_run", fake_settling_run)
     monkeypatch.setattr(bench, "compare", broken)
-    bench.loop_bench({"corner": "tt"}, {}, tmp_path)
+    bench.loop_report({"corner": "tt"}, *fake_settling_run(tmp_path), tmp_path, lambda: {})
     captured = capsys.readouterr()
     assert "locked = 1" in captured.out
     assert "model_error_pct =" not in captured.out
@@ -135,10 +132,42 @@ def test_failed_drift_simulation_fails_the_bench(monkeypatch, capsys, tmp_path):
     def broken(*arguments):
         raise spice.SimulationFailed("wake_drift.sp: timestep too small")
 
-    monkeypatch.setattr(bench, "settling_run", fake_settling_run)
     monkeypatch.setattr(bench, "compare", broken)
     with pytest.raises(spice.SimulationFailed):
-        bench.loop_bench({"corner": "tt"}, {}, tmp_path)
+        bench.loop_report({"corner": "tt"}, *fake_settling_run(tmp_path), tmp_path, lambda: {})
     captured = capsys.readouterr()
     assert "locked = 1" in captured.out
     assert "model_error_pct =" not in captured.out
+
+
+@pytest.mark.parametrize("simulation, failure", [(True, spice.SimulationFailed), (False, ValueError)])
+def test_drift_run_failure_beside_the_settling_run(tmp_path, simulation, failure):
+    print(f"a drift run that failed {'in ngspice' if simulation else 'in its measurement'} is not read as a table")
+    path = tmp_path / agreement.DRIFT_FILE
+    path.write_text(json.dumps({"error": "timestep too small", "simulation_failed": simulation}))
+    with pytest.raises(failure):
+        agreement.read_drift(path)
+
+
+def test_drift_file_round_trip_and_garbled(tmp_path):
+    path = tmp_path / agreement.DRIFT_FILE
+    entry = {"value": {"time_ns": [0.0, 2.5], "error": [0.004, 0.0]}, "run": "drift run"}
+    agreement.write_drift(path, entry, 0.0012)
+    assert agreement.read_drift(path) == (entry, 0.0012)
+    path.write_text(json.dumps({"wake_drift": entry}))
+    with pytest.raises(ValueError):
+        agreement.read_drift(path)
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        agreement.read_drift(path)
+
+
+def test_a_drift_failure_fails_the_bench_after_the_loop_figures(monkeypatch, capsys, tmp_path):
+    print("a drift run that failed in ngspice beside the settling run fails the bench after the loop figures")
+    records, loop, found = fake_settling_run(tmp_path)
+    (tmp_path / agreement.DRIFT_FILE).write_text(json.dumps({"error": "stopped", "simulation_failed": True}))
+    monkeypatch.setattr(bench, "compare", lambda *arguments: 1.0)
+    with pytest.raises(spice.SimulationFailed):
+        bench.loop_report({"corner": "tt"}, records, loop, found, tmp_path, lambda: {})
+    captured = capsys.readouterr()
+    assert "locked = 1" in captured.out and "model_error_pct =" not in captured.out

@@ -224,3 +224,47 @@ def test_settling_figures_short_lock_or_unknown():
         restart.settling_figures(records)
     with pytest.raises(ValueError):
         restart.settling_figures([])
+
+
+# settling rule's end of the run
+def test_settled_stop_known_answer():
+    print("fine code ramps to cycle 20 and settles at 50, lock at 20: the run ends 16 cycles after 50")
+    codes = [500 + 8 * min(index, 20) + (index % 2) * 3 for index in range(80)]
+    flags = [int(index >= 20) for index in range(80)]
+    assert restart.settled_stop(codes, flags) == 66
+    assert restart.settled_stop(codes[:66], flags[:66]) is None
+    assert restart.settled_stop(codes[:67], flags[:67]) == 66
+    found = restart.settling_figures([{"error": 1e-12, "fine": code, "locked": flag}
+                                      for code, flag in zip(codes[:67], flags[:67])])
+    assert found["locked"] and found["settled"] == 50
+
+
+def test_settled_stop_waits_for_a_late_lock():
+    print("fine code settled at cycle 33, lock only at 40: the run ends at 56")
+    codes = [584 + (3 if index < 12 else 0) * (index % 2) for index in range(70)]
+    flags = [int(index >= 40) for index in range(70)]
+    assert restart.settled_stop(codes, flags) == 56
+    assert restart.settled_stop(codes, flags, after=8) == 48
+
+
+def test_settled_stop_never_settled_or_lock_lost():
+    print("a code that keeps ramping, and a lock that drops once, never end the run")
+    ramp = [500 + index for index in range(80)]
+    assert restart.settled_stop(ramp, [1] * 80) is None
+    codes = [584] * 80
+    dropped = [0] * 20 + [1] * 20 + [0] + [1] * 39
+    assert restart.settled_stop(codes, dropped) is None
+    assert restart.settled_stop(codes, [0] * 80) is None
+
+
+def test_settled_stop_refuses_a_garbled_trace():
+    codes = [584] * 60
+    flags = [1] * 60
+    with pytest.raises(ValueError):
+        restart.settled_stop(codes[:-1], flags)
+    with pytest.raises(ValueError):
+        restart.settled_stop(codes[:30] + [None] + codes[31:], flags)
+    with pytest.raises(ValueError):
+        restart.settled_stop(codes[:30] + [float("nan")] + codes[31:], flags)
+    with pytest.raises(ValueError):
+        restart.settled_stop(codes, flags[:30] + [2] + flags[31:])
