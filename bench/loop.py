@@ -34,7 +34,8 @@ FIRST_END = 2 * SETTLE_WINDOW - 1 + AFTER_LOCK
 SETTLE_LIMIT = 80
 BANDWIDTH = 5e6
 # KLU ran a 12 ns transistor deck at tt for 0.164 CPU-minutes a ns against 0.227 with the
-# default solver, with the same restart error and frequency (no .noise in these decks).
+# default solver, with the same restart error and frequency. The fitted deck costs the same
+# with either solver, so it keeps the default one.
 KLU = True
 
 
@@ -149,7 +150,7 @@ def main():
         setup = base
         if mode == "behavioural":
             fband = (f_transistors - code.kdco * code.fine, f_transistors + code.kdco * (dco.FINE_TOP - code.fine))
-            setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband})
+            setup = closed_loop.Setup(**{**base.__dict__, "mode": mode, "fband": fband, "klu": False})
             log("fitting the behavioural divider delay")
             restart_fitted, f_fitted, _ = preset_run(setup, values, folder / "fit")
             delay = setup.delay_cycles + (restart_transistors - restart_fitted) * f_fitted
@@ -201,7 +202,7 @@ def main():
         "initial_error_s": initial,
         "cycles": len(records),
         "ended_by_rule": result["stopped"] is not None,
-        "klu": KLU,
+        "klu": setup.klu,
         "settle_cpu_minutes": result["cpu_s"] / 60,
         "settle_simulated_ns": result["simulated_s"] * 1e9,
         **measured,
