@@ -410,6 +410,9 @@ def run(setup, values, folder, stop=None):
             rows = rows_after(text, wake)
             cycle = stop.rule([row.get("fine") for row in rows], [row.get("locked") for row in rows])
             ended.update(cycle=cycle)
+            state = "rule not met" if cycle is None else f"rule met at cycle {cycle + 1}"
+            print(f"  {Path(folder).name}: {len(rows)} cycles, fine {rows[-1].get('fine') if rows else None}, "
+                  f"locked {rows[-1].get('locked') if rows else None}, {state}", file=sys.stderr, flush=True)
             return cycle is not None
 
         pause = spice.Pause(pause_times(setup, stop.first), done, results)

@@ -112,7 +112,7 @@ def run_timed(deck, folder, expect=(), end_time=None, quiet=False, pause=None):
         text, code, more = execute(gear, folder, log)
         cpu += more
 
-    problems = [line for line in text.splitlines() if _bad(line) and not (pause and _paused(line))]
+    problems = pause_problems(text.splitlines()) if pause else [line for line in text.splitlines() if _bad(line)]
     if code != 0 or problems:
         detail = problems[0] if problems else f"exit code {code}"
         raise SimulationFailed(f"{deck.name}: {detail.strip()} (log {log})")
@@ -147,13 +147,33 @@ def _reap(process):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-# Printed at every pause of a pipe-mode run, and no failure there
-PAUSE_LINES = ("doanalyses: pause requested", "simulation interrupted", "run simulation interrupted")
 MARK = "nenuphar-pause-done"
+CONDITION_MET = re.compile(r"^\d+\s*: condition met: stop\b")
+PROMPT = re.compile(r"^ngspice \d+ ->")
 
 
-def _paused(line):
-    return line.strip().lower() in PAUSE_LINES
+def pause_problems(lines):
+    """Failure lines of a pipe-mode run.
+
+    ngspice reports every pause at a stop condition as a failed analysis: a doAnalyses line
+    and "simulation interrupted" after the "condition met" line. The first pause of a loop
+    deck's run reports "Too many iterations without convergence" there and then resumes to
+    the same results, so those lines up to the next command are no failure. Every other
+    failure line is one.
+    """
+    problems, pausing = [], False
+    for line in lines:
+        lowered = line.strip().lower()
+        if CONDITION_MET.match(lowered):
+            pausing = True
+            continue
+        if PROMPT.match(lowered):
+            pausing = False
+        if pausing and (lowered.startswith("doanalyses:") or lowered.endswith("simulation interrupted")):
+            continue
+        if _bad(line):
+            problems.append(line)
+    return problems
 
 
 def _ngspice_paused(deck, folder, log, pause):
@@ -179,9 +199,15 @@ def _ngspice_paused(deck, folder, log, pause):
     alive, started = True, False
     try:
         for time in pause.times:
-            alive = send(["delete all", f"stop when time > {time:.9e}", "resume" if started else "run"])
+            before = len(lines)
+            alive = send(["delete all", f"stop when time > {time:.9e}", "resume" if started else "run",
+                          "let pause_time = time[length(time) - 1]", "print pause_time"])
             started = True
-            if not alive or any(_bad(line) and not _paused(line) for line in lines):
+            if not alive or pause_problems(lines):
+                break
+            reached = values_of("\n".join(lines[before:])).get("pause_time")
+            if reached is None or reached < time * (1 - 1e-9):
+                lines.append(f"error: the run stopped at {reached} s before its pause at {time:.6e} s")
                 break
             if pause.done("\n".join(lines)):
                 pause.stopped = time
@@ -207,7 +233,7 @@ def _ngspice_paused(deck, folder, log, pause):
     code, cpu = _reap(process)
     text = "\n".join(lines) + "\n"
     log.write_text(text)
-    if code == 0 and (not alive or any(_bad(line) and not _paused(line) for line in lines)):
+    if code == 0 and (not alive or pause_problems(lines)):
         code = 1
     return text, code, cpu
 

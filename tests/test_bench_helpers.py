@@ -389,3 +389,18 @@ def test_paused_run_ends_ngspice_when_done_fails(tmp_path):
 
     with pytest.raises(ValueError):
         spice.run_timed(deck, tmp_path, pause=spice.Pause([2e-9], garbled, FINISH), quiet=True)
+
+
+def test_pause_problems_leave_out_the_pause_report_only():
+    print("the analysis error that ngspice prints at a met stop condition is no failure; others are")
+    paused = ["10: condition met: stop  when time > 1.706e-08", "doAnalyses: pause requested", "simulation interrupted",
+              "7 : condition met: stop  when time > 1.2206e-07", "doAnalyses: Too many iterations without convergence",
+              "", "run simulation interrupted", "ngspice 155 -> echo nenuphar-pause-done"]
+    assert spice.pause_problems(paused) == []
+    assert spice.pause_problems(["doAnalyses: pause requested", "simulation interrupted"]) == \
+        ["doAnalyses: pause requested", "simulation interrupted"]
+    failed = ["doAnalyses: TRAN:  Timestep too small; time = 5e-09", "run simulation(s) aborted",
+              "ngspice 12 -> echo nenuphar-pause-done"]
+    assert spice.pause_problems(failed) == failed[:2]
+    after = paused + ["doAnalyses: Too many iterations without convergence"]
+    assert spice.pause_problems(after) == after[-1:]

@@ -219,6 +219,61 @@ against its reference edge, and ``step`` moves every reference edge after the wa
 ``loop`` bench does, so the first error is the restart error minus the step. ``drift`` is the
 optional drift table (times in seconds).
 
+Loop bench
+----------
+
+The ``loop`` bench (``python3 bench/model.py --loop``) starts ``bench/loop.py`` as its own
+process and measures the model's parameters while it runs. ``bench/loop.py`` searches the
+band and fine code for 16 times the reference, wakes the transistor deck once with the loop
+held to take the restart error and the ring's frequency, and then runs the settling run from
+the corrected presets. At ss_hot and ff_cold a second held wake on the fitted deck sets the
+behavioural divider's delay first. At tt the wake drift run (below) starts once the preset
+run has given its code, beside the settling run.
+
+The model's run of the same wake needs only the loop's band, the DAC weights, the TDC
+thresholds and the restart error, so the bench measures only these:
+
+===============================  ===========================================================
+measurement                      runs
+===============================  ===========================================================
+ring start values                one transient of three fine codes in band 32
+mid-scale fit                    one transient of six bands at fine 512
+band ends                        fine 0 and fine 1023 of the five bands around the band that
+                                 the fit puts nearest the target, one transient each
+DAC bit weights                  operating points at the target's vring
+TDC thresholds                   one tap-crossing transient and the zero-crossing search
+                                 with the loop's drivers (eight short transients)
+restart error                    the settling script's own held wake, all transistors
+===============================  ===========================================================
+
+No phase noise, other band ends or cold starts are run. If the code search picks a band
+outside the five, the bench measures that band's ends after the settling run. The other
+bands of the parameter file come from the mid-scale fit, as in the ``model`` bench, and the
+model reads only the loop's band.
+
+The settling run runs ngspice in pipe mode (``spice.Pause``). From cycle 48 on it pauses
+0.3 reference periods after each reference edge and reads the logic's trace. It ends at the
+first cycle at which the 16-cycle mean of the fine code has moved by under 1 LSB against
+the 16 cycles before it, lock has been declared, and 16 cycles have followed both with lock
+held (``restart.settled_stop``), so the offset is always averaged over at least 16 settled
+cycles. When the rule is never met the run ends after 80 cycles and the loop is reported
+unlocked. The records are cut at the rule's cycle, and the run fails if they don't give the
+same cycle as the trace.
+
+The transistor decks (the held wake and the typical settling run) use KLU, which ran a
+12 ns wake at tt for 0.164 CPU-minutes a ns against 0.227 with the default solver, with the
+same restart error and frequency. The fitted deck costs the same with both solvers and
+keeps the default one. Every closed-loop run logs its simulated time, its CPU-minutes and
+its CPU-minutes a nanosecond.
+
+The reference is 400 MHz, as CI runs it. You can set another one from 300 to 400 MHz with
+``--reference-mhz`` or ``LOOP_REFERENCE_MHZ``, for example::
+
+    LOOP_REFERENCE_MHZ=300 signoff sim signoff/nenuphar.toml loop --corner tt --out build/loop_tt_300 -j 1
+
+``make loop-corners`` runs the bench at ss_hot and ff_cold at 400 MHz and at all three corners
+at 300 MHz, one run at a time, each into its own folder under ``build/loop_corners``.
+
 Wake drift
 ----------
 
@@ -238,8 +293,9 @@ the gear of the loop deck's gear field, which shifts both gains as the loop filt
 (0, 1, 2 and 3 give 1, 2, 4 and 4 times).
 
 If the comparison fails for any reason but a failed simulation, the bench logs the cause
-and gives no ``model_error_pct``. ``bench/recompare.py`` repeats the drift run and the
-comparison on a finished loop run folder, for example::
+and gives no ``model_error_pct``. The comparison lives in ``nenuphar/agreement.py``.
+``bench/recompare.py`` repeats the drift run and the comparison on a finished loop run
+folder, for example::
 
     python3 bench/recompare.py build/signoff/loop_tt/spec/loop/tt --out build/signoff/drift_tt
 
