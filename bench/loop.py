@@ -40,7 +40,9 @@ KLU = True
 
 
 def log(text):
-    print(text, file=sys.stderr, flush=True)
+    # one write a line, because runs beside each other log from their own threads
+    sys.stderr.write(f"{text}\n")
+    sys.stderr.flush()
 
 
 def alpha(f_ref):

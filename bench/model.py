@@ -81,7 +81,9 @@ RESTART_CYCLES = 1
 
 
 def log(text):
-    print(text, file=sys.stderr, flush=True)
+    # one write a line, because runs beside each other log from their own threads
+    sys.stderr.write(f"{text}\n")
+    sys.stderr.flush()
 
 
 def period_guess(band):

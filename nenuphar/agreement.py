@@ -24,7 +24,9 @@ DRIFT_FILE = "wake_drift.json"
 
 
 def log(text):
-    print(text, file=sys.stderr, flush=True)
+    # one write a line, because runs beside each other log from their own threads
+    sys.stderr.write(f"{text}\n")
+    sys.stderr.flush()
 
 
 def model_wake(data, loop, window_error=0.0):

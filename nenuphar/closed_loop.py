@@ -380,6 +380,11 @@ def trace(log_text):
     return rows
 
 
+def _log(text):
+    sys.stderr.write(f"{text}\n")
+    sys.stderr.flush()
+
+
 def pause_times(setup, first):
     """Pause times for cycles first to the last but one, 0.3 period after each cycle's reference edge."""
     edges = reference_edges(setup)
@@ -411,15 +416,15 @@ def run(setup, values, folder, stop=None):
             cycle = stop.rule([row.get("fine") for row in rows], [row.get("locked") for row in rows])
             ended.update(cycle=cycle)
             state = "rule not met" if cycle is None else f"rule met at cycle {cycle + 1}"
-            print(f"  {Path(folder).name}: {len(rows)} cycles, fine {rows[-1].get('fine') if rows else None}, "
-                  f"locked {rows[-1].get('locked') if rows else None}, {state}", file=sys.stderr, flush=True)
+            _log(f"  {Path(folder).name}: {len(rows)} cycles, fine {rows[-1].get('fine') if rows else None}, "
+                 f"locked {rows[-1].get('locked') if rows else None}, {state}")
             return cycle is not None
 
         pause = spice.Pause(pause_times(setup, stop.first), done, results)
         found, cpu = spice.run_timed(path, folder, end_time=end, pause=pause)
     simulated = found["end_time"]
-    print(f"  {Path(folder).name}: {simulated * 1e9:.2f} ns simulated, {cpu / 60:.2f} CPU-minutes, "
-          f"{cpu / 60 / (simulated * 1e9):.3f} CPU-minutes a ns", file=sys.stderr, flush=True)
+    _log(f"  {Path(folder).name}: {simulated * 1e9:.2f} ns simulated, {cpu / 60:.2f} CPU-minutes, "
+         f"{cpu / 60 / (simulated * 1e9):.3f} CPU-minutes a ns")
     saved = ["ref", "fb", ck_node, "en", "rst", "locked"]
     time, waves = read_waves(Path(folder) / "loop.dat", saved)
     vdd = values["vdd"]
