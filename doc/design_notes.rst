@@ -402,6 +402,73 @@ Aligned restart
   bench runs the model's block measurements, a preset run, the 50-cycle settling run and the
   wake drift run one after the other. Its limit is 110 minutes now. Its cost is listed as open.
 
+Loop bench cost
+---------------
+
+The loop bench was the critical path of CI. In the last clean-clone CI run it took 40.3,
+27.1 and 34.2 CPU-minutes at tt, ss_hot and ff_cold. At tt it ran the ``model`` bench's whole
+block measurements (the ends of every band that reaches 4.8 to 6.4 GHz, the phase noise runs
+and the restart runs at both references) and the model's 1000 cold starts, and only then the
+code search, the preset run, a settling run of a fixed 50 cycles and the wake drift run, one
+after the other. The model's run of the loop's wake needs only the loop's band, the DAC
+weights, the TDC thresholds and the restart error, and no part of the settling run waits for
+a block measurement.
+
+* The loop bench now starts ``bench/loop.py`` at once and measures only the figures that the
+  comparison takes (the mid-scale fit, the ends of the five bands around the target, the DAC
+  bit currents and the TDC thresholds) while the code search, preset run and settling run go
+  on. The restart figure is the preset run's own. The wake drift run starts as soon as the
+  preset run has given its code, beside the settling run. The critical path is the code
+  search, the preset run (and at ss_hot and ff_cold the fitting run) and the settling run.
+* The transistor decks run on KLU. A 12 ns held wake at tt cost 0.164 CPU-minutes a ns
+  against 0.227 with the default solver, with the same restart error (+6.461 ps) and ring
+  frequency (6.400057 GHz) and fb edges within 0.2 fs (schematic, tt, band 20, fine 583,
+  ``closed_loop.run`` on the corner's netlist from signoff at commit 53365f6). The fitted
+  deck cost 0.126 against 0.127 with the same edges, so it keeps the default solver. The
+  typical settling run of the after run below still cost 0.223 CPU-minutes a ns at a higher
+  load, so what KLU saves in CI is not measured yet.
+* The settling run ends by the settling rule instead of after 50 cycles: it runs in pipe mode,
+  pauses after every cycle from cycle 48 on, and ends once the 16-cycle mean of the fine code
+  has moved by under 1 LSB and 16 locked cycles have followed, within 80 cycles. The fixed run
+  had averaged the offset over only 12 cycles after settling at tt (settled at cycle 38), so
+  the rule runs a few cycles longer there (54 at tt, 57 at ss_hot) and the offset is now
+  averaged over 16. A paused fitted deck gave the same fb edges as the same deck run in one
+  piece to 2e-21 s.
+* In pipe mode ngspice reports the first pause of a loop deck as "Too many iterations without
+  convergence" and then resumes to the same results. A failure report that follows a met
+  stop condition is read as the pause. Each pause also checks the time it reached.
+
+The runs below measured the cost. Each is ``signoff sim signoff/nenuphar.toml loop --corner
+CORNER --out FOLDER -j 1`` on this machine, which other runs shared at a load of about 12 to
+20 on 8 cores. CPU time per simulated ns rose by up to 1.6 times with the load between runs
+of the same deck, so compare figures taken at the same load. The before run is the landed
+bench (commit 7ac5bc0) and the after runs are at commit d326e37.
+
+=======  ===========================  =====  ==========  ===============================================
+corner   run                          CPU    wall        critical path
+                                      (min)  (min)
+=======  ===========================  =====  ==========  ===============================================
+tt       before, clean-clone CI run   40.3               blocks, model, code search, preset, settle, drift
+tt       before, shared machine       52.3   83.1        blocks 16.4 CPU-min and the model before the
+                                                         settling run, which took 58.9 min
+tt       after, shared machine        46.0   36.3        code search 2.5, preset 2.0, settling run 31.8
+                                                         (54 cycles, 0.223 CPU-min a ns); blocks beside
+                                                         it 2.9 min, 6.4 CPU-min; drift run 3.7 CPU-min
+ss_hot   before, clean-clone CI run   27.1               blocks, model, code search, preset, fit, settle
+ss_hot   after, shared machine        27.7   25.2        code search 1.8, preset and fit 1.6, settling
+                                                         run 21.5 (57 cycles, 0.139 CPU-min a ns);
+                                                         blocks beside it 1.8 min, 3.6 CPU-min
+ff_cold  before, clean-clone CI run   34.2               blocks, model, code search, preset, fit, settle
+=======  ===========================  =====  ==========  ===============================================
+
+The figures held (schematic, loop bench): at ss_hot locked 1, phase_offset_ps 4.28 against
+4.34 before and model_error_pct 6.31 against 6.39. At tt locked and locked_transistors 1,
+phase_offset_ps 1.53 against 1.34 (now averaged over cycles 39 to 54 instead of 39 to 50) and
+model_error_pct 3.61 against 4.37. ff_cold was not run after the change.
+
+At ss_hot and ff_cold most of the cost is now the fitted settling run, whose transistor TDC
+runs at the 2 ps maximum step everywhere (about 15 ms a time point).
+
 Jitter estimate
 ---------------
 

@@ -162,7 +162,9 @@ make lock     # the whole loop on transistors at the typical corner, plots doc/l
 make check    # pytest, then signoff run signoff/nenuphar.toml, then prints signoff/pending
 ```
 
-`make lock` takes about 41 minutes of CPU, most of it on one core. `make check` runs every
+`make lock` takes about 46 minutes of CPU and 36 minutes of wall time on a shared machine, most
+of it in the settling run on one core. `make loop-corners` runs the loop bench at ss_hot and
+ff_cold at 400 MHz and at every corner at 300 MHz, one run at a time. `make check` runs every
 bench at tt, ss_hot and ff_cold, the logic bench once and the four faults, each fault at every
 corner of its row. Its last complete run in CI took about 64 minutes on eight cores,
 before the three circuit faults were added, which cost about 150 CPU-minutes more. `make model`
