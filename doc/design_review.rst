@@ -33,8 +33,9 @@ be built. Parts still to be built are listed in ``signoff/pending``.
      - ref enters the line through a driver identical to fb's, loaded by 16
        dummy latch clock inputs. fb is buffered inside the TDC so the retime
        flops never load the replica.
-     - ``tdc`` bench ``offset_ps`` at every corner, ``loop`` bench
-       ``phase_offset_ps`` at tt.
+     - ``tdc_offset`` bench ``offset_ps`` at every corner and at the four
+       crossings, held to 8 ps by the project's own ``tdc_offset`` row, and
+       ``loop`` bench ``phase_offset_ps`` at every corner.
    * - DR3
      - A mid-tread decode puts equal edges on a bin edge, so a noiseless loop
        parks anywhere in a 10 to 14 ps bin and wanders against the model.

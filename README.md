@@ -122,6 +122,18 @@ ring, DAC and divider jitter (2.2 to 2.4 ps rms) as reference jitter and a phase
 The shares of each source are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at
 ff_cold.
 
+### Estimated layout and crossings (schematic)
+
+No analog block is drawn, so the layout is estimated by doubling every wire load to 0.3 fF.
+With doubled loads every row that ran holds at every corner. The TDC step at ss_hot grows to
+12.03 ps (12.6 ps kept for layout), the restart error at ss_hot to 71.5 ps, and the highest
+band at ss_hot runs at 10.02 GHz, 1.565 times 6.4 GHz. The typical loop on transistors locks
+and holds with a static phase offset of 2.44 ps. The `cycles` bench at ff_cold stops at
+300 MHz with doubled loads, because its closed-loop deck has no operating point there (listed in
+`signoff/pending`). Each block's shortest bench (`dco`, `tdc`, `tdc_offset`, `div16`) also ran
+at the four crossings of the specification's ranges, with no miss. The runs, with their commits
+and commands, are in `doc/wire_loads.rst` and `doc/crossings.rst`.
+
 ### Logic (RTL in Icarus, no corner)
 
 | figure | limit | value | bench |
