@@ -2,6 +2,7 @@
 """Transistor benches with doubled wire loads"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -48,7 +49,7 @@ def compare(runs, baseline, out, limits, corners):
             doubled = figures.find_run([folder], bench, corner, {"cwire": DOUBLED}, corners)
         except figures.NoFigures as error:
             rows.append([bench, corner, "none", "", "", "", "no figure", "", "", "bench stopped"])
-            failures.append(("bench stopped", bench, corner, error.last_line))
+            failures.append(("bench stopped", bench, corner, re.sub(r" \(log [^)]*\)$", "", error.last_line)))
             continue
         for run in (normal, doubled):
             figures.check_rows(run, limits)
@@ -130,7 +131,8 @@ def write_doc(path, table, failures, top, jobs_text, skipped=(), sources=()):
             lines += [
                 "With doubled wire loads at ss_hot, the fastest band at the greatest fine code runs at",
                 f"{number(value)} GHz, {share:.3f} times the {number(limit.minimum)} GHz that the {limit.name} row",
-                f"requires (schematic, ``{figures.relative(run.folder, ROOT)}``).",
+                f"requires (schematic, ``{figures.made_by(run.folder, CONFIG, 'dco', 'ss_hot', run.at)}`` at commit",
+                f"{figures.origin(run.folder)}).",
             ]
         lines += [""]
     lines += ["Rows that fail", "--------------", ""]
