@@ -36,19 +36,19 @@ small charge kicks into one stage node in a single transient, and its device noi
 ``.noise`` at 16 bias points across the cycle, flicker included. The DAC's noise current comes
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
-100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone run of ``make check`` on the
-final circuits, at the worst reference (300 MHz at every corner).
+100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
+e114d2f, at the worst reference (300 MHz at every corner).
 
 =============================  ======  ======  =======  ===============
 rms jitter (ps, estimate)      tt      ss_hot  ff_cold  plan's budget
 =============================  ======  ======  =======  ===============
-ring stages                    1.35    1.51    1.36     1.5
-DAC bias                       1.56    1.42    1.92
-TDC quantisation               0.50    0.67    0.37     1
-fine-code quantisation         0.11    0.10    0.11     0.3
-divider                        0.46    0.49    0.45     0.4 with buffer
-output buffer                  0.24    0.26    0.24
-total, 100 kHz to 100 MHz      2.19    2.25    2.44     5 (stretch 4)
+ring stages                    1.44    1.48    1.31     1.5
+DAC bias                       1.61    1.40    1.90
+TDC quantisation               0.49    0.67    0.34     1
+fine-code quantisation         0.11    0.10    0.09     0.3
+divider                        0.48    0.49    0.39     0.4 with buffer
+output buffer                  0.25    0.26    0.21
+total, 100 kHz to 100 MHz      2.29    2.22    2.38     5 (stretch 4)
 =============================  ======  ======  =======  ===============
 
 The divider and buffer shares are scaled from the ring's per-transition jitter by the root of
@@ -59,8 +59,8 @@ worst corner (``make phase-noise``).
 =========================================  ======  ======  =======  ======
 ring phase noise at 1 MHz (dBc/Hz, est.)   tt      ss_hot  ff_cold  plan
 =========================================  ======  ======  =======  ======
-from 6.4 GHz                               -84.89  -84.60  -85.28   -85
-from 4.8 GHz                               -87.50  -86.78  -87.62   -87
+from 6.4 GHz                               -84.95  -84.60  -85.20   -85
+from 4.8 GHz                               -87.09  -86.89  -87.99   -87
 =========================================  ======  ======  =======  ======
 
 The ring misses the plan's phase-noise budget by up to 0.4 dB at tt and ss_hot. The total

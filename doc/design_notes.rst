@@ -469,6 +469,38 @@ model_error_pct 3.61 against 4.37. ff_cold was not run after the change.
 At ss_hot and ff_cold most of the cost is now the fitted settling run, whose transistor TDC
 runs at the 2 ps maximum step everywhere (about 15 ms a time point).
 
+The loop bench's own block measurements first took their band ends from the mid-scale fit and
+the ring runs that the model bench used before its band sweep. Once the model bench took its
+band ends from the DCO bench's sweep, the loop bench's measurement calibrates bands 0, 32 and
+63 in the same way and sweeps the five bands around the target in one run a fine end. In the
+clean-clone CI run of commit e114d2f it gave at tt locked and locked_transistors 1,
+phase_offset_ps 1.53 and model_error_pct 4.44, at ss_hot 4.28 ps and 6.42%, and at ff_cold
+3.32 ps and 2.77%, where the fitted settling run collapsed its time step with trap and ran
+through with gear in pipe mode (schematic, loop bench).
+
+CI cost
+-------
+
+``.ci/run`` prints each bench's CPU minutes and the wall minutes of its own run (from the
+creation and last write of its log in signoff's run folder), and the wall time of the spec and
+fault checks from signoff's report.
+
+=====================================  ===================  ===================
+figure                                 before (7ac5bc0)     after (e114d2f)
+=====================================  ===================  ===================
+CI wall time (s)                       5314                 4146
+CPU minutes in the benches             354.6                299.6
+spec check (s)                                              2804
+faults (s)                             1477                 1249
+=====================================  ===================  ===================
+
+Both are clean-clone runs of ``.ci/run`` on eight cores. Other simulations shared the machine
+during the first 45 minutes of the after run. Its critical path was the loop bench at ff_cold,
+which waited 18 minutes for one of signoff's eight slots while the ``dco`` and ``tdc`` benches
+ran, and then took 29 minutes. The loop benches at tt and ss_hot, which started at once, ended
+after 35 and 25 minutes. The ``cycles`` benches (19.5 to 20.8 CPU-minutes) and the ``model``
+benches (14.6 to 18.7) are the largest costs after the loop bench.
+
 Jitter estimate
 ---------------
 

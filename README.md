@@ -51,8 +51,8 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone run of `make check` on the
-final circuits and logic, in which signoff runs each bench at tt, ss_hot and ff_cold. The
+bench that made it. Every figure below comes from the clean-clone CI run of commit e114d2f
+(`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
 
@@ -60,10 +60,10 @@ measured at the corner.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest band, fine 0 (GHz) | at most 4.8 | 3.263 | 2.801 | 4.086 | `dco` |
+| lowest band, fine 0 (GHz) | at most 4.8 | 3.254 | 2.801 | 4.086 | `dco` |
 | highest band, fine 1023 (GHz) | at least 6.4 | 10.470 | 10.134 | 11.272 | `dco` |
-| least band overlap (%) | at least 30 | 80.2 | 80.9 | 74.1 | `dco` |
-| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.89 | 0.56 to 0.80 | 0.63 to 0.92 | `model` |
+| least band overlap (%) | at least 30 | 79.6 | 81.1 | 74.3 | `dco` |
+| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.90 | 0.56 to 0.80 | 0.63 to 0.94 | `model` |
 | TDC step (ps) | at most 14 | 7.49 | 10.21 | 5.68 | `tdc` |
 | TDC span (ps) | | 119.8 | 163.4 | 90.8 | `tdc` |
 | TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | -1.70 | -2.01 | -2.03 | `tdc_offset` |
@@ -72,9 +72,7 @@ measured at the corner.
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
 | restart error at 300 / 400 MHz (ps) | at most 80 | -32.4 / +6.5 | +10.8 / +49.3 | -57.5 / -20.9 | `cycles` |
 
-The offset was measured in that run by the `tdc` bench. The `tdc_offset` bench, which now
-makes it, gives the same values on the same deck (`signoff sim signoff/nenuphar.toml tdc_offset
---corner CORNER` at commit 464e8e2: -1.699, -2.012 and -2.027 ps). The restart error is the
+The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
 configuration. The DAC's bit weights from the model bench's operating points are resolved to
 only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
@@ -84,13 +82,14 @@ only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
-| locked and held | locked | after 21 cycles | after 22 cycles | after 20 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 1.34 | 4.34 | 3.39 | `loop` |
-| model against loop after the step (%) | at most 20 | 4.37 | 6.39 | 2.69 | `loop` |
+| locked and held | locked | after 22 cycles | after 23 cycles | after 21 cycles | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 1.53 | 4.28 | 3.32 | `loop` |
+| model against loop after the step (%) | at most 20 | 4.44 | 6.42 | 2.77 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
-deck, with the reference moved by a stated 40 ps at the wake edge, and averages the offset
-only once the 16-cycle mean of the fine code moves by under 1 LSB. With the DAC's mirror
+deck, with the reference moved by a stated 40 ps at the wake edge, and ends by the settling
+rule: once the 16-cycle mean of the fine code moves by under 1 LSB, it averages the offset over
+16 more cycles. With the DAC's mirror
 gates filtered, the ring no longer drifts slowly after a wake, and the typical offset fell from
 9.7 ps to 1.3 ps. `doc/lock_transient.png` shows the typical run's
 phase error and fine code with the model's run on the same wake.
@@ -99,13 +98,13 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.20 | 4.02 | 4.61 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.52 | 4.88 | 5.44 | `model` |
-| peaking (dB) | at most 2 | 1.74 | 1.69 | 1.84 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.103 | 0.133 | 0.100 | `model` |
-| phase error after relock (ps) | at most 25 | 9.41 | 9.90 | 9.65 | `model` |
-| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.73 | 7.90 | 7.73 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.29 | 5.71 | 6.36 | `model` |
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.53 | 4.17 | 4.53 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.12 | 4.97 | 5.55 | `model` |
+| peaking (dB) | at most 2 | 1.66 | 1.61 | 1.82 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.100 | 0.133 | 0.100 | `model` |
+| phase error after relock (ps) | at most 25 | 10.42 | 9.82 | 9.86 | `model` |
+| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.71 | 7.95 | 7.63 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.04 | 5.33 | 6.32 | `model` |
 
 The bandwidth is measured on the quantised loop after gain normalisation, with the estimated
 ring, DAC and divider jitter (2.2 to 2.4 ps rms) as reference jitter and a phase tone of 1 to
@@ -115,9 +114,9 @@ ring, DAC and divider jitter (2.2 to 2.4 ps rms) as reference jitter and a phase
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.19 | 2.25 | 2.44 | `model` |
-| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.89 | -84.60 | -85.28 | `model` |
-| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.50 | -86.78 | -87.62 | `model` |
+| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.29 | 2.22 | 2.38 | `model` |
+| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.95 | -84.60 | -85.20 | `model` |
+| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.09 | -86.89 | -87.99 | `model` |
 
 The shares of each source are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at
 ff_cold.
