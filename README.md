@@ -179,8 +179,8 @@ make check    # pytest, then signoff run signoff/nenuphar.toml, then prints sign
 of it in the settling run on one core. `make loop-corners` runs the loop bench at ss_hot and
 ff_cold at 400 MHz and at every corner at 300 MHz, one run at a time. `make check` runs every
 bench at tt, ss_hot and ff_cold, the logic bench once and the four faults, each fault at every
-corner of its row. Its last complete run in CI took about 64 minutes on eight cores,
-before the three circuit faults were added, which cost about 150 CPU-minutes more. `make model`
+corner of its row. The clean-clone CI run of commit e114d2f took 69 minutes on eight cores,
+21 of them in the faults, with 300 CPU-minutes in the benches. `make model`
 runs the model bench at the three corners, `make logic` the logic bench alone, `make
 phase-noise` the model bench at ff_cold and the phase noise plot, `make wires` every transistor
 bench with doubled wire loads against a baseline run, and `make crossings` each block's
