@@ -67,6 +67,26 @@ The ring misses the plan's phase-noise budget by up to 0.4 dB at tt and ss_hot. 
 jitter still meets its row with a wide margin, because the loop suppresses the ring's noise
 inside its bandwidth.
 
+Closed loop at 300 MHz
+----------------------
+
+CI closes the loop at 400 MHz. The settling run at the 300 MHz end, where the ring runs in
+another band and the restart error at ff_cold is largest, is run outside CI by ``make
+loop-corners``. Each run below is ``LOOP_REFERENCE_MHZ=300 signoff sim signoff/nenuphar.toml
+loop --corner CORNER`` at commit 4c2682c (schematic). The tt run has every analog block as
+transistors, and ss_hot and ff_cold use the fitted oscillator and divider around the transistor
+TDC, as CI does at 400 MHz.
+
+==========================================  ===============  ======  =======  ======
+figure                                      tt               ss_hot  ff_cold  limit
+==========================================  ===============  ======  =======  ======
+settling run                                all transistors  fitted  fitted
+locked and held                             after 17 cycles  21      19       locked
+static phase offset at the TDC (ps)         0.99             5.16    4.07     15
+model against loop after the step (%)       3.79             7.36    5.68     20
+CPU minutes of the bench                    44.8             29.6    40.1
+==========================================  ===============  ======  =======  ======
+
 Estimated layout
 ----------------
 
