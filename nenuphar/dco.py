@@ -465,14 +465,26 @@ def find_code(values, target_hz, folder, log_to=None):
     in the nearest band, between which the code is interpolated.
     """
     folder = spice.prepare(folder)
-    report = log_to or (lambda text: None)
     middle = 512
-    stretch = 1 + BAND_GROWTH
 
     # band ends at mid fine code
     ends = measure_sequence(values, folder, "code_ends", [(0, middle, 1 / 8e9, FIRST_SETTLE),
                                                           (BANDS - 1, middle, 1 / 2.5e9, FIRST_SETTLE)],
                             GUESS_VRING, quiet=True)
+    return code_from_ends(values, target_hz, folder, ends, log_to)
+
+
+def code_from_ends(values, target_hz, folder, ends, log_to=None):
+    """Band and fine code for target_hz from a band-end run, with K_DCO there (Hz per LSB).
+
+    Five bands around the estimate (again around a new estimate while the target lies
+    outside them), then two fine codes in the nearest band, between which the code is
+    interpolated.
+    """
+    folder = spice.prepare(folder)
+    report = log_to or (lambda text: None)
+    middle = 512
+    stretch = 1 + BAND_GROWTH
     f_fast, f_slow = ends[0]["f"], ends[1]["f"]
     estimate = band_estimate(f_fast, f_slow, target_hz)
     report(f"  band ends {f_fast / 1e9:.3f} and {f_slow / 1e9:.3f} GHz, estimate band {estimate:.1f}")
