@@ -25,8 +25,11 @@ $(BUILD)/cosim/.built: $(RTL) bench/cosim/loop_core_cosim.sv nenuphar/cosim.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Nine slots, so that the loop bench starts at all three corners at once. signoff starts
+# benches in the order of the rows, and with eight the third loop bench waits behind the
+# dco and tdc benches, while it is the longest chain of runs.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j 9 $(CONFIG)
 
 check: test signoff
 	@echo "signoff/pending:"
