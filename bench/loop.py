@@ -17,9 +17,10 @@ sys.path.insert(0, str(ROOT))
 
 from nenuphar import agreement, closed_loop, dco, phase, restart, spice  # noqa: E402
 
-# Stated phase step: every reference edge after the wake edge comes 40 ps early, so fb
-# starts late by 40 ps plus the restart residual.
-PHASE_STEP = -40e-12
+# Stated phase step: every reference edge after the wake edge moves by 40 ps, early where the
+# restart residual is late and late where it is early, so that the two add and the first
+# error is large at every corner.
+STEP_SIZE = 40e-12
 PRESET_CYCLES = 2
 # ck edges left out of the preset run's period while the ring settles after its start
 START_EDGES = 12
@@ -165,9 +166,10 @@ def main():
                             restart_error_fitted_first_s=restart_fitted)
 
         # settling run from the corrected presets and the stated phase step, ended by the settling rule
+        phase_step = restart.stated_step(restart_transistors, STEP_SIZE)
         setup = closed_loop.Setup(**{**setup.__dict__, "fine": int(round(fine_exact)),
-                                     "integrator": int(round(fine_exact * 64)), "phase_step": PHASE_STEP})
-        log(f"settling run, {mode}, reference moved {PHASE_STEP * 1e12:+.0f} ps after wake, ended by the settling "
+                                     "integrator": int(round(fine_exact * 64)), "phase_step": phase_step})
+        log(f"settling run, {mode}, reference moved {phase_step * 1e12:+.0f} ps after wake, ended by the settling "
             f"rule from cycle {FIRST_END + 1} on, at most {SETTLE_LIMIT} cycles")
         settled_at = time.monotonic()
         records, result = closed_loop.settling_run(setup, values, folder / "settle",
@@ -178,7 +180,7 @@ def main():
     write_records(folder / "loop_cycles.csv", records)
     found = restart.settling_figures(records, SETTLE_WINDOW, SETTLE_LSB, AFTER_LOCK)
     initial = records[0]["error"]
-    restart_run = initial + PHASE_STEP
+    restart_run = initial + phase_step
     if result["stopped"] is None:
         log(f"  the settling rule was not met within {SETTLE_LIMIT} cycles")
     else:
@@ -199,7 +201,7 @@ def main():
         "ki": ki,
         "gear": WAKE_GEAR,
         "lock_count": LOCK_COUNT,
-        "phase_step_s": PHASE_STEP,
+        "phase_step_s": phase_step,
         "restart_error_s": restart_run,
         "initial_error_s": initial,
         "cycles": len(records),

@@ -627,8 +627,8 @@ def loop_report(values, records, loop, found, folder, model_data):
     except (phase.BadWaveform, ValueError, KeyError, RuntimeError, OSError) as error:
         log(f"model comparison failed, model_error_pct not given: {error}")
         return
-    log(f"model_error_pct compares the model with the {mode} settling run at {corner} "
-        f"over {errors.size} cycles after the {loop['phase_step_s'] / PS:+.0f} ps step")
+    log(f"model_error_pct compares the model with the {mode} settling run at {corner} over the settling "
+        f"window after the {loop['phase_step_s'] / PS:+.0f} ps step, as a share of the loop's first error")
     print(f"model_error_pct = {error_pct:.3f}")
 
 

@@ -17,6 +17,10 @@ RELOCK_SETTLED = 1e-6
 FREQUENCY_ERROR = 0.003
 
 
+# The comparison window is never shorter than this many cycles
+SETTLING_MINIMUM = 10
+
+
 def locked_codes(corner, f_ref):
     """(band, fine code, integrator) of the settled loop, with the integrator on the exact code."""
     band, fine = corner.locked_code(DIVIDE * f_ref)
@@ -206,17 +210,33 @@ def wake_response(corner, f_ref, band, fine, integrator, kp, ki, frequency_error
     return loop.run().traces()["error"][0]
 
 
-def model_error_pct(model_errors, loop_errors, step):
-    """RMS difference of model and loop phase errors after a step, in percent of the step."""
+def settling_window(loop_errors, tdc_step, minimum=SETTLING_MINIMUM):
+    """Cycles of the comparison window: from the step to the first cycle after which the loop's
+    error stays within one TDC step, and at least minimum cycles (all of them if fewer)."""
+    loop_errors = _series(loop_errors, "loop")
+    tdc_step = float(tdc_step)
+    if not math.isfinite(tdc_step) or tdc_step <= 0:
+        raise ValueError("the TDC step must be a finite positive value")
+    if isinstance(minimum, bool) or not isinstance(minimum, int) or minimum < 1:
+        raise ValueError(f"the window's minimum must be a whole number of cycles, not {minimum!r}")
+    outside = np.flatnonzero(np.abs(loop_errors) > tdc_step)
+    last = int(outside[-1]) if outside.size else 0
+    return min(max(last + 1, minimum), loop_errors.size)
+
+
+def model_error_pct(model_errors, loop_errors, tdc_step, minimum=SETTLING_MINIMUM):
+    """RMS difference of model and loop phase errors over the settling window, in percent of
+    the loop's first error."""
     model_errors = _series(model_errors, "model")
     loop_errors = _series(loop_errors, "loop")
     if model_errors.shape != loop_errors.shape:
         raise ValueError(f"model has {model_errors.size} cycles and loop {loop_errors.size}")
-    step = float(step)
-    if not math.isfinite(step) or step == 0:
-        raise ValueError("the step must be a finite non-zero value")
-    difference = model_errors - loop_errors
-    return float(np.sqrt(np.mean(difference ** 2)) / abs(step) * 100)
+    first = abs(float(loop_errors[0]))
+    if first == 0:
+        raise ValueError("the loop's first error is zero, so no share of it can be taken")
+    window = settling_window(loop_errors, tdc_step, minimum)
+    difference = model_errors[:window] - loop_errors[:window]
+    return float(np.sqrt(np.mean(difference ** 2)) / first * 100)
 
 
 def _series(values, name):

@@ -140,4 +140,7 @@ def compare(values, data, loop, errors, folder, drift=None):
             handle.write(f"{index},{measured:.5e},{predicted:.5e}\n")
     log(f"  loop  {' '.join(f'{value / PS:5.1f}' for value in errors)} ps")
     log(f"  model {' '.join(f'{value / PS:5.1f}' for value in modelled)} ps")
-    return analysis.model_error_pct(modelled, errors, loop["phase_step_s"])
+    window = analysis.settling_window(errors, loop["tdc_step_s"])
+    log(f"  settling window: cycles 1 to {window}, until the loop's error stays within one TDC step "
+        f"({loop['tdc_step_s'] / PS:.2f} ps), at least {analysis.SETTLING_MINIMUM}")
+    return analysis.model_error_pct(modelled, errors, loop["tdc_step_s"])

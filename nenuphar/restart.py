@@ -110,6 +110,21 @@ def settled_cycle(codes, window=16, tolerance=1.0):
     return None
 
 
+def stated_step(restart_error, size):
+    """Phase step of the reference after a wake, against the measured restart residual.
+
+    A late first fb edge (positive residual) gets a reference moved early, and an early one a
+    reference moved late, so that the two add and the first error is the larger.
+    """
+    try:
+        restart_error, size = float(restart_error), float(size)
+    except (TypeError, ValueError) as failure:
+        raise ValueError("the restart residual and the step size must be numbers") from failure
+    if not (math.isfinite(restart_error) and math.isfinite(size)) or size <= 0:
+        raise ValueError("the restart residual must be finite and the step size positive")
+    return size if restart_error < 0 else -size
+
+
 def settled_stop(codes, flags, window=16, tolerance=1.0, after=16):
     """Last cycle of a settling run ended by the settling rule, or None while the rule is not met.
 

@@ -1,5 +1,7 @@
 """Restart, count and settling measurements"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -268,3 +270,20 @@ def test_settled_stop_refuses_a_garbled_trace():
         restart.settled_stop(codes[:30] + [float("nan")] + codes[31:], flags)
     with pytest.raises(ValueError):
         restart.settled_stop(codes, flags[:30] + [2] + flags[31:])
+
+
+def test_stated_step_adds_to_the_residual_in_both_orders():
+    # the first error is the residual minus the step, as the settling run takes it
+    for residual in (6.46e-12, -20.9e-12, 49.3e-12, -0.1e-12):
+        step = restart.stated_step(residual, 40e-12)
+        assert abs(step) == 40e-12
+        assert abs(residual - step) == pytest.approx(abs(residual) + 40e-12)
+    assert restart.stated_step(6.46e-12, 40e-12) == -40e-12
+    assert restart.stated_step(-20.9e-12, 40e-12) == 40e-12
+
+
+@pytest.mark.parametrize("residual, size", [(math.nan, 40e-12), (1e-12, 0.0), (1e-12, -40e-12), ("late", 40e-12),
+                                            (None, 40e-12), (1e-12, math.inf)])
+def test_stated_step_refuses_garbled_input(residual, size):
+    with pytest.raises(ValueError):
+        restart.stated_step(residual, size)
