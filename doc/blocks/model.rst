@@ -190,7 +190,8 @@ function                                        result
 ``analysis.cold_lock(corner, registers)``       cold_lock_us and the 95th percentile fit error
 ``analysis.acquisition_sweep(...)``             acquisition with the default gains scaled
 ``wake_response(...)``                           phase error of each fb edge after a wake (s)
-``model_error_pct(model, loop, step)``          RMS difference as a share of the step (%)
+``settling_window(loop, tdc_step)``             cycles that model_error_pct compares
+``model_error_pct(model, loop, tdc_step)``      RMS difference over the settling window (%)  
 ==============================================  ==================================================
 
 Bandwidth is measured on the quantised loop at gear 1 after normalisation, with white
@@ -259,6 +260,21 @@ held (``restart.settled_stop``), so the offset is always averaged over at least 
 cycles. When the rule is never met the run ends after 80 cycles and the loop is reported
 unlocked. The records are cut at the rule's cycle, and the run fails if they don't give the
 same cycle as the trace.
+
+The reference moves by 40 ps at the wake edge, early where the held wake's first fb edge
+came late and late where it came early (``restart.stated_step``), so that the step and the
+restart residual add and the first error is large at every corner (about +46 ps at tt,
++89 ps at ss_hot and -61 ps at ff_cold from the cycles bench's residuals at 400 MHz).
+``model_error_pct`` is the RMS difference of the model's and the loop's phase errors over
+the settling window, as a share of the loop's first error. The window is fixed by rule
+before the run: it runs from the step to the first cycle after which the loop's own error
+stays within one TDC step, and it is never shorter than 10 cycles. The settled tail, which
+any model matches, is left out, so a model at half or twice the loop gain scores above 20%
+on the typical corner's response (``tests/test_model_agreement.py``, on the corner files kept
+with the tests, with the model at its own gain and 1 ps of reference jitter standing for the
+loop). On the ff_cold corner file the noiseless loop parks near the top of the +1 bin, the
+window runs 40 to 49 cycles and half the gain scores about 18%. That case is kept as a listed
+miss.
 
 The transistor decks (the held wake and the typical settling run) use KLU, which ran a
 12 ns wake at tt for 0.164 CPU-minutes a ns against 0.227 with the default solver, with the

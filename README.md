@@ -87,7 +87,8 @@ only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
 | model against loop after the step (%) | at most 20 | 4.44 | 6.42 | 2.77 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
-deck, with the reference moved by a stated 40 ps at the wake edge, and ends by the settling
+deck, with the reference moved by a stated 40 ps at the wake edge against the restart residual
+measured on the same deck, so that the two add, and ends by the settling
 rule: once the 16-cycle mean of the fine code moves by under 1 LSB, it averages the offset over
 16 more cycles. With the DAC's mirror
 gates filtered, the ring no longer drifts slowly after a wake, and the typical offset fell from
