@@ -9,7 +9,7 @@ module loop_control (
     input  logic        command_toggle,
     input  logic [2:0]  command_mode,
     input  logic        command_defaults,
-    input  logic [102:0] command_config,
+    input  logic [124:0] command_config,
     output logic        command_ack,
 
     // Readback snapshot, held until the next toggle
@@ -22,6 +22,7 @@ module loop_control (
     output logic [7:0]  snapshot_kp,
     output logic [7:0]  snapshot_ki,
     output logic [6:0]  snapshot_weight,
+    output logic [6:0]  snapshot_track_weight,
     output logic [15:0] snapshot_sum,
     output logic [8:0]  snapshot_pairs,
 
@@ -34,6 +35,7 @@ module loop_control (
     input  logic [6:0]  calibrated_weight,
     input  logic [15:0] calibrated_sum,
     input  logic [8:0]  calibrated_pairs,
+    input  logic [6:0]  track_weight,
     output logic [7:0]  kp,
     output logic [7:0]  ki,
     output logic [1:0]  gear,
@@ -48,25 +50,35 @@ module loop_control (
     output logic [7:0]  norm_samples,
     output logic [15:0] alpha,
     output logic [15:0] beta,
-    output logic        wake_done
+    output logic        wake_done,
+
+    // Gain tracking
+    output logic        in_lock,
+    output logic        track_enable,
+    output logic [1:0]  track_dither,
+    output logic [4:0]  track_shift,
+    output logic [6:0]  track_min,
+    output logic [6:0]  track_max
 );
 
     localparam logic [2:0] OPEN      = 3'd0;
     localparam logic [2:0] ACQUIRE   = 3'd1;
     localparam logic [2:0] NORMALISE = 3'd2;
+    localparam logic [2:0] LOCK      = 3'd3;
     localparam logic [2:0] HOLD      = 3'd4;
     localparam logic [2:0] WAKE      = 3'd5;
 
-    // Register defaults: kp 27, ki 33, their weight 64, kick 2048, lock count 64,
-    // 64 samples, wake 128 and 96
-    localparam logic [102:0] CONFIG_RESET = {8'd27, 8'd33, 7'd64, 16'd2048, 8'd64, 8'd64, 8'd128,
-                                             8'd96, 16'd3703, 16'd3347};
+    // Register defaults: tracking on with dither 1, shift 22 and weights 8 to 127, kp 27,
+    // ki 33, their weight 64, kick 2048, lock count 64, 64 samples, wake 128 and 96
+    localparam logic [124:0] CONFIG_RESET = {1'b1, 2'd1, 5'd22, 7'd8, 7'd127, 8'd27, 8'd33, 7'd64,
+                                             16'd2048, 8'd64, 8'd64, 8'd128, 8'd96, 16'd3703,
+                                             16'd3347};
 
     logic        command_seen;
     logic        snapshot_seen;
     logic        capture;
     logic [2:0]  mode;
-    logic [102:0] settings;
+    logic [124:0] settings;
     logic [7:0]  wake4_length;
     logic [7:0]  wake2_length;
     logic [8:0]  wake_cycles;
@@ -89,8 +101,9 @@ module loop_control (
         .out   (snapshot_seen)
     );
 
-    assign {unused_kp, unused_ki, unused_weight, kick, lock_count, norm_samples, wake4_length,
-            wake2_length, alpha, beta} = settings;
+    assign {track_enable, track_dither, track_shift, track_min, track_max, unused_kp, unused_ki,
+            unused_weight, kick, lock_count, norm_samples, wake4_length, wake2_length, alpha,
+            beta} = settings;
 
     // Take a command on its toggle, and at the first edge of every run
     // The sequencer sets the wake command while fb is stopped and div_rst is high,
@@ -132,6 +145,9 @@ module loop_control (
     assign clear_cycles = mode == OPEN;
     assign clear_lock   = mode == OPEN || (capture && command_mode != mode);
 
+    // Track the gain in LOCK, and in WAKE once its schedule has ended at gear 1
+    assign in_lock = mode == LOCK || (mode == WAKE && wake_done);
+
     // Step the wake gear down from 4x to 2x to 1x, counted in loop updates
     assign wake_total = {1'b0, wake4_length} + {1'b0, wake2_length};
 
@@ -155,30 +171,33 @@ module loop_control (
             if (wake_cycles != 9'h1ff) begin
                 wake_cycles <= wake_cycles + 9'd1;
             end
-            wake_done <= wake_cycles + 9'd1 >= wake_total;
+            // Compare in 10 bits, so the count held at its top keeps the flag
+            wake_done <= {1'b0, wake_cycles} + 10'd1 >= {1'b0, wake_total};
         end
     end
 
     // Hold a snapshot for the reference side until it asks again
     always_ff @(posedge fb or posedge reset) begin
         if (reset) begin
-            snapshot_ack        <= 1'b0;
-            snapshot_fine       <= 10'd512;
-            snapshot_integrator <= 22'd512 << 12;
-            snapshot_kp         <= 8'd27;
-            snapshot_ki         <= 8'd33;
-            snapshot_weight     <= 7'd64;
-            snapshot_sum        <= 16'd0;
-            snapshot_pairs      <= 9'd0;
+            snapshot_ack          <= 1'b0;
+            snapshot_fine         <= 10'd512;
+            snapshot_integrator   <= 22'd512 << 12;
+            snapshot_kp           <= 8'd27;
+            snapshot_ki           <= 8'd33;
+            snapshot_weight       <= 7'd64;
+            snapshot_track_weight <= 7'd64;
+            snapshot_sum          <= 16'd0;
+            snapshot_pairs        <= 9'd0;
         end else if (snapshot_seen != snapshot_ack) begin
-            snapshot_ack        <= snapshot_seen;
-            snapshot_fine       <= fine;
-            snapshot_integrator <= integrator;
-            snapshot_kp         <= kp;
-            snapshot_ki         <= ki;
-            snapshot_weight     <= weight;
-            snapshot_sum        <= calibrated_sum;
-            snapshot_pairs      <= calibrated_pairs;
+            snapshot_ack          <= snapshot_seen;
+            snapshot_fine         <= fine;
+            snapshot_integrator   <= integrator;
+            snapshot_kp           <= kp;
+            snapshot_ki           <= ki;
+            snapshot_weight       <= weight;
+            snapshot_track_weight <= track_weight;
+            snapshot_sum          <= calibrated_sum;
+            snapshot_pairs        <= calibrated_pairs;
         end
     end
 

@@ -5,7 +5,7 @@ module pll_logic (
     input  logic        ref_clock,
     input  logic        fb,
     input  logic [15:0] q,
-    input  logic [3:0]  addr,
+    input  logic [4:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [15:0] rdata,
@@ -32,16 +32,21 @@ module pll_logic (
     logic [7:0]  wake4_length;
     logic [7:0]  wake2_length;
     logic [15:0] kick_register;
+    logic        track_enable_register;
+    logic [1:0]  track_dither_register;
+    logic [4:0]  track_shift_register;
+    logic [6:0]  track_min_register;
+    logic [6:0]  track_max_register;
     logic [6:0]  default_weight;
     logic        default_weight_ready;
-    logic [102:0] settings;
+    logic [124:0] settings;
     logic        search_start;
     logic        search_done;
     logic [9:0]  fb_count;
     logic        command_toggle;
     logic [2:0]  command_mode;
     logic        command_defaults;
-    logic [102:0] command_config;
+    logic [124:0] command_config;
     logic [9:0]  preset_fine;
     logic [21:0] preset_integrator;
     logic        cal_done;
@@ -54,6 +59,7 @@ module pll_logic (
     logic [7:0]  readback_kp;
     logic [7:0]  readback_ki;
     logic [6:0]  readback_weight;
+    logic [6:0]  readback_track_weight;
     logic [15:0] readback_sum;
     logic [8:0]  readback_pairs;
     logic        command_ack_seen;
@@ -74,6 +80,7 @@ module pll_logic (
     logic [7:0]  snapshot_kp;
     logic [7:0]  snapshot_ki;
     logic [6:0]  snapshot_weight;
+    logic [6:0]  snapshot_track_weight;
     logic [15:0] snapshot_sum;
     logic [8:0]  snapshot_pairs;
     logic [7:0]  kp;
@@ -85,6 +92,7 @@ module pll_logic (
     logic        clear_lock;
     logic        normalise;
     logic [6:0]  weight;
+    logic [6:0]  filter_weight;
     logic [15:0] kick;
     logic [7:0]  lock_count;
     logic [7:0]  norm_samples;
@@ -111,6 +119,13 @@ module pll_logic (
     logic [6:0]  calibrated_weight;
     logic [15:0] calibrated_sum;
     logic [8:0]  calibrated_pairs;
+    logic        in_lock;
+    logic        track_enable;
+    logic [1:0]  track_dither;
+    logic [4:0]  track_shift;
+    logic [6:0]  track_min;
+    logic [6:0]  track_max;
+    logic [9:0]  tracked_fine;
 
     reset_synchroniser ref_reset_synchroniser (
         .clock        (ref_clock),
@@ -141,6 +156,11 @@ module pll_logic (
         .wake4_length      (wake4_length),
         .wake2_length      (wake2_length),
         .kick              (kick_register),
+        .track_enable      (track_enable_register),
+        .track_dither      (track_dither_register),
+        .track_shift       (track_shift_register),
+        .track_min         (track_min_register),
+        .track_max         (track_max_register),
         .config_written    (config_written),
         .locked            (locked),
         .cal_error         (cal_error),
@@ -154,7 +174,8 @@ module pll_logic (
         .fine              (readback_fine),
         .integrator        (readback_integrator[21:6]),
         .slope_sum         (readback_sum),
-        .slope_pairs       (readback_pairs)
+        .slope_pairs       (readback_pairs),
+        .track_weight      (readback_track_weight)
     );
 
     // Weigh the +-1 codes for the default kp, so a command carries both
@@ -167,9 +188,10 @@ module pll_logic (
         .ready  (default_weight_ready)
     );
 
-    assign settings = {default_kp, default_ki, default_weight, kick_register, lock_count_register,
-                       norm_samples_register, wake4_length, wake2_length, alpha_register,
-                       beta_register};
+    assign settings = {track_enable_register, track_dither_register, track_shift_register,
+                       track_min_register, track_max_register, default_kp, default_ki,
+                       default_weight, kick_register, lock_count_register, norm_samples_register,
+                       wake4_length, wake2_length, alpha_register, beta_register};
 
     // Count fb in Gray code and carry the count into ref
     gray_counter #(.WIDTH(10)) fb_counter (
@@ -240,70 +262,80 @@ module pll_logic (
     );
 
     readback snapshot (
-        .clock         (ref_clock),
-        .reset         (ref_reset),
-        .ack           (snapshot_ack_seen),
-        .toggle        (snapshot_toggle),
-        .captured      (captured),
-        .fb_fine       (snapshot_fine),
-        .fb_integrator (snapshot_integrator),
-        .fb_kp         (snapshot_kp),
-        .fb_ki         (snapshot_ki),
-        .fb_weight     (snapshot_weight),
-        .fb_sum        (snapshot_sum),
-        .fb_pairs      (snapshot_pairs),
-        .fine          (readback_fine),
-        .integrator    (readback_integrator),
-        .kp            (readback_kp),
-        .ki            (readback_ki),
-        .weight        (readback_weight),
-        .sum           (readback_sum),
-        .pairs         (readback_pairs)
+        .clock           (ref_clock),
+        .reset           (ref_reset),
+        .ack             (snapshot_ack_seen),
+        .toggle          (snapshot_toggle),
+        .captured        (captured),
+        .fb_fine         (snapshot_fine),
+        .fb_integrator   (snapshot_integrator),
+        .fb_kp           (snapshot_kp),
+        .fb_ki           (snapshot_ki),
+        .fb_weight       (snapshot_weight),
+        .fb_track_weight (snapshot_track_weight),
+        .fb_sum          (snapshot_sum),
+        .fb_pairs        (snapshot_pairs),
+        .fine            (readback_fine),
+        .integrator      (readback_integrator),
+        .kp              (readback_kp),
+        .ki              (readback_ki),
+        .weight          (readback_weight),
+        .track_weight    (readback_track_weight),
+        .sum             (readback_sum),
+        .pairs           (readback_pairs)
     );
 
     loop_control fb_control (
-        .fb                  (fb),
-        .reset               (reset),
-        .rst                 (run_reset),
-        .command_toggle      (command_toggle),
-        .command_mode        (command_mode),
-        .command_defaults    (command_defaults),
-        .command_config      (command_config),
-        .command_ack         (command_ack),
-        .snapshot_toggle     (snapshot_toggle),
-        .snapshot_ack        (snapshot_ack),
-        .fine                (fine),
-        .integrator          (integrator),
-        .snapshot_fine       (snapshot_fine),
-        .snapshot_integrator (snapshot_integrator),
-        .snapshot_kp         (snapshot_kp),
-        .snapshot_ki         (snapshot_ki),
-        .snapshot_weight     (snapshot_weight),
-        .snapshot_sum        (snapshot_sum),
-        .snapshot_pairs      (snapshot_pairs),
-        .valid               (valid),
-        .calibrated          (calibrated),
-        .calibration_failed  (calibration_failed),
-        .calibrated_kp       (calibrated_kp),
-        .calibrated_ki       (calibrated_ki),
-        .calibrated_weight   (calibrated_weight),
-        .calibrated_sum      (calibrated_sum),
-        .calibrated_pairs    (calibrated_pairs),
-        .kp                  (kp),
-        .ki                  (ki),
-        .gear                (gear),
-        .hold                (hold),
-        .load                (load),
-        .clear_cycles        (clear_cycles),
-        .clear_lock          (clear_lock),
-        .normalise           (normalise),
-        .weight              (weight),
-        .kick                (kick),
-        .lock_count          (lock_count),
-        .norm_samples        (norm_samples),
-        .alpha               (alpha),
-        .beta                (beta),
-        .wake_done           (wake_done)
+        .fb                    (fb),
+        .reset                 (reset),
+        .rst                   (run_reset),
+        .command_toggle        (command_toggle),
+        .command_mode          (command_mode),
+        .command_defaults      (command_defaults),
+        .command_config        (command_config),
+        .command_ack           (command_ack),
+        .snapshot_toggle       (snapshot_toggle),
+        .snapshot_ack          (snapshot_ack),
+        .fine                  (fine),
+        .integrator            (integrator),
+        .snapshot_fine         (snapshot_fine),
+        .snapshot_integrator   (snapshot_integrator),
+        .snapshot_kp           (snapshot_kp),
+        .snapshot_ki           (snapshot_ki),
+        .snapshot_weight       (snapshot_weight),
+        .snapshot_track_weight (snapshot_track_weight),
+        .snapshot_sum          (snapshot_sum),
+        .snapshot_pairs        (snapshot_pairs),
+        .valid                 (valid),
+        .calibrated            (calibrated),
+        .calibration_failed    (calibration_failed),
+        .calibrated_kp         (calibrated_kp),
+        .calibrated_ki         (calibrated_ki),
+        .calibrated_weight     (calibrated_weight),
+        .calibrated_sum        (calibrated_sum),
+        .calibrated_pairs      (calibrated_pairs),
+        .track_weight          (filter_weight),
+        .kp                    (kp),
+        .ki                    (ki),
+        .gear                  (gear),
+        .hold                  (hold),
+        .load                  (load),
+        .clear_cycles          (clear_cycles),
+        .clear_lock            (clear_lock),
+        .normalise             (normalise),
+        .weight                (weight),
+        .kick                  (kick),
+        .lock_count            (lock_count),
+        .norm_samples          (norm_samples),
+        .alpha                 (alpha),
+        .beta                  (beta),
+        .wake_done             (wake_done),
+        .in_lock               (in_lock),
+        .track_enable          (track_enable),
+        .track_dither          (track_dither),
+        .track_shift           (track_shift),
+        .track_min             (track_min),
+        .track_max             (track_max)
     );
 
     loop_core core (
@@ -317,7 +349,7 @@ module pll_logic (
         .load              (load),
         .clear_cycles      (clear_cycles),
         .clear_lock        (clear_lock),
-        .weight            (weight),
+        .weight            (filter_weight),
         .preset_fine       (preset_fine),
         .preset_integrator (preset_integrator),
         .lock_count        (lock_count),
@@ -357,7 +389,32 @@ module pll_logic (
         .pairs      (calibrated_pairs)
     );
 
+    // Trim the weight of the +-1 codes in lock, with a dither on the fine code
+    // The weight from normalisation applies until tracking first runs after it. A new
+    // normalisation, or the open loop of a recalibration, starts the tracking afresh.
+    gain_track tracking (
+        .fb           (fb),
+        .reset        (reset),
+        .rst          (run_reset),
+        .valid        (valid),
+        .in_lock      (in_lock),
+        .restart      (normalise || load),
+        .error        (error),
+        .saturated    (saturated),
+        .kp           (kp),
+        .alpha        (alpha),
+        .start_weight (weight),
+        .enable       (track_enable),
+        .dither       (track_dither),
+        .shift        (track_shift),
+        .weight_min   (track_min),
+        .weight_max   (track_max),
+        .filter_fine  (core_fine),
+        .fine         (tracked_fine),
+        .weight       (filter_weight)
+    );
+
     // Drive the DAC from the walk while normalising
-    assign fine = walking ? walk_fine : core_fine;
+    assign fine = walking ? walk_fine : tracked_fine;
 
 endmodule

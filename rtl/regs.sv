@@ -3,7 +3,7 @@
 module regs (
     input  logic        clock,
     input  logic        reset,
-    input  logic [3:0]  addr,
+    input  logic [4:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [15:0] rdata,
@@ -21,6 +21,11 @@ module regs (
     output logic [7:0]  wake4_length,
     output logic [7:0]  wake2_length,
     output logic [15:0] kick,
+    output logic        track_enable,
+    output logic [1:0]  track_dither,
+    output logic [4:0]  track_shift,
+    output logic [6:0]  track_min,
+    output logic [6:0]  track_max,
     output logic        config_written,
 
     // Read-only fields
@@ -36,24 +41,28 @@ module regs (
     input  logic [9:0]  fine,
     input  logic [15:0] integrator,
     input  logic [15:0] slope_sum,
-    input  logic [8:0]  slope_pairs
+    input  logic [8:0]  slope_pairs,
+    input  logic [6:0]  track_weight
 );
 
-    localparam logic [3:0] CTRL        = 4'd0;
-    localparam logic [3:0] STATUS      = 4'd1;
-    localparam logic [3:0] ALPHA       = 4'd2;
-    localparam logic [3:0] BETA        = 4'd3;
-    localparam logic [3:0] GAINS       = 4'd4;
-    localparam logic [3:0] GAINS_NOW   = 4'd5;
-    localparam logic [3:0] LOCK        = 4'd6;
-    localparam logic [3:0] WAKE        = 4'd7;
-    localparam logic [3:0] KICK        = 4'd8;
-    localparam logic [3:0] BAND        = 4'd9;
-    localparam logic [3:0] FINE        = 4'd10;
-    localparam logic [3:0] INTEGRATOR  = 4'd11;
-    localparam logic [3:0] SLOPE_SUM   = 4'd12;
-    localparam logic [3:0] SLOPE_PAIRS = 4'd13;
-    localparam logic [3:0] WEIGHT_NOW  = 4'd14;
+    localparam logic [4:0] CTRL         = 5'd0;
+    localparam logic [4:0] STATUS       = 5'd1;
+    localparam logic [4:0] ALPHA        = 5'd2;
+    localparam logic [4:0] BETA         = 5'd3;
+    localparam logic [4:0] GAINS        = 5'd4;
+    localparam logic [4:0] GAINS_NOW    = 5'd5;
+    localparam logic [4:0] LOCK         = 5'd6;
+    localparam logic [4:0] WAKE         = 5'd7;
+    localparam logic [4:0] KICK         = 5'd8;
+    localparam logic [4:0] BAND         = 5'd9;
+    localparam logic [4:0] FINE         = 5'd10;
+    localparam logic [4:0] INTEGRATOR   = 5'd11;
+    localparam logic [4:0] SLOPE_SUM    = 5'd12;
+    localparam logic [4:0] SLOPE_PAIRS  = 5'd13;
+    localparam logic [4:0] WEIGHT_NOW   = 5'd14;
+    localparam logic [4:0] TRACK        = 5'd15;
+    localparam logic [4:0] TRACK_RANGE  = 5'd16;
+    localparam logic [4:0] TRACK_WEIGHT = 5'd17;
 
     // Write on the rising edge; the sequencer clears recalibrate when it acts on it
     always_ff @(posedge clock or posedge reset) begin
@@ -69,6 +78,11 @@ module regs (
             wake4_length   <= 8'd128;
             wake2_length   <= 8'd96;
             kick           <= 16'd2048;
+            track_enable   <= 1'b1;
+            track_dither   <= 2'd1;
+            track_shift    <= 5'd22;
+            track_min      <= 7'd8;
+            track_max      <= 7'd127;
             config_written <= 1'b0;
         end else begin
             config_written <= 1'b0;
@@ -87,10 +101,19 @@ module regs (
                     LOCK:  {norm_samples, lock_count} <= wdata;
                     WAKE:  {wake2_length, wake4_length} <= wdata;
                     KICK:  kick <= wdata;
+                    TRACK: begin
+                        track_enable <= wdata[0];
+                        track_dither <= wdata[5:4];
+                        track_shift  <= wdata[12:8];
+                    end
+                    TRACK_RANGE: begin
+                        track_min <= wdata[6:0];
+                        track_max <= wdata[14:8];
+                    end
                     default: ;
                 endcase
                 if (addr == ALPHA || addr == BETA || addr == GAINS || addr == LOCK || addr == WAKE
-                        || addr == KICK) begin
+                        || addr == KICK || addr == TRACK || addr == TRACK_RANGE) begin
                     config_written <= 1'b1;
                 end
             end
@@ -100,22 +123,25 @@ module regs (
     // Read without a wait state
     always_comb begin
         case (addr)
-            CTRL:        rdata = {14'd0, recalibrate, standby};
-            STATUS:      rdata = {8'd0, in_standby, state, 1'b0, cal_done, cal_error, locked};
-            ALPHA:       rdata = alpha;
-            BETA:        rdata = beta;
-            GAINS:       rdata = {default_ki, default_kp};
-            GAINS_NOW:   rdata = {ki, kp};
-            LOCK:        rdata = {norm_samples, lock_count};
-            WAKE:        rdata = {wake2_length, wake4_length};
-            KICK:        rdata = kick;
-            BAND:        rdata = {10'd0, band};
-            FINE:        rdata = {6'd0, fine};
-            INTEGRATOR:  rdata = integrator;
-            SLOPE_SUM:   rdata = slope_sum;
-            SLOPE_PAIRS: rdata = {7'd0, slope_pairs};
-            WEIGHT_NOW:  rdata = {9'd0, weight_now};
-            default:     rdata = 16'd0;
+            CTRL:         rdata = {14'd0, recalibrate, standby};
+            STATUS:       rdata = {8'd0, in_standby, state, 1'b0, cal_done, cal_error, locked};
+            ALPHA:        rdata = alpha;
+            BETA:         rdata = beta;
+            GAINS:        rdata = {default_ki, default_kp};
+            GAINS_NOW:    rdata = {ki, kp};
+            LOCK:         rdata = {norm_samples, lock_count};
+            WAKE:         rdata = {wake2_length, wake4_length};
+            KICK:         rdata = kick;
+            BAND:         rdata = {10'd0, band};
+            FINE:         rdata = {6'd0, fine};
+            INTEGRATOR:   rdata = integrator;
+            SLOPE_SUM:    rdata = slope_sum;
+            SLOPE_PAIRS:  rdata = {7'd0, slope_pairs};
+            WEIGHT_NOW:   rdata = {9'd0, weight_now};
+            TRACK:        rdata = {3'd0, track_shift, 2'd0, track_dither, 3'd0, track_enable};
+            TRACK_RANGE:  rdata = {1'b0, track_max, 1'b0, track_min};
+            TRACK_WEIGHT: rdata = {9'd0, track_weight};
+            default:      rdata = 16'd0;
         endcase
     end
 

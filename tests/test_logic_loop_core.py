@@ -193,6 +193,31 @@ def test_weight_of_one_codes(simulator, weight):
     assert out[5]["integrator"] == base - 4 * weight + 3 * 64 * 4 * 64 // 64
 
 
+def filter_equations(integrator, residue, total, kp, ki, weight):
+    """One gear-1 update of the filter from its documented equations: (integrator, fine, residue)."""
+    scaled = total * weight if abs(total) == 1 else 64 * total
+    integrator = min(max(integrator + ((scaled * ki) >> 6), 0), INTEGRATOR_MAX)
+    modulated = ((integrator + scaled * kp) >> 6) + residue
+    return integrator, min(max(modulated >> 6, 0), 1023), modulated & 63
+
+
+@pytest.mark.parametrize("weight", [65, 100, 127])
+def test_weights_above_64(simulator, weight):
+    # Tracked weights reach 127; the +-1 codes and the full-scale codes beside them, at the
+    # largest gains and gear 1, must keep every bit of the filter input and the increment
+    codes = [thermometer(8), thermometer(7), thermometer(7), thermometer(15), 1, thermometer(8)]
+    rows = start(codes, kp=255, ki=255, gear=0, weight=weight)
+    out = simulator(f"weight{weight}", rows)
+    base = 512 << 12
+    assert out[2]["integrator"] == base + (weight * 255 >> 6)
+    assert out[3]["integrator"] == base + (weight * 255 >> 6) + (-weight * 255 >> 6)
+    integrator, residue = 512 << 12, 0
+    for row, cycle in zip(rows[2:], out[2:]):
+        integrator, fine, residue = filter_equations(integrator, residue, cycle["error"], 255, 255, weight)
+        assert (cycle["integrator"], cycle["fine"], cycle["residue"]) == (integrator, fine, residue)
+    assert [cycle["error"] for cycle in out[2:]] == [1, -1, -1, 15, -13, 1]
+
+
 @pytest.mark.parametrize("gear", range(4))
 def test_gears_against_the_model(simulator, gear):
     generator = random.Random(11 + gear)

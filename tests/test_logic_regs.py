@@ -6,15 +6,20 @@ import pytest
 
 from logic_bench import build, run
 
+ADDRESSES = range(32)
+RESERVED = range(18, 32)
+# TRACK: shift 22, dither 1, enabled; TRACK_RANGE: 8 to 127
 RESET = {0: 0, 2: 3703, 3: 3347, 4: 33 << 8 | 27, 5: 33 << 8 | 27, 6: 64 << 8 | 64, 7: 96 << 8 | 128,
-         8: 2048, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 0}
+         8: 2048, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 22 << 8 | 1 << 4 | 1,
+         16: 127 << 8 | 8, 17: 64, **{address: 0 for address in RESERVED}}
 # Read-write fields and their masks
-WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0xffff}
+WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0xffff, 15: 0x1f31,
+            16: 0x7f7f}
 # What the unit's read-only inputs are tied to in the testbench
 # SLOPE_SUM reads in two's complement
 READ_ONLY = {1: 1 << 7 | 6 << 4 | 1 << 2 | 1, 5: 0x3ca5, 9: 45, 10: 777, 11: 0xbeef, 12: 0x10000 - 4321,
-             13: 301, 14: 37, 15: 0}
-CONFIG = {2, 3, 4, 6, 7, 8}
+             13: 301, 14: 37, 17: 93, **{address: 0 for address in RESERVED}}
+CONFIG = {2, 3, 4, 6, 7, 8, 15, 16}
 
 
 @pytest.fixture(scope="module")
@@ -35,8 +40,8 @@ def registers(tmp_path_factory):
 
 
 def test_reset_values(registers):
-    out = registers("reset", [("r", address, 0) for address in range(16)]
-                    + [("top", address, 0) for address in range(16)])
+    out = registers("reset", [("r", address, 0) for address in ADDRESSES]
+                    + [("top", address, 0) for address in ADDRESSES])
     unit = {where: value for kind, where, value in out if kind == "read"}
     top = {where: value for kind, where, value in out if kind == "top"}
     for address, value in RESET.items():
@@ -69,7 +74,7 @@ def test_read_only_ignores_writes(registers):
 
 
 def test_config_writes_are_flagged(registers):
-    out = registers("flags", [("w", address, 1) for address in range(16)])
+    out = registers("flags", [("w", address, 1) for address in ADDRESSES])
     flagged = {where for kind, where, flag in out if kind == "written" and flag}
     assert flagged == CONFIG
 

@@ -35,6 +35,9 @@ class Address(enum.IntEnum):
     SLOPE_SUM = 12
     SLOPE_PAIRS = 13
     WEIGHT_NOW = 14
+    TRACK = 15
+    TRACK_RANGE = 16
+    TRACK_WEIGHT = 17
 
 
 # sequencer states in STATUS[6:4]
@@ -148,7 +151,8 @@ class Bench:
 
     last = None
 
-    def __init__(self, dut, verdict, corner="tt", f_ref=400e6, restart_error=0.0, **plant_options):
+    def __init__(self, dut, verdict, corner="tt", f_ref=400e6, restart_error=0.0, cycles=40_000,
+                 **plant_options):
         self.dut = dut
         self.verdict = verdict
         # ref is a SystemVerilog keyword, so the port may be called ref_clock
@@ -158,7 +162,7 @@ class Bench:
         self.corner = corner_set(corner)
         self.period_fs = reference_period_fs(f_ref)
         self.f_ref = 1e15 / self.period_fs
-        self.plant = BenchPlant(self.corner, self.f_ref, cycles=40_000, restart_error=restart_error,
+        self.plant = BenchPlant(self.corner, self.f_ref, cycles=cycles, restart_error=restart_error,
                                 **plant_options)
         self.edges = []
         self.events = []
@@ -176,6 +180,8 @@ class Bench:
         self.integrators = {}
         self.residue = None
         self.residues = {}
+        self.followed = {}
+        self.traces = {}
         Bench.last = self
 
     # Record misses
@@ -270,6 +276,10 @@ class Bench:
                     self.integrators[len(self.edges)] = int(self.integrator.value)
                 if self.residue is not None and self.residue.value.is_resolvable:
                     self.residues[len(self.edges)] = int(self.residue.value)
+                for name, (handle, signed) in self.followed.items():
+                    if handle.value.is_resolvable:
+                        self.traces[name][len(self.edges)] = handle.value.to_signed() if signed \
+                            else int(handle.value)
                 dut.fb.value = 1
                 await Timer(READ_SETTLE_FS, unit="fs")
                 self.band_now = self.code_now(dut.band, self.band_now)
@@ -381,15 +391,25 @@ class Bench:
             handle = getattr(handle, name)
         return handle
 
+    def follow(self, name, *path, signed=False):
+        """Record an inner signal just before every fb edge, in traces[name] by edge number."""
+        handle = self.inner(*path)
+        self.require(handle is not None, f"pll_logic has no {'.'.join(path)} to follow")
+        self.followed[name] = (handle, signed)
+        self.traces[name] = {}
+
     # Keep the fb edges
     def dump(self, path):
-        """Write every fb edge: time (ps), reference index, phase error (ps), fine, band, code, total."""
+        """Write every fb edge: time (ps), reference index, phase error (ps), fine, band, code, total,
+        and the followed signals before the edge."""
+        names = list(self.traces)
         with open(path, "w") as stream:
-            stream.write("time_ps,index,error_ps,fine,band,code,total\n")
+            stream.write(",".join(["time_ps", "index", "error_ps", "fine", "band", "code", "total"] + names) + "\n")
             for number, (time, index, error, fine, band, code) in enumerate(self.edges):
                 total = self.totals.get(number, "")
+                followed = "".join(f",{self.traces[name].get(number, '')}" for name in names)
                 stream.write(f"{time / 1e3:.3f},{index},{error * 1e12:.3f},{fine},{band},{code:#06x},"
-                             f"{total}\n")
+                             f"{total}{followed}\n")
 
     def errors_since(self, start_fs):
         return [(time, error) for time, _, error, *_ in self.edges if time >= start_fs]

@@ -19,6 +19,22 @@ RESET_SYNCHRONISER = 4
 LATE_CODE = 0x7FFF
 DEFAULTS = Registers()
 
+# Gain tracking register fields at reset
+TRACK_ENABLE = 1
+TRACK_DITHER = 1
+TRACK_SHIFT = 22
+TRACK_MIN = 8
+TRACK_MAX = 127
+
+
+def track_word(enable=TRACK_ENABLE, dither=TRACK_DITHER, shift=TRACK_SHIFT):
+    return enable | dither << 4 | shift << 8
+
+
+def range_word(low=TRACK_MIN, high=TRACK_MAX):
+    return low | high << 8
+
+
 # Take the extreme sets by phase slope per fine LSB
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -111,31 +127,35 @@ async def check_latency(bench):
 
     One code of +15 unsaturated half steps replaces the plant's. Its total must reach the
     filter at the next edge and at no other, and each fine code around it must follow the
-    model's filter arithmetic from the integrator before its edge.
+    model's filter arithmetic from the integrator before its edge. The filter's own code is
+    compared, before the gain tracking's dither, with the weight in use at each edge.
     """
     gains = await bench.read(Address.GAINS_NOW)
     kp, ki = gains & 0xFF, gains >> 8
-    weight = int(logic.unit_weight(await bench.read(Address.KICK), kp))
+    bench.follow("latency_fine", "tracking", "filter_fine")
+    bench.follow("latency_weight", "tracking", "weight")
     bench.inject_next(LATE_CODE)
     injected = bench.injected_at
     while len(bench.edges) < injected + 4:
         await RisingEdge(bench.dut.fb)
     await Timer(2, unit="ns")
     for edge in (injected, injected + 1, injected + 2):
-        bench.require(edge in bench.totals and edge in bench.integrators,
+        bench.require(edge in bench.totals and edge in bench.integrators
+                      and edge in bench.traces["latency_weight"] and edge + 1 in bench.traces["latency_fine"],
                       f"latency: edge {edge} not probed")
     totals = [bench.totals[edge] for edge in range(injected, injected + 3)]
     bench.check(totals[1] == 15 and totals[0] != 15,
                 f"latency: totals {totals} at the edges after the injected code, "
                 "+15 expected at the next edge only")
+    fines = [bench.traces["latency_fine"][edge + 1] for edge in range(injected - 1, injected + 3)]
     for edge in (injected, injected + 1, injected + 2):
-        low, high = filter_bounds(bench.integrators[edge], bench.totals[edge], kp, ki, weight,
-                                  bench.residues.get(edge))
-        bench.check(low <= bench.edges[edge][3] <= high,
-                    f"latency: fine {bench.edges[edge][3]} at edge {edge - injected} after the injection, "
+        low, high = filter_bounds(bench.integrators[edge], bench.totals[edge], kp, ki,
+                                  bench.traces["latency_weight"][edge], bench.residues.get(edge))
+        fine = bench.traces["latency_fine"][edge + 1]
+        bench.check(low <= fine <= high,
+                    f"latency: fine {fine} at edge {edge - injected} after the injection, "
                     f"the model's filter gives {low} to {high}")
-    bench.note(f"latency: fine {[bench.edges[edge][3] for edge in range(injected - 1, injected + 3)]} "
-               "at the edges around the injected code")
+    bench.note(f"latency: filter fine {fines} at the edges around the injected code")
 
 
 async def standby(bench):
@@ -549,10 +569,12 @@ def register_name(address):
     return Address(address).name if address in Address._value2member_map_ else str(address)
 
 
+RESERVED = (18, 31)
 RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
-            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.KICK: 0xFFFF}
+            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.KICK: 0xFFFF, Address.TRACK: 0x1F31,
+            Address.TRACK_RANGE: 0x7F7F}
 RO_REGISTERS = (Address.STATUS, Address.GAINS_NOW, Address.BAND, Address.FINE, Address.INTEGRATOR,
-                Address.SLOPE_SUM, Address.SLOPE_PAIRS, Address.WEIGHT_NOW, 15)
+                Address.SLOPE_SUM, Address.SLOPE_PAIRS, Address.WEIGHT_NOW, Address.TRACK_WEIGHT) + RESERVED
 RESET_VALUES = {
     Address.CTRL: 0,
     Address.ALPHA: DEFAULTS.alpha,
@@ -563,7 +585,10 @@ RESET_VALUES = {
     Address.WAKE: DEFAULTS.wake4_len | DEFAULTS.wake2_len << 8,
     Address.KICK: DEFAULTS.kick,
     Address.WEIGHT_NOW: int(logic.unit_weight(DEFAULTS.kick, DEFAULTS.kp)),
-    15: 0,
+    Address.TRACK: track_word(),
+    Address.TRACK_RANGE: range_word(),
+    Address.TRACK_WEIGHT: int(logic.unit_weight(DEFAULTS.kick, DEFAULTS.kp)),
+    **{address: 0 for address in RESERVED},
 }
 
 
@@ -619,3 +644,463 @@ async def registers(dut, verdict):
     await bench.wait_state(SEARCH, 64)
     history = [state for time, state, _ in bench.states if time >= mark]
     bench.check(SEARCH in history, f"recalibrate gave states {[STATE_NAMES[state] for state in history]}")
+
+
+# Track the gain in lock
+# White reference jitter stands for the timing noise at the TDC input, which sets the slope
+# of the +-1 codes that the tracking measures. Shift 16 and dither 3 give a time constant of
+# about 400 edges, so a weight settles within the settling run. The first settling run also
+# covers the loop's own settling after normalisation, about 2000 edges.
+TRACK_JITTER = 3.5e-12
+FAST_SHIFT = 16
+FAST_DITHER = 3
+TRACK_SETTLE = 2000
+FIRST_SETTLE = 4000
+TRACK_WINDOW = 20_000
+TRACK_BATCH = 2000
+TRACK_TOLERANCE = 0.2
+LFSR_SEED = 1
+FULL_WEIGHT = 64
+ACCUMULATOR_MAX = (1 << 31) - 1
+
+FOLLOWED = {
+    "accumulator": (("tracking", "accumulator"), True),
+    "weight": (("tracking", "weight"), False),
+    "dac_fine": (("tracking", "fine"), False),
+    "filter_fine": (("tracking", "filter_fine"), False),
+    "valid": (("valid",), False),
+    "in_lock": (("in_lock",), False),
+    "normalise": (("normalise",), False),
+    "load": (("load",), False),
+    "gear": (("gear",), False),
+    "saturated": (("saturated",), False),
+    "kp": (("kp",), False),
+    "alpha": (("alpha",), False),
+    "start_weight": (("weight",), False),
+    "enable": (("track_enable",), False),
+    "dither": (("track_dither",), False),
+    "shift": (("track_shift",), False),
+    "low": (("track_min",), False),
+    "high": (("track_max",), False),
+}
+
+
+def follow_tracking(bench):
+    for name, (path, signed) in FOLLOWED.items():
+        bench.follow(name, *path, signed=signed)
+
+
+def weighted(total, weight):
+    return total * weight if abs(total) == 1 else FULL_WEIGHT * total
+
+
+class TrackReference:
+    """The gain tracking as defined, edge by edge, from the fb side's mode, settings and samples."""
+
+    def __init__(self):
+        self.accumulator = 0
+        self.lfsr = LFSR_SEED
+        self.loaded = False
+        self.started = False
+        self.signs = [1, 1]
+        self.applied = [False, False]
+        self.dither = 0
+        self.updates = 0
+        self.loads = 0
+
+    def weight(self, edge):
+        """Weight of the +-1 codes in use at an edge, from the state before it."""
+        if not self.started:
+            return edge["start_weight"]
+        return min(self.accumulator >> edge["shift"], 127)
+
+    def offset(self):
+        """Dither on the fine code after the last edge, before the DAC's clamp."""
+        return self.signs[0] * self.dither if self.applied[0] else 0
+
+    def step(self, edge, total):
+        valid, in_lock, shift = edge["valid"], edge["in_lock"], edge["shift"]
+        if not valid:
+            self.applied = [False, False]
+        weight = self.weight(edge)
+        running = valid and in_lock and edge["enable"] and edge["dither"] > 0
+        usable = valid and not edge["saturated"] and -15 < total < 15
+        update = running and self.applied[1] and usable
+        bit = (self.lfsr >> 14 ^ self.lfsr >> 13) & 1
+        if running:
+            self.lfsr = (self.lfsr << 1 | bit) & 0x7FFF
+        if edge["normalise"] or edge["load"]:
+            self.loaded = self.started = False
+        elif valid and in_lock and not self.loaded:
+            self.accumulator = min(edge["start_weight"] << shift, ACCUMULATOR_MAX)
+            self.loaded, self.started = True, running
+            self.loads += 1
+        else:
+            if update:
+                moved = self.accumulator + edge["alpha"] * edge["dither"] \
+                    + 16 * edge["kp"] * weighted(total, weight) * self.signs[1]
+                low, high = edge["low"] << shift, ((edge["high"] + 1) << shift) - 1
+                self.accumulator = min(min(max(moved, low), high), ACCUMULATOR_MAX)
+                self.updates += 1
+            self.started = self.started or running
+        self.signs = [1 if bit else -1, self.signs[0]]
+        self.applied = [running, self.applied[0]]
+        self.dither = edge["dither"]
+        return weight
+
+
+def edge_values(bench, number):
+    values = {name: bench.traces[name].get(number) for name in FOLLOWED}
+    return None if any(value is None for value in values.values()) else values
+
+
+def check_tracking(bench):
+    """Replay every recorded edge through the definition and count the disagreements.
+
+    Checks the weight in use at each edge, the accumulator after it and the dither on the fine
+    code until the next edge, from the first edge after reset.
+    """
+    reference = TrackReference()
+    misses = {"weight": [], "accumulator": [], "dither": []}
+    last = max(bench.traces["accumulator"], default=-1)
+    for number in range(last):
+        edge, after = edge_values(bench, number), edge_values(bench, number + 1)
+        bench.require(edge is not None and after is not None and number in bench.totals,
+                      f"tracking: edge {number} not probed")
+        weight = reference.step(edge, bench.totals[number])
+        if weight != edge["weight"]:
+            misses["weight"].append((number, edge["weight"], weight))
+        if after["accumulator"] != reference.accumulator:
+            misses["accumulator"].append((number, after["accumulator"], reference.accumulator))
+            reference.accumulator = after["accumulator"]
+        expected = min(max(after["filter_fine"] + reference.offset(), 0), 1023)
+        if after["dac_fine"] != expected:
+            misses["dither"].append((number, after["dac_fine"] - after["filter_fine"], reference.offset()))
+    for name, found in misses.items():
+        bench.check(not found, f"tracking: {name} differs from the definition at {len(found)} edges, first "
+                               f"(edge, found, defined) {found[0]}" if found else "")
+    bench.note(f"tracking: {max(last, 0)} edges replayed through the definition, {reference.loads} loads, "
+               f"{reference.updates} updates, {sum(len(found) for found in misses.values())} disagreements")
+    return reference
+
+
+async def fb_edges(bench, count):
+    """Wait for `count` more fb edges and return the numbers of the edges waited for."""
+    start = len(bench.edges)
+    while len(bench.edges) < start + count + 1:
+        await RisingEdge(bench.dut.fb)
+    return range(start, start + count)
+
+
+def weights(bench, numbers):
+    """The accumulator in weight units (A / 2^F) before each of the given edges."""
+    return np.array([bench.traces["accumulator"][number] / (1 << bench.traces["shift"][number])
+                     for number in numbers])
+
+
+def batch_error(values):
+    """Standard error of a mean from the means of batches of TRACK_BATCH edges."""
+    batches = len(values) // TRACK_BATCH
+    means = values[:batches * TRACK_BATCH].reshape(batches, TRACK_BATCH).mean(axis=1)
+    return float(means.std(ddof=1) / np.sqrt(batches))
+
+
+def dither_offsets(bench, numbers):
+    """Fine code offsets from the dither in the cycle after each of the given edges."""
+    return [bench.traces["dac_fine"][number + 1] - bench.traces["filter_fine"][number + 1] for number in numbers]
+
+
+def in_lock_edges(bench, since=0):
+    return [number for number, value in sorted(bench.traces["in_lock"].items()) if value and number >= since]
+
+
+async def tracking_start(bench, shift=FAST_SHIFT, dither=FAST_DITHER):
+    """Reset, set the tracking fields and run to lock. Returns the first edge in LOCK."""
+    await bench.power_on()
+    follow_tracking(bench)
+    await program_targets(bench)
+    await bench.write(Address.TRACK, track_word(1, dither, shift))
+    bench.start_monitor()
+    locked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(locked is not None, f"no lock within {COLD_LOCK_US} us of reset release "
+                                      f"(states {bench.state_history()})")
+    return in_lock_edges(bench)[0]
+
+
+def lag_responses(bench, numbers, lags=(1, 2, 3)):
+    """Filter-input response to the dither, -E[y*s]/D, at each lag after it.
+
+    In 64ths of a half step per LSB, over the usable samples of the given edges, with the signs
+    from the LFSR stepped at every edge where tracking runs since reset.
+    """
+    lfsr, signs = LFSR_SEED, {}
+    products = {lag: [] for lag in lags}
+    for number in range(numbers[-1] + 1):
+        edge = edge_values(bench, number)
+        bench.require(edge is not None and number in bench.totals, f"tracking: edge {number} not probed")
+        if edge["valid"] and edge["in_lock"] and edge["enable"] and edge["dither"] > 0:
+            bit = (lfsr >> 14 ^ lfsr >> 13) & 1
+            lfsr = (lfsr << 1 | bit) & 0x7FFF
+            signs[number] = 1 if bit else -1
+        total = bench.totals[number]
+        if number in numbers and edge["valid"] and not edge["saturated"] and -15 < total < 15:
+            for lag in lags:
+                if number - lag in signs:
+                    products[lag].append(weighted(total, edge["weight"]) * signs[number - lag] / edge["dither"])
+    return {lag: -float(np.mean(values)) if values else float("nan") for lag, values in products.items()}
+
+
+async def pin_weight(bench, low, high, limit=64):
+    """Set TRACK_RANGE and wait until the weight in use is inside it."""
+    await bench.write(Address.TRACK_RANGE, range_word(low, high))
+    weight = bench.inner("tracking", "weight")
+    for _ in range(limit):
+        if low <= int(weight.value) <= high:
+            return len(bench.edges)
+        await RisingEdge(bench.ref)
+    bench.require(False, f"the weight {int(weight.value)} did not enter the range {low} to {high} "
+                         f"within {limit} cycles")
+
+
+def check_lock_kept(bench, since_edge, what):
+    """Lock stays up and the sequencer stays in LOCK from an fb edge on."""
+    since = bench.edges[since_edge][0]
+    dropped = bench.events_of("locked", since=since, value=0)
+    bench.check(not dropped, f"{what}: locked fell at {dropped[0][0] * 1e-9:.3f} us" if dropped else "")
+    states = [STATE_NAMES[state] for time, state, _ in bench.states if time >= since]
+    bench.check(all(state == "lock" for state in states), f"{what}: states {states}")
+
+
+# Converge from a weight away from the settled one
+async def convergence_case(dut, verdict, factor):
+    bench = Bench(dut, verdict, "tt", 400e6, jitter=TRACK_JITTER, cycles=72_000)
+    first_lock = await tracking_start(bench)
+    kp, alpha = bench.traces["kp"][first_lock], bench.traces["alpha"][first_lock]
+    bench.note(f"kp {kp}, alpha {alpha}, weight {bench.traces['start_weight'][first_lock]} from "
+               f"normalisation, shift {FAST_SHIFT}, dither {FAST_DITHER} LSB, jitter "
+               f"{TRACK_JITTER * 1e12:.1f} ps")
+
+    # Settle from the weight that normalisation gave
+    await fb_edges(bench, FIRST_SETTLE)
+    window = await fb_edges(bench, TRACK_WINDOW)
+    values = weights(bench, window)
+    settled = float(values.mean())
+    lags = lag_responses(bench, window)
+    bench.note(f"settled weight {settled:.2f} (standard error {batch_error(values):.2f} from "
+               f"{TRACK_BATCH}-edge batches), response to the dither at lags 1, 2, 3: "
+               + ", ".join(f"{lags[lag]:.2f}" for lag in (1, 2, 3)) + " (64ths of a half step per LSB)")
+    bench.check(lags[2] > 0 and abs(lags[1]) < 0.25 * lags[2],
+                f"the dither shows at lag 1 ({lags[1]:.2f}) against {lags[2]:.2f} at lag 2, where the "
+                "tracking pairs it")
+    bench.note(f"loop gain 16*kp*S/alpha {16 * kp * lags[2] / alpha:.3f} at the settled weight")
+
+    # Hold the weight at the start through the range, then let it go
+    start = int(round(factor * settled))
+    pinned = len(bench.edges)
+    await pin_weight(bench, start, start)
+    await bench.write(Address.TRACK_RANGE, range_word())
+    await fb_edges(bench, TRACK_SETTLE)
+    window = await fb_edges(bench, TRACK_WINDOW)
+    values = weights(bench, window)
+    final = float(values.mean())
+    error = final / settled - 1
+    bench.note(f"from {start} ({factor:.1f} of settled): weight {final:.2f} (standard error "
+               f"{batch_error(values):.2f}) after {TRACK_SETTLE} edges, over {TRACK_WINDOW} edges, "
+               f"{error * 100:+.1f}% from settled")
+    bench.check(abs(error) <= TRACK_TOLERANCE,
+                f"from {start}: weight {final:.2f} against {settled:.2f} settled, "
+                f"{error * 100:+.1f}% (limit {TRACK_TOLERANCE * 100:.0f}%)")
+    check_lock_kept(bench, pinned, "range writes")
+    check_tracking(bench)
+
+
+@case(limit_us=170)
+async def gain_track_from_low(dut, verdict):
+    await convergence_case(dut, verdict, 0.7)
+
+
+@case(limit_us=170)
+async def gain_track_from_high(dut, verdict):
+    await convergence_case(dut, verdict, 1.3)
+
+
+# Keep the weight through standby and wake
+@case()
+async def gain_track_standby(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6, jitter=TRACK_JITTER)
+    await tracking_start(bench)
+    await fb_edges(bench, 3000)
+
+    # Stand by
+    mark = len(bench.edges)
+    await standby(bench)
+    await bench.ref_cycles(32)
+    held = [number for number in sorted(bench.traces["in_lock"]) if number >= mark
+            and not bench.traces["in_lock"][number]]
+    bench.require(held, "no fb edge out of LOCK before standby")
+    frozen = bench.traces["accumulator"][held[0]]
+    kept_weight = bench.traces["weight"][held[-1]]
+    moved = [number for number in held if bench.traces["accumulator"][number] != frozen]
+    bench.check(not moved, f"standby: the accumulator moved in hold at {len(moved)} edges")
+    dithered = [offset for offset in dither_offsets(bench, held[:-1]) if offset]
+    bench.check(not dithered, f"standby: dither {dithered[:4]} in hold")
+    register = await bench.read(Address.TRACK_WEIGHT)
+    bench.check(register == kept_weight, f"standby: TRACK_WEIGHT reads {register}, the weight at the last "
+                                         f"edge was {kept_weight}")
+    bench.check(int(dut.fine.value) == int(bench.inner("core", "fine").value),
+                f"standby: fine {int(dut.fine.value)} is not the filter's {int(bench.inner('core', 'fine').value)}")
+    bench.note(f"standby: weight {kept_weight}, accumulator {frozen} held over {len(held)} edges in hold")
+
+    # Wake and wait for the end of the wake gears
+    woken = await wake(bench)
+    first = next(number for number, edge in enumerate(bench.edges) if edge[0] >= woken) \
+        if any(edge[0] >= woken for edge in bench.edges) else len(bench.edges)
+    while not in_lock_edges(bench, first):
+        await RisingEdge(dut.fb)
+    resumed = in_lock_edges(bench, first)[0]
+    await fb_edges(bench, 500)
+    geared = list(range(first, resumed))
+    bench.require(geared, "wake: no fb edge before tracking resumed")
+    gears = sorted({bench.traces["gear"][number] for number in geared})
+    bench.check(gears == [0, 1, 2], f"wake: gears {gears} before tracking resumed, 2 (4x), 1 (2x) and 0 expected")
+    moved = [number for number in geared + [resumed] if bench.traces["accumulator"][number] != frozen]
+    bench.check(not moved, f"wake: the accumulator moved at {len(moved)} edges before LOCK, first edge "
+                           f"{moved[0] - first} after the wake" if moved else "")
+    used = sorted({bench.traces["weight"][number] for number in geared})
+    bench.check(used == [kept_weight], f"wake: weights {used} used in the wake gears, {kept_weight} kept")
+    dithered = [offset for offset in dither_offsets(bench, geared[:-1]) if offset]
+    bench.check(not dithered, f"wake: dither {dithered[:4]} in the wake gears")
+    after = range(resumed, resumed + 500)
+    updates = sum(1 for number in after if bench.traces["accumulator"][number + 1]
+                  != bench.traces["accumulator"][number])
+    offsets = sum(1 for offset in dither_offsets(bench, after) if offset)
+    bench.check(updates > 250 and offsets > 450, f"wake: {updates} updates and {offsets} dithered cycles in "
+                                                 "the 500 edges after tracking resumed")
+    bench.note(f"wake: {len(geared)} edges in the wake gears, tracking resumed with the kept weight, "
+               f"{updates} updates in the next 500 edges")
+    await bench.ref_cycles(16)
+    bench.check(await bench.state() == LOCK and int(dut.locked.value) == 1, "wake: not locked in LOCK")
+    check_tracking(bench)
+
+
+# Freeze outside LOCK, and when tracking is off
+@case(limit_us=80)
+async def gain_track_frozen(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6, jitter=TRACK_JITTER)
+    first_lock = await tracking_start(bench)
+    before = range(0, first_lock)
+    bench.check(all(bench.traces["accumulator"][number] == 0 for number in range(first_lock + 1)),
+                "cold start: the accumulator moved before LOCK")
+    bench.check(all(bench.traces["weight"][number] == bench.traces["start_weight"][number] for number in before),
+                "cold start: a weight other than normalisation's before LOCK")
+    dithered = [offset for offset in dither_offsets(bench, before) if offset]
+    bench.check(not dithered, f"cold start: dither {dithered[:4]} before LOCK")
+    loaded = bench.traces["accumulator"][first_lock + 1]
+    start_weight = bench.traces["start_weight"][first_lock]
+    bench.check(loaded == start_weight << FAST_SHIFT,
+                f"first LOCK edge loaded {loaded}, not {start_weight} << {FAST_SHIFT}")
+    bench.note(f"cold start: no dither and the accumulator at 0 over {first_lock} edges, then {start_weight} "
+               f"<< {FAST_SHIFT} loaded")
+    await fb_edges(bench, 500)
+
+    # Switch tracking off by each field, without restarting the lock
+    for word, what in ((track_word(0, FAST_DITHER, FAST_SHIFT), "enable 0"),
+                       (track_word(1, 0, FAST_SHIFT), "dither 0")):
+        mark = len(bench.edges)
+        await bench.write(Address.TRACK, word)
+        await fb_edges(bench, 300)
+        off = [number for number in range(mark, len(bench.edges) - 1)
+               if not (bench.traces["enable"][number] and bench.traces["dither"][number])]
+        bench.require(off, f"{what}: the setting never reached the fb side")
+        span = off
+        moved = [number for number in span if bench.traces["accumulator"][number + 1]
+                 != bench.traces["accumulator"][span[0]]]
+        dithered = [offset for offset in dither_offsets(bench, span) if offset]
+        bench.check(not moved and not dithered, f"{what}: {len(moved)} accumulator moves and "
+                                                f"{len(dithered)} dithered cycles while off")
+        check_lock_kept(bench, mark, what)
+        bench.note(f"{what}: {len(span)} edges frozen without dither, lock kept")
+        await bench.write(Address.TRACK, track_word(1, FAST_DITHER, FAST_SHIFT))
+        await fb_edges(bench, 300)
+
+    # Lose lock: ACQUIRE keeps the tracked weight, frozen
+    mark = len(bench.edges)
+    bench.plant.frequency_error = 0.05
+    for _ in range(256):
+        if int(dut.locked.value) == 0:
+            break
+        await RisingEdge(bench.ref)
+    bench.require(int(dut.locked.value) == 0, "lock not lost with a 5% frequency step")
+    await bench.ref_cycles(64)
+    bench.plant.frequency_error = 0.0
+    relocked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(relocked is not None, "no relock after the frequency step")
+    await fb_edges(bench, 200)
+    out = [number for number in range(mark, len(bench.edges) - 1) if not bench.traces["in_lock"][number]]
+    bench.require(out, "the fb side never left LOCK after the frequency step")
+    span = range(out[0] + 1, out[-1] + 1)
+    frozen = bench.traces["accumulator"][span[0]]
+    moved = [number for number in span if bench.traces["accumulator"][number] != frozen]
+    dithered = [offset for offset in dither_offsets(bench, span[:-1]) if offset]
+    bench.check(not moved and not dithered, f"acquisition: {len(moved)} accumulator moves and "
+                                            f"{len(dithered)} dithered cycles out of LOCK")
+    kept = bench.traces["accumulator"][out[-1] + 2]
+    bench.check(kept == frozen, f"acquisition: the accumulator was {kept} after the relock, "
+                                    f"{frozen} held")
+    bench.check(NORMALISE not in [state for time, state, _ in bench.states if time >= bench.edges[mark][0]],
+                "acquisition: normalisation ran again")
+    bench.note(f"acquisition: {len(span)} edges frozen without dither, kept through the relock")
+
+    # Recalibrate: the next LOCK loads the new normalisation's weight
+    mark = len(bench.edges)
+    await bench.write(Address.CTRL, 2)
+    state = await bench.wait_state(NORMALISE, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(state == NORMALISE, "recalibration never reached NORMALISE")
+    state = await bench.wait_state(LOCK, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(state == LOCK, "recalibration never reached LOCK")
+    await fb_edges(bench, 100)
+    left = [number for number in range(mark, len(bench.edges) - 1) if not bench.traces["in_lock"][number]]
+    again = in_lock_edges(bench, left[0]) if left else []
+    bench.require(again, "no return to LOCK after the recalibration")
+    gap = range(left[0], again[0])
+    start_weight = bench.traces["start_weight"][again[0]]
+    reload = bench.traces["accumulator"][again[0] + 1]
+    bench.check(reload == start_weight << FAST_SHIFT,
+                f"recalibration: the first LOCK edge loaded {reload}, not {start_weight} << {FAST_SHIFT}")
+    opened = [number for number in gap if bench.traces["load"][number] or bench.traces["normalise"][number]]
+    bench.require(opened, "recalibration: the fb side never opened the loop")
+    wrong = [number for number in gap if number > opened[0]
+             and bench.traces["weight"][number] != bench.traces["start_weight"][number]]
+    bench.check(not wrong, f"recalibration: {len(wrong)} edges after the loop opened used a weight other "
+                           "than the one sent with the gains")
+    dithered = [offset for offset in dither_offsets(bench, gap[:-1]) if offset]
+    bench.check(not dithered, f"recalibration: dither {dithered[:4]} out of LOCK")
+    bench.note(f"recalibration: {start_weight} << {FAST_SHIFT} loaded at the next LOCK")
+    check_tracking(bench)
+
+
+# Clamp the weight to TRACK_RANGE
+@case()
+async def gain_track_range(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6, jitter=TRACK_JITTER)
+    await tracking_start(bench)
+    await fb_edges(bench, 1000)
+    released = len(bench.edges)
+    for low, high in ((20, 20), (100, 110), (30, 90)):
+        written = len(bench.edges)
+        entered = await pin_weight(bench, low, high)
+        span = await fb_edges(bench, 600)
+        used = [bench.traces["weight"][number] for number in span]
+        accumulators = [bench.traces["accumulator"][number] for number in span]
+        bench.check(low <= min(used) and max(used) <= high,
+                    f"range {low} to {high}: weights {min(used)} to {max(used)}")
+        bench.check(all(low << FAST_SHIFT <= value < (high + 1) << FAST_SHIFT for value in accumulators),
+                    f"range {low} to {high}: accumulator {min(accumulators)} to {max(accumulators)}")
+        register = await bench.read(Address.TRACK_WEIGHT)
+        bench.check(low <= register <= high, f"range {low} to {high}: TRACK_WEIGHT reads {register}")
+        bench.note(f"range {low} to {high}: in range {entered - written} edges after the write began, "
+                   f"weights {min(used)} to {max(used)}, TRACK_WEIGHT {register}")
+    await bench.write(Address.TRACK_RANGE, range_word())
+    await fb_edges(bench, 200)
+    check_lock_kept(bench, released, "range writes")
+    check_tracking(bench)

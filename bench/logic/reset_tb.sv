@@ -12,7 +12,7 @@ module reset_tb;
     logic        ref_clock = 1'b0;
     logic        fb = 1'b0;
     logic [15:0] q = 16'h00ff;
-    logic [3:0]  addr = 4'd0;
+    logic [4:0]  addr = 5'd0;
     logic [15:0] wdata = 16'd0;
     logic        we = 1'b0;
     logic [15:0] rdata;
@@ -60,8 +60,8 @@ module reset_tb;
         if ((^div_rst) === 1'bx) unknown = unknown + 1;
         if ((^locked) === 1'bx) unknown = unknown + 1;
         if ((^cal_error) === 1'bx) unknown = unknown + 1;
-        for (int i = 0; i < 16; i++) begin
-            addr = i[3:0];
+        for (int i = 0; i < 32; i++) begin
+            addr = i[4:0];
             #1;
             if ((^rdata) === 1'bx) unknown = unknown + 1;
         end

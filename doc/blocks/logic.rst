@@ -17,13 +17,14 @@ module                    clock  function
 ``lock_detect``           fb     lock and loss of lock
 ``loop_core``             fb     the four above, the datapath that the transistor loop co-simulates
 ``gain_norm``             fb     triangle walk, slope fit and gain division
+``gain_track``            fb     in-lock gain tracking: dither, correlation and weight of the ±1 codes
 ``weight_divider``        any    weight of the ±1 codes from ``KICK`` and kp
 ``loop_control``          fb     takes commands, holds the gains and weight in use, wake gears,
                                  snapshot
 ``band_search``           ref    6-bit binary search of the coarse band
 ``sequencer``             ref    reset, search, acquisition, normalisation, lock, standby and wake
 ``readback``              ref    copies the fb side's snapshot for reading and for standby
-``regs``                  ref    16 registers of 16 bits
+``regs``                  ref    18 registers of 16 bits
 ``synchroniser``          any    two flops
 ``gray_counter``          fb     fb edge count in Gray code
 ``gray_synchroniser``     ref    two flops on the Gray count and conversion to binary
@@ -42,7 +43,7 @@ port            dir   width  meaning                                            
 ``ref_clock``   in    1      reference clock, 300 to 400 MHz
 ``fb``          in    1      divided clock
 ``q``           in    16     TDC thermometer, ``q[0]`` first, retimed on fb's falling edge
-``addr``        in    4      register address
+``addr``        in    5      register address
 ``wdata``       in    16     register write data
 ``we``          in    1      write enable, sampled on the rising reference edge
 ``rdata``       out   16     read data, combinational from registers                          reset values
@@ -62,30 +63,36 @@ listed read 0, and writes to read-only addresses are ignored. A configuration fi
 fb side with the next command of the sequencer. In ACQUIRE and LOCK a write to any of them sends
 the current command again, so it applies within a few cycles without any other effect.
 
-====  ===============  ======  =========================================================================
-addr  name             access  fields (reset value)
-====  ===============  ======  =========================================================================
-0     ``CTRL``         rw      [0] standby request (0), [1] recalibrate, cleared when taken (0)
-1     ``STATUS``       ro      [0] locked, [1] cal_error, [2] cal_done, [6:4] state, [7] in standby
-2     ``ALPHA``        rw      proportional target, 2^-16 (3703, 0.0565 for 400 MHz)
-3     ``BETA``         rw      integral target, 2^-22 (3347)
-4     ``GAINS``        rw      [7:0] default kp (27), [15:8] default ki (33)
-5     ``GAINS_NOW``    ro      [7:0] kp in use, [15:8] ki in use (27, 33)
-6     ``LOCK``         rw      [7:0] lock count (64), [15:8] normalisation pairs (64, at least 32 used)
-7     ``WAKE``         rw      [7:0] 4x wake updates (128), [15:8] 2x wake updates (96)
-8     ``KICK``         rw      proportional step of a ±1 code, 1/4096 LSB (2048)
-9     ``BAND``         ro      [5:0] band (32)
-10    ``FINE``         ro      [9:0] fine code, snapshot (512)
-11    ``INTEGRATOR``   ro      integrator bits 21 to 6, snapshot (32768)
-12    ``SLOPE_SUM``    ro      signed sum of code steps in the last fit, two's complement (0)
-13    ``SLOPE_PAIRS``  ro      [8:0] pairs in the last fit (0)
-14    ``WEIGHT_NOW``   ro      [6:0] weight of the ±1 codes in use, 1/64 (64)
-15    reserved         ro      0
-====  ===============  ======  =========================================================================
+=====  ================  ======  =========================================================================
+addr   name              access  fields (reset value)
+=====  ================  ======  =========================================================================
+0      ``CTRL``          rw      [0] standby request (0), [1] recalibrate, cleared when taken (0)
+1      ``STATUS``        ro      [0] locked, [1] cal_error, [2] cal_done, [6:4] state, [7] in standby
+2      ``ALPHA``         rw      proportional target, 2^-16 (3703, 0.0565 for 400 MHz)
+3      ``BETA``          rw      integral target, 2^-22 (3347)
+4      ``GAINS``         rw      [7:0] default kp (27), [15:8] default ki (33)
+5      ``GAINS_NOW``     ro      [7:0] kp in use, [15:8] ki in use (27, 33)
+6      ``LOCK``          rw      [7:0] lock count (64), [15:8] normalisation pairs (64, at least 32 used)
+7      ``WAKE``          rw      [7:0] 4x wake updates (128), [15:8] 2x wake updates (96)
+8      ``KICK``          rw      proportional step of a ±1 code, 1/4096 LSB (2048)
+9      ``BAND``          ro      [5:0] band (32)
+10     ``FINE``          ro      [9:0] fine code, snapshot (512)
+11     ``INTEGRATOR``    ro      integrator bits 21 to 6, snapshot (32768)
+12     ``SLOPE_SUM``     ro      signed sum of code steps in the last fit, two's complement (0)
+13     ``SLOPE_PAIRS``   ro      [8:0] pairs in the last fit (0)
+14     ``WEIGHT_NOW``    ro      [6:0] weight of the ±1 codes from normalisation, 1/64 (64)
+15     ``TRACK``         rw      [0] gain tracking enable (1), [5:4] dither D in LSB (1), [12:8] shift F (22)
+16     ``TRACK_RANGE``   rw      [6:0] least tracked weight (8), [14:8] greatest tracked weight (127)
+17     ``TRACK_WEIGHT``  ro      [6:0] weight of the ±1 codes in use, 1/64 (64)
+18-31  reserved          ro      0
+=====  ================  ======  =========================================================================
 
 The states in ``STATUS`` are 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 NORMALISE, 4 LOCK, 5 STANDBY and
-6 WAKE. ``FINE``, ``INTEGRATOR``, ``GAINS_NOW``, ``WEIGHT_NOW`` and the fit come through a
-snapshot that is refreshed about every six reference cycles while fb runs.
+6 WAKE. ``FINE``, ``INTEGRATOR``, ``GAINS_NOW``, ``WEIGHT_NOW``, ``TRACK_WEIGHT`` and the fit
+come through a snapshot that is refreshed about every six reference cycles while fb runs.
+``WEIGHT_NOW`` is the weight that normalisation set, and ``TRACK_WEIGHT`` the one that the
+filter uses, which is the tracked weight once gain tracking has run (see below). ``FINE`` is
+the code at the DAC, with the dither.
 
 Sequencer
 ---------
@@ -169,6 +176,93 @@ the sum is 0 or negative, or when either gain comes out 0 or above 255. A failed
 keeps the gains and weight in use, sets ``cal_error`` and ``STATUS[1]``, and the loop still goes
 to LOCK.
 
+Gain tracking
+-------------
+
+Near lock the TDC gives mostly ±1 codes, and for these the loop sees a relay whose slope is set
+by the timing noise at the TDC input, not by the half step that normalisation's walk measures.
+``gain_track`` trims the weight of the ±1 codes in LOCK, so that the loop gain that the filter
+sees is the one that normalisation aimed at (``kp*S = ALPHA/16``, with S the response of the
+filter input to the fine code, in 64ths of a half step per LSB). It adds a small pseudo-random
+dither to the fine code after the filter, correlates the dither with the filter input of the
+sample that first shows it, and integrates the difference from the target in an accumulator.
+
+At each fb edge n at which tracking runs, a 15-bit LFSR (x^15 + x^14 + 1, shifted left, new bit
+``b14 ^ b13``, seed 1 after reset) steps once and gives the dither sign s[n], +1 for a new bit
+of 1. Until the next edge the DAC gets ``clamp(fine + D*s[n], 0, 1023)``, where fine is the
+filter's code. The filter, its integrator and its modulator never see the dither. The size D
+is kept with the sign, so a write to ``TRACK`` changes the next dither and never the one in
+force.
+
+The fine code set at rising edge n sets the period up to edge n+1, so n+1 is the first fb edge
+that the dither moves. Its code is retimed after the falling edge of n+1 and decoded at rising
+edge n+2, which gives the first sample that reflects the dither of edge n. The block keeps the
+signs of the last two edges in a shift register, with a flag for each that says whether it was
+applied, and pairs the older one with the current sample. In the logic bench the response of the
+filter input is -0.2 one edge after the dither and 4.8 two edges after it (64ths of a half step
+per LSB).
+
+At an edge m at which tracking runs, a dither was applied at m-2, and the sample is valid, not
+saturated and within ±13 half steps (``|e| < 15`` and no cycle count), the accumulator A (32 bits,
+signed) is updated with the weight w in use at that edge:
+
+.. code-block:: text
+
+   y = w*sign(e) if |e| = 1, else 64*e                 (the filter input)
+   A = A + ALPHA*D + 16*kp*y*s[m-2]
+   A = clamp(A, min << F, ((max + 1) << F) - 1)         (min and max from TRACK_RANGE)
+   w = min(A >>> F, 127)
+
+A dither that raises the fine code makes fb early and the total low, so ``y*s`` is negative on
+average and the update adds the correlation. A settles where ``16*kp*S*D = ALPHA*D``, and a loop
+gain that is too low raises the weight. Linearised, the time constant is ``2^F*w/(ALPHA*D)``
+reference cycles, about 57,000 with the reset values, ``ALPHA`` 3703 and a weight of 50
+(140 µs at 400 MHz). The weight wanders about its settled value with the noise of the
+correlation. The standard deviation falls as ``2^(-F/2)`` and a mean over N cycles has a standard
+error that does not depend on F. In the logic bench, at shift 16 and dither 3 with 3.5 ps of
+timing noise at the TDC input, 20,000-cycle means of the weight have a standard error of about 6%.
+
+The logic bench's convergence cases (tt, 400 MHz, kp 48) let the weight settle for 4000 cycles
+from normalisation's weight of 42 and take its mean over 20,000 cycles, 70.1, where the measured
+loop gain ``16*kp*S/ALPHA`` is 0.99. They then hold the weight at 0.7 or 1.3 times that mean
+through ``TRACK_RANGE``, release it, and after 2000 cycles take the mean over 20,000 more. Both
+came back to 61.6 and 61.2, 12% under the first mean, against a limit of 20%. Because the two
+means are independent, their difference has a standard deviation of about 9%, so the limit is
+about two of them. The two returns share their noise and agree within 1%.
+
+The products are kept exactly. ``16*kp*y`` takes 28 bits, and the sum and the bounds 40 bits,
+because ``(max + 1) << F`` passes 32 bits for a shift above 24. The accumulator then saturates at
+``2^31 - 1``, so a shift above 24 with a greatest weight of 127 holds the weight below its range.
+When the least weight is above the greatest, the greatest wins.
+
+Tracking runs at a valid fb edge when the fb side's mode is LOCK, or WAKE once the wake schedule
+has ended at gear 1, with ``TRACK[0]`` set and D above 0. In every other case (SEARCH, ACQUIRE,
+NORMALISE, the wake gears, hold for standby, and with the enable or D at 0) the accumulator and
+the LFSR hold and no dither is added. The fb side ends the wake schedule a few reference cycles
+before the sequencer shows LOCK, and tracking resumes at that edge.
+
+==================================  ============================================================
+event                               accumulator and weight in use
+==================================  ============================================================
+reset                               A cleared, LFSR at its seed, the weight from normalisation
+first fb edge in LOCK after a       A loaded with the weight from normalisation (``WEIGHT_NOW``)
+normalisation                       shifted up by F
+first edge at which tracking runs   the filter switches to the tracked weight
+normalisation, or the open loop     the next LOCK loads A again, and until tracking runs the
+of a recalibration                  filter uses the weight sent with the gains
+loss of lock and ACQUIRE            A held, the tracked weight still in use
+standby and wake                    A and the LFSR kept, the tracked weight used in the wake gears
+                                    and tracking resumed at gear 1; ``div_rst`` clears only the
+                                    signs and flags of the dither
+write to ``TRACK`` or               applies with the next command, as every configuration field,
+``TRACK_RANGE``                     and does not restart the lock
+==================================  ============================================================
+
+A shift written while A holds a value scales the weight at once, because A is not loaded again,
+so set ``TRACK[12:8]`` before the first LOCK. A range that excludes the weight takes effect at
+the next update. The dither adds to the output jitter as a white ±D LSB sequence on the fine
+code, about 1.2 ps at D = 1 (estimate).
+
 Loop datapath
 -------------
 
@@ -229,7 +323,7 @@ any nonzero count marks the total as saturated. ``clear_cycles`` holds the count
 Filter
 ~~~~~~
 
-At each rising edge of fb, with ``e`` the total error, ``w`` the weight in use (0 to 64) and
+At each rising edge of fb, with ``e`` the total error, ``w`` the weight in use (0 to 127) and
 ``g`` the gear factor (1, 2 or 4), and with every shift arithmetic (a floor):
 
 .. code-block:: text
@@ -242,7 +336,10 @@ At each rising edge of fb, with ``e`` the total error, ``w`` the weight in use (
    residue    = m[5:0]
 
 The integrator holds 10 integer and 12 fractional bits (1/4096 LSB). Both products are 25 bits
-signed. With ``w = 64`` this is ``g*ki*e/4096`` and ``g*kp*e/64`` LSB. The integrator's own
+signed. With ``w = 64`` this is ``g*ki*e/4096`` and ``g*kp*e/64`` LSB. A tracked weight of up
+to 127 gives a filter input of at most ±127 for the ±1 codes, under the ±960 of a code of
+±15, so the 16-bit input, the 17-bit geared input and both products keep every bit at every gear
+and the largest gains. The integrator's own
 clamp is the anti-windup, so after a long excursion it leaves the rail at once instead of
 unwinding.
 
@@ -252,16 +349,16 @@ its low bits when the code clamps and is held with the integrator. It is cleared
 by ``div_rst``, at the first edge after them and at every preset load, and it is not cleared by
 a loss of lock.
 
-The weight makes a ±1 code move the proportional path by about ``KICK``/4096 LSB whatever kp is
-in use:
+Normalisation's weight makes a ±1 code move the proportional path by about ``KICK``/4096 LSB
+whatever kp is in use:
 
 .. code-block:: text
 
    w = 64 if kp = 0, else min(64, floor(KICK / kp))
 
 It is computed whenever kp is loaded (from ``GAINS`` when ACQUIRE starts after a search, and from
-the fit when normalisation succeeds) and applies at every gear. A failed fit leaves it as it
-was. With the reset values (kp 27, ``KICK`` 2048) it is 64.
+the fit when normalisation succeeds) and applies at every gear until gain tracking replaces it.
+A failed fit leaves it as it was. With the reset values (kp 27, ``KICK`` 2048) it is 64.
 
 While ``rst`` is asserted, ``fine`` shows ``preset_fine`` without any clock edge, and the first
 rising edge of fb after release starts from ``preset_fine`` and ``preset_integrator``. This is done
@@ -278,7 +375,7 @@ port                   width  meaning
                               at the next rising edge of fb
 ``clear_cycles``       1      holds the cycle count at 0
 ``clear_lock``         1      clears the lock and saturation counts, ``locked`` and ``lost``
-``weight``             7      weight of the ±1 codes in 64ths (0 to 64)
+``weight``             7      weight of the ±1 codes in 64ths (0 to 127)
 ``preset_fine``        10     fine code loaded by ``load`` and shown while ``rst`` is asserted
 ``preset_integrator``  22     integrator loaded likewise, 1/4096 LSB
 ``lock_count``         8      quiet cycles needed for lock
@@ -312,7 +409,8 @@ Every signal between fb and the reference crosses by one of the schemes below.
 signal                                            direction   scheme
 ================================================  ==========  ============================================
 command toggle                                    ref to fb   two-flop synchroniser
-command mode, gain flag, weight and settings      ref to fb   static from the toggle until the acknowledge
+command mode, gain flag, weight and settings      ref to fb   static from the toggle until the acknowledge,
+                                                              ``TRACK`` and ``TRACK_RANGE`` among the settings
 wake command                                      ref to fb   set while fb is stopped, read at the first
                                                               fb edge after ``div_rst`` falls
 command acknowledge                               fb to ref   two-flop synchroniser, toggle
@@ -322,7 +420,7 @@ presets (fine code and integrator)                ref to fb   static while read:
                                                               stopped
 snapshot toggle                                   ref to fb   two-flop synchroniser
 snapshot acknowledge                              fb to ref   two-flop synchroniser, toggle
-snapshot (fine, integrator, gains, weight, fit)   fb to ref   static from the acknowledge until the next
+snapshot (fine, integrator, gains, weights, fit)  fb to ref   static from the acknowledge until the next
                                                               toggle
 fb edge count                                     fb to ref   Gray count, two-flop synchroniser
 lock, loss, wake done, fit done and fit failed    fb to ref   two-flop synchronisers on quasi-static
@@ -377,6 +475,10 @@ weight after a failed fit                     Kept. The model recomputes it from
                                               LOCK and WAKE only.
 register writes                               A write to ``GAINS`` or ``KICK`` delays the next
                                               command by up to 7 reference cycles for the weight.
+gain tracking                                 Runs from the fb side's mode, so it starts at the
+                                              first LOCK edge after the handshake (see changes of
+                                              state) and resumes at the edge that ends the wake
+                                              schedule, where the model enters LOCK.
 standby, wake presets and recalibration       Not in the model, which starts a wake from given
                                               codes.
 ============================================  ===================================================
@@ -397,18 +499,27 @@ file                                what it checks
                                     residue, gears, and two runs of about 3000 edges (a phase drifting
                                     through whole cycles, dither at equal edges, every gear, hold,
                                     loads, resets and weights below 64) compared with the model's decode
-                                    and filter at every edge for fine, integrator, residue and cycles
+                                    and filter at every edge for fine, integrator, residue and cycles,
+                                    and weights of 65 to 127 at the largest gains against the filter's
+                                    equations
 ``tests/test_logic_gain_norm.py``   known slopes give the expected kp, ki and weight, at least 32
                                     pairs, saturated samples, gains out of range and a long leg fail,
                                     and every run (phase model with and without jitter, and 12 random
                                     walks over held codes, targets, pair counts and kicks) replayed
                                     through the model's walk and fit, edge by edge
+``tests/test_logic_gain_track.py``  known accumulators for a constant +3 sample and for a sample that
+                                    answers each dither two edges later, stand-ins with the
+                                    correlation sign, the dither sign or the pairing changed are
+                                    caught, freeze, skipped samples, clamps, restart and load, the
+                                    dither at the code ends, saturation above a shift of 24, and three
+                                    random runs of 6000 edges against the definition at every edge
 ``tests/test_logic_sequencer.py``   band search at six targets (every bit above and below 128), gains
                                     and weight from the fit, defaults and their weight kept on failure,
                                     loss of lock by a slip or by saturation back to ACQUIRE and relock
                                     without a new fit, recalibration from SEARCH, standby and wake edge
                                     order and retained codes
-``tests/test_logic_regs.py``        reset values, every read-write field, read-only fields, recalibrate
+``tests/test_logic_regs.py``        reset values at all 32 addresses, every read-write field, read-only
+                                    fields, configuration writes flagged, recalibrate
 ``tests/test_logic_reset.py``       no unknown output during and after reset, and a stand-in with an
                                     unreset output is caught
 ==================================  =====================================================================

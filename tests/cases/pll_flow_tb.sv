@@ -11,7 +11,7 @@ module pll_flow_tb;
     logic        ref_clock = 1'b0;
     logic        fb = 1'b0;
     logic [15:0] q = 16'h0000;
-    logic [3:0]  addr = 4'd1;
+    logic [4:0]  addr = 5'd1;
     logic [15:0] wdata = 16'd0;
     logic        we = 1'b0;
     logic [15:0] rdata;
@@ -109,21 +109,21 @@ module pll_flow_tb;
         end
     end
 
-    task automatic write_register(input logic [3:0] where, input logic [15:0] data);
+    task automatic write_register(input logic [4:0] where, input logic [15:0] data);
         @(negedge ref_clock);
         addr  = where;
         wdata = data;
         we    = 1'b1;
         @(negedge ref_clock);
         we   = 1'b0;
-        addr = 4'd1;
+        addr = 5'd1;
     endtask
 
-    task automatic read_register(input logic [3:0] where, output logic [15:0] data);
+    task automatic read_register(input logic [4:0] where, output logic [15:0] data);
         @(negedge ref_clock);
         addr = where;
         #1 data = rdata;
-        addr = 4'd1;
+        addr = 5'd1;
     endtask
 
     // Wait for a state in STATUS, within a number of reference cycles
@@ -141,7 +141,7 @@ module pll_flow_tb;
         $display("state %0d at %0t", state, $time);
     endtask
 
-    task automatic show(input string name, input logic [3:0] where);
+    task automatic show(input string name, input logic [4:0] where);
         read_register(where, value);
         $display("%s %0d", name, value);
     endtask
@@ -164,8 +164,8 @@ module pll_flow_tb;
         #(3 * REF_HALF) reset = 1'b1;
         #(4 * REF_HALF) reset = 1'b0;
         repeat (4) @(negedge ref_clock);
-        if (beta != 0) write_register(4'd3, beta[15:0]);
-        if (kick != 0) write_register(4'd8, kick[15:0]);
+        if (beta != 0) write_register(5'd3, beta[15:0]);
+        if (kick != 0) write_register(5'd8, kick[15:0]);
 
         // Cold start to lock
         wait_state(3'd2, 1200);
@@ -177,12 +177,12 @@ module pll_flow_tb;
         wait_state(3'd4, 2000);
         wait (locked === 1'b1);
         $display("locked at %0t", $time);
-        show("status", 4'd1);
-        show("gains_now", 4'd5);
-        show("slope_pairs", 4'd13);
-        show("slope_sum", 4'd12);
-        show("beta", 4'd3);
-        show("weight_now", 4'd14);
+        show("status", 5'd1);
+        show("gains_now", 5'd5);
+        show("slope_pairs", 5'd13);
+        show("slope_sum", 5'd12);
+        show("beta", 5'd3);
+        show("weight_now", 5'd14);
 
         // Lose lock by a slip there and back, or by 16 saturated codes, then relock
         if (lose != 0) begin
@@ -197,43 +197,43 @@ module pll_flow_tb;
             wait_state(3'd4, 400);
             wait (locked === 1'b1);
             $display("relocked at %0t", $time);
-            show("status", 4'd1);
-            show("gains_now", 4'd5);
+            show("status", 5'd1);
+            show("gains_now", 5'd5);
         end
 
         // Recalibrate from the band search
         if ($test$plusargs("recalibrate")) begin
-            write_register(4'd0, 16'd2);
+            write_register(5'd0, 16'd2);
             wait_state(3'd1, 100);
-            show("ctrl", 4'd0);
-            show("status", 4'd1);
+            show("ctrl", 5'd0);
+            show("status", 5'd1);
             wait_state(3'd2, 1200);
             $display("band %0d", band);
             wait_state(3'd4, 2000);
             wait (locked === 1'b1);
             $display("recalibrated at %0t", $time);
-            show("status", 4'd1);
-            show("gains_now", 4'd5);
-            show("slope_pairs", 4'd13);
-            show("slope_sum", 4'd12);
-            show("weight_now", 4'd14);
+            show("status", 5'd1);
+            show("gains_now", 5'd5);
+            show("slope_pairs", 5'd13);
+            show("slope_sum", 5'd12);
+            show("weight_now", 5'd14);
         end
 
         // Standby and wake
         if (standby_cycles > 0) begin
             repeat (20) @(negedge ref_clock);
-            show("fine_register", 4'd10);
-            show("integrator_register", 4'd11);
+            show("fine_register", 5'd10);
+            show("integrator_register", 5'd11);
             $display("fine_before %0d", fine);
-            write_register(4'd0, 16'd1);
+            write_register(5'd0, 16'd1);
             wait_state(3'd5, 100);
             wait (div_rst === 1'b1);
             repeat (standby_cycles) @(negedge ref_clock);
-            show("status", 4'd1);
+            show("status", 5'd1);
             $display("fine_standby %0d band_standby %0d locked_standby %0d fine_at_stop %0d", fine, band,
                      locked, fine_at_stop);
-            show("integrator_standby", 4'd11);
-            write_register(4'd0, 16'd0);
+            show("integrator_standby", 5'd11);
+            write_register(5'd0, 16'd0);
             wait (en === 1'b1);
             @(posedge fb);
             #1 $display("fine_first %0d", fine);
@@ -241,7 +241,7 @@ module pll_flow_tb;
             $display("locked_after_wake at %0t", $time);
             wait_state(3'd4, 400);
             $display("relocked at %0t", $time);
-            show("status", 4'd1);
+            show("status", 5'd1);
         end
         $display("done");
         $finish;

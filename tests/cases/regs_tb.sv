@@ -8,7 +8,7 @@ module regs_tb;
 
     logic        clock = 1'b0;
     logic        reset = 1'b0;
-    logic [3:0]  addr = 4'd0;
+    logic [4:0]  addr = 5'd0;
     logic [15:0] wdata = 16'd0;
     logic        we = 1'b0;
     logic        taken = 1'b0;
@@ -48,6 +48,11 @@ module regs_tb;
         .wake4_length      (),
         .wake2_length      (),
         .kick              (),
+        .track_enable      (),
+        .track_dither      (),
+        .track_shift       (),
+        .track_min         (),
+        .track_max         (),
         .config_written    (config_written),
         .locked            (1'b1),
         .cal_error         (1'b0),
@@ -61,7 +66,8 @@ module regs_tb;
         .fine              (10'd777),
         .integrator        (16'hbeef),
         .slope_sum         (-16'sd4321),
-        .slope_pairs       (9'd301)
+        .slope_pairs       (9'd301),
+        .track_weight      (7'd93)
     );
 
     // The top with fb idle, so its codes stay at their reset values
@@ -96,7 +102,7 @@ module regs_tb;
             count = $fscanf(file, "%s %d %d\n", operation, where, data);
             if (count != 3) $fatal(1, "bad stimulus line");
             @(negedge clock);
-            addr = where[3:0];
+            addr = where[4:0];
             if (operation == "w") begin
                 wdata = data[15:0];
                 we = 1'b1;

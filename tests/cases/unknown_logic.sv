@@ -5,7 +5,7 @@ module pll_logic (
     input  logic        ref_clock,
     input  logic        fb,
     input  logic [15:0] q,
-    input  logic [3:0]  addr,
+    input  logic [4:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
     output logic [15:0] rdata,
@@ -32,7 +32,7 @@ module pll_logic (
         locked <= locked;
     end
 
-    assign rdata     = addr == 4'd0 ? word : {q[15:4], addr};
+    assign rdata     = addr == 5'd0 ? word : {q[15:5], addr};
     assign band      = 6'd32;
     assign fine      = 10'd512;
     assign en        = !reset;

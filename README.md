@@ -41,7 +41,7 @@ lock.
 | `div16` | `analog/div16.sp` | four TSPC divide-by-two stages and a retimed output, preset by `rst` and released while the ring is stopped, so the first `fb` edge comes on the 16th `ck` edge after the ring restarts |
 | `tdc` | `analog/tdc.sp` | 16-stage delay line, split-output TSPC latches clocked by `fb` through an 8-stage replica, TSPC retime flops on `fb`'s falling edge |
 | `clkbuf` | `analog/clkbuf.sp` | tapered inverter buffer into the 20 fF input of the link clock driver |
-| `pll_logic` | `rtl/pll_logic.sv` and the modules beside it | decode, cycle counter, proportional-integral filter with a sigma-delta fine code, band search, gain normalisation, lock detection, sequencer with standby and wake, 16 registers |
+| `pll_logic` | `rtl/pll_logic.sv` and the modules beside it | decode, cycle counter, proportional-integral filter with a sigma-delta fine code, band search, gain normalisation, lock detection, sequencer with standby and wake, in-lock gain tracking, 18 registers |
 | model | `model/` | sampled z-domain loop at the reference rate, bit-exact with the logic's datapath, the plant of the logic bench |
 
 The block guides are in `doc/blocks/` (the logic's register map is in `doc/blocks/logic.rst`,
@@ -137,14 +137,17 @@ and commands, are in `doc/wire_loads.rst` and `doc/crossings.rst`.
 
 | figure | limit | value | bench |
 |---|---|---|---|
-| failed cases of 13, closed around the model | 0 | 0 | `logic` |
+| failed cases of 18, closed around the model | 0 | 0 | `logic` |
 | cases where calibration can't succeed and is flagged | at least 1 | 2 | `logic` |
 | outputs unknown after reset | 0 | 0 | `logic` |
 
 The cases are cold start at 300 and 400 MHz with the slowest and fastest parameter sets,
 the phase swept through half a cycle with the reference's falling edge moved by ±150 ps, wake
 with ±0.3% frequency error, two calibrations that can't succeed, loss of lock and relock,
-reset in every state of the sequencer, and the register map. These figures are from
+reset in every state of the sequencer, the register map, and five of the in-lock gain tracking
+(the tracked weight returning from 0.7 and 1.3 times its settled value, its state through
+standby and wake, its freeze outside LOCK and when switched off, and its range clamp). These
+figures are from
 `signoff sim signoff/nenuphar.toml logic` with the final logic.
 
 ### Faults
