@@ -60,6 +60,11 @@ DIVIDER_FLOP = "XF"
 DIVIDER_NETS = ("fd1", "fd2", "fd3", "fd4", "fd5", "fd6", "fbb", "fb")
 RESTORER_NETS = ("ckb", "ck")
 BUFFER_NETS = ("n1", "n2", "n3", "out")
+# The TDC's sample at the 7 to 8 boundary: ref through its gate, its driver and the line to
+# latch 7's input (t7), and fb through its gate, the eight replica stages and the latch clock
+# driver. The latch's own decision is not a stage and is left out.
+TDC_REFERENCE_NETS = ("nref", "dr1", "l0", *(net for stage in range(7) for net in (f"t{stage}", f"n{stage}")), "t7")
+TDC_FEEDBACK_NETS = ("nfb", *(net for stage in range(8) for net in (f"rt{stage}", f"r{stage}")), "dc1", "ck")
 RING_BUDGETS = {"ring_pn_4g8_dbc": -87.0, "ring_pn_6g4_dbc": -85.0}
 
 # The restart run ends one reference cycle after the wake edge, once the first fb edge is
@@ -125,6 +130,11 @@ def div16_output_stage(netlist):
         raise spice.SimulationFailed("div16 in the netlist has no inverter chain from f through fbb to fb to copy")
     loads = [" ".join(words) for words in capacitors if words[1] in chain - {"fb"}]
     return [".subckt fb_driver vdd vss f fb", *body, *loads, ".ends fb_driver"]
+
+
+def noise_folder(folder, target):
+    """Folder of one output end's phase noise runs, so the two ends' runs beside each other never share one."""
+    return Path(folder) / "noise" / f"{target / 1e9:.1f}ghz".replace(".", "g")
 
 
 class Measurements:
@@ -324,8 +334,9 @@ def measure(values):
         vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
         gain = (table[band][1] - table[band][0]) / FINE_TOP
         log(f"phase noise estimate at {target / 1e9:.1f} GHz from band {band}, fine {fine}, vring {vring:.3f} V")
-        noise_runs[target] = pool.submit(ring_noise.measure_end, values, blocks.folder / "noise", target, band, fine,
-                                         vring, gain, lsb_current, NOISE_OFFSETS)
+        folder = noise_folder(blocks.folder, target)
+        noise_runs[target] = pool.submit(ring_noise.measure_end, values, folder, target, band, fine, vring, gain,
+                                         lsb_current, NOISE_OFFSETS)
 
     # restart at both reference ends
     restart_runs = {}
@@ -411,7 +422,7 @@ def noise_estimate(values, noise):
                                                    sorted(zip(result["phases"], result["sensitivity"]))))
     estimates["noise_cpu_minutes"] = sum(result["cpu"] for result in noise.values())
 
-    # divider and buffer paths, scaled from the ring's per-transition jitter
+    # divider, buffer and TDC paths, scaled from the ring's per-transition jitter
     netlist = values["netlist"]
     transition = max(result["transition"] for result in noise.values())
     ring_fins = max(result["ring_fins"] for result in noise.values())
@@ -419,10 +430,14 @@ def noise_estimate(values, noise):
                *ring_noise.driver_fins(netlist, "div16", DIVIDER_NETS)]
     buffer = [*ring_noise.driver_fins(netlist, "dco_ring", RESTORER_NETS),
               *ring_noise.driver_fins(netlist, "clkbuf", BUFFER_NETS)]
+    sample = [*ring_noise.stage_fins(netlist, "tdc", TDC_REFERENCE_NETS),
+              *ring_noise.stage_fins(netlist, "tdc", TDC_FEEDBACK_NETS)]
     paths = {"divider": ring_noise.path_jitter(transition, ring_fins, divider),
-             "buffer": ring_noise.path_jitter(transition, ring_fins, buffer)}
+             "buffer": ring_noise.path_jitter(transition, ring_fins, buffer),
+             "tdc": ring_noise.path_jitter(transition, ring_fins, sample)}
     log(f"  ring transition {transition * 1e15:.2f} fs rms; divider path {len(divider)} stages "
-        f"{paths['divider'] * 1e15:.1f} fs, output path {len(buffer)} stages {paths['buffer'] * 1e15:.1f} fs")
+        f"{paths['divider'] * 1e15:.1f} fs, output path {len(buffer)} stages {paths['buffer'] * 1e15:.1f} fs, "
+        f"TDC sample {len(sample)} stages {paths['tdc'] * 1e15:.1f} fs")
 
     figures = {
         "dco_noise": {
@@ -433,7 +448,8 @@ def noise_estimate(values, noise):
         "path_jitter_s": {
             "value": paths,
             "run": f"{where}: the ring's per-transition white jitter scaled by the root of its fins over each "
-                   f"stage's, divider fb path {len(divider)} stages, output path {len(buffer)} stages"},
+                   f"stage's, divider fb path {len(divider)} stages, output path {len(buffer)} stages, TDC sample "
+                   f"{len(sample)} stages (ref to latch 7 and fb to the latch clock)"},
     }
     return estimates, figures
 
@@ -652,8 +668,9 @@ def loop_bench(values, f_ref):
 
 
 # model figures and the block figures printed beside them
-MODEL_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_tdc_ps", "jitter_dco_quantisation_ps",
-                 "jitter_divider_ps", "jitter_buffer_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "relock_us",
+MODEL_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_tdc_ps", "jitter_tdc_path_ps",
+                 "jitter_dco_quantisation_ps", "jitter_gain_dither_ps", "jitter_divider_ps", "jitter_buffer_ps",
+                 "tdc_input_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps", "relock_us",
                  "relock_error_ps", "cold_lock_us", "norm_error_p95_pct")
 COLD_STARTS = 1000
 
@@ -713,7 +730,7 @@ def main():
     started = spice.cpu_minutes()
     figures = run_model(path, folder)
     for name in MODEL_FIGURES:
-        if name.startswith("jitter_"):
+        if name.startswith(("jitter_", "tdc_input")):
             log(f"{name} is an estimate (the model's loop on the phase noise estimated at {corner})")
         else:
             log(f"{name} is a model figure (the model on the parameters measured at {corner})")

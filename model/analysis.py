@@ -37,20 +37,42 @@ def loop_gains(corner, f_ref, kp, ki):
     return slope * np.asarray(kp) / 64, slope * np.asarray(ki) / 4096
 
 
-def jitter_estimate(corner, gains, references=REFERENCES):
+def jitter_estimate(corner, gains, references=REFERENCES, dither=0):
     """The jitter estimate at each reference, at the normalised gains: {f_ref: (parts, densities, offsets)}.
 
-    gains: {f_ref: (kp, ki)}. The DCO noise table and the path jitter must be in the corner.
+    gains: {f_ref: (kp, ki)}; dither: the gain tracking's dither in LSB. The DCO noise table
+    and the path jitter must be in the corner.
     """
-    if corner.dco_noise is None or corner.path_jitter is None:
-        raise KeyError(f"the parameters of {corner.name} hold no DCO noise table or path jitter")
+    _check_noise(corner)
     results = {}
     for f_ref in references:
         band, _, _ = locked_codes(corner, f_ref)
         alpha, beta = loop_gains(corner, f_ref, *gains[f_ref])
         results[f_ref] = noise.estimate(corner.dco_noise, corner.path_jitter, f_ref, float(corner.kdco[band]),
-                                        corner.step, float(alpha), float(beta))
+                                        corner.step, float(alpha), float(beta), dither=dither)
     return results
+
+
+def tdc_input_jitter(corner, gains, references=REFERENCES, dither=0):
+    """The rms timing error at the TDC input by source at each reference: {f_ref: parts} (s)."""
+    _check_noise(corner)
+    results = {}
+    for f_ref in references:
+        band, _, _ = locked_codes(corner, f_ref)
+        alpha, beta = loop_gains(corner, f_ref, *gains[f_ref])
+        results[f_ref] = noise.tdc_input(corner.dco_noise, corner.path_jitter, f_ref, float(corner.kdco[band]),
+                                         float(alpha), float(beta), dither=dither)
+    return results
+
+
+def tracking_dither(registers):
+    """The dither (LSB) that the gain tracking adds in lock with these registers."""
+    return int(registers.track_dither) if registers.track_enable else 0
+
+
+def _check_noise(corner):
+    if corner.dco_noise is None or corner.path_jitter is None:
+        raise KeyError(f"the parameters of {corner.name} hold no DCO noise table or path jitter")
 
 
 def normalise(corner, registers, references=REFERENCES, runs=32, jitter=JITTER, seed=11):
@@ -113,11 +135,13 @@ def settle_time(times, errors, limit=RELOCK_LIMIT):
 
 
 def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency_errors,
-              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6):
+              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6, weights=None):
     """Relock runs over every combination, in one batch.
 
     corners: list of corners; gains: {(corner name, f_ref): (kp, ki)}; wake_lengths: list of
-    (WAKE4_LEN, WAKE2_LEN). Returns the case list and the traces of time and error.
+    (WAKE4_LEN, WAKE2_LEN); jitter: one value or {f_ref: value}; weights: the tracked weight
+    that standby kept, {(corner name, f_ref): w}, or None for a wake that loads the
+    tracking as after a normalisation. Returns the case list and the traces of time and error.
     """
     cases = []
     for corner in corners:
@@ -131,6 +155,8 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     registers_each = [replace(registers.for_reference(case[1]), wake4_len=case[4], wake2_len=case[5])
                       for case in cases]
     frequency_errors = np.array([case[3] for case in cases])
+    if isinstance(jitter, dict):
+        jitter = [jitter[f_ref] for f_ref in f_refs]
     batch = Runs([case[0] for case in cases], f_refs, registers_each, jitter=jitter,
                  frequency_error=frequency_errors, seed=seed)
     codes = [locked_codes(case[0], case[1]) for case in cases]
@@ -145,18 +171,23 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     first = restart + DIVIDE / batch.frequency(band, fine)
     if cycles is None:
         cycles = int(math.ceil(duration * max(references)))
+    tracking = None
+    if weights is not None:
+        kept = np.array([weights[(case[0].name, case[1])] for case in cases])
+        tracking = dict(accumulator=np.round((kept + 0.5) * 2.0 ** batch.track_shift).astype(np.int64),
+                        tracked=True, lfsr=logic.LFSR_SEED)
     loop = Loop(batch, "wake", first, 1, band, fine, integrator, kp, ki, cycles=cycles,
-                record=("time", "error"))
+                record=("time", "error"), tracking=tracking)
     loop.run()
     return cases, loop.traces()
 
 
-def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5):
+def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5, weights=None):
     """relock_us and relock_error_ps of every case, and their worst."""
     wake4 = registers.wake4_len if wake4 is None else wake4
     wake2 = registers.wake2_len if wake2 is None else wake2
     cases, traces = wake_runs(corners, registers, gains, [(wake4, wake2)], None,
-                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed)
+                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed, weights=weights)
     times, errors = traces["time"], traces["error"]
     settled = settle_time(times, errors)
     late = np.where(times >= RELOCK_SETTLED, np.abs(errors), 0).max(axis=1)
@@ -253,91 +284,285 @@ def response_figures(frequency, response_db):
     return linear.crossing(frequency, response_db), max(float(np.max(response_db)), 0.0)
 
 
-TONE_FREQUENCIES = np.geomspace(0.5e6, 25e6, 20)
-TONES = (1e-12, 2e-12)
-SETTLE = 1024
+TONE_FREQUENCIES = np.geomspace(0.7e6, 11.2e6, 9)
+# The tone is this share of the rms error at the TDC input, or the next one up where the
+# sweep doesn't resolve it.
+TONE_SHARES = (1 / 8, 1 / 4, 1 / 2)
+TONE_RESOLUTION_DB = 0.15
+# points judged for the resolution: those above this response
+RESOLVED_FROM_DB = -6.0
+PAIRS = 8
+SETTLE = 512
 MEASURE = 16384
+# Before the measurement the accumulator is held at TRACK.shift 24, a time constant of about
+# 200,000 cycles, so that the tracking's correlation reads the gain at a given weight. Each
+# stage sets every run of a case to the weight that the case's reading calls for.
+HELD_SHIFT = 24
+CONVERGE = (2000, 3000)
+# A relay of +-w/64 in noise of sigma half steps has a gain of 0.8*w/(64*sigma).
+RELAY_WEIGHT = 64 / 0.8
+REFERENCE_WINDOW = 4096
 
 
-def tone_runs(corner, f_refs, gains, kicks, tones=TONES, frequencies=TONE_FREQUENCIES,
-              jitter=JITTER, settle=SETTLE, measure=MEASURE, seed=21):
-    """Jitter transfer of the quantised loop at gear 1, over every case in one batch.
+def extreme_gains(result, references=REFERENCES):
+    """The lowest and highest kp that the cold starts fitted at each reference, with their ki.
 
-    gains: list of (kp, ki) for each f_ref in f_refs, kicks: the KICK values to try.
-    Tone frequencies are moved onto whole periods of the measuring window. Returns
-    {(f_ref, kp, ki, kick, tone): (frequencies, response in dB)}.
+    result is cold_starts()'s. Of the starts at the lowest kp the lowest ki is taken, and
+    of those at the highest kp the highest ki. Returns [(f_ref, kp, ki), ...].
     """
     cases = []
-    for f_ref, (kp, ki) in zip(f_refs, gains):
-        for kick in kicks:
-            for tone in tones:
-                for frequency in frequencies:
-                    bins = max(1, round(frequency / f_ref * measure))
-                    cases.append((f_ref, kp, ki, kick, tone, bins * f_ref / measure))
-    f_ref = np.array([case[0] for case in cases])
-    registers = [replace(Registers().for_reference(case[0]), kick=case[3]) for case in cases]
-    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(cases))
-    batch = Runs([corner] * len(cases), f_ref, registers, jitter=jitter,
-                 tone=[case[4] for case in cases], tone_frequency=[case[5] for case in cases],
-                 tone_phase=phases, seed=seed)
-    codes = [locked_codes(corner, f) for f in f_ref]
-    loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes],
-                [c[2] for c in codes], [case[1] for case in cases], [case[2] for case in cases],
-                cycles=settle + measure, record=("time",))
-    times = loop.run().traces()["time"][:, settle:]
-
-    # fb's deviation from the ideal grid, reference edge k+1 onwards
-    index = np.arange(settle + 1, settle + 1 + measure)
-    results = {}
-    for k, case in enumerate(cases):
-        output = times[k] - index / case[0]
-        start_phase = 2 * np.pi * case[5] / case[0] * (settle + 1) + phases[k]
-        gain = abs(transfer(output, case[4], case[5], case[0], start_phase))
-        key = case[:5]
-        frequency, response = results.setdefault(key, ([], []))
-        frequency.append(case[5])
-        response.append(20 * np.log10(gain))
-    return {key: (np.array(f), np.array(r)) for key, (f, r) in results.items()}
-
-
-def bandwidth(corner, normalised, kicks=(Registers.kick,), references=REFERENCES, **options):
-    """Bandwidth and peaking after gain normalisation, at the lowest and highest fitted gains.
-
-    normalised: the result of normalise() for this corner. Returns {kick: dict of
-    bw_min_mhz, bw_max_mhz, peaking_db and the rows of every case}.
-    """
-    # Keep the tones above the lock-in's noise floor when the reference jitter is larger
-    # than the 2 ps they were sized for.
-    jitter = options.get("jitter", JITTER)
-    options.setdefault("tones", tuple(tone * max(1.0, jitter / JITTER) for tone in TONES))
-    f_refs, gains = [], []
     for f_ref in references:
-        fits = normalised[f_ref]
-        usable = ~fits["cal_error"]
-        if not np.any(usable):
-            raise RuntimeError(f"gain normalisation failed at {corner.name}, {f_ref / 1e6:.0f} MHz")
-        for pick in (np.argmin, np.argmax):
-            chosen = np.nonzero(usable)[0][pick(fits["kp"][usable])]
-            f_refs.append(f_ref)
-            gains.append((int(fits["kp"][chosen]), int(fits["ki"][chosen])))
-    responses = tone_runs(corner, f_refs, gains, kicks, **options)
+        fitted = (result["f_ref"] == f_ref) & result["normalised"] & ~result["cal_error"]
+        if not np.any(fitted):
+            raise RuntimeError(f"no cold start fitted its gains at {f_ref / 1e6:.0f} MHz")
+        kp, ki = result["kp"][fitted], result["ki"][fitted]
+        low, high = kp.min(), kp.max()
+        cases.append((float(f_ref), int(low), int(ki[kp == low].min())))
+        cases.append((float(f_ref), int(high), int(ki[kp == high].max())))
+    return cases
 
-    summary = {}
-    for kick in kicks:
-        rows = []
-        for (f_ref, kp, ki, case_kick, tone), (frequency, response) in responses.items():
-            if case_kick != kick:
-                continue
-            width, peaking = response_figures(frequency, response)
-            alpha, beta = loop_gains(corner, f_ref, kp, ki)
-            linear_width, linear_peaking = linear.bandwidth(alpha, beta, f_ref)
-            rows.append(dict(f_ref=f_ref, kp=kp, ki=ki, weight=int(logic.unit_weight(kick, kp)), tone_ps=tone * 1e12, bw_mhz=width / 1e6,
-                             peaking_db=peaking, linear_bw_mhz=linear_width / 1e6,
-                             linear_peaking_db=linear_peaking))
-        summary[kick] = dict(rows=rows, bw_min_mhz=min(r["bw_mhz"] for r in rows),
-                               bw_max_mhz=max(r["bw_mhz"] for r in rows),
-                               peaking_db=max(r["peaking_db"] for r in rows))
-    return summary
+
+def pair_transfer(lock_output, tone, phase):
+    """Mean transfer of tone pairs and its standard error in dB.
+
+    lock_output: complex lock-in of fb's deviation, shape (pairs, 2), the second run of a pair
+    with the tone turned by pi and the same reference jitter, so the jitter's own share of
+    the lock-in cancels in the pair. phase: each pair's first tone phase at edge 0.
+    """
+    lock_output = np.asarray(lock_output, dtype=complex)
+    phase = np.asarray(phase, dtype=float)
+    if lock_output.ndim != 2 or lock_output.shape[1] != 2 or lock_output.shape[0] < 2:
+        raise ValueError("give two or more pairs of lock-in values")
+    if phase.shape != lock_output.shape[:1]:
+        raise ValueError("give one tone phase for each pair")
+    if not (np.all(np.isfinite(lock_output)) and np.all(np.isfinite(phase)) and tone > 0):
+        raise ValueError("the lock-in values and phases must be finite and the tone positive")
+    stimulus = tone * -1j * np.exp(1j * phase)
+    each = (lock_output[:, 0] - lock_output[:, 1]) / (2 * stimulus)
+    mean = complex(np.mean(each))
+    error = float(np.std(each, ddof=1) / np.sqrt(each.size) / abs(mean))
+    return mean, 20 / math.log(10) * error
+
+
+def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SETTLE,
+                 measure=MEASURE, converge=CONVERGE, registers=None, seed=21):
+    """Jitter transfer of the quantised loop at gear 1 with the gain tracking running.
+
+    cases: [(f_ref, kp, ki)], jitter: {f_ref: rms error at the TDC input (s)}, shares: the tone
+    of each case as a share of its jitter. Each point runs `pairs` pairs of runs, a pair
+    sharing its reference jitter with the tone turned by pi in its second run. Each case
+    starts at the relay's estimate of the weight, which each stage of `converge` corrects by
+    the tracking's own reading with its accumulator held, and the tracking then runs at the
+    register's shift through the settling and the
+    measurement. Returns, for each case, the frequencies, the response in dB, the standard
+    error of each point in dB, the tone, the mean weight of the measurement, and the tracking's
+    own reading of the in-lock gain against its target (16*kp*S/alpha, 1 on target).
+    """
+    registers = registers or Registers()
+    runs_each = [(case, share, frequency, pair, turn) for case, share in zip(cases, shares)
+                 for frequency in frequencies for pair in range(pairs) for turn in (0, 1)]
+    f_ref = np.array([run[0][0] for run in runs_each])
+    bins = np.array([max(1, round(run[2] / run[0][0] * measure)) for run in runs_each])
+    tone_frequency = bins * f_ref / measure
+    tone = np.array([run[1] * jitter[run[0][0]] for run in runs_each])
+    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(runs_each) // 2).repeat(2)
+    phases = phases + np.pi * np.array([run[4] for run in runs_each])
+    fields = [replace(registers.for_reference(run[0][0]), track_shift=HELD_SHIFT) for run in runs_each]
+    batch = Runs([corner] * len(runs_each), f_ref, fields, jitter=[jitter[f] for f in f_ref], tone=tone,
+                 tone_frequency=tone_frequency, tone_phase=phases, seed=seed,
+                 noise_rows=np.arange(len(runs_each)) // 2)
+    codes = [locked_codes(corner, f) for f in f_ref]
+    total = sum(converge) + settle + measure
+    loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes], [c[2] for c in codes],
+                [run[0][1] for run in runs_each], [run[0][2] for run in runs_each], cycles=total, record=(),
+                window=REFERENCE_WINDOW)
+    case_of = np.array([cases.index(run[0]) for run in runs_each])
+    start = np.array([RELAY_WEIGHT * jitter[case[0]] / (corner.step / 2) for case in cases])
+    converge_tracking(loop, case_of, start, converge, int(registers.track_shift))
+
+    # settle, then lock in on fb's deviation edge by edge
+    for _ in range(settle):
+        loop.step()
+    loop.correlation[:] = 0
+    loop.updates[:] = 0
+    omega = 2 * np.pi * tone_frequency / f_ref
+    sums = np.zeros(loop.runs.batch, dtype=complex)
+    weights = np.zeros(loop.runs.batch)
+    for _ in range(measure):
+        deviation = loop.time - loop.index / f_ref
+        sums += deviation * np.exp(-1j * omega * loop.index)
+        weights += loop.weight_in_use()
+        loop.step()
+    lock_output = 2 * sums / measure
+
+    results = []
+    for k, case in enumerate(cases):
+        chosen = case_of == k
+        response, error = [], []
+        for frequency in frequencies:
+            point = np.nonzero(chosen & np.array([run[2] == frequency for run in runs_each]))[0]
+            mean, spread = pair_transfer(lock_output[point].reshape(-1, 2), tone[point[0]], phases[point][::2])
+            response.append(20 * np.log10(abs(mean)))
+            error.append(spread)
+        results.append(dict(frequency=tone_frequency[chosen].reshape(len(frequencies), -1)[:, 0],
+                            response_db=np.array(response), error_db=np.array(error), tone=tone[chosen][0],
+                            weight=float(weights[chosen].mean() / measure),
+                            tracked_gain=float(tracking_reading(loop, case_of, len(cases))[k])))
+    return results
+
+
+def converge_tracking(loop, groups, start, converge=CONVERGE, shift=Registers.track_shift):
+    """Bring the gain tracking of a batch near its settled weight, then run it at `shift`.
+
+    groups: each run's group, whose runs share gains and noise; start: each group's first
+    weight. The accumulator is held at HELD_SHIFT while each stage of `converge` runs, and
+    every run of a group then takes the group's mean weight divided by the tracking's reading
+    over the stage, which is proportional to the weight near its settled value. Returns the
+    weights in force at the end.
+    """
+    count = len(start)
+    low, high = loop.runs.track_min, loop.runs.track_max
+    if np.any(loop.runs.track_enable == 0) or np.any(loop.runs.track_dither == 0):
+        raise ValueError("the gain tracking is off in some runs")
+    weight = np.asarray(start, dtype=float)
+    loop.runs.track_shift = np.full(loop.runs.batch, HELD_SHIFT)
+    for _ in range(16):
+        if np.all(loop.tracked):
+            break
+        loop.step()
+    else:
+        raise RuntimeError("the gain tracking did not start within 16 cycles of lock")
+    for length in converge:
+        loop.accumulator = np.round((np.clip(weight[groups], low, high) + 0.5) * 2 ** HELD_SHIFT).astype(np.int64)
+        loop.correlation[:] = 0
+        loop.updates[:] = 0
+        used = np.zeros(loop.runs.batch)
+        for _ in range(length):
+            loop.step()
+            used += loop.weight_in_use()
+        reading = tracking_reading(loop, groups, count)
+        weight = np.array([used[groups == k].mean() / length for k in range(count)]) / reading
+    loop.runs.track_shift = np.full(loop.runs.batch, shift)
+    # The filter takes the floor of A / 2^F, so A starts half a step up.
+    weight = np.clip(weight[groups], low, high)
+    loop.accumulator = np.round((weight + 0.5) * 2.0 ** shift).astype(np.int64)
+    return weight
+
+
+def tracking_reading(loop, groups, count):
+    """The gain tracking's reading of the in-lock gain against its target, 16*kp*S/(alpha*D), per group of runs.
+
+    S is the mean of -(filter input)*(sign) over the loop's tracking updates since its
+    correlation was last cleared, divided by D. Runs of a group share alpha, kp and D.
+    """
+    readings = np.empty(count)
+    for k in range(count):
+        chosen = groups == k
+        updates = int(loop.updates[chosen].sum())
+        if updates == 0:
+            raise RuntimeError("the gain tracking made no update")
+        first = np.nonzero(chosen)[0][0]
+        readings[k] = (16 * loop.kp[first] * loop.correlation[chosen].sum() / updates
+                       / (loop.runs.alpha[first] * loop.runs.track_dither[first]))
+    return readings
+
+
+PROBE = 0.3e-12
+
+
+def gain_check(scenarios, runs=32, converge=CONVERGE, measure=40000, probe=PROBE, registers=None, seed=51):
+    """The in-lock gain with the tracking settled, read by the tracking and by an independent probe.
+
+    scenarios: [(corner, f_ref, kp, ki, jitter)]. Each scenario's runs settle the tracking
+    as the bandwidth runs do and then run at the register's shift for `measure` cycles. The
+    reference edges carry a white +-probe sequence of their own, and the gain that the loop
+    has for it is G = -E[y(k+1) p(k)] h / probe^2 (64ths of a half step per half step, y the
+    filter input of the code of edge k, h the half step). The loop's in-lock gain against
+    its target is then 16*kp*G*s/alpha with s the fine code's slope, 1 on target. Returns,
+    per scenario, that ratio with its standard error over the runs, the tracking's own
+    reading and the mean weight.
+    """
+    registers = registers or Registers()
+    rows = [scenario for scenario in scenarios for _ in range(runs)]
+    groups = np.repeat(np.arange(len(scenarios)), runs)
+    f_ref = np.array([row[1] for row in rows])
+    total = sum(converge) + measure + 64
+    signs = np.random.default_rng(seed + 1).choice(np.array([-1, 1], dtype=np.int8),
+                                                   (len(rows), total + REFERENCE_WINDOW + 64))
+    batch = Runs([row[0] for row in rows], f_ref, [registers.for_reference(f) for f in f_ref],
+                 jitter=[row[4] for row in rows], seed=seed, probe=signs, probe_size=probe)
+    codes = [locked_codes(row[0], row[1]) for row in rows]
+    loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes], [c[2] for c in codes],
+                [row[2] for row in rows], [row[3] for row in rows], cycles=total, record=(),
+                window=REFERENCE_WINDOW)
+    start = np.array([RELAY_WEIGHT * scenario[4] / (scenario[0].step / 2) for scenario in scenarios])
+    converge_tracking(loop, groups, start, converge, int(registers.track_shift))
+
+    # correlate the filter input with the probe on the edge whose code it holds
+    loop.correlation[:] = 0
+    loop.updates[:] = 0
+    products = np.zeros(loop.runs.batch)
+    weights = np.zeros(loop.runs.batch)
+    for _ in range(measure):
+        loop.step()
+        products += loop.filter_input * signs[loop.runs.rows, loop.index - 2]
+        weights += loop.weight_in_use()
+    reading = tracking_reading(loop, groups, len(scenarios))
+
+    results = []
+    for k, (corner, f_ref_k, kp, ki, jitter) in enumerate(scenarios):
+        chosen = groups == k
+        band, _, _ = locked_codes(corner, f_ref_k)
+        slope = corner.slope(band, f_ref_k)
+        gain = -products[chosen] / measure * (corner.step / 2) / probe
+        ratio = 16 * kp * gain * slope / registers.for_reference(f_ref_k).alpha
+        results.append(dict(ratio=float(ratio.mean()), ratio_error=float(ratio.std(ddof=1) / math.sqrt(runs)),
+                            reading=float(reading[k]), weight=float(weights[chosen].mean() / measure)))
+    return results
+
+
+def resolved(result):
+    """Whether a case's sweep resolves its tone: every point above RESOLVED_FROM_DB within TONE_RESOLUTION_DB."""
+    judged = result["response_db"] > RESOLVED_FROM_DB
+    return bool(np.all(result["error_db"][judged] <= TONE_RESOLUTION_DB))
+
+
+def bandwidth(corner, cases, jitter, registers=None, **options):
+    """Bandwidth and peaking with the gain tracking running, at given gains.
+
+    cases: [(f_ref, kp, ki)], jitter: {f_ref: rms error at the TDC input (s)}. Each case runs
+    at the smallest tone of TONE_SHARES that its sweep resolves, trying the next share for
+    the cases that are not resolved. Returns bw_min_mhz, bw_max_mhz, peaking_db and the rows.
+    """
+    registers = registers or Registers()
+    done = {}
+    waiting = list(cases)
+    for share in TONE_SHARES:
+        if not waiting:
+            break
+        results = tracked_runs(corner, waiting, jitter, [share] * len(waiting), registers=registers, **options)
+        for case, result in zip(waiting, results):
+            if resolved(result) or share == TONE_SHARES[-1]:
+                done[case] = result
+        waiting = [case for case in waiting if case not in done]
+
+    rows = []
+    for case in cases:
+        result = done[case]
+        if not resolved(result):
+            raise RuntimeError(f"the sweep at {case[0] / 1e6:.0f} MHz, kp {case[1]}, does not resolve a tone of "
+                               f"{result['tone'] * 1e12:.2f} ps to {TONE_RESOLUTION_DB} dB")
+        width, peaking = response_figures(result["frequency"], result["response_db"])
+        f_ref, kp, ki = case
+        alpha, beta = loop_gains(corner, f_ref, kp, ki)
+        linear_width, linear_peaking = linear.bandwidth(alpha, beta, f_ref)
+        rows.append(dict(f_ref=f_ref, kp=kp, ki=ki, weight=result["weight"], tracked_gain=result["tracked_gain"],
+                         tone_ps=result["tone"] * 1e12,
+                         error_db=float(result["error_db"][result["response_db"] > RESOLVED_FROM_DB].max()),
+                         bw_mhz=width / 1e6, peaking_db=peaking, linear_bw_mhz=linear_width / 1e6,
+                         linear_peaking_db=linear_peaking))
+    return dict(rows=rows, bw_min_mhz=min(r["bw_mhz"] for r in rows), bw_max_mhz=max(r["bw_mhz"] for r in rows),
+                peaking_db=max(r["peaking_db"] for r in rows))
 
 
 def cold_starts(corner, registers, runs=1000, references=ENDS, jitter=JITTER, spread=0.015,

@@ -9,9 +9,11 @@ from .params import DIVIDE
 
 BAND = (1e5, 1e8)
 POINTS_PER_DECADE = 200
-# Sources the quantised model doesn't carry itself, which stand for its reference jitter
-DITHER_SOURCES = ("ring", "dac", "divider")
-SOURCES = ("ring", "dac", "tdc", "dco_quantisation", "divider", "buffer")
+SOURCES = ("ring", "dac", "tdc", "tdc_path", "dco_quantisation", "gain_dither", "divider", "buffer")
+PATHS = ("divider", "buffer", "tdc")
+# Sources at the TDC input that the quantised model doesn't carry itself, which its
+# reference jitter stands for
+STAND_IN = ("ring", "dac", "divider", "tdc_path")
 FRACTION_BITS = 6
 
 
@@ -100,24 +102,45 @@ def carrier_noise(table, carrier, offsets):
     return result
 
 
-def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets=None):
+def _checked_paths(path_jitter):
+    for name in PATHS:
+        value = path_jitter.get(name) if isinstance(path_jitter, dict) else None
+        if value is None or not math.isfinite(value) or value < 0:
+            raise ValueError(f"no {name} jitter for the estimate")
+
+
+def _checked_dither(dither):
+    if not (math.isfinite(dither) and dither >= 0):
+        raise ValueError("the gain tracking dither must be 0 or more LSB")
+
+
+def dither_density(dither, per_lsb, f_ref, offsets):
+    """Phase density (s^2/Hz) of a white +-dither LSB fine-code sequence, before the loop.
+
+    The code moves the phase by per_lsb (s) a cycle for each LSB, and the phase sums the
+    moves, so the white sequence is divided by |2 sin(pi f / f_ref)|^2.
+    """
+    accumulate = np.abs(2 * np.sin(np.pi * np.asarray(offsets, dtype=float) / f_ref)) ** 2
+    return (dither * per_lsb) ** 2 / (f_ref / 2) / accumulate
+
+
+def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets=None, dither=0.0):
     """Time-deviation density (s^2/Hz) at the output of each source, through the loop.
 
-    noise: the DCO noise table; path_jitter: {"divider": s, "buffer": s} rms per edge;
-    kdco in Hz per LSB, step the TDC step (s). The DCO's own noise and its code
-    quantisation pass the high-pass 1 - H, the TDC and the divider the low-pass H, and the
-    buffer follows the loop. The code is quantised by a first-order modulator, so its LSB
-    error is first-order shaped and the truncation below 1/64 LSB is not.
+    noise: the DCO noise table; path_jitter: {"divider": s, "buffer": s, "tdc": s} rms per
+    edge; kdco in Hz per LSB, step the TDC step (s); dither the gain tracking's +-LSB. The
+    DCO's own noise, its code quantisation and the tracking dither pass the high-pass 1 - H,
+    the TDC and the divider the low-pass H, and the buffer follows the loop. The code is
+    quantised by a first-order modulator, so its LSB error is first-order shaped and the
+    truncation below 1/64 LSB is not.
     """
     offsets = grid() if offsets is None else np.asarray(offsets, dtype=float)
     carrier = DIVIDE * f_ref
     closed = linear.closed_loop(alpha, beta, f_ref, offsets)
     low_pass = np.abs(closed) ** 2
     high_pass = np.abs(1 - closed) ** 2
-    for name in ("divider", "buffer"):
-        value = path_jitter.get(name) if isinstance(path_jitter, dict) else None
-        if value is None or not math.isfinite(value) or value < 0:
-            raise ValueError(f"no {name} jitter for the estimate")
+    _checked_paths(path_jitter)
+    _checked_dither(dither)
     if not (kdco > 0 and step > 0):
         raise ValueError("K_DCO and the TDC step must be positive")
 
@@ -129,16 +152,51 @@ def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets
         "ring": phase_to_time(dco["ring"], carrier) * high_pass,
         "dac": phase_to_time(dco["dac"], carrier) * high_pass,
         "tdc": np.full(offsets.shape, step ** 2 / 12 / nyquist) * low_pass,
+        "tdc_path": np.full(offsets.shape, path_jitter["tdc"] ** 2 / nyquist) * low_pass,
         "dco_quantisation": per_lsb ** 2 / 12 / nyquist * (1 + 2.0 ** (-2 * FRACTION_BITS) / accumulate) * high_pass,
+        "gain_dither": dither_density(dither, per_lsb, f_ref, offsets) * high_pass,
         "divider": np.full(offsets.shape, path_jitter["divider"] ** 2 / nyquist) * low_pass,
         "buffer": np.full(offsets.shape, path_jitter["buffer"] ** 2 / (carrier / 2)),
     }, offsets
 
 
-def estimate(noise, path_jitter, f_ref, kdco, step, alpha, beta):
+def estimate(noise, path_jitter, f_ref, kdco, step, alpha, beta, dither=0.0):
     """rms jitter (s) of each source and the total from 100 kHz to 100 MHz, with the densities."""
-    densities, offsets = source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta)
+    densities, offsets = source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, dither=dither)
     parts = {name: rms_time(offsets, density) for name, density in densities.items()}
     parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
-    parts["dither"] = math.sqrt(sum(parts[name] ** 2 for name in DITHER_SOURCES))
     return parts, densities, offsets
+
+
+def tdc_input(noise, path_jitter, f_ref, kdco, alpha, beta, dither=0.0):
+    """rms timing error (s) at the TDC input by source, from the table's lowest offset to f_ref/2.
+
+    The ring, the DAC bias and the tracking dither reach the TDC through 1 - H. The divider's
+    and the TDC path's per-edge jitter is white and counted whole. stand_in is the part that
+    the quantised model doesn't carry itself, which its reference jitter stands for, and
+    total adds the dither.
+    """
+    _checked_paths(path_jitter)
+    _checked_dither(dither)
+    if not kdco > 0:
+        raise ValueError("K_DCO must be positive")
+    try:
+        low = float(noise["offset_hz"][0])
+    except (KeyError, TypeError, IndexError) as failure:
+        raise ValueError("the DCO noise table needs offset_hz") from failure
+    nyquist = f_ref / 2
+    offsets = grid(low, nyquist)
+    carrier = DIVIDE * f_ref
+    high_pass = np.abs(1 - linear.closed_loop(alpha, beta, f_ref, offsets)) ** 2
+    dco = carrier_noise(noise, carrier, offsets)
+    per_lsb = kdco / (carrier * f_ref)
+    parts = {
+        "ring": rms_time(offsets, phase_to_time(dco["ring"], carrier) * high_pass, low, nyquist),
+        "dac": rms_time(offsets, phase_to_time(dco["dac"], carrier) * high_pass, low, nyquist),
+        "gain_dither": rms_time(offsets, dither_density(dither, per_lsb, f_ref, offsets) * high_pass, low, nyquist),
+        "divider": float(path_jitter["divider"]),
+        "tdc_path": float(path_jitter["tdc"]),
+    }
+    parts["stand_in"] = math.sqrt(sum(parts[name] ** 2 for name in STAND_IN))
+    parts["total"] = math.sqrt(parts["stand_in"] ** 2 + parts["gain_dither"] ** 2)
+    return parts

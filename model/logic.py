@@ -9,7 +9,11 @@ CYCLE_WEIGHT = 32
 FULL_SCALE = 15
 TOTAL_MAX = FULL_SCALE + CYCLE_WEIGHT * CYCLES_MAX
 FULL_WEIGHT = 64
+WEIGHT_MAX = 127
 FRACTION_BITS = 6
+LFSR_MASK = (1 << 15) - 1
+LFSR_SEED = 1
+ACCUMULATOR_MAX = (1 << 31) - 1
 ONES = np.array([bin(code).count("1") for code in range(1 << 16)], dtype=np.int64)
 
 
@@ -78,14 +82,18 @@ def filter_step(integrator, total, kp, ki, gear=1, weight=FULL_WEIGHT, residue=0
     feedback modulator, so the fine code follows the output on average.
     """
     total = _checked("total", total, -TOTAL_MAX, TOTAL_MAX)
-    weight = _checked("weight", weight, 0, FULL_WEIGHT)
+    weight = _checked("weight", weight, 0, WEIGHT_MAX)
     kp, ki = _checked("kp", kp, 0, 255), _checked("ki", ki, 0, 255)
     integrator = _checked("integrator", integrator, 0, INTEGRATOR_MAX)
     residue = _checked("residue", residue, 0, (1 << FRACTION_BITS) - 1)
     gear = np.asarray(gear)
     if not np.all(np.isin(gear, (1, 2, 4))):
         raise ValueError("gear must be 1, 2 or 4")
+    return filter_core(integrator, total, kp, ki, gear, weight, residue)
 
+
+def filter_core(integrator, total, kp, ki, gear, weight, residue):
+    """filter_step on int64 arrays that are known to be in range, as the loop model keeps them."""
     scaled = weighted(total, weight)
     increment = scaled * gear * ki
     integrator = np.minimum(np.maximum(integrator + (increment >> 6), 0), INTEGRATOR_MAX)
@@ -118,3 +126,61 @@ def normalised_gains(alpha, beta, total, pairs):
     ki = (beta * pairs + divisor // 2) // divisor
     failed = (total <= 0) | (kp < 1) | (kp > 255) | (ki < 1) | (ki > 255)
     return kp, ki, failed
+
+
+def lfsr_step(state):
+    """Next state of the dither LFSR and the sign it gives: (state, sign).
+
+    Fibonacci x^15 + x^14 + 1, shifted left with bit 14 xor bit 13 as the new bit 0. The
+    sign is +1 when the new bit is 1.
+    """
+    state = _checked("LFSR state", state, 1, LFSR_MASK)
+    bit = ((state >> 14) ^ (state >> 13)) & 1
+    return ((state << 1) | bit) & LFSR_MASK, np.where(bit == 1, 1, -1)
+
+
+def track_bounds(shift, low, high):
+    """Accumulator limits (low << F, ((high + 1) << F) - 1) of a weight range."""
+    shift = _checked("shift", shift, 0, 31)
+    low = _checked("weight minimum", low, 1, WEIGHT_MAX)
+    high = _checked("weight maximum", high, 1, WEIGHT_MAX)
+    upper = ((high + 1) << shift) - 1
+    if np.any(upper > ACCUMULATOR_MAX):
+        raise ValueError("the weight range does not fit the 32-bit accumulator at this shift")
+    return low << shift, upper
+
+
+def track_load(kick, kp, shift):
+    """Accumulator loaded at the first lock after normalisation: the weight that KICK gives, scaled."""
+    return unit_weight(kick, kp) << _checked("shift", shift, 0, 31)
+
+
+def track_update(accumulator, alpha, dither, kp, sample, sign, shift, low=8, high=WEIGHT_MAX):
+    """One update of the gain tracking accumulator.
+
+    sample is the filter input (64ths of a half step, the +-1 codes at their weight) of the
+    first decode that holds the dither of sign `sign` (+1 or -1). A dither that raises the
+    fine code makes fb early and the sample low, so the loop's gain is the negative
+    correlation, and the accumulator rises while 16*kp*(-sample*sign) stays under alpha*D.
+    """
+    accumulator = _checked("accumulator", accumulator, -ACCUMULATOR_MAX - 1, ACCUMULATOR_MAX)
+    alpha = _checked("alpha", alpha, 0, 0xFFFF)
+    dither = _checked("dither", dither, 0, 3)
+    kp = _checked("kp", kp, 0, 255)
+    sample = _checked("sample", sample, -FULL_WEIGHT * FULL_SCALE, FULL_WEIGHT * FULL_SCALE)
+    sign = np.asarray(sign)
+    if not np.all(np.isin(sign, (-1, 1))):
+        raise ValueError("the dither sign must be +1 or -1")
+    bottom, top = track_bounds(shift, low, high)
+    return track_core(accumulator, alpha, dither, kp, sample, sign, bottom, top)
+
+
+def track_core(accumulator, alpha, dither, kp, sample, sign, bottom, top):
+    """track_update on int64 arrays known to be in range, with the accumulator limits given."""
+    moved = accumulator + alpha * dither + 16 * kp * sample * sign
+    return np.minimum(np.maximum(moved, bottom), top)
+
+
+def track_weight(accumulator, shift):
+    """Weight of the +-1 codes from the accumulator: A >> F."""
+    return np.asarray(accumulator, dtype=np.int64) >> _checked("shift", shift, 0, 31)

@@ -21,6 +21,8 @@ WALK_LIMIT = 6
 LEG_LIMIT = 128
 SATURATED_LIMIT = 16
 RECORDED = ("time", "error", "fine", "state", "locked", "total", "code")
+# edges kept either side of the runs when a window of reference edges moves on
+WINDOW_MARGIN = 8
 
 
 def per_run(value, batch, dtype=float):
@@ -33,6 +35,9 @@ class Runs:
 
     drift is an optional table (times since the wake edge at time zero, relative frequency
     errors) shared by every run, which moves each period from the first fb edge on.
+    noise_rows gives runs that share their reference jitter the same row. probe is an
+    optional array of signs, one row a run and one column a reference edge, that moves each
+    edge by probe_size times its sign.
     """
 
     corners: list
@@ -46,6 +51,9 @@ class Runs:
     step: object = 0.0
     seed: int = 0
     drift: object = None
+    noise_rows: object = None
+    probe: object = None
+    probe_size: float = 0.0
 
     def __post_init__(self):
         self.batch = len(self.corners)
@@ -62,16 +70,21 @@ class Runs:
 
         # register fields
         for name in ("alpha", "beta", "kp", "ki", "lock_count", "norm_samples", "wake4_len",
-                     "wake2_len", "kick"):
+                     "wake2_len", "kick", "track_enable", "track_dither", "track_shift", "track_min", "track_max"):
             setattr(self, name, np.array([getattr(r, name) for r in self.registers], dtype=np.int64))
 
     def frequency(self, band, fine):
         f = self.f_low[self.rows, band] + self.fine_table[self.rows, fine] * self.kdco[self.rows, band]
         return f * (1 + self.frequency_error)
 
-    def edges(self, count):
-        return reference_edges(self.f_ref, count, self.batch, self.jitter, self.tone,
-                               self.tone_frequency, self.tone_phase, self.step, 0, self.seed)
+    def edges(self, count, first=0):
+        edges = reference_edges(self.f_ref, count, self.batch, self.jitter, self.tone,
+                                self.tone_frequency, self.tone_phase, self.step, 0, self.seed, self.noise_rows, first)
+        if self.probe is not None:
+            if first + count > self.probe.shape[1]:
+                raise ValueError(f"the probe covers {self.probe.shape[1]} edges, not {first + count}")
+            edges = edges + self.probe_size * self.probe[:, first:first + count]
+        return edges
 
 
 def band_search(runs, start_phase, scale=1.0):
@@ -119,14 +132,24 @@ class Loop:
     at fine 512), "wake" starts from restored codes in the wake gear, and "lock" starts
     from given codes and gains at gear 1 with normalisation done. The first fb edge keeps
     the presets and its code is not used, as after div_rst or at the loop's closing.
+
+    tracking is the gain tracking's state kept across standby, as returned by kept(): its
+    accumulator, whether it has run since the last normalisation, and the LFSR. Without it a
+    "lock" or "wake" start loads the accumulator at its first LOCK cycle, as after a
+    normalisation.
     """
 
     def __init__(self, runs, mode, first_edge, first_index, band, fine, integrator,
-                 kp=None, ki=None, cycles=1000, record=RECORDED):
+                 kp=None, ki=None, cycles=1000, record=RECORDED, tracking=None, window=None):
         batch = runs.batch
         self.runs = runs
         self.cycles = cycles
-        self.reference = runs.edges(int(np.max(first_index)) + cycles + cycles // 8 + 16)
+        self.window = window
+        self.base = 0
+        if window is None:
+            self.reference = runs.edges(int(np.max(first_index)) + cycles + cycles // 8 + 16)
+        else:
+            self.reference = runs.edges(int(np.max(first_index)) + window)
         self.time = per_run(first_edge, batch)
         self.index = per_run(first_index, batch, np.int64)
         self.band = per_run(band, batch, np.int64)
@@ -136,6 +159,23 @@ class Loop:
         self.ki = per_run(runs.ki if ki is None else ki, batch, np.int64)
         self.weight = logic.unit_weight(runs.kick, self.kp)
         self.residue = np.zeros(batch, dtype=np.int64)
+
+        # gain tracking: accumulator, run since normalisation, load pending, LFSR and the
+        # signs applied one and two edges ago (0 where none was)
+        if tracking is None:
+            self.accumulator = np.zeros(batch, dtype=np.int64)
+            self.tracked = np.zeros(batch, dtype=bool)
+            self.fresh = np.full(batch, mode in ("lock", "wake"))
+            self.lfsr = np.full(batch, logic.LFSR_SEED, dtype=np.int64)
+        else:
+            self.accumulator = per_run(tracking["accumulator"], batch, np.int64)
+            self.tracked = per_run(tracking["tracked"], batch, bool)
+            self.fresh = np.zeros(batch, dtype=bool)
+            self.lfsr = per_run(tracking["lfsr"], batch, np.int64)
+        self.applied = np.zeros((batch, 2), dtype=np.int64)
+        self.correlation = np.zeros(batch, dtype=np.int64)
+        self.updates = np.zeros(batch, dtype=np.int64)
+        self.filter_input = np.zeros(batch, dtype=np.int64)
 
         self.late = np.ones(batch, dtype=bool)
         self.known = np.zeros(batch, dtype=bool)
@@ -191,6 +231,8 @@ class Loop:
 
     def step(self):
         runs = self.runs
+        if self.window is not None and np.max(self.index) + WINDOW_MARGIN >= self.base + self.reference.shape[1]:
+            self._slide()
         code = tdc_code(self.time, self.reference, runs.thresholds, runs.period)
         used = self.previous_code
         valid = self.valid
@@ -211,12 +253,44 @@ class Loop:
         closed = valid & (tracking | (state == ACQUIRE))
         walking = valid & (state == NORMALISE)
 
+        # load the tracking accumulator at the first LOCK after a normalisation
+        gear = self.gear()
+        loading = self.fresh & (state == LOCK)
+        if np.any(loading):
+            load = logic.track_load(runs.kick, self.kp, runs.track_shift)
+            self.accumulator = np.where(loading, load, self.accumulator)
+            self.fresh = self.fresh & ~loading
+        running = (closed & (state == LOCK) & (gear == 1) & (runs.track_enable == 1) & (runs.track_dither > 0)
+                   & ~self.fresh)
+        weight = np.where(self.tracked, logic.track_weight(self.accumulator, runs.track_shift), self.weight)
+
         # filter
-        integrator, fine, residue = logic.filter_step(self.integrator, total, self.kp, self.ki, self.gear(),
-                                                      self.weight, self.residue)
+        integrator, fine, residue = logic.filter_core(self.integrator, total, self.kp, self.ki, gear,
+                                                      weight, self.residue)
         self.integrator = np.where(closed, integrator, self.integrator)
         self.residue = np.where(closed, residue, self.residue)
         fine = np.where(closed, fine, self.fine)
+
+        # track the gain on the decode that holds the dither of two edges ago
+        self.filter_input = np.where(closed, logic.weighted(total, weight), 0)
+        if np.any(running):
+            sample = self.filter_input
+            earlier = self.applied[:, 0]
+            updating = running & (earlier != 0) & valid & ~saturated_total
+            self.correlation = self.correlation + np.where(updating, -sample * earlier, 0)
+            self.updates = self.updates + updating
+            if np.any(updating):
+                bottom, top = logic.track_bounds(runs.track_shift, runs.track_min, runs.track_max)
+                moved = logic.track_core(self.accumulator, runs.alpha, runs.track_dither, self.kp, sample, earlier,
+                                         bottom, top)
+                self.accumulator = np.where(updating, moved, self.accumulator)
+            self.tracked = self.tracked | running
+            lfsr, sign = logic.lfsr_step(self.lfsr)
+            self.lfsr = np.where(running, lfsr, self.lfsr)
+            sign = np.where(running, sign, 0)
+        else:
+            sign = np.zeros(runs.batch, dtype=np.int64)
+        self.applied = np.stack([self.applied[:, 1], sign], axis=1)
 
         # lock detection
         quiet = closed & ~saturated_total & (np.abs(total) <= 3)
@@ -253,6 +327,8 @@ class Loop:
             self.weight = logic.unit_weight(runs.kick, self.kp)
             self.cal_error = np.where(finished, failed, self.cal_error)
             self.normalised = self.normalised | finished
+            self.fresh = self.fresh | finished
+            self.tracked = self.tracked & ~finished
             next_state[finished] = LOCK
         acquired = (state == ACQUIRE) & settled & np.isnan(self.acquire_time)
         self.acquire_time = np.where(acquired, self.time, self.acquire_time)
@@ -262,22 +338,39 @@ class Loop:
             self._start_walk(to_normalise)
         self.state = next_state
 
-        # record, then run the DCO to the next edge
-        values = dict(time=self.time, fine=fine, state=state, locked=self.locked, total=total, code=used)
+        # record, then run the DCO to the next edge on the dithered code
+        dithered = np.clip(fine + runs.track_dither * sign, 0, logic.FINE_MAX)
+        values = dict(time=self.time, fine=dithered, state=state, locked=self.locked, total=total, code=used,
+                      weight=weight)
         for name, trace in self.trace.items():
             if name == "error":
-                trace.append(self.time - self.reference[runs.rows, self.index])
+                trace.append(self.time - self.reference[runs.rows, self.index - self.base])
             else:
                 trace.append(values[name].copy())
         self.fine = fine
         self.previous_code = code
         self.valid = np.ones(runs.batch, dtype=bool)
         if runs.drift is None:
-            self.time = self.time + DIVIDE / runs.frequency(self.band, fine)
+            self.time = self.time + DIVIDE / runs.frequency(self.band, dithered)
         else:
-            period = DIVIDE / runs.frequency(self.band, fine)
+            period = DIVIDE / runs.frequency(self.band, dithered)
             self.time = self.time + period / drift_factor(runs.drift, self.time + period / 2)
         self.index = self.index + 1
+
+    def _slide(self):
+        """Move the window of reference edges on, so it starts just before the earliest run."""
+        self.base = max(int(np.min(self.index)) - WINDOW_MARGIN, 0)
+        if np.max(self.index) + 2 * WINDOW_MARGIN >= self.base + self.window:
+            raise RuntimeError("the runs of the batch are further apart than the reference window")
+        self.reference = self.runs.edges(self.window, self.base)
+
+    def kept(self):
+        """The gain tracking's state that standby keeps, for the next run's tracking argument."""
+        return dict(accumulator=self.accumulator.copy(), tracked=self.tracked.copy(), lfsr=self.lfsr.copy())
+
+    def weight_in_use(self):
+        """Weight of the +-1 codes that the filter uses now (64ths)."""
+        return np.where(self.tracked, logic.track_weight(self.accumulator, self.runs.track_shift), self.weight)
 
     def _start_walk(self, entering):
         self.walk_up = np.where(entering, False, self.walk_up)

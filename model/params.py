@@ -32,6 +32,11 @@ class Registers:
     wake4_len: int = 128
     wake2_len: int = 96
     kick: int = 2048
+    track_enable: int = 1
+    track_dither: int = 1
+    track_shift: int = 22
+    track_min: int = 8
+    track_max: int = 127
 
     def for_reference(self, f_ref):
         """The same registers with ALPHA and BETA set for a reference frequency."""
@@ -60,7 +65,7 @@ class Corner:
     runs: dict = field(default_factory=dict)
     wake_drift: tuple = None          # (time since wake (s), relative frequency error), when measured
     dco_noise: dict = None            # DCO phase noise table at both ends of the output range (estimate)
-    path_jitter: dict = None          # rms jitter per edge of the divider and buffer paths (s, estimate)
+    path_jitter: dict = None          # rms jitter per edge of the divider, buffer and TDC paths (s, estimate)
 
     @property
     def step(self):
@@ -235,9 +240,15 @@ def from_dict(data):
         corner.dco_noise = table
     if "path_jitter_s" in figures:
         paths = _value(figures, "path_jitter_s")
-        if not isinstance(paths, dict) or not {"divider", "buffer"} <= set(paths):
-            raise ValueError("path_jitter_s must give divider and buffer")
-        corner.path_jitter = {name: float(paths[name]) for name in ("divider", "buffer")}
+        names = ("divider", "buffer", "tdc")
+        if not isinstance(paths, dict) or not set(names) <= set(paths):
+            raise ValueError("path_jitter_s must give divider, buffer and tdc")
+        try:
+            corner.path_jitter = {name: float(paths[name]) for name in names}
+        except (TypeError, ValueError) as failure:
+            raise ValueError("path_jitter_s values must be numbers") from failure
+        if not all(math.isfinite(value) and value >= 0 for value in corner.path_jitter.values()):
+            raise ValueError("path_jitter_s values must be finite and not negative")
     return corner
 
 

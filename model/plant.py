@@ -9,19 +9,30 @@ AROUND = np.arange(-1, 2)[None, :]
 
 
 def reference_edges(f_ref, count, batch=1, jitter=0.0, tone=0.0, tone_frequency=0.0,
-                    tone_phase=0.0, step=0.0, step_after=0, seed=0):
-    """Rising reference edges, shape (batch, count), edge 0 at time 0 before jitter.
+                    tone_phase=0.0, step=0.0, step_after=0, seed=0, noise_rows=None, first=0):
+    """Rising reference edges first to first + count - 1, shape (batch, count), edge 0 at time 0 before jitter.
 
-    Every argument but count, batch and seed may be one value per run. The tone moves
-    edge k by tone*sin(2*pi*tone_frequency*k/f_ref + tone_phase), and every edge after
-    edge step_after moves by step.
+    Every argument but count, batch, seed, noise_rows and first may be one value per run.
+    The tone moves edge k by tone*sin(2*pi*tone_frequency*k/f_ref + tone_phase), and every
+    edge after edge step_after moves by step. noise_rows gives each run the row of unit
+    jitter that it scales, so runs with the same row share their jitter (each run has its
+    own by default). A block that starts past edge 0 draws its jitter from the seed and its
+    first edge.
     """
     f_ref = np.broadcast_to(np.asarray(f_ref, dtype=float), (batch,))[:, None]
-    index = np.arange(count)[None, :]
+    index = np.arange(first, first + count)[None, :]
     edges = index / f_ref
     jitter = np.broadcast_to(np.asarray(jitter, dtype=float), (batch,))[:, None]
     if np.any(jitter):
-        edges = edges + jitter * np.random.default_rng(seed).standard_normal((batch, count))
+        rng = np.random.default_rng(seed if first == 0 else (seed, first))
+        if noise_rows is None:
+            noise = rng.standard_normal((batch, count))
+        else:
+            noise_rows = np.asarray(noise_rows)
+            if noise_rows.shape != (batch,) or noise_rows.dtype.kind not in "iu" or np.any(noise_rows < 0):
+                raise ValueError("noise_rows must give one row index of 0 or more for every run")
+            noise = rng.standard_normal((int(noise_rows.max()) + 1, count))[noise_rows]
+        edges = edges + jitter * noise
     tone = np.broadcast_to(np.asarray(tone, dtype=float), (batch,))[:, None]
     if np.any(tone):
         omega = 2 * np.pi * np.asarray(tone_frequency, dtype=float).reshape(-1, 1) / f_ref
@@ -51,10 +62,12 @@ def tdc_code(time, edges, thresholds, period):
     around = np.minimum(np.maximum(nearest[:, None] + AROUND, 0), edges.shape[1] - 1)
     rising = edges[rows, around]
 
-    # sample the reference level at every tap
+    # sample the reference level at every tap against the last rising edge before it
     sampled = time[:, None] - thresholds
-    after = sampled[:, :, None] - rising[:, None, :]
-    level = np.any((after >= 0) & (after < period[:, None, None] / 2), axis=2)
+    last = np.where(sampled >= rising[:, 2:3], rising[:, 2:3],
+                    np.where(sampled >= rising[:, 1:2], rising[:, 1:2], rising[:, 0:1]))
+    since = sampled - last
+    level = (since >= 0) & (since < period[:, None] / 2)
     return level.astype(np.int64) @ WEIGHTS
 
 

@@ -9,8 +9,8 @@ from . import closed_loop, spice, wake_drift
 
 PS = 1e-12
 
-# logic of the loop deck: fixed gear, and the +-1 codes at full weight, which the largest
-# KICK field gives the model for any kp
+# logic of the loop deck: fixed gear, the +-1 codes at full weight, which the largest KICK
+# field gives the model for any kp, and no gain tracking
 FULL_KICK = 0xFFFF
 # Keyed by the deck's gear field, which shifts both gains: 0, 1, 2 and 3 give 1, 2, 4 and
 # 4 times, as in the loop filter.
@@ -34,7 +34,8 @@ def model_wake(data, loop, window_error=0.0):
 
     The model runs on the parameters measured by the loop bench, from the loop's presets, its
     residual frequency error at the preset code, its first edge and its stated phase step,
-    in the loop's fixed gear with the +-1 codes at full weight, as in the co-simulated logic.
+    in the loop's fixed gear with the +-1 codes at full weight and no gain tracking, as in the
+    co-simulated logic.
     With a wake_drift table in the parameters, the ring drifts after the wake as measured.
     The loop's preset frequency was measured early in that drift, window_error above the
     settled ring, so the model's frequency is taken that much lower.
@@ -54,7 +55,7 @@ def model_wake(data, loop, window_error=0.0):
     modelled = float(corner.frequency(band, fine))
     frequency_error = target * (1 + residual) / (1 + window_error) / modelled - 1
     registers = replace(params.Registers().for_reference(f_ref), kp=int(loop["kp"]), ki=int(loop["ki"]),
-                        kick=FULL_KICK, **GEAR_SCHEDULE[int(loop["gear"])](cycles))
+                        kick=FULL_KICK, track_enable=0, **GEAR_SCHEDULE[int(loop["gear"])](cycles))
     drift = "no drift" if corner.wake_drift is None else f"drift {corner.wake_drift[1][0] * 100:+.3f}% at wake"
     log(f"  model wake: band {band}, fine {fine}, integrator {integrator}, kp {registers.kp}, ki {registers.ki}, "
         f"gear {loop['gear']}, frequency error {frequency_error * 100:+.4f}% against the model's "

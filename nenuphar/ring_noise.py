@@ -339,6 +339,62 @@ def driver_fins(netlist, subcircuit, nets):
     return fins
 
 
+def _subcircuit_heads(netlist):
+    """Ports and default parameters of every subcircuit: name -> (ports, defaults)."""
+    heads = {}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            heads[words[1].lower()] = (ports, defaults)
+    return heads
+
+
+def _resolved_fins(words, parameters):
+    for word in words:
+        if word.lower().startswith(("nfin=", "fins=")):
+            value = word.split("=", 1)[1].strip("{}'").lower()
+            value = parameters.get(value, value)
+            try:
+                return float(value)
+            except ValueError:
+                raise spice.SimulationFailed(f"{words[0]} has fins {value!r}, not a number") from None
+    raise spice.SimulationFailed(f"{words[0]} gives no fin count")
+
+
+def stage_fins(netlist, subcircuit, nets):
+    """Mean fins of the devices that drive each net of a subcircuit, in the order given.
+
+    A net may be driven by the subcircuit's own devices or from an output port of an
+    instance, whose devices' fins are taken with the instance's parameters over the
+    subcircuit's defaults.
+    """
+    heads = _subcircuit_heads(netlist)
+    devices = subcircuit_devices(netlist, subcircuit)
+    instances = subcircuit_devices(netlist, subcircuit, kinds="xX")
+    fins = []
+    for net in nets:
+        drivers = [_fins(words) for words in devices if words[1] == net]
+        for words in instances:
+            nodes = [word for word in words[1:] if "=" not in word]
+            name = nodes.pop().lower()
+            if net not in nodes or name not in heads:
+                continue
+            ports, defaults = heads[name]
+            if len(ports) != len(nodes):
+                raise spice.SimulationFailed(f"{words[0]} has {len(nodes)} nodes for {name}'s {len(ports)} ports")
+            parameters = {**defaults, **dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)}
+            for node, port in zip(nodes, ports):
+                if node == net:
+                    drivers += [_resolved_fins(inner, parameters) for inner in subcircuit_devices(netlist, name)
+                                if inner[1] == port]
+        if not drivers:
+            raise spice.SimulationFailed(f"{subcircuit} has no device driving {net}")
+        fins.append(sum(drivers) / len(drivers))
+    return fins
+
+
 def instance_fins(netlist, subcircuit, instance):
     """The fins parameter of one instance in a subcircuit."""
     for words in subcircuit_devices(netlist, subcircuit, kinds="xX"):

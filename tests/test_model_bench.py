@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nenuphar import agreement, spice
+from nenuphar import agreement, ring_noise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
@@ -189,3 +189,56 @@ def test_a_drift_failure_fails_the_bench_after_the_loop_figures(monkeypatch, cap
         bench.loop_report({"corner": "tt"}, records, loop, found, tmp_path, lambda: {})
     captured = capsys.readouterr()
     assert "locked = 1" in captured.out and "model_error_pct =" not in captured.out
+
+
+def test_noise_runs_of_the_two_ends_get_folders_of_their_own(tmp_path):
+    low, high = bench.noise_folder(tmp_path, 4.8e9), bench.noise_folder(tmp_path, 6.4e9)
+    assert low != high
+    assert (low.name, high.name) == ("4g8ghz", "6g4ghz")
+
+
+STAGES = """* stages
+.subckt chain_stage vdd vss in mid out nf=5
+Np1 mid in vdd vdd pmos_rvt l=20n nfin={nf}
+Nn1 mid in vss vss nmos_rvt l=20n nfin={nf}
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=2
+Nn2 out mid vss vss nmos_rvt l=20n nfin=4
+.ends chain_stage
+.subckt chain vdd vss a z
+Np0 b a vdd vdd pmos_rvt l=20n nfin=6
+Nn0 b a vss vss nmos_rvt l=20n nfin=6
+X1 vdd vss b m1 o1 chain_stage
+X2 vdd vss o1 m2 z chain_stage nf=3
+Xc vdd vss z chain_load
+.ends chain
+.subckt chain_load vdd vss in
+Np in2 in vdd vdd pmos_rvt l=20n nfin=1
+.ends chain_load
+"""
+
+
+def test_stage_fins_through_instances(tmp_path):
+    netlist = tmp_path / "chain.sp"
+    netlist.write_text(STAGES)
+    assert ring_noise.stage_fins(netlist, "chain", ("b", "m1", "o1", "m2", "z")) == [6.0, 5.0, 3.0, 3.0, 3.0]
+    assert ring_noise.stage_fins(netlist, "chain", ("z", "b")) == [3.0, 6.0]
+
+
+def test_stage_fins_refuse_undriven_nets_and_unknown_sizes(tmp_path):
+    netlist = tmp_path / "chain.sp"
+    netlist.write_text(STAGES)
+    with pytest.raises(spice.SimulationFailed):
+        ring_noise.stage_fins(netlist, "chain", ("a",))
+    netlist.write_text(STAGES.replace("X2 vdd vss o1 m2 z chain_stage nf=3", "X2 vdd vss o1 m2 z chain_stage nf=x"))
+    with pytest.raises(spice.SimulationFailed):
+        ring_noise.stage_fins(netlist, "chain", ("m2",))
+
+
+def test_tdc_sample_path_in_the_netlist(tmp_path):
+    netlist = tmp_path / "tdc.sp"
+    netlist.write_text((ROOT / "analog" / "tdc.sp").read_text())
+    reference = ring_noise.stage_fins(netlist, "tdc", bench.TDC_REFERENCE_NETS)
+    feedback = ring_noise.stage_fins(netlist, "tdc", bench.TDC_FEEDBACK_NETS)
+    print(f"ref path {reference}, fb path {feedback}")
+    assert len(reference) == 18 and len(feedback) == 19
+    assert reference[:3] == [3.0, 5.0, 6.0] and feedback[0] == 3.0 and feedback[-2:] == [5.0, 6.0]

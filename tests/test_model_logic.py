@@ -92,7 +92,7 @@ def test_modulator_phase_error_stays_inside_one_lsb_cycle():
     assert worst < 1.0
 
 
-@pytest.mark.parametrize("field, value", [("total", 240), ("weight", 65), ("kp", 256), ("ki", -1),
+@pytest.mark.parametrize("field, value", [("total", 240), ("weight", 128), ("kp", 256), ("ki", -1),
                                           ("residue", 64), ("integrator", -1), ("gear", 3),
                                           ("total", 1.5)])
 def test_filter_refuses_garbled_inputs(field, value):
