@@ -354,9 +354,10 @@ def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pa
     starts at the relay's estimate of the weight, which each stage of `converge` corrects by
     the tracking's own reading with its accumulator held, and the tracking then runs at the
     register's shift through the settling and the
-    measurement. Returns, for each case, the frequencies, the response in dB, the standard
-    error of each point in dB, the tone, the mean weight of the measurement, and the tracking's
-    own reading of the in-lock gain against its target (16*kp*S/alpha, 1 on target).
+    measurement. With the tracking off the runs keep the weight that KICK gives. Returns, for
+    each case, the frequencies, the response in dB, the standard error of each point in dB,
+    the tone, the mean weight of the measurement, and the tracking's own reading of the
+    in-lock gain against its target (16*kp*S/alpha, 1 on target, nan with the tracking off).
     """
     registers = registers or Registers()
     runs_each = [(case, share, frequency, pair, turn) for case, share in zip(cases, shares)
@@ -377,8 +378,12 @@ def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pa
                 [run[0][1] for run in runs_each], [run[0][2] for run in runs_each], cycles=total, record=(),
                 window=REFERENCE_WINDOW)
     case_of = np.array([cases.index(run[0]) for run in runs_each])
-    start = np.array([RELAY_WEIGHT * jitter[case[0]] / (corner.step / 2) for case in cases])
-    converge_tracking(loop, case_of, start, converge, int(registers.track_shift))
+    tracking = bool(registers.track_enable and registers.track_dither)
+    if tracking:
+        start = np.array([RELAY_WEIGHT * jitter[case[0]] / (corner.step / 2) for case in cases])
+        converge_tracking(loop, case_of, start, converge, int(registers.track_shift))
+    else:
+        loop.runs.track_shift = np.full(loop.runs.batch, int(registers.track_shift))
 
     # settle, then lock in on fb's deviation edge by edge
     for _ in range(settle):
@@ -407,7 +412,8 @@ def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pa
         results.append(dict(frequency=tone_frequency[chosen].reshape(len(frequencies), -1)[:, 0],
                             response_db=np.array(response), error_db=np.array(error), tone=tone[chosen][0],
                             weight=float(weights[chosen].mean() / measure),
-                            tracked_gain=float(tracking_reading(loop, case_of, len(cases))[k])))
+                            tracked_gain=float(tracking_reading(loop, case_of, len(cases))[k]) if tracking
+                            else math.nan))
     return results
 
 

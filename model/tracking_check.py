@@ -41,13 +41,37 @@ def threshold_sets(measured=()):
     return sets
 
 
+def tone_sizes(name, f_ref, sigma):
+    """Bandwidth and peaking of one corner's ideal gains at each tone share, with the tracking and without."""
+    found = corner(name)
+    registers = Registers()
+    kp, ki = (round(value) for value in analysis.ideal_gains(found, f_ref, registers.for_reference(f_ref)))
+    print("corner,f_ref_mhz,sigma_ps,tracking,tone_ps,weight,tracking_reading,bw_mhz,peaking_db,error_db")
+    for enable in (1, 0):
+        fields = replace(registers, track_enable=enable)
+        for share in analysis.TONE_SHARES:
+            result = analysis.tracked_runs(found, [(f_ref, kp, ki)], {f_ref: sigma}, [share], registers=fields)[0]
+            width, peaking = analysis.response_figures(result["frequency"], result["response_db"])
+            judged = result["response_db"] > analysis.RESOLVED_FROM_DB
+            print(f"{name},{f_ref / 1e6:.0f},{sigma * 1e12:.1f},{'on' if enable else 'off'},{result['tone'] * 1e12:.2f},"
+                  f"{result['weight']:.1f},{result['tracked_gain']:.3f},{width / 1e6:.2f},{peaking:.2f},"
+                  f"{result['error_db'][judged].max():.3f}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model.tracking_check")
     parser.add_argument("measured", nargs="*", help="parameter files with measured tdc_thresholds_ps")
     parser.add_argument("--runs", type=int, default=32, help="runs a case")
     parser.add_argument("--measure", type=int, default=40000, help="cycles read with the tracking settled")
+    parser.add_argument("--tones", nargs=3, metavar=("CORNER", "F_REF_MHZ", "SIGMA_PS"),
+                        help="instead, the bandwidth at each tone share of one case, with the tracking and without")
     args = parser.parse_args()
     started = time.process_time()
+    if args.tones:
+        name, f_ref, sigma = args.tones
+        tone_sizes(name, float(f_ref) * 1e6, float(sigma) * 1e-12)
+        log(f"  {time.process_time() - started:.0f} CPU-s")
+        return 0
     registers = Registers()
     scenarios, labels = [], []
     for label, found in threshold_sets(args.measured):
