@@ -558,6 +558,33 @@ DAC bias noise
   deck gives 1.005, 2.013 ... 511.873, and at 1e-4 and below the operating point fails on the
   start-up path's idle nodes. This is open.
 
+In-lock gain tracking
+---------------------
+
+* The bandwidth and peaking rows were met only because the bandwidth runs drove the TDC with the
+  output jitter of the ring, the DAC and the divider (2.1 to 2.5 ps). The error at the TDC input
+  adds the divider's per-edge jitter and the TDC's own sample path whole, 4.9 to 5.2 ps on the
+  stored corner files (3.3 to 3.6 ps of it the sample path). With that error the fixed weight
+  from KICK gave 2.69 MHz and 2.28 dB at ss_hot and 300 MHz (``python3 -m model.tracking_check
+  --tones ss_hot 300 5.13``, tracking off, model), where the relay's gain had fallen to under
+  half. The weight is now set in lock by the gain tracking, which correlates a ±1 LSB dither of
+  the fine code with the decoded error, and the bandwidth runs take the error at the TDC input.
+  The same case gives 5.08 to 5.20 MHz and 1.32 to 1.42 dB with it.
+* The tracking's first definition had its update's sign reversed. A raised fine code makes fb
+  early, so the decode that holds a +D dither falls and the correlation is negative, and the
+  accumulator ran to its clamp (weight 118 to 127 after 4000 cycles at ss_hot, 300 MHz and 3 ps
+  at F 16, model). The update adds 16·kp·y·s.
+* Letting the tracking settle at F 16 before the bandwidth runs read the in-lock gain 5 to 8%
+  low at 400 MHz, because at F 16 the weight moves by about one step a cycle and its mean
+  settles low. The runs now hold the accumulator at F 24, read the gain at a weight and take
+  the weight that the reading calls for, twice, and then run at F 22.
+* Tones of an eighth of the reference jitter were lost in the lock-in's floor in independent
+  runs, about 0.04 ps at 16384 cycles against a response near 0.4 ps. Each tone now runs in
+  pairs that share their reference jitter and the dither, with the tone turned by π in the
+  second, which brought the floor to about 0.012 ps (trial at ss_hot, 300 MHz and 3 ps).
+* The bandwidth batch of up to 864 runs of 22,000 edges needed several hundred megabytes for its
+  reference edges. The loop takes them in windows of 4096 edges.
+
 Doubled wire loads
 ------------------
 

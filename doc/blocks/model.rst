@@ -63,20 +63,20 @@ adds is the running sum of code minus output, which stays inside one LSB-cycle, 
 code rounds, a ±1 error moves the proportional path by 0 or 1 LSB depending on the
 integrator's fraction, and the quantised loop peaks by 3.4 to 7.3 dB.
 
-The weight w of the ±1 codes, in 64ths, is set from the proportional gain in use:
+Near lock the error dithers between -1 and +1, and the decode acts as a relay whose
+small-signal gain is about 0.8/σ a half step, with σ the rms timing error at the TDC input in
+half steps. Its gain therefore moves with the noise, which the normalisation walk can't see.
+The weight w of the ±1 codes, in 64ths, scales that relay. Until the gain tracking has run it
+is set from the proportional gain in use:
 
 .. code-block:: text
 
    w = min(64, floor(KICK / kp))               (64 when kp = 0)
 
-so a ±1 code always moves the proportional path by about KICK/4096 LSB. Near lock the
-error dithers between -1 and +1, and the reference jitter σ linearises the decode into a
-detector whose gain is about 0.4·step/σ times the fitted slope. That factor runs from 1.5
-at ff_cold to 2.7 at ss_hot, so no fixed weight covers the corners. The weight that cancels
-it is 2.5·σ/step, and because kp is proportional to the step over K_DCO/f, holding w·kp
-fixed cancels it up to the spread of K_DCO/f (1.19 to 1.47 × 10⁻⁴ per LSB, about ±10%).
-w is recomputed whenever kp is loaded, from GAINS at the start of acquisition and from the
-fit when normalisation succeeds.
+so a ±1 code moves the proportional path by about KICK/4096 LSB. w is recomputed whenever kp
+is loaded, from GAINS at the start of acquisition and from the fit when normalisation ends.
+Once the tracking has run, w comes from its accumulator (up to 127, see Gain tracking
+below), and the filter takes a 7-bit weight.
 
 The code sampled at fb edge k-1 is retimed on its falling edge and sets the fine code at edge
 k, which sets the period that ends at edge k+1, so the loop has exactly one cycle of latency.
@@ -132,6 +132,107 @@ The mirror in ``model/loop.py`` runs these states for a batch of runs at once:
 A state changes at the fb edge where its condition is met. The logic's synchronisers add a
 few reference cycles to each change, which the model leaves out.
 
+Gain tracking
+-------------
+
+The gain tracking holds the in-lock loop gain at the one that normalisation aims at,
+kp·S = ALPHA/16, where S is the filter input (64ths of a half step) that a one-cycle change of
+one fine LSB gives at the first decode that holds it. For the linear decode S is 64 times the
+slope s of the linear loop above, and this is the fit's own target. Near lock S is the relay's, so the tracking measures it by correlating a
+small known dither of the fine code with the decoded error.
+
+In LOCK at gear 1, with ``TRACK.enable`` set and a dither D above 0, the logic adds D·s[n] to
+the fine code after the filter, clamped to 0 to 1023. s[n] is ±1 from a 15-bit LFSR
+(x^15 + x^14 + 1, Fibonacci, shifted left with bit 14 xor bit 13 as the new bit, +1 when the new
+bit is 1), seeded with 1 at reset and advanced once in every cycle in which the tracking runs.
+The integrator, the proportional path and the modulator never see the dither. The code applied
+at fb edge n sets the period that ends at edge n+1, whose code is decoded at edge n+2, so that
+decode y (the filter input at the weight in use) is the first that holds s[n]. A raised code
+makes fb early and y low, so the gain is the negative correlation:
+
+.. code-block:: text
+
+   A ← clamp(A + ALPHA·D + 16·kp·y·s[n],  W_MIN·2^F,  (W_MAX + 1)·2^F - 1)
+   w = A >> F
+
+for every decode that is unsaturated (e_total within ±13, no cycle count) and that follows a cycle
+in which the dither was applied. A settles where 16·kp·E[-y·s] = ALPHA·D. Its time constant is
+2^F·w/(ALPHA·D) cycles, about 57,000 (140 µs at 400 MHz) at F 22, w 50 and ALPHA 3703, and the
+linearised update puts the weight's wander at about 4% rms. At F 16 the weight moves by about one step a cycle and
+settles about 5% low, so the short time constant suits tests only.
+
+===============  ======  ==========================================================
+field            reset   use
+===============  ======  ==========================================================
+TRACK.enable     1       1 runs the tracking in LOCK at gear 1
+TRACK.dither     1       D, 0 to 3 LSB (0 adds no dither and freezes A)
+TRACK.shift      22      F, the accumulator's fraction bits, 0 to 24
+TRACK_RANGE.min  8       W_MIN, 1 to 127
+TRACK_RANGE.max  127     W_MAX, 1 to 127
+TRACK_WEIGHT     (ro)    the weight in use
+===============  ======  ==========================================================
+
+F stops at 24, where (W_MAX + 1)·2^F - 1 just fits the signed 32-bit accumulator. A is loaded
+with min(64, floor(KICK/kp))·2^F at the first LOCK after every normalisation, whether it ends
+in a fit or a calibration error. From the first cycle in which the tracking runs until the
+next normalisation or reset, the filter uses w = A >> F in every state. The tracking is frozen,
+with no dither, in search, acquisition, normalisation, the wake gears, standby and wake.
+Standby keeps A, the LFSR and the fact that the tracking has run, like the band and fine codes,
+so a wake relocks on the tracked weight and the tracking resumes two decodes after LOCK. A loss
+of lock keeps them too. Turning ``TRACK.enable`` off or D to 0 after the tracking has run holds
+A and keeps its weight.
+
+In the model the arithmetic is ``logic.lfsr_step``, ``logic.track_update`` (with
+``logic.track_bounds``, ``logic.track_load`` and ``logic.track_weight``), and ``model/loop.py``
+runs it with the Registers fields ``track_enable``, ``track_dither``, ``track_shift``,
+``track_min`` and ``track_max``. ``Loop.kept()`` returns the state that standby keeps, which a
+later ``Loop(..., tracking=...)`` in "wake" mode starts from. A "lock" or "wake" start without
+it loads A at its first LOCK cycle, as after a normalisation.
+
+The tracking's weight is unbiased by the TDC's offset, by the DNL of its centre bins and by the
+loop's limit cycle, because the dither is independent of all three and the correlation reads
+the relay's local slope, which is also what a small reference disturbance sees. ``python3 -m
+model.tracking_check`` shows it. For each threshold set and σ it settles the tracking as the
+bandwidth runs do (below), runs 40,000 cycles at F 22 in 32 runs, and reads the loop's
+in-lock gain twice: from the tracking's own correlation, and from an independent white
+±0.3 ps probe on the reference edges, G = -E[y(k+1)·p(k)]·h/p², as 16·kp·G·s/ALPHA with s the
+slope (1 on target). The figures below are from that command at commit e11e28d, on the stored
+corner files at 300 MHz and on the TDC thresholds that the ``model`` bench measured at tt
+(``signoff sim signoff/nenuphar.toml model --corner tt --out RUN`` at commit 7bba624, the 5-fin
+line), as ``python3 -m model.tracking_check RUN/spec/model/tt/model_tt.json``. The
+offset case moves every threshold so that the boundary between 7 and 8 ones sits at +8 ps, the
+tdc_offset row's limit. The narrow case makes the bin of 8 ones 0.186 of a step narrower, the
+largest DNL measured at ss_hot over the TDC's mismatch seeds. The probe's standard error over
+the runs is 0.009 to 0.022.
+
+=================================  =======  ======  ======  ==========  ========
+thresholds                         step ps  σ ps    weight  probe gain  tracking
+=================================  =======  ======  ======  ==========  ========
+tt, stored                         9.86     2.0     39.1    0.988       1.016
+tt, stored                         9.86     3.0     52.4    1.014       1.004
+tt, stored                         9.86     4.5     58.3    0.973       0.977
+ss_hot, stored                     13.67    2.0     28.3    1.022       1.014
+ss_hot, stored                     13.67    3.0     39.5    0.996       0.994
+ss_hot, stored                     13.67    4.5     53.5    0.991       0.971
+ff_cold, stored                    7.31     2.0     52.3    0.990       1.014
+ff_cold, stored                    7.31     3.0     59.0    0.968       0.962
+ff_cold, stored                    7.31     4.5     64.3    1.006       0.985
+ss_hot, offset +8 ps               13.67    2.0     28.8    1.023       1.032
+ss_hot, offset +8 ps               13.67    3.0     39.3    1.008       1.006
+ss_hot, offset +8 ps               13.67    4.5     53.5    0.939       0.976
+ss_hot, bin 0.186 step narrower    13.67    2.0     28.9    1.030       1.035
+ss_hot, bin 0.186 step narrower    13.67    3.0     38.9    1.000       1.010
+ss_hot, bin 0.186 step narrower    13.67    4.5     52.7    1.045       1.021
+tt, measured taps                  7.49     2.0     52.6    1.011       1.020
+tt, measured taps                  7.49     3.0     58.8    0.957       0.968
+tt, measured taps                  7.49     4.5     62.0    0.988       0.980
+=================================  =======  ======  ======  ==========  ========
+
+Every case settles within 6% of the target, and the probe and the tracking agree within 4%.
+At 2 ps against a 6.8 ps half step (ss_hot) the loop's own limit cycle sets most of the error
+at the TDC input, and the weight settles near the 24 that KICK gives there. At 4.5 ps it
+settles near 53, over twice that. The run took 70 CPU-s.
+
 Parameters
 ----------
 
@@ -156,7 +257,8 @@ figure                     meaning
 ``restart_error_NNN_ps``   first-edge errors to model at NNN MHz (one value or a list)
 ``dco_noise``              DCO phase noise L (dBc/Hz) of the ring stages and of the DAC
                            bias at 4.8 and 6.4 GHz, over ``offset_hz`` (estimate)
-``path_jitter_s``          rms jitter per edge of the divider and output paths (estimate)
+``path_jitter_s``          rms jitter per edge of the divider, output and TDC sample paths
+                           (``divider``, ``buffer``, ``tdc``, estimate)
 =========================  ============================================================
 
 Without a band table the loader makes one from the summary figures. The bank is linear in
@@ -165,7 +267,14 @@ frequency through the two measured values, and u puts band 63 at fine 0 on f_min
 
 The files today hold the schematic figures of the ``dco`` and ``tdc`` benches. The restart
 error is an estimate of ±60 ps for the aligned restart, which the ``cycles`` bench has not
-measured yet.
+measured yet. Their TDC figures are from the first line of 2-fin stages (a step of 9.86, 13.67
+and 7.31 ps, against 7.49, 10.21 and 5.68 ps for the 5-fin line), and their divider jitter
+(2.8 to 3.0 ps) is from an older divider, where the divider of the netlist gives about 2.1 to
+2.2 ps by the same rule. The ``tdc`` entry of their path jitter was added by
+``python3 tests/cases/add_tdc_path.py FILE...``, which takes the ring's white noise from the
+file's own table at 100 MHz (where flicker is under 0.5% of it) and the sample path of
+``analog/tdc.sp`` by the rule of the ``model`` bench, because the bench that wrote the files was
+not rerun at every corner for it.
 
 Plant for the logic bench
 -------------------------
@@ -184,7 +293,10 @@ Analyses
 function                                        result
 ==============================================  ==================================================
 ``analysis.normalise(corner, registers)``       fitted kp and ki over 32 start phases a reference
-``analysis.bandwidth(corner, fits, kicks)``     bw_min_mhz, bw_max_mhz, peaking_db per KICK    
+``analysis.bandwidth(corner, cases, jitter)``   bw_min_mhz, bw_max_mhz, peaking_db with tracking
+``analysis.extreme_gains(cold_starts)``         lowest and highest fitted kp a reference
+``analysis.tdc_input_jitter(corner, gains)``    rms error at the TDC input by source
+``analysis.gain_check(scenarios)``              in-lock gain read by the tracking and a probe
 ``analysis.relock(corners, registers, gains)``  relock_us and relock_error_ps, worst of 8 cases
 ``analysis.choose_wake_lengths(...)``           worst relock for each pair of wake lengths
 ``analysis.cold_lock(corner, registers)``       cold_lock_us and the 95th percentile fit error
@@ -193,21 +305,66 @@ function                                        result
 ``model_error_pct(model, loop, step)``          RMS difference as a share of the step (%)
 ==============================================  ==================================================
 
-Bandwidth is measured on the quantised loop at gear 1 after normalisation, with white
-reference jitter equal to the estimated jitter of the sources that the model doesn't carry
-itself (ring stages, DAC bias and divider, see below) and a phase tone of 1 ps and of 2 ps,
-both raised in proportion to that jitter where it is above 2 ps, 20 tones from 0.5 to 25 MHz, each moved
-onto a whole number of periods of a 16384-cycle window after 1024 cycles of settling. The
-transfer at each tone is the lock-in ratio of fb's deviation to the tone, and the -3 dB point
-is the last crossing, interpolated in log frequency. Both the lowest and the highest gains that
-normalisation fitted are run at 300, 350 and 400 MHz.
+Bandwidth and peaking are judged on the quantised loop as it is used, with the gain tracking
+running, over the extreme gains that the cold starts fit. At each of 300, 350 and 400 MHz the
+lowest fitted kp (with the lowest ki among its starts) and the highest (with the highest ki) are
+run. The reference jitter is white and equals the rms error at the TDC input of the sources that
+the model doesn't carry itself (ring stages and DAC bias through 1 - H, divider and TDC sample
+path whole, see TDC input below), taken at each reference. The model's own TDC and fine-code
+quantisation and the tracking's dither are real, so they are left out of it.
+
+Each case starts at the relay's estimate of the weight, 80·σ/h with h the half step. Its
+accumulator is then held at F 24 for 2000 and then 3000 cycles, and after each stage every run
+of the case takes the stage's mean weight divided by the tracking's reading over the stage, to
+which the gain is proportional near the settled weight. The tracking then runs at the register's
+F 22 through 512 cycles of settling and the 16384-cycle measurement. The model prints the
+tracking's reading over the measurement, which came out at 0.91 to 1.05 on the stored files.
+
+Nine tones from 0.7 to 11.2 MHz, each moved onto a whole number of periods of the window, are
+each run in 8 pairs. The two runs of a pair share their reference jitter and the dither, and
+the second carries the tone turned by π, so the jitter's own share of the lock-in cancels in
+the pair's difference. In a trial at ss_hot, 300 MHz and 3 ps this cut the lock-in's floor at a
+0.5 ps tone from about 0.04 to 0.012 ps. The transfer at a tone is the mean over the pairs of the ratio of fb's deviation to the tone,
+and its standard error comes from their spread. The -3 dB point is the last crossing,
+interpolated in log frequency, and the peaking is the largest point.
+
+The tone is the smallest that the run resolves, by this rule. A case runs at σ/8 of its
+reference jitter first. If the standard error is above 0.15 dB at any point above -6 dB, the
+case is run again at σ/4 and then σ/2, and a case still unresolved at σ/2 fails the model. The
+rule holds the bandwidth to about 3% and the peaking to about 0.15 dB. You can see how the
+tone's size moves the figures at a corner's ideal gains with ``python3 -m model.tracking_check
+--tones CORNER MHZ SIGMA_PS``. The table is from that command at commit e11e28d, on the
+stored files at the reference jitter that the estimate gives there (``--tones ss_hot 300 5.13``
+and ``--tones ff_cold 400 4.91``). Without the tracking the weight is KICK's. The reading is
+the tracking's over the measurement, and the error is the worst standard error of a point.
+
+========  =========  ========  =======  ======  ========  =======  ========  ========
+corner    reference  tracking  tone ps  weight  reading   bw MHz   peak dB   error dB
+========  =========  ========  =======  ======  ========  =======  ========  ========
+ss_hot    300 MHz    on        0.64     60.3    1.024     5.20     1.42      0.196
+ss_hot    300 MHz    on        1.28     58.8    0.996     5.08     1.36      0.127
+ss_hot    300 MHz    on        2.56     60.1    1.005     5.16     1.32      0.082
+ss_hot    300 MHz    off       0.64     24      \-        2.69     2.28      0.125
+ss_hot    300 MHz    off       1.28     24      \-        2.69     2.24      0.127
+ss_hot    300 MHz    off       2.56     24      \-        2.71     2.28      0.067
+ff_cold   400 MHz    on        0.61     66.8    1.004     4.88     1.26      0.106
+ff_cold   400 MHz    on        1.23     66.4    1.007     4.93     1.28      0.060
+ff_cold   400 MHz    on        2.46     67.4    1.014     4.95     1.29      0.045
+ff_cold   400 MHz    off       0.61     56      \-        4.64     1.29      0.080
+ff_cold   400 MHz    off       1.23     56      \-        4.67     1.34      0.059
+ff_cold   400 MHz    off       2.46     56      \-        4.67     1.36      0.039
+========  =========  ========  =======  ======  ========  =======  ========  ========
+
+At these errors of about 5 ps the tone moves the bandwidth by at most 0.12 MHz and the
+peaking by 0.1 dB either way. At ss_hot the weight that KICK gives is under half the settled one,
+and the loop then misses both rows.
 
 Relock wakes from the settled codes with a frequency error of +0.3% and -0.3%, the restart
 errors of the parameter file, 2 ps of reference jitter, at 300 and 400 MHz, for 3 µs.
 relock_us is the time after the wake edge from which the error stays within ±25 ps, and
 relock_error_ps the largest error magnitude from 1 µs on.
 
-Cold lock starts 1000 runs at each reference end, each with the ring started at a random
+Cold lock starts 1000 runs at each of 300, 350 and 400 MHz, each with the ring started at a random
 phase of the first reference cycle and the DCO moved by a random offset within ±1.5% (about a
 band step either way, so the target falls at every place inside a band). cold_lock_us is the
 latest time from reset to ``locked``. The fit error is the fitted kp against the gain that the
@@ -307,7 +464,12 @@ The model's findings set these defaults, which the RTL must share:
 ============  =======  ===========================================================
 field         value    reason
 ============  =======  ===========================================================
-KICK          2048     centres the bandwidth over the corners with the jitter estimate
+KICK          2048     the weight before the tracking runs and the one it is loaded
+                       with at the first lock after a normalisation
+TRACK         1, 1,    tracking on with a ±1 LSB dither (about 1.2 ps of output
+              22       jitter) and a time constant of about 57,000 cycles, whose
+                       weight wanders by about 4% rms
+TRACK_RANGE   8, 127   the settled weights run from 28 to 81 over the corners
 NORM_SAMPLES  64       fit error within 8% at the 95th percentile at every corner
 WAKE4_LEN     128      relock within 0.3 µs at every corner needs about 100 cycles
                        of the 4x gear, so that the integrator has taken up the
@@ -412,21 +574,41 @@ source                 density at the output                      transfer
 ring stages            S_phi / (2π f0)²                           1 - H (high-pass)
 DAC bias               K_I²·S_I / f² / (2π f0)²                   1 - H
 TDC quantisation       step² / 12 / (f_ref/2)                     H (low-pass)
+TDC sample path        σ_tdc² / (f_ref/2)                         H
 fine code              (K/(f0·f_ref))² / 12 / (f_ref/2), plus     1 - H
                        the unshaped cut below 1/64 LSB
+tracking dither        (D·K/(f0·f_ref))² / (f_ref/2) /            1 - H
+                       (2 sin(π f/f_ref))²
 divider                σ_div² / (f_ref/2)                         H
 output path            σ_buf² / (f0/2)                            1
 =====================  =========================================  ==============================
 
-H is the model's linear jitter transfer (``model.linear``). The divider's fb path (the
-retiming flop F and the six inverters after it) and the output path (the ring's level
-restorer and clkbuf) are taken from their stage count. Each stage adds the ring's
+H is the model's linear jitter transfer (``model.linear``). The tracking dither is a white
+±D LSB sequence of the fine code whose phase the DCO sums. The divider's fb path (the
+retiming flop F and the inverters after it), the output path (the ring's level restorer and
+clkbuf) and the TDC's sample path are taken from their stage count. The TDC's sample at the
+boundary between 7 and 8 ones runs ref through its input gate, its driver and the line to
+latch 7 (18 stages, nref to t7) and fb through its gate, the eight replica stages and the
+latch clock driver (19 stages, nfb to ck). The latch's own decision is not a stage, and it is
+left out. Each stage adds the ring's
 per-transition white jitter (a sixth of the period jitter variance) scaled by the root of
 the ring's fins over its own, which leaves out the shorter delay of the small stages and so
 makes these two figures high (the small stages switch in about 6 ps against the ring's 26 ps
 a transition, so by about four times). ``jitter_ps`` is the total at the worst of 300, 350 and
 400 MHz, and ``bench/plot_phase_noise.py RUN_FOLDER doc/phase_noise.png`` draws the
 densities of that case from the ``phase_noise.csv`` that the bench leaves in its run folder.
+Each output end's ring and DAC runs have a folder of their own under ``blocks/noise``, because
+the two ends run side by side and their decks share names.
+
+TDC input
+~~~~~~~~~
+
+Near lock the loop's gain depends on the rms timing error at the TDC input, so the model
+estimates it (``jitter.tdc_input``) from the noise table's lowest offset (10 kHz) to f_ref/2:
+the ring stages, the DAC bias and the tracking dither through 1 - H, and the per-edge jitter
+of the divider's fb path and of the TDC's sample path counted whole. All but the dither make
+the bandwidth runs' reference jitter. ``tdc_input_ps`` is the total with the dither, the
+largest of the three references.
 
 The estimates of the ``model`` bench at each corner (``signoff sim signoff/nenuphar.toml model
 --corner CORNER``) on the final circuits are below. The DAC's bias reaches the mirror gates
@@ -448,46 +630,63 @@ divider and output path (ps)           0.4     0.69        0.73        0.68
 total (ps)                             2.5     2.28        2.34        2.48
 =====================================  ======  ==========  ==========  ==========
 
-The jitter rows are at the 300 MHz reference, the worst at every corner.
+The jitter rows are at the 300 MHz reference, the worst at every corner. They came before
+the TDC sample path and the tracking dither were counted, which the Results table below holds.
 ``doc/phase_noise.png`` shows the densities at ff_cold.
 
 Results
 -------
 
 Every figure below is from the model, made by ``python3 -m model tests/cases/model_CORNER.json``
-(1000 cold starts at each reference end, about 40 CPU-seconds a corner) with the schematic
-block figures of the corner and the register defaults above.
+at commit e11e28d (1000 cold starts at each of 300, 350 and 400 MHz), with the schematic block
+figures of the stored files and the register defaults above. The last column is the ``model``
+bench at tt (``signoff sim signoff/nenuphar.toml model --corner tt`` at commit 7bba624), whose
+parameter file holds the 5-fin TDC, every band, the measured DAC weights and the netlist's
+divider.
 
-==============================  ==========  ========  ========  ========
-figure                          limit       tt        ss_hot    ff_cold
-==============================  ==========  ========  ========  ========
-jitter_ps (estimate)            ≤ 5         2.31      2.34      2.48
-bw_min_mhz                      ≥ 3.75      4.32      4.20      4.44
-bw_max_mhz                      ≤ 6.25      5.37      5.06      5.28
-peaking_db                      ≤ 2         1.53      1.80      1.58
-relock_us                       ≤ 1         0.145     0.127     0.103
-relock_error_ps                 ≤ 25        8.09      8.47      7.70
-cold_lock_us                    ≤ 10        6.66      7.99      6.43
-fit error, 95th percentile (%)  8 (budget)  5.66      4.85      5.74
-fit error, median (%)                       -1.2      -0.4      -1.3
-acquisition failures, x0.5-1.9  0           0         0         0
-==============================  ==========  ========  ========  ========
+==============================  ==========  ========  ========  ========  ==========
+figure                          limit       tt        ss_hot    ff_cold   tt, bench
+==============================  ==========  ========  ========  ========  ==========
+jitter_ps (estimate)            ≤ 5         2.71      2.71      2.86      2.72
+jitter_tdc_path_ps                          0.77      0.83      0.76      0.81
+jitter_gain_dither_ps                       1.18      1.09      1.20      1.23
+tdc_input_ps (estimate)                     5.01      5.24      5.08      4.82
+bw_min_mhz                      ≥ 3.75      4.58      4.69      4.67      4.67
+bw_max_mhz                      ≤ 6.25      4.97      5.21      5.35      5.27
+peaking_db                      ≤ 2         1.47      1.48      1.43      1.37
+bw_tone_ps                                  0.61      1.28      0.62      0.58
+relock_us                       ≤ 1         0.145     0.127     0.103     0.100
+relock_error_ps                 ≤ 25        11.9      11.8      11.9      10.7
+cold_lock_us                    ≤ 10        6.65      7.99      6.51      7.71
+fit error, 95th percentile (%)  8 (budget)  5.65      4.91      5.95      6.27
+acquisition failures, x0.5-1.9  0           0         0         0         0
+==============================  ==========  ========  ========  ========  ==========
 
-The bandwidth rows above run with the reference jitter that the estimate gives for the ring,
-the DAC bias and the divider (2.2 to 2.5 ps) and KICK 2048. The ``model`` bench's own figures
-differ by up to 0.4 MHz. Its parameter files carry every band and the measured DAC weights,
-where these files carry a summary.
+At ss_hot the 300 MHz cases did not resolve σ/8 and ran again at σ/4, hence its larger tone.
+The model took 59, 88 and 58 CPU-s on the three files, against about 33 before the tracking,
+and 1.11 CPU-minutes in the bench at tt, against about 0.6. The bandwidth runs take about 41
+CPU-s of that at tt (twice that where a reference is run again at the next tone), and the cold
+starts at 350 MHz about 3.
+
+With the dither the relock error rose from about 8.5 to about 11.9 ps. Relock and cold lock
+still run with 2 ps of reference jitter, and relock loads the tracking as after a
+normalisation. In a trial with the error at the TDC input in its place (4.86 ps at tt and
+5.10 ps at ss_hot), relock_error_ps rose to 21.4 and 23.6 ps against 25, with the weight loaded
+as after a normalisation or kept from lock alike.
 
 The quantised loop makes its own tones, so its figures move from one batch of runs to
 another. Before the DAC's bias was filtered, with the tone runs and the normalisation reseeded twice more (seeds 3 and 7 of
 ``analysis.bandwidth`` and 103 and 107 of ``analysis.normalise``), the bandwidth stayed
-within 4.13 to 5.93 MHz and the peaking under 1.77 dB over the three corners.
+within 4.13 to 5.93 MHz and the peaking under 1.77 dB over the three corners. With the
+tracking, each case's bandwidth also carries the error of its settled weight, whose reading
+over the measurement came out at 0.91 to 1.05.
 
 Repairs tried
 -------------
 
-Each row is the bandwidth (min to max, MHz) and peaking (dB) over 300, 350 and 400 MHz at
-each corner, from the model with the schematic block figures. The new fit runs from
+These runs came before the gain tracking, with a fixed weight and a reference jitter below
+the error at the TDC input. Each row is the bandwidth (min to max, MHz) and peaking (dB) over
+300, 350 and 400 MHz at each corner, from the model with the schematic block figures. The new fit runs from
 crossing to crossing, and "kp floor" rows divide without rounding.
 
 ================================================  ===============  ===============  ===============
