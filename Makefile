@@ -25,11 +25,12 @@ $(BUILD)/cosim/.built: $(RTL) bench/cosim/loop_core_cosim.sv nenuphar/cosim.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Nine slots, so that the loop bench starts at all three corners at once. signoff starts
-# benches in the order of the rows, and with eight the third loop bench waits behind the
-# dco and tdc benches, while it is the longest chain of runs.
+# Every bench starts at once. signoff starts benches in the order of the rows, and with
+# eight slots the third loop bench, and with nine the cycles and model benches, waited behind
+# the dco and tdc benches. The loop bench's settling script raises its own priority, because
+# its settling run is the longest chain of runs and would otherwise get a fair share only.
 signoff:
-	$(SIGNOFF) run -j 9 $(CONFIG)
+	$(SIGNOFF) run -j 16 $(CONFIG)
 
 check: test signoff
 	@echo "signoff/pending:"

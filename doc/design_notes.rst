@@ -483,23 +483,38 @@ CI cost
 
 ``.ci/run`` prints each bench's CPU minutes and the wall minutes of its own run (from the
 creation and last write of its log in signoff's run folder), and the wall time of the spec and
-fault checks from signoff's report.
+fault checks from signoff's report. The aim is 30 minutes of wall time on eight cores and 200
+CPU-minutes in the benches. Each attempt below is a clean-clone run of ``.ci/run`` on eight
+cores.
 
-=====================================  ===================  ===================
-figure                                 before (7ac5bc0)     after (e114d2f)
-=====================================  ===================  ===================
-CI wall time (s)                       5314                 4146
-CPU minutes in the benches             354.6                299.6
-spec check (s)                                              2804
-faults (s)                             1477                 1249
-=====================================  ===================  ===================
+=====================================  ===========  ===========  ===========
+figure                                 7ac5bc0      e114d2f      4d1797b
+=====================================  ===========  ===========  ===========
+CI wall time (s)                       5314         4146         3333
+CPU minutes in the benches             354.6        299.6        234.5
+spec check (s)                                      2804         2306
+faults (s)                             1477         1249         992
+=====================================  ===========  ===========  ===========
 
-Both are clean-clone runs of ``.ci/run`` on eight cores. Other simulations shared the machine
-during the first 45 minutes of the after run. Its critical path was the loop bench at ff_cold,
-which waited 18 minutes for one of signoff's eight slots while the ``dco`` and ``tdc`` benches
-ran, and then took 29 minutes. The loop benches at tt and ss_hot, which started at once, ended
-after 35 and 25 minutes. The ``cycles`` benches (19.5 to 20.8 CPU-minutes) and the ``model``
-benches (14.6 to 18.7) are the largest costs after the loop bench.
+1. Commit e114d2f measured the benches' own runs (above), swept the DCO bands in one
+   transient a fine end, moved the TDC offset to its own short bench, shared the cycles
+   bench's band-end run and started the loop bench's settling run beside its block
+   measurements, ended by the settling rule. Other simulations shared the machine during the
+   first 45 minutes. Its critical path was the loop bench at ff_cold, which waited 18 minutes
+   for one of signoff's eight slots while the ``dco`` and ``tdc`` benches ran, and then took 29
+   minutes.
+2. Commit 4d1797b gave signoff nine slots, so that the loop bench starts at every corner at
+   once. The loop benches ended after 27 (tt), 18 (ss_hot) and 22 (ff_cold) minutes. The
+   critical path moved to the slots: the ``cycles`` and ``model`` benches started only when the
+   ``dco`` and ``tdc`` benches ended, 18 to 22 minutes in, and the last of them ended at 38
+   minutes, when only six of their threads were left on eight cores. The faults took 16.5
+   minutes. Helpers' model and Icarus runs shared the machine, at most two processes, for the
+   whole run. The CPU minutes fell by 65 against e114d2f, of which the loop bench at tt (31.7
+   against 43.1) and the cycles benches (15.7 to 17.1 against 19.5 to 20.8) give most without
+   a change to their decks, so much of the fall is the lighter load of the machine.
+3. Every bench now starts at once (sixteen slots), and the loop bench's settling script raises
+   its own priority (nice -5, which CI's root user may set), so that the longest chain keeps
+   a core while the other benches share the rest.
 
 Jitter estimate
 ---------------
