@@ -117,11 +117,12 @@ def settle_time(times, errors, limit=RELOCK_LIMIT):
 
 
 def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency_errors,
-              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6):
+              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6, drift=None):
     """Relock runs over every combination, in one batch.
 
     corners: list of corners; gains: {(corner name, f_ref): (kp, ki)}; wake_lengths: list of
-    (WAKE4_LEN, WAKE2_LEN). Returns the case list and the traces of time and error.
+    (WAKE4_LEN, WAKE2_LEN); drift: an optional wake drift table shared by every run. Returns
+    the case list and the traces of time and error.
     """
     cases = []
     for corner in corners:
@@ -136,7 +137,7 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
                       for case in cases]
     frequency_errors = np.array([case[3] for case in cases])
     batch = Runs([case[0] for case in cases], f_refs, registers_each, jitter=jitter,
-                 frequency_error=frequency_errors, seed=seed)
+                 frequency_error=frequency_errors, seed=seed, drift=drift)
     codes = [locked_codes(case[0], case[1]) for case in cases]
     band = np.array([c[0] for c in codes])
     fine = np.array([c[1] for c in codes])
@@ -155,12 +156,12 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     return cases, loop.traces()
 
 
-def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5):
-    """relock_us and relock_error_ps of every case, and their worst."""
+def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5, drift=None):
+    """relock_us and relock_error_ps of every case, and their worst, with an optional wake drift table."""
     wake4 = registers.wake4_len if wake4 is None else wake4
     wake2 = registers.wake2_len if wake2 is None else wake2
     cases, traces = wake_runs(corners, registers, gains, [(wake4, wake2)], None,
-                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed)
+                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed, drift=drift)
     times, errors = traces["time"], traces["error"]
     settled = settle_time(times, errors)
     late = np.where(times >= RELOCK_SETTLED, np.abs(errors), 0).max(axis=1)
