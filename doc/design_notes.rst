@@ -297,6 +297,31 @@ These failures were met while the whole logic was built around the loop core.
 * Register writes made while the reset synchroniser was still asserted were lost, so the logic
   bench's first writes went missing and 300 MHz runs used the 400 MHz targets. The benches wait
   four reference cycles after reset and read the values back.
+* The sequencer tested band search's done pulse only in the cycle that it was high, and only
+  while the weight of the default kp was ready. A ``GAINS`` or ``KICK`` write that landed 0 to 6
+  cycles before the pulse kept the weight divider busy over it, so the search end passed unseen
+  and SEARCH waited with no flag (logic bench, tt, 400 MHz: with the slip put back and the
+  timeout in place, ``kick_write_handshakes`` with a write 6 cycles before the pulse did not
+  leave SEARCH within the 4000 cycles that it waits). Every one-cycle event that the
+  sequencer waits on is now latched until taken, and each wait on the loop's own events has a
+  timeout that restarts the sequence. The slip is kept as the ``logic_search_done_pulse`` fault.
+* After a wake the sequencer reached LOCK with the wake mode still its command, and a
+  configuration write in LOCK sent it again. The fb side recounted its schedule against the new
+  settings, so a write that lengthened ``WAKE`` brought back 241 edges at 2x while ``locked``
+  read 1 (logic bench ``write_after_wake`` on the earlier ``loop_control``, tt, 400 MHz). The
+  gears are now armed once at the first edge of a wake and disarmed for good when the schedule
+  ends. The mode itself is kept, because changing it clears the lock count and would drop
+  ``locked`` after every wake.
+* Two logic bench cases read state that another coroutine was still recording. The gain
+  tracking's range case started its window at an fb edge that came within a picosecond of the
+  reference edge that saw the clamped weight, before the edge was recorded, and the calibration
+  cases read the state monitor just after a STATUS read of their own had found NORMALISE. The
+  sequencer's two extra cycles after reset moved the edges enough to show both. The range
+  case now counts from the next recorded edge, and the calibration cases wait for the monitor.
+* A timeout of 64 units (1024 cycles) is shorter than some acquisitions. After a dead ring was
+  brought back, the first acquisition at tt and 400 MHz hunted through cycle slips for more
+  than 1024 cycles and timed out again. The reset value of 256 units covers the longest
+  acquisition in the logic bench (3.06 µs, ss_hot at 400 MHz) more than three times.
 
 Loop dynamics on the model
 --------------------------

@@ -173,3 +173,50 @@ review. Each fault was checked against the measured figures before the plan was 
        the model bench and carried into its relock runs.
      - ``tdc`` bench at ss_hot with ``--at cwire=0.3e-15`` (``make wires``),
        the ``tdc_step`` row at every corner, and the model bench's relock rows.
+
+Review of the landed loop
+-------------------------
+
+The loop was reviewed again once the logic, the model, the corners, the resized TDC and the
+jitter estimate had landed, by reading the netlists, logic, model and benches and by working
+the logic at its mode changes with the model and the logic bench. Each fault was rerun or
+recomputed before it was written down. The faults of that review that the sequencer answers are
+listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR3
+     - A ``GAINS`` or ``KICK`` write that lands 0 to 6 reference cycles before band
+       search's one-cycle done pulse holds the weight low over the pulse. The
+       sequencer never sees it, and SEARCH waits for ever with no flag.
+     - Blocks lock
+     - Every one-cycle event that the sequencer waits on is latched until taken.
+       Each wait on the loop's own events has a timeout, set by ``TIMEOUT``, that
+       sets ``STATUS[3]`` and restarts the sequence.
+     - ``logic`` bench ``kick_write_handshakes`` (a write in each cycle around every
+       handshake) and ``acquisition_timeout`` (codes that are never quiet, and a ring
+       that never runs), ``tests/test_logic_sequencer.py``, and the
+       ``logic_search_done_pulse`` fault.
+   * - LR4
+     - After a wake the sequencer reaches LOCK with the wake mode still its command,
+       so a configuration write in LOCK sends it again and the 4x and 2x gears return
+       for up to 290 updates while ``locked`` reads 1.
+     - Costs margin
+     - The wake gears are armed at the first fb edge of a wake and disarmed when its
+       schedule ends.
+     - ``logic`` bench ``write_after_wake`` and ``tests/test_logic_sequencer.py``.
+   * - CP4
+     - A timeout on every waiting state times out STANDBY's hold for the wake request
+       and LOCK. A standby longer than the timeout then drops the retained codes, and
+       the next wake becomes a cold start against the 1 µs relock row.
+     - Blocks relock
+     - Only the waits on the loop's own events are timed. STANDBY's hold for the wake
+       request and LOCK have no timeout.
+     - ``logic`` bench ``standby_past_timeout``.

@@ -83,6 +83,7 @@ module loop_control (
     logic [7:0]  wake2_length;
     logic [8:0]  wake_cycles;
     logic [8:0]  wake_total;
+    logic        wake_armed;
     logic [7:0]  unused_kp;
     logic [7:0]  unused_ki;
     logic [6:0]  unused_weight;
@@ -154,25 +155,34 @@ module loop_control (
     always_comb begin
         if (mode == ACQUIRE) begin
             gear = 2'd1;
-        end else if (mode == WAKE && wake_cycles < {1'b0, wake4_length}) begin
+        end else if (mode == WAKE && wake_armed && wake_cycles < {1'b0, wake4_length}) begin
             gear = 2'd2;
-        end else if (mode == WAKE && wake_cycles < wake_total) begin
+        end else if (mode == WAKE && wake_armed && wake_cycles < wake_total) begin
             gear = 2'd1;
         end else begin
             gear = 2'd0;
         end
     end
 
+    // Arm the wake gears at the first edge of a wake and disarm them when the schedule ends
+    // The sequencer keeps the wake mode in LOCK, so a command sent again there must not
+    // bring the gears back, even with longer lengths in its settings.
     always_ff @(posedge fb or posedge rst) begin
         if (rst) begin
             wake_cycles <= 9'd0;
+            wake_armed  <= 1'b0;
             wake_done   <= 1'b0;
-        end else if (mode == WAKE && valid) begin
-            if (wake_cycles != 9'h1ff) begin
-                wake_cycles <= wake_cycles + 9'd1;
+        end else if (!valid) begin
+            wake_armed <= command_mode == WAKE;
+        end else if (mode != WAKE) begin
+            wake_armed <= 1'b0;
+        end else if (wake_armed) begin
+            wake_cycles <= wake_cycles + 9'd1;
+            // Compare in 10 bits, so the largest total of 510 fits
+            if ({1'b0, wake_cycles} + 10'd1 >= {1'b0, wake_total}) begin
+                wake_armed <= 1'b0;
+                wake_done  <= 1'b1;
             end
-            // Compare in 10 bits, so the count held at its top keeps the flag
-            wake_done <= {1'b0, wake_cycles} + 10'd1 >= {1'b0, wake_total};
         end
     end
 

@@ -37,6 +37,10 @@ module pll_logic (
     logic [4:0]  track_shift_register;
     logic [6:0]  track_min_register;
     logic [6:0]  track_max_register;
+    logic [15:0] timeout_register;
+    logic        timed_out;
+    logic [7:0]  timeouts;
+    logic [2:0]  timeout_state;
     logic [6:0]  default_weight;
     logic        default_weight_ready;
     logic [124:0] settings;
@@ -161,12 +165,16 @@ module pll_logic (
         .track_shift       (track_shift_register),
         .track_min         (track_min_register),
         .track_max         (track_max_register),
+        .timeout           (timeout_register),
         .config_written    (config_written),
         .locked            (locked),
         .cal_error         (cal_error),
         .cal_done          (cal_done),
         .state             (state),
         .in_standby        (in_standby),
+        .timed_out         (timed_out),
+        .timeouts          (timeouts),
+        .timeout_state     (timeout_state),
         .kp                (readback_kp),
         .ki                (readback_ki),
         .weight_now        (readback_weight),
@@ -234,6 +242,7 @@ module pll_logic (
         .config_written        (config_written),
         .settings              (settings),
         .settings_ready        (default_weight_ready),
+        .timeout               (timeout_register),
         .recalibrate_taken     (recalibrate_taken),
         .search_start          (search_start),
         .search_done           (search_done),
@@ -258,7 +267,10 @@ module pll_logic (
         .cal_done              (cal_done),
         .cal_error             (cal_error),
         .state                 (state),
-        .in_standby            (in_standby)
+        .in_standby            (in_standby),
+        .timed_out             (timed_out),
+        .timeouts              (timeouts),
+        .timeout_state         (timeout_state)
     );
 
     readback snapshot (

@@ -26,6 +26,7 @@ module regs (
     output logic [4:0]  track_shift,
     output logic [6:0]  track_min,
     output logic [6:0]  track_max,
+    output logic [15:0] timeout,
     output logic        config_written,
 
     // Read-only fields
@@ -34,6 +35,9 @@ module regs (
     input  logic        cal_done,
     input  logic [2:0]  state,
     input  logic        in_standby,
+    input  logic        timed_out,
+    input  logic [7:0]  timeouts,
+    input  logic [2:0]  timeout_state,
     input  logic [7:0]  kp,
     input  logic [7:0]  ki,
     input  logic [6:0]  weight_now,
@@ -63,6 +67,8 @@ module regs (
     localparam logic [4:0] TRACK        = 5'd15;
     localparam logic [4:0] TRACK_RANGE  = 5'd16;
     localparam logic [4:0] TRACK_WEIGHT = 5'd17;
+    localparam logic [4:0] TIMEOUT      = 5'd18;
+    localparam logic [4:0] TIMEOUTS     = 5'd19;
 
     // Write on the rising edge; the sequencer clears recalibrate when it acts on it
     always_ff @(posedge clock or posedge reset) begin
@@ -83,6 +89,7 @@ module regs (
             track_shift    <= 5'd22;
             track_min      <= 7'd8;
             track_max      <= 7'd127;
+            timeout        <= 16'd256;
             config_written <= 1'b0;
         end else begin
             config_written <= 1'b0;
@@ -110,6 +117,7 @@ module regs (
                         track_min <= wdata[6:0];
                         track_max <= wdata[14:8];
                     end
+                    TIMEOUT: timeout <= wdata;
                     default: ;
                 endcase
                 if (addr == ALPHA || addr == BETA || addr == GAINS || addr == LOCK || addr == WAKE
@@ -124,7 +132,7 @@ module regs (
     always_comb begin
         case (addr)
             CTRL:         rdata = {14'd0, recalibrate, standby};
-            STATUS:       rdata = {8'd0, in_standby, state, 1'b0, cal_done, cal_error, locked};
+            STATUS:       rdata = {8'd0, in_standby, state, timed_out, cal_done, cal_error, locked};
             ALPHA:        rdata = alpha;
             BETA:         rdata = beta;
             GAINS:        rdata = {default_ki, default_kp};
@@ -141,6 +149,8 @@ module regs (
             TRACK:        rdata = {3'd0, track_shift, 2'd0, track_dither, 3'd0, track_enable};
             TRACK_RANGE:  rdata = {1'b0, track_max, 1'b0, track_min};
             TRACK_WEIGHT: rdata = {9'd0, track_weight};
+            TIMEOUT:      rdata = timeout;
+            TIMEOUTS:     rdata = {5'd0, timeout_state, timeouts};
             default:      rdata = 16'd0;
         endcase
     end

@@ -7,18 +7,18 @@ import pytest
 from logic_bench import build, run
 
 ADDRESSES = range(32)
-RESERVED = range(18, 32)
-# TRACK: shift 22, dither 1, enabled; TRACK_RANGE: 8 to 127
+RESERVED = range(20, 32)
+# TRACK: shift 22, dither 1, enabled; TRACK_RANGE: 8 to 127; TIMEOUT: 256 units of 16 cycles
 RESET = {0: 0, 2: 3703, 3: 3347, 4: 33 << 8 | 27, 5: 33 << 8 | 27, 6: 64 << 8 | 64, 7: 96 << 8 | 128,
          8: 2048, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 22 << 8 | 1 << 4 | 1,
-         16: 127 << 8 | 8, 17: 64, **{address: 0 for address in RESERVED}}
+         16: 127 << 8 | 8, 17: 64, 18: 256, 19: 0, **{address: 0 for address in RESERVED}}
 # Read-write fields and their masks
 WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0xffff, 15: 0x1f31,
-            16: 0x7f7f}
+            16: 0x7f7f, 18: 0xffff}
 # What the unit's read-only inputs are tied to in the testbench
 # SLOPE_SUM reads in two's complement
-READ_ONLY = {1: 1 << 7 | 6 << 4 | 1 << 2 | 1, 5: 0x3ca5, 9: 45, 10: 777, 11: 0xbeef, 12: 0x10000 - 4321,
-             13: 301, 14: 37, 17: 93, **{address: 0 for address in RESERVED}}
+READ_ONLY = {1: 1 << 7 | 6 << 4 | 1 << 3 | 1 << 2 | 1, 5: 0x3ca5, 9: 45, 10: 777, 11: 0xbeef,
+             12: 0x10000 - 4321, 13: 301, 14: 37, 17: 93, 19: 3 << 8 | 201, **{address: 0 for address in RESERVED}}
 CONFIG = {2, 3, 4, 6, 7, 8, 15, 16}
 
 

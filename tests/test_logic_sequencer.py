@@ -17,7 +17,7 @@ def flow(tmp_path_factory):
 
     def simulate(name, **arguments):
         text = run(program, folder, name, [f"+{key}={value}" for key, value in arguments.items()])
-        if "timeout" in text or "\ndone" not in text:
+        if re.search(r"^timeout( waiting|$)", text, re.MULTILINE) or "\ndone" not in text:
             raise AssertionError(f"flow run {name} did not finish:\n{text}")
         return text
 
@@ -141,3 +141,51 @@ def test_standby_and_wake_order(flow):
     assert abs(found["integrator_standby"] - found["integrator_register"]) < 64
     assert "locked_after_wake" in text
     assert found["status"] == 4 << STATE_SHIFT | 0b101
+
+
+# A KICK write from 8 cycles before band search's done pulse to 2 after it
+@pytest.mark.parametrize("lead", range(-2, 9))
+def test_kick_write_around_search_done(flow, lead):
+    text = flow(f"kick{lead}", target=42, search=1, kick=1000, kick_lead=lead)
+    assert "kick written at" in text
+    assert values(text)["band"] == 42
+    assert sequence(text)[-1] == 2 and "timed out" not in text
+
+
+def test_acquisition_timeout_restarts(flow):
+    # 128 units of 16 cycles cover the 816-cycle search, but never a lock on codes of +-5
+    text = flow("noisy", target=30, timeout=128, noisy=1)
+    states = sequence(text)
+    found = values(text)
+    assert re.search(r"^timed out in 2 at", text, re.MULTILINE)
+    assert found["status_timed_out"] >> 3 & 1 == 1
+    assert found["status_timed_out"] >> STATE_SHIFT & 7 in (0, 1)
+    # The restart goes through RESET with the divider stopped, then searches again
+    first = states.index(2)
+    assert states[first:first + 4] == [2, 0, 1, 2]
+    timed = int(re.search(r"^timed out in 2 at (\d+)", text, re.MULTILINE).group(1))
+    assert [level for level, time, *_ in edges(text, "en") if time >= timed][:2] == [0, 1]
+    assert [level for level, time, *_ in edges(text, "div_rst") if time >= timed][:2] == [1, 0]
+    # One timeout in ACQUIRE, and the flag clears when the loop locks
+    assert found["timeouts"] == 2 << 8 | 1
+    assert found["status"] == 4 << STATE_SHIFT | 0b101
+
+
+def test_timeout_spans_the_wait(flow):
+    # The acquisition wait times out after exactly TIMEOUT units of 16 cycles
+    text = flow("noisy_short", target=30, timeout=100, noisy=1)
+    entered = int(re.search(r"^sequence 2 at (\d+)", text, re.MULTILINE).group(1))
+    timed = int(re.search(r"^timed out in 2 at (\d+)", text, re.MULTILINE).group(1))
+    cycles = (timed - entered) / (2 * REF_HALF)
+    assert 100 * 16 <= cycles <= 100 * 16 + 2
+
+
+def test_wake_gears_once_per_wake(flow):
+    # A standby longer than the timeout, then the wake command sent again in LOCK
+    text = flow("wake_write", target=42, standby=3000, drift=1, beta=16320, timeout=64, wake_write=1)
+    found = values(text)
+    assert "timed out" not in text and found["timeouts"] == 0
+    # 128 updates at 4x and 96 at 2x during the wake, none after the write
+    assert found["geared"] == 128 + 96
+    assert found["geared_after_write"] == 0
+    assert found["status_after_write"] == 4 << STATE_SHIFT | 0b101

@@ -8,7 +8,7 @@ import traceback
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, First, Lock, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, Lock, ReadOnly, RisingEdge, Timer
 
 from model import params
 from model.plant import Plant, tdc_code
@@ -38,6 +38,8 @@ class Address(enum.IntEnum):
     TRACK = 15
     TRACK_RANGE = 16
     TRACK_WEIGHT = 17
+    TIMEOUT = 18
+    TIMEOUTS = 19
 
 
 # sequencer states in STATUS[6:4]
@@ -74,7 +76,8 @@ class BenchPlant(Plant):
 
     skew moves the reference's falling edge as the TDC sees it. A sweep gives fb's phase
     against the reference per fb edge and ignores the codes. frozen_fine keeps the DCO at
-    one fine code, and stuck_code replaces every TDC code.
+    one fine code, stuck_code replaces every TDC code, code_cycle replaces them with its
+    codes in turn, and a dead ring gives no fb edge at all.
     """
 
     def __init__(self, corner, f_ref, **options):
@@ -85,6 +88,9 @@ class BenchPlant(Plant):
         self.swept = {}
         self.frozen_fine = None
         self.stuck_code = None
+        self.code_cycle = None
+        self.cycled = 0
+        self.dead = False
 
     def next_edge(self, band, fine):
         if self.frozen_fine is not None:
@@ -102,6 +108,9 @@ class BenchPlant(Plant):
                 code = self.code(time)
         if self.stuck_code is not None:
             code = self.stuck_code
+        if self.code_cycle is not None:
+            code = self.code_cycle[self.cycled % len(self.code_cycle)]
+            self.cycled += 1
         return self.time, code
 
     def code(self, time):
@@ -245,7 +254,7 @@ class Bench:
     def running(self):
         dut = self.dut
         return dut.en.value.is_resolvable and dut.div_rst.value.is_resolvable \
-            and int(dut.en.value) == 1 and int(dut.div_rst.value) == 0
+            and int(dut.en.value) == 1 and int(dut.div_rst.value) == 0 and not self.plant.dead
 
     def code_now(self, signal, fallback):
         """A code that the plant needs. An unknown code is a miss, and the last one is kept."""
@@ -259,7 +268,11 @@ class Bench:
         dut = self.dut
         while True:
             while not self.running():
-                await First(dut.en.value_change, dut.div_rst.value_change)
+                # Poll a dead ring, which comes back to life without a change of en
+                if self.plant.dead:
+                    await First(dut.en.value_change, dut.div_rst.value_change, Timer(self.period_fs, unit="fs"))
+                else:
+                    await First(dut.en.value_change, dut.div_rst.value_change)
             self.plant.start(self.now_s())
             self.band_now = self.code_now(dut.band, 32)
             self.fine_now = self.code_now(dut.fine, 512)
@@ -413,6 +426,98 @@ class Bench:
 
     def errors_since(self, start_fs):
         return [(time, error) for time, _, error, *_ in self.edges if time >= start_fs]
+
+
+class CycleLog:
+    """Inner signals after every rising reference edge, by cycle number.
+
+    Entry n holds the values that the reference side samples at edge n+1. Watchers are
+    called with the new entry and may plan writes on a PortSchedule.
+    """
+
+    def __init__(self, bench, signals):
+        self.bench = bench
+        self.handles = {}
+        for name, path in signals.items():
+            handle = bench.inner(*path)
+            bench.require(handle is not None, f"pll_logic has no {'.'.join(path)} to log")
+            self.handles[name] = handle
+        self.entries = []
+        self.watchers = []
+        self.task = cocotb.start_soon(self.run())
+
+    @property
+    def cycle(self):
+        return len(self.entries) - 1
+
+    async def run(self):
+        while True:
+            await RisingEdge(self.bench.ref)
+            await ReadOnly()
+            entry = {name: int(handle.value) if handle.value.is_resolvable else None
+                     for name, handle in self.handles.items()}
+            self.entries.append(entry)
+            for watcher in list(self.watchers):
+                watcher(self.cycle, entry)
+
+    def changes(self, name, start=0, stop=None):
+        """Cycles at which a logged signal changed, from start up to stop."""
+        stop = len(self.entries) if stop is None else stop
+        return [n for n in range(max(start, 1), stop)
+                if self.entries[n][name] != self.entries[n - 1][name]]
+
+
+class PortSchedule:
+    """The register port, driven cycle by cycle from planned writes.
+
+    A write planned for cycle n is presented at the falling edge before rising edge n
+    and lands there. It owns the port, so no STATUS monitor may run beside it.
+    """
+
+    def __init__(self, bench, log):
+        self.bench = bench
+        self.log = log
+        self.planned = {}
+        self.landed = {}
+        self.task = cocotb.start_soon(self.run())
+
+    def plan(self, cycle, address, value):
+        """Plan a write, where value may be a function of the log entry before it lands."""
+        if cycle <= self.log.cycle:
+            return False
+        self.planned.setdefault(cycle, (address, value))
+        return True
+
+    def cancel(self, cycle):
+        self.planned.pop(cycle, None)
+
+    async def write(self, address, value):
+        """Write at the next free cycle and wait until it has landed."""
+        cycle = self.log.cycle + 2
+        while cycle in self.planned:
+            cycle += 1
+        self.planned[cycle] = (address, value)
+        while self.log.cycle < cycle:
+            await RisingEdge(self.bench.ref)
+        return cycle
+
+    async def run(self):
+        dut = self.bench.dut
+        while True:
+            await FallingEdge(self.bench.ref)
+            upcoming = self.log.cycle + 1
+            job = self.planned.pop(upcoming, None)
+            if job is None:
+                dut.we.value = 0
+                dut.addr.value = 1
+                continue
+            address, value = job
+            if callable(value):
+                value = value(self.log.entries[-1])
+            dut.addr.value = address
+            dut.wdata.value = value & 0xFFFF
+            dut.we.value = 1
+            self.landed[upcoming] = (address, value & 0xFFFF)
 
 
 CASES = []

@@ -4,7 +4,8 @@ import numpy as np
 from cocotb.triggers import RisingEdge, Timer
 
 from harness import CASES  # noqa: F401
-from harness import ACQUIRE, LOCK, NORMALISE, RESET, SEARCH, STANDBY, STATE_NAMES, WAKE, Address, Bench, case
+from harness import (ACQUIRE, LOCK, NORMALISE, RESET, SEARCH, STANDBY, STATE_NAMES, WAKE, Address, Bench,
+                     CycleLog, PortSchedule, case)
 from model import logic, params
 from model.params import DIVIDE, Registers
 
@@ -18,6 +19,8 @@ RESET_SYNCHRONISER = 4
 # 15 ones and q15 low: +15 half steps, not saturated
 LATE_CODE = 0x7FFF
 DEFAULTS = Registers()
+# TIMEOUT at reset, in 16 reference cycles
+TIMEOUT_UNITS = 256
 
 # Gain tracking register fields at reset
 TRACK_ENABLE = 1
@@ -404,7 +407,13 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
                 f"first fb edge after wake gave fine {bench.edges[first][3]}, not the kept {saved_fine}")
     bench.note(f"first fb edge {bench.edges[first][2] * 1e12:+.1f} ps from its reference edge")
 
-    # Measure the relock
+    await measure_relock(bench, woken)
+    bench.check(WAKE in bench.state_history()[-3:] and bench.state_history()[-1] == LOCK,
+                f"states after wake {[STATE_NAMES[state] for state in bench.state_history()[-4:]]}")
+
+
+async def measure_relock(bench, woken):
+    """Relock time after a wake: the last fb edge at or beyond the relock bound, 2 us on."""
     await bench.ref_cycles(int(2e-6 * bench.f_ref))
     errors = bench.errors_since(woken)
     late = [time for time, error in errors if abs(error) >= RELOCK_PS * 1e-12]
@@ -412,9 +421,8 @@ async def wake_case(dut, verdict, corner, f_ref, frequency_error):
     worst = max(abs(error) for time, error in errors if time >= woken + 1e9) * 1e12
     bench.note(f"relock {relock_us:.3f} us, at most {worst:.1f} ps from 1 us after wake")
     bench.check(relock_us <= RELOCK_US, f"relock took {relock_us:.3f} us to stay under {RELOCK_PS} ps")
-    bench.check(int(dut.locked.value) == 1, "not locked 2 us after wake")
-    bench.check(WAKE in bench.state_history()[-3:] and bench.state_history()[-1] == LOCK,
-                f"states after wake {[STATE_NAMES[state] for state in bench.state_history()[-4:]]}")
+    bench.check(int(bench.dut.locked.value) == 1, "not locked 2 us after wake")
+    return relock_us
 
 
 @case()
@@ -436,6 +444,12 @@ async def calibration_case(dut, verdict, fault):
     defaults = await bench.read(Address.GAINS)
     state = await bench.wait_state(NORMALISE, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.require(state == NORMALISE, "normalisation never started")
+    # Let the monitor, which shares the register port, record the state too
+    for _ in range(8):
+        if bench.state_times(NORMALISE):
+            break
+        await RisingEdge(bench.ref)
+    bench.require(bench.state_times(NORMALISE), "the monitor did not record NORMALISE")
     entered = bench.state_times(NORMALISE)[0]
     before = [fine for time, _, _, fine, *_ in bench.edges if entered - 12 * bench.period_fs <= time
               < entered - 2 * bench.period_fs]
@@ -569,12 +583,13 @@ def register_name(address):
     return Address(address).name if address in Address._value2member_map_ else str(address)
 
 
-RESERVED = (18, 31)
+RESERVED = (20, 31)
 RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
             Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.KICK: 0xFFFF, Address.TRACK: 0x1F31,
-            Address.TRACK_RANGE: 0x7F7F}
+            Address.TRACK_RANGE: 0x7F7F, Address.TIMEOUT: 0xFFFF}
 RO_REGISTERS = (Address.STATUS, Address.GAINS_NOW, Address.BAND, Address.FINE, Address.INTEGRATOR,
-                Address.SLOPE_SUM, Address.SLOPE_PAIRS, Address.WEIGHT_NOW, Address.TRACK_WEIGHT) + RESERVED
+                Address.SLOPE_SUM, Address.SLOPE_PAIRS, Address.WEIGHT_NOW, Address.TRACK_WEIGHT,
+                Address.TIMEOUTS) + RESERVED
 RESET_VALUES = {
     Address.CTRL: 0,
     Address.ALPHA: DEFAULTS.alpha,
@@ -588,6 +603,8 @@ RESET_VALUES = {
     Address.TRACK: track_word(),
     Address.TRACK_RANGE: range_word(),
     Address.TRACK_WEIGHT: int(logic.unit_weight(DEFAULTS.kick, DEFAULTS.kp)),
+    Address.TIMEOUT: TIMEOUT_UNITS,
+    Address.TIMEOUTS: 0,
     **{address: 0 for address in RESERVED},
 }
 
@@ -856,6 +873,12 @@ async def pin_weight(bench, low, high, limit=64):
     weight = bench.inner("tracking", "weight")
     for _ in range(limit):
         if low <= int(weight.value) <= high:
+            # Count from the next fb edge, because in lock the edge that clamped the
+            # weight can come within a picosecond of this reference edge, before it is recorded.
+            recorded = len(bench.edges)
+            while len(bench.edges) == recorded:
+                await RisingEdge(bench.dut.fb)
+                await Timer(2, unit="ns")
             return len(bench.edges)
         await RisingEdge(bench.ref)
     bench.require(False, f"the weight {int(weight.value)} did not enter the range {low} to {high} "
@@ -1104,3 +1127,494 @@ async def gain_track_range(dut, verdict):
     await fb_edges(bench, 200)
     check_lock_kept(bench, released, "range writes")
     check_tracking(bench)
+
+
+# Sequencer handshakes
+# A KICK below 64 times the default kp keeps the weight divider busy for 7 cycles after
+# each change, and 1700 and 1701 give the same weight for every kp in use.
+SWEEP_KICK = 1700
+SWEEP_WINDOW = (-8, 2)
+ACK_WINDOW = (-3, 2)
+SNAPSHOT_WINDOW = (-4, 2)
+SWEEP_ITERATIONS = 24
+MODE_OPEN, MODE_ACQUIRE, MODE_NORMALISE, MODE_LOCK, MODE_HOLD, MODE_WAKE = range(6)
+WALK = 0
+LOCK_LEAD = 12
+WAKE_LEAD = 10
+
+SEQUENCE_SIGNALS = {
+    "state": ("control", "state"),
+    "step": ("control", "step"),
+    "delay": ("control", "delay"),
+    "search_done": ("control", "search_done"),
+    "toggle": ("control", "command_toggle"),
+    "ack": ("control", "command_ack"),
+    "mode": ("control", "command_mode"),
+    "defaults": ("control", "command_defaults"),
+    "config": ("control", "command_config"),
+    "fb_locked": ("control", "fb_locked"),
+    "calibrated": ("control", "fb_calibrated"),
+    "wake_done": ("control", "fb_wake_done"),
+    "captured": ("control", "captured"),
+    "ready": ("control", "settings_ready"),
+    "timeouts": ("control", "timeouts"),
+    "timed_out": ("control", "timed_out"),
+    "kick": ("registers", "kick"),
+    "locked": ("locked",),
+    "en": ("en",),
+    "search_busy": ("search", "busy"),
+    "search_bit": ("search", "bit_index"),
+    "search_counting": ("search", "counting"),
+    "search_timer": ("search", "timer"),
+    "quiet": ("core", "detector", "quiet_cycles"),
+    "fb_mode": ("fb_control", "mode"),
+    "lock_count": ("fb_control", "lock_count"),
+    "walk_phase": ("normalisation", "phase"),
+    "wake_cycles": ("fb_control", "wake_cycles"),
+    "wake_total": ("fb_control", "wake_total"),
+    "wake_armed": ("fb_control", "wake_armed"),
+    "gear": ("gear",),
+}
+
+
+def config_fields(config):
+    """The fields of a command's settings."""
+    return {"beta": config & 0xFFFF, "alpha": config >> 16 & 0xFFFF, "wake2": config >> 32 & 0xFF,
+            "wake4": config >> 40 & 0xFF, "norm_samples": config >> 48 & 0xFF, "lock_count": config >> 56 & 0xFF,
+            "kick": config >> 64 & 0xFFFF, "weight": config >> 80 & 0x7F, "ki": config >> 87 & 0xFF,
+            "kp": config >> 95 & 0xFF}
+
+
+def other_kick(entry):
+    return SWEEP_KICK + 1 if entry["kick"] == SWEEP_KICK else SWEEP_KICK
+
+
+def rose(entries, n, name):
+    return n > 0 and entries[n][name] == 1 and entries[n - 1][name] == 0
+
+
+def toggled(entries, n, mode, before=None):
+    """A command of the given mode was sent at edge n, from the state `before` if given."""
+    return n > 0 and entries[n]["toggle"] != entries[n - 1]["toggle"] and entries[n]["mode"] == mode \
+        and (before is None or entries[n - 1]["state"] == before)
+
+
+def acknowledged(entries, n):
+    return n > 0 and entries[n]["ack"] == entries[n]["toggle"] and entries[n - 1]["ack"] != entries[n - 1]["toggle"]
+
+
+class Handshake:
+    """A handshake of the sequence, the cycle that anchors its prediction, and the writes around it.
+
+    anchor(entries, n) is true at the cycle that predicts the event, `delay` cycles ahead.
+    event(entries, n, anchored) is true at the cycle after which the sequencer's input
+    shows the event. Offsets are the write's landing edge minus the event's cycle.
+    """
+
+    def __init__(self, name, window, delay, anchor, event, exact=None):
+        self.name = name
+        self.window = window
+        self.guess = delay
+        self.anchor = anchor
+        self.event = event
+        self.exact = exact
+        self.achieved = set()
+        self.delays = []
+        self.events = 0
+        self.begin()
+
+    def begin(self):
+        self.anchored = None
+        self.planned = None
+        self.seen = None
+
+    def missing(self):
+        return [offset for offset in range(self.window[0], self.window[1] + 1) if offset not in self.achieved]
+
+    def delay(self):
+        return int(np.median(self.delays)) if self.delays else self.guess
+
+    def watch(self, schedule, n, entries):
+        if self.seen is not None:
+            return
+        predicted = None
+        if self.exact is not None:
+            predicted = self.exact(entries, n)
+        elif self.anchor(entries, n):
+            self.anchored = n
+            predicted = n + self.delay()
+        if predicted is not None and self.planned is None:
+            missing = self.missing()
+            offsets = missing if missing else [0]
+            for offset in offsets:
+                if schedule.plan(predicted + offset, Address.KICK, other_kick):
+                    self.planned = predicted + offset
+                    break
+        if self.event(entries, n, self.anchored):
+            self.seen = n
+            self.events += 1
+            if self.anchored is not None:
+                self.delays.append(n - self.anchored)
+
+    def collect(self, schedule):
+        """Every KICK write that landed around this iteration's event."""
+        if self.seen is None:
+            return []
+        offsets = [cycle - self.seen for cycle, (address, _) in schedule.landed.items()
+                   if address == Address.KICK and self.window[0] <= cycle - self.seen <= self.window[1]]
+        self.achieved.update(offsets)
+        return offsets
+
+
+def search_end_prediction(entries, n):
+    """Cycle of band search's done pulse, from its last count window."""
+    entry = entries[n]
+    if entry["search_busy"] and entry["search_counting"] and entry["search_bit"] == 0:
+        return n + 127 - entry["search_timer"] + 1
+    return None
+
+
+def handshakes():
+    return [
+        Handshake("recalibration acknowledge", ACK_WINDOW, 5,
+                  lambda e, n: toggled(e, n, MODE_OPEN),
+                  lambda e, n, a: a is not None and n > a and acknowledged(e, n)),
+        Handshake("search end", SWEEP_WINDOW, 0, None,
+                  lambda e, n, a: e[n]["search_done"] == 1 and e[n]["state"] == SEARCH,
+                  exact=search_end_prediction),
+        Handshake("closing acknowledge", ACK_WINDOW, 5,
+                  lambda e, n: toggled(e, n, MODE_ACQUIRE, SEARCH),
+                  lambda e, n, a: a is not None and n > a and acknowledged(e, n)),
+        Handshake("lock in acquisition", SWEEP_WINDOW, LOCK_LEAD + 2,
+                  lambda e, n: e[n]["state"] == ACQUIRE and e[n]["fb_mode"] == MODE_ACQUIRE
+                  and e[n]["quiet"] == e[n]["lock_count"] - LOCK_LEAD and e[n - 1]["quiet"] != e[n]["quiet"],
+                  lambda e, n, a: e[n]["state"] == ACQUIRE and rose(e, n, "fb_locked")),
+        Handshake("normalisation acknowledge", ACK_WINDOW, 5,
+                  lambda e, n: toggled(e, n, MODE_NORMALISE),
+                  lambda e, n, a: a is not None and n > a and acknowledged(e, n)),
+        Handshake("calibration done", SWEEP_WINDOW, 18,
+                  lambda e, n: e[n]["state"] == NORMALISE and e[n]["walk_phase"] != WALK
+                  and e[n - 1]["walk_phase"] == WALK,
+                  lambda e, n, a: e[n]["state"] == NORMALISE and rose(e, n, "calibrated")),
+        Handshake("lock acknowledge", ACK_WINDOW, 5,
+                  lambda e, n: toggled(e, n, MODE_LOCK, NORMALISE),
+                  lambda e, n, a: a is not None and n > a and acknowledged(e, n)),
+        Handshake("hold acknowledge", ACK_WINDOW, 5,
+                  lambda e, n: toggled(e, n, MODE_HOLD),
+                  lambda e, n, a: a is not None and n > a and acknowledged(e, n)),
+        Handshake("standby snapshot", SNAPSHOT_WINDOW, 6,
+                  lambda e, n: e[n]["state"] == STANDBY and e[n]["step"] == 1 and e[n]["captured"] == 1
+                  and e[n]["delay"] == 0,
+                  lambda e, n, a: e[n]["state"] == STANDBY and e[n]["step"] == 1 and e[n]["captured"] == 1
+                  and e[n]["delay"] == 1),
+        Handshake("wake done", SWEEP_WINDOW, WAKE_LEAD + 2,
+                  lambda e, n: e[n]["state"] == WAKE and e[n]["wake_armed"] == 1
+                  and e[n]["wake_cycles"] == e[n]["wake_total"] - WAKE_LEAD
+                  and e[n - 1]["wake_cycles"] != e[n]["wake_cycles"],
+                  lambda e, n, a: e[n]["state"] == WAKE and rose(e, n, "wake_done")),
+    ]
+
+
+def state_runs(entries, start, stop):
+    """The states entered from cycle start to stop, each run once."""
+    runs = []
+    for entry in entries[start:stop]:
+        if not runs or runs[-1] != entry["state"]:
+            runs.append(entry["state"])
+    return runs
+
+
+def check_commands(bench, log, start, stop):
+    """Every command carries the weight of the kp and KICK beside it, and the KICK in force.
+
+    Returns the number of commands checked.
+    """
+    entries = log.entries
+    checked = 0
+    for n in log.changes("config", start, stop) + log.changes("toggle", start, stop):
+        fields = config_fields(entries[n]["config"])
+        sent = entries[n]["toggle"] != entries[n - 1]["toggle"]
+        if entries[n]["defaults"]:
+            weight = int(logic.unit_weight(fields["kick"], fields["kp"]))
+            bench.check(fields["weight"] == weight,
+                        f"command at cycle {n} carries weight {fields['weight']} with kp {fields['kp']} and "
+                        f"KICK {fields['kick']}, not {weight}")
+        if sent:
+            bench.check(fields["kick"] == entries[n - 1]["kick"],
+                        f"command at cycle {n} carries KICK {fields['kick']}, the register held "
+                        f"{entries[n - 1]['kick']}")
+        checked += 1
+    return checked
+
+
+async def wait_until(bench, log, condition, limit, what):
+    """Wait for a condition on the newest log entry, for at most `limit` ref cycles."""
+    for _ in range(limit):
+        if log.entries and condition(log.entries[-1]):
+            return log.cycle
+        await RisingEdge(bench.ref)
+    bench.require(False, f"{what} not within {limit} cycles (states "
+                         f"{[STATE_NAMES[state] for state in state_runs(log.entries, max(0, log.cycle - limit), None)]})")
+
+
+async def sequence_start(bench, kick=None):
+    """Reset, set the targets, and hand the register port to a schedule with a cycle log."""
+    await bench.power_on()
+    await program_targets(bench)
+    if kick is not None:
+        await bench.write(Address.KICK, kick)
+    log = CycleLog(bench, SEQUENCE_SIGNALS)
+    schedule = PortSchedule(bench, log)
+    await RisingEdge(bench.ref)
+    return log, schedule
+
+
+# Write KICK in each cycle around every handshake
+@case(limit_us=200)
+async def kick_write_handshakes(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6, cycles=120_000)
+    log, schedule = await sequence_start(bench, SWEEP_KICK)
+    shakes = handshakes()
+    log.watchers.append(lambda n, entry: [shake.watch(schedule, n, log.entries) for shake in shakes])
+    cold = int(COLD_LOCK_US * 1e-6 * bench.f_ref)
+    checked = 0
+    sequences = 0
+    for iteration in range(SWEEP_ITERATIONS):
+        if iteration and not any(shake.missing() for shake in shakes):
+            break
+        sequences += 1
+        for shake in shakes:
+            shake.begin()
+        start = max(log.cycle, 0)
+
+        # Recalibrate, lock, stand by, wake and lock again
+        if iteration:
+            await schedule.write(Address.CTRL, 2)
+        await wait_until(bench, log, lambda e: e["state"] == NORMALISE, cold, f"iteration {iteration}: NORMALISE")
+        await wait_until(bench, log, lambda e: e["state"] == LOCK and e["locked"] == 1, cold,
+                         f"iteration {iteration}: lock")
+        await bench.ref_cycles(16)
+        await schedule.write(Address.CTRL, 1)
+        await wait_until(bench, log, lambda e: e["state"] == STANDBY and e["step"] == 3, 256,
+                         f"iteration {iteration}: standby")
+        await bench.ref_cycles(8)
+        await schedule.write(Address.CTRL, 0)
+        await wait_until(bench, log, lambda e: e["state"] == LOCK and e["locked"] == 1, 1024,
+                         f"iteration {iteration}: lock after the wake")
+        await bench.ref_cycles(16)
+
+        # Check the iteration
+        stop = log.cycle
+        runs = [state for state in state_runs(log.entries, start, stop) if state != RESET]
+        wanted = [SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKE, LOCK]
+        bench.check(runs[-len(wanted):] == wanted and RESET not in state_runs(log.entries, start + 1, stop)[1:],
+                    f"iteration {iteration}: states {[STATE_NAMES[state] for state in runs]}")
+        bench.check(log.entries[-1]["timeouts"] == 0, f"iteration {iteration}: "
+                                                      f"{log.entries[-1]['timeouts']} timeouts")
+        checked += check_commands(bench, log, start + 1, stop)
+        unseen = [shake.name for shake in shakes
+                  if shake.seen is None and (iteration or shake.name != "recalibration acknowledge")]
+        bench.check(not unseen, f"iteration {iteration}: no {', '.join(unseen)}")
+        for shake in shakes:
+            shake.collect(schedule)
+
+    # Report the offsets covered
+    writes = sum(1 for shake in shakes for _ in shake.achieved)
+    for shake in shakes:
+        missing = shake.missing()
+        bench.check(not missing, f"{shake.name}: no write landed at offsets {missing}")
+        bench.note(f"{shake.name}: KICK writes landed at {min(shake.achieved) if shake.achieved else 'none'} to "
+                   f"{max(shake.achieved) if shake.achieved else 'none'} cycles from the event"
+                   f"{', missing ' + str(missing) if missing else ''} over {shake.events} events"
+                   + (f", anchor {shake.delay()} cycles ahead" if shake.exact is None else ""))
+    bench.note(f"{sequences} sequences, {writes} offsets covered, {checked} commands checked, no timeout")
+
+
+# Time out a wait on the loop
+# Codes of +5 and -5 half steps in turn are never quiet, never saturated and never slip.
+NOISY_CODES = (0x03FF, 0x001F)
+SHORT_TIMEOUT = 64
+
+
+async def timed_out_wait(bench, log, state, units, count):
+    """Wait in `state` until the sequencer's timeout count reaches `count`; check the restart.
+
+    Returns the cycles from entering the state to the timeout.
+    """
+    entered = await wait_until(bench, log, lambda e: e["state"] == state, int(COLD_LOCK_US * 1e-6 * bench.f_ref),
+                               f"{STATE_NAMES[state]} before timeout {count}")
+    await wait_until(bench, log, lambda e: e["timeouts"] == count, units * 16 + 64, f"timeout {count}")
+    expired = log.changes("timeouts", entered)[0]
+    waited = expired - entered
+    bench.check(units * 16 <= waited <= units * 16 + 3,
+                f"timeout {count}: {waited} cycles in {STATE_NAMES[state]}, TIMEOUT is {units} units of 16")
+    after = log.entries[expired]
+    bench.check(after["state"] == RESET and after["en"] == 0 and after["timed_out"] == 1,
+                f"timeout {count}: state {STATE_NAMES[after['state']]}, en {after['en']}, flag {after['timed_out']} "
+                "at the timeout")
+    status = await bench.read(Address.STATUS)
+    record = await bench.read(Address.TIMEOUTS)
+    bench.check(status >> 3 & 1 == 1, f"timeout {count}: STATUS {status:#06x} without the timeout flag")
+    bench.check(record == state << 8 | count, f"timeout {count}: TIMEOUTS reads {record:#06x}, "
+                                              f"{state << 8 | count:#06x} expected")
+    mark = bench.now_fs()
+    await wait_until(bench, log, lambda e: e["state"] == SEARCH, 64, f"search after timeout {count}")
+    stops = bench.events_of("div_rst", since=mark - 64 * bench.period_fs)
+    bench.check([value for _, _, value in stops][-2:] == [1, 0],
+                f"timeout {count}: div_rst changes {stops[-2:]} around the restart")
+    return waited
+
+
+@case(limit_us=100)
+async def acquisition_timeout(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6)
+    await bench.power_on()
+    await program_targets(bench)
+    bench.plant.code_cycle = NOISY_CODES
+    log = CycleLog(bench, SEQUENCE_SIGNALS)
+
+    # A plant that never gives quiet cycles, at the reset TIMEOUT and then a shorter one
+    waited = await timed_out_wait(bench, log, ACQUIRE, TIMEOUT_UNITS, 1)
+    bench.note(f"never quiet: timeout after {waited} cycles in acquisition at TIMEOUT {TIMEOUT_UNITS}, "
+               "sequence restarted")
+    await bench.write(Address.TIMEOUT, SHORT_TIMEOUT)
+    waited = await timed_out_wait(bench, log, ACQUIRE, SHORT_TIMEOUT, 2)
+    bench.note(f"never quiet: timeout after {waited} cycles in acquisition at TIMEOUT {SHORT_TIMEOUT}, "
+               "sequence restarted")
+
+    # Give quiet cycles again: the flag clears in LOCK and the count stays
+    bench.plant.code_cycle = None
+    locked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(locked is not None, "no lock once the plant gave quiet cycles again")
+    status = await bench.read(Address.STATUS)
+    bench.check(status & 0b1111 == 0b0101, f"STATUS {status:#06x} in lock after the timeouts")
+    bench.note(f"quiet again: locked {(locked - bench.release_fs) * 1e-9:.2f} us after reset release, flag cleared")
+
+    # Stop the ring in standby: the wake's schedule, then the closing acknowledge, time out
+    await hold_lock(bench, 32)
+    await standby(bench)
+    bench.plant.dead = True
+    await bench.write(Address.CTRL, 0)
+    await timed_out_wait(bench, log, WAKE, SHORT_TIMEOUT, 3)
+    await timed_out_wait(bench, log, ACQUIRE, SHORT_TIMEOUT, 4)
+    pending = [entry["toggle"] != entry["ack"] for entry in log.entries[-8:]]
+    bench.check(all(pending), "dead ring: the closing command was acknowledged")
+    # Run the ring again, at the reset TIMEOUT, which an acquisition never reaches
+    await bench.write(Address.TIMEOUT, TIMEOUT_UNITS)
+    bench.plant.dead = False
+    revived = bench.now_fs()
+    locked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(locked is not None, "no lock once the ring ran again")
+    record = await bench.read(Address.TIMEOUTS)
+    bench.check(record == ACQUIRE << 8 | 4, f"TIMEOUTS reads {record:#06x} after the dead ring")
+    bench.note(f"dead ring: timeouts in wake and in acquisition, locked {(locked - revived) * 1e-9:.2f} us "
+               "after it ran again")
+    await hold_lock(bench, 32)
+
+
+# Write registers in LOCK after a wake
+LONGEST_WAKE = 0xFFFF
+
+
+def gear_counts(bench, numbers):
+    """fb edges at each gear (0 normal, 1 2x, 2 4x) among the given edge numbers."""
+    counts = {}
+    for number in numbers:
+        gear = bench.traces["gear"].get(number)
+        counts[gear] = counts.get(gear, 0) + 1
+    return counts
+
+
+@case()
+async def write_after_wake(dut, verdict):
+    bench = Bench(dut, verdict, "tt", 400e6)
+    await bench.power_on()
+    bench.follow("gear", "gear")
+    bench.follow("mode", "fb_control", "mode")
+    bench.follow("wake4", "fb_control", "wake4_length")
+    await program_targets(bench)
+    bench.start_monitor()
+    locked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
+    bench.require(locked is not None, "no lock before standby")
+    await hold_lock(bench, 64)
+
+    # Wake, and write every configuration register in LOCK
+    for round_number in (1, 2):
+        await standby(bench)
+        await wake(bench)
+        first = len(bench.edges)
+        state = await bench.wait_state(LOCK, int(2e-6 * bench.f_ref))
+        bench.require(state == LOCK, f"wake {round_number}: no LOCK after the wake")
+        await bench.ref_cycles(32)
+        woke = gear_counts(bench, range(first, len(bench.edges)))
+        lengths = DEFAULTS.wake4_len, DEFAULTS.wake2_len
+        if round_number == 2:
+            lengths = LONGEST_WAKE & 0xFF, LONGEST_WAKE >> 8
+        bench.check(woke.get(2, 0) == lengths[0] and woke.get(1, 0) == lengths[1],
+                    f"wake {round_number}: {woke.get(2, 0)} edges at 4x and {woke.get(1, 0)} at 2x, the "
+                    f"schedule is {lengths[0]} and {lengths[1]}")
+        bench.require(int(dut.locked.value) == 1, f"wake {round_number}: not locked in LOCK")
+        mark = len(bench.edges)
+        since = bench.now_fs()
+        for address, value in ((Address.WAKE, LONGEST_WAKE), (Address.ALPHA, await bench.read(Address.ALPHA)),
+                               (Address.KICK, DEFAULTS.kick - 1), (Address.KICK, DEFAULTS.kick)):
+            await bench.write(address, value)
+            await bench.ref_cycles(16)
+        await bench.ref_cycles(600)
+        after = range(mark, len(bench.edges))
+        taken = [number for number in after if bench.traces["wake4"].get(number) == LONGEST_WAKE & 0xFF]
+        bench.require(taken, f"wake {round_number}: the written WAKE never reached the fb side")
+        modes = {bench.traces["mode"].get(number) for number in after}
+        geared = gear_counts(bench, after)
+        bench.check(set(geared) == {0}, f"wake {round_number}: gears {geared} over the {len(after)} edges after "
+                                        "the writes in LOCK, only normal expected")
+        dropped = bench.events_of("locked", since=since, value=0)
+        bench.check(not dropped, f"wake {round_number}: locked fell after the writes in LOCK")
+        bench.check(await bench.state() == LOCK, f"wake {round_number}: left LOCK after the writes")
+        bench.note(f"wake {round_number}: {woke.get(2, 0)} edges at 4x and {woke.get(1, 0)} at 2x, then writes in "
+                   f"LOCK with the fb side in mode {sorted(modes)}: gears {geared}, lock kept")
+
+
+# Hold LOCK and standby past the timeout, then relock within the relock row
+@case(limit_us=80)
+async def standby_past_timeout(dut, verdict):
+    corner = extreme_sets(400e6)[1]
+    bench = Bench(dut, verdict, corner, 400e6)
+    lock_us = await cold_start(bench)
+    bench.require(lock_us is not None, "no lock before standby")
+    hold = int(TIMEOUT_UNITS * 16 * 1.25)
+
+    # Stay in LOCK past the timeout
+    mark = bench.now_fs()
+    await hold_lock(bench, hold)
+    bench.check(bench.state_history()[-1] == LOCK, "LOCK left while held")
+
+    # Stand by past the timeout with a frequency error and the worst restart error
+    band = int(dut.band.value)
+    await standby(bench)
+    saved_fine = bench.edges[-1][3]
+    restart = max(bench.corner.restart(bench.f_ref), key=abs)
+    bench.plant.frequency_error = 0.003
+    bench.plant.restart_error = -abs(restart)
+    await bench.ref_cycles(hold)
+    status = await bench.read(Address.STATUS)
+    bench.check(status >> 4 & 0xF == 0x8 | STANDBY, f"STATUS {status:#06x} after {hold} cycles of standby")
+
+    # Wake and relock
+    woken = await wake(bench)
+    while not bench.edges or bench.edges[-1][0] < woken:
+        await RisingEdge(dut.fb)
+    await Timer(2, unit="ns")
+    first = next(number for number, edge in enumerate(bench.edges) if edge[0] >= woken)
+    bench.check(bench.edges[first][3] == saved_fine and int(dut.band.value) == band,
+                f"wake: fine {bench.edges[first][3]} and band {int(dut.band.value)}, {saved_fine} and {band} kept")
+    relock_us = await measure_relock(bench, woken)
+    states = [state for time, state, _ in bench.states if time >= mark]
+    bench.check(states == [LOCK, STANDBY, WAKE, LOCK][-len(states):] and SEARCH not in states,
+                f"states {[STATE_NAMES[state] for state in states]} from the hold on")
+    record = await bench.read(Address.TIMEOUTS)
+    status = await bench.read(Address.STATUS)
+    bench.check(record == 0 and status >> 3 & 1 == 0, f"TIMEOUTS {record:#06x}, STATUS {status:#06x} after the holds")
+    bench.note(f"{corner} at 400 MHz: {hold} cycles in LOCK and {hold} in standby against a timeout of "
+               f"{TIMEOUT_UNITS * 16}, no timeout, relock {relock_us:.3f} us with +0.3% and "
+               f"{-abs(restart) * 1e12:.0f} ps at the wake")

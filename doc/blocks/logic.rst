@@ -22,9 +22,10 @@ module                    clock  function
 ``loop_control``          fb     takes commands, holds the gains and weight in use, wake gears,
                                  snapshot
 ``band_search``           ref    6-bit binary search of the coarse band
-``sequencer``             ref    reset, search, acquisition, normalisation, lock, standby and wake
+``sequencer``             ref    reset, search, acquisition, normalisation, lock, standby, wake and
+                                 the timeouts of its waits
 ``readback``              ref    copies the fb side's snapshot for reading and for standby
-``regs``                  ref    18 registers of 16 bits
+``regs``                  ref    20 registers of 16 bits
 ``synchroniser``          any    two flops
 ``gray_counter``          fb     fb edge count in Gray code
 ``gray_synchroniser``     ref    two flops on the Gray count and conversion to binary
@@ -62,12 +63,14 @@ Writes take effect on the rising reference edge. Reads are combinational. Fields
 listed read 0, and writes to read-only addresses are ignored. A configuration field reaches the
 fb side with the next command of the sequencer. In ACQUIRE and LOCK a write to any of them sends
 the current command again, so it applies within a few cycles without any other effect.
+``TIMEOUT`` stays on the reference side and applies at once, also to a wait in progress.
 
 =====  ================  ======  =========================================================================
 addr   name              access  fields (reset value)
 =====  ================  ======  =========================================================================
 0      ``CTRL``          rw      [0] standby request (0), [1] recalibrate, cleared when taken (0)
-1      ``STATUS``        ro      [0] locked, [1] cal_error, [2] cal_done, [6:4] state, [7] in standby
+1      ``STATUS``        ro      [0] locked, [1] cal_error, [2] cal_done, [3] timed out, [6:4] state,
+                                 [7] in standby
 2      ``ALPHA``         rw      proportional target, 2^-16 (3703, 0.0565 for 400 MHz)
 3      ``BETA``          rw      integral target, 2^-22 (3347)
 4      ``GAINS``         rw      [7:0] default kp (27), [15:8] default ki (33)
@@ -84,11 +87,15 @@ addr   name              access  fields (reset value)
 15     ``TRACK``         rw      [0] gain tracking enable (1), [5:4] dither D in LSB (1), [12:8] shift F (22)
 16     ``TRACK_RANGE``   rw      [6:0] least tracked weight (8), [14:8] greatest tracked weight (127)
 17     ``TRACK_WEIGHT``  ro      [6:0] weight of the ±1 codes in use, 1/64 (64)
-18-31  reserved          ro      0
+18     ``TIMEOUT``       rw      [15:0] timeout of a wait on the loop, in 16 reference cycles (256,
+                                 10.2 µs at 400 MHz), 0 acts as 1
+19     ``TIMEOUTS``      ro      [7:0] timeouts since reset, held at 255 (0), [10:8] state of the last
+                                 one (0)
+20-31  reserved          ro      0
 =====  ================  ======  =========================================================================
 
 The states in ``STATUS`` are 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 NORMALISE, 4 LOCK, 5 STANDBY and
-6 WAKE. ``FINE``, ``INTEGRATOR``, ``GAINS_NOW``, ``WEIGHT_NOW``, ``TRACK_WEIGHT`` and the fit
+6 WAKE. ``STATUS[3]`` is set by a timeout and cleared when the sequencer next reaches LOCK. ``FINE``, ``INTEGRATOR``, ``GAINS_NOW``, ``WEIGHT_NOW``, ``TRACK_WEIGHT`` and the fit
 come through a snapshot that is refreshed about every six reference cycles while fb runs.
 ``WEIGHT_NOW`` is the weight that normalisation set, and ``TRACK_WEIGHT`` the one that the
 filter uses, which is the tracked weight once gain tracking has run (see below). ``FINE`` is
@@ -97,8 +104,8 @@ the code at the DAC, with the dither.
 Sequencer
 ---------
 
-After reset the sequencer releases ``div_rst`` at a falling reference edge and raises ``en`` at the
-next rising edge, the same order as a wake. The fb side starts in the open mode, where the filter
+After reset the sequencer holds fb stopped for three reference cycles, releases ``div_rst`` at a
+falling reference edge and raises ``en`` at the next rising edge, the same order as a wake. The fb side starts in the open mode, where the filter
 reloads fine 512 and integrator 512·4096 at every edge and the cycle count stays 0.
 
 Band search then tries the bits of ``band`` from bit 5 down. For each bit it sets the bit, waits
@@ -120,7 +127,12 @@ restarts from SEARCH in ACQUIRE or LOCK, and the next ACQUIRE loads the defaults
 The weight of the default kp is divided on the reference side by its own ``weight_divider``,
 which starts again whenever ``GAINS`` or ``KICK`` changes and takes at most 7 reference cycles.
 The sequencer sends no command until it is done, so every command carries the weight of the kp
-beside it.
+beside it. The open command set in RESET takes the registers only while the weight is ready.
+Because a command can wait, every one-cycle event that the sequencer waits on (band search's
+done and the snapshot's copy) is latched until the sequencer takes it. A write to ``GAINS`` or
+``KICK`` in the cycles before band search ends therefore delays the closing of the loop by up to
+7 cycles and never loses it. The levels from the fb side stay up until a command clears them, so
+they need no latch.
 
 Standby and wake follow these steps, with the loop held throughout standby:
 
@@ -137,6 +149,62 @@ Standby and wake follow these steps, with the loop held throughout standby:
    its standby code. From the second edge the loop runs at gear 4 for ``WAKE[7:0]`` filter
    updates, gear 2 for ``WAKE[15:8]`` updates and then gear 1. The sequencer enters LOCK when
    the schedule is done, with no change of the fb side's mode, so ``locked`` stays up.
+
+Standby has no timeout, so it can last as long as you need and the next wake still starts from
+the retained codes. The wake gears are armed at the first fb edge of a wake and disarmed for
+good when the schedule ends. The fb side stays in its wake mode in LOCK, and a configuration
+write there sends that mode again, but it can't bring the gears back, even when it lengthens
+``WAKE``. The gears are armed again at the next wake, with the lengths in force then.
+
+Timeouts
+~~~~~~~~
+
+Each wait on the loop's own events has a timeout of ``TIMEOUT`` units of 16 reference cycles,
+counted from the start of the wait. When it runs out, ``STATUS[3]`` is set, ``TIMEOUTS`` counts
+it with the state that timed out, and the sequence restarts as after reset: ``en`` falls,
+``div_rst`` rises at the next falling edge, the presets return to mid-scale, ``cal_done`` and
+``cal_error`` clear, and band search and a new normalisation follow. A pending recalibrate
+request is taken with the restart.
+
+=========  ==========================================================  ==============
+state      timed wait                                                   not timed
+=========  ==========================================================  ==============
+SEARCH     acknowledge of the open command and band search's done
+ACQUIRE    lock, and the acknowledge of every command
+NORMALISE  calibration done
+LOCK       the acknowledge of its own commands                          lock itself
+STANDBY    acknowledge of the hold and the two snapshots                the wait for
+                                                                        ``CTRL[0]`` to
+                                                                        clear
+WAKE       end of the wake schedule
+=========  ==========================================================  ==============
+
+LOCK and the hold for the wake request are left untimed, because a timeout there would drop the
+retained codes and make the next wake a cold start, several microseconds against the 1 µs
+relock row. The reset value is more than three times the longest acquisition in the logic
+bench (3.06 µs, ss_hot at 400 MHz). Band search alone takes 816 cycles, so a ``TIMEOUT`` below 52
+restarts every search.
+
+The logic bench covers these cases at tt and 400 MHz:
+
+==========================  ==================================================================
+case                        what it checks
+==========================  ==================================================================
+``kick_write_handshakes``   a ``KICK`` write landing in each cycle from 8 before to 2 after band
+                            search's done pulse, the lock in acquisition, calibration done and
+                            the end of the wake schedule, and around every acknowledge and the
+                            standby snapshot, over recalibrations, standbys and wakes: no
+                            timeout, the expected states, and every command with the weight of
+                            its own kp and ``KICK`` (the review's LR3)
+``acquisition_timeout``     codes that are never quiet time out in ACQUIRE after ``TIMEOUT``
+                            units, at the reset value and at 64, and the sequence restarts; a
+                            ring that never runs times out in WAKE and then in ACQUIRE, and the
+                            loop locks once it runs
+``write_after_wake``        writes to ``WAKE``, ``ALPHA`` and ``KICK`` in LOCK after a wake keep
+                            gear 1 and ``locked``, and the next wake runs the new lengths (LR4)
+``standby_past_timeout``    LOCK and standby each held 1.25 times the timeout, then a wake with
+                            +0.3% and the worst restart error relocks within 1 µs (CP4)
+==========================  ==================================================================
 
 Gain normalisation
 ------------------
@@ -473,6 +541,8 @@ weight after a failed fit                     Kept. The model recomputes it from
                                               unchanged.
 ``locked``                                    Synchronised into the reference domain and shown in
                                               LOCK and WAKE only.
+timeouts                                      Not in the model, whose runs end by their own
+                                              length.
 register writes                               A write to ``GAINS`` or ``KICK`` delays the next
                                               command by up to 7 reference cycles for the weight.
 gain tracking                                 Runs from the fb side's mode, so it starts at the
@@ -517,7 +587,10 @@ file                                what it checks
                                     and weight from the fit, defaults and their weight kept on failure,
                                     loss of lock by a slip or by saturation back to ACQUIRE and relock
                                     without a new fit, recalibration from SEARCH, standby and wake edge
-                                    order and retained codes
+                                    order and retained codes, a ``KICK`` write landing 2 cycles after
+                                    to 8 before band search's done, an acquisition timeout and its
+                                    length, and the wake gears once per wake after a standby longer
+                                    than the timeout
 ``tests/test_logic_regs.py``        reset values at all 32 addresses, every read-write field, read-only
                                     fields, configuration writes flagged, recalibrate
 ``tests/test_logic_reset.py``       no unknown output during and after reset, and a stand-in with an

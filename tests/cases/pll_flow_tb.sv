@@ -28,6 +28,10 @@ module pll_flow_tb;
     integer      saturate;
     integer      kick;
     integer      lose;
+    integer      kick_lead;
+    integer      timeout_units;
+    integer      noisy;
+    integer      geared;
     integer      ones;
     real         phase = 0.0;
     logic [15:0] injected [$];
@@ -66,6 +70,10 @@ module pll_flow_tb;
     always @(div_rst) $display("div_rst %0d at %0t rise %0t fall %0t", div_rst, $time, last_rise, last_fall);
     always @(dut.state) $display("sequence %0d at %0t", dut.state, $time);
     always @(locked) $display("lock %0d at %0t", locked, $time);
+    always @(dut.timeouts) if (dut.timeouts != 8'd0) $display("timed out in %0d at %0t", dut.timeout_state, $time);
+
+    // Count fb edges at a wake gear
+    always @(posedge fb) if (dut.gear != 2'd0 && dut.fb_control.mode == 3'd5) geared = geared + 1;
 
     // Oscillator: 1.5% above the reference at the target band, 3.5% a band
     // It starts a whole period after en rises and stops low when en falls or div_rst rises.
@@ -96,6 +104,10 @@ module pll_flow_tb;
                 q = ones <= 0 ? 16'h0000 : ones >= 16 ? 16'hffff : 16'((32'd1 << ones) - 1);
             end else begin
                 phase = 6.0;
+            end
+            // Codes of +5 and -5 half steps, never quiet, while the test asks for them
+            if (noisy != 0) begin
+                q = fb_edges % 2 == 1 ? 16'h03ff : 16'h001f;
             end
             // Codes injected by the test come first
             if (injected.size() > 0) begin
@@ -161,13 +173,44 @@ module pll_flow_tb;
         if (!$value$plusargs("saturate=%d", saturate)) saturate = 0;
         if (!$value$plusargs("kick=%d", kick)) kick = 0;
         if (!$value$plusargs("lose=%d", lose)) lose = 0;
+        if (!$value$plusargs("kick_lead=%d", kick_lead)) kick_lead = -100;
+        if (!$value$plusargs("timeout=%d", timeout_units)) timeout_units = 0;
+        if (!$value$plusargs("noisy=%d", noisy)) noisy = 0;
+        geared = 0;
         #(3 * REF_HALF) reset = 1'b1;
         #(4 * REF_HALF) reset = 1'b0;
         repeat (4) @(negedge ref_clock);
         if (beta != 0) write_register(5'd3, beta[15:0]);
         if (kick != 0) write_register(5'd8, kick[15:0]);
+        if (timeout_units != 0) write_register(5'd18, timeout_units[15:0]);
 
-        // Cold start to lock
+        // Change KICK so that the write lands kick_lead cycles before done rises
+        // The weight divider then runs for 7 cycles, against the 1 cycle of done.
+        if (kick_lead > -100) begin
+            wait (dut.search.busy && dut.search.bit_index == 3'd0 && dut.search.counting);
+            if (kick_lead >= 0) begin
+                while (!(dut.search.counting && dut.search.timer == 8'(127 - kick_lead))) @(negedge ref_clock);
+            end else begin
+                while (dut.search_done !== 1'b1) @(negedge ref_clock);
+                repeat (-kick_lead - 1) @(negedge ref_clock);
+            end
+            addr  = 5'd8;
+            wdata = 16'(kick + 1);
+            we    = 1'b1;
+            @(posedge ref_clock);
+            $display("kick written at %0t", $time);
+            @(negedge ref_clock);
+            we   = 1'b0;
+            addr = 5'd1;
+        end
+
+        // Cold start to lock, with codes that are never quiet for one timeout
+        if (noisy != 0) begin
+            wait (dut.timed_out === 1'b1);
+            noisy = 0;
+            show("status_timed_out", 5'd1);
+            show("timeouts", 5'd19);
+        end
         wait_state(3'd2, 1200);
         $display("band %0d", band);
         if ($test$plusargs("search")) begin
@@ -178,6 +221,7 @@ module pll_flow_tb;
         wait (locked === 1'b1);
         $display("locked at %0t", $time);
         show("status", 5'd1);
+        show("timeouts", 5'd19);
         show("gains_now", 5'd5);
         show("slope_pairs", 5'd13);
         show("slope_sum", 5'd12);
@@ -242,6 +286,17 @@ module pll_flow_tb;
             wait_state(3'd4, 400);
             $display("relocked at %0t", $time);
             show("status", 5'd1);
+            $display("geared %0d", geared);
+
+            // Send the wake command again in LOCK, with the longest wake lengths
+            if ($test$plusargs("wake_write")) begin
+                geared = 0;
+                write_register(5'd7, 16'hffff);
+                repeat (600) @(negedge ref_clock);
+                $display("geared_after_write %0d", geared);
+                show("status_after_write", 5'd1);
+            end
+            show("timeouts", 5'd19);
         end
         $display("done");
         $finish;

@@ -41,7 +41,7 @@ lock.
 | `div16` | `analog/div16.sp` | four TSPC divide-by-two stages and a retimed output, preset by `rst` and released while the ring is stopped, so the first `fb` edge comes on the 16th `ck` edge after the ring restarts |
 | `tdc` | `analog/tdc.sp` | 16-stage delay line, split-output TSPC latches clocked by `fb` through an 8-stage replica, TSPC retime flops on `fb`'s falling edge |
 | `clkbuf` | `analog/clkbuf.sp` | tapered inverter buffer into the 20 fF input of the link clock driver |
-| `pll_logic` | `rtl/pll_logic.sv` and the modules beside it | decode, cycle counter, proportional-integral filter with a sigma-delta fine code, band search, gain normalisation, lock detection, sequencer with standby and wake, in-lock gain tracking, 18 registers |
+| `pll_logic` | `rtl/pll_logic.sv` and the modules beside it | decode, cycle counter, proportional-integral filter with a sigma-delta fine code, band search, gain normalisation, lock detection, sequencer with standby, wake and timeouts, in-lock gain tracking, 20 registers |
 | model | `model/` | sampled z-domain loop at the reference rate, bit-exact with the logic's datapath, the plant of the logic bench |
 
 The block guides are in `doc/blocks/` (the logic's register map is in `doc/blocks/logic.rst`,
@@ -138,7 +138,7 @@ and commands, are in `doc/wire_loads.rst` and `doc/crossings.rst`.
 
 | figure | limit | value | bench |
 |---|---|---|---|
-| failed cases of 18, closed around the model | 0 | 0 | `logic` |
+| failed cases of 22, closed around the model | 0 | 0 | `logic` |
 | cases where calibration can't succeed and is flagged | at least 1 | 2 | `logic` |
 | outputs unknown after reset | 0 | 0 | `logic` |
 
@@ -147,18 +147,21 @@ the phase swept through half a cycle with the reference's falling edge moved by 
 with ±0.3% frequency error, two calibrations that can't succeed, loss of lock and relock,
 reset in every state of the sequencer, the register map, and five of the in-lock gain tracking
 (the tracked weight returning from 0.7 and 1.3 times its settled value, its state through
-standby and wake, its freeze outside LOCK and when switched off, and its range clamp). These
-figures are from
+standby and wake, its freeze outside LOCK and when switched off, and its range clamp), and four
+of the sequencer (a KICK write landing in each cycle around every handshake, a plant that never
+gives quiet cycles and a ring that never runs, register writes in LOCK after a wake, and LOCK and
+standby held past the timeout before a relock). These figures are from
 `signoff sim signoff/nenuphar.toml logic` with the final logic.
 
 ### Faults
 
-Four deliberate test bugs are planted by `signoff run`, each in a copy of the project, and each
+Five deliberate test bugs are planted by `signoff run`, each in a copy of the project, and each
 must turn a passing row into a failing one.
 
 | fault | patch | row that must fail |
 |---|---|---|
 | the cycle counter counts each wrap the wrong way | `tests/faults/logic_cycle_direction.patch` | `logic_bench` |
+| the sequencer sees band search's done pulse only in its own cycle | `tests/faults/logic_search_done_pulse.patch` | `logic_bench` |
 | the DAC's top bit drawn at the weight of the bit below | `tests/faults/dac_msb_weight.patch` | `relock_error` |
 | the top band capacitor 25% heavy | `tests/faults/dco_top_bit_weight.patch` | `band_overlap` |
 | 1 fF of unmatched route capacitance on the TDC's fb input | `tests/faults/tdc_input_wire.patch` | `tdc_offset` |
@@ -182,7 +185,7 @@ make check    # pytest, then signoff run signoff/nenuphar.toml, then prints sign
 `make lock` takes about 46 minutes of CPU and 36 minutes of wall time on a shared machine, most
 of it in the settling run on one core. `make loop-corners` runs the loop bench at ss_hot and
 ff_cold at 400 MHz and at every corner at 300 MHz, one run at a time. `make check` runs every
-bench at tt, ss_hot and ff_cold, the logic bench once and the four faults, each fault at every
+bench at tt, ss_hot and ff_cold, the logic bench once and the five faults, each fault at every
 corner of its row. The clean-clone CI run of commit e114d2f took 69 minutes on eight cores,
 21 of them in the faults, with 300 CPU-minutes in the benches. `make model`
 runs the model bench at the three corners, `make logic` the logic bench alone, `make
