@@ -388,6 +388,14 @@ Loop bench and model agreement
   shifts the gains by four for field 2 and 3, so the model's first corrections were half the
   loop's. The comparison maps the field as the filter does. With the drift and this fix the
   model differs from the tt trace by 3.7% (recomputed on the same transistor run).
+* The model bench's relock rows run without the wake drift, which only the loop bench measures,
+  at tt, for its own model comparison. Adding the drift run to the model bench would cost about
+  4 CPU-minutes a corner in a bench that the DAC fault reruns at every corner, so the rows were
+  left without it. On the tt parameter set of the tests, with a drift table built from the
+  recorded figures (0.4% fast over the first 16 ck periods, then at the 0.002% bound, no
+  ``wake_drift.json`` being kept), the worst relock is 0.130 µs against 0.145 µs without the drift,
+  and the worst error after 1 µs 8.75 ps against 8.54 ps. Single cases move by up to ±0.05 µs
+  either way (``tests/test_model_drift.py``).
 * The model bench's TDC zero-crossing search copied div16's two output inverters by name. When
   four inverters were added ahead of them to centre the restart error, the copy's input was left
   floating and fb never rose. The search now copies the whole chain from the divider's flop to

@@ -101,3 +101,61 @@ def test_parameter_file_drift_round_trip(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
         load(path)
+
+
+# The tt wake drift as recorded (schematic, tt, band 37, fine 497): 0.4% fast over the first
+# 16 ck periods while the ring restarts, then under 0.002%, which is taken at its bound up to
+# the last 32 periods, the table's own reference. One point for every 16 periods at 6.4 GHz.
+TT_DRIFT_NS = [1.25 + 2.5 * window for window in range(16)]
+TT_DRIFT = ([time * 1e-9 for time in TT_DRIFT_NS], [4e-3] + [2e-5] * 13 + [0.0, 0.0])
+
+
+def relock_gains(tt):
+    registers = Registers()
+    return registers, {("tt", f): tuple(int(round(g)) for g in
+                                        analysis.ideal_gains(tt, f, registers.for_reference(f)))
+                       for f in analysis.ENDS}
+
+
+def test_relock_without_drift_is_unchanged(tt):
+    print("relock with no table, and with an all-zero one, gives the figures of the plain run")
+    registers, gains = relock_gains(tt)
+    plain = analysis.relock([tt], registers, gains)
+    assert analysis.relock([tt], registers, gains, drift=None) == plain
+    zero = analysis.relock([tt], registers, gains, drift=([0.0, 3e-6], [0.0, 0.0]))
+    assert zero["relock_us"] == pytest.approx(plain["relock_us"], abs=1e-9)
+    assert zero["relock_error_ps"] == pytest.approx(plain["relock_error_ps"], abs=1e-6)
+
+
+def test_relock_follows_a_drift_of_either_sign(tt):
+    print("a drift over the whole run adds to a frequency error of its own sign and offsets the other")
+    registers, gains = relock_gains(tt)
+    plain = {(row["f_ref"], row["restart_ps"], row["frequency_error"]): row["relock_us"]
+             for row in analysis.relock([tt], registers, gains)["rows"]}
+    for error in (3e-3, -3e-3):
+        rows = analysis.relock([tt], registers, gains, drift=([0.0, 10e-6], [error, error]))["rows"]
+        drifted = {(row["f_ref"], row["restart_ps"], row["frequency_error"]): row["relock_us"] for row in rows}
+        # a drift equal and opposite to the frequency error leaves only the restart error
+        same = [key for key in plain if np.sign(key[2]) == np.sign(error)]
+        opposite = [key for key in plain if np.sign(key[2]) != np.sign(error)]
+        assert max(drifted[key] for key in same) > max(plain[key] for key in same)
+        assert max(drifted[key] for key in opposite) < max(plain[key] for key in opposite)
+
+
+def test_relock_with_the_tt_wake_drift(tt):
+    registers, gains = relock_gains(tt)
+    plain = analysis.relock([tt], registers, gains)
+    drifted = analysis.relock([tt], registers, gains, drift=TT_DRIFT)
+    print(f"tt relock without drift: {plain['relock_us']:.3f} us, {plain['relock_error_ps']:.2f} ps after 1 us")
+    print(f"tt relock with the tt drift: {drifted['relock_us']:.3f} us, {drifted['relock_error_ps']:.2f} ps after 1 us")
+    for before, after in zip(plain["rows"], drifted["rows"]):
+        print(f"  {before['f_ref'] / 1e6:.0f} MHz, restart {before['restart_ps']:+.0f} ps, "
+              f"{before['frequency_error'] * 100:+.1f}%: {before['relock_us']:.3f} -> {after['relock_us']:.3f} us")
+    assert len(drifted["rows"]) == len(plain["rows"]) == 8
+    assert drifted["relock_us"] < 1 and drifted["relock_error_ps"] < 25
+
+
+def test_relock_refuses_a_garbled_drift(tt):
+    registers, gains = relock_gains(tt)
+    with pytest.raises(ValueError):
+        analysis.relock([tt], registers, gains, drift=([0.0, 1e-9], [0.0, float("nan")]))
