@@ -2,6 +2,7 @@
 """Transistor benches with doubled wire loads"""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -20,6 +21,9 @@ SINGLE_CORNER = {"loop": "tt"}
 DOUBLED_TEXT = "0.3e-15"
 DOUBLED = float(DOUBLED_TEXT)
 TOP_ROW = "dco_top"
+# each run with doubled loads keeps its commit and command here, written when it ran
+RECORD = "wires_run.json"
+NOT_RECORDED = "not recorded"
 
 
 def log(text):
@@ -72,9 +76,45 @@ def compare(runs, baseline, out, limits, corners):
     return rows, failures, sources
 
 
+def record(bench, corner, out, commit):
+    """Keep the commit and command of a run with doubled loads in its folder."""
+    folder = out / f"{bench}_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = {"bench": bench, "corner": corner, "commit": commit,
+            "command": figures.made_by(folder, CONFIG, bench, corner, {"cwire": DOUBLED})}
+    (folder / RECORD).write_text(json.dumps(text, indent=1) + "\n")
+
+
+def recorded(folder, bench, corner):
+    """(commit, command) that a run's folder recorded, or None without a record."""
+    path = Path(folder) / RECORD
+    if not path.is_file():
+        return None
+    try:
+        found = json.loads(path.read_text())
+        commit, command = found["commit"], found["command"]
+        if (found["bench"], found["corner"]) != (bench, corner) or not commit or not command:
+            raise ValueError(f"it is for {found['bench']} at {found['corner']} or names no commit or command")
+    except (ValueError, KeyError, TypeError) as error:
+        raise RunError(f"{path}: garbled run record ({error})") from error
+    return commit, command
+
+
 def source(bench, corner, load, folder, at):
-    """One run as bench, corner, wire load, commit and the signoff command that made it."""
-    return [bench, corner, load, figures.origin(folder), f"``{figures.made_by(folder, CONFIG, bench, corner, at)}``"]
+    """One run as bench, corner, wire load, commit and the signoff command that made it.
+
+    A run's own record names it. Without one, the run is named by the commit of the work tree
+    that holds its folder, and a folder outside a work tree is named as not recorded.
+    """
+    kept = recorded(folder, bench, corner)
+    if kept is not None:
+        commit, command = kept
+        return [bench, corner, load, commit, f"``{command}``"]
+    try:
+        commit = figures.origin(folder)
+    except RunError:
+        return [bench, corner, load, NOT_RECORDED, NOT_RECORDED]
+    return [bench, corner, load, commit, f"``{figures.made_by(folder, CONFIG, bench, corner, at)}``"]
 
 
 def judgement(before, after):
@@ -180,7 +220,10 @@ def main():
     # run the benches
     if not args.table_only:
         log(f"{len(runs)} runs with doubled wire loads, {args.jobs} at a time")
+        commit = figures.origin(ROOT)
         figures.simulate(runs, lambda *job: command(*job, args.out), ROOT, args.jobs, log)
+        for bench, corner in runs:
+            record(bench, corner, args.out, commit)
 
     # compare with the baseline
     log("reading the runs")

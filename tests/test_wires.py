@@ -358,3 +358,39 @@ def test_crossing_sources_name_commit_and_settings(tmp_path):
     assert crossings.sources_of([("div16", "fast_hot")], out) == [
         ["div16", "fast_hot", commit,
          "``signoff sim signoff/nenuphar.toml div16 --corner ff_cold --at temp=125 --at vdd=0.665``"]]
+
+
+def test_wire_runs_are_named_by_their_own_record(tmp_path):
+    print("a doubled run names the commit it recorded, not the work tree's later one")
+    wires = load("wires")
+    base = make_run(tmp_path / "base", "dco", "ss_hot", "f_max_ghz = 8.0\n")
+    out = tmp_path / "wires"
+    make_run(out / "dco_ss_hot", "dco", "ss_hot_cwire_3e-16", "f_max_ghz = 7.0\n")
+    first = commit_all(tmp_path)
+    wires.record("dco", "ss_hot", out, first)
+    (tmp_path / "marker").write_text("two\n")
+    subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=test", "-c", "user.email=test@localhost",
+                    "commit", "-qam", "later"], check=True)
+    _, _, sources = wires.compare([("dco", "ss_hot")], [base], out, [TOP], CORNERS)
+    later = figures.origin(base)
+    assert later != first
+    assert sources == [
+        ["dco", "ss_hot", "0.15 fF", later, "``signoff sim signoff/nenuphar.toml dco --corner ss_hot``"],
+        ["dco", "ss_hot", "0.3 fF", first,
+         "``signoff sim signoff/nenuphar.toml dco --corner ss_hot --at cwire=3e-16``"]]
+
+
+def test_a_baseline_outside_a_work_tree_is_not_recorded(tmp_path):
+    wires = load("wires")
+    base = make_run(tmp_path / "base", "dco", "tt", "f_max_ghz = 8.0\n")
+    assert wires.source("dco", "tt", "0.15 fF", base, {}) == ["dco", "tt", "0.15 fF", "not recorded", "not recorded"]
+
+
+@pytest.mark.parametrize("text", ["not json", '{"bench": "dco", "corner": "tt"}',
+                                  '{"bench": "tdc", "corner": "tt", "commit": "abc1234", "command": "x"}',
+                                  '{"bench": "dco", "corner": "tt", "commit": "", "command": "x"}'])
+def test_a_garbled_run_record_fails(tmp_path, text):
+    wires = load("wires")
+    (tmp_path / wires.RECORD).write_text(text)
+    with pytest.raises(RunError):
+        wires.recorded(tmp_path, "dco", "tt")
