@@ -1353,8 +1353,8 @@ async def wait_until(bench, log, condition, limit, what):
         if log.entries and condition(log.entries[-1]):
             return log.cycle
         await RisingEdge(bench.ref)
-    bench.require(False, f"{what} not within {limit} cycles (states "
-                         f"{[STATE_NAMES[state] for state in state_runs(log.entries, max(0, log.cycle - limit), None)]})")
+    states = [STATE_NAMES[state] for state in state_runs(log.entries, max(0, log.cycle - limit), None)]
+    bench.require(False, f"{what} not within {limit} cycles (states {states})")
 
 
 async def sequence_start(bench, kick=None):

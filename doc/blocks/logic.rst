@@ -192,10 +192,11 @@ case                        what it checks
 ==========================  ==================================================================
 ``kick_write_handshakes``   a ``KICK`` write landing in each cycle from 8 before to 2 after band
                             search's done pulse, the lock in acquisition, calibration done and
-                            the end of the wake schedule, and around every acknowledge and the
-                            standby snapshot, over recalibrations, standbys and wakes: no
-                            timeout, the expected states, and every command with the weight of
-                            its own kp and ``KICK`` (the review's LR3)
+                            the end of the wake schedule, from 3 before to 2 after every
+                            acknowledge (the first cycle after its command is sent) and from 4
+                            before to 2 after the standby snapshot, over recalibrations,
+                            standbys and wakes: no timeout, the expected states, and every
+                            command with the weight of its own kp and ``KICK`` (the review's LR3)
 ``acquisition_timeout``     codes that are never quiet time out in ACQUIRE after ``TIMEOUT``
                             units, at the reset value and at 64, and the sequence restarts; a
                             ring that never runs times out in WAKE and then in ACQUIRE, and the
