@@ -139,13 +139,14 @@ def settle_time(times, errors, limit=RELOCK_LIMIT):
 
 
 def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency_errors,
-              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6, weights=None):
+              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6, weights=None, drift=None):
     """Relock runs over every combination, in one batch.
 
     corners: list of corners; gains: {(corner name, f_ref): (kp, ki)}; wake_lengths: list of
     (WAKE4_LEN, WAKE2_LEN); jitter: one value or {f_ref: value}; weights: the tracked weight
     that standby kept, {(corner name, f_ref): w}, or None for a wake that loads the
-    tracking as after a normalisation. Returns the case list and the traces of time and error.
+    tracking as after a normalisation; drift: an optional wake drift table shared by every
+    run. Returns the case list and the traces of time and error.
     """
     cases = []
     for corner in corners:
@@ -162,7 +163,7 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     if isinstance(jitter, dict):
         jitter = [jitter[f_ref] for f_ref in f_refs]
     batch = Runs([case[0] for case in cases], f_refs, registers_each, jitter=jitter,
-                 frequency_error=frequency_errors, seed=seed)
+                 frequency_error=frequency_errors, seed=seed, drift=drift)
     codes = [locked_codes(case[0], case[1]) for case in cases]
     band = np.array([c[0] for c in codes])
     fine = np.array([c[1] for c in codes])
@@ -186,12 +187,13 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     return cases, loop.traces()
 
 
-def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5, weights=None):
-    """relock_us and relock_error_ps of every case, and their worst."""
+def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5, weights=None, drift=None):
+    """relock_us and relock_error_ps of every case, and their worst, with an optional wake drift table."""
     wake4 = registers.wake4_len if wake4 is None else wake4
     wake2 = registers.wake2_len if wake2 is None else wake2
     cases, traces = wake_runs(corners, registers, gains, [(wake4, wake2)], None,
-                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed, weights=weights)
+                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed, weights=weights,
+                              drift=drift)
     times, errors = traces["time"], traces["error"]
     settled = settle_time(times, errors)
     late = np.where(times >= RELOCK_SETTLED, np.abs(errors), 0).max(axis=1)
