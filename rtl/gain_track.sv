@@ -22,40 +22,50 @@ module gain_track (
     output logic [6:0]        weight
 );
 
-    localparam logic signed [39:0] ACCUMULATOR_MAX = 40'sh007fffffff;
+    localparam logic [4:0] SHIFT_MAX = 5'd24;
 
     logic signed [31:0] accumulator;
     logic [14:0]        lfsr;
-    logic               loaded;
-    logic               started;
+    logic               pending;
+    logic               tracked;
     logic [1:0]         signs;
     logic [1:0]         dithered;
     logic [1:0]         applied;
 
+    logic [4:0]         used_shift;
     logic               next_bit;
     logic               running;
     logic               load;
     logic               usable;
     logic               update;
-    logic signed [31:0] tracked;
+    logic signed [31:0] shifted;
     logic signed [15:0] weighted;
     logic [17:0]        step;
     logic signed [27:0] correlation;
-    logic signed [39:0] paired;
-    logic signed [39:0] sum;
-    logic signed [39:0] lower;
-    logic signed [39:0] upper;
-    logic signed [39:0] raised;
-    logic signed [39:0] clamped;
-    logic signed [39:0] initial_value;
+    logic signed [31:0] initial_value;
+    logic signed [31:0] base;
+    logic signed [33:0] paired;
+    logic signed [33:0] sum;
+    logic signed [33:0] lower;
+    logic signed [33:0] upper;
+    logic signed [33:0] raised;
+    logic signed [31:0] clamped;
     logic signed [2:0]  offset;
     logic signed [11:0] dithered_fine;
+
+    // Use a shift of at most 24
+    // ((127 + 1) << 24) - 1 is 2^31 - 1, so above 24 the weight range no longer fits A.
+    assign used_shift = shift > SHIFT_MAX ? SHIFT_MAX : shift;
 
     // Step the dither sequence: x^15 + x^14 + 1, shifted left
     assign next_bit = lfsr[14] ^ lfsr[13];
 
     assign running = valid && in_lock && enable && dither != 2'd0;
-    assign load    = valid && in_lock && !loaded;
+
+    // Load at the first edge in lock after a normalisation, whatever enable and D are
+    // restart is high in the open loop and in NORMALISE, and an open loop always passes
+    // through NORMALISE before LOCK, so the first edge in lock after it ends a normalisation.
+    assign load = pending && in_lock && !restart;
 
     // Use a sample that is inside the TDC's range and counts no cycle
     assign usable = valid && !saturated && error > -9'sd15 && error < 9'sd15;
@@ -63,13 +73,17 @@ module gain_track (
     // Correlate the sample with the dither of two edges before
     // The fine code set at edge n moves fb edge n+1, whose code is retimed after its falling
     // edge and decoded at edge n+2, so the second stage of the sign register pairs with it.
+    // A sign that was not applied takes no part, so the first two edges after tracking starts
+    // or resumes make no update.
     assign update = running && dithered[1] && usable;
 
-    // Give the weight in use, saturated to the filter's 7 bits
-    assign tracked = accumulator >>> shift;
-    assign weight  = !started ? start_weight
-                   : tracked > 32'sd127 ? 7'd127
-                   : tracked[6:0];
+    // Give the weight in use
+    // The end of a normalisation returns to the start weight, so the edge that loads A uses it
+    // too. Only a shift lowered under a held A can take the weight past 7 bits.
+    assign shifted = accumulator >>> used_shift;
+    assign weight  = !tracked || load ? start_weight
+                   : shifted > 32'sd127 ? 7'd127
+                   : shifted[6:0];
 
     // Weigh the total as the filter does
     always_comb begin
@@ -84,45 +98,49 @@ module gain_track (
 
     // Raise the accumulator by alpha*D less the loop's gain, 16*kp times the response
     // A dither that raises the fine code makes fb early and the total low, so the response
-    // is the negative correlation and the correlation is added.
-    assign step        = 18'(alpha) * 18'(dither);
-    assign correlation = ($signed(28'(kp)) * 28'(weighted)) <<< 4;
-    assign paired      = signs[1] ? 40'(correlation) : 40'sd0 - 40'(correlation);
-    assign sum         = 40'(accumulator) + $signed({22'd0, step}) + paired;
+    // is the negative correlation and the correlation is added. An update at the loading
+    // edge starts from the loaded value.
+    assign initial_value = $signed({25'd0, start_weight}) <<< used_shift;
+    assign base          = load ? initial_value : accumulator;
+    assign step          = 18'(alpha) * 18'(dither);
+    assign correlation   = ($signed(28'(kp)) * 28'(weighted)) <<< 4;
+    assign paired        = signs[1] ? 34'(correlation) : 34'sd0 - 34'(correlation);
+    assign sum           = 34'(base) + $signed({16'd0, step}) + paired;
 
-    // Clamp to the weight range, then to the accumulator's own range
-    // The bounds pass 32 bits for a shift above 24, and the accumulator then saturates.
-    assign lower   = $signed({33'd0, weight_min}) <<< shift;
-    assign upper   = ($signed({33'd0, weight_max} + 40'd1) <<< shift) - 40'sd1;
+    // Clamp to the weight range, the greatest bound last
+    // Both bounds fit 32 bits at a shift of 24 or less, so the clamped sum does too.
+    assign lower   = $signed({27'd0, weight_min}) <<< used_shift;
+    assign upper   = ($signed({27'd0, weight_max} + 34'd1) <<< used_shift) - 34'sd1;
     assign raised  = sum < lower ? lower : sum;
-    assign clamped = raised > upper ? upper : raised;
-
-    assign initial_value = $signed({33'd0, start_weight}) <<< shift;
+    assign clamped = raised > upper ? upper[31:0] : raised[31:0];
 
     always_ff @(posedge fb or posedge reset) begin
         if (reset) begin
             accumulator <= 32'sd0;
             lfsr        <= 15'h0001;
-            loaded      <= 1'b0;
-            started     <= 1'b0;
+            pending     <= 1'b1;
+            tracked     <= 1'b0;
         end else begin
             if (running) begin
                 lfsr <= {lfsr[13:0], next_bit};
             end
+
             if (restart) begin
-                loaded  <= 1'b0;
-                started <= 1'b0;
+                pending <= 1'b1;
             end else if (load) begin
-                accumulator <= initial_value > ACCUMULATOR_MAX ? 32'sh7fffffff : initial_value[31:0];
-                loaded      <= 1'b1;
-                started     <= running;
-            end else begin
-                if (update) begin
-                    accumulator <= clamped > ACCUMULATOR_MAX ? 32'sh7fffffff : clamped[31:0];
-                end
-                if (running) begin
-                    started <= 1'b1;
-                end
+                pending <= 1'b0;
+            end
+
+            if (update) begin
+                accumulator <= clamped;
+            end else if (load) begin
+                accumulator <= initial_value;
+            end
+
+            if (load) begin
+                tracked <= running;
+            end else if (running) begin
+                tracked <= 1'b1;
             end
         end
     end

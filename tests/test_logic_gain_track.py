@@ -7,10 +7,13 @@ from pathlib import Path
 import pytest
 
 from logic_bench import build, run
+from model import Registers, analysis, logic
+from model.loop import LOCK, Loop, Runs
+from model.params import corner
 from nenuphar.logic_sim import compile_bench
 
 RTL = Path(__file__).resolve().parents[1] / "rtl"
-ACCUMULATOR_MAX = (1 << 31) - 1
+SHIFT_MAX = 24
 # 3703 - 16*1*192: alpha*D against one +3 sample of the first signs, which are all -1
 STEP_AT_PLUS_THREE = 631
 
@@ -38,10 +41,6 @@ class Row:
         return " ".join(str(value) for value in astuple(self)) + "\n"
 
 
-def weighted(error, weight):
-    return error * weight if abs(error) == 1 else 64 * error
-
-
 def lfsr_signs(count):
     """Dither signs from the seed: x^15 + x^14 + 1, new bit b14 ^ b13, +1 for a 1."""
     state, signs = 1, []
@@ -53,53 +52,65 @@ def lfsr_signs(count):
 
 
 class Reference:
-    """The tracking as defined, one fb edge a row: (weight before, fine after, accumulator after)."""
+    """The model's tracking (the tracking lines of model.loop.Loop.step), one fb edge a row.
 
-    def __init__(self, lag=2, sign=1):
-        self.lag, self.sign = lag, sign
+    Gives (weight before, fine after, accumulator after). in_lock stands for the model's LOCK and
+    restart for a normalisation in progress, whose end is the first edge in lock after it. A
+    sample updates only inside +-13 half steps, which is narrower than the model's rule by a +15
+    code of 15 ones.
+    """
+
+    def __init__(self):
         self.updates = self.clamps = self.loads = 0
         self.reset()
 
     def reset(self):
-        self.accumulator, self.lfsr, self.loaded, self.started = 0, 1, False, False
-        self.pipeline = [(False, 1)] * 3
+        self.accumulator, self.lfsr, self.fresh, self.tracked = 0, logic.LFSR_SEED, True, False
+        self.applied = [0, 0]
 
     def step(self, row):
         if row.reset:
             self.reset()
         if row.reset or row.rst:
-            self.pipeline = [(False, 1)] * 3
+            self.applied = [0, 0]
             return None
-        weight = min(self.accumulator >> row.shift, 127) if self.started else row.start_weight
-        running = row.valid and row.in_lock and row.enable and row.dither > 0
-        usable = row.valid and not row.saturated and -15 < row.error < 15
-        applied, sign = self.pipeline[self.lag - 1]
-        bit = (self.lfsr >> 14 ^ self.lfsr >> 13) & 1
-        if running:
-            self.lfsr = (self.lfsr << 1 | bit) & 0x7FFF
-        if row.restart:
-            self.loaded = self.started = False
-        elif row.valid and row.in_lock and not self.loaded:
-            self.accumulator = min(row.start_weight << row.shift, ACCUMULATOR_MAX)
-            self.loaded, self.started = True, bool(running)
+        shift = min(row.shift, SHIFT_MAX)
+
+        # the end of a normalisation, then the load at the first LOCK edge
+        loading = self.fresh and row.in_lock and not row.restart
+        if loading:
+            self.tracked = False
+            self.accumulator = row.start_weight << shift
             self.loads += 1
+        self.fresh = bool(row.restart) or (self.fresh and not loading)
+        running = bool(row.valid and row.in_lock and row.enable and row.dither > 0)
+        if self.tracked:
+            weight = min(int(logic.track_weight(self.accumulator, shift)), logic.WEIGHT_MAX)
         else:
-            if running and applied and usable:
-                moved = self.accumulator + row.alpha * row.dither \
-                    + self.sign * 16 * row.kp * weighted(row.error, weight) * sign
-                low, high = row.low << row.shift, ((row.high + 1) << row.shift) - 1
-                self.accumulator = min(min(max(moved, low), high), ACCUMULATOR_MAX)
+            weight = row.start_weight
+
+        # update on the decode that holds the dither of two edges ago
+        sign = 0
+        if running:
+            sample = int(logic.weighted(row.error, weight))
+            earlier = self.applied[0]
+            usable = row.valid and not row.saturated and abs(row.error) < logic.FULL_SCALE
+            if earlier != 0 and usable:
+                bottom, top = logic.track_bounds(shift, row.low, row.high)
+                moved = self.accumulator + row.alpha * row.dither + 16 * row.kp * sample * earlier
+                self.accumulator = int(logic.track_core(self.accumulator, row.alpha, row.dither, row.kp, sample,
+                                                        earlier, bottom, top))
                 self.updates += 1
                 self.clamps += self.accumulator != moved
-            self.started = self.started or bool(running)
-        self.pipeline = [(bool(running), 1 if bit else -1)] + self.pipeline[:-1]
-        offset = self.pipeline[0][1] * row.dither if running else 0
-        fine = min(max(row.filter_fine + offset, 0), 1023)
+            self.tracked = True
+            self.lfsr, sign = (int(value) for value in logic.lfsr_step(self.lfsr))
+        self.applied = [self.applied[1], sign]
+        fine = min(max(row.filter_fine + row.dither * sign, 0), logic.FINE_MAX)
         return weight, fine, self.accumulator
 
 
-def expected(rows, **options):
-    reference = Reference(**options)
+def expected(rows):
+    reference = Reference()
     return [reference.step(row) for row in rows]
 
 
@@ -147,7 +158,8 @@ def stand_in(folder, name, old, new):
     if source.count(old) != 1:
         raise AssertionError(f"the stand-in {name} found {source.count(old)} places to change")
     copy = folder / f"{name}.sv"
-    copy.write_text(source.replace(old, new))
+    copy.write_text(f"// Deliberate test bug ({name}): a changed copy of the tracking, never the design\n"
+                    + source.replace(old, new))
     program = compile_bench(folder, Path(__file__).resolve().parent / "cases" / "gain_track_tb.sv",
                             "gain_track_tb", [copy], name=name)
     return simulator(folder, program)
@@ -233,6 +245,17 @@ def test_saturated_and_full_scale_samples_skip(tracker):
     assert out[12][2] == out[6][2] + STEP_AT_PLUS_THREE
 
 
+
+def test_fifteen_ones_code_skips(tracker):
+    # 0x7FFF decodes to +15 and is not saturated in the model, which would update on it. The
+    # definition keeps every sample of +-15 out, so the tracking skips it.
+    error, saturated, *_ = logic.decode(0x7FFF, True, 0, True, False)
+    assert (int(error), bool(saturated)) == (15, False)
+    rows = start(6, error=3) + [Row(error=15, saturated=0)] * 2 + [Row(error=3)]
+    out = tracker("fifteen_ones", rows)
+    assert out == expected(rows)
+    assert [accumulator for _, _, accumulator in out[6:]] == [(40 << 16) + 4 * 631] * 3 + [(40 << 16) + 5 * 631]
+
 def test_range_clamps_known_values(tracker):
     rows = start(4, error=3) + [Row(error=3, low=20, high=20)] * 3 + [Row(error=3, low=100, high=110)] * 2
     out = tracker("clamp", rows)
@@ -241,13 +264,31 @@ def test_range_clamps_known_values(tracker):
     assert out[8][2] == 100 << 16 and out[9][0] == 100
 
 
-def test_restart_uses_the_start_weight_and_loads_again(tracker):
-    rows = start(5, error=3) + [Row(error=3, restart=1, in_lock=0, start_weight=33)] * 2 \
-        + [Row(error=3, start_weight=33)] * 3
+def test_restart_keeps_the_tracked_weight_until_the_load(tracker):
+    # Shift 8 lets four updates of +631 move the weight from 40 to 49
+    rows = start(6, error=3, shift=8) + [Row(error=3, shift=8, restart=1, in_lock=0, start_weight=33)] * 3 \
+        + [Row(error=3, shift=8, start_weight=33)] * 4
     out = tracker("restart", rows)
     assert out == expected(rows)
-    assert [weight for weight, _, _ in out[6:]] == [40, 33, 33, 33, 33]
-    assert out[8][2] == 33 << 16
+    assert out[6][2] == (40 << 8) + 4 * STEP_AT_PLUS_THREE == 12764
+    assert [weight for weight, _, _ in out[7:10]] == [49, 49, 49]
+    # The first edge in lock ends the normalisation: the start weight, A loaded, no update
+    assert out[10][0] == 33 and out[10][2] == 33 << 8 == 8448
+    assert [accumulator for _, _, accumulator in out[11:]] == [8448, 8448 + 631, 8448 + 2 * 631]
+    assert [weight for weight, _, _ in out[11:]] == [33, 33, 35]
+
+
+@pytest.mark.parametrize("field", ["enable", "dither", "valid"])
+def test_load_whatever_enable_and_dither(tracker, field):
+    rows = start(6, error=3, shift=8) + [Row(error=3, shift=8, restart=1, in_lock=0, start_weight=33)] * 2 \
+        + [Row(error=3, shift=8, start_weight=33, **{field: 0})] * 3 + [Row(error=3, shift=8, start_weight=33)] * 4
+    out = tracker(f"load_{field}", rows)
+    assert out == expected(rows)
+    # Loaded at the first edge in lock although tracking is off, and the start weight kept until it runs
+    assert [accumulator for _, _, accumulator in out[9:14]] == [33 << 8] * 5
+    assert [weight for weight, _, _ in out[9:14]] == [33] * 5
+    assert [fine for _, fine, _ in out[9:12]] == [500] * 3
+    assert out[14][2] == (33 << 8) + STEP_AT_PLUS_THREE
 
 
 def test_start_weight_until_tracking_first_runs(tracker):
@@ -269,11 +310,127 @@ def test_dither_clamps_at_the_code_ends(tracker):
     assert [fine for _, fine, _ in out[4:]] == [1023 if sign > 0 else 1022 for sign in lfsr_signs(19)[3:]]
 
 
-def test_shift_above_24_saturates(tracker):
-    rows = start(3, error=3, shift=25, start_weight=64, low=127, high=127)
+def test_shift_31_acts_as_24(tracker):
+    # 64 << 24 is loaded, and an update clamps A to the least weight, 127 << 24
+    rows = start(4, error=3, shift=31, start_weight=64, low=127, high=127)
     out = tracker("wide", rows)
     assert out == expected(rows)
-    assert out[1][2] == ACCUMULATOR_MAX and out[3][2] == ACCUMULATOR_MAX
+    assert out[1][2] == 64 << 24 == 1073741824 and out[2][2] == 64 << 24
+    assert out[3][2] == 127 << 24 == 2130706432 and out[4][2] == 2130706432 + STEP_AT_PLUS_THREE
+    assert [weight for weight, _, _ in out[1:]] == [64, 64, 64, 127]
+    for shift in (24, 25):
+        assert tracker(f"wide{shift}", start(4, error=3, shift=shift, start_weight=64, low=127, high=127)) == out
+    # A shift of 23 is used as written
+    assert tracker("wide23", start(1, shift=23, start_weight=64))[1][2] == 64 << 23
+
+
+def test_shift_31_known_accumulator(tracker):
+    rows = start(12, error=3, shift=31, start_weight=100)
+    out = tracker("wide_constant", rows)
+    assert out == expected(rows)
+    assert out[-1][2] == (100 << 24) + 10 * STEP_AT_PLUS_THREE == 1677727910
+    assert [weight for weight, _, _ in out[1:]] == [100] * 12
+
+
+def test_freeze_and_restart_skip_two_decodes(tracker):
+    # Out of lock at edges 7 to 9 and off at 13: a sign takes part only if it was applied
+    rows = start(6, error=3) + [Row(error=3, in_lock=0)] * 3 + [Row(error=3)] * 3 + [Row(error=3, enable=0)] \
+        + [Row(error=3)] * 4
+    out = tracker("restart_after_freeze", rows)
+    assert out == expected(rows)
+    updates = [4, 4, 4, 4, 4, 4, 5, 5, 6, 6, 7, 8]
+    assert [accumulator for _, _, accumulator in out[6:]] == [(40 << 16) + count * 631 for count in updates]
+    assert [fine for _, fine, _ in out[1:]] == [499] * 6 + [500] * 3 + [499] * 3 + [500] + [499] * 4
+
+
+def test_stale_sign_after_freeze_is_caught(folder):
+    stale = stand_in(folder, "stale_sign", "dithered <= {dithered[0], running};",
+                     "dithered <= running ? {dithered[0], 1'b1} : dithered;")
+    rows = start(6, error=3) + [Row(error=3, in_lock=0)] * 3 + [Row(error=3)] * 3
+    out = stale("stale_restart", rows)
+    assert out[10][2] == (40 << 16) + 5 * 631 and out != expected(rows)
+
+
+def test_flag_survives_loss_of_lock_standby_and_wake(tracker):
+    fields = dict(error=3, shift=8, start_weight=33)
+    rows = start(10, error=3, shift=8) + [Row(in_lock=0, **fields)] * 3 + [Row(**fields)] * 3 \
+        + [Row(rst=1, valid=0, in_lock=0, **fields), Row(valid=0, in_lock=0, **fields)] \
+        + [Row(in_lock=0, **fields)] * 2 + [Row(**fields)] * 4
+    out = tracker("kept", rows)
+    assert out == expected(rows)
+    # ACQUIRE and the relock use the tracked weight, with no load of the start weight
+    assert out[10][2] == (40 << 8) + 8 * 631 == 15288
+    assert [weight for weight, _, _ in out[11:17]] == [59] * 6
+    assert out[16][2] == 15288 + 631
+    # Standby keeps A, the weight and the LFSR: the wake resumes with the 14th sign, +1
+    assert [weight for weight, _, _ in out[18:24]] == [62] * 6
+    assert [accumulator for _, _, accumulator in out[18:23]] == [15919] * 5
+    assert out[23][2] == 15919 + 3703 + 3072 == 22694
+    offsets = [found[1] - 500 for found in out if found and found[1] != 500]
+    assert offsets == lfsr_signs(17) and out[21][1] == 501
+
+
+def test_flag_cleared_at_restart_is_caught(folder):
+    early = stand_in(folder, "early_clear", "pending <= 1'b1;", "pending <= 1'b1;\n                tracked <= 1'b0;")
+    rows = start(6, error=3, shift=8) + [Row(error=3, shift=8, restart=1, in_lock=0, start_weight=33)] * 3 \
+        + [Row(error=3, shift=8, start_weight=33)] * 2
+    out = early("early_clear", rows)
+    assert [weight for weight, _, _ in out[7:10]] == [49, 33, 33] and out != expected(rows)
+
+
+def test_shift_without_clamp_is_caught(folder):
+    unclamped = stand_in(folder, "no_clamp", "SHIFT_MAX = 5'd24;", "SHIFT_MAX = 5'd31;")
+    rows = start(4, error=3, shift=31, start_weight=64, low=127, high=127)
+    assert unclamped("no_clamp", rows) != expected(rows)
+
+
+def model_run(cycles, frozen):
+    """A lock run of the loop model (tt, 400 MHz, 3.5 ps), with tracking off over `frozen`.
+
+    Returns one row a step, as the fb side would present it, and the model's (weight, fine at the
+    DAC, accumulator) after each step.
+    """
+    registers = replace(Registers().for_reference(400e6), track_shift=16, track_dither=3)
+    found = corner("tt")
+    kp, ki = (round(value) for value in analysis.ideal_gains(found, 400e6, registers))
+    runs = Runs([found], 400e6, [registers], jitter=3.5e-12, seed=5)
+    band, fine, integrator = analysis.locked_codes(found, 400e6)
+    loop = Loop(runs, "lock", 1 / 400e6, 1, band, fine, integrator, kp, ki, cycles=cycles,
+                record=("total", "code", "fine", "state", "weight"))
+    start_weight = int(logic.unit_weight(registers.kick, kp))
+    side = dict(late=True, cycles=0, known=False, through=False)
+    rows, answers = [Row(reset=1, rst=1)], [None]
+    for number in range(cycles):
+        runs.track_enable[:] = 0 if number in frozen else 1
+        valid = bool(loop.valid[0])
+        loop.step()
+        code = int(loop.trace["code"][-1][0])
+
+        # decode again for the saturated flag, from the side kept at valid edges
+        saturated = False
+        if valid:
+            _, _, late, count, _, flagged, known, through = logic.decode(code, side["late"], side["cycles"],
+                                                                         side["known"], side["through"])
+            side = dict(late=bool(late), cycles=int(count), known=bool(known), through=bool(through))
+            saturated = bool(flagged)
+        rows.append(Row(valid=int(valid), in_lock=int(loop.trace["state"][-1][0] == LOCK),
+                        error=int(loop.trace["total"][-1][0]), saturated=int(saturated), kp=kp,
+                        alpha=registers.alpha, start_weight=start_weight, enable=int(runs.track_enable[0]),
+                        dither=3, shift=16, filter_fine=int(loop.fine[0])))
+        answers.append((int(loop.trace["weight"][-1][0]), int(loop.trace["fine"][-1][0]),
+                        int(loop.accumulator[0])))
+    return rows, answers, loop
+
+
+def test_model_run_replayed_edge_by_edge(tracker):
+    rows, answers, loop = model_run(3000, range(1500, 1510))
+    print(f"  model: kp {rows[1].kp}, {int(loop.updates[0])} updates, weight "
+          f"{answers[1][0]} to {answers[-1][0]}")
+    assert int(loop.updates[0]) > 1500 and answers[-1][0] != answers[1][0]
+    out = tracker("model_run", rows)
+    misses = [(number, found, wanted) for number, (found, wanted) in enumerate(zip(out, answers)) if found != wanted]
+    assert not misses, f"{len(misses)} edges differ from the model, first (edge, found, model) {misses[0]}"
+    assert out == expected(rows)
 
 
 def test_weights_up_to_127(tracker):
@@ -289,15 +446,17 @@ def random_rows(generator, count):
     for number in range(count):
         if number % 50 == 0:
             settings = replace(settings, kp=generator.randint(0, 255), alpha=generator.randint(0, 0xFFFF),
-                               start_weight=generator.randint(0, 127), shift=generator.randint(6, 24),
+                               start_weight=generator.randint(0, 127), shift=generator.randint(6, 31),
                                low=generator.randint(1, 60), high=generator.randint(60, 127),
                                dither=generator.choice((0, 1, 2, 3, 3)), enable=int(generator.random() < 0.9))
+        # restart and in_lock come from one fb-side mode, so they never meet
         if number % 100 == 0:
-            settings = replace(settings, in_lock=int(generator.random() < 0.8),
-                               restart=int(generator.random() < 0.2))
+            restart = int(generator.random() < 0.2)
+            settings = replace(settings, in_lock=int(not restart and generator.random() < 0.8), restart=restart)
         error = generator.choice((-1, 1, 1, -1, 3, -3, 5, -13, 15, -15, 17, -47))
         row = replace(settings, error=error, saturated=int(abs(error) >= 15 and generator.random() < 0.7),
-                      valid=int(generator.random() < 0.98), filter_fine=generator.choice((0, 1, 2, 500, 1021, 1022, 1023)))
+                      valid=int(generator.random() < 0.98),
+                      filter_fine=generator.choice((0, 1, 2, 500, 1021, 1022, 1023)))
         # fb stops while the run reset is asserted, so a reset row uses nothing
         if generator.random() < 0.003:
             row = replace(row, rst=1, valid=0, in_lock=0, restart=0)

@@ -661,7 +661,7 @@ TRACK_BATCH = 2000
 TRACK_TOLERANCE = 0.2
 LFSR_SEED = 1
 FULL_WEIGHT = 64
-ACCUMULATOR_MAX = (1 << 31) - 1
+SHIFT_MAX = 24
 
 FOLLOWED = {
     "accumulator": (("tracking", "accumulator"), True),
@@ -700,7 +700,7 @@ class TrackReference:
     def __init__(self):
         self.accumulator = 0
         self.lfsr = LFSR_SEED
-        self.loaded = False
+        self.pending = True
         self.started = False
         self.signs = [1, 1]
         self.applied = [False, False]
@@ -708,41 +708,43 @@ class TrackReference:
         self.updates = 0
         self.loads = 0
 
+    def loading(self, edge):
+        """The first edge in lock after a normalisation, which loads A and ends the tracked weight."""
+        return self.pending and edge["in_lock"] and not (edge["normalise"] or edge["load"])
+
     def weight(self, edge):
         """Weight of the +-1 codes in use at an edge, from the state before it."""
-        if not self.started:
+        if not self.started or self.loading(edge):
             return edge["start_weight"]
-        return min(self.accumulator >> edge["shift"], 127)
+        return min(self.accumulator >> min(edge["shift"], SHIFT_MAX), 127)
 
     def offset(self):
         """Dither on the fine code after the last edge, before the DAC's clamp."""
         return self.signs[0] * self.dither if self.applied[0] else 0
 
     def step(self, edge, total):
-        valid, in_lock, shift = edge["valid"], edge["in_lock"], edge["shift"]
+        valid, in_lock, shift = edge["valid"], edge["in_lock"], min(edge["shift"], SHIFT_MAX)
         if not valid:
             self.applied = [False, False]
         weight = self.weight(edge)
+        loading = self.loading(edge)
         running = valid and in_lock and edge["enable"] and edge["dither"] > 0
         usable = valid and not edge["saturated"] and -15 < total < 15
         update = running and self.applied[1] and usable
         bit = (self.lfsr >> 14 ^ self.lfsr >> 13) & 1
         if running:
             self.lfsr = (self.lfsr << 1 | bit) & 0x7FFF
-        if edge["normalise"] or edge["load"]:
-            self.loaded = self.started = False
-        elif valid and in_lock and not self.loaded:
-            self.accumulator = min(edge["start_weight"] << shift, ACCUMULATOR_MAX)
-            self.loaded, self.started = True, running
+        if loading:
+            self.accumulator = edge["start_weight"] << shift
             self.loads += 1
-        else:
-            if update:
-                moved = self.accumulator + edge["alpha"] * edge["dither"] \
-                    + 16 * edge["kp"] * weighted(total, weight) * self.signs[1]
-                low, high = edge["low"] << shift, ((edge["high"] + 1) << shift) - 1
-                self.accumulator = min(min(max(moved, low), high), ACCUMULATOR_MAX)
-                self.updates += 1
-            self.started = self.started or running
+        if update:
+            moved = self.accumulator + edge["alpha"] * edge["dither"] \
+                + 16 * edge["kp"] * weighted(total, weight) * self.signs[1]
+            low, high = edge["low"] << shift, ((edge["high"] + 1) << shift) - 1
+            self.accumulator = min(max(moved, low), high)
+            self.updates += 1
+        self.pending = edge["normalise"] or edge["load"] or (self.pending and not loading)
+        self.started = running if loading else self.started or running
         self.signs = [1 if bit else -1, self.signs[0]]
         self.applied = [running, self.applied[0]]
         self.dither = edge["dither"]

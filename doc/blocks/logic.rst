@@ -81,7 +81,8 @@ addr   name              access  fields (reset value)
 12     ``SLOPE_SUM``     ro      signed sum of code steps in the last fit, two's complement (0)
 13     ``SLOPE_PAIRS``   ro      [8:0] pairs in the last fit (0)
 14     ``WEIGHT_NOW``    ro      [6:0] weight of the ±1 codes from normalisation, 1/64 (64)
-15     ``TRACK``         rw      [0] gain tracking enable (1), [5:4] dither D in LSB (1), [12:8] shift F (22)
+15     ``TRACK``         rw      [0] gain tracking enable (1), [5:4] dither D in LSB (1), [12:8] shift F (22),
+                                 a shift above 24 acts as 24 and reads back as written
 16     ``TRACK_RANGE``   rw      [6:0] least tracked weight (8), [14:8] greatest tracked weight (127)
 17     ``TRACK_WEIGHT``  ro      [6:0] weight of the ±1 codes in use, 1/64 (64)
 18-31  reserved          ro      0
@@ -198,9 +199,11 @@ The fine code set at rising edge n sets the period up to edge n+1, so n+1 is the
 that the dither moves. Its code is retimed after the falling edge of n+1 and decoded at rising
 edge n+2, which gives the first sample that reflects the dither of edge n. The block keeps the
 signs of the last two edges in a shift register, with a flag for each that says whether it was
-applied, and pairs the older one with the current sample. In the logic bench the response of the
-filter input is -0.2 one edge after the dither and 4.8 two edges after it (64ths of a half step
-per LSB).
+applied, and pairs the older one with the current sample. A sign that was not applied takes no
+part, so the two samples after tracking starts or resumes make no update. After a single edge
+without tracking, only the sample two edges later is skipped. In the logic bench the response
+of the filter input is -0.2 one edge after the dither and 4.8 two edges after it (64ths of a
+half step per LSB).
 
 At an edge m at which tracking runs, a dither was applied at m-2, and the sample is valid, not
 saturated and within ±13 half steps (``|e| < 15`` and no cycle count), the accumulator A (32 bits,
@@ -211,7 +214,7 @@ signed) is updated with the weight w in use at that edge:
    y = w*sign(e) if |e| = 1, else 64*e                 (the filter input)
    A = A + ALPHA*D + 16*kp*y*s[m-2]
    A = clamp(A, min << F, ((max + 1) << F) - 1)         (min and max from TRACK_RANGE)
-   w = min(A >>> F, 127)
+   w = min(A >>> F, 127)                                (F = min(TRACK[12:8], 24))
 
 A dither that raises the fine code makes fb early and the total low, so ``y*s`` is negative on
 average and the update adds the correlation. A settles where ``16*kp*S*D = ALPHA*D``, and a loop
@@ -230,10 +233,10 @@ came back to 61.6 and 61.2, 12% under the first mean, against a limit of 20%. Be
 means are independent, their difference has a standard deviation of about 9%, so the limit is
 about two of them. The two returns share their noise and agree within 1%.
 
-The products are kept exactly. ``16*kp*y`` takes 28 bits, and the sum and the bounds 40 bits,
-because ``(max + 1) << F`` passes 32 bits for a shift above 24. The accumulator then saturates at
-``2^31 - 1``, so a shift above 24 with a greatest weight of 127 holds the weight below its range.
-When the least weight is above the greatest, the greatest wins.
+The products are kept exactly. ``16*kp*y`` takes 28 bits and the sum 34 bits. A shift above 24
+acts as 24, because ``((127 + 1) << F) - 1`` is ``2^31 - 1`` at 24 and would not fit the
+accumulator above it, so the bounds and the clamped sum always fit 32 bits. When the least weight
+is above the greatest, the greatest wins.
 
 Tracking runs at a valid fb edge when the fb side's mode is LOCK, or WAKE once the wake schedule
 has ended at gear 1, with ``TRACK[0]`` set and D above 0. In every other case (SEARCH, ACQUIRE,
@@ -244,24 +247,28 @@ before the sequencer shows LOCK, and tracking resumes at that edge.
 ==================================  ============================================================
 event                               accumulator and weight in use
 ==================================  ============================================================
-reset                               A cleared, LFSR at its seed, the weight from normalisation
-first fb edge in LOCK after a       A loaded with the weight from normalisation (``WEIGHT_NOW``)
-normalisation                       shifted up by F
-first edge at which tracking runs   the filter switches to the tracked weight
-normalisation, or the open loop     the next LOCK loads A again, and until tracking runs the
-of a recalibration                  filter uses the weight sent with the gains
-loss of lock and ACQUIRE            A held, the tracked weight still in use
+reset                               A cleared, LFSR at its seed, the weight sent with the gains
+first edge at which tracking runs   the tracked weight from the next edge on
+tracking off by ``TRACK[0]`` or D   A held, the tracked weight still in use, no dither
+loss of lock and ACQUIRE            A held, the tracked weight still in use, and the relock
+                                    does not load A
 standby and wake                    A and the LFSR kept, the tracked weight used in the wake gears
                                     and tracking resumed at gear 1; ``div_rst`` clears only the
                                     signs and flags of the dither
+recalibration                       A and the tracked weight kept through the open loop, the
+                                    acquisition and the normalisation
+end of a normalisation              at the first fb edge in LOCK, A loaded with the weight from
+                                    normalisation (``WEIGHT_NOW``) shifted up by F, whatever
+                                    ``TRACK[0]`` and D are, and that weight used until tracking
+                                    runs again
 write to ``TRACK`` or               applies with the next command, as every configuration field,
 ``TRACK_RANGE``                     and does not restart the lock
 ==================================  ============================================================
 
 A shift written while A holds a value scales the weight at once, because A is not loaded again,
-so set ``TRACK[12:8]`` before the first LOCK. A range that excludes the weight takes effect at
-the next update. The dither adds to the output jitter as a white ±D LSB sequence on the fine
-code, about 1.2 ps at D = 1 (estimate).
+so set ``TRACK[12:8]`` before the first LOCK. A lowered shift that would give a weight above 127
+gives 127. A range that excludes the weight takes effect at the next update. The dither adds to
+the output jitter as a white ±D LSB sequence on the fine code, about 1.2 ps at D = 1 (estimate).
 
 Loop datapath
 -------------
