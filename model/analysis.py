@@ -179,7 +179,7 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     tracking = None
     if weights is not None:
         kept = np.array([weights[(case[0].name, case[1])] for case in cases])
-        tracking = dict(accumulator=np.round((kept + 0.5) * 2.0 ** batch.track_shift).astype(np.int64),
+        tracking = dict(accumulator=np.round((kept + 0.5) * 2.0 ** logic.used_shift(batch.track_shift)).astype(np.int64),
                         tracked=True, lfsr=logic.LFSR_SEED)
     loop = Loop(batch, "wake", first, 1, band, fine, integrator, kp, ki, cycles=cycles,
                 record=("time", "error"), tracking=tracking)

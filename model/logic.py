@@ -14,6 +14,8 @@ FRACTION_BITS = 6
 LFSR_MASK = (1 << 15) - 1
 LFSR_SEED = 1
 ACCUMULATOR_MAX = (1 << 31) - 1
+# A shift above this acts as this, where the widest weight range still fits the accumulator
+SHIFT_MAX = 24
 ONES = np.array([bin(code).count("1") for code in range(1 << 16)], dtype=np.int64)
 
 
@@ -139,9 +141,14 @@ def lfsr_step(state):
     return ((state << 1) | bit) & LFSR_MASK, np.where(bit == 1, 1, -1)
 
 
+def used_shift(shift):
+    """The shift F that the tracking uses for a TRACK shift field: the field, at most SHIFT_MAX."""
+    return np.minimum(_checked("shift", shift, 0, 31), SHIFT_MAX)
+
+
 def track_bounds(shift, low, high):
     """Accumulator limits (low << F, ((high + 1) << F) - 1) of a weight range."""
-    shift = _checked("shift", shift, 0, 31)
+    shift = used_shift(shift)
     low = _checked("weight minimum", low, 1, WEIGHT_MAX)
     high = _checked("weight maximum", high, 1, WEIGHT_MAX)
     upper = ((high + 1) << shift) - 1
@@ -152,7 +159,7 @@ def track_bounds(shift, low, high):
 
 def track_load(kick, kp, shift):
     """Accumulator loaded at the first lock after normalisation: the weight that KICK gives, scaled."""
-    return unit_weight(kick, kp) << _checked("shift", shift, 0, 31)
+    return unit_weight(kick, kp) << used_shift(shift)
 
 
 def track_update(accumulator, alpha, dither, kp, sample, sign, shift, low=8, high=WEIGHT_MAX):
@@ -183,4 +190,4 @@ def track_core(accumulator, alpha, dither, kp, sample, sign, bottom, top):
 
 def track_weight(accumulator, shift):
     """Weight of the +-1 codes from the accumulator: A >> F."""
-    return np.asarray(accumulator, dtype=np.int64) >> _checked("shift", shift, 0, 31)
+    return np.asarray(accumulator, dtype=np.int64) >> used_shift(shift)

@@ -276,7 +276,7 @@ class Loop:
         if np.any(running):
             sample = self.filter_input
             earlier = self.applied[:, 0]
-            updating = running & (earlier != 0) & valid & ~saturated_total
+            updating = running & (earlier != 0) & valid & ~saturated_total & (np.abs(total) < logic.FULL_SCALE)
             self.correlation = self.correlation + np.where(updating, -sample * earlier, 0)
             self.updates = self.updates + updating
             if np.any(updating):

@@ -78,10 +78,10 @@ module gain_track (
     assign update = running && dithered[1] && usable;
 
     // Give the weight in use
-    // The end of a normalisation returns to the start weight, so the edge that loads A uses it
-    // too. Only a shift lowered under a held A can take the weight past 7 bits.
+    // A restart and the end of a normalisation return to the start weight, so the edges that
+    // restart and load A use it too. Only a shift lowered under a held A can take the weight past 7 bits.
     assign shifted = accumulator >>> used_shift;
-    assign weight  = !tracked || load ? start_weight
+    assign weight  = !tracked || load || restart ? start_weight
                    : shifted > 32'sd127 ? 7'd127
                    : shifted[6:0];
 
@@ -137,7 +137,11 @@ module gain_track (
                 accumulator <= initial_value;
             end
 
-            if (load) begin
+            // Return to the start weight for a recalibration's open loop and its normalisation,
+            // as after a cold start, because the tracked weight belongs to the old gains.
+            if (restart) begin
+                tracked <= 1'b0;
+            end else if (load) begin
                 tracked <= running;
             end else if (running) begin
                 tracked <= 1'b1;

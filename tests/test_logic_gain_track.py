@@ -56,8 +56,8 @@ class Reference:
 
     Gives (weight before, fine after, accumulator after). in_lock stands for the model's LOCK and
     restart for a normalisation in progress, whose end is the first edge in lock after it. A
-    sample updates only inside +-13 half steps, which is narrower than the model's rule by a +15
-    code of 15 ones.
+    restart returns to the start weight at once, as after a cold start, where the model's flag
+    is clear. A sample updates only inside +-13 half steps, as in the model.
     """
 
     def __init__(self):
@@ -83,6 +83,8 @@ class Reference:
             self.accumulator = row.start_weight << shift
             self.loads += 1
         self.fresh = bool(row.restart) or (self.fresh and not loading)
+        if row.restart:
+            self.tracked = False
         running = bool(row.valid and row.in_lock and row.enable and row.dither > 0)
         if self.tracked:
             weight = min(int(logic.track_weight(self.accumulator, shift)), logic.WEIGHT_MAX)
@@ -264,14 +266,16 @@ def test_range_clamps_known_values(tracker):
     assert out[8][2] == 100 << 16 and out[9][0] == 100
 
 
-def test_restart_keeps_the_tracked_weight_until_the_load(tracker):
+def test_restart_returns_to_the_start_weight(tracker):
     # Shift 8 lets four updates of +631 move the weight from 40 to 49
     rows = start(6, error=3, shift=8) + [Row(error=3, shift=8, restart=1, in_lock=0, start_weight=33)] * 3 \
         + [Row(error=3, shift=8, start_weight=33)] * 4
     out = tracker("restart", rows)
     assert out == expected(rows)
     assert out[6][2] == (40 << 8) + 4 * STEP_AT_PLUS_THREE == 12764
-    assert [weight for weight, _, _ in out[7:10]] == [49, 49, 49]
+    # The open loop uses the weight sent with the gains, and A is held
+    assert [weight for weight, _, _ in out[7:10]] == [33, 33, 33]
+    assert [accumulator for _, _, accumulator in out[7:10]] == [12764] * 3
     # The first edge in lock ends the normalisation: the start weight, A loaded, no update
     assert out[10][0] == 33 and out[10][2] == 33 << 8 == 8448
     assert [accumulator for _, _, accumulator in out[11:]] == [8448, 8448 + 631, 8448 + 2 * 631]
@@ -370,11 +374,11 @@ def test_flag_survives_loss_of_lock_standby_and_wake(tracker):
     assert offsets == lfsr_signs(17) and out[21][1] == 501
 
 
-def test_flag_cleared_at_restart_is_caught(folder):
-    early = stand_in(folder, "early_clear", "pending <= 1'b1;", "pending <= 1'b1;\n                tracked <= 1'b0;")
+def test_late_return_to_the_start_weight_is_caught(folder):
+    late = stand_in(folder, "late_return", "!tracked || load || restart ? start_weight", "!tracked || load ? start_weight")
     rows = start(6, error=3, shift=8) + [Row(error=3, shift=8, restart=1, in_lock=0, start_weight=33)] * 3 \
         + [Row(error=3, shift=8, start_weight=33)] * 2
-    out = early("early_clear", rows)
+    out = late("late_return", rows)
     assert [weight for weight, _, _ in out[7:10]] == [49, 33, 33] and out != expected(rows)
 
 

@@ -90,10 +90,13 @@ def test_weight_is_an_arithmetic_shift():
     assert int(logic.track_load(2048, 80, SHIFT)) == 25 << SHIFT
 
 
-def test_bounds_fit_the_accumulator_up_to_shift_24():
+def test_shift_above_24_acts_as_24():
     assert logic.track_bounds(24, 8, 127)[1] == (1 << 31) - 1
-    with pytest.raises(ValueError):
-        logic.track_bounds(25, 8, 127)
+    assert logic.track_bounds(31, 8, 127) == logic.track_bounds(24, 8, 127)
+    assert logic.track_bounds(25, 8, 63) == (8 << 24, (64 << 24) - 1)
+    assert int(logic.track_weight(50 << 24, 31)) == 50
+    assert int(logic.track_load(2048, 40, 28)) == 51 << 24
+    assert int(logic.track_weight(50 << 20, 20)) == 50
 
 
 @pytest.mark.parametrize("field, value", [("sign", 0), ("dither", 4), ("kp", 256), ("shift", 32),

@@ -731,7 +731,7 @@ class TrackReference:
 
     def weight(self, edge):
         """Weight of the +-1 codes in use at an edge, from the state before it."""
-        if not self.started or self.loading(edge):
+        if not self.started or self.loading(edge) or edge["normalise"] or edge["load"]:
             return edge["start_weight"]
         return min(self.accumulator >> min(edge["shift"], SHIFT_MAX), 127)
 
@@ -761,7 +761,11 @@ class TrackReference:
             self.accumulator = min(max(moved, low), high)
             self.updates += 1
         self.pending = edge["normalise"] or edge["load"] or (self.pending and not loading)
-        self.started = running if loading else self.started or running
+        # a restart returns to the start weight until the next load, as after a cold start
+        if edge["normalise"] or edge["load"]:
+            self.started = False
+        else:
+            self.started = running if loading else self.started or running
         self.signs = [1 if bit else -1, self.signs[0]]
         self.applied = [running, self.applied[0]]
         self.dither = edge["dither"]

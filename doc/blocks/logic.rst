@@ -324,8 +324,9 @@ loss of lock and ACQUIRE            A held, the tracked weight still in use, and
 standby and wake                    A and the LFSR kept, the tracked weight used in the wake gears
                                     and tracking resumed at gear 1; ``div_rst`` clears only the
                                     signs and flags of the dither
-recalibration                       A and the tracked weight kept through the open loop, the
-                                    acquisition and the normalisation
+recalibration                       A held, and the weight sent with the gains used from the
+                                    open loop on, through the acquisition and the normalisation,
+                                    as after a cold start
 end of a normalisation              at the first fb edge in LOCK, A loaded with the weight from
                                     normalisation (``WEIGHT_NOW``) shifted up by F, whatever
                                     ``TRACK[0]`` and D are, and that weight used until tracking
@@ -589,7 +590,7 @@ file                                what it checks
                                     answers each dither two edges later, stand-ins with the
                                     correlation sign, the dither sign or the pairing changed are
                                     caught, freeze, skipped samples, clamps, restart and load, the
-                                    dither at the code ends, saturation above a shift of 24, and three
+                                    dither at the code ends, a shift above 24 used as 24, and three
                                     random runs of 6000 edges against the definition at every edge
 ``tests/test_logic_sequencer.py``   band search at six targets (every bit above and below 128), gains
                                     and weight from the fit, defaults and their weight kept on failure,
