@@ -180,8 +180,8 @@ Review of the landed loop
 The loop was reviewed again once the logic, the model, the corners, the resized TDC and the
 jitter estimate had landed, by reading the netlists, logic, model and benches and by working
 the logic at its mode changes with the model and the logic bench. Each fault was rerun or
-recomputed before it was written down. The faults of that review that the sequencer answers are
-listed here.
+recomputed before it was written down. The changes that answer LR1 to LR7 were then worked by
+one more reviewer with the model and the CI run's records, whose faults are CP1 to CP5.
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +192,37 @@ listed here.
      - Severity
      - Fix
      - Covered by
+   * - LR1
+     - The bandwidth runs drove the TDC with the output jitter (2.1 ps at ss_hot),
+       not with the error at its input (about 3 ps, and about 5 ps once the TDC's
+       own line and replica are counted). Near lock the ±1 codes are a relay whose
+       gain falls as that error grows: at 3.0 ps the model gave 3.24 to 3.53 MHz
+       and 2.14 dB at ss_hot.
+     - Misses bandwidth_min and peaking
+     - The bandwidth runs take the rms error at the TDC input, and the TDC path is a
+       source of the jitter estimate. In lock the logic correlates a ±1 LSB fine-code
+       dither with the decoded error and trims the weight of the ±1 codes, so the
+       in-lock gain is the one normalisation aimed at. Bandwidth and peaking are
+       judged at the lowest and highest gains of 1000 cold starts at 300, 350 and
+       400 MHz, with the smallest tone that resolves.
+     - ``model`` bench ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db`` and
+       ``jitter_ps`` at every corner, ``tests/test_model_jitter.py`` (the error at
+       the TDC input), ``tests/test_model_tracking.py``, ``python3 -m
+       model.tracking_check``, and the ``logic`` bench ``gain_track_*`` cases.
+   * - LR2
+     - ``model_error_pct`` averaged over 50 cycles, about 40 of them settled, so a
+       model at half or twice the loop gain scored 17.5% and 17.8% at tt.
+     - The agreement figure is not supported
+     - The RMS difference is taken over a window fixed by rule before the run, from
+       the step to the first cycle after which the loop's error stays within one TDC
+       step, at least ten cycles, as a share of the first error.
+     - ``tests/test_model_agreement.py`` and the ``loop`` bench ``model_error_pct``
+       at every corner.
    * - LR3
      - A ``GAINS`` or ``KICK`` write that lands 0 to 6 reference cycles before band
-       search's one-cycle done pulse holds the weight low over the pulse. The
-       sequencer never sees it, and SEARCH waits for ever with no flag.
+       search's one-cycle done pulse holds the settings' ready flag low while the
+       pulse is high. The sequencer never sees it, and SEARCH waits for ever with no
+       flag.
      - Blocks lock
      - Every one-cycle event that the sequencer waits on is latched until taken.
        Each wait on the loop's own events has a timeout, set by ``TIMEOUT``, that
@@ -212,6 +239,47 @@ listed here.
      - The wake gears are armed at the first fb edge of a wake and disarmed when its
        schedule ends.
      - ``logic`` bench ``write_after_wake`` and ``tests/test_logic_sequencer.py``.
+   * - LR5
+     - The DAC's unit source runs in weak inversion, and under mismatch (10 seeds,
+       12 mV on a minimum device scaled by area) the mid-scale carry stepped -14.5 to
+       +11.1 LSB. No bench ran the DAC with mismatch.
+     - Hidden
+     - A ``dac`` bench over 10 seeds, and the model's rows on every seed's weights.
+     - Still to be built (``signoff/pending``, ``dac_mismatch``).
+   * - LR6
+     - The settling run was closed only at 400 MHz.
+     - Unproven at one reference end
+     - The settling run at 300 MHz at each corner is a make target outside CI.
+     - ``make loop-corners``, recorded in the datasheet.
+   * - LR7
+     - CI took 3887 to 5314 s against its 30-minute aim.
+     - CI misses its aim
+     - Benches measure only what their rows need, side by side, and faults aim at
+       short benches.
+     - ``.ci/run`` prints every bench's CPU and wall minutes. The aim is still missed
+       (``signoff/pending``, ``ci_time``, with the attempts in the design notes).
+   * - CP1
+     - At ff_cold the restart residual cancelled most of the -40 ps step, so the
+       settling window shrank to ten cycles and half and twice the gain passed.
+     - The agreement row stops seeing the loop gain
+     - The stated step takes the sign against the measured restart residual, so the
+       two add (+40 ps at ff_cold, a first error of about -61 ps).
+     - ``tests/test_restart.py`` and ``tests/test_model_agreement.py``. On the ff_cold
+       corner file kept with the tests the noiseless loop parks near the top of the
+       +1 bin, so half the gain still scores about 18%: a listed miss.
+   * - CP2
+     - A model bench that ran the whole model on every DAC seed would cost about
+       15 CPU-minutes a corner, six times over with the DAC fault.
+     - CI misses its budget
+     - The model bench draws its own seeds by operating points and runs only
+       bandwidth, peaking, jitter and relock on each. The loop bench measures only
+       what its comparison needs.
+     - The loop bench part: ``.ci/run``'s CPU minutes. The seeds: still to be built.
+   * - CP3
+     - A DAC mended with measured weights absorbs today's DAC fault.
+     - The fault is lost
+     - The DAC fault is re-planted where a mend absorbs it.
+     - Still to be built, with the DAC mend.
    * - CP4
      - A timeout on every waiting state times out STANDBY's hold for the wake request
        and LOCK. A standby longer than the timeout then drops the retained codes, and
@@ -220,3 +288,12 @@ listed here.
      - Only the waits on the loop's own events are timed. STANDBY's hold for the wake
        request and LOCK have no timeout.
      - ``logic`` bench ``standby_past_timeout``.
+   * - CP5
+     - An estimator from the share of ±3 codes reads the centre bins' DNL as noise
+       and sets the gain 1.13 to 1.15 times high.
+     - Costs bandwidth margin
+     - The in-lock calibration correlates a known dither with the TDC error, which
+       measures the relay's slope directly, and it is judged on measured and
+       narrowed thresholds as well as uniform ones.
+     - ``python3 -m model.tracking_check`` (0.94 to 1.05 of the target gain over
+       offset, a narrowed centre bin and measured thresholds at 2 to 4.5 ps).
