@@ -573,6 +573,39 @@ DAC bias noise
   deck gives 1.005, 2.013 ... 511.873, and at 1e-4 and below the operating point fails on the
   start-up path's idle nodes. This is open.
 
+DAC matching
+------------
+
+* The first ``dac`` bench solved one operating point a code with ``op`` and ``alter``, and set
+  tighter tolerances inside the control block after the first one, on the idea that the later
+  points would start from the converged solution. They don't: every ``op`` in ngspice starts
+  again and falls into dynamic gmin stepping. At tt the planted copy's second point (code 0, at
+  the default tolerance) failed with every gmin and source step, and the tight points failed in
+  most seeds. The shunted-nodeset and gear retries took that run to 16 CPU-minutes before it
+  stopped. The bench now walks the codes in one DC sweep, in which each point starts from the one
+  before, and reads every bit's current from one solution through a 0 V source a bit, so the
+  weights need no tight tolerance.
+* A sweep at ``reltol=1e-5 vntol=1e-8 abstol=1e-13`` (and at 1e-6) fails where the code sources
+  change: at these tolerances Newton fails at every point, and gmin stepping rescues only the
+  points where the inverters hold their levels. It failed on the nominal copy at tt and on
+  seed 2. The tight run solves code 1023 alone, which is all that the weights' ratios need, and
+  it gives the default run's weights within 3e-6 LSB at every corner.
+* The model bench takes each weight from its own pair of operating points, as the difference of
+  two totals of about 1.07 mA. Its printed DNL was 0.16, 1.00 and 0.32 LSB at tt, ss_hot and
+  ff_cold (clean-clone CI run of commit e114d2f), where the ``dac`` bench reads 0.041, 0.092 and
+  0.033 LSB for the nominal DAC, resolved to 0.003 LSB or better by a planted tenth of a fin on
+  the top bit.
+* The bit switches are meant to drop under 5 mV, but bits 3 to 9 (8 units a switch fin) drop
+  about 23 mV at tt, and bits 0 to 2 drop 3 to 12 mV. The small bits' sources therefore run 0.5
+  to 1.6% heavy, which sets the nominal DAC's worst step (-0.04 to -0.09 LSB). This is left to
+  the DAC's mend.
+* With 12 mV on a minimum device scaled by area, no seed of the landed DAC is monotonic at any
+  corner (1 to 99 backward steps a seed), the step from 511 to 512 spans -8.7 to +15.0 LSB at tt
+  (-11.3 to +18.7 at ff_cold) and the worst DNL reaches 14.0 LSB at tt and 17.7 at ff_cold
+  (``dac`` bench, commit 3a468c9). The unit source runs in weak inversion, where a 12 mV offset
+  moves its current by 28 to 53% over the corners. This is open, and the model's rows are not
+  yet run on these weights.
+
 In-lock gain tracking
 ---------------------
 

@@ -25,8 +25,8 @@ SEEDS = tuple(range(10))
 SIGMA_VT = 12e-3
 MINIMUM_LENGTH = 20e-9
 
-# Tolerances of the second nominal run, which solves code 1023 alone: at these the sweep
-# fails where the code sources change, and tighter still the first point fails too.
+# Tolerances of the second nominal run, which solves code 1023 alone, because at these
+# tolerances the sweep fails where the code sources change.
 TIGHT = "reltol=1e-5 vntol=1e-8 abstol=1e-13"
 CODES = (FINE_TOP, 0, measure_dac.MIDSCALE, measure_dac.MIDSCALE + 1)
 # Resolution check: one tenth of a fin added to the top bit's source moves the mid-scale

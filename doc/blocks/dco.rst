@@ -148,3 +148,161 @@ start-up path. The bench deck holds 248 with the 19 driving inverters, clkbuf (8
 (99). Before the start-up path was added it measured about 6.5 ms a time point (3.8 Newton
 iterations a point), that is about 27 µs per transistor and point rather than 12 µs. Ring and
 DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
+
+DAC matching
+------------
+
+The unit source of the DAC (1 fin at 40 nm, about 0.2 µA) runs in weak inversion, where a
+12 mV threshold offset moves its current by 39% at tt, 28% at ss_hot and 53% at ff_cold (the
+bench's offset check). A bit of n units is built as one device of n fins, so its offset falls
+as the square root of its area, while its current rises with n. The worst code step is the
+mid-scale carry (511 to 512), where bit 9 (512 fins) takes over from bits 0 to 8 (511 fins in
+nine devices), and the difference of their currents carries the offsets of both groups. In
+lock the fine code dithers over about 8 codes, so the loop sees the carries near its code as
+changes of gain and as extra quantisation.
+
+The ``dac`` bench (``bench/dac.py``, every corner) measures the bit weights of the nominal DAC
+and of 10 seeded copies. It takes about 2.6 to 2.9 CPU-minutes a corner, about half of it in
+the ring's code search. These are its steps:
+
+1. A 12 mV ``delvtrand`` on a copy of the unit source must move its source-gate voltage at
+   0.2 µA by 12 mV (within 1 mV), or the offsets do not reach the model.
+2. ``find_code`` (``nenuphar/dco.py``) finds the 6.4 GHz code in three short ring transients,
+   with the whole DCO deck of the DCO bench. It gives the band, the fine code, vring there
+   and K_DCO over the 48 codes around it.
+3. The DAC alone drives vring held at that voltage. In a copy of the netlist each bit instance
+   and the fixed bias device drive their own pin in place of the summing node, and a 0 V source
+   connects each pin back to it. The circuit is unchanged, and one operating point holds every
+   bit's current.
+4. One DC sweep a copy walks the code sources through codes 1023, 0, 511 and 512, 20 points
+   between codes. Each point starts from the solution of the one before.
+5. A bit's weight is its current at code 1023 less its current at code 0, and the LSB is the
+   sum of the ten weights over 1023. The code steps and DNL follow from the weights, and the step from 511 to 512
+   is also read from the ring's whole current at those two codes.
+6. The ring's gain in Hz per ampere of DAC current is K_DCO over the nominal LSB current. Each
+   seed's weights in Hz are its bit currents through that gain.
+
+The seeds are 0 to 9 (``nenuphar.dac.SEEDS``). Every transistor of ``dco_dac`` gets a
+``delvtrand`` of 12 mV/√(nfin·L/20 nm) times a standard normal draw of
+``numpy.random.default_rng(seed)``, in the order in which ``nenuphar.dac.Netlist`` walks the
+hierarchy, and each bit instance becomes its own subcircuit copy. If you need the same seeds in
+another bench, draw them through ``Netlist.offsets`` on the corner's netlist. The bias, the
+reference and the start-up devices are drawn too, so a seed also moves the fixed bias current
+and every band with it.
+
+The weights are read from one solution, so the solver's error is common to every bit and
+cancels in the ratios. The bench shows the resolution on two known cases at every corner and
+fails if either is 0.05 LSB or more:
+
+* The nominal copy solved at code 1023 with ``reltol=1e-5 vntol=1e-8 abstol=1e-13`` gives the
+  same weights and mid-scale step as at the default tolerance. The off currents come from the
+  default run in both, and they are under 0.25 LSB, so their own error is under 0.001 LSB.
+* A copy whose top bit has 512.1 source fins moves the mid-scale step by the change that its
+  current scaled by 512.1/512 predicts (about +0.1 LSB).
+
+The bench prints the figures below and writes ``dac_nominal.json`` and ``dac_seed<N>.json``
+into the run folder. Each holds the bit currents (A), the weights in LSB and in Hz, vring, the
+gain, the bias current, the step from 511 to 512 both ways, the worst DNL and its code, the
+backward codes, and every transistor's fins, length, sigma and offset.
+
+=============================  ========================================================
+figure                         meaning
+=============================  ========================================================
+dac_dnl_max_lsb                largest DNL magnitude over the seeds
+dac_dnl_worst_seed, _code      seed and code of that DNL (the lower code of the step)
+dac_monotonic_seeds            seeds with every one of the 1023 steps above zero
+dac_backward_steps_max         most backward steps of one seed
+dac_midscale_step_min_lsb      smallest step from 511 to 512 over the seeds (also _max)
+mismatch_seeds, sigma_vt_mv    10 and 12.0
+dac_nominal_dnl_max_lsb        largest DNL magnitude of the nominal DAC
+dac_nominal_monotonic          1 when the nominal DAC has no backward step
+dac_nominal_midscale_step_lsb  step from 511 to 512 of the nominal DAC
+dac_tolerance_spread_lsb       largest change of a nominal weight or mid-scale step with the
+                               tighter tolerance
+dac_planted_error_lsb          error of the planted change of the mid-scale step
+dac_vring_v, dac_lsb_mhz       vring and K_DCO at the 6.4 GHz code
+dac_gain_ghz_per_ma            ring gain per DAC current at that code
+=============================  ========================================================
+
+The figures below are from ``signoff sim signoff/nenuphar.toml dac --corner CORNER --out
+/work/runs/dac-CORNER``, one corner at a time, on the schematic: tt at commit 3a468c9, ss_hot
+and ff_cold on the same bench code just before it was committed. No row holds them yet.
+
+==============================  ========  ========  ========
+figure                          tt        ss_hot    ff_cold
+==============================  ========  ========  ========
+dac_dnl_max_lsb                 14.03     10.23     17.68
+dac_dnl_worst_seed              0         0         0
+dac_monotonic_seeds             0         0         0
+dac_backward_steps_max          99        64        99
+dac_midscale_step_min_lsb       -8.72     -6.11     -11.28
+dac_midscale_step_max_lsb       15.03     11.23     18.68
+dac_nominal_dnl_max_lsb         0.041     0.092     0.033
+dac_nominal_monotonic           1         1         1
+dac_nominal_midscale_step_lsb   0.962     0.913     0.969
+dac_tolerance_spread_lsb        2.6e-6    1.6e-6    1.5e-6
+dac_planted_error_lsb           0.0010    0.0025    0.0008
+dac_vring_v                     0.4452    0.4439    0.4448
+6.4 GHz code (band, fine)       20, 583   16, 502   30, 543
+dac_lsb_mhz                     0.765     0.689     0.822
+dac_gain_ghz_per_ma             3.715     3.707     3.398
+cpu_minutes                     2.87      2.65      2.63
+==============================  ========  ========  ========
+
+The nominal DAC is monotonic at every corner. Its worst step is -0.04 to -0.09 LSB, at the
+carries into bit 3 and into bit 9, because bits 0 to 2 run 0.5 to 1.6% heavy. Bits 3 to 9 carry
+8 units a switch fin and drop about 23 mV across their switches, while bits 0 to 2 drop 3 to
+12 mV (an operating point of the nominal copy at code 1023, tt), so the small bits' sources see
+up to 20 mV more drain voltage. Every seed has backward steps at every corner. Per seed, the
+step from 511 to 512 and the worst DNL are:
+
+====  =================  ========================  =====================  ========================
+seed  511 to 512, tt     worst DNL (code), tt      511 to 512, ss_hot     511 to 512, ff_cold
+====  =================  ========================  =====================  ========================
+0     +15.03             +14.03 (511)              +11.23                 +18.68
+1     +11.04             +10.04 (511)              +8.34                  +13.65
+2     -7.16              -8.16 (511)               -5.00                  -9.35
+3     +5.50              -6.35 (575)               +4.27                  +6.66
+4     +12.10             +11.10 (511)              +9.11                  +14.93
+5     +4.00              +6.50 (639)               +3.16                  +4.77
+6     +1.37              -3.17 (895)               +1.17                  +1.44
+7     -5.42              +7.37 (255)               -3.60                  -7.19
+8     -8.72              -9.72 (511)               -6.11                  -11.28
+9     +0.30              -2.71 (95)                +0.43                  +0.11
+====  =================  ========================  =====================  ========================
+
+The worst DNL per seed is 2.7 to 14.0 LSB at tt, 2.0 to 10.2 at ss_hot and 3.4 to 17.7 at
+ff_cold, and the backward steps per seed range from 1 to 99. Three seeds in ten step backward
+at the mid-scale carry itself (2, 7 and 8, by 3.6 to 11.3 LSB), and seed 9 steps forward by only
+0.1 to 0.4 LSB. The step
+read from the ring's whole current is within 2% of the weights' figure at every seed, a little
+smaller because the fixed bias loses current as the summing node rises. The fixed bias current
+moves by -8 to +7% over the seeds at tt (0.98 to 1.14 mA against 1.065 mA) and by -10 to +9%
+at ff_cold, mostly through the 32-fin reference diode (1.5 mV sigma), which every mirror
+copies.
+
+DAC area
+--------
+
+The area below is an estimate from the schematic, not a layout. Transistors are counted in
+minimum devices (nfin·L/20 nm) at 2.43·10⁻³ µm² each, which is the kit's cell area per added
+fin (INVx13 against INVx2, 0.81 and 0.216 µm wide by 0.27 µm, with 78 and 12 fins). The capacitors are taken as MOS
+gates of 20 nm at the density of the kit's model at each capacitor's bias (an AC run at tt):
+36.8 aF a fin for Cvbp (PMOS, 0.29 V source to gate), 54.9 aF for Cdec (NMOS at vring) and
+65.6 aF for Cdelay (NMOS at vdd). ASAP7 has no capacitor device, so a MIM or metal capacitor
+would change the last three rows.
+
+=================================  ===========  ===================  ==================
+part                               value        minimum devices      area (µm²)
+=================================  ===========  ===================  ==================
+fixed bias (5120 fins, 40 nm)      1.065 mA     10240                25
+ten bits with switches, inverters  1023 units   2196                 5
+reference, start-up, enable, rest  (n/a)        1548                 4
+Cvbp, filter and hold (to vdd)     100 pF       2.72·10⁶             6600
+Cdec (vring to vss)                3 pF         5.5·10⁴              133
+Cdelay (power-on delay)            2 pF         3.0·10⁴              74
+total                                                                about 6840
+=================================  ===========  ===================  ==================
+
+The filter capacitor is about 96% of the DAC's area, about 82 µm on a side. The transistors alone
+take about 34 µm².
