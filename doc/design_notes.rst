@@ -435,6 +435,18 @@ Aligned restart
   bench runs the model's block measurements, a preset run, the 50-cycle settling run and the
   wake drift run one after the other. Its limit is 110 minutes now. Its cost is listed as open.
 
+* With the stated step signed against the restart residual (+40 ps at ff_cold), the fitted
+  ff_cold settling run stopped on a vanishing time step at 58.9 ns, "trouble with node fine3",
+  with trap and again with gear (``signoff sim signoff/nenuphar.toml loop --corner ff_cold`` at
+  commit cba341c). The same deck run to 65 ns in batch mode stopped at the same point with gear
+  and ran through with gear once each fine pin carried its ``{cwire}`` load, which every local
+  net must carry and which the behavioural deck had left out (with trap it stopped at 0.14 ns,
+  and the gear retry takes over). The fitted deck now loads the fine pins.
+* With the signed step and the settling window, the loop bench gave model_error_pct 3.79% at tt
+  (first error +47.3 ps, window of ten cycles) and 5.14% at ss_hot (first error +90.7 ps, window
+  of ten cycles), and phase_offset_ps 1.53 and 4.28 (``signoff sim signoff/nenuphar.toml loop
+  --corner CORNER`` at commit cba341c, schematic and model).
+
 Loop bench cost
 ---------------
 

@@ -301,6 +301,10 @@ def deck(setup, values, folder, paused=False):
             f"Xdiv vdd 0 phase rst fb div16_behavioural delay_cycles={setup.delay_cycles:.5f}",
             f"Xtdc vdd 0 ref fb en {taps} tdc",
             "Cck ck 0 {cwire}",
+            # The fine pins carry their wire load, as every local net does. Without it the
+            # fitted ff_cold settling deck stopped on a vanishing time step at a fine-code
+            # change, with trap and with gear.
+            *[f"Cfine{bit} fine{bit} 0 {{cwire}}" for bit in range(FINE_BITS)],
         ]
         ring_node, ck_node = None, "ck"
 
