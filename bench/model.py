@@ -672,6 +672,8 @@ MODEL_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_tdc_ps"
                  "jitter_dco_quantisation_ps", "jitter_gain_dither_ps", "jitter_divider_ps", "jitter_buffer_ps",
                  "tdc_input_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps", "relock_us",
                  "relock_error_ps", "cold_lock_us", "norm_error_p95_pct")
+# figures that the model leaves out when no tone resolves the jitter transfer
+BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps")
 COLD_STARTS = 1000
 
 
@@ -685,7 +687,15 @@ def run_model(path, folder):
     if done.returncode != 0:
         raise RuntimeError(f"the model failed with exit code {done.returncode}")
     found = spice.values_of(done.stdout)
-    missing = [name for name in MODEL_FIGURES if name not in found]
+    if found.get("bandwidth_resolved") not in (0, 1):
+        raise RuntimeError("the model printed no bandwidth_resolved flag of 0 or 1")
+    expected = MODEL_FIGURES
+    if found["bandwidth_resolved"] == 0:
+        log(f"the model resolved no jitter transfer, so {', '.join(BANDWIDTH_FIGURES)} are not given and their "
+            "rows fail")
+        expected = [name for name in MODEL_FIGURES if name not in BANDWIDTH_FIGURES]
+        found = {name: value for name, value in found.items() if name not in BANDWIDTH_FIGURES}
+    missing = [name for name in expected if name not in found]
     if missing:
         raise RuntimeError(f"the model printed no {', '.join(missing)}")
     return found
@@ -730,6 +740,8 @@ def main():
     started = spice.cpu_minutes()
     figures = run_model(path, folder)
     for name in MODEL_FIGURES:
+        if name not in figures:
+            continue
         if name.startswith(("jitter_", "tdc_input")):
             log(f"{name} is an estimate (the model's loop on the phase noise estimated at {corner})")
         else:

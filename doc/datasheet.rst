@@ -51,9 +51,20 @@ output buffer                  0.25    0.26    0.21
 total, 100 kHz to 100 MHz      2.29    2.22    2.38     5 (stretch 4)
 =============================  ======  ======  =======  ===============
 
-The divider and buffer shares are scaled from the ring's per-transition jitter by the root of
-the fin ratio of their stages, which reads high because their small stages switch faster than
-a ring transition. ``doc/phase_noise.png`` shows the phase noise by source at ff_cold, the
+The divider, TDC path and buffer shares are scaled from the ring's per-transition jitter by
+the root of the fin ratio of their stages, which reads high because their small stages switch
+faster than a ring transition. The TDC path is the chain of stages that one sample passes
+through, line, replica and drivers, and it reaches the output through the loop's low-pass as
+the divider does. The gain tracking's ±1 LSB dither on the fine code reaches it through the
+high-pass, as the code quantisation does. The estimate leaves out the reference's own jitter
+and the supply's noise, which you must add for your system.
+
+The loop sees more noise at the TDC input than at the output: the ring and DAC noise through
+the high-pass up to half the reference rate, and the divider and TDC path's jitter unfiltered,
+about 5 ps rms. Near lock the TDC's ±1 codes act as a relay whose gain falls as that error
+grows, so the logic holds the in-lock loop gain by correlating its dither with the decoded
+error (``doc/blocks/logic.rst``, gain tracking). The model's bandwidth runs take that error as
+their reference jitter. ``doc/phase_noise.png`` shows the phase noise by source at ff_cold, the
 worst corner (``make phase-noise``).
 
 =========================================  ======  ======  =======  ======

@@ -532,14 +532,14 @@ fault checks from signoff's report. The aim is 30 minutes of wall time on eight 
 CPU-minutes in the benches. Each attempt below is a clean-clone run of ``.ci/run`` on eight
 cores.
 
-=====================================  ===========  ===========  ===========
-figure                                 7ac5bc0      e114d2f      4d1797b
-=====================================  ===========  ===========  ===========
-CI wall time (s)                       5314         4146         3333
-CPU minutes in the benches             354.6        299.6        234.5
-spec check (s)                                      2804         2306
-faults (s)                             1477         1249         992
-=====================================  ===========  ===========  ===========
+=====================================  ===========  ===========  ===========  ===========
+figure                                 7ac5bc0      e114d2f      4d1797b      f9f5ab3
+=====================================  ===========  ===========  ===========  ===========
+CI wall time (s)                       5314         4146         3333         about 3200
+CPU minutes in the benches             354.6        299.6        234.5        254.4
+spec check (s)                                      2804         2306         2006
+faults (s)                             1477         1249         992          1110
+=====================================  ===========  ===========  ===========  ===========
 
 1. Commit e114d2f measured the benches' own runs (above), swept the DCO bands in one
    transient a fine end, moved the TDC offset to its own short bench, shared the cycles
@@ -557,9 +557,26 @@ faults (s)                             1477         1249         992
    whole run. The CPU minutes fell by 65 against e114d2f, of which the loop bench at tt (31.7
    against 43.1) and the cycles benches (15.7 to 17.1 against 19.5 to 20.8) give most without
    a change to their decks, so much of the fall is the lighter load of the machine.
-3. Every bench now starts at once (sixteen slots), and the loop bench's settling script raises
-   its own priority (nice -5, which CI's root user may set), so that the longest chain keeps
-   a core while the other benches share the rest.
+3. Commit f9f5ab3 started every bench at once (sixteen slots), and the loop bench's settling
+   script raised its own priority (nice -5, which CI's root user may set), so that the longest
+   chain keeps a core while the other benches share the rest. The benches ended after 33
+   minutes (2006 s of spec check against 2306), every one of them started at once and ended
+   between 20 and 33 minutes in, and the typical loop bench ended after 29 minutes with its
+   settling run at the raised priority. The cycles, dco, tdc and model benches each took 29
+   to 33 minutes of wall time for 10 to 17 CPU-minutes, because 16 benches shared 8 cores. The
+   five faults took 1110 s (a second logic fault and a logic bench of 6.2 CPU-minutes with its
+   new cases were added since attempt 2). The benches took 254.4 CPU-minutes, more than in
+   attempt 2, because the gain tracking's cases and bandwidth runs were added to the logic and
+   model benches and the typical loop bench took 36.1. The run took about 3200 s and failed:
+   the DAC fault crashed the model bench at tt and ff_cold, whose bandwidth runs raised on a
+   tone that did not resolve, so the relock row gave no value to fail. The model now leaves
+   out only the bandwidth figures when no tone resolves, and gives its other rows.
+
+None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to
+254 CPU-minutes on 8 cores, takes at least 29 to 32 minutes, and the faults, which rerun the
+dco, model, tdc_offset and logic benches after the benches, add 16 to 19 minutes. The typical
+loop's settling run, which must stay all transistors, takes about 25 CPU-minutes on one core
+by itself. ``ci_time`` stays in ``signoff/pending`` with these figures.
 
 Jitter estimate
 ---------------

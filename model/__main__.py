@@ -69,7 +69,12 @@ def main():
     # the quantised model doesn't carry itself, so its own quantisation and dither are real.
     reference_jitter = {f_ref: parts["stand_in"] for f_ref, parts in inputs.items()}
     log("  jitter transfer with the gain tracking, at the lowest and highest kp of the cold starts")
-    widths = analysis.bandwidth(corner, cases, reference_jitter, registers)
+    try:
+        widths = analysis.bandwidth(corner, cases, reference_jitter, registers)
+    except analysis.Unresolved as error:
+        # Go on to the other rows, which a loop that can't be measured for bandwidth may still fail
+        log(f"  bandwidth and peaking not given: {error}")
+        widths = {"rows": []}
     for row in widths["rows"]:
         log(f"    {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight {row['weight']:.1f}/64, "
             f"tracked gain {row['tracked_gain']:.3f} of its target, reference jitter "
@@ -99,10 +104,12 @@ def main():
         print(f"jitter_{name}_ps = {parts[name] * 1e12:.4f}")
     print(f"jitter_reference_mhz = {worst_reference / 1e6:.0f}")
     print(f"tdc_input_ps = {max(parts['total'] for parts in inputs.values()) * 1e12:.4f}")
-    print(f"bw_min_mhz = {widths['bw_min_mhz']:.3f}")
-    print(f"bw_max_mhz = {widths['bw_max_mhz']:.3f}")
-    print(f"peaking_db = {widths['peaking_db']:.3f}")
-    print(f"bw_tone_ps = {max(row['tone_ps'] for row in widths['rows']):.3f}")
+    if widths["rows"]:
+        print(f"bw_min_mhz = {widths['bw_min_mhz']:.3f}")
+        print(f"bw_max_mhz = {widths['bw_max_mhz']:.3f}")
+        print(f"peaking_db = {widths['peaking_db']:.3f}")
+        print(f"bw_tone_ps = {max(row['tone_ps'] for row in widths['rows']):.3f}")
+    print(f"bandwidth_resolved = {int(bool(widths['rows']))}")
     print(f"relock_us = {relock['relock_us']:.4f}")
     print(f"relock_error_ps = {relock['relock_error_ps']:.3f}")
     print(f"cold_lock_us = {cold['cold_lock_us']:.3f}")

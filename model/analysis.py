@@ -17,6 +17,10 @@ RELOCK_SETTLED = 1e-6
 FREQUENCY_ERROR = 0.003
 
 
+class Unresolved(RuntimeError):
+    """A jitter-transfer sweep whose response stays inside its noise at the largest tone."""
+
+
 # The comparison window is never shorter than this many cycles
 SETTLING_MINIMUM = 10
 
@@ -578,7 +582,7 @@ def bandwidth(corner, cases, jitter, registers=None, **options):
     for case in cases:
         result = done[case]
         if not resolved(result):
-            raise RuntimeError(f"the sweep at {case[0] / 1e6:.0f} MHz, kp {case[1]}, does not resolve a tone of "
+            raise Unresolved(f"the sweep at {case[0] / 1e6:.0f} MHz, kp {case[1]}, does not resolve a tone of "
                                f"{result['tone'] * 1e12:.2f} ps to {TONE_RESOLUTION_DB} dB")
         width, peaking = response_figures(result["frequency"], result["response_db"])
         f_ref, kp, ki = case

@@ -242,3 +242,56 @@ def test_tdc_sample_path_in_the_netlist(tmp_path):
     print(f"ref path {reference}, fb path {feedback}")
     assert len(reference) == 18 and len(feedback) == 19
     assert reference[:3] == [3.0, 5.0, 6.0] and feedback[0] == 3.0 and feedback[-2:] == [5.0, 6.0]
+
+
+def model_output(resolved=1, leave_out=()):
+    figures = {name: 1.5 for name in bench.MODEL_FIGURES if name not in leave_out}
+    lines = [f"{name} = {value}" for name, value in figures.items()]
+    if resolved is not None:
+        lines.append(f"bandwidth_resolved = {resolved}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def fake_model(monkeypatch, tmp_path):
+    def use(text, code=0):
+        class Done:
+            stdout = text
+            returncode = code
+        monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done())
+        return lambda: bench.run_model(tmp_path / "model_tt.json", tmp_path)
+    return use
+
+
+def test_model_figures_with_the_bandwidth(fake_model):
+    print("a resolved jitter transfer gives every figure")
+    found = fake_model(model_output())()
+    assert all(found[name] == 1.5 for name in bench.MODEL_FIGURES)
+
+
+def test_unresolved_bandwidth_leaves_only_its_figures_out(fake_model):
+    print("an unresolved jitter transfer leaves the bandwidth figures out and keeps the relock rows")
+    found = fake_model(model_output(0, bench.BANDWIDTH_FIGURES))()
+    assert not set(bench.BANDWIDTH_FIGURES) & set(found)
+    assert found["relock_error_ps"] == 1.5 and found["relock_us"] == 1.5
+    # figures printed beside an unresolved flag are not taken either
+    found = fake_model(model_output(0))()
+    assert not set(bench.BANDWIDTH_FIGURES) & set(found)
+
+
+@pytest.mark.parametrize("text", [
+    model_output(1, ("bw_min_mhz",)),
+    model_output(None),
+    model_output(2),
+    model_output(0, (*bench.BANDWIDTH_FIGURES, "relock_error_ps")),
+    "",
+])
+def test_missing_or_garbled_model_output_fails(fake_model, text):
+    print("a figure missing without the unresolved flag, or a garbled flag, fails the bench")
+    with pytest.raises(RuntimeError):
+        fake_model(text)()
+
+
+def test_failed_model_fails_the_bench(fake_model):
+    with pytest.raises(RuntimeError):
+        fake_model(model_output(), code=1)()

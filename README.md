@@ -51,7 +51,7 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit e114d2f
+bench that made it. Every figure below comes from the clean-clone CI run of commit f9f5ab3
 (`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
@@ -82,9 +82,10 @@ only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
-| locked and held | locked | after 22 cycles | after 23 cycles | after 21 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 1.53 | 4.28 | 3.32 | `loop` |
-| model against loop after the step (%) | at most 20 | 4.44 | 6.42 | 2.77 | `loop` |
+| locked and held | locked | after 22 cycles | after 23 cycles | after 24 cycles | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 1.53 | 4.30 | 2.21 | `loop` |
+| first error after the wake and the stated step (ps) | | +47.3 | +90.7 | -62.5 | `loop` |
+| model against loop over the settling window (%) | at most 20 | 3.79 | 5.14 | 3.64 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
 deck, with the reference moved by a stated 40 ps at the wake edge against the restart residual
@@ -99,23 +100,25 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.53 | 4.17 | 4.53 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.12 | 4.97 | 5.55 | `model` |
-| peaking (dB) | at most 2 | 1.66 | 1.61 | 1.82 | `model` |
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.67 | 4.57 | 4.74 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.27 | 4.99 | 5.60 | `model` |
+| peaking (dB) | at most 2 | 1.37 | 1.44 | 1.38 | `model` |
 | relock after a wake with ±0.3% (µs) | at most 1 | 0.100 | 0.133 | 0.100 | `model` |
-| phase error after relock (ps) | at most 25 | 10.42 | 9.82 | 9.86 | `model` |
-| cold lock, 1000 starts at each reference end (µs) | at most 10 | 7.71 | 7.95 | 7.63 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.04 | 5.33 | 6.32 | `model` |
+| phase error after relock (ps) | at most 25 | 10.73 | 10.83 | 10.58 | `model` |
+| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 7.71 | 7.93 | 7.75 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.27 | 5.56 | 6.52 | `model` |
 
-The bandwidth is measured on the quantised loop after gain normalisation, with the estimated
-ring, DAC and divider jitter (2.2 to 2.4 ps rms) as reference jitter and a phase tone of 1 to
-2 ps.
+The bandwidth is measured on the quantised loop with the in-lock gain tracking running, at
+the lowest and highest gains that 1000 cold starts fit at each of 300, 350 and 400 MHz, with
+the rms error at the TDC input (4.5 to 4.8 ps) as reference jitter and the smallest phase tone
+that resolves (0.55 to 1.17 ps). The model prints the gains it judged and the tone.
 
 ### Jitter (estimate)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.29 | 2.22 | 2.38 | `model` |
+| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.72 | 2.63 | 2.78 | `model` |
+| rms error at the TDC input (ps) | | 4.82 | 4.82 | 4.54 | `model` |
 | ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.95 | -84.60 | -85.20 | `model` |
 | ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.09 | -86.89 | -87.99 | `model` |
 
