@@ -37,18 +37,21 @@ small charge kicks into one stage node in a single transient, and its device noi
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
 100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
-e114d2f, at the worst reference (300 MHz at every corner).
+7dbc8cc, at the worst reference (300 MHz at every corner).
 
 =============================  ======  ======  =======  ===============
 rms jitter (ps, estimate)      tt      ss_hot  ff_cold  plan's budget
 =============================  ======  ======  =======  ===============
-ring stages                    1.44    1.48    1.31     1.5
-DAC bias                       1.61    1.40    1.90
-TDC quantisation               0.49    0.67    0.34     1
-fine-code quantisation         0.11    0.10    0.09     0.3
-divider                        0.48    0.49    0.39     0.4 with buffer
-output buffer                  0.25    0.26    0.21
-total, 100 kHz to 100 MHz      2.29    2.22    2.38     5 (stretch 4)
+ring stages                    1.44    1.48    1.28     1.5
+DAC bias                       1.61    1.40    1.89
+TDC quantisation               0.49    0.67    0.38     1
+TDC path                       0.81    0.83    0.73
+gain tracking dither           1.23    1.14    1.26
+fine-code quantisation         0.11    0.10    0.12     0.3
+divider                        0.48    0.49    0.43     0.4 with buffer
+output buffer                  0.25    0.26    0.23
+total, 100 kHz to 100 MHz      2.72    2.63    2.78     5 (stretch 4)
+rms error at the TDC input     4.82    4.82    4.54
 =============================  ======  ======  =======  ===============
 
 The divider, TDC path and buffer shares are scaled from the ring's per-transition jitter by

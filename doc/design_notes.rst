@@ -533,12 +533,12 @@ CPU-minutes in the benches. Each attempt below is a clean-clone run of ``.ci/run
 cores.
 
 =====================================  ===========  ===========  ===========  ===========
-figure                                 7ac5bc0      e114d2f      4d1797b      f9f5ab3
+figure                                 7ac5bc0      e114d2f      4d1797b      7dbc8cc
 =====================================  ===========  ===========  ===========  ===========
-CI wall time (s)                       5314         4146         3333         about 3200
-CPU minutes in the benches             354.6        299.6        234.5        254.4
-spec check (s)                                      2804         2306         2006
-faults (s)                             1477         1249         992          1110
+CI wall time (s)                       5314         4146         3333         3463
+CPU minutes in the benches             354.6        299.6        234.5        305.8
+spec check (s)                                      2804         2306         2398
+faults (s)                             1477         1249         992          982
 =====================================  ===========  ===========  ===========  ===========
 
 1. Commit e114d2f measured the benches' own runs (above), swept the DCO bands in one
@@ -570,7 +570,11 @@ faults (s)                             1477         1249         992          11
    model benches and the typical loop bench took 36.1. The run took about 3200 s and failed:
    the DAC fault crashed the model bench at tt and ff_cold, whose bandwidth runs raised on a
    tone that did not resolve, so the relock row gave no value to fail. The model now leaves
-   out only the bandwidth figures when no tone resolves, and gives its other rows.
+   out only the bandwidth figures when no tone resolves, and gives its other rows. The next
+   clean-clone run, of commit 7dbc8cc with the same scheduling, passed in 3463 s (the column
+   above), with the same figures as the run of f9f5ab3 and 20% more CPU time in every bench
+   (305.8 CPU-minutes), so the machine's own speed moved the result by more than the change
+   of scheduling did.
 
 None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to
 254 CPU-minutes on 8 cores, takes at least 29 to 32 minutes, and the faults, which rerun the

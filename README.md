@@ -51,7 +51,7 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit f9f5ab3
+bench that made it. Every figure below comes from the clean-clone CI run of commit 7dbc8cc
 (`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
@@ -189,8 +189,8 @@ make check    # pytest, then signoff run signoff/nenuphar.toml, then prints sign
 of it in the settling run on one core. `make loop-corners` runs the loop bench at ss_hot and
 ff_cold at 400 MHz and at every corner at 300 MHz, one run at a time. `make check` runs every
 bench at tt, ss_hot and ff_cold, the logic bench once and the five faults, each fault at every
-corner of its row. The clean-clone CI run of commit e114d2f took 69 minutes on eight cores,
-21 of them in the faults, with 300 CPU-minutes in the benches. `make model`
+corner of its row. The clean-clone CI run of commit 7dbc8cc took 58 minutes on eight cores,
+16 of them in the faults, with 306 CPU-minutes in the benches. `make model`
 runs the model bench at the three corners, `make logic` the logic bench alone, `make
 phase-noise` the model bench at ff_cold and the phase noise plot, `make wires` every transistor
 bench with doubled wire loads against a baseline run, and `make crossings` each block's
