@@ -84,32 +84,13 @@ class Netlist:
     """
 
     def __init__(self, path):
-        self.bodies, self.headers, current = {}, {}, None
-        joined = []
-        for line in Path(path).read_text().splitlines():
-            line = line.split("$")[0].rstrip()
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                joined.append(line)
-        for line in joined:
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                self.headers[current] = words[2:]
-                self.bodies[current] = []
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current is not None:
-                self.bodies[current].append(words)
+        self.headers, self.bodies = spice.subcircuits(path)
         if TOP not in self.bodies:
             raise SystemExit(f"no {TOP} subcircuit in {path}")
         self.devices = self._walk(TOP, "", {})
         self.groups = self._groups()
 
-    @staticmethod
-    def _child(words):
-        return max(index for index, word in enumerate(words) if index > 0 and "=" not in word)
+    _child = staticmethod(spice.cell_position)
 
     def _value(self, text, name, scope):
         match = re.fullmatch(r"\{\s*(\w+)\s*\}", text)

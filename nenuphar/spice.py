@@ -359,6 +359,37 @@ def values_of(text):
     return values
 
 
+def subcircuits(path):
+    """Every subcircuit of a netlist: ({name: header words}, {name: [words of each line]}).
+
+    Names are in lower case, comments and ``$`` remarks are dropped and ``+`` lines are joined.
+    """
+    headers, bodies, current = {}, {}, None
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            headers[current] = words[2:]
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(words)
+    return headers, bodies
+
+
+def cell_position(words):
+    """Index of the subcircuit name in an instance line: its last word that is not a parameter."""
+    return max(index for index, word in enumerate(words) if index > 0 and "=" not in word)
+
+
 def header_lines(values):
     """The corner's model, temperature and parameter lines, read from signoff's header."""
     return Path(values["header"]).read_text()

@@ -46,31 +46,12 @@ class Netlist:
     """The tdc subcircuit hierarchy as signoff gives it, for copies with threshold offsets."""
 
     def __init__(self, path):
-        self.bodies, self.headers, current = {}, {}, None
-        joined = []
-        for line in Path(path).read_text().splitlines():
-            line = line.split("$")[0].rstrip()
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                joined.append(line)
-        for line in joined:
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                self.headers[current] = words[2:]
-                self.bodies[current] = []
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current is not None:
-                self.bodies[current].append(words)
+        self.headers, self.bodies = spice.subcircuits(path)
         if "tdc" not in self.bodies:
             raise SystemExit(f"no tdc subcircuit in {path}")
         self.devices = self._count("tdc")
 
-    @staticmethod
-    def _child(words):
-        return max(index for index, word in enumerate(words) if index > 0 and "=" not in word)
+    _child = staticmethod(spice.cell_position)
 
     def _count(self, name):
         total = 0
