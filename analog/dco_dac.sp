@@ -44,7 +44,10 @@ Nreff vreff vreff vdd vdd pmos_rvt l=320n nfin=32    $ diode, 32 unit fins at th
 Rreff vreff vss {45k*rscale}                         $ sets about 6.7 uA, the DAC's 0.21 mA full scale at tt
 Rfiltf vreff vbf {100k*rscale}                       $ filter, pole near 30 kHz
 Cvbf vbf vdd {50p*cscale}                            $ the bits' gm is a ninth of the bias branch's, so less C than Cvbp
-Nconnectf vbf startb vreff vdd pmos_rvt l=20n nfin=8  $ bypasses the filter during start-up
+Nconnectf vbf startb vreff vdd pmos_rvt l=20n nfin=32 $ bypasses the filter during start-up
+Nstartf vstartf vreff vdd vdd pmos_rvt l=320n nfin=320 $ start-up diode, ten times Nreff, so Cvbf charges in about 0.1 us
+Rstartf vstartf sink {4.5k*rscale}                   $ a tenth of Rreff
+Nclosef vreff startb vstartf vdd pmos_rvt l=40n nfin=8 $ as Nclose
 
 * fixed bias branch
 * The branch's own drain noise sets most of the DAC's share of the jitter. 60 mV across a
@@ -68,7 +71,7 @@ Nnd2 startb start vss vss nmos_rvt l=20n nfin=1
 Nstart vstart vref vsstart vdd pmos_rvt l=40n nfin=320 $ ten times Nref at the same current density, so vref keeps its level
 Rsstart vdd vsstart {900*rscale}                     $ a tenth of Rsref
 Rstart vstart sink {5.15k*rscale}                    $ a tenth of Rref
-Nsink sink start vss vss nmos_rvt l=20n nfin=128     $ cuts the start-up current, wide so that its drop moves vref by under 0.3 mV
+Nsink sink start vss vss nmos_rvt l=20n nfin=512     $ cuts both start-up currents, wide because its drop pulls vref and vreff off through Nclose and Nclosef
 Nclose vref startb vstart vdd pmos_rvt l=40n nfin=8   $ makes Nstart a diode during start-up, long for low leakage into vref
 Nconnect vbp startb vref vdd pmos_rvt l=20n nfin=32   $ bypasses the filter and the hold switches, settles Cvbp in about 1 us, off with almost no voltage across it
 
@@ -104,6 +107,7 @@ Csum sum vss {cwire}
 Cdump dump vss {cwire}
 Cvbfw vbf vss {cwire}
 Cvreff vreff vss {cwire}
+Cvstartf vstartf vss {cwire}
 Cvsref vsref vss {cwire}
 Cvsbias vsbias vss {cwire}
 Cvsstart vsstart vss {cwire}

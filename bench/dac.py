@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nenuphar import measure_dac, spice  # noqa: E402
-from nenuphar.dac import (CODES, FINE_TOP, PLANTED_FINS, RESOLUTION_LSB, SEEDS, SIGMA_VT, TIGHT, Bench,  # noqa: E402
+from nenuphar.dac import (CODES, FINE_TOP, PLANTED_FINS, RESOLUTION_LSB, SEEDS, SIGMA_VT, TARGET, TIGHT, Bench,  # noqa: E402
                           bit_steps, carry_direct, device_table, progress)
 
 # source fins of a bit instance, which the resolution check grows
@@ -74,11 +74,13 @@ def main():
              f"{len(SEEDS)} seeds at {SIGMA_VT * 1e3:.0f} mV on a minimum device")
 
     # offset check beside the ring's code search
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         check = pool.submit(bench.offset_check)
         ring = pool.submit(bench.ring)
+        window = pool.submit(bench.window)
         check.result()
         code = ring.result()
+        slowest, fastest = window.result()
 
     # nominal, tight, planted and seeded sweeps, two at a time
     progress(f"sweeps through codes {', '.join(str(item) for item in CODES)} at vring {code.vring:.4f} V: "
@@ -127,6 +129,19 @@ def main():
                  f"511 to 512 {item['midscale_step_lsb']:+.3f} LSB ({item['carry_direct_lsb']:+.3f} in the ring's "
                  f"current), {backward}, bias {item['bias_current_a'] * 1e3:.4f} mA")
 
+    # window ends moved by each seed's ring current, through the ring's sensitivity at the 6.4 GHz code
+    ring_current = nominal[0]["ring"] + code.fine_exact / FINE_TOP * (nominal[FINE_TOP]["ring"] - nominal[0]["ring"])
+    sensitivity = gain * ring_current / TARGET
+    low = {seed: seeded[seed][0][0]["ring"] / nominal[0]["ring"] for seed in SEEDS}
+    high = {seed: seeded[seed][0][FINE_TOP]["ring"] / nominal[FINE_TOP]["ring"] for seed in SEEDS}
+    (low_seed, slowest_seeded), (high_seed, fastest_seeded) = measure_dac.window_ends(slowest, fastest, sensitivity,
+                                                                                      low, high)
+    shift = max(abs(ratio - 1) for ratio in (*low.values(), *high.values()))
+    progress(f"d ln f / d ln I {sensitivity:.3f} at the 6.4 GHz code; the seeds move the ring's current at codes 0 "
+             f"and {FINE_TOP} by up to {100 * shift:.2f}%")
+    progress(f"  slowest end {slowest_seeded / 1e9:.3f} GHz (seed {low_seed}), fastest {fastest_seeded / 1e9:.3f} GHz "
+             f"(seed {high_seed}), each current change taken at the held vring (estimate)")
+
     seed, worst_code, worst_value = measure_dac.worst_over({seed: item["weights_lsb"] for seed, item in tables.items()})
     middle = [item["midscale_step_lsb"] for item in tables.values()]
     progress(f"worst over the seeds: {worst_value:+.3f} LSB at code {worst_code}, seed {seed}")
@@ -146,6 +161,9 @@ def main():
     print(f"dac_nominal_midscale_step_lsb = {reference['midscale_step_lsb']:.4f}")
     print(f"dac_tolerance_spread_lsb = {spread:.3g}")
     print(f"dac_planted_error_lsb = {planted_error:.3g}")
+    print(f"dac_current_shift_max_pct = {100 * shift:.3f}")
+    print(f"dac_window_low_ghz = {slowest_seeded / 1e9:.4f}")
+    print(f"dac_window_high_ghz = {fastest_seeded / 1e9:.4f}")
     print(f"dac_vring_v = {code.vring:.4f}")
     print(f"dac_gain_ghz_per_ma = {gain / 1e12:.4f}")
     print(f"dac_lsb_mhz = {code.kdco / 1e6:.4f}")

@@ -623,6 +623,32 @@ DAC bias noise
 * The DAC's share stays near the ring's: with the mirror gates noiseless the DAC still gives
   1.22 to 1.26 ps, the mirrors' own noise at about 1.1 mA. Lowering it needs a DC change to
   the mirrors.
+* Three attempts at the DAC's share, which was 1.61, 1.40 and 1.89 ps at tt, ss_hot and ff_cold
+  (model bench, clean-clone CI run of commit 7dbc8cc, estimate) against the plan's 1 ps. Each
+  was judged by a ``.noise`` run of the DAC alone into 0.445 V at code 570, its output noise
+  weighted by 1/f² and a second-order 5 MHz high-pass from 100 kHz to 100 MHz, as a ratio to the
+  landed DAC at the same corner (schematic, estimate). The white floor of the landed DAC, 17.5
+  pA/√Hz above 5 MHz at ff_cold, is the bias branch's own drain noise, close to 2qI at 1.07 mA.
+
+  1. Longer mirrors. The bias branch, its reference and the start-up diode at 80, 160 and 320
+     nm, with the reference resistor reset for the same current, lowered the weighted power by 6,
+     15 and 26% at ff_cold and by 9, 21 and 35% at ss_hot (gm/I 25, 21 and 17 per volt). Their
+     gate area made the held node droop 0.043, 0.109 and 0.268 mV per microsecond of standby at
+     ss_hot, against 0.019, and the standby kick grew from 0.16 to 1.15 mV. Not kept.
+  2. A hold capacitor of 200 pF in place of 100 pF lowered it by 7% at ff_cold and 4% at
+     ss_hot, so the filter and the reference are a small part. Not kept, for its area.
+  3. Source degeneration of the bias branch and its reference, 60, 90 and 120 mV at 1.07 mA,
+     lowered it by 52, 63 and 69% at ff_cold and by 40, 51 and 58% at ss_hot. At ss_hot the
+     branch's current at vring 0.48 V fell 2.5, 6.6 and 13% below its value at 0.445 V, against
+     2.5% without degeneration, because beyond 60 mV the source leaves saturation at the top
+     of the vring range. 60 mV is kept (56.25 Ohm for the branch, 9 kOhm for the diode). It
+     also divides the branch's mismatch by about 2.7.
+
+  The estimate for the kept DAC is about 1.20, 1.08 and 1.28 ps at tt, ss_hot and ff_cold
+  (the landed shares scaled by the root of the power ratios), still above 1 ps. With 60 mV of
+  degeneration the floor is the resistor's own noise, 4kT/R through the branch's gm·R of
+  about 1.7, and the drop that would halve it again does not fit between vdd and vring at
+  ss_hot (vring 0.433 to 0.454 V over the bands, 0.665 V supply).
 * The filter settles in tens of microseconds, and en can't tell a power-up from a standby. A
   power-on delay (2 MOhm, 2 pF) joins a ten-times reference and ties the gates to it for about
   2.8 us after vdd rises. The current is within 1% 1.3 us after a 100 ns supply ramp at tt (1.7
@@ -669,8 +695,33 @@ DAC matching
   corner (1 to 99 backward steps a seed), the step from 511 to 512 spans -8.7 to +15.0 LSB at tt
   (-11.3 to +18.7 at ff_cold) and the worst DNL reaches 14.0 LSB at tt and 17.7 at ff_cold
   (``dac`` bench, commit 3a468c9). The unit source runs in weak inversion, where a 12 mV offset
-  moves its current by 28 to 53% over the corners. This is open, and the model's rows are not
-  yet run on these weights.
+  moves its current by 28 to 53% over the corners.
+* On those weights the model's rows missed. The stored tt corner file with each seed's weights
+  from the run above (``python3 -m model FILE --runs 200``, cold starts on the seeded weights,
+  model) gave bw_min_mhz 2.77 to 5.70 and bw_max_mhz 4.79 to 11.2 against 3.75 and 6.25, and
+  peaking up to 1.94 dB. Gain normalisation fits the slope of the codes that its walk crosses,
+  and the tracking's range can't absorb a carry of 10 LSB inside the codes that the loop visits.
+* To find what the loop tolerates, each seed's departure from the nominal weights was scaled by
+  0.1, 0.2 and 0.3 at tt and by 0.3 at ss_hot and ff_cold, the same model runs. At 0.3 the worst
+  DNL was 4.2, 3.0 and 5.3 LSB at the three corners, and every seed met every model row (at tt
+  4.21 to 5.53 MHz and at most 1.75 dB, at ff_cold 4.06 to 6.02 MHz and at most 1.64 dB). A
+  unit source within about a third of today's mismatch is therefore enough.
+* Mend of the unit cell (the one attempt so far). The bits' sources are 320 nm long on a
+  reference diode of their own at the same length and current density (gm/I about 17 per volt
+  against 28 at 40 nm, eight times the area), so a unit's current varies about 5% for 24%
+  before. Two side effects had to be handled. A long source switched off falls into triode, and
+  its channel charge reached the summing node at every turn-on: about 13 fC at the mid-scale
+  carry (about 7 ps of phase at 6.4 GHz) against -0.1 to +2.8 fC for the 40 nm bits, in a
+  transient of the DAC alone into 0.445 V at tt. Each bit now steers its current into a dump
+  node while it is off, so the source stays saturated, and the carry's charge is -1.7 to -3.4
+  fC. The dump returns to vss through an NMOS that en opens in standby. Second, the bits' gate
+  area leaks. A held gate node of all the mirrors at 320 nm drooped 0.16 to 0.32 mV per
+  microsecond of standby (1 µs of standby would move the ring's current by up to 0.5%), against
+  5 to 22 µV for the 40 nm mirrors. The bias branch therefore keeps its 40 nm devices and its
+  held node, and the bits' gate node is filtered (100 kOhm, 50 pF) but not held. en's edges
+  kick it by about 0.35 mV, and the kick decays through the filter, so after a wake the ring's
+  current settles by about 0.08% over the first microsecond (two standby cycles of 1 µs, DAC
+  alone at tt), where the 40 nm DAC settled by about 0.2% over 2 µs.
 
 In-lock gain tracking
 ---------------------

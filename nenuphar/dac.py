@@ -352,6 +352,19 @@ class Bench:
                  f"K_DCO {code.kdco / 1e6:.4f} MHz/LSB")
         return code
 
+    # nominal DCO's slowest and fastest codes, the window's ends
+    def window(self):
+        folder = self.stream("window")
+        steps = [(dco.BANDS - 1, 0, 1 / 2.5e9, dco.FIRST_SETTLE), (0, FINE_TOP, 1 / 8e9, dco.FIRST_SETTLE)]
+        with SLOTS:
+            slowest, fastest = dco.measure_sequence(self.values, folder, "window_ends", steps, dco.GUESS_VRING,
+                                                    quiet=True)
+        for result in (slowest, fastest):
+            dco.settled(result, "window ends")
+        progress(f"DCO ends: {slowest['f'] / 1e9:.3f} GHz at band {dco.BANDS - 1} code 0, "
+                 f"{fastest['f'] / 1e9:.3f} GHz at band 0 code {FINE_TOP}")
+        return slowest["f"], fastest["f"]
+
     # one copy's sweep through the codes
     def run(self, tag, seed, vring, codes, options=None, grow=None):
         folder = self.stream(tag)

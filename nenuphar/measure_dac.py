@@ -124,6 +124,36 @@ def worst_over(tables):
     return max(picks, key=lambda pick: abs(pick[2]))
 
 
+def window_ends(slowest, fastest, sensitivity, low_ratios, high_ratios):
+    """The worst seed's slowest and fastest reachable frequencies under mismatch.
+
+    slowest and fastest (Hz) are the nominal DCO's ends (last band at code 0, first band
+    at code 1023). A seed moves each end by sensitivity (d ln f / d ln I) times its ring
+    current's change at that code, given as {seed: seeded current / nominal current}.
+    Returns (seed, slowest) with the highest slowest end and (seed, fastest) with the
+    lowest fastest end.
+    """
+    for value, what in ((slowest, "slowest end"), (fastest, "fastest end"), (sensitivity, "sensitivity")):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"the {what} must be a positive number, not {value!r}")
+    if not (slowest < fastest):
+        raise ValueError("the slowest end must lie below the fastest")
+    ends = []
+    for ratios, end, pick in ((low_ratios, slowest, max), (high_ratios, fastest, min)):
+        if not isinstance(ratios, dict) or not ratios:
+            raise ValueError("need the current ratio of one seed or more")
+        moved = {}
+        for seed, ratio in ratios.items():
+            if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
+                raise ValueError(f"seed {seed}: the current ratio must be a positive number, not {ratio!r}")
+            moved[seed] = end * (1 + sensitivity * (ratio - 1))
+        seed = pick(moved, key=moved.get)
+        ends.append((seed, moved[seed]))
+    if set(low_ratios) != set(high_ratios):
+        raise ValueError("both ends need the same seeds")
+    return ends[0], ends[1]
+
+
 def summary(weights_lsb):
     """The figures of one weight table: worst DNL and its code, the mid-scale step and the backward steps."""
     errors = dnl(weights_lsb)

@@ -192,3 +192,41 @@ def test_unreadable_table_fails(tmp_path):
     path.write_text('{"seed": 4, "weights_lsb": [1, 2')
     with pytest.raises(ValueError):
         measure_dac.read_table(path)
+
+
+# window ends under mismatch
+def test_window_ends_known_answer():
+    low = {0: 1.10, 1: 0.95}
+    high = {0: 1.10, 1: 0.95}
+    (low_seed, slowest), (high_seed, fastest) = measure_dac.window_ends(4e9, 10e9, 0.8, low, high)
+    assert low_seed == 0 and slowest == pytest.approx(4.32e9, rel=1e-12)
+    assert high_seed == 1 and fastest == pytest.approx(9.6e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_window_ends_worst_seed_in_either_order(order):
+    low = {seed: {0: 1.02, 1: 1.07}[seed] for seed in order}
+    high = {seed: {0: 0.97, 1: 0.99}[seed] for seed in order}
+    (low_seed, slowest), (high_seed, fastest) = measure_dac.window_ends(4e9, 10e9, 1.0, low, high)
+    assert low_seed == 1 and slowest == pytest.approx(4.28e9)
+    assert high_seed == 0 and fastest == pytest.approx(9.7e9)
+
+
+def test_window_ends_follow_the_sensitivity():
+    (_, once), _ = measure_dac.window_ends(4e9, 10e9, 0.5, {0: 1.1}, {0: 1.0})
+    (_, twice), _ = measure_dac.window_ends(4e9, 10e9, 1.0, {0: 1.1}, {0: 1.0})
+    assert once == pytest.approx(4.2e9) and twice == pytest.approx(4.4e9)
+
+
+@pytest.mark.parametrize("slowest, fastest, sensitivity, low, high", [
+    (4e9, 10e9, 0.8, {}, {}),
+    (4e9, 10e9, 0.8, {0: -1.0}, {0: 1.0}),
+    (4e9, 10e9, 0.8, {0: float("nan")}, {0: 1.0}),
+    (4e9, 10e9, 0.8, {0: 1.0}, {1: 1.0}),
+    (10e9, 4e9, 0.8, {0: 1.0}, {0: 1.0}),
+    (4e9, 10e9, 0.0, {0: 1.0}, {0: 1.0}),
+    (4e9, 10e9, 0.8, {0: "1.0"}, {0: 1.0}),
+])
+def test_window_ends_garbled_input_fails(slowest, fastest, sensitivity, low, high):
+    with pytest.raises(ValueError):
+        measure_dac.window_ends(slowest, fastest, sensitivity, low, high)
