@@ -35,14 +35,16 @@ Nnhold vfilter en vbp vss nmos_rvt l=20n nfin=2       $ connects vbp to the filt
 Nphold vfilter enb vbp vdd pmos_rvt l=20n nfin=2      $ complement of Nnhold so the injected charges cancel
 Cvbp vbp vdd {100p*cscale}                           $ filter and hold capacitor, large because the resistor noise above the pole falls as 1/(R C^2)
 * fine reference
-* The bits have a reference of their own at their own length and current density, so that
-* their current density matches the diode's. Their gate node is not held in standby. en's
-* edges kick it by under 1 mV, which is under 0.1% of the ring's current, and the kick decays
-* through the 5 us filter, whereas a held node of this gate area would droop about 0.3 mV
-* per microsecond of standby from gate leakage at ss_hot.
+* The bits have a reference of their own at their own length and current density. Their gate
+* node is not held in standby. en's edges kick it by about 0.35 mV, under 0.1% of the ring's
+* current, and the kick decays through the filter in about 0.5 us, whereas a held node of this
+* gate area would droop about 0.3 mV per microsecond of standby from gate leakage at ss_hot.
+* The filter resistor is low because the bits' gate leakage changes with the code: a bit that
+* steers into the dump leaks more, and through 100 kOhm that moved every other bit by 0.2%
+* at ss_hot, a mid-scale step of 3.9 LSB where the ring's current stepped 0.4 LSB.
 Nreff vreff vreff vdd vdd pmos_rvt l=320n nfin=32    $ diode, 32 unit fins at the bits' current density
 Rreff vreff vss {45k*rscale}                         $ sets about 6.7 uA, the DAC's 0.21 mA full scale at tt
-Rfiltf vreff vbf {100k*rscale}                       $ filter, pole near 30 kHz
+Rfiltf vreff vbf {10k*rscale}                        $ filter, pole near 300 kHz, low for the gate leakage
 Cvbf vbf vdd {50p*cscale}                            $ the bits' gm is a ninth of the bias branch's, so less C than Cvbp
 Nconnectf vbf startb vreff vdd pmos_rvt l=20n nfin=32 $ bypasses the filter during start-up
 Nstartf vstartf vreff vdd vdd pmos_rvt l=320n nfin=320 $ start-up diode, ten times Nreff, so Cvbf charges in about 0.1 us

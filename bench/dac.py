@@ -142,6 +142,13 @@ def main():
     progress(f"  slowest end {slowest_seeded / 1e9:.3f} GHz (seed {low_seed}), fastest {fastest_seeded / 1e9:.3f} GHz "
              f"(seed {high_seed}), each current change taken at the held vring (estimate)")
 
+    # weights against the ring's own current at the mid-scale carry
+    agreement = {name: item["midscale_step_lsb"] - item["carry_direct_lsb"]
+                 for name, item in [("nominal", reference), *((f"seed {seed}", item) for seed, item in tables.items())]}
+    disagreement = max(agreement, key=lambda name: abs(agreement[name]))
+    progress(f"the weights' step from 511 to 512 and the ring current's differ by up to "
+             f"{abs(agreement[disagreement]):.3f} LSB ({disagreement})")
+
     seed, worst_code, worst_value = measure_dac.worst_over({seed: item["weights_lsb"] for seed, item in tables.items()})
     middle = [item["midscale_step_lsb"] for item in tables.values()]
     progress(f"worst over the seeds: {worst_value:+.3f} LSB at code {worst_code}, seed {seed}")
@@ -161,6 +168,7 @@ def main():
     print(f"dac_nominal_midscale_step_lsb = {reference['midscale_step_lsb']:.4f}")
     print(f"dac_tolerance_spread_lsb = {spread:.3g}")
     print(f"dac_planted_error_lsb = {planted_error:.3g}")
+    print(f"dac_superposition_error_lsb = {abs(agreement[disagreement]):.4f}")
     print(f"dac_current_shift_max_pct = {100 * shift:.3f}")
     print(f"dac_window_low_ghz = {slowest_seeded / 1e9:.4f}")
     print(f"dac_window_high_ghz = {fastest_seeded / 1e9:.4f}")

@@ -40,30 +40,42 @@ leaks while n2 is high. The second drives ck into clkbuf and div16.
 DAC
 ---
 
-A diode-connected PMOS of 32 fins and a 60 kΩ resistor set the reference voltage vref. The
-fixed bias branch (5120 fins) sets the bottom of each band, and the ten bits (1 to 512 fins,
-each with a series switch and a local inverter) add up to 1023 unit currents on top. All the
-mirrors share the reference's length and current density, so the fine range keeps its share of
-the frequency over the corners. A PMOS switch of 576 fins passes the summed current into vring
-while en is high.
+A diode-connected PMOS of 32 fins at 40 nm, with 9 kΩ of source degeneration and a 51.5 kΩ
+resistor, sets the reference voltage vref. The fixed bias branch (5120 fins at 40 nm, a 160th of
+the diode's source resistor) mirrors it and sets the bottom of each band. The ten bits (1 to 512
+unit fins) have a reference of their own: a 32-fin diode at 320 nm with a 45 kΩ resistor sets
+vreff, which reaches the bits' gates (vbf) through 100 kΩ with 50 pF. Each bit steers its unit
+current either into the summing node (fine pin high) or into a dump node, so its source never
+leaves saturation, and an NMOS returns the dump to vss while en is high. A PMOS switch of 576
+fins passes the summed current into vring while en is high.
 
-The mirror gates (vbp) reach vref through a 50 kΩ resistor and a transmission gate, and carry
-100 pF to vdd. This puts a pole near 25 kHz, far below the loop bandwidth. The mirrors copy the
-reference about 190 times, so without the filter the noise of the reference and of the switch
-that connects it dominated the jitter (27 ps at tt). Above the pole the resistor's own noise
-falls as 1/(R C²), which is why the capacitor is large. The resistor is kept at 50 kΩ because
-the mirrors' gate leakage flows through it and lowers the current by up to 0.15% at ss_hot.
+The bits' 320 nm sources run in moderate inversion (gm/I about 17 per volt against 28 for the
+bias branch) with eight times the area of a 40 nm fin, which is what their matching needs (see
+DAC matching). The bias branch keeps 40 nm, because its gate node is held in standby and its
+gate leakage would droop a held node of that area. The 60 mV across its source resistor lowers
+its drain noise, which sets most of the DAC's share of the jitter, and its mismatch.
 
-The reference keeps running while en is low (about 7 µA from vdd to vss, none of it into vring)
+The bias branch's gates (vbp) reach vref through a 50 kΩ resistor and a transmission gate, and
+carry 100 pF to vdd. This puts a pole near 25 kHz, far below the loop bandwidth. The branch
+copies the reference 160 times, so without the filter the noise of the reference and of the
+switch that connects it dominated the jitter (27 ps at tt). Above the pole the resistor's own
+noise falls as 1/(R C²), which is why the capacitor is large. The resistor is kept at 50 kΩ
+because the mirrors' gate leakage flows through it and lowers the current by up to 0.15% at
+ss_hot.
+
+The references keep running while en is low (about 13 µA from vdd to vss, none of it into vring)
 and the transmission gate opens with en, so vbp is held on its capacitor. When en falls, the
 summing node rises to vdd and kicks vbp through the sources' gate-drain capacitance. Because vbp
 is floating then, the opposite kick at wake cancels it, and the ring restarts on the current that
-it stopped with.
+it stopped with. The bits' gates are not held. Their kick at the edges of en (about 0.35 mV at
+tt) decays through the 5 µs filter, and after a wake the ring's current settles by about 0.08%
+over the first microsecond. A held node of their gate area would droop about 0.3 mV a
+microsecond of standby at ss_hot.
 
-The filter takes tens of microseconds to settle, and after power-up vbp sits near vdd with the
+The filters take tens of microseconds to settle, and after power-up vbp sits near vdd with the
 gate open. A power-on delay (2 MΩ and 2 pF from vdd) therefore enables a start-up path for about
-3 µs after vdd rises. It adds a diode of 320 fins with a 6 kΩ load to the reference, at the same
-current density, and ties vbp straight to vref. At the end of the delay the current is within 1%
+3 µs after vdd rises. It adds a diode of ten times the current to each reference, at the same
+current density and degeneration, and ties vbp to vref and vbf to vreff. At the end of the delay the current is within 1%
 of its final value and the filter removes the rest. en cannot control this path, because en is
 low in standby too, where vbp must stay held. The delay node rests at vdd, so the path is off in
 every operating point and in every bench that starts from one. The delay follows vdd, so the
