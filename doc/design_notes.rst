@@ -718,10 +718,17 @@ DAC matching
   area leaks. A held gate node of all the mirrors at 320 nm drooped 0.16 to 0.32 mV per
   microsecond of standby (1 µs of standby would move the ring's current by up to 0.5%), against
   5 to 22 µV for the 40 nm mirrors. The bias branch therefore keeps its 40 nm devices and its
-  held node, and the bits' gate node is filtered (100 kOhm, 50 pF) but not held. en's edges
-  kick it by about 0.35 mV, and the kick decays through the filter, so after a wake the ring's
-  current settles by about 0.08% over the first microsecond (two standby cycles of 1 µs, DAC
-  alone at tt), where the 40 nm DAC settled by about 0.2% over 2 µs.
+  held node, and the bits' gate node is filtered but not held. en's edges kick it by about
+  0.35 mV, and the kick decays through the filter.
+* The bits' gate filter was first 100 kOhm with 50 pF. At ss_hot the ``dac`` bench's seed 6
+  gave a mid-scale step of +3.86 LSB from the bit weights and +0.38 LSB from the ring's own
+  current at codes 511 and 512. A bit that steers into the dump holds its drain near 0.3 V, so
+  its gate leaks more than when it feeds the summing node, and the change through 100 kOhm moved
+  vbf by about 0.35 mV: bits 0 to 8 ran 0.6% heavier at code 511 (bit 9 in the dump) than at
+  code 1023. The weights that the model takes no longer described the DAC. With 10 kOhm the two
+  figures agree (+0.391 and +0.385 LSB on the same deck), and the noise estimate moves by under
+  1%. The bench now prints the largest difference of the two over the seeds
+  (dac_superposition_error_lsb), and a row holds it under 0.5 LSB.
 
 In-lock gain tracking
 ---------------------

@@ -44,7 +44,7 @@ A diode-connected PMOS of 32 fins at 40 nm, with 9 kΩ of source degeneration an
 resistor, sets the reference voltage vref. The fixed bias branch (5120 fins at 40 nm, a 160th of
 the diode's source resistor) mirrors it and sets the bottom of each band. The ten bits (1 to 512
 unit fins) have a reference of their own: a 32-fin diode at 320 nm with a 45 kΩ resistor sets
-vreff, which reaches the bits' gates (vbf) through 100 kΩ with 50 pF. Each bit steers its unit
+vreff, which reaches the bits' gates (vbf) through 10 kΩ with 50 pF. Each bit steers its unit
 current either into the summing node (fine pin high) or into a dump node, so its source never
 leaves saturation, and an NMOS returns the dump to vss while en is high. A PMOS switch of 576
 fins passes the summed current into vring while en is high.
@@ -68,9 +68,10 @@ and the transmission gate opens with en, so vbp is held on its capacitor. When e
 summing node rises to vdd and kicks vbp through the sources' gate-drain capacitance. Because vbp
 is floating then, the opposite kick at wake cancels it, and the ring restarts on the current that
 it stopped with. The bits' gates are not held. Their kick at the edges of en (about 0.35 mV at
-tt) decays through the 5 µs filter, and after a wake the ring's current settles by about 0.08%
-over the first microsecond. A held node of their gate area would droop about 0.3 mV a
-microsecond of standby at ss_hot.
+tt) decays through their filter in about 0.5 µs. A held node of their gate area would droop
+about 0.3 mV a microsecond of standby at ss_hot. Their filter resistor is low because their
+gate leakage changes with the code (a bit in the dump leaks more), and the change must not move
+the other bits' gates.
 
 The filters take tens of microseconds to settle, and after power-up vbp sits near vdd with the
 gate open. A power-on delay (2 MΩ and 2 pF from vdd) therefore enables a start-up path for about
@@ -164,43 +165,56 @@ DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
 DAC matching
 ------------
 
-The unit source of the DAC (1 fin at 40 nm, about 0.2 µA) runs in weak inversion, where a
-12 mV threshold offset moves its current by 39% at tt, 28% at ss_hot and 53% at ff_cold (the
-bench's offset check). A bit of n units is built as one device of n fins, so its offset falls
-as the square root of its area, while its current rises with n. The worst code step is the
-mid-scale carry (511 to 512), where bit 9 (512 fins) takes over from bits 0 to 8 (511 fins in
-nine devices), and the difference of their currents carries the offsets of both groups. In
-lock the fine code dithers over about 8 codes, so the loop sees the carries near its code as
-changes of gain and as extra quantisation.
+A bit of n units is built as one device of n fins, so its offset falls as the square root of
+its area, while its current rises with n. The worst code step is the mid-scale carry (511 to
+512), where bit 9 (512 fins) takes over from bits 0 to 8 (511 fins in nine devices), and the
+difference of their currents carries the offsets of both groups. In lock the fine code dithers
+over about 8 codes, so the loop sees the carries near its code as changes of gain and as extra
+quantisation.
+
+The unit source is 1 fin at 320 nm, about 0.21 µA, in moderate inversion: a 12 mV threshold
+offset moves its current by 22% at tt, 15% at ss_hot and 30% at ff_cold (the bench's offset
+check), and its area is 16 minimum devices, so its own sigma is 3 mV. The first DAC's unit
+(1 fin at 40 nm, weak inversion, 39% for 12 mV at tt) gave a worst DNL of 14.0, 10.2 and 17.7
+LSB over the same ten seeds and no monotonic seed, and the model's bandwidth rows missed on
+its weights (see the design notes).
 
 The ``dac`` bench (``bench/dac.py``, every corner) measures the bit weights of the nominal DAC
-and of 10 seeded copies. It takes about 2.6 to 2.9 CPU-minutes a corner, about half of it in
-the ring's code search. These are its steps:
+and of 10 seeded copies. It takes about 3.3 to 3.7 CPU-minutes a corner, about half of it in
+ring transients. These are its steps:
 
 1. A 12 mV ``delvtrand`` on a copy of the unit source must move its source-gate voltage at
    0.2 µA by 12 mV (within 1 mV), or the offsets do not reach the model.
 2. ``find_code`` (``nenuphar/dco.py``) finds the 6.4 GHz code in three short ring transients,
    with the whole DCO deck of the DCO bench. It gives the band, the fine code, vring there
-   and K_DCO over the 48 codes around it.
-3. The DAC alone drives vring held at that voltage. In a copy of the netlist each bit instance
-   and the fixed bias device drive their own pin in place of the summing node, and a 0 V source
-   connects each pin back to it. The circuit is unchanged, and one operating point holds every
-   bit's current.
+   and K_DCO over the 48 codes around it. Beside it one more transient measures the nominal
+   DCO's slowest code (band 63, fine 0) and fastest code (band 0, fine 1023).
+3. The DAC alone drives vring held at the 6.4 GHz code's voltage. In a copy of the netlist each
+   bit instance and the fixed bias device drive their own pin in place of the summing node, and
+   a 0 V source connects each pin back to it. The circuit is unchanged, and one operating point
+   holds every bit's current.
 4. One DC sweep a copy walks the code sources through codes 1023, 0, 511 and 512, 20 points
    between codes. Each point starts from the solution of the one before.
 5. A bit's weight is its current at code 1023 less its current at code 0, and the LSB is the
-   sum of the ten weights over 1023. The code steps and DNL follow from the weights, and the step from 511 to 512
-   is also read from the ring's whole current at those two codes.
+   sum of the ten weights over 1023. The code steps and DNL follow from the weights. The step
+   from 511 to 512 is also read from the ring's whole current at those two codes, and the two
+   must agree, or the weights do not describe the DAC.
 6. The ring's gain in Hz per ampere of DAC current is K_DCO over the nominal LSB current. Each
    seed's weights in Hz are its bit currents through that gain.
+7. Each seed moves the ring's whole current at codes 0 and 1023, mostly through the bias
+   branch and the references. The DCO's slowest and fastest codes are moved by that change
+   times the ring's sensitivity d ln f / d ln I at the 6.4 GHz code (K_DCO times the ring's
+   current over 6.4 GHz), which gives the worst seed's window ends (an estimate: the change is
+   taken at the 6.4 GHz code's vring).
 
 The seeds are 0 to 9 (``nenuphar.dac.SEEDS``). Every transistor of ``dco_dac`` gets a
 ``delvtrand`` of 12 mV/√(nfin·L/20 nm) times a standard normal draw of
 ``numpy.random.default_rng(seed)``, in the order in which ``nenuphar.dac.Netlist`` walks the
 hierarchy, and each bit instance becomes its own subcircuit copy. If you need the same seeds in
 another bench, draw them through ``Netlist.offsets`` on the corner's netlist. The bias, the
-reference and the start-up devices are drawn too, so a seed also moves the fixed bias current
-and every band with it.
+references and the start-up devices are drawn too, so a seed also moves the fixed bias current
+and every band with it. The resistors are ideal and carry no mismatch, which flatters the
+degenerated bias branch. Adding a device to the DAC changes every later draw.
 
 The weights are read from one solution, so the solver's error is common to every bit and
 cancels in the ratios. The bench shows the resolution on two known cases at every corner and
@@ -215,7 +229,11 @@ fails if either is 0.05 LSB or more:
 The bench prints the figures below and writes ``dac_nominal.json`` and ``dac_seed<N>.json``
 into the run folder. Each holds the bit currents (A), the weights in LSB and in Hz, vring, the
 gain, the bias current, the step from 511 to 512 both ways, the worst DNL and its code, the
-backward codes, and every transistor's fins, length, sigma and offset.
+backward codes, and every transistor's fins, length, sigma and offset. The project's rows on
+this bench hold the worst DNL under 4 LSB (the model met every loop row on seeded weights with
+a worst DNL of 4.2, 4.6 and 5.3 LSB at the three corners, see the design notes), the agreement of
+the two mid-scale steps under 0.5 LSB, at least 10 seeds at 12 mV, and the worst seed's window
+ends outside 4.8 to 6.4 GHz.
 
 =============================  ========================================================
 figure                         meaning
@@ -232,66 +250,68 @@ dac_nominal_midscale_step_lsb  step from 511 to 512 of the nominal DAC
 dac_tolerance_spread_lsb       largest change of a nominal weight or mid-scale step with the
                                tighter tolerance
 dac_planted_error_lsb          error of the planted change of the mid-scale step
+dac_superposition_error_lsb    largest difference of the mid-scale step from the weights and
+                               from the ring's current, nominal and every seed
+dac_current_shift_max_pct      largest change of the ring's current at code 0 or 1023 over
+                               the seeds
+dac_window_low_ghz             the worst seed's slowest code (band 63, fine 0), estimate
+dac_window_high_ghz            the worst seed's fastest code (band 0, fine 1023), estimate
 dac_vring_v, dac_lsb_mhz       vring and K_DCO at the 6.4 GHz code
 dac_gain_ghz_per_ma            ring gain per DAC current at that code
 =============================  ========================================================
 
 The figures below are from ``signoff sim signoff/nenuphar.toml dac --corner CORNER --out
-/work/runs/dac-CORNER``, one corner at a time, on the schematic: tt at commit 3a468c9, ss_hot
-and ff_cold on the same bench code just before it was committed. No row holds them yet.
+/work/runs/mend5-dac-CORNER``, one corner at a time, on the schematic, at commit 1de9332.
 
 ==============================  ========  ========  ========
 figure                          tt        ss_hot    ff_cold
 ==============================  ========  ========  ========
-dac_dnl_max_lsb                 14.03     10.23     17.68
-dac_dnl_worst_seed              0         0         0
-dac_monotonic_seeds             0         0         0
-dac_backward_steps_max          99        64        99
-dac_midscale_step_min_lsb       -8.72     -6.11     -11.28
-dac_midscale_step_max_lsb       15.03     11.23     18.68
-dac_nominal_dnl_max_lsb         0.041     0.092     0.033
+dac_dnl_max_lsb (at most 4)     1.99      1.59      2.50
+dac_dnl_worst_seed              2         2         2
+dac_monotonic_seeds             4         6         4
+dac_backward_steps_max          5         5         36
+dac_midscale_step_min_lsb       -0.99     -0.59     -1.50
+dac_midscale_step_max_lsb       2.29      1.87      2.65
+dac_nominal_dnl_max_lsb         0.046     0.164     0.027
 dac_nominal_monotonic           1         1         1
-dac_nominal_midscale_step_lsb   0.962     0.913     0.969
-dac_tolerance_spread_lsb        2.6e-6    1.6e-6    1.5e-6
-dac_planted_error_lsb           0.0010    0.0025    0.0008
-dac_vring_v                     0.4452    0.4439    0.4448
-6.4 GHz code (band, fine)       20, 583   16, 502   30, 543
-dac_lsb_mhz                     0.765     0.689     0.822
-dac_gain_ghz_per_ma             3.715     3.707     3.398
-cpu_minutes                     2.87      2.65      2.63
+dac_nominal_midscale_step_lsb   0.959     0.842     0.977
+dac_tolerance_spread_lsb        3.5e-6    5.9e-6    9.7e-7
+dac_planted_error_lsb           0.0011    0.0041    0.0006
+dac_superposition_error_lsb     0.013     0.037     0.009
+dac_current_shift_max_pct       2.47      1.98      2.74
+dac_window_low_ghz (<= 4.8)     3.295     2.797     4.160
+dac_window_high_ghz (>= 6.4)    10.449    9.973     11.270
+dac_vring_v                     0.4452    0.4439    0.4452
+6.4 GHz code (band, fine)       20, 580   16, 647   31, 522
+dac_lsb_mhz                     0.787     0.625     0.903
+dac_gain_ghz_per_ma             3.730     3.638     3.423
+cpu_minutes                     3.45      3.12      3.70
 ==============================  ========  ========  ========
 
-The nominal DAC is monotonic at every corner. Its worst step is -0.04 to -0.09 LSB, at the
-carries into bit 3 and into bit 9, because bits 0 to 2 run 0.5 to 1.6% heavy. Bits 3 to 9 carry
-8 units a switch fin and drop about 23 mV across their switches, while bits 0 to 2 drop 3 to
-12 mV (an operating point of the nominal copy at code 1023, tt), so the small bits' sources see
-up to 20 mV more drain voltage. Every seed has backward steps at every corner. Per seed, the
-step from 511 to 512 and the worst DNL are:
+Per seed, the step from 511 to 512 and the worst DNL are:
 
 ====  =================  ========================  =====================  ========================
 seed  511 to 512, tt     worst DNL (code), tt      511 to 512, ss_hot     511 to 512, ff_cold
 ====  =================  ========================  =====================  ========================
-0     +15.03             +14.03 (511)              +11.23                 +18.68
-1     +11.04             +10.04 (511)              +8.34                  +13.65
-2     -7.16              -8.16 (511)               -5.00                  -9.35
-3     +5.50              -6.35 (575)               +4.27                  +6.66
-4     +12.10             +11.10 (511)              +9.11                  +14.93
-5     +4.00              +6.50 (639)               +3.16                  +4.77
-6     +1.37              -3.17 (895)               +1.17                  +1.44
-7     -5.42              +7.37 (255)               -3.60                  -7.19
-8     -8.72              -9.72 (511)               -6.11                  -11.28
-9     +0.30              -2.71 (95)                +0.43                  +0.11
+0     -0.82              -1.82 (511)               -0.37                  -1.31
+1     +1.43              +1.58 (255)               +1.10                  +1.59
+2     -0.99              -1.99 (511)               -0.59                  -1.50
+3     +0.88              -1.04 (127)               +0.79                  +0.87
+4     +2.29              -1.46 (255)               +1.87                  +2.65
+5     +1.53              +1.91 (255)               +1.25                  +1.70
+6     +0.29              -1.42 (255)               +0.39                  +0.11
+7     +1.20              +0.69 (63)                +1.01                  +1.28
+8     -0.51              -1.51 (511)               -0.17                  -0.91
+9     +0.32              -0.68 (511)               +0.32                  +0.18
 ====  =================  ========================  =====================  ========================
 
-The worst DNL per seed is 2.7 to 14.0 LSB at tt, 2.0 to 10.2 at ss_hot and 3.4 to 17.7 at
-ff_cold, and the backward steps per seed range from 1 to 99. Three seeds in ten step backward
-at the mid-scale carry itself (2, 7 and 8, by 3.6 to 11.3 LSB), and seed 9 steps forward by only
-0.1 to 0.4 LSB. The step
-read from the ring's whole current is within 2% of the weights' figure at every seed, a little
-smaller because the fixed bias loses current as the summing node rises. The fixed bias current
-moves by -8 to +7% over the seeds at tt (0.98 to 1.14 mA against 1.065 mA) and by -10 to +9%
-at ff_cold, mostly through the 32-fin reference diode (1.5 mV sigma), which every mirror
-copies.
+Against the first DAC (worst DNL 14.0, 10.2 and 17.7 LSB, 1 to 99 backward steps a seed, no
+monotonic seed), the worst DNL fell six- to sevenfold, and four to six seeds in ten are monotonic.
+The backward steps that remain are carries into bits 6 to 9 by under 1.5 LSB, but for seed 3
+at ff_cold, whose small bits step back 36 times by under 0.3 LSB. The nominal DAC steps
+0.84 LSB from 511 to 512 at ss_hot because its small bits' switches drop more there. The
+bias branch's current moves by 2.0 to 2.7% over the seeds (about 8% before the source
+degeneration), and the window's ends stay 13% or more outside 4.8 to 6.4 GHz at every corner.
 
 DAC area
 --------
@@ -308,13 +328,18 @@ would change the last three rows.
 part                               value        minimum devices      area (µm²)
 =================================  ===========  ===================  ==================
 fixed bias (5120 fins, 40 nm)      1.065 mA     10240                25
-ten bits with switches, inverters  1023 units   2196                 5
-reference, start-up, enable, rest  (n/a)        1548                 4
+ten bits (320 nm sources, switch,  1023 units   16648                40
+dump switch and inverter each)
+fine reference and its start-up    6.7 µA       5680                 14
+diode (320 nm)
+reference, start-up, enable, rest  (n/a)        1580                 4
 Cvbp, filter and hold (to vdd)     100 pF       2.72·10⁶             6600
+Cvbf, the bits' filter (to vdd)    50 pF        1.36·10⁶             3300
 Cdec (vring to vss)                3 pF         5.5·10⁴              133
 Cdelay (power-on delay)            2 pF         3.0·10⁴              74
-total                                                                about 6840
+total                                                                about 10190
 =================================  ===========  ===================  ==================
 
-The filter capacitor is about 96% of the DAC's area, about 82 µm on a side. The transistors alone
-take about 34 µm².
+Cvbf is taken at Cvbp's density. The two filter capacitors are about 97% of the DAC's area,
+which is about 101 µm on a side. The transistors alone take about 83 µm², of which the 320 nm
+bit sources and the fine reference are about 54.
