@@ -83,14 +83,17 @@ every operating point and in every bench that starts from one. The delay follows
 supply must rise within about 1 µs (with a 1 µs ramp the current is within 1% at 2.0 µs at tt).
 
 The figures below are from transients of the DAC alone into vring held at 0.445 V, at fine
-code 512, with vdd rising from 0 V in 100 ns.
+code 512, with vdd rising from 0 V in 100 ns and en tied to vdd, at a 0.2 ns maximum step
+(ngspice run by hand on the netlist of commit 1de9332, one deck a corner, with ``uic``,
+``method=gear`` and ``rshunt=1e10``; the decks are not in the repository). Final is the current at 40 µs. At a 5 ns maximum step the tt and ff_cold runs
+stopped during the supply ramp on a vanishing time step at vref.
 
 =========================================  ========  ========  ========
 start-up figure                             tt        ss_hot    ff_cold
 =========================================  ========  ========  ========
-current within 1% of final, en with vdd    1.3 µs    1.7 µs    0.9 µs
-current within 0.1% of final, en with vdd  16 µs     23 µs     11 µs
-current error when en rises at 4 µs        -0.37%    -0.70%    +0.09%
+current within 1% of final                 2.1 µs    2.1 µs    2.0 µs
+current within 0.1% of final               12.3 µs   13.5 µs   10.5 µs
+current error at 4 µs                      -0.35%    -0.39%    -0.28%
 =========================================  ========  ========  ========
 
 Testbench
