@@ -19,8 +19,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import (agreement, closed_loop, dco, kit, measure_dco, measure_tdc, parameters, phase,  # noqa: E402
-                      restart, ring_noise, spice, tdc)
+from nenuphar import (agreement, closed_loop, dac, dco, kit, measure_dac, measure_dco, measure_tdc,  # noqa: E402
+                      parameters, phase, restart, ring_noise, spice, tdc)
 from nenuphar.agreement import compare  # noqa: E402
 
 DIVISION = 16
@@ -130,6 +130,20 @@ def div16_output_stage(netlist):
         raise spice.SimulationFailed("div16 in the netlist has no inverter chain from f through fbb to fb to copy")
     loads = [" ".join(words) for words in capacitors if words[1] in chain - {"fb"}]
     return [".subckt fb_driver vdd vss f fb", *body, *loads, ".ends fb_driver"]
+
+
+def dac_figures(nominal, seeded):
+    """Bit weights of the nominal DAC sweep and of every seed's, with the worst DNL of each.
+
+    nominal and seeded[seed] are the states of a sweep of nenuphar.dac, {code: {group: current}}.
+    Returns the nominal weights, {seed: weights}, the nominal worst DNL as (code, LSB) and the
+    seeds' worst as (seed, code, LSB).
+    """
+    if not seeded:
+        raise ValueError("the DAC sweeps give no seed")
+    weights = measure_dac.weights(dac.bit_steps(nominal))
+    seeds = {seed: measure_dac.weights(dac.bit_steps(states)) for seed, states in sorted(seeded.items())}
+    return weights, seeds, measure_dac.worst(measure_dac.dnl(weights)), measure_dac.worst_over(seeds)
 
 
 def noise_folder(folder, target):
@@ -282,6 +296,7 @@ def measure(values):
     blocks = Measurements(values)
     pool = blocks.pool
     figures = {}
+    sweeps = dac.Bench(dict(values, dir=str(blocks.folder)))
 
     # ring calibration, TDC taps and zero crossing side by side
     log("ring calibration, TDC tap crossings and zero crossing")
@@ -307,17 +322,18 @@ def measure(values):
         log(f"  band {band:2d}: {ends[band][0] / 1e9:.3f} to {ends[band][1] / 1e9:.3f} GHz")
     gains = parameters.kdco(ends)
 
-    # DAC bit currents at the vring of the 6.4 GHz code
+    # nominal DAC sweep at the vring of the 6.4 GHz code
     ideal = 2.0 ** np.arange(FINE_BITS)
     band, fine, fraction = parameters.measured_code(ends, ideal, parameters.WINDOW[1])
-    vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
-    log(f"fine DAC bit currents at vring {vring:.3f} V (band {band}, fine {fine})")
-    zero, single, every = blocks.dac(vring)
-    weights = parameters.dac_weights(zero, single)
-    superposed = zero + sum(value - zero for value in single)
-    log(f"  bit weights {' '.join(f'{weight:.3f}' for weight in weights)} LSB; all bits {every * 1e3:.4f} mA "
-        f"against {superposed * 1e3:.4f} mA summed")
-    dnl = parameters.dac_dnl(weights)
+    dac_vring = low[band]["vring"] + fraction * (high[band]["vring"] - low[band]["vring"])
+    log(f"fine DAC sweep through codes {', '.join(map(str, dac.CODES))} at vring {dac_vring:.3f} V (band {band}, "
+        f"fine {fine}), nominal now and seeds {dac.SEEDS[0]} to {dac.SEEDS[-1]} after the noise and restart runs")
+    nominal, _ = pool.submit(sweeps.run, "nominal", None, dac_vring, dac.CODES).result()
+    weights = measure_dac.weights(dac.bit_steps(nominal))
+    ring_step = nominal[FINE_TOP]["ring"] - nominal[0]["ring"]
+    log(f"  bit weights {' '.join(f'{weight:.4f}' for weight in weights)} LSB; code 1023 draws "
+        f"{abs(ring_step) * 1e3:.4f} mA more than code 0, against {dac.bit_steps(nominal).sum() * 1e3:.4f} mA in the "
+        "bits' own steps")
     middle = parameters.fine_fraction(weights)
     outside = {}
     for band in dco.CALIBRATION_GUESSES:
@@ -327,7 +343,7 @@ def measure(values):
     table, measured = parameters.band_table(ends, outside, weights)
 
     # ring and DAC phase noise at both ends of the output range
-    lsb_current = abs(every - zero) / FINE_TOP
+    lsb_current = abs(ring_step) / FINE_TOP
     noise_runs = {}
     for target in parameters.WINDOW:
         band, fine, fraction = parameters.locked_code(table, weights, target)
@@ -346,6 +362,9 @@ def measure(values):
         log(f"aligned restart at {f_ref / 1e6:.0f} MHz from band {band}, fine {fine}, vring {vring:.3f} V")
         restart_runs[f_ref] = pool.submit(blocks.restart, f_ref, band, fine, vring)
 
+    # seeded DAC sweeps behind the longer runs
+    seed_runs = {seed: pool.submit(sweeps.run, f"seed{seed}", seed, dac_vring, dac.CODES) for seed in dac.SEEDS}
+
     times = taps_run.result()
     offset_thread.join()
     if isinstance(offset_result.get("value"), Exception) or "value" not in offset_result:
@@ -357,7 +376,17 @@ def measure(values):
         f"(bracket {resolution / PS:.2f} ps wide)")
     restarts = {f_ref: run.result() for f_ref, run in restart_runs.items()}
     noise = {target: run.result() for target, run in noise_runs.items()}
+    seeded = {seed: run.result()[0] for seed, run in seed_runs.items()}
     blocks.close()
+
+    # bit weights and worst DNL, nominal and over the seeds
+    weights, seed_weights, (dnl_code, dnl_value), (dnl_seed, seed_code, seed_value) = dac_figures(nominal, seeded)
+    log(f"  DAC nominal: worst DNL {dnl_value:+.4f} LSB at code {dnl_code}")
+    for seed, table in seed_weights.items():
+        code, value = measure_dac.worst(measure_dac.dnl(table))
+        log(f"  DAC seed {seed}: weights {' '.join(f'{weight:.3f}' for weight in table)} LSB, worst DNL "
+            f"{value:+.3f} LSB at code {code}")
+    log(f"  DAC worst DNL over the seeds {seed_value:+.3f} LSB at code {seed_code}, seed {dnl_seed}")
     estimates, noise_figures = noise_estimate(values, noise)
     figures.update(noise_figures)
 
@@ -369,8 +398,13 @@ def measure(values):
                f"fine end, the other bands from a cubic fit of the period at mid-scale through the measured bands "
                f"and the calibrated bands {', '.join(map(str, sorted(outside)))}, and a straight line of the end "
                "ratio over the measured bands"}
-    figures["dac_weights"] = {"value": weights.tolist(),
-                              "run": f"{where}: DAC output current a bit from operating points at vring {vring:.3f} V"}
+    sweep = (f"each bit's current step from code 0 to 1023 in one DC sweep through codes "
+             f"{', '.join(map(str, dac.CODES))} at vring {dac_vring:.3f} V, a 0 V source on each bit's output")
+    figures["dac_weights"] = {"value": weights.tolist(), "run": f"{where}: {sweep}"}
+    figures["dac_seed_weights"] = {
+        "value": {str(seed): table.tolist() for seed, table in seed_weights.items()},
+        "run": f"{where}: {sweep}, on netlist copies with threshold offsets of seeds {dac.SEEDS[0]} to "
+               f"{dac.SEEDS[-1]}, {dac.SIGMA_VT * 1e3:.0f} mV on a minimum device scaled by area"}
     figures["tdc_thresholds_ps"] = {"value": (thresholds / PS).tolist(),
                                     "run": f"{where}: tap crossings of one transient, zero crossing with the loop's "
                                            f"drivers to {resolution / PS:.2f} ps"}
@@ -383,7 +417,8 @@ def measure(values):
     summary = {
         "kdco_min_mhz": min(gains.values()) / 1e6,
         "kdco_max_mhz": max(gains.values()) / 1e6,
-        "dac_dnl_max_lsb": float(np.max(np.abs(dnl))),
+        "dac_dnl_max_lsb": abs(dnl_value),
+        "dac_seed_dnl_max_lsb": abs(seed_value),
         "tdc_step_ps": step / PS,
         "tdc_span_ps": span / PS,
         "tdc_offset_ps": offset / PS,
@@ -672,13 +707,19 @@ MODEL_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_tdc_ps"
                  "jitter_dco_quantisation_ps", "jitter_gain_dither_ps", "jitter_divider_ps", "jitter_buffer_ps",
                  "tdc_input_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps", "relock_us",
                  "relock_error_ps", "cold_lock_us", "norm_error_p95_pct")
+# figures of the nominal DAC weights alone, because the cold starts are not run for each seed
+NOMINAL_FIGURES = ("cold_lock_us", "norm_error_p95_pct")
 # figures that the model leaves out when no tone resolves the jitter transfer
 BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps")
 COLD_STARTS = 1000
 
 
-def run_model(path, folder):
-    """The model's figures from a parameter file, by the model's own command."""
+def run_model(path, folder, weight_sets):
+    """The model's figures from a parameter file, by the model's own command.
+
+    weight_sets counts the DAC weight sets in the file, the nominal one and each seed's,
+    every one of which the model must have run.
+    """
     command = [sys.executable, "-m", "model", str(path), "--runs", str(COLD_STARTS),
                "--csv", str(Path(folder) / "phase_noise.csv")]
     log(f"model: {' '.join(command[1:])}")
@@ -687,6 +728,8 @@ def run_model(path, folder):
     if done.returncode != 0:
         raise RuntimeError(f"the model failed with exit code {done.returncode}")
     found = spice.values_of(done.stdout)
+    if found.get("weight_sets") != weight_sets:
+        raise RuntimeError(f"the model ran {found.get('weight_sets', 'no')} DAC weight sets, not {weight_sets}")
     if found.get("bandwidth_resolved") not in (0, 1):
         raise RuntimeError("the model printed no bandwidth_resolved flag of 0 or 1")
     expected = MODEL_FIGURES
@@ -738,14 +781,17 @@ def main():
 
     # model figures
     started = spice.cpu_minutes()
-    figures = run_model(path, folder)
+    seeds = len(data["figures"]["dac_seed_weights"]["value"])
+    figures = run_model(path, folder, 1 + seeds)
     for name in MODEL_FIGURES:
         if name not in figures:
             continue
+        weights = "nominal DAC weights" if name in NOMINAL_FIGURES else \
+            f"worst over the nominal and {seeds} seeds' DAC weights"
         if name.startswith(("jitter_", "tdc_input")):
-            log(f"{name} is an estimate (the model's loop on the phase noise estimated at {corner})")
+            log(f"{name} is an estimate (the model's loop on the phase noise estimated at {corner}, {weights})")
         else:
-            log(f"{name} is a model figure (the model on the parameters measured at {corner})")
+            log(f"{name} is a model figure (the model on the parameters measured at {corner}, {weights})")
         print(f"{name} = {figures[name]:.4f}")
     log(f"the model took {spice.cpu_minutes() - started:.2f} CPU-minutes")
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")

@@ -11,8 +11,151 @@ from . import analysis, jitter
 from .params import Registers, load
 
 
+# printed figures, each the worst over the weight sets, and their formats
+FORMATS = {"jitter_ps": ".4f", **{f"jitter_{name}_ps": ".4f" for name in jitter.SOURCES}, "tdc_input_ps": ".4f",
+           "bw_min_mhz": ".3f", "bw_max_mhz": ".3f", "peaking_db": ".3f", "bw_tone_ps": ".3f", "relock_us": ".4f",
+           "relock_error_ps": ".3f"}
+BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps")
+TABLE = (("jitter ps", "jitter_ps"), ("quant. ps", "jitter_dco_quantisation_ps"), ("step LSB", "code_step_lsb"),
+         ("TDC in ps", "tdc_input_ps"), ("bw_min", "bw_min_mhz"), ("bw_max", "bw_max_mhz"), ("peak dB", "peaking_db"),
+         ("tone ps", "bw_tone_ps"), ("relock us", "relock_us"), ("error ps", "relock_error_ps"))
+LOWEST = ("bw_min_mhz",)
+
+
 def log(text):
     print(text, file=sys.stderr, flush=True)
+
+
+def width_text(row):
+    """A bandwidth row's width, with its bound where the response does not cross -3 dB inside the sweep."""
+    return f"{row['bound'] + ' ' if row['bound'] else ''}{row['bw_mhz']:.2f} MHz"
+
+
+def set_figures(estimates, inputs, widths, relock_us, relock_error_ps):
+    """The printed figures of one weight set, with the reference of its worst jitter."""
+    worst_reference = max(estimates, key=lambda f_ref: estimates[f_ref][0]["total"])
+    parts = estimates[worst_reference][0]
+    figures = {"jitter_ps": parts["total"] * 1e12,
+               **{f"jitter_{name}_ps": parts[name] * 1e12 for name in jitter.SOURCES},
+               "jitter_reference_mhz": worst_reference / 1e6,
+               "tdc_input_ps": max(parts["total"] for parts in inputs.values()) * 1e12,
+               "relock_us": relock_us, "relock_error_ps": relock_error_ps}
+    if widths["rows"]:
+        figures.update(bw_min_mhz=widths["bw_min_mhz"], bw_max_mhz=widths["bw_max_mhz"],
+                       peaking_db=widths["peaking_db"], bw_tone_ps=max(row["tone_ps"] for row in widths["rows"]))
+    return figures
+
+
+def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
+    """The printed figures of every seed's DAC weights: {"seed N": figures}, with whether every bandwidth resolved.
+
+    Each seed's gains come from its own normalisation over start phases. The bandwidth runs
+    take the nominal cold starts' extreme gains scaled by the seed's typical gains over the
+    nominal ones, because cold starts a seed cost too much. The DCO quantisation takes the
+    seed's largest code step among the codes visited in lock.
+    """
+    seeds = {f"seed {seed}": corner.with_weights(f"{corner.name} seed {seed}", weights)
+             for seed, weights in corner.seed_weights.items()}
+    corners = list(seeds.values())
+
+    # normalise every seed in one batch
+    log(f"  gain normalisation of {len(seeds)} seeds at 300, 350 and 400 MHz")
+    normalised = analysis.normalise_corners(corners, registers)
+    gains = {label: {f_ref: analysis.typical_gains(fits) for f_ref, fits in normalised[seeded.name].items()}
+             for label, seeded in seeds.items()}
+    for label, seeded in seeds.items():
+        fits = normalised[seeded.name]
+        log(f"    {label}: " + ", ".join(f"{f_ref / 1e6:.0f} MHz kp {fits[f_ref]['kp'].min()} to "
+                                          f"{fits[f_ref]['kp'].max()} (typical {gains[label][f_ref][0]}, ki "
+                                          f"{gains[label][f_ref][1]})" for f_ref in fits)
+            + f", {sum(int(fits[f_ref]['cal_error'].sum()) for f_ref in fits)} calibration errors")
+
+    # jitter estimate with each seed's code step in lock
+    log(f"  largest fine code step among the codes visited in lock (locked code +-{analysis.VISITED_REACH} and the "
+        f"dither), the DCO quantisation's step")
+    estimates, inputs, steps = {}, {}, {}
+    for label, seeded in seeds.items():
+        found = {f_ref: analysis.largest_step(seeded, f_ref, dither) for f_ref in analysis.REFERENCES}
+        steps[label] = {f_ref: step for f_ref, (step, _) in found.items()}
+        log(f"    {label}: " + ", ".join(f"{f_ref / 1e6:.0f} MHz code {analysis.locked_codes(seeded, f_ref)[1]}, "
+                                          f"{step:.3f} LSB from code {code}" for f_ref, (step, code) in found.items()))
+        estimates[label] = analysis.jitter_estimate(seeded, gains[label], dither=dither, code_steps=steps[label])
+        inputs[label] = analysis.tdc_input_jitter(seeded, gains[label], dither=dither)
+
+    # bandwidth at the scaled extreme gains, every seed in one batch
+    widths = {label: {"rows": []} for label in seeds}
+    resolved = True
+    if bandwidth_wanted:
+        log("  jitter transfer of every seed at the cold starts' extreme gains scaled by the seed's typical gains, "
+            f"tones from {analysis.SEED_TONE_SHARES[0]:g} of the error at the TDC input")
+        sets = [(seeded, analysis.scaled_cases(cases, gains[label], typical),
+                 {f_ref: parts["stand_in"] for f_ref, parts in inputs[label].items()})
+                for label, seeded in seeds.items()]
+        for label, result in zip(seeds, analysis.bandwidth_sets(sets, registers, analysis.SEED_TONE_SHARES)):
+            widths[label] = result
+            if result["unresolved"]:
+                resolved = False
+                log(f"    {label}: bandwidth and peaking not given: {result['unresolved']}")
+            for row in result["rows"]:
+                log(f"    {label}, {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight "
+                    f"{row['weight']:.1f}/64, tracked gain {row['tracked_gain']:.3f}, tone {row['tone_ps']:.2f} ps "
+                    f"(error up to {row['error_db']:.2f} dB): {width_text(row)}, {row['peaking_db']:.2f} dB")
+    else:
+        resolved = False
+        log("  jitter transfer of the seeds not run, because the nominal weights resolve none")
+
+    # relock of every seed in one batch, on the nominal runs' reference jitter
+    log("  relock of every seed")
+    relock = analysis.relock(corners, registers, {(seeded.name, f_ref): gains[label][f_ref]
+                                                  for label, seeded in seeds.items() for f_ref in analysis.REFERENCES},
+                             shared_noise=True)
+    worst = analysis.relock_by_corner(relock["rows"])
+
+    figures = {label: set_figures(estimates[label], inputs[label], widths[label], *worst[seeded.name])
+               for label, seeded in seeds.items()}
+    for label in seeds:
+        reference = max(estimates[label], key=lambda f_ref: estimates[label][f_ref][0]["total"])
+        figures[label]["code_step_lsb"] = steps[label][reference]
+    return figures, resolved
+
+
+def report(figures, resolved, cold, sweep):
+    """Per-set table in the log, then every figure as the worst over the weight sets."""
+    names = list(figures)
+    several = len(names) > 1
+    if several:
+        log("figures by weight set: jitter at the set's worst reference, with the DCO quantisation's part and its "
+            "code step there")
+        log("  " + f"{'weights':<10}" + "".join(f"{heading:>10}" for heading, _ in TABLE))
+        for name in names:
+            cells = [figures[name].get(column) for _, column in TABLE]
+            log("  " + f"{name:<10}" + "".join(f"{'-':>10}" if value is None else f"{value:>10.3f}"
+                                                for value in cells))
+
+    printed = [name for name in FORMATS if resolved or name not in BANDWIDTH_FIGURES]
+    picks = {}
+    for name in printed:
+        picks[name] = analysis.worst_set({label: figures[label][name] for label in names}, lowest=name in LOWEST)
+        if several:
+            kind = "least" if name in LOWEST else "greatest"
+            log(f"  {name}: the {kind} over the {len(names)} weight sets is {picks[name][1]:{FORMATS[name]}}, "
+                f"{picks[name][0]}")
+
+    jitter_set = picks["jitter_ps"][0]
+    where = f"{figures[jitter_set]['jitter_reference_mhz']:.0f} MHz, the worst reference"
+    if several:
+        where += f", {jitter_set} weights; each part is the worst of its own over the weight sets"
+    log(f"jitter figures are an estimate (impulse sensitivity and .noise, through the model's loop at {where})")
+    for name in printed:
+        if name == "relock_us":
+            print(f"bandwidth_resolved = {int(resolved)}")
+        print(f"{name} = {picks[name][1]:{FORMATS[name]}}")
+        if name == "jitter_buffer_ps":
+            print(f"jitter_reference_mhz = {figures[jitter_set]['jitter_reference_mhz']:.0f}")
+    print(f"cold_lock_us = {cold['cold_lock_us']:.3f}")
+    print(f"norm_error_p95_pct = {cold['norm_error_p95_pct']:.2f}")
+    print(f"acquisition_failures = {sum(failed for _, failed in sweep.values())}")
+    print(f"weight_sets = {len(names)}")
 
 
 def main():
@@ -79,7 +222,7 @@ def main():
         log(f"    {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight {row['weight']:.1f}/64, "
             f"tracked gain {row['tracked_gain']:.3f} of its target, reference jitter "
             f"{reference_jitter[row['f_ref']] * 1e12:.2f} ps, tone {row['tone_ps']:.2f} ps (error up to "
-            f"{row['error_db']:.2f} dB): {row['bw_mhz']:.2f} MHz, {row['peaking_db']:.2f} dB "
+            f"{row['error_db']:.2f} dB): {width_text(row)}, {row['peaking_db']:.2f} dB "
             f"(linear at full weight {row['linear_bw_mhz']:.2f} MHz, {row['linear_peaking_db']:.2f} dB)")
 
     # relock from restored codes
@@ -96,25 +239,21 @@ def main():
     for factor, (worst, failed) in sweep.items():
         log(f"    x{factor}: {worst:.2f} us, {failed} runs not acquired")
 
-    parts = estimates[worst_reference][0]
-    log(f"jitter figures are an estimate (impulse sensitivity and .noise, through the model's loop at "
-        f"{worst_reference / 1e6:.0f} MHz, the worst reference)")
-    print(f"jitter_ps = {parts['total'] * 1e12:.4f}")
-    for name in jitter.SOURCES:
-        print(f"jitter_{name}_ps = {parts[name] * 1e12:.4f}")
-    print(f"jitter_reference_mhz = {worst_reference / 1e6:.0f}")
-    print(f"tdc_input_ps = {max(parts['total'] for parts in inputs.values()) * 1e12:.4f}")
-    if widths["rows"]:
-        print(f"bw_min_mhz = {widths['bw_min_mhz']:.3f}")
-        print(f"bw_max_mhz = {widths['bw_max_mhz']:.3f}")
-        print(f"peaking_db = {widths['peaking_db']:.3f}")
-        print(f"bw_tone_ps = {max(row['tone_ps'] for row in widths['rows']):.3f}")
-    print(f"bandwidth_resolved = {int(bool(widths['rows']))}")
-    print(f"relock_us = {relock['relock_us']:.4f}")
-    print(f"relock_error_ps = {relock['relock_error_ps']:.3f}")
-    print(f"cold_lock_us = {cold['cold_lock_us']:.3f}")
-    print(f"norm_error_p95_pct = {cold['norm_error_p95_pct']:.2f}")
-    print(f"acquisition_failures = {sum(failed for _, failed in sweep.values())}")
+    figures = {"nominal": set_figures(estimates, inputs, widths, relock["relock_us"], relock["relock_error_ps"])}
+    figures["nominal"]["code_step_lsb"] = 1.0
+    resolved = bool(widths["rows"])
+    log(f"  nominal weights: {time.process_time() - started:.0f} CPU-s")
+
+    # every seed's DAC weights
+    if corner.seed_weights:
+        seeded_at = time.process_time()
+        log(f"model at {corner.name} on the DAC weights of seeds {', '.join(map(str, corner.seed_weights))}")
+        seeded, seeds_resolved = seed_figures(corner, registers, dither, typical, cases, resolved)
+        figures.update(seeded)
+        resolved = resolved and seeds_resolved
+        log(f"  the seeds took {time.process_time() - seeded_at:.0f} CPU-s")
+
+    report(figures, resolved, cold, sweep)
     log(f"  {time.process_time() - started:.0f} CPU-s")
     return 0
 

@@ -7,7 +7,8 @@ import numpy as np
 
 from . import jitter as noise, linear, logic
 from .loop import ACQUIRE, LOCK, Loop, Runs, band_search
-from .params import DIVIDE, Registers
+from .params import DIVIDE, FINE_TOP, Registers
+from .plant import fine_table
 
 REFERENCES = (300e6, 350e6, 400e6)
 ENDS = (300e6, 400e6)
@@ -45,20 +46,89 @@ def loop_gains(corner, f_ref, kp, ki):
     return slope * np.asarray(kp) / 64, slope * np.asarray(ki) / 4096
 
 
-def jitter_estimate(corner, gains, references=REFERENCES, dither=0):
+def jitter_estimate(corner, gains, references=REFERENCES, dither=0, code_steps=None):
     """The jitter estimate at each reference, at the normalised gains: {f_ref: (parts, densities, offsets)}.
 
-    gains: {f_ref: (kp, ki)}; dither: the gain tracking's dither in LSB. The DCO noise table
-    and the path jitter must be in the corner.
+    gains: {f_ref: (kp, ki)}; dither: the gain tracking's dither in LSB; code_steps: the fine
+    code's step in lock at each reference in LSB, {f_ref: step}, 1 LSB where not given. The DCO
+    noise table and the path jitter must be in the corner.
     """
     _check_noise(corner)
+    code_steps = code_steps or {}
     results = {}
     for f_ref in references:
         band, _, _ = locked_codes(corner, f_ref)
         alpha, beta = loop_gains(corner, f_ref, *gains[f_ref])
         results[f_ref] = noise.estimate(corner.dco_noise, corner.path_jitter, f_ref, float(corner.kdco[band]),
-                                        corner.step, float(alpha), float(beta), dither=dither)
+                                        corner.step, float(alpha), float(beta), dither=dither,
+                                        code_step=code_steps.get(f_ref, 1.0))
     return results
+
+
+# Codes either side of the locked code that the fine code visits in lock, besides the dither
+VISITED_REACH = 8
+
+
+def largest_step(corner, f_ref, dither=0, reach=VISITED_REACH):
+    """Largest step of the fine code by magnitude among the codes visited in lock at a reference (mean LSB),
+    and the lower code of that step."""
+    _, fine, _ = locked_codes(corner, f_ref)
+    return step_around(fine_table(corner), fine, dither, reach)
+
+
+def step_around(levels, code, dither=0, reach=VISITED_REACH):
+    """Largest step by magnitude between codes within reach plus dither of a code, and its lower code.
+
+    levels: the output of every fine code (1024 values). A step counts when both its codes
+    lie within the reach.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (FINE_TOP + 1,) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"need the finite output of all {FINE_TOP + 1} fine codes")
+    for name, value in (("code", code), ("dither", dither), ("reach", reach)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise ValueError(f"the {name} must be a whole number of codes, 0 or more, not {value!r}")
+    if code > FINE_TOP:
+        raise ValueError(f"code {code} is above {FINE_TOP}")
+    low = max(code - reach - dither, 0)
+    high = min(code + reach + dither, FINE_TOP)
+    steps = np.diff(levels)[low:high]
+    if steps.size == 0:
+        raise ValueError(f"no code step between codes {low} and {high}")
+    largest = int(np.argmax(np.abs(steps)))
+    return float(abs(steps[largest])), low + largest
+
+
+def worst_set(values, lowest=False):
+    """(name, value) of the worst over weight sets {name: value}: the least with lowest, else the greatest.
+
+    Of equal values the first named is taken.
+    """
+    if not isinstance(values, dict) or not values:
+        raise ValueError("need the value of one weight set or more")
+    checked = {}
+    for name, value in values.items():
+        value = float(value)
+        if math.isnan(value):
+            raise ValueError(f"the value of {name} is not a number")
+        checked[name] = value
+    pick = min if lowest else max
+    name = pick(checked, key=lambda key: checked[key])
+    return name, checked[name]
+
+
+def scaled_cases(cases, gains, reference_gains):
+    """Gain cases (f_ref, kp, ki), each gain scaled by the ratio of gains to reference_gains at its reference.
+
+    gains and reference_gains: {f_ref: (kp, ki)}. Scaled gains are rounded and kept at 1 or more.
+    """
+    scaled = []
+    for f_ref, kp, ki in cases:
+        (kp_to, ki_to), (kp_from, ki_from) = gains[f_ref], reference_gains[f_ref]
+        if kp_from <= 0 or ki_from <= 0:
+            raise ValueError(f"reference gains at {f_ref / 1e6:.0f} MHz must be above zero")
+        scaled.append((f_ref, max(1, round(kp * kp_to / kp_from)), max(1, round(ki * ki_to / ki_from))))
+    return scaled
 
 
 def tdc_input_jitter(corner, gains, references=REFERENCES, dither=0):
@@ -89,14 +159,26 @@ def normalise(corner, registers, references=REFERENCES, runs=32, jitter=JITTER, 
     Returns, for each reference frequency, the arrays kp, ki, cal_error and the kp error
     against ideal_gains in percent.
     """
+    return normalise_corners([corner], registers, references, runs, jitter, seed)[corner.name]
+
+
+def normalise_corners(corners, registers, references=REFERENCES, runs=32, jitter=JITTER, seed=11):
+    """normalise() of several corners in one batch: {corner name: {f_ref: fits}}.
+
+    Every corner takes the start phases and the reference jitter that it takes alone.
+    """
+    names = [corner.name for corner in corners]
+    if not names or len(set(names)) != len(names):
+        raise ValueError("the corners of one batch need names of their own")
     rng = np.random.default_rng(seed)
-    cases = [(f_ref, phase) for f_ref in references
-             for phase in rng.uniform(-0.5, 0.5, runs) * corner.step * 14]
-    f_refs = np.array([case[0] for case in cases])
-    batch = Runs([corner] * len(cases), f_refs, [registers.for_reference(f) for f in f_refs],
-                 jitter=jitter, seed=seed)
-    codes = [locked_codes(corner, f) for f in f_refs]
-    first = 1 / f_refs + np.array([case[1] for case in cases])
+    draws = [(f_ref, unit) for f_ref in references for unit in rng.uniform(-0.5, 0.5, runs)]
+    cases = [(corner, f_ref, unit * corner.step * 14) for corner in corners for f_ref, unit in draws]
+    f_refs = np.array([case[1] for case in cases])
+    batch = Runs([case[0] for case in cases], f_refs, [registers.for_reference(f) for f in f_refs],
+                 jitter=jitter, seed=seed, noise_rows=np.tile(np.arange(len(draws)), len(corners)))
+    locked = {(corner.name, f_ref): locked_codes(corner, f_ref) for corner in corners for f_ref in references}
+    codes = [locked[(case[0].name, case[1])] for case in cases]
+    first = 1 / f_refs + np.array([case[2] for case in cases])
     loop = Loop(batch, "acquire", first, 1, [c[0] for c in codes], [c[1] for c in codes],
                 [c[2] for c in codes], cycles=1500, record=())
     for _ in range(loop.cycles):
@@ -104,15 +186,18 @@ def normalise(corner, registers, references=REFERENCES, runs=32, jitter=JITTER, 
         if np.all(loop.normalised):
             break
 
-    results = {}
-    for f_ref in references:
-        chosen = f_refs == f_ref
-        kp_ideal, ki_ideal = ideal_gains(corner, f_ref, registers.for_reference(f_ref))
-        results[f_ref] = dict(kp=loop.kp[chosen], ki=loop.ki[chosen],
-                              cal_error=loop.cal_error[chosen] | ~loop.normalised[chosen],
-                              error_pct=(loop.kp[chosen] / kp_ideal - 1) * 100,
-                              slope_sum=loop.slope_sum[chosen], slope_pairs=loop.slope_pairs[chosen])
-    return results
+    found = {}
+    owner = np.repeat(np.arange(len(corners)), len(draws))
+    for index, corner in enumerate(corners):
+        results = found[corner.name] = {}
+        for f_ref in references:
+            chosen = (owner == index) & (f_refs == f_ref)
+            kp_ideal, ki_ideal = ideal_gains(corner, f_ref, registers.for_reference(f_ref))
+            results[f_ref] = dict(kp=loop.kp[chosen], ki=loop.ki[chosen],
+                                  cal_error=loop.cal_error[chosen] | ~loop.normalised[chosen],
+                                  error_pct=(loop.kp[chosen] / kp_ideal - 1) * 100,
+                                  slope_sum=loop.slope_sum[chosen], slope_pairs=loop.slope_pairs[chosen])
+    return found
 
 
 def typical_gains(normalised):
@@ -143,14 +228,17 @@ def settle_time(times, errors, limit=RELOCK_LIMIT):
 
 
 def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency_errors,
-              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6, weights=None, drift=None):
+              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6, weights=None, drift=None,
+              shared_noise=False):
     """Relock runs over every combination, in one batch.
 
     corners: list of corners; gains: {(corner name, f_ref): (kp, ki)}; wake_lengths: list of
     (WAKE4_LEN, WAKE2_LEN); jitter: one value or {f_ref: value}; weights: the tracked weight
     that standby kept, {(corner name, f_ref): w}, or None for a wake that loads the
     tracking as after a normalisation; drift: an optional wake drift table shared by every
-    run. Returns the case list and the traces of time and error.
+    run. With shared_noise, every corner's runs take the reference jitter of the first
+    corner's runs in the same place, so that corners differ by their parameters alone.
+    Returns the case list and the traces of time and error.
     """
     cases = []
     for corner in corners:
@@ -166,8 +254,12 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     frequency_errors = np.array([case[3] for case in cases])
     if isinstance(jitter, dict):
         jitter = [jitter[f_ref] for f_ref in f_refs]
+    noise_rows = None
+    if shared_noise:
+        owners = [case[0].name for case in cases]
+        noise_rows = np.array([owners[:k].count(owner) for k, owner in enumerate(owners)])
     batch = Runs([case[0] for case in cases], f_refs, registers_each, jitter=jitter,
-                 frequency_error=frequency_errors, seed=seed, drift=drift)
+                 frequency_error=frequency_errors, seed=seed, drift=drift, noise_rows=noise_rows)
     codes = [locked_codes(case[0], case[1]) for case in cases]
     band = np.array([c[0] for c in codes])
     fine = np.array([c[1] for c in codes])
@@ -191,13 +283,14 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
     return cases, loop.traces()
 
 
-def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5, weights=None, drift=None):
+def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5, weights=None, drift=None,
+           shared_noise=False):
     """relock_us and relock_error_ps of every case, and their worst, with an optional wake drift table."""
     wake4 = registers.wake4_len if wake4 is None else wake4
     wake2 = registers.wake2_len if wake2 is None else wake2
     cases, traces = wake_runs(corners, registers, gains, [(wake4, wake2)], None,
                               (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed, weights=weights,
-                              drift=drift)
+                              drift=drift, shared_noise=shared_noise)
     times, errors = traces["time"], traces["error"]
     settled = settle_time(times, errors)
     late = np.where(times >= RELOCK_SETTLED, np.abs(errors), 0).max(axis=1)
@@ -206,6 +299,19 @@ def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, see
             for k, case in enumerate(cases)]
     worst_time = np.inf if np.any(np.isnan(settled)) else float(np.max(settled)) * 1e6
     return dict(rows=rows, relock_us=worst_time, relock_error_ps=float(late.max()) * 1e12)
+
+
+def relock_by_corner(rows):
+    """{corner name: (relock_us, relock_error_ps)}, the worst of each corner's relock rows.
+
+    A run that never settles makes its corner's relock_us infinite, as in relock().
+    """
+    found = {}
+    for row in rows:
+        found.setdefault(row["corner"], []).append(row)
+    return {name: (math.inf if any(math.isnan(row["relock_us"]) for row in own)
+                   else max(row["relock_us"] for row in own), max(row["error_ps"] for row in own))
+            for name, own in found.items()}
 
 
 def choose_wake_lengths(corners, registers, gains, wake4_choices=(0, 8, 16, 24, 32, 48),
@@ -310,10 +416,31 @@ def response_figures(frequency, response_db):
     return linear.crossing(frequency, response_db), max(float(np.max(response_db)), 0.0)
 
 
+def bounded_figures(frequency, response_db, level=-3.0):
+    """response_figures(), with an end of the sweep as the bandwidth where the response does not cross -3 dB.
+
+    Returns the bandwidth, the peaking and "at least" or "at most" where the bandwidth is the
+    sweep's last or first tone, else None.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response_db = np.asarray(response_db, dtype=float)
+    if frequency.shape == response_db.shape and frequency.size >= 2 and np.all(np.isfinite(response_db)):
+        peaking = max(float(np.max(response_db)), 0.0)
+        if response_db[-1] >= level:
+            return float(frequency[-1]), peaking, "at least"
+        if response_db[0] < level:
+            return float(frequency[0]), peaking, "at most"
+    width, peaking = response_figures(frequency, response_db)
+    return width, peaking, None
+
+
 TONE_FREQUENCIES = np.geomspace(0.7e6, 11.2e6, 9)
 # The tone is this share of the rms error at the TDC input, or the next one up where the
 # sweep doesn't resolve it.
 TONE_SHARES = (1 / 8, 1 / 4, 1 / 2)
+# The seeds' runs start at the second share: a seeded DAC's wider code steps leave most sweeps
+# unresolved at the first, and a pass of ten seeds costs about 4 CPU-minutes.
+SEED_TONE_SHARES = TONE_SHARES[1:]
 TONE_RESOLUTION_DB = 0.15
 # points judged for the resolution: those above this response
 RESOLVED_FROM_DB = -6.0
@@ -385,29 +512,52 @@ def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pa
     the tone, the mean weight of the measurement, and the tracking's own reading of the
     in-lock gain against its target (16*kp*S/alpha, 1 on target, nan with the tracking off).
     """
+    return tracked_blocks([(corner, cases, jitter, shares)], frequencies, pairs, settle, measure, converge,
+                          registers, seed)[0]
+
+
+def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SETTLE, measure=MEASURE,
+                   converge=CONVERGE, registers=None, seed=21):
+    """tracked_runs() of several corners in one batch: blocks [(corner, cases, jitter, shares)].
+
+    Every block takes the tone phases and the reference jitter that it takes alone. Returns
+    tracked_runs()'s list of results for each block.
+    """
     registers = registers or Registers()
-    runs_each = [(case, share, frequency, pair, turn) for case, share in zip(cases, shares)
-                 for frequency in frequencies for pair in range(pairs) for turn in (0, 1)]
-    f_ref = np.array([run[0][0] for run in runs_each])
-    bins = np.array([max(1, round(run[2] / run[0][0] * measure)) for run in runs_each])
+    runs_each, phases, noise_rows, starts = [], [], [], []
+    for corner, cases, jitter, shares in blocks:
+        if len(cases) != len(shares):
+            raise ValueError("give one tone share for each case")
+        first_case = len(starts)
+        own = [(corner, first_case + index, case, share, frequency, turn, jitter[case[0]])
+               for index, (case, share) in enumerate(zip(cases, shares))
+               for frequency in frequencies for pair in range(pairs) for turn in (0, 1)]
+        drawn = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(own) // 2).repeat(2)
+        phases.append(drawn + np.pi * np.array([run[5] for run in own]))
+        noise_rows.append(np.arange(len(own)) // 2)
+        starts += [RELAY_WEIGHT * jitter[case[0]] / (corner.step / 2) for case in cases]
+        runs_each += own
+    phases, noise_rows = np.concatenate(phases), np.concatenate(noise_rows)
+    f_ref = np.array([run[2][0] for run in runs_each])
+    bins = np.array([max(1, round(run[4] / run[2][0] * measure)) for run in runs_each])
     tone_frequency = bins * f_ref / measure
-    tone = np.array([run[1] * jitter[run[0][0]] for run in runs_each])
-    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(runs_each) // 2).repeat(2)
-    phases = phases + np.pi * np.array([run[4] for run in runs_each])
-    fields = [replace(registers.for_reference(run[0][0]), track_shift=HELD_SHIFT) for run in runs_each]
-    batch = Runs([corner] * len(runs_each), f_ref, fields, jitter=[jitter[f] for f in f_ref], tone=tone,
-                 tone_frequency=tone_frequency, tone_phase=phases, seed=seed,
-                 noise_rows=np.arange(len(runs_each)) // 2)
-    codes = [locked_codes(corner, f) for f in f_ref]
+    tone = np.array([run[3] * run[6] for run in runs_each])
+    frequency_each = np.array([run[4] for run in runs_each])
+    fields = [replace(registers.for_reference(run[2][0]), track_shift=HELD_SHIFT) for run in runs_each]
+    batch = Runs([run[0] for run in runs_each], f_ref, fields, jitter=[run[6] for run in runs_each], tone=tone,
+                 tone_frequency=tone_frequency, tone_phase=phases, seed=seed, noise_rows=noise_rows)
+    locked = {}
+    for run in runs_each:
+        locked.setdefault((id(run[0]), run[2][0]), locked_codes(run[0], run[2][0]))
+    codes = [locked[(id(run[0]), run[2][0])] for run in runs_each]
     total = sum(converge) + settle + measure
     loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes], [c[2] for c in codes],
-                [run[0][1] for run in runs_each], [run[0][2] for run in runs_each], cycles=total, record=(),
+                [run[2][1] for run in runs_each], [run[2][2] for run in runs_each], cycles=total, record=(),
                 window=REFERENCE_WINDOW)
-    case_of = np.array([cases.index(run[0]) for run in runs_each])
+    case_of = np.array([run[1] for run in runs_each])
     tracking = bool(registers.track_enable and registers.track_dither)
     if tracking:
-        start = np.array([RELAY_WEIGHT * jitter[case[0]] / (corner.step / 2) for case in cases])
-        converge_tracking(loop, case_of, start, converge, int(registers.track_shift))
+        converge_tracking(loop, case_of, np.array(starts), converge, int(registers.track_shift))
     else:
         loop.runs.track_shift = np.full(loop.runs.batch, int(registers.track_shift))
 
@@ -425,22 +575,26 @@ def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pa
         weights += loop.weight_in_use()
         loop.step()
     lock_output = 2 * sums / measure
+    readings = tracking_reading(loop, case_of, len(starts)) if tracking else None
 
-    results = []
-    for k, case in enumerate(cases):
-        chosen = case_of == k
-        response, error = [], []
-        for frequency in frequencies:
-            point = np.nonzero(chosen & np.array([run[2] == frequency for run in runs_each]))[0]
-            mean, spread = pair_transfer(lock_output[point].reshape(-1, 2), tone[point[0]], phases[point][::2])
-            response.append(20 * np.log10(abs(mean)))
-            error.append(spread)
-        results.append(dict(frequency=tone_frequency[chosen].reshape(len(frequencies), -1)[:, 0],
-                            response_db=np.array(response), error_db=np.array(error), tone=tone[chosen][0],
-                            weight=float(weights[chosen].mean() / measure),
-                            tracked_gain=float(tracking_reading(loop, case_of, len(cases))[k]) if tracking
-                            else math.nan))
-    return results
+    found, case = [], 0
+    for corner, cases, jitter, shares in blocks:
+        results = []
+        for _ in cases:
+            chosen = case_of == case
+            response, error = [], []
+            for frequency in frequencies:
+                point = np.nonzero(chosen & (frequency_each == frequency))[0]
+                mean, spread = pair_transfer(lock_output[point].reshape(-1, 2), tone[point[0]], phases[point][::2])
+                response.append(20 * np.log10(abs(mean)))
+                error.append(spread)
+            results.append(dict(frequency=tone_frequency[chosen].reshape(len(frequencies), -1)[:, 0],
+                                response_db=np.array(response), error_db=np.array(error), tone=tone[chosen][0],
+                                weight=float(weights[chosen].mean() / measure),
+                                tracked_gain=float(readings[case]) if tracking else math.nan))
+            case += 1
+        found.append(results)
+    return found
 
 
 def converge_tracking(loop, groups, start, converge=CONVERGE, shift=Registers.track_shift):
@@ -566,35 +720,52 @@ def bandwidth(corner, cases, jitter, registers=None, **options):
     at the smallest tone of TONE_SHARES that its sweep resolves, trying the next share for
     the cases that are not resolved. Returns bw_min_mhz, bw_max_mhz, peaking_db and the rows.
     """
-    registers = registers or Registers()
-    done = {}
-    waiting = list(cases)
-    for share in TONE_SHARES:
-        if not waiting:
-            break
-        results = tracked_runs(corner, waiting, jitter, [share] * len(waiting), registers=registers, **options)
-        for case, result in zip(waiting, results):
-            if resolved(result) or share == TONE_SHARES[-1]:
-                done[case] = result
-        waiting = [case for case in waiting if case not in done]
+    result = bandwidth_sets([(corner, cases, jitter)], registers, **options)[0]
+    if result["unresolved"]:
+        raise Unresolved(result["unresolved"])
+    return result
 
+
+def bandwidth_sets(sets, registers=None, shares=TONE_SHARES, **options):
+    """bandwidth() of several corners in one batch: sets [(corner, cases, jitter)], tried at each of shares.
+
+    Returns bandwidth()'s result for each set. A set with a case whose sweep resolves no tone
+    has no rows, and its unresolved entry gives the case.
+    """
+    registers = registers or Registers()
+    done = [{} for _ in sets]
+    waiting = [list(cases) for _, cases, _ in sets]
+    for share in shares:
+        running = [index for index, cases in enumerate(waiting) if cases]
+        if not running:
+            break
+        blocks = [(sets[index][0], waiting[index], sets[index][2], [share] * len(waiting[index])) for index in running]
+        for index, results in zip(running, tracked_blocks(blocks, registers=registers, **options)):
+            for case, result in zip(waiting[index], results):
+                if resolved(result) or share == shares[-1]:
+                    done[index][case] = result
+            waiting[index] = [case for case in waiting[index] if case not in done[index]]
+    return [_bandwidth_rows(corner, cases, found) for (corner, cases, _), found in zip(sets, done)]
+
+
+def _bandwidth_rows(corner, cases, done):
     rows = []
     for case in cases:
         result = done[case]
         if not resolved(result):
-            raise Unresolved(f"the sweep at {case[0] / 1e6:.0f} MHz, kp {case[1]}, does not resolve a tone of "
-                               f"{result['tone'] * 1e12:.2f} ps to {TONE_RESOLUTION_DB} dB")
-        width, peaking = response_figures(result["frequency"], result["response_db"])
+            return dict(rows=[], unresolved=f"the sweep at {case[0] / 1e6:.0f} MHz, kp {case[1]}, does not resolve "
+                                            f"a tone of {result['tone'] * 1e12:.2f} ps to {TONE_RESOLUTION_DB} dB")
+        width, peaking, bound = bounded_figures(result["frequency"], result["response_db"])
         f_ref, kp, ki = case
         alpha, beta = loop_gains(corner, f_ref, kp, ki)
         linear_width, linear_peaking = linear.bandwidth(alpha, beta, f_ref)
         rows.append(dict(f_ref=f_ref, kp=kp, ki=ki, weight=result["weight"], tracked_gain=result["tracked_gain"],
                          tone_ps=result["tone"] * 1e12,
                          error_db=float(result["error_db"][result["response_db"] > RESOLVED_FROM_DB].max()),
-                         bw_mhz=width / 1e6, peaking_db=peaking, linear_bw_mhz=linear_width / 1e6,
+                         bw_mhz=width / 1e6, bound=bound, peaking_db=peaking, linear_bw_mhz=linear_width / 1e6,
                          linear_peaking_db=linear_peaking))
-    return dict(rows=rows, bw_min_mhz=min(r["bw_mhz"] for r in rows), bw_max_mhz=max(r["bw_mhz"] for r in rows),
-                peaking_db=max(r["peaking_db"] for r in rows))
+    return dict(rows=rows, unresolved=None, bw_min_mhz=min(r["bw_mhz"] for r in rows),
+                bw_max_mhz=max(r["bw_mhz"] for r in rows), peaking_db=max(r["peaking_db"] for r in rows))
 
 
 def cold_starts(corner, registers, runs=1000, references=ENDS, jitter=JITTER, spread=0.015,

@@ -114,6 +114,11 @@ def _checked_dither(dither):
         raise ValueError("the gain tracking dither must be 0 or more LSB")
 
 
+def _checked_code_step(code_step):
+    if not (math.isfinite(code_step) and code_step > 0):
+        raise ValueError("the fine code step must be a finite number of LSB above zero")
+
+
 def dither_density(dither, per_lsb, f_ref, offsets):
     """Phase density (s^2/Hz) of a white +-dither LSB fine-code sequence, before the loop.
 
@@ -124,7 +129,7 @@ def dither_density(dither, per_lsb, f_ref, offsets):
     return (dither * per_lsb) ** 2 / (f_ref / 2) / accumulate
 
 
-def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets=None, dither=0.0):
+def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets=None, dither=0.0, code_step=1.0):
     """Time-deviation density (s^2/Hz) at the output of each source, through the loop.
 
     noise: the DCO noise table; path_jitter: {"divider": s, "buffer": s, "tdc": s} rms per
@@ -132,7 +137,8 @@ def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets
     DCO's own noise, its code quantisation and the tracking dither pass the high-pass 1 - H,
     the TDC and the divider the low-pass H, and the buffer follows the loop. The code is
     quantised by a first-order modulator, so its LSB error is first-order shaped and the
-    truncation below 1/64 LSB is not.
+    truncation below 1/64 LSB is not. code_step is the size of the fine code's step between
+    the codes that the modulator toggles, in LSB: a DAC with mismatch can step by more.
     """
     offsets = grid() if offsets is None else np.asarray(offsets, dtype=float)
     carrier = DIVIDE * f_ref
@@ -141,6 +147,7 @@ def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets
     high_pass = np.abs(1 - closed) ** 2
     _checked_paths(path_jitter)
     _checked_dither(dither)
+    _checked_code_step(code_step)
     if not (kdco > 0 and step > 0):
         raise ValueError("K_DCO and the TDC step must be positive")
 
@@ -153,16 +160,18 @@ def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets
         "dac": phase_to_time(dco["dac"], carrier) * high_pass,
         "tdc": np.full(offsets.shape, step ** 2 / 12 / nyquist) * low_pass,
         "tdc_path": np.full(offsets.shape, path_jitter["tdc"] ** 2 / nyquist) * low_pass,
-        "dco_quantisation": per_lsb ** 2 / 12 / nyquist * (1 + 2.0 ** (-2 * FRACTION_BITS) / accumulate) * high_pass,
+        "dco_quantisation": (per_lsb * code_step) ** 2 / 12 / nyquist * (1 + 2.0 ** (-2 * FRACTION_BITS) / accumulate)
+        * high_pass,
         "gain_dither": dither_density(dither, per_lsb, f_ref, offsets) * high_pass,
         "divider": np.full(offsets.shape, path_jitter["divider"] ** 2 / nyquist) * low_pass,
         "buffer": np.full(offsets.shape, path_jitter["buffer"] ** 2 / (carrier / 2)),
     }, offsets
 
 
-def estimate(noise, path_jitter, f_ref, kdco, step, alpha, beta, dither=0.0):
+def estimate(noise, path_jitter, f_ref, kdco, step, alpha, beta, dither=0.0, code_step=1.0):
     """rms jitter (s) of each source and the total from 100 kHz to 100 MHz, with the densities."""
-    densities, offsets = source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, dither=dither)
+    densities, offsets = source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, dither=dither,
+                                          code_step=code_step)
     parts = {name: rms_time(offsets, density) for name, density in densities.items()}
     parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
     return parts, densities, offsets

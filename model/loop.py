@@ -61,8 +61,13 @@ class Runs:
         self.period = 1 / self.f_ref
         self.f_low = np.stack([corner.f_low for corner in self.corners])
         self.kdco = np.stack([corner.kdco for corner in self.corners])
-        self.fine_table = np.stack([fine_table(corner) for corner in self.corners])
         self.thresholds = np.stack([corner.thresholds for corner in self.corners])
+
+        # one fine code table a corner, because a table a run costs a large batch its cache
+        tables = {}
+        self.owner = np.array([tables.setdefault(id(corner), len(tables)) for corner in self.corners], dtype=np.int64)
+        distinct = {id(corner): corner for corner in self.corners}
+        self.fine_tables = np.stack([fine_table(distinct[key]) for key in tables])
         self.frequency_error = per_run(self.frequency_error, self.batch)
         self.rows = np.arange(self.batch)
         if self.drift is not None:
@@ -74,7 +79,7 @@ class Runs:
             setattr(self, name, np.array([getattr(r, name) for r in self.registers], dtype=np.int64))
 
     def frequency(self, band, fine):
-        f = self.f_low[self.rows, band] + self.fine_table[self.rows, fine] * self.kdco[self.rows, band]
+        f = self.f_low[self.rows, band] + self.fine_tables[self.owner, fine] * self.kdco[self.rows, band]
         return f * (1 + self.frequency_error)
 
     def edges(self, count, first=0):

@@ -2,7 +2,8 @@
 
 import json
 import math
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,7 @@ class Corner:
     restart_error: dict               # reference frequency (Hz) -> list of first-edge errors (s)
     dac_weights: np.ndarray = field(default_factory=lambda: 2.0 ** np.arange(10))
     runs: dict = field(default_factory=dict)
+    seed_weights: dict = None         # mismatch seed -> DAC bit weights, when measured
     wake_drift: tuple = None          # (time since wake (s), relative frequency error), when measured
     dco_noise: dict = None            # DCO phase noise table at both ends of the output range (estimate)
     path_jitter: dict = None          # rms jitter per edge of the divider, buffer and TDC paths (s, estimate)
@@ -109,6 +111,11 @@ class Corner:
         f_dco = DIVIDE * f_ref
         moved = self.kdco[band] / f_dco / f_ref
         return moved / (self.step / 2)
+
+    def with_weights(self, name, weights):
+        """The same corner under another name with other DAC bit weights and no seed table."""
+        return replace(self, name=name, dac_weights=check_weights(weights, f"{name} DAC weights"),
+                       seed_weights=None)
 
     def restart(self, f_ref):
         """Restart errors to model at a reference frequency, from the nearer measured end (s)."""
@@ -165,10 +172,39 @@ def check_drift(drift):
     return times, errors
 
 
+def check_weights(weights, what="dac_weights"):
+    """Ten finite positive DAC bit weights as an array."""
+    if isinstance(weights, (str, bytes, dict)):
+        raise ValueError(f"{what} must be a list of 10 numbers")
+    try:
+        weights = np.asarray(weights, dtype=float)
+    except (TypeError, ValueError) as failure:
+        raise ValueError(f"{what} must be a list of 10 numbers") from failure
+    if weights.shape != (10,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
+        raise ValueError(f"{what} must be 10 positive values")
+    return weights
+
+
+def check_seed_weights(table):
+    """A seed table {"seed": [10 weights]} as {int seed: array}, with every seed a whole number."""
+    if not isinstance(table, dict) or not table:
+        raise ValueError("dac_seed_weights must map one seed or more to its weights")
+    found = {}
+    for key, weights in table.items():
+        if not isinstance(key, str) or not re.fullmatch(r"\d+", key):
+            raise ValueError(f"dac_seed_weights: seed {key!r} is not a whole number")
+        if int(key) in found:
+            raise ValueError(f"dac_seed_weights: seed {int(key)} is given twice")
+        found[int(key)] = check_weights(weights, f"dac_seed_weights of seed {key}")
+    return dict(sorted(found.items()))
+
+
 def _value(figures, name):
     if name not in figures:
         raise KeyError(f"parameter file has no figure {name}")
     entry = figures[name]
+    if isinstance(entry, dict) and "value" not in entry:
+        raise ValueError(f"figure {name} has no value")
     value = entry["value"] if isinstance(entry, dict) else entry
     if value is None:
         raise ValueError(f"figure {name} has no value")
@@ -220,10 +256,9 @@ def from_dict(data):
 
     corner = Corner(data["corner"], f_low, f_high, thresholds, restart, runs=runs)
     if "dac_weights" in figures:
-        weights = np.asarray(_value(figures, "dac_weights"), dtype=float)
-        if weights.shape != (10,) or np.any(weights <= 0):
-            raise ValueError("dac_weights must be 10 positive values")
-        corner.dac_weights = weights
+        corner.dac_weights = check_weights(_value(figures, "dac_weights"))
+    if "dac_seed_weights" in figures:
+        corner.seed_weights = check_seed_weights(_value(figures, "dac_seed_weights"))
 
     # ring drift after a wake, when measured
     if "wake_drift" in figures:

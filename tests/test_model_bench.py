@@ -244,11 +244,13 @@ def test_tdc_sample_path_in_the_netlist(tmp_path):
     assert reference[:3] == [3.0, 5.0, 6.0] and feedback[0] == 3.0 and feedback[-2:] == [5.0, 6.0]
 
 
-def model_output(resolved=1, leave_out=()):
+def model_output(resolved=1, leave_out=(), weight_sets=11):
     figures = {name: 1.5 for name in bench.MODEL_FIGURES if name not in leave_out}
     lines = [f"{name} = {value}" for name, value in figures.items()]
     if resolved is not None:
         lines.append(f"bandwidth_resolved = {resolved}")
+    if weight_sets is not None:
+        lines.append(f"weight_sets = {weight_sets}")
     return "\n".join(lines) + "\n"
 
 
@@ -259,7 +261,7 @@ def fake_model(monkeypatch, tmp_path):
             stdout = text
             returncode = code
         monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done())
-        return lambda: bench.run_model(tmp_path / "model_tt.json", tmp_path)
+        return lambda: bench.run_model(tmp_path / "model_tt.json", tmp_path, 11)
     return use
 
 
@@ -284,6 +286,9 @@ def test_unresolved_bandwidth_leaves_only_its_figures_out(fake_model):
     model_output(None),
     model_output(2),
     model_output(0, (*bench.BANDWIDTH_FIGURES, "relock_error_ps")),
+    model_output(weight_sets=None),
+    model_output(weight_sets=1),
+    model_output(weight_sets=12),
     "",
 ])
 def test_missing_or_garbled_model_output_fails(fake_model, text):
@@ -295,3 +300,49 @@ def test_missing_or_garbled_model_output_fails(fake_model, text):
 def test_failed_model_fails_the_bench(fake_model):
     with pytest.raises(RuntimeError):
         fake_model(model_output(), code=1)()
+
+
+# DAC weights from the sweeps
+
+def sweep_states(currents, off=0.0):
+    """Sweep states of nenuphar.dac with each bit's current at code 1023 and `off` at code 0."""
+    on = {f"bit{bit}": current for bit, current in enumerate(currents)}
+    return {1023: {**on, "bias": 1e-3, "ring": 1e-3 + sum(currents)},
+            0: {**{name: off for name in on}, "bias": 1e-3, "ring": 1e-3}}
+
+
+def test_dac_weights_from_the_sweeps_known_answer():
+    unit = 2e-7
+    binary = [unit * 2 ** bit for bit in range(10)]
+    heavy = list(binary)
+    heavy[9] *= 1.01
+    light = list(binary)
+    light[8] *= 0.99
+    weights, seeds, nominal, (seed, code, value) = bench.dac_figures(sweep_states(binary),
+                                                                      {3: sweep_states(light), 5: sweep_states(heavy)})
+    print(f"nominal weights {weights[:3]}, worst seed {seed} {value:+.3f} LSB at code {code}")
+    assert weights == pytest.approx(2.0 ** np.arange(10))
+    assert nominal[1] == pytest.approx(0.0, abs=1e-9)
+    assert list(seeds) == [3, 5]
+    # the top bit 1% heavy steps 6.12 unit currents at 511 to 512, over a full scale of 1028.12
+    assert (seed, code) == (5, 511) and value == pytest.approx(6.12 * 1023 / 1028.12 - 1, rel=1e-6)
+    print("the same seeds given the other way round")
+    _, _, _, picked = bench.dac_figures(sweep_states(binary), {5: sweep_states(heavy), 3: sweep_states(light)})
+    assert picked[:2] == (5, 511)
+
+
+def test_dac_weights_from_the_sweeps_cancel_a_factor_of_two_and_refuse_a_swapped_sign():
+    currents = [2e-7 * 2 ** bit * (1.0 + 0.01 * bit) for bit in range(10)]
+    single, _, _, _ = bench.dac_figures(sweep_states(currents), {0: sweep_states(currents)})
+    double, _, _, _ = bench.dac_figures(sweep_states([2 * value for value in currents]), {0: sweep_states(currents)})
+    assert double == pytest.approx(single)
+    swapped = list(currents)
+    swapped[4] = -swapped[4]
+    with pytest.raises(ValueError):
+        bench.dac_figures(sweep_states(swapped), {0: sweep_states(currents)})
+    with pytest.raises(ValueError):
+        bench.dac_figures(sweep_states(currents), {})
+    broken = sweep_states(currents)
+    del broken[0]["bit3"]
+    with pytest.raises(KeyError):
+        bench.dac_figures(sweep_states(currents), {0: broken})

@@ -280,24 +280,27 @@ def test_bandwidth_raises_the_tone_until_resolved(monkeypatch, tt):
     response = np.minimum(1.0, -3.0 - 6.0 * np.log2(frequency / 4e6))
     calls = []
 
-    def fake_runs(corner, cases, jitter, shares, registers=None, **options):
-        calls.append((list(cases), list(shares)))
-        error = 0.05 if shares[0] >= 0.25 else 0.3
-        return [dict(frequency=frequency, response_db=response, error_db=np.full(9, error),
-                     tone=shares[0] * jitter[case[0]], weight=50.0, tracked_gain=1.0) for case in cases]
+    def fake_runs(blocks, registers=None, **options):
+        found = []
+        for corner, cases, jitter, shares in blocks:
+            calls.append((list(cases), list(shares)))
+            error = 0.05 if shares[0] >= 0.25 else 0.3
+            found.append([dict(frequency=frequency, response_db=response, error_db=np.full(9, error),
+                               tone=shares[0] * jitter[case[0]], weight=50.0, tracked_gain=1.0) for case in cases])
+        return found
 
-    monkeypatch.setattr(analysis, "tracked_runs", fake_runs)
+    monkeypatch.setattr(analysis, "tracked_blocks", fake_runs)
     result = analysis.bandwidth(tt, [(F_REF, 50, 60)], {F_REF: 4e-12})
     assert [shares[0] for _, shares in calls] == [0.125, 0.25]
     assert result["rows"][0]["tone_ps"] == pytest.approx(1.0)
     assert result["bw_min_mhz"] == pytest.approx(4.0)
     assert result["peaking_db"] == pytest.approx(1.0)
 
-    def never(corner, cases, jitter, shares, registers=None, **options):
-        return [dict(frequency=frequency, response_db=response, error_db=np.full(9, 0.5), tone=1e-12,
-                     weight=50.0, tracked_gain=1.0) for case in cases]
+    def never(blocks, registers=None, **options):
+        return [[dict(frequency=frequency, response_db=response, error_db=np.full(9, 0.5), tone=1e-12,
+                      weight=50.0, tracked_gain=1.0) for case in cases] for _, cases, _, _ in blocks]
 
-    monkeypatch.setattr(analysis, "tracked_runs", never)
+    monkeypatch.setattr(analysis, "tracked_blocks", never)
     with pytest.raises(RuntimeError):
         analysis.bandwidth(tt, [(F_REF, 50, 60)], {F_REF: 4e-12})
 

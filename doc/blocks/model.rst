@@ -250,6 +250,8 @@ figure                     meaning
 ``kdco_min_hz``            K_DCO at 4.8 GHz, used without ``bands``
 ``kdco_max_hz``            K_DCO at 6.4 GHz, used without ``bands``
 ``dac_weights``            10 relative bit weights, optional
+``dac_seed_weights``       10 relative bit weights for each mismatch seed (keyed by the
+                           seed's number), optional
 ``tdc_step_ps``            mean tap step
 ``tdc_span_ps``            16 steps, checked against the step
 ``tdc_offset_ps``          fb minus ref at the 7 to 8 boundary
@@ -293,7 +295,11 @@ Analyses
 function                                        result
 ==============================================  ==================================================
 ``analysis.normalise(corner, registers)``       fitted kp and ki over 32 start phases a reference
+``analysis.normalise_corners(corners, ...)``    the same for several corners in one batch
 ``analysis.bandwidth(corner, cases, jitter)``   bw_min_mhz, bw_max_mhz, peaking_db with tracking
+``analysis.bandwidth_sets(sets, ...)``          the same for several corners in one batch
+``analysis.largest_step(corner, f_ref, D)``     largest fine code step among the codes visited
+                                                in lock
 ``analysis.extreme_gains(cold_starts)``         lowest and highest fitted kp a reference
 ``analysis.tdc_input_jitter(corner, gains)``    rms error at the TDC input by source
 ``analysis.gain_check(scenarios)``              in-lock gain read by the tracking and a probe
@@ -370,6 +376,36 @@ phase of the first reference cycle and the DCO moved by a random offset within �
 band step either way, so the target falls at every place inside a band). cold_lock_us is the
 latest time from reset to ``locked``. The fit error is the fitted kp against the gain that the
 targets call for at the band in use.
+
+DAC mismatch
+~~~~~~~~~~~~
+
+When the parameter file holds ``dac_seed_weights``, the model runs the rows again on the bit
+weights of every mismatch seed once the nominal runs are done. The cold starts are not repeated
+for a seed, because they cost most of the model's time. For each seed:
+
+* the gains are normalised over the nominal run's 32 start phases a reference, and the median
+  fit gives the seed's typical gains;
+* the jitter estimate and the error at the TDC input are taken at those gains, and the fine
+  code's quantisation takes the largest step by magnitude between the codes that the fine code
+  visits in lock (the locked code ±8 and the tracking dither) in place of 1 LSB;
+* bandwidth and peaking are run at the nominal cold starts' extreme gains, each scaled by the
+  seed's typical gain over the nominal one at its reference, with tones from σ/4, because most
+  seeds' sweeps do not resolve σ/8 and the tone moves the bandwidth by about 0.1 MHz (above);
+* relock runs at the seed's typical gains.
+
+The seeds run in one batch for each of these steps, and every seed takes the stimulus that the
+nominal weights take alone (start phases, tone phases, reference jitter), so the seeds differ
+by their weights alone. Every printed figure but cold_lock_us, norm_error_p95_pct and the
+acquisition failures is then the worst over the nominal weights and the seeds (the least for
+bw_min_mhz). Each jitter part is taken on its own, so the parts need not come from one seed.
+The log names the weights that gave each figure, prints a table of every set and the CPU time
+of the seeds, and ``weight_sets`` gives the number of sets run. If any set's sweep resolves no
+tone, the bandwidth figures are left out. A response that stays above -3 dB to the last tone,
+or starts below it, gives that tone as a bound, which the log marks.
+
+The locked code is the one that the mean LSB puts at the target, as for the nominal weights.
+A seed's own weights can put the target a few codes away from it.
 
 ``wake_response(corner, f_ref, band, fine, integrator, kp, ki, frequency_error, restart_error,
 step, cycles, registers, drift)`` takes the restart error as the first edge's measured error
@@ -591,7 +627,7 @@ ring stages            S_phi / (2π f0)²                           1 - H (high-
 DAC bias               K_I²·S_I / f² / (2π f0)²                   1 - H
 TDC quantisation       step² / 12 / (f_ref/2)                     H (low-pass)
 TDC sample path        σ_tdc² / (f_ref/2)                         H
-fine code              (K/(f0·f_ref))² / 12 / (f_ref/2), plus     1 - H
+fine code              (s·K/(f0·f_ref))² / 12 / (f_ref/2), plus   1 - H
                        the unshaped cut below 1/64 LSB
 tracking dither        (D·K/(f0·f_ref))² / (f_ref/2) /            1 - H
                        (2 sin(π f/f_ref))²
@@ -599,7 +635,8 @@ divider                σ_div² / (f_ref/2)                         H
 output path            σ_buf² / (f0/2)                            1
 =====================  =========================================  ==============================
 
-H is the model's linear jitter transfer (``model.linear``). The tracking dither is a white
+H is the model's linear jitter transfer (``model.linear``). s is the fine code's step in LSB,
+1 for the nominal weights and a seed's largest step in lock for its weights. The tracking dither is a white
 ±D LSB sequence of the fine code whose phase the DCO sums. The divider's fb path (the
 retiming flop F and the inverters after it), the output path (the ring's level restorer and
 clkbuf) and the TDC's sample path are taken from their stage count. The TDC's sample at the
