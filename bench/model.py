@@ -382,9 +382,9 @@ def measure(values):
     # bit weights and worst DNL, nominal and over the seeds
     weights, seed_weights, (dnl_code, dnl_value), (dnl_seed, seed_code, seed_value) = dac_figures(nominal, seeded)
     log(f"  DAC nominal: worst DNL {dnl_value:+.4f} LSB at code {dnl_code}")
-    for seed, table in seed_weights.items():
-        code, value = measure_dac.worst(measure_dac.dnl(table))
-        log(f"  DAC seed {seed}: weights {' '.join(f'{weight:.3f}' for weight in table)} LSB, worst DNL "
+    for seed, seed_table in seed_weights.items():
+        code, value = measure_dac.worst(measure_dac.dnl(seed_table))
+        log(f"  DAC seed {seed}: weights {' '.join(f'{weight:.3f}' for weight in seed_table)} LSB, worst DNL "
             f"{value:+.3f} LSB at code {code}")
     log(f"  DAC worst DNL over the seeds {seed_value:+.3f} LSB at code {seed_code}, seed {dnl_seed}")
     estimates, noise_figures = noise_estimate(values, noise)
@@ -402,7 +402,7 @@ def measure(values):
              f"{', '.join(map(str, dac.CODES))} at vring {dac_vring:.3f} V, a 0 V source on each bit's output")
     figures["dac_weights"] = {"value": weights.tolist(), "run": f"{where}: {sweep}"}
     figures["dac_seed_weights"] = {
-        "value": {str(seed): table.tolist() for seed, table in seed_weights.items()},
+        "value": {str(seed): seed_table.tolist() for seed, seed_table in seed_weights.items()},
         "run": f"{where}: {sweep}, on netlist copies with threshold offsets of seeds {dac.SEEDS[0]} to "
                f"{dac.SEEDS[-1]}, {dac.SIGMA_VT * 1e3:.0f} mV on a minimum device scaled by area"}
     figures["tdc_thresholds_ps"] = {"value": (thresholds / PS).tolist(),
