@@ -669,8 +669,15 @@ DAC matching
   corner (1 to 99 backward steps a seed), the step from 511 to 512 spans -8.7 to +15.0 LSB at tt
   (-11.3 to +18.7 at ff_cold) and the worst DNL reaches 14.0 LSB at tt and 17.7 at ff_cold
   (``dac`` bench, commit 3a468c9). The unit source runs in weak inversion, where a 12 mV offset
-  moves its current by 28 to 53% over the corners. This is open, and the model's rows are not
-  yet run on these weights.
+  moves its current by 28 to 53% over the corners. This is open.
+* The model bench now runs the loop rows on every seed's weights as well (Loop model guide, DAC
+  mismatch). At tt the least bandwidth is 2.36 MHz (seed 2), the greatest 7.87 MHz (seed 7) and
+  the peaking 2.72 dB (seed 8), so three rows miss on the landed DAC (``signoff sim
+  signoff/nenuphar.toml model --corner tt`` at commit b626b54). On the stored tt file with the
+  ``dac`` bench's seed weights the seeds' runs took 507 CPU-s with tones from σ/8, where 43 of
+  the 60 cases did not resolve and ran again, and 343 CPU-s with tones from σ/4. The 19 cases that
+  resolved at both tones moved by up to 0.20 MHz and 0.15 dB. In the bench at tt the seeds took
+  308 CPU-s against an aim of 240, nearly all of it in one batch of 8640 bandwidth runs.
 
 In-lock gain tracking
 ---------------------

@@ -391,7 +391,8 @@ for a seed, because they cost most of the model's time. For each seed:
   visits in lock (the locked code ±8 and the tracking dither) in place of 1 LSB;
 * bandwidth and peaking are run at the nominal cold starts' extreme gains, each scaled by the
   seed's typical gain over the nominal one at its reference, with tones from σ/4, because most
-  seeds' sweeps do not resolve σ/8 and the tone moves the bandwidth by about 0.1 MHz (above);
+  seeds' sweeps do not resolve σ/8 (on the stored tt file, the 19 cases that resolved at both
+  moved by up to 0.20 MHz and 0.15 dB);
 * relock runs at the seed's typical gains.
 
 The seeds run in one batch for each of these steps, and every seed takes the stimulus that the

@@ -74,8 +74,9 @@ measured at the corner.
 
 The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
-configuration. The DAC's bit weights from the model bench's operating points are resolved to
-only about 0.15 LSB, so its DNL is not given (see `signoff/pending`).
+configuration. The model bench now takes the DAC's bit weights from the `dac` bench's DC sweep,
+nominal and for its ten mismatch seeds: at tt the nominal DNL is 0.041 LSB and the seeds' worst
+14.0 LSB (`signoff sim signoff/nenuphar.toml model --corner tt` at commit b626b54).
 
 ### Closed loop (schematic)
 
@@ -112,6 +113,13 @@ The bandwidth is measured on the quantised loop with the in-lock gain tracking r
 the lowest and highest gains that 1000 cold starts fit at each of 300, 350 and 400 MHz, with
 the rms error at the TDC input (4.5 to 4.8 ps) as reference jitter and the smallest phase tone
 that resolves (0.55 to 1.17 ps). The model prints the gains it judged and the tone.
+
+The table is from the nominal DAC weights. The model bench now judges every row but cold lock
+and the fit error over the nominal weights and the DAC's ten mismatch seeds, and at tt the least
+bandwidth is then 2.36 MHz (seed 2), the greatest 7.87 MHz (seed 7) and the peaking 2.72 dB
+(seed 8), so these three rows miss on the landed DAC, while relock (0.140 µs, 12.8 ps) and the
+jitter estimate (3.00 ps) still hold (`signoff sim signoff/nenuphar.toml model --corner tt` at
+commit b626b54). ss_hot and ff_cold were not run with the seeds.
 
 ### Jitter (estimate)
 
