@@ -169,35 +169,6 @@ class Measurements:
         """One calibration or sweep run of the DCO bench's code, in a folder of its own."""
         return dco.run_job(self.values, self.folder / job[0], job, (RING_STEPS_PER_PERIOD, RING_STEP_LIMIT))
 
-    # fine DAC currents at a fixed vring
-    def dac(self, vring):
-        """DAC output current into vring held at a voltage, with no bit, each bit alone and every bit."""
-        folder = spice.prepare(self.folder / "dac")
-        vdd = self.vdd
-        kit.cells([INVERTER], folder / "kit.sp")
-        lines = [
-            f".include {self.values['header']}",
-            f".include {self.values['netlist']}",
-            f".include {folder / 'kit.sp'}",
-            "vsupply vdd 0 {vdd}",
-            f"vvring vring 0 {vring:.5f}",
-            *dco.driver_lines("en", "dc 0"),
-        ]
-        for bit in range(FINE_BITS):
-            lines += dco.driver_lines(f"fine{bit}", f"dc {vdd:g}")
-        fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
-        lines += [f"Xdac vdd 0 en {fine} vring dco_dac", ".options rshunt=1e10", ".control", "set numdgt=12",
-                  "op", "let dac_zero = i(vvring)", "print dac_zero"]
-        for bit in range(FINE_BITS):
-            lines += [f"alter vfine{bit} dc=0", "op", f"let dac_bit{bit} = i(vvring)", f"print dac_bit{bit}",
-                      f"alter vfine{bit} dc={vdd:g}"]
-        lines += [f"alter vfine{bit} dc=0" for bit in range(FINE_BITS)]
-        lines += ["op", "let dac_all = i(vvring)", "print dac_all", "quit", ".endc"]
-        deck = spice.write_deck(folder / "dac.sp", "* fine DAC bit currents", lines)
-        names = ["dac_zero", *[f"dac_bit{bit}" for bit in range(FINE_BITS)], "dac_all"]
-        found = spice.run(deck, folder, expect=names)
-        return found["dac_zero"], [found[f"dac_bit{bit}"] for bit in range(FINE_BITS)], found["dac_all"]
-
     # TDC tap crossings
     def taps(self):
         bench = tdc.Bench(dict(self.values, dir=str(spice.prepare(self.folder / "tdc_taps"))))
@@ -536,9 +507,11 @@ def measure_loop(blocks, f_ref):
     # DAC bit currents at the vring of the target's code
     band, fine, fraction = parameters.measured_code(ends, 2.0 ** np.arange(FINE_BITS), target)
     vring = state["low"][band]["vring"] + fraction * (state["high"][band]["vring"] - state["low"][band]["vring"])
-    log(f"fine DAC bit currents at vring {vring:.3f} V (band {band}, fine {fine})")
-    zero, single, _ = blocks.dac(vring)
-    state["weights"] = parameters.dac_weights(zero, single)
+    log(f"fine DAC sweep through codes {', '.join(map(str, dac.CODES))} at vring {vring:.3f} V (band {band}, "
+        f"fine {fine})")
+    sweeps = dac.Bench(dict(blocks.values, dir=str(blocks.folder)))
+    nominal, _ = sweeps.run("nominal", None, vring, dac.CODES)
+    state["weights"] = measure_dac.weights(dac.bit_steps(nominal))
     state["dac_vring"] = vring
     log(f"  bit weights {' '.join(f'{weight:.3f}' for weight in state['weights'])} LSB")
 

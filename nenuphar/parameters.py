@@ -67,33 +67,6 @@ def kdco(ends, window=WINDOW):
     return gains
 
 
-def dac_weights(zero, single):
-    """Fine DAC bit weights in LSB from the output current with no bit on and with each bit alone.
-
-    The LSB is the full-scale step over 1023, so ideal bits give 1, 2, 4 ... 512. A bit that
-    lowers the current (a swapped sign) fails.
-    """
-    base = _finite(zero, "current at code 0")
-    if isinstance(single, (str, bytes)) or len(single) != FINE_BITS:
-        raise ValueError(f"need the current with each of the {FINE_BITS} bits alone")
-    steps = np.array([_finite(value, f"current of bit {bit}") - base for bit, value in enumerate(single)])
-    if np.any(steps <= 0):
-        bit = int(np.argmin(steps))
-        raise ValueError(f"bit {bit} does not raise the DAC current ({steps[bit]:.3g} A)")
-    return steps / (steps.sum() / FINE_TOP)
-
-
-def dac_dnl(weights):
-    """DNL of every code step (LSB), from the bit weights; the worst is at a major carry."""
-    weights = np.asarray(weights, dtype=float)
-    if weights.shape != (FINE_BITS,) or not np.all(np.isfinite(weights)) or np.any(weights <= 0):
-        raise ValueError(f"need {FINE_BITS} positive bit weights")
-    codes = np.arange(FINE_TOP + 1)
-    levels = ((codes[:, None] >> np.arange(FINE_BITS)) & 1) @ weights
-    lsb = levels[-1] / FINE_TOP
-    return np.diff(levels) / lsb - 1
-
-
 def midscale_fit(points, degree=3):
     """Period at mid-scale over band as a polynomial, from {band: f} at fine 512.
 

@@ -59,46 +59,6 @@ def test_no_band_in_window_fails():
         parameters.kdco({60: (3.0e9, 3.3e9)})
 
 
-def test_dac_weights_binary():
-    print("ideal binary DAC gives 1, 2, 4 ... 512 LSB")
-    zero = 1e-3
-    unit = 2e-7
-    weights = parameters.dac_weights(zero, [zero + unit * 2 ** bit for bit in range(10)])
-    assert weights == pytest.approx(BINARY)
-
-
-def test_dac_weights_show_a_heavy_bit():
-    print("a top bit 1% heavy shows as a major-carry DNL")
-    unit = 2e-7
-    single = [1e-3 + unit * 2 ** bit for bit in range(10)]
-    single[9] = 1e-3 + unit * 512 * 1.01
-    weights = parameters.dac_weights(1e-3, single)
-    assert weights[9] / weights[8] == pytest.approx(2 * 1.01)
-    dnl = parameters.dac_dnl(weights)
-    assert np.argmax(np.abs(dnl)) == 511
-    assert dnl[511] == pytest.approx(5.1 * 1023 / 1028.12, rel=0.02)
-
-
-def test_dac_weights_factor_of_two_cancels():
-    print("weights are relative, so doubling every current step leaves them")
-    single = [1e-3 + 2e-7 * 2 ** bit for bit in range(10)]
-    doubled = [1e-3 + 4e-7 * 2 ** bit for bit in range(10)]
-    assert parameters.dac_weights(1e-3, single) == pytest.approx(parameters.dac_weights(1e-3, doubled))
-
-
-def test_dac_weights_refuse_swapped_sign():
-    print("currents that fall with the code are a swapped sign")
-    with pytest.raises(ValueError, match="does not raise"):
-        parameters.dac_weights(1e-3, [1e-3 - 2e-7 * 2 ** bit for bit in range(10)])
-
-
-@pytest.mark.parametrize("single", [[1.1e-3] * 9, "currents", [1.1e-3] * 9 + [None], [1.1e-3] * 9 + [float("inf")]])
-def test_dac_weights_refuse_garbled(single):
-    print(f"garbled bit currents {single!r}")
-    with pytest.raises((ValueError, TypeError)):
-        parameters.dac_weights(1e-3, single)
-
-
 def test_midscale_fit_known_ring():
     print("the fit gives back a ring whose period is linear in band")
     points = {band: ring(band, MID) for band in (0, 13, 25, 38, 50, 63)}
