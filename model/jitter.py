@@ -138,7 +138,8 @@ def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets
     the TDC and the divider the low-pass H, and the buffer follows the loop. The code is
     quantised by a first-order modulator, so its LSB error is first-order shaped and the
     truncation below 1/64 LSB is not. code_step is the size of the fine code's step between
-    the codes that the modulator toggles, in LSB: a DAC with mismatch can step by more.
+    the codes that the modulator toggles, in LSB: a DAC with mismatch can step by more. The
+    tracking dither's ±1 LSB moves cross the same codes, so it scales the dither's share too.
     """
     offsets = grid() if offsets is None else np.asarray(offsets, dtype=float)
     carrier = DIVIDE * f_ref
@@ -162,7 +163,7 @@ def source_densities(noise, path_jitter, f_ref, kdco, step, alpha, beta, offsets
         "tdc_path": np.full(offsets.shape, path_jitter["tdc"] ** 2 / nyquist) * low_pass,
         "dco_quantisation": (per_lsb * code_step) ** 2 / 12 / nyquist * (1 + 2.0 ** (-2 * FRACTION_BITS) / accumulate)
         * high_pass,
-        "gain_dither": dither_density(dither, per_lsb, f_ref, offsets) * high_pass,
+        "gain_dither": dither_density(dither, per_lsb * code_step, f_ref, offsets) * high_pass,
         "divider": np.full(offsets.shape, path_jitter["divider"] ** 2 / nyquist) * low_pass,
         "buffer": np.full(offsets.shape, path_jitter["buffer"] ** 2 / (carrier / 2)),
     }, offsets

@@ -156,9 +156,11 @@ def test_quantisation_factor_of_two_gives_four_times_the_density():
     arguments = (flat_table(), PATHS, F_REF, 0.8e6, 10e-12, ALPHA, BETA)
     unit, _ = jitter.source_densities(*arguments, dither=1)
     double, _ = jitter.source_densities(*arguments, dither=1, code_step=2.0)
-    assert double["dco_quantisation"] == pytest.approx(4 * unit["dco_quantisation"], rel=1e-12)
+    print("the code step scales the quantisation and the tracking dither, and nothing else")
+    for name in ("dco_quantisation", "gain_dither"):
+        assert double[name] == pytest.approx(4 * unit[name], rel=1e-12)
     for name in jitter.SOURCES:
-        if name != "dco_quantisation":
+        if name not in ("dco_quantisation", "gain_dither"):
             assert np.array_equal(double[name], unit[name])
     parts, _, _ = jitter.estimate(*arguments, dither=1)
     doubled, _, _ = jitter.estimate(*arguments, dither=1, code_step=2.0)
