@@ -244,8 +244,15 @@ one more reviewer with the model and the CI run's records, whose faults are CP1 
        12 mV on a minimum device scaled by area) the mid-scale carry stepped -14.5 to
        +11.1 LSB. No bench ran the DAC with mismatch.
      - Hidden
-     - A ``dac`` bench over 10 seeds, and the model's rows on every seed's weights.
-     - Still to be built (``signoff/pending``, ``dac_mismatch``).
+     - A ``dac`` bench over 10 seeds, and the model's rows on every seed's weights. The
+       bits' unit sources are 320 nm long on a reference of their own, each bit steers
+       its current into a dump while off, and the bias branch has 60 mV of source
+       degeneration. The worst DNL fell from 14.0 to 2.0 LSB at tt.
+     - ``dac`` bench rows ``dac_dnl`` (at most 4 LSB, the DNL that the model's rows
+       were shown to tolerate), ``dac_superposition``, ``dac_seeds``, ``dac_sigma``,
+       ``dac_window_low`` and ``dac_window_high`` at every corner, and the ``model``
+       bench's rows on the worst of the nominal weights and ten seeds, in the
+       clean-clone CI run of commit @CI@.
    * - LR6
      - The settling run was closed only at 400 MHz.
      - Unproven at one reference end
@@ -274,12 +281,17 @@ one more reviewer with the model and the CI run's records, whose faults are CP1 
      - The model bench draws its own seeds by operating points and runs only
        bandwidth, peaking, jitter and relock on each. The loop bench measures only
        what its comparison needs.
-     - The loop bench part: ``.ci/run``'s CPU minutes. The seeds: still to be built.
+     - ``.ci/run``'s CPU minutes, and the ``model`` bench's seed step (its log gives the
+       CPU seconds of the ten seeds, about 5 CPU-minutes a corner against the 4 aimed
+       at, ``signoff/pending``, ``model_cost``).
    * - CP3
      - A DAC mended with measured weights absorbs today's DAC fault.
      - The fault is lost
-     - The DAC fault is re-planted where a mend absorbs it.
-     - Still to be built, with the DAC mend.
+     - The DAC fault is re-planted where a mend absorbs it. The mend is in the unit
+       cell and measures no weight in the logic, so it absorbs nothing, and the fault
+       (the top bit drawn with 256 units) is kept on the new netlist.
+     - The ``dac_msb_weight`` fault at every corner in the clean-clone CI run of commit
+       @CI@.
    * - CP4
      - A timeout on every waiting state times out STANDBY's hold for the wake request
        and LOCK. A standby longer than the timeout then drops the retained codes, and
