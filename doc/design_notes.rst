@@ -644,11 +644,22 @@ DAC bias noise
      of the vring range. 60 mV is kept (56.25 Ohm for the branch, 9 kOhm for the diode). It
      also divides the branch's mismatch by about 2.7.
 
-  The estimate for the kept DAC is about 1.20, 1.08 and 1.28 ps at tt, ss_hot and ff_cold
-  (the landed shares scaled by the root of the power ratios), still above 1 ps. With 60 mV of
-  degeneration the floor is the resistor's own noise, 4kT/R through the branch's gm·R of
-  about 1.7, and the drop that would halve it again does not fit between vdd and vring at
-  ss_hot (vring 0.433 to 0.454 V over the bands, 0.665 V supply).
+  The estimate for the kept DAC was about 1.20, 1.08 and 1.28 ps at tt, ss_hot and ff_cold
+  (the landed shares scaled by the root of the power ratios). The model bench gave 1.06 ps at
+  tt and 1.02 at ff_cold on the worst of the nominal weights and ten seeds (``signoff sim``
+  at commit 589e5c2 with the dither scaling of 0438ae9, estimate), still above 1 ps. With 60 mV
+  of degeneration the floor is the resistor's own noise, 4kT/R through the branch's gm·R of
+  about 1.7.
+* Degeneration has a cost at wake. In standby the branch carries no current, so its source
+  node sits at vdd, and at wake the 5120-fin source's charge at 60 mV flows out through the
+  branch into the ring, which runs fast for its first periods. The ``cycles`` bench's restart
+  error at ff_cold moved from -57.5 and -20.9 ps (300 and 400 MHz, clean-clone CI run of commit
+  7dbc8cc) to -71.0 and -34.3 ps with 60 mV, against 80 (``signoff sim ... cycles --corner
+  ff_cold`` at commit 2a7bc5d), and at ss_hot from +10.8 and +49.3 to +6.7 and +46.0 ps. With
+  30 mV the 400 MHz figure at ff_cold was -28.9 ps, and with 90 mV -40.5 ps. 90 mV would have
+  brought the DAC's share under 1 ps by the ``.noise`` ratio (about 0.96 ps at tt) but leaves
+  the 300 MHz restart at ff_cold with almost no margin, so 60 mV is kept and the share stays
+  open (``signoff/pending``, ``jitter_budget``).
 * The filter settles in tens of microseconds, and en can't tell a power-up from a standby. A
   power-on delay (2 MOhm, 2 pF) joins a ten-times reference and ties the gates to it for about
   2.8 us after vdd rises. The current is within 1% 1.3 us after a 100 ns supply ramp at tt (1.7
