@@ -655,11 +655,13 @@ DAC bias noise
   branch into the ring, which runs fast for its first periods. The ``cycles`` bench's restart
   error at ff_cold moved from -57.5 and -20.9 ps (300 and 400 MHz, clean-clone CI run of commit
   7dbc8cc) to -71.0 and -34.3 ps with 60 mV, against 80 (``signoff sim ... cycles --corner
-  ff_cold`` at commit 2a7bc5d), and at ss_hot from +10.8 and +49.3 to +6.7 and +46.0 ps. With
-  30 mV the 400 MHz figure at ff_cold was -28.9 ps, and with 90 mV -40.5 ps. 90 mV would have
-  brought the DAC's share under 1 ps by the ``.noise`` ratio (about 0.96 ps at tt) but leaves
-  the 300 MHz restart at ff_cold with almost no margin, so 60 mV is kept and the share stays
-  open (``signoff/pending``, ``jitter_budget``).
+  ff_cold`` at commit 2a7bc5d), and at ss_hot from +10.8 and +49.3 to +6.7 and +46.0 ps. The
+  same bench at ff_cold gave -25.8 ps at 400 MHz with no degeneration (the 320 nm bits' own
+  share, about -5 ps), -66.7 and -28.9 ps with 30 mV, and -40.5 ps at 400 MHz with 90 mV. With
+  90 mV the model bench at tt gave a DAC share of 0.97 ps, under 1 ps, but peaking of 1.98 dB
+  against 2 (the worst seed) and 0.1 ps less jitter in all, and the 300 MHz restart at ff_cold
+  would come within a few ps of 80. 60 mV is kept, and the share stays open
+  (``signoff/pending``, ``jitter_budget``).
 * The filter settles in tens of microseconds, and en can't tell a power-up from a standby. A
   power-on delay (2 MOhm, 2 pF) joins a ten-times reference and ties the gates to it for about
   2.8 us after vdd rises. The current is within 1% 1.3 us after a 100 ns supply ramp at tt (1.7
