@@ -659,7 +659,7 @@ DAC bias noise
   same bench at ff_cold gave -25.8 ps at 400 MHz with no degeneration (the 320 nm bits' own
   share, about -5 ps), -66.7 and -28.9 ps with 30 mV, and -40.5 ps at 400 MHz with 90 mV. With
   90 mV the model bench at tt gave a DAC share of 0.97 ps, under 1 ps, but peaking of 1.98 dB
-  against 2 (the worst seed) and 0.1 ps less jitter in all, and the 300 MHz restart at ff_cold
+  against 2 (the worst seed) and no lower total (3.68 against 3.62 ps), and the 300 MHz restart at ff_cold
   would come within a few ps of 80. 60 mV is kept, and the share stays open
   (``signoff/pending``, ``jitter_budget``).
 * The filter settles in tens of microseconds, and en can't tell a power-up from a standby. A
