@@ -74,9 +74,9 @@ measured at the corner.
 
 The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
-configuration. The model bench now takes the DAC's bit weights from the `dac` bench's DC sweep,
-nominal and for its ten mismatch seeds: at tt the nominal DNL is 0.041 LSB and the seeds' worst
-14.0 LSB (`signoff sim signoff/nenuphar.toml model --corner tt` at commit b626b54).
+configuration. The DAC's mismatch over ten seeds at 12 mV on a minimum device scaled by area
+gives a worst DNL of 1.99, 1.59 and 2.50 LSB at tt, ss_hot and ff_cold (`dac` bench, `signoff sim`
+at commit 1de9332, against 14.0, 10.2 and 17.7 LSB before the mend).
 
 ### Closed loop (schematic)
 
@@ -114,12 +114,11 @@ the lowest and highest gains that 1000 cold starts fit at each of 300, 350 and 4
 the rms error at the TDC input (4.5 to 4.8 ps) as reference jitter and the smallest phase tone
 that resolves (0.55 to 1.17 ps). The model prints the gains it judged and the tone.
 
-The table is from the nominal DAC weights. The model bench now judges every row but cold lock
-and the fit error over the nominal weights and the DAC's ten mismatch seeds, and at tt the least
-bandwidth is then 2.36 MHz (seed 2), the greatest 7.87 MHz (seed 7) and the peaking 2.72 dB
-(seed 8), so these three rows miss on the landed DAC, while relock (0.140 µs, 12.8 ps) and the
-jitter estimate (3.00 ps) still hold (`signoff sim signoff/nenuphar.toml model --corner tt` at
-commit b626b54). ss_hot and ff_cold were not run with the seeds.
+The model bench judges every row but cold lock and the fit error over the nominal DAC weights
+and the DAC's ten mismatch seeds. With the mended DAC (320 nm unit sources) every row holds on
+every seed at tt and ff_cold (`signoff sim signoff/nenuphar.toml model` at commit 589e5c2):
+4.41 to 5.30 MHz and 1.56 dB at tt, 4.46 to 5.84 MHz and 1.50 dB at ff_cold. The first DAC's
+seeds missed bandwidth and peaking (`doc/design_notes.rst`, DAC matching).
 
 ### Jitter (estimate)
 
