@@ -37,22 +37,30 @@ small charge kicks into one stage node in a single transient, and its device noi
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
 100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
-7dbc8cc, at the worst reference (300 MHz at every corner).
+b5dd470, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
+total is the worst over ten mismatch seeds of the DAC, on which the fine-code quantisation and
+the tracking dither take the largest code step among the codes that the loop visits in lock
+(2.29 LSB on seed 4 at tt, which brings the dither's share there to 2.97 ps).
 
 =============================  ======  ======  =======  ===============
 rms jitter (ps, estimate)      tt      ss_hot  ff_cold  plan's budget
 =============================  ======  ======  =======  ===============
-ring stages                    1.44    1.48    1.28     1.5
-DAC bias                       1.61    1.40    1.89
-TDC quantisation               0.49    0.67    0.38     1
-TDC path                       0.81    0.83    0.73
-gain tracking dither           1.23    1.14    1.26
-fine-code quantisation         0.11    0.10    0.12     0.3
-divider                        0.48    0.49    0.43     0.4 with buffer
-output buffer                  0.25    0.26    0.23
-total, 100 kHz to 100 MHz      2.72    2.63    2.78     5 (stretch 4)
-rms error at the TDC input     4.82    4.82    4.54
+ring stages                    1.39    1.47    1.31     1.5
+DAC bias                       1.03    1.03    1.02     1
+TDC quantisation               0.49    0.67    0.37     1
+TDC path                       0.78    0.81    0.72
+gain tracking dither           1.27    1.06    1.42
+fine-code quantisation         0.12    0.10    0.13     0.3
+divider                        0.46    0.48    0.43     0.4 with buffer
+output buffer                  0.24    0.26    0.23
+total, nominal DAC             2.40    2.40    2.38     2.5
+total, worst of ten DAC seeds  3.62    2.50    3.31     5 (stretch 4)
+rms error at the TDC input     4.54    4.66    4.30
 =============================  ======  ======  =======  ===============
+
+The DAC bias share fell from 1.61, 1.40 and 1.89 ps (clean-clone CI run of commit 7dbc8cc) with
+60 mV of source degeneration on the bias branch, and stays a little above the plan's 1 ps (see
+``doc/design_notes.rst``, DAC bias noise).
 
 The divider, TDC path and buffer shares are scaled from the ring's per-transition jitter by
 the root of the fin ratio of their stages, which reads high because their small stages switch
@@ -67,14 +75,14 @@ the high-pass up to half the reference rate, and the divider and TDC path's jitt
 about 5 ps rms. Near lock the TDC's ±1 codes act as a relay whose gain falls as that error
 grows, so the logic holds the in-lock loop gain by correlating its dither with the decoded
 error (``doc/blocks/logic.rst``, gain tracking). The model's bandwidth runs take that error as
-their reference jitter. ``doc/phase_noise.png`` shows the phase noise by source at ff_cold, the
-worst corner (``make phase-noise``).
+their reference jitter. ``doc/phase_noise.png`` shows the phase noise by source at ff_cold on
+the nominal DAC weights, from the model bench of the clean-clone CI run of commit b5dd470.
 
 =========================================  ======  ======  =======  ======
 ring phase noise at 1 MHz (dBc/Hz, est.)   tt      ss_hot  ff_cold  plan
 =========================================  ======  ======  =======  ======
-from 6.4 GHz                               -84.95  -84.60  -85.20   -85
-from 4.8 GHz                               -87.09  -86.89  -87.99   -87
+from 6.4 GHz                               -84.84  -84.56  -85.50   -85
+from 4.8 GHz                               -87.38  -86.97  -87.98   -87
 =========================================  ======  ======  =======  ======
 
 The ring misses the plan's phase-noise budget by up to 0.4 dB at tt and ss_hot. The total
@@ -109,7 +117,9 @@ wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). Th
 puts each transistor bench's figures at both loads side by side, and names the commit and
 command of every run. Both loads of the ``dco``, ``tdc``, ``cycles`` and ``model`` benches were
 run at commit a94eaef, the ``loop`` bench at tt at commit 7ac5bc0, and the ``tdc_offset`` bench
-at commit d5d5fb3. The circuits in ``analog/`` are the same at the three commits.
+at commit d5d5fb3. The circuits in ``analog/`` are the same at the three commits. The fine DAC
+was mended after these runs (``doc/blocks/dco.rst``, DAC), and its benches were not run again
+with doubled loads, so the rows below that involve the DAC describe the first DAC.
 
 Two blocks were changed for the doubled loads:
 
@@ -143,7 +153,8 @@ Crossings
 The corners pair slow process with heat and fast process with cold. The specification's
 ranges also allow the crossings below, at which each block's shortest bench runs once
 (``make crossings``). The ``dco``, ``tdc`` and ``div16`` runs were made at commit a94eaef and
-the ``tdc_offset`` runs at commit d5d5fb3, on the same circuits. The TDC holds no resistor or
+the ``tdc_offset`` runs at commit d5d5fb3, on the same circuits. The ``dco`` runs hold the first
+fine DAC, which was mended later, and were not repeated. The TDC holds no resistor or
 capacitor that the passives scale, so at slow_low_passives it gives exactly its ss_hot figures.
 
 .. include:: crossings.rst
@@ -151,8 +162,9 @@ capacitor that the passives scale, so at slow_low_passives it gives exactly its 
 Plots
 -----
 
-* ``doc/dco_bands.png``: tuning curves of the bands at tt (``make bands``).
+* ``doc/dco_bands.png``: tuning curves of the bands at tt (``make bands``), from the ``dco``
+  bench of the clean-clone CI run of commit b5dd470.
 * ``doc/lock_transient.png``: phase error and fine code of the typical loop on transistors after
   a wake, with the model's run on the same wake (``make lock``).
-* ``doc/phase_noise.png``: phase noise by source at ff_cold (``make phase-noise``), from the
-  model bench run named above.
+* ``doc/phase_noise.png``: phase noise by source at ff_cold on the nominal DAC weights (``make
+  phase-noise``), from the model bench run named above.

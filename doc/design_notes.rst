@@ -751,6 +751,14 @@ DAC matching
   1%. The bench now prints the largest difference of the two over the seeds
   (dac_superposition_error_lsb), and a row holds it under 0.5 LSB.
 
+* In the clean-clone CI run of commit b5dd470 the DAC fault's model bench stopped at ff_cold:
+  the operating point of its 400 MHz restart deck gave NaN at every node through both shunted
+  retries and gear, so relock_error had no value there and the fault entry failed. The
+  closed-loop decks started the DAC's reference and held gate from a run of the DAC alone, but
+  not the mended DAC's bit gate (vbf). With vbf preset as well the same deck solves, so every
+  closed-loop deck now starts from all three (``closed_loop.BIAS_NODES``). The other benches'
+  figures in that run are from decks without the preset.
+
 In-lock gain tracking
 ---------------------
 

@@ -23,6 +23,8 @@ EDGE = 20e-12
 RELEASE = 0.1e-9
 POWER_ON = 20e-12
 FINE_BITS = 10
+# DAC nodes that the closed-loop decks start from: reference, held bias gate, bits' gate
+BIAS_NODES = ("vref", "vbp", "vbf")
 TAPS = 16
 DIVISION = 16
 
@@ -114,12 +116,14 @@ def tdc_step(values, folder):
 
 
 def dac_bias(values, folder, setup):
-    """The DAC's reference and held mirror-gate voltages in standby, from a run of dco_dac alone.
+    """The DAC's reference, held mirror-gate and bit-gate voltages in standby, from a run of
+    dco_dac alone: {node: V} over BIAS_NODES.
 
     The DAC runs with en high until its mirror gates settle on the reference, then en falls
     and the gates are held with the kick of the standby entry. An operating point taken in
     standby would leave them floating at another level and starve the ring at wake, so the
-    closed-loop decks start from these two voltages.
+    closed-loop decks start from these voltages. The bits' gate is not held, but without
+    its voltage the operating point of some ff_cold decks fails with NaN at every node.
     """
     folder = spice.prepare(folder)
     vdd = values["vdd"]
@@ -140,14 +144,18 @@ def dac_bias(values, folder, setup):
         ".options method=trap rshunt=1e10",
         ".control",
         "tran 1p 400p 0 2p",
-        "let dac_reference = v(xdac.vref)[length(time) - 1]",
-        "let dac_held = v(xdac.vbp)[length(time) - 1]",
-        "print dac_reference dac_held",
+        *[f"let dac_{node} = v(xdac.{node})[length(time) - 1]" for node in BIAS_NODES],
+        f"print {' '.join(f'dac_{node}' for node in BIAS_NODES)}",
         ".endc",
     ]
     deck = spice.write_deck(folder / "dac_bias.sp", "* DAC bias held in standby", lines)
-    found = spice.run(deck, folder, expect=["dac_reference", "dac_held"], quiet=True)
-    return found["dac_reference"], found["dac_held"]
+    found = spice.run(deck, folder, expect=[f"dac_{node}" for node in BIAS_NODES], quiet=True)
+    return {node: found[f"dac_{node}"] for node in BIAS_NODES}
+
+
+def bias_presets(dac, bias):
+    """The .ic terms that start instance dac's bias nodes from dac_bias's voltages."""
+    return " ".join(f"v({dac}.{node})={bias[node]:.4f}" for node in BIAS_NODES)
 
 
 def wake_time(setup):
@@ -326,9 +334,9 @@ def deck(setup, values, folder, paused=False):
         lines.append(f"Xlogic_{name} {name}_n vdd 0 {name} {INVERTER}")
 
     if ring_node:
-        reference, held = dac_bias(values, folder / "bias", setup)
+        bias = dac_bias(values, folder / "bias", setup)
         dac = ring_node.replace("vring", "xdac")
-        lines.append(f".ic v({ring_node})={setup.vring:.4f} v({dac}.vref)={reference:.4f} v({dac}.vbp)={held:.4f}")
+        lines.append(f".ic v({ring_node})={setup.vring:.4f} {bias_presets(dac, bias)}")
 
     saved = ["ref", "fb", ck_node, "en", "rst", "locked", *setup.extra_save]
     stop = stop_time(setup)

@@ -81,7 +81,6 @@ def deck(values, folder, band, fine, vring, bias, standby, duration=DURATION, ma
     seconds after time zero. Returns the deck and its stop time.
     """
     vdd = values["vdd"]
-    reference, held = bias
     stop = (math.floor((standby + duration) / 1e-12) + 0.5) * 1e-12
     wake = dco.EDGE + standby
     parts = dco.deck_head(values, folder)
@@ -90,7 +89,7 @@ def deck(values, folder, band, fine, vring, bias, standby, duration=DURATION, ma
     parts += dco.load_lines()
     levels = {name[1:]: level for name, level in dco.code_levels(vdd, band, fine).items()}
     parts += [
-        f".ic v(vring)={vring:.4f} v(xdac.vref)={reference:.4f} v(xdac.vbp)={held:.4f}",
+        f".ic v(vring)={vring:.4f} {closed_loop.bias_presets('xdac', bias)}",
         f".nodeset v(xring.n1)={vring:.4f} v(xring.n2)=0 v(xring.n3)={vring:.4f} v(xring.ckb)={vdd:g} v(ck)=0",
         dco.driver_nodesets(vdd, {**levels, "en": vdd, "rst": 0.0}),
         ".control",

@@ -138,30 +138,30 @@ and each driven pin, and starts it with ``noopiter`` (see the design notes).
 Results
 -------
 
-All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco --corner CORNER
--j 1`` at commit ce9ae95, one run a corner. The vring rows give the range over the 64 bands.
+All figures are on the schematic, from the ``dco`` bench in the clean-clone CI run of commit
+b5dd470 (``signoff run signoff/nenuphar.toml``). The vring rows give the range over the 64 bands.
 
 =============================  ==============  ==============  ==============
 figure                         tt              ss_hot          ff_cold
 =============================  ==============  ==============  ==============
-f_min_ghz (at most 4.8)        3.2544          2.8007          4.0858
-f_max_ghz (at least 6.4)       10.4697         10.1341         11.2721
-overlap_min_pct (at least 30)  79.57           81.13           74.25
-kdco_min_mhz                   0.6066          0.5601          0.6297
-kdco_max_mhz                   0.8903          0.7994          0.9347
-band_step_max_pct              3.017           2.896           4.067
-vring fine 0 (V)               0.434 to 0.438  0.433 to 0.436  0.436 to 0.439
-vring fine 1023 (V)            0.449 to 0.452  0.451 to 0.454  0.448 to 0.451
-cpu_minutes                    13.38           10.56           9.02
+f_min_ghz (at most 4.8)        3.2442          2.7652          4.0839
+f_max_ghz (at least 6.4)       10.4924         9.9660          11.4041
+overlap_min_pct (at least 30)  80.47           78.57           76.65
+kdco_min_mhz                   0.6317          0.5295          0.6814
+kdco_max_mhz                   0.9254          0.7522          1.0367
+band_step_max_pct              3.022           2.950           4.052
+vring fine 0 (V)               0.434 to 0.437  0.432 to 0.434  0.436 to 0.439
+vring fine 1023 (V)            0.449 to 0.453  0.448 to 0.451  0.449 to 0.452
+cpu_minutes                    12.23           13.16           11.63
 =============================  ==============  ==============  ==============
 
 K_DCO comes from two runs, one a fine end, and each run's operating point sets the DAC's held
 bias only within its tolerance, which moves K_DCO by up to about 2% from run to run (see the
 design notes).
 
-The ring holds 48 transistors and the DAC 59, counting each bit's local inverter and the
-start-up path. The bench deck holds 248 with the 19 driving inverters, clkbuf (8) and div16
-(99). Before the start-up path was added it measured about 6.5 ms a time point (3.8 Newton
+The ring holds 48 transistors and the DAC 74, counting each bit's local inverter and dump
+switch and the start-up paths. The bench deck holds 263 with the 19 driving inverters, clkbuf
+(8) and div16 (99). With the first DAC (59 transistors) and before the start-up path was added it measured about 6.5 ms a time point (3.8 Newton
 iterations a point), that is about 27 µs per transistor and point rather than 12 µs. Ring and
 DAC alone cost about 1 s per simulated ns at a 2.5 ps step.
 
@@ -263,8 +263,10 @@ dac_vring_v, dac_lsb_mhz       vring and K_DCO at the 6.4 GHz code
 dac_gain_ghz_per_ma            ring gain per DAC current at that code
 =============================  ========================================================
 
-The figures below are from ``signoff sim signoff/nenuphar.toml dac --corner CORNER --out
-/work/runs/mend5-dac-CORNER``, one corner at a time, on the schematic, at commit 1de9332.
+The figures below are from ``signoff sim signoff/nenuphar.toml dac --corner CORNER``, one corner
+at a time, on the schematic, at commit 1de9332. The ``dac`` bench of the clean-clone CI run of
+commit b5dd470, on the same netlist and bench, printed the same figures but for its CPU
+minutes (3.29, 2.78 and 3.41).
 
 ==============================  ========  ========  ========
 figure                          tt        ss_hot    ff_cold

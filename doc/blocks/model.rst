@@ -387,8 +387,9 @@ for a seed, because they cost most of the model's time. For each seed:
 * the gains are normalised over the nominal run's 32 start phases a reference, and the median
   fit gives the seed's typical gains;
 * the jitter estimate and the error at the TDC input are taken at those gains, and the fine
-  code's quantisation takes the largest step by magnitude between the codes that the fine code
-  visits in lock (the locked code ±8 and the tracking dither) in place of 1 LSB;
+  code's quantisation and the tracking dither take the largest step by magnitude between the
+  codes that the fine code visits in lock (the locked code ±8 and the tracking dither) in place
+  of 1 LSB;
 * bandwidth and peaking are run at the nominal cold starts' extreme gains, each scaled by the
   seed's typical gain over the nominal one at its reference, with tones from σ/4, because most
   seeds' sweeps do not resolve σ/8 (on the stored tt file, the 19 cases that resolved at both
@@ -630,7 +631,7 @@ TDC quantisation       step² / 12 / (f_ref/2)                     H (low-pass)
 TDC sample path        σ_tdc² / (f_ref/2)                         H
 fine code              (s·K/(f0·f_ref))² / 12 / (f_ref/2), plus   1 - H
                        the unshaped cut below 1/64 LSB
-tracking dither        (D·K/(f0·f_ref))² / (f_ref/2) /            1 - H
+tracking dither        (s·D·K/(f0·f_ref))² / (f_ref/2) /          1 - H
                        (2 sin(π f/f_ref))²
 divider                σ_div² / (f_ref/2)                         H
 output path            σ_buf² / (f0/2)                            1

@@ -51,7 +51,7 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit 7dbc8cc
+bench that made it. Every figure below comes from the clean-clone CI run of commit b5dd470
 (`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
@@ -60,33 +60,36 @@ measured at the corner.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest band, fine 0 (GHz) | at most 4.8 | 3.254 | 2.801 | 4.086 | `dco` |
-| highest band, fine 1023 (GHz) | at least 6.4 | 10.470 | 10.134 | 11.272 | `dco` |
-| least band overlap (%) | at least 30 | 79.6 | 81.1 | 74.3 | `dco` |
-| K_DCO over bands in range (MHz/LSB) | | 0.61 to 0.90 | 0.56 to 0.80 | 0.63 to 0.94 | `model` |
+| lowest band, fine 0 (GHz) | at most 4.8 | 3.244 | 2.765 | 4.084 | `dco` |
+| highest band, fine 1023 (GHz) | at least 6.4 | 10.492 | 9.966 | 11.404 | `dco` |
+| least band overlap (%) | at least 30 | 80.5 | 78.6 | 76.7 | `dco` |
+| K_DCO over bands in range (MHz/LSB) | | 0.63 to 0.93 | 0.53 to 0.75 | 0.68 to 1.04 | `model` |
+| fine DAC's worst DNL, 10 seeds at 12 mV scaled by area (LSB) | at most 4 | 1.99 | 1.59 | 2.50 | `dac` |
+| fine DAC's monotonic seeds, of 10 | | 4 | 6 | 4 | `dac` |
+| DCO's slowest / fastest code, worst seed (GHz, estimate) | at most 4.8 / at least 6.4 | 3.29 / 10.45 | 2.80 / 9.97 | 4.16 / 11.27 | `dac` |
 | TDC step (ps) | at most 14 | 7.49 | 10.21 | 5.68 | `tdc` |
 | TDC span (ps) | | 119.8 | 163.4 | 90.8 | `tdc` |
 | TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | -1.70 | -2.01 | -2.03 | `tdc_offset` |
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.182 | 0.186 | 0.142 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
-| restart error at 300 / 400 MHz (ps) | at most 80 | -32.4 / +6.5 | +10.8 / +49.3 | -57.5 / -20.9 | `cycles` |
+| restart error at 300 / 400 MHz (ps) | at most 80 | -41.2 / -2.2 | +6.4 / +43.4 | -71.0 / -34.3 | `cycles` |
 
 The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
-configuration. The DAC's mismatch over ten seeds at 12 mV on a minimum device scaled by area
-gives a worst DNL of 1.99, 1.59 and 2.50 LSB at tt, ss_hot and ff_cold (`dac` bench, `signoff sim`
-at commit 1de9332, against 14.0, 10.2 and 17.7 LSB before the mend).
+configuration, and so are the DAC's. The DAC's worst DNL was 14.0, 10.2 and 17.7 LSB before its
+unit sources were made 320 nm long. The 60 mV of source degeneration that lowers the DAC bias's
+noise moved the restart error at ff_cold from -57.5 to -71.0 ps (`doc/design_notes.rst`).
 
 ### Closed loop (schematic)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
-| locked and held | locked | after 22 cycles | after 23 cycles | after 24 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 1.53 | 4.30 | 2.21 | `loop` |
-| first error after the wake and the stated step (ps) | | +47.3 | +90.7 | -62.5 | `loop` |
-| model against loop over the settling window (%) | at most 20 | 3.79 | 5.14 | 3.64 | `loop` |
+| locked and held | locked | after 21 cycles | after 23 cycles | after 25 cycles | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 3.91 | 3.84 | 1.82 | `loop` |
+| first error after the wake and the stated step (ps) | | -40.7 | +85.7 | -71.9 | `loop` |
+| model against loop over the settling window (%) | at most 20 | 5.93 | 4.48 | 2.05 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
 deck, with the reference moved by a stated 40 ps at the wake edge against the restart residual
@@ -101,33 +104,33 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.67 | 4.57 | 4.74 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.27 | 4.99 | 5.60 | `model` |
-| peaking (dB) | at most 2 | 1.37 | 1.44 | 1.38 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.100 | 0.133 | 0.100 | `model` |
-| phase error after relock (ps) | at most 25 | 10.73 | 10.83 | 10.58 | `model` |
-| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 7.71 | 7.93 | 7.75 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.27 | 5.56 | 6.52 | `model` |
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.41 | 4.38 | 4.46 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.30 | 5.18 | 5.84 | `model` |
+| peaking (dB) | at most 2 | 1.56 | 1.52 | 1.50 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.100 | 0.133 | 0.103 | `model` |
+| phase error after relock (ps) | at most 25 | 11.65 | 10.83 | 11.92 | `model` |
+| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 7.68 | 8.02 | 7.56 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.11 | 5.50 | 6.77 | `model` |
 
 The bandwidth is measured on the quantised loop with the in-lock gain tracking running, at
 the lowest and highest gains that 1000 cold starts fit at each of 300, 350 and 400 MHz, with
-the rms error at the TDC input (4.5 to 4.8 ps) as reference jitter and the smallest phase tone
-that resolves (0.55 to 1.17 ps). The model prints the gains it judged and the tone.
+the rms error at the TDC input (4.3 to 4.7 ps) as reference jitter and the smallest phase tone
+that resolves (up to 1.14 ps). The model prints the gains it judged and the tone.
 
-The model bench judges every row but cold lock and the fit error over the nominal DAC weights
-and the DAC's ten mismatch seeds. With the mended DAC (320 nm unit sources) every row holds on
-every seed at tt and ff_cold (`signoff sim signoff/nenuphar.toml model` at commit 589e5c2):
-4.41 to 5.30 MHz and 1.56 dB at tt, 4.46 to 5.84 MHz and 1.50 dB at ff_cold. The first DAC's
-seeds missed bandwidth and peaking (`doc/design_notes.rst`, DAC matching).
+Every row but cold lock and the fit error is the worst over the nominal DAC weights and the
+DAC's ten mismatch seeds, on which the model runs gain normalisation, bandwidth, peaking, jitter
+and relock again (`doc/blocks/model.rst`, DAC mismatch). The first DAC's seeds missed bandwidth
+and peaking (`doc/design_notes.rst`, DAC matching).
 
 ### Jitter (estimate)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz (ps) | at most 5 (stretch 4) | 2.72 | 2.63 | 2.78 | `model` |
-| rms error at the TDC input (ps) | | 4.82 | 4.82 | 4.54 | `model` |
-| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.95 | -84.60 | -85.20 | `model` |
-| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.09 | -86.89 | -87.99 | `model` |
+| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and ten seeds (ps) | at most 5 (stretch 4) | 3.62 | 2.50 | 3.31 | `model` |
+| rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.40 | 2.40 | 2.38 | `model` |
+| rms error at the TDC input (ps) | | 4.54 | 4.66 | 4.30 | `model` |
+| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.84 | -84.56 | -85.50 | `model` |
+| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.38 | -86.97 | -87.98 | `model` |
 
 The shares of each source are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at
 ff_cold.
