@@ -755,9 +755,11 @@ DAC matching
   the operating point of its 400 MHz restart deck gave NaN at every node through both shunted
   retries and gear, so relock_error had no value there and the fault entry failed. The
   closed-loop decks started the DAC's reference and held gate from a run of the DAC alone, but
-  not the mended DAC's bit gate (vbf). With vbf preset as well the same deck solves, so every
-  closed-loop deck now starts from all three (``closed_loop.BIAS_NODES``). The other benches'
-  figures in that run are from decks without the preset.
+  not the mended DAC's bit gate (vbf). With vbf preset as well the same deck solves. Presetting
+  it in every closed-loop deck made the ``cycles`` bench's 300 MHz deck at ff_cold collapse its
+  time step with trap and with gear (clean-clone CI run of commit 8041285), so a closed-loop
+  run whose deck fails is run once more with vbf preset (``closed_loop.run``), and every deck
+  that solved before is unchanged.
 
 In-lock gain tracking
 ---------------------

@@ -23,8 +23,10 @@ EDGE = 20e-12
 RELEASE = 0.1e-9
 POWER_ON = 20e-12
 FINE_BITS = 10
-# DAC nodes that the closed-loop decks start from: reference, held bias gate, bits' gate
+# DAC nodes that the DAC-alone run gives: reference, held bias gate, bits' gate. The
+# closed-loop decks start from the first two, and from the bits' gate too in a second try.
 BIAS_NODES = ("vref", "vbp", "vbf")
+HELD_NODES = ("vref", "vbp")
 TAPS = 16
 DIVISION = 16
 
@@ -153,9 +155,9 @@ def dac_bias(values, folder, setup):
     return {node: found[f"dac_{node}"] for node in BIAS_NODES}
 
 
-def bias_presets(dac, bias):
+def bias_presets(dac, bias, nodes=HELD_NODES):
     """The .ic terms that start instance dac's bias nodes from dac_bias's voltages."""
-    return " ".join(f"v({dac}.{node})={bias[node]:.4f}" for node in BIAS_NODES)
+    return " ".join(f"v({dac}.{node})={bias[node]:.4f}" for node in nodes)
 
 
 def wake_time(setup):
@@ -244,7 +246,7 @@ def wake_lines(vdd):
     ]
 
 
-def deck(setup, values, folder, paused=False):
+def deck(setup, values, folder, paused=False, presets=HELD_NODES):
     """Write the closed-loop deck and build the logic for it.
 
     Returns the deck's path, its end time, the ck node and the commands that write its
@@ -336,7 +338,7 @@ def deck(setup, values, folder, paused=False):
     if ring_node:
         bias = dac_bias(values, folder / "bias", setup)
         dac = ring_node.replace("vring", "xdac")
-        lines.append(f".ic v({ring_node})={setup.vring:.4f} {bias_presets(dac, bias)}")
+        lines.append(f".ic v({ring_node})={setup.vring:.4f} {bias_presets(dac, bias, presets)}")
 
     saved = ["ref", "fb", ck_node, "en", "rst", "locked", *setup.extra_save]
     stop = stop_time(setup)
@@ -420,7 +422,15 @@ def run(setup, values, folder, stop=None):
     wake = wake_time(setup)
     ended = {}
     if stop is None:
-        found, cpu = spice.run_timed(path, folder, end_time=end)
+        # Some ff_cold decks of the mended DAC fail their operating point with NaN at every
+        # node unless the bits' gate starts from the DAC-alone run too, while others then
+        # collapse their step, so the preset is the second try.
+        try:
+            found, cpu = spice.run_timed(path, folder, end_time=end)
+        except spice.SimulationFailed as first:
+            _log(f"  {Path(folder).name}: {first}; again with the bits' gate preset")
+            path, end, ck_node, results = deck(setup, values, folder, presets=BIAS_NODES)
+            found, cpu = spice.run_timed(path, folder, end_time=end)
     else:
         # end the run at the rule's cycle
         def done(text):

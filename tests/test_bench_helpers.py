@@ -580,13 +580,15 @@ def test_pause_problems_leave_out_the_pause_report_only():
 
 
 # DAC bias presets of the closed-loop decks
-def test_bias_presets_name_every_bias_node():
+def test_bias_presets_name_the_held_nodes_and_on_request_the_bits_gate():
     bias = {"vref": 0.348, "vbp": 0.3483, "vbf": 0.33}
     terms = closed_loop.bias_presets("xpll.xdac", bias)
     print(terms)
-    assert terms == "v(xpll.xdac.vref)=0.3480 v(xpll.xdac.vbp)=0.3483 v(xpll.xdac.vbf)=0.3300"
+    assert terms == "v(xpll.xdac.vref)=0.3480 v(xpll.xdac.vbp)=0.3483"
+    every = closed_loop.bias_presets("xpll.xdac", bias, closed_loop.BIAS_NODES)
+    assert every == "v(xpll.xdac.vref)=0.3480 v(xpll.xdac.vbp)=0.3483 v(xpll.xdac.vbf)=0.3300"
 
 
 def test_bias_presets_need_every_node():
     with pytest.raises(KeyError):
-        closed_loop.bias_presets("xdac", {"vref": 0.348, "vbp": 0.3483})
+        closed_loop.bias_presets("xdac", {"vref": 0.348, "vbp": 0.3483}, closed_loop.BIAS_NODES)
