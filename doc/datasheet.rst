@@ -37,7 +37,7 @@ small charge kicks into one stage node in a single transient, and its device noi
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
 100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
-b5dd470, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
+5a82cda, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
 total is the worst over ten mismatch seeds of the DAC, on which the fine-code quantisation and
 the tracking dither take the largest code step among the codes that the loop visits in lock
 (2.29 LSB on seed 4 at tt, which brings the dither's share there to 2.97 ps).

@@ -576,6 +576,14 @@ faults (s)                             1477         1249         992          98
    (305.8 CPU-minutes), so the machine's own speed moved the result by more than the change
    of scheduling did.
 
+The fine DAC's mend then added the ``dac`` bench (about 3 CPU-minutes a corner) and the model's
+seed step (about 4 CPU-minutes a corner, rerun at every corner by the DAC fault). The clean-clone
+run of commit 5a82cda took 3847 s, with 275.0 CPU-minutes in its benches, 2270 s of spec check
+and 1497 s of faults. The ``cycles`` bench at ff_cold, whose 400 MHz deck collapses its time step
+with trap and runs again with gear, ended about 44 minutes in and set the spec check's length.
+Two clean-clone runs before it failed: that of b5dd470 on the DAC fault (2502 s of spec check
+and 1126 s of faults) and that of 8041285 on the ``cycles`` bench at ff_cold (see DAC matching).
+
 None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to
 254 CPU-minutes on 8 cores, takes at least 29 to 32 minutes, and the faults, which rerun the
 dco, model, tdc_offset and logic benches after the benches, add 16 to 19 minutes. The typical

@@ -252,7 +252,7 @@ one more reviewer with the model and the CI run's records, whose faults are CP1 
        were shown to tolerate), ``dac_superposition``, ``dac_seeds``, ``dac_sigma``,
        ``dac_window_low`` and ``dac_window_high`` at every corner, and the ``model``
        bench's rows on the worst of the nominal weights and ten seeds, in the
-       clean-clone CI run of commit b5dd470.
+       clean-clone CI run of commit 5a82cda.
    * - LR6
      - The settling run was closed only at 400 MHz.
      - Unproven at one reference end
@@ -291,7 +291,7 @@ one more reviewer with the model and the CI run's records, whose faults are CP1 
        cell and measures no weight in the logic, so it absorbs nothing, and the fault
        (the top bit drawn with 256 units) is kept on the new netlist.
      - The ``dac_msb_weight`` fault at every corner in the clean-clone CI run of commit
-       b5dd470.
+       5a82cda.
    * - CP4
      - A timeout on every waiting state times out STANDBY's hold for the wake request
        and LOCK. A standby longer than the timeout then drops the retained codes, and

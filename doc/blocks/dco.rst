@@ -139,7 +139,7 @@ Results
 -------
 
 All figures are on the schematic, from the ``dco`` bench in the clean-clone CI run of commit
-b5dd470 (``signoff run signoff/nenuphar.toml``). The vring rows give the range over the 64 bands.
+5a82cda (``signoff run signoff/nenuphar.toml``). The vring rows give the range over the 64 bands.
 
 =============================  ==============  ==============  ==============
 figure                         tt              ss_hot          ff_cold
@@ -152,7 +152,7 @@ kdco_max_mhz                   0.9254          0.7522          1.0367
 band_step_max_pct              3.022           2.950           4.052
 vring fine 0 (V)               0.434 to 0.437  0.432 to 0.434  0.436 to 0.439
 vring fine 1023 (V)            0.449 to 0.453  0.448 to 0.451  0.449 to 0.452
-cpu_minutes                    12.23           13.16           11.63
+cpu_minutes                    11.43           12.28           10.71
 =============================  ==============  ==============  ==============
 
 K_DCO comes from two runs, one a fine end, and each run's operating point sets the DAC's held
@@ -265,8 +265,8 @@ dac_gain_ghz_per_ma            ring gain per DAC current at that code
 
 The figures below are from ``signoff sim signoff/nenuphar.toml dac --corner CORNER``, one corner
 at a time, on the schematic, at commit 1de9332. The ``dac`` bench of the clean-clone CI run of
-commit b5dd470, on the same netlist and bench, printed the same figures but for its CPU
-minutes (3.29, 2.78 and 3.41).
+commit 5a82cda, on the same netlist and bench, printed the same figures but for its CPU
+minutes (3.17, 2.82 and 3.26).
 
 ==============================  ========  ========  ========
 figure                          tt        ss_hot    ff_cold

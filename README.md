@@ -51,7 +51,7 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit b5dd470
+bench that made it. Every figure below comes from the clean-clone CI run of commit 5a82cda
 (`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
