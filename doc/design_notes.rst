@@ -580,7 +580,7 @@ The fine DAC's mend then added the ``dac`` bench (about 3 CPU-minutes a corner) 
 seed step (about 4 CPU-minutes a corner, rerun at every corner by the DAC fault). The clean-clone
 run of commit 5a82cda took 3847 s, with 275.0 CPU-minutes in its benches, 2270 s of spec check
 and 1497 s of faults. The ``cycles`` bench at ff_cold, whose 400 MHz deck collapses its time step
-with trap and runs again with gear, ended about 44 minutes in and set the spec check's length.
+with trap and runs again with gear, took 38 minutes of wall time, the longest bench.
 Two clean-clone runs before it failed: that of b5dd470 on the DAC fault (2502 s of spec check
 and 1126 s of faults) and that of 8041285 on the ``cycles`` bench at ff_cold (see DAC matching).
 
