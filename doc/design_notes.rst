@@ -68,8 +68,10 @@ These are the failures met while the DCO was designed, each with its cause and f
   gave overlap_min_pct -2.91 at tt (``signoff sim ... dco --corner tt`` on a patched copy).
   Doubling the top bit instead pushes band 32 out of 4.8 to 6.4 GHz, so the pair is left out
   of the overlap figure and nothing fails, although 4.8 to 4.93 GHz would then be uncovered at
-  tt (worked out from the band table, not simulated). A figure for the window's coverage is
-  open.
+  tt (worked out from the band table, not simulated). The overlap figure now counts every
+  adjacent pair of which either band reaches 4.8 to 6.4 GHz, and a gap gives a negative share,
+  so that hole fails band_overlap (pytest cases with a gap at each edge of the window, in both
+  band orders, in ``tests/test_measure_dco.py``).
 
 TDC
 ---

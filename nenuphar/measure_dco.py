@@ -66,15 +66,17 @@ def reaches(band, window=WINDOW):
 
 
 def band_overlap(bands, window=WINDOW):
-    """Least overlap of adjacent bands that reach the window, in percent of the narrower.
+    """Least overlap of adjacent bands of which either reaches the window, in percent of the narrower.
 
-    bands is a list of (f_low, f_high) in band order. A pair that does not overlap at
-    all counts as 0 (or less, as the gap over the narrower band) so a hole shows up.
+    bands is a list of (f_low, f_high) in band order. A pair that does not overlap gives
+    the gap over the narrower band as a negative share, so a hole shows up. A pair counts
+    when either band reaches the window, because a band that stops short of the window's
+    edge next to one that starts inside it leaves the edge uncovered.
     """
     _check_bands(bands)
     shares = []
     for (low_a, high_a), (low_b, high_b) in zip(bands, bands[1:]):
-        if not (reaches((low_a, high_a), window) and reaches((low_b, high_b), window)):
+        if not (reaches((low_a, high_a), window) or reaches((low_b, high_b), window)):
             continue
         common = min(high_a, high_b) - max(low_a, low_b)
         narrower = min(high_a - low_a, high_b - low_b)

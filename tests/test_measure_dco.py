@@ -86,9 +86,9 @@ def test_overlap_uses_narrower_band_in_both_orders():
 
 
 def test_overlap_takes_least_pair_in_window():
-    print("three pairs, the worst inside the window counts, one outside does not")
+    print("the least pair counts, also where one band of it lies above the window")
     bands = [(7.0e9, 8.0e9), (6.9e9, 7.9e9), (6.0e9, 7.0e9), (5.2e9, 6.2e9), (4.9e9, 5.9e9)]
-    assert measure_dco.band_overlap(bands) == pytest.approx(20.0)
+    assert measure_dco.band_overlap(bands) == pytest.approx(10.0)
     reversed_order = [(4.9e9, 5.9e9), (5.2e9, 6.2e9), (6.0e9, 7.0e9)]
     assert measure_dco.band_overlap(reversed_order) == pytest.approx(20.0)
 
@@ -96,6 +96,31 @@ def test_overlap_takes_least_pair_in_window():
 def test_gap_is_negative():
     print("bands with a hole between them")
     assert measure_dco.band_overlap([(6.0e9, 6.5e9), (5.0e9, 5.5e9)]) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("edge, bands, share", [
+    ("low", [(5.0e9, 6.0e9), (3.8e9, 4.6e9)], -50.0),
+    ("high", [(6.6e9, 7.6e9), (5.8e9, 6.2e9)], -100.0),
+])
+def test_gap_at_window_edge(edge, bands, share):
+    print(f"a band that stops short of the window's {edge} edge beside one that starts inside it, both orders")
+    assert measure_dco.band_overlap(bands) == pytest.approx(share)
+    assert measure_dco.band_overlap(bands[::-1]) == pytest.approx(share)
+
+
+def test_gap_at_window_edge_beside_good_pairs():
+    print("good pairs inside the window, a gap at the low edge below them, both orders")
+    bands = [(6.2e9, 7.2e9), (5.6e9, 6.6e9), (5.0e9, 6.0e9), (4.0e9, 4.7e9)]
+    share = 100 * (4.7e9 - 5.0e9) / (4.7e9 - 4.0e9)
+    assert measure_dco.band_overlap(bands) == pytest.approx(share)
+    assert measure_dco.band_overlap(bands[::-1]) == pytest.approx(share)
+
+
+def test_pair_outside_window_is_left_out():
+    print("a gap between two bands that both miss the window does not count")
+    bands = [(8.0e9, 9.0e9), (7.0e9, 7.8e9), (6.2e9, 7.2e9), (5.2e9, 6.4e9), (4.4e9, 5.4e9)]
+    assert measure_dco.band_overlap(bands) == pytest.approx(20.0)
+    assert measure_dco.band_overlap(bands[::-1]) == pytest.approx(20.0)
 
 
 def test_gains_per_band():

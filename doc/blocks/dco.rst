@@ -117,7 +117,9 @@ whose period drifts by more than 0.5% between the halves of its window fails the
 any missing waveform or short run.
 
 The bench prints f_min_ghz (band 63, fine 0), f_max_ghz (band 0, fine 1023), overlap_min_pct,
-kdco_min_mhz and kdco_max_mhz (mean K_DCO of each band that reaches 4.8 to 6.4 GHz) and
+the least overlap over every adjacent pair of which either band reaches 4.8 to 6.4 GHz as a
+share of the narrower band (a gap is a negative share, so a band that stops short of the
+window's edge beside one that starts inside it fails), kdco_min_mhz and kdco_max_mhz (mean K_DCO of each band that reaches 4.8 to 6.4 GHz) and
 band_step_max_pct, and writes ``dco_bands.csv`` (band, both frequencies, K_DCO and vring at both
 fine ends) into the run folder.
 
