@@ -12,6 +12,8 @@ from nenuphar import figures  # noqa: E402
 from nenuphar.figures import Limit, RunError, number  # noqa: E402
 
 CONFIG = "signoff/nenuphar.toml"
+# each run keeps its commit and command here, written when it ran
+RECORD = "crossing_run.json"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # name: corner, settings on top of it, and what the crossing is
 CROSSINGS = {
@@ -26,6 +28,7 @@ BENCHES = {
     "tdc": "TDC",
     "tdc_offset": "TDC zero crossing",
     "div16": "divider",
+    "dac": "fine DAC",
 }
 # The divider has no row of the specification. It works when it divides by 16 up to the top of
 # the output range, gives its first fb edge on the 16th ck edge, and holds its preset while ck
@@ -106,14 +109,27 @@ def pivot(records, worst, crossings):
     return table
 
 
+def record(bench, crossing, out, commit):
+    """Keep the commit and command of a crossing run in its folder."""
+    corner, at, _ = CROSSINGS[crossing]
+    folder = out / f"{bench}_{crossing}"
+    figures.record_run(folder, RECORD, bench, crossing, commit, figures.made_by(folder, CONFIG, bench, corner, at))
+
+
 def sources_of(runs, out):
-    """Bench, crossing, commit and the signoff command of each run."""
+    """Bench, crossing, commit and the signoff command of each run.
+
+    A run's own record names it. Without one, the run is named by the commit of the work tree
+    that holds its folder.
+    """
     rows = []
     for bench, crossing in runs:
         corner, at, _ = CROSSINGS[crossing]
         folder = out / f"{bench}_{crossing}"
-        rows.append([bench, crossing, figures.origin(folder),
-                     f"``{figures.made_by(folder, CONFIG, bench, corner, at)}``"])
+        kept = figures.recorded_run(folder, RECORD, bench, crossing)
+        if kept is None:
+            kept = figures.origin(folder), figures.made_by(folder, CONFIG, bench, corner, at)
+        rows.append([bench, crossing, kept[0], f"``{kept[1]}``"])
     return rows
 
 
@@ -180,7 +196,10 @@ def main():
     # run the benches
     if not args.table_only:
         log(f"{len(runs)} crossing runs, {args.jobs} at a time")
+        commit = figures.origin(ROOT)
         figures.simulate(runs, lambda *job: command(*job, args.out), ROOT, args.jobs, log)
+        for bench, crossing in runs:
+            record(bench, crossing, args.out, commit)
 
     # judge the figures
     log("reading the runs")

@@ -2,7 +2,6 @@
 """Transistor benches with doubled wire loads"""
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ from nenuphar import figures  # noqa: E402
 from nenuphar.figures import RunError, number  # noqa: E402
 
 CONFIG = "signoff/nenuphar.toml"
-BENCHES = ("dco", "tdc", "tdc_offset", "cycles", "model", "loop")
+BENCHES = ("dco", "dac", "tdc", "tdc_offset", "cycles", "model", "loop")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # the loop bench's settling run on transistors is required at tt alone
 SINGLE_CORNER = {"loop": "tt"}
@@ -79,25 +78,13 @@ def compare(runs, baseline, out, limits, corners):
 def record(bench, corner, out, commit):
     """Keep the commit and command of a run with doubled loads in its folder."""
     folder = out / f"{bench}_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = {"bench": bench, "corner": corner, "commit": commit,
-            "command": figures.made_by(folder, CONFIG, bench, corner, {"cwire": DOUBLED})}
-    (folder / RECORD).write_text(json.dumps(text, indent=1) + "\n")
+    figures.record_run(folder, RECORD, bench, corner, commit,
+                       figures.made_by(folder, CONFIG, bench, corner, {"cwire": DOUBLED}))
 
 
 def recorded(folder, bench, corner):
     """(commit, command) that a run's folder recorded, or None without a record."""
-    path = Path(folder) / RECORD
-    if not path.is_file():
-        return None
-    try:
-        found = json.loads(path.read_text())
-        commit, command = found["commit"], found["command"]
-        if (found["bench"], found["corner"]) != (bench, corner) or not commit or not command:
-            raise ValueError(f"it is for {found['bench']} at {found['corner']} or names no commit or command")
-    except (ValueError, KeyError, TypeError) as error:
-        raise RunError(f"{path}: garbled run record ({error})") from error
-    return commit, command
+    return figures.recorded_run(folder, RECORD, bench, corner)
 
 
 def source(bench, corner, load, folder, at):

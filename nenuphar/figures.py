@@ -1,6 +1,7 @@
 """Figures of signoff runs against the specification's limits"""
 
 import csv
+import json
 import math
 import re
 import subprocess
@@ -402,3 +403,25 @@ def relative(path, root):
     except ValueError:
         return str(path)
 
+
+def record_run(folder, name, bench, corner, commit, command):
+    """Keep the commit and command of a bench run in its folder, as file `name`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = {"bench": bench, "corner": corner, "commit": commit, "command": command}
+    (folder / name).write_text(json.dumps(text, indent=1) + "\n")
+
+
+def recorded_run(folder, name, bench, corner):
+    """(commit, command) that a run's folder recorded in file `name`, or None without a record."""
+    path = Path(folder) / name
+    if not path.is_file():
+        return None
+    try:
+        found = json.loads(path.read_text())
+        commit, command = found["commit"], found["command"]
+        if (found["bench"], found["corner"]) != (bench, corner) or not commit or not command:
+            raise ValueError(f"it is for {found['bench']} at {found['corner']} or names no commit or command")
+    except (ValueError, KeyError, TypeError) as error:
+        raise RunError(f"{path}: garbled run record ({error})") from error
+    return commit, command

@@ -380,6 +380,32 @@ def test_wire_runs_are_named_by_their_own_record(tmp_path):
          "``signoff sim signoff/nenuphar.toml dco --corner ss_hot --at cwire=3e-16``"]]
 
 
+def test_crossing_runs_are_named_by_their_own_record(tmp_path):
+    print("a crossing run names the commit it recorded, not the work tree's later one")
+    crossings = load("crossings")
+    out = tmp_path / "crossings"
+    make_run(out / "div16_fast_hot", "div16", "ff_cold_temp_125.0_vdd_0.665", "first_edge_ck_count = 16\n")
+    first = commit_all(tmp_path)
+    crossings.record("div16", "fast_hot", out, first)
+    (tmp_path / "marker").write_text("two\n")
+    subprocess.run(["git", "-C", str(tmp_path), "-c", "user.name=test", "-c", "user.email=test@localhost",
+                    "commit", "-qam", "later"], check=True)
+    assert figures.origin(out) != first
+    assert crossings.sources_of([("div16", "fast_hot")], out) == [
+        ["div16", "fast_hot", first,
+         "``signoff sim signoff/nenuphar.toml div16 --corner ff_cold --at temp=125 --at vdd=0.665``"]]
+
+
+def test_a_garbled_crossing_record_fails(tmp_path):
+    crossings = load("crossings")
+    out = tmp_path / "crossings"
+    (out / "div16_fast_hot").mkdir(parents=True)
+    (out / "div16_fast_hot" / crossings.RECORD).write_text('{"bench": "div16", "corner": "slow_cold", '
+                                                           '"commit": "abc1234", "command": "x"}')
+    with pytest.raises(RunError):
+        crossings.sources_of([("div16", "fast_hot")], out)
+
+
 def test_a_baseline_outside_a_work_tree_is_not_recorded(tmp_path):
     wires = load("wires")
     base = make_run(tmp_path / "base", "dco", "tt", "f_max_ghz = 8.0\n")
