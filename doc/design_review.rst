@@ -454,9 +454,9 @@ last column is planned coverage.
      - A gap at the window's edge passes
      - Every adjacent pair of which either band reaches the window is counted,
        and a gap gives a negative overlap.
-     - Planned: ``tests/test_measure_dco.py`` cases with a gap at each edge of the
-       window in both orders, and the ``dco`` bench's ``overlap_min_pct``
-       (``band_overlap`` row). ``band_coverage`` in ``signoff/pending`` until then.
+     - ``tests/test_measure_dco.py`` (``test_gap_at_window_edge`` at each edge and
+       ``test_gap_at_window_edge_beside_good_pairs``, both band orders), and the
+       ``dco`` bench's ``overlap_min_pct`` (``band_overlap`` row).
    * - MR4
      - The DAC fault (the top bit drawn with 256 units) fails ``relock_error``, so
        it reruns the ``model`` bench at every corner, 18 to 20 CPU-minutes each,
@@ -466,7 +466,8 @@ last column is planned coverage.
        row of the model, and the DAC fault is the only one that does (CC3). It
        stays on ``relock_error``, and CI's time stays listed (``ci_time`` in
        ``signoff/pending``).
-     - Planned: the ``dac_msb_weight`` fault at every corner.
+     - The ``dac_msb_weight`` fault at every corner, and ``.ci/run``'s wall time
+       of the faults.
    * - MR5
      - The review table named parts as still to be built that were built (the
        bandwidth rows of DR1, the model's quantiser of DR3, gain normalisation and
@@ -475,7 +476,7 @@ last column is planned coverage.
      - The review table is not true
      - Every row names the run or test that covers it today, or says that nothing
        does, and the rows of this review are added.
-     - Planned: this table.
+     - This table.
    * - CC1
      - A unit four times the area at a longer length puts about ten times the
        channel charge into vring at wake. In standby sum and dump float to vdd and
@@ -525,7 +526,7 @@ last column is planned coverage.
        bit fault fails ``band_overlap`` and the wire fault ``tdc_offset``).
      - Misses the specification's fault requirement
      - The DAC fault stays on ``relock_error``.
-     - Planned: the ``dac_msb_weight`` fault on ``relock_error``.
+     - The ``dac_msb_weight`` fault, which must fail ``relock_error``.
    * - CC4
      - A pytest in which TDC path noise alone leaves fb's true error unchanged has
        the wrong answer. The path noise drives the loop, and fb follows it through
