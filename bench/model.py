@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nenuphar import (agreement, closed_loop, dac, dco, kit, measure_dac, measure_dco, measure_tdc,  # noqa: E402
-                      parameters, phase, restart, ring_noise, spice, tdc)
+                      parameters, phase, restart, ring_noise, spice, tdc, wake_drift)
 from nenuphar.agreement import compare  # noqa: E402
 
 DIVISION = 16
@@ -302,6 +302,11 @@ def measure(values):
     nominal, _ = pool.submit(sweeps.run, "nominal", None, dac_vring, dac.CODES).result()
     weights = measure_dac.weights(dac.bit_steps(nominal))
     ring_step = nominal[FINE_TOP]["ring"] - nominal[0]["ring"]
+
+    # the DAC's current after a wake at the same code and vring, for the ring's drift
+    drift_band, drift_fine = band, fine
+    log(f"DAC current over two standby and wake cycles at fine {drift_fine}, vring {dac_vring:.3f} V")
+    drift_run = pool.submit(wake_drift.current_run, values, blocks.folder / "wake_drift", drift_fine, dac_vring)
     log(f"  bit weights {' '.join(f'{weight:.4f}' for weight in weights)} LSB; code 1023 draws "
         f"{abs(ring_step) * 1e3:.4f} mA more than code 0, against {dac.bit_steps(nominal).sum() * 1e3:.4f} mA in the "
         "bits' own steps")
@@ -346,6 +351,7 @@ def measure(values):
     log(f"  TDC step {step / PS:.3f} ps, span {span / PS:.1f} ps, zero crossing {offset / PS:+.2f} ps "
         f"(bracket {resolution / PS:.2f} ps wide)")
     restarts = {f_ref: run.result() for f_ref, run in restart_runs.items()}
+    drift_time, drift_current, drift_wakes, drift_cpu = drift_run.result()
     noise = {target: run.result() for target, run in noise_runs.items()}
     seeded = {seed: run.result()[0] for seed, run in seed_runs.items()}
     blocks.close()
@@ -380,6 +386,24 @@ def measure(values):
                                     "run": f"{where}: tap crossings of one transient, zero crossing with the loop's "
                                            f"drivers to {resolution / PS:.2f} ps"}
     figures["tdc_span_ps"] = {"value": span / PS, "run": f"{where}: 16 mean tap delays"}
+
+    # ring drift after a wake: the DAC's current through the ring's sensitivity to it
+    current_times, current_errors = wake_drift.current_table(drift_time, drift_current, drift_wakes)
+    sensitivity = wake_drift.sensitivity(float(gains[drift_band]), abs(ring_step) / FINE_TOP,
+                                         float(drift_current[0]), parameters.WINDOW[1])
+    drift_times, drift_errors = wake_drift.current_drift(current_times, current_errors, sensitivity)
+    log(f"  DAC current after the last wake, against its operating point's {drift_current[0] * 1e3:.4f} mA: "
+        + ", ".join(f"{time * 1e9:.0f} ns {error * 100:+.4f}%" for time, error in
+                    list(zip(current_times, current_errors))[::8])
+        + f"; d ln f / d ln I {sensitivity:.3f} (K_DCO of band {drift_band} over the DAC's current an LSB); "
+          f"{drift_cpu:.2f} CPU-minutes")
+    figures["wake_drift"] = wake_drift.figure(
+        drift_times, drift_errors,
+        f"{where}: dco_dac alone into vring held at {dac_vring:.3f} V at fine {drift_fine}, awake from its operating "
+        f"point, then asleep {wake_drift.STANDBY * 1e6:g} us and awake {wake_drift.AWAKE * 1e6:g} us, then asleep "
+        f"again and awake {wake_drift.LAST_AWAKE * 1e6:g} us; mean current over windows after the last wake against "
+        f"the operating point's, times d ln f / d ln I {sensitivity:.4f} from K_DCO of band {drift_band} and the "
+        "DAC's current an LSB")
     for f_ref, error in restarts.items():
         figures[f"restart_error_{f_ref / 1e6:.0f}_ps"] = {
             "value": [error / PS],
@@ -395,6 +419,9 @@ def measure(values):
         "tdc_offset_ps": offset / PS,
         **{f"restart_error_{f_ref / 1e6:.0f}_ps": error / PS for f_ref, error in restarts.items()},
         "restart_error_ps": restart.worst(list(restarts.values())) / PS,
+        "ring_current_sensitivity": sensitivity,
+        "wake_drift_first_pct": float(drift_errors[0]) * 100,
+        "wake_drift_largest_pct": float(np.max(np.abs(drift_errors))) * 100,
         "measure_cpu_minutes": spice.cpu_minutes() - started,
     }
     return {"corner": corner, "figures": figures}, summary, estimates
@@ -679,9 +706,11 @@ def loop_bench(values, f_ref):
 MODEL_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_tdc_ps", "jitter_tdc_path_ps",
                  "jitter_dco_quantisation_ps", "jitter_gain_dither_ps", "jitter_divider_ps", "jitter_buffer_ps",
                  "tdc_input_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps", "relock_us",
-                 "relock_error_ps", "cold_lock_us", "norm_error_p95_pct")
+                 "relock_error_ps", "cold_lock_us", "norm_error_p95_pct", "reference_jitter_ps")
 # figures of the nominal DAC weights alone, because the cold starts are not run for each seed
 NOMINAL_FIGURES = ("cold_lock_us", "norm_error_p95_pct")
+# the stated reference jitter that every model run takes, which the datasheet gives
+STATED_FIGURES = ("reference_jitter_ps",)
 # figures that the model leaves out when no tone resolves the jitter transfer
 BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps")
 COLD_STARTS = 1000
@@ -761,7 +790,9 @@ def main():
             continue
         weights = "nominal DAC weights" if name in NOMINAL_FIGURES else \
             f"worst over the nominal and {seeds} seeds' DAC weights"
-        if name.startswith(("jitter_", "tdc_input")):
+        if name in STATED_FIGURES:
+            log(f"{name} is the reference's own jitter that every model run takes, as stated")
+        elif name.startswith(("jitter_", "tdc_input")):
             log(f"{name} is an estimate (the model's loop on the phase noise estimated at {corner}, {weights})")
         else:
             log(f"{name} is a model figure (the model on the parameters measured at {corner}, {weights})")

@@ -80,7 +80,8 @@ def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
         log(f"    {label}: " + ", ".join(f"{f_ref / 1e6:.0f} MHz code {analysis.locked_codes(seeded, f_ref)[1]}, "
                                           f"{step:.3f} LSB from code {code}" for f_ref, (step, code) in found.items()))
         estimates[label] = analysis.jitter_estimate(seeded, gains[label], dither=dither, code_steps=steps[label])
-        inputs[label] = analysis.tdc_input_jitter(seeded, gains[label], dither=dither)
+        inputs[label] = analysis.tdc_input_jitter(seeded, gains[label], dither=dither,
+                                                  reference=analysis.REFERENCE_JITTER)
 
     # bandwidth at the scaled extreme gains, every seed in one batch
     widths = {label: {"rows": []} for label in seeds}
@@ -89,7 +90,7 @@ def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
         log("  jitter transfer of every seed at the cold starts' extreme gains scaled by the seed's typical gains, "
             f"tones from {analysis.SEED_TONE_SHARES[0]:g} of the error at the TDC input")
         sets = [(seeded, analysis.scaled_cases(cases, gains[label], typical),
-                 {f_ref: parts["stand_in"] for f_ref, parts in inputs[label].items()})
+                 {f_ref: analysis.loop_noise(seeded, f_ref, gains[label][f_ref]) for f_ref in analysis.REFERENCES})
                 for label, seeded in seeds.items()]
         for label, result in zip(seeds, analysis.bandwidth_sets(sets, registers, analysis.SEED_TONE_SHARES)):
             widths[label] = result
@@ -104,11 +105,11 @@ def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
         resolved = False
         log("  jitter transfer of the seeds not run, because the nominal weights resolve none")
 
-    # relock of every seed in one batch, on the nominal runs' reference jitter
-    log("  relock of every seed")
+    # relock of every seed in one batch, on the nominal runs' noise draws
+    log(f"  relock of every seed, {analysis.RELOCK_DRAWS} noise draws a case")
     relock = analysis.relock(corners, registers, {(seeded.name, f_ref): gains[label][f_ref]
                                                   for label, seeded in seeds.items() for f_ref in analysis.REFERENCES},
-                             shared_noise=True)
+                             shared_noise=True, drift=corner.wake_drift, draws=analysis.RELOCK_DRAWS)
     worst = analysis.relock_by_corner(relock["rows"])
 
     figures = {label: set_figures(estimates[label], inputs[label], widths[label], *worst[seeded.name])
@@ -153,6 +154,7 @@ def report(figures, resolved, cold, sweep):
         if name == "jitter_buffer_ps":
             print(f"jitter_reference_mhz = {figures[jitter_set]['jitter_reference_mhz']:.0f}")
     print(f"cold_lock_us = {cold['cold_lock_us']:.3f}")
+    print(f"reference_jitter_ps = {analysis.REFERENCE_JITTER * 1e12:.3f}")
     print(f"norm_error_p95_pct = {cold['norm_error_p95_pct']:.2f}")
     print(f"acquisition_failures = {sum(failed for _, failed in sweep.values())}")
     print(f"weight_sets = {len(names)}")
@@ -191,13 +193,14 @@ def main():
     worst_reference = max(estimates, key=lambda f_ref: estimates[f_ref][0]["total"])
     if args.csv:
         write_phase_noise(args.csv, corner, worst_reference, *estimates[worst_reference])
-    log("  rms error at the TDC input, to half the reference rate")
-    inputs = analysis.tdc_input_jitter(corner, typical, dither=dither)
+    log(f"  rms error at the TDC input, to half the reference rate, with {analysis.REFERENCE_JITTER * 1e12:.2f} ps "
+        "of the reference's own jitter")
+    inputs = analysis.tdc_input_jitter(corner, typical, dither=dither, reference=analysis.REFERENCE_JITTER)
     for f_ref, parts in inputs.items():
         log(f"    {f_ref / 1e6:.0f} MHz: " + ", ".join(f"{name} {parts[name] * 1e12:.3f}" for name in
-                                                     (*jitter.STAND_IN, "gain_dither"))
-            + f"; reference jitter of the model {parts['stand_in'] * 1e12:.3f}, total {parts['total'] * 1e12:.3f} ps "
-              "(estimate)")
+                                                     (*jitter.FEEDBACK, *jitter.PATH, "gain_dither"))
+            + f"; on fb {parts['feedback'] * 1e12:.3f}, on the TDC's reading alone {parts['path'] * 1e12:.3f}, "
+              f"total {parts['total'] * 1e12:.3f} ps (estimate)")
 
     # cold starts, whose extreme fits the bandwidth is judged on
     log(f"  cold lock, {args.runs} starts at each of 300, 350 and 400 MHz")
@@ -208,9 +211,9 @@ def main():
         log(f"    cold_lock_us is a lower bound: {cold['unlocked']} runs had not locked when their runs ended")
     cases = analysis.extreme_gains(cold["result"])
 
-    # The reference jitter of the bandwidth runs stands for the error at the TDC input that
-    # the quantised model doesn't carry itself, so its own quantisation and dither are real.
-    reference_jitter = {f_ref: parts["stand_in"] for f_ref, parts in inputs.items()}
+    # The noise of the bandwidth runs stands for the error at the TDC input that the quantised
+    # model doesn't carry itself, so its own quantisation and dither are real.
+    reference_jitter = {f_ref: analysis.loop_noise(corner, f_ref, typical[f_ref]) for f_ref in inputs}
     log("  jitter transfer with the gain tracking, at the lowest and highest kp of the cold starts")
     try:
         widths = analysis.bandwidth(corner, cases, reference_jitter, registers)
@@ -220,18 +223,27 @@ def main():
         widths = {"rows": []}
     for row in widths["rows"]:
         log(f"    {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight {row['weight']:.1f}/64, "
-            f"tracked gain {row['tracked_gain']:.3f} of its target, reference jitter "
-            f"{reference_jitter[row['f_ref']] * 1e12:.2f} ps, tone {row['tone_ps']:.2f} ps (error up to "
+            f"tracked gain {row['tracked_gain']:.3f} of its target, noise {reference_jitter[row['f_ref']].total * 1e12:.2f} "
+            f"ps at the TDC input, tone {row['tone_ps']:.2f} ps (error up to "
             f"{row['error_db']:.2f} dB): {width_text(row)}, {row['peaking_db']:.2f} dB "
             f"(linear at full weight {row['linear_bw_mhz']:.2f} MHz, {row['linear_peaking_db']:.2f} dB)")
 
     # relock from restored codes
-    log(f"  relock, WAKE4_LEN {registers.wake4_len}, WAKE2_LEN {registers.wake2_len}")
-    relock = analysis.relock([corner], registers, gains)
+    drift = corner.wake_drift
+    where = "no wake drift" if drift is None else \
+        f"the wake drift ({drift[1][0] * 100:+.3f}% at {drift[0][0] * 1e9:.0f} ns, {drift[1][-1] * 100:+.4f}% at " \
+        f"{drift[0][-1] * 1e9:.0f} ns)"
+    log(f"  relock, WAKE4_LEN {registers.wake4_len}, WAKE2_LEN {registers.wake2_len}, {analysis.RELOCK_DRAWS} noise "
+        f"draws a case, {where}")
+    for f_ref in analysis.ENDS:
+        level = analysis.loop_noise(corner, f_ref, typical[f_ref])
+        log(f"    {f_ref / 1e6:.0f} MHz noise: reference {level.reference * 1e12:.2f}, on fb {level.feedback * 1e12:.2f}, "
+            f"TDC path {level.path * 1e12:.2f} ps rms per edge")
+    relock = analysis.relock([corner], registers, gains, drift=drift, draws=analysis.RELOCK_DRAWS)
     for row in relock["rows"]:
         log(f"    {row['f_ref'] / 1e6:.0f} MHz, restart {row['restart_ps']:+.0f} ps, "
-            f"frequency {row['frequency_error'] * 100:+.1f}%: {row['relock_us']:.3f} us, "
-            f"{row['error_ps']:.1f} ps after 1 us")
+            f"frequency {row['frequency_error'] * 100:+.1f}%: {row['relock_us']:.3f} us, fb against ref "
+            f"{row['error_ps']:.1f} ps after 1 us (the TDC's reading {row['reading_ps']:.1f} ps)")
 
     # acquisition margin
     log("  acquisition with the default gains scaled")

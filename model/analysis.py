@@ -6,13 +6,17 @@ from dataclasses import replace
 import numpy as np
 
 from . import jitter as noise, linear, logic
-from .loop import ACQUIRE, LOCK, Loop, Runs, band_search
+from .loop import ACQUIRE, LOCK, Loop, Noise, Runs, as_noise, band_search, noise_fields
 from .params import DIVIDE, FINE_TOP, Registers
 from .plant import fine_table
 
 REFERENCES = (300e6, 350e6, 400e6)
 ENDS = (300e6, 400e6)
-JITTER = 2e-12
+# The reference's own white jitter, rms per edge, that every loop run takes. The datasheet
+# states it as the most that the reference may carry.
+REFERENCE_JITTER = 2e-12
+# noise draws of each relock case, whose worst the relock rows take
+RELOCK_DRAWS = 16
 RELOCK_LIMIT = 25e-12
 RELOCK_SETTLED = 1e-6
 FREQUENCY_ERROR = 0.003
@@ -131,16 +135,46 @@ def scaled_cases(cases, gains, reference_gains):
     return scaled
 
 
-def tdc_input_jitter(corner, gains, references=REFERENCES, dither=0):
-    """The rms timing error at the TDC input by source at each reference: {f_ref: parts} (s)."""
+def tdc_input_jitter(corner, gains, references=REFERENCES, dither=0, reference=0.0):
+    """The rms timing error at the TDC input by source at each reference: {f_ref: parts} (s).
+
+    reference is the reference's own jitter, which the total counts whole.
+    """
     _check_noise(corner)
     results = {}
     for f_ref in references:
         band, _, _ = locked_codes(corner, f_ref)
         alpha, beta = loop_gains(corner, f_ref, *gains[f_ref])
         results[f_ref] = noise.tdc_input(corner.dco_noise, corner.path_jitter, f_ref, float(corner.kdco[band]),
-                                         float(alpha), float(beta), dither=dither)
+                                         float(alpha), float(beta), dither=dither, reference=reference)
     return results
+
+
+def loop_noise(corner, f_ref, gains=None, reference=REFERENCE_JITTER):
+    """The noise that the model's runs take at a reference, as a Noise.
+
+    The ring and DAC through 1 - H at the gains (kp, ki), the targets' where not given, and
+    the divider go on fb's edges, the TDC's sample path on its reading alone, and the
+    reference carries its own jitter. The model's quantisers and the tracking dither are
+    its own, so they are left out.
+    """
+    if gains is None:
+        gains = ideal_gains(corner, f_ref, Registers().for_reference(f_ref))
+    parts = tdc_input_jitter(corner, {f_ref: gains}, references=(f_ref,))[f_ref]
+    return Noise(reference=float(reference), feedback=parts["feedback"], path=parts["path"])
+
+
+def noise_of(given, corner, f_ref, gains=None):
+    """The Noise of a run: loop_noise() where none is given, else the given Noise or value, or
+    its entry for the reference where a dict {f_ref: ...} is given. A plain value is the
+    reference's own jitter alone."""
+    if given is None:
+        return loop_noise(corner, f_ref, gains)
+    if isinstance(given, dict):
+        if f_ref not in given:
+            raise KeyError(f"no noise given at {f_ref / 1e6:.0f} MHz")
+        given = given[f_ref]
+    return as_noise(given)
 
 
 def tracking_dither(registers):
@@ -153,19 +187,21 @@ def _check_noise(corner):
         raise KeyError(f"the parameters of {corner.name} hold no DCO noise table or path jitter")
 
 
-def normalise(corner, registers, references=REFERENCES, runs=32, jitter=JITTER, seed=11):
+def normalise(corner, registers, references=REFERENCES, runs=32, noise=None, seed=11):
     """Gain normalisation from acquisition at the locked codes, over start phases.
 
+    noise is as noise_of() takes it, the corner's own at the targets' gains by default.
     Returns, for each reference frequency, the arrays kp, ki, cal_error and the kp error
     against ideal_gains in percent.
     """
-    return normalise_corners([corner], registers, references, runs, jitter, seed)[corner.name]
+    return normalise_corners([corner], registers, references, runs, noise, seed)[corner.name]
 
 
-def normalise_corners(corners, registers, references=REFERENCES, runs=32, jitter=JITTER, seed=11):
+def normalise_corners(corners, registers, references=REFERENCES, runs=32, noise=None, seed=11):
     """normalise() of several corners in one batch: {corner name: {f_ref: fits}}.
 
-    Every corner takes the start phases and the reference jitter that it takes alone.
+    Every corner takes the start phases and the unit noise draws that it takes alone, each
+    scaled by its own noise.
     """
     names = [corner.name for corner in corners]
     if not names or len(set(names)) != len(names):
@@ -174,8 +210,10 @@ def normalise_corners(corners, registers, references=REFERENCES, runs=32, jitter
     draws = [(f_ref, unit) for f_ref in references for unit in rng.uniform(-0.5, 0.5, runs)]
     cases = [(corner, f_ref, unit * corner.step * 14) for corner in corners for f_ref, unit in draws]
     f_refs = np.array([case[1] for case in cases])
+    levels = {(corner.name, f_ref): noise_of(noise, corner, f_ref) for corner in corners for f_ref in references}
     batch = Runs([case[0] for case in cases], f_refs, [registers.for_reference(f) for f in f_refs],
-                 jitter=jitter, seed=seed, noise_rows=np.tile(np.arange(len(draws)), len(corners)))
+                 seed=seed, noise_rows=np.tile(np.arange(len(draws)), len(corners)),
+                 **noise_fields([levels[(case[0].name, case[1])] for case in cases]))
     locked = {(corner.name, f_ref): locked_codes(corner, f_ref) for corner in corners for f_ref in references}
     codes = [locked[(case[0].name, case[1])] for case in cases]
     first = 1 / f_refs + np.array([case[2] for case in cases])
@@ -228,17 +266,18 @@ def settle_time(times, errors, limit=RELOCK_LIMIT):
 
 
 def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency_errors,
-              references=ENDS, cycles=None, jitter=JITTER, seed=5, duration=3e-6, weights=None, drift=None,
-              shared_noise=False):
-    """Relock runs over every combination, in one batch.
+              references=ENDS, cycles=None, noise=None, seed=5, duration=3e-6, weights=None, drift=None,
+              shared_noise=False, draws=1):
+    """Relock runs over every combination, each in `draws` noise draws, in one batch.
 
     corners: list of corners; gains: {(corner name, f_ref): (kp, ki)}; wake_lengths: list of
-    (WAKE4_LEN, WAKE2_LEN); jitter: one value or {f_ref: value}; weights: the tracked weight
-    that standby kept, {(corner name, f_ref): w}, or None for a wake that loads the
-    tracking as after a normalisation; drift: an optional wake drift table shared by every
-    run. With shared_noise, every corner's runs take the reference jitter of the first
-    corner's runs in the same place, so that corners differ by their parameters alone.
-    Returns the case list and the traces of time and error.
+    (WAKE4_LEN, WAKE2_LEN); noise: as noise_of() takes it, each corner's own at its gains by
+    default; weights: the tracked weight that standby kept, {(corner name, f_ref): w}, or
+    None for a wake that loads the tracking as after a normalisation; drift: an optional
+    wake drift table shared by every run. With shared_noise, every corner's runs take the
+    unit noise draws of the first corner's runs in the same place, so that corners differ by
+    their parameters alone. Returns the case list, with the draw last, and the traces of
+    time, fb's error against ref and the TDC's reading.
     """
     cases = []
     for corner in corners:
@@ -247,19 +286,24 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
             for restart in restarts:
                 for frequency_error in frequency_errors:
                     for wake4, wake2 in wake_lengths:
-                        cases.append((corner, f_ref, restart, frequency_error, wake4, wake2))
+                        for draw in range(draws):
+                            cases.append((corner, f_ref, restart, frequency_error, wake4, wake2, draw))
     f_refs = np.array([case[1] for case in cases])
     registers_each = [replace(registers.for_reference(case[1]), wake4_len=case[4], wake2_len=case[5])
                       for case in cases]
     frequency_errors = np.array([case[3] for case in cases])
-    if isinstance(jitter, dict):
-        jitter = [jitter[f_ref] for f_ref in f_refs]
+    levels = {}
+    for case in cases:
+        key = (case[0].name, case[1])
+        if key not in levels:
+            levels[key] = noise_of(noise, case[0], case[1], gains[key])
     noise_rows = None
     if shared_noise:
         owners = [case[0].name for case in cases]
         noise_rows = np.array([owners[:k].count(owner) for k, owner in enumerate(owners)])
-    batch = Runs([case[0] for case in cases], f_refs, registers_each, jitter=jitter,
-                 frequency_error=frequency_errors, seed=seed, drift=drift, noise_rows=noise_rows)
+    batch = Runs([case[0] for case in cases], f_refs, registers_each,
+                 frequency_error=frequency_errors, seed=seed, drift=drift, noise_rows=noise_rows,
+                 **noise_fields([levels[(case[0].name, case[1])] for case in cases]))
     codes = [locked_codes(case[0], case[1]) for case in cases]
     band = np.array([c[0] for c in codes])
     fine = np.array([c[1] for c in codes])
@@ -278,27 +322,41 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
         tracking = dict(accumulator=np.round((kept + 0.5) * 2.0 ** logic.used_shift(batch.track_shift)).astype(np.int64),
                         tracked=True, lfsr=logic.LFSR_SEED)
     loop = Loop(batch, "wake", first, 1, band, fine, integrator, kp, ki, cycles=cycles,
-                record=("time", "error"), tracking=tracking)
+                record=("time", "error", "reading"), tracking=tracking)
     loop.run()
     return cases, loop.traces()
 
 
-def relock(corners, registers, gains, wake4=None, wake2=None, jitter=JITTER, seed=5, weights=None, drift=None,
-           shared_noise=False):
-    """relock_us and relock_error_ps of every case, and their worst, with an optional wake drift table."""
+def relock(corners, registers, gains, wake4=None, wake2=None, noise=None, seed=5, weights=None, drift=None,
+           shared_noise=False, draws=1):
+    """relock_us and relock_error_ps of every case, worst over its noise draws, and their worst.
+
+    Both judge fb's edges against the reference's, never the TDC's reading, whose own worst
+    error after RELOCK_SETTLED each row gives as reading_ps. drift is an optional wake drift
+    table. A run that never settles makes relock_us infinite, as does a case with any.
+    """
     wake4 = registers.wake4_len if wake4 is None else wake4
     wake2 = registers.wake2_len if wake2 is None else wake2
     cases, traces = wake_runs(corners, registers, gains, [(wake4, wake2)], None,
-                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed, weights=weights,
-                              drift=drift, shared_noise=shared_noise)
+                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), noise=noise, seed=seed, weights=weights,
+                              drift=drift, shared_noise=shared_noise, draws=draws)
     times, errors = traces["time"], traces["error"]
     settled = settle_time(times, errors)
     late = np.where(times >= RELOCK_SETTLED, np.abs(errors), 0).max(axis=1)
-    rows = [dict(corner=case[0].name, f_ref=case[1], restart_ps=case[2] * 1e12,
-                 frequency_error=case[3], relock_us=settled[k] * 1e6, error_ps=late[k] * 1e12)
-            for k, case in enumerate(cases)]
+    read = np.where(times >= RELOCK_SETTLED, np.abs(traces["reading"]), 0).max(axis=1)
+    grouped = {}
+    for k, case in enumerate(cases):
+        grouped.setdefault((case[0].name, case[1], case[2], case[3]), []).append(k)
+    rows = []
+    for (name, f_ref, restart, frequency_error), runs in grouped.items():
+        times_each = settled[runs]
+        rows.append(dict(corner=name, f_ref=f_ref, restart_ps=restart * 1e12, frequency_error=frequency_error,
+                         relock_us=math.nan if np.any(np.isnan(times_each)) else float(times_each.max()) * 1e6,
+                         error_ps=float(late[runs].max()) * 1e12, reading_ps=float(read[runs].max()) * 1e12,
+                         draws=len(runs)))
     worst_time = np.inf if np.any(np.isnan(settled)) else float(np.max(settled)) * 1e6
-    return dict(rows=rows, relock_us=worst_time, relock_error_ps=float(late.max()) * 1e12)
+    return dict(rows=rows, relock_us=worst_time, relock_error_ps=float(late.max()) * 1e12,
+                reading_error_ps=float(read.max()) * 1e12)
 
 
 def relock_by_corner(rows):
@@ -315,14 +373,14 @@ def relock_by_corner(rows):
 
 
 def choose_wake_lengths(corners, registers, gains, wake4_choices=(0, 8, 16, 24, 32, 48),
-                        wake2_choices=(0, 16, 32, 48, 64, 96), jitter=JITTER, seed=5):
+                        wake2_choices=(0, 16, 32, 48, 64, 96), noise=None, seed=5):
     """Worst relock time of every (WAKE4_LEN, WAKE2_LEN) over corners and cases.
 
     Returns the table {(wake4, wake2): worst relock_us} and the pair with the least worst time.
     """
     lengths = [(w4, w2) for w4 in wake4_choices for w2 in wake2_choices]
     cases, traces = wake_runs(corners, registers, gains, lengths, None,
-                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), jitter=jitter, seed=seed,
+                              (FREQUENCY_ERROR, -FREQUENCY_ERROR), noise=noise, seed=seed,
                               duration=1.5e-6)
     settled = settle_time(traces["time"], traces["error"])
     settled = np.where(np.isnan(settled), np.inf, settled)
@@ -501,9 +559,10 @@ def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pa
                  measure=MEASURE, converge=CONVERGE, registers=None, seed=21):
     """Jitter transfer of the quantised loop at gear 1 with the gain tracking running.
 
-    cases: [(f_ref, kp, ki)], jitter: {f_ref: rms error at the TDC input (s)}, shares: the tone
-    of each case as a share of its jitter. Each point runs `pairs` pairs of runs, a pair
-    sharing its reference jitter with the tone turned by pi in its second run. Each case
+    cases: [(f_ref, kp, ki)], jitter: {f_ref: Noise, or the reference's own rms jitter (s)},
+    shares: the tone of each case as a share of the rms error at the TDC input that its noise
+    gives. Each point runs `pairs` pairs of runs, a pair sharing its noise draws with the tone
+    turned by pi in its second run. Each case
     starts at the relay's estimate of the weight, which each stage of `converge` corrects by
     the tracking's own reading with its accumulator held, and the tracking then runs at the
     register's shift through the settling and the
@@ -520,7 +579,7 @@ def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SET
                    converge=CONVERGE, registers=None, seed=21):
     """tracked_runs() of several corners in one batch: blocks [(corner, cases, jitter, shares)].
 
-    Every block takes the tone phases and the reference jitter that it takes alone. Returns
+    Every block takes the tone phases and the unit noise draws that it takes alone. Returns
     tracked_runs()'s list of results for each block.
     """
     registers = registers or Registers()
@@ -529,23 +588,24 @@ def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SET
         if len(cases) != len(shares):
             raise ValueError("give one tone share for each case")
         first_case = len(starts)
-        own = [(corner, first_case + index, case, share, frequency, turn, jitter[case[0]])
+        own = [(corner, first_case + index, case, share, frequency, turn, as_noise(jitter[case[0]]))
                for index, (case, share) in enumerate(zip(cases, shares))
                for frequency in frequencies for pair in range(pairs) for turn in (0, 1)]
         drawn = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(own) // 2).repeat(2)
         phases.append(drawn + np.pi * np.array([run[5] for run in own]))
         noise_rows.append(np.arange(len(own)) // 2)
-        starts += [RELAY_WEIGHT * jitter[case[0]] / (corner.step / 2) for case in cases]
+        starts += [RELAY_WEIGHT * as_noise(jitter[case[0]]).total / (corner.step / 2) for case in cases]
         runs_each += own
     phases, noise_rows = np.concatenate(phases), np.concatenate(noise_rows)
     f_ref = np.array([run[2][0] for run in runs_each])
     bins = np.array([max(1, round(run[4] / run[2][0] * measure)) for run in runs_each])
     tone_frequency = bins * f_ref / measure
-    tone = np.array([run[3] * run[6] for run in runs_each])
+    tone = np.array([run[3] * run[6].total for run in runs_each])
     frequency_each = np.array([run[4] for run in runs_each])
     fields = [replace(registers.for_reference(run[2][0]), track_shift=HELD_SHIFT) for run in runs_each]
-    batch = Runs([run[0] for run in runs_each], f_ref, fields, jitter=[run[6] for run in runs_each], tone=tone,
-                 tone_frequency=tone_frequency, tone_phase=phases, seed=seed, noise_rows=noise_rows)
+    batch = Runs([run[0] for run in runs_each], f_ref, fields, tone=tone,
+                 tone_frequency=tone_frequency, tone_phase=phases, seed=seed, noise_rows=noise_rows,
+                 **noise_fields([run[6] for run in runs_each]))
     locked = {}
     for run in runs_each:
         locked.setdefault((id(run[0]), run[2][0]), locked_codes(run[0], run[2][0]))
@@ -659,7 +719,8 @@ PROBE = 0.3e-12
 def gain_check(scenarios, runs=32, converge=CONVERGE, measure=40000, probe=PROBE, registers=None, seed=51):
     """The in-lock gain with the tracking settled, read by the tracking and by an independent probe.
 
-    scenarios: [(corner, f_ref, kp, ki, jitter)]. Each scenario's runs settle the tracking
+    scenarios: [(corner, f_ref, kp, ki, noise)], noise a Noise or the reference's own rms
+    jitter. Each scenario's runs settle the tracking
     as the bandwidth runs do and then run at the register's shift for `measure` cycles. The
     reference edges carry a white +-probe sequence of their own, and the gain that the loop
     has for it is G = -E[y(k+1) p(k)] h / probe^2 (64ths of a half step per half step, y the
@@ -676,12 +737,12 @@ def gain_check(scenarios, runs=32, converge=CONVERGE, measure=40000, probe=PROBE
     signs = np.random.default_rng(seed + 1).choice(np.array([-1, 1], dtype=np.int8),
                                                    (len(rows), total + REFERENCE_WINDOW + 64))
     batch = Runs([row[0] for row in rows], f_ref, [registers.for_reference(f) for f in f_ref],
-                 jitter=[row[4] for row in rows], seed=seed, probe=signs, probe_size=probe)
+                 seed=seed, probe=signs, probe_size=probe, **noise_fields([row[4] for row in rows]))
     codes = [locked_codes(row[0], row[1]) for row in rows]
     loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes], [c[2] for c in codes],
                 [row[2] for row in rows], [row[3] for row in rows], cycles=total, record=(),
                 window=REFERENCE_WINDOW)
-    start = np.array([RELAY_WEIGHT * scenario[4] / (scenario[0].step / 2) for scenario in scenarios])
+    start = np.array([RELAY_WEIGHT * as_noise(scenario[4]).total / (scenario[0].step / 2) for scenario in scenarios])
     converge_tracking(loop, groups, start, converge, int(registers.track_shift))
 
     # correlate the filter input with the probe on the edge whose code it holds
@@ -716,7 +777,7 @@ def resolved(result):
 def bandwidth(corner, cases, jitter, registers=None, **options):
     """Bandwidth and peaking with the gain tracking running, at given gains.
 
-    cases: [(f_ref, kp, ki)], jitter: {f_ref: rms error at the TDC input (s)}. Each case runs
+    cases: [(f_ref, kp, ki)], jitter: {f_ref: Noise, or the reference's own rms jitter (s)}. Each case runs
     at the smallest tone of TONE_SHARES that its sweep resolves, trying the next share for
     the cases that are not resolved. Returns bw_min_mhz, bw_max_mhz, peaking_db and the rows.
     """
@@ -768,7 +829,7 @@ def _bandwidth_rows(corner, cases, done):
                 bw_max_mhz=max(r["bw_mhz"] for r in rows), peaking_db=max(r["peaking_db"] for r in rows))
 
 
-def cold_starts(corner, registers, runs=1000, references=ENDS, jitter=JITTER, spread=0.015,
+def cold_starts(corner, registers, runs=1000, references=ENDS, noise=None, spread=0.015,
                 gain_factor=1.0, cycles=4000, until="lock", seed=31):
     """Cold starts from reset over start phases and DCO offsets, in one batch.
 
@@ -776,6 +837,7 @@ def cold_starts(corner, registers, runs=1000, references=ENDS, jitter=JITTER, sp
     moved by a random offset within +-spread (about a band step either way, so the search
     ends at every position of the target inside a band). Default gains are multiplied by
     gain_factor. Runs stop at lock, or at the end of acquisition with until="acquire".
+    noise is as noise_of() takes it, the corner's own at the targets' gains by default.
     """
     rng = np.random.default_rng(seed)
     f_refs = np.repeat(np.asarray(references, dtype=float), runs)
@@ -786,8 +848,9 @@ def cold_starts(corner, registers, runs=1000, references=ENDS, jitter=JITTER, sp
         fields = registers.for_reference(f_ref)
         registers_each.append(replace(fields, kp=max(1, round(fields.kp * gain_factor)),
                                       ki=max(1, round(fields.ki * gain_factor))))
-    batch = Runs([corner] * f_refs.size, f_refs, registers_each, jitter=jitter,
-                 frequency_error=offsets, seed=seed)
+    levels = {f_ref: noise_of(noise, corner, f_ref) for f_ref in references}
+    batch = Runs([corner] * f_refs.size, f_refs, registers_each, frequency_error=offsets, seed=seed,
+                 **noise_fields([levels[f_ref] for f_ref in f_refs]))
 
     band, first = band_search(batch, phases)
     first_index = np.rint(first * f_refs).astype(np.int64)

@@ -11,9 +11,10 @@ BAND = (1e5, 1e8)
 POINTS_PER_DECADE = 200
 SOURCES = ("ring", "dac", "tdc", "tdc_path", "dco_quantisation", "gain_dither", "divider", "buffer")
 PATHS = ("divider", "buffer", "tdc")
-# Sources at the TDC input that the quantised model doesn't carry itself, which its
-# reference jitter stands for
-STAND_IN = ("ring", "dac", "divider", "tdc_path")
+# Sources that move fb against ref, which the quantised model puts on fb's edges, and the
+# one that only the TDC reads
+FEEDBACK = ("ring", "dac", "divider")
+PATH = ("tdc_path",)
 FRACTION_BITS = 6
 
 
@@ -178,18 +179,21 @@ def estimate(noise, path_jitter, f_ref, kdco, step, alpha, beta, dither=0.0, cod
     return parts, densities, offsets
 
 
-def tdc_input(noise, path_jitter, f_ref, kdco, alpha, beta, dither=0.0):
+def tdc_input(noise, path_jitter, f_ref, kdco, alpha, beta, dither=0.0, reference=0.0):
     """rms timing error (s) at the TDC input by source, from the table's lowest offset to f_ref/2.
 
-    The ring, the DAC bias and the tracking dither reach the TDC through 1 - H. The divider's
-    and the TDC path's per-edge jitter is white and counted whole. stand_in is the part that
-    the quantised model doesn't carry itself, which its reference jitter stands for, and
-    total adds the dither.
+    The ring, the DAC bias and the tracking dither reach the TDC through 1 - H. The divider's,
+    the TDC path's and the reference's per-edge jitter is white and counted whole. feedback
+    is the part that moves fb against ref and that the quantised model puts on fb's edges
+    (ring, DAC and divider), path the TDC's own, which only its reading carries, and total
+    adds the reference and the dither, which the model carries itself.
     """
     _checked_paths(path_jitter)
     _checked_dither(dither)
     if not kdco > 0:
         raise ValueError("K_DCO must be positive")
+    if not (math.isfinite(reference) and reference >= 0):
+        raise ValueError("the reference jitter must be finite and 0 or more")
     try:
         low = float(noise["offset_hz"][0])
     except (KeyError, TypeError, IndexError) as failure:
@@ -206,7 +210,10 @@ def tdc_input(noise, path_jitter, f_ref, kdco, alpha, beta, dither=0.0):
         "gain_dither": rms_time(offsets, dither_density(dither, per_lsb, f_ref, offsets) * high_pass, low, nyquist),
         "divider": float(path_jitter["divider"]),
         "tdc_path": float(path_jitter["tdc"]),
+        "reference": float(reference),
     }
-    parts["stand_in"] = math.sqrt(sum(parts[name] ** 2 for name in STAND_IN))
-    parts["total"] = math.sqrt(parts["stand_in"] ** 2 + parts["gain_dither"] ** 2)
+    parts["feedback"] = math.sqrt(sum(parts[name] ** 2 for name in FEEDBACK))
+    parts["path"] = math.sqrt(sum(parts[name] ** 2 for name in PATH))
+    parts["total"] = math.sqrt(parts["feedback"] ** 2 + parts["path"] ** 2 + parts["reference"] ** 2
+                               + parts["gain_dither"] ** 2)
     return parts

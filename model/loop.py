@@ -1,5 +1,6 @@
 """Sampled loop with the sequencer, one step per fb edge"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -20,7 +21,9 @@ WALK_STEP = 16
 WALK_LIMIT = 6
 LEG_LIMIT = 128
 SATURATED_LIMIT = 16
-RECORDED = ("time", "error", "fine", "state", "locked", "total", "code")
+RECORDED = ("time", "error", "reading", "fine", "state", "locked", "total", "code")
+# the edge noise's own stream of a seed, apart from the reference's
+EDGE_NOISE_STREAM = 7
 # edges kept either side of the runs when a window of reference edges moves on
 WINDOW_MARGIN = 8
 
@@ -29,13 +32,54 @@ def per_run(value, batch, dtype=float):
     return np.broadcast_to(np.asarray(value, dtype=dtype), (batch,)).copy()
 
 
+@dataclass(frozen=True)
+class Noise:
+    """White rms jitter per edge (s) of the three places where noise enters the loop.
+
+    reference is the reference's own, on its edges. feedback is on fb's edges and stands for
+    the divider and for the ring and DAC as they reach fb through the loop. path is the
+    TDC's own line, replica and drivers, which only the TDC's reading carries. The first two
+    move fb against ref, and the loop follows the third through H.
+    """
+
+    reference: float = 0.0
+    feedback: float = 0.0
+    path: float = 0.0
+
+    def __post_init__(self):
+        for name in ("reference", "feedback", "path"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                    or not math.isfinite(value) or value < 0:
+                raise ValueError(f"the {name} jitter must be a finite value of 0 or more, not {value!r}")
+
+    @property
+    def total(self):
+        """rms error at the TDC input."""
+        return math.sqrt(self.reference ** 2 + self.feedback ** 2 + self.path ** 2)
+
+
+def as_noise(value):
+    """A Noise from a Noise, or from a single value taken as the reference's own jitter."""
+    return value if isinstance(value, Noise) else Noise(reference=float(value))
+
+
+def noise_fields(noises):
+    """Runs' keyword arguments jitter, feedback_jitter and path_jitter from one Noise or value a run."""
+    each = [as_noise(value) for value in noises]
+    return dict(jitter=[item.reference for item in each], feedback_jitter=[item.feedback for item in each],
+                path_jitter=[item.path for item in each])
+
+
 @dataclass
 class Runs:
     """A batch of runs: corner and stimulus of each, one value per run or one for all.
 
     drift is an optional table (times since the wake edge at time zero, relative frequency
     errors) shared by every run, which moves each period from the first fb edge on.
-    noise_rows gives runs that share their reference jitter the same row. probe is an
+    jitter is the reference's own rms jitter per edge, feedback_jitter that of fb's edges and
+    path_jitter that of the TDC's reading alone (see Noise). noise_rows gives runs that share
+    all three the same row. probe is an
     optional array of signs, one row a run and one column a reference edge, that moves each
     edge by probe_size times its sign.
     """
@@ -44,6 +88,8 @@ class Runs:
     f_ref: np.ndarray
     registers: list
     jitter: object = 0.0
+    feedback_jitter: object = 0.0
+    path_jitter: object = 0.0
     tone: object = 0.0
     tone_frequency: object = 0.0
     tone_phase: object = 0.0
@@ -70,6 +116,12 @@ class Runs:
         self.fine_tables = np.stack([fine_table(distinct[key]) for key in tables])
         self.frequency_error = per_run(self.frequency_error, self.batch)
         self.rows = np.arange(self.batch)
+        self.feedback_jitter = per_run(self.feedback_jitter, self.batch)
+        self.path_jitter = per_run(self.path_jitter, self.batch)
+        for name in ("feedback_jitter", "path_jitter"):
+            values = getattr(self, name)
+            if not np.all(np.isfinite(values)) or np.any(values < 0):
+                raise ValueError(f"{name} must be finite and 0 or more")
         if self.drift is not None:
             self.drift = check_drift(self.drift)
 
@@ -81,6 +133,25 @@ class Runs:
     def frequency(self, band, fine):
         f = self.f_low[self.rows, band] + self.fine_tables[self.owner, fine] * self.kdco[self.rows, band]
         return f * (1 + self.frequency_error)
+
+    def edge_noise(self):
+        """A source of the feedback and path jitter of every run, one call an fb edge.
+
+        Runs that share a noise row draw alike. The draws don't depend on the reference's
+        window, so a sliding window and a whole run see the same noise.
+        """
+        if not (np.any(self.feedback_jitter) or np.any(self.path_jitter)):
+            return None
+        rows = self.rows if self.noise_rows is None else np.asarray(self.noise_rows)
+        if rows.shape != (self.batch,) or rows.dtype.kind not in "iu" or np.any(rows < 0):
+            raise ValueError("noise_rows must give one row index of 0 or more for every run")
+        count = int(rows.max()) + 1
+        generator = np.random.default_rng((self.seed, EDGE_NOISE_STREAM))
+
+        def draw():
+            unit = generator.standard_normal((2, count))[:, rows]
+            return self.feedback_jitter * unit[0], self.path_jitter * unit[1]
+        return draw
 
     def edges(self, count, first=0):
         edges = reference_edges(self.f_ref, count, self.batch, self.jitter, self.tone,
@@ -157,6 +228,9 @@ class Loop:
             self.reference = runs.edges(int(np.max(first_index)) + window)
         self.time = per_run(first_edge, batch)
         self.index = per_run(first_index, batch, np.int64)
+        self.edge_noise = runs.edge_noise()
+        self.feedback_noise = np.zeros(batch)
+        self.path_noise = np.zeros(batch)
         self.band = per_run(band, batch, np.int64)
         self.fine = per_run(fine, batch, np.int64)
         self.integrator = per_run(integrator, batch, np.int64)
@@ -238,7 +312,10 @@ class Loop:
         runs = self.runs
         if self.window is not None and np.max(self.index) + WINDOW_MARGIN >= self.base + self.reference.shape[1]:
             self._slide()
-        code = tdc_code(self.time, self.reference, runs.thresholds, runs.period)
+        if self.edge_noise is not None:
+            self.feedback_noise, self.path_noise = self.edge_noise()
+        code = tdc_code(self.time + self.feedback_noise + self.path_noise, self.reference, runs.thresholds,
+                        runs.period)
         used = self.previous_code
         valid = self.valid
 
@@ -349,7 +426,9 @@ class Loop:
                       weight=weight)
         for name, trace in self.trace.items():
             if name == "error":
-                trace.append(self.time - self.reference[runs.rows, self.index - self.base])
+                trace.append(self.phase_error())
+            elif name == "reading":
+                trace.append(self.phase_error() + self.path_noise)
             else:
                 trace.append(values[name].copy())
         self.fine = fine
@@ -368,6 +447,10 @@ class Loop:
         if np.max(self.index) + 2 * WINDOW_MARGIN >= self.base + self.window:
             raise RuntimeError("the runs of the batch are further apart than the reference window")
         self.reference = self.runs.edges(self.window, self.base)
+
+    def phase_error(self):
+        """fb's edge against its reference edge, both with their own jitter, at the current edge (s)."""
+        return self.time + self.feedback_noise - self.reference[self.runs.rows, self.index - self.base]
 
     def kept(self):
         """The gain tracking's state that standby keeps, for the next run's tracking argument."""

@@ -127,8 +127,25 @@ def dac_bias(values, folder, setup):
     closed-loop decks start from these voltages. The bits' gate is not held, but without
     its voltage the operating point of some ff_cold decks fails with NaN at every node.
     """
+    deck = dac_alone_deck(values, folder, setup)
+    found = spice.run(deck, Path(deck).parent, expect=[f"dac_{node}" for node in BIAS_NODES], quiet=True)
+    return {node: found[f"dac_{node}"] for node in BIAS_NODES}
+
+
+def dac_alone_deck(values, folder, setup, en_source=None, control=None, name="dac_bias"):
+    """Deck of dco_dac alone into vring held at setup.vring, at fine code setup.fine.
+
+    en_source is the source behind en's kit inverter, so its level is en's inverse, and
+    control the lines of the .control block. Both default to dac_bias's standby entry.
+    """
     folder = spice.prepare(folder)
     vdd = values["vdd"]
+    if en_source is None:
+        en_source = f"pwl(0 0 100p 0 {100e-12 + EDGE:.4e} {vdd:g})"
+    if control is None:
+        control = ["tran 1p 400p 0 2p",
+                   *[f"let dac_{node} = v(xdac.{node})[length(time) - 1]" for node in BIAS_NODES],
+                   f"print {' '.join(f'dac_{node}' for node in BIAS_NODES)}"]
     kit.cells([INVERTER], folder / "kit.sp")
     lines = [
         f".include {values['header']}",
@@ -136,7 +153,7 @@ def dac_bias(values, folder, setup):
         f".include {folder / 'kit.sp'}",
         "vsupply vdd 0 {vdd}",
         f"vring vring 0 {setup.vring:.4f}",
-        *dco.driver_lines("en", f"pwl(0 0 100p 0 {100e-12 + EDGE:.4e} {vdd:g})"),
+        *dco.driver_lines("en", en_source),
     ]
     for bit in range(FINE_BITS):
         lines += dco.driver_lines(f"fine{bit}", f"dc {0.0 if (setup.fine >> bit) & 1 else vdd:g}")
@@ -145,14 +162,11 @@ def dac_bias(values, folder, setup):
         f"Xdac vdd 0 en {fine} vring dco_dac",
         ".options method=trap rshunt=1e10",
         ".control",
-        "tran 1p 400p 0 2p",
-        *[f"let dac_{node} = v(xdac.{node})[length(time) - 1]" for node in BIAS_NODES],
-        f"print {' '.join(f'dac_{node}' for node in BIAS_NODES)}",
+        *control,
         ".endc",
     ]
-    deck = spice.write_deck(folder / "dac_bias.sp", "* DAC bias held in standby", lines)
-    found = spice.run(deck, folder, expect=[f"dac_{node}" for node in BIAS_NODES], quiet=True)
-    return {node: found[f"dac_{node}"] for node in BIAS_NODES}
+    title = "* DAC bias held in standby" if name == "dac_bias" else f"* DAC alone, {name}"
+    return spice.write_deck(folder / f"{name}.sp", title, lines)
 
 
 def bias_presets(dac, bias, nodes=HELD_NODES):

@@ -11,6 +11,17 @@ from .phase import BadWaveform
 from model.params import check_drift
 
 DURATION = 40e-9
+# DAC-alone current run: en falls after the operating point, and the DAC then sleeps and wakes
+# twice. The table comes from the last wake, which runs as long as a relock run.
+STANDBY = 1e-6
+AWAKE = 1e-6
+LAST_AWAKE = 3e-6
+FIRST_SLEEP = 100e-12
+CURRENT_MAX_STEP = 1e-9
+# The table starts once the ring's first fb edge has come, whose error the restart runs
+# measure, and its windows widen as the drift slows.
+FIRST_POINT = 5e-9
+CURRENT_POINTS = 40
 # One table point for each 16 ck periods, the span of a feedback period
 WINDOW = 16
 # The frequency at the end of the run is the mean over the last 32 ck periods
@@ -131,3 +142,110 @@ def figure(times, errors, run):
     return {"value": {"time_ns": [round(value * 1e9, 4) for value in times],
                       "error": [float(f"{value:.4e}") for value in errors]},
             "run": run}
+
+
+def sleep_times(standby=STANDBY, awake=AWAKE, last_awake=LAST_AWAKE, first=FIRST_SLEEP):
+    """en's falls and rises of the current run, and its end: ([sleeps], [wakes], stop)."""
+    sleeps = [first, first + standby + awake]
+    wakes = [first + standby, sleeps[1] + standby]
+    return sleeps, wakes, wakes[-1] + last_awake
+
+
+def current_deck(values, folder, fine, vring, max_step=CURRENT_MAX_STEP):
+    """dco_dac alone into vring held, awake from its operating point, then asleep and awake twice.
+
+    The deck is closed_loop's DAC-alone deck with en's source and the analysis of this run.
+    Returns the deck, the times of en's falls and rises and the stop time.
+    """
+    vdd = values["vdd"]
+    sleeps, wakes, stop = sleep_times()
+    half = closed_loop.EDGE / 2
+    points = [(0.0, 0.0)]
+    # en's source sits behind a kit inverter, so it is high in standby
+    for asleep, awake in zip(sleeps, wakes):
+        points += [(asleep - half, 0.0), (asleep + half, vdd), (awake - half, vdd), (awake + half, 0.0)]
+    source = "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"tran 1p {stop:.6e} 0 {max_step:.3g}",
+        "wrdata dac_current.dat i(vring) v(en)",
+        "let end_time = time[length(time) - 1]",
+        "print end_time",
+    ]
+    setup = SimpleNamespace(vring=vring, fine=fine)
+    deck = closed_loop.dac_alone_deck(values, folder, setup, en_source=source, control=control, name="dac_current")
+    return deck, sleeps, wakes, stop
+
+
+def current_run(values, folder, fine, vring):
+    """The DAC's current into the held vring against time, with en's rises checked.
+
+    Returns time, current (A, into vring), the wake times and the CPU-minutes.
+    """
+    folder = spice.prepare(folder)
+    deck, sleeps, wakes, stop = current_deck(values, folder, fine, vring)
+    _, cpu = spice.run_timed(deck, folder, end_time=stop)
+    data = measure_dco.read_columns(folder / "dac_current.dat", 3)
+    names = [name for name in data if name != "time"]
+    current_name = next((name for name in names if "vring" in name), None)
+    if current_name is None or "v(en)" not in data:
+        raise spice.SimulationFailed(f"the DAC current run wrote {names}, not vring's current and en")
+    time = data["time"]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, current, en = time[keep], data[current_name][keep], data["v(en)"][keep]
+    vdd = values["vdd"]
+    rises = phase.crossings(time, en, vdd / 2)
+    falls = phase.crossings(time, en, vdd / 2, rising=False)
+    if rises.size != len(wakes) or falls.size != len(sleeps) or np.any(np.abs(rises - wakes) > 0.1e-9):
+        raise spice.SimulationFailed(f"en rose at {rises} s and fell at {falls} s, not at the wakes {wakes} s")
+    # the current that the DAC drives into vring flows on into the held source's + terminal
+    return time, current, [float(rise) for rise in rises], cpu / 60
+
+
+def current_table(time, current, wakes, first=FIRST_POINT, points=CURRENT_POINTS):
+    """Relative error of the DAC's current after the last wake against its current before the
+    first standby, as (times since the last wake, errors).
+
+    The current before the first standby is the operating point's, at the first sample. Each
+    point is the mean current over a window, the windows spaced in log time from `first`
+    after the wake to the end of the run, and sits at its window's middle.
+    """
+    time = _edges(time, "times")
+    current = np.asarray(current, dtype=float)
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise BadWaveform("the current must be one finite value a time point")
+    if not wakes or not all(math.isfinite(wake) for wake in wakes):
+        raise BadWaveform("no wake in the current run")
+    wake = float(wakes[-1])
+    reference = float(current[0])
+    if not reference > 0:
+        raise BadWaveform(f"the DAC's current before standby is {reference:g} A, not above zero")
+    if points < 2 or first <= 0:
+        raise ValueError("a table needs two points or more, starting after the wake")
+    if time[-1] <= wake + 2 * first:
+        raise BadWaveform(f"the run ends {time[-1] - wake:.3g} s after the last wake, too soon for a table")
+    bounds = wake + np.geomspace(first, time[-1] - wake, points + 1)
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    held = np.interp(bounds, time, charge)
+    means = np.diff(held) / np.diff(bounds)
+    return (bounds[1:] + bounds[:-1]) / 2 - wake, means / reference - 1
+
+
+def sensitivity(kdco, lsb_current, ring_current, frequency):
+    """d ln f / d ln I of the ring at a code: K_DCO (Hz/LSB) over the DAC's current an LSB (A),
+    times the ring's current (A) over its frequency (Hz)."""
+    values = {"K_DCO": kdco, "current an LSB": lsb_current, "ring current": ring_current, "frequency": frequency}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ValueError(f"the {name} must be a finite value above zero, not {value!r}")
+    return kdco / lsb_current * ring_current / frequency
+
+
+def current_drift(times, errors, gain):
+    """The ring's drift table from the current's relative errors through d ln f / d ln I."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise ValueError(f"d ln f / d ln I must be finite and above zero, not {gain!r}")
+    return check_drift((np.asarray(times, dtype=float), gain * np.asarray(errors, dtype=float)))

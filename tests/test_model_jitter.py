@@ -125,13 +125,27 @@ def test_divider_jitter_reaches_the_tdc_input_whole():
     print(f"2 ps of divider jitter: {parts['total'] * 1e12:.4f} ps at the TDC input")
     assert parts["total"] >= 2e-12
     assert parts["total"] == pytest.approx(2e-12, rel=1e-3)
-    assert parts["stand_in"] == pytest.approx(2e-12, rel=1e-3)
+    assert parts["feedback"] == pytest.approx(2e-12, rel=1e-3)
+    assert parts["path"] == 0
 
 
 def test_tdc_path_and_divider_add_in_quadrature():
     parts = jitter.tdc_input(quiet_table(), {**SILENT, "divider": 2e-12, "tdc": 3e-12}, F_REF, 0.8e6, ALPHA, BETA)
     assert parts["tdc_path"] == 3e-12
-    assert parts["stand_in"] == pytest.approx(math.sqrt(13) * 1e-12, rel=1e-3)
+    assert parts["path"] == 3e-12
+    assert parts["feedback"] == pytest.approx(2e-12, rel=1e-3)
+    assert parts["total"] == pytest.approx(math.sqrt(13) * 1e-12, rel=1e-3)
+
+
+def test_reference_jitter_counts_in_the_total_alone():
+    print("2 ps of reference jitter: whole at the TDC input, neither on fb nor on the TDC path")
+    parts = jitter.tdc_input(quiet_table(), {**SILENT, "tdc": 3e-12}, F_REF, 0.8e6, ALPHA, BETA, reference=2e-12)
+    assert parts["reference"] == 2e-12
+    assert parts["feedback"] == pytest.approx(0, abs=1e-15)
+    assert parts["total"] == pytest.approx(math.sqrt(13) * 1e-12, rel=1e-3)
+    for garbled in (-1e-12, float("nan")):
+        with pytest.raises(ValueError):
+            jitter.tdc_input(quiet_table(), SILENT, F_REF, 0.8e6, ALPHA, BETA, reference=garbled)
 
 
 def impulse_power(alpha, beta, cycles=4000):
@@ -172,7 +186,7 @@ def test_gain_dither_adds_to_the_output_and_the_tdc_input():
     assert without["gain_dither"] < 1e-18
     assert 0.3e-12 < with_dither["gain_dither"] < 3e-12
     parts = jitter.tdc_input(table, SILENT, F_REF, 0.8e6, ALPHA, BETA, dither=1)
-    assert parts["stand_in"] == pytest.approx(0, abs=1e-15)
+    assert parts["feedback"] == pytest.approx(0, abs=1e-15)
     assert parts["total"] == pytest.approx(parts["gain_dither"])
 
 
