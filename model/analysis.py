@@ -297,10 +297,11 @@ def wake_runs(corners, registers, gains, wake_lengths, restart_errors, frequency
         key = (case[0].name, case[1])
         if key not in levels:
             levels[key] = noise_of(noise, case[0], case[1], gains[key])
-    noise_rows = None
-    if shared_noise:
-        owners = [case[0].name for case in cases]
-        noise_rows = np.array([owners[:k].count(owner) for k, owner in enumerate(owners)])
+    # Draw d of a group's case c takes row d * cases + c, so more draws keep the first ones.
+    owners = [case[0].name if shared_noise else "" for case in cases]
+    sizes = {owner: owners.count(owner) // draws for owner in set(owners)}
+    places = [owners[:k].count(owner) for k, owner in enumerate(owners)]
+    noise_rows = np.array([place % draws * sizes[owner] + place // draws for owner, place in zip(owners, places)])
     batch = Runs([case[0] for case in cases], f_refs, registers_each,
                  frequency_error=frequency_errors, seed=seed, drift=drift, noise_rows=noise_rows,
                  **noise_fields([levels[(case[0].name, case[1])] for case in cases]))
@@ -344,9 +345,27 @@ def relock(corners, registers, gains, wake4=None, wake2=None, noise=None, seed=5
     settled = settle_time(times, errors)
     late = np.where(times >= RELOCK_SETTLED, np.abs(errors), 0).max(axis=1)
     read = np.where(times >= RELOCK_SETTLED, np.abs(traces["reading"]), 0).max(axis=1)
+    rows = worst_of_draws([(case[0].name, case[1], case[2], case[3]) for case in cases], settled, late, read)
+    worst_time = np.inf if np.any(np.isnan(settled)) else float(np.max(settled)) * 1e6
+    return dict(rows=rows, relock_us=worst_time, relock_error_ps=float(late.max()) * 1e12,
+                reading_error_ps=float(read.max()) * 1e12)
+
+
+def worst_of_draws(keys, settled, late, read):
+    """One relock row a case from its runs: keys (corner name, f_ref, restart, frequency error)
+    a run, with each run's settling time (s, nan if it never settles) and largest errors of
+    fb against ref and of the TDC's reading after RELOCK_SETTLED (s).
+
+    A row takes the worst of its runs, and nan relock_us if any never settles.
+    """
+    settled, late, read = (np.asarray(values, dtype=float) for values in (settled, late, read))
+    if not (len(keys) == settled.size == late.size == read.size) or not keys:
+        raise ValueError("give one key, settling time and pair of errors for every run")
+    if not (np.all(np.isfinite(late)) and np.all(np.isfinite(read))):
+        raise ValueError("a run's largest error is not finite")
     grouped = {}
-    for k, case in enumerate(cases):
-        grouped.setdefault((case[0].name, case[1], case[2], case[3]), []).append(k)
+    for index, key in enumerate(keys):
+        grouped.setdefault(tuple(key), []).append(index)
     rows = []
     for (name, f_ref, restart, frequency_error), runs in grouped.items():
         times_each = settled[runs]
@@ -354,9 +373,7 @@ def relock(corners, registers, gains, wake4=None, wake2=None, noise=None, seed=5
                          relock_us=math.nan if np.any(np.isnan(times_each)) else float(times_each.max()) * 1e6,
                          error_ps=float(late[runs].max()) * 1e12, reading_ps=float(read[runs].max()) * 1e12,
                          draws=len(runs)))
-    worst_time = np.inf if np.any(np.isnan(settled)) else float(np.max(settled)) * 1e6
-    return dict(rows=rows, relock_us=worst_time, relock_error_ps=float(late.max()) * 1e12,
-                reading_error_ps=float(read.max()) * 1e12)
+    return rows
 
 
 def relock_by_corner(rows):

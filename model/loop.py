@@ -61,7 +61,7 @@ class Noise:
 
 def as_noise(value):
     """A Noise from a Noise, or from a single value taken as the reference's own jitter."""
-    return value if isinstance(value, Noise) else Noise(reference=float(value))
+    return value if isinstance(value, Noise) else Noise(reference=value)
 
 
 def noise_fields(noises):
@@ -146,11 +146,14 @@ class Runs:
         if rows.shape != (self.batch,) or rows.dtype.kind not in "iu" or np.any(rows < 0):
             raise ValueError("noise_rows must give one row index of 0 or more for every run")
         count = int(rows.max()) + 1
-        generator = np.random.default_rng((self.seed, EDGE_NOISE_STREAM))
+        steps = iter(range(2 ** 62))
 
+        # A generator of its own for each step, drawing one pair a row, gives a row the same
+        # draws in a batch with more rows.
         def draw():
-            unit = generator.standard_normal((2, count))[:, rows]
-            return self.feedback_jitter * unit[0], self.path_jitter * unit[1]
+            generator = np.random.default_rng((self.seed, EDGE_NOISE_STREAM, next(steps)))
+            unit = generator.standard_normal((count, 2))[rows]
+            return self.feedback_jitter * unit[:, 0], self.path_jitter * unit[:, 1]
         return draw
 
     def edges(self, count, first=0):

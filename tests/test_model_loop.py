@@ -160,8 +160,6 @@ def test_fit_fails_on_a_saturated_sample(tt):
     assert bool(loop.walk_failed[0])
 
 
-@pytest.mark.xfail(strict=True, reason="one of the four runs ends 8.1% off on the tt corner file with the DCO "
-                   "figures of the filtered DAC bias; the 8% budget is a 95th percentile over 1000 runs")
 def test_normalisation_ends_on_a_reversal(tt):
     result = analysis.normalise(tt, Registers(), references=(300e6,), runs=4)[300e6]
     print(f"pairs {result['slope_pairs']}, kp error {result['error_pct']}")

@@ -87,3 +87,90 @@ def test_figure_keeps_the_table_and_refuses_a_bad_one():
     assert entry["value"] == {"time_ns": [1.0, 3.5], "error": [0.01, 0.0]}
     with pytest.raises(ValueError):
         wake_drift.figure([3.5e-9, 1e-9], [0.01, 0.0], "a run")
+
+
+# DAC current after a wake
+CURRENT = 1.2e-3
+
+
+def dac_current(error, tau=0.4e-6, points=20000):
+    """The DAC's current over the run of current_run's timing: steady from the operating point,
+    off in standby, and after each wake off from steady by error*exp(-t/tau)."""
+    sleeps, wakes, stop = wake_drift.sleep_times()
+    time = np.linspace(0.0, stop, points)
+    current = np.full(time.size, CURRENT)
+    for asleep, awake in zip(sleeps, wakes):
+        current[(time >= asleep) & (time < awake)] = 0.0
+        after = time >= awake
+        current[after] = CURRENT * (1 + error * np.exp(-(time[after] - awake) / tau))
+    return time, current, wakes
+
+
+@pytest.mark.parametrize("error", [2e-3, -1e-3])
+def test_current_table_follows_a_known_decay(error):
+    print(f"current {error * 100:+.2f}% at wake, decaying with 0.4 us: the table's windows average it")
+    time, current, wakes = dac_current(error)
+    times, errors = wake_drift.current_table(time, current, wakes)
+    assert times[0] > wake_drift.FIRST_POINT and np.all(np.diff(times) > 0)
+    assert times[-1] < wake_drift.LAST_AWAKE
+    expected = error * np.exp(-times / 0.4e-6)
+    assert errors == pytest.approx(expected, rel=0.05, abs=2e-6)
+    assert np.sign(errors[0]) == np.sign(error)
+
+
+def test_current_table_is_against_the_operating_point():
+    print("a DAC that comes back 0.1% high and stays there reads +0.1% at every point")
+    time, current, wakes = dac_current(0.0)
+    current[time >= wakes[-1]] *= 1.001
+    _, errors = wake_drift.current_table(time, current, wakes)
+    assert errors == pytest.approx(np.full(errors.size, 1e-3), rel=1e-6)
+
+
+@pytest.mark.parametrize("garbled", ["nan", "short", "no wake", "no current", "too short a run"])
+def test_garbled_current_runs_fail(garbled):
+    time, current, wakes = dac_current(1e-3)
+    if garbled == "nan":
+        current[100] = float("nan")
+    elif garbled == "short":
+        current = current[:-1]
+    elif garbled == "no wake":
+        wakes = []
+    elif garbled == "no current":
+        current[0] = 0.0
+    else:
+        keep = time < wakes[-1] + 5e-9
+        time, current = time[keep], current[keep]
+    with pytest.raises((BadWaveform, ValueError)):
+        wake_drift.current_table(time, current, wakes)
+
+
+def test_sensitivity_known_answer():
+    # 0.6 MHz an LSB over 100 nA an LSB is 6 MHz/uA; 1 mA at 6.4 GHz then gives 0.9375
+    assert wake_drift.sensitivity(0.6e6, 100e-9, 1e-3, 6.4e9) == pytest.approx(0.9375)
+    assert wake_drift.sensitivity(0.6e6, 50e-9, 1e-3, 6.4e9) == pytest.approx(1.875)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1e-7, 1e-3, 6.4e9), (0.6e6, -1e-7, 1e-3, 6.4e9),
+                                       (0.6e6, 1e-7, float("nan"), 6.4e9), (0.6e6, 1e-7, 1e-3, "fast"),
+                                       (True, 1e-7, 1e-3, 6.4e9)])
+def test_sensitivity_refuses_garbled_figures(arguments):
+    with pytest.raises(ValueError):
+        wake_drift.sensitivity(*arguments)
+
+
+def test_drift_is_the_current_through_the_sensitivity():
+    time, current, wakes = dac_current(1e-3)
+    times, errors = wake_drift.current_table(time, current, wakes)
+    drift_times, drift = wake_drift.current_drift(times, errors, 0.9)
+    assert np.array_equal(drift_times, times)
+    assert drift == pytest.approx(0.9 * errors)
+    assert wake_drift.current_drift(times, errors, 1.8)[1] == pytest.approx(2 * drift)
+    for gain in (0.0, -0.9, float("nan")):
+        with pytest.raises(ValueError):
+            wake_drift.current_drift(times, errors, gain)
+
+
+def test_sleep_times_alternate():
+    sleeps, wakes, stop = wake_drift.sleep_times()
+    assert sleeps[0] < wakes[0] < sleeps[1] < wakes[1] < stop
+    assert stop - wakes[-1] == pytest.approx(wake_drift.LAST_AWAKE)
