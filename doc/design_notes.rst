@@ -796,6 +796,79 @@ In-lock gain tracking
 * The bandwidth batch of up to 864 runs of 22,000 edges needed several hundred megabytes for its
   reference edges. The loop takes them in windows of 4096 edges.
 
+Relock on the loop's own noise
+------------------------------
+
+* The relock and cold-start runs took 2 ps of reference jitter while the bandwidth runs took the
+  4.3 to 4.7 ps at the TDC input, and relock_error_ps judged the TDC's reading, which counts the
+  TDC's own sample path as phase error although that noise only corrupts the reading. With the
+  whole error at the TDC input on the reference, relock_error_ps reached 21.4 to 23.5 ps worst
+  over 50 noise draws and the 11 weight sets, against the row's 25 and the plan's 20 (review
+  trial, model), and the cold starts' fit error reached 11.6% at the 95th percentile against an
+  8% budget. The model now puts the noise where it enters: the reference's own 2 ps on its edges,
+  the ring and DAC (their rms through 1 - H) and the divider on fb's edges, and the TDC's sample
+  path on its reading alone. All three drive the loop, so fb follows the path noise through H,
+  about 0.2 of it at 400 MHz (``tests/test_model_noise.py``, 0.59 ps against 0.59 expected for
+  3 ps on a 2 ps line, with the reading at 3.06 ps). Relock is judged on fb against ref over 16
+  noise draws a case, and the cold starts and the normalisations fit on the same noise.
+* Attempts at the plan's 20 ps for relock_error_ps on that noise, each the worst over the draws
+  and the weight sets (model):
+
+  ============================================  ========  ========  ========
+  model and parameters                          tt        ss_hot    ff_cold
+  ============================================  ========  ========  ========
+  all noise on the reference, reading judged    21.4      23.5
+  noise split, stored corner files              20.26     22.71     19.49
+  noise split, the model bench's own            18.44     22.96     17.33
+  ============================================  ========  ========  ========
+
+  The first row is the review's trial over 50 draws. The second is ``python3 -m model
+  tests/cases/model_CORNER.json`` at commit 827f2b7, on the stored files, which carry no wake
+  drift and the older divider's 2.8 to 3.0 ps. The third is ``signoff sim signoff/nenuphar.toml
+  model --corner CORNER`` at commit 827f2b7, whose parameters carry the netlist's divider
+  (2.0 to 2.1 ps) and the measured wake drift.
+  The plan's 20 ps is met at tt and ff_cold and missed at ss_hot, where the row of 25 ps still
+  holds. At ss_hot the 10.2 ps TDC step leaves the noiseless loop with a mean error of -3.3 ps and
+  a wander of 3.0 ps rms after the wake, and the largest error of 16 draws a case is 13.8 ps
+  without noise, 19.7 ps with the reference alone, 21.6 ps with fb's edges alone and 15.1 ps with
+  the TDC's path alone (trial on the ss_hot bench's parameter file at its typical gains, model).
+  The error of fb against ref has an rms of about 4.6 ps in lock on the stored tt file, of which
+  the jitter on fb's edges gives about 3.9 ps, the reference's 2 ps about 2.5 ps and the TDC's path
+  under 2 ps. The row takes the largest of 10,000 to 13,000 samples a case, near 4.5σ. The
+  stored files carry the older divider's 2.8 to 3.0 ps, where the divider of the netlist gives
+  about 2.0 ps, which is most of what separates the two rows of the table. The divider's jitter
+  is scaled from the ring's transition by fins alone, which leaves out the faster edges of its
+  small stages and reads it high (the model guide, Jitter estimate).
+* The cold starts' fit error on the same noise is 13.07, 12.81 and 14.41% at the 95th percentile
+  at tt, ss_hot and ff_cold (model bench at 827f2b7) against the 8% budget, with medians of -5.5,
+  -4.8 and -6.9%: the walk reads the slope high when the error at the TDC input is near half a
+  step. The fit only sets the gains that the in-lock tracking starts from, and bandwidth and
+  peaking held at the extreme fits (4.12 to 6.13 MHz and at most 1.72 dB over the corners, the
+  greatest bandwidth at ff_cold on seed 2). The budget is kept in ``tests/test_model_loop.py`` as
+  a listed miss.
+* At ff_cold 596 of 3000 cold starts ended their normalisation in a calibration error and kept
+  the default gains, against 23 with 2 ps of reference jitter alone on the same parameter file
+  (model bench at 827f2b7, and the model of commit 31c11cc on its parameter file). The walk steps
+  the fine code by 16 LSB, 2.9 half steps a cycle at 300 MHz against a 5.68 ps step, and with
+  about 4.5 ps at the TDC input a sample of the leg past ±6 reaches the end of the line, which fails the fit (33
+  of 64 normalisations at 300 MHz failed on a saturated sample and none on a long leg or a bad
+  slope, a trial on that run's parameter file, model). The default gains are set for the fast
+  corner, so these starts lock at about their fitted gain, and cold_lock_us was 9.28 µs there
+  against 10. This is open. At ss_hot 10 of the acquisitions at half the default gains did not
+  acquire within 3000 cycles (none at 1 to 1.9 times), against 3 with 2 ps alone (the same two
+  runs).
+* The model bench's relock rows ran without the wake drift, which only the loop bench measured,
+  on the ring and DAC at its own code for 40 ns. The model bench now runs the DAC alone into a
+  held vring, asleep and awake twice (about 6 µs, 0.16 CPU-minutes at tt), and turns the current
+  after the last wake into frequency through the ring's d ln f / d ln I from its own DCO and DAC
+  runs. At tt the DAC's current came back 0.013% high and settled to 0.005% low after 1 µs, with
+  a sensitivity of 0.739, so the drift is +0.010% at wake (model bench at 827f2b7, schematic).
+* The split, the relock draws and the drift run raised the model bench's cost a little. On the
+  parameter files of the three runs above, the model of commit 31c11cc took 5.86, 6.36 and 5.95
+  CPU-minutes and gave relock_error_ps 11.65, 10.83 and 11.92 on the TDC's reading with 2 ps;
+  the model of 827f2b7 took 6.64, 6.42 and 6.67 in the benches, which took 20.72, 19.33 and
+  23.30 in all with 0.16 to 0.21 in the drift run.
+
 Doubled wire loads
 ------------------
 

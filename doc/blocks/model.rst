@@ -32,6 +32,32 @@ After a wake the first fb edge comes at the enable edge plus 16 DCO periods plus
 error, so at the locked code the restart error is the first edge's error against the
 following reference edge.
 
+Noise enters the loop in three places, each as seeded white jitter per edge (``model.loop.Noise``):
+
+===========  ====================================  ===================================
+place        stands for                            what it moves
+===========  ====================================  ===================================
+reference    the reference's own jitter            fb against ref, and the TDC's reading
+fb's edge    the ring and the DAC bias through     fb against ref, and the TDC's reading
+             1 - H, and the divider's fb path
+TDC reading  the TDC's own line, replica and       the TDC's reading alone
+             drivers
+===========  ====================================  ===================================
+
+The TDC reads t_fb + n_fb + n_path against r_k, and the phase error that the loop rows judge is
+t_fb + n_fb - r_k. All three drive the loop, so fb follows the TDC's path noise through H while
+the reading carries it whole. At the 5 MHz targets the share is √(∫|H|²df / (f_ref/2)), about
+0.2 at 400 MHz, so a 3 ps path moves fb against ref by about 0.6 ps
+(``tests/test_model_noise.py`` checks both figures on a 2 ps line, where the quantised loop runs
+nearly linear). The jitter on fb's edges does not accumulate, so it is a white stand-in for the
+ring and the DAC, sized to their rms through 1 - H at the gains in use. Runs that share a noise
+row share all three draws, and the draws for fb and the TDC path come from a generator of their
+own for each edge, so a batch with more rows draws the same for its first ones.
+
+The reference's own jitter is 2 ps rms per edge in every run (``analysis.REFERENCE_JITTER``). The
+model prints it as ``reference_jitter_ps``, and the datasheet gives it as the most jitter that
+the reference may carry.
+
 The ring runs fast just after a wake and slows for tens of nanoseconds while the DAC's held
 mirror gate recovers through its hold switches. The plant can take a drift table d(t), the
 relative frequency error against time since wake. Every period after the first edge is then
@@ -261,6 +287,8 @@ figure                     meaning
                            bias at 4.8 and 6.4 GHz, over ``offset_hz`` (estimate)
 ``path_jitter_s``          rms jitter per edge of the divider, output and TDC sample paths
                            (``divider``, ``buffer``, ``tdc``, estimate)
+``wake_drift``             the ring's relative frequency error after a wake, ``time_ns``
+                           and ``error`` lists, optional
 =========================  ============================================================
 
 Without a band table the loader makes one from the summary figures. The bank is linear in
@@ -304,6 +332,8 @@ function                                        result
 ``analysis.tdc_input_jitter(corner, gains)``    rms error at the TDC input by source
 ``analysis.gain_check(scenarios)``              in-lock gain read by the tracking and a probe
 ``analysis.relock(corners, registers, gains)``  relock_us and relock_error_ps, worst of 8 cases
+                                                over noise draws
+``analysis.loop_noise(corner, f_ref, gains)``   the noise of the model's runs at a reference
 ``analysis.choose_wake_lengths(...)``           worst relock for each pair of wake lengths
 ``analysis.cold_lock(corner, registers)``       cold_lock_us and the 95th percentile fit error
 ``analysis.acquisition_sweep(...)``             acquisition with the default gains scaled
@@ -315,10 +345,11 @@ function                                        result
 Bandwidth and peaking are judged on the quantised loop as it is used, with the gain tracking
 running, over the extreme gains that the cold starts fit. At each of 300, 350 and 400 MHz the
 lowest fitted kp (with the lowest ki among its starts) and the highest (with the highest ki) are
-run. The reference jitter is white and equals the rms error at the TDC input of the sources that
-the model doesn't carry itself (ring stages and DAC bias through 1 - H, divider and TDC sample
-path whole, see TDC input below), taken at each reference. The model's own TDC and fine-code
-quantisation and the tracking's dither are real, so they are left out of it.
+run. The noise is the loop's own at each reference and the median normalised gains
+(``analysis.loop_noise``, see Plant above and TDC input below). The model's own TDC and
+fine-code quantisation and the tracking's dither are real, so they are left out of it. The
+tone's size and the starting weight take the rms error at the TDC input that the three parts
+give together.
 
 Each case starts at the relay's estimate of the weight, 80·σ/h with h the half step. Its
 accumulator is then held at F 24 for 2000 and then 3000 cycles, and after each stage every run
@@ -367,15 +398,21 @@ peaking by 0.1 dB either way. At ss_hot the weight that KICK gives is under half
 and the loop then misses both rows.
 
 Relock wakes from the settled codes with a frequency error of +0.3% and -0.3%, the restart
-errors of the parameter file, 2 ps of reference jitter, at 300 and 400 MHz, for 3 µs.
-relock_us is the time after the wake edge from which the error stays within ±25 ps, and
-relock_error_ps the largest error magnitude from 1 µs on.
+errors of the parameter file, at 300 and 400 MHz, for 3 µs, on the loop's own noise at the
+median normalised gains and with the parameter file's wake drift where it has one. Each of the
+8 cases runs in 16 noise draws (``analysis.RELOCK_DRAWS``). relock_us is the time after the wake
+edge from which the error of fb against ref stays within ±25 ps, and relock_error_ps the largest
+magnitude of that error from 1 µs on, each the worst over the draws. The TDC's reading, which
+also carries its own path noise, is never judged. The log gives its largest error beside each
+case.
 
 Cold lock starts 1000 runs at each of 300, 350 and 400 MHz, each with the ring started at a random
 phase of the first reference cycle and the DCO moved by a random offset within ±1.5% (about a
 band step either way, so the target falls at every place inside a band). cold_lock_us is the
 latest time from reset to ``locked``. The fit error is the fitted kp against the gain that the
-targets call for at the band in use.
+targets call for at the band in use. The cold starts and the normalisations over start phases
+run on the loop's own noise at the targets' gains, so the extreme gains that the bandwidth is
+judged on include the noisier fit.
 
 DAC mismatch
 ~~~~~~~~~~~~
@@ -394,7 +431,7 @@ for a seed, because they cost most of the model's time. For each seed:
   seed's typical gain over the nominal one at its reference, with tones from σ/4, because most
   seeds' sweeps do not resolve σ/8 (on the stored tt file, the 19 cases that resolved at both
   moved by up to 0.20 MHz and 0.15 dB);
-* relock runs at the seed's typical gains.
+* relock runs at the seed's typical gains, with the nominal runs' noise draws and wake drift.
 
 The seeds run in one batch for each of these steps, and every seed takes the stimulus that the
 nominal weights take alone (start phases, tone phases, reference jitter), so the seeds differ
@@ -488,13 +525,42 @@ at 300 MHz, one run at a time, each into its own folder under ``build/loop_corne
 Wake drift
 ----------
 
+Both benches write a drift table into the parameter file as ``wake_drift`` (``time_ns`` and
+``error`` lists), which the model reads into ``Corner.wake_drift``. The ``model`` bench's relock
+rows take it, and the ``loop`` bench's comparison passes its own to ``wake_response``.
+
+The ``model`` bench measures the drift over the whole relock run from the DAC's current. One
+transient of ``dco_dac`` alone into vring held at the 6.4 GHz code's vring, at that code
+(``closed_loop.dac_alone_deck``, the deck of the DAC's standby bias), starts awake from its
+operating point, sleeps for 1 µs, wakes for 1 µs, sleeps again for 1 µs and wakes for 3 µs
+(``wake_drift.current_run``). en's four edges are checked. The table takes the mean current over
+40 windows spaced in log time from 5 ns after the last wake to the end of the run, against the
+operating point's current, and turns it into frequency through the ring's d ln f / d ln I at
+that code. That sensitivity comes from the same bench's runs: K_DCO of the band over the DAC's
+current an LSB (codes 0 and 1023 of the nominal DAC sweep), times the DAC's current over
+6.4 GHz. The table starts after the first fb edge, whose own error the restart runs measure,
+and the model holds its first point before it. The bench prints ``ring_current_sensitivity``,
+``wake_drift_first_pct`` and ``wake_drift_largest_pct``.
+
+=====================================  ==========  ==========  ==========
+figure (schematic)                     tt          ss_hot      ff_cold
+=====================================  ==========  ==========  ==========
+DAC current 5 ns after the wake        +0.013%     -0.025%     +0.073%
+DAC current 0.9 µs after the wake      -0.005%     -0.029%     +0.011%
+d ln f / d ln I                        0.739       0.695       0.778
+drift at the table's first point       +0.010%     -0.017%     +0.057%
+run (CPU-minutes)                      0.16        0.18        0.21
+=====================================  ==========  ==========  ==========
+
+Each current is against the operating point's. The figures are from ``signoff sim
+signoff/nenuphar.toml model --corner CORNER`` at commit 827f2b7. The drift is under a tenth of a percent, against the 0.3% frequency error that relock
+is judged with.
+
 The ``loop`` bench measures the drift at its preset code in one transient of the DAC and
 ring alone (``nenuphar/wake_drift.py``). The ring wakes from standby with the DAC bias held
 as in the closed-loop deck, with the loop's ck load and div16 held in reset, and runs for
 40 ns with a 2 ps step. The table has one point for every 16 ck periods, at the middle of
-each window, against the mean frequency of the last 32 periods. It is written into the
-parameter file as ``wake_drift`` (``time_ns`` and ``error`` lists), which the model reads
-into ``Corner.wake_drift`` but uses only when it is passed to ``wake_response``.
+each window, against the mean frequency of the last 32 periods.
 
 The loop's preset frequency comes from ck edge 12 to the end of its preset run, about
 5.7 ns after wake, early in the drift. The same window in the drift run gives its error
@@ -661,9 +727,11 @@ TDC input
 Near lock the loop's gain depends on the rms timing error at the TDC input, so the model
 estimates it (``jitter.tdc_input``) from the noise table's lowest offset (10 kHz) to f_ref/2:
 the ring stages, the DAC bias and the tracking dither through 1 - H, and the per-edge jitter
-of the divider's fb path and of the TDC's sample path counted whole. All but the dither make
-the bandwidth runs' reference jitter. ``tdc_input_ps`` is the total with the dither, the
-largest of the three references.
+of the divider's fb path, of the TDC's sample path and of the reference counted whole. The ring,
+the DAC and the divider together make the jitter on fb's edges of the model's runs
+(``feedback``), and the TDC's sample path the noise on its reading alone (``path``).
+``tdc_input_ps`` is the total with the reference's 2 ps and the dither, the largest of the three
+references.
 
 The estimates of the ``model`` bench at each corner (``signoff sim signoff/nenuphar.toml model
 --corner CORNER``) on the final circuits are below. The DAC's bias reaches the mirror gates
@@ -723,11 +791,73 @@ and 1.11 CPU-minutes in the bench at tt, against about 0.6. The bandwidth runs t
 CPU-s of that at tt (twice that where a reference is run again at the next tone), and the cold
 starts at 350 MHz about 3.
 
-With the dither the relock error rose from about 8.5 to about 11.9 ps. Relock and cold lock
-still run with 2 ps of reference jitter, and relock loads the tracking as after a
-normalisation. In a trial with the error at the TDC input in its place (4.86 ps at tt and
-5.10 ps at ss_hot), relock_error_ps rose to 21.4 and 23.6 ps against 25, with the weight loaded
-as after a normalisation or kept from lock alike.
+With the dither the relock error rose from about 8.5 to about 11.9 ps. These figures ran
+relock, the cold starts and the normalisations on 2 ps of reference jitter alone, and judged
+relock on the TDC's reading. In a trial with the error at the TDC input in its place (4.86 ps
+at tt and 5.10 ps at ss_hot), relock_error_ps rose to 21.4 and 23.6 ps against 25, with the
+weight loaded as after a normalisation or kept from lock alike. The noise split below replaced
+both.
+
+Noise split
+~~~~~~~~~~~
+
+Every run now takes the loop's own noise in its three places (see Plant), relock is judged on
+fb against ref over 16 noise draws a case, and the cold starts and normalisations fit on the
+same noise. The figures below are from ``python3 -m model tests/cases/model_CORNER.json`` at
+commit 827f2b7 (model, the stored files, which hold no wake drift and divider jitter of 2.8 to
+3.0 ps). The loop carries 2 ps from the reference, 3.5 to 3.7 ps on fb's edges (2.8 to 3.0 of it
+the divider) and 3.3 to 3.6 ps on the TDC's reading alone.
+
+==============================  ==========  ========  ========  ========
+figure                          limit       tt        ss_hot    ff_cold
+==============================  ==========  ========  ========  ========
+tdc_input_ps (estimate)                     5.41      5.62      5.51
+bw_min_mhz                      ≥ 3.75      4.34      4.38      4.40
+bw_max_mhz                      ≤ 6.25      5.14      5.08      5.59
+peaking_db                      ≤ 2         1.47      1.44      1.42
+relock_us                       ≤ 1         0.383     0.705     0.307
+relock_error_ps                 ≤ 25        20.26     22.71     19.49
+cold_lock_us                    ≤ 10        6.87      8.16      7.13
+fit error, 95th percentile (%)  8 (budget)  12.71     11.60     15.12
+==============================  ==========  ========  ========  ========
+
+relock_error_ps misses the plan's 20 ps at tt and ss_hot. The error of fb against ref has an
+rms of about 4.6 ps in lock on the tt file, and the row takes the largest of 10,000 to 13,000
+samples a case (16 draws of 600 to 800 edges after 1 µs). Of that rms, the jitter on fb's edges
+gives about 3.9 ps and the reference about 2.5 ps, while the TDC's path, which the reading
+carries whole (29.6 ps at its worst), moves fb by under 2 ps (a trial of each part alone on the
+tt file at the targets' gains, model). relock_us is set by rare excursions past 25 ps in
+one draw of 16, up to 0.7 µs after the wake at ss_hot. The fit's 95th percentile is over its 8%
+budget at every corner: the walk reads the slope high on this noise, so kp comes out low, and
+the in-lock tracking then corrects the relay's gain (``tests/test_model_loop.py`` keeps the
+budget as a listed miss).
+
+The ``model`` bench on its own parameters at each corner (``signoff sim signoff/nenuphar.toml
+model --corner CORNER --out RUN -j 3`` at commit 827f2b7, model, worst over the nominal DAC and
+ten seeds but for the cold starts) gives:
+
+==============================  ==========  ========  ========  ========
+figure                          limit       tt        ss_hot    ff_cold
+==============================  ==========  ========  ========  ========
+jitter_ps (estimate)            ≤ 5         3.70      2.53      3.27
+tdc_input_ps (estimate)                     4.99      5.10      4.77
+bw_min_mhz                      ≥ 3.75      4.12      4.14      4.12
+bw_max_mhz                      ≤ 6.25      5.82      5.40      6.13
+peaking_db                      ≤ 2         1.72      1.63      1.56
+relock_us                       ≤ 1         0.240     0.240     0.273
+relock_error_ps                 ≤ 25        18.44     22.96     17.33
+cold_lock_us                    ≤ 10        8.02      8.12      9.28
+fit error, 95th percentile (%)  8 (budget)  13.07     12.81     14.41
+calibration errors of 3000                  9         0         596
+==============================  ==========  ========  ========  ========
+
+The bench's parameter files carry the netlist's divider (2.0 to 2.1 ps) and the measured wake
+drift, so its noise on fb's edges is 2.5 to 2.8 ps. relock_error_ps meets the plan's 20 ps at tt
+and ff_cold and misses it at ss_hot, where the 10.2 ps TDC step leaves the noiseless loop a mean
+error of -3.3 ps and a wander of 3 ps rms. At ff_cold a fifth of the cold starts end their
+normalisation in a calibration error, because a sample of the walk reaches the end of the line
+(the design notes, Relock on the loop's own noise). The model took 6.64, 6.42 and 6.67
+CPU-minutes of the bench's 20.72, 19.33 and 23.30.
 
 The quantised loop makes its own tones, so its figures move from one batch of runs to
 another. Before the DAC's bias was filtered, with the tone runs and the normalisation reseeded twice more (seeds 3 and 7 of
