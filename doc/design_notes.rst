@@ -863,6 +863,10 @@ Relock on the loop's own noise
   after the last wake into frequency through the ring's d ln f / d ln I from its own DCO and DAC
   runs. At tt the DAC's current came back 0.013% high and settled to 0.005% low after 1 µs, with
   a sensitivity of 0.739, so the drift is +0.010% at wake (model bench at 827f2b7, schematic).
+* The DAC fault still fails relock_error on fb against ref. With the top bit's weight halved in
+  the tt bench's parameter file (the fault's effect on the weights alone, locked codes 273 and
+  301), relock_us is 2.153 µs and relock_error_ps 1546.3 ps, against 0.240 µs and 18.3 ps intact
+  (model, nominal weights, 16 draws). The fault's own bench run was not made.
 * The split, the relock draws and the drift run raised the model bench's cost a little. On the
   parameter files of the three runs above, the model of commit 31c11cc took 5.86, 6.36 and 5.95
   CPU-minutes and gave relock_error_ps 11.65, 10.83 and 11.92 on the TDC's reading with 2 ps;
