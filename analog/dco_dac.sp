@@ -1,20 +1,29 @@
 * dco_dac ring bias and fine-tuning current DAC
 
 * one DAC bit
-* The source is a unit mirror of the fine reference. Its 320 nm gate puts it in moderate
-* inversion (gm/I about 17 per volt against 28 at 40 nm) and gives it eight times the area,
-* so a unit fin's current varies about 5% where the 40 nm source varied 24%. The source
-* never leaves saturation: the bit steers its current either into the summing node or into
-* the dump. A source switched off would fall into triode, and the charge of its long channel
-* reached the summing node at every turn-on (about 13 fC at the mid-scale carry, 7 ps of phase).
-.subckt dco_dac_bit vdd vss vbf fine sum dump nsource=1 nswitch=1
-Nsource d vbf vdd vdd pmos_rvt l=320n nfin={nsource} $ binary weight, long for matching
-Nswitch d fineb sum vdd pmos_rvt l=20n nfin={nswitch} $ series switch, drops under 5 mV
-Ndump d fine dump vdd pmos_rvt l=20n nfin={nswitch}   $ as Nswitch, on while the bit is off
-Npi fineb fine vdd vdd pmos_rvt l=20n nfin=1         $ local inverter, minimum, static
-Nni fineb fine vss vss nmos_rvt l=20n nfin=1         $ as Npi
+* The source is a unit mirror of the fine reference, 2 fins at 2560 nm a unit. The length
+* sets its matching: at the mid-scale carry the step varies by the unit's sigma times
+* sqrt(1023), and ff_cold binds, where gm/I is highest. There a 320 nm unit varied 6.8% and
+* a 1280 nm unit 2.0%, against 1.0% at 2560 nm (0.33 LSB at the carry). More fins at a
+* length gain little there, because gm/I rises as the current density falls. The second
+* fin keeps the unit near saturation at ss_hot, where the top codes leave it about 0.2 V.
+* The source never leaves saturation. The local gate steers the bit into the dump while
+* fine or en is low, so in standby every bit runs into the dump and at wake only the
+* switches move.
+.subckt dco_dac_bit vdd vss vbf fine en sum dump nsource=2 nswitch=1 ngate=1
+Nsource d vbf vdd vdd pmos_rvt l=2560n nfin={nsource} $ binary weight, long for matching
+Nswitch d on_b sum vdd pmos_rvt l=20n nfin={nswitch} $ series switch, drops under 5 mV
+Ndump d on dump vdd pmos_rvt l=20n nfin={nswitch}    $ as Nswitch, on while the bit is off or en is low
+Npa on_b fine vdd vdd pmos_rvt l=20n nfin={ngate}    $ nand of fine and en, a quarter of the switch
+Npb on_b en vdd vdd pmos_rvt l=20n nfin={ngate}
+Nna on_b fine mid vss nmos_rvt l=20n nfin={ngate}
+Nnb mid en vss vss nmos_rvt l=20n nfin={ngate}
+Npi on on_b vdd vdd pmos_rvt l=20n nfin={ngate}      $ drives the dump switch
+Nni on on_b vss vss nmos_rvt l=20n nfin={ngate}
 Cd d vss {cwire}
-Cfineb fineb vss {cwire}
+Con_b on_b vss {cwire}
+Con on vss {cwire}
+Cmid mid vss {cwire}
 .ends dco_dac_bit
 
 .subckt dco_dac vdd vss en fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vring
@@ -42,13 +51,13 @@ Cvbp vbp vdd {100p*cscale}                           $ filter and hold capacitor
 * The filter resistor is low because the bits' gate leakage changes with the code: a bit that
 * steers into the dump leaks more, and through 100 kOhm that moved every other bit by 0.2%
 * at ss_hot, a mid-scale step of 3.9 LSB where the ring's current stepped 0.4 LSB.
-Nreff vreff vreff vdd vdd pmos_rvt l=320n nfin=32    $ diode, 32 unit fins at the bits' current density
-Rreff vreff vss {45k*rscale}                         $ sets about 6.7 uA, the DAC's 0.21 mA full scale at tt
+Nreff vreff vreff vdd vdd pmos_rvt l=2560n nfin=64   $ diode, 32 units at the bits' current density
+Rreff vreff vss {32k*rscale}                         $ sets about 6.7 uA, the DAC's 0.21 mA full scale at tt
 Rfiltf vreff vbf {10k*rscale}                        $ filter, pole near 300 kHz, low for the gate leakage
 Cvbf vbf vdd {50p*cscale}                            $ the bits' gm is a ninth of the bias branch's, so less C than Cvbp
 Nconnectf vbf startb vreff vdd pmos_rvt l=20n nfin=32 $ bypasses the filter during start-up
-Nstartf vstartf vreff vdd vdd pmos_rvt l=320n nfin=320 $ start-up diode, ten times Nreff, so Cvbf charges in about 0.1 us
-Rstartf vstartf sink {4.5k*rscale}                   $ a tenth of Rreff
+Nstartf vstartf vreff vdd vdd pmos_rvt l=2560n nfin=640 $ start-up diode, ten times Nreff, charges Cvbf and the bits' gates
+Rstartf vstartf sink {3.2k*rscale}                   $ a tenth of Rreff
 Nclosef vreff startb vstartf vdd pmos_rvt l=40n nfin=8 $ as Nclose
 
 * fixed bias branch
@@ -78,16 +87,16 @@ Nclose vref startb vstart vdd pmos_rvt l=40n nfin=8   $ makes Nstart a diode dur
 Nconnect vbp startb vref vdd pmos_rvt l=20n nfin=32   $ bypasses the filter and the hold switches, settles Cvbp in about 1 us, off with almost no voltage across it
 
 * fine bits
-X0 vdd vss vbf fine0 sum dump dco_dac_bit nsource=1 nswitch=1
-X1 vdd vss vbf fine1 sum dump dco_dac_bit nsource=2 nswitch=1
-X2 vdd vss vbf fine2 sum dump dco_dac_bit nsource=4 nswitch=1
-X3 vdd vss vbf fine3 sum dump dco_dac_bit nsource=8 nswitch=1
-X4 vdd vss vbf fine4 sum dump dco_dac_bit nsource=16 nswitch=2
-X5 vdd vss vbf fine5 sum dump dco_dac_bit nsource=32 nswitch=4
-X6 vdd vss vbf fine6 sum dump dco_dac_bit nsource=64 nswitch=8
-X7 vdd vss vbf fine7 sum dump dco_dac_bit nsource=128 nswitch=16
-X8 vdd vss vbf fine8 sum dump dco_dac_bit nsource=256 nswitch=32
-X9 vdd vss vbf fine9 sum dump dco_dac_bit nsource=512 nswitch=64
+X0 vdd vss vbf fine0 enbits sum dump dco_dac_bit nsource=2 nswitch=1 ngate=1
+X1 vdd vss vbf fine1 enbits sum dump dco_dac_bit nsource=4 nswitch=1 ngate=1
+X2 vdd vss vbf fine2 enbits sum dump dco_dac_bit nsource=8 nswitch=1 ngate=1
+X3 vdd vss vbf fine3 enbits sum dump dco_dac_bit nsource=16 nswitch=1 ngate=1
+X4 vdd vss vbf fine4 enbits sum dump dco_dac_bit nsource=32 nswitch=2 ngate=1
+X5 vdd vss vbf fine5 enbits sum dump dco_dac_bit nsource=64 nswitch=4 ngate=1
+X6 vdd vss vbf fine6 enbits sum dump dco_dac_bit nsource=128 nswitch=8 ngate=2
+X7 vdd vss vbf fine7 enbits sum dump dco_dac_bit nsource=256 nswitch=16 ngate=4
+X8 vdd vss vbf fine8 enbits sum dump dco_dac_bit nsource=512 nswitch=32 ngate=8
+X9 vdd vss vbf fine9 enbits sum dump dco_dac_bit nsource=1024 nswitch=64 ngate=16
 
 * enable
 * The switch gate is large, so en reaches it through three inverters tapered by 4 to avoid
@@ -98,8 +107,21 @@ Npe2 en2 en1 vdd vdd pmos_rvt l=20n nfin=8           $ taper 4
 Nne2 en2 en1 vss vss nmos_rvt l=20n nfin=8           $ taper 4
 Npe enb en2 vdd vdd pmos_rvt l=20n nfin=32           $ drives the switch gate and the hold switch
 Nne enb en2 vss vss nmos_rvt l=20n nfin=32           $ as Npe
+Npe3 enbits en1 vdd vdd pmos_rvt l=20n nfin=16       $ the bits' own en, so their gates don't slow enb
+Nne3 enbits en1 vss vss nmos_rvt l=20n nfin=16       $ as Npe3
 Nen sum enb vring vdd pmos_rvt l=20n nfin=576        $ passes the whole ring current with about 10 mV drop
-Ndumpen dump en2 vss vss nmos_rvt l=20n nfin=32       $ returns the steered current, open in standby
+
+* dump return
+* The dump stays on through standby, which costs the bits' full scale (about 0.15 mW at tt).
+* A dump that closed in standby left the long sources in triode, and opening it at rst's
+* release, half a reference period before en, moved their channel charge onto their gate:
+* vbf fell 9.3 mV at tt, and the ring's current stayed 1% high for the filter's 0.5 us.
+* The dump returns through a diode, so it sits near vring (0.54 to 0.59 V with every bit in
+* it). At wake the bits' drains then move little on their way to sum. The charge that vring
+* gains in the first 3 ns at code 511 is +1, -23 and +9 fC at tt, ss_hot and ff_cold, against
+* -16, -34 and +5 fC with the 320 nm unit (DAC alone into a held vring). With the dump at vss
+* it was -41 fC at tt.
+Nreturn dump dump vss vss nmos_rvt l=20n nfin=8      $ diode, sized for the dump's level at full scale
 
 * supply decoupling
 Cdec vring vss {3p*cscale}                           $ keeps ring ripple off vring and holds vring through standby
@@ -114,6 +136,7 @@ Cvsref vsref vss {cwire}
 Cvsbias vsbias vss {cwire}
 Cvsstart vsstart vss {cwire}
 Cenb enb vss {cwire}
+Cenbits enbits vss {cwire}
 Cen1 en1 vss {cwire}
 Cen2 en2 vss {cwire}
 Cvbpw vbp vss {cwire}

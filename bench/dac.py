@@ -152,6 +152,13 @@ def main():
     seed, worst_code, worst_value = measure_dac.worst_over({seed: item["weights_lsb"] for seed, item in tables.items()})
     middle = [item["midscale_step_lsb"] for item in tables.values()]
     progress(f"worst over the seeds: {worst_value:+.3f} LSB at code {worst_code}, seed {seed}")
+
+    # major carries of the worst seed, and the mid-scale step's spread over the seeds
+    carry_seed, carries = measure_dac.worst_carry({seed: item["weights_lsb"] for seed, item in tables.items()})
+    spread_lsb = measure_dac.step_spread(middle)
+    progress(f"major carries of seed {carry_seed}: "
+             + ", ".join(f"{lower} to {lower + 1} {step:+.3f}" for lower, step in carries.items())
+             + f" LSB; 511 to 512 over {len(middle)} seeds: mean {np.mean(middle):+.3f}, sigma {spread_lsb:.3f} LSB")
     progress(f"took {spice.cpu_minutes():.2f} CPU-min, {(time.time() - started) / 60:.1f} min wall")
 
     print(f"dac_dnl_max_lsb = {abs(worst_value):.4f}")
@@ -161,6 +168,10 @@ def main():
     print(f"dac_backward_steps_max = {max(item['backward_steps'] for item in tables.values())}")
     print(f"dac_midscale_step_min_lsb = {min(middle):.4f}")
     print(f"dac_midscale_step_max_lsb = {max(middle):.4f}")
+    print(f"dac_midscale_sigma_lsb = {spread_lsb:.4f}")
+    print(f"dac_carry_worst_seed = {carry_seed}")
+    for lower, step in carries.items():
+        print(f"dac_carry_{lower}_lsb = {step:.4f}")
     print(f"mismatch_seeds = {len(SEEDS)}")
     print(f"sigma_vt_mv = {SIGMA_VT * 1e3:.1f}")
     print(f"dac_nominal_dnl_max_lsb = {reference['dnl_max_lsb']:.4f}")

@@ -21,7 +21,7 @@ TARGET = 6.4e9
 
 # Mismatch: fixed seeds, shared with the model bench, and 12 mV on a minimum device
 # (1 fin at 20 nm), scaled as 1/sqrt(nfin L / 20 nm) on a larger one
-SEEDS = tuple(range(10))
+SEEDS = tuple(range(20))
 SIGMA_VT = 12e-3
 MINIMUM_LENGTH = 20e-9
 

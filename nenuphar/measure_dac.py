@@ -9,6 +9,8 @@ import numpy as np
 FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
 MIDSCALE = 2 ** (FINE_BITS - 1) - 1
+# lower code of each major carry: 127 to 128, 255 to 256, 511 to 512, 767 to 768
+MAJOR_CARRIES = (127, 255, MIDSCALE, 767)
 TIE_LSB = 1e-9
 TABLE_KEYS = ("seed", "sigma_vt_mv", "vring_v", "k_hz_per_a", "bit_current_a", "weights_lsb", "weights_hz")
 
@@ -114,6 +116,38 @@ def backward(weights_lsb):
 def midscale_step(weights_lsb):
     """Step from code 511 to 512 in LSB."""
     return float(code_steps(weights_lsb)[MIDSCALE])
+
+
+def carry_steps(weights_lsb):
+    """Step of each major carry in LSB, {lower code: step}."""
+    steps = code_steps(weights_lsb)
+    return {code: float(steps[code]) for code in MAJOR_CARRIES}
+
+
+def worst_carry(tables):
+    """Seed and major-carry steps of the seed whose major carry lies furthest from 1 LSB, over {seed: weights}.
+
+    A tie goes to the seed given first.
+    """
+    if not isinstance(tables, dict) or not tables:
+        raise ValueError("need the weights of one seed or more")
+    found = {seed: carry_steps(table) for seed, table in tables.items()}
+    error = {seed: max(abs(step - 1) for step in steps.values()) for seed, steps in found.items()}
+    seed = max(error, key=error.get)
+    return seed, found[seed]
+
+
+def step_spread(steps):
+    """Standard deviation (LSB) of one carry's step over the seeds, the sample estimate.
+
+    Fewer than two steps give no spread and fail.
+    """
+    if isinstance(steps, (str, bytes, dict)):
+        raise TypeError("give the steps as a sequence of numbers")
+    values = np.array([_number(step, f"step of seed {index}") for index, step in enumerate(steps)])
+    if values.size < 2:
+        raise ValueError(f"need the steps of two seeds or more, got {values.size}")
+    return float(np.std(values, ddof=1))
 
 
 def worst_over(tables):

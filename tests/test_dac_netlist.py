@@ -100,7 +100,7 @@ def test_project_dac_has_ten_bits_and_a_bias():
     found = dac.Netlist(ROOT / "analog" / "dco_dac.sp")
     assert sorted(found.groups.values()) == sorted([f"bit{bit}" for bit in range(10)] + ["bias"])
     assert found.top_bit() == "x9"
-    assert found.parameter("x9", "nsource") == 512
+    assert [found.parameter(f"x{bit}", "nsource") for bit in range(10)] == [2 * 2 ** bit for bit in range(10)]
 
 
 @pytest.mark.parametrize("text", [

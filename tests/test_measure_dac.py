@@ -230,3 +230,48 @@ def test_window_ends_follow_the_sensitivity():
 def test_window_ends_garbled_input_fails(slowest, fastest, sensitivity, low, high):
     with pytest.raises(ValueError):
         measure_dac.window_ends(slowest, fastest, sensitivity, low, high)
+
+
+# major carries and their spread over seeds
+def test_carry_steps_known_answer():
+    # 2 LSB moved from bit 7 to bit 9: 127 to 128 steps by 1 - 2, 255 to 256 and 767 to 768 by
+    # 1 + 2 and 511 to 512 by 1 + 4
+    weights = list(BINARY)
+    weights[7] -= 2.0
+    weights[9] += 2.0
+    steps = measure_dac.carry_steps(weights)
+    assert list(steps) == [127, 255, 511, 767]
+    assert steps[127] == pytest.approx(-1.0, rel=1e-12)
+    assert steps[255] == pytest.approx(3.0, rel=1e-12)
+    assert steps[511] == pytest.approx(5.0, rel=1e-12)
+    assert steps[767] == pytest.approx(3.0, rel=1e-12)
+    assert steps[511] == pytest.approx(dnl_at(weights, 511) + 1, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_carry_seed_in_either_order(order):
+    mild, strong = with_bit(9, 512.5), with_bit(8, 254.0)
+    tables = {("mild", "strong")[index]: (mild, strong)[index] for index in order}
+    seed, steps = measure_dac.worst_carry(tables)
+    assert seed == "strong"
+    assert steps[255] == pytest.approx(dnl_at(strong, 255) + 1, rel=1e-12)
+    assert steps[511] == pytest.approx(dnl_at(strong, 511) + 1, rel=1e-12)
+
+
+def test_step_spread_known_answer():
+    assert measure_dac.step_spread([0.5, 1.5]) == pytest.approx(math.sqrt(0.5), rel=1e-12)
+    assert measure_dac.step_spread([1.5, 0.5, 1.0]) == pytest.approx(0.5, rel=1e-12)
+    # doubling every error doubles the spread
+    assert measure_dac.step_spread([0.0, 2.0, 1.0]) == pytest.approx(1.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("steps", [[], [1.0], [1.0, float("nan")], [1.0, "2"], "12", {0: 1.0, 1: 2.0}, [1.0, None]])
+def test_step_spread_garbled_input_fails(steps):
+    with pytest.raises((ValueError, TypeError)):
+        measure_dac.step_spread(steps)
+
+
+@pytest.mark.parametrize("tables", [{}, [], {0: BINARY[:9]}, {0: [float("nan")] * 10}])
+def test_worst_carry_garbled_input_fails(tables):
+    with pytest.raises((ValueError, TypeError)):
+        measure_dac.worst_carry(tables)

@@ -1,4 +1,4 @@
-* The DAC's unit source (1 fin at 320 nm) with and without a 12 mV delvtrand. The source-gate
+* The DAC's unit source (2 fins at 2560 nm) with and without a 12 mV delvtrand. The source-gate
 * voltage that gives 0.2 uA must move by 12 mV, or instance offsets are not reaching the model.
 
 .include @header@
@@ -7,8 +7,8 @@ vsg s gp 0.3
 vs s 0 {vdd}
 vd0 d0 0 0.45
 vd1 d1 0 0.45
-Np0 d0 gp s s pmos_rvt l=320n nfin=1
-Np1 d1 gp s s pmos_rvt l=320n nfin=1 delvtrand=0.012
+Np0 d0 gp s s pmos_rvt l=2560n nfin=2
+Np1 d1 gp s s pmos_rvt l=2560n nfin=2 delvtrand=0.012
 
 .control
 set noaskquit
