@@ -121,7 +121,7 @@ Nen sum enb vring vdd pmos_rvt l=20n nfin=576        $ passes the whole ring cur
 * gains in the first 3 ns at code 511 is +1, -23 and +9 fC at tt, ss_hot and ff_cold, against
 * -16, -34 and +5 fC with the 320 nm unit (DAC alone into a held vring). With the dump at vss
 * it was -41 fC at tt.
-Nreturn dump dump vss vss nmos_rvt l=20n nfin=8      $ diode, sized for the dump's level at full scale
+Nreturn dump dump vss vss nmos_rvt l=20n nfin=12     $ diode, sized for the dump's level at full scale
 
 * supply decoupling
 Cdec vring vss {3p*cscale}                           $ keeps ring ripple off vring and holds vring through standby

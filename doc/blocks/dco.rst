@@ -43,16 +43,21 @@ DAC
 A diode-connected PMOS of 32 fins at 40 nm, with 9 kΩ of source degeneration and a 51.5 kΩ
 resistor, sets the reference voltage vref. The fixed bias branch (5120 fins at 40 nm, a 160th of
 the diode's source resistor) mirrors it and sets the bottom of each band. The ten bits (1 to 512
-unit fins) have a reference of their own: a 32-fin diode at 320 nm with a 45 kΩ resistor sets
-vreff, which reaches the bits' gates (vbf) through 10 kΩ with 50 pF. Each bit steers its unit
-current either into the summing node (fine pin high) or into a dump node, so its source never
-leaves saturation, and an NMOS returns the dump to vss while en is high. A PMOS switch of 576
-fins passes the summed current into vring while en is high.
+units of 2 fins at 2560 nm) have a reference of their own: a diode of 32 units with a 32 kΩ
+resistor sets vreff, which reaches the bits' gates (vbf) through 10 kΩ with 50 pF. Each bit
+steers its current into the summing node while its fine pin and en are both high, and into a
+dump node otherwise, so its source never leaves saturation. The dump returns to vss through an
+8-fin NMOS diode, which holds it near vring. A PMOS switch of 576 fins passes the summed current
+into vring while en is high.
 
-The bits' 320 nm sources run in moderate inversion (gm/I about 17 per volt against 28 for the
-bias branch) with eight times the area of a 40 nm fin, which is what their matching needs (see
-DAC matching). The bias branch keeps 40 nm, because its gate node is held in standby and its
-gate leakage would droop a held node of that area. The 60 mV across its source resistor lowers
+The unit's length is set by the matching of the mid-scale carry, whose step varies by the
+unit's sigma times √1023. At ff_cold, where gm/I is highest, a 12 mV/√(nfin·L/20 nm) offset
+moves a 2560 nm unit by about 1.0% (6.8% at 320 nm, in an operating point of the kit's model),
+so the carry's step varies by about 0.33 LSB. A longer unit gains more than more fins, because
+at ff_cold gm/I rises as the current density falls. The second fin keeps the unit near
+saturation at ss_hot, where the top codes leave it about 0.2 V. The bias branch keeps 40 nm,
+because its gate node is held in standby and its gate leakage would droop a held node of that
+area. The 60 mV across its source resistor lowers
 its drain noise, which sets most of the DAC's share of the jitter, and its mismatch.
 
 The bias branch's gates (vbp) reach vref through a 50 kΩ resistor and a transmission gate, and
@@ -64,11 +69,15 @@ because the mirrors' gate leakage flows through it and lowers the current by up 
 ss_hot.
 
 The references keep running while en is low (about 13 µA from vdd to vss, none of it into vring)
-and the transmission gate opens with en, so vbp is held on its capacitor. When en falls, the
+and the transmission gate opens with en, so vbp is held on its capacitor. The bits' full-scale
+current flows into the dump through standby (about 0.21 mA at tt). A dump that closed in standby
+would leave the long sources in triode, and reopening it before a wake moves their channel charge
+onto vbf (about 9 mV at tt), which holds the ring's current about 1% high for the filter's 0.5 µs. When en falls, the
 summing node rises to vdd and kicks vbp through the sources' gate-drain capacitance. Because vbp
 is floating then, the opposite kick at wake cancels it, and the ring restarts on the current that
-it stopped with. The bits' gates are not held. Their kick at the edges of en (about 0.35 mV at
-tt) decays through their filter in about 0.5 µs. A held node of their gate area would droop
+it stopped with. The bits' gates are not held. At wake the bits that the code turns on move
+their drains from the dump to the summing node, which kicks vbf by about -1.2 to -1.6 mV, and
+the kick decays through their filter in about 0.5 µs. A held node of their gate area would droop
 about 0.3 mV a microsecond of standby at ss_hot. Their filter resistor is low because their
 gate leakage changes with the code (a bit in the dump leaks more), and the change must not move
 the other bits' gates.
@@ -333,18 +342,19 @@ would change the last three rows.
 part                               value        minimum devices      area (µm²)
 =================================  ===========  ===================  ==================
 fixed bias (5120 fins, 40 nm)      1.065 mA     10240                25
-ten bits (320 nm sources, switch,  1023 units   16648                40
-dump switch and inverter each)
-fine reference and its start-up    6.7 µA       5680                 14
-diode (320 nm)
-reference, start-up, enable, rest  (n/a)        1580                 4
+ten bits (2560 nm sources, switch, 1023 units   262364               638
+dump switch and gate each)
+fine reference and its start-up    6.7 µA       90160                219
+diode (2560 nm)
+reference, start-up, enable, rest  (n/a)        1588                 4
 Cvbp, filter and hold (to vdd)     100 pF       2.72·10⁶             6600
 Cvbf, the bits' filter (to vdd)    50 pF        1.36·10⁶             3300
 Cdec (vring to vss)                3 pF         5.5·10⁴              133
 Cdelay (power-on delay)            2 pF         3.0·10⁴              74
-total                                                                about 10190
+total                                                                about 10990
 =================================  ===========  ===================  ==================
 
-Cvbf is taken at Cvbp's density. The two filter capacitors are about 97% of the DAC's area,
-which is about 101 µm on a side. The transistors alone take about 83 µm², of which the 320 nm
-bit sources and the fine reference are about 54.
+Cvbf is taken at Cvbp's density. The two filter capacitors are about 90% of the DAC's area,
+which is about 105 µm on a side. The transistors alone take about 886 µm², of which the
+2560 nm bit sources and the fine reference are about 856. With 320 nm sources the transistors
+took about 83 µm² and the DAC about 10190 µm².
