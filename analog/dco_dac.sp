@@ -6,7 +6,8 @@
 * sqrt(1023), and ff_cold binds, where gm/I is highest. There a 320 nm unit varied 6.8% and
 * a 1280 nm unit 2.0%, against 1.0% at 2560 nm (0.33 LSB at the carry). More fins at a
 * length gain little there, because gm/I rises as the current density falls. The second
-* fin keeps the unit near saturation at ss_hot, where the top codes leave it about 0.2 V.
+* fin lowers the overdrive for ss_hot, where the top codes leave the source about 0.2 V: there
+* a unit of one fin carried 78% of its current at 0.6 V, and one of two fins 86%.
 * The source never leaves saturation. The local gate steers the bit into the dump while
 * fine or en is low, so in standby every bit runs into the dump and at wake only the
 * switches move.
@@ -45,14 +46,15 @@ Nphold vfilter enb vbp vdd pmos_rvt l=20n nfin=2      $ complement of Nnhold so 
 Cvbp vbp vdd {100p*cscale}                           $ filter and hold capacitor, large because the resistor noise above the pole falls as 1/(R C^2)
 * fine reference
 * The bits have a reference of their own at their own length and current density. Their gate
-* node is not held in standby. en's edges kick it by about 0.35 mV, under 0.1% of the ring's
-* current, and the kick decays through the filter in about 0.5 us, whereas a held node of this
-* gate area would droop about 0.3 mV per microsecond of standby from gate leakage at ss_hot.
-* The filter resistor is low because the bits' gate leakage changes with the code: a bit that
-* steers into the dump leaks more, and through 100 kOhm that moved every other bit by 0.2%
-* at ss_hot, a mid-scale step of 3.9 LSB where the ring's current stepped 0.4 LSB.
+* node is not held in standby. The wake kicks it by -0.4 to -0.7 mV at code 511, under 0.1%
+* of the ring's current, and the kick decays through the filter in about 0.5 us, whereas a
+* held node of the 320 nm bits' gate area drooped about 0.3 mV per microsecond of standby
+* from gate leakage at ss_hot, and this one has eight times that area.
+* The filter resistor is low because the bits' gate leakage changes with the code: with the
+* dump near 0.3 V a bit in the dump leaked more, and through 100 kOhm that moved every other
+* bit by 0.2% at ss_hot, a mid-scale step of 3.9 LSB where the ring's current stepped 0.4 LSB.
 Nreff vreff vreff vdd vdd pmos_rvt l=2560n nfin=64   $ diode, 32 units at the bits' current density
-Rreff vreff vss {32k*rscale}                         $ sets about 6.7 uA, the DAC's 0.21 mA full scale at tt
+Rreff vreff vss {32k*rscale}                         $ sets about 6.2 uA, the DAC's 0.20 mA full scale at tt
 Rfiltf vreff vbf {10k*rscale}                        $ filter, pole near 300 kHz, low for the gate leakage
 Cvbf vbf vdd {50p*cscale}                            $ the bits' gm is a ninth of the bias branch's, so less C than Cvbp
 Nconnectf vbf startb vreff vdd pmos_rvt l=20n nfin=32 $ bypasses the filter during start-up
@@ -116,11 +118,11 @@ Nen sum enb vring vdd pmos_rvt l=20n nfin=576        $ passes the whole ring cur
 * A dump that closed in standby left the long sources in triode, and opening it at rst's
 * release, half a reference period before en, moved their channel charge onto their gate:
 * vbf fell 9.3 mV at tt, and the ring's current stayed 1% high for the filter's 0.5 us.
-* The dump returns through a diode, so it sits near vring (0.54 to 0.59 V with every bit in
-* it). At wake the bits' drains then move little on their way to sum. The charge that vring
-* gains in the first 3 ns at code 511 is +1, -23 and +9 fC at tt, ss_hot and ff_cold, against
-* -16, -34 and +5 fC with the 320 nm unit (DAC alone into a held vring). With the dump at vss
-* it was -41 fC at tt.
+* The dump returns through a diode, so it sits near the summing node (0.50 to 0.53 V with
+* every bit in it), the drains of the bits that turn on at wake move little, and vbf moves
+* by -0.4 to -0.7 mV. With the dump at vss vring lost 41 fC in the first 3 ns at tt. An
+* 8-fin diode (0.54 to 0.59 V) kicked vbf by -1.2 to -1.6 mV, which brought the first
+* feedback edge after a wake 12 to 16 ps earlier at 300 MHz.
 Nreturn dump dump vss vss nmos_rvt l=20n nfin=12     $ diode, sized for the dump's level at full scale
 
 * supply decoupling

@@ -769,6 +769,65 @@ DAC matching
   run whose deck fails is run once more with vbf preset (``closed_loop.run``), and every deck
   that solved before is unchanged.
 
+* The 320 nm unit left the mid-scale carry too loose. On ten seeds that the benches never drew,
+  the step from 511 to 512 reached 3.3 to 4.0 LSB, and a lock code near it turned the tracking
+  dither into steps three to four times their size (Design review of the architecture, Review
+  of the calibrated loop). The carry's step varies by about the unit's sigma times √1023, so the
+  ``dac`` bench now draws 20 seeds, prints the major carries of its worst seed and the sigma of
+  the 511 to 512 step over the seeds, and a row holds that sigma to 0.5 LSB. On the 320 nm unit
+  the bench gave a sigma of 1.41 LSB at ff_cold, steps of -2.01 to +3.32 LSB and a worst DNL of
+  3.15 LSB (``signoff sim signoff/nenuphar.toml dac --corner ff_cold`` on commit 31c11cc with
+  the 20-seed bench, not committed alone, run folder ``u320_ff_cold``).
+* The unit was sized from operating points of one unit and its mirror (ngspice by hand, the
+  kit's model, estimate): the unit's sigma is its current's change for a 12 mV/√(nfin·L/20 nm)
+  offset, at the unit current and 0.47 V on the drain. ff_cold binds, because gm/I is highest
+  there. The table gives the carry's sigma that this predicts. It overstated the 320 nm unit
+  (2.18 LSB against the bench's 1.41) and met the bench on the chosen unit (0.33 against 0.33).
+
+  ==============  =====  ======  =======  ==================================================
+  unit            tt     ss_hot  ff_cold  why it was left
+  ==============  =====  ======  =======  ==================================================
+  1 fin, 320 nm   1.66   1.19    2.18     the landed unit
+  1 fin, 1280 nm  0.48   0.31    0.65     over 0.5 at ff_cold
+  2 fins, 1280    0.46   0.33    0.61     over 0.5 at ff_cold
+  4 fins, 1280    0.42   0.31    0.55     more fins gain little at ff_cold
+  1 fin, 1920 nm  0.32   0.21    0.45     too close to 0.5 for 20 seeds
+  2 fins, 1920    0.32   0.23    0.43     as 1 fin
+  3 fins, 1920    0.31   0.23    0.41     more area than 2 fins at 2560 nm for less
+  1 fin, 2560 nm  0.24   0.15    0.34     78% of its current at 0.6 V at ss_hot's top codes
+  2 fins, 2560    0.25   0.18    0.33     chosen (86% at ss_hot's top codes)
+  ==============  =====  ======  =======  ==================================================
+
+* The longer unit's channel charge had to stay out of vring at wake. In standby the dump was
+  closed and the sources sat in triode. First the dump was opened at rst's release, half a
+  reference period before en, with every bit steered into it while en is low, so that only the
+  switches move at en. In a transient of the DAC alone into 0.445 V at tt (code 511, by hand)
+  the sources' channel charge then went onto their own gate: vbf fell 9.3 mV at the release
+  and the ring's current stayed 1% high, decaying only with the bits' 0.5 µs filter. The dump
+  therefore stays on through standby, which costs the bits' full scale (about 0.15 mW at tt)
+  against the standby stretch row of 0.3 mW, and vbf moved +0.34 mV at wake. With the dump
+  returned to vss, vring lost 41 fC in the first 3 ns after en, against 16 fC for the 320 nm
+  unit, because the drains of the bits that turn on swing from near 0 V to the summing node.
+  The dump now returns through an NMOS diode, which holds it near the summing node.
+* The diode was tried at 8 fins (dump at 0.54 to 0.59 V with every bit in it, vbf -1.2 to
+  -1.6 mV at wake) and at 12 fins (0.50 to 0.53 V, -0.4 to -0.7 mV). The ``cycles`` bench gave:
+
+  =========================  ====================  ====================  ==============
+  restart error (ps)         tt, 300 / 400 MHz     ff_cold, 300 / 400    sign_ok
+  =========================  ====================  ====================  ==============
+  320 nm unit (README)       -41.2 / -2.2          -71.0 / -34.3         1, 1
+  8-fin diode                -52.65 / -7.26        -75.11 / -36.07       1, 1
+  12-fin diode               -36.56 / +4.55        -63.71 / -25.16       1, 1
+  =========================  ====================  ====================  ==============
+
+  The 8-fin rows are from commit f2fbffa (run folders ``cyc_a_tt`` and ``cyc_a_ff_cold``), the
+  12-fin rows from the netlist of commit 1bb3031 (``cyc_d12_tt`` and ``cyc_d12_ff_cold``), each
+  ``signoff sim signoff/nenuphar.toml cycles --corner CORNER``. The 8-fin diode's larger kick
+  holds the bits' current high after the wake, so its first feedback edge came 12 to 16 ps
+  earlier at 300 MHz. The 12-fin diode was kept. Its 400 MHz deck at ff_cold stopped at its
+  first time step and ran through on the retry with the bits' gate preset, as the design note
+  above on the closed-loop decks describes.
+
 In-lock gain tracking
 ---------------------
 

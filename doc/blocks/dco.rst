@@ -44,10 +44,10 @@ A diode-connected PMOS of 32 fins at 40 nm, with 9 kΩ of source degeneration an
 resistor, sets the reference voltage vref. The fixed bias branch (5120 fins at 40 nm, a 160th of
 the diode's source resistor) mirrors it and sets the bottom of each band. The ten bits (1 to 512
 units of 2 fins at 2560 nm) have a reference of their own: a diode of 32 units with a 32 kΩ
-resistor sets vreff, which reaches the bits' gates (vbf) through 10 kΩ with 50 pF. Each bit
+resistor sets vreff (about 6.2 µA at tt, a full scale of about 0.20 mA), which reaches the bits' gates (vbf) through 10 kΩ with 50 pF. Each bit
 steers its current into the summing node while its fine pin and en are both high, and into a
-dump node otherwise, so its source never leaves saturation. The dump returns to vss through an
-8-fin NMOS diode, which holds it near vring. A PMOS switch of 576 fins passes the summed current
+dump node otherwise, so its source never leaves saturation. The dump returns to vss through a
+12-fin NMOS diode, which holds it near the summing node (0.50 to 0.53 V with every bit in it). A PMOS switch of 576 fins passes the summed current
 into vring while en is high.
 
 The unit's length is set by the matching of the mid-scale carry, whose step varies by the
@@ -72,14 +72,15 @@ The references keep running while en is low (about 13 µA from vdd to vss, none 
 and the transmission gate opens with en, so vbp is held on its capacitor. The bits' full-scale
 current flows into the dump through standby (about 0.21 mA at tt). A dump that closed in standby
 would leave the long sources in triode, and reopening it before a wake moves their channel charge
-onto vbf (about 9 mV at tt), which holds the ring's current about 1% high for the filter's 0.5 µs. When en falls, the
+onto vbf (9.3 mV at tt), which holds the ring's current about 1% high for the filter's 0.5 µs. When en falls, the
 summing node rises to vdd and kicks vbp through the sources' gate-drain capacitance. Because vbp
 is floating then, the opposite kick at wake cancels it, and the ring restarts on the current that
 it stopped with. The bits' gates are not held. At wake the bits that the code turns on move
-their drains from the dump to the summing node, which kicks vbf by about -1.2 to -1.6 mV, and
-the kick decays through their filter in about 0.5 µs. A held node of their gate area would droop
+their drains from the dump to the summing node, which kicks vbf by -0.4 to -0.7 mV at code 511
+(transients of the DAC alone into 0.445 V, ngspice by hand), and the kick decays through their
+filter in about 0.5 µs. A held node of their gate area would droop
 about 0.3 mV a microsecond of standby at ss_hot. Their filter resistor is low because their
-gate leakage changes with the code (a bit in the dump leaks more), and the change must not move
+gate leakage changes with the code (a bit in a dump near 0.3 V leaked more), and the change must not move
 the other bits' gates.
 
 The filters take tens of microseconds to settle, and after power-up vbp sits near vdd with the
