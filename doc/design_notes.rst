@@ -820,6 +820,9 @@ DAC matching
   12-fin diode               -36.56 / +4.55        -63.71 / -25.16       1, 1
   =========================  ====================  ====================  ==============
 
+  At ss_hot the 12-fin diode gave +15.2 and +52.1 ps and sign_ok 1 (``fin_cyc_ss_hot``, the
+  same netlist but for comments), against +6.4 and +43.4 ps with the 320 nm unit.
+
   The 8-fin rows are from commit f2fbffa (run folders ``cyc_a_tt`` and ``cyc_a_ff_cold``), the
   12-fin rows from the netlist of commit 1bb3031 (``cyc_d12_tt`` and ``cyc_d12_ff_cold``), each
   ``signoff sim signoff/nenuphar.toml cycles --corner CORNER``. The 8-fin diode's larger kick
@@ -827,6 +830,15 @@ DAC matching
   earlier at 300 MHz. The 12-fin diode was kept. Its 400 MHz deck at ff_cold stopped at its
   first time step and ran through on the retry with the bits' gate preset, as the design note
   above on the closed-loop decks describes.
+* The 2560 nm unit costs headroom and range at ss_hot. Its source-gate voltage there is about
+  0.45 V against 0.34 V for the 320 nm unit, so the reference resistor gets less of the supply:
+  the LSB at ss_hot fell from about 172 to 131 nA (``dac`` bench, K_DCO 0.63 to 0.42 MHz at the
+  6.4 GHz code), and at code 1023 the bits carry 86% of their current at a vring of 0.30 V,
+  against 92% before (DAC alone by hand). Every row holds, with band_overlap at 78.56% at tt
+  (``dco`` bench). A unit of 4 fins at 2560 nm on a 45 kOhm reference resistor would bring the
+  source-gate voltage at ss_hot back to about 0.37 V and its saturation at the top codes to
+  about the 320 nm unit's, for an estimated sigma of 0.31 LSB at ff_cold and twice the bits'
+  gate area (operating points of one unit by hand).
 
 In-lock gain tracking
 ---------------------

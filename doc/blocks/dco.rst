@@ -185,16 +185,16 @@ difference of their currents carries the offsets of both groups. In lock the fin
 over about 8 codes, so the loop sees the carries near its code as changes of gain and as extra
 quantisation.
 
-The unit source is 1 fin at 320 nm, about 0.21 µA, in moderate inversion: a 12 mV threshold
-offset moves its current by 22% at tt, 15% at ss_hot and 30% at ff_cold (the bench's offset
-check), and its area is 16 minimum devices, so its own sigma is 3 mV. The first DAC's unit
-(1 fin at 40 nm, weak inversion, 39% for 12 mV at tt) gave a worst DNL of 14.0, 10.2 and 17.7
-LSB over the same ten seeds and no monotonic seed, and the model's bandwidth rows missed on
-its weights (see the design notes).
+The unit source is 2 fins at 2560 nm, about 0.19 µA at tt: a 12 mV threshold offset moves its
+current by 12.0% at tt, 6.9% at ss_hot and 17.8% at ff_cold (the bench's offset check), and its
+area is 256 minimum devices, so its own sigma is 0.75 mV. The step from 511 to 512 varies by
+about the unit's sigma times √1023, and a row holds its sigma over the seeds to 0.5 LSB. The
+320 nm unit (1 fin, 16 minimum devices) gave a sigma of 1.41 LSB at ff_cold over the same 20
+seeds, and the first DAC's 40 nm unit a worst DNL of 14.0, 10.2 and 17.7 LSB over ten seeds
+(see the design notes).
 
 The ``dac`` bench (``bench/dac.py``, every corner) measures the bit weights of the nominal DAC
-and of 10 seeded copies. It takes about 3.3 to 3.7 CPU-minutes a corner, about half of it in
-ring transients. These are its steps:
+and of 20 seeded copies. It takes about 4.3 to 6.0 CPU-minutes a corner. These are its steps:
 
 1. A 12 mV ``delvtrand`` on a copy of the unit source must move its source-gate voltage at
    0.2 µA by 12 mV (within 1 mV), or the offsets do not reach the model.
@@ -220,7 +220,7 @@ ring transients. These are its steps:
    current over 6.4 GHz), which gives the worst seed's window ends (an estimate: the change is
    taken at the 6.4 GHz code's vring).
 
-The seeds are 0 to 9 (``nenuphar.dac.SEEDS``). Every transistor of ``dco_dac`` gets a
+The seeds are 0 to 19 (``nenuphar.dac.SEEDS``), which the model bench takes too. Every transistor of ``dco_dac`` gets a
 ``delvtrand`` of 12 mV/√(nfin·L/20 nm) times a standard normal draw of
 ``numpy.random.default_rng(seed)``, in the order in which ``nenuphar.dac.Netlist`` walks the
 hierarchy, and each bit instance becomes its own subcircuit copy. If you need the same seeds in
@@ -236,8 +236,8 @@ fails if either is 0.05 LSB or more:
 * The nominal copy solved at code 1023 with ``reltol=1e-5 vntol=1e-8 abstol=1e-13`` gives the
   same weights and mid-scale step as at the default tolerance. The off currents come from the
   default run in both, and they are under 0.25 LSB, so their own error is under 0.001 LSB.
-* A copy whose top bit has 512.1 source fins moves the mid-scale step by the change that its
-  current scaled by 512.1/512 predicts (about +0.1 LSB).
+* A copy whose top bit has 1024.1 source fins moves the mid-scale step by the change that its
+  current scaled by 1024.1/1024 predicts (about +0.05 LSB).
 
 The bench prints the figures below and writes ``dac_nominal.json`` and ``dac_seed<N>.json``
 into the run folder. Each holds the bit currents (A), the weights in LSB and in Hz, vring, the
@@ -245,8 +245,9 @@ gain, the bias current, the step from 511 to 512 both ways, the worst DNL and it
 backward codes, and every transistor's fins, length, sigma and offset. The project's rows on
 this bench hold the worst DNL under 4 LSB (the model met every loop row on seeded weights with
 a worst DNL of 4.2, 4.6 and 5.3 LSB at the three corners, see the design notes), the agreement of
-the two mid-scale steps under 0.5 LSB, at least 10 seeds at 12 mV, and the worst seed's window
-ends outside 4.8 to 6.4 GHz.
+the two mid-scale steps under 0.5 LSB, the sigma of the step from 511 to 512 over the seeds
+under 0.5 LSB, at least 10 seeds at 12 mV, and the worst seed's window ends outside 4.8 to
+6.4 GHz.
 
 =============================  ========================================================
 figure                         meaning
@@ -256,7 +257,10 @@ dac_dnl_worst_seed, _code      seed and code of that DNL (the lower code of the 
 dac_monotonic_seeds            seeds with every one of the 1023 steps above zero
 dac_backward_steps_max         most backward steps of one seed
 dac_midscale_step_min_lsb      smallest step from 511 to 512 over the seeds (also _max)
-mismatch_seeds, sigma_vt_mv    10 and 12.0
+dac_midscale_sigma_lsb         standard deviation of the step from 511 to 512 over the seeds
+dac_carry_worst_seed           seed whose major carry lies furthest from 1 LSB
+dac_carry_127_lsb              that seed's step from 127 to 128 (also _255, _511 and _767)
+mismatch_seeds, sigma_vt_mv    20 and 12.0
 dac_nominal_dnl_max_lsb        largest DNL magnitude of the nominal DAC
 dac_nominal_monotonic          1 when the nominal DAC has no backward step
 dac_nominal_midscale_step_lsb  step from 511 to 512 of the nominal DAC
@@ -274,59 +278,73 @@ dac_gain_ghz_per_ma            ring gain per DAC current at that code
 =============================  ========================================================
 
 The figures below are from ``signoff sim signoff/nenuphar.toml dac --corner CORNER``, one corner
-at a time, on the schematic, at commit 1de9332. The ``dac`` bench of the clean-clone CI run of
-commit 5a82cda, on the same netlist and bench, printed the same figures but for its CPU
-minutes (3.17, 2.82 and 3.26).
+at a time, on the schematic: tt and ss_hot on commit 1bb3031, ff_cold on commit e19a126, whose
+netlist differs only in comments.
 
-==============================  ========  ========  ========
-figure                          tt        ss_hot    ff_cold
-==============================  ========  ========  ========
-dac_dnl_max_lsb (at most 4)     1.99      1.59      2.50
-dac_dnl_worst_seed              2         2         2
-dac_monotonic_seeds             4         6         4
-dac_backward_steps_max          5         5         36
-dac_midscale_step_min_lsb       -0.99     -0.59     -1.50
-dac_midscale_step_max_lsb       2.29      1.87      2.65
-dac_nominal_dnl_max_lsb         0.046     0.164     0.027
-dac_nominal_monotonic           1         1         1
-dac_nominal_midscale_step_lsb   0.959     0.842     0.977
-dac_tolerance_spread_lsb        3.5e-6    5.9e-6    9.7e-7
-dac_planted_error_lsb           0.0011    0.0041    0.0006
-dac_superposition_error_lsb     0.013     0.037     0.009
-dac_current_shift_max_pct       2.47      1.98      2.74
-dac_window_low_ghz (<= 4.8)     3.295     2.797     4.160
-dac_window_high_ghz (>= 6.4)    10.449    9.973     11.270
-dac_vring_v                     0.4452    0.4439    0.4452
-6.4 GHz code (band, fine)       20, 580   16, 647   31, 522
-dac_lsb_mhz                     0.787     0.625     0.903
-dac_gain_ghz_per_ma             3.730     3.638     3.423
-cpu_minutes                     3.45      3.12      3.70
-==============================  ========  ========  ========
+================================  ====================  ====================  ====================
+figure                            tt                    ss_hot                ff_cold
+================================  ====================  ====================  ====================
+dac_dnl_max_lsb (at most 4)       0.68                  0.84                  0.68
+dac_dnl_worst_seed                19                    19                    19
+dac_monotonic_seeds               20                    20                    20
+dac_backward_steps_max            0                     0                     0
+dac_midscale_step_min_lsb         0.32                  0.16                  0.32
+dac_midscale_step_max_lsb         1.48                  1.35                  1.59
+dac_midscale_sigma_lsb (<= 0.5)   0.293                 0.308                 0.329
+dac_carry_worst_seed              19                    19                    19
+127, 255, 511, 767 (LSB)          0.93 0.76 0.32 0.76   0.79 0.65 0.16 0.65   0.99 0.76 0.32 0.76
+dac_nominal_dnl_max_lsb           0.086                 0.230                 0.035
+dac_nominal_monotonic             1                     1                     1
+dac_nominal_midscale_step_lsb     0.920                 0.779                 0.969
+dac_tolerance_spread_lsb          2.0e-6                2.0e-6                6.5e-7
+dac_planted_error_lsb             0.0011                0.0027                0.0004
+dac_superposition_error_lsb       0.014                 0.027                 0.005
+dac_current_shift_max_pct         2.47                  1.99                  2.74
+dac_window_low_ghz (<= 4.8)       3.294                 2.793                 4.160
+dac_window_high_ghz (>= 6.4)      10.347                9.774                 11.294
+dac_vring_v                       0.4421                0.4402                0.4452
+6.4 GHz code (band, fine)         19, 417               15, 543               31, 512
+dac_lsb_mhz                       0.730                 0.421                 0.923
+dac_gain_ghz_per_ma               3.792                 3.222                 3.432
+cpu_minutes                       4.41                  4.32                  5.97
+================================  ====================  ====================  ====================
 
-Per seed, the step from 511 to 512 and the worst DNL are:
+Per seed, the step from 511 to 512 (LSB) is:
 
-====  =================  ========================  =====================  ========================
-seed  511 to 512, tt     worst DNL (code), tt      511 to 512, ss_hot     511 to 512, ff_cold
-====  =================  ========================  =====================  ========================
-0     -0.82              -1.82 (511)               -0.37                  -1.31
-1     +1.43              +1.58 (255)               +1.10                  +1.59
-2     -0.99              -1.99 (511)               -0.59                  -1.50
-3     +0.88              -1.04 (127)               +0.79                  +0.87
-4     +2.29              -1.46 (255)               +1.87                  +2.65
-5     +1.53              +1.91 (255)               +1.25                  +1.70
-6     +0.29              -1.42 (255)               +0.39                  +0.11
-7     +1.20              +0.69 (63)                +1.01                  +1.28
-8     -0.51              -1.51 (511)               -0.17                  -0.91
-9     +0.32              -0.68 (511)               +0.32                  +0.18
-====  =================  ========================  =====================  ========================
+====  ========  ========  ========
+seed  tt        ss_hot    ff_cold
+====  ========  ========  ========
+0     +0.54     +0.20     +0.67
+1     +0.72     +0.48     +0.81
+2     +0.57     +0.54     +0.52
+3     +1.16     +1.06     +1.21
+4     +1.48     +1.35     +1.59
+5     +1.00     +0.91     +1.03
+6     +1.02     +0.86     +1.09
+7     +0.60     +0.42     +0.63
+8     +0.92     +0.65     +1.05
+9     +1.11     +0.81     +1.29
+10    +1.27     +1.18     +1.33
+11    +0.81     +0.65     +0.86
+12    +0.84     +0.72     +0.86
+13    +1.02     +0.84     +1.10
+14    +0.74     +0.57     +0.80
+15    +0.67     +0.72     +0.57
+16    +0.51     +0.43     +0.48
+17    +1.01     +0.88     +1.06
+18    +1.17     +1.03     +1.24
+19    +0.32     +0.16     +0.32
+====  ========  ========  ========
 
-Against the first DAC (worst DNL 14.0, 10.2 and 17.7 LSB, 1 to 99 backward steps a seed, no
-monotonic seed), the worst DNL fell six- to sevenfold, and four to six seeds in ten are monotonic.
-The backward steps that remain are carries into bits 6 to 9 by under 1.5 LSB, but for seed 3
-at ff_cold, whose small bits step back 36 times by under 0.3 LSB. The nominal DAC steps
-0.84 LSB from 511 to 512 at ss_hot because its small bits' switches drop more there. The
-bias branch's current moves by 2.0 to 2.7% over the seeds (about 8% before the source
-degeneration), and the window's ends stay 13% or more outside 4.8 to 6.4 GHz at every corner.
+Against the 320 nm unit (sigma 1.41 LSB at ff_cold, 9 monotonic seeds of 20, worst DNL 3.15 LSB),
+the step from 511 to 512 spans 0.16 to 1.59 LSB over the seeds and corners, every seed is
+monotonic, and the worst DNL is under 0.85 LSB. The nominal DAC steps 0.78 LSB from 511 to 512
+at ss_hot because the switches of bits 3 to 9 drop more than those of bits 0 to 2, which run 3
+to 5% heavy there. The DAC's LSB at ss_hot is 131 nA against about 172 nA with the 320 nm unit,
+because the longer unit's source-gate voltage is higher there and leaves its reference resistor
+less, so K_DCO at the 6.4 GHz code falls from 0.63 to 0.42 MHz. At code 1023 at ss_hot the bits
+carry 86% of the current that they carry with vring at 0.30 V (92% with the 320 nm unit, DAC
+alone by hand), so their headroom there is smaller than before.
 
 DAC area
 --------
