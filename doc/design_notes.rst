@@ -798,6 +798,11 @@ DAC matching
   2 fins, 2560    0.25   0.18    0.33     chosen (86% at ss_hot's top codes)
   ==============  =====  ======  =======  ==================================================
 
+  On the chosen unit the ``dac`` bench gave a sigma of 0.293, 0.308 and 0.329 LSB at tt, ss_hot
+  and ff_cold, every seed monotonic, a worst DNL of 0.68, 0.84 and 0.68 LSB and a superposition
+  error of at most 0.027 LSB (tt and ss_hot on commit 1bb3031, ff_cold on e19a126, run folders
+  ``fin_dac_CORNER``).
+
 * The longer unit's channel charge had to stay out of vring at wake. In standby the dump was
   closed and the sources sat in triode. First the dump was opened at rst's release, half a
   reference period before en, with every bit steered into it while en is low, so that only the
@@ -838,7 +843,12 @@ DAC matching
   (``dco`` bench). A unit of 4 fins at 2560 nm on a 45 kOhm reference resistor would bring the
   source-gate voltage at ss_hot back to about 0.37 V and its saturation at the top codes to
   about the 320 nm unit's, for an estimated sigma of 0.31 LSB at ff_cold and twice the bits'
-  gate area (operating points of one unit by hand).
+  gate area (operating points of one unit by hand). It was tried once, on a copy of commit
+  e19a126 with every source doubled, a 128-fin reference diode and 45 kOhm (run folder
+  ``cyc_4x_ff_cold``). The ``cycles`` bench at ff_cold gave -23.1 ps at 400 MHz, but its 300 MHz
+  deck stopped: its operating point failed ("timestep too small"), through both shunted
+  retries and gear, and again with the bits' gate preset. That is the ff_cold
+  convergence fault listed in the open items, not traced, so the 2-fin unit was kept.
 
 In-lock gain tracking
 ---------------------

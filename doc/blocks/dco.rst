@@ -95,7 +95,9 @@ supply must rise within about 1 µs (with a 1 µs ramp the current is within 1% 
 The figures below are from transients of the DAC alone into vring held at 0.445 V, at fine
 code 512, with vdd rising from 0 V in 100 ns and en tied to vdd, at a 0.2 ns maximum step
 (ngspice run by hand on the netlist of commit 1de9332, one deck a corner, with ``uic``,
-``method=gear`` and ``rshunt=1e10``; the decks are not in the repository). Final is the current at 40 µs. At a 5 ns maximum step the tt and ff_cold runs
+``method=gear`` and ``rshunt=1e10``; the decks are not in the repository). They are the 320 nm
+unit's and were not rerun for the 2560 nm unit, whose start-up diode charges about 10 to 14 pF more
+gate on vbf. Final is the current at 40 µs. At a 5 ns maximum step the tt and ff_cold runs
 stopped during the supply ramp on a vanishing time step at vref.
 
 =========================================  ========  ========  ========
@@ -148,22 +150,24 @@ and each driven pin, and starts it with ``noopiter`` (see the design notes).
 Results
 -------
 
-All figures are on the schematic, from the ``dco`` bench in the clean-clone CI run of commit
-5a82cda (``signoff run signoff/nenuphar.toml``). The vring rows give the range over the 64 bands.
+All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco --corner CORNER``
+on the 2560 nm DAC unit (tt and ss_hot on commit e19a126, ff_cold on commit b31b4c6, the same
+netlist). The vring rows give the range over the 64 bands. The previous column is the
+clean-clone CI run of commit 5a82cda with the 320 nm unit.
 
-=============================  ==============  ==============  ==============
-figure                         tt              ss_hot          ff_cold
-=============================  ==============  ==============  ==============
-f_min_ghz (at most 4.8)        3.2442          2.7652          4.0839
-f_max_ghz (at least 6.4)       10.4924         9.9660          11.4041
-overlap_min_pct (at least 30)  80.47           78.57           76.65
-kdco_min_mhz                   0.6317          0.5295          0.6814
-kdco_max_mhz                   0.9254          0.7522          1.0367
-band_step_max_pct              3.022           2.950           4.052
+=============================  ==============  ==============  ==============  ===================
+figure                         tt              ss_hot          ff_cold         320 nm unit
+=============================  ==============  ==============  ==============  ===================
+f_min_ghz (at most 4.8)        3.2442          2.7652          4.0839          3.2442 2.7652 4.0839
+f_max_ghz (at least 6.4)       10.3824         9.7468          11.4366         10.49 9.97 11.40
+overlap_min_pct (at least 30)  78.56           71.67           77.16           80.47 78.57 76.65
+kdco_min_mhz                   0.5840          0.4124          0.6938          0.632 0.530 0.681
+kdco_max_mhz                   0.8445          0.5731          1.0555          0.925 0.752 1.037
+band_step_max_pct              3.022           2.950           4.052           3.022 2.950 4.052
 vring fine 0 (V)               0.434 to 0.437  0.432 to 0.434  0.436 to 0.439
-vring fine 1023 (V)            0.449 to 0.453  0.448 to 0.451  0.449 to 0.452
-cpu_minutes                    11.43           12.28           10.71
-=============================  ==============  ==============  ==============
+vring fine 1023 (V)            0.448 to 0.451  0.445 to 0.447  0.449 to 0.452
+cpu_minutes                    15.66           15.20           13.67
+=============================  ==============  ==============  ==============  ===================
 
 K_DCO comes from two runs, one a fine end, and each run's operating point sets the DAC's held
 bias only within its tolerance, which moves K_DCO by up to about 2% from run to run (see the
