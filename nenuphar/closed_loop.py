@@ -132,11 +132,12 @@ def dac_bias(values, folder, setup):
     return {node: found[f"dac_{node}"] for node in BIAS_NODES}
 
 
-def dac_alone_deck(values, folder, setup, en_source=None, control=None, name="dac_bias"):
+def dac_alone_deck(values, folder, setup, en_source=None, control=None, name="dac_bias", extra=()):
     """Deck of dco_dac alone into vring held at setup.vring, at fine code setup.fine.
 
     en_source is the source behind en's kit inverter, so its level is en's inverse, and
     control the lines of the .control block. Both default to dac_bias's standby entry.
+    extra holds further element lines of the deck.
     """
     folder = spice.prepare(folder)
     vdd = values["vdd"]
@@ -159,6 +160,7 @@ def dac_alone_deck(values, folder, setup, en_source=None, control=None, name="da
         lines += dco.driver_lines(f"fine{bit}", f"dc {0.0 if (setup.fine >> bit) & 1 else vdd:g}")
     fine = " ".join(f"fine{bit}" for bit in range(FINE_BITS))
     lines += [
+        *extra,
         f"Xdac vdd 0 en {fine} vring dco_dac",
         ".options method=trap rshunt=1e10",
         ".control",

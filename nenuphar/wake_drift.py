@@ -18,6 +18,10 @@ AWAKE = 1e-6
 LAST_AWAKE = 3e-6
 FIRST_SLEEP = 100e-12
 CURRENT_MAX_STEP = 1e-9
+# time points around en's edges in the current run
+GUIDE_BEFORE = 50e-12
+GUIDE_AFTER = 400e-12
+GUIDE_SPACING = 5e-12
 # The table starts once the ring's first fb edge has come, whose error the restart runs
 # measure, and its windows widen as the drift slows.
 FIRST_POINT = 5e-9
@@ -151,6 +155,23 @@ def sleep_times(standby=STANDBY, awake=AWAKE, last_awake=LAST_AWAKE, first=FIRST
     return sleeps, wakes, wakes[-1] + last_awake
 
 
+def edge_guide(edges, before=GUIDE_BEFORE, after=GUIDE_AFTER, spacing=GUIDE_SPACING):
+    """Lines of a source whose corners put a time point every `spacing` around each edge.
+
+    The source drives only its own resistor. Its 1 mV zigzag is a breakpoint at every corner,
+    so the step stays short while the DAC's steering gates switch.
+    """
+    if not edges or spacing <= 0 or before < 0 or after <= 0:
+        raise ValueError("the guide needs edges and a positive spacing and span")
+    points = [(0.0, 0.0)]
+    for edge in sorted(edges):
+        count = int(round((before + after) / spacing))
+        start = max(edge - before, points[-1][0] + spacing)
+        points += [(start + k * spacing, 1e-3 * (k % 2)) for k in range(count + 1)]
+    source = "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+    return [f"vguide guide 0 {source}", "Rguide guide 0 1k"]
+
+
 def current_deck(values, folder, fine, vring, max_step=CURRENT_MAX_STEP):
     """dco_dac alone into vring held, awake from its operating point, then asleep and awake twice.
 
@@ -175,7 +196,10 @@ def current_deck(values, folder, fine, vring, max_step=CURRENT_MAX_STEP):
         "print end_time",
     ]
     setup = SimpleNamespace(vring=vring, fine=fine)
-    deck = closed_loop.dac_alone_deck(values, folder, setup, en_source=source, control=control, name="dac_current")
+    # guide the steps through en's edges, where a 1 ns step collapsed at every corner
+    guide = edge_guide([*sleeps, *wakes])
+    deck = closed_loop.dac_alone_deck(values, folder, setup, en_source=source, control=control, name="dac_current",
+                                      extra=guide)
     return deck, sleeps, wakes, stop
 
 

@@ -174,3 +174,32 @@ def test_sleep_times_alternate():
     sleeps, wakes, stop = wake_drift.sleep_times()
     assert sleeps[0] < wakes[0] < sleeps[1] < wakes[1] < stop
     assert stop - wakes[-1] == pytest.approx(wake_drift.LAST_AWAKE)
+
+
+def guide_times(lines):
+    words = lines[0].split("pwl(", 1)[1].rstrip(")").split()
+    return np.array([float(word) for word in words[0::2]]), np.array([float(word) for word in words[1::2]])
+
+
+def test_edge_guide_places_points_around_each_edge():
+    print("a point every 5 ps from 50 ps before to 400 ps after each of two edges")
+    times, levels = guide_times(wake_drift.edge_guide([1e-6, 100e-12]))
+    assert np.all(np.diff(times) > 0)
+    for edge in (100e-12, 1e-6):
+        near = times[(times >= edge - 50e-12 - 1e-15) & (times <= edge + 400e-12 + 1e-15)]
+        assert near.size == 91
+        assert np.allclose(np.diff(near), 5e-12)
+    assert set(np.round(levels * 1e3).astype(int)) == {0, 1}
+    assert not np.any((times > 600e-12) & (times < 1e-6 - 60e-12))
+
+
+def test_edge_guide_keeps_close_edges_in_order():
+    print("two edges 100 ps apart still give rising times")
+    times, _ = guide_times(wake_drift.edge_guide([1e-9, 1.1e-9]))
+    assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("edges, spacing", [([], 5e-12), ([1e-9], 0.0), ([1e-9], -1e-12)])
+def test_edge_guide_needs_edges_and_spacing(edges, spacing):
+    with pytest.raises(ValueError):
+        wake_drift.edge_guide(edges, spacing=spacing)
