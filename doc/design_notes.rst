@@ -374,6 +374,14 @@ Model bench
   cold_lock_us as infinity, which the bench could not read, so every row of the corner went
   unmeasured. An unlocked run now counts at the end of its run, a lower bound of its lock time
   (16.07 us there, model on the parameters of that run), and the log says the figure is a bound.
+* The model bench's DAC current run (the DAC alone into a held vring through two standbys)
+  stopped on "timestep too small" about 30 ps after each edge of en at every corner once the
+  DAC's bits steered through a gate of en (``signoff sim ... model --corner tt`` at commit
+  24559b6). The run's 1 ns maximum step let the step grow across the edge, and tighter
+  tolerances (reltol, chgtol, trtol) moved the stop to a later edge at ff_cold. A source that
+  drives only its own resistor now puts a corner every 5 ps from 50 ps before to 400 ps after
+  each edge of en, which ran through at tt, ss_hot and ff_cold for about 0.45 CPU-minutes a run
+  (hand runs of the bench's deck on the DAC bench's corner netlists).
 
 Loop bench and model agreement
 ------------------------------
