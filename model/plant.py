@@ -74,11 +74,12 @@ def tdc_code(time, edges, thresholds, period):
 def drift_factor(drift, since):
     """1 plus the relative frequency error of a drift table at each time since wake.
 
-    drift is (times in s, relative errors), interpolated, held before its first point and
-    zero after its last.
+    drift is (times in s, relative errors), interpolated and held beyond its first and last
+    points. The last point is held, not dropped to zero, because a current table's errors are
+    against the operating point before standby, which the DAC has not returned to by then.
     """
     times, errors = drift
-    return 1 + np.interp(since, times, errors, right=0.0)
+    return 1 + np.interp(since, times, errors)
 
 
 def fine_table(corner):

@@ -38,12 +38,15 @@ def test_plant_constant_drift_gives_a_phase_ramp(tt, error):
     assert np.sign(ramp[-1]) == -np.sign(error)
 
 
-def test_plant_drift_ends_with_its_table(tt):
-    print("no drift after the table's last point: periods return to the plain ones")
-    plain, _ = open_loop(tt, None, cycles=10)
-    drifted, _ = open_loop(tt, ([0.0, 5e-9], [2e-3, 2e-3]), cycles=10)
-    late = np.diff(drifted)[-4:]
-    assert late == pytest.approx(np.diff(plain)[-4:], rel=1e-12)
+@pytest.mark.parametrize("last", [3e-3, -1e-3])
+def test_plant_drift_holds_its_last_point(tt, last):
+    print(f"the table's last error {last:+.0e} holds after its last point, the first one before it")
+    plain, plant = open_loop(tt, None, cycles=10)
+    drifted, _ = open_loop(tt, ([0.0, 5e-9, 6e-9], [2e-3, 2e-3, last]), cycles=10)
+    period = 16 / plant.frequency(*plant.code)
+    assert np.diff(drifted)[-4:] == pytest.approx(np.full(4, period / (1 + last)), rel=1e-12)
+    assert np.diff(drifted)[0] == pytest.approx(period / 1.002, rel=1e-12)
+    assert not np.allclose(np.diff(drifted)[-4:], np.diff(plain)[-4:], rtol=1e-6, atol=0)
 
 
 def test_absent_drift_is_the_old_response_exactly(tt):

@@ -61,8 +61,10 @@ the reference may carry.
 The ring runs fast just after a wake and slows for tens of nanoseconds while the DAC's held
 mirror gate recovers through its hold switches. The plant can take a drift table d(t), the
 relative frequency error against time since wake. Every period after the first edge is then
-divided by 1 + d at its middle, interpolated in the table, held before the first point and
-zero after the last. The first edge keeps the measured restart error, which already holds
+divided by 1 + d at its middle, interpolated in the table and held before the first point and
+after the last. The model bench's table ends at 2.78 µs, and its errors are against the DAC's
+current before standby, so the last one is held rather than dropped to zero, which would step
+the ring's frequency inside a relock run. The first edge keeps the measured restart error, which already holds
 the drift's share. Without a table the plant is unchanged.
 
 Logic
