@@ -822,6 +822,7 @@ Relock on the loop's own noise
   all noise on the reference, reading judged    21.4      23.5
   noise split, stored corner files              20.26     22.71     19.49
   noise split, the model bench's own            18.44     22.96     17.33
+  the same, wake drift held after its table     17.23     18.63     17.33
   ============================================  ========  ========  ========
 
   The first row is the review's trial over 50 draws. The second is ``python3 -m model
@@ -841,6 +842,52 @@ Relock on the loop's own noise
   about 2.0 ps, which is most of what separates the two rows of the table. The divider's jitter
   is scaled from the ring's transition by fins alone, which leaves out the faster edges of its
   small stages and reads it high (the model guide, Jitter estimate).
+* The -3.3 ps of mean error and most of the ss_hot miss were the model's, not the loop's. The
+  model bench's drift table ends at 2.78 µs, the middle of its last window, and the plant dropped
+  the drift to zero after it. The table's errors are against the DAC's current before standby,
+  and at ss_hot the last one is -0.0197%, so every relock run took a step of +0.02% in the
+  ring's frequency 2.78 µs after the wake (0.22 µs before the end of a 400 MHz run, 1.2 µs before
+  the end of a 300 MHz run, which runs the same 1200 cycles). The loop followed the step with
+  an excursion of -11 to -13 ps, which was the largest error of the noiseless runs and pulled
+  the mean to -3.3 ps. The plant now holds the last point, as it holds the first. The trials
+  below are on the ss_hot bench's parameter file at its typical gains (kp 62), 16 draws of each
+  of the 4 cases, the error of fb against ref after 1 µs (model):
+
+  ===================================  ==============  ============  ==========
+  noise in the runs                    drift dropped   drift held    no drift
+  ===================================  ==============  ============  ==========
+  none                                 13.77           5.95          5.73
+  reference alone (2.00 ps)            19.71           14.46
+  fb's edges alone (2.79 ps)           21.64           15.53
+  TDC path alone (3.58 ps)             15.12           10.37
+  all but the reference                                16.64
+  all but fb's edges                                   15.11
+  all but the TDC path                                 19.24
+  all                                  22.50           18.46         18.23
+  mean of all, ps                      -3.18           -2.48         -2.46
+  rms of all, ps                       4.43            4.02          4.00
+  ===================================  ==============  ============  ==========
+
+  With the drift held, the error of fb against ref at ss_hot has a mean of -2.3 to -2.5 ps and
+  an rms of 4.0 ps, and the row's 18.5 ps on the nominal DAC is its largest of about 50,000
+  samples, 4.6 times the rms. The jitter on fb's edges (the divider and the ring and DAC through
+  1 - H) and the reference's own 2 ps reach the error whole, 3.4 ps rms together, and leaving
+  out either lowers the peak most. The TDC's path moves fb through H only, and leaving it out
+  changes the peak by less than the draws do. The static error is the TDC's own offset. The
+  decode has no zero code, so in lock the loop dithers between the ±1 codes around tap 7's
+  threshold, -2.25 ps at ss_hot (-2.27 at tt and -2.25 at ff_cold), and the quantiser's limit
+  cycle adds about 0.9 ps rms, 5.95 ps at its peak with the static error in it. The same trials
+  give 16.94 ps at tt and 16.73 ps at ff_cold with the drift held, against 18.26 and 16.73 with
+  it dropped. The trials ran ``analysis.wake_runs`` as ``analysis.relock`` does, on the parameter
+  files that the model bench runs at commit 827f2b7 wrote, with the plant of commit 939ff38 for
+  the held drift.
+* With the drift held, the model bench gives relock_error_ps 17.23, 18.63 and 17.33 ps at tt,
+  ss_hot and ff_cold (``signoff sim signoff/nenuphar.toml model --corner CORNER --out
+  /work/runs/relock/CORNER_939ff38 -j 2`` at commit 939ff38, model, worst over the nominal DAC
+  and ten seeds, seed 8 at ss_hot), inside the plan's 20 ps at every corner with no change to the
+  design. Every other row of the bench is as at 827f2b7, because the drift moves the relock runs
+  alone. No design attempt was made. The margin at ss_hot is 1.4 ps, and the 300 MHz runs still
+  spend their last 1.2 µs past the table's end on its held value.
 * The cold starts' fit error on the same noise is 13.07, 12.81 and 14.41% at the 95th percentile
   at tt, ss_hot and ff_cold (model bench at 827f2b7) against the 8% budget, with medians of -5.5,
   -4.8 and -6.9%: the walk reads the slope high when the error at the TDC input is near half a

@@ -835,7 +835,7 @@ the in-lock tracking then corrects the relay's gain (``tests/test_model_loop.py`
 budget as a listed miss).
 
 The ``model`` bench on its own parameters at each corner (``signoff sim signoff/nenuphar.toml
-model --corner CORNER --out RUN -j 3`` at commit 827f2b7, model, worst over the nominal DAC and
+model --corner CORNER --out RUN -j 2`` at commit 939ff38, model, worst over the nominal DAC and
 ten seeds but for the cold starts) gives:
 
 ==============================  ==========  ========  ========  ========
@@ -847,19 +847,23 @@ bw_min_mhz                      ≥ 3.75      4.12      4.14      4.12
 bw_max_mhz                      ≤ 6.25      5.82      5.40      6.13
 peaking_db                      ≤ 2         1.72      1.63      1.56
 relock_us                       ≤ 1         0.240     0.240     0.273
-relock_error_ps                 ≤ 25        18.44     22.96     17.33
+relock_error_ps                 ≤ 25        17.23     18.63     17.33
 cold_lock_us                    ≤ 10        8.02      8.12      9.28
 fit error, 95th percentile (%)  8 (budget)  13.07     12.81     14.41
 calibration errors of 3000                  9         0         596
 ==============================  ==========  ========  ========  ========
 
 The bench's parameter files carry the netlist's divider (2.0 to 2.1 ps) and the measured wake
-drift, so its noise on fb's edges is 2.5 to 2.8 ps. relock_error_ps meets the plan's 20 ps at tt
-and ff_cold and misses it at ss_hot, where the 10.2 ps TDC step leaves the noiseless loop a mean
-error of -3.3 ps and a wander of 3 ps rms. At ff_cold a fifth of the cold starts end their
+drift, so its noise on fb's edges is 2.5 to 2.8 ps. relock_error_ps meets the plan's 20 ps at
+every corner. At commit 827f2b7 it was 18.44, 22.96 and 17.33 ps, with every other figure of the
+table as now. The plant then dropped the wake drift to zero after the table's last point at
+2.78 µs, which stepped the ring's frequency by +0.02% inside the ss_hot runs (the design notes,
+Relock on the loop's own noise). In lock the error of fb against ref has a mean of about -2.3 ps,
+the TDC's offset at tap 7, and an rms of about 4 ps, most of it the jitter on fb's edges and the
+reference's own, which reach it whole. At ff_cold a fifth of the cold starts end their
 normalisation in a calibration error, because a sample of the walk reaches the end of the line
-(the design notes, Relock on the loop's own noise). The model took 6.64, 6.42 and 6.67
-CPU-minutes of the bench's 20.72, 19.33 and 23.30.
+(the design notes, Relock on the loop's own noise). The model took 6.95, 7.71 and 6.47
+CPU-minutes of the bench's 22.87, 20.09 and 25.54.
 
 The quantised loop makes its own tones, so its figures move from one batch of runs to
 another. Before the DAC's bias was filtered, with the tone runs and the normalisation reseeded twice more (seeds 3 and 7 of
