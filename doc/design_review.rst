@@ -423,10 +423,12 @@ last column is planned coverage.
        worst corner, checked on 20 seeds with the major carries' steps printed,
        without moving the restart error (CC1). The tracking dither's share falls
        under 0.6 ps at nominal, and ``jitter_stretch`` (4 ps) holds on every seed.
-     - Planned: the ``dac`` bench's σ of the 511 to 512 step over 20 seeds, held by
-       a row of the project's own configuration, and the ``model`` bench's
+     - The ``dac`` bench's ``dac_midscale_sigma_lsb`` over 20 seeds (the
+       ``dac_midscale_sigma`` row of the project's own configuration, at most
+       0.5 LSB) with the worst seed's major carries, and the ``model`` bench's
        ``jitter_ps`` on the nominal DAC and every seed against the ``jitter`` and
-       ``jitter_stretch`` rows.
+       ``jitter_stretch`` rows. The dither's share under 0.6 ps is not covered,
+       because the tracking's dither is not resized yet.
    * - MR2
      - The relock and cold-start runs take 2 ps of reference jitter, while the
        bandwidth runs take the 4.3 to 4.7 ps at the TDC input. With that error,
@@ -443,9 +445,10 @@ last column is planned coverage.
        against ref. The reference's own jitter is stated. Relock, cold starts and
        normalisation run on the real noise, so the bandwidth extremes include the
        noisier fit.
-     - Planned: the ``model`` bench's ``relock_error_ps`` and bandwidth rows on the
-       real noise, with a pytest of known answer on the noise split (CC4).
-       ``relock_noise`` in ``signoff/pending`` until then.
+     - The ``model`` bench's ``relock_error_ps`` (``relock_error`` row) and
+       bandwidth rows on the real noise, and ``tests/test_model_noise.py``
+       (CC4). The cold starts' fit error stays open (``normalisation_noise`` in
+       ``signoff/pending``).
    * - MR3
      - ``band_overlap`` counts only the adjacent pairs in which both bands reach
        4.8 to 6.4 GHz. A band wholly below 4.8 GHz next to one whose bottom is
@@ -496,9 +499,10 @@ last column is planned coverage.
        the steering switches move at the wake edge. The unit is sized for 0.5 LSB
        at the worst corner, and the ``cycles`` bench at tt and ff_cold at 300 MHz
        and the wake drift are rerun before its size is fixed.
-     - Planned: the ``cycles`` bench's ``restart_error_ps`` and ``sign_ok``
+     - The ``cycles`` bench's ``restart_error_ps`` and ``sign_ok``
        (``restart_error`` and ``lock_cycles_sign`` rows) at every corner, and the
-       model's wake drift.
+       ``model`` bench's wake drift run (``wake_drift_first_pct``), which the
+       relock rows carry.
    * - CC2
      - After a cold start the tracking loads min(64, KICK/kp), 35 to 29 at ss_hot
        and 300 MHz (kp 57 to 69), where it settles at 72 to 54, so the loop locks
@@ -538,4 +542,6 @@ last column is planned coverage.
      - The known answer is fb's error moving by σ_path·√(∫\|H\|² df / (f_ref/2)),
        with the TDC reading carrying the path noise whole, so that a swap of the
        two fails by a factor of about 4. Relock stays judged on fb against ref.
-     - Planned: the pytest of known answer on the model's noise split.
+     - ``tests/test_model_noise.py``
+       (``test_path_noise_moves_fb_through_h_and_the_reading_whole``,
+       ``test_reference_jitter_moves_fb_and_the_reading_alike``).
