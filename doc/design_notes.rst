@@ -73,6 +73,14 @@ These are the failures met while the DCO was designed, each with its cause and f
   so that hole fails band_overlap (pytest cases with a gap at each edge of the window, in both
   band orders, in ``tests/test_measure_dco.py``).
 
+* The ``dco`` bench stopped at the slow and cold crossing (ss, -40 °C) on the mended DAC:
+  band 32 at fine 0 ran at 3.26 GHz, and its calibration window of 3.3 guessed periods of
+  3.8 GHz (0.87 ns) held only one whole period where two are needed (``python3
+  bench/crossings.py --benches dco dac`` at commit 24559b6). The first DAC's crossing run had
+  passed at about the same frequency, on a luckier edge phase. The guessed periods of the
+  calibration bands are now 6.5, 2.8 and 1.9 GHz, below every corner and crossing, which
+  lengthens the two calibration runs by about 0.8 ns each.
+
 TDC
 ---
 
