@@ -391,6 +391,12 @@ Model bench
   each edge of en, which ran through at tt, ss_hot and ff_cold for about 0.45 CPU-minutes a run
   (hand runs of the bench's deck on the DAC bench's corner netlists).
 
+* With twenty DAC seeds the model bench stopped on its 45-minute limit at ss_hot and ff_cold
+  with doubled wire loads, beside the other runs of the doubled-load page and a CI run (load 20
+  to 45 on eight cores, ``signoff sim ... model --corner CORNER --at cwire=0.3e-15`` at commit
+  65fff96), and the typical run at normal loads took 42 minutes at a load of about 20. Its
+  limit is now 100 minutes.
+
 Loop bench and model agreement
 ------------------------------
 
