@@ -37,30 +37,34 @@ small charge kicks into one stage node in a single transient, and its device noi
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
 100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
-5a82cda, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
-total is the worst over ten mismatch seeds of the DAC, on which the fine-code quantisation and
+a756cce, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
+total is the worst over twenty mismatch seeds of the DAC, on which the fine-code quantisation and
 the tracking dither take the largest code step among the codes that the loop visits in lock
-(2.29 LSB on seed 4 at tt, which brings the dither's share there to 2.97 ps).
+(seed 4 at ff_cold, whose dither share there is 2.23 ps).
 
 =============================  ======  ======  =======  ===============
 rms jitter (ps, estimate)      tt      ss_hot  ff_cold  plan's budget
 =============================  ======  ======  =======  ===============
-ring stages                    1.39    1.47    1.31     1.5
-DAC bias                       1.03    1.03    1.02     1
-TDC quantisation               0.49    0.67    0.37     1
-TDC path                       0.78    0.81    0.72
-gain tracking dither           1.27    1.06    1.42
-fine-code quantisation         0.12    0.10    0.13     0.3
-divider                        0.46    0.48    0.43     0.4 with buffer
-output buffer                  0.24    0.26    0.23
-total, nominal DAC             2.40    2.40    2.38     2.5
-total, worst of ten DAC seeds  3.62    2.50    3.31     5 (stretch 4)
-rms error at the TDC input     4.54    4.66    4.30
+ring stages                    1.40    1.53    1.25     1.5
+DAC bias                       1.04    1.05    0.94     1
+TDC quantisation               0.48    0.65    0.38     1
+TDC path                       0.75    0.80    0.72
+gain tracking dither           1.20    0.84    1.40     0.6
+fine-code quantisation         0.11    0.07    0.13     0.3
+divider                        0.44    0.47    0.43     0.4 with buffer
+output buffer                  0.24    0.26    0.22
+total, nominal DAC             2.35    2.35    2.31     2.5
+total, worst of twenty seeds   2.37    2.36    2.89     5 (stretch 4)
+rms error at the TDC input     4.85    5.09    4.66
+reference jitter (stated)      2.0     2.0     2.0
 =============================  ======  ======  =======  ===============
 
 The DAC bias share fell from 1.61, 1.40 and 1.89 ps (clean-clone CI run of commit 7dbc8cc) with
-60 mV of source degeneration on the bias branch, and stays a little above the plan's 1 ps (see
-``doc/design_notes.rst``, DAC bias noise).
+60 mV of source degeneration on the bias branch, and stays a little above the plan's 1 ps at tt
+and ss_hot (see ``doc/design_notes.rst``, DAC bias noise). With the 320 nm unit the worst seed
+reached 3.62 ps at tt, because a lock code near a loose carry turned the tracking dither into
+steps of 2.3 LSB. The 2560 nm unit holds every seed's code steps near 1 LSB. The dither's
+share is still above the plan's 0.6 ps.
 
 The divider, TDC path and buffer shares are scaled from the ring's per-transition jitter by
 the root of the fin ratio of their stages, which reads high because their small stages switch
@@ -68,7 +72,9 @@ faster than a ring transition. The TDC path is the chain of stages that one samp
 through, line, replica and drivers, and it reaches the output through the loop's low-pass as
 the divider does. The gain tracking's ±1 LSB dither on the fine code reaches it through the
 high-pass, as the code quantisation does. The estimate leaves out the reference's own jitter
-and the supply's noise, which you must add for your system.
+and the supply's noise, which you must add for your system. The model's loop runs (bandwidth,
+relock, cold starts) carry a reference of 2 ps rms per edge, stated above, so the relock row
+holds for a reference of that jitter.
 
 The loop sees more noise at the TDC input than at the output: the ring and DAC noise through
 the high-pass up to half the reference rate, and the divider and TDC path's jitter unfiltered,

@@ -51,7 +51,7 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit 5a82cda
+bench that made it. Every figure below comes from the clean-clone CI run of commit a756cce
 (`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
@@ -61,35 +61,39 @@ measured at the corner.
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | lowest band, fine 0 (GHz) | at most 4.8 | 3.244 | 2.765 | 4.084 | `dco` |
-| highest band, fine 1023 (GHz) | at least 6.4 | 10.492 | 9.966 | 11.404 | `dco` |
-| least band overlap (%) | at least 30 | 80.5 | 78.6 | 76.7 | `dco` |
+| highest band, fine 1023 (GHz) | at least 6.4 | 10.383 | 9.747 | 11.437 | `dco` |
+| least band overlap, every pair that touches 4.8 to 6.4 GHz (%) | at least 30 | 78.5 | 72.2 | 77.2 | `dco` |
 | K_DCO over bands in range (MHz/LSB) | | 0.63 to 0.93 | 0.53 to 0.75 | 0.68 to 1.04 | `model` |
-| fine DAC's worst DNL, 10 seeds at 12 mV scaled by area (LSB) | at most 4 | 1.99 | 1.59 | 2.50 | `dac` |
-| fine DAC's monotonic seeds, of 10 | | 4 | 6 | 4 | `dac` |
-| DCO's slowest / fastest code, worst seed (GHz, estimate) | at most 4.8 / at least 6.4 | 3.29 / 10.45 | 2.80 / 9.97 | 4.16 / 11.27 | `dac` |
+| fine DAC's worst DNL, 20 seeds at 12 mV scaled by area (LSB) | at most 4 | 0.68 | 0.84 | 0.68 | `dac` |
+| sigma of the 511 to 512 step over the 20 seeds (LSB) | at most 0.5 | 0.293 | 0.308 | 0.329 | `dac` |
+| fine DAC's monotonic seeds, of 20 | | 20 | 20 | 20 | `dac` |
+| worst seed's steps at 127, 255, 511 and 767 (LSB) | | 0.93, 0.76, 0.32, 0.76 | 0.79, 0.65, 0.16, 0.65 | 0.99, 0.76, 0.32, 0.76 | `dac` |
+| DCO's slowest / fastest code, worst seed (GHz, estimate) | at most 4.8 / at least 6.4 | 3.29 / 10.35 | 2.79 / 9.77 | 4.16 / 11.29 | `dac` |
 | TDC step (ps) | at most 14 | 7.49 | 10.21 | 5.68 | `tdc` |
 | TDC span (ps) | | 119.8 | 163.4 | 90.8 | `tdc` |
 | TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | -1.70 | -2.01 | -2.03 | `tdc_offset` |
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.182 | 0.186 | 0.142 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
-| restart error at 300 / 400 MHz (ps) | at most 80 | -41.2 / -2.2 | +6.4 / +43.4 | -71.0 / -34.3 | `cycles` |
+| restart error at 300 / 400 MHz (ps) | at most 80 | -36.6 / +4.6 | +15.2 / +52.1 | -63.7 / -25.2 | `cycles` |
 
 The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
-configuration, and so are the DAC's. The DAC's worst DNL was 14.0, 10.2 and 17.7 LSB before its
-unit sources were made 320 nm long. The 60 mV of source degeneration that lowers the DAC bias's
-noise moved the restart error at ff_cold from -57.5 to -71.0 ps (`doc/design_notes.rst`).
+configuration, and so are the DAC's. The DAC's unit source is 2 fins at 2560 nm, so the
+mid-scale carry's step varies by about 0.3 LSB over the seeds, where the 320 nm unit gave
+1.41 LSB at ff_cold. Every bit steers into the dump while en is low, and the dump stays on
+through standby, so the long sources never leave saturation and their channel charge stays out
+of vring at wake (`doc/blocks/dco.rst`, `doc/design_notes.rst`).
 
 ### Closed loop (schematic)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
-| locked and held | locked | after 21 cycles | after 23 cycles | after 25 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 3.91 | 3.84 | 1.82 | `loop` |
-| first error after the wake and the stated step (ps) | | -40.7 | +85.7 | -71.9 | `loop` |
-| model against loop over the settling window (%) | at most 20 | 5.93 | 4.48 | 2.05 | `loop` |
+| locked and held | locked | after 22 cycles | after 23 cycles | after 24 cycles | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 1.13 | 4.76 | 1.79 | `loop` |
+| first error after the wake and the stated step (ps) | | +45.6 | +92.8 | -64.5 | `loop` |
+| model against loop over the settling window (%) | at most 20 | 5.08 | 12.17 | 3.30 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
 deck, with the reference moved by a stated 40 ps at the wake edge against the restart residual
@@ -104,33 +108,38 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.41 | 4.38 | 4.46 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.30 | 5.18 | 5.84 | `model` |
-| peaking (dB) | at most 2 | 1.56 | 1.52 | 1.50 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.100 | 0.133 | 0.103 | `model` |
-| phase error after relock (ps) | at most 25 | 11.65 | 10.83 | 11.92 | `model` |
-| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 7.68 | 8.02 | 7.56 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 6.11 | 5.50 | 6.77 | `model` |
+| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.24 | 4.14 | 4.30 | `model` |
+| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.53 | 5.35 | 5.86 | `model` |
+| peaking (dB) | at most 2 | 1.49 | 1.55 | 1.48 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.240 | 0.260 | 0.240 | `model` |
+| phase error of fb against ref after relock, worst of 16 noise draws (ps) | at most 25 (20 planned) | 16.94 | 17.98 | 16.87 | `model` |
+| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 8.26 | 9.94 | 8.73 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 13.52 | 15.51 | 13.62 | `model` |
 
-The bandwidth is measured on the quantised loop with the in-lock gain tracking running, at
-the lowest and highest gains that 1000 cold starts fit at each of 300, 350 and 400 MHz, with
-the rms error at the TDC input (4.3 to 4.7 ps) as reference jitter and the smallest phase tone
-that resolves (up to 1.14 ps). The model prints the gains it judged and the tone.
+Every model run carries the loop's own noise. The reference's own jitter (2 ps, stated) and
+the divider, ring and DAC jitter move fb against ref, and the TDC's line, replica and drivers
+(3.3 ps a sample) reach only its reading. The bandwidth is measured on the quantised loop with
+the in-lock gain tracking running, at the lowest and highest gains that 1000 cold starts on the
+same noise fit at each of 300, 350 and 400 MHz, with the smallest phase tone that resolves (up
+to 2.5 ps). Relock is judged on fb against ref, as the worst of 16 noise draws a case, with the
+ring's drift after a wake that the bench measures from the DAC alone.
 
 Every row but cold lock and the fit error is the worst over the nominal DAC weights and the
-DAC's ten mismatch seeds, on which the model runs gain normalisation, bandwidth, peaking, jitter
-and relock again (`doc/blocks/model.rst`, DAC mismatch). The first DAC's seeds missed bandwidth
-and peaking (`doc/design_notes.rst`, DAC matching).
+DAC's twenty mismatch seeds, on which the model runs gain normalisation, bandwidth, peaking,
+jitter and relock again (`doc/blocks/model.rst`, DAC mismatch). Cold lock at ss_hot is 0.06 µs
+inside its row, and the fit error on the real noise is over its 8% budget at every corner
+(`normalisation_noise` in `signoff/pending`).
 
 ### Jitter (estimate)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and ten seeds (ps) | at most 5 (stretch 4) | 3.62 | 2.50 | 3.31 | `model` |
-| rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.40 | 2.40 | 2.38 | `model` |
-| rms error at the TDC input (ps) | | 4.54 | 4.66 | 4.30 | `model` |
-| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.84 | -84.56 | -85.50 | `model` |
-| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.38 | -86.97 | -87.98 | `model` |
+| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and twenty seeds (ps) | at most 5 (stretch 4) | 2.37 | 2.36 | 2.89 | `model` |
+| rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.35 | 2.35 | 2.31 | `model` |
+| rms error at the TDC input (ps) | | 4.85 | 5.09 | 4.66 | `model` |
+| reference jitter in every model run (ps, stated) | | 2.0 | 2.0 | 2.0 | `model` |
+| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.86 | -84.31 | -85.62 | `model` |
+| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.58 | -86.90 | -88.19 | `model` |
 
 The shares of each source are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at
 ff_cold.
