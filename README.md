@@ -147,14 +147,16 @@ ff_cold.
 ### Estimated layout and crossings (schematic)
 
 No analog block is drawn, so the layout is estimated by doubling every wire load to 0.3 fF.
-With doubled loads every row that ran holds at every corner. The TDC step at ss_hot grows to
-12.03 ps (12.6 ps kept for layout), the restart error at ss_hot to 71.5 ps, and the highest
-band at ss_hot runs at 10.02 GHz, 1.565 times 6.4 GHz. The typical loop on transistors locks
-and holds with a static phase offset of 2.44 ps. The `cycles` bench at ff_cold stops at
-300 MHz with doubled loads, because its closed-loop deck has no operating point there (listed in
-`signoff/pending`). Each block's shortest bench (`dco`, `tdc`, `tdc_offset`, `div16`) also ran
-at the four crossings of the specification's ranges, with no miss. The runs, with their commits
-and commands, are in `doc/wire_loads.rst` and `doc/crossings.rst`.
+With doubled loads every row that ran holds. The TDC step at ss_hot grows to 12.03 ps (12.6 ps
+kept for layout), the restart error at ss_hot to 73.9 ps (80 ps row), and the highest band at
+ss_hot runs at 9.64 GHz, 1.51 times 6.4 GHz. The carry's sigma and the DAC's DNL do not move.
+The typical loop on transistors locks and holds with a static phase offset of 2.62 ps and the
+model within 3.19% of it. Three runs stopped: the `cycles` bench at ff_cold, whose closed-loop
+decks have no operating point there with doubled loads, and the `model` bench at ss_hot and
+ff_cold, cut by its former 45-minute limit on a loaded machine (listed in `signoff/pending`).
+Each block's shortest bench (`dco`, `dac`, `tdc`, `tdc_offset`, `div16`) also ran at the four
+crossings of the specification's ranges, with no miss. The runs, with their commits and
+commands, are in `doc/wire_loads.rst` and `doc/crossings.rst`.
 
 ### Logic (RTL in Icarus, no corner)
 
