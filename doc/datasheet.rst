@@ -121,11 +121,11 @@ Estimated layout
 No analog block is drawn, so each block's layout is estimated by its schematic with every
 wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). The table below
 puts each transistor bench's figures at both loads side by side, and names the commit and
-command of every run. Both loads of the ``dco``, ``tdc``, ``cycles`` and ``model`` benches were
-run at commit a94eaef, the ``loop`` bench at tt at commit 7ac5bc0, and the ``tdc_offset`` bench
-at commit d5d5fb3. The circuits in ``analog/`` are the same at the three commits. The fine DAC
-was mended after these runs (``doc/blocks/dco.rst``, DAC), and its benches were not run again
-with doubled loads, so the rows below that involve the DAC describe the first DAC.
+command of every run. The 0.15 fF figures come from the clean-clone CI run of commit a756cce.
+With the mended fine DAC the ``dco``, ``dac`` and ``cycles`` benches ran with doubled loads at
+commit 24559b6, the ``model`` and ``loop`` benches at tt at commit 65fff96, and the ``tdc`` and
+``tdc_offset`` benches at commit 5434432. The circuits in ``analog/`` are the same at these
+commits and at a756cce.
 
 Two blocks were changed for the doubled loads:
 
@@ -138,18 +138,20 @@ Two blocks were changed for the doubled loads:
   Six tapered inverters give the same delay with normal loads and 71.5 ps with doubled loads
   against the project's 80 ps.
 
-With doubled loads the highest band at ss_hot reaches 10.02 GHz, 1.565 times 6.4 GHz, so an
-extracted ring may run up to 36% slower than this schematic before the top of the range is
+With doubled loads the highest band at ss_hot reaches 9.64 GHz, 1.51 times 6.4 GHz, so an
+extracted ring may run up to 34% slower than this schematic before the top of the range is
 lost. The TDC step at ss_hot grows by 18% to 12.03 ps, inside the 12.6 ps that the plan keeps
-for layout. The restart error at ss_hot grows by 22 ps to 71.5 ps. The whole typical loop on
-transistors still locks and holds with doubled loads, with a static phase offset of 2.44 ps and
-the model within 2.70% of its step response. Every model row holds at every corner.
+for layout. The restart error at ss_hot grows to 73.9 ps against the project's 80 ps. The
+DAC's carry sigma, DNL and window ends move by under 1%. The whole typical loop on transistors
+still locks and holds with doubled loads, with a static phase offset of 2.62 ps and the model
+within 3.19% of its step response, and the model bench at tt meets every row.
 
-One run stopped. The ``cycles`` bench at ff_cold with doubled loads stops at 300 MHz, because
-the operating point of its closed-loop deck fails with NaN from the models at every node,
-through every gmin and source step, both shunted retries and gear. Its 400 MHz deck runs, with
-every count right, the correction of the right sign and the first fb edge 8.1 ps from its
-reference edge. The case is listed in ``signoff/pending`` and ``doc/design_notes.rst``.
+Three runs stopped. The ``cycles`` bench at ff_cold with doubled loads stops because the
+operating points of both its closed-loop decks (300 and 400 MHz) fail through every shunted
+retry and gear, where the first DAC's failed at 300 MHz only. The ``model`` bench at ss_hot
+and ff_cold with doubled loads was cut by its former 45-minute limit on a machine loaded by a
+CI run and was not repeated. The cases are listed in ``signoff/pending`` and
+``doc/design_notes.rst``.
 
 .. include:: wire_loads.rst
 
@@ -158,10 +160,11 @@ Crossings
 
 The corners pair slow process with heat and fast process with cold. The specification's
 ranges also allow the crossings below, at which each block's shortest bench runs once
-(``make crossings``). The ``dco``, ``tdc`` and ``div16`` runs were made at commit a94eaef and
-the ``tdc_offset`` runs at commit d5d5fb3, on the same circuits. The ``dco`` runs hold the first
-fine DAC, which was mended later, and were not repeated. The TDC holds no resistor or
-capacitor that the passives scale, so at slow_low_passives it gives exactly its ss_hot figures.
+(``make crossings``). The ``tdc``, ``tdc_offset`` and ``div16`` runs were made at commit
+5434432, the ``dco`` and ``dac`` runs with the mended fine DAC at commit 24559b6, and the ``dco``
+run at slow_cold again at fda58f1, after its calibration guesses were slowed. The TDC holds no
+resistor or capacitor that the passives scale, so at slow_low_passives it gives exactly its
+ss_hot figures.
 
 .. include:: crossings.rst
 
