@@ -397,6 +397,13 @@ Model bench
   65fff96), and the typical run at normal loads took 42 minutes at a load of about 20. Its
   limit is now 100 minutes.
 
+* In the clean-clone CI run of commit a756cce the DAC fault (``dac_msb_weight``) was not
+  caught: its model bench failed relock_error at tt (2311 ps) but stopped at ff_cold, where the
+  300 MHz restart deck of the faulted DAC failed its operating point through every shunted
+  retry, gear and the bits' gate preset ("Transient op failed, timestep too small"), so signoff
+  judged the fault inconclusive. This is open: the faulted ff_cold restart deck must run, or
+  the bench must give the relock rows without it.
+
 Loop bench and model agreement
 ------------------------------
 
