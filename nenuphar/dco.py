@@ -44,7 +44,7 @@ SWEEP_SETTLE = 2
 CARRY_SETTLE = {4: 8, 5: 12, 6: 14}
 # Calibration: bands with a slow guess of their period, through which the period is fitted.
 # The guesses sit below the slowest corner and crossing, because a window of 3.3 guesses
-# holds two whole periods only down to about 1.15 times the guessed frequency.
+# holds two whole periods for sure only down to about 0.9 times the guessed frequency.
 CALIBRATION_GUESSES = {0: 1 / 6.5e9, 32: 1 / 2.8e9, BANDS - 1: 1 / 1.9e9}
 CALIBRATION_SETTLE = 1e-9
 
