@@ -121,7 +121,9 @@ Estimated layout
 No analog block is drawn, so each block's layout is estimated by its schematic with every
 wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). The table below
 puts each transistor bench's figures at both loads side by side, and names the commit and
-command of every run. The 0.15 fF figures come from the clean-clone CI run of commit a756cce.
+command of every run, but it still shows the first DAC's runs, because it was not regenerated
+for the mended DAC. The figures in the text below are the mended DAC's, against the
+clean-clone CI run of commit a756cce at 0.15 fF.
 With the mended fine DAC the ``dco``, ``dac`` and ``cycles`` benches ran with doubled loads at
 commit 24559b6, the ``model`` and ``loop`` benches at tt at commit 65fff96, and the ``tdc`` and
 ``tdc_offset`` benches at commit 5434432. The circuits in ``analog/`` are the same at these

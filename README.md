@@ -155,8 +155,10 @@ model within 3.19% of it. Three runs stopped: the `cycles` bench at ff_cold, who
 decks have no operating point there with doubled loads, and the `model` bench at ss_hot and
 ff_cold, cut by its former 45-minute limit on a loaded machine (listed in `signoff/pending`).
 Each block's shortest bench (`dco`, `dac`, `tdc`, `tdc_offset`, `div16`) also ran at the four
-crossings of the specification's ranges, with no miss. The runs, with their commits and
-commands, are in `doc/wire_loads.rst` and `doc/crossings.rst`.
+crossings of the specification's ranges, with no miss (`doc/crossings.rst`, each run named by
+commit and command). `doc/wire_loads.rst` still shows the first DAC's runs. It was not
+regenerated, because the baseline run of these figures is not kept, and the doubled-load
+figures above come from runs at commits 24559b6, 65fff96 and 5434432.
 
 ### Logic (RTL in Icarus, no corner)
 
