@@ -205,7 +205,7 @@ You need ngspice 45 with the kit's BSIM-CMG model compiled for it, the ASAP7 kit
 
 ```
 make lock     # the whole loop on transistors at the typical corner, plots doc/lock_transient.png
-make check    # pytest, then signoff run signoff/nenuphar.toml, then prints signoff/pending
+make check    # pytest and signoff run signoff/nenuphar.toml (side by side with -j2), then prints signoff/pending
 ```
 
 `make lock` takes about 46 minutes of CPU and 36 minutes of wall time on a shared machine, most
