@@ -9,7 +9,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nenuphar import measure_dco, spice  # noqa: E402
-from nenuphar.dco import BANDS, FINE_TOP, calibrate, log, sweep  # noqa: E402
+from nenuphar.dco import (BANDS, FINE_TOP, calibrate, calibrated_periods, log, reaching_bands, sweep,  # noqa: E402
+                          sweep_bands)
+
+
+def spans(bands):
+    """Runs of adjacent bands as text, such as 0, 13 to 44, 63."""
+    groups = []
+    for band in bands:
+        if groups and band == groups[-1][-1] + 1:
+            groups[-1].append(band)
+        else:
+            groups.append([band])
+    return [f"{group[0]}" if len(group) == 1 else f"{group[0]} to {group[-1]}" for group in groups]
 
 
 def main():
@@ -22,30 +34,49 @@ def main():
     for (band, fine), r in sorted(table.items()):
         log(f"  band {band:2d} fine {fine:4d}: {r['f'] / 1e9:.3f} GHz, vring {r['vring']:.3f} V")
 
-    log("sweeping 64 bands at both fine ends, one transient a fine end")
-    results = sweep(values, folder, table)
-    low = [r["f"] for r in results[0]]
-    high = [r["f"] for r in results[FINE_TOP]]
-    bands = list(zip(low, high))
+    # bands that may reach the window, one more each side, and the end bands
+    curves = calibrated_periods(table)
+    reaching = reaching_bands(curves[0][0], curves[FINE_TOP][0])
+    swept = sweep_bands(reaching)
+    log(f"  bands {reaching[0]} to {reaching[-1]} may reach 4.8 to 6.4 GHz by the calibration")
+    log(f"sweeping {len(swept)} bands ({', '.join(spans(swept))}) at both fine ends, one transient a fine end")
+    results = sweep(values, folder, table, swept)
+    low = {r["band"]: r["f"] for r in results[0]}
+    high = {r["band"]: r["f"] for r in results[FINE_TOP]}
+    if sorted(low) != swept:
+        raise ValueError(f"the sweep measured bands {sorted(low)}, not {swept}")
 
+    # figures over the run of adjacent bands
+    run = measure_dco.swept_run({band: (low[band], high[band]) for band in swept}, BANDS)
+    log(f"  bands {run[0]} to {run[-1]} form the run of adjacent bands")
+    bands = [(low[band], high[band]) for band in run]
     overlap = measure_dco.band_overlap(bands)
     gains = measure_dco.gains(bands)
-    steps = list(measure_dco.band_steps(low)) + list(measure_dco.band_steps(high))
-    if min(steps) <= 0:
-        worst = min(range(len(steps)), key=lambda k: steps[k]) % (BANDS - 1)
-        raise SystemExit(f"band {worst + 1} is not slower than band {worst}")
+
+    # band order, the end bands against the run's ends too
+    pairs = list(zip(run, run[1:]))
+    if run[0] > 0:
+        pairs.append((0, run[0]))
+    if run[-1] < BANDS - 1:
+        pairs.append((run[-1], BANDS - 1))
+    steps = list(measure_dco.band_steps([low[band] for band in run]))
+    steps += list(measure_dco.band_steps([high[band] for band in run]))
+    for faster, slower in pairs:
+        for ends in (low, high):
+            if measure_dco.band_steps([ends[faster], ends[slower]])[0] <= 0:
+                raise SystemExit(f"band {slower} is not slower than band {faster}")
 
     with open(Path(values["dir"]) / "dco_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "f_low_hz", "f_high_hz", "kdco_hz_per_lsb", "vring_low_v", "vring_high_v"])
-        for band in range(BANDS):
+        for index, band in enumerate(swept):
             writer.writerow([band, f"{low[band]:.6e}", f"{high[band]:.6e}",
                              f"{(high[band] - low[band]) / FINE_TOP:.6e}",
-                             f"{results[0][band]['vring']:.4f}", f"{results[FINE_TOP][band]['vring']:.4f}"])
+                             f"{results[0][index]['vring']:.4f}", f"{results[FINE_TOP][index]['vring']:.4f}"])
     vrings = [r["vring"] for fine in results for r in results[fine]]
     log(f"  vring {min(vrings):.3f} to {max(vrings):.3f} V")
 
-    print(f"f_min_ghz = {low[-1] / 1e9:.4f}")
+    print(f"f_min_ghz = {low[BANDS - 1] / 1e9:.4f}")
     print(f"f_max_ghz = {high[0] / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"kdco_min_mhz = {min(gains) / 1e6:.4f}")

@@ -32,11 +32,9 @@ PS = 1e-12
 RESTART_REFERENCES = (300e6, 400e6)
 WORKERS = 3
 
-# DCO runs: the time step of the band sweep, and the most that the fine code moves a band
-# past the calibration's period curve, with the curve's error
+# DCO runs: the time step of the band sweep
 RING_STEPS_PER_PERIOD = 50
 RING_STEP_LIMIT = 3e-12
-CURVE_REACH = 1.04
 
 # TDC zero crossing with the loop's drivers
 CODE_REF = 450 * PS
@@ -76,24 +74,6 @@ def log(text):
     # one write a line, because runs beside each other log from their own threads
     sys.stderr.write(f"{text}\n")
     sys.stderr.flush()
-
-
-def reaching_bands(slow, fast):
-    """Bands that may reach the output window, from the period of every band at fine 0 and 1023.
-
-    CURVE_REACH widens each band for the error of the calibration's period curves.
-    """
-    slow, fast = np.asarray(slow, dtype=float), np.asarray(fast, dtype=float)
-    if slow.shape != (BANDS,) or fast.shape != (BANDS,) or not np.all(np.isfinite(slow) & np.isfinite(fast)):
-        raise ValueError(f"need the period of all {BANDS} bands at both fine ends")
-    if np.any(fast >= slow):
-        raise ValueError("fine 1023 must run faster than fine 0 in every band")
-    low, high = 1 / slow, 1 / fast
-    bands = [band for band in range(BANDS)
-             if high[band] * CURVE_REACH >= parameters.WINDOW[0] and low[band] / CURVE_REACH <= parameters.WINDOW[1]]
-    if not bands:
-        raise ValueError("no band reaches the output window by the calibration")
-    return bands
 
 
 def div16_output_stage(netlist):
@@ -280,7 +260,7 @@ def measure(values):
     for (band, fine), r in sorted(calibration.items()):
         log(f"  band {band:2d} fine {fine:4d}: {r['f'] / 1e9:.3f} GHz, vring {r['vring']:.3f} V")
     curves = dco.calibrated_periods(calibration)
-    candidates = reaching_bands(curves[0][0], curves[FINE_TOP][0])
+    candidates = dco.reaching_bands(curves[0][0], curves[FINE_TOP][0])
     log(f"  bands {candidates[0]} to {candidates[-1]} may reach 4.8 to 6.4 GHz")
 
     # band ends over the bands in range, one sweep a fine end

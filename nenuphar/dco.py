@@ -42,6 +42,9 @@ SWEEP_SETTLE = 2
 # switch well ahead of the large ones, so the ring runs a period near a far band, and the
 # plates of the bits turned off then recover through their pull-ups over several periods.
 CARRY_SETTLE = {4: 8, 5: 12, 6: 14}
+# Most that the fine code moves a band past the calibration's period curve, with the curve's
+# error
+CURVE_REACH = 1.04
 # Calibration: bands with a slow guess of their period, through which the period is fitted.
 # The guesses sit below the slowest corner and crossing, because a window of 3.3 guesses
 # holds two whole periods for sure only down to about 0.9 times the guessed frequency.
@@ -332,6 +335,7 @@ def sweep_steps(codes, periods):
 
     The first code settles for FIRST_SETTLE from the start, and so does a change of fine code.
     A band step settles for SWEEP_SETTLE periods, or for CARRY_SETTLE periods after a carry.
+    A jump over several bands settles for FIRST_SETTLE or the longest carry's periods.
     """
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes) or not all(0 <= band < BANDS for band, _ in codes):
@@ -341,6 +345,10 @@ def sweep_steps(codes, periods):
         period = periods[fine][band]
         if index == 0 or fine != codes[index - 1][1]:
             settle = FIRST_SETTLE
+        elif abs(band - codes[index - 1][0]) > 1:
+            # A jump over several bands moves vring far, so it settles as long as a fresh start
+            # and at least as long as the longest carry.
+            settle = max(FIRST_SETTLE, max(CARRY_SETTLE.values()) * period)
         else:
             flipped = bin(band ^ codes[index - 1][0]).count("1")
             settle = CARRY_SETTLE.get(flipped, SWEEP_SETTLE) * period
@@ -356,6 +364,37 @@ def calibrated_periods(table):
         periods = period_curve({band: result["f"] for band, result in calibrated.items()})
         curves[fine] = (periods, float(numpy.mean([result["vring"] for result in calibrated.values()])))
     return curves
+
+
+def reaching_bands(slow, fast, window=measure_dco.WINDOW):
+    """Bands that may reach the output window, from the period of every band at fine 0 and 1023.
+
+    CURVE_REACH widens each band for the error of the calibration's period curves.
+    """
+    slow, fast = numpy.asarray(slow, dtype=float), numpy.asarray(fast, dtype=float)
+    if slow.shape != (BANDS,) or fast.shape != (BANDS,) or not numpy.all(numpy.isfinite(slow) & numpy.isfinite(fast)):
+        raise ValueError(f"need the period of all {BANDS} bands at both fine ends")
+    if numpy.any(fast >= slow):
+        raise ValueError("fine 1023 must run faster than fine 0 in every band")
+    low, high = 1 / slow, 1 / fast
+    bands = [band for band in range(BANDS)
+             if high[band] * CURVE_REACH >= window[0] and low[band] / CURVE_REACH <= window[1]]
+    if not bands:
+        raise ValueError("no band reaches the output window by the calibration")
+    return bands
+
+
+def sweep_bands(reaching):
+    """Bands for the DCO bench's sweep: the reaching bands widened by one band on each side, and the end bands.
+
+    Band 0 and the last band give the bank's fastest and slowest ends.
+    """
+    reaching = list(reaching)
+    if not reaching or any(isinstance(band, bool) or not isinstance(band, (int, numpy.integer))
+                           or not 0 <= band < BANDS for band in reaching):
+        raise ValueError(f"need one reaching band or more, each from 0 to {BANDS - 1}")
+    first, last = max(min(reaching) - 1, 0), min(max(reaching) + 1, BANDS - 1)
+    return sorted({0, *range(first, last + 1), BANDS - 1})
 
 
 def sweep_jobs(curves, bands=range(BANDS)):

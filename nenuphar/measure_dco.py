@@ -101,3 +101,35 @@ def band_steps(frequencies):
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("need two or more finite positive frequencies")
     return 100.0 * (values[:-1] / values[1:] - 1.0)
+
+
+def swept_run(ends, bands=64, window=WINDOW):
+    """The longest run of adjacent bands in a sweep, checked to hold every band that reaches the window.
+
+    ends is {band: (f_low, f_high)} of the swept bands. A band that reaches the window must lie
+    inside the run, and at its first or last band only where that is the end of the bank,
+    because an unswept neighbour could reach the window too and its pair would go unchecked.
+    """
+    if not ends or any(isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < bands
+                       for band in ends):
+        raise ValueError(f"need swept bands from 0 to {bands - 1}")
+    swept = sorted(ends)
+    _check_bands([ends[band] for band in swept])
+    runs, start = [], 0
+    for index in range(1, len(swept) + 1):
+        if index == len(swept) or swept[index] != swept[index - 1] + 1:
+            runs.append(swept[start:index])
+            start = index
+    longest = max(len(run) for run in runs)
+    if longest < 2 or sum(len(run) == longest for run in runs) > 1:
+        raise ValueError(f"no single longest run of adjacent bands in {swept}")
+    run = next(run for run in runs if len(run) == longest)
+    reaching = [band for band in swept if reaches(ends[band], window)]
+    if not reaching:
+        raise ValueError("no swept band reaches the window")
+    inner = (run[0] + 1 if run[0] > 0 else 0, run[-1] - 1 if run[-1] < bands - 1 else bands - 1)
+    outside = [band for band in reaching if not inner[0] <= band <= inner[1]]
+    if outside:
+        raise ValueError(f"bands {outside} reach the window at or beyond the edge of the swept run "
+                         f"{run[0]} to {run[-1]}, so the margin of the swept bands is too small")
+    return run

@@ -105,10 +105,25 @@ def test_sweep_steps_settle_longer_after_a_carry_and_a_fine_change():
 def test_sweep_steps_settle_by_the_bits_that_flip():
     print("31 to 32 flips six bits and 15 to 16 five, in either direction")
     periods = {0: [100e-12] * dco.BANDS}
-    settles = [step[3] for step in dco.sweep_steps([(31, 0), (32, 0), (16, 0), (15, 0)], periods)]
+    settles = [step[3] for step in dco.sweep_steps([(31, 0), (32, 0), (33, 0)], periods)]
     assert settles[1] == pytest.approx(dco.CARRY_SETTLE[6] * 100e-12)
     assert settles[2] == pytest.approx(dco.SWEEP_SETTLE * 100e-12)
-    assert settles[3] == pytest.approx(dco.CARRY_SETTLE[5] * 100e-12)
+    settles = [step[3] for step in dco.sweep_steps([(16, 0), (15, 0)], periods)]
+    assert settles[1] == pytest.approx(dco.CARRY_SETTLE[5] * 100e-12)
+
+
+def test_sweep_steps_settle_long_after_a_jump_over_bands():
+    print("0 to 13 and 44 to 63 jump over bands: a fresh start's settle, or the longest carry's if longer")
+    slow = [100e-12 + band * 2e-12 for band in range(dco.BANDS)]
+    steps = dco.sweep_steps([(0, 0), (13, 0), (14, 0), (44, 0), (63, 0)], {0: slow})
+    settles = [step[3] for step in steps]
+    assert settles[1] == pytest.approx(dco.FIRST_SETTLE)
+    assert settles[2] == pytest.approx(dco.SWEEP_SETTLE * 128e-12)
+    assert settles[3] == pytest.approx(dco.CARRY_SETTLE[6] * 188e-12)
+    assert settles[4] == pytest.approx(dco.CARRY_SETTLE[6] * 226e-12)
+    assert settles[3] > dco.FIRST_SETTLE
+    print("the same jump downwards settles as long")
+    assert dco.sweep_steps([(13, 0), (0, 0)], {0: slow})[1][3] == pytest.approx(dco.FIRST_SETTLE)
 
 
 @pytest.mark.parametrize("codes", [[], [(3, 0), (3, 0)], [(63, 0), (64, 0)], [(-1, 0), (0, 0)]])
