@@ -132,6 +132,52 @@ def test_sweep_steps_refuse_repeated_or_outside_bands(codes):
         dco.sweep_steps(codes, {0: [100e-12] * dco.BANDS})
 
 
+def test_reaching_bands_known_answer():
+    print("periods 100 to 289 ps at fine 0, 15% faster at fine 1023: bands 17 to 49 with the 4% reach")
+    slow = 100e-12 + 3e-12 * np.arange(64)
+    fast = slow / 1.15
+    # band 17 starts at 1 / 151 ps = 6.62 GHz, under 6.4 GHz * 1.04, and band 16 at 6.76 GHz;
+    # band 49 tops out at 1.15 / 247 ps = 4.66 GHz, over 4.8 GHz / 1.04, and band 50 at 4.60 GHz
+    assert dco.reaching_bands(slow, fast) == list(range(17, 50))
+    print("doubling every period moves the bands toward band 0 and fewer reach")
+    assert dco.reaching_bands(2 * slow, 2 * fast)[-1] < 19
+
+
+def test_reaching_bands_refuse_swapped_or_garbled_ends():
+    slow = 100e-12 + 3e-12 * np.arange(64)
+    with pytest.raises(ValueError):
+        dco.reaching_bands(slow / 1.15, slow)
+    with pytest.raises(ValueError):
+        dco.reaching_bands(slow[:63], slow[:63] / 1.15)
+    with pytest.raises(ValueError):
+        dco.reaching_bands(np.where(np.arange(64) == 5, np.nan, slow), slow / 1.15)
+    with pytest.raises(ValueError):
+        dco.reaching_bands(slow * 100, slow * 90)
+
+
+def test_reaching_bands_at_each_edge_of_the_bank():
+    print("periods 155 to 344 ps: band 0 reaches 6.4 GHz; 30 to 219 ps: band 63 reaches 4.8 GHz")
+    slow = 155e-12 + 3e-12 * np.arange(64)
+    assert dco.reaching_bands(slow, slow / 1.15)[0] == 0
+    slow = 30e-12 + 3e-12 * np.arange(64)
+    assert dco.reaching_bands(slow, slow / 1.15)[-1] == 63
+
+
+def test_sweep_bands_widen_by_one_and_add_the_end_bands():
+    print("bands 14 to 43 reach: 13 to 44 are swept, with bands 0 and 63")
+    assert dco.sweep_bands(range(14, 44)) == [0, *range(13, 45), 63]
+    print("a run at either edge of the bank widens only inward")
+    assert dco.sweep_bands([0, 1, 2]) == [0, 1, 2, 3, 63]
+    assert dco.sweep_bands([62, 63]) == [0, 61, 62, 63]
+    assert dco.sweep_bands([1]) == [0, 1, 2, 63]
+
+
+@pytest.mark.parametrize("reaching", [[], [64], [-1, 5], [3.0], [True], "14"])
+def test_sweep_bands_refuse_garbled_bands(reaching):
+    with pytest.raises(ValueError):
+        dco.sweep_bands(reaching)
+
+
 def test_sweep_jobs_rise_in_band_at_each_fine_end():
     slow = np.linspace(100e-12, 300e-12, dco.BANDS)
     curves = {0: (slow, 0.436), 1023: (slow / 1.13, 0.451)}

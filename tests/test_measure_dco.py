@@ -1,5 +1,7 @@
 """DCO frequency and band measurements"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -156,3 +158,54 @@ def test_unreadable_file_raises(tmp_path):
         measure_dco.read_columns(path, 3)
     with pytest.raises(FileNotFoundError):
         measure_dco.read_columns(tmp_path / "missing.dat", 3)
+
+
+def ladder(bands, top=11e9, ratio=1.02, spread=1.15):
+    """Band ends of a bank whose period grows by ratio a band, for the swept bands given."""
+    return {band: (top / spread / ratio ** band, top / ratio ** band) for band in bands}
+
+
+def test_swept_run_known_answer():
+    print("bands 0, 20 to 42 and 63 swept, bands 21 to 41 reach 4.8 to 6.4 GHz")
+    ends = ladder([0, *range(20, 43), 63])
+    reaching = [band for band, pair in ends.items() if measure_dco.reaches(pair)]
+    assert (reaching[0], reaching[-1]) == (21, 41)
+    assert measure_dco.swept_run(ends) == list(range(20, 43))
+
+
+@pytest.mark.parametrize("swept", [range(21, 43), range(20, 42), range(23, 43), range(20, 30)])
+def test_swept_run_fails_when_a_reaching_band_is_at_or_past_its_edge(swept):
+    print(f"bands {swept[0]} to {swept[-1]}: a band at or past the run's edge reaches the window")
+    with pytest.raises(ValueError):
+        measure_dco.swept_run(ladder([0, *swept, 63]))
+
+
+def test_swept_run_at_each_edge_of_the_bank():
+    print("a run that starts at band 0 or ends at band 63 may reach the window there")
+    fast = ladder(range(0, 18), top=6.5e9)
+    assert measure_dco.reaches(fast[0]) and not measure_dco.reaches(fast[17])
+    assert measure_dco.swept_run({**fast, 63: (1e9, 1.1e9)}) == list(range(0, 18))
+    slow = ladder(range(44, 64), top=5.2e9 * 1.02 ** 63)
+    assert measure_dco.reaches(slow[63]) and not measure_dco.reaches(slow[44])
+    assert measure_dco.swept_run({0: (20e9, 22e9), **slow}) == list(range(44, 64))
+
+
+def test_swept_run_fails_when_an_end_band_reaches_outside_the_run():
+    ends = ladder(range(20, 30))
+    ends[0] = (5e9, 6e9)
+    with pytest.raises(ValueError):
+        measure_dco.swept_run(ends)
+
+
+@pytest.mark.parametrize("ends", [
+    {},
+    {64: (1e9, 2e9), 65: (0.9e9, 1.9e9)},
+    {1.0: (1e9, 2e9), 2: (0.9e9, 1.9e9)},
+    {3: (5e9, 6e9)},
+    {3: (5e9, 6e9), 4: (6e9, 5e9)},
+    {3: (5e9, 6e9), 4: (4.5e9, math.nan)},
+    {3: (5e9, 6e9), 4: (4.5e9, 5.5e9), 8: (3e9, 3.5e9), 9: (2.8e9, 3.3e9)},
+])
+def test_swept_run_refuses_garbled_ends(ends):
+    with pytest.raises(ValueError):
+        measure_dco.swept_run(ends)

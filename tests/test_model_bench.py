@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nenuphar import agreement, dco, ring_noise, spice
+from nenuphar import agreement, ring_noise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
@@ -79,29 +79,6 @@ def test_output_stage_refuses_a_missing_divider(tmp_path):
     netlist.write_text(".subckt tdc vdd vss\n.ends tdc\n")
     with pytest.raises(spice.SimulationFailed):
         bench.div16_output_stage(netlist)
-
-
-def test_reaching_bands_known_answer():
-    print("periods 100 to 289 ps at fine 0, 15% faster at fine 1023: bands 17 to 49 with the 4% reach")
-    slow = 100e-12 + 3e-12 * np.arange(64)
-    fast = slow / 1.15
-    # band 17 starts at 1 / 151 ps = 6.62 GHz, under 6.4 GHz * 1.04, and band 16 at 6.76 GHz;
-    # band 49 tops out at 1.15 / 247 ps = 4.66 GHz, over 4.8 GHz / 1.04, and band 50 at 4.60 GHz
-    assert dco.reaching_bands(slow, fast) == list(range(17, 50))
-    print("doubling every period moves the bands toward band 0 and fewer reach")
-    assert dco.reaching_bands(2 * slow, 2 * fast)[-1] < 19
-
-
-def test_reaching_bands_refuse_swapped_or_garbled_ends():
-    slow = 100e-12 + 3e-12 * np.arange(64)
-    with pytest.raises(ValueError):
-        dco.reaching_bands(slow / 1.15, slow)
-    with pytest.raises(ValueError):
-        dco.reaching_bands(slow[:63], slow[:63] / 1.15)
-    with pytest.raises(ValueError):
-        dco.reaching_bands(np.where(np.arange(64) == 5, np.nan, slow), slow / 1.15)
-    with pytest.raises(ValueError):
-        dco.reaching_bands(slow * 100, slow * 90)
 
 
 @pytest.mark.parametrize("field, scale", [(0, 1), (1, 2), (2, 4), (3, 4)])

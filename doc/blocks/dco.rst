@@ -119,11 +119,16 @@ held.
 
 Two calibration runs, one a fine end, measure bands 0, 32 and 63 from a guessed vring. They
 give the vring preset and, through a parabola in the band, the period of every band for the
-windows and the time step (40 steps a period, 1 to 2 ps). The sweep then runs one transient a
-fine end, the two side by side, each through the 64 bands in rising order. The band code steps
-while the ring runs. 2 ns of settling come first, then 2 periods after each band step, and 8, 12
-or 14 periods after a carry through four, five or six bits (7 to 8, 15 to 16, 31 to 32). Each
-band is measured over the whole periods, at least 2, in the next 3.3 periods. The frequency
+windows and the time step (40 steps a period, 1 to 2 ps). The sweep measures only the bands
+that may reach 4.8 to 6.4 GHz by those curves, with each band widened by 4% for the curves'
+error, and one more band on each side, so that every adjacent pair of which either band reaches
+the window is measured. Bands 0 and 63 are added for f_max_ghz and f_min_ghz (at tt this is 34
+bands, 0, 13 to 44 and 63). The sweep runs one transient a fine end, the two side by side, each
+through those bands in rising order. The band code steps while the ring runs. 2 ns of settling
+come first, then 2 periods after each band step, and 8, 12 or 14 periods after a carry through
+four, five or six bits (7 to 8, 15 to 16, 31 to 32). A jump over several bands (0 to 13, 44 to
+63) settles for 2 ns or 14 periods, whichever is longer. Each band is measured over the whole
+periods, at least 2, in the next 3.3 periods. The frequency
 comes from the rising crossings of ck at vdd/2 (``nenuphar/measure_dco.py``). A measurement
 whose period drifts by more than 0.5% between the halves of its window fails the bench, as does
 any missing waveform or short run.
@@ -132,8 +137,13 @@ The bench prints f_min_ghz (band 63, fine 0), f_max_ghz (band 0, fine 1023), ove
 the least overlap over every adjacent pair of which either band reaches 4.8 to 6.4 GHz as a
 share of the narrower band (a gap is a negative share, so a band that stops short of the
 window's edge beside one that starts inside it fails), kdco_min_mhz and kdco_max_mhz (mean K_DCO of each band that reaches 4.8 to 6.4 GHz) and
-band_step_max_pct, and writes ``dco_bands.csv`` (band, both frequencies, K_DCO and vring at both
-fine ends) into the run folder.
+band_step_max_pct (the largest step between adjacent swept bands), and writes ``dco_bands.csv``
+(band, both frequencies, K_DCO and vring at both fine ends of each swept band) into the run
+folder. The overlap, K_DCO and band steps come from the run of adjacent swept bands. The bench
+fails when a band that the sweep finds in the window lies at either end of that run (unless
+the end is band 0 or 63), because its unswept neighbour could reach the window too. It also
+fails when a band is not slower than the one below it, band 0 against the run's first band and
+band 63 against its last included.
 
 The runs live in ``nenuphar/dco.py``, so the closed-loop benches use the same decks.
 ``find_code(values, target_hz, folder)`` finds the code for a target frequency in three
@@ -170,6 +180,15 @@ vring fine 0 (V)               0.434 to 0.437  0.432 to 0.434  0.436 to 0.439
 vring fine 1023 (V)            0.448 to 0.451  0.445 to 0.447  0.449 to 0.452
 cpu_minutes                    15.66           15.20           13.67
 =============================  ==============  ==============  ==============  ===================
+
+With the sweep cut to the reaching bands, tt on commit f047998 gave f_min_ghz 3.2447,
+f_max_ghz 10.3827, overlap_min_pct 78.46, kdco_min_mhz 0.5838, kdco_max_mhz 0.8439 and
+band_step_max_pct 2.974 (schematic) in 9.49 CPU-minutes, run beside the fault run below. The
+clean-clone CI run of commit a756cce, which swept the 64 bands, gave 3.2442, 10.3827, 78.46,
+0.5838, 0.8442 and 3.031 in 15.07 CPU-minutes. band_step_max_pct now leaves out bands 1 to 12 and
+45 to 62, and the CI run's largest step lay there (band 47 to 48 at fine 0, 3.031%). With the top band bit's capacitor at 108 fF (the
+``dco_top_bit_weight`` fault) the same bench at tt swept bands 0, 9 to 36 and 63 and gave
+overlap_min_pct -8.96 (schematic, 8.40 CPU-minutes), against -9.08 in the CI run.
 
 K_DCO comes from two runs, one a fine end, and each run's operating point sets the DAC's held
 bias only within its tolerance, which moves K_DCO by up to about 2% from run to run (see the
