@@ -401,8 +401,9 @@ Model bench
   caught: its model bench failed relock_error at tt (2311 ps) but stopped at ff_cold, where the
   300 MHz restart deck of the faulted DAC failed its operating point through every shunted
   retry, gear and the bits' gate preset ("Transient op failed, timestep too small"), so signoff
-  judged the fault inconclusive. This is open: the faulted ff_cold restart deck must run, or
-  the bench must give the relock rows without it.
+  judged the fault inconclusive. The same deck's operating point solved once ngspice's
+  transient operating point took 1 ps steps over 2 ns in place of its default 100 ns steps
+  (see CI cost), and the whole 4.6 ns run went through in 1.8 CPU-minutes.
 
 Loop bench and model agreement
 ------------------------------
@@ -614,6 +615,26 @@ and 1497 s of faults. The ``cycles`` bench at ff_cold, whose 400 MHz deck collap
 with trap and runs again with gear, took 38 minutes of wall time, the longest bench.
 Two clean-clone runs before it failed: that of b5dd470 on the DAC fault (2502 s of spec check
 and 1126 s of faults) and that of 8041285 on the ``cycles`` bench at ff_cold (see DAC matching).
+
+The clean-clone run of commit a756cce, with the mended DAC, its twenty seeds in the model bench
+and doubled-load and crossing runs beside it, took about 6900 s, with 382 CPU-minutes in its
+benches, 3596 s of spec check and 2255 s of faults, and a run of the same work on the CI
+machine did not finish inside its 120 minutes. Its logs show three costs that the work does not
+need. The ``dco`` bench swept all 64 bands at both fine ends (about 15 CPU-minutes a corner, and
+again at every corner for the top-bit fault). The closed-loop decks at ff_cold whose operating
+point failed ran three more tries of 2 to 3.5 CPU-minutes each (both shunted starts and gear)
+before the bits' gate preset solved them, about 12 CPU-minutes in the model bench and 13 in the
+``cycles`` bench at ff_cold, and again in the DAC fault's model bench. ``make check`` ran pytest
+(about 2.5 minutes on one core) before signoff. The ``dco`` bench now sweeps only the bands
+that may reach the window, one band beyond each end, and bands 0 and 63 (9.49 CPU-minutes at tt
+against 15.07, with the same f_min_ghz, f_max_ghz and overlap_min_pct, ``signoff sim
+signoff/nenuphar.toml dco --corner tt`` at commit f047998, schematic). ngspice's transient
+operating point, its last resort after gmin and source stepping, runs in 1 ps steps over 2 ns
+with the supplies ramped in the first ns (``optran`` in every run's start-up file), where its
+default of 100 ns steps collapsed. The faulted DAC's 400 MHz restart deck at ff_cold, which had
+failed every try in that CI run, then solved on its first try and ran through in 1.8
+CPU-minutes (the deck from that run's fault folder, run by hand). pytest now runs beside
+signoff (``make -j2 check``).
 
 None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to
 254 CPU-minutes on 8 cores, takes at least 29 to 32 minutes, and the faults, which rerun the
