@@ -630,8 +630,12 @@ that may reach the window, one band beyond each end, and bands 0 and 63 (9.49 CP
 against 15.07, with the same f_min_ghz, f_max_ghz and overlap_min_pct, ``signoff sim
 signoff/nenuphar.toml dco --corner tt`` at commit f047998, schematic). ngspice's transient
 operating point, its last resort after gmin and source stepping, runs in 1 ps steps over 2 ns
-with the supplies ramped in the first ns (``optran`` in every run's start-up file), where its
-default of 100 ns steps collapsed. The faulted DAC's 400 MHz restart deck at ff_cold, which had
+with the supplies ramped in the first ns (``optran`` in every closed-loop deck), where its default of 100 ns steps
+collapsed. The first try set it in every run's start-up file, and the faulted DAC's
+``sweep_fine1023`` deck at ff_cold then started from a transient operating point in which band
+21 gave no whole period in its first 2 ns, so the model bench stopped. A closed-loop deck
+starts in standby with its ring stopped, so its transient operating point is a true one, and
+only those decks take the setting. The faulted DAC's 400 MHz restart deck at ff_cold, which had
 failed every try in that CI run, then solved on its first try and ran through in 1.8
 CPU-minutes (the deck from that run's fault folder, run by hand). pytest now runs beside
 signoff (``make -j2 check``).

@@ -49,11 +49,7 @@ def prepare(folder):
         raise SimulationFailed(f"the kit's BSIM-CMG model is missing: {osdi}")
     # Write it only when it changes, and by rename, because runs that share a folder may
     # start while another one writes it.
-    # Give the transient operating point, ngspice's last resort after gmin and source
-    # stepping, 1 ps steps over 2 ns with the supplies ramped in the first ns. Its default
-    # of 100 ns steps collapsed on some closed-loop decks at ff_cold, which then needed
-    # three more failed tries before a preset one ran.
-    text = f"set num_threads=1\nset ngbehavior=hs\nosdi {osdi}\noptran 1 1 1 1p 2n 1n\n"
+    text = f"set num_threads=1\nset ngbehavior=hs\nosdi {osdi}\n"
     path = folder / ".spiceinit"
     if not path.is_file() or path.read_text() != text:
         temporary = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
