@@ -403,7 +403,7 @@ Model bench
   retry, gear and the bits' gate preset ("Transient op failed, timestep too small"), so signoff
   judged the fault inconclusive. The same deck's operating point solved once ngspice's
   transient operating point took 1 ps steps over 2 ns in place of its default 100 ns steps
-  (see CI cost), and the whole 4.6 ns run went through in 1.8 CPU-minutes.
+  (see CI cost).
 
 Loop bench and model agreement
 ------------------------------
@@ -630,14 +630,20 @@ that may reach the window, one band beyond each end, and bands 0 and 63 (9.49 CP
 against 15.07, with the same f_min_ghz, f_max_ghz and overlap_min_pct, ``signoff sim
 signoff/nenuphar.toml dco --corner tt`` at commit f047998, schematic). ngspice's transient
 operating point, its last resort after gmin and source stepping, runs in 1 ps steps over 2 ns
-with the supplies ramped in the first ns (``optran`` in every closed-loop deck), where its default of 100 ns steps
-collapsed. The first try set it in every run's start-up file, and the faulted DAC's
+(``optran`` in every closed-loop deck), where its default of 100 ns steps collapsed. A first
+setting also ramped the supplies over the first ns, and its operating point had every node at
+0 V, so the runs that took it started unpowered. It was caught by reading the first line of the
+faulted DAC's 300 MHz restart waveform at ff_cold, whose en then rose 13 ps into the run. The
+clean-clone CI run of commit d2155f7 carried that setting, and its ``cycles`` deck at 400 MHz
+and the model bench's 300 MHz restart deck at ff_cold took that operating point. Without the
+ramp, the faulted 300 MHz deck starts from the same operating point as with the bits' gate
+preset, and its en and first fb edge fall within 0.4 ps of that run's. The first try set it in every run's start-up file, and the faulted DAC's
 ``sweep_fine1023`` deck at ff_cold then started from a transient operating point in which band
 21 gave no whole period in its first 2 ns, so the model bench stopped. A closed-loop deck
 starts in standby with its ring stopped, so its transient operating point is a true one, and
-only those decks take the setting. The faulted DAC's 400 MHz restart deck at ff_cold, which had
-failed every try in that CI run, then solved on its first try and ran through in 1.8
-CPU-minutes (the deck from that run's fault folder, run by hand). pytest now runs beside
+only those decks take the setting. The operating point of the faulted DAC's 400 MHz restart deck at ff_cold,
+which had failed every try in that CI run, then solved (the deck from that run's fault folder,
+run by hand as an operating point only). pytest now runs beside
 signoff (``make -j2 check``).
 
 None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to

@@ -371,10 +371,11 @@ def deck(setup, values, folder, paused=False, presets=HELD_NODES):
         "set wr_vecnames",
         "option numdgt=9",
         # The transient operating point, ngspice's last resort after gmin and source stepping,
-        # takes 1 ps steps over 2 ns with the supplies ramped in the first ns. Its default 100 ns
-        # steps collapsed on some decks at ff_cold, which then needed three more failed tries.
-        # The ring is stopped in standby here, so that run ends at a true operating point.
-        "optran 1 1 1 1p 2n 1n",
+        # takes 1 ps steps over 2 ns. Its default 100 ns steps collapsed on some decks at
+        # ff_cold, which then needed three more failed tries. The ring is stopped in standby
+        # here, so that run ends at a true operating point. The supplies must not ramp in it,
+        # because with a ramp it returned every node at 0 V.
+        "optran 1 1 1 1p 2n 0",
         *([] if paused else ["run", *results]),
         ".endc",
     ]
