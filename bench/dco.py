@@ -13,6 +13,11 @@ from nenuphar.dco import (BANDS, FINE_TOP, calibrate, calibrated_periods, log, r
                           sweep_bands)
 
 
+# widenings of the sweep, and the bands each adds beyond a reaching band
+EXTENSIONS = 3
+WIDEN = 4
+
+
 def spans(bands):
     """Runs of adjacent bands as text, such as 0, 13 to 44, 63."""
     groups = []
@@ -43,8 +48,30 @@ def main():
     results = sweep(values, folder, table, swept)
     low = {r["band"]: r["f"] for r in results[0]}
     high = {r["band"]: r["f"] for r in results[FINE_TOP]}
+    vring = {fine: {r["band"]: r["vring"] for r in results[fine]} for fine in (0, FINE_TOP)}
     if sorted(low) != swept:
         raise ValueError(f"the sweep measured bands {sorted(low)}, not {swept}")
+
+    # Widen the sweep where a measured band reaches the window at its edge. The calibration's
+    # period curves run through bands 0, 32 and 63 only, so a bank whose band weights are not
+    # smooth can reach the window beyond the bands that they predict.
+    for extension in range(1, EXTENSIONS + 1):
+        reached = [band for band in swept if measure_dco.reaches((low[band], high[band]))]
+        if not reached:
+            break
+        wanted = range(max(min(reached) - WIDEN, 0), min(max(reached) + WIDEN, BANDS - 1) + 1)
+        more = [band for band in wanted if band not in low]
+        edges = [band for band in reached if band - 1 not in low or band + 1 not in low]
+        if not more or not edges:
+            break
+        log(f"  bands {', '.join(map(str, edges))} reach the window at the sweep's edge: sweeping "
+            f"{', '.join(spans(more))} too")
+        found = sweep(values, folder / f"extension{extension}", table, more)
+        low.update({r["band"]: r["f"] for r in found[0]})
+        high.update({r["band"]: r["f"] for r in found[FINE_TOP]})
+        for fine in (0, FINE_TOP):
+            vring[fine].update({r["band"]: r["vring"] for r in found[fine]})
+        swept = sorted(low)
 
     # figures over the run of adjacent bands
     run = measure_dco.swept_run({band: (low[band], high[band]) for band in swept}, BANDS)
@@ -69,11 +96,11 @@ def main():
     with open(Path(values["dir"]) / "dco_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "f_low_hz", "f_high_hz", "kdco_hz_per_lsb", "vring_low_v", "vring_high_v"])
-        for index, band in enumerate(swept):
+        for band in swept:
             writer.writerow([band, f"{low[band]:.6e}", f"{high[band]:.6e}",
                              f"{(high[band] - low[band]) / FINE_TOP:.6e}",
-                             f"{results[0][index]['vring']:.4f}", f"{results[FINE_TOP][index]['vring']:.4f}"])
-    vrings = [r["vring"] for fine in results for r in results[fine]]
+                             f"{vring[0][band]:.4f}", f"{vring[FINE_TOP][band]:.4f}"])
+    vrings = [level for levels in vring.values() for level in levels.values()]
     log(f"  vring {min(vrings):.3f} to {max(vrings):.3f} V")
 
     print(f"f_min_ghz = {low[BANDS - 1] / 1e9:.4f}")
