@@ -646,6 +646,20 @@ which had failed every try in that CI run, then solved (the deck from that run's
 run by hand as an operating point only). pytest now runs beside
 signoff (``make -j2 check``).
 
+The clean-clone run of commit d2155f7, which carried these changes, took 4669 s with 289.3
+CPU-minutes in its benches, 99.2 in the faults, 3052 s of spec check and 1607 s of faults,
+with three bench runs beside it for its last 12 minutes. It failed on two of them. Its
+transient operating point ramped the supplies (see above), and the top-bit fault's ``dco``
+bench at ss_hot stopped instead of failing band_overlap: the faulted bank's calibration curves,
+which pass through bands 0, 32 and 63 only, predicted bands 6 to 25, and band 26 reached the
+window at the edge of the swept run. The bench now sweeps four more bands beyond a reaching
+band at the run's edge, up to three times, before it judges the margin too small. With the
+supply ramp removed, the ``cycles`` bench at ff_cold gave restart errors of -63.71 and -25.95
+ps with no count error in 20.49 CPU-minutes (against -63.71 and -25.16 ps in 32.42 at a756cce),
+and the faulted model bench at ff_cold ran through with relock_error at 2016.9 ps in 25.10
+CPU-minutes (``signoff sim`` at commit fece192, the fault's patch applied to a copy, schematic
+and model).
+
 None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to
 254 CPU-minutes on 8 cores, takes at least 29 to 32 minutes, and the faults, which rerun the
 dco, model, tdc_offset and logic benches after the benches, add 16 to 19 minutes. The typical
