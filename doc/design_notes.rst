@@ -658,7 +658,13 @@ supply ramp removed, the ``cycles`` bench at ff_cold gave restart errors of -63.
 ps with no count error in 20.49 CPU-minutes (against -63.71 and -25.16 ps in 32.42 at a756cce),
 and the faulted model bench at ff_cold ran through with relock_error at 2016.9 ps in 25.10
 CPU-minutes (``signoff sim`` at commit fece192, the fault's patch applied to a copy, schematic
-and model).
+and model). The nominal model bench at ff_cold gave relock_error 16.87 ps, jitter 2.89 ps,
+bandwidth 4.30 to 5.86 MHz, peaking 1.48 dB and cold_lock 8.73 us, the figures of the run of
+a756cce, with no retried deck, in 31.87 CPU-minutes. The top-bit fault's ``dco`` bench at ss_hot
+at commit 3e7b8bf widened its sweep twice (bands 27 to 30, then 31 to 34) and gave
+overlap_min_pct 71.86 in 8.46 CPU-minutes, because at ss_hot the faulted step between bands 31
+and 32 lies below the window, where no band reaches it. The fault fails band_overlap at tt
+(-8.96 at commit f047998), which is where it is caught.
 
 None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to
 254 CPU-minutes on 8 cores, takes at least 29 to 32 minutes, and the faults, which rerun the
