@@ -694,6 +694,9 @@ STATED_FIGURES = ("reference_jitter_ps",)
 # figures that the model leaves out when no tone resolves the jitter transfer
 BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps")
 COLD_STARTS = 1000
+# The seeds' model runs, about two thirds of the bench's CPU time, split over processes that
+# print what one process prints. In CI they start when most other benches have ended.
+MODEL_JOBS = 4
 
 
 def run_model(path, folder, weight_sets):
@@ -702,7 +705,7 @@ def run_model(path, folder, weight_sets):
     weight_sets counts the DAC weight sets in the file, the nominal one and each seed's,
     every one of which the model must have run.
     """
-    command = [sys.executable, "-m", "model", str(path), "--runs", str(COLD_STARTS),
+    command = [sys.executable, "-m", "model", str(path), "--runs", str(COLD_STARTS), "--jobs", str(MODEL_JOBS),
                "--csv", str(Path(folder) / "phase_noise.csv")]
     log(f"model: {' '.join(command[1:])}")
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, text=True)

@@ -1,10 +1,13 @@
 """Model figures of one corner"""
 
 import argparse
+import io
 import math
+import resource
 import sys
 import time
 
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 
 from . import analysis, jitter
@@ -120,6 +123,57 @@ def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
     return figures, resolved
 
 
+def seed_groups(seeds, jobs):
+    """The seeds in `jobs` groups of consecutive seeds, as near equal in size as they split, none empty."""
+    if jobs < 1:
+        raise ValueError("give one job or more")
+    seeds = list(seeds)
+    count = min(jobs, len(seeds))
+    size, extra = divmod(len(seeds), count) if count else (0, 0)
+    groups, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
+        groups.append(seeds[start:end])
+        start = end
+    return groups
+
+
+def _seed_group(corner, registers, dither, typical, cases, bandwidth_wanted):
+    """seed_figures() of one group in a process of its own, with its log kept to print in order."""
+    kept, sys.stderr = sys.stderr, io.StringIO()
+    try:
+        figures, resolved = seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted)
+        return figures, resolved, sys.stderr.getvalue()
+    finally:
+        sys.stderr = kept
+
+
+def seed_figures_split(corner, registers, dither, typical, cases, bandwidth_wanted, jobs):
+    """seed_figures() with the seeds split over `jobs` processes.
+
+    Every batch of the model gives each seed the start phases and noise draws that it takes
+    alone, so a seed's figures do not depend on the seeds that share its batch, and the split
+    prints what one batch prints. Each group's log follows the last, in the seeds' order.
+    """
+    groups = seed_groups(corner.seed_weights, jobs)
+    if len(groups) == 1:
+        return seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted)
+    parts = [replace(corner, seed_weights={seed: corner.seed_weights[seed] for seed in group}) for group in groups]
+    log(f"  the seeds in {len(groups)} processes: "
+        + ", ".join(f"seeds {group[0]} to {group[-1]}" for group in groups))
+    with ProcessPoolExecutor(max_workers=len(groups)) as pool:
+        done = list(pool.map(_seed_group, parts, *[[value] * len(parts) for value in
+                                                    (registers, dither, typical, cases, bandwidth_wanted)]))
+    figures, resolved = {}, True
+    for group, (found, group_resolved, text) in zip(groups, done):
+        log(f"  seeds {group[0]} to {group[-1]}:")
+        sys.stderr.write(text)
+        figures.update(found)
+        resolved = resolved and group_resolved
+    sys.stderr.flush()
+    return figures, resolved
+
+
 def report(figures, resolved, cold, sweep):
     """Per-set table in the log, then every figure as the worst over the weight sets."""
     names = list(figures)
@@ -166,7 +220,10 @@ def main():
     parser.add_argument("--runs", type=int, default=1000, help="cold starts per reference")
     parser.add_argument("--norm-samples", type=int, default=None, help="NORM_SAMPLES (default: the register's)")
     parser.add_argument("--csv", default=None, help="write the phase noise by source at the worst reference here")
+    parser.add_argument("--jobs", type=int, default=1, help="processes that share the DAC seeds' runs")
     args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
     corner = load(args.parameters)
     registers = Registers()
     if args.norm_samples is not None:
@@ -260,14 +317,20 @@ def main():
     if corner.seed_weights:
         seeded_at = time.process_time()
         log(f"model at {corner.name} on the DAC weights of seeds {', '.join(map(str, corner.seed_weights))}")
-        seeded, seeds_resolved = seed_figures(corner, registers, dither, typical, cases, resolved)
+        seeded, seeds_resolved = seed_figures_split(corner, registers, dither, typical, cases, resolved, args.jobs)
         figures.update(seeded)
         resolved = resolved and seeds_resolved
-        log(f"  the seeds took {time.process_time() - seeded_at:.0f} CPU-s")
+        log(f"  the seeds took {time.process_time() - seeded_at:.0f} CPU-s in this process"
+            + (f" and {children_seconds():.0f} CPU-s in the processes that shared them" if args.jobs > 1 else ""))
 
     report(figures, resolved, cold, sweep)
     log(f"  {time.process_time() - started:.0f} CPU-s")
     return 0
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def write_phase_noise(path, corner, f_ref, parts, densities, offsets):

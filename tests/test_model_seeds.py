@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from model import __main__ as model_main
 from model import analysis, jitter, linear, params
 from model.plant import fine_table
 
@@ -330,3 +331,35 @@ def test_an_unresolved_set_leaves_the_other_sets_rows(monkeypatch, tt):
     assert [len(blocks) for blocks in calls] == [2, 1, 1]
     assert results[0]["unresolved"] is None and results[0]["bw_min_mhz"] == pytest.approx(4.0)
     assert not results[1]["rows"] and "does not resolve" in results[1]["unresolved"]
+
+
+# the seeds split over processes
+
+@pytest.mark.parametrize("seeds, jobs, expected", [
+    (range(20), 4, [[0, 1, 2, 3, 4], [5, 6, 7, 8, 9], [10, 11, 12, 13, 14], [15, 16, 17, 18, 19]]),
+    ([3, 9, 1, 7, 5], 3, [[3, 9], [1, 7], [5]]),
+    ([4, 2], 5, [[4], [2]]),
+    ([8, 6, 4], 1, [[8, 6, 4]]),
+])
+def test_seed_groups_keep_the_order_and_split_evenly(seeds, jobs, expected):
+    assert model_main.seed_groups(seeds, jobs) == expected
+
+
+@pytest.mark.parametrize("jobs", [0, -2])
+def test_seed_groups_refuse_no_job(jobs):
+    with pytest.raises(ValueError):
+        model_main.seed_groups([1, 2, 3], jobs)
+
+
+def test_split_seeds_give_the_figures_of_one_batch():
+    corner = params.from_dict(seeded_file({"value": SEEDS}))
+    registers = params.Registers()
+    dither = analysis.tracking_dither(registers)
+    typical = {f_ref: analysis.typical_gains(fits) for f_ref, fits in analysis.normalise(corner, registers).items()}
+    one, one_resolved = model_main.seed_figures(corner, registers, dither, typical, [], False)
+    split, split_resolved = model_main.seed_figures_split(corner, registers, dither, typical, [], False, 2)
+    print(f"one batch {one}\nsplit {split}")
+    assert list(split) == ["seed 0", "seed 7"] and one_resolved == split_resolved
+    assert split == one
+    # the two seeds differ, so figures given to the wrong seed would show
+    assert split["seed 0"] != split["seed 7"]
