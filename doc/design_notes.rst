@@ -666,11 +666,26 @@ overlap_min_pct 71.86 in 8.46 CPU-minutes, because at ss_hot the faulted step be
 and 32 lies below the window, where no band reaches it. The fault fails band_overlap at tt
 (-8.96 at commit f047998), which is where it is caught.
 
-None of the three attempts brings CI inside 30 minutes. The work of the benches alone, 234 to
-254 CPU-minutes on 8 cores, takes at least 29 to 32 minutes, and the faults, which rerun the
-dco, model, tdc_offset and logic benches after the benches, add 16 to 19 minutes. The typical
-loop's settling run, which must stay all transistors, takes about 25 CPU-minutes on one core
-by itself. ``ci_time`` stays in ``signoff/pending`` with these figures.
+The clean-clone run of commit e3ce1da, with both mends, passed in 2048 s, with 166.29
+CPU-minutes in its benches, 1361 s of spec check and 672 s of faults, and nothing else on the
+machine. It gave every figure of the runs of a756cce and d2155f7 that both ran, so the fall in
+CPU time against d2155f7 (289.3) is the machine's and the mends', not the benches' work. The
+five faults ran side by side and all were caught, the DAC fault at every corner. The model
+bench was the longest at every corner (22.2 to 22.7 minutes of wall time for 13.4 to 15.0
+CPU-minutes): its block runs shared the cores with every other bench for about 17 minutes, and
+then the DAC seeds' model runs took about 5 minutes on one core while the machine was nearly
+idle. Those runs are now split over four processes (``python3 -m model --jobs 4``). Each batch
+of the model gives a seed the start phases and noise draws that it takes alone, so the split
+prints what one batch prints. The model part of five seeds at tt printed the same figures and
+per-seed lines with one and with three processes (``tests/test_model_seeds.py`` holds a
+two-seed case).
+
+None of the attempts brings CI inside 30 minutes. On the slower machine of the earlier runs the
+benches' 234 to 289 CPU-minutes on 8 cores took at least 29 to 36 minutes, and the faults 16 to
+27 more. On the machine of the e3ce1da run the benches ended after 23 minutes and the faults
+after 11 more. The typical loop's settling run, which must stay all transistors, takes about
+20 CPU-minutes on one core by itself. ``ci_time`` stays in ``signoff/pending`` with these
+figures.
 
 Jitter estimate
 ---------------

@@ -397,8 +397,8 @@ and three checks that no bench makes were run on the design as it stands:
 Models at half and twice the loop gain were also compared with the CI run's three settling
 runs, and each scored 23 to 33% and failed the agreement row. These runs are not kept in the
 repository. The changes that answer MR1 to MR5 were then worked again with the model and the
-CI run's records, which gave CC1 to CC4. The repairs land separately, so every cell of the
-last column is planned coverage.
+CI run's records, which gave CC1 to CC4. The last column names what covers each row in the
+clean-clone CI run of commit e3ce1da, or says what is still planned.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +470,8 @@ last column is planned coverage.
        stays on ``relock_error``, and CI's time stays listed (``ci_time`` in
        ``signoff/pending``).
      - The ``dac_msb_weight`` fault at every corner, and ``.ci/run``'s wall time
-       of the faults.
+       of the faults (672 s for the five side by side in the clean-clone CI run of
+       commit e3ce1da, the faulted model bench 11 to 15 CPU-minutes a corner).
    * - MR5
      - The review table named parts as still to be built that were built (the
        bandwidth rows of DR1, the model's quantiser of DR3, gain normalisation and
