@@ -471,7 +471,7 @@ clean-clone CI run of commit e3ce1da, or says what is still planned.
        ``signoff/pending``).
      - The ``dac_msb_weight`` fault at every corner, and ``.ci/run``'s wall time
        of the faults (672 s for the five side by side in the clean-clone CI run of
-       commit e3ce1da, the faulted model bench 11 to 15 CPU-minutes a corner).
+       commit e3ce1da, the faulted model bench 11 to 13 CPU-minutes a corner).
    * - MR5
      - The review table named parts as still to be built that were built (the
        bandwidth rows of DR1, the model's quantiser of DR3, gain normalisation and
