@@ -37,7 +37,7 @@ small charge kicks into one stage node in a single transient, and its device noi
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
 100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
-a756cce, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
+e3ce1da, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
 total is the worst over twenty mismatch seeds of the DAC, on which the fine-code quantisation and
 the tracking dither take the largest code step among the codes that the loop visits in lock
 (seed 4 at ff_cold, whose dither share there is 2.23 ps).
@@ -87,11 +87,12 @@ the nominal DAC weights, from the model bench of the clean-clone CI run of commi
 =========================================  ======  ======  =======  ======
 ring phase noise at 1 MHz (dBc/Hz, est.)   tt      ss_hot  ff_cold  plan
 =========================================  ======  ======  =======  ======
-from 6.4 GHz                               -84.84  -84.56  -85.50   -85
-from 4.8 GHz                               -87.38  -86.97  -87.98   -87
+from 6.4 GHz                               -84.86  -84.31  -85.62   -85
+from 4.8 GHz                               -87.58  -86.90  -88.19   -87
 =========================================  ======  ======  =======  ======
 
-The ring misses the plan's phase-noise budget by up to 0.4 dB at tt and ss_hot. The total
+These are from the same run. The ring misses the plan's phase-noise budget by up to 0.7 dB at
+tt and ss_hot. The total
 jitter still meets its row with a wide margin, because the loop suppresses the ring's noise
 inside its bandwidth.
 
