@@ -20,12 +20,7 @@ WIDEN = 4
 
 def spans(bands):
     """Runs of adjacent bands as text, such as 0, 13 to 44, 63."""
-    groups = []
-    for band in bands:
-        if groups and band == groups[-1][-1] + 1:
-            groups[-1].append(band)
-        else:
-            groups.append([band])
+    groups = measure_dco.adjacent_runs(bands)
     return [f"{group[0]}" if len(group) == 1 else f"{group[0]} to {group[-1]}" for group in groups]
 
 
@@ -80,14 +75,15 @@ def main():
     overlap = measure_dco.band_overlap(bands)
     gains = measure_dco.gains(bands)
 
-    # band order, the end bands against the run's ends too
-    pairs = list(zip(run, run[1:]))
-    if run[0] > 0:
-        pairs.append((0, run[0]))
-    if run[-1] < BANDS - 1:
-        pairs.append((run[-1], BANDS - 1))
-    steps = list(measure_dco.band_steps([low[band] for band in run]))
-    steps += list(measure_dco.band_steps([high[band] for band in run]))
+    # band order over the run, then the end bands against the run's ends
+    steps = []
+    for ends in (low, high):
+        found = measure_dco.band_steps([ends[band] for band in run])
+        for faster, slower, step in zip(run, run[1:], found):
+            if step <= 0:
+                raise SystemExit(f"band {slower} is not slower than band {faster}")
+        steps += list(found)
+    pairs = ([(0, run[0])] if run[0] > 0 else []) + ([(run[-1], BANDS - 1)] if run[-1] < BANDS - 1 else [])
     for faster, slower in pairs:
         for ends in (low, high):
             if measure_dco.band_steps([ends[faster], ends[slower]])[0] <= 0:

@@ -103,6 +103,17 @@ def band_steps(frequencies):
     return 100.0 * (values[:-1] / values[1:] - 1.0)
 
 
+def adjacent_runs(bands):
+    """Sorted band numbers as runs of adjacent bands: [0, 13, 14, 15, 63] gives [[0], [13, 14, 15], [63]]."""
+    runs = []
+    for band in bands:
+        if runs and band == runs[-1][-1] + 1:
+            runs[-1].append(band)
+        else:
+            runs.append([band])
+    return runs
+
+
 def swept_run(ends, bands=64, window=WINDOW):
     """The longest run of adjacent bands in a sweep, checked to hold every band that reaches the window.
 
@@ -115,11 +126,7 @@ def swept_run(ends, bands=64, window=WINDOW):
         raise ValueError(f"need swept bands from 0 to {bands - 1}")
     swept = sorted(ends)
     _check_bands([ends[band] for band in swept])
-    runs, start = [], 0
-    for index in range(1, len(swept) + 1):
-        if index == len(swept) or swept[index] != swept[index - 1] + 1:
-            runs.append(swept[start:index])
-            start = index
+    runs = adjacent_runs(swept)
     longest = max(len(run) for run in runs)
     if longest < 2 or sum(len(run) == longest for run in runs) > 1:
         raise ValueError(f"no single longest run of adjacent bands in {swept}")

@@ -209,3 +209,13 @@ def test_swept_run_fails_when_an_end_band_reaches_outside_the_run():
 def test_swept_run_refuses_garbled_ends(ends):
     with pytest.raises(ValueError):
         measure_dco.swept_run(ends)
+
+
+@pytest.mark.parametrize("bands, expected", [
+    ([0, 13, 14, 15, 63], [[0], [13, 14, 15], [63]]),
+    ([5, 6, 8, 9], [[5, 6], [8, 9]]),
+    ([7], [[7]]),
+    ([], []),
+])
+def test_adjacent_runs_known_answer(bands, expected):
+    assert measure_dco.adjacent_runs(bands) == expected
