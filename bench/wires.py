@@ -155,11 +155,11 @@ def write_doc(path, table, failures, top, jobs_text, skipped=(), sources=()):
             lines += ["The DCO bench stopped at ss_hot with doubled wire loads, so its top frequency is not known."]
         else:
             value, limit, share, run = top
+            _, _, _, commit, command = source("dco", "ss_hot", "0.3 fF", run.folder, run.at)
             lines += [
                 "With doubled wire loads at ss_hot, the fastest band at the greatest fine code runs at",
                 f"{number(value)} GHz, {share:.3f} times the {number(limit.minimum)} GHz that the {limit.name} row",
-                f"requires (schematic, ``{figures.made_by(run.folder, CONFIG, 'dco', 'ss_hot', run.at)}`` at commit",
-                f"{figures.origin(run.folder)}).",
+                f"requires (schematic, {command} at commit {commit}).",
             ]
         lines += [""]
     lines += ["Rows that fail", "--------------", ""]

@@ -121,14 +121,9 @@ Estimated layout
 
 No analog block is drawn, so each block's layout is estimated by its schematic with every
 wire load doubled, from 0.15 fF to 0.3 fF on each local net (``make wires``). The table below
-puts each transistor bench's figures at both loads side by side, and names the commit and
-command of every run, but it still shows the first DAC's runs, because it was not regenerated
-for the mended DAC. The figures in the text below are the mended DAC's, against the
-clean-clone CI run of commit a756cce at 0.15 fF.
-With the mended fine DAC the ``dco``, ``dac`` and ``cycles`` benches ran with doubled loads at
-commit 24559b6, the ``model`` and ``loop`` benches at tt at commit 65fff96, and the ``tdc`` and
-``tdc_offset`` benches at commit 5434432. The circuits in ``analog/`` are the same at these
-commits and at a756cce.
+puts each transistor bench's figures at both loads side by side. Every run in it is of commit
+e3ce1da: the 0.15 fF column is the clean-clone CI run of that commit, and each 0.3 fF run is
+``signoff sim`` of one bench at one corner, named with its command at the end of the table.
 
 Two blocks were changed for the doubled loads:
 
@@ -144,17 +139,16 @@ Two blocks were changed for the doubled loads:
 With doubled loads the highest band at ss_hot reaches 9.64 GHz, 1.51 times 6.4 GHz, so an
 extracted ring may run up to 34% slower than this schematic before the top of the range is
 lost. The TDC step at ss_hot grows by 18% to 12.03 ps, inside the 12.6 ps that the plan keeps
-for layout. The restart error at ss_hot grows to 73.9 ps against the project's 80 ps. The
-DAC's carry sigma, DNL and window ends move by under 1%. The whole typical loop on transistors
-still locks and holds with doubled loads, with a static phase offset of 2.62 ps and the model
-within 3.19% of its step response, and the model bench at tt meets every row.
+for layout. The restart error at ss_hot and 400 MHz grows to 73.9 ps against the project's
+80 ps. The DAC's carry sigma, DNL and window ends move by under 1.1%. The whole typical loop on
+transistors still locks and holds with doubled loads, with a static phase offset of 2.62 ps and
+the model within 2.92% of its step response.
 
-Three runs stopped. The ``cycles`` bench at ff_cold with doubled loads stops because the
-operating points of both its closed-loop decks (300 and 400 MHz) fail through every shunted
-retry and gear, where the first DAC's failed at 300 MHz only. The ``model`` bench at ss_hot
-and ff_cold with doubled loads was cut by its former 45-minute limit on a machine loaded by a
-CI run and was not repeated. The cases are listed in ``signoff/pending`` and
-``doc/design_notes.rst``.
+One row fails with doubled loads. Cold lock at ss_hot takes 10.06 us against 10 us, where it
+takes 9.94 us with normal loads. The model's cold starts at ss_hot then run on the block
+figures of the doubled-load runs, among them the 12.03 ps TDC step. The relock error at
+ss_hot grows to 20.3 ps, inside the 25 ps row. You should expect an extracted layout to need
+the cold lock margin back (``wire_loads_doubled`` in ``signoff/pending``).
 
 .. include:: wire_loads.rst
 
@@ -163,9 +157,7 @@ Crossings
 
 The corners pair slow process with heat and fast process with cold. The specification's
 ranges also allow the crossings below, at which each block's shortest bench runs once
-(``make crossings``). The ``tdc``, ``tdc_offset`` and ``div16`` runs were made at commit
-5434432, the ``dco`` and ``dac`` runs with the mended fine DAC at commit 24559b6, and the ``dco``
-run at slow_cold again at fda58f1, after its calibration guesses were slowed. The TDC holds no
+(``make crossings``). Every run was made at commit e3ce1da. The TDC holds no
 resistor or capacitor that the passives scale, so at slow_low_passives it gives exactly its
 ss_hot figures.
 

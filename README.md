@@ -51,7 +51,7 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit a756cce
+bench that made it. Every figure below comes from the clean-clone CI run of commit e3ce1da
 (`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
@@ -62,8 +62,8 @@ measured at the corner.
 |---|---|---|---|---|---|
 | lowest band, fine 0 (GHz) | at most 4.8 | 3.244 | 2.765 | 4.084 | `dco` |
 | highest band, fine 1023 (GHz) | at least 6.4 | 10.383 | 9.747 | 11.437 | `dco` |
-| least band overlap, every pair that touches 4.8 to 6.4 GHz (%) | at least 30 | 78.5 | 72.2 | 77.2 | `dco` |
-| K_DCO over bands in range (MHz/LSB) | | 0.63 to 0.93 | 0.53 to 0.75 | 0.68 to 1.04 | `model` |
+| least band overlap, every pair that touches 4.8 to 6.4 GHz (%) | at least 30 | 78.5 | 71.5 | 77.2 | `dco` |
+| K_DCO over bands that may reach 4.8 to 6.4 GHz (MHz/LSB) | | 0.58 to 0.85 | 0.41 to 0.57 | 0.69 to 1.06 | `model` |
 | fine DAC's worst DNL, 20 seeds at 12 mV scaled by area (LSB) | at most 4 | 0.68 | 0.84 | 0.68 | `dac` |
 | sigma of the 511 to 512 step over the 20 seeds (LSB) | at most 0.5 | 0.293 | 0.308 | 0.329 | `dac` |
 | fine DAC's monotonic seeds, of 20 | | 20 | 20 | 20 | `dac` |
@@ -75,7 +75,7 @@ measured at the corner.
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.182 | 0.186 | 0.142 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
-| restart error at 300 / 400 MHz (ps) | at most 80 | -36.6 / +4.6 | +15.2 / +52.1 | -63.7 / -25.2 | `cycles` |
+| restart error at 300 / 400 MHz (ps) | at most 80 | -36.6 / +4.6 | +15.2 / +52.1 | -63.7 / -26.0 | `cycles` |
 
 The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
@@ -146,19 +146,16 @@ ff_cold.
 
 ### Estimated layout and crossings (schematic)
 
-No analog block is drawn, so the layout is estimated by doubling every wire load to 0.3 fF.
-With doubled loads every row that ran holds. The TDC step at ss_hot grows to 12.03 ps (12.6 ps
-kept for layout), the restart error at ss_hot to 73.9 ps (80 ps row), and the highest band at
-ss_hot runs at 9.64 GHz, 1.51 times 6.4 GHz. The carry's sigma and the DAC's DNL do not move.
-The typical loop on transistors locks and holds with a static phase offset of 2.62 ps and the
-model within 3.19% of it. Three runs stopped: the `cycles` bench at ff_cold, whose closed-loop
-decks have no operating point there with doubled loads, and the `model` bench at ss_hot and
-ff_cold, cut by its former 45-minute limit on a loaded machine (listed in `signoff/pending`).
-Each block's shortest bench (`dco`, `dac`, `tdc`, `tdc_offset`, `div16`) also ran at the four
-crossings of the specification's ranges, with no miss (`doc/crossings.rst`, each run named by
-commit and command). `doc/wire_loads.rst` still shows the first DAC's runs. It was not
-regenerated, because the baseline run of these figures is not kept, and the doubled-load
-figures above come from runs at commits 24559b6, 65fff96 and 5434432.
+No analog block is drawn, so the layout is estimated by doubling every wire load to 0.3 fF
+(`doc/wire_loads.rst`, every transistor bench at commit e3ce1da against the clean-clone CI run
+of the same commit). With doubled loads the TDC step at ss_hot grows to 12.03 ps (12.6 ps kept
+for layout), the restart error at ss_hot to 73.9 ps (80 ps row), and the highest band at ss_hot
+runs at 9.64 GHz, 1.51 times 6.4 GHz. The carry's sigma and the DAC's DNL do not move. The
+typical loop on transistors locks and holds with a static phase offset of 2.62 ps and the model
+within 2.92% of it. One row fails: cold lock at ss_hot takes 10.06 µs against 10 (9.94 µs with
+normal loads), and it is listed in `signoff/pending`. Each block's shortest bench (`dco`, `dac`,
+`tdc`, `tdc_offset`, `div16`) also ran at the four crossings of the specification's ranges at
+the same commit, with no miss (`doc/crossings.rst`).
 
 ### Logic (RTL in Icarus, no corner)
 
@@ -212,8 +209,8 @@ make check    # pytest and signoff run signoff/nenuphar.toml (side by side with 
 of it in the settling run on one core. `make loop-corners` runs the loop bench at ss_hot and
 ff_cold at 400 MHz and at every corner at 300 MHz, one run at a time. `make check` runs every
 bench at tt, ss_hot and ff_cold, the logic bench once and the five faults, each fault at every
-corner of its row. The clean-clone CI run of commit 7dbc8cc took 58 minutes on eight cores,
-16 of them in the faults, with 306 CPU-minutes in the benches. `make model`
+corner of its row. The clean-clone CI run of commit e3ce1da took 34 minutes on eight cores,
+11 of them in the faults, with 166 CPU-minutes in the benches. `make model`
 runs the model bench at the three corners, `make logic` the logic bench alone, `make
 phase-noise` the model bench at ff_cold and the phase noise plot, `make wires` every transistor
 bench with doubled wire loads against a baseline run, and `make crossings` each block's
