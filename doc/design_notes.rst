@@ -1144,6 +1144,14 @@ Doubled wire loads
   stopped in its TDC code run ("q0 find(AT): out of interval"). fb reaches the TDC through the
   kit inverter and div16's output stage, about 61 ps there, and the deck ended 50 ps after the
   planned read time. The decks now end 150 ps after it. The run was not repeated.
+* With the mended DAC and the transient operating point, every transistor bench ran through
+  with doubled loads at every corner (commit e3ce1da). The ``cycles`` bench at ff_cold, whose
+  aligned-restart decks had failed every operating point, ran with its time-step collapses
+  retried with gear (restart error -50.8 and -12.6 ps). The model bench at ss_hot failed
+  cold_lock_us, 10.06 us against 10, where the clean-clone CI run of the same commit gave
+  9.94 us with normal loads. Its cold starts take the doubled-load block figures, among them
+  a TDC step of 12.03 against 10.21 ps, and the worst of 3000 starts moves by about 0.1 us
+  between such runs. No fix is made yet, and the case is listed in ``signoff/pending``.
 
 
 Bench cost
