@@ -2,6 +2,7 @@
 
 import os
 import re
+import tempfile
 from pathlib import Path
 
 LIBRARY = "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.cdl"
@@ -29,8 +30,14 @@ def cells(names, path):
                 line = re.sub(r"\s+w=\S+", "", line, flags=re.I)
             out.append(line)
         out.append("")
-    Path(path).write_text("* kit cells copied at run time from the kit's CDL\n" + "\n".join(out) + "\n")
-    return Path(path)
+    # Replace the file whole, because runs beside each other in one folder write it while an
+    # ngspice of theirs may be reading it
+    path = Path(path)
+    fd, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(fd, "w") as handle:
+        handle.write("* kit cells copied at run time from the kit's CDL\n" + "\n".join(out) + "\n")
+    os.replace(temporary, path)
+    return path
 
 
 def ports(name):
