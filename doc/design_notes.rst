@@ -680,6 +680,13 @@ prints what one batch prints. The model part of five seeds at tt printed the sam
 per-seed lines with one and with three processes (``tests/test_model_seeds.py`` holds a
 two-seed case).
 
+The clean-clone run of commit 6ac87de stopped the ``dco`` bench at tt on "unknown subckt:
+xdrv_band0 ... invx1_asap7_75t_r". Its two sweep decks run side by side in one folder, and each
+wrote the kit's inverter into the same ``kit.sp`` as it started, so one ngspice read the file
+while the other deck's write had truncated it. Every other run of the bench had won the race.
+The kit's cells are now written to a temporary file and renamed over ``kit.sp``
+(``tests/test_kit.py`` reads the file beside four writers, and fails on the former write).
+
 None of the attempts brings CI inside 30 minutes. On the slower machine of the earlier runs the
 benches' 234 to 289 CPU-minutes on 8 cores took at least 29 to 36 minutes, and the faults 16 to
 27 more. On the machine of the e3ce1da run the benches ended after 23 minutes and the faults
