@@ -685,14 +685,16 @@ def loop_bench(values, f_ref):
 # model figures and the block figures printed beside them
 MODEL_FIGURES = ("jitter_ps", "jitter_ring_ps", "jitter_dac_ps", "jitter_tdc_ps", "jitter_tdc_path_ps",
                  "jitter_dco_quantisation_ps", "jitter_gain_dither_ps", "jitter_divider_ps", "jitter_buffer_ps",
-                 "tdc_input_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps", "relock_us",
+                 "tdc_input_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_min_mhz_start", "bw_max_mhz_start",
+                 "peaking_db_start", "bw_min_mhz_free", "bw_max_mhz_free", "peaking_db_free", "bw_tone_ps", "relock_us",
                  "relock_error_ps", "cold_lock_us", "norm_error_p95_pct", "reference_jitter_ps")
 # figures of the nominal DAC weights alone, because the cold starts are not run for each seed
 NOMINAL_FIGURES = ("cold_lock_us", "norm_error_p95_pct")
 # the stated reference jitter that every model run takes, which the datasheet gives
 STATED_FIGURES = ("reference_jitter_ps",)
 # figures that the model leaves out when no tone resolves the jitter transfer
-BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps")
+BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_min_mhz_start", "bw_max_mhz_start",
+                     "peaking_db_start", "bw_min_mhz_free", "bw_max_mhz_free", "peaking_db_free", "bw_tone_ps")
 COLD_STARTS = 1000
 # The seeds' model runs, about two thirds of the bench's CPU time, split over processes that
 # print what one process prints. In CI they start when most other benches have ended.

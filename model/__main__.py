@@ -15,14 +15,22 @@ from .params import Registers, load
 
 
 # printed figures, each the worst over the weight sets, and their formats
+# The bandwidth rows take the worse of the figures at the measured start weight and with the
+# tracking free, which are printed with the suffixes _start and _free.
+JUDGED = ("bw_min_mhz", "bw_max_mhz", "peaking_db")
 FORMATS = {"jitter_ps": ".4f", **{f"jitter_{name}_ps": ".4f" for name in jitter.SOURCES}, "tdc_input_ps": ".4f",
-           "bw_min_mhz": ".3f", "bw_max_mhz": ".3f", "peaking_db": ".3f", "bw_tone_ps": ".3f", "relock_us": ".4f",
-           "relock_error_ps": ".3f"}
-BANDWIDTH_FIGURES = ("bw_min_mhz", "bw_max_mhz", "peaking_db", "bw_tone_ps")
+           "bw_min_mhz": ".3f", "bw_max_mhz": ".3f", "peaking_db": ".3f",
+           **{f"{name}_{judge}": ".3f" for judge in analysis.JUDGEMENTS for name in JUDGED},
+           "bw_tone_ps": ".3f", "relock_us": ".4f", "relock_error_ps": ".3f"}
+BANDWIDTH_FIGURES = (*JUDGED, *(f"{name}_{judge}" for judge in analysis.JUDGEMENTS for name in JUDGED), "bw_tone_ps")
 TABLE = (("jitter ps", "jitter_ps"), ("quant. ps", "jitter_dco_quantisation_ps"), ("step LSB", "code_step_lsb"),
          ("TDC in ps", "tdc_input_ps"), ("bw_min", "bw_min_mhz"), ("bw_max", "bw_max_mhz"), ("peak dB", "peaking_db"),
          ("tone ps", "bw_tone_ps"), ("relock us", "relock_us"), ("error ps", "relock_error_ps"))
-LOWEST = ("bw_min_mhz",)
+LOWEST = ("bw_min_mhz", *(f"bw_min_mhz_{judge}" for judge in analysis.JUDGEMENTS))
+
+
+JUDGE_TEXT = {"start": "held at the measured start weight",
+              "free": "free from the settled weight less or more its wander"}
 
 
 def log(text):
@@ -35,7 +43,11 @@ def width_text(row):
 
 
 def set_figures(estimates, inputs, widths, relock_us, relock_error_ps):
-    """The printed figures of one weight set, with the reference of its worst jitter."""
+    """The printed figures of one weight set, with the reference of its worst jitter.
+
+    widths: bandwidth()'s result for each judgement, {"start": ..., "free": ...}. The
+    bandwidth figures are given only where every judgement has rows.
+    """
     worst_reference = max(estimates, key=lambda f_ref: estimates[f_ref][0]["total"])
     parts = estimates[worst_reference][0]
     figures = {"jitter_ps": parts["total"] * 1e12,
@@ -43,10 +55,25 @@ def set_figures(estimates, inputs, widths, relock_us, relock_error_ps):
                "jitter_reference_mhz": worst_reference / 1e6,
                "tdc_input_ps": max(parts["total"] for parts in inputs.values()) * 1e12,
                "relock_us": relock_us, "relock_error_ps": relock_error_ps}
-    if widths["rows"]:
-        figures.update(bw_min_mhz=widths["bw_min_mhz"], bw_max_mhz=widths["bw_max_mhz"],
-                       peaking_db=widths["peaking_db"], bw_tone_ps=max(row["tone_ps"] for row in widths["rows"]))
+    if set(widths) != set(analysis.JUDGEMENTS):
+        raise ValueError(f"give the bandwidth of each of {analysis.JUDGEMENTS}")
+    if all(result["rows"] for result in widths.values()):
+        for judge, result in widths.items():
+            for name in JUDGED:
+                figures[f"{name}_{judge}"] = result[name]
+        figures.update(bw_min_mhz=min(result["bw_min_mhz"] for result in widths.values()),
+                       bw_max_mhz=max(result["bw_max_mhz"] for result in widths.values()),
+                       peaking_db=max(result["peaking_db"] for result in widths.values()),
+                       bw_tone_ps=max(row["tone_ps"] for result in widths.values() for row in result["rows"]))
     return figures
+
+
+def start_text(row):
+    """A bandwidth row's weights: the measured starts, the weight judged and the wander where found."""
+    text = f"start {row['start_mean']:.1f} sd {row['start_spread']:.1f}, judged {row['judged_weight']:.1f}"
+    if not math.isnan(row["wander"]):
+        text += f" (wander sd {row['wander']:.2f})"
+    return text
 
 
 def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
@@ -78,7 +105,8 @@ def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
         f"dither), the DCO quantisation's step")
     estimates, inputs, steps = {}, {}, {}
     for label, seeded in seeds.items():
-        found = {f_ref: analysis.largest_step(seeded, f_ref, dither) for f_ref in analysis.REFERENCES}
+        found = {f_ref: analysis.largest_step(seeded, f_ref, analysis.dither_reach(registers))
+                 for f_ref in analysis.REFERENCES}
         steps[label] = {f_ref: step for f_ref, (step, _) in found.items()}
         log(f"    {label}: " + ", ".join(f"{f_ref / 1e6:.0f} MHz code {analysis.locked_codes(seeded, f_ref)[1]}, "
                                           f"{step:.3f} LSB from code {code}" for f_ref, (step, code) in found.items()))
@@ -87,23 +115,26 @@ def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
                                                   reference=analysis.REFERENCE_JITTER)
 
     # bandwidth at the scaled extreme gains, every seed in one batch
-    widths = {label: {"rows": []} for label in seeds}
+    widths = {label: {judge: {"rows": []} for judge in analysis.JUDGEMENTS} for label in seeds}
     resolved = True
     if bandwidth_wanted:
-        log("  jitter transfer of every seed at the cold starts' extreme gains scaled by the seed's typical gains, "
-            f"tones from {analysis.SEED_TONE_SHARES[0]:g} of the error at the TDC input")
         sets = [(seeded, analysis.scaled_cases(cases, gains[label], typical),
                  {f_ref: analysis.loop_noise(seeded, f_ref, gains[label][f_ref]) for f_ref in analysis.REFERENCES})
                 for label, seeded in seeds.items()]
-        for label, result in zip(seeds, analysis.bandwidth_sets(sets, registers, analysis.SEED_TONE_SHARES)):
-            widths[label] = result
-            if result["unresolved"]:
-                resolved = False
-                log(f"    {label}: bandwidth and peaking not given: {result['unresolved']}")
-            for row in result["rows"]:
-                log(f"    {label}, {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight "
-                    f"{row['weight']:.1f}/64, tracked gain {row['tracked_gain']:.3f}, tone {row['tone_ps']:.2f} ps "
-                    f"(error up to {row['error_db']:.2f} dB): {width_text(row)}, {row['peaking_db']:.2f} dB")
+        for judge in analysis.JUDGEMENTS:
+            log(f"  jitter transfer of every seed, {JUDGE_TEXT[judge]}, at the cold starts' extreme gains scaled by "
+                f"the seed's typical gains, tones from {analysis.SEED_TONE_SHARES[0]:g} of the error at the TDC input")
+            found = analysis.bandwidth_sets(sets, registers, analysis.SEED_TONE_SHARES, judge=judge)
+            for label, result in zip(seeds, found):
+                widths[label][judge] = result
+                if result["unresolved"]:
+                    resolved = False
+                    log(f"    {label}: bandwidth and peaking not given: {result['unresolved']}")
+                for row in result["rows"]:
+                    log(f"    {label}, {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight "
+                        f"{row['weight']:.1f}/64 ({start_text(row)}), tracked gain {row['tracked_gain']:.3f}, "
+                        f"tone {row['tone_ps']:.2f} ps (error up to {row['error_db']:.2f} dB): {width_text(row)}, "
+                        f"{row['peaking_db']:.2f} dB")
     else:
         resolved = False
         log("  jitter transfer of the seeds not run, because the nominal weights resolve none")
@@ -242,7 +273,7 @@ def main():
     typical = {f_ref: gains[(corner.name, f_ref)] for f_ref in normalised}
 
     # jitter estimate by source, and the error at the TDC input
-    log(f"  jitter estimate, 100 kHz to 100 MHz, at the median normalised gains, tracking dither {dither} LSB")
+    log(f"  jitter estimate, 100 kHz to 100 MHz, at the median normalised gains, tracking dither {dither:.3f} LSB rms")
     estimates = analysis.jitter_estimate(corner, typical, dither=dither)
     for f_ref, (parts, _, _) in estimates.items():
         log(f"    {f_ref / 1e6:.0f} MHz: " + ", ".join(f"{name} {parts[name] * 1e12:.3f}" for name in jitter.SOURCES)
@@ -271,19 +302,22 @@ def main():
     # The noise of the bandwidth runs stands for the error at the TDC input that the quantised
     # model doesn't carry itself, so its own quantisation and dither are real.
     reference_jitter = {f_ref: analysis.loop_noise(corner, f_ref, typical[f_ref]) for f_ref in inputs}
-    log("  jitter transfer with the gain tracking, at the lowest and highest kp of the cold starts")
-    try:
-        widths = analysis.bandwidth(corner, cases, reference_jitter, registers)
-    except analysis.Unresolved as error:
-        # Go on to the other rows, which a loop that can't be measured for bandwidth may still fail
-        log(f"  bandwidth and peaking not given: {error}")
-        widths = {"rows": []}
-    for row in widths["rows"]:
-        log(f"    {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight {row['weight']:.1f}/64, "
-            f"tracked gain {row['tracked_gain']:.3f} of its target, noise {reference_jitter[row['f_ref']].total * 1e12:.2f} "
-            f"ps at the TDC input, tone {row['tone_ps']:.2f} ps (error up to "
-            f"{row['error_db']:.2f} dB): {width_text(row)}, {row['peaking_db']:.2f} dB "
-            f"(linear at full weight {row['linear_bw_mhz']:.2f} MHz, {row['linear_peaking_db']:.2f} dB)")
+    widths = {}
+    for judge in analysis.JUDGEMENTS:
+        log(f"  jitter transfer with the gain tracking, {JUDGE_TEXT[judge]}, at the lowest and highest kp of the "
+            "cold starts")
+        try:
+            widths[judge] = analysis.bandwidth(corner, cases, reference_jitter, registers, judge=judge)
+        except analysis.Unresolved as error:
+            # Go on to the other rows, which a loop that can't be measured for bandwidth may still fail
+            log(f"  bandwidth and peaking not given: {error}")
+            widths[judge] = {"rows": []}
+        for row in widths[judge]["rows"]:
+            log(f"    {row['f_ref'] / 1e6:.0f} MHz, kp {row['kp']}, ki {row['ki']}: weight {row['weight']:.1f}/64 "
+                f"({start_text(row)}), tracked gain {row['tracked_gain']:.3f} of its target, noise "
+                f"{reference_jitter[row['f_ref']].total * 1e12:.2f} ps at the TDC input, tone {row['tone_ps']:.2f} ps "
+                f"(error up to {row['error_db']:.2f} dB): {width_text(row)}, {row['peaking_db']:.2f} dB "
+                f"(linear at full weight {row['linear_bw_mhz']:.2f} MHz, {row['linear_peaking_db']:.2f} dB)")
 
     # relock from restored codes
     drift = corner.wake_drift
@@ -310,7 +344,7 @@ def main():
 
     figures = {"nominal": set_figures(estimates, inputs, widths, relock["relock_us"], relock["relock_error_ps"])}
     figures["nominal"]["code_step_lsb"] = 1.0
-    resolved = bool(widths["rows"])
+    resolved = all(result["rows"] for result in widths.values())
     log(f"  nominal weights: {time.process_time() - started:.0f} CPU-s")
 
     # every seed's DAC weights

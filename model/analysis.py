@@ -178,7 +178,15 @@ def noise_of(given, corner, f_ref, gains=None):
 
 
 def tracking_dither(registers):
-    """The dither (LSB) that the gain tracking adds in lock with these registers."""
+    """The rms dither (LSB) that the gain tracking adds in lock with these registers: D at one
+    edge in 2^rate is D*2^(-rate/2) rms, white."""
+    if not (registers.track_enable and registers.track_dither):
+        return 0.0
+    return float(registers.track_dither) * 2.0 ** (-registers.track_rate / 2)
+
+
+def dither_reach(registers):
+    """Codes either side that the tracking dither moves the fine code by in lock."""
     return int(registers.track_dither) if registers.track_enable else 0
 
 
@@ -530,6 +538,15 @@ CONVERGE = (2000, 3000)
 # A relay of +-w/64 in noise of sigma half steps has a gain of 0.8*w/(64*sigma).
 RELAY_WEIGHT = 64 / 0.8
 REFERENCE_WINDOW = 4096
+# The bandwidth runs judge the loop at its measured start weight and with the tracking free
+JUDGEMENTS = ("start", "free")
+# Cycles from lock in which every run must have measured its start: the settling edges and
+# the samples with room for unusable ones
+START_WAIT = 1024
+# Each judged weight lies this many standard deviations of the starts or of the wander out
+JUDGED_SPREAD = 2.0
+# least share of the correlation from the +-1 codes taken for the wander's pull
+RELAY_SHARE_MIN = 0.2
 
 
 def extreme_gains(result, references=REFERENCES):
@@ -573,46 +590,74 @@ def pair_transfer(lock_output, tone, phase):
 
 
 def tracked_runs(corner, cases, jitter, shares, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SETTLE,
-                 measure=MEASURE, converge=CONVERGE, registers=None, seed=21):
+                 measure=MEASURE, converge=CONVERGE, registers=None, seed=21, judge="free"):
     """Jitter transfer of the quantised loop at gear 1 with the gain tracking running.
 
     cases: [(f_ref, kp, ki)], jitter: {f_ref: Noise, or the reference's own rms jitter (s)},
     shares: the tone of each case as a share of the rms error at the TDC input that its noise
     gives. Each point runs `pairs` pairs of runs, a pair sharing its noise draws with the tone
-    turned by pi in its second run. Each case
-    starts at the relay's estimate of the weight, which each stage of `converge` corrects by
-    the tracking's own reading with its accumulator held, and the tracking then runs at the
-    register's shift through the settling and the
-    measurement. With the tracking off the runs keep the weight that KICK gives. Returns, for
-    each case, the frequencies, the response in dB, the standard error of each point in dB,
-    the tone, the mean weight of the measurement, and the tracking's own reading of the
-    in-lock gain against its target (16*kp*S/alpha, 1 on target, nan with the tracking off).
+    turned by pi in its second run. Every run locks with its tracking measuring its own start
+    weight, as after a normalisation.
+
+    judge "start" holds every run of a case at the start weight JUDGED_SPREAD standard
+    deviations of its runs' starts from their mean. judge "free" brings the tracking near its
+    settled weight through the stages of `converge`, which correct the weight by the tracking's
+    own reading with its accumulator held, moves it JUDGED_SPREAD standard deviations of its
+    steady wander away, and lets it run at the register's shift through the settling and the
+    measurement. The case with the least kp at its reference takes the lower weight and the
+    others the higher one, so that each gain extreme is judged further out. With the tracking
+    off the runs keep the weight that KICK gives. Returns, for each case, the frequencies, the
+    response in dB, the standard error of each point in dB, the tone, the mean weight of the
+    measurement, the tracking's own reading of the in-lock gain against its target
+    (16*kp*S/alpha, 1 on target, nan with the tracking off), the mean and standard deviation
+    of the measured starts, the weight judged and the wander's standard deviation (nan where
+    not found).
     """
     return tracked_blocks([(corner, cases, jitter, shares)], frequencies, pairs, settle, measure, converge,
-                          registers, seed)[0]
+                          registers, seed, judge)[0]
+
+
+def judged_sides(cases):
+    """-1 for the case with the least kp at its reference (the first of equals), +1 for the others."""
+    least = {}
+    for index, (f_ref, kp, _) in enumerate(cases):
+        if f_ref not in least or kp < cases[least[f_ref]][1]:
+            least[f_ref] = index
+    return np.array([-1 if least[case[0]] == index else 1 for index, case in enumerate(cases)])
 
 
 def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SETTLE, measure=MEASURE,
-                   converge=CONVERGE, registers=None, seed=21):
+                   converge=CONVERGE, registers=None, seed=21, judge="free", sides=None):
     """tracked_runs() of several corners in one batch: blocks [(corner, cases, jitter, shares)].
 
-    Every block takes the tone phases and the unit noise draws that it takes alone. Returns
-    tracked_runs()'s list of results for each block.
+    Every block takes the tone phases and the unit noise draws that it takes alone. sides
+    gives each block's side of every case (-1 for the lower weight, +1 for the higher), where
+    the block holds only some of the cases that were judged together, else judged_sides() of
+    the block's cases. Returns tracked_runs()'s list of results for each block.
     """
+    if judge not in JUDGEMENTS:
+        raise ValueError(f"judge must be one of {JUDGEMENTS}, not {judge!r}")
     registers = registers or Registers()
-    runs_each, phases, noise_rows, starts = [], [], [], []
-    for corner, cases, jitter, shares in blocks:
+    runs_each, phases, noise_rows, given, sides = [], [], [], sides, []
+    if given is not None and len(given) != len(blocks):
+        raise ValueError("give the sides of every block")
+    for number, (corner, cases, jitter, shares) in enumerate(blocks):
         if len(cases) != len(shares):
             raise ValueError("give one tone share for each case")
-        first_case = len(starts)
+        first_case = len(sides)
         own = [(corner, first_case + index, case, share, frequency, turn, as_noise(jitter[case[0]]))
                for index, (case, share) in enumerate(zip(cases, shares))
                for frequency in frequencies for pair in range(pairs) for turn in (0, 1)]
         drawn = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(own) // 2).repeat(2)
         phases.append(drawn + np.pi * np.array([run[5] for run in own]))
         noise_rows.append(np.arange(len(own)) // 2)
-        starts += [RELAY_WEIGHT * as_noise(jitter[case[0]]).total / (corner.step / 2) for case in cases]
+        own_sides = judged_sides(cases) if given is None else np.asarray(given[number])
+        if own_sides.shape != (len(cases),) or not np.all(np.isin(own_sides, (-1, 1))):
+            raise ValueError("give a side of -1 or +1 for every case")
+        sides += list(own_sides)
         runs_each += own
+    count = len(sides)
+    sides = np.array(sides)
     phases, noise_rows = np.concatenate(phases), np.concatenate(noise_rows)
     f_ref = np.array([run[2][0] for run in runs_each])
     bins = np.array([max(1, round(run[4] / run[2][0] * measure)) for run in runs_each])
@@ -627,16 +672,42 @@ def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SET
     for run in runs_each:
         locked.setdefault((id(run[0]), run[2][0]), locked_codes(run[0], run[2][0]))
     codes = [locked[(id(run[0]), run[2][0])] for run in runs_each]
-    total = sum(converge) + settle + measure
+    tracking = bool(registers.track_enable and registers.track_dither)
+    measured = tracking and bool(registers.track_measure)
+    total = start_wait(registers) + sum(converge) + settle + measure
     loop = Loop(batch, "lock", 1 / f_ref, 1, [c[0] for c in codes], [c[1] for c in codes], [c[2] for c in codes],
                 [run[2][1] for run in runs_each], [run[2][2] for run in runs_each], cycles=total, record=(),
                 window=REFERENCE_WINDOW)
     case_of = np.array([run[1] for run in runs_each])
-    tracking = bool(registers.track_enable and registers.track_dither)
+    shift = int(registers.track_shift)
+    start_mean, start_spread = np.full(count, math.nan), np.full(count, math.nan)
+    judged, wander = np.full(count, math.nan), np.full(count, math.nan)
     if tracking:
-        converge_tracking(loop, case_of, np.array(starts), converge, int(registers.track_shift))
+        starts = measured_start(loop, start_wait(registers))
+        if measured:
+            start_mean = np.array([starts[case_of == k].mean() for k in range(count)])
+            start_spread = np.array([starts[case_of == k].std(ddof=1) for k in range(count)])
+        else:
+            start_mean = logic.unit_weight(registers.kick, np.array([run[2][1] for run in runs_each]))
+            start_mean = np.array([start_mean[case_of == k][0] for k in range(count)], dtype=float)
+            start_spread = np.zeros(count)
+        low, high = loop.runs.track_min, loop.runs.track_max
+        if judge == "start":
+            judged = np.round(start_mean + sides * JUDGED_SPREAD * start_spread)
+            held = np.clip(judged[case_of], low, high).astype(np.int64)
+            loop.runs.track_shift = np.full(loop.runs.batch, shift)
+            loop.runs.track_min, loop.runs.track_max = held, held.copy()
+            loop.accumulator = held << logic.used_shift(shift)
+            loop.tracked[:] = True
+        else:
+            settled = converge_tracking(loop, case_of, start_mean, converge, shift)
+            settled = np.array([settled[case_of == k][0] for k in range(count)])
+            wander = tracking_wander(loop, case_of, count, settled, shift)
+            judged = settled + sides * JUDGED_SPREAD * wander
+            loop.accumulator = np.round((np.clip(judged[case_of], low, high) + 0.5)
+                                        * 2.0 ** logic.used_shift(shift)).astype(np.int64)
     else:
-        loop.runs.track_shift = np.full(loop.runs.batch, int(registers.track_shift))
+        loop.runs.track_shift = np.full(loop.runs.batch, shift)
 
     # settle, then lock in on fb's deviation edge by edge
     for _ in range(settle):
@@ -652,7 +723,7 @@ def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SET
         weights += loop.weight_in_use()
         loop.step()
     lock_output = 2 * sums / measure
-    readings = tracking_reading(loop, case_of, len(starts)) if tracking else None
+    readings = tracking_reading(loop, case_of, count) if tracking else None
 
     found, case = [], 0
     for corner, cases, jitter, shares in blocks:
@@ -668,10 +739,57 @@ def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SET
             results.append(dict(frequency=tone_frequency[chosen].reshape(len(frequencies), -1)[:, 0],
                                 response_db=np.array(response), error_db=np.array(error), tone=tone[chosen][0],
                                 weight=float(weights[chosen].mean() / measure),
-                                tracked_gain=float(readings[case]) if tracking else math.nan))
+                                tracked_gain=float(readings[case]) if tracking else math.nan,
+                                start_mean=float(start_mean[case]), start_spread=float(start_spread[case]),
+                                judged_weight=float(judged[case]), wander=float(wander[case])))
             case += 1
         found.append(results)
     return found
+
+
+def start_wait(registers):
+    """Cycles that a batch runs from lock before its tracking is judged: START_WAIT with a
+    measured start, else the few edges until the tracking first runs."""
+    return START_WAIT if registers.track_measure else 16
+
+
+def measured_start(loop, cycles=START_WAIT):
+    """Run a batch that has just locked for exactly `cycles` steps, so that the batch's other
+    runs do not change a run's own, and return every run's measured start weight (-1 where the
+    start was loaded from KICK). Every run's tracking must have started by then.
+    """
+    for _ in range(cycles):
+        loop.step()
+    if not np.all(loop.tracked):
+        raise RuntimeError(f"the tracking of {int(np.sum(~loop.tracked))} runs had not started "
+                           f"{cycles} cycles after lock")
+    return loop.start_weight.astype(float)
+
+
+def tracking_wander(loop, groups, count, weights, shift):
+    """Standard deviation of the tracked weight about its settled value, per group of runs.
+
+    From the tracking's updates since its correlation was last cleared: an update of A has a
+    variance of (16*kp)^2*E[y^2], and the weight's pull back to its settled value w is
+    r*alpha*D/(w*2^F) per update, r the share of the correlation that the +-1 codes give,
+    because only they scale with the weight. The stationary deviation of A/2^F is then
+    16*kp*sqrt(E[y^2]*w/(2*r*alpha*D*2^F)).
+    """
+    shift = int(logic.used_shift(shift))
+    wander = np.empty(count)
+    for k in range(count):
+        chosen = groups == k
+        updates = int(loop.updates[chosen].sum())
+        if updates == 0:
+            raise RuntimeError("the gain tracking made no update")
+        first = np.nonzero(chosen)[0][0]
+        correlation = float(loop.correlation[chosen].sum())
+        share = float(loop.relay_correlation[chosen].sum()) / correlation if correlation > 0 else 1.0
+        share = min(max(share, RELAY_SHARE_MIN), 1.0)
+        mean_square = float(loop.squares[chosen].sum()) / updates
+        pull = share * loop.runs.alpha[first] * loop.runs.track_dither[first] / 2.0 ** shift
+        wander[k] = 16 * loop.kp[first] * math.sqrt(mean_square * weights[k] / (2 * pull)) / 2.0 ** shift
+    return wander
 
 
 def converge_tracking(loop, groups, start, converge=CONVERGE, shift=Registers.track_shift):
@@ -680,8 +798,10 @@ def converge_tracking(loop, groups, start, converge=CONVERGE, shift=Registers.tr
     groups: each run's group, whose runs share gains and noise; start: each group's first
     weight. The accumulator is held at HELD_SHIFT while each stage of `converge` runs, and
     every run of a group then takes the group's mean weight divided by the tracking's reading
-    over the stage, which is proportional to the weight near its settled value. Returns the
-    weights in force at the end.
+    over the stage, which is proportional to the weight near its settled value. The stages
+    dither at every edge, whatever the register's rate, because the settled weight does not
+    depend on the rate and the reading's noise falls with the updates. Returns the weights in
+    force at the end. The tracking's sums then hold the last stage's updates.
     """
     count = len(start)
     low, high = loop.runs.track_min, loop.runs.track_max
@@ -689,16 +809,16 @@ def converge_tracking(loop, groups, start, converge=CONVERGE, shift=Registers.tr
         raise ValueError("the gain tracking is off in some runs")
     weight = np.asarray(start, dtype=float)
     loop.runs.track_shift = np.full(loop.runs.batch, HELD_SHIFT)
-    for _ in range(16):
-        if np.all(loop.tracked):
-            break
-        loop.step()
-    else:
-        raise RuntimeError("the gain tracking did not start within 16 cycles of lock")
+    rate = loop.runs.track_rate.copy()
+    loop.runs.track_rate = np.zeros_like(rate)
+    if not np.all(loop.tracked):
+        raise RuntimeError("the gain tracking has not started in every run")
     for length in converge:
         loop.accumulator = np.round((np.clip(weight[groups], low, high) + 0.5) * 2 ** HELD_SHIFT).astype(np.int64)
         loop.correlation[:] = 0
         loop.updates[:] = 0
+        loop.squares[:] = 0
+        loop.relay_correlation[:] = 0
         used = np.zeros(loop.runs.batch)
         for _ in range(length):
             loop.step()
@@ -706,6 +826,7 @@ def converge_tracking(loop, groups, start, converge=CONVERGE, shift=Registers.tr
         reading = tracking_reading(loop, groups, count)
         weight = np.array([used[groups == k].mean() / length for k in range(count)]) / reading
     loop.runs.track_shift = np.full(loop.runs.batch, shift)
+    loop.runs.track_rate = rate
     # The filter takes the floor of A / 2^F, so A starts half a step up.
     weight = np.clip(weight[groups], low, high)
     loop.accumulator = np.round((weight + 0.5) * 2.0 ** shift).astype(np.int64)
@@ -750,7 +871,7 @@ def gain_check(scenarios, runs=32, converge=CONVERGE, measure=40000, probe=PROBE
     rows = [scenario for scenario in scenarios for _ in range(runs)]
     groups = np.repeat(np.arange(len(scenarios)), runs)
     f_ref = np.array([row[1] for row in rows])
-    total = sum(converge) + measure + 64
+    total = start_wait(registers) + sum(converge) + measure + 64
     signs = np.random.default_rng(seed + 1).choice(np.array([-1, 1], dtype=np.int8),
                                                    (len(rows), total + REFERENCE_WINDOW + 64))
     batch = Runs([row[0] for row in rows], f_ref, [registers.for_reference(f) for f in f_ref],
@@ -760,6 +881,7 @@ def gain_check(scenarios, runs=32, converge=CONVERGE, measure=40000, probe=PROBE
                 [row[2] for row in rows], [row[3] for row in rows], cycles=total, record=(),
                 window=REFERENCE_WINDOW)
     start = np.array([RELAY_WEIGHT * as_noise(scenario[4]).total / (scenario[0].step / 2) for scenario in scenarios])
+    measured_start(loop, start_wait(registers))
     converge_tracking(loop, groups, start, converge, int(registers.track_shift))
 
     # correlate the filter input with the probe on the edge whose code it holds
@@ -813,12 +935,14 @@ def bandwidth_sets(sets, registers=None, shares=TONE_SHARES, **options):
     registers = registers or Registers()
     done = [{} for _ in sets]
     waiting = [list(cases) for _, cases, _ in sets]
+    every_side = [judged_sides(cases) for _, cases, _ in sets]
     for share in shares:
         running = [index for index, cases in enumerate(waiting) if cases]
         if not running:
             break
         blocks = [(sets[index][0], waiting[index], sets[index][2], [share] * len(waiting[index])) for index in running]
-        for index, results in zip(running, tracked_blocks(blocks, registers=registers, **options)):
+        sides = [[every_side[index][sets[index][1].index(case)] for case in waiting[index]] for index in running]
+        for index, results in zip(running, tracked_blocks(blocks, registers=registers, sides=sides, **options)):
             for case, result in zip(waiting[index], results):
                 if resolved(result) or share == shares[-1]:
                     done[index][case] = result
@@ -838,6 +962,9 @@ def _bandwidth_rows(corner, cases, done):
         alpha, beta = loop_gains(corner, f_ref, kp, ki)
         linear_width, linear_peaking = linear.bandwidth(alpha, beta, f_ref)
         rows.append(dict(f_ref=f_ref, kp=kp, ki=ki, weight=result["weight"], tracked_gain=result["tracked_gain"],
+                         start_mean=result.get("start_mean", math.nan),
+                         start_spread=result.get("start_spread", math.nan),
+                         judged_weight=result.get("judged_weight", math.nan), wander=result.get("wander", math.nan),
                          tone_ps=result["tone"] * 1e12,
                          error_db=float(result["error_db"][result["response_db"] > RESOLVED_FROM_DB].max()),
                          bw_mhz=width / 1e6, bound=bound, peaking_db=peaking, linear_bw_mhz=linear_width / 1e6,

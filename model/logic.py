@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from .start_weights import WEIGHTS as START_WEIGHTS
+
 INTEGRATOR_MAX = (1 << 22) - 1
 FINE_MAX = 1023
 CYCLES_MAX = 7
@@ -16,6 +18,10 @@ LFSR_SEED = 1
 ACCUMULATOR_MAX = (1 << 31) - 1
 # A shift above this acts as this, where the widest weight range still fits the accumulator
 SHIFT_MAX = 24
+# edges in lock before the start measurement, and the usable samples that it counts
+START_SETTLE = 192
+START_SAMPLES = len(START_WEIGHTS) - 1
+START_TABLE = np.array(START_WEIGHTS, dtype=np.int64)
 ONES = np.array([bin(code).count("1") for code in range(1 << 16)], dtype=np.int64)
 
 
@@ -141,6 +147,14 @@ def lfsr_step(state):
     return ((state << 1) | bit) & LFSR_MASK, np.where(bit == 1, 1, -1)
 
 
+def dither_gate(state, rate):
+    """Whether the dither of this edge is applied: bits 10 to 8 of the LFSR state before it steps,
+    the lowest `rate` of them all ones, so one edge in 2^rate on average."""
+    state = _checked("LFSR state", state, 1, LFSR_MASK)
+    mask = (1 << _checked("rate", rate, 0, 3)) - 1
+    return ((state >> 8) & mask) == mask
+
+
 def used_shift(shift):
     """The shift F that the tracking uses for a TRACK shift field: the field, at most SHIFT_MAX."""
     return np.minimum(_checked("shift", shift, 0, 31), SHIFT_MAX)
@@ -160,6 +174,11 @@ def track_bounds(shift, low, high):
 def track_load(kick, kp, shift):
     """Accumulator loaded at the first lock after normalisation: the weight that KICK gives, scaled."""
     return unit_weight(kick, kp) << used_shift(shift)
+
+
+def measured_weight(count):
+    """Start weight of the tracking from the count of |code| >= 3 among START_SAMPLES usable samples."""
+    return START_TABLE[_checked("count", count, 0, START_SAMPLES)]
 
 
 def track_update(accumulator, alpha, dither, kp, sample, sign, shift, low=8, high=WEIGHT_MAX):

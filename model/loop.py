@@ -127,7 +127,7 @@ class Runs:
 
         # register fields
         for name in ("alpha", "beta", "kp", "ki", "lock_count", "norm_samples", "wake4_len",
-                     "wake2_len", "kick", "track_enable", "track_dither", "track_shift", "track_min", "track_max"):
+                     "wake2_len", "kick", "track_enable", "track_measure", "track_dither", "track_rate", "track_shift", "track_min", "track_max"):
             setattr(self, name, np.array([getattr(r, name) for r in self.registers], dtype=np.int64))
 
     def frequency(self, band, fine):
@@ -242,8 +242,8 @@ class Loop:
         self.weight = logic.unit_weight(runs.kick, self.kp)
         self.residue = np.zeros(batch, dtype=np.int64)
 
-        # gain tracking: accumulator, run since normalisation, load pending, LFSR and the
-        # signs applied one and two edges ago (0 where none was)
+        # gain tracking: accumulator, run since normalisation, load or start measurement
+        # pending, LFSR and the signs applied one and two edges ago (0 where none was)
         if tracking is None:
             self.accumulator = np.zeros(batch, dtype=np.int64)
             self.tracked = np.zeros(batch, dtype=bool)
@@ -252,11 +252,18 @@ class Loop:
         else:
             self.accumulator = per_run(tracking["accumulator"], batch, np.int64)
             self.tracked = per_run(tracking["tracked"], batch, bool)
-            self.fresh = np.zeros(batch, dtype=bool)
+            self.fresh = per_run(tracking.get("fresh", False), batch, bool)
             self.lfsr = per_run(tracking["lfsr"], batch, np.int64)
+        self.settle_count = np.zeros(batch, dtype=np.int64)
+        self.sample_count = np.zeros(batch, dtype=np.int64)
+        self.hits = np.zeros(batch, dtype=np.int64)
+        self.start_weight = np.full(batch, -1, dtype=np.int64)
+        self.start_time = np.full(batch, np.nan)
         self.applied = np.zeros((batch, 2), dtype=np.int64)
         self.correlation = np.zeros(batch, dtype=np.int64)
         self.updates = np.zeros(batch, dtype=np.int64)
+        self.squares = np.zeros(batch, dtype=np.int64)
+        self.relay_correlation = np.zeros(batch, dtype=np.int64)
         self.filter_input = np.zeros(batch, dtype=np.int64)
 
         self.late = np.ones(batch, dtype=bool)
@@ -338,16 +345,18 @@ class Loop:
         closed = valid & (tracking | (state == ACQUIRE))
         walking = valid & (state == NORMALISE)
 
-        # load the tracking accumulator at the first LOCK after a normalisation
+        # load the tracking accumulator at the first LOCK after a normalisation, unless the
+        # start is measured
         gear = self.gear()
-        loading = self.fresh & (state == LOCK)
+        measuring = self.fresh & (runs.track_measure == 1)
+        loading = self.fresh & ~measuring & (state == LOCK)
         if np.any(loading):
             load = logic.track_load(runs.kick, self.kp, runs.track_shift)
             self.accumulator = np.where(loading, load, self.accumulator)
             self.fresh = self.fresh & ~loading
-        running = (closed & (state == LOCK) & (gear == 1) & (runs.track_enable == 1) & (runs.track_dither > 0)
-                   & ~self.fresh)
+        running = closed & (state == LOCK) & (gear == 1) & (runs.track_enable == 1) & (runs.track_dither > 0)
         weight = np.where(self.tracked, logic.track_weight(self.accumulator, runs.track_shift), self.weight)
+        usable = valid & ~saturated_total & (np.abs(total) < logic.FULL_SCALE)
 
         # filter
         integrator, fine, residue = logic.filter_core(self.integrator, total, self.kp, self.ki, gear,
@@ -361,21 +370,31 @@ class Loop:
         if np.any(running):
             sample = self.filter_input
             earlier = self.applied[:, 0]
-            updating = running & (earlier != 0) & valid & ~saturated_total & (np.abs(total) < logic.FULL_SCALE)
+            updating = running & (earlier != 0) & usable & ~measuring
             self.correlation = self.correlation + np.where(updating, -sample * earlier, 0)
             self.updates = self.updates + updating
+            self.squares = self.squares + np.where(updating, sample * sample, 0)
+            self.relay_correlation = self.relay_correlation + np.where(updating & (np.abs(total) == 1),
+                                                                       -sample * earlier, 0)
             if np.any(updating):
                 bottom, top = logic.track_bounds(runs.track_shift, runs.track_min, runs.track_max)
                 moved = logic.track_core(self.accumulator, runs.alpha, runs.track_dither, self.kp, sample, earlier,
                                          bottom, top)
                 self.accumulator = np.where(updating, moved, self.accumulator)
-            self.tracked = self.tracked | running
+            self.tracked = self.tracked | (running & ~measuring)
+            if np.any(measuring & running):
+                self._measure(running & measuring, usable, total, runs.track_shift)
+            gate = logic.dither_gate(self.lfsr, runs.track_rate)
             lfsr, sign = logic.lfsr_step(self.lfsr)
             self.lfsr = np.where(running, lfsr, self.lfsr)
-            sign = np.where(running, sign, 0)
+            sign = np.where(running & gate, sign, 0)
         else:
             sign = np.zeros(runs.batch, dtype=np.int64)
         self.applied = np.stack([self.applied[:, 1], sign], axis=1)
+        held = measuring & (state == LOCK) & self.fresh
+        self.settle_count = np.where(held, self.settle_count, 0)
+        self.sample_count = np.where(held, self.sample_count, 0)
+        self.hits = np.where(held, self.hits, 0)
 
         # lock detection
         quiet = closed & ~saturated_total & (np.abs(total) <= 3)
@@ -444,6 +463,23 @@ class Loop:
             self.time = self.time + period / drift_factor(runs.drift, self.time + period / 2)
         self.index = self.index + 1
 
+    def _measure(self, counting, usable, total, shift):
+        """One edge of the start measurement: settle, then count |code| >= 3 among usable samples,
+        and load the accumulator from the table at the last one."""
+        settled = self.settle_count >= logic.START_SETTLE
+        sample = counting & settled & usable
+        self.settle_count = np.where(counting & ~settled, self.settle_count + 1, self.settle_count)
+        self.hits = self.hits + (sample & (np.abs(total) >= 3))
+        self.sample_count = self.sample_count + sample
+        done = sample & (self.sample_count == logic.START_SAMPLES)
+        if np.any(done):
+            weight = logic.START_TABLE[np.minimum(self.hits, logic.START_SAMPLES)]
+            self.accumulator = np.where(done, weight << logic.used_shift(shift), self.accumulator)
+            self.start_weight = np.where(done, weight, self.start_weight)
+            self.start_time = np.where(done, self.time, self.start_time)
+            self.fresh = self.fresh & ~done
+            self.tracked = self.tracked | done
+
     def _slide(self):
         """Move the window of reference edges on, so it starts just before the earliest run."""
         self.base = max(int(np.min(self.index)) - WINDOW_MARGIN, 0)
@@ -457,7 +493,8 @@ class Loop:
 
     def kept(self):
         """The gain tracking's state that standby keeps, for the next run's tracking argument."""
-        return dict(accumulator=self.accumulator.copy(), tracked=self.tracked.copy(), lfsr=self.lfsr.copy())
+        return dict(accumulator=self.accumulator.copy(), tracked=self.tracked.copy(), lfsr=self.lfsr.copy(),
+                    fresh=self.fresh.copy())
 
     def weight_in_use(self):
         """Weight of the +-1 codes that the filter uses now (64ths)."""

@@ -34,7 +34,9 @@ class Registers:
     wake2_len: int = 96
     kick: int = 2048
     track_enable: int = 1
+    track_measure: int = 1
     track_dither: int = 1
+    track_rate: int = 3
     track_shift: int = 22
     track_min: int = 8
     track_max: int = 127

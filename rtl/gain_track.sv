@@ -13,7 +13,9 @@ module gain_track (
     input  logic [15:0]       alpha,
     input  logic [6:0]        start_weight,
     input  logic              enable,
+    input  logic              measure,
     input  logic [1:0]        dither,
+    input  logic [1:0]        rate,
     input  logic [4:0]        shift,
     input  logic [6:0]        weight_min,
     input  logic [6:0]        weight_max,
@@ -23,6 +25,8 @@ module gain_track (
 );
 
     localparam logic [4:0] SHIFT_MAX = 5'd24;
+    localparam logic [7:0] SETTLE    = 8'd192;
+    localparam logic [8:0] SAMPLES   = 9'd256;
 
     logic signed [31:0] accumulator;
     logic [14:0]        lfsr;
@@ -31,11 +35,25 @@ module gain_track (
     logic [1:0]         signs;
     logic [1:0]         dithered;
     logic [1:0]         applied;
+    logic [7:0]         settle_count;
+    logic [8:0]         sample_count;
+    logic [8:0]         hits;
 
     logic [4:0]         used_shift;
     logic               next_bit;
     logic               running;
+    logic [2:0]         gate_mask;
+    logic               gate;
+    logic               applying;
     logic               load;
+    logic               load_kick;
+    logic               load_measured;
+    logic               measuring;
+    logic               counting;
+    logic               sample;
+    logic               hit;
+    logic [8:0]         count;
+    logic [6:0]         measured_weight;
     logic               usable;
     logic               update;
     logic signed [31:0] shifted;
@@ -62,20 +80,42 @@ module gain_track (
 
     assign running = valid && in_lock && enable && dither != 2'd0;
 
-    // Load at the first edge in lock after a normalisation, whatever enable and D are
-    // restart is high in the open loop and in NORMALISE, and an open loop always passes
-    // through NORMALISE before LOCK, so the first edge in lock after it ends a normalisation.
-    assign load = pending && in_lock && !restart;
+    // Dither at one edge in 2^rate where tracking runs
+    // The gate takes bits 10 to 8 of the sequence, which the sign (bits 14 and 13) leaves
+    // free, so the signs that are applied stay balanced and independent.
+    assign gate_mask = 3'((4'd1 << rate) - 4'd1);
+    assign gate      = (lfsr[10:8] & gate_mask) == gate_mask;
+    assign applying  = running && gate;
 
     // Use a sample that is inside the TDC's range and counts no cycle
     assign usable = valid && !saturated && error > -9'sd15 && error < 9'sd15;
+
+    // Measure the start weight after a normalisation, or load the weight sent with the gains
+    // restart is high in the open loop and in NORMALISE, and an open loop always passes
+    // through NORMALISE before LOCK, so the first edge in lock after it ends a normalisation.
+    // Without measure, A is loaded at that edge whatever enable and D are. With it, the
+    // tracking runs its dither for SETTLE edges in lock, then counts the codes of 3 half
+    // steps or more among SAMPLES usable samples, and A is loaded from the table at the last.
+    assign measuring = pending && measure;
+    assign load_kick = pending && !measure && in_lock && !restart;
+    assign counting  = measuring && running && !restart && settle_count == SETTLE;
+    assign sample    = counting && usable;
+    assign hit       = sample && (error >= 9'sd3 || error <= -9'sd3);
+    assign count     = hits + 9'(hit);
+    assign load_measured = sample && sample_count == SAMPLES - 9'd1;
+    assign load      = load_kick || load_measured;
+
+    start_weight_table table_lookup (
+        .count  (count),
+        .weight (measured_weight)
+    );
 
     // Correlate the sample with the dither of two edges before
     // The fine code set at edge n moves fb edge n+1, whose code is retimed after its falling
     // edge and decoded at edge n+2, so the second stage of the sign register pairs with it.
     // A sign that was not applied takes no part, so the first two edges after tracking starts
-    // or resumes make no update.
-    assign update = running && dithered[1] && usable;
+    // or resumes make no update, and no sample updates while the start is measured.
+    assign update = running && dithered[1] && usable && !measuring;
 
     // Give the weight in use
     // A restart and the end of a normalisation return to the start weight, so the edges that
@@ -100,7 +140,7 @@ module gain_track (
     // A dither that raises the fine code makes fb early and the total low, so the response
     // is the negative correlation and the correlation is added. An update at the loading
     // edge starts from the loaded value.
-    assign initial_value = $signed({25'd0, start_weight}) <<< used_shift;
+    assign initial_value = $signed({25'd0, load_measured ? measured_weight : start_weight}) <<< used_shift;
     assign base          = load ? initial_value : accumulator;
     assign step          = 18'(alpha) * 18'(dither);
     assign correlation   = ($signed(28'(kp)) * 28'(weighted)) <<< 4;
@@ -143,8 +183,31 @@ module gain_track (
                 tracked <= 1'b0;
             end else if (load) begin
                 tracked <= running;
-            end else if (running) begin
+            end else if (running && !measuring) begin
                 tracked <= 1'b1;
+            end
+        end
+    end
+
+    // Count the start measurement's edges, samples and codes of 3 or more
+    // Leaving lock or a restart begins the measurement again, so its samples all come
+    // from one stay in lock, after SETTLE edges of it.
+    always_ff @(posedge fb or posedge reset) begin
+        if (reset) begin
+            settle_count <= 8'd0;
+            sample_count <= 9'd0;
+            hits         <= 9'd0;
+        end else if (restart || !in_lock || !measuring) begin
+            settle_count <= 8'd0;
+            sample_count <= 9'd0;
+            hits         <= 9'd0;
+        end else if (running) begin
+            if (settle_count != SETTLE) begin
+                settle_count <= settle_count + 8'd1;
+            end
+            if (sample) begin
+                sample_count <= sample_count + 9'd1;
+                hits         <= count;
             end
         end
     end
@@ -159,8 +222,8 @@ module gain_track (
             applied  <= 2'd0;
         end else begin
             signs    <= {signs[0], next_bit};
-            dithered <= {dithered[0], running};
-            applied  <= running ? dither : 2'd0;
+            dithered <= {dithered[0], applying};
+            applied  <= applying ? dither : 2'd0;
         end
     end
 

@@ -9,7 +9,7 @@ module loop_control (
     input  logic        command_toggle,
     input  logic [2:0]  command_mode,
     input  logic        command_defaults,
-    input  logic [124:0] command_config,
+    input  logic [127:0] command_config,
     output logic        command_ack,
 
     // Readback snapshot, held until the next toggle
@@ -55,6 +55,8 @@ module loop_control (
     // Gain tracking
     output logic        in_lock,
     output logic        track_enable,
+    output logic        track_measure,
+    output logic [1:0]  track_rate,
     output logic [1:0]  track_dither,
     output logic [4:0]  track_shift,
     output logic [6:0]  track_min,
@@ -68,9 +70,10 @@ module loop_control (
     localparam logic [2:0] HOLD      = 3'd4;
     localparam logic [2:0] WAKE      = 3'd5;
 
-    // Register defaults: tracking on with dither 1, shift 22 and weights 8 to 127, kp 27,
-    // ki 33, their weight 64, kick 2048, lock count 64, 64 samples, wake 128 and 96
-    localparam logic [124:0] CONFIG_RESET = {1'b1, 2'd1, 5'd22, 7'd8, 7'd127, 8'd27, 8'd33, 7'd64,
+    // Register defaults: tracking on with a measured start, dither 1 at one edge in 8, shift 22
+    // and weights 8 to 127, kp 27, ki 33, their weight 64, kick 2048, lock count 64, 64 samples,
+    // wake 128 and 96
+    localparam logic [127:0] CONFIG_RESET = {2'd3, 1'b1, 1'b1, 2'd1, 5'd22, 7'd8, 7'd127, 8'd27, 8'd33, 7'd64,
                                              16'd2048, 8'd64, 8'd64, 8'd128, 8'd96, 16'd3703,
                                              16'd3347};
 
@@ -78,7 +81,7 @@ module loop_control (
     logic        snapshot_seen;
     logic        capture;
     logic [2:0]  mode;
-    logic [124:0] settings;
+    logic [127:0] settings;
     logic [7:0]  wake4_length;
     logic [7:0]  wake2_length;
     logic [8:0]  wake_cycles;
@@ -102,7 +105,7 @@ module loop_control (
         .out   (snapshot_seen)
     );
 
-    assign {track_enable, track_dither, track_shift, track_min, track_max, unused_kp, unused_ki,
+    assign {track_rate, track_measure, track_enable, track_dither, track_shift, track_min, track_max, unused_kp, unused_ki,
             unused_weight, kick, lock_count, norm_samples, wake4_length, wake2_length, alpha,
             beta} = settings;
 

@@ -33,6 +33,8 @@ module pll_logic (
     logic [7:0]  wake2_length;
     logic [15:0] kick_register;
     logic        track_enable_register;
+    logic        track_measure_register;
+    logic [1:0]  track_rate_register;
     logic [1:0]  track_dither_register;
     logic [4:0]  track_shift_register;
     logic [6:0]  track_min_register;
@@ -43,14 +45,14 @@ module pll_logic (
     logic [2:0]  timeout_state;
     logic [6:0]  default_weight;
     logic        default_weight_ready;
-    logic [124:0] settings;
+    logic [127:0] settings;
     logic        search_start;
     logic        search_done;
     logic [9:0]  fb_count;
     logic        command_toggle;
     logic [2:0]  command_mode;
     logic        command_defaults;
-    logic [124:0] command_config;
+    logic [127:0] command_config;
     logic [9:0]  preset_fine;
     logic [21:0] preset_integrator;
     logic        cal_done;
@@ -125,6 +127,8 @@ module pll_logic (
     logic [8:0]  calibrated_pairs;
     logic        in_lock;
     logic        track_enable;
+    logic        track_measure;
+    logic [1:0]  track_rate;
     logic [1:0]  track_dither;
     logic [4:0]  track_shift;
     logic [6:0]  track_min;
@@ -161,6 +165,8 @@ module pll_logic (
         .wake2_length      (wake2_length),
         .kick              (kick_register),
         .track_enable      (track_enable_register),
+        .track_measure     (track_measure_register),
+        .track_rate        (track_rate_register),
         .track_dither      (track_dither_register),
         .track_shift       (track_shift_register),
         .track_min         (track_min_register),
@@ -196,7 +202,7 @@ module pll_logic (
         .ready  (default_weight_ready)
     );
 
-    assign settings = {track_enable_register, track_dither_register, track_shift_register,
+    assign settings = {track_rate_register, track_measure_register, track_enable_register, track_dither_register, track_shift_register,
                        track_min_register, track_max_register, default_kp, default_ki,
                        default_weight, kick_register, lock_count_register, norm_samples_register,
                        wake4_length, wake2_length, alpha_register, beta_register};
@@ -344,6 +350,8 @@ module pll_logic (
         .wake_done             (wake_done),
         .in_lock               (in_lock),
         .track_enable          (track_enable),
+        .track_measure         (track_measure),
+        .track_rate            (track_rate),
         .track_dither          (track_dither),
         .track_shift           (track_shift),
         .track_min             (track_min),
@@ -417,6 +425,8 @@ module pll_logic (
         .alpha        (alpha),
         .start_weight (weight),
         .enable       (track_enable),
+        .measure      (track_measure),
+        .rate         (track_rate),
         .dither       (track_dither),
         .shift        (track_shift),
         .weight_min   (track_min),

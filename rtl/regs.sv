@@ -22,7 +22,9 @@ module regs (
     output logic [7:0]  wake2_length,
     output logic [15:0] kick,
     output logic        track_enable,
+    output logic        track_measure,
     output logic [1:0]  track_dither,
+    output logic [1:0]  track_rate,
     output logic [4:0]  track_shift,
     output logic [6:0]  track_min,
     output logic [6:0]  track_max,
@@ -85,7 +87,9 @@ module regs (
             wake2_length   <= 8'd96;
             kick           <= 16'd2048;
             track_enable   <= 1'b1;
+            track_measure  <= 1'b1;
             track_dither   <= 2'd1;
+            track_rate     <= 2'd3;
             track_shift    <= 5'd22;
             track_min      <= 7'd8;
             track_max      <= 7'd127;
@@ -109,8 +113,10 @@ module regs (
                     WAKE:  {wake2_length, wake4_length} <= wdata;
                     KICK:  kick <= wdata;
                     TRACK: begin
-                        track_enable <= wdata[0];
-                        track_dither <= wdata[5:4];
+                        track_enable  <= wdata[0];
+                        track_measure <= wdata[1];
+                        track_dither  <= wdata[5:4];
+                        track_rate    <= wdata[7:6];
                         track_shift  <= wdata[12:8];
                     end
                     TRACK_RANGE: begin
@@ -146,7 +152,7 @@ module regs (
             SLOPE_SUM:    rdata = slope_sum;
             SLOPE_PAIRS:  rdata = {7'd0, slope_pairs};
             WEIGHT_NOW:   rdata = {9'd0, weight_now};
-            TRACK:        rdata = {3'd0, track_shift, 2'd0, track_dither, 3'd0, track_enable};
+            TRACK:        rdata = {3'd0, track_shift, track_rate, track_dither, 2'd0, track_measure, track_enable};
             TRACK_RANGE:  rdata = {1'b0, track_max, 1'b0, track_min};
             TRACK_WEIGHT: rdata = {9'd0, track_weight};
             TIMEOUT:      rdata = timeout;

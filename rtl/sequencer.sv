@@ -8,7 +8,7 @@ module sequencer (
     input  logic        standby_request,
     input  logic        recalibrate,
     input  logic        config_written,
-    input  logic [124:0] settings,
+    input  logic [127:0] settings,
     input  logic        settings_ready,
     input  logic [15:0] timeout,
     output logic        recalibrate_taken,
@@ -34,7 +34,7 @@ module sequencer (
     output logic        command_toggle,
     output logic [2:0]  command_mode,
     output logic        command_defaults,
-    output logic [124:0] command_config,
+    output logic [127:0] command_config,
 
     // Codes loaded at the first fb edge of a run
     output logic [9:0]  preset_fine,
@@ -69,7 +69,7 @@ module sequencer (
     localparam logic [2:0] MODE_HOLD      = 3'd4;
     localparam logic [2:0] MODE_WAKE      = 3'd5;
 
-    localparam logic [124:0] CONFIG_RESET = {1'b1, 2'd1, 5'd22, 7'd8, 7'd127, 8'd27, 8'd33, 7'd64,
+    localparam logic [127:0] CONFIG_RESET = {2'd3, 1'b1, 1'b1, 2'd1, 5'd22, 7'd8, 7'd127, 8'd27, 8'd33, 7'd64,
                                              16'd2048, 8'd64, 8'd64, 8'd128, 8'd96, 16'd3703,
                                              16'd3347};
 

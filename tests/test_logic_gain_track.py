@@ -36,6 +36,8 @@ class Row:
     low: int = 8
     high: int = 127
     filter_fine: int = 500
+    measure: int = 0
+    rate: int = 0
 
     def line(self):
         return " ".join(str(value) for value in astuple(self)) + "\n"
@@ -67,17 +69,23 @@ class Reference:
     def reset(self):
         self.accumulator, self.lfsr, self.fresh, self.tracked = 0, logic.LFSR_SEED, True, False
         self.applied = [0, 0]
+        self.settle = self.samples = self.hits = 0
+        self.measured = []
 
     def step(self, row):
         if row.reset:
             self.reset()
+        # the start measurement begins again out of lock, on a restart and once it is over
+        if not (self.fresh and row.measure and row.in_lock and not row.restart):
+            self.settle = self.samples = self.hits = 0
         if row.reset or row.rst:
             self.applied = [0, 0]
             return None
         shift = min(row.shift, SHIFT_MAX)
 
-        # the end of a normalisation, then the load at the first LOCK edge
-        loading = self.fresh and row.in_lock and not row.restart
+        # the end of a normalisation, then the load at the first LOCK edge or the start measurement
+        measuring = self.fresh and bool(row.measure)
+        loading = self.fresh and not measuring and row.in_lock and not row.restart
         if loading:
             self.tracked = False
             self.accumulator = row.start_weight << shift
@@ -93,22 +101,38 @@ class Reference:
 
         # update on the decode that holds the dither of two edges ago
         sign = 0
+        usable = row.valid and not row.saturated and abs(row.error) < logic.FULL_SCALE
         if running:
             sample = int(logic.weighted(row.error, weight))
             earlier = self.applied[0]
-            usable = row.valid and not row.saturated and abs(row.error) < logic.FULL_SCALE
-            if earlier != 0 and usable:
+            gate = bool(logic.dither_gate(self.lfsr, row.rate))
+            if measuring:
+                self.measure(usable, row.error, shift)
+            elif earlier != 0 and usable:
                 bottom, top = logic.track_bounds(shift, row.low, row.high)
                 moved = self.accumulator + row.alpha * row.dither + 16 * row.kp * sample * earlier
                 self.accumulator = int(logic.track_core(self.accumulator, row.alpha, row.dither, row.kp, sample,
                                                         earlier, bottom, top))
                 self.updates += 1
                 self.clamps += self.accumulator != moved
-            self.tracked = True
+            self.tracked = self.tracked or not measuring
             self.lfsr, sign = (int(value) for value in logic.lfsr_step(self.lfsr))
+            sign = sign if gate else 0
         self.applied = [self.applied[1], sign]
         fine = min(max(row.filter_fine + row.dither * sign, 0), logic.FINE_MAX)
         return weight, fine, self.accumulator
+
+    def measure(self, usable, error, shift):
+        if self.settle < logic.START_SETTLE:
+            self.settle += 1
+        elif usable:
+            self.samples += 1
+            self.hits += abs(error) >= 3
+            if self.samples == logic.START_SAMPLES:
+                self.accumulator = int(logic.measured_weight(self.hits)) << shift
+                self.measured.append(self.hits)
+                self.loads += 1
+                self.fresh, self.tracked = False, True
 
 
 def expected(rows):
@@ -163,7 +187,7 @@ def stand_in(folder, name, old, new):
     copy.write_text(f"// Deliberate test bug ({name}): a changed copy of the tracking, never the design\n"
                     + source.replace(old, new))
     program = compile_bench(folder, Path(__file__).resolve().parent / "cases" / "gain_track_tb.sv",
-                            "gain_track_tb", [copy], name=name)
+                            "gain_track_tb", [copy, RTL / "start_weight_table.sv"], name=name)
     return simulator(folder, program)
 
 
@@ -215,8 +239,8 @@ def test_swapped_dither_sign_is_caught(folder):
 
 
 def test_pairing_one_edge_early_is_caught(folder):
-    early = stand_in(folder, "early_pairing", "assign update = running && dithered[1] && usable;",
-                     "assign update = running && dithered[0] && usable;")
+    early = stand_in(folder, "early_pairing", "assign update = running && dithered[1] && usable && !measuring;",
+                     "assign update = running && dithered[0] && usable && !measuring;")
     rows = responder(100, 2)
     assert early("early_responder", rows) != expected(rows)
 
@@ -348,7 +372,7 @@ def test_freeze_and_restart_skip_two_decodes(tracker):
 
 
 def test_stale_sign_after_freeze_is_caught(folder):
-    stale = stand_in(folder, "stale_sign", "dithered <= {dithered[0], running};",
+    stale = stand_in(folder, "stale_sign", "dithered <= {dithered[0], applying};",
                      "dithered <= running ? {dithered[0], 1'b1} : dithered;")
     rows = start(6, error=3) + [Row(error=3, in_lock=0)] * 3 + [Row(error=3)] * 3
     out = stale("stale_restart", rows)
@@ -420,7 +444,8 @@ def model_run(cycles, frozen):
         rows.append(Row(valid=int(valid), in_lock=int(loop.trace["state"][-1][0] == LOCK),
                         error=int(loop.trace["total"][-1][0]), saturated=int(saturated), kp=kp,
                         alpha=registers.alpha, start_weight=start_weight, enable=int(runs.track_enable[0]),
-                        dither=3, shift=16, filter_fine=int(loop.fine[0])))
+                        dither=3, shift=16, filter_fine=int(loop.fine[0]), measure=registers.track_measure,
+                        rate=registers.track_rate))
         answers.append((int(loop.trace["weight"][-1][0]), int(loop.trace["fine"][-1][0]),
                         int(loop.accumulator[0])))
     return rows, answers, loop
@@ -430,7 +455,8 @@ def test_model_run_replayed_edge_by_edge(tracker):
     rows, answers, loop = model_run(3000, range(1500, 1510))
     print(f"  model: kp {rows[1].kp}, {int(loop.updates[0])} updates, weight "
           f"{answers[1][0]} to {answers[-1][0]}")
-    assert int(loop.updates[0]) > 1500 and answers[-1][0] != answers[1][0]
+    # the measured start takes about 450 edges, and the dither runs at one edge in 8 from then on
+    assert 230 < int(loop.updates[0]) < 400 and answers[-1][0] != answers[1][0]
     out = tracker("model_run", rows)
     misses = [(number, found, wanted) for number, (found, wanted) in enumerate(zip(out, answers)) if found != wanted]
     assert not misses, f"{len(misses)} edges differ from the model, first (edge, found, model) {misses[0]}"
@@ -445,46 +471,54 @@ def test_weights_up_to_127(tracker):
     assert out[3][2] == min((127 << 16) + 3703 - 16 * 3 * 127, (128 << 16) - 1)
 
 
-def random_rows(generator, count):
-    rows, settings = [Row(reset=1, rst=1)], Row()
+def random_rows(generator, count, measure=0, rates=(0,)):
+    rows, settings = [Row(reset=1, rst=1)], Row(measure=measure)
     for number in range(count):
         if number % 50 == 0:
             settings = replace(settings, kp=generator.randint(0, 255), alpha=generator.randint(0, 0xFFFF),
                                start_weight=generator.randint(0, 127), shift=generator.randint(6, 31),
                                low=generator.randint(1, 60), high=generator.randint(60, 127),
                                dither=generator.choice((0, 1, 2, 3, 3)), enable=int(generator.random() < 0.9))
-        # restart and in_lock come from one fb-side mode, so they never meet
-        if number % 100 == 0:
-            restart = int(generator.random() < 0.2)
+            if len(rates) > 1:
+                settings = replace(settings, rate=generator.choice(rates))
+        # restart and in_lock come from one fb-side mode, so they never meet. A measured start
+        # needs about 600 edges in lock, so its runs stay longer in each mode.
+        if number % (800 if measure else 100) == 0:
+            restart = int(generator.random() < (0.3 if measure else 0.2))
             settings = replace(settings, in_lock=int(not restart and generator.random() < 0.8), restart=restart)
         error = generator.choice((-1, 1, 1, -1, 3, -3, 5, -13, 15, -15, 17, -47))
         row = replace(settings, error=error, saturated=int(abs(error) >= 15 and generator.random() < 0.7),
                       valid=int(generator.random() < 0.98),
                       filter_fine=generator.choice((0, 1, 2, 500, 1021, 1022, 1023)))
         # fb stops while the run reset is asserted, so a reset row uses nothing
-        if generator.random() < 0.003:
+        if generator.random() < (0.0005 if measure else 0.003):
             row = replace(row, rst=1, valid=0, in_lock=0, restart=0)
         rows.append(row)
     return rows
 
 
-@pytest.mark.parametrize("seed", [1, 2, 3])
-def test_random_runs_against_the_definition(tracker, seed):
-    rows = random_rows(random.Random(seed), 6000)
+@pytest.mark.parametrize("seed, measure, rates", [(1, 0, (0,)), (2, 0, (0,)), (3, 0, (0,)), (4, 1, (0,)),
+                                                   (5, 1, (0,)), (6, 0, (0, 1, 2, 3)), (7, 1, (0, 1, 2, 3))])
+def test_random_runs_against_the_definition(tracker, seed, measure, rates):
+    # a measured start and a low dither rate both leave fewer edges that update
+    count = 6000 * (1 + 4 * measure) * (3 if len(rates) > 1 else 1)
+    rows = random_rows(random.Random(seed), count, measure, rates)
     out = tracker(f"random{seed}", rows)
     reference = Reference()
     wanted = [reference.step(row) for row in rows]
     mismatches = [(number, found, value) for number, (found, value) in enumerate(zip(out, wanted)) if found != value]
     assert not mismatches, f"{len(mismatches)} edges differ, first {mismatches[0]}"
     # The run must load, update and clamp often, or it proves little
-    print(f"  {reference.loads} loads, {reference.updates} updates, {reference.clamps} clamped")
+    print(f"  {reference.loads} loads, {len(reference.measured)} measured, {reference.updates} updates, "
+          f"{reference.clamps} clamped")
     assert reference.loads >= 3 and reference.updates > 1000 and reference.clamps > 50
+    assert len(reference.measured) == (reference.loads if measure else 0)
 
 
 def test_garbled_stimulus_fails(folder):
     program = build(folder, "gain_track_tb.sv", "gain_track_tb")
     broken = folder / "garbled.txt"
-    broken.write_text(Row().line() + "0 0 1 1 0 three 0 1 3703 40 1 1 16 8 127 500\n")
+    broken.write_text(Row().line() + "0 0 1 1 0 three 0 1 3703 40 1 1 16 8 127 500 0 0\n")
     with pytest.raises(RuntimeError, match="vvp"):
         run(program, folder, "garbled", [f"+stimulus={broken}"])
 
@@ -496,3 +530,129 @@ def test_short_output_fails(folder):
     stimulus.write_text("".join(row.line() for row in rows[:2]))
     with pytest.raises(AssertionError, match="printed 2 of 4"):
         parse(run(program, folder, "short", [f"+stimulus={stimulus}"]), rows)
+
+
+# start measurement
+
+SETTLE = logic.START_SETTLE
+SAMPLES = logic.START_SAMPLES
+
+
+def measured_rows(errors, **fields):
+    """Reset, then the settling edges at +1 and one row a given error, all in lock with a measured start."""
+    fields = dict(measure=1, **fields)
+    return start(SETTLE, **fields) + [Row(error=error, **fields) for error in errors]
+
+
+def test_measured_start_known_count(tracker):
+    # Codes of 3 or more at the first, 101st and last samples: the count is 3, weight 61
+    errors = [3 if number in (0, 100, SAMPLES - 1) else (1 if number % 2 else -1) for number in range(SAMPLES)]
+    rows = measured_rows(errors + [1] * 3)
+    out = tracker("measured", rows)
+    assert out == expected(rows)
+    last = SETTLE + SAMPLES
+    assert all(accumulator == 0 for _, _, accumulator in out[1:last])
+    assert out[last][2] == 61 << 16 and out[last][0] == 40
+    assert [weight for weight, _, _ in out[last + 1:]] == [61] * 3
+    # the dither runs through the measurement
+    assert [fine - 500 for _, fine, _ in out[1:17]] == lfsr_signs(16)
+
+
+def test_measurement_skips_unusable_samples(tracker):
+    # A saturated, an invalid and an out-of-range sample where the last would be: the load waits
+    # for the next usable one, whose +3 is the only code of 3 or more
+    fields = [dict(error=15, saturated=1), dict(valid=0), dict(error=-17), dict(error=-15)]
+    rows = measured_rows([1] * (SAMPLES - 1)) + [Row(measure=1, **field) for field in fields] \
+        + [Row(measure=1, error=3), Row(measure=1)]
+    out = tracker("measured_unusable", rows)
+    assert out == expected(rows)
+    last = SETTLE + SAMPLES + len(fields)
+    assert out[last - 1][2] == 0 and out[last][2] == 57 << 16
+    assert out[last + 1][0] == 57
+
+
+@pytest.mark.parametrize("break_row", [dict(in_lock=0), dict(restart=1, in_lock=0), dict(rst=1, valid=0, in_lock=0)])
+def test_leaving_lock_begins_the_measurement_again(tracker, break_row):
+    rows = measured_rows([3] * 100) + [Row(measure=1, **break_row)] \
+        + [Row(measure=1)] * (SETTLE + SAMPLES - 1) + [Row(measure=1, error=-3), Row(measure=1)]
+    out = tracker("measured_again", rows)
+    assert out == expected(rows)
+    last = len(rows) - 2
+    assert all(found is None or found[2] == 0 for found in out[1:last])
+    assert out[last][2] == 57 << 16
+
+
+def test_tracking_off_holds_the_measurement(tracker):
+    rows = measured_rows([3] * 10) + [Row(measure=1, error=3, enable=0)] * 7 \
+        + [Row(measure=1)] * (SAMPLES - 10) + [Row(measure=1)]
+    out = tracker("measured_held", rows)
+    assert out == expected(rows)
+    last = SETTLE + SAMPLES + 7
+    assert out[last - 1][2] == 0 and out[last][2] == int(logic.measured_weight(10)) << 16
+
+
+def test_measured_start_after_a_restart_then_kept(tracker):
+    # A tracked weight, a normalisation, then a measured start: the tracked weight is dropped
+    rows = start(6, error=3, shift=8) + [Row(error=3, shift=8, restart=1, in_lock=0, start_weight=33)] * 3 \
+        + [Row(shift=8, start_weight=33, measure=1)] * (SETTLE + SAMPLES) + [Row(shift=8, measure=1)] * 2
+    out = tracker("measured_restart", rows)
+    assert out == expected(rows)
+    last = 9 + SETTLE + SAMPLES
+    assert [weight for weight, _, _ in out[7:last + 1]] == [33] * (last - 6)
+    assert out[last][2] == 52 << 8 and out[last + 1][0] == 52
+
+
+def test_measurement_without_settling_is_caught(folder):
+    hurried = stand_in(folder, "no_settle", " && settle_count == SETTLE;", ";")
+    rows = measured_rows([1] * SAMPLES)
+    out = hurried("no_settle", rows)
+    assert out[SAMPLES][2] == 52 << 16 and out != expected(rows)
+
+
+def test_last_sample_left_out_of_the_count_is_caught(folder):
+    short = stand_in(folder, "last_uncounted", "assign count     = hits + 9'(hit);", "assign count     = hits;")
+    rows = measured_rows([1] * (SAMPLES - 1) + [3, 1])
+    out = short("last_uncounted", rows)
+    assert out[SETTLE + SAMPLES][2] == 52 << 16 and out != expected(rows)
+
+
+# dither rate
+
+def gates(count, rate):
+    """Whether the dither of each of the first edges is applied: bits 10 to 8 of the state before it all ones."""
+    state, found = 1, []
+    mask = (1 << rate) - 1
+    for _ in range(count):
+        found.append((state >> 8 & mask) == mask)
+        bit = (state >> 14 ^ state >> 13) & 1
+        state = (state << 1 | bit) & 0x7FFF
+    return found
+
+
+def test_rate_one_first_dither_at_the_ninth_edge(tracker):
+    # The state is 1 << k before the (k+1)th step, so bit 8 is first set before the ninth
+    rows = start(12, rate=1)
+    out = tracker("rate_one", rows)
+    assert out == expected(rows)
+    assert [fine - 500 for _, fine, _ in out[1:]] == [0] * 8 + [-1, 0, 0, 0]
+    assert gates(12, 1) == [False] * 8 + [True, False, False, False]
+
+
+def test_rate_three_dithers_one_edge_in_eight(tracker):
+    rows = start(4000, rate=3, error=3)
+    out = tracker("rate_three", rows)
+    assert out == expected(rows)
+    applied = [fine != 500 for _, fine, _ in out[1:]]
+    signs = [sign for sign, gate in zip(lfsr_signs(4000), gates(4000, 3)) if gate]
+    print(f"  {sum(applied)} of 4000 edges dithered, {signs.count(1)} of them +1")
+    assert applied == gates(4000, 3)
+    assert 400 < sum(applied) < 600 and abs(signs.count(1) - signs.count(-1)) < 60
+    # only the samples of dithered edges update
+    moves = sum(1 for before, after in zip(out[1:], out[2:]) if after[2] != before[2])
+    assert moves == sum(applied[:-2])
+
+
+def test_ungated_dac_is_caught(folder):
+    ungated = stand_in(folder, "ungated", "applied  <= applying ? dither : 2'd0;", "applied  <= running ? dither : 2'd0;")
+    rows = start(12, rate=1)
+    assert ungated("ungated", rows) != expected(rows)

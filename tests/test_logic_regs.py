@@ -8,12 +8,13 @@ from logic_bench import build, run
 
 ADDRESSES = range(32)
 RESERVED = range(20, 32)
-# TRACK: shift 22, dither 1, enabled; TRACK_RANGE: 8 to 127; TIMEOUT: 256 units of 16 cycles
+# TRACK: shift 22, rate 3, dither 1, measured start, enabled; TRACK_RANGE: 8 to 127; TIMEOUT: 256
+# units of 16 cycles
 RESET = {0: 0, 2: 3703, 3: 3347, 4: 33 << 8 | 27, 5: 33 << 8 | 27, 6: 64 << 8 | 64, 7: 96 << 8 | 128,
-         8: 2048, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 22 << 8 | 1 << 4 | 1,
+         8: 2048, 9: 32, 10: 512, 11: 512 << 6, 12: 0, 13: 0, 14: 64, 15: 22 << 8 | 3 << 6 | 1 << 4 | 1 << 1 | 1,
          16: 127 << 8 | 8, 17: 64, 18: 256, 19: 0, **{address: 0 for address in RESERVED}}
 # Read-write fields and their masks
-WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0xffff, 15: 0x1f31,
+WRITABLE = {0: 0x0003, 2: 0xffff, 3: 0xffff, 4: 0xffff, 6: 0xffff, 7: 0xffff, 8: 0xffff, 15: 0x1ff3,
             16: 0x7f7f, 18: 0xffff}
 # What the unit's read-only inputs are tied to in the testbench
 # SLOPE_SUM reads in two's complement

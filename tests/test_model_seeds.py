@@ -363,3 +363,29 @@ def test_split_seeds_give_the_figures_of_one_batch():
     assert split == one
     # the two seeds differ, so figures given to the wrong seed would show
     assert split["seed 0"] != split["seed 7"]
+
+
+# bandwidth at the start weight and with the tracking free
+
+def widths_pair(worse):
+    good = dict(rows=[{"tone_ps": 1.0}], bw_min_mhz=4.5, bw_max_mhz=5.5, peaking_db=1.0)
+    bad = dict(rows=[{"tone_ps": 2.0}], bw_min_mhz=3.9, bw_max_mhz=6.0, peaking_db=1.8)
+    return {"start": bad, "free": good} if worse == "start" else {"start": good, "free": bad}
+
+
+@pytest.mark.parametrize("worse", ["start", "free"])
+def test_set_figures_take_the_worse_of_start_and_free(worse):
+    estimates = {300e6: ({"total": 2e-12, **{name: 1e-13 for name in jitter.SOURCES}}, None, None)}
+    inputs = {300e6: {"total": 5e-12}}
+    figures = model_main.set_figures(estimates, inputs, widths_pair(worse), 0.2, 15.0)
+    other = "free" if worse == "start" else "start"
+    assert (figures["bw_min_mhz"], figures["bw_max_mhz"], figures["peaking_db"]) == (3.9, 6.0, 1.8)
+    assert figures["bw_tone_ps"] == 2.0
+    assert (figures[f"bw_min_mhz_{worse}"], figures[f"bw_max_mhz_{worse}"], figures[f"peaking_db_{worse}"]) \
+        == (3.9, 6.0, 1.8)
+    assert (figures[f"bw_min_mhz_{other}"], figures[f"bw_max_mhz_{other}"], figures[f"peaking_db_{other}"]) \
+        == (4.5, 5.5, 1.0)
+    unresolved = dict(widths_pair(worse), free={"rows": []})
+    assert "bw_min_mhz" not in model_main.set_figures(estimates, inputs, unresolved, 0.2, 15.0)
+    with pytest.raises(ValueError):
+        model_main.set_figures(estimates, inputs, {"start": widths_pair(worse)["start"]}, 0.2, 15.0)

@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model import Registers, analysis, logic
+from model import Registers, analysis, logic, start_table
 from model.loop import LOCK, NORMALISE, WAKE, Loop, Runs
 from model.params import corner
 from model.plant import reference_edges
@@ -137,7 +137,7 @@ def test_tracking_off_leaves_the_loop_as_it_was(tt):
 
 
 def test_lock_start_loads_the_kick_weight_and_tracks(tt):
-    loop = lock_loop(tt, cycles=3)
+    loop = lock_loop(tt, cycles=3, track_measure=0)
     loop.step()
     assert loop.accumulator[0] == int(logic.track_load(2048, loop.kp[0], SHIFT))
     assert not loop.tracked[0]
@@ -157,7 +157,7 @@ def test_dither_reaches_the_decode_two_edges_later(tt):
 
 
 def test_wake_freezes_and_keeps_the_tracking(tt):
-    before = lock_loop(tt, cycles=400, jitter=3e-12, track_shift=16).run()
+    before = lock_loop(tt, cycles=600, jitter=3e-12, track_shift=16).run()
     kept = before.kept()
     assert kept["tracked"][0]
     registers = replace(Registers().for_reference(F_REF), wake4_len=8, wake2_len=8)
@@ -181,8 +181,9 @@ def test_wake_freezes_and_keeps_the_tracking(tt):
     assert loop.lfsr[0] != kept["lfsr"][0]
 
 
-def test_normalisation_reloads_the_accumulator(tt):
-    registers = Registers().for_reference(F_REF)
+@pytest.mark.parametrize("measure", [0, 1])
+def test_normalisation_reloads_the_accumulator(tt, measure):
+    registers = replace(Registers().for_reference(F_REF), track_measure=measure)
     runs = Runs([tt], F_REF, [registers], jitter=2e-12, seed=11)
     band, fine, integrator = analysis.locked_codes(tt, F_REF)
     loop = Loop(runs, "acquire", 1 / F_REF, 1, band, fine, integrator, cycles=1500, record=(),
@@ -195,8 +196,84 @@ def test_normalisation_reloads_the_accumulator(tt):
         if seen_walk and loop.state[0] == LOCK and loop.tracked[0]:
             break
     assert seen_walk and loop.state[0] == LOCK
-    assert int(logic.track_weight(loop.accumulator[0], SHIFT)) == pytest.approx(
-        int(logic.unit_weight(2048, loop.kp[0])), abs=1)
+    loaded = int(logic.unit_weight(2048, loop.kp[0])) if measure else 0
+    print(f"kick weight {int(logic.unit_weight(2048, loop.kp[0]))}, measured start {loop.start_weight[0]}")
+    if measure:
+        loaded = int(loop.start_weight[0])
+        assert loaded > 0 and loaded != int(logic.unit_weight(2048, loop.kp[0]))
+    else:
+        loaded = int(logic.unit_weight(2048, loop.kp[0]))
+    assert int(logic.track_weight(loop.accumulator[0], SHIFT)) == pytest.approx(loaded, abs=1)
+
+
+# start measurement
+
+def test_model_table_is_the_generated_one():
+    assert list(logic.START_TABLE) == start_table.table() and logic.START_SAMPLES == 256
+    assert int(logic.measured_weight(3)) == 61
+    for garbled in (-1, 257, 2.5):
+        with pytest.raises(ValueError):
+            logic.measured_weight(garbled)
+
+
+def test_lock_start_measures_the_weight(tt):
+    loop = lock_loop(tt, cycles=800, jitter=3e-12, record=("total", "weight"))
+    kick = int(logic.unit_weight(2048, loop.kp[0]))
+    edges = 0
+    while loop.start_weight[0] < 0 and edges < 800:
+        assert loop.accumulator[0] == 0 and not loop.tracked[0]
+        loop.step()
+        edges += 1
+    traces = loop.traces()
+    # the first edge's code is not used, then 64 edges settle and 256 usable samples are counted
+    totals = traces["total"][0, 1 + logic.START_SETTLE:]
+    usable = np.abs(totals) < logic.FULL_SCALE
+    hits = int(np.sum(usable & (np.abs(totals) >= 3)))
+    print(f"start after {edges} edges: {hits} codes of 3 or more, weight {loop.start_weight[0]}, kick weight {kick}")
+    assert int(np.sum(usable)) == logic.START_SAMPLES and usable[-1]
+    assert loop.start_weight[0] == int(logic.measured_weight(hits))
+    assert np.all(traces["weight"][0] == kick)
+    assert loop.accumulator[0] == loop.start_weight[0] << SHIFT and loop.tracked[0]
+    assert loop.updates[0] == 0
+    loop.step()
+    assert loop.trace["weight"][-1][0] == loop.start_weight[0]
+
+
+def test_judged_sides_take_the_least_kp_of_each_reference():
+    assert list(analysis.judged_sides([(3e8, 40, 1), (3e8, 50, 1), (4e8, 45, 1), (4e8, 30, 1)])) == [-1, 1, 1, -1]
+    assert list(analysis.judged_sides([(3e8, 50, 1), (3e8, 40, 1)])) == [1, -1]
+    assert list(analysis.judged_sides([(3e8, 40, 1)])) == [-1]
+
+
+class Tracked:
+    """A stand-in loop with the tracking's sums of two groups."""
+
+    def __init__(self, correlation, relay):
+        self.updates = np.array([400, 600, 1000])
+        self.squares = np.array([400 * 4000, 600 * 4000, 1000 * 9000])
+        self.correlation = np.array(correlation)
+        self.relay_correlation = np.array(relay)
+        self.kp = np.array([50, 50, 80])
+        self.runs = Runs([corner("tt")] * 3, F_REF, [Registers().for_reference(F_REF)] * 3)
+
+
+def test_wander_known_answers():
+    loop = Tracked([100, 100, 100], [100, 100, 50])
+    alpha = loop.runs.alpha[0]
+    found = analysis.tracking_wander(loop, np.array([0, 0, 1]), 2, np.array([64.0, 90.0]), SHIFT)
+    first = 16 * 50 * np.sqrt(4000 * 64 / (2 * alpha * 2.0 ** -SHIFT)) / 2.0 ** SHIFT
+    second = 16 * 80 * np.sqrt(9000 * 90 / (2 * 0.5 * alpha * 2.0 ** -SHIFT)) / 2.0 ** SHIFT
+    print(f"wander {found}, alpha {alpha}")
+    assert found == pytest.approx([first, second], rel=1e-12)
+    assert 1 < found[0] < 4
+    # the least share of the +-1 codes is RELAY_SHARE_MIN
+    small = analysis.tracking_wander(Tracked([100, 100, 100], [100, 100, 1]), np.array([0, 0, 1]), 2,
+                                     np.array([64.0, 90.0]), SHIFT)
+    assert small[1] == pytest.approx(second * np.sqrt(0.5 / analysis.RELAY_SHARE_MIN), rel=1e-12)
+    none = Tracked([100, 100, 100], [100, 100, 50])
+    none.updates = np.array([0, 0, 10])
+    with pytest.raises(RuntimeError):
+        analysis.tracking_wander(none, np.array([0, 0, 1]), 2, np.array([64.0, 90.0]), SHIFT)
 
 
 def test_settled_tracking_holds_the_gain_at_a_narrow_centre_bin(ss_hot):
@@ -206,7 +283,9 @@ def test_settled_tracking_holds_the_gain_at_a_narrow_centre_bin(ss_hot):
     narrow[8] -= 0.186 * ss_hot.step
     found = replace(ss_hot, thresholds=narrow)
     kp, ki = (round(value) for value in analysis.ideal_gains(found, F_REF, Registers().for_reference(F_REF)))
-    result = analysis.gain_check([(found, F_REF, kp, ki, 3e-12)], runs=16, measure=8000)[0]
+    # every edge dithered, so that the reading's noise is that of 8000 updates a run
+    result = analysis.gain_check([(found, F_REF, kp, ki, 3e-12)], runs=16, measure=8000,
+                                 registers=replace(Registers(), track_rate=0))[0]
     print(f"weight {result['weight']:.1f}, probe gain {result['ratio']:.3f} +- {result['ratio_error']:.3f}, "
           f"tracking reading {result['reading']:.3f}")
     assert result["ratio"] == pytest.approx(1, abs=0.12)
@@ -337,3 +416,44 @@ def test_probe_moves_each_edge_by_its_sign(tt):
     assert np.allclose(runs.edges(4) - np.arange(4) / F_REF, 0.5e-12 * signs, atol=1e-18)
     with pytest.raises(ValueError):
         runs.edges(5)
+
+
+# dither rate
+
+def test_dither_gate_known_answers():
+    # the state is 1 << k before the (k+1)th step, so bit 8 first gates rate 1 at the ninth
+    states = [1 << k for k in range(12)]
+    assert [bool(gate) for gate in logic.dither_gate(np.array(states), 1)] == [False] * 8 + [True] + [False] * 3
+    assert np.all(logic.dither_gate(np.array(states), 0))
+    assert bool(logic.dither_gate(0x0700, 3)) and not bool(logic.dither_gate(0x0600, 3))
+    assert bool(logic.dither_gate(0x0300, 2)) and not bool(logic.dither_gate(0x0500, 2))
+    for rate in (-1, 4, 1.5):
+        with pytest.raises(ValueError):
+            logic.dither_gate(1, rate)
+
+
+def test_dither_gate_over_the_period_is_balanced():
+    state, gated, plus = logic.LFSR_SEED, 0, 0
+    for _ in range(32767):
+        gate = bool(logic.dither_gate(state, 3))
+        state, sign = logic.lfsr_step(state)
+        gated += gate
+        plus += gate and int(sign) == 1
+    print(f"{gated} of 32767 edges gated at rate 3, {plus} of them +1")
+    assert gated == 4096 and plus == 2048
+
+
+def test_rate_gates_the_dither_and_the_updates(tt):
+    loop = lock_loop(tt, cycles=4000, jitter=3e-12, record=("fine",), track_measure=0)
+    every = lock_loop(tt, cycles=4000, jitter=3e-12, record=("fine",), track_measure=0, track_rate=0)
+    loop.run()
+    every.run()
+    print(f"updates at rate 3: {loop.updates[0]}, at rate 0: {every.updates[0]}")
+    assert 0.09 < loop.updates[0] / every.updates[0] < 0.16
+
+
+def test_tracking_dither_is_the_rms_of_the_gated_sequence():
+    assert analysis.tracking_dither(Registers()) == pytest.approx(2 ** -1.5)
+    assert analysis.tracking_dither(replace(Registers(), track_rate=0, track_dither=2)) == 2.0
+    assert analysis.tracking_dither(replace(Registers(), track_enable=0)) == 0.0
+    assert analysis.dither_reach(Registers()) == 1 and analysis.dither_reach(replace(Registers(), track_enable=0)) == 0

@@ -7,6 +7,7 @@ from harness import CASES  # noqa: F401
 from harness import (ACQUIRE, LOCK, NORMALISE, RESET, SEARCH, STANDBY, STATE_NAMES, WAKE, Address, Bench,
                      CycleLog, PortSchedule, case)
 from model import logic, params
+from model.loop import Loop, Runs, band_search
 from model.params import DIVIDE, Registers
 
 COLD_LOCK_US = 10
@@ -24,14 +25,16 @@ TIMEOUT_UNITS = 256
 
 # Gain tracking register fields at reset
 TRACK_ENABLE = 1
+TRACK_MEASURE = 1
 TRACK_DITHER = 1
+TRACK_RATE = 3
 TRACK_SHIFT = 22
 TRACK_MIN = 8
 TRACK_MAX = 127
 
 
-def track_word(enable=TRACK_ENABLE, dither=TRACK_DITHER, shift=TRACK_SHIFT):
-    return enable | dither << 4 | shift << 8
+def track_word(enable=TRACK_ENABLE, dither=TRACK_DITHER, shift=TRACK_SHIFT, measure=TRACK_MEASURE, rate=TRACK_RATE):
+    return enable | measure << 1 | dither << 4 | rate << 6 | shift << 8
 
 
 def range_word(low=TRACK_MIN, high=TRACK_MAX):
@@ -585,7 +588,7 @@ def register_name(address):
 
 RESERVED = (20, 31)
 RW_MASKS = {Address.CTRL: 0x0001, Address.ALPHA: 0xFFFF, Address.BETA: 0xFFFF, Address.GAINS: 0xFFFF,
-            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.KICK: 0xFFFF, Address.TRACK: 0x1F31,
+            Address.LOCK: 0xFFFF, Address.WAKE: 0xFFFF, Address.KICK: 0xFFFF, Address.TRACK: 0x1FF3,
             Address.TRACK_RANGE: 0x7F7F, Address.TIMEOUT: 0xFFFF}
 RO_REGISTERS = (Address.STATUS, Address.GAINS_NOW, Address.BAND, Address.FINE, Address.INTEGRATOR,
                 Address.SLOPE_SUM, Address.SLOPE_PAIRS, Address.WEIGHT_NOW, Address.TRACK_WEIGHT,
@@ -665,12 +668,13 @@ async def registers(dut, verdict):
 
 # Track the gain in lock
 # White reference jitter stands for the timing noise at the TDC input, which sets the slope
-# of the +-1 codes that the tracking measures. Shift 16 and dither 3 give a time constant of
-# about 400 edges, so a weight settles within the settling run. The first settling run also
+# of the +-1 codes that the tracking measures. Shift 16 and dither 3 at every edge give a time
+# constant of about 400 edges, so a weight settles within the settling run. The first settling run also
 # covers the loop's own settling after normalisation, about 2000 edges.
 TRACK_JITTER = 3.5e-12
 FAST_SHIFT = 16
 FAST_DITHER = 3
+FAST_RATE = 0
 TRACK_SETTLE = 2000
 FIRST_SETTLE = 4000
 TRACK_WINDOW = 20_000
@@ -679,6 +683,12 @@ TRACK_TOLERANCE = 0.2
 LFSR_SEED = 1
 FULL_WEIGHT = 64
 SHIFT_MAX = 24
+# Edges in lock that a start measurement takes with room for unusable samples, the reference of
+# the start cases and the model's runs that they are judged against
+START_EDGES = 640
+START_REFERENCE = 300e6
+START_RUNS = 32
+START_CYCLES = 8000
 
 FOLLOWED = {
     "accumulator": (("tracking", "accumulator"), True),
@@ -695,6 +705,9 @@ FOLLOWED = {
     "alpha": (("alpha",), False),
     "start_weight": (("weight",), False),
     "enable": (("track_enable",), False),
+    "measure": (("track_measure",), False),
+    "rate": (("track_rate",), False),
+    "samples": (("tracking", "sample_count"), False),
     "dither": (("track_dither",), False),
     "shift": (("track_shift",), False),
     "low": (("track_min",), False),
@@ -724,35 +737,47 @@ class TrackReference:
         self.dither = 0
         self.updates = 0
         self.loads = 0
-
-    def loading(self, edge):
-        """The first edge in lock after a normalisation, which loads A and ends the tracked weight."""
-        return self.pending and edge["in_lock"] and not (edge["normalise"] or edge["load"])
-
-    def weight(self, edge):
-        """Weight of the +-1 codes in use at an edge, from the state before it."""
-        if not self.started or self.loading(edge) or edge["normalise"] or edge["load"]:
-            return edge["start_weight"]
-        return min(self.accumulator >> min(edge["shift"], SHIFT_MAX), 127)
+        self.settle = 0
+        self.samples = 0
+        self.hits = 0
+        self.measured = []
 
     def offset(self):
         """Dither on the fine code after the last edge, before the DAC's clamp."""
         return self.signs[0] * self.dither if self.applied[0] else 0
 
-    def step(self, edge, total):
+    def step(self, edge, total, number=None):
+        """One edge: returns the weight of the +-1 codes in use at it, from the state before it."""
         valid, in_lock, shift = edge["valid"], edge["in_lock"], min(edge["shift"], SHIFT_MAX)
+        restart = edge["normalise"] or edge["load"]
         if not valid:
             self.applied = [False, False]
-        weight = self.weight(edge)
-        loading = self.loading(edge)
         running = valid and in_lock and edge["enable"] and edge["dither"] > 0
         usable = valid and not edge["saturated"] and -15 < total < 15
-        update = running and self.applied[1] and usable
+
+        # the first edge in lock after a normalisation loads KICK's weight, or the start is measured
+        measuring = self.pending and edge["measure"]
+        loading = self.pending and not edge["measure"] and in_lock and not restart
+        sample = measuring and running and self.settle == logic.START_SETTLE and usable
+        count = self.hits + (sample and abs(total) >= 3)
+        measured = sample and self.samples == logic.START_SAMPLES - 1
+        if not self.started or loading or measured or restart:
+            weight = edge["start_weight"]
+        else:
+            weight = min(self.accumulator >> shift, 127)
+
+        update = running and self.applied[1] and usable and not measuring
         bit = (self.lfsr >> 14 ^ self.lfsr >> 13) & 1
+        mask = (1 << edge["rate"]) - 1
+        applying = running and (self.lfsr >> 8 & mask) == mask
         if running:
             self.lfsr = (self.lfsr << 1 | bit) & 0x7FFF
         if loading:
             self.accumulator = edge["start_weight"] << shift
+            self.loads += 1
+        if measured:
+            self.accumulator = int(logic.measured_weight(count)) << shift
+            self.measured.append((number, count))
             self.loads += 1
         if update:
             moved = self.accumulator + edge["alpha"] * edge["dither"] \
@@ -760,14 +785,25 @@ class TrackReference:
             low, high = edge["low"] << shift, ((edge["high"] + 1) << shift) - 1
             self.accumulator = min(max(moved, low), high)
             self.updates += 1
-        self.pending = edge["normalise"] or edge["load"] or (self.pending and not loading)
+
+        # count the measurement's edges and samples, from the start again out of lock
+        if restart or not in_lock or not measuring:
+            self.settle = self.samples = self.hits = 0
+        elif running:
+            self.settle = min(self.settle + 1, logic.START_SETTLE)
+            if sample:
+                self.samples += 1
+                self.hits = count
+        self.pending = restart or (self.pending and not (loading or measured))
         # a restart returns to the start weight until the next load, as after a cold start
-        if edge["normalise"] or edge["load"]:
+        if restart:
             self.started = False
+        elif loading or measured:
+            self.started = running
         else:
-            self.started = running if loading else self.started or running
+            self.started = self.started or (running and not measuring)
         self.signs = [1 if bit else -1, self.signs[0]]
-        self.applied = [running, self.applied[0]]
+        self.applied = [applying, self.applied[0]]
         self.dither = edge["dither"]
         return weight
 
@@ -790,7 +826,7 @@ def check_tracking(bench):
         edge, after = edge_values(bench, number), edge_values(bench, number + 1)
         bench.require(edge is not None and after is not None and number in bench.totals,
                       f"tracking: edge {number} not probed")
-        weight = reference.step(edge, bench.totals[number])
+        weight = reference.step(edge, bench.totals[number], number)
         if weight != edge["weight"]:
             misses["weight"].append((number, edge["weight"], weight))
         if after["accumulator"] != reference.accumulator:
@@ -837,12 +873,12 @@ def in_lock_edges(bench, since=0):
     return [number for number, value in sorted(bench.traces["in_lock"].items()) if value and number >= since]
 
 
-async def tracking_start(bench, shift=FAST_SHIFT, dither=FAST_DITHER):
+async def tracking_start(bench, shift=FAST_SHIFT, dither=FAST_DITHER, rate=FAST_RATE):
     """Reset, set the tracking fields and run to lock. Returns the first edge in LOCK."""
     await bench.power_on()
     follow_tracking(bench)
     await program_targets(bench)
-    await bench.write(Address.TRACK, track_word(1, dither, shift))
+    await bench.write(Address.TRACK, track_word(1, dither, shift, rate=rate))
     bench.start_monitor()
     locked = await bench.wait_locked(int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.require(locked is not None, f"no lock within {COLD_LOCK_US} us of reset release "
@@ -854,7 +890,8 @@ def lag_responses(bench, numbers, lags=(1, 2, 3)):
     """Filter-input response to the dither, -E[y*s]/D, at each lag after it.
 
     In 64ths of a half step per LSB, over the usable samples of the given edges, with the signs
-    from the LFSR stepped at every edge where tracking runs since reset.
+    from the LFSR stepped at every edge where tracking runs since reset, at the edges that its
+    rate gate applies.
     """
     lfsr, signs = LFSR_SEED, {}
     products = {lag: [] for lag in lags}
@@ -863,8 +900,10 @@ def lag_responses(bench, numbers, lags=(1, 2, 3)):
         bench.require(edge is not None and number in bench.totals, f"tracking: edge {number} not probed")
         if edge["valid"] and edge["in_lock"] and edge["enable"] and edge["dither"] > 0:
             bit = (lfsr >> 14 ^ lfsr >> 13) & 1
+            mask = (1 << edge["rate"]) - 1
+            if (lfsr >> 8 & mask) == mask:
+                signs[number] = 1 if bit else -1
             lfsr = (lfsr << 1 | bit) & 0x7FFF
-            signs[number] = 1 if bit else -1
         total = bench.totals[number]
         if number in numbers and edge["valid"] and not edge["saturated"] and -15 < total < 15:
             for lag in lags:
@@ -898,6 +937,141 @@ def check_lock_kept(bench, since_edge, what):
     bench.check(not dropped, f"{what}: locked fell at {dropped[0][0] * 1e-9:.3f} us" if dropped else "")
     states = [STATE_NAMES[state] for time, state, _ in bench.states if time >= since]
     bench.check(all(state == "lock" for state in states), f"{what}: states {states}")
+
+
+def start_count(bench, first):
+    """The start measurement counted again from the traces: (edge of its last sample, count), from an edge in lock.
+
+    The measurement runs its dither for START_SETTLE edges at which tracking runs, then counts the
+    codes of 3 or more among START_SAMPLES usable samples. None where it has not ended.
+    """
+    settled, samples, hits = 0, 0, 0
+    for number in range(first, len(bench.edges)):
+        edge = edge_values(bench, number)
+        if edge is None or number not in bench.totals:
+            return None
+        running = edge["valid"] and edge["in_lock"] and edge["enable"] and edge["dither"] > 0
+        if not edge["in_lock"]:
+            return None
+        if not running:
+            continue
+        if settled < logic.START_SETTLE:
+            settled += 1
+            continue
+        total = bench.totals[number]
+        if not edge["saturated"] and -15 < total < 15:
+            samples += 1
+            hits += abs(total) >= 3
+            if samples == logic.START_SAMPLES:
+                return number, hits
+    return None
+
+
+def check_measured_start(bench, first, what):
+    """The accumulator holds until the start measurement's last sample, which loads the table's weight."""
+    found = start_count(bench, first)
+    bench.require(found is not None, f"{what}: the start measurement did not end within {START_EDGES} edges")
+    last, hits = found
+    shift = min(bench.traces["shift"][last], SHIFT_MAX)
+    weight = int(logic.measured_weight(hits))
+    moved = [number for number in range(first, last + 1) if bench.traces["accumulator"][number]
+             != bench.traces["accumulator"][first]]
+    bench.check(not moved, f"{what}: the accumulator moved at {len(moved)} edges before the start was measured")
+    used = sorted({bench.traces["weight"][number] for number in range(first, last + 1)})
+    bench.check(used == [bench.traces["start_weight"][first]],
+                f"{what}: weights {used} before the start was measured, not the one sent with the gains")
+    loaded = bench.traces["accumulator"][last + 1]
+    bench.check(loaded == weight << shift,
+                f"{what}: {loaded} loaded at edge {last}, not {weight} << {shift} for {hits} codes of 3 or more")
+    bench.note(f"{what}: start measured over edges {first} to {last}, {hits} codes of 3 or more in "
+               f"{logic.START_SAMPLES} samples, weight {weight} (sent with the gains "
+               f"{bench.traces['start_weight'][first]})")
+    return last, hits, weight
+
+
+def model_starts(bench, runs=START_RUNS, cycles=START_CYCLES):
+    """Start weights that the model's cold starts measure at the bench's corner, reference and jitter.
+
+    Each run starts its ring at its own phase of the first reference cycle, searches its band,
+    acquires, normalises and measures its start, as the bench's run does. Returns the start
+    weights and the fitted kp of the runs.
+    """
+    registers = Registers().for_reference(bench.f_ref)
+    phases = np.random.default_rng(17).uniform(0, 1, runs) / bench.f_ref
+    batch = Runs([bench.corner] * runs, bench.f_ref, [registers] * runs, jitter=TRACK_JITTER, seed=17)
+    band, first = band_search(batch, phases)
+    loop = Loop(batch, "acquire", first, np.rint(first * bench.f_ref).astype(np.int64), band, 512, 512 * 4096,
+                cycles=cycles, record=())
+    for _ in range(cycles):
+        loop.step()
+        if np.all(loop.start_weight >= 0):
+            break
+    bench.require(np.all(loop.start_weight >= 0), f"{int(np.sum(loop.start_weight < 0))} of the model's cold "
+                                                   f"starts measured no start within {cycles} cycles")
+    return loop.start_weight.astype(float), loop.kp.copy()
+
+
+# Measure the start weight at each corner
+async def start_case(dut, verdict, corner):
+    bench = Bench(dut, verdict, corner, START_REFERENCE, jitter=TRACK_JITTER)
+    first_lock = await tracking_start(bench, shift=TRACK_SHIFT, dither=TRACK_DITHER, rate=TRACK_RATE)
+    await fb_edges(bench, START_EDGES)
+    last, hits, weight = check_measured_start(bench, first_lock, f"{corner}, {START_REFERENCE / 1e6:.0f} MHz")
+    starts, fitted = model_starts(bench)
+    bench.note(f"the model's cold starts: starts {int(starts.min())} to {int(starts.max())} over {len(starts)} "
+               f"runs, mean {starts.mean():.1f}, kp {int(fitted.min())} to {int(fitted.max())} (the bench's "
+               f"{bench.traces['kp'][first_lock]})")
+    bench.check(starts.min() - 1 <= weight <= starts.max() + 1,
+                f"start weight {weight} outside the model's {int(starts.min())} to {int(starts.max())}")
+    check_tracking(bench)
+
+
+@case(limit_us=40)
+async def gain_track_start_tt(dut, verdict):
+    await start_case(dut, verdict, "tt")
+
+
+@case(limit_us=40)
+async def gain_track_start_ss_hot(dut, verdict):
+    await start_case(dut, verdict, "ss_hot")
+
+
+@case(limit_us=40)
+async def gain_track_start_ff_cold(dut, verdict):
+    await start_case(dut, verdict, "ff_cold")
+
+
+# Land the start measurement's last sample on saturated codes
+@case(limit_us=40)
+async def gain_track_start_saturated(dut, verdict):
+    bench = Bench(dut, verdict, "tt", START_REFERENCE, jitter=TRACK_JITTER)
+    first_lock = await tracking_start(bench, shift=TRACK_SHIFT, dither=TRACK_DITHER, rate=TRACK_RATE)
+    samples = bench.inner("tracking", "sample_count")
+    for _ in range(START_EDGES):
+        await RisingEdge(dut.fb)
+        await Timer(2, unit="ns")
+        if int(samples.value) == logic.START_SAMPLES - 2:
+            break
+    bench.require(int(samples.value) == logic.START_SAMPLES - 2, "the start measurement never reached its "
+                                                                  f"{logic.START_SAMPLES - 2}nd sample")
+    # The codes retimed after the next two edges are decoded two edges later, where the next
+    # sample and the last would be
+    marked = len(bench.edges)
+    bench.inject_next(0xFFFF)
+    await RisingEdge(dut.fb)
+    await Timer(2, unit="ns")
+    bench.inject_next(0x0000)
+    await fb_edges(bench, 64)
+    injected = [marked + 1, marked + 2]
+    flagged = [bench.traces["saturated"][number] for number in injected]
+    bench.require(all(flagged), f"the injected codes at edges {injected} were not decoded as saturated ({flagged})")
+    counted = [bench.traces["samples"][number] for number in injected]
+    bench.note(f"saturated codes at edges {injected}, where {counted} samples had been counted")
+    bench.check(logic.START_SAMPLES - 1 in counted,
+                f"no injected code landed where the last sample would be (samples counted {counted})")
+    last, hits, weight = check_measured_start(bench, first_lock, "saturated last sample")
+    bench.check(last > injected[-1], f"the start was loaded at edge {last}, not after the saturated codes")
+    check_tracking(bench)
 
 
 # Converge from a weight away from the settled one
@@ -1024,17 +1198,13 @@ async def gain_track_frozen(dut, verdict):
                 "cold start: a weight other than normalisation's before LOCK")
     dithered = [offset for offset in dither_offsets(bench, before) if offset]
     bench.check(not dithered, f"cold start: dither {dithered[:4]} before LOCK")
-    loaded = bench.traces["accumulator"][first_lock + 1]
-    start_weight = bench.traces["start_weight"][first_lock]
-    bench.check(loaded == start_weight << FAST_SHIFT,
-                f"first LOCK edge loaded {loaded}, not {start_weight} << {FAST_SHIFT}")
-    bench.note(f"cold start: no dither and the accumulator at 0 over {first_lock} edges, then {start_weight} "
-               f"<< {FAST_SHIFT} loaded")
-    await fb_edges(bench, 500)
+    bench.note(f"cold start: no dither and the accumulator at 0 over {first_lock} edges")
+    await fb_edges(bench, START_EDGES)
+    check_measured_start(bench, first_lock, "cold start")
 
     # Switch tracking off by each field, without restarting the lock
-    for word, what in ((track_word(0, FAST_DITHER, FAST_SHIFT), "enable 0"),
-                       (track_word(1, 0, FAST_SHIFT), "dither 0")):
+    for word, what in ((track_word(0, FAST_DITHER, FAST_SHIFT, rate=FAST_RATE), "enable 0"),
+                       (track_word(1, 0, FAST_SHIFT, rate=FAST_RATE), "dither 0")):
         mark = len(bench.edges)
         await bench.write(Address.TRACK, word)
         await fb_edges(bench, 300)
@@ -1049,7 +1219,7 @@ async def gain_track_frozen(dut, verdict):
                                                 f"{len(dithered)} dithered cycles while off")
         check_lock_kept(bench, mark, what)
         bench.note(f"{what}: {len(span)} edges frozen without dither, lock kept")
-        await bench.write(Address.TRACK, track_word(1, FAST_DITHER, FAST_SHIFT))
+        await bench.write(Address.TRACK, track_word(1, FAST_DITHER, FAST_SHIFT, rate=FAST_RATE))
         await fb_edges(bench, 300)
 
     # Lose lock: ACQUIRE keeps the tracked weight, frozen
@@ -1087,15 +1257,12 @@ async def gain_track_frozen(dut, verdict):
     bench.require(state == NORMALISE, "recalibration never reached NORMALISE")
     state = await bench.wait_state(LOCK, int(COLD_LOCK_US * 1e-6 * bench.f_ref))
     bench.require(state == LOCK, "recalibration never reached LOCK")
-    await fb_edges(bench, 100)
+    await fb_edges(bench, START_EDGES)
     left = [number for number in range(mark, len(bench.edges) - 1) if not bench.traces["in_lock"][number]]
     again = in_lock_edges(bench, left[0]) if left else []
     bench.require(again, "no return to LOCK after the recalibration")
     gap = range(left[0], again[0])
-    start_weight = bench.traces["start_weight"][again[0]]
-    reload = bench.traces["accumulator"][again[0] + 1]
-    bench.check(reload == start_weight << FAST_SHIFT,
-                f"recalibration: the first LOCK edge loaded {reload}, not {start_weight} << {FAST_SHIFT}")
+    check_measured_start(bench, again[0], "recalibration")
     opened = [number for number in gap if bench.traces["load"][number] or bench.traces["normalise"][number]]
     bench.require(opened, "recalibration: the fb side never opened the loop")
     wrong = [number for number in gap if number > opened[0]
@@ -1104,7 +1271,6 @@ async def gain_track_frozen(dut, verdict):
                            "than the one sent with the gains")
     dithered = [offset for offset in dither_offsets(bench, gap[:-1]) if offset]
     bench.check(not dithered, f"recalibration: dither {dithered[:4]} out of LOCK")
-    bench.note(f"recalibration: {start_weight} << {FAST_SHIFT} loaded at the next LOCK")
     check_tracking(bench)
 
 

@@ -16,6 +16,8 @@ module gain_track_tb;
     logic [15:0]       alpha = 16'd0;
     logic [6:0]        start_weight = 7'd64;
     logic              enable = 1'b0;
+    logic              measure = 1'b0;
+    logic [1:0]        rate = 2'd0;
     logic [1:0]        dither = 2'd0;
     logic [4:0]        shift = 5'd0;
     logic [6:0]        weight_min = 7'd0;
@@ -27,7 +29,7 @@ module gain_track_tb;
     integer            file;
     integer            count;
     integer            cycle;
-    integer            values [0:15];
+    integer            values [0:17];
     string             path;
 
     gain_track dut (.*);
@@ -40,11 +42,11 @@ module gain_track_tb;
         if (file == 0) $fatal(1, "cannot open %s", path);
         cycle = 0;
         while (!$feof(file)) begin
-            count = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n", values[0],
+            count = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n", values[0],
                             values[1], values[2], values[3], values[4], values[5], values[6],
                             values[7], values[8], values[9], values[10], values[11], values[12],
-                            values[13], values[14], values[15]);
-            if (count != 16) $fatal(1, "bad stimulus line %0d", cycle);
+                            values[13], values[14], values[15], values[16], values[17]);
+            if (count != 18) $fatal(1, "bad stimulus line %0d", cycle);
             reset = values[0][0];
             rst = values[1][0];
             valid = values[2][0];
@@ -61,6 +63,8 @@ module gain_track_tb;
             weight_min = values[13][6:0];
             weight_max = values[14][6:0];
             filter_fine = values[15][9:0];
+            measure = values[16][0];
+            rate = values[17][1:0];
             #900 weight_before = weight;
             #100 fb = 1'b1;
             #100;
