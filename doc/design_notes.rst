@@ -959,6 +959,41 @@ In-lock gain tracking
 * The bandwidth batch of up to 864 runs of 22,000 edges needed several hundred megabytes for its
   reference edges. The loop takes them in windows of 4096 edges.
 
+* After a cold start the tracking started from the weight that KICK gives, min(64, KICK/kp),
+  which at ss_hot and 300 MHz is 29 to 35 where the tracking settles at 54 to 72. The loop
+  locked at about half its in-lock gain (about 2.8 MHz and 2.2 dB) and came back inside the
+  bandwidth row only about 118 µs after lock, because the tracking's time constant there was
+  about 61,000 cycles. The bandwidth runs had preset a settled weight, so neither the start nor
+  the weight's wander showed. The tracking now measures its start in lock (the share of codes of
+  3 or more over 256 samples, through a table), and the bandwidth rows take the worse of the loop
+  held at its measured start and the loop with the tracking free about its settled weight, moved
+  by two standard deviations of its wander.
+* The first table, the Gaussian relay's weight alone, gave a start 5 to 6% under the gain that
+  normalisation aims at on the model's CI files, because the fit sets kp a median 6% low at
+  every corner (``python3 -m model`` on the CI files of e3ce1da, model): bw_min_mhz_start was
+  3.710 at ss_hot (seed 16, 350 MHz, start 62) against 3.75, with bw_max_mhz_start at 5.909 to
+  5.963 over the corners. The table is now raised by 3.5%, which centres the start between the
+  gain extremes (3.795 and 6.138 at ss_hot after it).
+* The start measurement first let 64 edges pass after the first lock. The logic bench's start
+  at ss_hot (300 MHz, 3.5 ps of reference jitter) then counted 9 codes of 3 or more and loaded 64,
+  where the model's runs from a settled lock gave 52 to 57, because the walk's last step had not
+  yet settled at the low weight that KICK gives there. The model's cold starts at ss_hot with the
+  loop's own noise showed the same bias, a mean start of 65.7 against 64.8. The measurement now
+  lets 192 edges pass, after which the cold starts give 64.8 (model), and the bench case is
+  judged against the model's cold starts.
+* The tracking's ±1 LSB dither at every edge took 1.2 to 1.4 ps of the jitter at nominal (up to
+  2.2 ps on a seed's largest code step), more than the DAC bias. A dither of D at one edge in 2^R
+  is D·2^(-R/2) LSB rms, and at a given time constant the weight's wander grows as 1/(D²·2^-R),
+  so the dither's share and the wander trade one for the other. The shift was kept at 22 and
+  the dither applied at one edge in 8 (``TRACK[7:6]`` 3), which leaves the wander as it was (5
+  to 10% rms, inside the bandwidth window with the start measured) and makes the trim eight times
+  slower (about 460,000 cycles). Lowering the shift to keep the time constant would have
+  multiplied the wander's variance by 8 and taken the judged weight out of the rows. With the
+  measured start the slow trim only removes the normalisation's kp error, so the rows hold from
+  lock on. jitter_gain_dither_ps fell from 1.23, 0.88 and 2.23 ps to 0.44, 0.31 and 0.79 ps (tt,
+  ss_hot, ff_cold, worst over the seeds), and from 1.20, 0.84 and 1.40 to 0.42, 0.30 and
+  0.50 ps on the nominal weights.
+
 Relock on the loop's own noise
 ------------------------------
 

@@ -84,7 +84,8 @@ addr   name              access  fields (reset value)
 12     ``SLOPE_SUM``     ro      signed sum of code steps in the last fit, two's complement (0)
 13     ``SLOPE_PAIRS``   ro      [8:0] pairs in the last fit (0)
 14     ``WEIGHT_NOW``    ro      [6:0] weight of the ±1 codes from normalisation, 1/64 (64)
-15     ``TRACK``         rw      [0] gain tracking enable (1), [5:4] dither D in LSB (1), [12:8] shift F (22),
+15     ``TRACK``         rw      [0] gain tracking enable (1), [1] measured start (1), [5:4] dither D in
+                                 LSB (1), [7:6] dither rate R, one edge in 2^R (3), [12:8] shift F (22),
                                  a shift above 24 acts as 24 and reads back as written
 16     ``TRACK_RANGE``   rw      [6:0] least tracked weight (8), [14:8] greatest tracked weight (127)
 17     ``TRACK_WEIGHT``  ro      [6:0] weight of the ±1 codes in use, 1/64 (64)
@@ -259,24 +260,29 @@ sample that first shows it, and integrates the difference from the target in an 
 
 At each fb edge n at which tracking runs, a 15-bit LFSR (x^15 + x^14 + 1, shifted left, new bit
 ``b14 ^ b13``, seed 1 after reset) steps once and gives the dither sign s[n], +1 for a new bit
-of 1. Until the next edge the DAC gets ``clamp(fine + D*s[n], 0, 1023)``, where fine is the
-filter's code. The filter, its integrator and its modulator never see the dither. The size D
-is kept with the sign, so a write to ``TRACK`` changes the next dither and never the one in
-force.
+of 1. The dither is applied at that edge when the lowest R of the state's bits 10 to 8 (before
+the step) are all ones, so at one edge in 2^R on average (R from ``TRACK[7:6]``, 0 applies it at
+every edge). The sign takes bits 14 and 13, which the gate leaves free, so the applied signs stay
+balanced and independent. Until the next edge the DAC gets ``clamp(fine + D*s[n], 0, 1023)``
+where the dither is applied, and the filter's code otherwise. The filter, its integrator and its
+modulator never see the dither. The size D is kept with the sign, so a write to ``TRACK``
+changes the next dither and never the one in force.
 
 The fine code set at rising edge n sets the period up to edge n+1, so n+1 is the first fb edge
 that the dither moves. Its code is retimed after the falling edge of n+1 and decoded at rising
 edge n+2, which gives the first sample that reflects the dither of edge n. The block keeps the
 signs of the last two edges in a shift register, with a flag for each that says whether it was
 applied, and pairs the older one with the current sample. A sign that was not applied takes no
-part, so the two samples after tracking starts or resumes make no update. After a single edge
+part, so only the samples two edges after an applied dither update, and the two samples after
+tracking starts or resumes make no update. After a single edge
 without tracking, only the sample two edges later is skipped. In the logic bench the response
 of the filter input is -0.2 one edge after the dither and 4.8 two edges after it (64ths of a
 half step per LSB).
 
-At an edge m at which tracking runs, a dither was applied at m-2, and the sample is valid, not
-saturated and within ±13 half steps (``|e| < 15`` and no cycle count), the accumulator A (32 bits,
-signed) is updated with the weight w in use at that edge:
+At an edge m at which tracking runs and no start is being measured (below), a dither was
+applied at m-2, and the sample is valid, not saturated and within ±13 half steps (``|e| < 15``
+and no cycle count), the accumulator A (32 bits, signed) is updated with the weight w in use at
+that edge:
 
 .. code-block:: text
 
@@ -287,18 +293,20 @@ signed) is updated with the weight w in use at that edge:
 
 A dither that raises the fine code makes fb early and the total low, so ``y*s`` is negative on
 average and the update adds the correlation. A settles where ``16*kp*S*D = ALPHA*D``, and a loop
-gain that is too low raises the weight. Linearised, the time constant is ``2^F*w/(ALPHA*D)``
-reference cycles, about 57,000 with the reset values, ``ALPHA`` 3703 and a weight of 50
-(140 µs at 400 MHz). The weight wanders about its settled value with the noise of the
-correlation. The standard deviation falls as ``2^(-F/2)`` and a mean over N cycles has a standard
-error that does not depend on F. In the logic bench, at shift 16 and dither 3 with 3.5 ps of
+gain that is too low raises the weight. Linearised, the time constant is ``2^(F+R)*w/(ALPHA*D)``
+reference cycles, about 460,000 with the reset values, ``ALPHA`` 3703 and a weight of 50
+(1.1 ms at 400 MHz). The weight wanders about its settled value with the noise of the
+correlation. Its standard deviation falls as ``2^(-F/2)`` and does not depend on R, because each
+update is the same whatever the rate, and a mean over N updates has a standard error that does
+not depend on F. In the logic bench, at shift 16 and dither 3 with 3.5 ps of
 timing noise at the TDC input, 20,000-cycle means of the weight have a standard error of about 6%.
 
-The logic bench's convergence cases (tt, 400 MHz, kp 48) let the weight settle for 4000 cycles
-from normalisation's weight of 42 and take its mean over 20,000 cycles, 70.1, where the measured
-loop gain ``16*kp*S/ALPHA`` is 0.99. They then hold the weight at 0.7 or 1.3 times that mean
-through ``TRACK_RANGE``, release it, and after 2000 cycles take the mean over 20,000 more. Both
-came back to 61.6 and 61.2, 12% under the first mean, against a limit of 20%. Because the two
+The logic bench's convergence cases (tt, 400 MHz, kp 50, the dither at every edge) let the
+weight settle for 4000 cycles from its measured start and take its mean over 20,000 cycles,
+65.6, where the measured loop gain ``16*kp*S/ALPHA`` is 0.99. They then hold the weight at 0.7 or
+1.3 times that mean through ``TRACK_RANGE``, release it, and after 2000 cycles take the mean over
+20,000 more. They came back to 58.8 and 60.2, 10% and 8% under the first mean, against a limit
+of 20%. Because the two
 means are independent, their difference has a standard deviation of about 9%, so the limit is
 about two of them. The two returns share their noise and agree within 1%.
 
@@ -327,10 +335,12 @@ standby and wake                    A and the LFSR kept, the tracked weight used
 recalibration                       A held, and the weight sent with the gains used from the
                                     open loop on, through the acquisition and the normalisation,
                                     as after a cold start
-end of a normalisation              at the first fb edge in LOCK, A loaded with the weight from
-                                    normalisation (``WEIGHT_NOW``) shifted up by F, whatever
-                                    ``TRACK[0]`` and D are, and that weight used until tracking
-                                    runs again
+end of a normalisation              with ``TRACK[1]`` set, the start measured over 192 edges and
+                                    256 usable samples in LOCK, then A loaded from the table;
+                                    with it clear, at the first fb edge in LOCK, A loaded with the
+                                    weight from normalisation (``WEIGHT_NOW``) shifted up by F,
+                                    whatever ``TRACK[0]`` and D are; that weight used until
+                                    tracking runs again
 write to ``TRACK`` or               applies with the next command, as every configuration field,
 ``TRACK_RANGE``                     and does not restart the lock
 ==================================  ============================================================
@@ -338,7 +348,61 @@ write to ``TRACK`` or               applies with the next command, as every conf
 A shift written while A holds a value scales the weight at once, because A is not loaded again,
 so set ``TRACK[12:8]`` before the first LOCK. A lowered shift that would give a weight above 127
 gives 127. A range that excludes the weight takes effect at the next update. The dither adds to
-the output jitter as a white ±D LSB sequence on the fine code, about 1.2 ps at D = 1 (estimate).
+the output jitter as a white sequence of ``D*2^(-R/2)`` LSB rms on the fine code, 0.35 LSB with
+the reset values. At D = 1 and every edge it gave 1.2 to 1.4 ps at nominal (estimate), and at one
+edge in 8 it gives under 0.5 ps (see the model's Register defaults).
+
+Start measurement
+~~~~~~~~~~~~~~~~~
+
+With ``TRACK[1]`` set, the tracking does not start from the weight sent with the gains but from
+one that it measures in lock. At ss_hot the weight sent with the gains is about half the one
+that the tracking settles at, so the loop would lock near 2.8 MHz and 2.2 dB. From the first edge in lock after a
+normalisation (and after reset), the filter keeps the weight sent with the gains while the
+tracking runs its dither, makes no update, and counts:
+
+#. 192 edges at which tracking runs, to let the step from the walk settle;
+#. then 256 usable samples (valid, unsaturated, ``|e| < 15`` and no cycle count), of which it
+   counts those with ``|e| >= 3``.
+
+At the 256th usable sample, A is loaded with ``W(count) << F``, where ``W`` is the table in
+``start_weight_table`` (generated with ``python3 -m model.start_table``, which writes the model's
+copy too). The weight in use at that edge is still the one sent with the gains, and from the
+next edge it is ``W(count)``. The tracking then updates as above.
+
+The table reads the count as the share ``p = (count + 0.5)/256`` of Gaussian error outside the
+±1 codes, ``p = 2Q(2h/σ)`` with h the half step, and gives the weight at which the decode's gain
+for a small signal, ``E[y*e]/E[e^2]``, is the linear 64 per half step, with the outer codes at
+``64*code``. That weight is ``80*σ/h`` for small σ and 64 for σ above about 1.2 h, where the
+staircase is linear on average. The table is then raised by 3.5% (``SCALE`` in the generator),
+about half of the normalisation's median kp error of -6%, which the count cannot see. This
+centres the bandwidth at the start between the cold starts' gain extremes (see the model's
+Bandwidth and peaking). It runs from 52 at a count of 0 to 66 at 16 and above, and reaches 127
+only at counts that a locked loop never gives.
+
+The counts hold at edges in lock at which tracking does not run (``TRACK[0]`` or D at 0, an
+invalid sample), and start again from the 192 edges at any edge out of lock and at a restart.
+A standby or a loss of lock during the measurement therefore measures again over the next stay
+in lock, and the filter keeps the weight sent with the gains until then. A recalibration and a
+cold start both measure, while a wake after a finished measurement keeps the tracked weight.
+With ``TRACK[1]`` clear, A is loaded with the weight sent with the gains at the first edge in
+lock, whatever ``TRACK[0]`` and D are, as described below.
+
+The 192 edges were chosen on the model's cold starts at ss_hot (200 a reference at 300 and
+400 MHz on the CI parameter file of commit e3ce1da, the loop's own noise), where the walk's last
+step still reaches codes of 3 after 64 edges: their starts averaged 65.7 and 65.8 after 64 edges,
+64.9 and 65.2 after 128, and 64.8 at both after 192, the mean that the model's bandwidth runs
+measure from a settled lock (64.8 to 65.2). At tt and ff_cold the table is flat there, at 66.
+
+The logic bench checks the start at each corner's parameters (``gain_track_start_tt``,
+``gain_track_start_ss_hot`` and ``gain_track_start_ff_cold``, 300 MHz, 3.5 ps of reference
+jitter, the register defaults). Each case counts the samples again from the recorded edges,
+checks that A holds and the weight sent with the gains is used until the last sample, that the
+load is the table's weight for the count, and that the weight lies within the range that 32
+of the model's cold starts measure at the same corner, reference and jitter (within one step).
+``gain_track_start_saturated`` injects an all-ones and an all-zeros code where the measurement's
+last sample would be, and checks that neither is counted and the load waits for the next usable
+sample. Every case replays all its edges through the tracking's definition.
 
 Loop datapath
 -------------

@@ -173,7 +173,9 @@ In LOCK at gear 1, with ``TRACK.enable`` set and a dither D above 0, the logic a
 the fine code after the filter, clamped to 0 to 1023. s[n] is ±1 from a 15-bit LFSR
 (x^15 + x^14 + 1, Fibonacci, shifted left with bit 14 xor bit 13 as the new bit, +1 when the new
 bit is 1), seeded with 1 at reset and advanced once in every cycle in which the tracking runs.
-The integrator, the proportional path and the modulator never see the dither. The code applied
+The dither is applied in a cycle when the lowest R of the LFSR's bits 10 to 8 are all ones
+before it steps (``logic.dither_gate``), one cycle in 2^R, and only the decodes that follow an
+applied dither update A. The integrator, the proportional path and the modulator never see the dither. The code applied
 at fb edge n sets the period that ends at edge n+1, whose code is decoded at edge n+2, so that
 decode y (the filter input at the weight in use) is the first that holds s[n]. A raised code
 makes fb early and y low, so the gain is the negative correlation:
@@ -185,24 +187,32 @@ makes fb early and y low, so the gain is the negative correlation:
 
 for every decode that is unsaturated (e_total within ±13, no cycle count) and that follows a cycle
 in which the dither was applied. A settles where 16·kp·E[-y·s] = ALPHA·D. Its time constant is
-2^F·w/(ALPHA·D) cycles, about 57,000 (140 µs at 400 MHz) at F 22, w 50 and ALPHA 3703, and the
-linearised update puts the weight's wander at about 4% rms. At F 16 the weight moves by about one step a cycle and
+2^(F+R)·w/(ALPHA·D) cycles, about 460,000 (1.1 ms at 400 MHz) at F 22, R 3, w 50 and ALPHA 3703.
+The weight's wander does not depend on R, because every update is the same whatever the rate,
+and the bandwidth runs find it at 5 to 10% rms at F 22 (below). At F 16 the weight moves by about one step a cycle and
 settles about 5% low, so the short time constant suits tests only.
 
 ===============  ======  ==========================================================
 field            reset   use
 ===============  ======  ==========================================================
 TRACK.enable     1       1 runs the tracking in LOCK at gear 1
+TRACK.measure    1       1 starts the tracking from a weight measured in lock
 TRACK.dither     1       D, 0 to 3 LSB (0 adds no dither and freezes A)
+TRACK.rate       3       R, the dither is applied in one cycle in 2^R
 TRACK.shift      22      F, the accumulator's fraction bits, 0 to 24
 TRACK_RANGE.min  8       W_MIN, 1 to 127
 TRACK_RANGE.max  127     W_MAX, 1 to 127
 TRACK_WEIGHT     (ro)    the weight in use
 ===============  ======  ==========================================================
 
-F stops at 24, where (W_MAX + 1)·2^F - 1 just fits the signed 32-bit accumulator. A is loaded
-with min(64, floor(KICK/kp))·2^F at the first LOCK after every normalisation, whether it ends
-in a fit or a calibration error. From the first cycle in which the tracking runs until the
+F stops at 24, where (W_MAX + 1)·2^F - 1 just fits the signed 32-bit accumulator. After every
+normalisation, whether it ends in a fit or a calibration error, the tracking measures its start
+weight in LOCK, as the logic's Start measurement describes: with the weight min(64,
+floor(KICK/kp)) in use and the dither running, it lets 192 cycles pass and counts the decodes of
+3 or more among 256 usable ones, and at the last one A is loaded with the table's weight for the
+count times 2^F (``logic.measured_weight``, ``model/start_weights.py``, generated with ``python3
+-m model.start_table``). Leaving LOCK begins the measurement again. With ``TRACK.measure`` at 0, A
+is loaded with min(64, floor(KICK/kp))·2^F at the first LOCK instead. From the first cycle in which the tracking runs until the
 next normalisation or reset, the filter uses w = A >> F in every state. The tracking is frozen,
 with no dither, in search, acquisition, normalisation, the wake gears, standby and wake.
 Standby keeps A, the LFSR and the fact that the tracking has run, like the band and fine codes,
@@ -212,10 +222,11 @@ A and keeps its weight.
 
 In the model the arithmetic is ``logic.lfsr_step``, ``logic.track_update`` (with
 ``logic.track_bounds``, ``logic.track_load`` and ``logic.track_weight``), and ``model/loop.py``
-runs it with the Registers fields ``track_enable``, ``track_dither``, ``track_shift``,
-``track_min`` and ``track_max``. ``Loop.kept()`` returns the state that standby keeps, which a
-later ``Loop(..., tracking=...)`` in "wake" mode starts from. A "lock" or "wake" start without
-it loads A at its first LOCK cycle, as after a normalisation.
+runs it with the Registers fields ``track_enable``, ``track_measure``, ``track_dither``,
+``track_rate``, ``track_shift``, ``track_min`` and ``track_max``. ``Loop.kept()`` returns the state
+that standby keeps, which a later ``Loop(..., tracking=...)`` in "wake" mode starts from. A
+"lock" or "wake" start without it measures its start (or loads A) at its first LOCK cycles, as
+after a normalisation, and ``Loop.start_weight`` gives each run's measured start.
 
 The tracking's weight is unbiased by the TDC's offset, by the DNL of its centre bins and by the
 loop's limit cycle, because the dither is independent of all three and the correlation reads
@@ -326,13 +337,16 @@ function                                        result
 ==============================================  ==================================================
 ``analysis.normalise(corner, registers)``       fitted kp and ki over 32 start phases a reference
 ``analysis.normalise_corners(corners, ...)``    the same for several corners in one batch
-``analysis.bandwidth(corner, cases, jitter)``   bw_min_mhz, bw_max_mhz, peaking_db with tracking
+``analysis.bandwidth(corner, cases, jitter)``   bw_min_mhz, bw_max_mhz, peaking_db with tracking,
+                                                at the start weight or free (``judge``)
 ``analysis.bandwidth_sets(sets, ...)``          the same for several corners in one batch
 ``analysis.largest_step(corner, f_ref, D)``     largest fine code step among the codes visited
                                                 in lock
 ``analysis.extreme_gains(cold_starts)``         lowest and highest fitted kp a reference
 ``analysis.tdc_input_jitter(corner, gains)``    rms error at the TDC input by source
 ``analysis.gain_check(scenarios)``              in-lock gain read by the tracking and a probe
+``analysis.measured_start(loop)``               every run's measured start weight after lock
+``analysis.tracking_wander(loop, ...)``         standard deviation of the tracked weight's wander
 ``analysis.relock(corners, registers, gains)``  relock_us and relock_error_ps, worst of 8 cases
                                                 over noise draws
 ``analysis.loop_noise(corner, f_ref, gains)``   the noise of the model's runs at a reference
@@ -353,12 +367,31 @@ fine-code quantisation and the tracking's dither are real, so they are left out 
 tone's size and the starting weight take the rms error at the TDC input that the three parts
 give together.
 
-Each case starts at the relay's estimate of the weight, 80·σ/h with h the half step. Its
-accumulator is then held at F 24 for 2000 and then 3000 cycles, and after each stage every run
-of the case takes the stage's mean weight divided by the tracking's reading over the stage, to
-which the gain is proportional near the settled weight. The tracking then runs at the register's
-F 22 through 512 cycles of settling and the 16384-cycle measurement. The model prints the
-tracking's reading over the measurement, which came out at 0.91 to 1.05 on the stored files.
+Every run locks at its case's gains and measures its own start weight in its first 1024 cycles
+(``analysis.START_WAIT``), as after a normalisation. Each case is then judged twice, and the
+rows take the worse of the two:
+
+* At the start weight. Every run of the case is held at the mean of its runs' measured starts
+  moved by two of their standard deviations (``analysis.JUDGED_SPREAD``), through
+  ``TRACK_RANGE``, with the dither running. The model prints ``bw_min_mhz_start``,
+  ``bw_max_mhz_start`` and ``peaking_db_start``.
+* With the tracking free. The accumulator is held at F 24 for 2000 and then 3000 cycles, with the
+  dither at every cycle, and after each stage every run of the case takes the stage's mean weight
+  divided by the tracking's reading over the stage, to which the gain is proportional near the
+  settled weight. The weight is then moved by two standard deviations of its steady wander at
+  the register's F, and the tracking runs free at the register settings through the settling
+  and the measurement. The model prints ``bw_min_mhz_free``, ``bw_max_mhz_free`` and
+  ``peaking_db_free``.
+
+At each reference the case with the lowest kp is moved down and the one with the highest up,
+so each gain extreme is judged further out. The wander's standard deviation comes from the last
+stage's updates (``analysis.tracking_wander``): an update of A has the variance
+(16·kp)²·E[y²], and A is pulled back by r·ALPHA·D/(w·2^F) of its distance an update, where r is
+the share of the correlation that the ±1 codes give, because only they scale with the weight.
+The stationary standard deviation of the weight is then 16·kp·√(E[y²]·w/(2·r·ALPHA·D·2^F)), 3.8 to
+5.7 at F 22 on the CI files (5 to 10% of the settled weight). The settling is 512 cycles and the
+measurement 16384. The log gives each case's measured starts, the weight judged and the wander,
+and the tracking's reading over the measurement.
 
 Nine tones from 0.7 to 11.2 MHz, each moved onto a whole number of periods of the window, are
 each run in 8 pairs. The two runs of a pair share their reference jitter and the dither, and
@@ -586,11 +619,12 @@ The model's findings set these defaults, which the RTL must share:
 ============  =======  ===========================================================
 field         value    reason
 ============  =======  ===========================================================
-KICK          2048     the weight before the tracking runs and the one it is loaded
-                       with at the first lock after a normalisation
-TRACK         1, 1,    tracking on with a ±1 LSB dither (about 1.2 ps of output
-              22       jitter) and a time constant of about 57,000 cycles, whose
-                       weight wanders by about 4% rms
+KICK          2048     the weight before the tracking runs, while the start is
+                       measured
+TRACK         1, 1,    tracking on from a measured start, with a ±1 LSB dither at
+              1, 3,    one cycle in 8 (under 0.5 ps of output jitter at nominal)
+              22       and a time constant of about 460,000 cycles, whose weight
+                       wanders by 5 to 10% rms (see Start weight and dither rate)
 TRACK_RANGE   8, 127   the settled weights run from 28 to 81 over the corners
 NORM_SAMPLES  64       fit error within 8% at the 95th percentile at every corner
 WAKE4_LEN     128      relock within 0.3 µs at every corner needs about 100 cycles
@@ -600,6 +634,47 @@ WAKE2_LEN     96       least worst relock over the table below
 GAINS         kp 27,   acquisition succeeds at every corner with the gains scaled
               ki 33    from 0.5 to 1.9
 ============  =======  ===========================================================
+
+Start weight and dither rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start table and the dither's rate were chosen on the model's runs of the CI parameter files
+of commit e3ce1da, 20 DAC seeds each (``python3 -m model FILE --runs 1000 --jobs 3``). Each
+figure is the worst over the nominal weights and the seeds. The first column is the tracking
+started from KICK's weight and judged only at a preset settled weight, the second the start
+measured with the Gaussian relay's table alone after 64 cycles and the dither at every cycle,
+and the third the defaults above (table raised by 3.5%, 192 cycles before the count, dither at
+one cycle in 8, F 22).
+
+==========================  ===========================  ===========================  ===========================
+figure                      KICK start, preset weight    relay table, every cycle     defaults
+                            (tt / ss_hot / ff_cold)      (tt / ss_hot / ff_cold)      (tt / ss_hot / ff_cold)
+==========================  ===========================  ===========================  ===========================
+bw_min_mhz_start            \-                           3.807 / 3.710 / 3.850        3.885 / 3.795 / 3.831
+bw_max_mhz_start            \-                           5.912 / 5.909 / 5.963        6.024 / 6.138 / 5.771
+peaking_db_start            \-                           1.666 / 1.783 / 1.573        1.584 / 1.694 / 1.584
+bw_min_mhz_free             4.236 / 4.135 / 4.302        4.135 / 4.008 / 4.086        4.153 / 3.994 / 4.082
+bw_max_mhz_free             5.529 / 5.345 / 5.857        5.674 / 5.929 / 5.815        5.732 / 6.106 / 5.628
+peaking_db_free             1.485 / 1.550 / 1.480        1.517 / 1.594 / 1.520        1.493 / 1.645 / 1.546
+jitter_ps                   2.365 / 2.361 / 2.891        2.365 / 2.361 / 2.891        2.065 / 2.212 / 2.003
+jitter_gain_dither_ps       1.234 / 0.881 / 2.229        1.234 / 0.881 / 2.229        0.436 / 0.312 / 0.788
+gain dither at nominal      1.198 / 0.840 / 1.402        1.198 / 0.840 / 1.402        0.423 / 0.297 / 0.496
+==========================  ===========================  ===========================  ===========================
+
+The first column's bandwidth figures had no wander in them (they are in the free row only for
+comparison). The relay table alone put the start about 6% under the target gain, the
+normalisation's median kp error, and left ss_hot's start 1% under bw_min at a seed, hence the
+table's 3.5%. The judged start lies two standard deviations of the runs' starts out, 0.0 to 0.8
+of a step. The dither's share falls as 2^(-R/2) and the wander does not change with R, so
+R = 3 brings the share under 0.6 ps at nominal at every corner with the bandwidth rows unmoved.
+Lowering F with R to keep the time constant would have raised the wander's standard deviation
+by 2^(R/2), about 2.8, and put the free judgement out of the rows. The relock and cold lock
+figures did not move beyond their noise: relock_us 0.240 / 0.260 / 0.230 and relock_error_ps
+16.9 / 17.6 / 16.4 against 16.9 / 18.0 / 16.9, and cold_lock_us 8.25 / 9.94 / 8.51 against
+8.26 / 9.94 / 8.73. The measured starts averaged 66.0, 64.8 to 65.2 and 66.0 over the cases
+(tt / ss_hot / ff_cold), with standard deviations of 0.6 or less, and the wander's standard
+deviation was 3.9 to 4.7, 4.8 to 5.7 and 3.8 to 4.8. The two judgements raised the seeds' CPU
+time from about 230 to about 370 CPU-s a corner over three processes.
 
 Worst relock time (µs) over the three corners, both reference ends, both restart errors and
 both frequency errors, with the lowest and the highest fitted gains, before the modulator
