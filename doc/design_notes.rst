@@ -1012,7 +1012,8 @@ In-lock gain tracking
   slower (about 460,000 cycles). Lowering the shift to keep the time constant would have
   multiplied the wander's variance by 8 and taken the judged weight out of the rows. With the
   measured start the slow trim only removes the normalisation's kp error, so the rows hold from
-  lock on. jitter_gain_dither_ps fell from 1.23, 0.88 and 2.23 ps to 0.44, 0.31 and 0.79 ps (tt,
+  the end of the start measurement on, about 450 edges (1.5 µs at 300 MHz) after lock is
+  declared. Until then the loop runs at the weight that KICK gives, and no row covers it. jitter_gain_dither_ps fell from 1.23, 0.88 and 2.23 ps to 0.44, 0.31 and 0.79 ps (tt,
   ss_hot, ff_cold, worst over the seeds), and from 1.20, 0.84 and 1.40 to 0.42, 0.30 and
   0.50 ps on the nominal weights.
 
