@@ -10,9 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-SOURCES = ("ring", "dac", "tdc", "dco_quantisation", "divider", "buffer")
-LABELS = {"ring": "ring stages", "dac": "DAC bias", "tdc": "TDC quantisation", "dco_quantisation": "fine code",
-          "divider": "divider", "buffer": "output path"}
+SOURCES = ("ring", "dac", "tdc", "tdc_path", "gain_dither", "dco_quantisation", "divider", "buffer")
+LABELS = {"ring": "ring stages", "dac": "DAC bias", "tdc": "TDC quantisation", "tdc_path": "TDC path",
+          "gain_dither": "gain tracking dither", "dco_quantisation": "fine code", "divider": "divider",
+          "buffer": "output path"}
 
 
 def read(path):

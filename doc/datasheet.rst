@@ -37,10 +37,9 @@ small charge kicks into one stage node in a single transient, and its device noi
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
 100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
-e3ce1da, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
+64372b8, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
 total is the worst over twenty mismatch seeds of the DAC, on which the fine-code quantisation and
-the tracking dither take the largest code step among the codes that the loop visits in lock
-(seed 4 at ff_cold, whose dither share there is 2.23 ps).
+the tracking dither take the largest code step among the codes that the loop visits in lock.
 
 =============================  ======  ======  =======  ===============
 rms jitter (ps, estimate)      tt      ss_hot  ff_cold  plan's budget
@@ -49,28 +48,32 @@ ring stages                    1.40    1.53    1.25     1.5
 DAC bias                       1.04    1.05    0.94     1
 TDC quantisation               0.48    0.65    0.38     1
 TDC path                       0.75    0.80    0.72
-gain tracking dither           1.20    0.84    1.40     0.6
+gain tracking dither           0.42    0.30    0.50     0.6
 fine-code quantisation         0.11    0.07    0.13     0.3
 divider                        0.44    0.47    0.43     0.4 with buffer
 output buffer                  0.24    0.26    0.22
-total, nominal DAC             2.35    2.35    2.31     2.5
-total, worst of twenty seeds   2.37    2.36    2.89     5 (stretch 4)
-rms error at the TDC input     4.85    5.09    4.66
+total, nominal DAC             2.06    2.21    1.90     2.5
+total, worst of twenty seeds   2.07    2.21    2.00     5 (stretch 4)
+rms error at the TDC input     4.72    5.02    4.46
 reference jitter (stated)      2.0     2.0     2.0
 =============================  ======  ======  =======  ===============
+
+The tracking's dither is ±1 LSB applied at one fb edge in eight, so its share is about a third
+of the share that the dither at every edge gave (1.20, 0.84 and 1.40 ps in the run of e3ce1da),
+and its worst over the seeds is 0.79 ps at ff_cold (``doc/design_notes.rst``, In-lock gain
+tracking).
 
 The DAC bias share fell from 1.61, 1.40 and 1.89 ps (clean-clone CI run of commit 7dbc8cc) with
 60 mV of source degeneration on the bias branch, and stays a little above the plan's 1 ps at tt
 and ss_hot (see ``doc/design_notes.rst``, DAC bias noise). With the 320 nm unit the worst seed
 reached 3.62 ps at tt, because a lock code near a loose carry turned the tracking dither into
-steps of 2.3 LSB. The 2560 nm unit holds every seed's code steps near 1 LSB. The dither's
-share is still above the plan's 0.6 ps.
+steps of 2.3 LSB. The 2560 nm unit holds every seed's code steps near 1 LSB.
 
 The divider, TDC path and buffer shares are scaled from the ring's per-transition jitter by
 the root of the fin ratio of their stages, which reads high because their small stages switch
 faster than a ring transition. The TDC path is the chain of stages that one sample passes
 through, line, replica and drivers, and it reaches the output through the loop's low-pass as
-the divider does. The gain tracking's ±1 LSB dither on the fine code reaches it through the
+the divider does. The gain tracking's ±1 LSB dither on the fine code, at one edge in eight, reaches it through the
 high-pass, as the code quantisation does. The estimate leaves out the reference's own jitter
 and the supply's noise, which you must add for your system. The model's loop runs (bandwidth,
 relock, cold starts) carry a reference of 2 ps rms per edge, stated above, so the relock row
@@ -82,7 +85,7 @@ about 5 ps rms. Near lock the TDC's ±1 codes act as a relay whose gain falls as
 grows, so the logic holds the in-lock loop gain by correlating its dither with the decoded
 error (``doc/blocks/logic.rst``, gain tracking). The model's bandwidth runs take that error as
 their reference jitter. ``doc/phase_noise.png`` shows the phase noise by source at ff_cold on
-the nominal DAC weights, from the model bench of the clean-clone CI run of commit b5dd470.
+the nominal DAC weights, from the model bench of the clean-clone CI run of commit 64372b8.
 
 =========================================  ======  ======  =======  ======
 ring phase noise at 1 MHz (dBc/Hz, est.)   tt      ss_hot  ff_cold  plan
@@ -169,6 +172,7 @@ Plots
 * ``doc/dco_bands.png``: tuning curves of the bands at tt (``make bands``), from the ``dco``
   bench of the clean-clone CI run of commit b5dd470.
 * ``doc/lock_transient.png``: phase error and fine code of the typical loop on transistors after
-  a wake, with the model's run on the same wake (``make lock``).
+  a wake, with the model's run on the same wake, from the ``loop`` bench at tt of the
+  clean-clone CI run of commit 64372b8 (``make lock`` runs the same bench and draws it again).
 * ``doc/phase_noise.png``: phase noise by source at ff_cold on the nominal DAC weights (``make
   phase-noise``), from the model bench run named above.

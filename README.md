@@ -51,8 +51,10 @@ the model's equations in `doc/blocks/model.rst`), the design review in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit e3ce1da
-(`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold. The
+bench that made it. Every figure below comes from the clean-clone CI run of commit 64372b8
+(`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold.
+Its block and loop-bench figures are those of the run of e3ce1da, whose circuits and benches
+are the same. The
 model bench's loop figures come from the model run on the block figures that the same bench
 measured at the corner.
 
@@ -108,20 +110,26 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz (MHz) | at least 3.75 | 4.24 | 4.14 | 4.30 | `model` |
-| greatest bandwidth, 300 to 400 MHz (MHz) | at most 6.25 | 5.53 | 5.35 | 5.86 | `model` |
-| peaking (dB) | at most 2 | 1.49 | 1.55 | 1.48 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.240 | 0.260 | 0.240 | `model` |
-| phase error of fb against ref after relock, worst of 16 noise draws (ps) | at most 25 (20 planned) | 16.94 | 17.98 | 16.87 | `model` |
-| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 8.26 | 9.94 | 8.73 | `model` |
+| least bandwidth, 300 to 400 MHz, worse of the start and the tracking free (MHz) | at least 3.75 | 3.89 | 3.80 | 3.83 | `model` |
+| greatest bandwidth, same (MHz) | at most 6.25 | 6.02 | 6.14 | 5.77 | `model` |
+| peaking, same (dB) | at most 2 | 1.58 | 1.69 | 1.58 | `model` |
+| least / greatest bandwidth with the tracking free (MHz) | | 4.15 / 5.73 | 3.99 / 6.11 | 4.08 / 5.63 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.240 | 0.260 | 0.230 | `model` |
+| phase error of fb against ref after relock, worst of 16 noise draws (ps) | at most 25 (20 planned) | 16.91 | 17.63 | 16.42 | `model` |
+| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 8.25 | 9.94 | 8.51 | `model` |
 | gain normalisation error, 95th percentile (%) | 8 (budget) | 13.52 | 15.51 | 13.62 | `model` |
 
 Every model run carries the loop's own noise. The reference's own jitter (2 ps, stated) and
 the divider, ring and DAC jitter move fb against ref, and the TDC's line, replica and drivers
-(3.3 ps a sample) reach only its reading. The bandwidth is measured on the quantised loop with
-the in-lock gain tracking running, at the lowest and highest gains that 1000 cold starts on the
-same noise fit at each of 300, 350 and 400 MHz, with the smallest phase tone that resolves (up
-to 2.5 ps). Relock is judged on fb against ref, as the worst of 16 noise draws a case, with the
+(3.3 ps a sample) reach only its reading. The bandwidth is measured on the quantised loop at
+the lowest and highest gains that 1000 cold starts on the same noise fit at each of 300, 350
+and 400 MHz, with the smallest phase tone that resolves (up to 2.5 ps), twice: held at the
+start weight that the gain tracking measures in lock, and with the tracking free about its
+settled weight, the lowest-gain case's weight moved two standard deviations of its spread
+down and the highest-gain case's two up.
+The rows take the worse of the two. The start is measured over 192 settling edges and 256
+samples after lock is declared, and until then the loop runs at the weight that KICK gives
+(`start_measurement_window` in `signoff/pending`). Relock is judged on fb against ref, as the worst of 16 noise draws a case, with the
 ring's drift after a wake that the bench measures from the DAC alone.
 
 Every row but cold lock and the fit error is the worst over the nominal DAC weights and the
@@ -161,16 +169,18 @@ the same commit, with no miss (`doc/crossings.rst`).
 
 | figure | limit | value | bench |
 |---|---|---|---|
-| failed cases of 22, closed around the model | 0 | 0 | `logic` |
+| failed cases of 26, closed around the model | 0 | 0 | `logic` |
 | cases where calibration can't succeed and is flagged | at least 1 | 2 | `logic` |
 | outputs unknown after reset | 0 | 0 | `logic` |
 
 The cases are cold start at 300 and 400 MHz with the slowest and fastest parameter sets,
 the phase swept through half a cycle with the reference's falling edge moved by ±150 ps, wake
 with ±0.3% frequency error, two calibrations that can't succeed, loss of lock and relock,
-reset in every state of the sequencer, the register map, and five of the in-lock gain tracking
-(the tracked weight returning from 0.7 and 1.3 times its settled value, its state through
-standby and wake, its freeze outside LOCK and when switched off, and its range clamp), and four
+reset in every state of the sequencer, the register map, nine of the in-lock gain tracking
+(its start weight measured in lock with each corner's parameters, and with saturated samples
+in the measurement, the tracked weight returning from 0.7 and 1.3 times its settled value, its
+state through standby and wake, its freeze outside LOCK and when switched off, and its range
+clamp), and four
 of the sequencer (a KICK write landing in each cycle around every handshake, a plant that never
 gives quiet cycles and a ring that never runs, register writes in LOCK after a wake, and LOCK and
 standby held past the timeout before a relock). These figures are from
