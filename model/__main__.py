@@ -124,7 +124,10 @@ def seed_figures(corner, registers, dither, typical, cases, bandwidth_wanted):
         for judge in analysis.JUDGEMENTS:
             log(f"  jitter transfer of every seed, {JUDGE_TEXT[judge]}, at the cold starts' extreme gains scaled by "
                 f"the seed's typical gains, tones from {analysis.SEED_TONE_SHARES[0]:g} of the error at the TDC input")
-            found = analysis.bandwidth_sets(sets, registers, analysis.SEED_TONE_SHARES, judge=judge)
+            try:
+                found = analysis.bandwidth_sets(sets, registers, analysis.SEED_TONE_SHARES, judge=judge)
+            except analysis.Unresolved as error:
+                found = [{"rows": [], "unresolved": str(error)} for _ in seeds]
             for label, result in zip(seeds, found):
                 widths[label][judge] = result
                 if result["unresolved"]:

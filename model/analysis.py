@@ -23,7 +23,8 @@ FREQUENCY_ERROR = 0.003
 
 
 class Unresolved(RuntimeError):
-    """A jitter-transfer sweep whose response stays inside its noise at the largest tone."""
+    """A jitter-transfer sweep whose response stays inside its noise at the largest tone, or
+    whose runs never start their tracking."""
 
 
 # The comparison window is never shorter than this many cycles
@@ -761,8 +762,8 @@ def measured_start(loop, cycles=START_WAIT):
     for _ in range(cycles):
         loop.step()
     if not np.all(loop.tracked):
-        raise RuntimeError(f"the tracking of {int(np.sum(~loop.tracked))} runs had not started "
-                           f"{cycles} cycles after lock")
+        raise Unresolved(f"the tracking of {int(np.sum(~loop.tracked))} runs had not started "
+                         f"{cycles} cycles after lock")
     return loop.start_weight.astype(float)
 
 

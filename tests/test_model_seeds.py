@@ -389,3 +389,34 @@ def test_set_figures_take_the_worse_of_start_and_free(worse):
     assert "bw_min_mhz" not in model_main.set_figures(estimates, inputs, unresolved, 0.2, 15.0)
     with pytest.raises(ValueError):
         model_main.set_figures(estimates, inputs, {"start": widths_pair(worse)["start"]}, 0.2, 15.0)
+
+
+def test_a_start_that_never_finishes_leaves_the_bandwidth_unresolved():
+    class Held:
+        tracked = np.array([True, False, False])
+        steps = 0
+
+        def step(self):
+            self.steps += 1
+
+    held = Held()
+    with pytest.raises(analysis.Unresolved, match="2 runs"):
+        analysis.measured_start(held, cycles=5)
+    assert held.steps == 5
+
+
+def test_seeds_whose_tracking_never_starts_keep_their_other_figures(monkeypatch):
+    corner = params.from_dict(seeded_file({"value": SEEDS}))
+    registers = params.Registers()
+    dither = analysis.tracking_dither(registers)
+    typical = {f_ref: analysis.typical_gains(fits) for f_ref, fits in analysis.normalise(corner, registers).items()}
+    cases = [(f_ref, kp, kp) for f_ref in analysis.REFERENCES for kp in (40, 50)]
+
+    def never(*args, **options):
+        raise analysis.Unresolved("the tracking of 2 runs had not started 1024 cycles after lock")
+
+    monkeypatch.setattr(analysis, "bandwidth_sets", never)
+    figures, resolved = model_main.seed_figures(corner, registers, dither, typical, cases, True)
+    print(figures)
+    assert not resolved and list(figures) == ["seed 0", "seed 7"]
+    assert all("bw_min_mhz" not in found and found["relock_error_ps"] > 0 for found in figures.values())
