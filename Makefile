@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners model logic bands phase-noise wires crossings clean
+.PHONY: all lint cosim check test signoff lock loop-corners model logic flow bands phase-noise wires crossings clean
 
 all: lint cosim
 
@@ -61,6 +61,10 @@ model:
 # logic bench, once
 logic:
 	$(PYTHON) bench/logic.py
+
+# stock flow of the logic on asap7 at both corners, FLOW_CORES threads (4 unless set)
+flow:
+	$(PYTHON) bench/flow.py
 
 # band ranges at typical
 bands:

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Flow bench: pll_logic through the stock flow on asap7"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from nenuphar.flow_reports import FlowReportError, flow_figures  # noqa: E402
+
+PLATFORM = "asap7"
+DESIGN = "pll_logic"
+VARIANT = "base"
+CONFIG = ROOT / "flow" / "config.mk"
+
+
+def work_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    folder = Path(folder) / "flow" if folder else ROOT / "build" / "flow"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder.resolve()
+
+
+def design_folder(work, kind):
+    return work / kind / PLATFORM / DESIGN / VARIANT
+
+
+def run_flow(work):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        raise FlowReportError("FLOW_HOME does not hold the stock flow's Makefile")
+
+    # Start from empty folders, so that no report of an earlier run is read
+    for kind in ("results", "logs", "reports", "objects"):
+        shutil.rmtree(design_folder(work, kind), ignore_errors=True)
+
+    cores = os.environ.get("FLOW_CORES", "4")
+    command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+               f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+    print(f"flow: {' '.join(command)}", flush=True)
+    log = work / "make.log"
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        done = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT)
+    minutes = (time.monotonic() - start) / 60
+    print(f"flow: make ended with {done.returncode} after {minutes:.1f} minutes on {cores} threads",
+          flush=True)
+    if done.returncode != 0:
+        print("".join(log.read_text().splitlines(keepends=True)[-30:]), flush=True)
+        raise FlowReportError(f"the flow failed, see {log}")
+
+
+def report_area(work):
+    metrics = design_folder(work, "logs") / "6_report.json"
+    try:
+        values = json.loads(metrics.read_text())
+        area = values["finish__design__instance__area__stdcell"]
+        cells = values["finish__design__instance__count__stdcell"]
+    except (OSError, ValueError, KeyError):
+        print(f"flow: no cell area in {metrics}", flush=True)
+        return
+    print(f"flow: {cells} standard cells of {area:.1f} um^2", flush=True)
+
+
+def main():
+    work = work_folder()
+    try:
+        run_flow(work)
+        figures, checks = flow_figures(design_folder(work, "reports"), design_folder(work, "results"),
+                                       design_folder(work, "logs"))
+    except FlowReportError as error:
+        print(f"flow: {error}", flush=True)
+        return 1
+
+    report_area(work)
+    print(f"flow: the worst slack is {checks['slow']} at the slow corner and {checks['fast']} at the fast one",
+          flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+# pll_logic on asap7
+
+export PLATFORM = asap7
+export DESIGN_NAME = pll_logic
+export DESIGN_NICKNAME = pll_logic
+
+# Read the RTL through slang
+export FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)pll_logic.sdc
+
+# Synthesise at the slow corner, repair and time at both
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Floorplan
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.55
+
+# Place for wire length only
+# Timing-driven placement cost half a minute and can't shorten the q path by nanoseconds.
+export GPL_TIMING_DRIVEN = 0
+
+# Repair
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 20
+export SKIP_LAST_GASP = 1
+
+# Repair the worst path only
+# The q path misses the slow corner by several ns. Repairing every failing endpoint then
+# took minutes in floorplan alone for a few ps an iteration, and the rows read the worst slack.
+export TNS_END_PERCENT = 0
+
+# Report each corner
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corner_report.tcl
