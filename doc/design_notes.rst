@@ -1362,3 +1362,20 @@ a third more CPU time from one run to the next.
   -57.45 and -20.92 from c333d49 as above). The machine ran other simulations at the same
   time (a load of 12 to 20 on eight cores), so CPU minutes of separate runs differ by more
   than a tenth.
+
+Logic timing
+------------
+
+- The first flow runs of ``pll_logic`` on asap7 miss setup by about 3.2 to 3.5 ns at the slow
+  corner and 0.9 to 1.0 ns at the fast one, on paths into the filter's ``fine`` register and the
+  gain tracking's accumulator. The filter computes the decode, the cycle count, the gain
+  products, the clamps and the sigma-delta step in one cycle of fb, which takes about 4.7 ns at
+  the slow corner with the 5% derate. From the filter's own mode register, with a whole period,
+  it misses by 2.5 ns. From ``q`` it has only half a period (1040 ps at the 2200 ps
+  constraint), because ``q`` comes from the TDC's retime flops after fb falls and the filter
+  takes it at the next rising edge, and it misses by 3.5 ns. The fix is not made. It needs the
+  filter split over two cycles of fb, or its products behind a register, and either one adds a
+  cycle of loop latency that the model, the co-simulation and the loop bench must carry.
+- The repair in the floorplan ran for minutes on that path at a few ps an iteration while it
+  worked on every failing endpoint. The flow now repairs the worst path only
+  (``TNS_END_PERCENT = 0``).

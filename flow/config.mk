@@ -23,7 +23,8 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
 # Place for wire length only
-# Timing-driven placement cost half a minute and can't shorten the q path by nanoseconds.
+# At 45% utilisation, timing-driven placement took about 50 s more and gained 0.3 ns of
+# slack at the slow corner, on a path that misses by more than 3 ns.
 export GPL_TIMING_DRIVEN = 0
 
 # Repair
@@ -32,7 +33,7 @@ export SETUP_SLACK_MARGIN = 20
 export SKIP_LAST_GASP = 1
 
 # Repair the worst path only
-# The q path misses the slow corner by several ns. Repairing every failing endpoint then
+# The filter's paths miss the slow corner by several ns. Repairing every failing endpoint then
 # took minutes in floorplan alone for a few ps an iteration, and the rows read the worst slack.
 export TNS_END_PERCENT = 0
 

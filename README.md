@@ -45,7 +45,8 @@ lock.
 | model | `model/` | sampled z-domain loop at the reference rate, bit-exact with the logic's datapath, the plant of the logic bench |
 
 The block guides are in `doc/blocks/` (the logic's register map is in `doc/blocks/logic.rst`,
-the model's equations in `doc/blocks/model.rst`), the design review in
+the model's equations in `doc/blocks/model.rst`, the logic's place and route in
+`doc/blocks/flow.rst`), the design review in
 `doc/design_review.rst` and the design failures met on the way in `doc/design_notes.rst`.
 
 ## Results
