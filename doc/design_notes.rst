@@ -1013,9 +1013,17 @@ In-lock gain tracking
   multiplied the wander's variance by 8 and taken the judged weight out of the rows. With the
   measured start the slow trim only removes the normalisation's kp error, so the rows hold from
   the end of the start measurement on, about 450 edges (1.5 µs at 300 MHz) after lock is
-  declared. Until then the loop runs at the weight that KICK gives, and no row covers it. jitter_gain_dither_ps fell from 1.23, 0.88 and 2.23 ps to 0.44, 0.31 and 0.79 ps (tt,
+  declared. Until then the loop runs at the weight that KICK gives, and no row covers it.
+  jitter_gain_dither_ps fell from 1.23, 0.88 and 2.23 ps to 0.44, 0.31 and 0.79 ps (tt,
   ss_hot, ff_cold, worst over the seeds), and from 1.20, 0.84 and 1.40 to 0.42, 0.30 and
   0.50 ps on the nominal weights.
+* In the clean-clone CI run of commit 64372b8 the DAC fault was not caught: its model bench at
+  tt and ss_hot stopped in the bandwidth runs, because with the faulted DAC 336 runs had not
+  finished their start measurement 1024 cycles after lock, and that error stopped the whole
+  model, so relock_error gave no value. A bandwidth batch whose tracking never starts now leaves
+  only the bandwidth figures out, as a tone that never resolves does, and those rows fail. The
+  faulted model at tt then gave relock_error_ps 2324.6 against 20 (``python3 -m model`` on the
+  fault run's parameter file, model).
 
 Relock on the loop's own noise
 ------------------------------
