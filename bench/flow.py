@@ -46,8 +46,13 @@ def run_flow(work):
     print(f"flow: {' '.join(command)}", flush=True)
     log = work / "make.log"
     start = time.monotonic()
+    # Run the stock flow as a make of its own, because a parallel make above it (make -j2 check)
+    # passes its jobs down, and the flow's floorplan rules then fail on a file that another step
+    # writes
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(log, "w") as stream:
-        done = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     minutes = (time.monotonic() - start) / 60
     print(f"flow: make ended with {done.returncode} after {minutes:.1f} minutes on {cores} threads",
           flush=True)
