@@ -1387,3 +1387,9 @@ Logic timing
 - The repair in the floorplan ran for minutes on that path at a few ps an iteration while it
   worked on every failing endpoint. The flow now repairs the worst path only
   (``TNS_END_PERCENT = 0``).
+- In the clean-clone CI run of commit 82263f7 the ``flow`` bench stopped at once on "No rule to
+  make target ... 2_1_floorplan.sdc". ``make -j2 check`` passes its jobs to every make below it,
+  and the stock flow's floorplan rules name a file that the floorplan step writes as a side
+  effect, so a parallel make reaches it before the step has run. The flow had passed under
+  ``signoff sim``, where no make runs above it. The bench now runs the flow with the make
+  variables of the caller removed (``tests/test_flow_bench.py``).
