@@ -173,6 +173,10 @@ the same commit, with no miss (`doc/crossings.rst`).
 | failed cases of 26, closed around the model | 0 | 0 | `logic` |
 | cases where calibration can't succeed and is flagged | at least 1 | 2 | `logic` |
 | outputs unknown after reset | 0 | 0 | `logic` |
+| violations after detailed routing, stock flow on asap7 | 0 | 0 | `flow` |
+| worst slack at the slow corner, 5% derate (ns) | at least 0 | -3.487 (open) | `flow` |
+| worst slack at the fast corner, 5% derate (ns) | at least 0 | -1.033 (open) | `flow` |
+| derate applied, early and late (%) | at least 5 | 5.0 | `flow` |
 
 The cases are cold start at 300 and 400 MHz with the slowest and fastest parameter sets,
 the phase swept through half a cycle with the reference's falling edge moved by ±150 ps, wake
@@ -184,8 +188,12 @@ state through standby and wake, its freeze outside LOCK and when switched off, a
 clamp), and four
 of the sequencer (a KICK write landing in each cycle around every handshake, a plant that never
 gives quiet cycles and a ring that never runs, register writes in LOCK after a wake, and LOCK and
-standby held past the timeout before a relock). These figures are from
-`signoff sim signoff/nenuphar.toml logic` with the final logic.
+standby held past the timeout before a relock). These figures are from the clean-clone CI run
+of commit a87227b. The flow's figures come from the stock OpenROAD flow on the asap7 cells
+(`doc/blocks/flow.rst`): the logic routes with no violation in 14,455 cells of 1643.6 µm², but
+setup misses at both corners on the paths into the loop filter, which computes its whole update
+in one cycle of fb (`slack_slow` and `slack_fast` in `signoff/pending`). The stock flow's LVS
+fails as installed, and no check stands in for it.
 
 ### Faults
 
