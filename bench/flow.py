@@ -3,6 +3,7 @@
 
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -88,7 +89,15 @@ def main():
           flush=True)
     for name, value in figures.items():
         print(f"{name} = {value}", flush=True)
+    print(f"cpu_minutes = {cpu_minutes():.2f}", flush=True)
     return 0
+
+
+def cpu_minutes():
+    """CPU time of this script and the flow's tools, which it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 if __name__ == "__main__":

@@ -687,6 +687,13 @@ while the other deck's write had truncated it. Every other run of the bench had 
 The kit's cells are now written to a temporary file and renamed over ``kit.sp``
 (``tests/test_kit.py`` reads the file beside four writers, and fails on the former write).
 
+The clean-clone run of commit a87227b, with the flow bench and the measured start weight,
+passed every row and fault that is not listed (spec check 2046 s, faults 506 s), and then
+stopped in ``.ci/run``'s cost report, because the flow bench printed no ``cpu_minutes``. The
+bench now prints its own and its tools' CPU time, and the report read that run's folder once
+the line was added to its log. The flow took 25.4 minutes on four threads beside the other
+benches and was the longest bench (35.4 minutes of wall time with its wait for a slot).
+
 None of the attempts brings CI inside 30 minutes. On the slower machine of the earlier runs the
 benches' 234 to 289 CPU-minutes on 8 cores took at least 29 to 36 minutes, and the faults 16 to
 27 more. On the machine of the e3ce1da run the benches ended after 23 minutes and the faults

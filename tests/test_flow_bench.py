@@ -1,6 +1,7 @@
 """Flow bench's call of the stock flow"""
 
 import importlib.util
+import re
 import subprocess
 from pathlib import Path
 
@@ -48,3 +49,15 @@ def test_a_failed_flow_fails_the_bench(flow_bench, tmp_path, monkeypatch):
                         lambda command, **options: subprocess.CompletedProcess(command, 2))
     with pytest.raises(flow_bench.FlowReportError):
         flow_bench.run_flow(tmp_path)
+
+
+def test_the_bench_prints_its_cpu_minutes(flow_bench, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow_bench, "run_flow", lambda work: None)
+    monkeypatch.setattr(flow_bench, "flow_figures",
+                        lambda *folders: ({"route_violations": 0}, {"slow": "setup", "fast": "hold"}))
+    assert flow_bench.main() == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert re.search(r"^route_violations = 0$", printed, re.M)
+    assert re.search(r"^cpu_minutes = [0-9]+\.[0-9]{2}$", printed, re.M)
