@@ -692,7 +692,7 @@ passed every row and fault that is not listed (spec check 2046 s, faults 506 s),
 stopped in ``.ci/run``'s cost report, because the flow bench printed no ``cpu_minutes``. The
 bench now prints its own and its tools' CPU time, and the report read that run's folder once
 the line was added to its log. The flow took 25.4 minutes on four threads beside the other
-benches and was the longest bench (35.4 minutes of wall time with its wait for a slot).
+benches and was the longest bench (35.4 minutes from its log's first to its last line).
 
 None of the attempts brings CI inside 30 minutes. On the slower machine of the earlier runs the
 benches' 234 to 289 CPU-minutes on 8 cores took at least 29 to 36 minutes, and the faults 16 to
