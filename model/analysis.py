@@ -778,12 +778,7 @@ def tracking_wander(loop, groups, count, weights, shift):
     """
     shift = int(logic.used_shift(shift))
     wander = np.empty(count)
-    for k in range(count):
-        chosen = groups == k
-        updates = int(loop.updates[chosen].sum())
-        if updates == 0:
-            raise RuntimeError("the gain tracking made no update")
-        first = np.nonzero(chosen)[0][0]
+    for k, chosen, updates, first in tracking_groups(loop, groups, count):
         correlation = float(loop.correlation[chosen].sum())
         share = float(loop.relay_correlation[chosen].sum()) / correlation if correlation > 0 else 1.0
         share = min(max(share, RELAY_SHARE_MIN), 1.0)
@@ -834,6 +829,17 @@ def converge_tracking(loop, groups, start, converge=CONVERGE, shift=Registers.tr
     return weight
 
 
+def tracking_groups(loop, groups, count):
+    """Each group of runs as (k, its runs, its tracking updates, its first run); a group
+    without an update fails."""
+    for k in range(count):
+        chosen = groups == k
+        updates = int(loop.updates[chosen].sum())
+        if updates == 0:
+            raise RuntimeError("the gain tracking made no update")
+        yield k, chosen, updates, np.nonzero(chosen)[0][0]
+
+
 def tracking_reading(loop, groups, count):
     """The gain tracking's reading of the in-lock gain against its target, 16*kp*S/(alpha*D), per group of runs.
 
@@ -841,12 +847,7 @@ def tracking_reading(loop, groups, count):
     correlation was last cleared, divided by D. Runs of a group share alpha, kp and D.
     """
     readings = np.empty(count)
-    for k in range(count):
-        chosen = groups == k
-        updates = int(loop.updates[chosen].sum())
-        if updates == 0:
-            raise RuntimeError("the gain tracking made no update")
-        first = np.nonzero(chosen)[0][0]
+    for k, chosen, updates, first in tracking_groups(loop, groups, count):
         readings[k] = (16 * loop.kp[first] * loop.correlation[chosen].sum() / updates
                        / (loop.runs.alpha[first] * loop.runs.track_dither[first]))
     return readings
