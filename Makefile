@@ -44,15 +44,12 @@ lock:
 clean:
 	rm -rf $(BUILD)
 
-# loop bench at the extreme corners at 400 MHz as in CI (fitted oscillator and divider), and
-# at every corner at 300 MHz (all transistors at tt), one run at a time
+# loop bench with every block as transistors at the extreme corners, at 400 MHz as in CI,
+# one run at a time (CI runs the fitted oscillator and divider there)
 LOOP_CORNERS := $(BUILD)/loop_corners
 loop-corners:
-	$(SIGNOFF) sim $(CONFIG) loop --corner ss_hot --out $(LOOP_CORNERS)/ss_hot_400 -j 1
-	$(SIGNOFF) sim $(CONFIG) loop --corner ff_cold --out $(LOOP_CORNERS)/ff_cold_400 -j 1
-	LOOP_REFERENCE_MHZ=300 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(LOOP_CORNERS)/tt_300 -j 1
-	LOOP_REFERENCE_MHZ=300 $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot --out $(LOOP_CORNERS)/ss_hot_300 -j 1
-	LOOP_REFERENCE_MHZ=300 $(SIGNOFF) sim $(CONFIG) loop --corner ff_cold --out $(LOOP_CORNERS)/ff_cold_300 -j 1
+	LOOP_MODE=transistors $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot --out $(LOOP_CORNERS)/ss_hot -j 1
+	LOOP_MODE=transistors $(SIGNOFF) sim $(CONFIG) loop --corner ff_cold --out $(LOOP_CORNERS)/ff_cold -j 1
 
 # model bench at every corner
 model:

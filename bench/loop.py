@@ -41,6 +41,8 @@ BANDWIDTH = 5e6
 KLU = True
 # nice value of the settling script and its runs
 PRIORITY = -5
+MODE_VARIABLE = "LOOP_MODE"
+MODES = ("transistors", "behavioural")
 
 
 def log(text):
@@ -62,8 +64,18 @@ def settling_rule(codes, flags):
     return restart.settled_stop(codes, flags, SETTLE_WINDOW, SETTLE_LSB, AFTER_LOCK)
 
 
-def mode_for(corner):
-    """Every block as transistors at typical; elsewhere the fitted behavioural oscillator and divider."""
+def mode_for(corner, forced=None):
+    """Every block as transistors at typical; elsewhere the fitted behavioural oscillator and divider.
+
+    $LOOP_MODE, where set, gives the mode at every corner (make loop-corners runs every block
+    as transistors at the extreme corners).
+    """
+    if forced is None:
+        forced = os.environ.get(MODE_VARIABLE, "")
+    if forced:
+        if forced not in MODES:
+            raise ValueError(f"${MODE_VARIABLE} is {forced!r}, not one of {', '.join(MODES)}")
+        return forced
     return "transistors" if corner == "tt" else "behavioural"
 
 
