@@ -28,6 +28,184 @@ coarse tuning              6-bit switched-capacitor band, chosen by band search
 fine tuning                10-bit current DAC with a first-order sigma-delta residue
 =========================  ==========================================================
 
+Integration
+-----------
+
+The PLL is two parts that you place side by side and connect as below: the analog core
+``pll_analog`` (``analog/pll_analog.sp``, the ring, the DAC, the divider, the TDC and the output
+buffer) and the logic ``pll_logic`` (``rtl/pll_logic.sv``, synthesised in the kit's standard
+cells). Both run from one 0.7 V supply.
+
+Your pins
+~~~~~~~~~
+
+=============  =====  =====  ====================================================================
+pin            dir    width  use
+=============  =====  =====  ====================================================================
+``vdd``        in     1      0.7 V ±5%, analog core and logic
+``vss``        in     1      ground
+``ref``        in     1      reference clock, 300 to 400 MHz, 50% duty, to ``ref`` of the core and
+                             ``ref_clock`` of the logic; it must keep running in standby
+``reset``      in     1      asynchronous power-on reset of the logic, active high
+``addr``       in     5      register address
+``wdata``      in     16     register write data
+``we``         in     1      write enable, sampled on the rising reference edge
+``rdata``      out    16     read data, combinational from the registers
+``locked``     out    1      lock flag, high in LOCK and after a wake
+``cal_error``  out    1      the last gain normalisation failed and the default gains are in use
+``out``        out    1      forwarded clock, 4.8 to 6.4 GHz, into the link clock driver's input
+                             (20 fF of gate and wire)
+=============  =====  =====  ====================================================================
+
+Connections between the two parts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==================  ===================  ==============================================================
+core pin            logic port           meaning
+==================  ===================  ==============================================================
+``band0..band5``    ``band[5:0]``        coarse band, higher is slower, set by band search
+``fine0..fine9``    ``fine[9:0]``        fine code of the DAC, updated on fb's rising edge
+``en``              ``en``               ring, DAC and TDC enable, low in standby
+``rst``             ``div_rst``          divider reset, released while the ring is stopped
+``q0..q15``         ``q[15:0]``          TDC thermometer, retimed on fb's falling edge
+``fb``              ``fb``               divided clock, ck / 16
+==================  ===================  ==============================================================
+
+The logic's flow constrains these ports with the delays and loads of the core's own inputs and
+outputs (``doc/blocks/flow.rst``). Keep the wires between the two parts short, because the fine
+code and ``q`` are timed within one fb cycle and half of one.
+
+Registers
+---------
+
+Writes take effect on the rising reference edge and reads are combinational. Fields that are not
+listed read 0, and writes to read-only addresses are ignored. A configuration write in ACQUIRE or
+LOCK applies within a few cycles with no other effect on the loop. The fields are described in
+full in ``doc/blocks/logic.rst``.
+
+=====  ================  ======  =========================================================================
+addr   name              access  fields (reset value)
+=====  ================  ======  =========================================================================
+0      ``CTRL``          rw      [0] standby request (0), [1] recalibrate, cleared when taken (0)
+1      ``STATUS``        ro      [0] locked, [1] cal_error, [2] cal_done, [3] timed out, [6:4] state,
+                                 [7] in standby
+2      ``ALPHA``         rw      proportional target, 2^-16 (3703)
+3      ``BETA``          rw      integral target, 2^-22 (3347)
+4      ``GAINS``         rw      [7:0] default kp (27), [15:8] default ki (33)
+5      ``GAINS_NOW``     ro      [7:0] kp in use, [15:8] ki in use
+6      ``LOCK``          rw      [7:0] lock count (64), [15:8] normalisation pairs (64)
+7      ``WAKE``          rw      [7:0] updates at four times the gains after a wake (128),
+                                 [15:8] updates at twice the gains (96)
+8      ``KICK``          rw      proportional step of a ±1 code, 1/4096 LSB (2048)
+9      ``BAND``          ro      [5:0] band
+10     ``FINE``          ro      [9:0] fine code
+11     ``INTEGRATOR``    ro      integrator bits 21 to 6
+12     ``SLOPE_SUM``     ro      signed sum of code steps in the last fit
+13     ``SLOPE_PAIRS``   ro      [8:0] pairs in the last fit
+14     ``WEIGHT_NOW``    ro      [6:0] weight of the ±1 codes from normalisation, 1/64
+15     ``TRACK``         rw      [0] gain tracking (1), [1] measured start (1), [5:4] dither in LSB (1),
+                                 [7:6] dither at one edge in 2^R (3), [12:8] shift (22)
+16     ``TRACK_RANGE``   rw      [6:0] least tracked weight (8), [14:8] greatest tracked weight (127)
+17     ``TRACK_WEIGHT``  ro      [6:0] weight of the ±1 codes in use, 1/64
+18     ``TIMEOUT``       rw      timeout of a wait on the loop, in 16 reference cycles (256)
+19     ``TIMEOUTS``      ro      [7:0] timeouts since reset, [10:8] state of the last one
+20-31  reserved          ro      0
+=====  ================  ======  =========================================================================
+
+The states in ``STATUS[6:4]`` are 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 NORMALISE, 4 LOCK, 5 STANDBY
+and 6 WAKE.
+
+Setting up for your reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop's bandwidth is set by the targets ``ALPHA`` and ``BETA``, which gain normalisation
+divides by the measured gain of the DCO and TDC. They depend on the reference frequency. Write
+them during band search, within 816 reference cycles of the release of ``reset``, so that the
+normalisation that follows uses them, or write them later and set ``CTRL[1]`` to recalibrate.
+For a 5 MHz loop:
+
+.. code-block:: text
+
+   alpha = 0.72 * 2 * pi * 5 MHz / f_ref       ALPHA = round(alpha * 2^16)
+   beta  = alpha^2 / 4                          BETA  = round(beta * 2^22)
+
+==============  =========  ========
+reference       ``ALPHA``  ``BETA``
+==============  =========  ========
+300 MHz         4941       5961
+350 MHz         4235       4380
+400 MHz         3706       3353
+==============  =========  ========
+
+Every other register can stay at its reset value. The reset values of ``ALPHA`` and ``BETA``
+(3703 and 3347) suit a 400 MHz reference.
+
+Start-up
+--------
+
+After ``reset`` the logic runs the whole calibration by itself, and you only wait for ``locked``:
+
+#. The divider is held for three reference cycles, then released at a falling reference edge,
+   and the ring starts at band 32 and fine code 512.
+#. Band search picks the 6-bit band from bit 5 down, with 8 cycles to settle and 128 cycles of
+   fb edge count for each bit, 816 reference cycles in all (2.7 µs at 300 MHz).
+#. The loop closes in ACQUIRE at twice the default gains of ``GAINS``. The cycle counter
+   pulls the frequency in, and the TDC takes over near lock.
+#. Once the loop has been quiet for the lock count, NORMALISE walks the fine code in a triangle
+   inside the TDC's range, fits the TDC's response to the code and sets kp and ki from
+   ``ALPHA`` and ``BETA``. A fit that fails sets ``cal_error`` and keeps the default gains.
+#. LOCK follows at the normalised gains, and ``locked`` rises after the lock count of quiet
+   cycles. Gain tracking then measures the TDC's small-signal gain in lock, about 450 fb
+   edges, and trims it from there for as long as the loop stays in LOCK.
+
+The whole start takes at most 10 µs (``cold_lock`` in the performance table below). Each wait on
+the loop has a timeout (``TIMEOUT``), after which the sequence starts again as after reset and
+``STATUS[3]`` is set. A slip of a whole cycle or 16 saturated cycles in a row in LOCK send the
+loop back to ACQUIRE with its gains kept, and ``locked`` falls until it is quiet again.
+
+Standby and wake
+----------------
+
+Between bursts you set ``CTRL[0]``. The loop holds, the logic takes the fine code and integrator
+as presets, ``en`` falls at a rising reference edge and the divider is reset at the next falling
+edge. The ring stops with ck low, the band, fine and integrator codes are kept, and only the
+reference side of the logic keeps clocking. Standby has no timeout and lasts at least three
+reference cycles.
+
+When you clear ``CTRL[0]``, the divider is released at a falling reference edge while the ring
+is still stopped, and ``en`` rises at the next rising edge, the wake edge. The ring starts on
+the current that it stopped with, and the divider counts from the ring's first edge, so the
+first fb edge lands within 80 ps of its reference edge (``restart_error``). The loop runs at
+four times its gains for ``WAKE[7:0]`` updates and twice for ``WAKE[15:8]``, then at its normal
+gains, and ``locked`` stays high through the wake. With a 0.3% frequency error after standby,
+the phase error stays under 25 ps from at most 0.26 µs after the wake (``relock_time``).
+
+=================================  ==========================================
+event                              codes and flags
+=================================  ==========================================
+``CTRL[0]`` set in LOCK            loop held, ``locked`` falls
+two snapshots later                fine code and integrator taken as presets
+next rising reference edge         ``en`` falls, ring stops
+next falling reference edge        divider reset
+``CTRL[0]`` cleared                divider released at a falling edge
+next rising reference edge         ``en`` rises (wake edge), ring restarts
+first fb edge                      codes kept, residue cleared
+wake schedule                      4x, then 2x, then normal gains, ``locked``
+=================================  ==========================================
+
+A set ``CTRL[0]`` outside LOCK is taken once the loop reaches LOCK.
+
+Performance
+-----------
+
+The table gives each row of the specification and of the project's configuration at every
+corner: tt (0.7 V, 25 °C), ss_hot (0.665 V, 125 °C, passives +15%) and ff_cold (0.735 V,
+-40 °C, passives -15%). The row's description says whether its figure comes from the model,
+the schematic or the logic. A figure from the model is the z-domain loop run on the block
+figures that the same bench measured on the schematic at that corner.
+
+.. include:: performance.rst
+
 Jitter
 ------
 
