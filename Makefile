@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners model logic flow bands phase-noise wires crossings clean
+.PHONY: all lint cosim check test signoff lock loop-corners loop-step model logic flow bands phase-noise wires crossings clean
 
 all: lint cosim
 
@@ -50,6 +50,10 @@ LOOP_CORNERS := $(BUILD)/loop_corners
 loop-corners:
 	LOOP_MODE=transistors $(SIGNOFF) sim $(CONFIG) loop --corner ss_hot --out $(LOOP_CORNERS)/ss_hot -j 1
 	LOOP_MODE=transistors $(SIGNOFF) sim $(CONFIG) loop --corner ff_cold --out $(LOOP_CORNERS)/ff_cold -j 1
+
+# typical loop bench at a 1 ps largest step against the 2 ps of CI
+loop-step:
+	LOOP_MAX_STEP_PS=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/loop_step -j 1
 
 # model bench at every corner
 model:

@@ -43,6 +43,7 @@ KLU = True
 PRIORITY = -5
 MODE_VARIABLE = "LOOP_MODE"
 MODES = ("transistors", "behavioural")
+STEP_VARIABLE = "LOOP_MAX_STEP_PS"
 
 
 def log(text):
@@ -58,6 +59,20 @@ def alpha(f_ref):
     for the first cycles after a wake.
     """
     return 0.72 * 2 * math.pi * BANDWIDTH / f_ref
+
+
+def max_step(default=closed_loop.Setup.max_step):
+    """Largest time step of the closed-loop decks: $LOOP_MAX_STEP_PS where set (make loop-step)."""
+    text = os.environ.get(STEP_VARIABLE, "")
+    if not text:
+        return default
+    try:
+        step = float(text) * 1e-12
+    except ValueError:
+        raise ValueError(f"${STEP_VARIABLE} is {text!r}, not a number of ps") from None
+    if not 0.1e-12 <= step <= default:
+        raise ValueError(f"${STEP_VARIABLE} of {text} ps is outside 0.1 to {default * 1e12:g} ps")
+    return step
 
 
 def settling_rule(codes, flags):
@@ -146,7 +161,8 @@ def main():
     folder = Path(values["dir"])
     mode = mode_for(values["corner"])
     started = time.monotonic()
-    log(f"loop bench at {values['corner']}, {mode}, {f_ref / 1e6:g} MHz reference")
+    log(f"loop bench at {values['corner']}, {mode}, {f_ref / 1e6:g} MHz reference, "
+        f"{max_step() * 1e12:g} ps largest step")
 
     # code and TDC step at this corner, side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -160,7 +176,8 @@ def main():
         f"{spice.cpu_minutes():.2f} CPU-minutes")
 
     base = closed_loop.Setup(mode="transistors", f_ref=f_ref, band=code.band, fine=code.fine, vring=code.vring,
-                             cycles=SETTLE_LIMIT, kp=kp, ki=ki, gear=WAKE_GEAR, lock_count=LOCK_COUNT, klu=KLU)
+                             cycles=SETTLE_LIMIT, kp=kp, ki=ki, gear=WAKE_GEAR, lock_count=LOCK_COUNT, klu=KLU,
+                             max_step=max_step())
 
     # restart and frequency on the transistor deck, loop held
     log("preset run on transistors, loop held, reference unshifted")

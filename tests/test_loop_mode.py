@@ -34,3 +34,17 @@ def test_an_unknown_mode_fails(loop_bench, monkeypatch):
     monkeypatch.setenv("LOOP_MODE", "transistor")
     with pytest.raises(ValueError):
         loop_bench.mode_for("ss_hot")
+
+
+def test_the_largest_step_is_two_ps_unless_set(loop_bench, monkeypatch):
+    monkeypatch.delenv("LOOP_MAX_STEP_PS", raising=False)
+    assert loop_bench.max_step() == pytest.approx(2e-12)
+    monkeypatch.setenv("LOOP_MAX_STEP_PS", "1")
+    assert loop_bench.max_step() == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("text", ["one", "0", "4", "-1"])
+def test_a_garbled_or_outside_step_fails(loop_bench, monkeypatch, text):
+    monkeypatch.setenv("LOOP_MAX_STEP_PS", text)
+    with pytest.raises(ValueError):
+        loop_bench.max_step()
