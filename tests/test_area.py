@@ -39,8 +39,10 @@ def test_small_netlist_known_answer():
     assert row.fin_gates == 30                     # 12 fins under two gates, 6 under one
     assert row.columns == (4 * 2 + 2) + (2 + 2)    # columns of three fins, two breaks a device
     assert row.transistor_area * 1e12 == pytest.approx(14 * COLUMN_UM2, rel=1e-9)
-    assert row.capacitance == pytest.approx(10e-15, rel=1e-12)
-    assert row.capacitor_area * 1e12 == pytest.approx(10 / MOM_FF_PER_UM2, rel=1e-3)
+    assert row.capacitance == pytest.approx(4e-15, rel=1e-12)
+    assert row.gate_capacitance == pytest.approx(10e-15, rel=1e-12)
+    gate_ff_per_um2 = 0.0368 / (COLUMN_UM2 / 3)
+    assert row.capacitor_area * 1e12 == pytest.approx(4 / MOM_FF_PER_UM2 + 10 / gate_ff_per_um2, rel=1e-3)
     assert row.resistor_area * 1e12 == pytest.approx(1000 * 0.020 * 0.054, rel=1e-9)
 
 
@@ -163,7 +165,8 @@ def test_dac_passives_by_hand(rows):
     row = rows["dco_dac"]
     assert row.devices == 26 + 10 * 9
     assert row.fins == 10002
-    assert row.capacitance == pytest.approx(155e-12, rel=1e-9)
+    assert row.capacitance == 0
+    assert row.gate_capacitance == pytest.approx(155e-12, rel=1e-9)
     ohms = 9e3 + 51.5e3 + 50e3 + 32e3 + 10e3 + 3.2e3 + 56.25 + 2e6 + 900 + 5.15e3
     assert row.resistance == pytest.approx(ohms, rel=1e-9)
 
@@ -171,7 +174,7 @@ def test_dac_passives_by_hand(rows):
 def test_top_is_the_sum_of_blocks_and_its_own_lines(rows):
     total = rows[area.TOP]
     parts = [rows[name] for name in area.BLOCKS] + [rows["top level"]]
-    for attribute in ("devices", "fins", "fin_gates", "capacitance", "resistance", "area"):
+    for attribute in ("devices", "fins", "fin_gates", "capacitance", "gate_capacitance", "resistance", "area"):
         assert getattr(total, attribute) == pytest.approx(sum(getattr(part, attribute) for part in parts), rel=1e-12)
     assert all(rows[name].fins > 0 and rows[name].area > 0 for name in area.BLOCKS)
 
@@ -254,3 +257,10 @@ def test_thickness_and_sheet_match_the_extracted_cells():
     assert len(sheets) > 1000
     assert statistics.median(sheets) == pytest.approx(area.GATE_SHEET, rel=0.01)
     assert thicknesses["M1"] == thicknesses["M2"] == {area.METAL_THICKNESS}
+
+
+def test_band_capacitors_are_fingers_and_dac_filters_gates(rows):
+    ring = rows["dco_ring"]
+    assert ring.capacitance == pytest.approx(3 * 170.1e-15, rel=1e-9)
+    assert ring.gate_capacitance == 0
+    assert rows["dco_dac"].capacitor_area > 20 * ring.capacitor_area

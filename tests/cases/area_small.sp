@@ -1,4 +1,4 @@
-* area estimate case: two transistors, an area capacitor, a wire load and a resistor
+* area estimate case: transistors, a rail and a coupling capacitor, a wire load and a resistor
 
 .subckt area_leaf vdd vss in out nsource=6
 Nsource out in vdd vdd pmos_rvt l=40n nfin={nsource}   $ 12 fins by the instance, two gates in series
@@ -9,5 +9,6 @@ Cout out vss {cwire}
 .subckt area_top vdd vss in out
 Xleaf vdd vss in out area_leaf nsource=12
 Cfilter out vss {10f*cscale}
+Ccouple in out {4f*cscale}
 Rbias out vdd {7.14k*rscale}
 .ends area_top
