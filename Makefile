@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners loop-step model logic flow bands phase-noise wires crossings clean
+.PHONY: all lint cosim check test signoff lock loop-corners loop-step area model logic flow bands phase-noise wires crossings clean
 
 all: lint cosim
 
@@ -54,6 +54,10 @@ loop-corners:
 # typical loop bench at a 1 ps largest step against the 2 ps of CI
 loop-step:
 	LOOP_MAX_STEP_PS=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(BUILD)/loop_step -j 1
+
+# area estimate of the analog blocks from their netlists
+area:
+	$(PYTHON) -m nenuphar.area --rst doc/analog_area.rst
 
 # model bench at every corner
 model:

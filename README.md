@@ -143,15 +143,16 @@ inside its row, and the fit error on the real noise is over its 8% budget at eve
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and twenty seeds (ps) | at most 5 (stretch 4) | 2.37 | 2.36 | 2.89 | `model` |
-| rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.35 | 2.35 | 2.31 | `model` |
-| rms error at the TDC input (ps) | | 4.85 | 5.09 | 4.66 | `model` |
+| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and twenty seeds (ps) | at most 5 (stretch 4) | 2.07 | 2.21 | 2.00 | `model` |
+| rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.06 | 2.21 | 1.90 | `model` |
+| rms error at the TDC input (ps) | | 4.72 | 5.02 | 4.46 | `model` |
 | reference jitter in every model run (ps, stated) | | 2.0 | 2.0 | 2.0 | `model` |
 | ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.86 | -84.31 | -85.62 | `model` |
 | ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.58 | -86.90 | -88.19 | `model` |
 
-The shares of each source are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at
-ff_cold.
+The worst figures are from the clean-clone CI run of commit a87227b, and the nominal ones and
+the TDC input from that of 64372b8, whose model figures are the same. The shares of each source
+are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at ff_cold.
 
 ### Estimated layout and crossings (schematic)
 
