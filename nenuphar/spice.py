@@ -115,6 +115,17 @@ def run_timed(deck, folder, expect=(), end_time=None, quiet=False, pause=None):
         text, code, more = execute(gear, folder, log)
         cpu += more
 
+        # Retry on the default sparse solver, because the all-transistor loop at ff_cold
+        # collapsed its step with KLU under either method and ran through without it.
+        source = last.read_text().splitlines()
+        if code != 0 and _step_collapsed(text) and without_klu(source) != source:
+            sparse = folder / f"{last.stem}_sparse.sp"
+            sparse.write_text("\n".join(without_klu(source)) + "\n")
+            if not quiet:
+                print(f"  ngspice {sparse.name} (time step collapsed with KLU)", file=sys.stderr, flush=True)
+            text, code, more = execute(sparse, folder, log)
+            cpu += more
+
     problems = pause_problems(text.splitlines()) if pause else [line for line in text.splitlines() if _bad(line)]
     if code != 0 or problems:
         detail = problems[0] if problems else f"exit code {code}"
@@ -264,6 +275,16 @@ def with_gear(lines):
         changed.append(line)
     if not found:
         changed.insert(1, ".options method=gear")
+    return changed
+
+
+def without_klu(lines):
+    """The deck on ngspice's default sparse solver in place of KLU."""
+    changed = []
+    for line in lines:
+        if re.match(r"^\s*\.options?\b", line, re.IGNORECASE):
+            line = re.sub(r"\s+klu\b(?!\s*=)", "", line, flags=re.IGNORECASE)
+        changed.append(line)
     return changed
 
 

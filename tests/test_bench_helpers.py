@@ -653,3 +653,45 @@ def test_bias_presets_name_the_held_nodes_and_on_request_the_bits_gate():
 def test_bias_presets_need_every_node():
     with pytest.raises(KeyError):
         closed_loop.bias_presets("xdac", {"vref": 0.348, "vbp": 0.3483}, closed_loop.BIAS_NODES)
+
+
+def test_without_klu_keeps_every_other_option():
+    deck = ["* klu deck", ".options method=trap minbreak=1e-15 rshunt=1e10 klu", "rklu a 0 1k", ".end"]
+    plain = spice.without_klu(deck)
+    assert plain == ["* klu deck", ".options method=trap minbreak=1e-15 rshunt=1e10", "rklu a 0 1k", ".end"]
+    assert spice.without_klu(plain) == plain
+
+
+def test_collapsed_step_with_klu_runs_on_the_sparse_solver(tmp_path, monkeypatch):
+    print("a KLU deck whose step collapses with trap and with gear, and runs without KLU")
+    deck = tmp_path / "loop.sp"
+    deck.write_text("* klu loop\n.options method=trap klu\n.tran 1p 1n\n.end\n")
+    outputs = {"loop.sp": ("doAnalyses: TRAN: Timestep too small\n", 1, 1.0),
+               "loop_gear.sp": ("doAnalyses: TRAN: Timestep too small\n", 1, 1.0),
+               "loop_sparse.sp": ("end_time = 1e-09\n", 0, 2.0)}
+    ran = []
+
+    def fake(path, folder, log):
+        ran.append(path.name)
+        return outputs[path.name]
+
+    monkeypatch.setattr(spice, "_ngspice", fake)
+    assert spice.run(deck, tmp_path, expect=["end_time"], quiet=True) == {"end_time": 1e-9}
+    assert ran == ["loop.sp", "loop_gear.sp", "loop_sparse.sp"]
+    text = (tmp_path / "loop_sparse.sp").read_text()
+    assert "klu" not in text.split("\n")[1] and "method=trap" in text
+
+
+def test_collapsed_step_without_klu_is_not_run_again(tmp_path, monkeypatch):
+    deck = tmp_path / "loop.sp"
+    deck.write_text("* loop\n.options method=trap\n.tran 1p 1n\n.end\n")
+    ran = []
+
+    def fake(path, folder, log):
+        ran.append(path.name)
+        return ("doAnalyses: TRAN: Timestep too small\n", 1, 1.0)
+
+    monkeypatch.setattr(spice, "_ngspice", fake)
+    with pytest.raises(spice.SimulationFailed):
+        spice.run(deck, tmp_path, quiet=True)
+    assert ran == ["loop.sp", "loop_gear.sp"]
