@@ -29,6 +29,10 @@ BIAS_NODES = ("vref", "vbp", "vbf")
 HELD_NODES = ("vref", "vbp")
 TAPS = 16
 DIVISION = 16
+# blocks of pll_analog, each on its own supply in the power bench's decks
+ANALOG_CELLS = ("dco_dac", "dco_ring", "div16", "tdc", "clkbuf")
+SPLIT_CORE = "pll_analog_split"
+FEED_SOURCE = "vfeed"
 
 # The fine-code register fields are in 1/64 LSB (kp) and 1/4096 LSB (ki) per half step.
 KP_UNIT = 1 / 64
@@ -62,6 +66,8 @@ class Setup:
     integrator: int = None      # preset integrator in 1/64 LSB, fine * 64 when not given
     extra_save: list = field(default_factory=list)
     klu: bool = False           # KLU in place of the default sparse solver
+    supplies: bool = False      # every analog block on a supply source of its own
+    awake: bool = True          # False holds the standby request, so the ring never starts
 
 
 @dataclass
@@ -171,6 +177,78 @@ def dac_alone_deck(values, folder, setup, en_source=None, control=None, name="da
     return spice.write_deck(folder / f"{name}.sp", title, lines)
 
 
+def supply_node(cell):
+    return f"vdd_{cell}"
+
+
+def supply_source(cell):
+    return f"vsupply_{cell}"
+
+
+def supply_currents():
+    """Probes of the split core's deck: each block's supply, the kit drivers' vdd and the ring's feed."""
+    return [f"i({supply_source(cell)})" for cell in ANALOG_CELLS] + ["i(vsupply)", f"i(v.xpll.{FEED_SOURCE})"]
+
+
+def split_supplies(text, name=SPLIT_CORE):
+    """pll_analog's netlist with each block's vdd on a port of its own (supply_node), in place of vdd.
+
+    The DAC reaches vring through a 0 V source (FEED_SOURCE), whose current is the ring stages'
+    share of the DAC's supply. A line that is not a block instance and names vdd fails, and so
+    does a block that is missing or placed twice.
+    """
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    lines, placed, inside = [], [], False
+    for line in joined:
+        words = line.split("$")[0].split()
+        lowered = [word.lower() for word in words]
+        if not words or words[0].startswith("*"):
+            lines.append(line)
+            continue
+        if lowered[0] == ".subckt" and lowered[1] == "pll_analog":
+            if lowered.count("vdd") != 1:
+                raise ValueError("pll_analog's ports do not name vdd once")
+            ports = [word for port in words[2:] for word in
+                     ([supply_node(cell) for cell in ANALOG_CELLS] if port.lower() == "vdd" else [port])]
+            lines.append(" ".join([".subckt", name, *ports]))
+            inside = True
+            continue
+        if lowered[0] == ".ends" and inside:
+            lines += [f"{FEED_SOURCE} vring_feed vring 0", f".ends {name}"]
+            inside = False
+            continue
+        cell = lowered[spice.cell_position(words)] if lowered[0].startswith("x") and len(words) > 2 else None
+        if cell in ANALOG_CELLS:
+            nodes = lowered[1:spice.cell_position(words)]
+            if nodes.count("vdd") != 1 or (cell == "dco_dac" and nodes.count("vring") != 1):
+                raise ValueError(f"{words[0]}: not one vdd pin{' and one vring pin' if cell == 'dco_dac' else ''}")
+            renamed = {"vdd": supply_node(cell), **({"vring": "vring_feed"} if cell == "dco_dac" else {})}
+            lines.append(" ".join(renamed.get(word.lower(), word) if 0 < index < spice.cell_position(words) else word
+                                  for index, word in enumerate(words)))
+            placed.append(cell)
+            continue
+        if "vdd" in lowered:
+            raise ValueError(f"{words[0]} names vdd, which has no block to go with")
+        lines.append(line)
+    if inside or sorted(placed) != sorted(ANALOG_CELLS):
+        raise ValueError(f"pll_analog places {placed}, not each of {', '.join(ANALOG_CELLS)} once")
+    return "\n".join(lines) + "\n"
+
+
+def write_split_core(folder):
+    """Write split_supplies of analog/pll_analog.sp into the run folder."""
+    source = ROOT / "analog" / "pll_analog.sp"
+    path = Path(folder) / f"{SPLIT_CORE}.sp"
+    path.write_text(f"* {SPLIT_CORE}: written by nenuphar/closed_loop.py from analog/pll_analog.sp\n"
+                    + split_supplies(source.read_text()))
+    return path
+
+
 def bias_presets(dac, bias, nodes=HELD_NODES):
     """The .ic terms that start instance dac's bias nodes from dac_bias's voltages."""
     return " ".join(f"v({dac}.{node})={bias[node]:.4f}" for node in nodes)
@@ -233,7 +311,7 @@ def stop_time(setup):
     return (math.floor(stop / 1e-12) + 0.5) * 1e-12
 
 
-def wake_lines(vdd):
+def wake_lines(vdd, awake=True):
     """Standby control: rst from a flop on the inverted reference, en from a flop on the reference.
 
     The awake request is already high at time zero. The rst flop takes it at the release
@@ -248,7 +326,7 @@ def wake_lines(vdd):
     high, low = f"{vdd:g}", "0"
     return [
         "* standby and wake",
-        *dco.driver_lines("awake", "dc 0"),
+        *dco.driver_lines("awake", "dc 0" if awake else f"dc {vdd:g}"),
         f"Xref_n ref vdd 0 ref_n {INVERTER}",
         f"Xrst_flop ref_n awake rst vdd 0 {FLOP}",
         f"Xen_flop ref rst en vdd 0 {FLOP}",
@@ -286,7 +364,10 @@ def deck(setup, values, folder, paused=False, presets=HELD_NODES):
         f".include {values['netlist']}",
         f".include {folder / 'kit.sp'}",
     ]
-    if setup.mode == "transistors":
+    if setup.mode == "transistors" and setup.supplies:
+        lines.append(f".include {write_split_core(folder)}")
+        lines += [f"{supply_source(cell)} {supply_node(cell)} 0 {{vdd}}" for cell in ANALOG_CELLS]
+    elif setup.mode == "transistors":
         lines.append(f".include {ROOT / 'analog' / 'pll_analog.sp'}")
     elif setup.mode == "behavioural":
         lines += [f".include {ROOT / 'bench' / 'behavioural' / name}"
@@ -304,7 +385,7 @@ def deck(setup, values, folder, paused=False, presets=HELD_NODES):
         f"Xref2 ref_b vdd 0 ref {REFERENCE_DRIVER[1]}",
     ]
 
-    lines += wake_lines(vdd)
+    lines += wake_lines(vdd, setup.awake)
 
     # band code through kit inverters
     lines.append("* band")
@@ -317,7 +398,8 @@ def deck(setup, values, folder, paused=False, presets=HELD_NODES):
     taps = " ".join(f"q{bit}" for bit in range(TAPS))
     lines.append("* analog core")
     if setup.mode == "transistors":
-        lines += [f"Xpll vdd 0 ref en rst {band} {fine} {taps} fb out pll_analog", "Clink out 0 {20f*cscale}"]
+        core, supplies = (SPLIT_CORE, " ".join(map(supply_node, ANALOG_CELLS))) if setup.supplies else ("pll_analog", "vdd")
+        lines += [f"Xpll {supplies} 0 ref en rst {band} {fine} {taps} fb out {core}", "Clink out 0 {20f*cscale}"]
         ring_node, ck_node = "xpll.vring", "xpll.ck"
     else:
         low, high = setup.fband
@@ -357,14 +439,15 @@ def deck(setup, values, folder, paused=False, presets=HELD_NODES):
         lines.append(f".ic v({ring_node})={setup.vring:.4f} {bias_presets(dac, bias, presets)}")
 
     saved = ["ref", "fb", ck_node, "en", "rst", "locked", *setup.extra_save]
+    probes = [f"v({node})" for node in saved] + (supply_currents() if setup.supplies else [])
     stop = stop_time(setup)
     results = [
-        f"wrdata loop.dat {' '.join(f'v({node})' for node in saved)}",
+        f"wrdata loop.dat {' '.join(probes)}",
         "let end_time = time[length(time) - 1]",
         "print end_time",
     ]
     lines += [
-        f".save {' '.join(f'v({node})' for node in saved)}",
+        f".save {' '.join(probes)}",
         f".tran 1p {stop:.6e} 0 {setup.max_step:.3g}",
         ".control",
         "set wr_singlescale",
