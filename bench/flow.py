@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Flow bench: pll_logic through the stock flow on asap7"""
 
+import fcntl
+import hashlib
 import json
 import os
 import resource
@@ -19,13 +21,6 @@ PLATFORM = "asap7"
 DESIGN = "pll_logic"
 VARIANT = "base"
 CONFIG = ROOT / "flow" / "config.mk"
-
-
-def work_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    folder = Path(folder) / "flow" if folder else ROOT / "build" / "flow"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder.resolve()
 
 
 def design_folder(work, kind):
@@ -62,6 +57,46 @@ def run_flow(work):
         raise FlowReportError(f"the flow failed, see {log}")
 
 
+def flow_key():
+    """Hash of the flow's inputs: the RTL, the flow folder, this script and $FLOW_HOME."""
+    digest = hashlib.sha256(os.environ.get("FLOW_HOME", "").encode() + b"\0" + Path(__file__).read_bytes())
+    inputs = sorted((ROOT / "rtl").glob("*.sv")) + sorted(path for path in (ROOT / "flow").rglob("*") if path.is_file())
+    for path in inputs:
+        digest.update(b"\0" + str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def routed_results(shared=None):
+    """Work folder of a complete flow run on the current inputs, shared by the flow and power benches.
+
+    The first caller runs the flow under an exclusive lock and writes the done marker once every
+    result is in place; a caller that comes later waits on the lock and reads the same folder.
+    A failed run leaves a failed marker, so a waiting bench fails at once.
+    """
+    shared = Path(shared or os.environ.get("FLOW_SHARED", ROOT / "build" / "flow_shared")).resolve()
+    shared.mkdir(parents=True, exist_ok=True)
+    key = flow_key()
+    work = shared / key
+    done, failed = work / "flow.done", work / "flow.failed"
+    with open(shared / f"{key}.lock", "w") as lock:
+        print(f"flow: taking the lock on {work}", flush=True)
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file():
+            print(f"flow: results of these inputs already in {work}", flush=True)
+            return work
+        if failed.is_file():
+            raise FlowReportError(f"the flow failed on these inputs: {failed.read_text().strip()} "
+                                  f"(remove {work} to run it again)")
+        work.mkdir(exist_ok=True)
+        try:
+            run_flow(work)
+        except FlowReportError as error:
+            failed.write_text(f"{error}\n")
+            raise
+        done.write_text(f"{key}\n")
+    return work
+
+
 def report_area(work):
     metrics = design_folder(work, "logs") / "6_report.json"
     try:
@@ -75,9 +110,8 @@ def report_area(work):
 
 
 def main():
-    work = work_folder()
     try:
-        run_flow(work)
+        work = routed_results()
         figures, checks = flow_figures(design_folder(work, "reports"), design_folder(work, "results"),
                                        design_folder(work, "logs"))
     except FlowReportError as error:

@@ -53,6 +53,7 @@ def test_a_failed_flow_fails_the_bench(flow_bench, tmp_path, monkeypatch):
 
 def test_the_bench_prints_its_cpu_minutes(flow_bench, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("FLOW_SHARED", str(tmp_path / "shared"))
     monkeypatch.setattr(flow_bench, "run_flow", lambda work: None)
     monkeypatch.setattr(flow_bench, "flow_figures",
                         lambda *folders: ({"route_violations": 0}, {"slow": "setup", "fast": "hold"}))

@@ -121,7 +121,8 @@ def test_flow_figures_fail_on_a_missing_report(tmp_path, missing):
 
 
 def test_flow_bench_fails_without_the_flow(tmp_path):
-    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "nokit"), SIGNOFF_DIR=str(tmp_path))
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "nokit"), SIGNOFF_DIR=str(tmp_path),
+                       FLOW_SHARED=str(tmp_path / "shared"))
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "flow.py")], env=environment,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
