@@ -6,7 +6,7 @@ CONFIG := signoff/nenuphar.toml
 RTL := $(sort $(wildcard rtl/*.sv))
 BUILD := build
 
-.PHONY: all lint cosim check test signoff lock loop-corners model logic flow bands phase-noise wires crossings clean
+.PHONY: all lint cosim check test signoff lock loop-corners model logic flow power bands phase-noise wires crossings clean
 
 all: lint cosim
 
@@ -62,6 +62,10 @@ logic:
 # stock flow of the logic on asap7 at both corners, FLOW_CORES threads (4 unless set)
 flow:
 	$(PYTHON) bench/flow.py
+
+# locked and standby power at typical, the logic's from the flow's routed results
+power:
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 # band ranges at typical
 bands:

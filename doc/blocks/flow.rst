@@ -7,10 +7,15 @@ the constraints, and ``bench/flow.py`` runs the flow and reads its figures. You 
 
    make flow
 
-which calls ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`` with its work folder in
-``build/flow`` and ``NUM_CORES`` from ``FLOW_CORES`` (4 unless set). Under signoff the bench
-``flow`` runs the same script in its own run folder. Every run starts from empty result, log
-and report folders.
+which calls ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`` with ``NUM_CORES`` from
+``FLOW_CORES`` (4 unless set). Its work folder is ``build/flow_shared/KEY`` (or ``$FLOW_SHARED/KEY``),
+where KEY is a hash of ``rtl/*.sv``, every file under ``flow/``, ``bench/flow.py`` and
+``$FLOW_HOME``. The flow bench and the power bench both ask for the routed results through the
+same function, which takes an exclusive lock on ``KEY.lock`` before it looks. The first one
+runs the flow, starting from empty result, log and report folders, and writes ``flow.done``
+once every result is in place. The other waits on the lock and then reads the same folder, so a
+CI run places and routes the logic once. A failed run leaves ``flow.failed``, and every later
+request with the same inputs fails at once until you remove the folder.
 
 Corners
 -------
