@@ -97,7 +97,7 @@ def locked_run(values, folder, code):
     drift = halves[1] / halves[0] - 1
     if abs(drift) > SETTLED_LIMIT:
         raise power.PowerError(f"the analog power moved {drift * 100:+.1f}% between the window's halves")
-    return found, frequency, drift, codes
+    return found, frequency, drift
 
 
 def standby_run(values, folder, code):
@@ -156,7 +156,7 @@ def main():
         with ThreadPoolExecutor(max_workers=2) as pool:
             locked = pool.submit(locked_run, values, folder / "locked", code)
             standby = pool.submit(standby_run, values, folder / "standby", code)
-            (found, frequency, drift, codes), held = locked.result(), standby.result()
+            (found, frequency, drift), held = locked.result(), standby.result()
         log(f"  circuit runs done after {(time.monotonic() - started) / 60:.1f} minutes, "
             f"{spice.cpu_minutes():.2f} CPU-minutes")
 
@@ -164,8 +164,9 @@ def main():
 
     # Print the figures
     (locked_logic, locked_fraction, spef), (standby_logic, standby_fraction, _) = logic["locked"], logic["standby"]
-    log(f"logic: routed netlist {'with' if spef else 'without'} its parasitics, activity of the logic bench's "
-        f"locked run at {F_REF / 1e6:g} MHz and of its standby run, {ACTIVITY_CYCLES} reference cycles each")
+    print(f"logic: routed netlist {'with' if spef else 'without'} its parasitics at the typical Liberty, with the "
+          f"activity of its own runs in the logic bench's harness and plant, locked at {F_REF / 1e6:g} MHz and in "
+          f"standby, {ACTIVITY_CYCLES} reference cycles each", flush=True)
     for window, (groups, fraction, _) in logic.items():
         log(f"  {window}: " + ", ".join(f"{group.lower()} {groups[group]['total'] * 1e6:.2f} uW"
                                         for group in power.POWER_GROUPS))
