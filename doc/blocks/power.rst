@@ -68,9 +68,9 @@ trees' nets, whose activity OpenSTA takes from the clocks. A VCD that annotates 
 Results
 -------
 
-These figures are from ``signoff sim`` of the bench at commit bc454ef, at tt. The routed results
+These figures are from ``signoff sim`` of the bench at commit 5dab9de, at tt. The routed results
 are those of the stock flow on the same RTL and flow configuration (14,455 cells of 1643.6 µm²).
-The bench took 3.6 minutes and 5.52 CPU-minutes with the routed results already in place.
+The bench took 3.5 minutes and 5.46 CPU-minutes with the routed results already in place.
 
 ======================================  =============  ==============
 figure                                  locked (mW)    standby (µW)
