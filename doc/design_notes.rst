@@ -1400,3 +1400,42 @@ Logic timing
   effect, so a parallel make reaches it before the step has run. The flow had passed under
   ``signoff sim``, where no make runs above it. The bench now runs the flow with the make
   variables of the caller removed (``tests/test_flow_bench.py``).
+
+Power
+-----
+
+- The first logic figure came from a VCD of the RTL run. It annotated only the top ports
+  (0.49% of the nets), and OpenSTA's default activity on the rest gave 13.9 mW, 12.8 of it in
+  the gates, against 0.29 mW with the real switching. The flattened routed netlist keeps no RTL
+  names, so nothing inside matched the VCD. The power bench now simulates the routed netlist
+  itself in Icarus, with cell models that yosys writes from the typical Liberty, around the
+  logic bench's harness and plant, and that VCD annotates 99.5% of the nets (``signoff sim``
+  of the bench at commit 5dab9de).
+- Standby draws 0.673 mW against the 0.3 mW stretch row in the same run. The reference keeps
+  clocking the 568 flops of the reference domain (0.287 mW) and their clock tree (0.245 mW)
+  through standby, because the logic has no clock gating, and the DAC's bits run into their
+  dump (0.200 mA, 0.140 mW) so that their long sources stay in saturation for the wake. Gating
+  the reference domain's clock outside the registers and the sequencer is the fix, and it is
+  not made.
+- The cocotb runner ends vvp's arguments with ``-none``, which switches dumping off, so the
+  bench's runner puts ``-vcd`` in its place. The runner also hands the simulator the calling
+  process's Python path in place of ``PYTHONPATH``, so the bench adds its testbench folder to
+  that path, and it gives every run a runner of its own, because one runner can't serve two
+  threads.
+
+Loop at the extreme corners on transistors
+------------------------------------------
+
+- The first all-transistor settling run at ff_cold (``make loop-corners`` at commit 1611dbf)
+  stopped 32.8 ns after the wake on a time step of 2.5e-24 s, with trap and then again with
+  gear, on the KLU solver that the transistor decks use. The same deck on ngspice's default
+  sparse solver ran through to 60 ns. A step that collapses with KLU under both methods is now
+  run once more without KLU (``nenuphar/spice.py``, tests in ``tests/test_bench_helpers.py``).
+  The cause inside the models is not traced (``closed_loop_convergence`` in
+  ``signoff/pending``).
+- The loop bench's 2 ps largest step was checked against 1 ps (``make loop-step``, the typical
+  loop on transistors at commit c1a6639). At 1 ps the static phase offset is 0.559 ps against
+  1.129 ps, the model's agreement 3.37% against 5.08% (clean-clone CI run of a87227b, same
+  circuits), lock at cycle 22 in both and the first error +45.3 against +45.6 ps. Both moves
+  are small against their rows (15 ps and 20%), so CI keeps 2 ps. The run took 30.7
+  CPU-minutes against 21.2.
