@@ -206,6 +206,61 @@ figures that the same bench measured on the schematic at that corner.
 
 .. include:: performance.rst
 
+Power and area
+--------------
+
+Power is measured at tt by the ``power`` bench (``make power``, ``doc/blocks/power.rst``), with
+each analog block on a supply source of its own, locked at 6.4 GHz from a 400 MHz reference
+and in standby with the reference running. The analog figures are from the schematic on
+transistors. The logic's figures are from its routed netlist (the stock flow's results, with
+their parasitics) at the typical Liberty, with the switching of a gate-level run of that
+netlist around the logic bench's plant, locked and in standby.
+
+The figures below are from ``signoff sim signoff/nenuphar.toml power --corner tt`` at commit
+5dab9de, with the logic routed by the stock flow at commit 1611dbf (same RTL).
+
+=============================================  ===========  ==============  ==============
+block                                          locked (mW)  standby (µW)    source
+=============================================  ===========  ==============  ==============
+``dco_dac``, with the ring's feed of 0.802 mW  0.895        140.1           schematic
+``dco_ring``                                   0.011        0.014           schematic
+``div16``                                      0.009        0.006           schematic
+``tdc``                                        0.015        0.025           schematic
+``clkbuf`` into 20 fF                          0.103        0.002           schematic
+logic                                          1.423        533.1           routed netlist
+total                                          2.455        673.2
+limit                                          32           300 (stretch)
+=============================================  ===========  ==============  ==============
+
+Locked, the ring's stages draw their 1.15 mA through the DAC, so the DAC row holds most of the
+analog power. The logic takes 0.59 mW in its 1141 flops, 0.54 mW in its clock trees and
+0.29 mW in its gates. In standby the total misses the 0.3 mW stretch row. The reference keeps
+clocking the 568 flops of its domain and their clock tree, because the logic has no clock
+gating, and the DAC's bits run into their dump (0.2 mA), so that their long sources are still
+in saturation at the wake and the ring restarts on its stopped current.
+
+Area is given for the logic from the stock flow's placed and routed result, and for the analog
+blocks as an estimate from their netlists, because no analog block is drawn. The estimate counts
+each transistor in the columns of the kit's inverter cell, the capacitors to a supply rail as
+MOS gates and the band capacitors as metal fingers (``nenuphar/area.py``, ``make area``). The
+DAC's 100 pF and 50 pF bias filters take most of the analog area.
+
+==============  ============  ==========================================================
+part            area (µm²)    source
+==============  ============  ==========================================================
+``dco_dac``     11,456        estimate, 10,235 of it in the bias filters as MOS gates
+``dco_ring``    161           estimate, 128 of it in the band capacitors as fingers
+``div16``       2             estimate
+``tdc``         9             estimate
+``clkbuf``      1             estimate
+analog, sum     11,629        estimate, without routing between the blocks
+logic           1,644         stock flow, 14,455 cells placed at 40% utilisation
+==============  ============  ==========================================================
+
+The analog estimate is from ``doc/analog_area.rst`` at commit 0f3f96b, and the logic's cell area
+from the flow bench at commit 1611dbf. The logic's core, at its 40% utilisation, is about
+4,100 µm².
+
 Jitter
 ------
 
