@@ -332,25 +332,35 @@ tt and ss_hot. The total
 jitter still meets its row with a wide margin, because the loop suppresses the ring's noise
 inside its bandwidth.
 
-Closed loop at 300 MHz
-----------------------
+Loop on transistors at the extreme corners
+------------------------------------------
 
-CI closes the loop at 400 MHz. The settling run at the 300 MHz end, where the ring runs in
-another band and the restart error at ff_cold is largest, is run outside CI by ``make
-loop-corners``. Each run below is ``LOOP_REFERENCE_MHZ=300 signoff sim signoff/nenuphar.toml
-loop --corner CORNER`` at commit 4c2682c (schematic). The tt run has every analog block as
-transistors, and ss_hot and ff_cold use the fitted oscillator and divider around the transistor
-TDC, as CI does at 400 MHz.
+CI settles the whole loop on transistors at tt, and at ss_hot and ff_cold around the fitted
+behavioural oscillator and divider with the transistor TDC and the co-simulated logic. ``make
+loop-corners`` runs the same settling run with every block as transistors at ss_hot and ff_cold,
+at 400 MHz, outside CI. The table sets its figures beside the fitted runs of the clean-clone CI
+run of commit a87227b (same circuits and logic). Every figure is from the schematic.
 
-==========================================  ===============  ======  =======  ======
-figure                                      tt               ss_hot  ff_cold  limit
-==========================================  ===============  ======  =======  ======
-settling run                                all transistors  fitted  fitted
-locked and held                             after 17 cycles  21      19       locked
-static phase offset at the TDC (ps)         0.99             5.16    4.07     15
-model against loop after the step (%)       3.79             7.36    5.68     20
-CPU minutes of the bench                    44.8             29.6    40.1
-==========================================  ===============  ======  =======  ======
+==========================================  ===============  ===============  ===============  ===============  ======
+figure                                      ss_hot, fitted   ss_hot, all      ff_cold, fitted  ff_cold, all     limit
+                                            (CI)             transistors      (CI)             transistors
+==========================================  ===============  ===============  ===============  ===============  ======
+locked and held                             after 23 cycles  after 23 cycles  after 24 cycles  did not finish   locked
+first error after the wake and step (ps)    +92.8            +92.9            -64.5
+static phase offset at the TDC (ps)         4.76             0.54             1.79                              15
+model against loop over the window (%)      12.17            7.53             3.30                              20
+CPU minutes of the bench                    11.2             19.3             12.0
+==========================================  ===============  ===============  ===============  ===============  ======
+
+The all-transistor runs are ``LOOP_MODE=transistors signoff sim signoff/nenuphar.toml loop
+--corner CORNER`` at commits 1611dbf (ss_hot) and b9394c0 (ff_cold). At ss_hot the loop on
+transistors locks in the same cycle as the fitted one, and its offset and the model's agreement
+are closer than the fitted run's, so the fitted oscillator and divider are the harder case there.
+At ff_cold the all-transistor settling run stops on a collapsed time step: 32.8 ns after the
+wake with KLU under trap and again under gear, and 72.8 ns after the wake on ngspice's default
+sparse solver (``closed_loop_convergence`` in ``signoff/pending``). ff_cold's transistor
+evidence is then the ``cycles`` bench, whose ten cycles after an aligned restart run on every
+block as transistors at every corner.
 
 Estimated layout
 ----------------
