@@ -167,6 +167,23 @@ normal loads), and it is listed in `signoff/pending`. Each block's shortest benc
 `tdc`, `tdc_offset`, `div16`) also ran at the four crossings of the specification's ranges at
 the same commit, with no miss (`doc/crossings.rst`).
 
+### Power and area (tt)
+
+| figure | limit | value | source |
+|---|---|---|---|
+| locked at 6.4 GHz from 400 MHz, every block and the logic (mW) | at most 32 | 2.455 | `power`, schematic and routed logic |
+| of it, the analog blocks / the logic (mW) | | 1.032 / 1.423 | `power` |
+| standby with the reference running (mW) | at most 0.3 (stretch) | 0.673 (missed) | `power`, schematic and routed logic |
+| analog area, estimated from the netlists (µm²) | | 11,629 | `nenuphar/area.py` |
+| logic cell area, stock flow (µm²) | | 1,644 | `flow` |
+
+The power figures are from `signoff sim signoff/nenuphar.toml power --corner tt` at commit
+5dab9de, the analog area from `make area` at 0f3f96b, and the logic's area from the flow at
+1611dbf. The power by block and the area by block are in `doc/datasheet.rst`. In standby the
+reference keeps clocking the logic's reference domain, which has no clock gating, and the DAC's
+bits run into their dump, so the stretch row is missed (`standby_power_stretch` in
+`signoff/pending`).
+
 ### Logic (RTL in Icarus, no corner)
 
 | figure | limit | value | bench |
