@@ -1429,8 +1429,11 @@ Loop at the extreme corners on transistors
 - The first all-transistor settling run at ff_cold (``make loop-corners`` at commit 1611dbf)
   stopped 32.8 ns after the wake on a time step of 2.5e-24 s, with trap and then again with
   gear, on the KLU solver that the transistor decks use. The same deck on ngspice's default
-  sparse solver ran through to 60 ns. A step that collapses with KLU under both methods is now
-  run once more without KLU (``nenuphar/spice.py``, tests in ``tests/test_bench_helpers.py``).
+  sparse solver ran through to 60 ns with trap, and a retry of that kind (commit b9394c0) then
+  collapsed 72.8 ns after the wake. With gear on the default solver the deck ran past 136 ns,
+  beyond the settling rule's end. A step that collapses with KLU under both methods is now run
+  once more with gear without KLU (``nenuphar/spice.py``, tests in
+  ``tests/test_bench_helpers.py``).
   The cause inside the models is not traced (``closed_loop_convergence`` in
   ``signoff/pending``).
 - The loop bench's 2 ps largest step was checked against 1 ps (``make loop-step``, the typical

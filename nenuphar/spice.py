@@ -115,11 +115,11 @@ def run_timed(deck, folder, expect=(), end_time=None, quiet=False, pause=None):
         text, code, more = execute(gear, folder, log)
         cpu += more
 
-        # Retry on the default sparse solver, because the all-transistor loop at ff_cold
-        # collapsed its step with KLU under either method and ran through without it.
-        source = last.read_text().splitlines()
+        # Retry with gear on the default sparse solver, because the all-transistor loop at
+        # ff_cold collapsed its step with KLU under either method, and under trap without KLU.
+        source = gear.read_text().splitlines()
         if code != 0 and _step_collapsed(text) and without_klu(source) != source:
-            sparse = folder / f"{last.stem}_sparse.sp"
+            sparse = folder / f"{gear.stem}_sparse.sp"
             sparse.write_text("\n".join(without_klu(source)) + "\n")
             if not quiet:
                 print(f"  ngspice {sparse.name} (time step collapsed with KLU)", file=sys.stderr, flush=True)

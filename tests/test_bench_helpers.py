@@ -663,12 +663,12 @@ def test_without_klu_keeps_every_other_option():
 
 
 def test_collapsed_step_with_klu_runs_on_the_sparse_solver(tmp_path, monkeypatch):
-    print("a KLU deck whose step collapses with trap and with gear, and runs without KLU")
+    print("a KLU deck whose step collapses with trap and with gear, and runs with gear without KLU")
     deck = tmp_path / "loop.sp"
     deck.write_text("* klu loop\n.options method=trap klu\n.tran 1p 1n\n.end\n")
     outputs = {"loop.sp": ("doAnalyses: TRAN: Timestep too small\n", 1, 1.0),
                "loop_gear.sp": ("doAnalyses: TRAN: Timestep too small\n", 1, 1.0),
-               "loop_sparse.sp": ("end_time = 1e-09\n", 0, 2.0)}
+               "loop_gear_sparse.sp": ("end_time = 1e-09\n", 0, 2.0)}
     ran = []
 
     def fake(path, folder, log):
@@ -677,9 +677,9 @@ def test_collapsed_step_with_klu_runs_on_the_sparse_solver(tmp_path, monkeypatch
 
     monkeypatch.setattr(spice, "_ngspice", fake)
     assert spice.run(deck, tmp_path, expect=["end_time"], quiet=True) == {"end_time": 1e-9}
-    assert ran == ["loop.sp", "loop_gear.sp", "loop_sparse.sp"]
-    text = (tmp_path / "loop_sparse.sp").read_text()
-    assert "klu" not in text.split("\n")[1] and "method=trap" in text
+    assert ran == ["loop.sp", "loop_gear.sp", "loop_gear_sparse.sp"]
+    text = (tmp_path / "loop_gear_sparse.sp").read_text()
+    assert "klu" not in text.split("\n")[1] and "method=gear" in text
 
 
 def test_collapsed_step_without_klu_is_not_run_again(tmp_path, monkeypatch):
