@@ -345,7 +345,7 @@ run of commit a87227b (same circuits and logic). Every figure is from the schema
 figure                                      ss_hot, fitted   ss_hot, all      ff_cold, fitted  ff_cold, all     limit
                                             (CI)             transistors      (CI)             transistors
 ==========================================  ===============  ===============  ===============  ===============  ======
-locked and held                             after 23 cycles  after 23 cycles  after 24 cycles  did not finish   locked
+locked and held                             after 23 cycles  after 23 cycles  after 24 cycles  stopped, see     locked
 first error after the wake and step (ps)    +92.8            +92.9            -64.5
 static phase offset at the TDC (ps)         4.76             0.54             1.79                              15
 model against loop over the window (%)      12.17            7.53             3.30                              20
@@ -353,14 +353,19 @@ CPU minutes of the bench                    11.2             19.3             12
 ==========================================  ===============  ===============  ===============  ===============  ======
 
 The all-transistor runs are ``LOOP_MODE=transistors signoff sim signoff/nenuphar.toml loop
---corner CORNER`` at commits 1611dbf (ss_hot) and b9394c0 (ff_cold). At ss_hot the loop on
+--corner CORNER`` at commits 1611dbf (ss_hot) and c6b2363 (ff_cold). At ss_hot the loop on
 transistors locks in the same cycle as the fitted one, and its offset and the model's agreement
 are closer than the fitted run's, so the fitted oscillator and divider are the harder case there.
-At ff_cold the all-transistor settling run stops on a collapsed time step: 32.8 ns after the
-wake with KLU under trap and again under gear, and 72.8 ns after the wake on ngspice's default
-sparse solver (``closed_loop_convergence`` in ``signoff/pending``). ff_cold's transistor
-evidence is then the ``cycles`` bench, whose ten cycles after an aligned restart run on every
-block as transistors at every corner.
+
+At ff_cold the all-transistor settling run stops on a collapsed time step before the settling
+rule is met, in every form tried: 32.8 ns after the wake with KLU under trap and under gear,
+72.8 ns after it on ngspice's default sparse solver under trap (commit b9394c0), and 142.8 ns
+after it, in cycle 57, with gear on the default solver. In that last run the co-simulated
+logic showed lock in every cycle from 48, the first that the settling rule reads, to 56, with
+the fine code between 511 and 516, so the loop on transistors had locked at ff_cold, but no
+offset or model agreement is measured (``closed_loop_convergence`` in ``signoff/pending``).
+ff_cold's transistor evidence is then the ``cycles`` bench, whose ten cycles after an aligned
+restart run with every block as transistors at every corner.
 
 Estimated layout
 ----------------

@@ -1430,10 +1430,12 @@ Loop at the extreme corners on transistors
   stopped 32.8 ns after the wake on a time step of 2.5e-24 s, with trap and then again with
   gear, on the KLU solver that the transistor decks use. The same deck on ngspice's default
   sparse solver ran through to 60 ns with trap, and a retry of that kind (commit b9394c0) then
-  collapsed 72.8 ns after the wake. With gear on the default solver the deck ran past 136 ns,
-  beyond the settling rule's end. A step that collapses with KLU under both methods is now run
-  once more with gear without KLU (``nenuphar/spice.py``, tests in
-  ``tests/test_bench_helpers.py``).
+  collapsed 72.8 ns after the wake. With gear on the default solver a copy of the deck ran past
+  136 ns, and a step that collapses with KLU under both methods is now run once more with gear
+  without KLU (``nenuphar/spice.py``, tests in ``tests/test_bench_helpers.py``). In the bench
+  (commit c6b2363) that run then collapsed 142.8 ns after the wake, in cycle 57, with the loop
+  locked from cycle 48 on but the settling rule not yet met, so the all-transistor loop at
+  ff_cold gives no offset. Four attempts in all, none through.
   The cause inside the models is not traced (``closed_loop_convergence`` in
   ``signoff/pending``).
 - The loop bench's 2 ps largest step was checked against 1 ps (``make loop-step``, the typical
