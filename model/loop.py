@@ -21,6 +21,9 @@ WALK_STEP = 16
 WALK_LIMIT = 6
 LEG_LIMIT = 128
 SATURATED_LIMIT = 16
+# gear factors of a cold acquisition on the default gains and of a relock in ACQUIRE
+COLD_ACQUIRE_GEAR = 4
+ACQUIRE_GEAR = 2
 RECORDED = ("time", "error", "reading", "fine", "state", "locked", "total", "code")
 # the edge noise's own stream of a seed, apart from the reference's
 EDGE_NOISE_STREAM = 7
@@ -207,7 +210,7 @@ def band_search(runs, start_phase, scale=1.0):
 class Loop:
     """Closed loop of a batch of runs from a given first fb edge.
 
-    mode "acquire" starts a cold start after band search (gear 2, default gains, integrator
+    mode "acquire" starts a cold start after band search (gear 4, default gains, integrator
     at fine 512), "wake" starts from restored codes in the wake gear, and "lock" starts
     from given codes and gains at gear 1 with normalisation done. The first fb edge keeps
     the presets and its code is not used, as after div_rst or at the loop's closing.
@@ -311,7 +314,11 @@ class Loop:
 
     def gear(self):
         runs = self.runs
-        gear = np.where(self.state == ACQUIRE, 2, 1)
+
+        # Acquire at 4x on the default gains and at 2x once a normalisation has run. The
+        # defaults are a third of the slow corner's gains, and they are also the gains in lock
+        # after a failed fit, so the gear raises the cold acquisition's gain instead of them.
+        gear = np.where(self.state == ACQUIRE, np.where(self.normalised, ACQUIRE_GEAR, COLD_ACQUIRE_GEAR), 1)
         waking = self.state == WAKE
         gear = np.where(waking & (self.wake_count < runs.wake4_len), 4, gear)
         gear = np.where(waking & (self.wake_count >= runs.wake4_len)

@@ -26,6 +26,8 @@ KI_UNIT = 1 / 4096
 class Registers:
     alpha: int = 3703
     beta: int = 3347
+    # The fastest corner's gains, because a failed fit locks on them. The cold acquisition
+    # runs them at 4x, about 1.3 times the slow corner's in-lock gain and 4 times the fast one's.
     kp: int = 27
     ki: int = 33
     lock_count: int = 64

@@ -87,6 +87,7 @@ module loop_control (
     logic [8:0]  wake_cycles;
     logic [8:0]  wake_total;
     logic        wake_armed;
+    logic        cold_acquire;
     logic [7:0]  unused_kp;
     logic [7:0]  unused_ki;
     logic [6:0]  unused_weight;
@@ -116,12 +117,13 @@ module loop_control (
 
     always_ff @(posedge fb or posedge reset) begin
         if (reset) begin
-            command_ack <= 1'b0;
-            mode        <= OPEN;
-            settings    <= CONFIG_RESET;
-            kp          <= 8'd27;
-            ki          <= 8'd33;
-            weight      <= 7'd64;
+            command_ack  <= 1'b0;
+            mode         <= OPEN;
+            settings     <= CONFIG_RESET;
+            kp           <= 8'd27;
+            ki           <= 8'd33;
+            weight       <= 7'd64;
+            cold_acquire <= 1'b1;
         end else begin
             if (calibrated && !calibration_failed) begin
                 kp     <= calibrated_kp;
@@ -129,9 +131,10 @@ module loop_control (
                 weight <= calibrated_weight;
             end
             if (capture) begin
-                command_ack <= command_seen;
-                mode        <= command_mode;
-                settings    <= command_config;
+                command_ack  <= command_seen;
+                mode         <= command_mode;
+                settings     <= command_config;
+                cold_acquire <= command_defaults;
                 // The sequencer sends the weight of the default kp with it
                 if (command_defaults) begin
                     kp     <= command_config[102:95];
@@ -155,9 +158,13 @@ module loop_control (
     // Step the wake gear down from 4x to 2x to 1x, counted in loop updates
     assign wake_total = {1'b0, wake4_length} + {1'b0, wake2_length};
 
+    // Acquire at 4x with the command that loads the default gains, and at 2x in a relock
+    // The defaults are about a third of the slow corner's gains and also the gains in lock after
+    // a failed fit, so the gear raises the cold acquisition's gain instead of them. Of the
+    // ACQUIRE commands only the one after a search carries the defaults, and its resends too.
     always_comb begin
         if (mode == ACQUIRE) begin
-            gear = 2'd1;
+            gear = cold_acquire ? 2'd2 : 2'd1;
         end else if (mode == WAKE && wake_armed && wake_cycles < {1'b0, wake4_length}) begin
             gear = 2'd2;
         end else if (mode == WAKE && wake_armed && wake_cycles < wake_total) begin

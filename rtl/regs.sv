@@ -79,6 +79,8 @@ module regs (
             recalibrate    <= 1'b0;
             alpha          <= 16'd3703;
             beta           <= 16'd3347;
+            // Keep the fastest corner's gains, because a failed fit locks on them, and leave
+            // the slow corners' pull-in to the 4x gear of the cold acquisition.
             default_kp     <= 8'd27;
             default_ki     <= 8'd33;
             lock_count     <= 8'd64;

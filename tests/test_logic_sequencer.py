@@ -88,6 +88,9 @@ def test_loss_of_lock_reacquires(flow, lose):
     assert "lost at" in text and "relocked at" in text
     locks = [int(level) for level in re.findall(r"^lock (\d) at", text, re.MULTILINE)]
     assert locks[-3:] == [1, 0, 1]
+    # The cold acquisition runs at 4x on the defaults, the relock at 2x on the fitted gains
+    assert found["acquire_4x"] > 64 and found["acquire_2x"] == 0
+    assert found["reacquire_4x"] == 0 and found["reacquire_2x"] > 0
     # The fitted gains stay in use and normalisation is not run again
     fitted = re.findall(r"^gains_now (\d+)$", text, re.MULTILINE)
     assert len(fitted) == 2 and fitted[0] == fitted[1] != str(33 << 8 | 27)

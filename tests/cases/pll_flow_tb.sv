@@ -32,6 +32,8 @@ module pll_flow_tb;
     integer      timeout_units;
     integer      noisy;
     integer      geared;
+    integer      acquire_4x;
+    integer      acquire_2x;
     integer      ones;
     real         phase = 0.0;
     logic [15:0] injected [$];
@@ -72,8 +74,10 @@ module pll_flow_tb;
     always @(locked) $display("lock %0d at %0t", locked, $time);
     always @(dut.timeouts) if (dut.timeouts != 8'd0) $display("timed out in %0d at %0t", dut.timeout_state, $time);
 
-    // Count fb edges at a wake gear
+    // Count fb edges at a wake gear, and in ACQUIRE at 4x and at 2x
     always @(posedge fb) if (dut.gear != 2'd0 && dut.fb_control.mode == 3'd5) geared = geared + 1;
+    always @(posedge fb) if (dut.fb_control.mode == 3'd1 && dut.gear == 2'd2) acquire_4x = acquire_4x + 1;
+    always @(posedge fb) if (dut.fb_control.mode == 3'd1 && dut.gear == 2'd1) acquire_2x = acquire_2x + 1;
 
     // Oscillator: 1.5% above the reference at the target band, 3.5% a band
     // It starts a whole period after en rises and stops low when en falls or div_rst rises.
@@ -177,6 +181,8 @@ module pll_flow_tb;
         if (!$value$plusargs("timeout=%d", timeout_units)) timeout_units = 0;
         if (!$value$plusargs("noisy=%d", noisy)) noisy = 0;
         geared = 0;
+        acquire_4x = 0;
+        acquire_2x = 0;
         #(3 * REF_HALF) reset = 1'b1;
         #(4 * REF_HALF) reset = 1'b0;
         repeat (4) @(negedge ref_clock);
@@ -220,6 +226,10 @@ module pll_flow_tb;
         wait_state(3'd4, 2000);
         wait (locked === 1'b1);
         $display("locked at %0t", $time);
+        $display("acquire_4x %0d", acquire_4x);
+        $display("acquire_2x %0d", acquire_2x);
+        acquire_4x = 0;
+        acquire_2x = 0;
         show("status", 5'd1);
         show("timeouts", 5'd19);
         show("gains_now", 5'd5);
@@ -241,6 +251,8 @@ module pll_flow_tb;
             wait_state(3'd4, 400);
             wait (locked === 1'b1);
             $display("relocked at %0t", $time);
+            $display("reacquire_4x %0d", acquire_4x);
+            $display("reacquire_2x %0d", acquire_2x);
             show("status", 5'd1);
             show("gains_now", 5'd5);
         end
