@@ -95,11 +95,18 @@ the coverage that comes with a repair still to land, which you should confirm on
      - Blocks cold lock
      - Acquire in a 2× gear until normalisation is done. The 4× gear runs only
        in the wake schedule, on normalised gains. Default gains are set for
-       the fastest corner.
+       the fastest corner. With the one cycle of latency of DR1, the cold
+       acquisition now runs the default gains in the 4× gear (α of 0.31 at
+       ff_cold and 300 MHz, 0.5 dB of linear peaking), because in the 2× gear
+       ss_hot left cold lock without margin. A relock after a loss of lock
+       stays in the 2× gear on normalised gains.
      - Gears: ``tests/test_rtl.py`` ``test_gear_shifts_gains`` and
-       ``tests/test_logic_loop_core.py`` ``test_gears_against_the_model``. Cold
+       ``tests/test_logic_loop_core.py`` ``test_gears_against_the_model``, and
+       the gear of each acquisition in ``tests/test_model_loop.py``
+       ``test_cold_acquisition_at_4x_and_relock_at_2x`` and
+       ``tests/test_logic_sequencer.py`` ``test_loss_of_lock_reacquires``. Cold
        lock: the ``model`` bench's ``cold_lock_us`` (``cold_lock`` row) at every
-       corner, acquiring in the 2× gear, and the ``logic`` bench's
+       corner, acquiring in the 4× gear, and the ``logic`` bench's
        ``cold_start_fastest_300`` and ``cold_start_fastest_400``. Acquisition on
        default gains scaled 0.5 to 1.9 is in the ``model`` bench's log only.
    * - DR7

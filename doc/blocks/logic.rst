@@ -117,14 +117,22 @@ ends at the largest band whose mid-scale frequency is still at or above the refe
 6 × 136 reference cycles (2.7 µs at 300 MHz). The synchroniser's two cycles of delay are the same
 at both ends of a window and cancel.
 
-The loop then closes in ACQUIRE at gear 2 with the default gains from ``GAINS`` and their weight
+The loop then closes in ACQUIRE at gear 4 with the default gains from ``GAINS`` and their weight
 (see the filter below). When the lock detector has seen the lock count of quiet cycles,
 NORMALISE runs once (see below), and LOCK follows at gear 1 with the gains that it found.
 ``locked`` rises after the lock count of quiet cycles at gear 1. A cycle slip or 16 saturated
 cycles in a row in LOCK or WAKE send the sequencer back to ACQUIRE, which keeps the gains and
-weight in use, the integrator, the residue and the cycle count. It skips NORMALISE once a
-normalisation has run since the last search, whether or not the fit failed. ``CTRL[1]``
-restarts from SEARCH in ACQUIRE or LOCK, and the next ACQUIRE loads the defaults again.
+weight in use, the integrator, the residue and the cycle count, and runs at gear 2. It skips
+NORMALISE once a normalisation has run since the last search, whether or not the fit failed.
+``CTRL[1]`` restarts from SEARCH in ACQUIRE or LOCK, and the next ACQUIRE loads the defaults
+again.
+
+The default gains are those of the fastest corner, because a failed fit keeps them in LOCK. At
+ss_hot they are about a third of the normalised gains, so the cold acquisition runs them at 4x,
+which puts its loop gain at about 1.3 times the in-lock target at ss_hot and 4 times at ff_cold.
+The fb side takes the gear from the command: only the ACQUIRE command that loads the defaults
+(the one after a search, and its resends after a configuration write) sets 4x. The model's cold
+starts chose this over a higher ``GAINS`` (see the model's Register defaults).
 
 The weight of the default kp is divided on the reference side by its own ``weight_divider``,
 which starts again whenever ``GAINS`` or ``KICK`` changes and takes at most 7 reference cycles.
@@ -183,8 +191,8 @@ WAKE       end of the wake schedule
 
 LOCK and the hold for the wake request are left untimed, because a timeout there would drop the
 retained codes and make the next wake a cold start, several microseconds against the 1 µs
-relock row. The reset value is more than three times the longest acquisition in the logic
-bench (3.06 µs, ss_hot at 400 MHz). Band search alone takes 816 cycles, so a ``TIMEOUT`` below 52
+relock row. The reset value is more than six times the longest acquisition in the logic
+bench (1.52 µs, ss_hot at 400 MHz). Band search alone takes 816 cycles, so a ``TIMEOUT`` below 52
 restarts every search.
 
 The logic bench covers these cases at tt and 400 MHz:
@@ -510,7 +518,8 @@ constant reset value. ``load`` takes priority over ``hold``.
 port                   width  meaning
 =====================  =====  ================================================================
 ``kp``, ``ki``         8      gains, 1/64 LSB per half step and 1/4096 LSB per half step a cycle
-``gear``               2      0 normal (1x), 1 acquisition (2x), 2 and 3 wake (4x)
+``gear``               2      0 normal (1x), 1 relock and wake (2x), 2 and 3 cold acquisition and
+                              wake (4x)
 ``hold``               1      freezes the integrator, the fine code and the lock counters
 ``load``               1      loads the presets, clears the residue and starts the side afresh
                               at the next rising edge of fb
@@ -658,8 +667,8 @@ file                                what it checks
                                     random runs of 6000 edges against the definition at every edge
 ``tests/test_logic_sequencer.py``   band search at six targets (every bit above and below 128), gains
                                     and weight from the fit, defaults and their weight kept on failure,
-                                    loss of lock by a slip or by saturation back to ACQUIRE and relock
-                                    without a new fit, recalibration from SEARCH, standby and wake edge
+                                    the cold acquisition at 4x, loss of lock by a slip or by saturation
+                                    back to ACQUIRE and relock at 2x without a new fit, recalibration from SEARCH, standby and wake edge
                                     order and retained codes, a ``KICK`` write landing 2 cycles after
                                     to 8 before band search's done, an acquisition timeout and its
                                     length, and the wake gears once per wake after a standby longer

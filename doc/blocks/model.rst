@@ -139,7 +139,7 @@ The mirror in ``model/loop.py`` runs these states for a batch of runs at once:
 * Band search sets bits 5 to 0 of the band in turn with fine 512, waits 8 reference cycles and
   counts fb edges over 128. A count under 128 clears the bit. fb's phase runs continuously
   across band changes. The loop closes 4 reference cycles after the last window.
-* Acquisition runs the filter at gear 2 on the default gains (GAINS) from fine 512 until
+* Acquisition runs the filter at gear 4 on the default gains (GAINS) from fine 512 until
   LOCK_COUNT quiet cycles in a row (unsaturated, with e_total within ±3).
 * Normalisation holds the integrator and the residue and walks the fine code 16 LSB below
   the integrator's code until e_total ≥ +6, then 16 LSB above until e_total ≤ -6, and so
@@ -153,7 +153,8 @@ The mirror in ``model/loop.py`` runs these states for a batch of runs at once:
   saturated sample, a leg over 128 cycles, a sum at or below zero or a gain outside 1 to
   255 keeps the default gains and flags a calibration error.
 * Lock runs gear 1 and asserts ``locked`` after LOCK_COUNT quiet cycles. A change of the cycle
-  count or 16 saturated cycles in a row returns to acquisition with the gains in use.
+  count or 16 saturated cycles in a row returns to acquisition with the gains in use, at
+  gear 2, and from there to lock without a new normalisation.
 * Wake starts from the saved band, fine code and integrator at gear 4 for WAKE4_LEN filter
   updates, then gear 2 for WAKE2_LEN, then gear 1.
 
@@ -631,8 +632,9 @@ WAKE4_LEN     128      relock within 0.3 µs at every corner needs about 100 cyc
                        of the 4x gear, so that the integrator has taken up the
                        frequency error before the gain drops
 WAKE2_LEN     96       least worst relock over the table below
-GAINS         kp 27,   acquisition succeeds at every corner with the gains scaled
-              ki 33    from 0.5 to 1.9
+GAINS         kp 27,   the fastest corner's gains, which a failed fit keeps in
+              ki 33    LOCK; the cold acquisition runs them at 4x (see Cold
+                       acquisition below)
 ============  =======  ===========================================================
 
 Start weight and dither rate
@@ -730,6 +732,72 @@ tests/cases/model_ff_cold.json``, model):
 
 With a shorter 4x gear the proportional path still carries part of the frequency error when
 the gear drops, and the error rises past 25 ps until the integrator takes it up.
+
+Cold acquisition
+~~~~~~~~~~~~~~~~
+
+Cold lock is mostly acquisition at ss_hot, where the default gains are about a third of the
+normalised ones. In the 2x gear the acquisition loop there ran at 0.65 of the in-lock target
+(0.55 with doubled wire loads), under-damped, and its phase rang through the TDC's saturated
+codes for up to 2000 cycles before the 64 quiet ones. cold_lock_us was 9.94 µs on the CI
+parameter file of commit a87227b and 10.06 µs with doubled wire loads, and over nine seeds of
+the cold starts (``analysis.cold_starts(..., seed=S)``) the slowest start at ss_hot took
+10.44 µs.
+
+GAINS is also the gain that a failed fit keeps in LOCK, which happens on about a fifth of the
+cold starts at ff_cold, where the normalised kp is 26 to 27. Raising it for the acquisition
+therefore raises that loop's gain by the same factor. The cold acquisition runs the unchanged
+defaults in the 4x gear instead, about 1.3 times the in-lock target at ss_hot and 4 times at
+ff_cold, and a relock after a loss of lock stays in the 2x gear on the normalised gains. The
+table gives the cold starts of each setting tried, on the CI parameter files of commit a87227b
+and the doubled-load file of the wire-load run at ss_hot (commit e3ce1da), with 1000 starts at
+each of 300, 350 and 400 MHz and the model bench's seed. "4x to 512" runs the first 512
+updates of the acquisition at 4x and the rest at 2x. The last column is the bandwidth of the
+loop that locks on GAINS after a failed fit at ff_cold, at its measured start weight.
+
+==========================  ===========================  =============================  ==============  =============
+setting                     cold_lock_us (tt / ss_hot /  fit error, 95th percentile     calibration     failed fit at
+                            ff_cold / ss_hot doubled)    (%, same order)                errors of 3000  ff_cold (MHz)
+                                                                                        at ff_cold
+==========================  ===========================  =============================  ==============  =============
+kp 27, ki 33, 2x (before)   8.25 / 9.94 / 8.51 / 10.06   13.52 / 15.51 / 13.62 / 13.35  569             5.20-5.33
+kp 30, ki 37, 2x            8.24 / 9.17 / 7.78 / 9.02    13.45 / 15.26 / 13.36 / 13.99  592             \-
+kp 34, ki 41, 2x            8.09 / 8.61 / 7.51 / 8.61    13.45 / 15.72 / 13.62 / 14.02  606             6.42-6.65
+kp 37, ki 45, 2x            7.46 / 8.22 / 7.22 / 8.11    13.86 / 15.34 / 13.72 / 13.62  593             6.96-7.20
+kp 40, ki 50, 2x            6.86 / 8.00 / 6.88 / 7.70    13.50 / 15.48 / 13.57 / 13.58  614             7.51-8.03
+kp 27, ki 33, 4x to 512     6.22 / 7.51 / 6.38 / 7.63    13.48 / 14.74 / 13.62 / 14.05  601             5.20-5.33
+kp 27, ki 33, 4x (default)  5.88 / 6.39 / 6.88 / 6.51    13.30 / 14.44 / 13.48 / 14.14  595             5.20-5.33
+==========================  ===========================  =============================  ==============  =============
+
+The failed-fit loop's bandwidth row is 6.25 MHz, so kp 34 already leaves it until the tracking
+has trimmed the weight (about 1 ms). Over more seeds of the cold starts (9 at tt and ss_hot,
+18 at ff_cold and with doubled loads, 3000 starts each), the 4x gear changed the slowest start
+from 8.67 to 6.14 µs at tt, 10.44 to 6.78 µs at ss_hot, 9.07 to 8.42 µs at ff_cold and 10.13 to
+6.58 µs with doubled loads. The fit error's 95th percentile over the same starts stayed at
+13.57 and 13.51% at tt, 15.28 and 15.27% at ss_hot and 13.52 and 13.53% at ff_cold, and rose
+from 13.83 to 14.05% with doubled loads. The calibration errors at ff_cold averaged 601 and 595.
+A second lock of 64 quiet cycles at 2x before the walk did not bring the doubled-load figure
+back (14.22%) and raised ss_hot's to 15.52%, so it is not used.
+
+At ff_cold the 4x gear on the defaults gives α = 0.31 at 300 MHz, an overdamped loop (0.5 dB of
+linear peaking) well inside the one-cycle latency's limit. The cycle count changed at most 4
+times in a start's acquisition there, against 8 in the 2x gear, and 138 of 3000 starts slipped
+after their first quiet cycle, against 459. In the slowest start at ff_cold the loop had
+settled after about 120 cycles, and its own noise broke the 64-cycle quiet run with codes of ±5
+for another 1300. The acquisition sweep (default gains scaled, 32 starts at 300 and 400 MHz,
+time from reset to the end of acquisition in µs) acquired every start, where the 2x gear left
+17 at ss_hot and x0.5 unacquired.
+
+=======  ====  =====  ====  =====  ====  =====
+corner   x0.5  x0.75  x1.0  x1.25  x1.5  x1.9
+=======  ====  =====  ====  =====  ====  =====
+tt       7.25  5.35   4.76  4.53   4.16  4.27
+ss_hot   8.71  7.14   5.50  4.97   4.83  4.29
+ff_cold  6.12  5.47   5.47  5.43   5.81  10.15
+=======  ====  =====  ====  =====  ====  =====
+
+At ff_cold and x1.9 the acquisition loop runs at about 7.7 times the in-lock target, with
+5.7 dB of linear peaking at 300 MHz, and its slowest start takes 10.15 µs.
 
 Jitter estimate
 ---------------
