@@ -799,6 +799,36 @@ ff_cold  6.12  5.47   5.47  5.43   5.81  10.15
 At ff_cold and x1.9 the acquisition loop runs at about 7.7 times the in-lock target, with
 5.7 dB of linear peaking at 300 MHz, and its slowest start takes 10.15 µs.
 
+The ``model`` bench with the 4x gear (``signoff sim signoff/nenuphar.toml model --corner
+CORNER`` at commit d24b53e for tt and ss_hot and 3ca337c for ff_cold, the same model) measured
+parameter files identical to those of the CI run of commit a87227b, whose figures are given
+first:
+
+==============================  ==========  ===============  ===============  ===============
+figure                          limit       tt               ss_hot           ff_cold
+==============================  ==========  ===============  ===============  ===============
+jitter_ps (estimate)            ≤ 5         2.065 / 2.078    2.212 / 2.219    2.003 / 2.003
+bw_min_mhz                      ≥ 3.75      3.885 / 3.905    3.795 / 3.835    3.831 / 3.838
+bw_max_mhz                      ≤ 6.25      6.024 / 5.957    6.138 / 6.148    5.771 / 6.010
+peaking_db                      ≤ 2         1.584 / 1.598    1.694 / 1.627    1.584 / 1.579
+relock_us                       ≤ 1         0.240 / 0.240    0.260 / 0.260    0.230 / 0.240
+relock_error_ps                 ≤ 25        16.91 / 16.93    17.63 / 17.73    16.42 / 16.42
+cold_lock_us                    ≤ 10        8.25 / 5.88      9.94 / 6.39      8.51 / 6.88
+fit error, 95th percentile (%)  8 (budget)  13.52 / 13.30    15.51 / 14.44    13.62 / 13.48
+acquisition failures                        2 / 0            17 / 0           0 / 0
+==============================  ==========  ===============  ===============  ===============
+
+bw_max_mhz at ff_cold rose because the highest kp that the cold starts fitted there came out
+one step higher at each reference (30, 31 and 31 against 29, 30 and 30). Over the 18 seeds of
+starts above, the highest kp of a seed ran from 28 to 32 in either gear, and the upper tail of
+the fit error did not move (its 99.9th percentile 10.22 and 10.19%).
+
+With doubled wire loads at ss_hot (``signoff sim signoff/nenuphar.toml model --corner ss_hot
+--at cwire=0.3e-15 -j 1`` at commit 3ca337c), cold_lock_us is 6.507 µs, against 10.060 µs from
+the model of commit 7c916c5 on the same parameter file (``python3 -m model FILE --runs 1000``).
+bw_max_mhz is 6.271 MHz there, over its 6.25 MHz row, where the model of commit 7c916c5 gives
+6.329 MHz, so that miss came before the gear.
+
 Jitter estimate
 ---------------
 
