@@ -149,8 +149,9 @@ After ``reset`` the logic runs the whole calibration by itself, and you only wai
    and the ring starts at band 32 and fine code 512.
 #. Band search picks the 6-bit band from bit 5 down, with 8 cycles to settle and 128 cycles of
    fb edge count for each bit, 816 reference cycles in all (2.7 µs at 300 MHz).
-#. The loop closes in ACQUIRE at twice the default gains of ``GAINS``. The cycle counter
-   pulls the frequency in, and the TDC takes over near lock.
+#. The loop closes in ACQUIRE at four times the default gains of ``GAINS``. The cycle counter
+   pulls the frequency in, and the TDC takes over near lock. A later return to ACQUIRE, after a
+   loss of lock, runs at twice the gains in use.
 #. Once the loop has been quiet for the lock count, NORMALISE walks the fine code in a triangle
    inside the TDC's range, fits the TDC's response to the code and sets kp and ki from
    ``ALPHA`` and ``BETA``. A fit that fails sets ``cal_error`` and keeps the default gains.

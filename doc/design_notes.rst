@@ -1444,3 +1444,30 @@ Loop at the extreme corners on transistors
   circuits), lock at cycle 22 in both and the first error +45.3 against +45.6 ps. Both moves
   are small against their rows (15 ps and 20%), so CI keeps 2 ps. The run took 30.7
   CPU-minutes against 21.2.
+
+Cold lock
+---------
+
+- Cold lock met its 10 µs row by 0.06 µs at ss_hot (9.94 µs in the clean-clone CI run of commit
+  a87227b) and missed it with doubled wire loads (10.06 µs). Over nine seeds of the model's cold
+  starts the slowest start at ss_hot took 10.44 µs, so the margin was a lucky draw. The default
+  gains (kp 27, ki 33) are the fastest corner's, so in the 2x gear the acquisition loop at
+  ss_hot ran at 0.65 of its in-lock gain (0.55 with doubled loads), under-damped, and its phase
+  rang through the TDC's saturated codes for up to 2000 cycles.
+- A higher ``GAINS`` was faster (kp 34, ki 41: 8.61 µs at ss_hot with normal and doubled loads;
+  kp 40, ki 50: 8.00 and 7.70 µs). But ``GAINS`` is also the gain that a failed fit keeps in
+  LOCK, which happens on about a fifth of the cold starts at ff_cold, and that loop then closed
+  at 6.42 to 6.65 MHz (kp 34) and 7.51 to 8.03 MHz (kp 40) against the 6.25 MHz row. Running
+  4x for the first 512 updates only gave 7.51 µs at ss_hot, and a second 64-cycle lock at 2x
+  before the walk raised the fit error (15.52% at ss_hot).
+- The cold acquisition now runs the unchanged defaults in the 4x gear, and a relock after a
+  loss of lock stays in the 2x gear. On the model (``signoff sim`` of the model bench at commits
+  d24b53e and 3ca337c, on block figures equal to those of a87227b) cold_lock_us is 5.88, 6.39
+  and 6.88 µs at tt, ss_hot and ff_cold, and 6.51 µs at ss_hot with doubled loads, and every
+  start acquires at every factor of the acquisition sweep. Every other row of the model bench
+  moved within its noise (``doc/blocks/model.rst``).
+- Found beside it and not mended: a cold start whose fit fails keeps the default gains in LOCK
+  with ``cal_error`` set, and that loop is outside the bandwidth rows at tt (3.40 to 3.55 MHz
+  and 2.33 dB at its start weight, on 3 to 11 of 3000 cold starts) until the gain tracking
+  trims it, and with doubled loads the model's greatest bandwidth at ss_hot is 6.271 MHz
+  against 6.25 (6.329 MHz with the model before the change, on the same block figures).
