@@ -8,6 +8,7 @@ module gain_track (
     input  logic              in_lock,
     input  logic              restart,
     input  logic signed [8:0] error,
+    input  logic [15:0]       q,
     input  logic              saturated,
     input  logic [7:0]        kp,
     input  logic [15:0]       alpha,
@@ -21,7 +22,8 @@ module gain_track (
     input  logic [6:0]        weight_max,
     input  logic [9:0]        filter_fine,
     output logic [9:0]        fine,
-    output logic [6:0]        weight
+    output logic [6:0]        weight,
+    output logic [6:0]        unit_weight
 );
 
     localparam logic [4:0] SHIFT_MAX = 5'd24;
@@ -54,19 +56,39 @@ module gain_track (
     logic               hit;
     logic [8:0]         count;
     logic [6:0]         measured_weight;
+    logic [6:0]         next_weight;
+    logic               unit_load;
     logic               usable;
     logic               update;
     logic signed [31:0] shifted;
-    logic signed [15:0] weighted;
-    logic [17:0]        step;
-    logic signed [27:0] correlation;
+    logic [6:0]         held_weight;
+    logic signed [31:0] kick_value;
+    logic signed [31:0] measured_value;
+    logic signed [31:0] next_value;
+    logic signed [31:0] counted_value;
     logic signed [31:0] initial_value;
     logic signed [31:0] base;
-    logic signed [33:0] paired;
-    logic signed [33:0] sum;
+    logic [17:0]        step;
+    logic signed [33:0] signed_kp;
+    logic signed [33:0] fixed;
+    logic signed [33:0] unit_correlation;
+    logic [8:0]         low_count;
+    logic [8:0]         high_count;
+    logic               unit_code;
+    logic signed [33:0] count_step;
+    logic signed [33:0] count_base;
+    logic signed [31:0] update_sum;
+    logic [1:0]         unused_update_top;
+    logic               below;
+    logic [32:0]        unused_below;
+    logic               in_range;
+    logic [32:0]        unused_in_range;
     logic signed [33:0] lower;
     logic signed [33:0] upper;
-    logic signed [33:0] raised;
+    logic signed [31:0] low_clamp;
+    logic signed [31:0] count_clamped;
+    logic signed [31:0] plus_clamped;
+    logic signed [31:0] minus_clamped;
     logic signed [31:0] clamped;
     logic signed [2:0]  offset;
     logic signed [11:0] dithered_fine;
@@ -105,9 +127,16 @@ module gain_track (
     assign load_measured = sample && sample_count == SAMPLES - 9'd1;
     assign load      = load_kick || load_measured;
 
+    // Look up the table for the count with and without this sample's hit
+    // Both are read from the registers, so the code only picks one.
     start_weight_table table_lookup (
-        .count  (count),
+        .count  (hits),
         .weight (measured_weight)
+    );
+
+    start_weight_table next_lookup (
+        .count  (hits + 9'd1),
+        .weight (next_weight)
     );
 
     // Correlate the sample with the dither of two edges before
@@ -120,39 +149,90 @@ module gain_track (
     // Give the weight in use
     // A restart and the end of a normalisation return to the start weight, so the edges that
     // restart and load A use it too. Only a shift lowered under a held A can take the weight past 7 bits.
-    assign shifted = accumulator >>> used_shift;
-    assign weight  = !tracked || load || restart ? start_weight
-                   : shifted > 32'sd127 ? 7'd127
-                   : shifted[6:0];
+    assign shifted     = accumulator >>> used_shift;
+    assign held_weight = shifted > 32'sd127 ? 7'd127 : shifted[6:0];
+    assign weight      = !tracked || load || restart ? start_weight : held_weight;
 
-    // Weigh the total as the filter does
-    always_comb begin
-        if (error == 9'sd1) begin
-            weighted = $signed({9'd0, weight});
-        end else if (error == -9'sd1) begin
-            weighted = -$signed({9'd0, weight});
-        end else begin
-            weighted = {error[8], error, 6'd0};
-        end
-    end
+    // Give the weight of a +-1 code, which the filter uses
+    // A +-1 code is always usable, so only the last sample of a start measurement loads A
+    // with it, and the code takes no part in this weight.
+    assign unit_load   = load_kick || (counting && sample_count == SAMPLES - 9'd1);
+    assign unit_weight = !tracked || unit_load || restart ? start_weight : held_weight;
+
+    // Load the start weight or the table's, shifted up
+    assign kick_value     = $signed({25'd0, start_weight}) <<< used_shift;
+    assign measured_value = $signed({25'd0, measured_weight}) <<< used_shift;
+    assign next_value     = $signed({25'd0, next_weight}) <<< used_shift;
+    assign counted_value  = pick(hit, next_value, measured_value);
+    assign initial_value  = pick(load_measured, counted_value, kick_value);
 
     // Raise the accumulator by alpha*D less the loop's gain, 16*kp times the response
     // A dither that raises the fine code makes fb early and the total low, so the response
     // is the negative correlation and the correlation is added. An update at the loading
-    // edge starts from the loaded value.
-    assign initial_value = $signed({25'd0, load_measured ? measured_weight : start_weight}) <<< used_shift;
-    assign base          = load ? initial_value : accumulator;
-    assign step          = 18'(alpha) * 18'(dither);
-    assign correlation   = ($signed(28'(kp)) * 28'(weighted)) <<< 4;
-    assign paired        = signs[1] ? 34'(correlation) : 34'sd0 - 34'(correlation);
-    assign sum           = 34'(base) + $signed({16'd0, step}) + paired;
+    // edge starts from the loaded value, and only a load without a measurement can meet one.
+    assign base             = load_kick ? kick_value : accumulator;
+    assign step             = 18'(alpha) * 18'(dither);
+    assign signed_kp        = signs[1] ? $signed({26'd0, kp}) : -$signed({26'd0, kp});
+    assign fixed            = 34'(base) + $signed({16'd0, step});
+    assign unit_correlation = (signed_kp * $signed({27'd0, unit_weight})) <<< 4;
 
     // Clamp to the weight range, the greatest bound last
     // Both bounds fit 32 bits at a shift of 24 or less, so the clamped sum does too.
-    assign lower   = $signed({27'd0, weight_min}) <<< used_shift;
-    assign upper   = ($signed({27'd0, weight_max} + 34'd1) <<< used_shift) - 34'sd1;
-    assign raised  = sum < lower ? lower : sum;
-    assign clamped = raised > upper ? upper[31:0] : raised[31:0];
+    assign lower     = $signed({27'd0, weight_min}) <<< used_shift;
+    assign upper     = ($signed({27'd0, weight_max} + 34'd1) <<< used_shift) - 34'sd1;
+    assign low_clamp = lower > upper ? upper[31:0] : lower[31:0];
+
+    // Split the update's total as e = 2*n - 15
+    // A usable sample has no cycle and an unsaturated code of n ones, so the response 64*e is
+    // 128 times n less 960, and the code's one-hot half counts pick the multiples of n. The
+    // bounds are compared by sums of their own, so the code needs no comparator after them.
+    ones_count halves (
+        .q          (q),
+        .low_count  (low_count),
+        .high_count (high_count)
+    );
+
+    assign count_step = signed_kp <<< 11;
+    assign count_base = fixed - ((signed_kp <<< 14) - (signed_kp <<< 10));
+
+    count_sum #(.WIDTH(34)) update_adder (
+        .base        (count_base),
+        .step        (count_step),
+        .low_select  (low_count),
+        .high_select (high_count),
+        .top         (1'b0),
+        .cycle_step  (2'sd0),
+        .sum         ({unused_update_top, update_sum})
+    );
+
+    count_sum #(.WIDTH(34)) lower_adder (
+        .base        (count_base - lower),
+        .step        (count_step),
+        .low_select  (low_count),
+        .high_select (high_count),
+        .top         (1'b0),
+        .cycle_step  (2'sd0),
+        .sum         ({below, unused_below})
+    );
+
+    count_sum #(.WIDTH(34)) upper_adder (
+        .base        (count_base - upper - 34'sd1),
+        .step        (count_step),
+        .low_select  (low_count),
+        .high_select (high_count),
+        .top         (1'b0),
+        .cycle_step  (2'sd0),
+        .sum         ({in_range, unused_in_range})
+    );
+
+    assign count_clamped = below ? low_clamp : !in_range ? upper[31:0] : update_sum;
+
+    // Weigh the +-1 codes from the registers, with 7 and 8 ones
+    assign plus_clamped  = clamp(fixed + unit_correlation, lower, upper);
+    assign minus_clamped = clamp(fixed - unit_correlation, lower, upper);
+    assign unit_code     = count_is(low_count, high_count, 7) || count_is(low_count, high_count, 8);
+    assign clamped       = !unit_code ? count_clamped
+                         : pick(count_is(low_count, high_count, 8), plus_clamped, minus_clamped);
 
     always_ff @(posedge fb or posedge reset) begin
         if (reset) begin
@@ -226,6 +306,30 @@ module gain_track (
             applied  <= applying ? dither : 2'd0;
         end
     end
+
+    function automatic logic signed [31:0] clamp(input logic signed [33:0] sum, input logic signed [33:0] least,
+                                                 input logic signed [33:0] most);
+        logic signed [33:0] raised;
+        raised = sum < least ? least : sum;
+        clamp  = raised > most ? most[31:0] : raised[31:0];
+    endfunction
+
+    // Select with gates rather than a multiplexer
+    // Synthesis moves a multiplexer of two shifts or two sums ahead of one shared operator,
+    // which puts that operator after the code. Gates keep both results ready before it.
+    function automatic logic signed [31:0] pick(input logic first, input logic signed [31:0] chosen,
+                                                input logic signed [31:0] other);
+        pick = ({32{first}} & chosen) | ({32{!first}} & other);
+    endfunction
+
+    function automatic logic count_is(input logic [8:0] low, input logic [8:0] high, input int total);
+        count_is = 1'b0;
+        for (int i = 0; i < 9; i++) begin
+            if (total - i >= 0 && total - i < 9) begin
+                count_is = count_is | (low[i] & high[total - i]);
+            end
+        end
+    endfunction
 
     // Add the dither after the filter
     assign offset        = signs[0] ? $signed({1'b0, applied}) : -$signed({1'b0, applied});

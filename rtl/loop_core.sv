@@ -32,6 +32,12 @@ module loop_core (
     logic              tdc_saturated;
     logic              all_zeros;
     logic              all_ones;
+    logic              falling_edge;
+    logic [8:0]        low_count;
+    logic [8:0]        high_count;
+    logic signed [3:0] held;
+    logic signed [1:0] zeros_step;
+    logic signed [1:0] ones_step;
     logic              late;
     logic              known;
     logic              through;
@@ -50,7 +56,10 @@ module loop_core (
         .error     (tdc_error),
         .saturated (tdc_saturated),
         .all_zeros (all_zeros),
-        .all_ones  (all_ones),
+        .all_ones     (all_ones),
+        .falling_edge (falling_edge),
+        .low_count    (low_count),
+        .high_count   (high_count),
         .late      (late),
         .known     (known),
         .through   (through)
@@ -67,6 +76,9 @@ module loop_core (
         .through   (through),
         .all_zeros (all_zeros),
         .all_ones  (all_ones),
+        .held       (held),
+        .zeros_step (zeros_step),
+        .ones_step  (ones_step),
         .cycles    (cycles),
         .slip      (slip)
     );
@@ -78,7 +90,15 @@ module loop_core (
     loop_filter filter (
         .fb                (fb),
         .rst               (rst),
-        .error             (error),
+        .low_count         (low_count),
+        .high_count        (high_count),
+        .all_zeros         (all_zeros),
+        .all_ones          (all_ones),
+        .falling_edge      (falling_edge),
+        .late              (late),
+        .held              (held),
+        .zeros_step        (zeros_step),
+        .ones_step         (ones_step),
         .weight            (weight),
         .kp                (kp),
         .ki                (ki),

@@ -99,6 +99,7 @@ module pll_logic (
     logic        normalise;
     logic [6:0]  weight;
     logic [6:0]  filter_weight;
+    logic [6:0]  unit_weight;
     logic [15:0] kick;
     logic [7:0]  lock_count;
     logic [7:0]  norm_samples;
@@ -369,7 +370,7 @@ module pll_logic (
         .load              (load),
         .clear_cycles      (clear_cycles),
         .clear_lock        (clear_lock),
-        .weight            (filter_weight),
+        .weight            (unit_weight),
         .preset_fine       (preset_fine),
         .preset_integrator (preset_integrator),
         .lock_count        (lock_count),
@@ -420,6 +421,7 @@ module pll_logic (
         .in_lock      (in_lock),
         .restart      (normalise || load),
         .error        (error),
+        .q            (q),
         .saturated    (saturated),
         .kp           (kp),
         .alpha        (alpha),
@@ -433,7 +435,8 @@ module pll_logic (
         .weight_max   (track_max),
         .filter_fine  (core_fine),
         .fine         (tracked_fine),
-        .weight       (filter_weight)
+        .weight       (filter_weight),
+        .unit_weight  (unit_weight)
     );
 
     // Drive the DAC from the walk while normalising

@@ -10,22 +10,34 @@ module tdc_decode (
     output logic              saturated,
     output logic              all_zeros,
     output logic              all_ones,
+    output logic              falling_edge,
+    output logic [8:0]        low_count,
+    output logic [8:0]        high_count,
     output logic              late,
     output logic              known,
     output logic              through
 );
 
     logic [4:0] ones;
-    logic       falling_edge;
     logic [4:0] linear;
 
     // Count ones so a bubble costs no more than its own bit
-    always_comb begin
-        ones = 5'd0;
-        for (int i = 0; i < 16; i++) begin
-            ones = ones + {4'd0, q[i]};
+    // Each half is counted one-hot, which selects a multiple of the gain in the filter at
+    // once, and the total is the sum of the two.
+    function automatic logic [3:0] binary(input logic [8:0] one_hot);
+        binary = 4'd0;
+        for (int i = 1; i < 9; i++) begin
+            binary = binary | (one_hot[i] ? 4'(i) : 4'd0);
         end
-    end
+    endfunction
+
+    ones_count halves (
+        .q          (q),
+        .low_count  (low_count),
+        .high_count (high_count)
+    );
+
+    assign ones = {1'b0, binary(low_count)} + {1'b0, binary(high_count)};
 
     assign all_zeros    = (q == 16'h0000);
     assign all_ones     = (q == 16'hffff);

@@ -187,7 +187,8 @@ def stand_in(folder, name, old, new):
     copy.write_text(f"// Deliberate test bug ({name}): a changed copy of the tracking, never the design\n"
                     + source.replace(old, new))
     program = compile_bench(folder, Path(__file__).resolve().parent / "cases" / "gain_track_tb.sv",
-                            "gain_track_tb", [copy, RTL / "start_weight_table.sv"], name=name)
+                            "gain_track_tb", [copy, RTL / "start_weight_table.sv", RTL / "ones_count.sv",
+                                                     RTL / "count_sum.sv"], name=name)
     return simulator(folder, program)
 
 
@@ -225,7 +226,7 @@ def test_response_two_edges_later_known_accumulator(tracker):
 
 
 def test_swapped_correlation_sign_is_caught(folder):
-    swapped = stand_in(folder, "swapped_sign", "+ paired;", "- paired;")
+    swapped = stand_in(folder, "swapped_sign", "= signs[1] ? $signed({26'd0, kp})", "= !signs[1] ? $signed({26'd0, kp})")
     out = swapped("swapped_constant", start(12, error=3))
     assert out[-1][2] == (40 << 16) + 10 * (3703 + 3072)
     assert out[-1][2] != 2627750
@@ -610,7 +611,8 @@ def test_measurement_without_settling_is_caught(folder):
 
 
 def test_last_sample_left_out_of_the_count_is_caught(folder):
-    short = stand_in(folder, "last_uncounted", "assign count     = hits + 9'(hit);", "assign count     = hits;")
+    short = stand_in(folder, "last_uncounted", "assign counted_value  = pick(hit, next_value, measured_value);",
+                     "assign counted_value  = measured_value;")
     rows = measured_rows([1] * (SAMPLES - 1) + [3, 1])
     out = short("last_uncounted", rows)
     assert out[SETTLE + SAMPLES][2] == 52 << 16 and out != expected(rows)
