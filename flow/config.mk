@@ -1,6 +1,9 @@
 # pll_logic on asap7
 
 export PLATFORM = asap7
+
+# Use the super-low threshold cells
+export ASAP7_USE_VT = SLVT
 export DESIGN_NAME = pll_logic
 export DESIGN_NICKNAME = pll_logic
 

@@ -74,22 +74,12 @@ module gain_track (
     logic signed [33:0] unit_correlation;
     logic [8:0]         low_count;
     logic [8:0]         high_count;
-    logic               unit_code;
-    logic signed [33:0] count_step;
-    logic signed [33:0] count_base;
-    logic signed [31:0] update_sum;
-    logic [1:0]         unused_update_top;
-    logic               below;
-    logic [32:0]        unused_below;
-    logic               in_range;
-    logic [32:0]        unused_in_range;
     logic signed [33:0] lower;
     logic signed [33:0] upper;
-    logic signed [31:0] low_clamp;
-    logic signed [31:0] count_clamped;
     logic signed [31:0] plus_clamped;
     logic signed [31:0] minus_clamped;
     logic signed [31:0] clamped;
+    logic signed [31:0] candidate [1:14];
     logic signed [2:0]  offset;
     logic signed [11:0] dithered_fine;
 
@@ -180,59 +170,39 @@ module gain_track (
     // Both bounds fit 32 bits at a shift of 24 or less, so the clamped sum does too.
     assign lower     = $signed({27'd0, weight_min}) <<< used_shift;
     assign upper     = ($signed({27'd0, weight_max} + 34'd1) <<< used_shift) - 34'sd1;
-    assign low_clamp = lower > upper ? upper[31:0] : lower[31:0];
 
-    // Split the update's total as e = 2*n - 15
-    // A usable sample has no cycle and an unsaturated code of n ones, so the response 64*e is
-    // 128 times n less 960, and the code's one-hot half counts pick the multiples of n. The
-    // bounds are compared by sums of their own, so the code needs no comparator after them.
+    // Work out the update for every usable count from the registers
+    // A usable sample has no cycle and an unsaturated code of 1 to 14 ones, so the total is
+    // e = 2*n - 15 and the response 64*e. The code arrives half a period of fb before the
+    // edge, too late for a sum and a clamp, so each count's clamped update is ready
+    // beforehand and the code's one-hot half counts only select one. 7 and 8 ones are the
+    // +-1 codes, which take the unit weight.
     ones_count halves (
         .q          (q),
         .low_count  (low_count),
         .high_count (high_count)
     );
 
-    assign count_step = signed_kp <<< 11;
-    assign count_base = fixed - ((signed_kp <<< 14) - (signed_kp <<< 10));
-
-    count_sum #(.WIDTH(34)) update_adder (
-        .base        (count_base),
-        .step        (count_step),
-        .low_select  (low_count),
-        .high_select (high_count),
-        .top         (1'b0),
-        .cycle_step  (2'sd0),
-        .sum         ({unused_update_top, update_sum})
-    );
-
-    count_sum #(.WIDTH(34)) lower_adder (
-        .base        (count_base - lower),
-        .step        (count_step),
-        .low_select  (low_count),
-        .high_select (high_count),
-        .top         (1'b0),
-        .cycle_step  (2'sd0),
-        .sum         ({below, unused_below})
-    );
-
-    count_sum #(.WIDTH(34)) upper_adder (
-        .base        (count_base - upper - 34'sd1),
-        .step        (count_step),
-        .low_select  (low_count),
-        .high_select (high_count),
-        .top         (1'b0),
-        .cycle_step  (2'sd0),
-        .sum         ({in_range, unused_in_range})
-    );
-
-    assign count_clamped = below ? low_clamp : !in_range ? upper[31:0] : update_sum;
-
-    // Weigh the +-1 codes from the registers, with 7 and 8 ones
     assign plus_clamped  = clamp(fixed + unit_correlation, lower, upper);
     assign minus_clamped = clamp(fixed - unit_correlation, lower, upper);
-    assign unit_code     = count_is(low_count, high_count, 7) || count_is(low_count, high_count, 8);
-    assign clamped       = !unit_code ? count_clamped
-                         : pick(count_is(low_count, high_count, 8), plus_clamped, minus_clamped);
+
+    for (genvar count_index = 1; count_index < 15; count_index++) begin : usable_counts
+        if (count_index == 7) begin : minus_one
+            assign candidate[count_index] = minus_clamped;
+        end else if (count_index == 8) begin : plus_one
+            assign candidate[count_index] = plus_clamped;
+        end else begin : other_count
+            assign candidate[count_index] = clamp(fixed + ((signed_kp * 34'(2 * count_index - 15)) <<< 10),
+                                                  lower, upper);
+        end
+    end
+
+    always_comb begin
+        clamped = 32'sd0;
+        for (int index = 1; index < 15; index++) begin
+            clamped = clamped | ({32{count_is(low_count, high_count, index)}} & candidate[index]);
+        end
+    end
 
     always_ff @(posedge fb or posedge reset) begin
         if (reset) begin

@@ -35,33 +35,26 @@ module loop_filter (
     logic [9:0]         ki_geared;
     logic [16:0]        gain;
     logic               saturated_code;
-    logic [8:0]         low_select;
-    logic [8:0]         high_select;
-    logic               top;
-    logic signed [1:0]  cycle_step;
     logic signed [23:0] integrator_base;
     logic signed [25:0] output_base;
     logic [5:0]         residue_base;
-    logic signed [23:0] integrator_sum;
-    logic signed [19:0] output_sum;
-    logic [5:0]         unused_output_fraction;
-    logic [5:0]         residue_low;
-    logic [5:0]         residue_high;
-    logic               below_zero;
-    logic               above_max;
-    logic [9:0]         fine_linear;
+    localparam int COUNTS = 18;  // counts of ones from -1 to 16, at index count + 1
+
+    logic [16:0]        total;
+    logic [COUNTS-1:0]  pick;
+    logic               unit_ready;
     logic [21:0]        integrator_next;
     logic [9:0]         fine_next;
     logic [5:0]         residue_next;
-
-    logic               unit_code;
-    logic               plus_one;
     logic [21:0]        plus_integrator;
     logic [9:0]         plus_fine;
     logic [5:0]         plus_residue;
     logic [21:0]        minus_integrator;
     logic [9:0]         minus_fine;
     logic [5:0]         minus_residue;
+    logic [21:0]        integrator_candidate [COUNTS];
+    logic [9:0]         fine_candidate [COUNTS];
+    logic [5:0]         residue_candidate [COUNTS];
 
     // Use the preset values until the first edge after reset
     // fb is stopped during reset, so the presets are multiplexed in here instead of
@@ -76,79 +69,15 @@ module loop_filter (
 
     // Split the total error as e = 2*n - 15 + 32*held
     // n is the count of ones for a linear code. A saturated code takes a fixed n of 0 or 15 and
-    // its own step of the cycle count, 16 more of n for each. With the 64ths of a half step and
-    // the gear, the integrator moves by e*ki_geared and the output by e*(64*kp_geared + ki_geared),
-    // so the part for n = 0 is summed from the registers while the code is still on its way.
-
+    // its own step of the cycle count, 16 more of n for each, so n runs from -1 to 16. With the
+    // 64ths of a half step and the gear, the integrator moves by e*ki_geared and the output by
+    // e*(64*kp_geared + ki_geared). The part for n = 0 is summed from the registers.
     assign integrator_base = $signed({2'd0, integrator_reg}) + 24'(held_product(held, {7'd0, ki_geared}));
     assign output_base     = $signed({4'd0, integrator_reg}) + $signed({14'd0, residue, 6'd0})
                            + 26'(held_product(held, gain));
     assign residue_base    = residue + 6'(held_product(held, {7'd0, kp_geared}));
 
-    // Select the count's multiples of the step 2*gain, and the saturated codes' own
-    assign saturated_code = all_zeros || all_ones || falling_edge;
-    assign low_select     = saturated_code ? 9'd0 : low_count;
-    assign high_select    = saturated_code ? 9'd0 : high_count;
-    assign top            = all_ones || (falling_edge && late);
-    assign cycle_step     = all_zeros ? zeros_step : all_ones ? ones_step : 2'sd0;
-
-    count_sum #(.WIDTH(24)) integrator_adder (
-        .base        (integrator_base),
-        .step        ({13'd0, ki_geared, 1'b0}),
-        .low_select  (low_select),
-        .high_select (high_select),
-        .top         (top),
-        .cycle_step  (cycle_step),
-        .sum         (integrator_sum)
-    );
-
-    count_sum #(.WIDTH(26)) output_adder (
-        .base        (output_base),
-        .step        ({8'd0, gain, 1'b0}),
-        .low_select  (low_select),
-        .high_select (high_select),
-        .top         (top),
-        .cycle_step  (cycle_step),
-        .sum         ({output_sum, unused_output_fraction})
-    );
-
-    // Keep the residue's own sums for a clamped integrator
-    // At the lower clamp the output is at most 4032/64 LSB, so the code is 0. At the upper one
-    // it is at least the integrator's top, so the code is 1023, and the top's ones borrow one
-    // from the residue.
-    count_sum #(.WIDTH(6)) low_residue_adder (
-        .base        (residue_base),
-        .step        ({kp_geared[4:0], 1'b0}),
-        .low_select  (low_select),
-        .high_select (high_select),
-        .top         (top),
-        .cycle_step  (cycle_step),
-        .sum         (residue_low)
-    );
-
-    count_sum #(.WIDTH(6)) high_residue_adder (
-        .base        (residue_base - 6'd1),
-        .step        ({kp_geared[4:0], 1'b0}),
-        .low_select  (low_select),
-        .high_select (high_select),
-        .top         (top),
-        .cycle_step  (cycle_step),
-        .sum         (residue_high)
-    );
-
-    // Clamp the integrator to its own range, then the code
-    assign below_zero  = integrator_sum[23];
-    assign above_max   = !integrator_sum[23] && integrator_sum[22];
-    assign fine_linear = output_sum[19] ? 10'd0
-                       : output_sum[18:16] != 3'd0 ? 10'd1023
-                       : output_sum[15:6];
-
-    // Weigh the +-1 codes from the registers
-    // A code of 7 or 8 ones with no cycle counted is -1 or +1 half step.
-    assign unit_code = !saturated_code && held == 4'sd0
-                    && (count_is(low_count, high_count, 7) || count_is(low_count, high_count, 8));
-    assign plus_one  = count_is(low_count, high_count, 8);
-
+    // Weigh the +-1 codes, 7 and 8 ones with no cycle counted
     unit_step unit (
         .integrator       (integrator_reg),
         .residue          (residue),
@@ -163,31 +92,89 @@ module loop_filter (
         .minus_fine       (minus_fine),
         .minus_residue    (minus_residue)
     );
+    assign unit_ready = held == 4'sd0;
 
-    // Cut the output to the code and feed the cut-off fraction back
-    // The residue carries the fraction bits below the code to the next update, so the
-    // code follows the output on average. It keeps its low bits when the code clamps.
+    // Work out the update for every count from the registers
+    // The code arrives half a period of fb before the edge, too late for a sum, so each count's
+    // update is ready beforehand and the code only selects one.
+    for (genvar index = 0; index < COUNTS; index++) begin : counts
+        localparam int COUNT = index - 1;
+
+        logic signed [23:0] integrator_sum;
+        // The output's six fraction bits below the residue only carry into it
+        /* verilator lint_off UNUSEDSIGNAL */
+        logic signed [25:0] output_sum;
+        /* verilator lint_on UNUSEDSIGNAL */
+        logic [5:0]         residue_low;
+        logic [5:0]         residue_high;
+        logic               below_zero;
+        logic               above_max;
+        logic [9:0]         fine_linear;
+
+        assign integrator_sum = integrator_base + 24'(COUNT) * 24'({ki_geared, 1'b0});
+        assign output_sum     = output_base + 26'(COUNT) * 26'({gain, 1'b0});
+        assign residue_low    = residue_base + 6'(COUNT) * {kp_geared[4:0], 1'b0};
+        assign residue_high   = residue_low - 6'd1;
+
+        // Clamp the integrator to its own range, then the code
+        // At the lower clamp the output is at most 4032/64 LSB, so the code is 0. At the upper
+        // one it is at least the integrator's top, so the code is 1023, and the top's ones
+        // borrow one from the residue.
+        assign below_zero  = integrator_sum[23];
+        assign above_max   = !integrator_sum[23] && integrator_sum[22];
+        assign fine_linear = output_sum[25] ? 10'd0
+                           : output_sum[24:22] != 3'd0 ? 10'd1023
+                           : output_sum[21:12];
+
+        if (COUNT == 7 || COUNT == 8) begin : unit_count
+            always_comb begin
+                if (unit_ready) begin
+                    integrator_candidate[index] = COUNT == 8 ? plus_integrator : minus_integrator;
+                    fine_candidate[index]       = COUNT == 8 ? plus_fine : minus_fine;
+                    residue_candidate[index]    = COUNT == 8 ? plus_residue : minus_residue;
+                end else begin
+                    integrator_candidate[index] = below_zero ? 22'd0 : above_max ? INTEGRATOR_MAX : integrator_sum[21:0];
+                    fine_candidate[index]       = below_zero ? 10'd0 : above_max ? 10'd1023 : fine_linear;
+                    residue_candidate[index]    = below_zero ? residue_low : above_max ? residue_high : output_sum[11:6];
+                end
+            end
+        end else begin : other_count
+            assign integrator_candidate[index] = below_zero ? 22'd0 : above_max ? INTEGRATOR_MAX : integrator_sum[21:0];
+            assign fine_candidate[index]       = below_zero ? 10'd0 : above_max ? 10'd1023 : fine_linear;
+            assign residue_candidate[index]    = below_zero ? residue_low : above_max ? residue_high : output_sum[11:6];
+        end
+    end
+
+    // Pick the count of the code
+    // A linear code's count is the sum of its halves' one-hot counts. A saturated code's
+    // count comes from its kind and the registers' cycle steps, so exactly one count is picked.
     always_comb begin
-        if (unit_code && plus_one) begin
-            integrator_next = plus_integrator;
-            fine_next       = plus_fine;
-            residue_next    = plus_residue;
-        end else if (unit_code) begin
-            integrator_next = minus_integrator;
-            fine_next       = minus_fine;
-            residue_next    = minus_residue;
-        end else if (below_zero) begin
-            integrator_next = 22'd0;
-            fine_next       = 10'd0;
-            residue_next    = residue_low;
-        end else if (above_max) begin
-            integrator_next = INTEGRATOR_MAX;
-            fine_next       = 10'd1023;
-            residue_next    = residue_high;
-        end else begin
-            integrator_next = integrator_sum[21:0];
-            fine_next       = fine_linear;
-            residue_next    = output_sum[5:0];
+        total = 17'd0;
+        for (int i = 0; i < 9; i++) begin
+            for (int j = 0; j < 9; j++) begin
+                total[i + j] = total[i + j] | (low_count[i] & high_count[j]);
+            end
+        end
+    end
+
+    assign saturated_code = all_zeros || all_ones || falling_edge;
+    assign pick[0]        = all_ones && ones_step != 2'sd0;
+    assign pick[1]        = (all_zeros && zeros_step == 2'sd0) || (falling_edge && !late);
+    for (genvar index = 2; index < COUNTS - 2; index++) begin : linear_counts
+        assign pick[index] = !saturated_code && total[index - 1];
+    end
+    assign pick[COUNTS-2] = (!saturated_code && total[15]) || (all_ones && ones_step == 2'sd0)
+                          || (falling_edge && late);
+    assign pick[COUNTS-1] = all_zeros && zeros_step != 2'sd0;
+
+    always_comb begin
+        integrator_next = 22'd0;
+        fine_next       = 10'd0;
+        residue_next    = 6'd0;
+        for (int index = 0; index < COUNTS; index++) begin
+            integrator_next = integrator_next | ({22{pick[index]}} & integrator_candidate[index]);
+            fine_next       = fine_next | ({10{pick[index]}} & fine_candidate[index]);
+            residue_next    = residue_next | ({6{pick[index]}} & residue_candidate[index]);
         end
     end
 
@@ -222,15 +209,6 @@ module loop_filter (
         held_product = (count[0] ? term <<< 5 : 27'sd0) + (count[1] ? term <<< 6 : 27'sd0)
                      + (count[2] ? term <<< 7 : 27'sd0) - (count[3] ? term <<< 8 : 27'sd0)
                      - (term <<< 4) + term;
-    endfunction
-
-    function automatic logic count_is(input logic [8:0] low, input logic [8:0] high, input int total);
-        count_is = 1'b0;
-        for (int i = 0; i < 9; i++) begin
-            if (total - i >= 0 && total - i < 9) begin
-                count_is = count_is | (low[i] & high[total - i]);
-            end
-        end
     endfunction
 
 endmodule

@@ -24,7 +24,7 @@ module unit_step (
     logic [22:0]        plus_sum;
     logic [17:0]        plus_output;
     logic [5:0]         plus_top;
-    logic signed [23:0] minus_sum;
+    logic signed [22:0] minus_sum;
     logic signed [19:0] minus_output;
     logic [5:0]         minus_bottom;
 
@@ -47,14 +47,14 @@ module unit_step (
     // Step down by -1, where only the lower clamp can apply
     // The integral rounds toward minus infinity. At the clamp the output is at most
     // 4032/64 LSB, so the code is 0.
-    assign minus_sum        = $signed({2'd0, integrator}) - $signed({13'd0, 11'((integral + 17'd63) >> 6)});
+    assign minus_sum        = $signed({1'b0, integrator}) - $signed({12'd0, 11'((integral + 17'd63) >> 6)});
     assign minus_output     = 20'(($signed({4'd0, integrator}) - $signed({15'd0, 11'((integral + 17'd63) >> 6)})
                                    - $signed({9'd0, proportional}) + $signed({14'd0, residue, 6'd0})) >>> 6);
     assign minus_bottom     = 6'(({residue, 6'd0} - 12'(proportional)) >> 6);
-    assign minus_integrator = minus_sum[23] ? 22'd0 : minus_sum[21:0];
-    assign minus_fine       = minus_sum[23] || minus_output[19] ? 10'd0
+    assign minus_integrator = minus_sum[22] ? 22'd0 : minus_sum[21:0];
+    assign minus_fine       = minus_sum[22] || minus_output[19] ? 10'd0
                             : minus_output[18:16] != 3'd0 ? 10'd1023
                             : minus_output[15:6];
-    assign minus_residue    = minus_sum[23] ? minus_bottom : minus_output[5:0];
+    assign minus_residue    = minus_sum[22] ? minus_bottom : minus_output[5:0];
 
 endmodule

@@ -187,8 +187,7 @@ def stand_in(folder, name, old, new):
     copy.write_text(f"// Deliberate test bug ({name}): a changed copy of the tracking, never the design\n"
                     + source.replace(old, new))
     program = compile_bench(folder, Path(__file__).resolve().parent / "cases" / "gain_track_tb.sv",
-                            "gain_track_tb", [copy, RTL / "start_weight_table.sv", RTL / "ones_count.sv",
-                                                     RTL / "count_sum.sv"], name=name)
+                            "gain_track_tb", [copy, RTL / "start_weight_table.sv", RTL / "ones_count.sv"], name=name)
     return simulator(folder, program)
 
 
