@@ -3,6 +3,8 @@
 export PLATFORM = asap7
 
 # Use the super-low threshold cells
+# The TDC code has half a period of fb into the filter and the tracking, and at the slow corner
+# the regular cells leave no margin on that path.
 export ASAP7_USE_VT = SLVT
 export DESIGN_NAME = pll_logic
 export DESIGN_NICKNAME = pll_logic
@@ -12,6 +14,12 @@ export FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)pll_logic.sdc
+
+# Map adders as parallel-prefix trees
+# The platform's adder map chains full-adder cells, and a 26-bit chain takes about 0.7 ns at the
+# slow corner. Without it yosys builds each adder as a Brent-Kung carry tree, which ABC then
+# maps for delay.
+export ADDER_MAP_FILE =
 
 # Synthesise at the slow corner, repair and time at both
 export CORNER = WC

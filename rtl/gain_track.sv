@@ -7,7 +7,6 @@ module gain_track (
     input  logic              valid,
     input  logic              in_lock,
     input  logic              restart,
-    input  logic signed [8:0] error,
     input  logic [15:0]       q,
     input  logic              saturated,
     input  logic [7:0]        kp,
@@ -100,7 +99,9 @@ module gain_track (
     assign applying  = running && gate;
 
     // Use a sample that is inside the TDC's range and counts no cycle
-    assign usable = valid && !saturated && error > -9'sd15 && error < 9'sd15;
+    // An unsaturated total counts no cycle, so it is 2*n - 15 for a code of n ones, and its
+    // ends are 0 and 15 ones. The code's counts give it without waiting for the total's sum.
+    assign usable = valid && !saturated && !count_is(low_count, high_count, 0) && !count_is(low_count, high_count, 15);
 
     // Measure the start weight after a normalisation, or load the weight sent with the gains
     // restart is high in the open loop and in NORMALISE, and an open loop always passes
@@ -112,7 +113,7 @@ module gain_track (
     assign load_kick = pending && !measure && in_lock && !restart;
     assign counting  = measuring && running && !restart && settle_count == SETTLE;
     assign sample    = counting && usable;
-    assign hit       = sample && (error >= 9'sd3 || error <= -9'sd3);
+    assign hit       = sample && !count_is(low_count, high_count, 7) && !count_is(low_count, high_count, 8);
     assign count     = hits + 9'(hit);
     assign load_measured = sample && sample_count == SAMPLES - 9'd1;
     assign load      = load_kick || load_measured;

@@ -85,7 +85,9 @@ module loop_core (
 
     // Add whole cycles to the TDC error, in half steps
     assign error     = 9'(tdc_error) + {cycles, 5'd0};
-    assign saturated = tdc_saturated || cycles != 4'sd0;
+    // A code that the TDC does not saturate counts no new cycle, so only the held count can
+    // saturate its total
+    assign saturated = tdc_saturated || held != 4'sd0;
 
     loop_filter filter (
         .fb                (fb),

@@ -420,7 +420,6 @@ module pll_logic (
         .valid        (valid),
         .in_lock      (in_lock),
         .restart      (normalise || load),
-        .error        (error),
         .q            (q),
         .saturated    (saturated),
         .kp           (kp),

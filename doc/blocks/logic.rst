@@ -14,8 +14,10 @@ module                    clock  function
 ``tdc_decode``            fb     thermometer to mid-rise error, kept side for saturated codes
 ``cycle_counter``         fb     whole cycles from the decode's own side and code
 ``loop_filter``           fb     weighting, gears, proportional and integral paths, clamps
+``unit_step``             none   the filter's update for the ±1 codes, with the weight
+``ones_count``            none   one-hot count of the ones in each half of the TDC code
 ``lock_detect``           fb     lock and loss of lock
-``loop_core``             fb     the four above, the datapath that the transistor loop co-simulates
+``loop_core``             fb     decode, counter, filter and lock detector, the datapath that the transistor loop co-simulates
 ``gain_norm``             fb     triangle walk, slope fit and gain division
 ``gain_track``            fb     in-lock gain tracking: dither, correlation and weight of the ±1 codes
 ``weight_divider``        any    weight of the ±1 codes from ``KICK`` and kp
@@ -411,6 +413,19 @@ Loop datapath
 rising edge of fb. The TDC presents ``q`` after the falling edge of fb, and the datapath is
 combinational into the fine code register, so the code that is updated at rising edge k uses the
 code retimed after falling edge k-1. The loop latency is exactly one reference cycle.
+
+The code therefore has only half a period of fb (1040 ps at the flow's 2200 ps constraint) to
+reach the filter's and the tracking's registers. Neither adds or compares anything after it.
+The total error is split as ``e = 2*n - 15 + 32*h``, with ``n`` the count of ones and ``h`` the
+cycle count held from the last edge. A saturated code takes ``n`` of 0 or 15 and its own step of
+the count, 16 more of ``n`` for each, so ``n`` runs from -1 to 16. During the period the filter
+works out its clamped update (integrator, fine code and residue) for each of these 18 counts
+from its registers alone, with the ±1 codes' weighted update at 7 and 8 ones. The tracking does
+the same for the 14 counts of a usable code. Each half of the code is counted one-hot
+(``ones_count``), the two halves give the count one-hot, and that picks one update with
+AND-OR gates. The decode's own total, the cycle count and the lock detector still add, but no
+register that the half period binds waits for them. The RTL gives the same codes at every edge
+as the direct form of the equations below.
 
 Decode
 ~~~~~~
