@@ -1388,9 +1388,50 @@ Logic timing
   the slow corner with the 5% derate. From the filter's own mode register, with a whole period,
   it misses by 2.5 ns. From ``q`` it has only half a period (1040 ps at the 2200 ps
   constraint), because ``q`` comes from the TDC's retime flops after fb falls and the filter
-  takes it at the next rising edge, and it misses by 3.5 ns. The fix is not made. It needs the
-  filter split over two cycles of fb, or its products behind a register, and either one adds a
-  cycle of loop latency that the model, the co-simulation and the loop bench must carry.
+  takes it at the next rising edge, and it misses by 3.5 ns. Splitting the filter over two
+  cycles of fb, or putting its products behind a register, would add a cycle of loop latency
+  that the model, the co-simulation and the loop bench must carry, so neither was done.
+- Attempt 1 kept the latency and moved the work ahead of the code. The total error is split as
+  ``e = 2*n - 15 + 32*h``, with ``n`` the code's count of ones and ``h`` the cycle count held
+  from the last edge. The filter formed every product of ``h`` from its registers and added the
+  count's multiples of the gain, picked by each half's one-hot count, in carry-save form with
+  one sum after the code. With the super-low threshold cells (``ASAP7_USE_VT = SLVT``) the
+  flow gave -0.762 ns at the slow corner and +0.019 ns at the fast one (RTL of commit 607012f,
+  24.8 minutes on 8 threads beside an equivalence run). The worst path ran from ``q`` to the
+  gain tracking's accumulator through a 34-bit sum that the platform's adder map had built as a
+  chain of full-adder cells (0.76 ns), and the filter missed by 0.44 ns.
+- Attempt 2 (commit 7633362) worked out the filter's whole clamped update for each of the 18
+  counts, -1 to 16, and the tracking's for each of the 14 usable counts, from the registers,
+  so that the code only picks one with AND-OR gates. After clock tree synthesis it still missed
+  by 0.43 ns: the tracking's enable waited for the decode's binary total and its range
+  compare, and from the filter's gain registers the chained full-adder cells took 2.6 ns.
+- Attempt 3 (commit aefbfae) took the tracking's usable sample and its hit from the code's
+  counts, and the total's saturation from the held count, and left the adders to yosys's
+  carry trees (``ADDER_MAP_FILE`` empty). After clock tree synthesis it missed by 0.31 ns, on
+  the tracking's accumulator alone: yosys's resource sharing had found that the 12 candidate
+  sums are never used at the same edge and merged them into one sum behind a multiplexer,
+  which put the sum after the code again.
+- With resource sharing off (``SYNTH_ARGS = -noshare``) the worst path after clock tree
+  synthesis is from the tracking's settings registers to its accumulator, with +0.14 ns at the
+  slow corner, and no path from ``q`` is near it. The routed logic meets both corners: setup
+  keeps 53.7 ps at the slow corner and 517 ps at the fast one, and hold 34.4 ps and 19.8 ps,
+  so the rows read +0.034 ns and +0.020 ns (flow bench on the inputs of commit aefbfae with
+  resource sharing off, 37.6 minutes on 8 threads beside three logic simulations, 145
+  CPU-minutes).
+- Every change keeps the codes of the direct form at every edge. The RTL tests and the logic
+  bench pass on each of them, and an Icarus run of the old and the new ``loop_core`` and
+  ``gain_track``, wired as in ``pll_logic``, side by side on random codes, gains, weights,
+  presets and mode changes found no difference: 840,000 edges of fb on the RTL of attempt 2
+  (seven seeds) and 900,000 on that of attempt 3, which the last run uses (five seeds). This
+  run is not committed, because its reference is the old RTL. The equivalence checker (eqy)
+  did not finish on the multipliers in 20 minutes and was stopped. The cycle counter's planted
+  fault was remade for the new counter and is still caught by the logic bench (8 failed cases
+  of 26, on the RTL of attempts 2 and 3).
+- The cost is area, leakage and flow time. The logic grew from 12,635 cells of 1573.9 µm² to
+  29,242 of 3456.1 µm² (without tap and tie cells), and a super-low threshold flop leaks about
+  a hundred times more than a regular one at the typical corner (19 nW against 0.19 nW in the
+  kit's Liberty). Synthesis took 11.6 minutes, most of it in ABC, and detailed routing 16.9,
+  so the flow does not fit its 10-minute aim on 8 threads.
 - The repair in the floorplan ran for minutes on that path at a few ps an iteration while it
   worked on every failing endpoint. The flow now repairs the worst path only
   (``TNS_END_PERCENT = 0``).

@@ -21,6 +21,12 @@ export SDC_FILE = $(FLOW_DIR)pll_logic.sdc
 # maps for delay.
 export ADDER_MAP_FILE =
 
+# Keep every operator where the RTL puts it
+# yosys's resource sharing merges sums whose results are never used at the same edge into one
+# sum behind a multiplexer. The filter and the tracking work out one update for every count of
+# the TDC code, and shared, those sums would come after the code instead of before it.
+export SYNTH_ARGS = -noshare
+
 # Synthesise at the slow corner, repair and time at both
 export CORNER = WC
 export CORNERS = slow fast
