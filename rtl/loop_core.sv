@@ -32,6 +32,12 @@ module loop_core (
     logic              tdc_saturated;
     logic              all_zeros;
     logic              all_ones;
+    logic              falling_edge;
+    logic [8:0]        low_count;
+    logic [8:0]        high_count;
+    logic signed [3:0] held;
+    logic signed [1:0] zeros_step;
+    logic signed [1:0] ones_step;
     logic              late;
     logic              known;
     logic              through;
@@ -50,7 +56,10 @@ module loop_core (
         .error     (tdc_error),
         .saturated (tdc_saturated),
         .all_zeros (all_zeros),
-        .all_ones  (all_ones),
+        .all_ones     (all_ones),
+        .falling_edge (falling_edge),
+        .low_count    (low_count),
+        .high_count   (high_count),
         .late      (late),
         .known     (known),
         .through   (through)
@@ -67,18 +76,31 @@ module loop_core (
         .through   (through),
         .all_zeros (all_zeros),
         .all_ones  (all_ones),
+        .held       (held),
+        .zeros_step (zeros_step),
+        .ones_step  (ones_step),
         .cycles    (cycles),
         .slip      (slip)
     );
 
     // Add whole cycles to the TDC error, in half steps
     assign error     = 9'(tdc_error) + {cycles, 5'd0};
-    assign saturated = tdc_saturated || cycles != 4'sd0;
+    // A code that the TDC does not saturate counts no new cycle, so only the held count can
+    // saturate its total
+    assign saturated = tdc_saturated || held != 4'sd0;
 
     loop_filter filter (
         .fb                (fb),
         .rst               (rst),
-        .error             (error),
+        .low_count         (low_count),
+        .high_count        (high_count),
+        .all_zeros         (all_zeros),
+        .all_ones          (all_ones),
+        .falling_edge      (falling_edge),
+        .late              (late),
+        .held              (held),
+        .zeros_step        (zeros_step),
+        .ones_step         (ones_step),
         .weight            (weight),
         .kp                (kp),
         .ki                (ki),
