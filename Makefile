@@ -67,7 +67,7 @@ model:
 logic:
 	$(PYTHON) bench/logic.py
 
-# stock flow of the logic on asap7 at both corners, FLOW_CORES threads (4 unless set)
+# stock flow of the logic on asap7 at both corners, FLOW_CORES threads (8 unless set)
 flow:
 	$(PYTHON) bench/flow.py
 

@@ -36,7 +36,7 @@ def run_flow(work):
     for kind in ("results", "logs", "reports", "objects"):
         shutil.rmtree(design_folder(work, kind), ignore_errors=True)
 
-    cores = os.environ.get("FLOW_CORES", "4")
+    cores = os.environ.get("FLOW_CORES", "8")
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     print(f"flow: {' '.join(command)}", flush=True)

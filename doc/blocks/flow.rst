@@ -8,7 +8,7 @@ the constraints, and ``bench/flow.py`` runs the flow and reads its figures. You 
    make flow
 
 which calls ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`` with ``NUM_CORES`` from
-``FLOW_CORES`` (4 unless set). Its work folder is ``build/flow_shared/KEY`` (or ``$FLOW_SHARED/KEY``),
+``FLOW_CORES`` (8 unless set). Its work folder is ``build/flow_shared/KEY`` (or ``$FLOW_SHARED/KEY``),
 where KEY is a hash of ``rtl/*.sv``, every file under ``flow/``, ``bench/flow.py`` and
 ``$FLOW_HOME``. The flow bench and the power bench both ask for the routed results through the
 same function, which takes an exclusive lock on ``KEY.lock`` before it looks. The first one
@@ -22,6 +22,14 @@ Corners
 
 Synthesis maps to the slow corner's Liberty (``CORNER = WC``). From the floorplan on, the flow
 loads two corners, and each repair and report covers both.
+
+The logic uses the kit's super-low threshold cells (``ASAP7_USE_VT = SLVT``), because the TDC
+code has only half a period of fb into the filter and the tracking. Two synthesis settings keep
+that path short. ``ADDER_MAP_FILE`` is empty, so that yosys builds each adder as a carry tree
+instead of the platform's chain of full-adder cells, and ``SYNTH_ARGS = -noshare`` keeps
+yosys from merging the filter's and the tracking's per-count sums, which are never used at the
+same edge, into one sum behind a multiplexer after the code (see the design notes, logic
+timing).
 
 ======  ================================  ==================================================
 corner  Liberty                           use
@@ -124,32 +132,31 @@ line that the reader does not know fails the bench, and so does a failed flow.
 Results
 -------
 
-These figures come from ``signoff sim signoff/nenuphar.toml flow`` at commit 2367663, in which
-the flow ran in 15.5 minutes on 4 threads, 8.4 of them in detailed routing. It has not been
-timed on 8 threads.
+These figures come from the flow bench (``FLOW_CORES=8 python3 bench/flow.py``) on the RTL and
+the flow configuration of commit 7f3bf7c, in which the flow ran in 37.6 minutes on 8 threads beside three logic simulations: 11.6 minutes in synthesis, most of
+it in ABC, and 16.9 in detailed routing. It does not fit the 10-minute aim on 8 threads.
 
 ====================  ==========  ==========  ==========================================
 figure                value       row         met
 ====================  ==========  ==========  ==========================================
-``route_violations``  0           at most 0   yes (2460 after the first routing pass)
-``slack_slow_ns``     -3.4871     at least 0  no, setup on fb from ``q`` to the filter
-``slack_fast_ns``     -1.033      at least 0  no, setup on fb from ``q`` to the filter
+``route_violations``  0           at most 0   yes (9201 after the first routing pass)
+``slack_slow_ns``     0.0344      at least 0  yes, hold on ref
+``slack_fast_ns``     0.0198      at least 0  yes, hold on ref
 ``derate_pct``        5.0         at least 5  yes
 ====================  ==========  ==========  ==========================================
 
-Hold is met at both corners, with a worst slack of 53.0 ps at the slow corner and 22.9 ps at
-the fast one. The failing setup paths end at the filter's ``fine`` register or the gain
-tracking's accumulator. The worst starts at ``q``, which has half a period of fb, but the
-filter's one-cycle datapath misses from its own registers too, by 2.5 ns at the slow corner
-(see the design notes, logic timing). The ref paths keep at least 604 ps of setup slack at the
-slow corner.
+Setup keeps 53.7 ps at the slow corner, on the gain tracking's paths from its settings
+registers to its accumulator, and 517 ps at the fast one. Hold keeps 34.4 ps at the slow corner
+and 19.8 ps at the fast one, against the flow's 20 ps hold margin. The ref paths keep at least
+697 ps of setup slack at the slow corner.
 
-The routed logic holds 14455 cells of 1643.6 µm² besides the fill cells. 677 of them are tap
-cells and 1143 tie cells, so the logic itself is 12635 cells of 1573.9 µm², 1141 of them
-flops. The core is 3700 µm² at 40% utilisation.
+The routed logic holds 31,573 cells of 3540.7 µm² besides the fill cells. 1189 of them are tap
+cells and 1142 tie cells, so the logic itself is 29,242 cells of 3456.1 µm², 1140 of them
+flops. The core is 8402 µm² at 42% utilisation.
 
-An earlier run at 45% utilisation with timing-driven placement gave -3.188 ns and -0.910 ns, and
-took 18.1 minutes on 4 threads.
+Earlier runs of the same logic on the regular threshold cells, before the filter worked out its
+updates ahead of the code, missed setup by 3.487 ns at the slow corner and 1.033 ns at the
+fast one (commit 2367663, 15.5 minutes on 4 threads, 12,635 cells of 1573.9 µm²).
 
 Note that the kit's fast Liberty for the simple cells is a later release than the slow one.
 OpenSTA warns (STA-1111) that the XOR, XNOR and half-adder arcs of the fast view are not found in
