@@ -33,8 +33,8 @@ Integration
 
 The PLL is two parts that you place side by side and connect as below: the analog core
 ``pll_analog`` (``analog/pll_analog.sp``, the ring, the DAC, the divider, the TDC and the output
-buffer) and the logic ``pll_logic`` (``rtl/pll_logic.sv``, synthesised in the kit's standard
-cells). Both run from one 0.7 V supply.
+buffer) and the logic ``pll_logic`` (``rtl/pll_logic.sv``, synthesised in the kit's super-low
+threshold standard cells). Both run from one 0.7 V supply.
 
 Your pins
 ~~~~~~~~~
@@ -73,7 +73,9 @@ core pin            logic port           meaning
 
 The logic's flow constrains these ports with the delays and loads of the core's own inputs and
 outputs (``doc/blocks/flow.rst``). Keep the wires between the two parts short, because the fine
-code and ``q`` are timed within one fb cycle and half of one.
+code and ``q`` are timed within one fb cycle and half of one. The routed logic meets setup and
+hold at the kit's slow and fast corners with a 5% derate, against clocks 12% faster than
+400 MHz, with its ``q`` input 60 ps after fb falls.
 
 Registers
 ---------
@@ -217,8 +219,8 @@ transistors. The logic's figures are from its routed netlist (the stock flow's r
 their parasitics) at the typical Liberty, with the switching of a gate-level run of that
 netlist around the logic bench's plant, locked and in standby.
 
-The figures below are from ``signoff sim signoff/nenuphar.toml power --corner tt`` at commit
-5dab9de, with the logic routed by the stock flow at commit 1611dbf (same RTL).
+The figures below are from the power bench in the clean-clone CI run of commit 9cb55a9, with
+the logic routed by the stock flow in the same run.
 
 =============================================  ===========  ==============  ==============
 block                                          locked (mW)  standby (µW)    source
@@ -228,17 +230,20 @@ block                                          locked (mW)  standby (µW)    sou
 ``div16``                                      0.009        0.006           schematic
 ``tdc``                                        0.015        0.025           schematic
 ``clkbuf`` into 20 fF                          0.103        0.002           schematic
-logic                                          1.423        533.1           routed netlist
-total                                          2.455        673.2
+logic                                          3.039        1120.7          routed netlist
+total                                          4.072        1260.8
 limit                                          32           300 (stretch)
 =============================================  ===========  ==============  ==============
 
 Locked, the ring's stages draw their 1.15 mA through the DAC, so the DAC row holds most of the
-analog power. The logic takes 0.59 mW in its 1141 flops, 0.54 mW in its clock trees and
-0.29 mW in its gates. In standby the total misses the 0.3 mW stretch row. The reference keeps
-clocking the 568 flops of its domain and their clock tree, because the logic has no clock
-gating, and the DAC's bits run into their dump (0.2 mA), so that their long sources are still
-in saturation at the wake and the ring restarts on its stopped current.
+analog power. The logic takes 0.72 mW in its 1141 flops, 0.78 mW in its clock trees and
+1.54 mW in its gates. Its timing repair more than doubled its cells and moved it to super-low
+threshold cells, which leak far more than the regular ones. Before it, on the regular cells,
+the logic drew 1.423 mW locked and 0.533 mW in standby (power bench at commit 5dab9de). In standby the total misses the 0.3 mW
+stretch row. The reference keeps clocking the flops of its domain and their clock tree, because
+the logic has no clock gating, the logic's cells leak, and the DAC's bits run into their dump
+(0.2 mA), so that their long sources are still in saturation at the wake and the ring restarts
+on its stopped current.
 
 Area is given for the logic from the stock flow's placed and routed result, and for the analog
 blocks as an estimate from their netlists, because no analog block is drawn. The estimate counts
@@ -255,12 +260,12 @@ part            area (µm²)    source
 ``tdc``         9             estimate
 ``clkbuf``      1             estimate
 analog, sum     11,629        estimate, without routing between the blocks
-logic           1,644         stock flow, 14,455 cells placed at 40% utilisation
+logic           3,479         stock flow, 30,964 cells placed at 42% utilisation
 ==============  ============  ==========================================================
 
 The analog estimate is from ``doc/analog_area.rst`` at commit 0f3f96b, and the logic's cell area
-from the flow bench at commit 1611dbf. The logic's core, at its 40% utilisation, is about
-4,100 µm².
+from the flow in the clean-clone CI run of commit 9cb55a9, with its 1179 tap and 1143 tie cells.
+The logic's core, at its 42% utilisation, is 8,260 µm².
 
 Jitter
 ------
@@ -357,6 +362,9 @@ The all-transistor runs are ``LOOP_MODE=transistors signoff sim signoff/nenuphar
 --corner CORNER`` at commits 1611dbf (ss_hot) and c6b2363 (ff_cold). At ss_hot the loop on
 transistors locks in the same cycle as the fitted one, and its offset and the model's agreement
 are closer than the fitted run's, so the fitted oscillator and divider are the harder case there.
+These runs, and the CI run of a87227b, co-simulate the logic's RTL from before its timing
+repair, which gives the same codes at every edge as the present RTL (see the design notes,
+logic timing).
 
 At ff_cold the all-transistor settling run stops on a collapsed time step before the settling
 rule is met, in every form tried: 32.8 ns after the wake with KLU under trap and under gear,
@@ -425,3 +433,52 @@ Plots
   clean-clone CI run of commit 64372b8 (``make lock`` runs the same bench and draws it again).
 * ``doc/phase_noise.png``: phase noise by source at ff_cold on the nominal DAC weights (``make
   phase-noise``), from the model bench run named above.
+
+Release check
+-------------
+
+``signoff run signoff/nenuphar.toml --release`` ran once, on a clean clone of commit 9cb55a9,
+beside the clean-clone CI run of the same commit. It ran every bench and every fault itself
+(2233 s for the rows and 1384 s for the faults). Its flow and power benches read the routed
+logic that the CI run's power bench had made from the same inputs, through the shared results
+folder that the two benches use (``FLOW_SHARED``), so the stock flow ran once for both runs.
+Every row's figure equals the CI run's.
+
+Its verdict is ``SIGNOFF PASS``:
+
+================  ======================================================================
+check             result
+================  ======================================================================
+lock              passed, 2 of 2: the committed limits equal the locked ones
+spec              passed, 37 of 37 rows, each at every corner that it names
+faults            passed, 5 of 5 planted faults caught by the row that each must fail
+logic, liberty,   not applicable: no Liberty view is given, because the blocks are analog
+arcs, reference   and mixed-signal macros judged by their own benches
+rebuilt           not applicable: no committed view is rebuilt
+goals             not applicable: no goal has a bound
+================  ======================================================================
+
+It lists these notes beside the verdict:
+
+* Every analog block is simulated from its SPICE netlist with no layout extracted. The layout is
+  estimated outside signoff by doubling every wire load (see Estimated layout).
+* The settling run with every block as transistors is required at the typical corner only. The
+  extreme corners' all-transistor runs are above.
+* Stretch rows: the jitter's 4 ps stretch is met (2.2189 ps at ss_hot, the worst of the three
+  corners) and standby power's 0.3 mW stretch is missed (1.261 mW at tt).
+* Power is given at the typical corner only, as the specification gives it.
+* The logic bench and the reset test run the RTL with no corner, and the flow's rows are timed
+  at the flow's own slow and fast corners.
+* The ``div16`` bench was not run, because no row uses its figures. The divider runs in every
+  closed-loop deck, and ``make crossings`` runs that bench at the four crossings.
+* The project's own bench commands' figures are taken as printed.
+
+What is open is listed in ``signoff/pending``, and none of it is a row of signoff's: the flow's
+time against its 10-minute aim and the stock flow's LVS, which fails as installed; the model's
+greatest bandwidth at ss_hot with doubled wire loads (6.271 MHz against 6.25); the loop, model
+and CI costs against their aims; the ring's phase noise at 1 MHz against the plan (-84.86 and
+-84.31 dBc/Hz against -85 from 6.4 GHz); the all-transistor settling run at ff_cold, which stops
+on a collapsed time step; the gain normalisation's fit error on the loop's own noise (13.3 to
+14.4% against the 8% budget); the DAC bias's share of the jitter against the plan's 1 ps; the
+standby power stretch row; and the window after a cold start before the gain tracking loads its
+measured start weight.

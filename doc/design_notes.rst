@@ -694,6 +694,13 @@ bench now prints its own and its tools' CPU time, and the report read that run's
 the line was added to its log. The flow took 25.4 minutes on four threads beside the other
 benches and was the longest bench (35.4 minutes from its log's first to its last line).
 
+The clean-clone run of commit 9cb55a9, after the logic's timing repair, passed every row and
+fault with ``SIGNOFF PASS`` in 5324 s (spec check 4435 s, faults 883 s, 320 CPU-minutes in the
+benches). The stock flow on the larger logic (about 29,000 cells) took 73.1 minutes on 8
+threads inside the power bench, 29.4 of them in synthesis and 35.7 in detailed routing, beside
+the other benches and, from about its 37th minute, a release run of the same commit, and every
+other bench had ended before it. The flow is now the critical path.
+
 None of the attempts brings CI inside 30 minutes. On the slower machine of the earlier runs the
 benches' 234 to 289 CPU-minutes on 8 cores took at least 29 to 36 minutes, and the faults 16 to
 27 more. On the machine of the e3ce1da run the benches ended after 23 minutes and the faults
@@ -1417,7 +1424,8 @@ Logic timing
   keeps 53.7 ps at the slow corner and 517 ps at the fast one, and hold 34.4 ps and 19.8 ps,
   so the rows read +0.034 ns and +0.020 ns (flow bench on the inputs of commit aefbfae with
   resource sharing off, 37.6 minutes on 8 threads beside three logic simulations, 145
-  CPU-minutes).
+  CPU-minutes). In the clean-clone CI run of commit 9cb55a9 they read +0.035 ns and +0.018 ns,
+  with 43.3 ps of setup at the slow corner, after 73.1 minutes of flow beside the other benches.
 - Every change keeps the codes of the direct form at every edge. The RTL tests and the logic
   bench pass on each of them, and an Icarus run of the old and the new ``loop_core`` and
   ``gain_track``, wired as in ``pll_logic``, side by side on random codes, gains, weights,
@@ -1427,11 +1435,15 @@ Logic timing
   did not finish on the multipliers in 20 minutes and was stopped. The cycle counter's planted
   fault was remade for the new counter and is still caught by the logic bench (8 failed cases
   of 26, on the RTL of attempts 2 and 3).
-- The cost is area, leakage and flow time. The logic grew from 12,635 cells of 1573.9 µm² to
-  29,242 of 3456.1 µm² (without tap and tie cells), and a super-low threshold flop leaks about
-  a hundred times more than a regular one at the typical corner (19 nW against 0.19 nW in the
-  kit's Liberty). Synthesis took 11.6 minutes, most of it in ABC, and detailed routing 16.9,
-  so the flow does not fit its 10-minute aim on 8 threads.
+- The cost is area, power and flow time. The logic grew from 12,635 cells of 1573.9 µm² to
+  28,642 of 3394.5 µm² (without tap and tie cells, CI run of 9cb55a9), and a super-low
+  threshold flop leaks about a hundred times more than a regular one at the typical corner
+  (19 nW against 0.19 nW in the kit's Liberty). The logic's locked power rose from 1.423 mW to
+  3.039 mW and its standby power from 0.533 mW to 1.121 mW (power bench at tt, commit 5dab9de
+  against the CI run of 9cb55a9), which takes standby further from its 0.3 mW stretch row. The
+  regular cells with the super-low ones only on the half-period paths would keep most of the
+  leakage out, and that is not tried. Synthesis took 11.6 minutes, most of it in ABC, and
+  detailed routing 16.9, so the flow does not fit its 10-minute aim on 8 threads.
 - The repair in the floorplan ran for minutes on that path at a few ps an iteration while it
   worked on every failing endpoint. The flow now repairs the worst path only
   (``TNS_END_PERCENT = 0``).

@@ -132,27 +132,33 @@ line that the reader does not know fails the bench, and so does a failed flow.
 Results
 -------
 
-These figures come from the flow bench (``FLOW_CORES=8 python3 bench/flow.py``) on the RTL and
-the flow configuration of commit 7f3bf7c, in which the flow ran in 37.6 minutes on 8 threads beside three logic simulations: 11.6 minutes in synthesis, most of
-it in ABC, and 16.9 in detailed routing. It does not fit the 10-minute aim on 8 threads.
+These figures come from the clean-clone CI run of commit 9cb55a9, in which the power bench ran
+the flow on 8 threads beside the other benches and the flow bench read its results. The flow
+took 73.1 minutes there, 29.4 of them in synthesis and 35.7 in detailed routing. Run by
+itself on 8 threads beside three logic simulations (``FLOW_CORES=8 python3 bench/flow.py`` on
+the RTL and flow configuration of commit 7f3bf7c), it took 37.6 minutes, 11.6 in synthesis,
+most of it in ABC, and 16.9 in detailed routing. It does not fit the 10-minute aim on 8
+threads.
 
 ====================  ==========  ==========  ==========================================
 figure                value       row         met
 ====================  ==========  ==========  ==========================================
-``route_violations``  0           at most 0   yes (9201 after the first routing pass)
-``slack_slow_ns``     0.0344      at least 0  yes, hold on ref
-``slack_fast_ns``     0.0198      at least 0  yes, hold on ref
+``route_violations``  0           at most 0   yes (8721 after the first routing pass)
+``slack_slow_ns``     0.035       at least 0  yes, hold on ref
+``slack_fast_ns``     0.018       at least 0  yes, removal at an asynchronous reset
 ``derate_pct``        5.0         at least 5  yes
 ====================  ==========  ==========  ==========================================
 
-Setup keeps 53.7 ps at the slow corner, on the gain tracking's paths from its settings
-registers to its accumulator, and 517 ps at the fast one. Hold keeps 34.4 ps at the slow corner
-and 19.8 ps at the fast one, against the flow's 20 ps hold margin. The ref paths keep at least
-697 ps of setup slack at the slow corner.
+Setup keeps 43.3 ps at the slow corner, on fb, and 497 ps at the fast one. Hold keeps 35.0 ps
+at the slow corner and 18.0 ps at the fast one, against the flow's 20 ps hold margin. The ref
+paths keep at least 673 ps of setup slack at the slow corner. The run of 7f3bf7c gave 53.7 ps
+and 34.4 ps at the slow corner and 517 ps and 19.8 ps at the fast one, on the gain tracking's
+paths from its settings registers to its accumulator: two runs of the same inputs route a
+little differently.
 
-The routed logic holds 31,573 cells of 3540.7 µm² besides the fill cells. 1189 of them are tap
-cells and 1142 tie cells, so the logic itself is 29,242 cells of 3456.1 µm², 1140 of them
-flops. The core is 8402 µm² at 42% utilisation.
+The routed logic holds 30,964 cells of 3478.9 µm² besides the fill cells. 1179 of them are tap
+cells and 1143 tie cells, so the logic itself is 28,642 cells of 3394.5 µm², 1141 of them
+flops. The core is 8260 µm² at 42% utilisation.
 
 Earlier runs of the same logic on the regular threshold cells, before the filter worked out its
 updates ahead of the code, missed setup by 3.487 ns at the slow corner and 1.033 ns at the

@@ -52,12 +52,11 @@ the model's equations in `doc/blocks/model.rst`, the logic's place and route in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit 64372b8
-(`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at tt, ss_hot and ff_cold.
-Its block and loop-bench figures are those of the run of e3ce1da, whose circuits and benches
-are the same. The
-model bench's loop figures come from the model run on the block figures that the same bench
-measured at the corner.
+bench that made it. Every figure below comes from the clean-clone CI run of commit 9cb55a9
+(`signoff run signoff/nenuphar.toml` inside `make check`, whose verdict was `SIGNOFF PASS`),
+in which signoff runs each bench at tt, ss_hot and ff_cold, unless the text names another run.
+The model bench's loop figures come from the model run on the block figures that the same
+bench measured at the corner.
 
 ### Blocks (schematic)
 
@@ -111,14 +110,14 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz, worse of the start and the tracking free (MHz) | at least 3.75 | 3.89 | 3.80 | 3.83 | `model` |
-| greatest bandwidth, same (MHz) | at most 6.25 | 6.02 | 6.14 | 5.77 | `model` |
-| peaking, same (dB) | at most 2 | 1.58 | 1.69 | 1.58 | `model` |
-| least / greatest bandwidth with the tracking free (MHz) | | 4.15 / 5.73 | 3.99 / 6.11 | 4.08 / 5.63 | `model` |
-| relock after a wake with ±0.3% (µs) | at most 1 | 0.240 | 0.260 | 0.230 | `model` |
-| phase error of fb against ref after relock, worst of 16 noise draws (ps) | at most 25 (20 planned) | 16.91 | 17.63 | 16.42 | `model` |
-| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 8.25 | 9.94 | 8.51 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 13.52 | 15.51 | 13.62 | `model` |
+| least bandwidth, 300 to 400 MHz, worse of the start and the tracking free (MHz) | at least 3.75 | 3.91 | 3.84 | 3.84 | `model` |
+| greatest bandwidth, same (MHz) | at most 6.25 | 5.96 | 6.15 | 6.01 | `model` |
+| peaking, same (dB) | at most 2 | 1.60 | 1.63 | 1.58 | `model` |
+| least / greatest bandwidth with the tracking free (MHz) | | 4.17 / 5.70 | 4.00 / 6.15 | 4.08 / 5.75 | `model` |
+| relock after a wake with ±0.3% (µs) | at most 1 | 0.240 | 0.260 | 0.240 | `model` |
+| phase error of fb against ref after relock, worst of 16 noise draws (ps) | at most 25 (20 planned) | 16.93 | 17.73 | 16.42 | `model` |
+| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 5.88 | 6.39 | 6.88 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 13.30 | 14.44 | 13.48 | `model` |
 
 Every model run carries the loop's own noise. The reference's own jitter (2 ps, stated) and
 the divider, ring and DAC jitter move fb against ref, and the TDC's line, replica and drivers
@@ -135,23 +134,22 @@ ring's drift after a wake that the bench measures from the DAC alone.
 
 Every row but cold lock and the fit error is the worst over the nominal DAC weights and the
 DAC's twenty mismatch seeds, on which the model runs gain normalisation, bandwidth, peaking,
-jitter and relock again (`doc/blocks/model.rst`, DAC mismatch). Cold lock at ss_hot is 0.06 µs
-inside its row, and the fit error on the real noise is over its 8% budget at every corner
-(`normalisation_noise` in `signoff/pending`).
+jitter and relock again (`doc/blocks/model.rst`, DAC mismatch). Cold lock acquires at four times
+the default gains (`doc/blocks/logic.rst`), and the fit error on the real noise is over its 8%
+budget at every corner (`normalisation_noise` in `signoff/pending`).
 
 ### Jitter (estimate)
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and twenty seeds (ps) | at most 5 (stretch 4) | 2.07 | 2.21 | 2.00 | `model` |
+| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and twenty seeds (ps) | at most 5 (stretch 4) | 2.08 | 2.22 | 2.00 | `model` |
 | rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.06 | 2.21 | 1.90 | `model` |
-| rms error at the TDC input (ps) | | 4.72 | 5.02 | 4.46 | `model` |
+| rms error at the TDC input (ps) | | 4.73 | 5.03 | 4.46 | `model` |
 | reference jitter in every model run (ps, stated) | | 2.0 | 2.0 | 2.0 | `model` |
 | ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.86 | -84.31 | -85.62 | `model` |
 | ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.58 | -86.90 | -88.19 | `model` |
 
-The worst figures are from the clean-clone CI run of commit a87227b, and the nominal ones and
-the TDC input from that of 64372b8, whose model figures are the same. The shares of each source
+These figures are from the clean-clone CI run of commit 9cb55a9. The shares of each source
 are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at ff_cold.
 
 ### Estimated layout and crossings (schematic)
@@ -171,18 +169,17 @@ the same commit, with no miss (`doc/crossings.rst`).
 
 | figure | limit | value | source |
 |---|---|---|---|
-| locked at 6.4 GHz from 400 MHz, every block and the logic (mW) | at most 32 | 2.455 | `power`, schematic and routed logic |
-| of it, the analog blocks / the logic (mW) | | 1.032 / 1.423 | `power` |
-| standby with the reference running (mW) | at most 0.3 (stretch) | 0.673 (missed) | `power`, schematic and routed logic |
+| locked at 6.4 GHz from 400 MHz, every block and the logic (mW) | at most 32 | 4.072 | `power`, schematic and routed logic |
+| of it, the analog blocks / the logic (mW) | | 1.032 / 3.039 | `power` |
+| standby with the reference running (mW) | at most 0.3 (stretch) | 1.261 (missed) | `power`, schematic and routed logic |
 | analog area, estimated from the netlists (µm²) | | 11,629 | `nenuphar/area.py` |
-| logic cell area, stock flow (µm²) | | 1,644 | `flow` |
+| logic cell area, stock flow (µm²) | | 3,479 | `flow` |
 
-The power figures are from `signoff sim signoff/nenuphar.toml power --corner tt` at commit
-5dab9de, the analog area from `make area` at 0f3f96b, and the logic's area from the flow at
-1611dbf. The power by block and the area by block are in `doc/datasheet.rst`. In standby the
-reference keeps clocking the logic's reference domain, which has no clock gating, and the DAC's
-bits run into their dump, so the stretch row is missed (`standby_power_stretch` in
-`signoff/pending`).
+The power and the logic's area are from the clean-clone CI run of commit 9cb55a9, and the
+analog area from `make area` at 0f3f96b. The power by block and the area by block are in
+`doc/datasheet.rst`. In standby the reference keeps clocking the logic's reference domain, which
+has no clock gating, the logic's super-low threshold cells leak, and the DAC's bits run into
+their dump, so the stretch row is missed (`standby_power_stretch` in `signoff/pending`).
 
 ### Logic (RTL in Icarus, no corner)
 
@@ -192,8 +189,8 @@ bits run into their dump, so the stretch row is missed (`standby_power_stretch` 
 | cases where calibration can't succeed and is flagged | at least 1 | 2 | `logic` |
 | outputs unknown after reset | 0 | 0 | `logic` |
 | violations after detailed routing, stock flow on asap7 | 0 | 0 | `flow` |
-| worst slack at the slow corner, 5% derate (ns) | at least 0 | -3.487 (open) | `flow` |
-| worst slack at the fast corner, 5% derate (ns) | at least 0 | -1.033 (open) | `flow` |
+| worst slack at the slow corner, 5% derate (ns) | at least 0 | 0.035 | `flow` |
+| worst slack at the fast corner, 5% derate (ns) | at least 0 | 0.018 | `flow` |
 | derate applied, early and late (%) | at least 5 | 5.0 | `flow` |
 
 The cases are cold start at 300 and 400 MHz with the slowest and fastest parameter sets,
@@ -207,11 +204,13 @@ clamp), and four
 of the sequencer (a KICK write landing in each cycle around every handshake, a plant that never
 gives quiet cycles and a ring that never runs, register writes in LOCK after a wake, and LOCK and
 standby held past the timeout before a relock). These figures are from the clean-clone CI run
-of commit a87227b. The flow's figures come from the stock OpenROAD flow on the asap7 cells
-(`doc/blocks/flow.rst`): the logic routes with no violation in 14,455 cells of 1643.6 µm², but
-setup misses at both corners on the paths into the loop filter, which computes its whole update
-in one cycle of fb (`slack_slow` and `slack_fast` in `signoff/pending`). The stock flow's LVS
-fails as installed, and no check stands in for it.
+of commit 9cb55a9. The flow's figures come from the stock OpenROAD flow on the asap7 super-low
+threshold cells (`doc/blocks/flow.rst`): the logic routes with no violation in 30,964 cells of
+3478.9 µm² and meets setup and hold at both corners, because the filter and the gain tracking
+work out their update for every count of the TDC code from their registers, and the code,
+which has half a period of fb, only picks one. The flow took 73.1 minutes in that run and 37.6
+on 8 threads beside three logic simulations, against its 10-minute aim (`flow` in `signoff/pending`). The stock
+flow's LVS fails as installed, and no check stands in for it.
 
 ### Faults
 
@@ -243,12 +242,16 @@ make check    # pytest and signoff run signoff/nenuphar.toml (side by side with 
 ```
 
 `make lock` takes about 46 minutes of CPU and 36 minutes of wall time on a shared machine, most
-of it in the settling run on one core. `make loop-corners` runs the loop bench at ss_hot and
-ff_cold at 400 MHz and at every corner at 300 MHz, one run at a time. `make check` runs every
+of it in the settling run on one core. `make loop-corners` runs the loop bench with every block
+on transistors at ss_hot and ff_cold, one run at a time, and `make loop-step` the typical loop
+bench at a 1 ps largest step. `make check` runs every
 bench at tt, ss_hot and ff_cold, the logic bench once and the five faults, each fault at every
-corner of its row. The clean-clone CI run of commit e3ce1da took 34 minutes on eight cores,
-11 of them in the faults, with 166 CPU-minutes in the benches. `make model`
+corner of its row. The clean-clone CI run of commit 9cb55a9 took 89 minutes on eight cores,
+15 of them in the faults, with 320 CPU-minutes in the benches; its longest bench was the power
+bench (74 minutes), which ran the stock flow on the logic for 73 of them, and a release run of
+the same commit ran beside it for its last 51 minutes. `make model`
 runs the model bench at the three corners, `make logic` the logic bench alone, `make
 phase-noise` the model bench at ff_cold and the phase noise plot, `make wires` every transistor
-bench with doubled wire loads against a baseline run, and `make crossings` each block's
-shortest bench at the crossings of the specification's ranges.
+bench with doubled wire loads against a baseline run, `make crossings` each block's
+shortest bench at the crossings of the specification's ranges, `make flow` the stock flow on the
+logic, `make power` the power bench and `make area` the analog area estimate.
