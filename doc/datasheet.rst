@@ -404,11 +404,16 @@ for layout. The restart error at ss_hot and 400 MHz grows to 73.9 ps against the
 transistors still locks and holds with doubled loads, with a static phase offset of 2.62 ps and
 the model within 2.92% of its step response.
 
-One row fails with doubled loads. Cold lock at ss_hot takes 10.06 us against 10 us, where it
-takes 9.94 us with normal loads. The model's cold starts at ss_hot then run on the block
-figures of the doubled-load runs, among them the 12.03 ps TDC step. The relock error at
-ss_hot grows to 20.3 ps, inside the 25 ps row. You should expect an extracted layout to need
-the cold lock margin back (``wire_loads_doubled`` in ``signoff/pending``).
+One row failed with doubled loads in the runs of e3ce1da: cold lock at ss_hot took 10.06 µs
+against 10 µs, where it took 9.94 µs with normal loads. The model's cold starts at ss_hot then
+run on the block figures of the doubled-load runs, among them the 12.03 ps TDC step. The relock
+error at ss_hot grew to 20.3 ps, inside the 25 ps row. The cold acquisition now runs at four
+times the default gains, and the model on the same doubled-load figures gives a cold lock of
+6.51 µs at ss_hot, but its greatest bandwidth there becomes 6.271 MHz against 6.25 MHz (6.329
+MHz with the model before the change), so one row still fails with doubled loads (model bench
+with 0.3 fF at commit 3ca337c, on the block figures of e3ce1da). The table below is from the
+runs of e3ce1da and does not show either. You should expect an extracted layout to need the
+bandwidth margin back (``wire_loads_doubled`` in ``signoff/pending``).
 
 .. include:: wire_loads.rst
 

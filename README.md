@@ -160,8 +160,10 @@ of the same commit). With doubled loads the TDC step at ss_hot grows to 12.03 ps
 for layout), the restart error at ss_hot to 73.9 ps (80 ps row), and the highest band at ss_hot
 runs at 9.64 GHz, 1.51 times 6.4 GHz. The carry's sigma and the DAC's DNL do not move. The
 typical loop on transistors locks and holds with a static phase offset of 2.62 ps and the model
-within 2.92% of it. One row fails: cold lock at ss_hot takes 10.06 µs against 10 (9.94 µs with
-normal loads), and it is listed in `signoff/pending`. Each block's shortest bench (`dco`, `dac`,
+within 2.92% of it. In those runs cold lock at ss_hot took 10.06 µs against 10 (9.94 µs with
+normal loads). With the cold acquisition at four times the default gains, the model on the same
+doubled-load figures gives 6.51 µs, but its greatest bandwidth at ss_hot becomes 6.271 MHz
+against 6.25 (model bench with 0.3 fF at commit 3ca337c), and it is listed in `signoff/pending`. Each block's shortest bench (`dco`, `dac`,
 `tdc`, `tdc_offset`, `div16`) also ran at the four crossings of the specification's ranges at
 the same commit, with no miss (`doc/crossings.rst`).
 
