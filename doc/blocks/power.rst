@@ -68,9 +68,10 @@ trees' nets, whose activity OpenSTA takes from the clocks. A VCD that annotates 
 Results
 -------
 
-These figures are from ``signoff sim`` of the bench at commit 5dab9de, at tt. The routed results
-are those of the stock flow on the same RTL and flow configuration (14,455 cells of 1643.6 µm²).
-The bench took 3.5 minutes and 5.46 CPU-minutes with the routed results already in place.
+These figures are from the power bench in the clean-clone CI run of commit 9cb55a9, at tt. The
+routed results are those of the stock flow in the same run (30,964 cells of 3478.9 µm² on the
+super-low threshold cells), which the bench ran itself, so it took 73.9 minutes, 73.1 of them
+in the flow, and its circuit runs 5.27 CPU-minutes.
 
 ======================================  =============  ==============
 figure                                  locked (mW)    standby (µW)
@@ -82,25 +83,29 @@ of it, the ring stages' feed            0.8019
 ``tdc``                                 0.0152         0.025
 ``clkbuf``                              0.1034         0.002
 analog blocks                           1.0322         140.121
-logic, routed netlist                   1.4232         533.099
-total                                   2.4554         673.22
+logic, routed netlist                   3.0393         1120.695
+total                                   4.0715         1260.816
 kit drivers, not in the total           0.0009         0.847
 ======================================  =============  ==============
 
-The locked run held the ring at 6.4016 GHz. The VCD annotated 99.49% of the logic's 15,168 nets
-in the locked run and 99.76% in standby.
+The locked run held the ring at 6.4016 GHz. The VCD annotated 99.74% of the logic's nets in the
+locked run and 99.88% in standby.
 
-Locked, the total is inside the budget of 3 mW with the logic (nenuphar-clock architecture,
-Budgets) and far inside the specification's 32 mW. The analog blocks draw 1.03 mW, against the 0.97 mW that the whole
-analog core drew with its kit drivers at review. The ring's stages take 1.15 mA through vring
-(0.80 mW), the DAC's own branches and the bits in the dump 0.09 mW, and the clock buffer with its
-20 fF load 0.10 mW. The logic takes more than the analog blocks: 0.59 mW in its 1141 flops,
-0.54 mW in its clock trees and 0.29 mW in its gates.
+Locked, the total is far inside the specification's 32 mW, but over the budget of 3 mW with the
+logic (nenuphar-clock architecture, Budgets). The analog blocks draw 1.03 mW, against the
+0.97 mW that the whole analog core drew with its kit drivers at review. The ring's stages take
+1.15 mA through vring (0.80 mW), the DAC's own branches and the bits in the dump 0.09 mW, and
+the clock buffer with its 20 fF load 0.10 mW. The logic takes 3.04 mW: 0.72 mW in its 1141
+flops, 0.78 mW in its clock trees and 1.54 mW in its gates. Before its timing repair, on the
+regular threshold cells with 12,635 cells, it took 1.42 mW (0.59 mW in flops, 0.54 mW in clock
+trees and 0.29 mW in gates, ``signoff sim`` of the bench at commit 5dab9de).
 
 In standby the total misses the 0.3 mW stretch row. The DAC draws 0.200 mA (0.140 mW), the
 bits' full scale running into their dump and the two references' 13 µA, which matches the
 0.2 mA estimated from the DAC bench's LSB current. The other analog blocks leak under 0.1 µW.
-The logic draws 0.533 mW, because the reference keeps clocking its 568 reference-domain flops
-(0.287 mW) and their clock tree (0.245 mW) through standby, with no clock gating. The standby
-budget (leakage and the reference-clocked control, under 0.3 mW) can only be met once most of
-those flops are gated in standby.
+The logic draws 1.12 mW: 0.36 mW in its flops, 0.36 mW in its clock trees and 0.40 mW in its
+gates, because the reference keeps clocking its reference-domain flops and their clock tree
+through standby, with no clock gating, and its super-low threshold cells leak. At commit
+5dab9de, on the regular cells, it drew 0.533 mW. The standby budget (leakage and the
+reference-clocked control, under 0.3 mW) can only be met once most of the reference domain's
+flops are gated in standby and the cells off the half-period paths are regular ones.
