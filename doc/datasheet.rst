@@ -485,5 +485,6 @@ and CI costs against their aims; the ring's phase noise at 1 MHz against the pla
 -84.31 dBc/Hz against -85 from 6.4 GHz); the all-transistor settling run at ff_cold, which stops
 on a collapsed time step; the gain normalisation's fit error on the loop's own noise (13.3 to
 14.4% against the 8% budget); the DAC bias's share of the jitter against the plan's 1 ps; the
-standby power stretch row; and the window after a cold start before the gain tracking loads its
+plan's 3 mW power budget (4.07 mW locked, 3.04 mW of it the logic); the standby power stretch
+row; and the window after a cold start before the gain tracking loads its
 measured start weight.
