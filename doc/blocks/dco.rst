@@ -386,8 +386,8 @@ would change the last three rows.
 part                               value        minimum devices      area (µm²)
 =================================  ===========  ===================  ==================
 fixed bias (5120 fins, 40 nm)      1.065 mA     10240                25
-ten bits (2560 nm sources, switch, 1023 units   262364               638
-dump switch and gate each)
+ten bits (2560 nm sources, switch  1023 units   262364               638
+and dump switch with gates)
 fine reference and its start-up    6.7 µA       90160                219
 diode (2560 nm)
 reference, start-up, enable, rest  (n/a)        1588                 4
