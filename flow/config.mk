@@ -17,8 +17,8 @@ export SDC_FILE = $(FLOW_DIR)pll_logic.sdc
 
 # Map adders as parallel-prefix trees
 # The platform's adder map chains full-adder cells, and a 26-bit chain takes about 0.7 ns at the
-# slow corner. Without it yosys builds each adder as a Brent-Kung carry tree, which ABC then
-# maps for delay.
+# slow corner. Without it the stock flow's synthesis builds each adder as a Kogge-Stone carry
+# tree (its default extra map, platforms/common/lcu_kogge_stone.v), which ABC then maps for delay.
 export ADDER_MAP_FILE =
 
 # Keep every operator where the RTL puts it
