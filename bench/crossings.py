@@ -16,11 +16,16 @@ CONFIG = "signoff/nenuphar.toml"
 RECORD = "crossing_run.json"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 # name: corner, settings on top of it, and what the crossing is
+# Every crossing sets temp and vdd, because a row's own settings (dco_bottom_fast_hot's 125 C at
+# 0.7 and 0.735 V) are added to any that the command leaves out.
 CROSSINGS = {
-    "slow_cold": ("ss_hot", {"temp": -40.0}, "slow process at -40 C"),
+    "slow_cold": ("ss_hot", {"temp": -40.0, "vdd": 0.665}, "slow process at -40 C"),
     "fast_hot": ("ff_cold", {"temp": 125.0, "vdd": 0.665}, "fast process at 125 C and 0.665 V"),
-    "slow_low_passives": ("ss_hot", {"rscale": 0.85, "cscale": 0.85}, "slow process, passives -15%"),
-    "fast_high_passives": ("ff_cold", {"rscale": 1.15, "cscale": 1.15}, "fast process, passives +15%"),
+    "fast_hot_high": ("ff_cold", {"temp": 125.0, "vdd": 0.735}, "fast process at 125 C and 0.735 V"),
+    "slow_low_passives": ("ss_hot", {"temp": 125.0, "vdd": 0.665, "rscale": 0.85, "cscale": 0.85},
+                          "slow process, passives -15%"),
+    "fast_high_passives": ("ff_cold", {"temp": -40.0, "vdd": 0.735, "rscale": 1.15, "cscale": 1.15},
+                           "fast process, passives +15%"),
 }
 # each block's shortest bench
 BENCHES = {

@@ -267,7 +267,7 @@ def test_wire_table_fails_without_a_baseline(tmp_path):
 def test_crossings_pick_the_worst_and_the_misses(tmp_path):
     crossings = load("crossings")
     out = tmp_path / "crossings"
-    make_run(out / "div16_slow_cold", "div16", "ss_hot_temp_-40.0",
+    make_run(out / "div16_slow_cold", "div16", "ss_hot_temp_-40.0_vdd_0.665",
              "release_fmax_ghz = 16\nfirst_edge_ck_count = 16\nfb_delay_ps = 68.9\n")
     make_run(out / "div16_fast_hot", "div16", "ff_cold_temp_125.0_vdd_0.665",
              "release_fmax_ghz = 4\nfirst_edge_ck_count = 17\nfb_delay_ps = 53.0\n")
@@ -293,7 +293,7 @@ def test_crossings_pick_the_worst_and_the_misses(tmp_path):
 def test_a_missing_figure_of_a_row_is_a_miss(tmp_path):
     crossings = load("crossings")
     out = tmp_path / "crossings"
-    make_run(out / "dco_slow_cold", "dco", "ss_hot_temp_-40.0", "f_min_ghz = 2.9\n")
+    make_run(out / "dco_slow_cold", "dco", "ss_hot_temp_-40.0_vdd_0.665", "f_min_ghz = 2.9\n")
     records, _, misses = crossings.judge([("dco", "slow_cold")], out, [TOP, BOTTOM])
     assert [(record[2], record[5]) for record in records] == [("f_min_ghz", "met"), ("f_max_ghz", "not printed")]
     assert misses == [("dco_top", "dco", "slow_cold", "not printed against at least 6.4 GHz")]
@@ -309,7 +309,7 @@ def test_crossing_commands_set_every_name():
 def test_a_stopped_bench_is_a_miss(tmp_path):
     crossings = load("crossings")
     out = tmp_path / "crossings"
-    make_run(out / "div16_slow_cold", "div16", "ss_hot_temp_-40.0", "div16 bench failed: fb gave no first edge\n")
+    make_run(out / "div16_slow_cold", "div16", "ss_hot_temp_-40.0_vdd_0.665", "div16 bench failed: fb gave no first edge\n")
     records, worst, misses = crossings.judge([("div16", "slow_cold")], out, crossings.BLOCK_LIMITS)
     assert records[0][5] == "bench stopped" and worst == {}
     assert misses == [("bench stopped", "div16", "slow_cold", "div16 bench failed: fb gave no first edge")]
