@@ -46,12 +46,15 @@ pin            dir    width  use
 ``vss``        in     1      ground
 ``ref``        in     1      reference clock, 300 to 400 MHz, 50% duty, to ``ref`` of the core and
                              ``ref_clock`` of the logic; it must keep running in standby
-``reset``      in     1      asynchronous power-on reset of the logic, active high
+``reset``      in     1      asynchronous power-on reset of the logic, active high, held for at
+                             least 5 µs after vdd has reached its level
 ``addr``       in     5      register address
 ``wdata``      in     16     register write data
 ``we``         in     1      write enable, sampled on the rising reference edge
 ``rdata``      out    16     read data, combinational from the registers
-``locked``     out    1      lock flag, high in LOCK and after a wake
+``locked``     out    1      lock flag, high in LOCK once the loop has been quiet for the lock
+                             count (``LOCK[7:0]``), low in standby, and after a wake until that
+                             count has passed again
 ``cal_error``  out    1      the last gain normalisation failed and the default gains are in use
 ``out``        out    1      forwarded clock, 4.8 to 6.4 GHz, into the link clock driver's input
                              (20 fF of gate and wire)
@@ -145,7 +148,10 @@ Every other register can stay at its reset value. The reset values of ``ALPHA`` 
 Start-up
 --------
 
-After ``reset`` the logic runs the whole calibration by itself, and you only wait for ``locked``:
+Hold ``reset`` for at least 5 µs after vdd has reached its level, so that the DAC's power-on
+path has set the ring's bias before band search (see *Digitally controlled oscillator*, section
+DAC, for its start-up). After ``reset`` the logic runs the whole calibration by itself, and you
+only wait for ``locked``:
 
 #. The divider is held for three reference cycles, then released at a falling reference edge,
    and the ring starts at band 32 and fine code 512.
@@ -161,40 +167,45 @@ After ``reset`` the logic runs the whole calibration by itself, and you only wai
    cycles. Gain tracking then measures the TDC's small-signal gain in lock, about 450 fb
    edges, and trims it from there for as long as the loop stays in LOCK.
 
-The whole start takes at most 10 µs (``cold_lock`` in the performance table below). Each wait on
-the loop has a timeout (``TIMEOUT``), after which the sequence starts again as after reset and
-``STATUS[3]`` is set. A slip of a whole cycle or 16 saturated cycles in a row in LOCK send the
-loop back to ACQUIRE with its gains kept, and ``locked`` falls until it is quiet again.
+The whole start takes at most 10 µs from the release of ``reset`` (``cold_lock`` in the
+performance table below). Each wait on the loop has a timeout (``TIMEOUT``), after which the
+sequence starts again as after reset and ``STATUS[3]`` is set. A slip of a whole cycle or 16
+saturated cycles in a row in LOCK send the loop back to ACQUIRE with its gains kept, and
+``locked`` falls until it is quiet again.
 
 Standby and wake
 ----------------
 
-Between bursts you set ``CTRL[0]``. The loop holds, the logic takes the fine code and integrator
-as presets, ``en`` falls at a rising reference edge and the divider is reset at the next falling
-edge. The ring stops with ck low, the band, fine and integrator codes are kept, and only the
-reference side of the logic keeps clocking. Standby has no timeout and lasts at least three
-reference cycles.
+Between bursts you set ``CTRL[0]``. The loop holds, and the change of mode clears the lock
+detector's count, so ``locked`` falls. The logic takes the fine code and integrator as presets,
+``en`` falls at a rising reference edge and the divider is reset at the next falling edge. The
+ring stops with ck low, the band, fine and integrator codes are kept, and only the reference
+side of the logic keeps clocking. Standby has no timeout and lasts at least three reference
+cycles.
 
 When you clear ``CTRL[0]``, the divider is released at a falling reference edge while the ring
 is still stopped, and ``en`` rises at the next rising edge, the wake edge. The ring starts on
 the current that it stopped with, and the divider counts from the ring's first edge, so the
 first fb edge lands within 80 ps of its reference edge (``restart_error``). The loop runs at
 four times its gains for ``WAKE[7:0]`` updates and twice for ``WAKE[15:8]``, then at its normal
-gains, and ``locked`` stays high through the wake. With a 0.3% frequency error after standby,
-the phase error stays under 25 ps from at most 0.26 µs after the wake (``relock_time``).
+gains. The first fb edge changes the mode to WAKE, which clears the lock count as well, and
+``locked`` rises again once the loop has been quiet for the lock count. With a 0.3% frequency
+error after standby, the phase error stays under 25 ps from at most 0.26 µs after the wake
+(``relock_time``).
 
-=================================  ==========================================
-event                              codes and flags
-=================================  ==========================================
-``CTRL[0]`` set in LOCK            loop held, ``locked`` falls
-two snapshots later                fine code and integrator taken as presets
-next rising reference edge         ``en`` falls, ring stops
-next falling reference edge        divider reset
-``CTRL[0]`` cleared                divider released at a falling edge
-next rising reference edge         ``en`` rises (wake edge), ring restarts
-first fb edge                      codes kept, residue cleared
-wake schedule                      4x, then 2x, then normal gains, ``locked``
-=================================  ==========================================
+=========================================  ==========================================
+event                                      codes and flags
+=========================================  ==========================================
+``CTRL[0]`` set in LOCK                    loop held, ``locked`` falls
+two snapshots later                        fine code and integrator taken as presets
+next rising reference edge                 ``en`` falls, ring stops
+next falling reference edge                divider reset
+``CTRL[0]`` cleared                        divider released at a falling edge
+next rising reference edge                 ``en`` rises (wake edge), ring restarts
+first fb edge                              codes kept, residue cleared
+wake schedule                              4x, then 2x, then normal gains
+lock count of quiet cycles after the wake  ``locked`` rises
+=========================================  ==========================================
 
 A set ``CTRL[0]`` outside LOCK is taken once the loop reaches LOCK.
 

@@ -84,29 +84,40 @@ gate leakage changes with the code (a bit in a dump near 0.3 V leaked more), and
 the other bits' gates.
 
 The filters take tens of microseconds to settle, and after power-up vbp sits near vdd with the
-gate open. A power-on delay (2 MΩ and 2 pF from vdd) therefore enables a start-up path for about
-3 µs after vdd rises. It adds a diode of ten times the current to each reference, at the same
-current density and degeneration, and ties vbp to vref and vbf to vreff. At the end of the delay the current is within 1%
-of its final value and the filter removes the rest. en cannot control this path, because en is
-low in standby too, where vbp must stay held. The delay node rests at vdd, so the path is off in
-every operating point and in every bench that starts from one. The delay follows vdd, so the
-supply must rise within about 1 µs (with a 1 µs ramp the current is within 1% at 2.0 µs at tt).
+gate open. A power-on delay (2 MΩ and 2 pF from vdd) therefore enables a start-up path for 1.9
+to 3.7 µs after vdd has reached its level (ff_cold to ss_hot, 0.1 µs ramp). It adds a diode of
+ten times the current to each reference, at the same current density and degeneration, and
+ties vbp to vref and vbf to vreff. At the end of the delay the current is 0.4 to 2.3% below its
+final value, and the filters bring it within 1% at most 2.95 µs after vdd has reached its level.
+It rises without overshoot. en cannot control this path, because en is low in standby too,
+where vbp must stay held. The delay node rests at vdd, so the path is off in every operating
+point and in every bench that starts from one. The delay follows vdd, so the supply must rise
+within about 1 µs. A 1 µs ramp ends the path 0.44 µs sooner after vdd has reached its level
+than a 0.1 µs ramp, and the current then reaches 1% up to 0.47 µs later (ff_cold). The hold of
+``reset`` after power-up in the datasheet (section Start-up) is set from these runs.
 
-The figures below are from transients of the DAC alone into vring held at 0.445 V, at fine
-code 512, with vdd rising from 0 V in 100 ns and en tied to vdd, at a 0.2 ns maximum step
-(ngspice run by hand on the netlist of commit 1de9332, one deck a corner, with ``uic``,
-``method=gear`` and ``rshunt=1e10``; the decks are not in the repository). They are the 320 nm
-unit's and were not rerun for the 2560 nm unit, whose start-up diode charges about 10 to 14 pF more
-gate on vbf. Final is the current at 40 µs. At a 5 ns maximum step the tt and ff_cold runs
-stopped during the supply ramp on a vanishing time step at vref.
+The figures below are from transients of the DAC alone into vring held at 0.445 V by a voltage
+source, whose current is taken as the ring's, at fine code 512 with en tied to vdd and vdd
+rising from 0 V in 0.1 µs or 1 µs (schematic, ngspice run by hand on the netlist of commit
+e19a126, one deck a corner and ramp, the decks are not in the repository). The runs use
+``uic``, ``method=gear`` and ``rshunt=1e10`` at a 0.2 ns maximum step, and every one reached
+40 µs. Final is the current at 40 µs. A settling time is the last time at which the current
+lies outside the band, and an error is relative to final. At a 5 ns maximum step the ff_cold
+run stopped during the supply ramp on a vanishing time step at vref.
 
-=========================================  ========  ========  ========
-start-up figure                             tt        ss_hot    ff_cold
-=========================================  ========  ========  ========
-current within 1% of final                 2.1 µs    2.1 µs    2.0 µs
-current within 0.1% of final               12.3 µs   13.5 µs   10.5 µs
-current error at 4 µs                      -0.35%    -0.39%    -0.28%
-=========================================  ========  ========  ========
+=====================================  ========  ========  ========  ========  ========  ========
+corner                                 tt        tt        ss_hot    ss_hot    ff_cold   ff_cold
+supply ramp                            0.1 µs    1 µs      0.1 µs    1 µs      0.1 µs    1 µs
+=====================================  ========  ========  ========  ========  ========  ========
+final current                          1.162 mA  1.162 mA  1.024 mA  1.024 mA  1.389 mA  1.389 mA
+start-up path ends, from vdd at level  2.71 µs   2.27 µs   3.72 µs   3.28 µs   1.90 µs   1.46 µs
+within 1%, from the ramp's start       2.62 µs   3.69 µs   2.66 µs   3.33 µs   2.58 µs   3.95 µs
+within 1%, from vdd at level           2.52 µs   2.69 µs   2.56 µs   2.33 µs   2.48 µs   2.95 µs
+within 0.1%, from the ramp's start     12.1 µs   14.1 µs   14.4 µs   15.3 µs   10.4 µs   13.8 µs
+within 0.1%, from vdd at level         12.0 µs   13.1 µs   14.3 µs   14.3 µs   10.3 µs   12.8 µs
+error 4 µs after vdd at level          -0.52%    -0.56%    -0.42%    -0.42%    -0.44%    -0.68%
+error 5 µs after vdd at level          -0.36%    -0.40%    -0.34%    -0.34%    -0.32%    -0.52%
+=====================================  ========  ========  ========  ========  ========  ========
 
 Testbench
 ---------
