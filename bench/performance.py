@@ -67,12 +67,37 @@ def misses(row, value):
     return value < row["min"]
 
 
+def settings_text(where):
+    """The settings of a where field after its corner, as name=value words."""
+    words = []
+    for word in where.split()[1:]:
+        name, equals, text = word.partition("=")
+        try:
+            words.append(f"{name}={float(text):g}")
+        except ValueError as error:
+            raise TableError(f"unreadable setting {word!r} in {where!r}") from error
+        if not equals or not name:
+            raise TableError(f"unreadable setting {word!r} in {where!r}")
+    return " ".join(words)
+
+
+def judged(row, value):
+    text = f"{value:g}"
+    return text + " (missed)" if misses(row, value) else text
+
+
 def cell(row, values, corner):
+    if "at" in row:
+        # A row with its own settings is judged at each of them, never at the bare corner.
+        found = sorted((settings_text(where), value) for (name, where), value in values.items()
+                       if name == row["name"] and where.split()[0] == corner and len(where.split()) > 1)
+        if found:
+            return ", ".join(f"{judged(row, value)} at {settings}" for settings, value in found)
+        return "not run" if corner in row.get("corners", CORNERS) else ""
     value = values.get((row["name"], corner))
     if value is None:
         return "not run" if corner in row.get("corners", CORNERS) else ""
-    text = f"{value:g}"
-    return text + " (missed)" if misses(row, value) else text
+    return judged(row, value)
 
 
 def table(rows, values, run):

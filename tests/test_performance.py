@@ -73,3 +73,28 @@ def test_garbled_or_missing_values_fail(performance, tmp_path):
 def test_a_row_without_a_limit_fails(performance):
     with pytest.raises(performance.TableError):
         performance.limit_text({"name": "odd"})
+
+FAST_HOT = {"name": "dco_bottom_fast_hot", "max": 4.8, "unit": "GHz", "corners": ["ff_cold"],
+            "at": {"temp": 125, "vdd": [0.7, 0.735]}, "about": "slowest code, fast and hot"}
+
+
+def test_a_row_with_settings_lists_each_of_them(performance, tmp_path):
+    lines = ["row,where,value", "dco_bottom_fast_hot,ff_cold temp=125.0 vdd=0.735,4.9",
+             "dco_bottom_fast_hot,ff_cold temp=125.0 vdd=0.7,4.2", "dco_bottom_fast_hot,ff_cold,3.5"]
+    expected = ["at most 4.8", "GHz", "", "", "4.2 at temp=125 vdd=0.7, 4.9 (missed) at temp=125 vdd=0.735"]
+    for order in (lines[1:], lines[:0:-1]):
+        path = tmp_path / "values.csv"
+        path.write_text("\n".join([lines[0]] + order) + "\n")
+        text = performance.table([FAST_HOT], performance.read_values(path), "a test run")
+        assert row_cells(text, "dco_bottom_fast_hot") == expected
+
+
+def test_a_row_with_settings_and_no_values_is_not_run(performance):
+    values = performance.read_values(CASES / "values.csv")
+    text = performance.table([FAST_HOT], values, "a test run")
+    assert row_cells(text, "dco_bottom_fast_hot") == ["at most 4.8", "GHz", "", "", "not run"]
+
+
+def test_a_garbled_setting_fails(performance):
+    with pytest.raises(performance.TableError):
+        performance.cell(FAST_HOT, {("dco_bottom_fast_hot", "ff_cold temp=hot"): 4.2}, "ff_cold")
