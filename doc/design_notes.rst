@@ -78,8 +78,26 @@ These are the failures met while the DCO was designed, each with its cause and f
   3.8 GHz (0.87 ns) held only one whole period where two are needed (``python3
   bench/crossings.py --benches dco dac`` at commit 24559b6). The first DAC's crossing run had
   passed at about the same frequency, on a luckier edge phase. The guessed periods of the
-  calibration bands are now 6.5, 2.8 and 1.9 GHz, below every corner and crossing, which
-  lengthens the two calibration runs by about 0.8 ns each.
+  calibration bands were then set to 6.5, 2.8 and 1.9 GHz, below every corner and crossing,
+  which lengthens the two calibration runs by about 0.8 ns each.
+* On fast silicon at 125 °C the slowest code (band 63, fine 0) ran above 4.8 GHz: 4.850 GHz at
+  0.7 V and 5.100 GHz at 0.735 V with the fast corner's passives (``signoff sim
+  signoff/nenuphar.toml dco --corner ff_cold --at temp=125 --at vdd=0.7,0.735`` on the netlist
+  of commit a0c490d, with the dco_bottom_fast_hot row added to its configuration), so a 300 MHz
+  reference could not
+  be locked there. The locked fast corner
+  is cold, and the fast and hot crossing ran at 0.665 V only, where the bottom came down to
+  4.59 GHz. The bottom of every band is the fixed bias branch's current at fine 0, and its
+  reference current, about (vdd - Vgs)/Rref, rises with the supply, the heat, the lower
+  thresholds and the low resistors together, while the bank lowered the ring by only about 2.9
+  times. The bank's unit is now 3.375 fF on the same switches, so the off-state load and the
+  top of the range hardly move (band 0 at fine 1023 at tt 10.40 GHz against 10.38) and the
+  bank ratio is about 3.35 at tt. The row ``dco_bottom_fast_hot`` holds the bottom at the fast
+  corner moved to 125 °C, at 0.7 and 0.735 V. Lowering the bias branch's share of the current
+  would also have lowered the bottom, but it was not tried, because the branch sets most of the
+  DAC's jitter share, which already misses the plan's 1 ps. Band 0's step grew to about 3.7% at
+  tt and 4.5% at ss_hot, so the code search allows 5% a band, and the calibration guesses of
+  bands 32 and 63 are now 2.5 and 1.6 GHz, below the slow and cold crossing's band 63 at fine 0.
 
 TDC
 ---

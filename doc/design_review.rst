@@ -553,3 +553,9 @@ clean-clone CI run of commit e3ce1da, or says what is still planned.
      - ``tests/test_model_noise.py``
        (``test_path_noise_moves_fb_through_h_and_the_reading_whole``,
        ``test_reference_jitter_moves_fb_and_the_reading_alike``).
+   * - CC5
+     - Fast silicon at 125 °C put the slowest code at 4.85 GHz (0.7 V) and 5.10 GHz
+       (0.735 V).
+     - Misses a binding row
+     - Band capacitors 25% larger.
+     - ``dco_bottom_fast_hot``.

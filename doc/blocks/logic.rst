@@ -42,7 +42,8 @@ The reference clock port is called ``ref_clock`` because ``ref`` is a SystemVeri
 ==============  ====  =====  ===============================================================  ==============
 port            dir   width  meaning                                                          during reset
 ==============  ====  =====  ===============================================================  ==============
-``reset``       in    1      asynchronous power-on reset, active high
+``reset``       in    1      asynchronous power-on reset, active high, held for at least
+                             5 µs after vdd has reached its level (datasheet, Start-up)
 ``ref_clock``   in    1      reference clock, 300 to 400 MHz
 ``fb``          in    1      divided clock
 ``q``           in    16     TDC thermometer, ``q[0]`` first, retimed on fb's falling edge
