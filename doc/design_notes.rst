@@ -84,20 +84,23 @@ These are the failures met while the DCO was designed, each with its cause and f
   0.7 V and 5.100 GHz at 0.735 V with the fast corner's passives (``signoff sim
   signoff/nenuphar.toml dco --corner ff_cold --at temp=125 --at vdd=0.7,0.735`` on the netlist
   of commit a0c490d, with the dco_bottom_fast_hot row added to its configuration), so a 300 MHz
-  reference could not
-  be locked there. The locked fast corner
-  is cold, and the fast and hot crossing ran at 0.665 V only, where the bottom came down to
-  4.59 GHz. The bottom of every band is the fixed bias branch's current at fine 0, and its
-  reference current, about (vdd - Vgs)/Rref, rises with the supply, the heat, the lower
-  thresholds and the low resistors together, while the bank lowered the ring by only about 2.9
-  times. The bank's unit is now 3.375 fF on the same switches, so the off-state load and the
-  top of the range hardly move (band 0 at fine 1023 at tt 10.40 GHz against 10.38) and the
-  bank ratio is about 3.35 at tt. The row ``dco_bottom_fast_hot`` holds the bottom at the fast
-  corner moved to 125 °C, at 0.7 and 0.735 V. Lowering the bias branch's share of the current
-  would also have lowered the bottom, but it was not tried, because the branch sets most of the
-  DAC's jitter share, which already misses the plan's 1 ps. Band 0's step grew to about 3.7% at
-  tt and 4.5% at ss_hot, so the code search allows 5% a band, and the calibration guesses of
-  bands 32 and 63 are now 2.5 and 1.6 GHz, below the slow and cold crossing's band 63 at fine 0.
+  reference could not be locked there. The locked fast corner is cold, and the fast and hot
+  crossing ran at 0.665 V only, where the bottom came down to 4.59 GHz. The bottom of every band
+  is the fixed bias branch's current at fine 0, and its reference current, about (vdd-Vgs)/Rref,
+  rises with the supply, the heat, the lower thresholds and the low resistors together, while
+  the bank lowered the ring by only about 2.9 times. The bank's unit is now 3.375 fF on the same
+  switches, so the off-state load and the top of the range hardly move (band 0 at fine 1023 at
+  tt 10.40 GHz against 10.38) and the bank ratio is about 3.35 at tt. The row
+  ``dco_bottom_fast_hot`` holds the bottom at the fast corner moved to 125 °C, at 0.7 and 0.735
+  V, where it gave 4.227 and 4.449 GHz in the clean-clone CI run of commit 22261fd. Lowering the
+  bias branch's share of the current would also have lowered the bottom, but it was not tried,
+  because the branch sets most of the DAC's jitter share, which already misses the plan's 1 ps.
+  Band 0's step grew to about 3.7% at tt and 4.5% at ss_hot, so the code search allows 5% a
+  band, and the calibration guesses of bands 32 and 63 are now 2.5 and 1.6 GHz, below the slow
+  and cold crossing's band 63 at fine 0 (1.81 GHz, crossing run of commit 54b3fa2). With the
+  larger bank the ring's phase-noise estimate at 1 MHz rose by up to 0.56 dB (from 4.8 GHz at
+  tt, -87.02 against -87.58 dBc/Hz) and fell by 0.14 dB from 6.4 GHz at tt (model bench in the
+  clean-clone CI runs of commits 22261fd and 9cb55a9). The cause is not traced.
 
 TDC
 ---
@@ -718,6 +721,14 @@ benches). The stock flow on the larger logic (about 29,000 cells) took 73.1 minu
 threads inside the power bench, 29.4 of them in synthesis and 35.7 in detailed routing, beside
 the other benches and, from about its 37th minute, a release run of the same commit, and every
 other bench had ended before it. The flow is now the critical path.
+
+The clean-clone run of commit 22261fd, after the band capacitors grew, stopped its ``tdc``
+bench at all three corners at the 45-minute bound and its ``cycles`` bench at the 60-minute
+bound. With every bench beside the others the machine ran at a load of about 40 on its eight
+cores, pytest took 53 minutes where it takes about 4 alone, and the flow was still in synthesis
+after 59 minutes. An earlier run of commit 54b3fa2, with other simulations beside it, had
+stopped its ``dco`` bench at tt and ff_cold at 45 minutes. The bounds of every bench are now
+well above those times, because a bench that is stopped gives no figure at all.
 
 None of the attempts brings CI inside 30 minutes. On the slower machine of the earlier runs the
 benches' 234 to 289 CPU-minutes on 8 cores took at least 29 to 36 minutes, and the faults 16 to

@@ -390,7 +390,8 @@ monotonic, and the worst DNL is under 0.85 LSB. The nominal DAC steps 0.78 LSB f
 at ss_hot because the switches of bits 3 to 9 drop more than those of bits 0 to 2, which run 3
 to 5% heavy there. The DAC's LSB at ss_hot is 131 nA against about 172 nA with the 320 nm unit,
 because the longer unit's source-gate voltage is higher there and leaves its reference resistor
-less, so K_DCO at the 6.4 GHz code falls from 0.63 to 0.42 MHz. At code 1023 at ss_hot the bits
+less. K_DCO at the 6.4 GHz code there is 0.47 MHz (0.63 MHz with the 320 nm unit and the 2.7 fF
+bank, whose 6.4 GHz code lay higher in its band). At code 1023 at ss_hot the bits
 carry 86% of the current that they carry with vring at 0.30 V (92% with the 320 nm unit, DAC
 alone by hand), so their headroom there is smaller than before.
 
