@@ -1,19 +1,19 @@
 * dco_ring three-stage ring with switched-capacitor bands
 
 * band capacitors of one stage node
-* Each switch scales with its capacitor (4 fins per 3.375 fF), so every bit keeps the
+* Each switch scales with its capacitor (4 fins per 2.7 fF), so every bit keeps the
 * same RC and the off-state series capacitance stays binary. An open switch's plate is
 * held at vdd by a weak pull-up. Left floating, it swings below vss, turns its switch
 * partly on and pumps itself over some nanoseconds, so the frequency drifts by several
 * percent after every start or band change.
 .subckt dco_ring_bank vdd vss n band0 band1 band2 band3 band4 band5
-C0 n s0 {3.375f*cscale}
-C1 n s1 {6.75f*cscale}
-C2 n s2 {13.5f*cscale}
-C3 n s3 {27f*cscale}
-C4 n s4 {54f*cscale}
-C5 n s5 {108f*cscale}
-Ns0 s0 band0 vss vss nmos_rvt l=20n nfin=4      $ unit switch, RC about 2.5 ps against a 15 ps stage delay
+C0 n s0 {2.7f*cscale}
+C1 n s1 {5.4f*cscale}
+C2 n s2 {10.8f*cscale}
+C3 n s3 {21.6f*cscale}
+C4 n s4 {43.2f*cscale}
+C5 n s5 {86.4f*cscale}
+Ns0 s0 band0 vss vss nmos_rvt l=20n nfin=4      $ unit switch, RC about 2 ps against a 15 ps stage delay
 Ns1 s1 band1 vss vss nmos_rvt l=20n nfin=8      $ 2 units
 Ns2 s2 band2 vss vss nmos_rvt l=20n nfin=16     $ 4 units
 Ns3 s3 band3 vss vss nmos_rvt l=20n nfin=32     $ 8 units

@@ -28,6 +28,12 @@ coarse tuning              6-bit switched-capacitor band, chosen by band search
 fine tuning                10-bit current DAC with a first-order sigma-delta residue
 =========================  ==========================================================
 
+On fast silicon at 125 °C the whole range is not covered. The slowest code runs at 4.8497 GHz
+at 0.7 V and 5.0997 GHz at 0.735 V, so a reference below 303.2 MHz at 0.7 V, or below
+318.8 MHz at 0.735 V, can't be locked there (schematic, ``dco`` bench by ``signoff sim`` at
+commit a0c490d). At 0.665 V the slowest code there is 4.5909 GHz, and every reference can be
+locked. The row ``dco_bottom_fast_hot`` holds this case and is open in ``signoff/pending``.
+
 Integration
 -----------
 
@@ -433,34 +439,19 @@ Crossings
 
 The corners pair slow process with heat and fast process with cold. The specification's
 ranges also allow the crossings below, at which each block's shortest bench runs once
-(``make crossings``). Every run in the table was made at commit e3ce1da, with the band
-capacitors of 2.7 fF. The TDC holds no resistor or capacitor that the passives scale, so at
-slow_low_passives it gives exactly its ss_hot figures.
-
-The table has not been made again since the band capacitors grew to 3.375 fF, so its ``dco``
-and ``dac`` figures are the older bank's. With the present bank the ``dco`` bench gave, on the
-schematic:
-
-==========================================  =========  =========  =============  ================
-crossing                                    f_min_ghz  f_max_ghz  overlap (%)    run
-==========================================  =========  =========  =============  ================
-slow_cold (ss, -40 °C, 0.665 V)             1.8104     8.3682     70.29          crossing run of
-                                                                                 commit 54b3fa2
-fast process, 125 °C, 0.7 V                 4.2270     12.4275    79.85          CI run of 22261fd
-fast process, 125 °C, 0.735 V               4.4487     13.0263    80.64          CI run of 22261fd
-==========================================  =========  =========  =============  ================
-
-The two fast and hot runs are the ``dco_bottom_fast_hot`` row's, which CI now runs. The other
-crossings, and fast and hot at 0.735 V for the other benches, are listed as not rerun in
-``signoff/pending`` (``crossings``).
+(``make crossings``). Every run was made at commit e3ce1da. Fast process at 125 °C and 0.735 V
+is not in the table yet (``crossings`` in ``signoff/pending``), and there the ``dco`` bench misses
+its bottom row (see Frequency plan). The TDC holds no
+resistor or capacitor that the passives scale, so at slow_low_passives it gives exactly its
+ss_hot figures.
 
 .. include:: crossings.rst
 
 Plots
 -----
 
-* ``doc/dco_bands.png``: tuning curves of the swept bands at tt (``make bands``), from the
-  ``dco`` bench of the clean-clone CI run of commit 22261fd.
+* ``doc/dco_bands.png``: tuning curves of the bands at tt (``make bands``), from the ``dco``
+  bench of the clean-clone CI run of commit b5dd470.
 * ``doc/lock_transient.png``: phase error and fine code of the typical loop on transistors after
   a wake, with the model's run on the same wake, from the ``loop`` bench at tt of the
   clean-clone CI run of commit 64372b8 (``make lock`` runs the same bench and draws it again).
@@ -470,8 +461,8 @@ Plots
 Release check
 -------------
 
-The release check below is that of commit 9cb55a9, before the band capacitors grew and the
-``dco_bottom_fast_hot`` row was added. It has not been run again since.
+The release check below is that of commit 9cb55a9, before the ``dco_bottom_fast_hot`` row was
+added. It has not been run again since, and it can't pass while that row is open.
 
 ``signoff run signoff/nenuphar.toml --release`` ran once, on a clean clone of commit 9cb55a9,
 beside the clean-clone CI run of the same commit. It ran every bench and every fault itself

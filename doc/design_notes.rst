@@ -80,27 +80,34 @@ These are the failures met while the DCO was designed, each with its cause and f
   passed at about the same frequency, on a luckier edge phase. The guessed periods of the
   calibration bands were then set to 6.5, 2.8 and 1.9 GHz, below every corner and crossing,
   which lengthens the two calibration runs by about 0.8 ns each.
-* On fast silicon at 125 °C the slowest code (band 63, fine 0) ran above 4.8 GHz: 4.850 GHz at
-  0.7 V and 5.100 GHz at 0.735 V with the fast corner's passives (``signoff sim
-  signoff/nenuphar.toml dco --corner ff_cold --at temp=125 --at vdd=0.7,0.735`` on the netlist
-  of commit a0c490d, with the dco_bottom_fast_hot row added to its configuration), so a 300 MHz
-  reference could not be locked there. The locked fast corner is cold, and the fast and hot
-  crossing ran at 0.665 V only, where the bottom came down to 4.59 GHz. The bottom of every band
-  is the fixed bias branch's current at fine 0, and its reference current, about (vdd-Vgs)/Rref,
-  rises with the supply, the heat, the lower thresholds and the low resistors together, while
-  the bank lowered the ring by only about 2.9 times. The bank's unit is now 3.375 fF on the same
-  switches, so the off-state load and the top of the range hardly move (band 0 at fine 1023 at
-  tt 10.40 GHz against 10.38) and the bank ratio is about 3.35 at tt. The row
-  ``dco_bottom_fast_hot`` holds the bottom at the fast corner moved to 125 °C, at 0.7 and 0.735
-  V, where it gave 4.227 and 4.449 GHz in the clean-clone CI run of commit 22261fd. Lowering the
-  bias branch's share of the current would also have lowered the bottom, but it was not tried,
-  because the branch sets most of the DAC's jitter share, which already misses the plan's 1 ps.
-  Band 0's step grew to about 3.7% at tt and 4.5% at ss_hot, so the code search allows 5% a
-  band, and the calibration guesses of bands 32 and 63 are now 2.5 and 1.6 GHz, below the slow
-  and cold crossing's band 63 at fine 0 (1.81 GHz, crossing run of commit 54b3fa2). With the
-  larger bank the ring's phase-noise estimate at 1 MHz rose by up to 0.56 dB (from 4.8 GHz at
-  tt, -87.02 against -87.58 dBc/Hz) and fell by 0.14 dB from 6.4 GHz at tt (model bench in the
-  clean-clone CI runs of commits 22261fd and 9cb55a9). The cause is not traced.
+* On fast silicon at 125 °C the slowest code (band 63, fine 0) runs above 4.8 GHz: 4.8497 GHz at
+  0.7 V and 5.0997 GHz at 0.735 V with the fast corner's passives (``signoff sim
+  signoff/nenuphar.toml dco --corner ff_cold --at temp=125 --at vdd=0.7,0.735`` at commit
+  a0c490d with the ``dco_bottom_fast_hot`` row added), so a 300 MHz reference can't be locked
+  there. The locked fast corner is cold, and the fast and hot crossing ran at 0.665 V only,
+  where the bottom came down to 4.59 GHz. The bottom of every band is the fixed bias branch's
+  current at fine 0, and its reference current, about (vdd-Vgs)/Rref, rises with the supply, the
+  heat, the lower thresholds and the low resistors together, while the bank lowers the ring by
+  only about 2.9 times. The row ``dco_bottom_fast_hot`` now holds the bottom at the fast corner
+  moved to 125 °C at 0.7 and 0.735 V, and it is unmet.
+
+  Attempt 1 (commits 54b3fa2 to bc661f4, taken back): the bank's unit grew from 2.7 to 3.375 fF
+  on the same switches. The bank ratio became about 3.35 at tt, the top of the range hardly
+  moved (band 0 at fine 1023 at tt 10.40 GHz against 10.38) and the row gave 4.2270 and 4.4487
+  GHz. Every DCO, DAC, TDC, loop and cycles figure that the clean-clone CI run of commit bc661f4
+  printed held its row, with the least overlap 77.85, 68.00 and 76.89% and the worst seed's
+  slowest code 4.503 GHz at 125 °C and 0.735 V. The model bench at ss_hot, however, gave a least
+  bandwidth of 3.69 MHz against the 3.75 of ``bandwidth_min`` (3.835 before) and a greatest of
+  6.232 against 6.25, with the cold starts' fit error at the 95th percentile at 15.0% (14.4%
+  before). The 6.4 GHz code moved from band 15 at fine 543 to band 12 at fine 350, where K_DCO
+  is 0.47 MHz against 0.42. The cause of the lower bandwidth is not traced further, and the
+  change was taken back, because a row once met must not be missed. The ring's phase-noise
+  estimate moved by up to 0.56 dB in the same run. In the same CI run the ``dco`` bench at tt
+  and ff_cold (commit 54b3fa2) and then the ``tdc`` and ``cycles`` benches (commit 22261fd) were
+  stopped at their time bounds under the machine's load, so every bench's bound is now raised.
+  Lowering the bias branch's share of the current would also lower the bottom. It is not tried
+  yet, because the branch sets most of the DAC's jitter share, which already misses the plan's 1
+  ps.
 
 TDC
 ---

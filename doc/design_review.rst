@@ -554,8 +554,8 @@ clean-clone CI run of commit e3ce1da, or says what is still planned.
        (``test_path_noise_moves_fb_through_h_and_the_reading_whole``,
        ``test_reference_jitter_moves_fb_and_the_reading_alike``).
    * - CC5
-     - Fast silicon at 125 °C put the slowest code at 4.85 GHz (0.7 V) and 5.10 GHz
+     - Fast silicon at 125 °C puts the slowest code at 4.85 GHz (0.7 V) and 5.10 GHz
        (0.735 V).
      - Misses a binding row
-     - Band capacitors 25% larger.
-     - ``dco_bottom_fast_hot``.
+     - None yet. 25% larger band capacitors cost the ss_hot bandwidth row.
+     - ``dco_bottom_fast_hot``, unmet.

@@ -158,7 +158,7 @@ def test_ring_by_hand(rows):
     banks = 3 * (4 + 8 + 16 + 32 + 64 + 128 + 6 * 2)            # switches and 40 nm pull-ups
     assert row.fins == 6 * 576 + 2304 + 4 + 680 + 42 + 3 * 258
     assert row.fin_gates == stages + rest + banks
-    assert row.capacitance == pytest.approx(3 * 63 * 3.375e-15, rel=1e-9)
+    assert row.capacitance == pytest.approx(3 * 170.1e-15, rel=1e-9)
 
 
 def test_dac_passives_by_hand(rows):
@@ -261,6 +261,6 @@ def test_thickness_and_sheet_match_the_extracted_cells():
 
 def test_band_capacitors_are_fingers_and_dac_filters_gates(rows):
     ring = rows["dco_ring"]
-    assert ring.capacitance == pytest.approx(3 * 63 * 3.375e-15, rel=1e-9)
+    assert ring.capacitance == pytest.approx(3 * 170.1e-15, rel=1e-9)
     assert ring.gate_capacitance == 0
     assert rows["dco_dac"].capacitor_area > 20 * ring.capacitor_area

@@ -28,18 +28,17 @@ its foot is off and a small clamp holds n1 at vring, so n2 is low, n3 is high an
 no current. When en rises the foot turns on and n1 falls at once, so every restart begins with
 the same edge from the same state.
 
-Each stage node carries the same bank of six capacitors (3.375 fF to 108 fF, binary) in series
-with NMOS switches to vss whose width scales with the capacitor (4 fins per unit). A band bit
-that is high closes its switches. An open switch's plate is held at vdd by a weak PMOS pull-up.
-The unit capacitor gives a band step of about 3.7% at band 0 (the largest step, about 4.5% at
-ss_hot) and a bank ratio of about 3.35 at tt.
+Each stage node carries the same bank of six capacitors (2.7 fF to 86.4 fF, binary) in series
+with NMOS switches to vss whose width scales with the capacitor. A band bit that is high closes
+its switches. An open switch's plate is held at vdd by a weak PMOS pull-up. The unit capacitor
+gives a band step of about 3% at band 0 (the largest step) and a bank ratio of about 2.9.
 
-The bank ratio sets the bottom of the range at the fastest silicon. The bottom of every band is
-the fixed bias branch's current at fine 0, and that current is highest on fast silicon at 125 °C
-and 0.735 V, with the low resistors, because the reference current (about (vdd - Vgs)/Rref)
-rises with the supply, the heat and the lower thresholds together. The locked fast corner is
-cold, so the ``dco_bottom_fast_hot`` row holds band 63 at fine 0 to at most 4.8 GHz at the fast
-corner moved to 125 °C, at 0.7 and 0.735 V.
+The bottom of every band is the fixed bias branch's current at fine 0, and that current is
+highest on fast silicon at 125 °C and high supply with the low resistors, because the reference
+current (about (vdd-Vgs)/Rref) rises with the supply, the heat and the lower thresholds together.
+There the slowest code runs at 4.8497 GHz at 0.7 V and 5.0997 GHz at 0.735 V, above the 4.8 GHz
+that the ``dco_bottom_fast_hot`` row holds, so the range is not covered on fast and hot silicon
+(``signoff/pending``).
 
 n2 drives a two-inverter level restorer on vdd. The first inverter has a pull-down twice its
 pull-up, so its threshold sits near the middle of the 0 to vring swing, and its pull-up only
@@ -141,11 +140,11 @@ give the vring preset and, through a parabola in the band, the period of every b
 windows and the time step (40 steps a period, 1 to 2 ps). The sweep measures only the bands
 that may reach 4.8 to 6.4 GHz by those curves, with each band widened by 4% for the curves'
 error, and one more band on each side, so that every adjacent pair of which either band reaches
-the window is measured. Bands 0 and 63 are added for f_max_ghz and f_min_ghz (at tt this is 29
-bands, 0, 10 to 36 and 63). The sweep runs one transient a fine end, the two side by side, each
+the window is measured. Bands 0 and 63 are added for f_max_ghz and f_min_ghz (at tt this is 34
+bands, 0, 13 to 44 and 63). The sweep runs one transient a fine end, the two side by side, each
 through those bands in rising order. The band code steps while the ring runs. 2 ns of settling
 come first, then 2 periods after each band step, and 8, 12 or 14 periods after a carry through
-four, five or six bits (7 to 8, 15 to 16, 31 to 32). A jump over several bands (0 to 10, 36 to
+four, five or six bits (7 to 8, 15 to 16, 31 to 32). A jump over several bands (0 to 13, 44 to
 63) settles for 2 ns or 14 periods, whichever is longer. Each band is measured over the whole
 periods, at least 2, in the next 3.3 periods. The frequency
 comes from the rising crossings of ck at vdd/2 (``nenuphar/measure_dco.py``). A measurement
@@ -186,32 +185,33 @@ and each driven pin, and starts it with ``noopiter`` (see the design notes).
 Results
 -------
 
-All figures are on the schematic, from the ``dco`` bench in the clean-clone CI run of commit
-22261fd: the three corners and the ``dco_bottom_fast_hot`` row's two runs, at the fast corner
-moved to 125 °C with 0.7 V and 0.735 V. The vring rows give the range over the swept bands.
+All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco --corner CORNER``
+on the 2560 nm DAC unit (tt and ss_hot on commit e19a126, ff_cold on commit b31b4c6, the same
+netlist). The vring rows give the range over the 64 bands. The previous column is the
+clean-clone CI run of commit 5a82cda with the 320 nm unit.
 
-=============================  ==============  ==============  ==============  ==============  ==============
-figure                         tt              ss_hot          ff_cold         ff, 125 °C,     ff, 125 °C,
-                                                                               0.7 V           0.735 V
-=============================  ==============  ==============  ==============  ==============  ==============
-f_min_ghz (at most 4.8)        2.7782          2.3500          3.5396          4.2270          4.4487
-f_max_ghz (at least 6.4)       10.4048         9.7543          11.4773         12.4275         13.0263
-overlap_min_pct (at least 30)  77.85           68.00           76.89           79.85           80.64
-kdco_min_mhz                   0.5819          0.4227          0.7064          0.4953          0.5262
-kdco_max_mhz                   0.8267          0.5936          1.0460          0.7027          0.7384
-band_step_max_pct              3.120           3.242           4.179           2.334           2.349
-vring fine 0 (V)               0.434 to 0.437  0.432 to 0.434  0.436 to 0.439  0.417 to 0.419  0.424 to 0.426
-vring fine 1023 (V)            0.448 to 0.451  0.445 to 0.447  0.449 to 0.453  0.432 to 0.435  0.440 to 0.443
-cpu_minutes                    12.84           10.20           15.73           10.54           9.68
-=============================  ==============  ==============  ==============  ==============  ==============
+=============================  ==============  ==============  ==============  ===================
+figure                         tt              ss_hot          ff_cold         320 nm unit
+=============================  ==============  ==============  ==============  ===================
+f_min_ghz (at most 4.8)        3.2442          2.7652          4.0839          3.2442 2.7652 4.0839
+f_max_ghz (at least 6.4)       10.3824         9.7468          11.4366         10.49 9.97 11.40
+overlap_min_pct (at least 30)  78.56           71.67           77.16           80.47 78.57 76.65
+kdco_min_mhz                   0.5840          0.4124          0.6938          0.632 0.530 0.681
+kdco_max_mhz                   0.8445          0.5731          1.0555          0.925 0.752 1.037
+band_step_max_pct              3.022           2.950           4.052           3.022 2.950 4.052
+vring fine 0 (V)               0.434 to 0.437  0.432 to 0.434  0.436 to 0.439
+vring fine 1023 (V)            0.448 to 0.451  0.445 to 0.447  0.449 to 0.452
+cpu_minutes                    15.66           15.20           13.67
+=============================  ==============  ==============  ==============  ===================
 
-Against the bank of 2.7 fF units (clean-clone CI run of commit 9cb55a9), the slowest code is
-13 to 15% lower (it was 3.2447, 2.7659 and 4.0841 GHz), the fastest code hardly moves (10.3827,
-9.747 and 11.4366 GHz), and the least overlap falls from 78.46, 71.51 and 77.18%. On fast
-silicon at 125 °C the 2.7 fF bank's slowest code ran at 4.8497 GHz (0.7 V) and 5.0997 GHz
-(0.735 V), above the row (``signoff sim`` of the bench at commit a0c490d). With the top band bit's capacitor at 135 fF
-(the ``dco_top_bit_weight`` fault) the bench at tt gave overlap_min_pct -17.69 (``signoff sim``
-on a patched copy of the netlist of commit 54b3fa2).
+With the sweep cut to the reaching bands, tt on commit f047998 gave f_min_ghz 3.2447,
+f_max_ghz 10.3827, overlap_min_pct 78.46, kdco_min_mhz 0.5838, kdco_max_mhz 0.8439 and
+band_step_max_pct 2.974 (schematic) in 9.49 CPU-minutes, run beside the fault run below. The
+clean-clone CI run of commit a756cce, which swept the 64 bands, gave 3.2442, 10.3827, 78.46,
+0.5838, 0.8442 and 3.031 in 15.07 CPU-minutes. band_step_max_pct now leaves out bands 1 to 12 and
+45 to 62, and the CI run's largest step lay there (band 47 to 48 at fine 0, 3.031%). With the top band bit's capacitor at 108 fF (the
+``dco_top_bit_weight`` fault) the same bench at tt swept bands 0, 9 to 36 and 63 and gave
+overlap_min_pct -8.96 (schematic, 8.40 CPU-minutes), against -9.08 in the CI run.
 
 K_DCO comes from two runs, one a fine end, and each run's operating point sets the DAC's held
 bias only within its tolerance, which moves K_DCO by up to about 2% from run to run (see the
@@ -390,8 +390,7 @@ monotonic, and the worst DNL is under 0.85 LSB. The nominal DAC steps 0.78 LSB f
 at ss_hot because the switches of bits 3 to 9 drop more than those of bits 0 to 2, which run 3
 to 5% heavy there. The DAC's LSB at ss_hot is 131 nA against about 172 nA with the 320 nm unit,
 because the longer unit's source-gate voltage is higher there and leaves its reference resistor
-less. K_DCO at the 6.4 GHz code there is 0.47 MHz (0.63 MHz with the 320 nm unit and the 2.7 fF
-bank, whose 6.4 GHz code lay higher in its band). At code 1023 at ss_hot the bits
+less, so K_DCO at the 6.4 GHz code falls from 0.63 to 0.42 MHz. At code 1023 at ss_hot the bits
 carry 86% of the current that they carry with vring at 0.30 V (92% with the 320 nm unit, DAC
 alone by hand), so their headroom there is smaller than before.
 

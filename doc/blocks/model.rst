@@ -309,11 +309,8 @@ Without a band table the loader makes one from the summary figures. The bank is 
 capacitance, so the top of band b is f_max/(1 + u·b), K_DCO follows a power of the mid-scale
 frequency through the two measured values, and u puts band 63 at fine 0 on f_min.
 
-The files today hold the schematic figures of the ``dco`` and ``tdc`` benches. Their DCO figures
-are from the bank of 2.7 fF units (band 63 at fine 0 at 3.26, 2.80 and 4.09 GHz at tt, ss_hot and
-ff_cold), where the present bank of 3.375 fF units runs lower (2.78, 2.35 and 3.54 GHz), so the logic bench's band
-search runs on the older band table. The ``model`` bench writes its own file from the present
-netlist at each corner. The restart error is an estimate of ±60 ps for the aligned restart, which the ``cycles`` bench has not
+The files today hold the schematic figures of the ``dco`` and ``tdc`` benches. The restart
+error is an estimate of ±60 ps for the aligned restart, which the ``cycles`` bench has not
 measured yet. Their TDC figures are from the first line of 2-fin stages (a step of 9.86, 13.67
 and 7.31 ps, against 7.49, 10.21 and 5.68 ps for the 5-fin line), and their divider jitter
 (2.8 to 3.0 ps) is from an older divider, where the divider of the netlist gives about 2.1 to

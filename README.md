@@ -62,11 +62,11 @@ bench measured at the corner.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest band, fine 0 (GHz) | at most 4.8 | 2.778 | 2.350 | 3.540 | `dco` |
-| lowest band, fine 0, fast process at 125 °C, 0.7 / 0.735 V (GHz) | at most 4.8 | | | 4.227 / 4.449 | `dco` |
-| highest band, fine 1023 (GHz) | at least 6.4 | 10.405 | 9.754 | 11.477 | `dco` |
-| least band overlap, every pair that touches 4.8 to 6.4 GHz (%) | at least 30 | 77.9 | 68.0 | 76.9 | `dco` |
-| K_DCO over bands that may reach 4.8 to 6.4 GHz (MHz/LSB) | | 0.58 to 0.83 | 0.42 to 0.59 | 0.71 to 1.05 | `model` |
+| lowest band, fine 0 (GHz) | at most 4.8 | 3.244 | 2.765 | 4.084 | `dco` |
+| lowest band, fine 0, fast process at 125 °C, 0.7 / 0.735 V (GHz) | at most 4.8 | | | 4.850 / 5.100 (missed) | `dco`, `signoff sim` at a0c490d |
+| highest band, fine 1023 (GHz) | at least 6.4 | 10.383 | 9.747 | 11.437 | `dco` |
+| least band overlap, every pair that touches 4.8 to 6.4 GHz (%) | at least 30 | 78.5 | 71.5 | 77.2 | `dco` |
+| K_DCO over bands that may reach 4.8 to 6.4 GHz (MHz/LSB) | | 0.58 to 0.85 | 0.41 to 0.57 | 0.69 to 1.06 | `model` |
 | fine DAC's worst DNL, 20 seeds at 12 mV scaled by area (LSB) | at most 4 | 0.68 | 0.84 | 0.68 | `dac` |
 | sigma of the 511 to 512 step over the 20 seeds (LSB) | at most 0.5 | 0.293 | 0.308 | 0.329 | `dac` |
 | fine DAC's monotonic seeds, of 20 | | 20 | 20 | 20 | `dac` |
@@ -79,6 +79,12 @@ bench measured at the corner.
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
 | restart error at 300 / 400 MHz (ps) | at most 80 | -36.6 / +4.6 | +15.2 / +52.1 | -63.7 / -26.0 | `cycles` |
+
+The range is not covered on fast silicon at 125 °C: there a reference below 303.2 MHz at 0.7 V,
+or below 318.8 MHz at 0.735 V, can't be locked (`dco_bottom_fast_hot` in `signoff/pending`).
+Band capacitors 25% larger brought the slowest code there to 4.227 and 4.449 GHz but lowered the
+model's least bandwidth at ss_hot to 3.69 MHz, below its 3.75 MHz row, so that change was taken
+back (`doc/design_notes.rst`).
 
 The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
@@ -94,9 +100,9 @@ of vring at wake (`doc/blocks/dco.rst`, `doc/design_notes.rst`).
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
 | locked and held | locked | after 22 cycles | after 23 cycles | after 24 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 0.72 | 4.40 | 1.31 | `loop` |
-| first error after the wake and the stated step (ps) | | +44.6 | +94.6 | -64.3 | `loop` |
-| model against loop over the settling window (%) | at most 20 | 8.28 | 9.71 | 4.29 | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 1.13 | 4.76 | 1.79 | `loop` |
+| first error after the wake and the stated step (ps) | | +45.6 | +92.8 | -64.5 | `loop` |
+| model against loop over the settling window (%) | at most 20 | 5.08 | 12.17 | 3.30 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
 deck, with the reference moved by a stated 40 ps at the wake edge against the restart residual
@@ -166,10 +172,7 @@ normal loads). With the cold acquisition at four times the default gains, the mo
 doubled-load figures gives 6.51 µs, but its greatest bandwidth at ss_hot becomes 6.271 MHz
 against 6.25 (model bench with 0.3 fF at commit 3ca337c), and it is listed in `signoff/pending`. Each block's shortest bench (`dco`, `dac`,
 `tdc`, `tdc_offset`, `div16`) also ran at the four crossings of the specification's ranges at
-the same commit, with no miss (`doc/crossings.rst`). Those runs had the band capacitors of
-2.7 fF. With the present 3.375 fF bank the slowest code on fast silicon at 125 °C is 4.227 GHz
-at 0.7 V and 4.449 GHz at 0.735 V (`dco_bottom_fast_hot`, clean-clone CI run of commit
-22261fd), and the other crossings are not rerun yet (`crossings` in `signoff/pending`).
+the same commit, with no miss (`doc/crossings.rst`).
 
 ### Power and area (tt)
 
@@ -237,6 +240,7 @@ The project is judged by `signoff`, which must be installed on the machine (`sig
 describes it). It runs every bench at the corners of the specification and holds each figure to
 its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failure is listed in `signoff/pending`, which is the one list of what is not met yet.
+While `dco_bottom_fast_hot` is open there, the verdict is `SIGNOFF OPEN`.
 
 You need ngspice 45 with the kit's BSIM-CMG model compiled for it, the ASAP7 kit under
 `$PDK_ROOT/asap7`, Icarus Verilog, Verilator and Python 3.11 with the packages in
