@@ -95,19 +95,19 @@ These are the failures met while the DCO was designed, each with its cause and f
   on the same switches. The bank ratio became about 3.35 at tt, the top of the range hardly
   moved (band 0 at fine 1023 at tt 10.40 GHz against 10.38) and the row gave 4.2270 and 4.4487
   GHz. Every DCO, DAC, TDC, loop and cycles figure that the clean-clone CI run of commit bc661f4
-  printed held its row, with the least overlap 77.85, 68.00 and 76.89% and the worst seed's
-  slowest code 4.503 GHz at 125 °C and 0.735 V. The model bench at ss_hot, however, gave a least
-  bandwidth of 3.69 MHz against the 3.75 of ``bandwidth_min`` (3.835 before) and a greatest of
-  6.232 against 6.25, with the cold starts' fit error at the 95th percentile at 15.0% (14.4%
-  before). The 6.4 GHz code moved from band 15 at fine 543 to band 12 at fine 350, where K_DCO
-  is 0.47 MHz against 0.42. The cause of the lower bandwidth is not traced further, and the
-  change was taken back, because a row once met must not be missed. The ring's phase-noise
-  estimate moved by up to 0.56 dB in the same run. In the same CI run the ``dco`` bench at tt
-  and ff_cold (commit 54b3fa2) and then the ``tdc`` and ``cycles`` benches (commit 22261fd) were
-  stopped at their time bounds under the machine's load, so every bench's bound is now raised.
-  Lowering the bias branch's share of the current would also lower the bottom. It is not tried
-  yet, because the branch sets most of the DAC's jitter share, which already misses the plan's 1
-  ps.
+  printed held its row, with the least overlap 77.85, 68.00 and 76.89%, and a ``dac`` bench run
+  of the same commit at 125 °C and 0.735 V gave the worst seed's slowest code at 4.503 GHz. The
+  model bench at ss_hot, however, gave a least bandwidth of 3.69 MHz against the 3.75 of
+  ``bandwidth_min`` (3.835 before) and a greatest of 6.232 against 6.25, with the cold starts'
+  fit error at the 95th percentile at 15.0% (14.4% before). The 6.4 GHz code moved from band 15
+  at fine 543 to band 12 at fine 350, where K_DCO is 0.47 MHz against 0.42. The cause of the
+  lower bandwidth is not traced further, and the change was taken back, because a row once met
+  must not be missed. The ring's phase-noise estimate moved by up to 0.56 dB in the same run.
+  Earlier clean-clone CI runs stopped the ``dco`` bench at tt and ff_cold (commit 54b3fa2) and
+  the ``tdc`` and ``cycles`` benches (commit 22261fd) at their time bounds under the machine's
+  load, so every bench's bound is now raised. Lowering the bias branch's share of the current
+  would also lower the bottom. It is not tried yet, because the branch sets most of the DAC's
+  jitter share, which already misses the plan's 1 ps.
 
 TDC
 ---
