@@ -8,6 +8,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nenuphar import figures  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "nenuphar.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
@@ -69,16 +73,11 @@ def misses(row, value):
 
 def settings_text(where):
     """The settings of a where field after its corner, as name=value words."""
-    words = []
-    for word in where.split()[1:]:
-        name, equals, text = word.partition("=")
-        try:
-            words.append(f"{name}={float(text):g}")
-        except ValueError as error:
-            raise TableError(f"unreadable setting {word!r} in {where!r}") from error
-        if not equals or not name:
-            raise TableError(f"unreadable setting {word!r} in {where!r}")
-    return " ".join(words)
+    try:
+        _, settings = figures.where_settings(where)
+    except ValueError as error:
+        raise TableError(str(error)) from error
+    return " ".join(f"{name}={value:g}" for name, value in settings.items())
 
 
 def judged(row, value):
@@ -93,11 +92,11 @@ def cell(row, values, corner):
                        if name == row["name"] and where.split()[0] == corner and len(where.split()) > 1)
         if found:
             return ", ".join(f"{judged(row, value)} at {settings}" for settings, value in found)
-        return "not run" if corner in row.get("corners", CORNERS) else ""
-    value = values.get((row["name"], corner))
-    if value is None:
-        return "not run" if corner in row.get("corners", CORNERS) else ""
-    return judged(row, value)
+    else:
+        value = values.get((row["name"], corner))
+        if value is not None:
+            return judged(row, value)
+    return "not run" if corner in row.get("corners", CORNERS) else ""
 
 
 def table(rows, values, run):

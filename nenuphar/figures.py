@@ -221,18 +221,30 @@ def read_run(folder, child, bench, corner, at):
     return run
 
 
-def same_where(where, corner, at):
+def where_settings(where):
+    """The corner and the settings {name: value} of a values.csv where field; ValueError where
+    the field is empty or a setting is not name=number."""
     words = where.split()
-    if not words or words[0] != corner:
-        return False
+    if not words:
+        raise ValueError(f"empty where field {where!r}")
     settings = {}
     for word in words[1:]:
-        name, _, text = word.partition("=")
+        name, equals, text = word.partition("=")
+        if not equals or not name:
+            raise ValueError(f"unreadable setting {word!r} in {where!r}")
         try:
             settings[name] = float(text)
-        except ValueError:
-            return False
-    return same_settings(settings, at)
+        except ValueError as error:
+            raise ValueError(f"unreadable setting {word!r} in {where!r}") from error
+    return words[0], settings
+
+
+def same_where(where, corner, at):
+    try:
+        found, settings = where_settings(where)
+    except ValueError:
+        return False
+    return found == corner and same_settings(settings, at)
 
 
 def check_rows(run, limits):

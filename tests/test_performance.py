@@ -74,6 +74,7 @@ def test_a_row_without_a_limit_fails(performance):
     with pytest.raises(performance.TableError):
         performance.limit_text({"name": "odd"})
 
+
 FAST_HOT = {"name": "dco_bottom_fast_hot", "max": 4.8, "unit": "GHz", "corners": ["ff_cold"],
             "at": {"temp": 125, "vdd": [0.7, 0.735]}, "about": "slowest code, fast and hot"}
 

@@ -420,3 +420,18 @@ def test_a_garbled_run_record_fails(tmp_path, text):
     (tmp_path / wires.RECORD).write_text(text)
     with pytest.raises(RunError):
         wires.recorded(tmp_path, "dco", "tt")
+
+
+def test_a_where_field_gives_its_corner_and_settings():
+    assert figures.where_settings("ff_cold temp=125 vdd=0.735") == ("ff_cold", {"temp": 125.0, "vdd": 0.735})
+    assert figures.where_settings("tt") == ("tt", {})
+    assert figures.same_where("ff_cold temp=125 vdd=0.735", "ff_cold", {"vdd": 0.735, "temp": 125})
+    assert not figures.same_where("ff_cold temp=125 vdd=0.735", "ff_cold", {"temp": 125, "vdd": 0.7})
+    assert not figures.same_where("ff_cold temp=125 vdd=0.735", "tt", {"temp": 125, "vdd": 0.735})
+
+
+@pytest.mark.parametrize("where", ["", "ff_cold temp", "ff_cold temp=hot", "ff_cold =125"])
+def test_a_garbled_where_field_fails(where):
+    with pytest.raises(ValueError):
+        figures.where_settings(where)
+    assert not figures.same_where(where, "ff_cold", {"temp": 125})
