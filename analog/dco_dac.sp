@@ -35,7 +35,7 @@ Cmid mid vss {cwire}
 * capacitance. Held, vbp takes the opposite kick back when sum falls at wake, so the ring
 * restarts on the current it stopped with. The reference reaches vbp through Rfilter and
 * the hold switches, which with Cvbp put a pole near 25 kHz, far below the loop's 5 MHz.
-* Without it the reference and hold switch noise, copied 160 times, set the jitter.
+* Without it the reference and hold switch noise, copied 144 times, set the jitter.
 * The reference draws about 7 uA and none of it reaches vring.
 Nref vref vref vsref vdd pmos_rvt l=40n nfin=32      $ diode, 32 unit fins at the bias branch's current density
 Rsref vdd vsref {9k*rscale}                          $ 60 mV of degeneration, as the bias branch
@@ -54,20 +54,25 @@ Cvbp vbp vdd {100p*cscale}                           $ filter and hold capacitor
 * dump near 0.3 V a bit in the dump leaked more, and through 100 kOhm that moved every other
 * bit by 0.2% at ss_hot, a mid-scale step of 3.9 LSB where the ring's current stepped 0.4 LSB.
 Nreff vreff vreff vdd vdd pmos_rvt l=2560n nfin=64   $ diode, 32 units at the bits' current density
-Rreff vreff vss {32k*rscale}                         $ sets about 6.2 uA, the DAC's 0.20 mA full scale at tt
+Rreff vreff vss {35.6k*rscale}                       $ sets about 5.8 uA, the DAC's 0.18 mA full scale at tt, in step with the bias branch
 Rfiltf vreff vbf {10k*rscale}                        $ filter, pole near 300 kHz, low for the gate leakage
 Cvbf vbf vdd {50p*cscale}                            $ the bits' gm is a ninth of the bias branch's, so less C than Cvbp
 Nconnectf vbf startb vreff vdd pmos_rvt l=20n nfin=32 $ bypasses the filter during start-up
 Nstartf vstartf vreff vdd vdd pmos_rvt l=2560n nfin=640 $ start-up diode, ten times Nreff, charges Cvbf and the bits' gates
-Rstartf vstartf sink {3.2k*rscale}                   $ a tenth of Rreff
+Rstartf vstartf sink {3.56k*rscale}                  $ a tenth of Rreff
 Nclosef vreff startb vstartf vdd pmos_rvt l=40n nfin=8 $ as Nclose
 
 * fixed bias branch
 * The branch's own drain noise sets most of the DAC's share of the jitter. 60 mV across a
 * source resistor lowers it by about a third and the branch's mismatch by 2.7 times, and
 * still leaves the drain about 0.13 V at ss_hot. More drop pushes it out of saturation there.
-Nbias sum vbp vsbias vdd pmos_rvt l=40n nfin=5120    $ sets the band's bottom frequency
-Rsbias vdd vsbias {56.25*rscale}                     $ a 160th of Rsref, 60 mV at 1.07 mA
+* Its current sets the bottom of every band and is highest on fast silicon at 125 C and
+* 0.735 V with the low resistors, where 144 copies of the reference put the slowest code at
+* 4.74 GHz, under the range's 4.8 GHz. The bits' full scale is scaled with it by Rreff, so the
+* fine range keeps its share of the ring's current, and K_DCO at a fine code, on which the gain
+* normalisation rests, does not move with the branch.
+Nbias sum vbp vsbias vdd pmos_rvt l=40n nfin=4608    $ 144 times Nref, sets the band's bottom frequency
+Rsbias vdd vsbias {62.5*rscale}                      $ a 144th of Rsref, 60 mV at 0.96 mA
 
 * start-up
 * The filter settles in tens of microseconds, and vbp sits near vdd after power-up with

@@ -28,11 +28,10 @@ coarse tuning              6-bit switched-capacitor band, chosen by band search
 fine tuning                10-bit current DAC with a first-order sigma-delta residue
 =========================  ==========================================================
 
-On fast silicon at 125 °C the whole range is not covered. The slowest code runs at 4.8497 GHz
-at 0.7 V and 5.0997 GHz at 0.735 V, so a reference below 303.2 MHz at 0.7 V, or below
-318.8 MHz at 0.735 V, can't be locked there (schematic, ``dco`` bench by ``signoff sim`` at
-commit a0c490d). At 0.665 V the slowest code there is 4.5909 GHz, and every reference can be
-locked. The row ``dco_bottom_fast_hot`` holds this case and is open in ``signoff/pending``.
+The whole range is covered on fast silicon at 125 °C too, where the slowest code is fastest:
+it runs at 4.5026 GHz at 0.7 V and 4.7354 GHz at 0.735 V (schematic, ``dco`` bench by
+``signoff sim`` with the ``dco_bottom_fast_hot`` row's settings), so every reference from
+300 MHz up can be locked there.
 
 Integration
 -----------
@@ -462,7 +461,8 @@ Release check
 -------------
 
 The release check below is that of commit 9cb55a9, before the ``dco_bottom_fast_hot`` row was
-added. It has not been run again since, and it can't pass while that row is open.
+added and before the fixed bias branch went from 160 to 144 copies of its reference. It has not
+been run again since.
 
 ``signoff run signoff/nenuphar.toml --release`` ran once, on a clean clone of commit 9cb55a9,
 beside the clean-clone CI run of the same commit. It ran every bench and every fault itself

@@ -89,7 +89,7 @@ These are the failures met while the DCO was designed, each with its cause and f
   current at fine 0, and its reference current, about (vdd-Vgs)/Rref, rises with the supply, the
   heat, the lower thresholds and the low resistors together, while the bank lowers the ring by
   only about 2.9 times. The row ``dco_bottom_fast_hot`` now holds the bottom at the fast corner
-  moved to 125 °C at 0.7 and 0.735 V, and it is unmet.
+  moved to 125 °C at 0.7 and 0.735 V. The third attempt below meets it.
 
   Attempt 1 (commits 54b3fa2 to bc661f4, taken back): the bank's unit grew from 2.7 to 3.375 fF
   on the same switches. The bank ratio became about 3.35 at tt, the top of the range hardly
@@ -105,9 +105,52 @@ These are the failures met while the DCO was designed, each with its cause and f
   must not be missed. The ring's phase-noise estimate moved by up to 0.56 dB in the same run.
   Earlier clean-clone CI runs stopped the ``dco`` bench at tt and ff_cold (commit 54b3fa2) and
   the ``tdc`` and ``cycles`` benches (commit 22261fd) at their time bounds under the machine's
-  load, so every bench's bound is now raised. Lowering the bias branch's share of the current
-  would also lower the bottom. It is not tried yet, because the branch sets most of the DAC's
-  jitter share, which already misses the plan's 1 ps.
+  load, so every bench's bound is now raised.
+
+  Attempt 2 (not committed): a bank unit 15% larger (3.105 fF) on the same switches gave the row
+  4.4561 and 4.6886 GHz, and the model bench at ss_hot again missed ``bandwidth_min`` with
+  3.698 MHz (6.03 MHz greatest, ``signoff sim`` of the ``dco`` bench at ff_cold with the row's
+  settings and of the ``model`` bench at ss_hot). So the larger bank itself, not its size, costs
+  the bandwidth there: at ss_hot the 6.4 GHz code moves to a band with more of its capacitance
+  behind the switches, and the cold starts' normalised kp spread widens.
+
+  Attempt 3 (not committed): the fixed bias branch copied the reference 144 times instead of 160
+  (4608 fins, its source resistor 62.5 Ω for the same 60 mV), so the bottom of every band fell by
+  about 7% with the bank as before. The row gave 4.5026 and 4.7354 GHz, and the model bench held
+  every row at ss_hot (3.839 to 6.150 MHz) and tt (3.769 to 5.778 MHz), but at ff_cold it gave a
+  greatest bandwidth of 6.56 MHz against 6.25 and a cold lock of 10.44 µs against 10, with 1186
+  of 3000 cold starts in a calibration error (``signoff sim`` of the ``model`` bench at each
+  corner). With less fixed current the fine range is a larger share of the ring's current, so
+  K_DCO at a fine code rose by about a ninth. At ff_cold, where kp is already about 20 to 27,
+  the normalised kp lost resolution and the walk's 16 LSB steps carried more samples to the end
+  of the line. A branch of 140 copies (4480 fins) gave the row 4.4128 and 4.6414 GHz, but its
+  model bench at ff_cold stopped: the kit's model returned NaN in the operating point of the
+  ring's charge-kick deck at 4.8 GHz (band 45, fine 480), the convergence fault that
+  ``closed_loop_convergence`` in ``signoff/pending`` describes.
+
+  Attempt 4 (this change): the branch of 144 copies, with the fine DAC's reference resistor
+  raised from 32 to 35.6 kΩ (and its start-up resistor with it), so the bits' full scale falls
+  with the fixed current and K_DCO at a fine code does not move. On the same runs as above:
+
+  ======================================  ====================  ====================  ====================
+  figure                                  tt                    ss_hot                ff_cold
+  ======================================  ====================  ====================  ====================
+  least / greatest bandwidth (MHz)        3.867 / 6.166         3.897 / 6.018         3.856 / 5.873
+  peaking (dB)                            1.604                 1.647                 1.637
+  cold lock (µs)                          6.247                 6.477                 8.84
+  jitter estimate (ps)                    2.2615                2.377                 2.0626
+  relock (µs) / error after it (ps)       0.24 / 17.88          0.26 / 19.088         0.24 / 17.16
+  ======================================  ====================  ====================  ====================
+
+  The row gives 4.5026 and 4.7354 GHz, with the top of the range at 11.717 and 12.282 GHz and
+  the least overlap 80.24 and 80.85% there (``signoff sim`` of the ``dco`` bench at ff_cold with
+  the row's settings). At ff_cold 824 of 3000 cold starts end in a calibration error, and the
+  ``dac`` bench there gives a worst DNL of 0.6905 LSB, a carry sigma of 0.3388 LSB and the worst
+  seed's window 3.8257 to 10.5193 GHz. The jitter estimate rises by 0.18, 0.16 and 0.06 ps at tt,
+  ss_hot and ff_cold against the 160-copy branch's 2.08, 2.22 and 2.00 ps (clean-clone CI run of
+  commit 9cb55a9), because the ring runs on less current at the same frequency. The
+  bits' full scale at tt is 0.185 mA (0.196 before), and at ss_hot, where the bits' headroom
+  limits it, 0.129 mA (0.131).
 
 TDC
 ---

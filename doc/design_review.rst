@@ -557,5 +557,7 @@ clean-clone CI run of commit e3ce1da, or says what is still planned.
      - Fast silicon at 125 °C puts the slowest code at 4.85 GHz (0.7 V) and 5.10 GHz
        (0.735 V).
      - Misses a binding row
-     - None yet. 25% larger band capacitors cost the ss_hot bandwidth row.
-     - ``dco_bottom_fast_hot``, unmet.
+     - The fixed bias branch copies its reference 144 times, not 160, and the fine DAC's
+       full scale falls with it: 4.50 and 4.74 GHz. Larger band capacitors cost the ss_hot
+       bandwidth row.
+     - ``dco_bottom_fast_hot``.

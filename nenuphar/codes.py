@@ -11,7 +11,7 @@ def band_ends(values, folder):
     The run does not depend on the target, so one run serves every target at a corner.
     """
     folder = spice.prepare(folder)
-    steps = [(0, MIDDLE, 1 / 8e9, dco.FIRST_SETTLE), (dco.BANDS - 1, MIDDLE, 1 / 2.5e9, dco.FIRST_SETTLE)]
+    steps = [(0, MIDDLE, 1 / 8e9, dco.FIRST_SETTLE), (dco.BANDS - 1, MIDDLE, 1 / 2.0e9, dco.FIRST_SETTLE)]
     ends = dco.measure_sequence(values, folder, "code_ends", steps, dco.GUESS_VRING, quiet=True)
     if [result["band"] for result in ends] != [0, dco.BANDS - 1]:
         raise spice.SimulationFailed("the band-end run did not return band 0 and the last band")

@@ -355,7 +355,7 @@ class Bench:
     # nominal DCO's slowest and fastest codes, the window's ends
     def window(self):
         folder = self.stream("window")
-        steps = [(dco.BANDS - 1, 0, 1 / 2.5e9, dco.FIRST_SETTLE), (0, FINE_TOP, 1 / 8e9, dco.FIRST_SETTLE)]
+        steps = [(dco.BANDS - 1, 0, 1 / 1.6e9, dco.FIRST_SETTLE), (0, FINE_TOP, 1 / 8e9, dco.FIRST_SETTLE)]
         with SLOTS:
             slowest, fastest = dco.measure_sequence(self.values, folder, "window_ends", steps, dco.GUESS_VRING,
                                                     quiet=True)

@@ -23,8 +23,9 @@ DRIFT_LIMIT = 0.005
 GUESS_VRING = 0.5
 COST_PER_POINT = 6.5e-3
 SOURCE_RESISTANCE = "1k"
-# Most that one band step can lengthen the period (band 0 step about 3%, 3.7% at ff_cold)
-BAND_GROWTH = 0.04
+# Most that one band step can lengthen the period (band 0 step about 3%, 3.7% at ff_cold, with
+# room for a corner or crossing beyond them)
+BAND_GROWTH = 0.05
 # Code search: K_DCO guessed as a share of frequency per LSB, half the spread of the two
 # fine codes, the settling after a fine or band step (vring moves after each), and the
 # most band runs
@@ -48,7 +49,7 @@ CURVE_REACH = 1.04
 # Calibration: bands with a slow guess of their period, through which the period is fitted.
 # The guesses sit below the slowest corner and crossing, because a window of 3.3 guesses
 # holds two whole periods for sure only down to about 0.9 times the guessed frequency.
-CALIBRATION_GUESSES = {0: 1 / 6.5e9, 32: 1 / 2.8e9, BANDS - 1: 1 / 1.9e9}
+CALIBRATION_GUESSES = {0: 1 / 6.5e9, 32: 1 / 2.5e9, BANDS - 1: 1 / 1.6e9}
 CALIBRATION_SETTLE = 1e-9
 
 
@@ -510,7 +511,7 @@ def find_code(values, target_hz, folder, log_to=None):
 
     # band ends at mid fine code
     ends = measure_sequence(values, folder, "code_ends", [(0, middle, 1 / 8e9, FIRST_SETTLE),
-                                                          (BANDS - 1, middle, 1 / 2.5e9, FIRST_SETTLE)],
+                                                          (BANDS - 1, middle, 1 / 2.0e9, FIRST_SETTLE)],
                             GUESS_VRING, quiet=True)
     return code_from_ends(values, target_hz, folder, ends, log_to)
 

@@ -164,10 +164,10 @@ def test_ring_by_hand(rows):
 def test_dac_passives_by_hand(rows):
     row = rows["dco_dac"]
     assert row.devices == 26 + 10 * 9
-    assert row.fins == 10002
+    assert row.fins == 9490
     assert row.capacitance == 0
     assert row.gate_capacitance == pytest.approx(155e-12, rel=1e-9)
-    ohms = 9e3 + 51.5e3 + 50e3 + 32e3 + 10e3 + 3.2e3 + 56.25 + 2e6 + 900 + 5.15e3
+    ohms = 9e3 + 51.5e3 + 50e3 + 35.6e3 + 10e3 + 3.56e3 + 62.5 + 2e6 + 900 + 5.15e3
     assert row.resistance == pytest.approx(ohms, rel=1e-9)
 
 

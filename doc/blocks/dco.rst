@@ -36,9 +36,10 @@ gives a band step of about 3% at band 0 (the largest step) and a bank ratio of a
 The bottom of every band is the fixed bias branch's current at fine 0, and that current is
 highest on fast silicon at 125 °C and high supply with the low resistors, because the reference
 current (about (vdd-Vgs)/Rref) rises with the supply, the heat and the lower thresholds together.
-There the slowest code runs at 4.8497 GHz at 0.7 V and 5.0997 GHz at 0.735 V, above the 4.8 GHz
-that the ``dco_bottom_fast_hot`` row holds, so the range is not covered on fast and hot silicon
-(``signoff/pending``).
+The branch copies the reference 144 times, which puts the slowest code there at 4.5026 GHz at
+0.7 V and 4.7354 GHz at 0.735 V, under the 4.8 GHz that the ``dco_bottom_fast_hot`` row holds
+(schematic, ``signoff sim signoff/nenuphar.toml dco --corner ff_cold --at temp=125 --at
+vdd=0.7,0.735`` on this netlist).
 
 n2 drives a two-inverter level restorer on vdd. The first inverter has a pull-down twice its
 pull-up, so its threshold sits near the middle of the 0 to vring swing, and its pull-up only
@@ -48,10 +49,10 @@ DAC
 ---
 
 A diode-connected PMOS of 32 fins at 40 nm, with 9 kΩ of source degeneration and a 51.5 kΩ
-resistor, sets the reference voltage vref. The fixed bias branch (5120 fins at 40 nm, a 160th of
-the diode's source resistor) mirrors it and sets the bottom of each band. The ten bits (1 to 512
-units of 2 fins at 2560 nm) have a reference of their own: a diode of 32 units with a 32 kΩ
-resistor sets vreff (about 6.2 µA at tt, a full scale of about 0.20 mA), which reaches the bits' gates (vbf) through 10 kΩ with 50 pF. Each bit
+resistor, sets the reference voltage vref. The fixed bias branch (4608 fins at 40 nm, 144 times
+the diode, with a 144th of the diode's source resistor) mirrors it and sets the bottom of each band. The ten bits (1 to 512
+units of 2 fins at 2560 nm) have a reference of their own: a diode of 32 units with a 35.6 kΩ
+resistor sets vreff (about 5.8 µA at tt, a full scale of about 0.18 mA), which reaches the bits' gates (vbf) through 10 kΩ with 50 pF. Each bit
 steers its current into the summing node while its fine pin and en are both high, and into a
 dump node otherwise, so its source never leaves saturation. The dump returns to vss through a
 12-fin NMOS diode, which holds it near the summing node (0.50 to 0.53 V with every bit in it). A PMOS switch of 576 fins passes the summed current
@@ -69,7 +70,7 @@ its drain noise, which sets most of the DAC's share of the jitter, and its misma
 
 The bias branch's gates (vbp) reach vref through a 50 kΩ resistor and a transmission gate, and
 carry 100 pF to vdd. This puts a pole near 25 kHz, far below the loop bandwidth. The branch
-copies the reference 160 times, so without the filter the noise of the reference and of the
+copies the reference 144 times, so without the filter the noise of the reference and of the
 switch that connects it dominated the jitter (27 ps at tt). Above the pole the resistor's own
 noise falls as 1/(R C²), which is why the capacitor is large. The resistor is kept at 50 kΩ
 because the mirrors' gate leakage flows through it and lowers the current by up to 0.15% at
@@ -106,7 +107,8 @@ than a 0.1 µs ramp, and the current then reaches 1% up to 0.47 µs later (ff_co
 The figures below are from transients of the DAC alone into vring held at 0.445 V by a voltage
 source, whose current is taken as the ring's, at fine code 512 with en tied to vdd and vdd
 rising from 0 V in 0.1 µs or 1 µs (schematic, ngspice run by hand on the netlist of commit
-e19a126, one deck a corner and ramp, the decks are not in the repository). The runs use
+e19a126, one deck a corner and ramp, the decks are not in the repository). That netlist had
+the 160-copy bias branch and a 32 kΩ fine reference; the present one has not been run so. The runs use
 ``uic``, ``method=gear`` and ``rshunt=1e10`` at a 0.2 ns maximum step, and every one reached
 40 µs. Final is the current at 40 µs. A settling time is the last time at which the current
 lies outside the band, and an error is relative to final. At a 5 ns maximum step the ff_cold
@@ -408,7 +410,7 @@ would change the last three rows.
 =================================  ===========  ===================  ==================
 part                               value        minimum devices      area (µm²)
 =================================  ===========  ===================  ==================
-fixed bias (5120 fins, 40 nm)      1.065 mA     10240                25
+fixed bias (4608 fins, 40 nm)      0.96 mA      9216                 22
 ten bits (2560 nm sources, switch  1023 units   262364               638
 and dump switch with gates)
 fine reference and its start-up    6.7 µA       90160                219
@@ -418,10 +420,10 @@ Cvbp, filter and hold (to vdd)     100 pF       2.72·10⁶             6600
 Cvbf, the bits' filter (to vdd)    50 pF        1.36·10⁶             3300
 Cdec (vring to vss)                3 pF         5.5·10⁴              133
 Cdelay (power-on delay)            2 pF         3.0·10⁴              74
-total                                                                about 10990
+total                                                                about 10987
 =================================  ===========  ===================  ==================
 
 Cvbf is taken at Cvbp's density. The two filter capacitors are about 90% of the DAC's area,
-which is about 105 µm on a side. The transistors alone take about 886 µm², of which the
+which is about 105 µm on a side. The transistors alone take about 883 µm², of which the
 2560 nm bit sources and the fine reference are about 856. With 320 nm sources the transistors
 took about 83 µm² and the DAC about 10190 µm².
