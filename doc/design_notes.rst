@@ -152,6 +152,16 @@ These are the failures met while the DCO was designed, each with its cause and f
   bits' full scale at tt is 0.185 mA (0.196 before), and at ss_hot, where the bits' headroom
   limits it, 0.129 mA (0.131).
 
+  In the clean-clone CI run of commit e441a79 the ``cycles`` bench at tt stopped in its code
+  search for 4.8 GHz: band 32 at fine 512 was still drifting by 0.70% (``code search: band 32
+  fine 512 still drifting``). With the lower bias the 4.8 GHz estimate at tt moved to band 31,
+  so the five bands that the search runs in one transient (29 to 33) now cross bit 5. The step
+  from 31 to 32 opens the switches of bits 0 to 4 at once, and their plates' weak pull-ups
+  recover over many periods, which the 1.2 ns settle of a band step does not cover. A band that
+  drifts after its step is now measured again in a run of its own, which starts from its own
+  operating point, and it still fails if it drifts there. A search whose bands do not drift runs
+  as before.
+
 TDC
 ---
 

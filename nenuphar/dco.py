@@ -540,6 +540,16 @@ def code_from_ends(values, target_hz, folder, ends, log_to=None):
                   FIRST_SETTLE if index == 0 else BAND_SETTLE)
                  for index, band in enumerate(bands)]
         for result in measure_sequence(values, folder, f"code_bands_{attempt}", steps, vring, quiet=True):
+            if abs(result["drift"]) > DRIFT_LIMIT:
+                # A step across a large bit (31 to 32) opens many switches at once, and their
+                # plates' weak pull-ups recover over many periods. Such a band is measured again
+                # in a run of its own, which starts from its operating point.
+                report(f"  band {result['band']} drifted by {result['drift']:.2%} after its step, "
+                       f"measured again alone")
+                alone = [(result["band"], middle, period_of(measured, f_fast, f_slow, result["band"]) * stretch,
+                          FIRST_SETTLE)]
+                result = measure_sequence(values, folder, f"code_band_{result['band']}_alone", alone,
+                                          result["vring"], quiet=True)[0]
             measured[result["band"]] = settled(result, "code search")
         fastest, slowest = measured[bands[0]]["f"], measured[bands[-1]]["f"]
         beyond = (bands[0] == 0 and target_hz > fastest) or (bands[-1] == BANDS - 1 and target_hz < slowest)

@@ -82,7 +82,7 @@ def test_garbled_fine_run_fails(monkeypatch, runs):
         codes.code_from_ends(VALUES, 6.4e9, "search", ends)
 
 
-def test_drifting_band_fails(monkeypatch, runs):
+def test_band_drifting_after_its_step_is_measured_again_alone(monkeypatch, runs):
     ends = codes.band_ends(VALUES, "ends")
     measured = dco.measure_sequence
 
@@ -90,6 +90,27 @@ def test_drifting_band_fails(monkeypatch, runs):
         results = measured(values, folder, name, steps, vring_ic, quiet)
         if name.startswith("code_bands"):
             results[2]["drift"] = 0.02
+            results[2]["f"] *= 1.3
+        return results
+
+    monkeypatch.setattr(dco, "measure_sequence", drifting)
+    code = codes.code_from_ends(VALUES, 6.4e9, "search", ends)
+    alone = [name for name in runs if name.endswith("_alone")]
+    assert alone == [f"code_band_{code.band}_alone"]
+    assert code.band == 19
+    assert code.kdco == pytest.approx(1e-4 * ring(19, 512), rel=1e-9)
+
+
+def test_band_drifting_alone_too_fails(monkeypatch, runs):
+    ends = codes.band_ends(VALUES, "ends")
+    measured = dco.measure_sequence
+
+    def drifting(values, folder, name, steps, vring_ic, quiet=False):
+        results = measured(values, folder, name, steps, vring_ic, quiet)
+        if name.startswith("code_bands"):
+            results[2]["drift"] = 0.02
+        if name.endswith("_alone"):
+            results[0]["drift"] = -0.02
         return results
 
     monkeypatch.setattr(dco, "measure_sequence", drifting)
