@@ -292,24 +292,25 @@ small charge kicks into one stage node in a single transient, and its device noi
 from ``.noise`` of ``dco_dac`` into a held ``vring``. The model's linearised loop, at the gains
 that gain normalisation settles on, shapes each source, and the phase noise is integrated from
 100 kHz to 100 MHz. The figures below are from the model bench in the clean-clone CI run of commit
-64372b8, at the worst reference (300 MHz at every corner), on the nominal DAC weights. The last
+e441a79, at the worst reference (300 MHz at tt and ss_hot, 400 MHz at ff_cold), on the nominal
+DAC weights. The last
 total is the worst over twenty mismatch seeds of the DAC, on which the fine-code quantisation and
 the tracking dither take the largest code step among the codes that the loop visits in lock.
 
 =============================  ======  ======  =======  ===============
 rms jitter (ps, estimate)      tt      ss_hot  ff_cold  plan's budget
 =============================  ======  ======  =======  ===============
-ring stages                    1.40    1.53    1.25     1.5
-DAC bias                       1.04    1.05    0.94     1
-TDC quantisation               0.48    0.65    0.38     1
-TDC path                       0.75    0.80    0.72
-gain tracking dither           0.42    0.30    0.50     0.6
-fine-code quantisation         0.11    0.07    0.13     0.3
-divider                        0.44    0.47    0.43     0.4 with buffer
-output buffer                  0.24    0.26    0.22
-total, nominal DAC             2.06    2.21    1.90     2.5
-total, worst of twenty seeds   2.07    2.21    2.00     5 (stretch 4)
-rms error at the TDC input     4.72    5.02    4.46
+ring stages                    1.55    1.65    1.50     1.5
+DAC bias                       1.07    1.11    0.99     1
+TDC quantisation               0.48    0.66    0.31     1
+TDC path                       0.83    0.88    0.64
+gain tracking dither           0.44    0.33    0.45     0.6
+fine-code quantisation         0.11    0.08    0.08     0.3
+divider                        0.49    0.52    0.38     0.4 with buffer
+output buffer                  0.27    0.28    0.21
+total, nominal DAC             2.23    2.37    2.03     2.5
+total, worst of twenty seeds   2.26    2.38    2.06     5 (stretch 4)
+rms error at the TDC input     5.13    5.38    4.80
 reference jitter (stated)      2.0     2.0     2.0
 =============================  ======  ======  =======  ===============
 
@@ -320,7 +321,10 @@ tracking).
 
 The DAC bias share fell from 1.61, 1.40 and 1.89 ps (clean-clone CI run of commit 7dbc8cc) with
 60 mV of source degeneration on the bias branch, and stays a little above the plan's 1 ps at tt
-and ss_hot (see ``doc/design_notes.rst``, DAC bias noise). With the 320 nm unit the worst seed
+and ss_hot (see ``doc/design_notes.rst``, DAC bias noise). The ring and DAC shares rose by about
+0.1 ps when the bias branch went from 160 to 144 copies, because the ring then runs on less
+current at the same frequency (1.04, 1.05 and 0.94 ps for the DAC and 1.40, 1.53 and 1.25 ps for
+the ring before, clean-clone CI run of commit 64372b8). With the 320 nm unit the worst seed
 reached 3.62 ps at tt, because a lock code near a loose carry turned the tracking dither into
 steps of 2.3 LSB. The 2560 nm unit holds every seed's code steps near 1 LSB.
 
@@ -438,9 +442,9 @@ Crossings
 
 The corners pair slow process with heat and fast process with cold. The specification's
 ranges also allow the crossings below, at which each block's shortest bench runs once
-(``make crossings``). Every run was made at commit e3ce1da. Fast process at 125 °C and 0.735 V
-is not in the table yet (``crossings`` in ``signoff/pending``), and there the ``dco`` bench misses
-its bottom row (see Frequency plan). The TDC holds no
+(``make crossings``). Every run was made at commit 2efc32c, fast process at 125 °C and 0.735 V
+included. The ``dac`` bench at slow_cold stopped on a failed operating point in one seed's deck
+(``crossings`` in ``signoff/pending``). The TDC holds no
 resistor or capacitor that the passives scale, so at slow_low_passives it gives exactly its
 ss_hot figures.
 

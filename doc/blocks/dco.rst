@@ -107,8 +107,7 @@ than a 0.1 µs ramp, and the current then reaches 1% up to 0.47 µs later (ff_co
 The figures below are from transients of the DAC alone into vring held at 0.445 V by a voltage
 source, whose current is taken as the ring's, at fine code 512 with en tied to vdd and vdd
 rising from 0 V in 0.1 µs or 1 µs (schematic, ngspice run by hand on the netlist of commit
-e19a126, one deck a corner and ramp, the decks are not in the repository). That netlist had
-the 160-copy bias branch and a 32 kΩ fine reference; the present one has not been run so. The runs use
+2efc32c, one deck a corner and ramp, the decks are not in the repository). The runs use
 ``uic``, ``method=gear`` and ``rshunt=1e10`` at a 0.2 ns maximum step, and every one reached
 40 µs. Final is the current at 40 µs. A settling time is the last time at which the current
 lies outside the band, and an error is relative to final. At a 5 ns maximum step the ff_cold
@@ -118,14 +117,14 @@ run stopped during the supply ramp on a vanishing time step at vref.
 corner                                 tt        tt        ss_hot    ss_hot    ff_cold   ff_cold
 supply ramp                            0.1 µs    1 µs      0.1 µs    1 µs      0.1 µs    1 µs
 =====================================  ========  ========  ========  ========  ========  ========
-final current                          1.162 mA  1.162 mA  1.024 mA  1.024 mA  1.389 mA  1.389 mA
-start-up path ends, from vdd at level  2.71 µs   2.27 µs   3.72 µs   3.28 µs   1.90 µs   1.46 µs
-within 1%, from the ramp's start       2.62 µs   3.69 µs   2.66 µs   3.33 µs   2.58 µs   3.95 µs
-within 1%, from vdd at level           2.52 µs   2.69 µs   2.56 µs   2.33 µs   2.48 µs   2.95 µs
-within 0.1%, from the ramp's start     12.1 µs   14.1 µs   14.4 µs   15.3 µs   10.4 µs   13.8 µs
-within 0.1%, from vdd at level         12.0 µs   13.1 µs   14.3 µs   14.3 µs   10.3 µs   12.8 µs
-error 4 µs after vdd at level          -0.52%    -0.56%    -0.42%    -0.42%    -0.44%    -0.68%
-error 5 µs after vdd at level          -0.36%    -0.40%    -0.34%    -0.34%    -0.32%    -0.52%
+final current                          1.050 mA  1.050 mA  0.928 mA  0.928 mA  1.254 mA  1.254 mA
+start-up path ends, from vdd at level  2.71 µs   2.27 µs   3.73 µs   3.28 µs   1.90 µs   1.46 µs
+within 1%, from the ramp's start       2.61 µs   3.69 µs   2.65 µs   3.32 µs   2.58 µs   3.95 µs
+within 1%, from vdd at level           2.51 µs   2.69 µs   2.55 µs   2.32 µs   2.48 µs   2.95 µs
+within 0.1%, from the ramp's start     12.0 µs   14.0 µs   14.4 µs   15.2 µs   10.3 µs   13.7 µs
+within 0.1%, from vdd at level         11.9 µs   13.0 µs   14.3 µs   14.2 µs   10.2 µs   12.7 µs
+error 4 µs after vdd at level          -0.52%    -0.56%    -0.41%    -0.41%    -0.44%    -0.68%
+error 5 µs after vdd at level          -0.36%    -0.40%    -0.33%    -0.33%    -0.32%    -0.52%
 =====================================  ========  ========  ========  ========  ========  ========
 
 Testbench
@@ -178,7 +177,10 @@ measures five bands around that estimate (and is repeated around a new estimate 
 target lies outside them). The third measures two fine codes 48 LSB apart in the nearest band,
 and the code is interpolated between them. It returns the band, the fine code (whole and
 interpolated), the frequency, the local K_DCO and vring. Each step after a band or fine change
-settles for 1.2 to 1.5 ns, and a step that still drifts by more than 0.5% fails. A search costs
+settles for 1.2 to 1.5 ns. A band that still drifts by more than 0.5% after its step (as after
+31 to 32, which opens five switches at once and leaves their plates to recover through the weak
+pull-ups) is measured again in a run of its own from its operating point, and fails if it drifts
+there too. A fine step that drifts fails. A search costs
 about 1.3 CPU-minutes (2.2 at ff_cold, where the band estimate needs a second band run).
 
 Every DCO deck gives the operating point ``.nodeset`` hints for the stopped ring, the DAC's bias
@@ -187,24 +189,29 @@ and each driven pin, and starts it with ``noopiter`` (see the design notes).
 Results
 -------
 
-All figures are on the schematic, from ``signoff sim signoff/nenuphar.toml dco --corner CORNER``
-on the 2560 nm DAC unit (tt and ss_hot on commit e19a126, ff_cold on commit b31b4c6, the same
-netlist). The vring rows give the range over the 64 bands. The previous column is the
-clean-clone CI run of commit 5a82cda with the 320 nm unit.
+All figures are on the schematic, from the ``dco`` bench in the clean-clone CI run of commit
+e441a79 (144-copy bias branch, 35.6 kΩ fine reference). The vring rows give the range over the
+swept bands. The last column is the 160-copy branch with the 32 kΩ fine reference (``signoff
+sim signoff/nenuphar.toml dco --corner CORNER``, tt and ss_hot on commit e19a126, ff_cold on
+commit b31b4c6).
 
-=============================  ==============  ==============  ==============  ===================
-figure                         tt              ss_hot          ff_cold         320 nm unit
-=============================  ==============  ==============  ==============  ===================
-f_min_ghz (at most 4.8)        3.2442          2.7652          4.0839          3.2442 2.7652 4.0839
-f_max_ghz (at least 6.4)       10.3824         9.7468          11.4366         10.49 9.97 11.40
-overlap_min_pct (at least 30)  78.56           71.67           77.16           80.47 78.57 76.65
-kdco_min_mhz                   0.5840          0.4124          0.6938          0.632 0.530 0.681
-kdco_max_mhz                   0.8445          0.5731          1.0555          0.925 0.752 1.037
-band_step_max_pct              3.022           2.950           4.052           3.022 2.950 4.052
-vring fine 0 (V)               0.434 to 0.437  0.432 to 0.434  0.436 to 0.439
-vring fine 1023 (V)            0.448 to 0.451  0.445 to 0.447  0.449 to 0.452
-cpu_minutes                    15.66           15.20           13.67
-=============================  ==============  ==============  ==============  ===================
+=============================  ==============  ==============  ==============  ======================
+figure                         tt              ss_hot          ff_cold         160-copy branch
+=============================  ==============  ==============  ==============  ======================
+f_min_ghz (at most 4.8)        2.9894          2.5647          3.7535          3.2442 2.7652 4.0839
+f_max_ghz (at least 6.4)       9.7180          9.2075          10.6482         10.3824 9.7468 11.4366
+overlap_min_pct (at least 30)  78.04           71.48           75.87           78.56 71.67 77.16
+kdco_min_mhz                   0.6043          0.4406          0.7189          0.5840 0.4124 0.6938
+kdco_max_mhz                   0.8554          0.6200          1.0613          0.8445 0.5731 1.0555
+band_step_max_pct              3.203           2.867           4.450           3.022 2.950 4.052
+vring fine 0 (V)               0.426 to 0.429  0.422 to 0.424  0.429 to 0.432
+vring fine 1023 (V)            0.440 to 0.443  0.435 to 0.438  0.442 to 0.445
+cpu_minutes                    14.05           11.20           19.10
+=============================  ==============  ==============  ==============  ======================
+
+On fast silicon at 125 °C (the ``dco_bottom_fast_hot`` row's settings, same run) the bench
+gives f_min_ghz 4.5026 and 4.7354, f_max_ghz 11.7170 and 12.2820 and overlap_min_pct 80.24 and
+80.85 at 0.7 and 0.735 V.
 
 With the sweep cut to the reaching bands, tt on commit f047998 gave f_min_ghz 3.2447,
 f_max_ghz 10.3827, overlap_min_pct 78.46, kdco_min_mhz 0.5838, kdco_max_mhz 0.8439 and
@@ -327,37 +334,40 @@ dac_vring_v, dac_lsb_mhz       vring and K_DCO at the 6.4 GHz code
 dac_gain_ghz_per_ma            ring gain per DAC current at that code
 =============================  ========================================================
 
-The figures below are from ``signoff sim signoff/nenuphar.toml dac --corner CORNER``, one corner
-at a time, on the schematic: tt and ss_hot on commit 1bb3031, ff_cold on commit e19a126, whose
-netlist differs only in comments.
+The figures below are from the ``dac`` bench in the clean-clone CI run of commit e441a79, on
+the schematic (144-copy bias branch, 35.6 kΩ fine reference).
 
 ================================  ====================  ====================  ====================
 figure                            tt                    ss_hot                ff_cold
 ================================  ====================  ====================  ====================
-dac_dnl_max_lsb (at most 4)       0.68                  0.84                  0.68
+dac_dnl_max_lsb (at most 4)       0.66                  0.78                  0.69
 dac_dnl_worst_seed                19                    19                    19
 dac_monotonic_seeds               20                    20                    20
 dac_backward_steps_max            0                     0                     0
-dac_midscale_step_min_lsb         0.32                  0.16                  0.32
-dac_midscale_step_max_lsb         1.48                  1.35                  1.59
-dac_midscale_sigma_lsb (<= 0.5)   0.293                 0.308                 0.329
+dac_midscale_step_min_lsb         0.34                  0.22                  0.31
+dac_midscale_step_max_lsb         1.50                  1.37                  1.61
+dac_midscale_sigma_lsb (<= 0.5)   0.293                 0.296                 0.339
 dac_carry_worst_seed              19                    19                    19
-127, 255, 511, 767 (LSB)          0.93 0.76 0.32 0.76   0.79 0.65 0.16 0.65   0.99 0.76 0.32 0.76
-dac_nominal_dnl_max_lsb           0.086                 0.230                 0.035
+127, 255, 511, 767 (LSB)          0.95 0.77 0.34 0.77   0.83 0.69 0.22 0.69   1.00 0.76 0.31 0.76
+dac_nominal_dnl_max_lsb           0.069                 0.191                 0.030
 dac_nominal_monotonic             1                     1                     1
-dac_nominal_midscale_step_lsb     0.920                 0.779                 0.969
-dac_tolerance_spread_lsb          2.0e-6                2.0e-6                6.5e-7
-dac_planted_error_lsb             0.0011                0.0027                0.0004
-dac_superposition_error_lsb       0.014                 0.027                 0.005
-dac_current_shift_max_pct         2.47                  1.99                  2.74
-dac_window_low_ghz (<= 4.8)       3.294                 2.793                 4.160
-dac_window_high_ghz (>= 6.4)      10.347                9.774                 11.294
-dac_vring_v                       0.4421                0.4402                0.4452
-6.4 GHz code (band, fine)         19, 417               15, 543               31, 512
-dac_lsb_mhz                       0.730                 0.421                 0.923
-dac_gain_ghz_per_ma               3.792                 3.222                 3.432
-cpu_minutes                       4.41                  4.32                  5.97
+dac_nominal_midscale_step_lsb     0.937                 0.818                 0.975
+dac_tolerance_spread_lsb          2.3e-6                3.0e-6                3.2e-6
+dac_planted_error_lsb             0.0009                0.0023                0.0004
+dac_superposition_error_lsb       0.006                 0.019                 0.011
+dac_current_shift_max_pct         2.47                  2.01                  2.74
+dac_window_low_ghz (<= 4.8)       3.035                 2.587                 3.826
+dac_window_high_ghz (>= 6.4)      9.700                 9.257                 10.519
+dac_vring_v                       0.4366                0.4300                0.4381
+6.4 GHz code (band, fine)         16, 621               12, 533               24, 517
+dac_lsb_mhz                       0.739                 0.405                 0.976
+dac_gain_ghz_per_ma               4.081                 3.185                 3.921
+cpu_minutes                       9.15                  7.74                  8.57
 ================================  ====================  ====================  ====================
+
+The per-seed steps below, and the comparison with the 320 nm unit after them, are from the
+160-copy branch with the 32 kΩ fine reference (``signoff sim`` of the ``dac`` bench, tt and
+ss_hot on commit 1bb3031, ff_cold on commit e19a126).
 
 Per seed, the step from 511 to 512 (LSB) is:
 

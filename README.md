@@ -52,9 +52,11 @@ the model's equations in `doc/blocks/model.rst`, the logic's place and route in
 ## Results
 
 No analog block is drawn, so every circuit figure is from the schematic. Each figure names the
-bench that made it. Every figure below comes from the clean-clone CI run of commit 9cb55a9
-(`signoff run signoff/nenuphar.toml` inside `make check`, whose verdict was `SIGNOFF PASS`),
-in which signoff runs each bench at tt, ss_hot and ff_cold, unless the text names another run.
+bench that made it. Every figure below comes from the clean-clone CI run of commit e441a79
+(`signoff run signoff/nenuphar.toml` inside `make check`), in which signoff runs each bench at
+tt, ss_hot and ff_cold, unless the text names another run. In that run the `cycles` bench at tt
+stopped in its code search (a band still drifting after its step); the search was mended in
+commit 2efc32c, and that bench's tt figures come from `signoff sim` at 2efc32c.
 The model bench's loop figures come from the model run on the block figures that the same
 bench measured at the corner.
 
@@ -62,29 +64,27 @@ bench measured at the corner.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| lowest band, fine 0 (GHz) | at most 4.8 | 3.244 | 2.765 | 4.084 | `dco` |
-| lowest band, fine 0, fast process at 125 °C, 0.7 / 0.735 V (GHz) | at most 4.8 | | | 4.503 / 4.735 | `dco`, `signoff sim` on the 144-copy bias branch |
-| highest band, fine 1023 (GHz) | at least 6.4 | 10.383 | 9.747 | 11.437 | `dco` |
-| least band overlap, every pair that touches 4.8 to 6.4 GHz (%) | at least 30 | 78.5 | 71.5 | 77.2 | `dco` |
-| K_DCO over bands that may reach 4.8 to 6.4 GHz (MHz/LSB) | | 0.58 to 0.85 | 0.41 to 0.57 | 0.69 to 1.06 | `model` |
-| fine DAC's worst DNL, 20 seeds at 12 mV scaled by area (LSB) | at most 4 | 0.68 | 0.84 | 0.68 | `dac` |
-| sigma of the 511 to 512 step over the 20 seeds (LSB) | at most 0.5 | 0.293 | 0.308 | 0.329 | `dac` |
+| lowest band, fine 0 (GHz) | at most 4.8 | 2.989 | 2.565 | 3.754 | `dco` |
+| lowest band, fine 0, fast process at 125 °C, 0.7 / 0.735 V (GHz) | at most 4.8 | | | 4.503 / 4.735 | `dco` |
+| highest band, fine 1023 (GHz) | at least 6.4 | 9.718 | 9.208 | 10.648 | `dco` |
+| least band overlap, every pair that touches 4.8 to 6.4 GHz (%) | at least 30 | 78.0 | 71.5 | 75.9 | `dco` |
+| K_DCO over bands that may reach 4.8 to 6.4 GHz (MHz/LSB) | | 0.60 to 0.85 | 0.44 to 0.62 | 0.72 to 1.07 | `model` |
+| fine DAC's worst DNL, 20 seeds at 12 mV scaled by area (LSB) | at most 4 | 0.66 | 0.78 | 0.69 | `dac` |
+| sigma of the 511 to 512 step over the 20 seeds (LSB) | at most 0.5 | 0.293 | 0.296 | 0.339 | `dac` |
 | fine DAC's monotonic seeds, of 20 | | 20 | 20 | 20 | `dac` |
-| worst seed's steps at 127, 255, 511 and 767 (LSB) | | 0.93, 0.76, 0.32, 0.76 | 0.79, 0.65, 0.16, 0.65 | 0.99, 0.76, 0.32, 0.76 | `dac` |
-| DCO's slowest / fastest code, worst seed (GHz, estimate) | at most 4.8 / at least 6.4 | 3.29 / 10.35 | 2.79 / 9.77 | 4.16 / 11.29 | `dac` |
+| worst seed's steps at 127, 255, 511 and 767 (LSB) | | 0.95, 0.77, 0.34, 0.77 | 0.83, 0.69, 0.22, 0.69 | 1.00, 0.76, 0.31, 0.76 | `dac` |
+| DCO's slowest / fastest code, worst seed (GHz, estimate) | at most 4.8 / at least 6.4 | 3.04 / 9.70 | 2.59 / 9.26 | 3.83 / 10.52 | `dac` |
 | TDC step (ps) | at most 14 | 7.49 | 10.21 | 5.68 | `tdc` |
 | TDC span (ps) | | 119.8 | 163.4 | 90.8 | `tdc` |
 | TDC zero-crossing offset, the TDC bench's own drivers (ps) | at most 8 | -1.70 | -2.01 | -2.03 | `tdc_offset` |
 | TDC DNL, 10 seeds at 12 mV (LSB) | at most 0.5 | 0.182 | 0.186 | 0.142 | `tdc` |
 | cycles with a wrong count after restart | 0 | 0 | 0 | 0 | `cycles` |
 | correction sign after a ±100 ps step | right | right | right | right | `cycles` |
-| restart error at 300 / 400 MHz (ps) | at most 80 | -36.6 / +4.6 | +15.2 / +52.1 | -63.7 / -26.0 | `cycles` |
+| restart error at 300 / 400 MHz (ps) | at most 80 | -32.3 / +5.0 | +13.4 / +52.6 | -60.3 / -22.2 | `cycles` (tt: `signoff sim` at 2efc32c) |
 
-The fixed bias branch now copies the reference 144 times rather than 160, and the fine DAC's
-full scale falls with it, which covers the range on fast silicon at 125 °C (the row above). The
-other figures of these tables are from the 160-copy branch, whose bottom there was 4.850 /
-5.100 GHz; the change moves the DCO's, the DAC window's and the model's figures by a few per
-cent (`doc/design_notes.rst`).
+The fixed bias branch copies the reference 144 times, and the fine DAC's full scale is scaled
+with it, which covers the range on fast silicon at 125 °C, where the slowest code is fastest
+(the second row; `doc/design_notes.rst`).
 
 The restart error is the
 first fb edge after a wake against its reference edge, with an unshifted reference. Its limit and the TDC offset's are rows of the project's own
@@ -100,9 +100,9 @@ of vring at wake (`doc/blocks/dco.rst`, `doc/design_notes.rst`).
 |---|---|---|---|---|---|
 | settling run | | all transistors | fitted oscillator and divider, transistor TDC | fitted oscillator and divider, transistor TDC | `loop` |
 | locked and held | locked | after 22 cycles | after 23 cycles | after 24 cycles | `loop` |
-| static phase offset at the TDC (ps) | at most 15 | 1.13 | 4.76 | 1.79 | `loop` |
-| first error after the wake and the stated step (ps) | | +45.6 | +92.8 | -64.5 | `loop` |
-| model against loop over the settling window (%) | at most 20 | 5.08 | 12.17 | 3.30 | `loop` |
+| static phase offset at the TDC (ps) | at most 15 | 0.81 | 4.77 | 2.29 | `loop` |
+| first error after the wake and the stated step (ps) | | +45.9 | +93.3 | -62.2 | `loop` |
+| model against loop over the settling window (%) | at most 20 | 6.46 | 17.57 | 3.32 | `loop` |
 
 The settling run wakes the loop from codes preset from the fb period measured on the same
 deck, with the reference moved by a stated 40 ps at the wake edge against the restart residual
@@ -117,14 +117,14 @@ phase error and fine code with the model's run on the same wake.
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| least bandwidth, 300 to 400 MHz, worse of the start and the tracking free (MHz) | at least 3.75 | 3.91 | 3.84 | 3.84 | `model` |
-| greatest bandwidth, same (MHz) | at most 6.25 | 5.96 | 6.15 | 6.01 | `model` |
-| peaking, same (dB) | at most 2 | 1.60 | 1.63 | 1.58 | `model` |
-| least / greatest bandwidth with the tracking free (MHz) | | 4.17 / 5.70 | 4.00 / 6.15 | 4.08 / 5.75 | `model` |
+| least bandwidth, 300 to 400 MHz, worse of the start and the tracking free (MHz) | at least 3.75 | 3.87 | 3.90 | 3.86 | `model` |
+| greatest bandwidth, same (MHz) | at most 6.25 | 6.17 | 6.02 | 5.87 | `model` |
+| peaking, same (dB) | at most 2 | 1.60 | 1.65 | 1.64 | `model` |
+| least / greatest bandwidth with the tracking free (MHz) | | 4.17 / 5.81 | 3.95 / 5.89 | 4.11 / 5.65 | `model` |
 | relock after a wake with ±0.3% (µs) | at most 1 | 0.240 | 0.260 | 0.240 | `model` |
-| phase error of fb against ref after relock, worst of 16 noise draws (ps) | at most 25 (20 planned) | 16.93 | 17.73 | 16.42 | `model` |
-| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 5.88 | 6.39 | 6.88 | `model` |
-| gain normalisation error, 95th percentile (%) | 8 (budget) | 13.30 | 14.44 | 13.48 | `model` |
+| phase error of fb against ref after relock, worst of 16 noise draws (ps) | at most 25 (20 planned) | 17.88 | 19.09 | 17.16 | `model` |
+| cold lock, 1000 starts at each of 300, 350 and 400 MHz (µs) | at most 10 | 6.25 | 6.48 | 8.84 | `model` |
+| gain normalisation error, 95th percentile (%) | 8 (budget) | 14.46 | 16.04 | 15.24 | `model` |
 
 Every model run carries the loop's own noise. The reference's own jitter (2 ps, stated) and
 the divider, ring and DAC jitter move fb against ref, and the TDC's line, replica and drivers
@@ -149,14 +149,14 @@ budget at every corner (`normalisation_noise` in `signoff/pending`).
 
 | figure | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and twenty seeds (ps) | at most 5 (stretch 4) | 2.08 | 2.22 | 2.00 | `model` |
-| rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.06 | 2.21 | 1.90 | `model` |
-| rms error at the TDC input (ps) | | 4.73 | 5.03 | 4.46 | `model` |
+| rms jitter, 100 kHz to 100 MHz, worst of the nominal DAC and twenty seeds (ps) | at most 5 (stretch 4) | 2.26 | 2.38 | 2.06 | `model` |
+| rms jitter on the nominal DAC weights (ps) | 2.5 (plan) | 2.23 | 2.37 | 2.03 | `model` |
+| rms error at the TDC input (ps) | | 5.13 | 5.38 | 4.80 | `model` |
 | reference jitter in every model run (ps, stated) | | 2.0 | 2.0 | 2.0 | `model` |
-| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.86 | -84.31 | -85.62 | `model` |
-| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -87.58 | -86.90 | -88.19 | `model` |
+| ring phase noise at 1 MHz from 6.4 GHz (dBc/Hz) | -85 (plan) | -84.42 | -83.87 | -84.43 | `model` |
+| ring phase noise at 1 MHz from 4.8 GHz (dBc/Hz) | -87 (plan) | -86.67 | -86.19 | -87.45 | `model` |
 
-These figures are from the clean-clone CI run of commit 9cb55a9. The shares of each source
+These figures are from the clean-clone CI run of commit e441a79. The shares of each source
 are in `doc/datasheet.rst`, and `doc/phase_noise.png` plots them at ff_cold.
 
 ### Estimated layout and crossings (schematic)
@@ -171,8 +171,10 @@ within 2.92% of it. In those runs cold lock at ss_hot took 10.06 µs against 10 
 normal loads). With the cold acquisition at four times the default gains, the model on the same
 doubled-load figures gives 6.51 µs, but its greatest bandwidth at ss_hot becomes 6.271 MHz
 against 6.25 (model bench with 0.3 fF at commit 3ca337c), and it is listed in `signoff/pending`. Each block's shortest bench (`dco`, `dac`,
-`tdc`, `tdc_offset`, `div16`) also ran at the four crossings of the specification's ranges at
-the same commit, with no miss (`doc/crossings.rst`).
+`tdc`, `tdc_offset`, `div16`) also ran at five crossings of the specification's ranges at commit
+2efc32c, fast process at 125 °C and 0.735 V included; only the `dac` bench at slow and cold
+stopped, on a failed operating point in one seed's deck (`doc/crossings.rst`). The doubled-load
+runs were on the 160-copy bias branch and have not been made again since.
 
 ### Power and area (tt)
 
