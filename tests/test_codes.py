@@ -67,33 +67,39 @@ def test_swapped_ends_fail(runs):
         codes.code_from_ends(VALUES, 6.4e9, "search", list(reversed(ends)))
 
 
-def test_garbled_fine_run_fails(monkeypatch, runs):
-    ends = codes.band_ends(VALUES, "ends")
+def alter_runs(monkeypatch, change):
+    """Let change(name, results) edit each stand-in run's results before the search sees them."""
     measured = dco.measure_sequence
 
-    def garbled(values, folder, name, steps, vring_ic, quiet=False):
+    def altered(values, folder, name, steps, vring_ic, quiet=False):
         results = measured(values, folder, name, steps, vring_ic, quiet)
-        if name == "code_fine":
-            results[1]["f"] = math.nan
+        change(name, results)
         return results
 
-    monkeypatch.setattr(dco, "measure_sequence", garbled)
+    monkeypatch.setattr(dco, "measure_sequence", altered)
+
+
+def test_garbled_fine_run_fails(monkeypatch, runs):
+    ends = codes.band_ends(VALUES, "ends")
+
+    def garbled(name, results):
+        if name == "code_fine":
+            results[1]["f"] = math.nan
+
+    alter_runs(monkeypatch, garbled)
     with pytest.raises(ValueError):
         codes.code_from_ends(VALUES, 6.4e9, "search", ends)
 
 
 def test_band_drifting_after_its_step_is_measured_again_alone(monkeypatch, runs):
     ends = codes.band_ends(VALUES, "ends")
-    measured = dco.measure_sequence
 
-    def drifting(values, folder, name, steps, vring_ic, quiet=False):
-        results = measured(values, folder, name, steps, vring_ic, quiet)
+    def drifting(name, results):
         if name.startswith("code_bands"):
             results[2]["drift"] = 0.02
             results[2]["f"] *= 1.3
-        return results
 
-    monkeypatch.setattr(dco, "measure_sequence", drifting)
+    alter_runs(monkeypatch, drifting)
     code = codes.code_from_ends(VALUES, 6.4e9, "search", ends)
     alone = [name for name in runs if name.endswith("_alone")]
     assert alone == [f"code_band_{code.band}_alone"]
@@ -103,16 +109,13 @@ def test_band_drifting_after_its_step_is_measured_again_alone(monkeypatch, runs)
 
 def test_band_drifting_alone_too_fails(monkeypatch, runs):
     ends = codes.band_ends(VALUES, "ends")
-    measured = dco.measure_sequence
 
-    def drifting(values, folder, name, steps, vring_ic, quiet=False):
-        results = measured(values, folder, name, steps, vring_ic, quiet)
+    def drifting(name, results):
         if name.startswith("code_bands"):
             results[2]["drift"] = 0.02
         if name.endswith("_alone"):
             results[0]["drift"] = -0.02
-        return results
 
-    monkeypatch.setattr(dco, "measure_sequence", drifting)
+    alter_runs(monkeypatch, drifting)
     with pytest.raises(spice.SimulationFailed):
         codes.code_from_ends(VALUES, 6.4e9, "search", ends)
