@@ -6,6 +6,7 @@ import csv
 import json
 import math
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -715,6 +716,11 @@ def run_model(path, folder, weight_sets):
     if done.returncode != 0:
         raise RuntimeError(f"the model failed with exit code {done.returncode}")
     found = spice.values_of(done.stdout)
+    # A relock that never ends within the model's run is printed as inf, and passed on as
+    # inf, so that its row has no value and the relock error beside it is still judged
+    if "relock_us" not in found and re.search(r"^\s*relock_us\s*=\s*inf\s*$", done.stdout, re.MULTILINE):
+        log("relock_us: the model's relock never ended, so relock_us is inf and its row has no value")
+        found["relock_us"] = math.inf
     if found.get("weight_sets") != weight_sets:
         raise RuntimeError(f"the model ran {found.get('weight_sets', 'no')} DAC weight sets, not {weight_sets}")
     if found.get("bandwidth_resolved") not in (0, 1):
@@ -781,7 +787,7 @@ def main():
             log(f"{name} is an estimate (the model's loop on the phase noise estimated at {corner}, {weights})")
         else:
             log(f"{name} is a model figure (the model on the parameters measured at {corner}, {weights})")
-        print(f"{name} = {figures[name]:.4f}")
+        print(f"{name} = {figures[name]:.4f}" if math.isfinite(figures[name]) else f"{name} = inf")
     log(f"the model took {spice.cpu_minutes() - started:.2f} CPU-minutes")
     print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
 

@@ -2,9 +2,11 @@
 
 import importlib.util
 import json
+import math
 from pathlib import Path
 
 import numpy as np
+
 import pytest
 
 from nenuphar import agreement, ring_noise, spice
@@ -272,6 +274,27 @@ def test_missing_or_garbled_model_output_fails(fake_model, text):
     print("a figure missing without the unresolved flag, or a garbled flag, fails the bench")
     with pytest.raises(RuntimeError):
         fake_model(text)()
+
+
+def test_relock_that_never_ends_is_passed_on_as_inf(fake_model):
+    print("a relock that never ends gives relock_us inf, and the relock error beside it is kept")
+    text = model_output().replace("relock_us = 1.5", "relock_us = inf").replace("relock_error_ps = 1.5",
+                                                                              "relock_error_ps = 3818.671")
+    found = fake_model(text)()
+    assert found["relock_us"] == math.inf and found["relock_error_ps"] == 3818.671
+    assert found["jitter_ps"] == 1.5
+
+
+@pytest.mark.parametrize("old, new", [
+    ("relock_us = 1.5", "relock_us = nan"),
+    ("relock_us = 1.5", "relock_us = infinite"),
+    ("jitter_ps = 1.5", "jitter_ps = inf"),
+    ("relock_error_ps = 1.5", "relock_error_ps = inf"),
+])
+def test_other_non_finite_figures_fail_the_bench(fake_model, old, new):
+    print(f"{new}: only the relock time may be infinite")
+    with pytest.raises(RuntimeError):
+        fake_model(model_output().replace(old, new))()
 
 
 def test_failed_model_fails_the_bench(fake_model):
