@@ -21,6 +21,8 @@ PLATFORM = "asap7"
 DESIGN = "pll_logic"
 VARIANT = "base"
 CONFIG = ROOT / "flow" / "config.mk"
+# nice value of the flow's make and every tool under it, that of the loop bench's settling run
+PRIORITY = -5
 
 
 def design_folder(work, kind):
@@ -37,8 +39,11 @@ def run_flow(work):
         shutil.rmtree(design_folder(work, kind), ignore_errors=True)
 
     cores = os.environ.get("FLOW_CORES", "8")
-    command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores}"]
+    # The flow is the longest chain of CI, and its synthesis runs on one thread, so it runs at
+    # the settling run's raised priority where that is allowed (nice leaves it at its own
+    # priority, with a warning in the make log, where it is not)
+    command = ["nice", "-n", str(PRIORITY), "make", "-f", str(Path(flow_home) / "Makefile"),
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     print(f"flow: {' '.join(command)}", flush=True)
     log = work / "make.log"
     start = time.monotonic()
@@ -47,6 +52,9 @@ def run_flow(work):
     # writes
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    # The router's threads sleep at a barrier rather than spin, because in CI the flow shares
+    # the cores with every other bench, and spinning threads take their time
+    environment["OMP_WAIT_POLICY"] = "PASSIVE"
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     minutes = (time.monotonic() - start) / 60

@@ -1127,6 +1127,14 @@ In-lock gain tracking
   only the bandwidth figures out, as a tone that never resolves does, and those rows fail. The
   faulted model at tt then gave relock_error_ps 2324.6 against 20 (``python3 -m model`` on the
   fault run's parameter file, model).
+* In the clean-clone CI run of commit e441a79 the DAC fault was not caught at ss_hot: the
+  faulted loop never relocked on seed 0, the model printed ``relock_us = inf``, and the bench's
+  number reader, which takes finite numbers only, found no relock_us and stopped the bench, so
+  relock_error (3818.7 ps) gave no value. The bench now passes a relock that never ends on as
+  ``relock_us = inf``, whose row then has no value, and judges the error beside it; any other
+  figure that is not a finite number still stops the bench. ``signoff sim
+  signoff/nenuphar.toml model --corner ss_hot`` on a copy with the fault's patch at commit
+  d4f7491: relock_error missed at 3818.671 ps, relock_time with no value (model).
 
 Relock on the loop's own noise
 ------------------------------

@@ -29,12 +29,15 @@ def test_the_stock_flow_runs_as_a_make_of_its_own(flow_bench, tmp_path, monkeypa
     seen = {}
 
     def run(command, **options):
-        seen.update(options)
+        seen.update(options, command=command)
         return subprocess.CompletedProcess(command, 0)
 
     monkeypatch.setattr(flow_bench.subprocess, "run", run)
     flow_bench.run_flow(tmp_path)
     environment = seen["env"]
+    print(seen["command"][:4], environment["OMP_WAIT_POLICY"])
+    assert seen["command"][:4] == ["nice", "-n", "-5", "make"]
+    assert environment["OMP_WAIT_POLICY"] == "PASSIVE"
     print(sorted(name for name in environment if name.startswith("MAKE") or name == "MFLAGS"))
     assert "MAKEFLAGS" not in environment and "MFLAGS" not in environment and "MAKELEVEL" not in environment
     assert environment["FLOW_HOME"] == str(flow_home)
