@@ -21,8 +21,9 @@ PLATFORM = "asap7"
 DESIGN = "pll_logic"
 VARIANT = "base"
 CONFIG = ROOT / "flow" / "config.mk"
-# nice value of the flow's make and every tool under it, that of the loop bench's settling run
-PRIORITY = -5
+# nice value of the flow's make and every tool under it, that of the loop bench's settling run:
+# at -5 the flow's synthesis got about half a core beside three benches at 0 on each core
+PRIORITY = -15
 
 
 def design_folder(work, kind):

@@ -39,8 +39,9 @@ BANDWIDTH = 5e6
 # default solver, with the same restart error and frequency. The fitted deck costs the same
 # with either solver, so it keeps the default one.
 KLU = True
-# nice value of the settling script and its runs
-PRIORITY = -5
+# nice value of the settling script and its runs, that of the stock flow, which is the other
+# long chain of CI: at -5 a run got about half a core beside three benches at 0 on each core
+PRIORITY = -15
 MODE_VARIABLE = "LOOP_MODE"
 MODES = ("transistors", "behavioural")
 STEP_VARIABLE = "LOOP_MAX_STEP_PS"

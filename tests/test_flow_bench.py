@@ -36,7 +36,7 @@ def test_the_stock_flow_runs_as_a_make_of_its_own(flow_bench, tmp_path, monkeypa
     flow_bench.run_flow(tmp_path)
     environment = seen["env"]
     print(seen["command"][:4], environment["OMP_WAIT_POLICY"])
-    assert seen["command"][:4] == ["nice", "-n", "-5", "make"]
+    assert seen["command"][:4] == ["nice", "-n", "-15", "make"]
     assert environment["OMP_WAIT_POLICY"] == "PASSIVE"
     print(sorted(name for name in environment if name.startswith("MAKE") or name == "MFLAGS"))
     assert "MAKEFLAGS" not in environment and "MFLAGS" not in environment and "MAKELEVEL" not in environment
