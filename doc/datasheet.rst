@@ -235,23 +235,24 @@ transistors. The logic's figures are from its routed netlist (the stock flow's r
 their parasitics) at the typical Liberty, with the switching of a gate-level run of that
 netlist around the logic bench's plant, locked and in standby.
 
-The figures below are from the power bench in the clean-clone CI run of commit 9cb55a9, with
-the logic routed by the stock flow in the same run.
+The figures below are from the power bench in the clean-clone CI run of commit e958145, with
+the logic routed by the stock flow in the same run. The kit inverters that drive the code pins
+draw 0.001 mW locked and 0.847 µW in standby, which the totals leave out, as the bench does.
 
 =============================================  ===========  ==============  ==============
 block                                          locked (mW)  standby (µW)    source
 =============================================  ===========  ==============  ==============
-``dco_dac``, with the ring's feed of 0.802 mW  0.895        140.1           schematic
-``dco_ring``                                   0.011        0.014           schematic
+``dco_dac``, with the ring's feed of 0.751 mW  0.812        133.0           schematic
+``dco_ring``                                   0.011        0.016           schematic
 ``div16``                                      0.009        0.006           schematic
 ``tdc``                                        0.015        0.025           schematic
 ``clkbuf`` into 20 fF                          0.103        0.002           schematic
 logic                                          3.039        1120.7          routed netlist
-total                                          4.072        1260.8
+total                                          3.989        1253.7
 limit                                          32           300 (stretch)
 =============================================  ===========  ==============  ==============
 
-Locked, the ring's stages draw their 1.15 mA through the DAC, so the DAC row holds most of the
+Locked, the ring's stages draw their 1.07 mA through the DAC, so the DAC row holds most of the
 analog power. The logic takes 0.72 mW in its 1141 flops, 0.78 mW in its clock trees and
 1.54 mW in its gates. Its timing repair more than doubled its cells and moved it to super-low
 threshold cells, which leak far more than the regular ones. Before it, on the regular cells,
@@ -270,17 +271,17 @@ DAC's 100 pF and 50 pF bias filters take most of the analog area.
 ==============  ============  ==========================================================
 part            area (µm²)    source
 ==============  ============  ==========================================================
-``dco_dac``     11,456        estimate, 10,235 of it in the bias filters as MOS gates
+``dco_dac``     11,455        estimate, 10,235 of it in the bias filters as MOS gates
 ``dco_ring``    161           estimate, 128 of it in the band capacitors as fingers
 ``div16``       2             estimate
 ``tdc``         9             estimate
 ``clkbuf``      1             estimate
-analog, sum     11,629        estimate, without routing between the blocks
+analog, sum     11,627        estimate, without routing between the blocks
 logic           3,479         stock flow, 30,964 cells placed at 42% utilisation
 ==============  ============  ==========================================================
 
-The analog estimate is from ``doc/analog_area.rst`` at commit 0f3f96b, and the logic's cell area
-from the flow in the clean-clone CI run of commit 9cb55a9, with its 1179 tap and 1143 tie cells.
+The analog estimate is from ``doc/analog_area.rst`` at commit e441a79, and the logic's cell area
+from the flow in the clean-clone CI run of commit e958145, with its 1179 tap and 1143 tie cells.
 The logic's core, at its 42% utilisation, is 8,260 µm².
 
 Jitter

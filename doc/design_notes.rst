@@ -797,6 +797,26 @@ after 11 more. The typical loop's settling run, which must stay all transistors,
 20 CPU-minutes on one core by itself. ``ci_time`` stays in ``signoff/pending`` with these
 figures.
 
+The clean-clone run of commit e441a79, beside crossing and start-up runs, took 10776 s, and the
+CI machine stopped that of 8b53660 at its 7200 s, in the faults after a spec check of 6506 s. In
+the first of them every bench of the spec check had ended 76 minutes in, and the flow, run by
+the power bench, took 155 minutes: 80 in synthesis, whose ABC got about a third of a core, and
+54 in detailed routing, for 226 CPU-minutes against about 135 on an unloaded machine. OpenMP
+threads that spin at their barriers while other benches hold the cores would give such a rise;
+it was not measured apart. The
+flow's make now runs at a raised priority and with ``OMP_WAIT_POLICY=PASSIVE``, which change
+nothing that it builds (the same 30,964 cells, slacks and power). At nice -5, the settling
+run's value then, ABC still got about half a core in a clean-clone run of commit 38bb86c,
+because CFS weighs a task at -5 three times one at 0 and each core held three or four benches
+at 0; that run was stopped after 30 minutes. At nice -15, for the flow and the settling runs
+alike, the clean-clone run of commit e958145 passed with ``SIGNOFF PASS`` in 4539 s (spec check
+3814 s, faults 719 s, 497 CPU-minutes in the benches). The flow ended after 51.1 minutes, 14.8
+of them in synthesis, and the model benches, which ended 62 to 64 minutes in, are now the
+critical path. A trial of yosys's ``-noabc`` on the flow (``python3 bench/flow.py`` in a copy,
+beside one model bench) cut synthesis from 11.6 to 6.2 minutes, but gave 29,677 cells of 3470 µm² after
+synthesis against 28,188 of 3320, and it was not taken, because the logic would draw more; its
+routing was stopped before its timing was read.
+
 Jitter estimate
 ---------------
 

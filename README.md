@@ -180,14 +180,14 @@ runs were on the 160-copy bias branch and have not been made again since.
 
 | figure | limit | value | source |
 |---|---|---|---|
-| locked at 6.4 GHz from 400 MHz, every block and the logic (mW) | at most 32 | 4.072 | `power`, schematic and routed logic |
-| of it, the analog blocks / the logic (mW) | | 1.032 / 3.039 | `power` |
-| standby with the reference running (mW) | at most 0.3 (stretch) | 1.261 (missed) | `power`, schematic and routed logic |
-| analog area, estimated from the netlists (µm²) | | 11,629 | `nenuphar/area.py` |
+| locked at 6.4 GHz from 400 MHz, every block and the logic (mW) | at most 32 | 3.989 | `power`, schematic and routed logic |
+| of it, the analog blocks / the logic (mW) | | 0.950 / 3.039 | `power` |
+| standby with the reference running (mW) | at most 0.3 (stretch) | 1.254 (missed) | `power`, schematic and routed logic |
+| analog area, estimated from the netlists (µm²) | | 11,627 | `nenuphar/area.py` |
 | logic cell area, stock flow (µm²) | | 3,479 | `flow` |
 
-The power and the logic's area are from the clean-clone CI run of commit 9cb55a9, and the
-analog area from `make area` at 0f3f96b. The power by block and the area by block are in
+The power and the logic's area are from the clean-clone CI run of commit e958145, and the
+analog area from `make area` at e441a79. The power by block and the area by block are in
 `doc/datasheet.rst`. In standby the reference keeps clocking the logic's reference domain, which
 has no clock gating, the logic's super-low threshold cells leak, and the DAC's bits run into
 their dump, so the stretch row is missed (`standby_power_stretch` in `signoff/pending`).
@@ -215,12 +215,12 @@ clamp), and four
 of the sequencer (a KICK write landing in each cycle around every handshake, a plant that never
 gives quiet cycles and a ring that never runs, register writes in LOCK after a wake, and LOCK and
 standby held past the timeout before a relock). These figures are from the clean-clone CI run
-of commit 9cb55a9. The flow's figures come from the stock OpenROAD flow on the asap7 super-low
+of commit e958145. The flow's figures come from the stock OpenROAD flow on the asap7 super-low
 threshold cells (`doc/blocks/flow.rst`): the logic routes with no violation in 30,964 cells of
 3478.9 µm² and meets setup and hold at both corners, because the filter and the gain tracking
 work out their update for every count of the TDC code from their registers, and the code,
-which has half a period of fb, only picks one. The flow took 73.1 minutes in that run and 37.6
-on 8 threads beside three logic simulations, against its 10-minute aim (`flow` in `signoff/pending`). The stock
+which has half a period of fb, only picks one. The flow took 51.1 minutes in that run, at raised priority beside
+every other bench, against its 10-minute aim (`flow` in `signoff/pending`). The stock
 flow's LVS fails as installed, and no check stands in for it.
 
 ### Faults
@@ -257,10 +257,10 @@ of it in the settling run on one core. `make loop-corners` runs the loop bench w
 on transistors at ss_hot and ff_cold, one run at a time, and `make loop-step` the typical loop
 bench at a 1 ps largest step. `make check` runs every
 bench at tt, ss_hot and ff_cold, the logic bench once and the five faults, each fault at every
-corner of its row. The clean-clone CI run of commit 9cb55a9 took 89 minutes on eight cores,
-15 of them in the faults, with 320 CPU-minutes in the benches; its longest bench was the power
-bench (74 minutes), which ran the stock flow on the logic for 73 of them, and a release run of
-the same commit ran beside it for its last 51 minutes. `make model`
+corner of its row. The clean-clone CI run of commit e958145 took 76 minutes on eight cores,
+12 of them in the faults, with 497 CPU-minutes in the benches; the stock flow, run by the
+power bench at raised priority, ended after 51 minutes, and the longest bench was the model
+bench at ff_cold (64 minutes). `make model`
 runs the model bench at the three corners, `make logic` the logic bench alone, `make
 phase-noise` the model bench at ff_cold and the phase noise plot, `make wires` every transistor
 bench with doubled wire loads against a baseline run, `make crossings` each block's
