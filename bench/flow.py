@@ -15,15 +15,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from nenuphar import CHAIN_PRIORITY  # noqa: E402
 from nenuphar.flow_reports import FlowReportError, flow_figures  # noqa: E402
 
 PLATFORM = "asap7"
 DESIGN = "pll_logic"
 VARIANT = "base"
 CONFIG = ROOT / "flow" / "config.mk"
-# nice value of the flow's make and every tool under it, that of the loop bench's settling run:
-# at -5 the flow's synthesis got about half a core beside three benches at 0 on each core
-PRIORITY = -15
+# nice value of the flow's make and every tool under it
+PRIORITY = CHAIN_PRIORITY
 
 
 def design_folder(work, kind):

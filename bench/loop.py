@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nenuphar import agreement, closed_loop, dco, phase, restart, spice  # noqa: E402
+from nenuphar import CHAIN_PRIORITY, agreement, closed_loop, dco, phase, restart, spice  # noqa: E402
 
 # Stated phase step: every reference edge after the wake edge moves by 40 ps, early where the
 # restart residual is late and late where it is early, so that the two add and the first
@@ -39,9 +39,8 @@ BANDWIDTH = 5e6
 # default solver, with the same restart error and frequency. The fitted deck costs the same
 # with either solver, so it keeps the default one.
 KLU = True
-# nice value of the settling script and its runs, that of the stock flow, which is the other
-# long chain of CI: at -5 a run got about half a core beside three benches at 0 on each core
-PRIORITY = -15
+# nice value of the settling script and its runs
+PRIORITY = CHAIN_PRIORITY
 MODE_VARIABLE = "LOOP_MODE"
 MODES = ("transistors", "behavioural")
 STEP_VARIABLE = "LOOP_MAX_STEP_PS"

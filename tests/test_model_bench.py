@@ -6,7 +6,6 @@ import math
 from pathlib import Path
 
 import numpy as np
-
 import pytest
 
 from nenuphar import agreement, ring_noise, spice
