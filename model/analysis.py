@@ -716,11 +716,12 @@ def tracked_blocks(blocks, frequencies=TONE_FREQUENCIES, pairs=PAIRS, settle=SET
     loop.correlation[:] = 0
     loop.updates[:] = 0
     omega = 2 * np.pi * tone_frequency / f_ref
+    turn = -1j * omega
     sums = np.zeros(loop.runs.batch, dtype=complex)
     weights = np.zeros(loop.runs.batch)
     for _ in range(measure):
         deviation = loop.time - loop.index / f_ref
-        sums += deviation * np.exp(-1j * omega * loop.index)
+        sums += deviation * np.exp(turn * loop.index)
         weights += loop.weight_in_use()
         loop.step()
     lock_output = 2 * sums / measure

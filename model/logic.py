@@ -23,6 +23,8 @@ START_SETTLE = 192
 START_SAMPLES = len(START_WEIGHTS) - 1
 START_TABLE = np.array(START_WEIGHTS, dtype=np.int64)
 ONES = np.array([bin(code).count("1") for code in range(1 << 16)], dtype=np.int64)
+FALLING = (np.arange(1 << 16) & 0x8001) == 0x8000
+LINEAR_ERROR = np.minimum(2 * ONES - FULL_SCALE, FULL_SCALE)
 
 
 def decode(code, late, cycles, known=True, through=True):
@@ -40,16 +42,18 @@ def decode(code, late, cycles, known=True, through=True):
     known = np.asarray(known, dtype=bool)
     through = np.asarray(through, dtype=bool)
     cycles = np.asarray(cycles, dtype=np.int64)
-    ones = ONES[code]
-    falling = ((code & 1) == 0) & (((code >> 15) & 1) == 1)
+    ones = ONES.take(code)
+    falling = FALLING.take(code)
     zeros = ones == 0
     full = ones == 16
+    ends = zeros | full
 
-    error = np.where(falling, np.where(late, FULL_SCALE, -FULL_SCALE), np.minimum(2 * ones - FULL_SCALE, FULL_SCALE))
-    saturated = falling | zeros | full
+    error = np.where(falling, np.where(late, FULL_SCALE, -FULL_SCALE), LINEAR_ERROR.take(code))
+    saturated = falling | ends
 
     # count wraps from the side held before this code
-    cycles = cycles + (known & through & zeros & late) - (known & through & full & ~late)
+    if ends.any():
+        cycles = cycles + (known & through & zeros & late) - (known & through & full & ~late)
     cycles = np.minimum(np.maximum(cycles, -CYCLES_MAX), CYCLES_MAX)
     late = np.where(falling, late, ones >= 8)
     known = known | ~falling
@@ -60,9 +64,9 @@ def decode(code, late, cycles, known=True, through=True):
 
 def _checked(name, values, low, high):
     values = np.asarray(values)
-    if values.dtype.kind not in "iub" or np.any(values < low) or np.any(values > high):
+    if values.dtype.kind not in "iub" or values.size and (values.min() < low or values.max() > high):
         raise ValueError(f"{name} must be whole numbers from {low} to {high}")
-    return values.astype(np.int64)
+    return values.astype(np.int64, copy=False)
 
 
 def weighted(total, weight=FULL_WEIGHT):
@@ -100,12 +104,18 @@ def filter_step(integrator, total, kp, ki, gear=1, weight=FULL_WEIGHT, residue=0
     return filter_core(integrator, total, kp, ki, gear, weight, residue)
 
 
-def filter_core(integrator, total, kp, ki, gear, weight, residue):
-    """filter_step on int64 arrays that are known to be in range, as the loop model keeps them."""
-    scaled = weighted(total, weight)
-    increment = scaled * gear * ki
+def filter_core(integrator, total, kp, ki, gear, weight, residue, scaled=None):
+    """filter_step on int64 arrays that are known to be in range, as the loop model keeps them.
+
+    scaled is weighted(total, weight) where the caller has it already.
+    """
+    if scaled is None:
+        scaled = weighted(total, weight)
+    if not isinstance(gear, int) or gear != 1:
+        scaled = scaled * gear
+    increment = scaled * ki
     integrator = np.minimum(np.maximum(integrator + (increment >> 6), 0), INTEGRATOR_MAX)
-    proportional = scaled * gear * kp
+    proportional = scaled * kp
 
     # modulate the 6 fraction bits
     output = (integrator + proportional) >> (12 - FRACTION_BITS)
@@ -147,6 +157,21 @@ def lfsr_step(state):
     return ((state << 1) | bit) & LFSR_MASK, np.where(bit == 1, 1, -1)
 
 
+LFSR_STATES = np.arange(LFSR_MASK + 1, dtype=np.int64)
+LFSR_BITS = ((LFSR_STATES >> 14) ^ (LFSR_STATES >> 13)) & 1
+LFSR_NEXT = ((LFSR_STATES << 1) | LFSR_BITS) & LFSR_MASK
+LFSR_SIGNS = np.where(LFSR_BITS == 1, 1, -1)
+DITHER_GATES = np.concatenate([((LFSR_STATES >> 8) & ((1 << rate) - 1)) == (1 << rate) - 1 for rate in range(4)])
+
+
+def dither_step(state, rate):
+    """dither_gate(state, rate) and lfsr_step(state) together from tables: (gate, state, sign)."""
+    state = _checked("LFSR state", state, 1, LFSR_MASK)
+    rate = _checked("rate", rate, 0, 3)
+    gate = DITHER_GATES.take(rate * (LFSR_MASK + 1) + state)
+    return gate, LFSR_NEXT.take(state), LFSR_SIGNS.take(state)
+
+
 def dither_gate(state, rate):
     """Whether the dither of this edge is applied: bits 10 to 8 of the LFSR state before it steps,
     the lowest `rate` of them all ones, so one edge in 2^rate on average."""
@@ -162,7 +187,11 @@ def used_shift(shift):
 
 def track_bounds(shift, low, high):
     """Accumulator limits (low << F, ((high + 1) << F) - 1) of a weight range."""
-    shift = used_shift(shift)
+    return used_bounds(used_shift(shift), low, high)
+
+
+def used_bounds(shift, low, high):
+    """track_bounds() at a shift that used_shift() has given."""
     low = _checked("weight minimum", low, 1, WEIGHT_MAX)
     high = _checked("weight maximum", high, 1, WEIGHT_MAX)
     upper = ((high + 1) << shift) - 1

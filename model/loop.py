@@ -7,7 +7,7 @@ import numpy as np
 
 from . import logic
 from .params import BANDS, DIVIDE, Registers, check_drift
-from .plant import drift_factor, fine_table, reference_edges, tdc_code
+from .plant import Sampler, drift_factor, fine_table, reference_edges
 
 # sequencer states, as in STATUS[6:4]
 RESET, SEARCH, ACQUIRE, NORMALISE, LOCK, STANDBY, WAKE = range(7)
@@ -150,13 +150,18 @@ class Runs:
             raise ValueError("noise_rows must give one row index of 0 or more for every run")
         count = int(rows.max()) + 1
         steps = iter(range(2 ** 62))
+        whole = count == self.batch and np.array_equal(rows, np.arange(count))
 
         # A generator of its own for each step, drawing one pair a row, gives a row the same
         # draws in a batch with more rows.
         def draw():
-            generator = np.random.default_rng((self.seed, EDGE_NOISE_STREAM, next(steps)))
-            unit = generator.standard_normal((count, 2))[rows]
-            return self.feedback_jitter * unit[:, 0], self.path_jitter * unit[:, 1]
+            generator = np.random.Generator(np.random.PCG64(
+                np.random.SeedSequence((self.seed, EDGE_NOISE_STREAM, next(steps)))))
+            unit = generator.standard_normal((count, 2))
+            feedback, path = unit[:, 0], unit[:, 1]
+            if not whole:
+                feedback, path = feedback.take(rows), path.take(rows)
+            return self.feedback_jitter * feedback, self.path_jitter * path
         return draw
 
     def edges(self, count, first=0):
@@ -312,6 +317,29 @@ class Loop:
 
         self.trace = {name: [] for name in record}
 
+        # per-run constants of the step
+        self._sampler = None
+        self._band_terms = None
+
+    def _code(self, time):
+        """tdc_code() of the runs at `time` against the window of reference edges."""
+        runs = self.runs
+        if self._sampler is None or self._sampler[0] is not runs.thresholds or self._sampler[1] is not runs.period:
+            self._sampler = (runs.thresholds, runs.period, Sampler(runs.thresholds, runs.period))
+        return self._sampler[2].code(time, self.reference)
+
+    def _frequency(self, fine):
+        """runs.frequency(self.band, fine) for fine codes in range, with the band's terms kept."""
+        runs = self.runs
+        sources = (self.band, runs.f_low, runs.kdco, runs.frequency_error, runs.owner, runs.fine_tables)
+        if self._band_terms is None or any(kept is not source for kept, source in zip(self._band_terms[0], sources)):
+            self._band_terms = (sources, runs.f_low[runs.rows, self.band], runs.kdco[runs.rows, self.band],
+                                1 + runs.frequency_error, runs.owner * runs.fine_tables.shape[1],
+                                runs.fine_tables.reshape(-1))
+        _, low, slope, scale, offset, table = self._band_terms
+        f = low + table.take(offset + fine) * slope
+        return f * scale
+
     def gear(self):
         runs = self.runs
 
@@ -327,146 +355,200 @@ class Loop:
 
     def step(self):
         runs = self.runs
+        batch = runs.batch
         if self.window is not None and np.max(self.index) + WINDOW_MARGIN >= self.base + self.reference.shape[1]:
             self._slide()
         if self.edge_noise is not None:
             self.feedback_noise, self.path_noise = self.edge_noise()
-        code = tdc_code(self.time + self.feedback_noise + self.path_noise, self.reference, runs.thresholds,
-                        runs.period)
+        code = self._code(self.time + self.feedback_noise + self.path_noise)
         used = self.previous_code
         valid = self.valid
+        every_valid = valid.all()
 
         # decode the code retimed after the previous edge
-        error, saturated, late, count, total, saturated_total, known, through = logic.decode(
+        _, _, late, count, total, saturated_total, known, through = logic.decode(
             used, self.late, self.count, self.known, self.through)
-        slipped = valid & (count != self.count)
-        self.late = np.where(valid, late, self.late)
-        self.known = np.where(valid, known, self.known)
-        self.through = np.where(valid, through, self.through)
-        self.count = np.where(valid, count, self.count)
-        total = np.where(valid, total, 0)
-        saturated_total = valid & saturated_total
+        if every_valid:
+            slipped = count != self.count
+            self.late, self.known, self.through, self.count = late, known, through, count
+        else:
+            slipped = valid & (count != self.count)
+            self.late = np.where(valid, late, self.late)
+            self.known = np.where(valid, known, self.known)
+            self.through = np.where(valid, through, self.through)
+            self.count = np.where(valid, count, self.count)
+            total = np.where(valid, total, 0)
+            saturated_total = valid & saturated_total
+        magnitude = np.abs(total)
 
         state = self.state
-        tracking = (state == LOCK) | (state == WAKE)
-        closed = valid & (tracking | (state == ACQUIRE))
+        in_lock = state == LOCK
+        in_wake = state == WAKE
+        in_acquire = state == ACQUIRE
+        any_wake = in_wake.any()
+        any_acquire = in_acquire.any()
+        tracking = in_lock | in_wake
+        closed = valid & (tracking | in_acquire)
+        every_closed = closed.all()
         walking = valid & (state == NORMALISE)
+        any_walking = walking.any()
 
         # load the tracking accumulator at the first LOCK after a normalisation, unless the
         # start is measured
-        gear = self.gear()
-        measuring = self.fresh & (runs.track_measure == 1)
-        loading = self.fresh & ~measuring & (state == LOCK)
-        if np.any(loading):
-            load = logic.track_load(runs.kick, self.kp, runs.track_shift)
-            self.accumulator = np.where(loading, load, self.accumulator)
-            self.fresh = self.fresh & ~loading
-        running = closed & (state == LOCK) & (gear == 1) & (runs.track_enable == 1) & (runs.track_dither > 0)
-        weight = np.where(self.tracked, logic.track_weight(self.accumulator, runs.track_shift), self.weight)
-        usable = valid & ~saturated_total & (np.abs(total) < logic.FULL_SCALE)
+        gear = self.gear() if any_wake or any_acquire else 1
+        any_fresh = self.fresh.any()
+        if any_fresh:
+            measuring = self.fresh & (runs.track_measure == 1)
+            loading = self.fresh & ~measuring & in_lock
+            if np.any(loading):
+                load = logic.track_load(runs.kick, self.kp, runs.track_shift)
+                self.accumulator = np.where(loading, load, self.accumulator)
+                self.fresh = self.fresh & ~loading
+        running = closed & in_lock & (gear == 1) & (runs.track_enable == 1) & (runs.track_dither > 0)
+        shift = logic.used_shift(runs.track_shift)
+        weight = np.asarray(self.accumulator, dtype=np.int64) >> shift
+        if not self.tracked.all():
+            weight = np.where(self.tracked, weight, self.weight)
+        usable = ~saturated_total
+        usable &= magnitude < logic.FULL_SCALE
+        if not every_valid:
+            usable &= valid
 
         # filter
+        scaled = np.where(magnitude == 1, total * weight, logic.FULL_WEIGHT * total)
         integrator, fine, residue = logic.filter_core(self.integrator, total, self.kp, self.ki, gear,
-                                                      weight, self.residue)
-        self.integrator = np.where(closed, integrator, self.integrator)
-        self.residue = np.where(closed, residue, self.residue)
-        fine = np.where(closed, fine, self.fine)
+                                                      weight, self.residue, scaled)
+        if every_closed:
+            self.integrator, self.residue = integrator, residue
+            self.filter_input = scaled
+        else:
+            self.integrator = np.where(closed, integrator, self.integrator)
+            self.residue = np.where(closed, residue, self.residue)
+            fine = np.where(closed, fine, self.fine)
+            self.filter_input = np.where(closed, scaled, 0)
 
         # track the gain on the decode that holds the dither of two edges ago
-        self.filter_input = np.where(closed, logic.weighted(total, weight), 0)
         if np.any(running):
             sample = self.filter_input
             earlier = self.applied[:, 0]
-            updating = running & (earlier != 0) & usable & ~measuring
-            self.correlation = self.correlation + np.where(updating, -sample * earlier, 0)
+            updating = running & (earlier != 0) & usable
+            if any_fresh:
+                updating &= ~measuring
+            product = sample * earlier
+            self.correlation = self.correlation - np.where(updating, product, 0)
             self.updates = self.updates + updating
             self.squares = self.squares + np.where(updating, sample * sample, 0)
-            self.relay_correlation = self.relay_correlation + np.where(updating & (np.abs(total) == 1),
-                                                                       -sample * earlier, 0)
+            self.relay_correlation = self.relay_correlation - np.where(updating & (magnitude == 1), product, 0)
             if np.any(updating):
-                bottom, top = logic.track_bounds(runs.track_shift, runs.track_min, runs.track_max)
+                bottom, top = logic.used_bounds(shift, runs.track_min, runs.track_max)
                 moved = logic.track_core(self.accumulator, runs.alpha, runs.track_dither, self.kp, sample, earlier,
                                          bottom, top)
                 self.accumulator = np.where(updating, moved, self.accumulator)
-            self.tracked = self.tracked | (running & ~measuring)
-            if np.any(measuring & running):
-                self._measure(running & measuring, usable, total, runs.track_shift)
-            gate = logic.dither_gate(self.lfsr, runs.track_rate)
-            lfsr, sign = logic.lfsr_step(self.lfsr)
+            if any_fresh:
+                self.tracked = self.tracked | (running & ~measuring)
+                if np.any(measuring & running):
+                    self._measure(running & measuring, usable, total, runs.track_shift)
+            else:
+                self.tracked = self.tracked | running
+            gate, lfsr, sign = logic.dither_step(self.lfsr, runs.track_rate)
             self.lfsr = np.where(running, lfsr, self.lfsr)
             sign = np.where(running & gate, sign, 0)
         else:
-            sign = np.zeros(runs.batch, dtype=np.int64)
-        self.applied = np.stack([self.applied[:, 1], sign], axis=1)
-        held = measuring & (state == LOCK) & self.fresh
-        self.settle_count = np.where(held, self.settle_count, 0)
-        self.sample_count = np.where(held, self.sample_count, 0)
-        self.hits = np.where(held, self.hits, 0)
+            sign = np.zeros(batch, dtype=np.int64)
+        applied = np.empty((batch, 2), dtype=np.int64)
+        applied[:, 0] = self.applied[:, 1]
+        applied[:, 1] = sign
+        self.applied = applied
+        if any_fresh:
+            held = measuring & in_lock & self.fresh
+            self.settle_count = np.where(held, self.settle_count, 0)
+            self.sample_count = np.where(held, self.sample_count, 0)
+            self.hits = np.where(held, self.hits, 0)
+        else:
+            self.settle_count = np.zeros(batch, dtype=np.int64)
+            self.sample_count = np.zeros(batch, dtype=np.int64)
+            self.hits = np.zeros(batch, dtype=np.int64)
 
         # lock detection
-        quiet = closed & ~saturated_total & (np.abs(total) <= 3)
-        self.quiet = np.where(closed, np.where(quiet, self.quiet + 1, 0), self.quiet)
-        self.saturated_run = np.where(closed & saturated_total, self.saturated_run + 1, 0)
+        quiet = ~saturated_total & (magnitude <= 3)
+        if every_closed:
+            self.quiet = np.where(quiet, self.quiet + 1, 0)
+            self.saturated_run = np.where(saturated_total, self.saturated_run + 1, 0)
+        else:
+            quiet &= closed
+            self.quiet = np.where(closed, np.where(quiet, self.quiet + 1, 0), self.quiet)
+            self.saturated_run = np.where(closed & saturated_total, self.saturated_run + 1, 0)
         settled = closed & (self.quiet >= np.maximum(runs.lock_count, 1))
         tracking = closed & tracking
         lost = tracking & (slipped | (self.saturated_run >= SATURATED_LIMIT))
+        any_lost = lost.any()
         newly = tracking & settled & ~self.locked & ~lost
-        self.lock_time = np.where(newly & np.isnan(self.lock_time), self.time, self.lock_time)
-        self.locked = (self.locked | (tracking & settled)) & ~lost
+        if newly.any():
+            self.lock_time = np.where(newly & np.isnan(self.lock_time), self.time, self.lock_time)
+        self.locked = self.locked | (tracking & settled)
+        if any_lost:
+            self.locked &= ~lost
 
         # gear schedule
-        self.wake_count = np.where(closed & (state == WAKE), self.wake_count + 1, self.wake_count)
-        wake_done = (state == WAKE) & (self.wake_count >= runs.wake4_len + runs.wake2_len)
+        if any_wake:
+            self.wake_count = np.where(closed & in_wake, self.wake_count + 1, self.wake_count)
+            wake_done = in_wake & (self.wake_count >= runs.wake4_len + runs.wake2_len)
 
         # triangle walk
-        if np.any(walking):
+        if any_walking:
             fine = np.where(walking, self._walk(total, saturated_total, walking), fine)
 
         # state changes
-        next_state = state.copy()
-        to_normalise = (state == ACQUIRE) & settled & ~self.normalised
-        to_lock = ((state == ACQUIRE) & settled & self.normalised) | wake_done
-        next_state[to_lock] = LOCK
-        next_state[lost] = ACQUIRE
-        next_state[to_normalise] = NORMALISE
-        finished = walking & ((self.reversed & (self.slope_pairs >= runs.norm_samples)) | self.walk_failed)
-        if np.any(walking) and np.any(finished):
-            kp, ki, failed = logic.normalised_gains(runs.alpha, runs.beta, self.slope_sum, self.slope_pairs)
-            failed = failed | self.walk_failed
-            self.kp = np.where(finished & ~failed, kp, self.kp)
-            self.ki = np.where(finished & ~failed, ki, self.ki)
-            self.weight = logic.unit_weight(runs.kick, self.kp)
-            self.cal_error = np.where(finished, failed, self.cal_error)
-            self.normalised = self.normalised | finished
-            self.fresh = self.fresh | finished
-            self.tracked = self.tracked & ~finished
-            next_state[finished] = LOCK
-        acquired = (state == ACQUIRE) & settled & np.isnan(self.acquire_time)
-        self.acquire_time = np.where(acquired, self.time, self.acquire_time)
-        entering = next_state != state
-        self.quiet = np.where(entering, 0, self.quiet)
-        if np.any(to_normalise):
-            self._start_walk(to_normalise)
-        self.state = next_state
+        if any_acquire or any_wake or any_walking or any_lost:
+            next_state = state.copy()
+            to_normalise = in_acquire & settled & ~self.normalised
+            to_lock = in_acquire & settled & self.normalised
+            if any_wake:
+                to_lock |= wake_done
+            next_state[to_lock] = LOCK
+            next_state[lost] = ACQUIRE
+            next_state[to_normalise] = NORMALISE
+            finished = walking & ((self.reversed & (self.slope_pairs >= runs.norm_samples)) | self.walk_failed)
+            if any_walking and np.any(finished):
+                kp, ki, failed = logic.normalised_gains(runs.alpha, runs.beta, self.slope_sum, self.slope_pairs)
+                failed = failed | self.walk_failed
+                self.kp = np.where(finished & ~failed, kp, self.kp)
+                self.ki = np.where(finished & ~failed, ki, self.ki)
+                self.weight = logic.unit_weight(runs.kick, self.kp)
+                self.cal_error = np.where(finished, failed, self.cal_error)
+                self.normalised = self.normalised | finished
+                self.fresh = self.fresh | finished
+                self.tracked = self.tracked & ~finished
+                next_state[finished] = LOCK
+            acquired = in_acquire & settled & np.isnan(self.acquire_time)
+            self.acquire_time = np.where(acquired, self.time, self.acquire_time)
+            entering = next_state != state
+            self.quiet = np.where(entering, 0, self.quiet)
+            if np.any(to_normalise):
+                self._start_walk(to_normalise)
+            self.state = next_state
 
         # record, then run the DCO to the next edge on the dithered code
-        dithered = np.clip(fine + runs.track_dither * sign, 0, logic.FINE_MAX)
-        values = dict(time=self.time, fine=dithered, state=state, locked=self.locked, total=total, code=used,
-                      weight=weight)
-        for name, trace in self.trace.items():
-            if name == "error":
-                trace.append(self.phase_error())
-            elif name == "reading":
-                trace.append(self.phase_error() + self.path_noise)
-            else:
-                trace.append(values[name].copy())
+        dithered = fine + runs.track_dither * sign
+        np.maximum(dithered, 0, out=dithered)
+        np.minimum(dithered, logic.FINE_MAX, out=dithered)
+        if self.trace:
+            values = dict(time=self.time, fine=dithered, state=state, locked=self.locked, total=total, code=used,
+                          weight=weight)
+            for name, trace in self.trace.items():
+                if name == "error":
+                    trace.append(self.phase_error())
+                elif name == "reading":
+                    trace.append(self.phase_error() + self.path_noise)
+                else:
+                    trace.append(values[name].copy())
         self.fine = fine
         self.previous_code = code
-        self.valid = np.ones(runs.batch, dtype=bool)
+        self.valid = np.ones(batch, dtype=bool)
         if runs.drift is None:
-            self.time = self.time + DIVIDE / runs.frequency(self.band, dithered)
+            self.time = self.time + DIVIDE / self._frequency(dithered)
         else:
-            period = DIVIDE / runs.frequency(self.band, dithered)
+            period = DIVIDE / self._frequency(dithered)
             self.time = self.time + period / drift_factor(runs.drift, self.time + period / 2)
         self.index = self.index + 1
 

@@ -6,6 +6,9 @@ from .params import DIVIDE, TAPS, check_drift
 
 WEIGHTS = 1 << np.arange(TAPS, dtype=np.int64)
 AROUND = np.arange(-1, 2)[None, :]
+TAP_BITS = (1 << np.arange(TAPS, dtype=np.uint16))[:, None]
+# edges a run of the sampler's block of reference edges holds
+BLOCK = 512
 
 
 def reference_edges(f_ref, count, batch=1, jitter=0.0, tone=0.0, tone_frequency=0.0,
@@ -23,6 +26,10 @@ def reference_edges(f_ref, count, batch=1, jitter=0.0, tone=0.0, tone_frequency=
     index = np.arange(first, first + count)[None, :]
     edges = index / f_ref
     jitter = np.broadcast_to(np.asarray(jitter, dtype=float), (batch,))[:, None]
+
+    # Add each part in place, and take the noise's array for the tone's, because a fresh
+    # array of a whole window costs more in page faults than the sums on it.
+    spare = None
     if np.any(jitter):
         rng = np.random.default_rng(seed if first == 0 else (seed, first))
         if noise_rows is None:
@@ -32,11 +39,17 @@ def reference_edges(f_ref, count, batch=1, jitter=0.0, tone=0.0, tone_frequency=
             if noise_rows.shape != (batch,) or noise_rows.dtype.kind not in "iu" or np.any(noise_rows < 0):
                 raise ValueError("noise_rows must give one row index of 0 or more for every run")
             noise = rng.standard_normal((int(noise_rows.max()) + 1, count))[noise_rows]
-        edges = edges + jitter * noise
+        noise *= jitter
+        edges += noise
+        spare = noise
     tone = np.broadcast_to(np.asarray(tone, dtype=float), (batch,))[:, None]
     if np.any(tone):
         omega = 2 * np.pi * np.asarray(tone_frequency, dtype=float).reshape(-1, 1) / f_ref
-        edges = edges + tone * np.sin(omega * index + np.asarray(tone_phase, dtype=float).reshape(-1, 1))
+        wave = np.multiply(omega, index, out=spare if spare is not None and spare.shape == edges.shape else None)
+        wave += np.asarray(tone_phase, dtype=float).reshape(-1, 1)
+        np.sin(wave, out=wave)
+        wave *= tone
+        edges += wave
     step = np.broadcast_to(np.asarray(step, dtype=float), (batch,))[:, None]
     if np.any(step):
         edges = edges + step * (index > np.asarray(step_after).reshape(-1, 1))
@@ -69,6 +82,107 @@ def tdc_code(time, edges, thresholds, period):
     since = sampled - last
     level = (since >= 0) & (since < period[:, None] / 2)
     return level.astype(np.int64) @ WEIGHTS
+
+
+class Sampler:
+    """tdc_code() of one batch of runs, with the runs' thresholds and periods kept.
+
+    The taps lie along the first axis, so every step works on rows a batch long. The
+    nearest edges are gathered from a block of the window with the runs along its rows,
+    because the runs sit at about the same edge and a gather across the window's rows
+    misses the cache on every run.
+    """
+
+    def __init__(self, thresholds, period):
+        period = np.asarray(period, dtype=float)
+        self.batch = period.shape[0]
+        self.taps = np.ascontiguousarray(np.broadcast_to(np.asarray(thresholds, dtype=float),
+                                                         (self.batch, TAPS)).T)
+        self.period = period
+        self.half = period / 2
+        self.ascending = bool(np.all(self.taps[1:] >= self.taps[:-1]))
+        self.rows = np.arange(self.batch, dtype=np.int64)
+        self.steps = AROUND.T * self.batch
+        self.sampled = np.empty_like(self.taps)
+        self.since = np.empty_like(self.taps)
+        self.above = np.empty(self.taps.shape, dtype=bool)
+        self.level = np.empty(self.taps.shape, dtype=bool)
+        self.edges = None
+
+    def _window(self, edges):
+        self.edges = edges
+        self.first = np.ascontiguousarray(edges[:, 0])
+        self.block_start = 0
+        self.block = None
+
+    def _block(self, low, high):
+        if self.block is not None and low >= self.block_start and high < self.block_start + self.block_edges:
+            return
+        width = self.edges.shape[1]
+        start = max(low - 4, 0)
+        stop = min(max(high + 1, start + BLOCK), width)
+        block = np.empty((stop - start, self.batch))
+
+        # Copy 64 runs at a time: a copy of every run at once misses the TLB on every element.
+        for first in range(0, self.batch, 64):
+            block[:, first:first + 64] = self.edges[first:first + 64, start:stop].T
+        self.block_start = start
+        self.block = block.reshape(-1)
+        self.block_edges = stop - start
+
+    def code(self, time, edges):
+        if edges is not self.edges:
+            self._window(edges)
+        width = self.edges.shape[1]
+
+        # gather the nearest rising edges, one row each, clipped to the window only near its ends
+        nearest = np.rint((time - self.first) / self.period).astype(np.int64)
+        low, high = int(nearest.min()), int(nearest.max())
+        if low >= 1 and high <= width - 2:
+            self._block(low - 1, high + 1)
+            nearest -= self.block_start
+            nearest *= self.batch
+            nearest += self.rows
+            around = nearest + self.steps
+        else:
+            around = nearest + AROUND.T
+            np.maximum(around, 0, out=around)
+            np.minimum(around, width - 1, out=around)
+            self._block(int(around.min()), int(around.max()))
+            around -= self.block_start
+            around *= self.batch
+            around += self.rows
+        rising = self.block.take(around)
+
+        # sample the reference level at every tap against the last rising edge before it
+        sampled = np.subtract(time, self.taps, out=self.sampled)
+        if self.ascending:
+            top, bottom = sampled[0], sampled[-1]
+        else:
+            top, bottom = sampled.max(axis=0), sampled.min(axis=0)
+        above = np.greater_equal(sampled, rising[1], out=self.above)
+        since = np.subtract(sampled, rising[0], out=self.since)
+        np.subtract(sampled, rising[1], out=since, where=above)
+        if (top >= rising[2]).any():
+            np.subtract(sampled, rising[2], out=since, where=sampled >= rising[2])
+
+        # A tap at or after its last edge can't be before it, so the test is left out
+        # where every tap is at or after the earliest edge.
+        level = np.less(since, self.half, out=self.level)
+        if not (bottom >= rising[0]).all():
+            level &= since >= 0
+        return packed(level)
+
+
+def packed(level):
+    """Code of 16 tap levels along the first axis, tap i in bit i."""
+    bits = level.view(np.uint8) * TAP_BITS
+
+    # fold the taps' bits together, halving the rows each time
+    bits[0:8] |= bits[8:16]
+    bits[0:4] |= bits[4:8]
+    bits[0:2] |= bits[2:4]
+    return (bits[0] | bits[1]).astype(np.int64)
 
 
 def drift_factor(drift, since):

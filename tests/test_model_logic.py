@@ -165,3 +165,18 @@ def test_step_across_the_linear_range_is_no_wrap():
     # the same jumps right after a falling-edge code are wraps
     assert int(logic.decode(0x0000, True, 0, through=True)[3]) == 1
     assert int(logic.decode(0xFFFF, False, 0, through=True)[3]) == -1
+
+
+def test_dither_step_matches_the_gate_and_the_lfsr():
+    state = np.arange(1, logic.LFSR_MASK + 1)
+    for rate in range(4):
+        gate, following, sign = logic.dither_step(state, np.full(state.size, rate))
+        assert np.array_equal(gate, logic.dither_gate(state, rate))
+        assert np.array_equal(following, logic.lfsr_step(state)[0])
+        assert np.array_equal(sign, logic.lfsr_step(state)[1])
+
+
+@pytest.mark.parametrize("state, rate", [(0, 1), (1 << 15, 1), (5, 4), (5, -1)])
+def test_dither_step_refuses_garbled_fields(state, rate):
+    with pytest.raises(ValueError):
+        logic.dither_step(np.array([state]), np.array([rate]))

@@ -5,7 +5,7 @@ import pytest
 
 from model import logic
 from model.params import corner
-from model.plant import reference_edges, tdc_code
+from model.plant import Sampler, reference_edges, tdc_code
 
 F_REF = 400e6
 PERIOD = 1 / F_REF
@@ -72,3 +72,20 @@ def test_drift_early_through_a_cycle_counts_down(tt):
     assert cycles == -1
     assert totals[-1] < -15
     assert all(b <= a for a, b in zip(totals, totals[1:]))
+
+
+@pytest.mark.parametrize("ascending", [True, False])
+def test_sampler_gives_the_codes_of_tdc_code(ascending):
+    rng = np.random.default_rng(3)
+    batch, count = 200, 40
+    f_ref = rng.choice([300e6, 350e6, 400e6], batch)
+    edges = reference_edges(f_ref, count, batch, 2e-12, first=100)
+    thresholds = rng.normal(0, 60e-12, (batch, 16))
+    if ascending:
+        thresholds.sort(axis=1)
+    sampler = Sampler(thresholds, 1 / f_ref)
+
+    # sweep fb over the window and past both ends, with steps across a whole cycle
+    for position in np.linspace(-3, count + 3, 60):
+        time = edges[:, 0] + position / f_ref + rng.normal(0, 1e-9, batch)
+        assert np.array_equal(sampler.code(time, edges), tdc_code(time, edges, thresholds, 1 / f_ref))
