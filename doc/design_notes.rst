@@ -817,6 +817,42 @@ beside one model bench) cut synthesis from 11.6 to 6.2 minutes, but gave 29,677 
 synthesis against 28,188 of 3320, and it was not taken, because the logic would draw more; its
 routing was stopped before its timing was read.
 
+The CI machine then stopped the run of commit 86b413c, with the same benches as e958145, at its
+7200 s, in the faults after a spec check of 7054 s. The spec check is bound by the CPU time of
+its benches and not by one chain: in the run of e958145 its 497 CPU-minutes on eight cores come
+to 62 minutes against a spec check of 63.6. The stock flow took 179 of them (143 in detailed
+routing and 15 in synthesis), the model benches 91 (the model's own runs about 15 a corner),
+the loop benches 78, the cycles benches 48, the dco benches 36 and the tdc benches 28, and the
+five faults took about 88 more. The same work costs more CPU time on a slower machine: the tdc
+bench at tt took 9.72 CPU-minutes run alone at nice -10 against 9.34 in that run and 11.2 in
+that of db0be41, so that bench was not slowed by sharing the cores, and the runs differ by the
+machine's own speed. The trials below were made to cut CPU time.
+
+* The model's loop step now samples the TDC and decodes, filters and tracks the gain with fewer
+  array passes, and prints byte-identical figures and phase noise tables on the parameter files
+  of the three corners and of the planted DAC fault. Run beside the unchanged model, it took
+  783, 689 and 678 CPU-s at tt, ss_hot and ff_cold against 1528, 1418 and 1509. This change is
+  kept.
+* Cells padded by one site in global and detailed placement, at a density of 0.50, on the
+  floorplan of the run of e958145: the first pass of detailed routing left 8128 violations in
+  58.8 CPU-minutes against 8721 in about 75, so it was stopped and not taken.
+* KLU in the cycles bench's aligned-restart decks gave the same restart errors at tt (-32.30
+  and 4.98 ps) and ff_cold (-60.26 and -22.20 ps), but took 0.28 to 0.31 CPU-minutes a
+  simulated ns beside other trials against 0.18 to 0.23 in CI, so no saving could be read and
+  it was not taken. On a DCO sweep deck at tt, KLU saved 8% (336.8 against 366.7 CPU-s) and
+  saving only the two written vectors 4% (178.9 against 187.1 CPU-s, with the same data), so
+  neither was taken.
+* Yosys's ``-noabc`` cut synthesis to 6.6 minutes in a second trial. The spec check is bound by
+  CPU time, of which it saves about 8 CPU-minutes in synthesis while it adds 5% more cells to
+  route, so it was stopped after placement and not taken.
+
+The clean-clone run of commit 2d47d38, with the faster model, passed with ``SIGNOFF PASS`` in
+5650 s (spec check 4763 s, faults 874 s, 613.9 CPU-minutes in the benches). That machine ran
+about a fifth slower than in the run of e958145 (synthesis took 1050 CPU-s against 865 and the
+cycles, loop and tdc benches 1.23 times their CPU time there), and the model benches took 85.0
+CPU-minutes against 91.1, where the machine alone would give about 112. At the CI machine's
+speed of the run of 86b413c this CI would still come near its 7200 s.
+
 Jitter estimate
 ---------------
 
