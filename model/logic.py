@@ -157,11 +157,18 @@ def lfsr_step(state):
     return ((state << 1) | bit) & LFSR_MASK, np.where(bit == 1, 1, -1)
 
 
-LFSR_STATES = np.arange(LFSR_MASK + 1, dtype=np.int64)
-LFSR_BITS = ((LFSR_STATES >> 14) ^ (LFSR_STATES >> 13)) & 1
-LFSR_NEXT = ((LFSR_STATES << 1) | LFSR_BITS) & LFSR_MASK
-LFSR_SIGNS = np.where(LFSR_BITS == 1, 1, -1)
-DITHER_GATES = np.concatenate([((LFSR_STATES >> 8) & ((1 << rate) - 1)) == (1 << rate) - 1 for rate in range(4)])
+def dither_gate(state, rate):
+    """Whether the dither of this edge is applied: bits 10 to 8 of the LFSR state before it steps,
+    the lowest `rate` of them all ones, so one edge in 2^rate on average."""
+    state = _checked("LFSR state", state, 1, LFSR_MASK)
+    mask = (1 << _checked("rate", rate, 0, 3)) - 1
+    return ((state >> 8) & mask) == mask
+
+
+# dither_step's tables from the two functions, indexed by state (state 0 is never valid)
+LFSR_STATES = np.arange(1, LFSR_MASK + 1, dtype=np.int64)
+LFSR_NEXT, LFSR_SIGNS = (np.insert(values, 0, 0) for values in lfsr_step(LFSR_STATES))
+DITHER_GATES = np.concatenate([np.insert(dither_gate(LFSR_STATES, rate), 0, False) for rate in range(4)])
 
 
 def dither_step(state, rate):
@@ -170,14 +177,6 @@ def dither_step(state, rate):
     rate = _checked("rate", rate, 0, 3)
     gate = DITHER_GATES.take(rate * (LFSR_MASK + 1) + state)
     return gate, LFSR_NEXT.take(state), LFSR_SIGNS.take(state)
-
-
-def dither_gate(state, rate):
-    """Whether the dither of this edge is applied: bits 10 to 8 of the LFSR state before it steps,
-    the lowest `rate` of them all ones, so one edge in 2^rate on average."""
-    state = _checked("LFSR state", state, 1, LFSR_MASK)
-    mask = (1 << _checked("rate", rate, 0, 3)) - 1
-    return ((state >> 8) & mask) == mask
 
 
 def used_shift(shift):

@@ -155,8 +155,7 @@ class Runs:
         # A generator of its own for each step, drawing one pair a row, gives a row the same
         # draws in a batch with more rows.
         def draw():
-            generator = np.random.Generator(np.random.PCG64(
-                np.random.SeedSequence((self.seed, EDGE_NOISE_STREAM, next(steps)))))
+            generator = np.random.default_rng((self.seed, EDGE_NOISE_STREAM, next(steps)))
             unit = generator.standard_normal((count, 2))
             feedback, path = unit[:, 0], unit[:, 1]
             if not whole:
@@ -415,7 +414,7 @@ class Loop:
             usable &= valid
 
         # filter
-        scaled = np.where(magnitude == 1, total * weight, logic.FULL_WEIGHT * total)
+        scaled = logic.weighted(total, weight)
         integrator, fine, residue = logic.filter_core(self.integrator, total, self.kp, self.ki, gear,
                                                       weight, self.residue, scaled)
         if every_closed:
